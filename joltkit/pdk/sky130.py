@@ -1,0 +1,152 @@
+"""SKY130 process data for joltkit, in one place.
+
+GDS layer/purpose numbers (from sky130A's KLayout map), the design-rule values the generators use
+(from the SkyWater periphery rules, checked against the kit's KLayout deck and Magic's drc(full)), and
+the paths of the kit files the flow reads where they lie under $PDK_ROOT. Generators read rules only
+from RULES; no rule literal belongs inside a generator.
+"""
+from __future__ import annotations
+
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+PDK_NAME = "sky130A"
+DBU_UM = 0.001  # database unit, um
+GRID_UM = 0.005  # manufacturing grid, um
+
+# name -> (layer, datatype)
+LAYERS: dict[str, tuple[int, int]] = {
+    "nwell": (64, 20),
+    "nwell_label": (64, 5),
+    "nwell_pin": (64, 16),
+    "pwell_label": (64, 59),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "npc": (95, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "hvi": (75, 20),
+    "hvntm": (125, 20),
+    "li1": (67, 20),
+    "li1_label": (67, 5),
+    "li1_pin": (67, 16),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "met1_label": (68, 5),
+    "met1_pin": (68, 16),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "met2_label": (69, 5),
+    "met2_pin": (69, 16),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "met3_label": (70, 5),
+    "met3_pin": (70, 16),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4_label": (71, 5),
+    "met4_pin": (71, 16),
+    "capm": (89, 44),
+    "prboundary": (235, 4),
+}
+
+# Routing stack, bottom to top: (conductor, cut above it).
+METAL_STACK = ["li1", "met1", "met2", "met3", "met4"]
+CUT_ABOVE = {"li1": "mcon", "met1": "via", "met2": "via2", "met3": "via3"}
+
+
+@dataclass(frozen=True)
+class CutRule:
+    """A square cut between two conductors (um). enc_* are (all sides, one opposite pair) enclosures."""
+
+    size: float
+    space: float
+    enc_below: tuple[float, float]
+    enc_above: tuple[float, float]
+
+
+# Design rules (um). Names follow the SkyWater rule ids where one exists.
+RULES: dict[str, float] = {
+    "grid": GRID_UM,
+    # diffusion / tap (5 V class devices sit in hvi)
+    "tap.ring_width": 0.29,  # width of a guard-ring tap stripe (hv difftap.14 min 0.29)
+    "tap.ring_to_diff": 0.38,  # ring tap inner edge to device diffusion (hv diff-to-tap 0.37, +grid margin)
+    "tap.ring_to_conductor": 0.30,  # ring tap inner edge to device poly / li1 / met1 (li1 ring 0.06 inside)
+    "implant.enc_tap": 0.125,  # nsdm/psdm enclosure of tap (nsd/psd.5)
+    "nwell.enc_ntap_hv": 0.33,  # nwell enclosure of n-tap in an hv well (nwell.5 / hv)
+    "nwell.space_hv": 2.0,  # hv nwell to nwell spacing (nwell.2b)
+    "hvi.enc_nwell": 0.0,
+    "hvi.enc_ptap_ring": 0.185,  # hvi around a p-tap guard ring (as Magic's generators draw it)
+    # contacts
+    "licon.size": 0.17,
+    "licon.space": 0.17,
+    "licon.tap_enc": 0.12,  # licon.7: tap enclosure along one direction
+    "li1.width": 0.17,
+    "li1.space": 0.17,
+    "li1.enc_licon": 0.08,  # li.5 one direction
+    "met1.width": 0.14,
+    "met1.space": 0.14,
+    "met2.width": 0.14,
+    "met2.space": 0.14,
+    "met3.width": 0.30,
+    "met3.space": 0.30,
+    "met4.width": 0.30,
+    "met4.space": 0.30,
+    "ring.met1_width": 0.29,  # met1 over a guard ring stripe
+    "ring.li1_width": 0.17,
+}
+
+CUTS: dict[str, CutRule] = {
+    # licon on tap: tap encloses 0.12 along one direction (licon.7), li1 0.08 along one direction (li.5)
+    "licon": CutRule(size=0.17, space=0.17, enc_below=(0.0, 0.12), enc_above=(0.0, 0.08)),
+    "mcon": CutRule(size=0.17, space=0.19, enc_below=(0.0, 0.0), enc_above=(0.03, 0.06)),
+    "via": CutRule(size=0.15, space=0.17, enc_below=(0.055, 0.085), enc_above=(0.055, 0.085)),
+    "via2": CutRule(size=0.20, space=0.20, enc_below=(0.04, 0.085), enc_above=(0.065, 0.065)),
+    "via3": CutRule(size=0.20, space=0.20, enc_below=(0.06, 0.09), enc_above=(0.065, 0.065)),
+}
+
+
+def pdk_root() -> Path:
+    """$PDK_ROOT, checked; raises RuntimeError naming what is missing."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set: point it at the folder that holds sky130A")
+    kit = Path(root) / PDK_NAME
+    if not kit.is_dir():
+        raise RuntimeError(f"PDK not found: {kit} does not exist (PDK_ROOT={root})")
+    return Path(root)
+
+
+def kit_path(*parts: str) -> Path:
+    return pdk_root() / PDK_NAME / Path(*parts)
+
+
+def paths() -> dict[str, Path]:
+    """Kit files the flow reads, where they lie."""
+    return {
+        "magicrc": kit_path("libs.tech", "magic", "sky130A.magicrc"),
+        "klayout_drc": kit_path("libs.tech", "klayout", "drc", "sky130A_mr.drc"),
+        "netgen_setup": kit_path("libs.tech", "netgen", "sky130A_setup.tcl"),
+        "spice_lib": kit_path("libs.tech", "combined", "sky130.lib.spice"),
+        "spinit": kit_path("libs.tech", "combined", "spinit"),
+        "xschemrc": kit_path("libs.tech", "xschem", "xschemrc"),
+        "hd_spice": kit_path("libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice"),
+        "hd_gds": kit_path("libs.ref", "sky130_fd_sc_hd", "gds", "sky130_fd_sc_hd.gds"),
+    }
+
+
+def layer(name: str) -> tuple[int, int]:
+    try:
+        return LAYERS[name]
+    except KeyError:
+        raise ValueError(f"unknown layer {name!r}; known: {', '.join(sorted(LAYERS))}") from None
+
+
+def rule(name: str) -> float:
+    try:
+        return RULES[name]
+    except KeyError:
+        raise ValueError(f"unknown rule {name!r}") from None

@@ -1,0 +1,75 @@
+"""Finding and running the EDA tools; every failure names the tool and its log."""
+from __future__ import annotations
+
+import os
+import shutil
+import subprocess
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from joltkit.pdk import sky130
+
+REQUIRED_TOOLS = ("magic", "netgen", "klayout", "ngspice", "xschem")
+
+
+class ToolError(RuntimeError):
+    """A tool is missing, crashed, timed out or printed a report we do not understand."""
+
+    def __init__(self, tool: str, message: str, log: Path | None = None):
+        self.tool, self.log = tool, log
+        where = f" (log: {log})" if log else ""
+        super().__init__(f"{tool}: {message}{where}")
+
+
+def missing_requirements() -> list[str]:
+    """What the machine lacks: tools not on PATH, and the PDK."""
+    missing = [t for t in REQUIRED_TOOLS if shutil.which(t) is None]
+    try:
+        sky130.pdk_root()
+    except RuntimeError as err:
+        missing.append(str(err))
+    return missing
+
+
+def check_requirements() -> None:
+    missing = missing_requirements()
+    if missing:
+        raise ToolError("setup", "missing: " + "; ".join(missing))
+
+
+@dataclass
+class RunResult:
+    returncode: int
+    stdout: str
+    stderr: str
+    seconds: float
+    log: Path
+
+
+def run(tool: str, args: list[str], log: Path, cwd: Path | None = None, timeout: float = 600,
+        env: dict[str, str] | None = None, check: bool = True) -> RunResult:
+    """Run `tool args` with output kept in `log`; raise ToolError if missing, timed out or failing."""
+    exe = shutil.which(tool)
+    if exe is None:
+        raise ToolError(tool, "not found on PATH")
+    log.parent.mkdir(parents=True, exist_ok=True)
+    full_env = dict(os.environ, **(env or {}))
+    t0 = time.monotonic()
+    try:
+        proc = subprocess.run([exe, *args], cwd=cwd, capture_output=True, text=True, timeout=timeout,
+                              env=full_env, stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired as err:
+        log.write_text(f"$ {tool} {' '.join(args)}\nTIMEOUT after {timeout} s\n{err.stdout or ''}{err.stderr or ''}")
+        raise ToolError(tool, f"timed out after {timeout:.0f} s", log) from None
+    dt = time.monotonic() - t0
+    log.write_text(f"$ {tool} {' '.join(args)}\n# exit {proc.returncode}, {dt:.2f} s\n"
+                   f"--- stdout\n{proc.stdout}\n--- stderr\n{proc.stderr}")
+    if check and proc.returncode != 0:
+        raise ToolError(tool, f"exited with {proc.returncode}", log)
+    return RunResult(proc.returncode, proc.stdout, proc.stderr, dt, log)
+
+
+def build_dir() -> Path:
+    """Root of all generated output (JOLTKIT_BUILD or ./build)."""
+    return Path(os.environ.get("JOLTKIT_BUILD", "build")).resolve()

@@ -1,0 +1,83 @@
+"""Magic in batch: DRC in drc(full) style, extraction for LVS, and R+C parasitic extraction."""
+from __future__ import annotations
+
+import re
+import shutil
+from pathlib import Path
+
+from joltkit import tools
+from joltkit.pdk import sky130
+from joltkit.verify.result import DrcResult
+
+HERE = Path(__file__).parent
+_RULE_ID = re.compile(r"\(([^()]+)\)\s*$")
+
+
+def _magic(script: str, env: dict, log: Path, cwd: Path, timeout: float = 1800) -> tools.RunResult:
+    res = tools.run("magic", ["-dnull", "-noconsole", "-rcfile", str(sky130.paths()["magicrc"]), str(HERE / script)],
+                    log=log, cwd=cwd, env=env, timeout=timeout)
+    if "JK_DONE" not in res.stdout or "JK_ERROR" in res.stderr:
+        raise tools.ToolError("magic", f"{script} did not finish", log)
+    return res
+
+
+def parse_magic_drc(stdout: str) -> dict[str, int]:
+    """Per-rule counts from the JK_DRC_RULE lines that magic_drc.tcl prints; key = rule id in brackets."""
+    counts: dict[str, int] = {}
+    total = None
+    for line in stdout.splitlines():
+        if line.startswith("JK_DRC_RULE "):
+            _, n, why = line.split(" ", 2)
+            m = _RULE_ID.search(why)
+            key = m.group(1) if m else why.strip()
+            counts[key] = counts.get(key, 0) + int(n)
+        elif line.startswith("JK_DRC_TOTAL "):
+            total = int(line.split()[1])
+    if total is None:
+        raise ValueError("no JK_DRC_TOTAL line in Magic's output")
+    if total != sum(counts.values()):
+        raise ValueError(f"Magic DRC total {total} disagrees with per-rule sum {sum(counts.values())}")
+    return counts
+
+
+def run_magic_drc(gds: Path, top: str, outdir: Path) -> DrcResult:
+    gds, outdir = Path(gds).resolve(), Path(outdir).resolve()
+    if not gds.is_file():
+        raise FileNotFoundError(f"GDS not found: {gds}")
+    outdir.mkdir(parents=True, exist_ok=True)
+    log = outdir / f"{top}.magic_drc.log"
+    res = _magic("magic_drc.tcl", {"JK_GDS": str(gds), "JK_TOP": top}, log, outdir)
+    try:
+        counts = parse_magic_drc(res.stdout)
+    except ValueError as err:
+        raise tools.ToolError("magic", f"unexpected DRC report: {err}", log) from None
+    return DrcResult("magic", top, sum(counts.values()), counts, log, res.seconds)
+
+
+def extract(gds: Path, top: str, outdir: Path, mode: str = "lvs") -> Path:
+    """Extract `top` to SPICE: mode 'lvs' (devices, connectivity) or 'pex' (plus R and C).
+
+    Runs in a fresh folder so no stale .ext is reused; returns outdir/<top>[_pex].spice.
+    """
+    if mode not in ("lvs", "pex"):
+        raise ValueError(f"extraction mode {mode!r}: allowed 'lvs' or 'pex'")
+    gds, outdir = Path(gds).resolve(), Path(outdir).resolve()
+    if not gds.is_file():
+        raise FileNotFoundError(f"GDS not found: {gds}")
+    work = outdir / f"ext_{mode}"
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
+    spice = outdir / (f"{top}_pex.spice" if mode == "pex" else f"{top}.ext.spice")
+    spice.unlink(missing_ok=True)
+    tmp = work / "out.spice"
+    log = outdir / f"{top}.magic_{mode}.log"
+    _magic("magic_extract.tcl", {"JK_GDS": str(gds), "JK_TOP": top, "JK_MODE": mode, "JK_SPICE": str(tmp)},
+           log, work)
+    if not tmp.is_file():
+        raise tools.ToolError("magic", f"{mode} extraction wrote no netlist", log)
+    text = tmp.read_text()
+    if mode == "pex":
+        # the flattened copy is extracted; give the subcircuit the cell's own name back
+        text = re.sub(rf"^\.subckt {re.escape(top)}_flat\b", f".subckt {top}", text, flags=re.M)
+    spice.write_text(text)
+    return spice
