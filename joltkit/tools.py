@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import os
+import sys
 import shutil
 import subprocess
 import time
@@ -73,3 +74,21 @@ def run(tool: str, args: list[str], log: Path, cwd: Path | None = None, timeout:
 def build_dir() -> Path:
     """Root of all generated output (JOLTKIT_BUILD or ./build)."""
     return Path(os.environ.get("JOLTKIT_BUILD", "build")).resolve()
+
+
+def main() -> int:
+    """`python -m joltkit.tools`: report what the machine lacks (exit 2) or list the tools found."""
+    missing = missing_requirements()
+    if missing:
+        print("joltkit needs, and this machine lacks:\n  " + "\n  ".join(missing), file=sys.stderr)
+        print("Install the EDA tools (magic, netgen, klayout, ngspice, xschem) on PATH and set PDK_ROOT to the "
+              "folder holding sky130A.", file=sys.stderr)
+        return 2
+    for t in REQUIRED_TOOLS:
+        print(f"{t:8s} {shutil.which(t)}")
+    print(f"PDK      {sky130.pdk_root() / sky130.PDK_NAME}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

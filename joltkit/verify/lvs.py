@@ -10,7 +10,7 @@ from joltkit.verify.magic import extract
 from joltkit.verify.result import LvsResult
 
 _COUNT = re.compile(r"Number of (devices|nets):\s*(\d+)[^|]*\|\s*Number of \1:\s*(\d+)")
-_PIN_FAIL = ("Top level cell failed pin matching", "(no matching pin)", "**Mismatch**",
+_PIN_FAIL = ("Top level cell failed pin matching", "(no matching pin)", "(no pin, node is", "**Mismatch**",
              "pin lists are not equivalent")
 
 
@@ -59,7 +59,28 @@ def run_netgen(layout_spice: Path, ref_spice: Path, top: str, outdir: Path) -> L
     return LvsResult(cell=top, report=report, seconds=res.seconds, **fields)
 
 
+def device_lines(spice_text: str) -> list[str]:
+    """Element lines (not comments, controls or continuations) of a netlist."""
+    return [ln for ln in spice_text.splitlines() if ln.strip() and ln.strip()[0] not in "*.+"]
+
+
+def compare_pins_only(lay_spice: Path, ref_spice: Path, top: str, outdir: Path) -> LvsResult:
+    """LVS of a cell without devices (a lone guard ring): netgen declines to check an empty cell, so the
+    verdict rests on both netlists being empty and their pins being the same names."""
+    lay, ref = Path(lay_spice).read_text(), Path(ref_spice).read_text()
+    lay_pins, ref_pins = subckt_pins(lay, top), subckt_pins(ref, top)
+    empty = not device_lines(lay) and not device_lines(ref)
+    same = sorted(lay_pins) == sorted(ref_pins)
+    report = Path(outdir) / f"{top}.lvs.log"
+    msg = [f"no devices in layout or reference: pins compared only; layout {lay_pins}, reference {ref_pins}"]
+    report.write_text("\n".join(msg) + f"\nresult: {'match' if empty and same else 'mismatch'}\n")
+    return LvsResult(top, empty and same, False, not same, (0, 0), (len(lay_pins), len(ref_pins)), msg,
+                     report, 0.0)
+
+
 def run_lvs(gds: Path, top: str, ref_spice: Path, outdir: Path) -> LvsResult:
     """Extract `top` from `gds` with Magic and compare it with `ref_spice` in netgen."""
     lay = extract(gds, top, outdir, mode="lvs")
+    if not device_lines(Path(ref_spice).read_text()) and not device_lines(lay.read_text()):
+        return compare_pins_only(lay, ref_spice, top, outdir)
     return run_netgen(lay, ref_spice, top, outdir)

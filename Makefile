@@ -1,0 +1,40 @@
+# joltkit — SKY130 analog layout primitives and blocks.  `make help` lists the targets.
+# The first target that needs Python creates .venv and installs joltkit into it (packages from PyPI).
+SHELL := /bin/bash
+PYTHON ?= $(shell command -v python3.11 || command -v python3)
+VENV   := .venv
+PY     := $(VENV)/bin/python
+STAMP  := $(VENV)/.joltkit-installed
+JOBS   ?= 2
+
+.PHONY: help setup check-tools primitives signoff test test-fast clean
+
+help:  ## list the targets
+	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 16
+
+$(STAMP): pyproject.toml
+	@$(PYTHON) -c 'import sys; sys.exit(0 if sys.version_info >= (3, 11) else "joltkit needs Python >= 3.11, found " + sys.version.split()[0])'
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --upgrade pip
+	$(VENV)/bin/pip install -q -e .
+	@touch $@
+
+setup: $(STAMP)  ## create .venv and install joltkit with its Python packages (from PyPI)
+
+check-tools: $(STAMP)  ## check magic, netgen, klayout, ngspice, xschem and $PDK_ROOT/sky130A
+	@$(PY) -m joltkit.tools
+
+primitives: check-tools  ## draw and check every gallery primitive -> build/primitives/summary.json
+	$(PY) -m joltkit.gallery --jobs $(JOBS)
+
+signoff: check-tools  ## build every block and primitive, run DRC/LVS/PEX/spec, print one table
+	$(PY) -m joltkit.signoff --jobs $(JOBS)
+
+test: check-tools  ## the test suite that CI runs (unit and tool tests)
+	$(PY) -m pytest -q
+
+test-fast: $(STAMP)  ## unit tests only (no EDA tools run)
+	$(PY) -m pytest -q -m "not tools"
+
+clean:  ## remove build/ (all generated output)
+	rm -rf build

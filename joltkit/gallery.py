@@ -1,0 +1,80 @@
+"""The primitive gallery: every primitive instance joltkit signs off on its own.
+
+`python -m joltkit.gallery [--jobs N] [--only SUBSTRING]` writes build/primitives/<cell>/<cell>.{gds,spice},
+the DRC/LVS reports beside them, and build/primitives/summary.json.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from pathlib import Path
+from typing import Callable
+
+from joltkit import tools
+from joltkit.primitives import Primitive, guard_ring, mos_in_ring
+
+# (builder, kwargs): each entry is one cell of the gallery.
+GALLERY: list[tuple[Callable[..., Primitive], dict]] = [
+    (guard_ring, dict(kind="p", width=5.0, height=5.0)),
+    (guard_ring, dict(kind="n", width=8.0, height=4.0)),
+    (mos_in_ring, dict(mos="nfet", w=5.0, l=1.0, nf=2)),
+    (mos_in_ring, dict(mos="pfet", w=5.0, l=1.0, nf=2)),
+    (mos_in_ring, dict(mos="nfet", w=1.0, l=0.5, nf=1)),
+    (mos_in_ring, dict(mos="pfet", w=10.0, l=2.0, nf=4)),
+]
+
+
+def _one(index: int, outdir: str) -> dict:
+    from joltkit.verify.signoff import signoff_cell
+
+    builder, kwargs = GALLERY[index]
+    return signoff_cell(builder(**kwargs), Path(outdir))
+
+
+def build_gallery(outdir: Path | None = None, jobs: int | None = None, only: str | None = None) -> list[dict]:
+    """Sign off every gallery cell in parallel; write summary.json; return the records in gallery order."""
+    tools.check_requirements()
+    outdir = Path(outdir or tools.build_dir() / "primitives").resolve()
+    outdir.mkdir(parents=True, exist_ok=True)
+    picks = [i for i, (b, kw) in enumerate(GALLERY) if not only or only in f"{b.__name__} {kw}"]
+    jobs = jobs or min(2, os.cpu_count() or 1)
+    records: dict[int, dict] = {}
+    t0 = time.monotonic()
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        futs = {pool.submit(_one, i, str(outdir)): i for i in picks}
+        for n, fut in enumerate(as_completed(futs), 1):
+            rec = fut.result()
+            records[futs[fut]] = rec
+            print(f"[{n}/{len(picks)}] {rec['cell']}: klayout {rec['klayout_drc']}, magic {rec['magic_drc']}, "
+                  f"lvs {rec['lvs']} ({rec['seconds']['total']:.1f} s)", flush=True)
+    ordered = [records[i] for i in picks]
+    summary = outdir / "summary.json"
+    tmp = summary.with_suffix(".json.tmp")
+    tmp.write_text(json.dumps({"cells": ordered, "seconds": round(time.monotonic() - t0, 1)}, indent=1))
+    tmp.replace(summary)
+    return ordered
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--jobs", type=int, default=None)
+    ap.add_argument("--only", default=None, help="only cells whose builder/params text contains this")
+    ap.add_argument("--out", type=Path, default=None)
+    args = ap.parse_args(argv)
+    try:
+        recs = build_gallery(args.out, args.jobs, args.only)
+    except tools.ToolError as err:
+        print(f"error: {err}", file=sys.stderr)
+        return 2
+    bad = [r["cell"] for r in recs if not r["clean"]]
+    if bad:
+        print(f"not clean: {', '.join(bad)}", file=sys.stderr)
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,39 @@
+"""Sign-off of one cell: write it, run both DRC engines, LVS and the guard-ring check; one record."""
+from __future__ import annotations
+
+import time
+from pathlib import Path
+
+from joltkit.primitives.base import Primitive
+from joltkit.verify.drc_klayout import run_klayout_drc
+from joltkit.verify.layout_checks import check_guard_rings
+from joltkit.verify.lvs import run_lvs
+from joltkit.verify.magic import run_magic_drc
+
+
+def signoff_cell(prim: Primitive, outdir: Path) -> dict:
+    """Write `prim` into outdir/<name>/ and check it; returns a JSON-ready record with a `clean` verdict."""
+    folder = Path(outdir) / prim.name
+    t0 = time.monotonic()
+    gds, spice = prim.write(folder)
+    kl = run_klayout_drc(gds, prim.name, folder / "drc")
+    mg = run_magic_drc(gds, prim.name, folder / "drc")
+    lvs = run_lvs(gds, prim.name, spice, folder / "lvs")
+    ring = check_guard_rings(prim.cell)
+    rec = {
+        "cell": prim.name,
+        "params": prim.params,
+        "gds": str(gds),
+        "spice": str(spice),
+        "klayout_drc": kl.total,
+        "klayout_drc_rules": kl.per_rule,
+        "magic_drc": mg.total,
+        "magic_drc_rules": mg.per_rule,
+        "lvs": lvs.verdict,
+        "lvs_report": str(lvs.report),
+        "guard_rings": "ok" if ring.clean else "; ".join(ring.locations),
+        "seconds": {"klayout_drc": round(kl.seconds, 2), "magic_drc": round(mg.seconds, 2),
+                    "lvs": round(lvs.seconds, 2), "total": round(time.monotonic() - t0, 2)},
+    }
+    rec["clean"] = kl.clean and mg.clean and lvs.clean and ring.clean
+    return rec

@@ -1,0 +1,74 @@
+"""Runs the real ngspice on the kit models: corner ordering, repeatable mismatch MC, error reporting."""
+from __future__ import annotations
+
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from joltkit.pdk import sky130
+from joltkit.sim import ngspice as ng
+from joltkit.tools import ToolError
+
+
+def _have_ngspice_and_kit() -> bool:
+    try:
+        return shutil.which("ngspice") is not None and sky130.paths()["spice_lib"].is_file()
+    except RuntimeError:
+        return False
+
+
+pytestmark = pytest.mark.skipif(not _have_ngspice_and_kit(), reason="ngspice or the sky130A kit is missing")
+
+# One 5 V nfet biased at VGS = VDS = 1.8 V; drain current flows out of VD's + terminal, hence -i(VD).
+NFET = """VG g 0 1.8
+VD d 0 1.8
+XM1 d g 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1 nf=1"""
+ID = {"id": "-i(VD)"}
+
+
+@pytest.mark.tools
+def test_nfet_corner_order(tmp_path: Path) -> None:
+    points = [ng.Point(c, 27) for c in ("tt", "ss", "ff")]
+    res = ng.run_points(lambda p: ng.Deck(NFET, "op", ID), points, tmp_path)
+    ids = {p.corner: r["id"] for p, r in zip(points, res)}
+    print({c: ng.si(v, "A") for c, v in ids.items()})
+    assert 1e-5 < ids["ss"] < ids["tt"] < ids["ff"] < 1e-3
+    assert (tmp_path / "000_tt_27C" / ".spiceinit").is_file()
+
+
+@pytest.mark.tools
+def test_mismatch_mc_repeatable(tmp_path: Path) -> None:
+    seeds = [11, 12, 13, 14, 15]
+    first = ng.monte_carlo(tmp_path / "a", NFET, ID, seeds)
+    second = ng.monte_carlo(tmp_path / "b", NFET, ID, seeds)
+    print([ng.si(r["id"], "A", 6) for r in first])
+    values = [r["id"] for r in first]
+    assert values == [r["id"] for r in second]  # same seeds, same samples, bit for bit
+    assert len(set(values)) == len(values)  # each seed its own sample
+    assert all(math.isfinite(v) and 1e-4 < v < 4e-4 for v in values)
+    assert "tt_mm" in (tmp_path / "a" / "deck.spice").read_text()
+
+
+@pytest.mark.tools
+def test_unknown_model_raises(tmp_path: Path) -> None:
+    body = NFET.replace("nfet_g5v0d10v5", "nfet_does_not_exist")
+    deck = ng.write_deck(tmp_path, body, "tt", 27, control="op", measures=ID)
+    with pytest.raises(ToolError) as exc:
+        ng.run(deck, timeout=60)
+    assert exc.value.tool == "ngspice" and exc.value.log == deck.with_suffix(".log")
+    assert "unknown subckt" in str(exc.value) and str(exc.value.log) in str(exc.value)
+
+
+@pytest.mark.tools
+def test_failed_measure_is_not_zero(tmp_path: Path) -> None:
+    # A tran .meas that never triggers: run raises, and with allow_failed the value is NaN.
+    body = "V1 a 0 PULSE(0 1 1n 1n 1n 5n 10n)\nR1 a b 1k\nC1 b 0 1p\n.tran 0.1n 20n\n" \
+           ".meas tran never WHEN v(b)=5\n.meas tran vmax MAX v(b)"
+    deck = ng.write_deck(tmp_path, body, "tt", 27, control="run")
+    with pytest.raises(ToolError, match="never"):
+        ng.run(deck, timeout=60)
+    res = ng.run(deck, timeout=60, allow_failed=True)
+    assert res.failed == ("never",) and math.isnan(res.values["never"])
+    assert res.values["vmax"] == pytest.approx(1.0, abs=0.01)
