@@ -54,10 +54,28 @@ def run_magic_drc(gds: Path, top: str, outdir: Path) -> DrcResult:
     return DrcResult("magic", top, sum(counts.values()), counts, log, res.seconds)
 
 
-def extract(gds: Path, top: str, outdir: Path, mode: str = "lvs") -> Path:
+def subckt_ports(text: str, top: str) -> list[str]:
+    m = re.search(rf"^\.subckt {re.escape(top)}\b(.*)$", text, flags=re.M)
+    return m.group(1).split() if m else []
+
+
+def order_ports(text: str, top: str, pins: list[str]) -> str:
+    """Rewrite the `.subckt top ...` line with its ports in `pins` order (same names, none missing)."""
+    m = re.search(rf"^\.subckt {re.escape(top)}\b(.*)$", text, flags=re.M)
+    if not m:
+        raise ValueError(f"no .subckt {top} in the extracted netlist")
+    have = m.group(1).split()
+    if sorted(have) != sorted(pins):
+        raise ValueError(f"extracted ports {have} are not the expected pins {pins}")
+    return text[:m.start()] + f".subckt {top} {' '.join(pins)}" + text[m.end():]
+
+
+def extract(gds: Path, top: str, outdir: Path, mode: str = "lvs", pins: list[str] | None = None) -> Path:
     """Extract `top` to SPICE: mode 'lvs' (devices, connectivity) or 'pex' (plus R and C).
 
-    Runs in a fresh folder so no stale .ext is reused; returns outdir/<top>[_pex].spice.
+    Runs in a fresh folder so no stale .ext is reused; returns outdir/<top>[_pex].spice. With `pins`, the
+    subcircuit's ports are put in that order (so the netlist drops into a bench written for the schematic);
+    a port set that differs raises ToolError.
     """
     if mode not in ("lvs", "pex"):
         raise ValueError(f"extraction mode {mode!r}: allowed 'lvs' or 'pex'")
@@ -79,5 +97,13 @@ def extract(gds: Path, top: str, outdir: Path, mode: str = "lvs") -> Path:
     if mode == "pex":
         # the flattened copy is extracted; give the subcircuit the cell's own name back
         text = re.sub(rf"^\.subckt {re.escape(top)}_flat\b", f".subckt {top}", text, flags=re.M)
+    if mode == "pex" and "VSUBS" not in subckt_ports(text, top):
+        # Magic names the substrate VSUBS; a cell without a substrate port sits on the bench's ground.
+        text = re.sub(r"\bVSUBS\b", "0", text)
+    if pins is not None:
+        try:
+            text = order_ports(text, top, pins)
+        except ValueError as err:
+            raise tools.ToolError("magic", f"{mode} extraction of {top}: {err}", log) from None
     spice.write_text(text)
     return spice

@@ -8,7 +8,7 @@ from joltkit.primitives.base import Primitive
 from joltkit.verify.drc_klayout import run_klayout_drc
 from joltkit.verify.layout_checks import check_guard_rings
 from joltkit.verify.lvs import run_lvs
-from joltkit.verify.magic import run_magic_drc
+from joltkit.verify.magic import extract, run_magic_drc
 
 
 def signoff_cell(prim: Primitive, outdir: Path) -> dict:
@@ -20,6 +20,9 @@ def signoff_cell(prim: Primitive, outdir: Path) -> dict:
     mg = run_magic_drc(gds, prim.name, folder / "drc")
     lvs = run_lvs(gds, prim.name, spice, folder / "lvs")
     ring = check_guard_rings(prim.cell)
+    t_pex = time.monotonic()
+    pex = extract(gds, prim.name, folder / "pex", mode="pex", pins=prim.pins)
+    elements = [ln[0] for ln in pex.read_text().splitlines() if ln[:1] in ("R", "C", "X")]
     rec = {
         "cell": prim.name,
         "params": prim.params,
@@ -31,9 +34,11 @@ def signoff_cell(prim: Primitive, outdir: Path) -> dict:
         "magic_drc_rules": mg.per_rule,
         "lvs": lvs.verdict,
         "lvs_report": str(lvs.report),
+        "pex": {"netlist": str(pex), "resistors": elements.count("R"), "capacitors": elements.count("C")},
         "guard_rings": "ok" if ring.clean else "; ".join(ring.locations),
         "seconds": {"klayout_drc": round(kl.seconds, 2), "magic_drc": round(mg.seconds, 2),
-                    "lvs": round(lvs.seconds, 2), "total": round(time.monotonic() - t0, 2)},
+                    "lvs": round(lvs.seconds, 2),
+                    "pex": round(time.monotonic() - t_pex, 2), "total": round(time.monotonic() - t0, 2)},
     }
     rec["clean"] = kl.clean and mg.clean and lvs.clean and ring.clean
     return rec

@@ -2,7 +2,6 @@
 from __future__ import annotations
 
 import math
-import shutil
 from pathlib import Path
 
 import pytest
@@ -12,14 +11,7 @@ from joltkit.sim import ngspice as ng
 from joltkit.tools import ToolError
 
 
-def _have_ngspice_and_kit() -> bool:
-    try:
-        return shutil.which("ngspice") is not None and sky130.paths()["spice_lib"].is_file()
-    except RuntimeError:
-        return False
-
-
-pytestmark = pytest.mark.skipif(not _have_ngspice_and_kit(), reason="ngspice or the sky130A kit is missing")
+pytestmark = pytest.mark.tools
 
 # One 5 V nfet biased at VGS = VDS = 1.8 V; drain current flows out of VD's + terminal, hence -i(VD).
 NFET = """VG g 0 1.8

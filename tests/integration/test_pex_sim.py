@@ -1,0 +1,32 @@
+"""Magic's R+C extraction gives a netlist ngspice runs as it is, with the reference's port order, and its
+parasitic resistance shows in the drain current."""
+import pytest
+
+from joltkit.primitives import mos_in_ring
+from joltkit.sim import ngspice as ng
+from joltkit.verify.magic import extract
+
+pytestmark = pytest.mark.tools
+
+BENCH = {  # a saturated device: gate and drain at the supply's 1.8 V from the source
+    "nfet": "VG g 0 1.8\nVD d 0 1.8\nX1 d g 0 0 {cell}\n",
+    "pfet": "VG g 0 0\nVD d 0 0\nVS s 0 1.8\nX1 d g s s {cell}\n",
+}
+
+
+@pytest.mark.parametrize("mos", ["nfet", "pfet"])
+def test_pex_netlist_simulates(mos, build):
+    p = mos_in_ring(mos, 5.0, 1.0, 2)
+    gds, ref = p.write(build / mos)
+    pex = extract(gds, p.name, build / mos / "pex", mode="pex", pins=p.pins)
+    text = pex.read_text()
+    assert f".subckt {p.name} D G S B" in text
+    assert sum(ln.startswith("R") for ln in text.splitlines()) > 0
+    assert sum(ln.startswith("C") for ln in text.splitlines()) > 0
+    ids = {}
+    for tag, net in (("ref", ref), ("pex", pex)):
+        deck = ng.write_deck(build / mos / f"sim_{tag}", f".include {net}\n" + BENCH[mos].format(cell=p.name),
+                             control="op", measures={"id": "abs(i(VD))"})
+        ids[tag] = ng.run(deck)["id"]
+    # series resistance of the extracted wiring lowers the current, by a few per cent
+    assert 0.85 * ids["ref"] < ids["pex"] < 0.999 * ids["ref"], ids

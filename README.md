@@ -1,0 +1,61 @@
+# joltkit
+
+Reusable SKY130 layout primitives, and the analog blocks built from them (a micropower LDO, a 2x charge
+pump), each signed off in two DRC engines, netgen LVS and post-layout simulation.
+
+On a fresh machine these two commands are the whole set-up:
+
+```sh
+make signoff   # build and sign off every block and primitive: DRC (KLayout + Magic), LVS, PEX, spec table
+make test      # the test suite CI runs (unit tests and tests that run the real tools)
+```
+
+The first target that needs Python creates `.venv` (Python >= 3.11) and installs joltkit and the Python
+packages it imports (klayout, numpy, scipy, pytest, pyyaml, matplotlib) **from PyPI**. `make help` lists
+every target. Everything generated goes to `build/` (git-ignored).
+
+## What the machine must provide
+
+These are not installed by the project; `make check-tools` checks them and names whatever is missing:
+
+| what | used for |
+|---|---|
+| `magic` (8.3) | device generators, Magic DRC `drc(full)`, extraction for LVS and PEX |
+| `netgen` (1.5) | LVS with the kit's `sky130A_setup.tcl` |
+| `klayout` (0.30) | DRC with the kit's `sky130A_mr.drc` (feol, beol, offgrid, floating_met on) |
+| `ngspice` (45) | simulation with `libs.tech/combined/sky130.lib.spice` |
+| `xschem` | schematics and their netlists |
+| `$PDK_ROOT/sky130A` | the open_pdks sky130A kit; its files are read where they lie, never copied here |
+
+## Status
+
+The state of each block and primitive is the table `make signoff` prints; the records behind it are in
+`build/primitives/summary.json`. Built so far: the flow (Magic devices, klayout.db layout helpers, both DRC
+engines, netgen LVS, Magic R+C extraction, ngspice runner with corners and seeded mismatch Monte Carlo) and
+the first primitive, guard rings (P+ tap ring in substrate, N+ tap ring in N-well, and a 5 V MOSFET inside
+the ring of its type). The LDO and the charge pump are in the issues, not yet here.
+
+## Layout of the repository
+
+```
+joltkit/pdk/         layers, design rules, kit paths (one table)
+joltkit/devices/     Magic generator driver (gencell.tcl); device GDS cached in build/devices/
+joltkit/layout/      shapes, via stacks, routes, pins, placement, repeatable GDS output
+joltkit/primitives/  guard_ring.py, ... : each returns the layout cell and its reference netlist
+joltkit/verify/      KLayout DRC, Magic DRC, Magic extraction, netgen LVS, guard-ring check, mutations
+joltkit/sim/         ngspice decks, corners, parallel points, seeded Monte Carlo, SI formatting
+joltkit/gallery.py   the primitive gallery (make primitives)
+joltkit/signoff.py   the sign-off table (make signoff)
+tests/unit/          no tools; tests/integration/ runs the tools (pytest -m tools); tests/cases/ our inputs
+```
+
+## Using a primitive
+
+```python
+from joltkit.primitives import mos_in_ring
+p = mos_in_ring("pfet", w=5.0, l=1.0, nf=2)   # layout cell + reference netlist from the same values
+gds, spice = p.write("build/mine")              # <cell>.gds and <cell>.spice (.subckt <cell> D G S B)
+```
+
+Bad values raise `ValueError` naming the value and the allowed range; a missing tool or PDK raises
+`joltkit.tools.ToolError` naming it (and the log, when a tool ran and failed).
