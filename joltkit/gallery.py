@@ -1,4 +1,4 @@
-"""The primitive gallery: every primitive instance joltkit signs off on its own.
+"""The primitive gallery: every primitive instance joltkit signs off on its own (tests/cases/gallery.yaml).
 
 `python -m joltkit.gallery [--jobs N] [--only SUBSTRING]` writes build/primitives/<cell>/<cell>.{gds,spice},
 the DRC/LVS reports beside them, and build/primitives/summary.json.
@@ -12,27 +12,38 @@ import sys
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
-from typing import Callable
+
+import yaml
 
 from joltkit import tools
-from joltkit.primitives import Primitive, guard_ring, mos_in_ring
+from joltkit.primitives import BUILDERS
 
-# (builder, kwargs): each entry is one cell of the gallery.
-GALLERY: list[tuple[Callable[..., Primitive], dict]] = [
-    (guard_ring, dict(kind="p", width=5.0, height=5.0)),
-    (guard_ring, dict(kind="n", width=8.0, height=4.0)),
-    (mos_in_ring, dict(mos="nfet", w=5.0, l=1.0, nf=2)),
-    (mos_in_ring, dict(mos="pfet", w=5.0, l=1.0, nf=2)),
-    (mos_in_ring, dict(mos="nfet", w=1.0, l=0.5, nf=1)),
-    (mos_in_ring, dict(mos="pfet", w=10.0, l=2.0, nf=4)),
-]
+GALLERY_FILE = Path(__file__).resolve().parent.parent / "tests" / "cases" / "gallery.yaml"
+
+
+def load_gallery(path: Path = GALLERY_FILE) -> list[dict]:
+    """Gallery entries {builder, size, params}; unknown builders are refused by name."""
+    entries = yaml.safe_load(Path(path).read_text()) or []
+    for e in entries:
+        if e.get("builder") not in BUILDERS:
+            raise ValueError(f"{path}: unknown builder {e.get('builder')!r}; known: {', '.join(BUILDERS)}")
+    return entries
+
+
+GALLERY = load_gallery()
 
 
 def _one(index: int, outdir: str) -> dict:
     from joltkit.verify.signoff import signoff_cell
 
-    builder, kwargs = GALLERY[index]
-    return signoff_cell(builder(**kwargs), Path(outdir))
+    entry = GALLERY[index]
+    t0 = time.monotonic()
+    prim = BUILDERS[entry["builder"]](**entry["params"])
+    draw = time.monotonic() - t0
+    rec = signoff_cell(prim, Path(outdir))
+    rec["builder"], rec["size"] = entry["builder"], entry.get("size", "")
+    rec["seconds"]["draw"] = round(draw, 2)
+    return rec
 
 
 def build_gallery(outdir: Path | None = None, jobs: int | None = None, only: str | None = None) -> list[dict]:
@@ -40,7 +51,7 @@ def build_gallery(outdir: Path | None = None, jobs: int | None = None, only: str
     tools.check_requirements()
     outdir = Path(outdir or tools.build_dir() / "primitives").resolve()
     outdir.mkdir(parents=True, exist_ok=True)
-    picks = [i for i, (b, kw) in enumerate(GALLERY) if not only or only in f"{b.__name__} {kw}"]
+    picks = [i for i, e in enumerate(GALLERY) if not only or only in f"{e['builder']} {e['params']}"]
     jobs = jobs or min(2, os.cpu_count() or 1)
     records: dict[int, dict] = {}
     t0 = time.monotonic()

@@ -212,3 +212,44 @@ def write_gds(layout: db.Layout, cell: db.Cell, path: Path) -> Path:
         if os.path.exists(tmp):
             os.unlink(tmp)
     return path
+
+
+def cell_box(cell: db.Cell) -> Box:
+    """Bounding box (um) of everything in a cell."""
+    b = cell.bbox()
+    d = sky130.DBU_UM
+    return Box(round(b.left * d, 4), round(b.bottom * d, 4), round(b.right * d, 4), round(b.top * d, 4))
+
+
+def place_at(parent: db.Cell, child: db.Cell, x: float = 0.0, y: float = 0.0, anchor: str = "ll") -> Box:
+    """Place `child` so that its bounding-box corner `anchor` (ll, lr, ul, ur, or c for centre) lands on
+    (x, y); returns the placed bounding box (um)."""
+    b = cell_box(child)
+    ax = {"l": b.x1, "r": b.x2, "c": b.cx}
+    ay = {"l": b.y1, "u": b.y2, "c": b.cy}
+    if anchor == "c":
+        ox, oy = snap(x - b.cx), snap(y - b.cy)
+    elif len(anchor) == 2 and anchor[0] in "lu" and anchor[1] in "lr":
+        ox, oy = snap(x - ax[anchor[1]]), snap(y - ay[anchor[0]])
+    else:
+        raise ValueError(f"anchor {anchor!r}: allowed ll, lr, ul, ur, c")
+    place(parent, child, ox, oy)
+    return Box(b.x1 + ox, b.y1 + oy, b.x2 + ox, b.y2 + oy)
+
+
+def abut(parent: db.Cell, child: db.Cell, neighbour: Box, side: str = "right", gap: float = 0.0,
+         align: str = "bottom") -> Box:
+    """Place `child` beside the placed box `neighbour` on `side` (right, left, above, below), `gap` um
+    away, aligned on `align` (bottom/top/centre for right/left; left/right/centre for above/below)."""
+    b = cell_box(child)
+    if side in ("right", "left"):
+        x = neighbour.x2 + gap if side == "right" else neighbour.x1 - gap - b.w
+        y = {"bottom": neighbour.y1, "top": neighbour.y2 - b.h, "centre": neighbour.cy - b.h / 2}.get(align)
+    elif side in ("above", "below"):
+        y = neighbour.y2 + gap if side == "above" else neighbour.y1 - gap - b.h
+        x = {"left": neighbour.x1, "right": neighbour.x2 - b.w, "centre": neighbour.cx - b.w / 2}.get(align)
+    else:
+        raise ValueError(f"side {side!r}: allowed right, left, above, below")
+    if x is None or y is None:
+        raise ValueError(f"align {align!r} does not go with side {side!r}")
+    return place_at(parent, child, snap(x), snap(y), "ll")

@@ -3,7 +3,7 @@ each caught by the check meant for them."""
 import pytest
 
 from joltkit.gallery import GALLERY
-from joltkit.primitives import mos_in_ring
+from joltkit.primitives import BUILDERS, mos_in_ring
 from joltkit.verify import mutate
 from joltkit.verify.drc_klayout import run_klayout_drc
 from joltkit.verify.layout_checks import check_guard_rings
@@ -14,9 +14,12 @@ from joltkit.verify.signoff import signoff_cell
 pytestmark = pytest.mark.tools
 
 
-@pytest.mark.parametrize("builder, kwargs", GALLERY, ids=[f"{b.__name__}-{kw}" for b, kw in GALLERY])
-def test_gallery_cell_clean(builder, kwargs, build):
-    rec = signoff_cell(builder(**kwargs), build / "primitives")
+RINGS = [e for e in GALLERY if e["builder"] in ("guard_ring", "mos_in_ring")]
+
+
+@pytest.mark.parametrize("entry", RINGS, ids=[f"{e['builder']}-{e['size']}-{e['params']}" for e in RINGS])
+def test_gallery_cell_clean(entry, build):
+    rec = signoff_cell(BUILDERS[entry["builder"]](**entry["params"]), build / "primitives")
     assert rec["klayout_drc"] == 0, rec["klayout_drc_rules"]
     assert rec["magic_drc"] == 0, rec["magic_drc_rules"]
     assert rec["lvs"] == "match", rec["lvs_report"]

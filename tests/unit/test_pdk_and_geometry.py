@@ -87,3 +87,21 @@ def test_gds_output_is_byte_identical(tmp_path):
 
     assert make(tmp_path / "a.gds") == make(tmp_path / "b.gds")
     assert not list(tmp_path.glob("*.gds.*")), "temporary files left behind"
+
+
+def test_abut_and_align():
+    from joltkit.layout import abut, cell_box, place_at
+
+    ly = new_layout()
+    top, a, b = ly.create_cell("top"), ly.create_cell("a"), ly.create_cell("b")
+    rect(a, "met1", (0, 0, 2, 1))
+    rect(b, "met1", (-1, -1, 0, 2))  # origin not at its lower-left corner
+    pa = place_at(top, a, 10, 10, "ll")
+    assert pa == Box(10, 10, 12, 11)
+    pb = abut(top, b, pa, "right", gap=0.5, align="bottom")
+    assert pb == Box(12.5, 10, 13.5, 13)
+    pc = abut(top, b, pa, "above", align="centre")
+    assert pc == Box(10.5, 11, 11.5, 14)
+    assert cell_box(top) == Box(10, 10, 13.5, 14)
+    with pytest.raises(ValueError, match="side 'up'"):
+        abut(top, b, pa, "up")
