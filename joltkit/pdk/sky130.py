@@ -80,6 +80,14 @@ RULES: dict[str, float] = {
     "nwell.space_hv": 2.0,  # hv nwell to nwell spacing (nwell.2b)
     "hvi.enc_nwell": 0.0,
     "hvi.enc_ptap_ring": 0.185,  # hvi around a p-tap guard ring (as Magic's generators draw it)
+    "difftap.space": 0.27,  # difftap.3: diff/tap to diff/tap spacing (LV; a p-tap ring beside a pnp array)
+    "nwell.space": 1.27,  # nwell.2a: nwell to nwell spacing (LV); pnp_05v5 base wells in an array
+    # PNP arrays (pnp_05v5): layout choices built on the rules above
+    "pnp_array.ring_gap": 0.20,  # array edge to guard-ring tap: 0.13 unit margin + 0.20 >= difftap.3 0.27
+    "pnp_array.route_width": 0.50,  # emitter / base routes on met2 and met3 (>= met3.width 0.30)
+    "pnp_array.via_pad": 0.80,  # square via-stack pad on an emitter (met1 pad is 3.05 um)
+    "pnp_array.strap_width": 1.00,  # met1 base straps between units and li1 collector bridges
+    "pnp_array.pin_length": 0.50,  # escape wires run this far past the guard ring; the pin is that end
     # contacts
     "licon.size": 0.17,
     "licon.space": 0.17,
@@ -97,6 +105,19 @@ RULES: dict[str, float] = {
     "met4.space": 0.30,
     "ring.met1_width": 0.29,  # met1 over a guard ring stripe
     "ring.li1_width": 0.17,
+    # resistor and MiM arrays (res_array.py, mim_array.py)
+    "poly.res_space": 0.48,  # poly.9: poly resistor to poly / diff / tap spacing (units side by side, ring)
+    "capm.bottom_space": 1.2,  # capm.2b / capm.2b_a: MiM bottom plate (capm + 0.14) to other bottom plate / met3
+    "capm.enc_met3": 0.14,  # capm.3: met3 enclosure of capm (the bottom-plate region capm.2b measures from)
+    "capm.space_met3": 0.5,  # capm.11: capm to met3 that does not overlap capm
+    "res_array.pin_length": 0.50,  # resistor-array pin tracks run this far past the guard ring
+    # MOS arrays (mirrors, differential pairs): layout choices built on the rules above
+    "mos_array.diff_gap": 0.60,  # unit-to-unit diffusion gap: hv diff spacing 0.3 + room for via pads
+    "mos_array.track_pitch": 0.50,  # met2 track pitch: 0.32 via pad + 0.14 met2 space, with via2 pad clearance
+    "mos_array.track_width": 0.32,  # met2 track = via pad (0.15 via + 2 x 0.085 enclosure)
+    "mos_array.bus_pitch": 0.70,  # met3 bus pitch: 0.37 via2 pad + 0.30 met3 space
+    "mos_array.bus_width": 0.37,  # met3 bus = via2 pad (0.2 via2 + 2 x 0.085)
+    "mos_array.bus_clear": 0.60,  # ring outer edge to the nearest bus centre
 }
 
 CUTS: dict[str, CutRule] = {

@@ -2,12 +2,16 @@
 from typing import Callable
 
 from joltkit.primitives.base import Primitive
+from joltkit.primitives.diffpair import diff_pair
 from joltkit.primitives.guard_ring import draw_guard_ring, guard_ring, mos_in_ring
+from joltkit.primitives.mirror import current_mirror
 
 # name -> builder, for the gallery (tests/cases/gallery.yaml) and scripts
 BUILDERS: dict[str, Callable[..., Primitive]] = {
     "guard_ring": guard_ring,
     "mos_in_ring": mos_in_ring,
+    "current_mirror": current_mirror,
+    "diff_pair": diff_pair,
 }
 
-__all__ = ["BUILDERS", "Primitive", "draw_guard_ring", "guard_ring", "mos_in_ring"]
+__all__ = ["BUILDERS", "Primitive", "current_mirror", "diff_pair", "draw_guard_ring", "guard_ring", "mos_in_ring"]

@@ -7,3 +7,9 @@
 - {builder: mos_in_ring, size: typical, params: {mos: nfet, w: 5.0, l: 1.0, nf: 2}}
 - {builder: mos_in_ring, size: typical, params: {mos: pfet, w: 5.0, l: 1.0, nf: 2}}
 - {builder: mos_in_ring, size: large, params: {mos: pfet, w: 20.0, l: 0.5, nf: 16}}
+- {builder: current_mirror, size: small, params: {mos: nfet, w: 2.0, l: 2.0, ratios: [1, 1], units: 2, rows: 1, n_dummy: 1}}
+- {builder: current_mirror, size: typical, params: {mos: pfet, w: 3.0, l: 1.0, ratios: [1, 2, 4], units: 2, rows: 2, n_dummy: 1}}
+- {builder: current_mirror, size: large, params: {mos: nfet, w: 4.0, l: 4.0, ratios: [1, 8], units: 2, rows: 2, n_dummy: 2}}
+- {builder: diff_pair, size: small, params: {mos: nfet, w: 2.0, l: 1.0, units: 2, rows: 2, n_dummy: 1}}
+- {builder: diff_pair, size: typical, params: {mos: pfet, w: 4.0, l: 2.0, units: 4, rows: 2, n_dummy: 1}}
+- {builder: diff_pair, size: large, params: {mos: nfet, w: 8.0, l: 1.0, units: 8, rows: 4, n_dummy: 2}}
