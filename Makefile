@@ -7,7 +7,7 @@ PY     := $(VENV)/bin/python
 STAMP  := $(VENV)/.joltkit-installed
 JOBS   ?= 2
 
-.PHONY: help setup check-tools primitives signoff test test-fast clean
+.PHONY: help setup check-tools primitives docs signoff test test-fast clean
 
 help:  ## list the targets
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 16
@@ -26,6 +26,9 @@ check-tools: $(STAMP)  ## check magic, netgen, klayout, ngspice, xschem and $PDK
 
 primitives: check-tools  ## draw and check every gallery primitive -> build/primitives/summary.json
 	$(PY) -m joltkit.gallery --jobs $(JOBS)
+
+docs: primitives  ## regenerate docs/primitives.md and its PNGs from the built gallery
+	$(PY) -m joltkit.docs
 
 signoff: check-tools  ## build every block and primitive, run DRC/LVS/PEX/spec, print one table
 	$(PY) -m joltkit.signoff --jobs $(JOBS)

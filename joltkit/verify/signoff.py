@@ -18,7 +18,9 @@ def signoff_cell(prim: Primitive, outdir: Path) -> dict:
     gds, spice = prim.write(folder)
     kl = run_klayout_drc(gds, prim.name, folder / "drc")
     mg = run_magic_drc(gds, prim.name, folder / "drc")
-    lvs = run_lvs(gds, prim.name, spice, folder / "lvs")
+    t_lvs = time.monotonic()
+    lvs = run_lvs(gds, prim.name, spice, folder / "lvs")  # Magic extraction + netgen
+    t_lvs = time.monotonic() - t_lvs
     ring = check_guard_rings(prim.cell)
     t_pex = time.monotonic()
     pex = extract(gds, prim.name, folder / "pex", mode="pex", pins=prim.pins)
@@ -37,7 +39,7 @@ def signoff_cell(prim: Primitive, outdir: Path) -> dict:
         "pex": {"netlist": str(pex), "resistors": elements.count("R"), "capacitors": elements.count("C")},
         "guard_rings": "ok" if ring.clean else "; ".join(ring.locations),
         "seconds": {"klayout_drc": round(kl.seconds, 2), "magic_drc": round(mg.seconds, 2),
-                    "lvs": round(lvs.seconds, 2),
+                    "lvs": round(t_lvs, 2),
                     "pex": round(time.monotonic() - t_pex, 2), "total": round(time.monotonic() - t0, 2)},
     }
     rec["clean"] = kl.clean and mg.clean and lvs.clean and ring.clean
