@@ -88,6 +88,16 @@ def draw_guard_ring(cell: db.Cell, kind: RingKind, inner: Box) -> Box:
     return outer
 
 
+def ring_box_around(cell: db.Cell) -> Box:
+    """The box a guard ring must enclose around the MOS devices in `cell`: the diffusion grown by
+    tap.ring_to_diff and the poly / li1 / met1 / licon grown by tap.ring_to_conductor, whichever is larger."""
+    diff = bbox_of(cell, ["diff"])
+    core = bbox_of(cell, ["poly", "li1", "met1", "licon"])
+    d, c = R["tap.ring_to_diff"], R["tap.ring_to_conductor"]
+    return Box(snap(min(diff.x1 - d, core.x1 - c)), snap(min(diff.y1 - d, core.y1 - c)),
+               snap(max(diff.x2 + d, core.x2 + c)), snap(max(diff.y2 + d, core.y2 + c)))
+
+
 def ring_name(kind: RingKind, width: float, height: float) -> str:
     return f"jk_{kind}ring_{fmt(width)}x{fmt(height)}"
 
@@ -171,11 +181,7 @@ def mos_in_ring(mos: MosType = "nfet", w: float = 5.0, l: float = 1.0, nf: int =
         pin(cell, "met2", b, role)
     pin(cell, "met1", g, "G")
     kind: RingKind = "p" if mos == "nfet" else "n"
-    core = bbox_of(dev, ["poly", "li1", "met1", "licon"])
-    inner = Box(snap(min(diff.x1 - R["tap.ring_to_diff"], core.x1 - R["tap.ring_to_conductor"])),
-                snap(min(diff.y1 - R["tap.ring_to_diff"], core.y1 - R["tap.ring_to_conductor"])),
-                snap(max(diff.x2 + R["tap.ring_to_diff"], core.x2 + R["tap.ring_to_conductor"])),
-                snap(max(diff.y2 + R["tap.ring_to_diff"], core.y2 + R["tap.ring_to_conductor"])))
+    inner = ring_box_around(dev)
     outer = draw_guard_ring(cell, kind, inner)
     t = R["tap.ring_width"]
     dm = snap((t - R["ring.met1_width"]) / 2)

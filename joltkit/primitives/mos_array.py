@@ -31,7 +31,7 @@ from joltkit.devices import DEVICES, device_cell
 from joltkit.layout import Box, bbox_of, region, rect, pin, snap, via_stack, new_layout
 from joltkit.pdk import sky130
 from joltkit.primitives.base import Primitive, fmt
-from joltkit.primitives.guard_ring import draw_guard_ring
+from joltkit.primitives.guard_ring import draw_guard_ring, ring_box_around
 
 R = sky130.RULES
 DUMMY = "dummy"
@@ -250,12 +250,7 @@ def draw_mos_array(name: str, mos: MosType, w: float, l: float, grid: list[list[
 
     # guard ring around all units
     kind = "p" if mos == "nfet" else "n"
-    allunits = bbox_of(top, ["diff"])
-    cond = bbox_of(top, ["poly", "li1", "met1", "licon"])
-    inner = Box(snap(min(allunits.x1 - R["tap.ring_to_diff"], cond.x1 - R["tap.ring_to_conductor"])),
-                snap(min(allunits.y1 - R["tap.ring_to_diff"], cond.y1 - R["tap.ring_to_conductor"])),
-                snap(max(allunits.x2 + R["tap.ring_to_diff"], cond.x2 + R["tap.ring_to_conductor"])),
-                snap(max(allunits.y2 + R["tap.ring_to_diff"], cond.y2 + R["tap.ring_to_conductor"])))
+    inner = ring_box_around(top)
     outer = draw_guard_ring(top, kind, inner)
 
     # tracks and buses: one met3 bus per net, left of the ring, joining that net's tracks in every row
