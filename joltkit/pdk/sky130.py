@@ -50,6 +50,7 @@ LAYERS: dict[str, tuple[int, int]] = {
     "met4_label": (71, 5),
     "met4_pin": (71, 16),
     "capm": (89, 44),
+    "urpm": (79, 20),  # ultra-high-resistance poly marker (res_xhigh_po)
     "prboundary": (235, 4),
 }
 
@@ -110,6 +111,7 @@ RULES: dict[str, float] = {
     "capm.bottom_space": 1.2,  # capm.2b / capm.2b_a: MiM bottom plate (capm + 0.14) to other bottom plate / met3
     "capm.enc_met3": 0.14,  # capm.3: met3 enclosure of capm (the bottom-plate region capm.2b measures from)
     "capm.space_met3": 0.5,  # capm.11: capm to met3 that does not overlap capm
+    "met3.area": 0.24,  # m3.6: minimum met3 area (isolated via pads)
     "res_array.pin_length": 0.50,  # resistor-array pin tracks run this far past the guard ring
     # MOS arrays (mirrors, differential pairs): layout choices built on the rules above
     "mos_array.diff_gap": 0.60,  # unit-to-unit diffusion gap: hv diff spacing 0.3 + room for via pads

@@ -5,6 +5,7 @@ from joltkit.primitives.base import Primitive
 from joltkit.primitives.diffpair import diff_pair
 from joltkit.primitives.guard_ring import draw_guard_ring, guard_ring, mos_in_ring
 from joltkit.primitives.mirror import current_mirror
+from joltkit.primitives.pnp_array import pnp_array
 
 # name -> builder, for the gallery (tests/cases/gallery.yaml) and scripts
 BUILDERS: dict[str, Callable[..., Primitive]] = {
@@ -12,6 +13,7 @@ BUILDERS: dict[str, Callable[..., Primitive]] = {
     "mos_in_ring": mos_in_ring,
     "current_mirror": current_mirror,
     "diff_pair": diff_pair,
+    "pnp_array": pnp_array,
 }
 
-__all__ = ["BUILDERS", "Primitive", "current_mirror", "diff_pair", "draw_guard_ring", "guard_ring", "mos_in_ring"]
+__all__ = ["BUILDERS", "Primitive", "current_mirror", "diff_pair", "draw_guard_ring", "guard_ring", "mos_in_ring", "pnp_array"]

@@ -42,8 +42,12 @@ def _stripes(inner: Box, t: float) -> list[Box]:
             Box(inner.x1, o.y1, inner.x2, inner.y1), Box(inner.x1, inner.y2, inner.x2, o.y2)]
 
 
-def draw_guard_ring(cell: db.Cell, kind: RingKind, inner: Box) -> Box:
-    """Draw a guard ring of `kind` around `inner` (um) into `cell`; returns the ring's outer box."""
+def draw_guard_ring(cell: db.Cell, kind: RingKind, inner: Box, hv: bool = True) -> Box:
+    """Draw a guard ring of `kind` around `inner` (um) into `cell`; returns the ring's outer box.
+
+    hv: cover ring and box with hvi (5 V devices inside); False for low-voltage contents such as the
+    pnp_05v5 array, whose 1.27 um well spacing is legal only outside hvi.
+    """
     _check_kind(kind)
     inner = Box(*inner)
     for v in inner:
@@ -82,8 +86,9 @@ def draw_guard_ring(cell: db.Cell, kind: RingKind, inner: Box) -> Box:
     if kind == "n":
         well = outer.grow(R["nwell.enc_ntap_hv"])
         rect(cell, "nwell", well)
-        rect(cell, "hvi", well.grow(R["hvi.enc_nwell"]))
-    else:
+        if hv:
+            rect(cell, "hvi", well.grow(R["hvi.enc_nwell"]))
+    elif hv:
         rect(cell, "hvi", outer.grow(R["hvi.enc_ptap_ring"]))
     return outer
 

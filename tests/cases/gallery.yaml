@@ -13,3 +13,6 @@
 - {builder: diff_pair, size: small, params: {mos: nfet, w: 2.0, l: 1.0, units: 2, rows: 2, n_dummy: 1}}
 - {builder: diff_pair, size: typical, params: {mos: pfet, w: 4.0, l: 2.0, units: 4, rows: 2, n_dummy: 1}}
 - {builder: diff_pair, size: large, params: {mos: nfet, w: 8.0, l: 1.0, units: 8, rows: 4, n_dummy: 2}}
+- {builder: pnp_array, size: small, params: {nx: 3, ny: 3, dummies: false}}
+- {builder: pnp_array, size: typical, params: {nx: 3, ny: 3, dummies: true}}
+- {builder: pnp_array, size: large, params: {nx: 5, ny: 5, dummies: true}}
