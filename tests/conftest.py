@@ -1,10 +1,10 @@
-import shutil
+from pathlib import Path
 
 import pytest
 
 from joltkit.tools import missing_requirements
 
-CASES = __import__("pathlib").Path(__file__).parent / "cases"
+CASES = Path(__file__).parent / "cases"
 
 
 @pytest.fixture
@@ -12,13 +12,14 @@ def cases():
     return CASES
 
 
-def pytest_collection_modifyitems(config, items):
-    """Tool tests need the EDA tools and the PDK; without them they fail loudly, not skip."""
-    missing = missing_requirements()
-    if missing:
-        for item in items:
-            if "tools" in item.keywords:
-                item.add_marker(pytest.mark.xfail(reason=f"missing: {missing}", run=False, strict=True))
+@pytest.fixture(autouse=True)
+def _tools_present(request):
+    """A test marked `tools` fails at once, naming what is missing, when the EDA tools or the PDK are absent
+    (never a silent skip)."""
+    if request.node.get_closest_marker("tools"):
+        missing = missing_requirements()
+        if missing:
+            pytest.fail(f"this test runs the EDA tools; missing: {'; '.join(missing)}", pytrace=False)
 
 
 @pytest.fixture
