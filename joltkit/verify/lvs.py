@@ -6,7 +6,7 @@ from pathlib import Path
 
 from joltkit import tools
 from joltkit.pdk import sky130
-from joltkit.verify.magic import extract
+from joltkit.verify.magic import extract, subckt_ports
 from joltkit.verify.result import LvsResult
 
 _COUNT = re.compile(r"Number of (devices|nets):\s*(\d+)[^|]*\|\s*Number of \1:\s*(\d+)")
@@ -31,10 +31,11 @@ def parse_netgen_report(text: str, top: str) -> dict:
 
 
 def subckt_pins(spice_text: str, name: str) -> list[str]:
-    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", spice_text, flags=re.M | re.I)
-    if not m:
+    """Port names of `.subckt name` (following '+' continuation lines); ValueError if it is absent."""
+    pins = subckt_ports(spice_text, name)
+    if not pins:
         raise ValueError(f"no .subckt {name} in netlist")
-    return m.group(1).split()
+    return pins
 
 
 def run_netgen(layout_spice: Path, ref_spice: Path, top: str, outdir: Path) -> LvsResult:

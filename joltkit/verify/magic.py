@@ -54,17 +54,23 @@ def run_magic_drc(gds: Path, top: str, outdir: Path) -> DrcResult:
     return DrcResult("magic", top, sum(counts.values()), counts, log, res.seconds)
 
 
+def _subckt_header(text: str, top: str) -> re.Match | None:
+    """The `.subckt top ...` line, with any '+' continuation lines (Magic wraps long port lists)."""
+    return re.search(rf"^\.subckt\s+{re.escape(top)}\b(.*(?:\n\+.*)*)$", text, flags=re.M | re.I)
+
+
 def subckt_ports(text: str, top: str) -> list[str]:
-    m = re.search(rf"^\.subckt {re.escape(top)}\b(.*)$", text, flags=re.M)
-    return m.group(1).split() if m else []
+    """Port names of subcircuit `top` in `text` ([] if it is not there)."""
+    m = _subckt_header(text, top)
+    return m.group(1).replace("\n+", " ").split() if m else []
 
 
 def order_ports(text: str, top: str, pins: list[str]) -> str:
     """Rewrite the `.subckt top ...` line with its ports in `pins` order (same names, none missing)."""
-    m = re.search(rf"^\.subckt {re.escape(top)}\b(.*)$", text, flags=re.M)
+    m = _subckt_header(text, top)
     if not m:
         raise ValueError(f"no .subckt {top} in the extracted netlist")
-    have = m.group(1).split()
+    have = subckt_ports(text, top)
     if sorted(have) != sorted(pins):
         raise ValueError(f"extracted ports {have} are not the expected pins {pins}")
     return text[:m.start()] + f".subckt {top} {' '.join(pins)}" + text[m.end():]

@@ -16,3 +16,10 @@
 - {builder: pnp_array, size: small, params: {nx: 3, ny: 3, dummies: false}}
 - {builder: pnp_array, size: typical, params: {nx: 3, ny: 3, dummies: true}}
 - {builder: pnp_array, size: large, params: {nx: 5, ny: 5, dummies: true}}
+- {builder: res_array, size: small, params: {width: 0.35, length: 5.0, series: [2, 2]}}
+- {builder: res_array, size: typical, params: {width: 0.69, length: 20.0, series: [2, 8], taps: {B: [4]}}}
+- {builder: res_array, size: typical, params: {width: 1.41, length: 10.0, series: [3, 3], parallel: 2}}
+- {builder: res_array, size: large, params: {width: 0.35, length: 40.0, series: [8, 24], dummies: 2, taps: {B: [8, 16]}}}
+- {builder: mim_array, size: small, params: {w: 2.0, l: 2.0, counts: [1, 2]}}
+- {builder: mim_array, size: typical, params: {w: 5.0, l: 5.0, counts: [2, 4]}}
+- {builder: mim_array, size: large, params: {w: 10.0, l: 10.0, counts: [4, 16]}}

@@ -4,6 +4,8 @@ check meant for them."""
 import klayout.db as db
 import pytest
 
+from joltkit.gallery import load_gallery
+
 from joltkit.layout import region
 from joltkit.pdk import sky130
 from joltkit.primitives.pnp_array import pnp_array, pnp_plan
@@ -17,11 +19,7 @@ from joltkit.verify.signoff import signoff_cell
 pytestmark = pytest.mark.tools
 
 # Proposed gallery entries (tests/cases/gallery.yaml, builder "pnp_array"):
-GALLERY = [
-    {"builder": "pnp_array", "size": "small", "params": {"nx": 3, "ny": 3, "dummies": False}},
-    {"builder": "pnp_array", "size": "typical", "params": {"nx": 3, "ny": 3, "dummies": True}},
-    {"builder": "pnp_array", "size": "large", "params": {"nx": 5, "ny": 5, "dummies": True}},
-]
+GALLERY = [e for e in load_gallery() if e["builder"] in ('pnp_array',)]  # tests/cases/gallery.yaml
 
 
 @pytest.mark.parametrize("entry", GALLERY, ids=[f"{e['size']}-{e['params']}" for e in GALLERY])
