@@ -30,10 +30,19 @@ These are not installed by the project; `make check-tools` checks them and names
 ## Status
 
 The state of each block and primitive is the table `make signoff` prints; the records behind it are in
-`build/primitives/summary.json`. Built so far: the flow (Magic devices, klayout.db layout helpers, both DRC
-engines, netgen LVS, Magic R+C extraction, ngspice runner with corners and seeded mismatch Monte Carlo) and
-the first primitive, guard rings (P+ tap ring in substrate, N+ tap ring in N-well, and a 5 V MOSFET inside
-the ring of its type). The LDO and the charge pump are in the issues, not yet here.
+`build/primitives/summary.json`, and `make docs` turns them into [docs/primitives.md](docs/primitives.md)
+with a picture of each primitive. Built so far:
+
+- the flow: Magic devices, klayout.db layout helpers, both DRC engines, netgen LVS, Magic R+C extraction,
+  an ngspice runner with corners, parallel points and seeded mismatch Monte Carlo;
+- the primitives: guard rings (and a 5 V MOSFET in its ring), common-centroid current mirrors and
+  differential pairs with dummies, the 1:8 PNP 3x3 centroid array, unit-resistor arrays, MiM capacitor
+  arrays — 23 gallery cells (`tests/cases/gallery.yaml`), all 0/0 DRC and LVS clean.
+
+The LDO (spec and hand analysis first) and the charge pump are in the issues, not yet here.
+
+Run times seen on this machine: `make primitives` about 1.5 min with 2 jobs; `make test` about 5 min
+(`bash .ci/run` on a clean clone, including the venv install, about 6 min).
 
 ## Layout of the repository
 
@@ -41,11 +50,13 @@ the ring of its type). The LDO and the charge pump are in the issues, not yet he
 joltkit/pdk/         layers, design rules, kit paths (one table)
 joltkit/devices/     Magic generator driver (gencell.tcl); device GDS cached in build/devices/
 joltkit/layout/      shapes, via stacks, routes, pins, placement, repeatable GDS output
-joltkit/primitives/  guard_ring.py, ... : each returns the layout cell and its reference netlist
+joltkit/primitives/  guard_ring, mirror, diffpair (on mos_array), pnp_array, res_array, mim_array:
+                     each returns the layout cell and its reference netlist
 joltkit/verify/      KLayout DRC, Magic DRC, Magic extraction, netgen LVS, guard-ring check, mutations
 joltkit/sim/         ngspice decks, corners, parallel points, seeded Monte Carlo, SI formatting
 joltkit/gallery.py   the primitive gallery (make primitives)
 joltkit/signoff.py   the sign-off table (make signoff)
+joltkit/docs.py      docs/primitives.md and its PNGs (make docs)
 tests/unit/          no tools; tests/integration/ runs the tools (pytest -m tools); tests/cases/ our inputs
 ```
 
