@@ -7,7 +7,7 @@ PY     := $(VENV)/bin/python
 STAMP  := $(VENV)/.joltkit-installed
 JOBS   ?= 2
 
-.PHONY: help setup check-tools primitives docs signoff test test-fast clean
+.PHONY: help setup check-tools primitives docs ldo-hand ldo-spec signoff test test-fast clean
 
 help:  ## list the targets
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 16
@@ -29,6 +29,12 @@ primitives: check-tools  ## draw and check every gallery primitive -> build/prim
 
 docs: primitives  ## regenerate docs/primitives.md and its PNGs from the built gallery
 	$(PY) -m joltkit.docs
+
+ldo-hand: check-tools  ## LDO hand analysis from kit-model runs -> docs/ldo/hand_analysis.md
+	$(PY) -m blocks.ldo.hand --jobs $(JOBS)
+
+ldo-spec: $(STAMP)  ## print the LDO specification table (blocks/ldo/spec.yaml), checked against the report
+	$(PY) -m joltkit.spec.table blocks/ldo/spec.yaml --report docs/ldo/hand_analysis.md
 
 signoff: check-tools  ## build every block and primitive, run DRC/LVS/PEX/spec, print one table
 	$(PY) -m joltkit.signoff --jobs $(JOBS)

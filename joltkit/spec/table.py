@@ -114,7 +114,7 @@ def load(path: str | Path) -> SpecTable:
     """Read and validate a spec file; raises SpecError naming the offending row."""
     path = Path(path)
     try:
-        data = yaml.safe_load(path.read_text())
+        data = yaml.safe_load(path.read_text(encoding="utf-8"))
     except yaml.YAMLError as err:
         raise SpecError(f"{path}: not valid YAML: {err}") from None
     table = parse(data, where=str(path))
@@ -243,7 +243,7 @@ def format_value(value: float | None, unit: str) -> str:
     if value is None or (isinstance(value, float) and math.isnan(value)):
         return ""
     if unit in SI_UNITS:
-        return si(value, unit)
+        return si(value, unit, 4)
     return f"{value:g} {unit}".strip()
 
 
@@ -280,7 +280,7 @@ def main(argv: Iterable[str] | None = None) -> int:
         return 1
     print(format_table(table, markdown=not args.text))
     if args.report:
-        missing = check_refs(table, args.report.read_text())
+        missing = check_refs(table, args.report.read_text(encoding="utf-8"))
         if missing:
             print("refs missing from the report: " + ", ".join(missing), file=sys.stderr)
             return 1

@@ -1,0 +1,1 @@
+"""Analog blocks built from joltkit primitives; one folder per block."""
