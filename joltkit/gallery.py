@@ -48,9 +48,11 @@ def _one(index: int, outdir: str) -> dict:
 
 def build_gallery(outdir: Path | None = None, jobs: int | None = None, only: str | None = None) -> list[dict]:
     """Sign off every gallery cell in parallel; write summary.json; return the records in gallery order."""
-    tools.check_requirements()
     outdir = Path(outdir or tools.build_dir() / "primitives").resolve()
     outdir.mkdir(parents=True, exist_ok=True)
+    summary = outdir / "summary.json"
+    summary.unlink(missing_ok=True)  # a run that stops half-way must not leave the last run's verdicts
+    tools.check_requirements()
     picks = [i for i, e in enumerate(GALLERY) if not only or only in f"{e['builder']} {e['params']}"]
     jobs = jobs or min(2, os.cpu_count() or 1)
     records: dict[int, dict] = {}
@@ -63,7 +65,6 @@ def build_gallery(outdir: Path | None = None, jobs: int | None = None, only: str
             print(f"[{n}/{len(picks)}] {rec['cell']}: klayout {rec['klayout_drc']}, magic {rec['magic_drc']}, "
                   f"lvs {rec['lvs']} ({rec['seconds']['total']:.1f} s)", flush=True)
     ordered = [records[i] for i in picks]
-    summary = outdir / "summary.json"
     tmp = summary.with_suffix(".json.tmp")
     tmp.write_text(json.dumps({"cells": ordered, "seconds": round(time.monotonic() - t0, 1)}, indent=1))
     tmp.replace(summary)

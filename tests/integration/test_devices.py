@@ -66,3 +66,16 @@ def test_missing_pdk_is_named(build, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/nonexistent/pdk")
     with pytest.raises(RuntimeError, match="PDK not found: /nonexistent/pdk/sky130A does not exist"):
         generate_gds("pfet_g5v0d10v5", {"w": 3.5, "l": 0.5})
+
+
+def test_failed_gallery_run_leaves_no_summary(build, monkeypatch):
+    """A tool that crashes mid-run surfaces as ToolError and no summary.json claims a verdict."""
+    from joltkit.gallery import build_gallery
+
+    out = build / "primitives"
+    out.mkdir(parents=True)
+    (out / "summary.json").write_text('{"cells": []}')
+    monkeypatch.setenv("PATH", "/nonexistent")
+    with pytest.raises(tools.ToolError):
+        build_gallery(out, jobs=1, only="guard_ring")
+    assert not (out / "summary.json").exists()
