@@ -98,3 +98,13 @@ def test_diff_pair_drains_symmetric(units, rows):
     st = diff_pair("nfet", 8.0, 1.0, units, rows, 1).params["routing"]
     assert st["DA"] == st["DB"] and st["DA"]["vias"] == units
     assert st["GA"]["vias"] == st["GB"]["vias"] == units
+
+
+def test_same_sources_same_gds_bytes(tmp_path, monkeypatch):
+    """Two builds from scratch (fresh Magic device runs each) give byte-identical GDS and netlists."""
+    outs = []
+    for k in (1, 2):
+        monkeypatch.setenv("JOLTKIT_BUILD", str(tmp_path / f"b{k}"))
+        gds, spice = diff_pair("pfet", 4.0, 1.0, 2, 2, 1).write(tmp_path / f"out{k}")
+        outs.append((gds.read_bytes(), spice.read_text()))
+    assert outs[0] == outs[1]
