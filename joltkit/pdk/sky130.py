@@ -120,6 +120,9 @@ RULES: dict[str, float] = {
     "mos_array.bus_pitch": 0.70,  # met3 bus pitch: 0.37 via2 pad + 0.30 met3 space
     "mos_array.bus_width": 0.37,  # met3 bus = via2 pad (0.2 via2 + 2 x 0.085)
     "mos_array.bus_clear": 0.60,  # ring outer edge to the nearest bus centre
+    "mos_array.gate_track_gap": 0.10,  # extra room between a gate contact row and its met2 gate track
+    "mos_array.bus_overhang": 1.00,  # met3 buses run this far past the top track (pins sit there)
+    "pin.length": 0.40,  # length of a pin shape along its wire (ring pins, bus ends)
 }
 
 CUTS: dict[str, CutRule] = {

@@ -124,7 +124,7 @@ def guard_ring(kind: RingKind = "p", width: float = 5.0, height: float = 5.0) ->
     outer = draw_guard_ring(cell, kind, inner)
     t = R["tap.ring_width"]
     d = snap((t - R["ring.met1_width"]) / 2)
-    pin(cell, "met1", Box(outer.x1 + d, snap(inner.cy) - 0.2, inner.x1 - d, snap(inner.cy) + 0.2), "B")
+    pin(cell, "met1", Box(outer.x1 + d, snap(inner.cy) - R["pin.length"] / 2, inner.x1 - d, snap(inner.cy) + R["pin.length"] / 2), "B")
     return Primitive(name, ly, cell, ["B"], [], dict(kind=kind, width=width, height=height))
 
 
@@ -190,7 +190,7 @@ def mos_in_ring(mos: MosType = "nfet", w: float = 5.0, l: float = 1.0, nf: int =
     outer = draw_guard_ring(cell, kind, inner)
     t = R["tap.ring_width"]
     dm = snap((t - R["ring.met1_width"]) / 2)
-    pin(cell, "met1", Box(outer.x1 + dm, snap(inner.cy) - 0.2, inner.x1 - dm, snap(inner.cy) + 0.2), "B")
+    pin(cell, "met1", Box(outer.x1 + dm, snap(inner.cy) - R["pin.length"] / 2, inner.x1 - dm, snap(inner.cy) + R["pin.length"] / 2), "B")
     cell.flatten(True)
     model = DEVICES[device].gencell
     line = f"XM1 D G S B {model} L={fmt(l).replace('p', '.')} W={w * nf:.4g} nf={nf} m=1"

@@ -176,7 +176,7 @@ def draw_mos_array(name: str, mos: MosType, w: float, l: float, grid: list[list[
     core = bbox_of(unit, ["poly", "li1", "met1", "licon", "diff"])
     pitch_x = snap(diff.w + R["mos_array.diff_gap"])
     # rows: device core, plus a gate-track channel above and below in split mode
-    chan = snap(tw + 2 * R["met2.space"] + 0.1) if gate_mode == "split" else 0.0
+    chan = snap(tw + 2 * R["met2.space"] + R["mos_array.gate_track_gap"]) if gate_mode == "split" else 0.0
     pitch_y = snap(core.h + 2 * chan + R["mos_array.diff_gap"])
 
     units: list[_Unit] = []
@@ -197,8 +197,8 @@ def draw_mos_array(name: str, mos: MosType, w: float, l: float, grid: list[list[
         for k, net in enumerate(tracks):
             track_y[(r, net)] = snap(s_top - tw / 2 - k * tp)
         if gate_mode == "split":
-            track_y[(r, gates[0])] = snap(max(u.pad_top.y2 for u in ru) + R["met2.space"] + tw / 2 + 0.1)
-            track_y[(r, gates[1])] = snap(min(u.pad_bot.y1 for u in ru) - R["met2.space"] - tw / 2 - 0.1)
+            track_y[(r, gates[0])] = snap(max(u.pad_top.y2 for u in ru) + R["met2.space"] + tw / 2 + R["mos_array.gate_track_gap"])
+            track_y[(r, gates[1])] = snap(min(u.pad_bot.y1 for u in ru) - R["met2.space"] - tw / 2 - R["mos_array.gate_track_gap"])
 
     stats: dict[str, dict[str, float]] = {}  # per net: met2 wire length (um) and via1 count
 
@@ -220,7 +220,7 @@ def draw_mos_array(name: str, mos: MosType, w: float, l: float, grid: list[list[
         if u.group == DUMMY:
             # gate to the source stripe: the stripe runs up to the top gate contact, which reaches left to it
             st, pt = u.stripes[0], u.pad_top
-            rect(top, "met1", Box(st.x1, st.y2 - 0.1, st.x2, pt.y2))
+            rect(top, "met1", Box(st.x1, st.y1, st.x2, pt.y2))  # the stripe itself, run up to the contact
             rect(top, "met1", Box(st.x1, pt.y1, pt.x2, pt.y2))
         elif gate_mode == "split":
             g = nets.gate[u.group]
@@ -257,8 +257,8 @@ def draw_mos_array(name: str, mos: MosType, w: float, l: float, grid: list[list[
     bus_nets = list(dict.fromkeys([*tracks, *(gates if gate_mode == "split" else [])]))
     bw = R["mos_array.bus_width"]
     x_right = max(u.stripes[-1].x2 for u in units)
-    y_top = snap(max(y for y in track_y.values()) + 1.0)
-    y_top = max(y_top, snap(outer.y2 + 0.5))
+    y_top = snap(max(y for y in track_y.values()) + R["mos_array.bus_overhang"])
+    y_top = max(y_top, snap(outer.y2 + R["mos_array.bus_overhang"] / 2))
     # every track starts at the outermost bus, so matched nets get equal wire length whatever their bus
     x_left = snap(outer.x1 - R["mos_array.bus_clear"] - (len(bus_nets) - 1) * R["mos_array.bus_pitch"] - bw / 2)
     for k, net in enumerate(bus_nets):
@@ -269,10 +269,10 @@ def draw_mos_array(name: str, mos: MosType, w: float, l: float, grid: list[list[
             via_stack(top, "met2", "met3", Box(snap(bx - bw / 2), snap(y - bw / 2), snap(bx - bw / 2) + bw,
                                                snap(y - bw / 2) + bw))
         rect(top, "met3", Box(snap(bx - bw / 2), snap(min(ys) - bw / 2), snap(bx - bw / 2) + bw, y_top))
-        pin(top, "met3", Box(snap(bx - bw / 2), y_top - 0.6, snap(bx - bw / 2) + bw, y_top), net)
+        pin(top, "met3", Box(snap(bx - bw / 2), y_top - R["pin.length"], snap(bx - bw / 2) + bw, y_top), net)
     dm = snap((R["tap.ring_width"] - R["ring.met1_width"]) / 2)
-    pin(top, "met1", Box(outer.x2 - R["tap.ring_width"] + dm, snap(inner.cy) - 0.2, outer.x2 - dm,
-                         snap(inner.cy) + 0.2), nets.body)
+    pin(top, "met1", Box(outer.x2 - R["tap.ring_width"] + dm, snap(inner.cy) - R["pin.length"] / 2,
+                         outer.x2 - dm, snap(inner.cy) + R["pin.length"] / 2), nets.body)
     top.flatten(True)
 
     model = DEVICES[device].gencell
