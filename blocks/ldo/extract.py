@@ -240,6 +240,37 @@ def pair_mc_job(seeds: Sequence[int], i0: float, geometry: tuple[float, float] =
     return Job(name, body, measures=ms, corner="tt", mc_seeds=list(seeds))
 
 
+def stage1_mc_job(seeds: Sequence[int], i_side: float, pair: tuple[float, float], load: tuple[float, float],
+                  name: str = "stage1_offset_mc", vdd: float = 3.3, vcm: float = 0.6) -> Job:
+    """Input-referred offset of the whole first stage: pfet pair (W, L um) with an ideal tail of 2 i_side
+    from VDD and an nfet current-mirror load (W, L um); seeded mismatch MC at tt_mm.
+
+    An ideal servo moves the second gate until the output sits at the mirror's diode voltage (the
+    balanced point the loop holds); the offset is that gate's distance from the first."""
+    (wp, lp), (wn, ln) = pair, load
+    pdev = f"{PFET} W={wp:g} L={lp:g} nf=1"
+    ndev = f"{NFET} W={wn:g} L={ln:g} nf=1"
+    body = "\n".join([
+        f"VDD vdd 0 {vdd:g}", f"ITAIL vdd s {2 * i_side:g}", f"VCM g1 0 {vcm:g}",
+        f"XM1 d1 g1 s s {pdev}", f"XM2 out g2 s s {pdev}",  # pair nwell tied to its source
+        f"XM3 d1 d1 0 0 {ndev}", f"XM4 out d1 0 0 {ndev}",
+        # servo: out above d1 means M2 carries more than the mirrored M1 current; raising g2 cuts M2 (negative feedback)
+        f"BSERVO g2 0 V=max(0, min({vdd:g}, {vcm:g} + 1e3*(v(out)-v(d1))))",
+        f".nodeset v(g2)={vcm:g} v(s)={vcm + 1.2:g}"])
+    return Job(name, body, measures={"vos": f"v(g2)-{vcm:g}"}, corner="tt", mc_seeds=list(seeds))
+
+
+def nfet_pair_mc_job(seeds: Sequence[int], i0: float, geometry: tuple[float, float], name: str = "nfet_offset_ref",
+                     vdd: float = 3.3, vds: float = 1.0) -> Job:
+    """Offset (delta I / gm) of an nfet pair (W, L um) at `i0` each: seeded mismatch MC at tt_mm."""
+    w, length = geometry
+    dev = f"{NFET} W={w:g} L={length:g} nf=1"
+    body = "\n".join([f"VDD vdd 0 {vdd:g}", f"I0 vdd g {i0:g}", f"XM0 g g 0 0 {dev}",
+                      f"VD1 d1 0 {vds:g}", f"XM1 d1 g 0 0 {dev}", f"VD2 d2 0 {vds:g}", f"XM2 d2 g 0 0 {dev}"])
+    ms = {"vos": f"(i(VD1)-i(VD2))/@m.xm1.m{NFET}[gm]"}
+    return Job(name, body, measures=ms, corner="tt", mc_seeds=list(seeds))
+
+
 def mim_job(sizes: Sequence[tuple[float, float]] = ((30.0, 30.0), (10.0, 10.0)), f: float = 1e6) -> Job:
     """cap_mim_m3_1 capacitance of square plates (w, l um), from the AC current at f."""
     lines, ms = [], {}
@@ -285,8 +316,10 @@ def bandgap_body(res: Resistors | None, values: Mapping[str, float] | None, n: i
     return "\n".join(rl + [
         "VQ1 x xe 0", f"XQ1 0 0 xe {PNP}", "VQ2 yq yqe 0", _pnp_array("Q2", "yqe", n),
         "VOS xs x 0",
-        # clamped ideal amplifier: the clamp removes the zero-current solution (start-up)
-        f"BAMP out 0 V=max(0.5, min(5, {gain:g}*(v(xs)-v(y))))", ".nodeset v(out)=1.8 v(fb)=1.2 v(x)=0.6 v(y)=0.6"])
+        # clamped ideal amplifier: the lower clamp removes the zero-current solution (start-up). At 0.5 V the
+        # pnp pair at -40 °C carries too little current to pull out of it (seen at 300 nA branches), at 1 V it
+        # does at every temperature; VOUT regulates at 1.8 V, above the clamp.
+        f"BAMP out 0 V=max(1.0, min(5, {gain:g}*(v(xs)-v(y))))", ".nodeset v(out)=1.8 v(fb)=1.2 v(x)=0.6 v(y)=0.6"])
 
 
 BG_MEASURES = {"vout": "v(out)", "vfb": "v(fb)", "vx": "v(x)", "vy": "v(y)", "vyq": "v(yq)",

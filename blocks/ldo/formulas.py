@@ -177,6 +177,15 @@ class Loop:
     esr: float
     rz: float = math.inf
     cz: float = 0.0
+    p_mirror: float = math.inf
+
+    def mirror(self, f: np.ndarray) -> np.ndarray:
+        """Current-mirror path of a mirror-loaded pair: half the signal passes the mirror's pole
+        p_mirror (Hz), giving (1 + 1/(1 + s/p_m))/2 (a pole at p_m and a zero at 2 p_m); 1 at DC."""
+        if math.isinf(self.p_mirror):
+            return np.ones_like(np.asarray(f, dtype=float), dtype=complex)
+        s = 1j * np.asarray(f, dtype=float) / self.p_mirror
+        return (1 + 1 / (1 + s)) / 2
 
     def z1(self, f: np.ndarray) -> np.ndarray:
         s = 2j * np.pi * np.asarray(f, dtype=float)
@@ -192,7 +201,7 @@ class Loop:
         s = 2j * np.pi * np.asarray(f, dtype=float)
         drv = self.a2 / (1 + s * self.c_gate / self.g2)
         y_out = self.g_out + 1 / (self.esr + 1 / (s * self.c_out))
-        return self.beta * self.cell(f) * self.gm1 * self.z1(f) * drv * self.gm_p / y_out
+        return self.beta * self.cell(f) * self.gm1 * self.mirror(f) * self.z1(f) * drv * self.gm_p / y_out
 
     @property
     def h_cell(self) -> float:
@@ -214,9 +223,12 @@ class Loop:
         return self.forward_gain * self.gm_p / self.g_out
 
     def poles_hz(self) -> dict[str, float]:
-        return {"stage 1 (r1, c1)": 1 / (2 * np.pi * self.r1_dc * self.c1),
-                "pass gate (g2, c_gate)": self.g2 / (2 * np.pi * self.c_gate),
-                "output (g_out, c_out)": self.g_out / (2 * np.pi * self.c_out)}
+        poles = {"stage 1 (r1, c1)": 1 / (2 * np.pi * self.r1_dc * self.c1),
+                 "pass gate (g2, c_gate)": self.g2 / (2 * np.pi * self.c_gate),
+                 "output (g_out, c_out)": self.g_out / (2 * np.pi * self.c_out)}
+        if math.isfinite(self.p_mirror):
+            poles["mirror (zero at 2×)"] = self.p_mirror
+        return poles
 
     def esr_zero_hz(self) -> float:
         return 1 / (2 * np.pi * self.esr * self.c_out) if self.esr > 0 else math.inf
@@ -261,6 +273,31 @@ def margins(f: np.ndarray, t: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
     return fc, np.where(has, pm, np.nan)
 
 
+def worst_margin(f: np.ndarray, t: np.ndarray) -> float:
+    """Smallest phase margin (deg) over the rows of t[row, f]; -999 for a row that never crosses |T| = 1.
+
+    Same crossing rule as `margins`, but the phase is accumulated from the angle of successive ratios
+    t[k+1]/t[k] (valid while the phase moves less than 180° between samples), which is much cheaper than
+    `np.unwrap` inside a search."""
+    t = np.atleast_2d(t)
+    mag = np.abs(t)
+    cross = (mag[:, :-1] >= 1) & (mag[:, 1:] < 1)
+    if not cross.any(axis=1).all():
+        return -999.0
+    i = np.argmax(cross, axis=1)
+    rows = np.arange(t.shape[0])
+    steps = np.angle(t[:, 1:] / t[:, :-1])
+    ph0 = np.angle(t[:, 0])
+    csum = np.cumsum(steps, axis=1)
+    ph_i = ph0 + np.where(i > 0, csum[rows, np.maximum(i - 1, 0)], 0.0)
+    ph_j = ph0 + csum[rows, i]
+    lm0 = np.log10(mag[rows, i])
+    lm1 = np.log10(mag[rows, i + 1])
+    x = lm0 / (lm0 - lm1)
+    pm = 180.0 + np.degrees(ph_i + x * (ph_j - ph_i))
+    return float(pm.min())
+
+
 def freq_grid(f_lo: float = 1e-3, f_hi: float = 1e9, per_decade: int = 200) -> np.ndarray:
     return np.logspace(math.log10(f_lo), math.log10(f_hi), int(per_decade * math.log10(f_hi / f_lo)) + 1)
 
@@ -274,6 +311,56 @@ def two_pole_margin(t0: float, p1: float, p2: float) -> tuple[float, float]:
     x = (-b + math.sqrt(b * b - 4 * a * c)) / (2 * a)
     fc = math.sqrt(x)
     return fc, 180 - math.degrees(math.atan(fc / p1) + math.atan(fc / p2))
+
+
+def mirror_pole(gm_load: float, c_node: float) -> float:
+    """Pole (Hz) of a current mirror's diode node: gm of the diode device over its node capacitance."""
+    return gm_load / (2 * math.pi * c_node)
+
+
+def node_resistance_y(r1: float, r2: float, re: float) -> float:
+    """Small-signal resistance at the cell's node Y: R2 (to the driven FB node) || (R1 + re)."""
+    return 1 / (1 / r2 + 1 / (r1 + re))
+
+
+def scaled_cell(r1: float, r2: float, re: float, i_from: float, i_to: float) -> tuple[float, float, float]:
+    """Cell resistances for a branch current i_to from those at i_from: R1 = dVBE/I, R2 ∝ R1 at a fixed
+    zero-TC ratio, re = VT/I -- all scale as 1/I (dVBE taken as unchanged)."""
+    k = i_from / i_to
+    return r1 * k, r2 * k, re * k
+
+
+# ----------------------------------------------------------------------------- mismatch
+
+def pelgrom_sigma(a: float, wl: float) -> float:
+    """sigma = A / sqrt(W L) (A in V·um, W L in um^2)."""
+    return a / math.sqrt(wl)
+
+
+def stage_offset_sigma(sigma_pair: float, sigma_load: float, gm_load: float, gm_pair: float) -> float:
+    """Input-referred sigma of a mirror-loaded pair: the load's VT mismatch enters times gm_load/gm_pair."""
+    return math.hypot(sigma_pair, sigma_load * gm_load / gm_pair)
+
+
+def split_variance(s_lo: float, x_lo: float, s_hi: float, x_hi: float) -> tuple[float, float]:
+    """Split sigma^2 = s0^2 + c x into its constant part s0^2 and slope c from two points (x_lo, s_lo),
+    (x_hi, s_hi). Used for the cell: pnp mismatch (constant) + resistor mismatch (∝ 1/area ∝ I/w^2).
+    A negative part (sampling noise) is clipped to zero."""
+    c = (s_hi ** 2 - s_lo ** 2) / (x_hi - x_lo)
+    c = max(c, 0.0)
+    s0sq = max(s_lo ** 2 - c * x_lo, 0.0)
+    return s0sq, c
+
+
+def offset_pole_optimum(a: float, b: float) -> tuple[float, float]:
+    """Minimise e(WL) = a / sqrt(WL) + b WL over the input-pair area WL (um^2).
+
+    a: VOUT error per unit 1/sqrt(area) from the pair offset (3 S_vos A); b: VOUT error per um^2 of pair
+    area from the loop gain the cell pole (loaded by the pair's gate capacitance) still allows. With
+    u = sqrt(WL): de/du = -a/u^2 + 2 b u = 0 gives u^3 = a / (2 b) and e_min = 1.5 a / u.
+    Returns (WL_opt, e_min)."""
+    u = (a / (2 * b)) ** (1 / 3)
+    return u * u, 1.5 * a / u
 
 
 # ----------------------------------------------------------------------------- transient and supply

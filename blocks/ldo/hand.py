@@ -6,6 +6,11 @@ Run from the repository root:
                                                    # write docs/ldo/hand_analysis.md
     .venv/bin/python -m blocks.ldo.hand --jobs 2 --out docs/ldo/hand_analysis.md
 
+Two design points: design point 1 is the brief's reading (40 nA per reference and amplifier branch, with
+the amplifier and follower currents its own search needs); blocks/ldo/final.py then searches branch
+currents, pair, mirror load and compensation on its device data, and the point it picks is analysed again
+in full (every deck rerun under build/ldo/hand/final/). The report shows the final point first.
+
 The formulas are in blocks/ldo/formulas.py (pure, unit-tested); the decks in blocks/ldo/extract.py.
 The design choices this analysis starts from are the fields of `Design`; every number in the report
 is either one of them (listed as a choice or an assumption), kit data read from the kit's files, an
@@ -75,7 +80,20 @@ class Design:
     undershoot_design: float = 0.070       # C: undershoot target, 30 mV under the brief's 100 mV
     helper_bias: float = 40e-9             # C: static bias of each transient helper (detector)
     bias_branches: int = 2                 # C: branches of the 40 nA bias generator
+    i_bias: float = 40e-9                  # C: brief, bias generator branches and class-A static gate drive
+    point: str = "1"                       # C: "1" = the brief's 40 nA reading; "final" = the final design point
+    pair_fixed: tuple[float, float] | None = None  # C: input pair (W, L um) fixed by the final-point search
+    load_shape: tuple[float, float] = (2.0, 8.0)   # C: nfet mirror load (W, L um)
+    follower_shape: tuple[float, float] = (10.0, 1.0)  # C: pfet gate-driver follower (W, L um)
+    amp_fixed: tuple[float, float] | None = None   # C: (I1 per side, I2) fixed by the final-point search
+    amp_currents: tuple[float, ...] = (40e-9, 100e-9, 200e-9, 500e-9, 1e-6, 2e-6)  # C: currents characterised
     res_spread: float = 0.0                # filled from kit data (not a choice)
+
+    @property
+    def final(self) -> bool:
+        """The final design point: first stage characterised whole (pair + mirror load, MC at I1),
+        mirror pole in the loop, amplifier currents and pair fixed by the search."""
+        return self.point == "final"
 
 
 TEMP_27 = 27.0
@@ -206,6 +224,8 @@ class State:
     res: ex.Resistors | None = None
     r_per_um: float = 0.0
     r_fixed: float = 0.0
+    rz_per_um: float = 0.0
+    rz_fixed: float = 0.0
     pass_w: float = 0.0
     pass_nf: int = 0
     worst_dropout: tuple[str, float] = ("tt", 27.0)
@@ -214,6 +234,8 @@ class State:
     c_pair: float = 0.0
     loop_choice: dict = field(default_factory=dict)
     pass_ops: dict = field(default_factory=dict)
+    ops: list = field(default_factory=list)
+    p1: "State | None" = None
 
 
 def analyse_reference(s: State, p1: Phase1) -> None:
@@ -229,16 +251,17 @@ def analyse_reference(s: State, p1: Phase1) -> None:
         rows.append([f"{t:g}", _v(ideal, 4), _v(sim_fixed, 4), _v(sim_ptat, 4),
                      f"{100 * (sim_fixed / ideal - 1):+.2f} %", _v(p1.vbe1_fixed[k], 4), _v(p1.vbe1[k], 4),
                      f"{p1.beta[k]:.1f}"])
-    b.tables["dvbe"] = (["T (°C)", "VT ln 8", "ΔVBE sim, 40 nA", "ΔVBE sim, PTAT I", "sim/ideal − 1",
-                         "VBE1 at 40 nA", "VBE1 at PTAT I", "β of the unit at 40 nA"], rows)
+    ib = _si(d.i_branch, "A")
+    b.tables["dvbe"] = (["T (°C)", "VT ln 8", f"ΔVBE sim, {ib}", "ΔVBE sim, PTAT I", "sim/ideal − 1",
+                         f"VBE1 at {ib}", "VBE1 at PTAT I", f"β of the unit at {ib}"], rows)
     dv27 = p1.vbe1[k27] - p1.vben[k27]
     b.add("dvbe_ideal_27", "ΔVBE = VT ln 8", F.delta_vbe_ideal(TEMP_27, d.n_ratio), "V", "k T ln(8) / q", "27 °C")
     b.add("dvbe_sim_27", "ΔVBE simulated, 1 : 8 units", dv27, "V", "VBE(1 unit) − VBE(8 units), same emitter current",
-          "pnp_05v5 W3p40L3p40, 40 nA each, tt, 27 °C")
+          f"pnp_05v5 W3p40L3p40, {ib} each, tt, 27 °C")
     b.add("dvbe_err_max", "largest |ΔVBE sim / VT ln 8 − 1|",
           max(abs((p1.vbe1_fixed[k] - p1.vben_fixed[k]) / F.delta_vbe_ideal(t, d.n_ratio) - 1)
-              for k, t in enumerate(p1.temps)), "", "over the temperature table", "40 nA, tt")
-    b.add("beta_min", "lowest pnp β at 40 nA", min(p1.beta), "", "(I_E − I_B)/I_B", "tt, −40 to 125 °C")
+              for k, t in enumerate(p1.temps)), "", "over the temperature table", f"{ib}, tt")
+    b.add("beta_min", f"lowest pnp β at {ib}", min(p1.beta), "", "(I_E − I_B)/I_B", "tt, −40 to 125 °C")
     # --- R1
     r1 = b.add("R1", "R1", F.r1_for_current(dv27, d.i_branch), "Ω", "R1 = ΔVBE(27 °C) / I_branch",
                f"I_branch = {_si(d.i_branch, 'A')} at 27 °C, ΔVBE simulated")
@@ -273,8 +296,11 @@ def analyse_reference(s: State, p1: Phase1) -> None:
     ra, rb_ = 1 / g(idx[(d.res_w, 10.0)]), 1 / g(idx[(d.res_w, 100.0)])
     s.r_per_um = (rb_ - ra) / 90.0
     s.r_fixed = ra - 10.0 * s.r_per_um
+    ra_n, rb_n = 1 / g(idx[(0.69, 10.0)]), 1 / g(idx[(0.69, 100.0)])
+    s.rz_per_um = (rb_n - ra_n) / 90.0      # the node-1 resistor is drawn 0.69 um wide at every point
+    s.rz_fixed = ra_n - 10.0 * s.rz_per_um
     slope_w = (1 / g(idx[(1.41, 100.0)]) - 1 / g(idx[(1.41, 10.0)])) / 90.0
-    rs, dw = F.sheet_from_widths(s.r_per_um, d.res_w, slope_w, 1.41)
+    rs, dw = F.sheet_from_widths(s.rz_per_um, 0.69, slope_w, 1.41)
     b.add("res_sheet", "res_xhigh_po sheet resistance (simulated)", rs, "Ω/□", "dR/dL = Rs/(w − Δw) at w = 0.69 and 1.41 µm", "tt, 27 °C")
     b.add("res_dw", "res_xhigh_po width loss Δw", dw, "µm", "same fit", "")
     b.add("res_per_um", f"R per µm at w = {d.res_w:g} µm", s.r_per_um, "Ω/µm", "(R(L=100) − R(L=10))/90 µm", "tt, 27 °C")
@@ -355,7 +381,7 @@ def pair_reference(s: State, p1: Phase1) -> None:
     wl_ref = d.pair_ref[0] * d.pair_ref[1]
     b.add("pair_sigma_ref", "σ(Vos) of the pfet pair at the reference size", sig, "V",
           f"sample σ of {len(p1.pair_ref_vos)} seeded mismatch runs",
-          f"W = {d.pair_ref[0]:g}, L = {d.pair_ref[1]:g} µm, 40 nA each, tt_mm, 27 °C")
+          f"W = {d.pair_ref[0]:g}, L = {d.pair_ref[1]:g} µm, {_si(d.i_branch, 'A')} each, tt_mm, 27 °C")
     b.add("pair_avt", "pair offset coefficient A = σ √(WL)", sig * math.sqrt(wl_ref), "V·µm", "", "")
     b.add("pair_cgg_area", "pair gate capacitance per area at 40 nA", ex.small_value(p1.small, "pair", "cgg", 0) / wl_ref,
           "F/µm²", "cgg / (W L) of the reference device", "tt, 27 °C")
@@ -525,7 +551,7 @@ def helper_sizing(s: State, ops: list[OpPoint]) -> list[ex.Job]:
           "Q_g / t_ramp_allowed, rounded up 1-2-5", "flows only during a step")
     jobs = []
     for c, t, vg_l, vg_h in steps:
-        for kind, ig, tdet in (("static", d.i_branch, 0.0), ("helper", i_boost, d.t_det)):
+        for kind, ig, tdet in (("static", d.i_bias, 0.0), ("helper", i_boost, d.t_det)):
             jobs.append(ex.load_step_job(f"under_{kind}_{_tag(c, t)}", c, s.pass_w, d.pass_l, s.pass_nf, d.vin_min,
                                          d.vout, d.c_out, d.esr, d.i_load_min_pm, d.i_load_max, vg_l, ig, tdet,
                                          d.t_edge, temp=t))
@@ -577,12 +603,13 @@ def iq_budget(s: State, c: Candidate, temp: float) -> list[tuple[str, float, str
     d = s.design
     k = (temp + F.ZERO_C) / (TEMP_27 + F.ZERO_C)
     return [
-        ("bias generator", d.bias_branches * d.i_branch * k, f"{d.bias_branches} × 40 nA (PTAT)"),
-        ("bandgap cell (Q1 and Q2 arms)", 2 * d.i_branch * k, "2 × I_branch, PTAT"),
+        ("bias generator", d.bias_branches * d.i_bias * k, f"{d.bias_branches} × {_si(d.i_bias, 'A')} (PTAT)"),
+        ("bandgap cell (Q1 and Q2 arms)", 2 * d.i_branch * k, f"2 × I_branch = 2 × {_si(d.i_branch, 'A')}, PTAT"),
         ("divider (Rb)", s.div.vfb / s.div.rb, "VFB / Rb; the cell current is counted above"),
-        ("error amplifier tail", 2 * c.i1 * k, "2 × I1"),
-        ("gate driver (follower)", c.i2 * k, "I2"),
-        ("transient helpers (detector bias)", 2 * d.helper_bias * k, "2 × 40 nA; helper output current is 0 at DC"),
+        ("error amplifier tail", 2 * c.i1 * k, f"2 × I1 = 2 × {_si(c.i1, 'A')}"),
+        ("gate driver (follower)", c.i2 * k, f"I2 = {_si(c.i2, 'A')}"),
+        ("transient helpers (detector bias)", 2 * d.helper_bias * k,
+         f"2 × {_si(d.helper_bias, 'A')}; helper output current is 0 at DC"),
     ]
 
 
@@ -608,17 +635,24 @@ class Stage:
     c1: float
     a2: float
     g2: float
+    p_mirror: float = math.inf
 
 
-def stage_from(small: dict, i1: float, i2: float, c_wire: float) -> Stage:
-    cur = list(ex.SMALL_CURRENTS)
+def stage_from(small: dict, i1: float, i2: float, c_wire: float, currents=ex.SMALL_CURRENTS,
+               names: tuple[str, str, str] = ("pair", "load", "follower"), mirror: bool = False) -> Stage:
+    """Stage-1 and driver small-signal data from a `small_job` result at currents i1 (per side) and i2.
+    With `mirror`, the mirror-load diode node (gm of the load over 2 cgg + c_wire) adds its pole."""
+    cur = list(currents)
     k1, k2 = cur.index(i1), cur.index(i2)
-    gm2 = ex.small_value(small, "follower", "gm", k2)
-    gds2 = ex.small_value(small, "follower", "gds", k2)
-    return Stage(gm1=ex.small_value(small, "pair", "gm", k1),
-                 r1=1 / (ex.small_value(small, "pair", "gds", k1) + ex.small_value(small, "load", "gds", k1)),
-                 c1=ex.small_value(small, "follower", "cgg", k2) + c_wire,
-                 a2=gm2 / (gm2 + 2 * gds2), g2=gm2 + gds2)
+    pn, ln, fn = names
+    gm2 = ex.small_value(small, fn, "gm", k2)
+    gds2 = ex.small_value(small, fn, "gds", k2)
+    pm = (F.mirror_pole(ex.small_value(small, ln, "gm", k1), 2 * ex.small_value(small, ln, "cgg", k1) + c_wire)
+          if mirror else math.inf)
+    return Stage(gm1=ex.small_value(small, pn, "gm", k1),
+                 r1=1 / (ex.small_value(small, pn, "gds", k1) + ex.small_value(small, ln, "gds", k1)),
+                 c1=ex.small_value(small, fn, "cgg", k2) + c_wire,
+                 a2=gm2 / (gm2 + 2 * gds2), g2=gm2 + gds2, p_mirror=pm)
 
 
 def loop_for(s: State, cell, beta: float, g_div: float, st: Stage, ops: list[OpPoint], rz: float, cz: float) -> F.Loop:
@@ -627,17 +661,34 @@ def loop_for(s: State, cell, beta: float, g_div: float, st: Stage, ops: list[OpP
     col = lambda xs: np.array(xs, dtype=float)[:, None]
     return F.Loop(beta=beta, cell=cell, gm1=st.gm1, r1=st.r1, c1=st.c1, a2=st.a2, g2=st.g2,
                   c_gate=col([o.cgg for o in ops]), gm_p=col([o.gm for o in ops]),
-                  g_out=col([o.load / d.vout + o.gds + g_div for o in ops]), c_out=d.c_out, esr=d.esr, rz=rz, cz=cz)
+                  g_out=col([o.load / d.vout + o.gds + g_div for o in ops]), c_out=d.c_out, esr=d.esr, rz=rz, cz=cz,
+                  p_mirror=st.p_mirror)
+
+
+def stage_of(s: State, small: dict, i1: float, i2: float) -> Stage:
+    """The first stage and driver of this design point (the final point adds the mirror pole)."""
+    d = s.design
+    if d.final:
+        return stage_from(small, i1, i2, d.c_wire, currents=d.amp_currents, mirror=True)
+    return stage_from(small, i1, i2, d.c_wire)
+
+
+def node1_networks() -> list[tuple[float, float]]:
+    """Node-1 networks searched: none, Rz, Rz + Cz (lag), Cz."""
+    rzs = [float(x) for x in np.logspace(5.5, math.log10(50e6), 6)]
+    czs = [1e-12, 2e-12, 5e-12, 10e-12]
+    return ([(math.inf, 0.0)] + [(rz, math.inf) for rz in rzs] + [(rz, cz) for rz in rzs for cz in czs] +
+            [(0.0, cz) for cz in czs])
 
 
 def candidates(s: State) -> list[Candidate]:
     d = s.design
-    currents = [i for i in ex.SMALL_CURRENTS if i <= 1e-6]
-    rzs = [float(x) for x in np.logspace(5.5, math.log10(50e6), 6)]
-    czs = [1e-12, 2e-12, 5e-12, 10e-12]
-    nets = ([(math.inf, 0.0)] + [(rz, math.inf) for rz in rzs] + [(rz, cz) for rz in rzs for cz in czs] +
-            [(0.0, cz) for cz in czs])
-    out = [Candidate(i1, i2, rz, cz) for i1 in currents for i2 in currents for rz, cz in nets]
+    nets = node1_networks()
+    if d.amp_fixed is not None:
+        out = [Candidate(d.amp_fixed[0], d.amp_fixed[1], rz, cz) for rz, cz in nets]
+    else:
+        currents = [i for i in ex.SMALL_CURRENTS if i <= 1e-6]
+        out = [Candidate(i1, i2, rz, cz) for i1 in currents for i2 in currents for rz, cz in nets]
     return [c for c in out if iq_total(s, c, d.t_max) <= d.iq_design]
 
 
@@ -647,7 +698,7 @@ def best_candidate(s: State, cell, beta: float, g_div: float, small: dict, ops: 
     d = s.design
     best, best_key, info = None, None, {}
     for c in cands:
-        st = stage_from(small, c.i1, c.i2, d.c_wire)
+        st = stage_of(s, small, c.i1, c.i2)
         lp = loop_for(s, cell, beta, g_div, st, ops, c.rz, c.cz)
         fwd = lp.forward_gain
         key = (round(float(fwd), 9), -iq_total(s, c, d.t_max))
@@ -722,15 +773,26 @@ def analyse_mismatch(s: State, r: dict[str, ex.JobResult], small: dict) -> None:
     d, b = s.design, s.book
     pv = [x["vos"] for x in r["pair_offset_design"].values["samples"]]
     _, sp = F.sample_sigma(pv)
-    b.add("pair_sigma_design", "σ(Vos) of the chosen pair", sp, "V", "sample σ of seeded runs",
-          f"W = {s.pair[0]:g}, L = {s.pair[1]:g} µm, 40 nA, tt_mm")
-    b.add("sigma_vout_pair", "σ(VOUT) from the pair", sp * b["s_vos_sim"], "V", "σ(Vos) S_vos", "")
+    if d.final:
+        i1 = d.amp_fixed[0]
+        b.add("pair_sigma_design", "σ(Vos) of the first stage (pair + mirror load)", sp, "V",
+              f"sample σ of {len(pv)} seeded runs, servo-balanced stage",
+              f"pair W = {s.pair[0]:g}, L = {s.pair[1]:g} µm; load W = {d.load_shape[0]:g}, L = {d.load_shape[1]:g} µm; "
+              f"{_si(i1, 'A')} per side, tt_mm")
+        note = "first-stage MC includes the mirror load"
+        s.c_pair = ex.small_value(small, "pair", "cgg", list(d.amp_currents).index(i1))
+        c_note = f"{_si(i1, 'A')} (I1), tt, 27 °C; put on X and on Y in the cell AC run"
+    else:
+        b.add("pair_sigma_design", "σ(Vos) of the chosen pair", sp, "V", "sample σ of seeded runs",
+              f"W = {s.pair[0]:g}, L = {s.pair[1]:g} µm, 40 nA, tt_mm")
+        note = "mirror-load mismatch not yet included (schematic bench)"
+        s.c_pair = ex.small_value(small, "pair", "cgg", 0)
+        c_note = "40 nA, tt, 27 °C; put on X and on Y in the cell AC run"
+    b.add("sigma_vout_pair", "σ(VOUT) from the amplifier offset", sp * b["s_vos_sim"], "V", "σ(Vos) S_vos", "")
     tot = b.add("sigma_vout", "σ(VOUT) total mismatch", F.root_sum_square([b["sigma_vout_cell"], b["sigma_vout_pair"]]),
-                "V", "√(σ_cell² + σ_pair²)", "mirror-load mismatch not yet included (schematic bench)")
+                "V", "√(σ_cell² + σ_pair²)", note)
     b.add("vout_3sigma_pct", "VOUT mismatch 3σ / VOUT", 3 * tot / d.vout, "", "", "")
-    s.c_pair = ex.small_value(small, "pair", "cgg", 0)
-    b.add("c_pair", "error-amplifier input capacitance per side (chosen pair)", s.c_pair, "F", "cgg, simulated",
-          "40 nA, tt, 27 °C; put on X and on Y in the cell AC run")
+    b.add("c_pair", "error-amplifier input capacitance per side (chosen pair)", s.c_pair, "F", "cgg, simulated", c_note)
     b.add("c_pair_scaled", "same, scaled from the reference device", b["pair_cgg_area"] * s.pair[0] * s.pair[1], "F",
           "cgg/area × W L", "used for the pair-area choice")
 
@@ -757,7 +819,7 @@ def analyse_loop(s: State, ops: list[OpPoint], small: dict, cell_vals: dict, fre
     f = F.freq_grid(1e-3, 1e9, 50)
 
     def table(c: Candidate, loads) -> tuple[list[list[str]], np.ndarray, np.ndarray, F.Loop]:
-        st = stage_from(small, c.i1, c.i2, d.c_wire)
+        st = stage_of(s, small, c.i1, c.i2)
         lp = loop_for(s, cell, beta, g_div, st, ops, c.rz, c.cz)
         fc, pm = F.margins(f, lp.gain(f))
         rows = []
@@ -767,7 +829,17 @@ def analyse_loop(s: State, ops: list[OpPoint], small: dict, cell_vals: dict, fre
             rows.append([_si(load, "A"), f"{pm[j]:.1f}°", _si(fc[j], "Hz"), ops[j].where()])
         return rows, fc, pm, lp
 
-    # --- as briefed: every amplifier branch at 40 nA, no compensation network
+    cands = candidates(s)
+    b.add("n_candidates", "compensation candidates within the Iq target", len(cands), "", "", "")
+    if not d.final:
+        analyse_static(s, ops, table, cell, beta, g_div, small, f, cands)
+    choice, info = best_candidate(s, cell, beta, g_div, small, ops, f, cands)
+    analyse_design_loop(s, ops, table, cell, beta, g_div, small, choice, info)
+
+
+def analyse_static(s: State, ops, table, cell, beta, g_div, small, f, cands) -> None:
+    """The brief's reading: every amplifier branch at 40 nA (design point 1 only)."""
+    d, b = s.design, s.book
     rows, fc_s, pm_s, lp_s = table(STATIC, d.pm_loads)
     b.tables["pm_static"] = (["load", "worst PM", "crossover", "at"], rows)
     for load, tag in ((d.i_load_min_pm, "light"), (d.i_load_max, "heavy")):
@@ -780,16 +852,17 @@ def analyse_loop(s: State, ops: list[OpPoint], small: dict, cell_vals: dict, fre
           "1/(2π r1 c1)", "")
     b.add("pole_gate_static", "pass-gate pole at 20 mA, 40 nA driver (largest cgg)", lp_s.g2 / (2 * math.pi * b["cgg_heavy_max"]),
           "Hz", "g2 / (2π cgg)", "")
-    # --- best loop with every branch at 40 nA, and the design (all candidates), over every op point
-    cands = candidates(s)
-    b.add("n_candidates", "compensation candidates within the Iq target", len(cands), "", "", "")
+    # --- best loop with every branch at 40 nA, over every op point
     c40, info40 = best_candidate(s, cell, beta, g_div, small, ops, f, [c for c in cands if c.i1 == 40e-9 and c.i2 == 40e-9])
     if c40 is not None:
         b.add("fwd_best40", "largest DC gain VOUT → gate with PM ≥ target, all branches 40 nA", info40["fwd"], "V/V",
               "search", c40.label())
         b.add("load_reg_static", "load regulation of that loop", b["dvg_max"] / info40["fwd"], "V", "ΔVG / gain", "")
         s.loop_choice["best40"] = c40
-    choice, info = best_candidate(s, cell, beta, g_div, small, ops, f, cands)
+
+
+def analyse_design_loop(s: State, ops, table, cell, beta, g_div, small, choice, info) -> None:
+    d, b = s.design, s.book
     if choice is None:
         raise RuntimeError("no compensation candidate reaches the design phase margin")
     s.loop_choice["choice"] = choice
@@ -801,6 +874,7 @@ def analyse_loop(s: State, ops: list[OpPoint], small: dict, cell_vals: dict, fre
     if 0 < choice.cz < math.inf:
         b.add("cz_design", "node-1 network capacitor", choice.cz, "F", "search result", "")
     rows, fc_c, pm_c, lp_c = table(choice, d.pm_loads)
+    s.loop_choice["lp"] = lp_c
     b.tables["pm_design"] = (["load", "worst PM", "crossover", "at"], rows)
     for load, tag in ((d.i_load_min_pm, "light"), (d.i_load_max, "heavy")):
         sel = [i for i, o in enumerate(ops) if o.load == load]
@@ -812,8 +886,9 @@ def analyse_loop(s: State, ops: list[OpPoint], small: dict, cell_vals: dict, fre
     rows = []
     for load in (d.i_load_min_pm, d.i_load_max):
         o = [o for o in ops if o.corner == "tt" and o.temp == TEMP_27 and o.vin == d.vin_min and o.load == load]
-        for c, name in ((choice, "design"), (STATIC, "all 40 nA")):
-            lp = loop_for(s, cell, beta, g_div, stage_from(small, c.i1, c.i2, d.c_wire), o, c.rz, c.cz)
+        for c, name in ((choice, "design"),) if d.final else ((choice, "design"), (STATIC, "all 40 nA")):
+            lp = loop_for(s, cell, beta, g_div, stage_of(s, small, c.i1, c.i2) if c is choice
+                          else stage_from(small, c.i1, c.i2, d.c_wire), o, c.rz, c.cz)
             p = lp.poles_hz()
             zl = (1 / (2 * math.pi * c.rz * c.cz) if math.isfinite(c.rz) and c.rz > 0 and 0 < c.cz < math.inf else None)
             pl = (1 / (2 * math.pi * c.cz * (c.rz + lp.r1)) if zl else None)
@@ -821,8 +896,7 @@ def analyse_loop(s: State, ops: list[OpPoint], small: dict, cell_vals: dict, fre
                         [_si(float(np.ravel(v)[0]), "Hz") for v in p.values()] +
                         [_si(b["cell_f3db"], "Hz"), f"{_si(pl, 'Hz')} / {_si(zl, 'Hz')}" if zl else "—",
                          _si(lp.esr_zero_hz(), "Hz")])
-    b.tables["poles"] = (["load, loop", "DC loop gain", "stage-1 pole", "gate pole", "output pole", "cell −3 dB",
-                          "lag pole / zero", "ESR zero"], rows)
+    b.tables["poles"] = (["load, loop", "DC loop gain"] + list(p) + ["cell −3 dB", "lag pole / zero", "ESR zero"], rows)
     # --- regulation and PSRR
     b.add("load_reg", "load regulation 1 µA → 20 mA (design)", b["dvg_max"] / info["fwd"], "V",
           "ΔVG / (DC gain VOUT → gate)", "largest gate swing over corners")
@@ -830,6 +904,10 @@ def analyse_loop(s: State, ops: list[OpPoint], small: dict, cell_vals: dict, fre
     b.add("line_reg", "line sensitivity ΔVOUT/ΔVIN at DC (gate follows VIN)", float(np.max(line)), "V/V",
           "gds_p / g_out / (1 + T0)", "worst op point")
     b.add("line_reg_v", "VOUT change over VIN 2.7 → 5.5 V", b["line_reg"] * (d.vin_max - d.vin_min), "V", "", "")
+    line_gnd = np.array([[o.gds + o.gm] for o in ops]) / lp_c.g_out / (1 + lp_c.dc_gain)
+    b.add("line_reg_v_gnd", "same with the gate referred to ground instead of VIN", float(np.max(line_gnd)) *
+          (d.vin_max - d.vin_min), "V", "(gds_p + gm_p) / g_out / (1 + T0) × 2.8 V",
+          "why the driver must reference the pass gate to VIN")
     f1k = np.array([1e3])
     gds = np.array([[o.gds] for o in ops])
     gm = np.array([[o.gm] for o in ops])
@@ -859,7 +937,8 @@ def analyse_loop(s: State, ops: list[OpPoint], small: dict, cell_vals: dict, fre
     b.tables["iq"] = (["branch", "27 °C", "125 °C", "how"], rows)
     b.add("iq_27", "Iq, design, 27 °C", iq_total(s, choice, TEMP_27), "A", "sum of branches", "")
     b.add("iq_125", "Iq, design, 125 °C", iq_total(s, choice, d.t_max), "A", "sum of branches", "")
-    b.add("iq_static_125", "Iq with every amplifier branch at 40 nA, 125 °C", iq_total(s, STATIC, d.t_max), "A", "", "")
+    if not d.final:
+        b.add("iq_static_125", "Iq with every amplifier branch at 40 nA, 125 °C", iq_total(s, STATIC, d.t_max), "A", "", "")
     # --- VOUT error budget
     terms = vout_error_terms(s, b["sigma_vout"], b["load_reg"], b["line_reg_v"])
     b.tables["vout_budget"] = (["term", "worst case", "% of 1.8 V", "from"],
@@ -889,11 +968,11 @@ def analyse_steps(s: State, r: dict[str, ex.JobResult]) -> None:
     b.add("overshoot_static", "overshoot on release, 40 nA, worst", max(b[f"over_static_{t}"] for t in tags), "V", "", "")
     b.add("overshoot_design", "overshoot on release with the helper, worst", max(b[f"over_helper_{t}"] for t in tags), "V", "", "")
     q = max(b.items[k].value for k in b.items if k.startswith("qg_"))
-    b.add("slew_static", "pass-gate slew at 40 nA", d.i_branch / b["cgg_heavy_max"], "V/s", "I / cgg(20 mA)", "")
+    b.add("slew_static", "pass-gate slew at 40 nA", d.i_bias / b["cgg_heavy_max"], "V/s", "I / cgg(20 mA)", "")
     b.add("slew_helper", "pass-gate slew with the helper", s.loop_choice["i_boost"] / b["cgg_heavy_max"], "V/s", "", "")
-    b.add("t_gate_static", "gate transit 1 µA → 20 mA at 40 nA", q / d.i_branch, "s", "Q_g / I", "")
+    b.add("t_gate_static", "gate transit 1 µA → 20 mA at 40 nA", q / d.i_bias, "s", "Q_g / I", "")
     b.add("undershoot_hand_static", "undershoot estimate at 40 nA (closed form)",
-          F.undershoot_estimate(d.i_load_max, d.c_out, d.esr, 0.0, q / d.i_branch), "V", "ΔI (t_det + t_ramp/2)/C + ΔI ESR",
+          F.undershoot_estimate(d.i_load_max, d.c_out, d.esr, 0.0, q / d.i_bias), "V", "ΔI (t_det + t_ramp/2)/C + ΔI ESR",
           "not physical beyond VOUT: the output collapses first")
     b.add("undershoot_hand_design", "undershoot estimate with the helper (closed form)",
           F.undershoot_estimate(d.i_load_max, d.c_out, d.esr, d.t_det, q / s.loop_choice["i_boost"]), "V", "same", "")
@@ -932,10 +1011,17 @@ def analyse_requirements(s: State) -> None:
 def analyse_area(s: State) -> None:
     d, b = s.design, s.book
     pitch = d.res_w + d.res_space
+    pitch_rz = 0.69 + d.res_space
     l_cell = s.res.l1 + 2 * s.res.l2
     l_div = s.res.lt + s.res.lb
     choice = s.loop_choice["choice"]
-    l_rz = F.res_length(choice.rz, s.r_per_um, s.r_fixed) if math.isfinite(choice.rz) and choice.rz > 0 else 0.0
+    l_rz = F.res_length(choice.rz, s.rz_per_um, s.rz_fixed) if math.isfinite(choice.rz) and choice.rz > 0 else 0.0
+    if d.final:
+        (wl_, ll_), (fw, fl) = d.load_shape, d.follower_shape
+        amp = (1.5 * 2 * (s.pair[0] * s.pair[1] + wl_ * ll_), f"1.5 × two pair devices {s.pair[0]:g} × {s.pair[1]:g} µm "
+               f"+ two mirror devices {wl_:g} × {ll_:g} µm (A: ×1.5 for tail, follower {fw:g} × {fl:g} µm, spacing)")
+    else:
+        amp = (3 * 2 * s.pair[0] * s.pair[1], f"3 × two {s.pair[0]:g} × {s.pair[1]:g} µm pair devices (A: ×3 for load, tail, spacing)")
     mim = b["mim_area"] * 1e-15  # F/um^2
     cz = choice.cz if 0 < choice.cz < math.inf else 0.0
     rows = [
@@ -943,8 +1029,8 @@ def analyse_area(s: State) -> None:
         ("pnp 1 + 8 units", 9 * 10.0 * 10.0, "9 × 10 × 10 µm (A: unit pitch incl. ring)"),
         ("cell resistors R1 + 2 R2", l_cell * pitch, f"{l_cell:.0f} µm × {pitch:g} µm pitch"),
         ("divider Rt + Rb", l_div * pitch, f"{l_div:.0f} µm × {pitch:g} µm pitch"),
-        ("error amplifier", 3 * 2 * s.pair[0] * s.pair[1], f"3 × two {s.pair[0]:g} × {s.pair[1]:g} µm pair devices (A: ×3 for load, tail, spacing)"),
-        ("node-1 network", l_rz * pitch + cz / mim, f"Rz {l_rz:.0f} µm of resistor + Cz {_si(cz, 'F')} of MiM"),
+        ("error amplifier", *amp),
+        ("node-1 network", l_rz * pitch_rz + cz / mim, f"Rz {l_rz:.0f} µm of 0.69 µm resistor + Cz {_si(cz, 'F')} of MiM"),
         ("transient helpers", 2 * (1e-12 / mim) + 2 * 400.0, "2 × (1 pF coupling MiM + 400 µm² devices) (A)"),
         ("bias generator", 2 * 400.0, "2 × 400 µm² (A)"),
     ]
@@ -952,15 +1038,14 @@ def analyse_area(s: State) -> None:
     b.tables["area"] = (["block", "area", "how"], [[n, f"{a / 1e6:.4f} mm²", h] for n, a, h in rows] +
                         [["total × 1.5 routing", f"{tot / 1e6:.4f} mm²", "sum × 1.5 (A)"]])
     b.add("area_total", "area estimate incl. routing", tot * 1e-12, "m²", "Σ blocks × 1.5", "")
-    b.add("area_resistors", "resistor area", (l_cell + l_div + l_rz) * pitch * 1e-12, "m²", "", "")
+    b.add("area_resistors", "resistor area", ((l_cell + l_div) * pitch + l_rz * pitch_rz) * 1e-12, "m²", "", "")
 
 
 # ============================================================================ orchestration
 
-def run(design: Design | None = None, workers: int | None = None, out: Path | None = REPORT,
-        root: Path | None = None, progress: Callable[[str], None] = _progress) -> State:
-    """Extract, analyse and (unless out is None) write the report. Returns the analysis state."""
-    d = design or Design()
+def analyse_point(d: Design, root: Path | None = None, workers: int | None = None,
+                  progress: Callable[[str], None] = _progress) -> State:
+    """Extract and analyse one design point; returns its state (book of numbers, tables, runs)."""
     s = State(d, Book())
     t0 = time.monotonic()
     progress("phase 1: pnp VBE(T), res_xhigh_po, pass unit at the dropout point, small devices, pair offset, MiM")
@@ -972,14 +1057,26 @@ def run(design: Design | None = None, workers: int | None = None, out: Path | No
     progress("phase 2: bandgap over temperature (kit and card-TC resistors), cell mismatch MC, pass op points")
     r2 = ex.run_jobs(phase2_jobs(s), root, workers, progress)
     ops = read_pass_ops(s, r2)
+    s.ops = ops
     analyse_bandgap(s, r2)
     analyse_pass(s, ops, r2)
-    progress("pair area: offset against loop bandwidth")
-    choose_pair(s, ops, p1.small)
+    if d.pair_fixed is None:
+        progress("pair area: offset against loop bandwidth")
+        choose_pair(s, ops, p1.small)
+    else:
+        s.pair = d.pair_fixed
+        s.book.add("pair_wl", "pair W·L (from the final-point search)", s.pair[0] * s.pair[1], "µm²",
+                   "table 'final-point search'", f"W = {s.pair[0]:g} µm, L = {s.pair[1]:g} µm")
     progress("phase 3: chosen pair (offset MC, small-signal), load-step transients")
-    jobs3 = [ex.pair_mc_job(d.mc_seeds, d.i_branch, geometry=s.pair, name="pair_offset_design"),
-             ex.small_job({"pair": ("p", s.pair[0], s.pair[1], 1), "load": ex.SMALL_DEVICES["load"],
-                           "follower": ex.SMALL_DEVICES["follower"]}, name="small_design")]
+    if d.final:
+        jobs3 = [ex.stage1_mc_job(d.mc_seeds, d.amp_fixed[0], s.pair, d.load_shape, name="pair_offset_design"),
+                 ex.small_job({"pair": ("p", s.pair[0], s.pair[1], 1), "load": ("n", *d.load_shape, 1),
+                               "follower": ("p", *d.follower_shape, 1)}, currents=d.amp_currents,
+                              name="small_design")]
+    else:
+        jobs3 = [ex.pair_mc_job(d.mc_seeds, d.i_branch, geometry=s.pair, name="pair_offset_design"),
+                 ex.small_job({"pair": ("p", s.pair[0], s.pair[1], 1), "load": ex.SMALL_DEVICES["load"],
+                               "follower": ex.SMALL_DEVICES["follower"]}, name="small_design")]
     jobs3 += helper_sizing(s, ops)
     r3 = ex.run_jobs(jobs3, root, workers, progress)
     small = r3["small_design"].values
@@ -994,13 +1091,39 @@ def run(design: Design | None = None, workers: int | None = None, out: Path | No
     analyse_area(s)
     s.loop_choice["runs"] = {**r1, **r2, **r3, **r4}
     s.loop_choice["seconds"] = time.monotonic() - t0
+    return s
+
+
+FINAL_IQ_TARGET = 4.5e-6  # C: Iq design target of the final point at 125 °C (10 % under the brief's 5 uA)
+
+
+def run(design: Design | None = None, workers: int | None = None, out: Path | None = REPORT,
+        root: Path | None = None, progress: Callable[[str], None] = _progress) -> State:
+    """Design point 1 (the brief's 40 nA reading), the search for the final point on its data, the final
+    point analysed in full, and (unless out is None) the report. Returns the final point's state; design
+    point 1's state is its `p1` attribute."""
+    from blocks.ldo import final
+    root = Path(root or ex.build_root())
+    progress("== design point 1: the brief's 40 nA reading")
+    s1 = analyse_point(design or Design(), root, workers, progress)
+    progress("== final design point: search on design point 1's data")
+    r = ex.run_jobs(final.search_jobs(s1), root, workers, progress)
+    s1.loop_choice["search_runs"] = r
+    t0 = time.monotonic()
+    search = final.search(s1, r, FINAL_IQ_TARGET, progress)
+    search_s = time.monotonic() - t0
+    d2 = final.design_for(s1.design, search[0]["target"], FINAL_IQ_TARGET)
+    progress("== final design point: every deck at its own currents and sizes")
+    s2 = analyse_point(d2, root / "final", workers, progress)
+    final.record(s2, s1, search, r, search_s)
+    s2.p1 = s1
     if out is not None:
         from blocks.ldo import report
         out = Path(out)
         out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(report.render(s), encoding="utf-8")
+        out.write_text(report.render(s2), encoding="utf-8")
         progress(f"wrote {out}")
-    return s
+    return s2
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -2,7 +2,7 @@
 
 Two rounds of parallel decks (about 10 ngspice runs of ~5 s on 2 cores): pnp VBE(T), res_xhigh_po,
 the pass unit at the dropout point, then the bandgap core designed from those numbers, checked over
-temperature, and a load step; plus the job cache.
+temperature, a load step and a short mismatch MC of the whole first stage; plus the job cache.
 """
 from __future__ import annotations
 
@@ -69,7 +69,9 @@ def test_bandgap_designed_from_extracted_data_hits_vout_and_is_flat(round1) -> N
     res = ex.Resistors(0.69, L(div.r1), L(div.r2), L(div.rt), L(div.rb))
     out = ex.run_jobs([ex.bandgap_job("bandgap", TEMPS, res, 8),
                        ex.load_step_job("step", "tt", 2080, 0.5, 208, 2.7, 1.8, 1e-6, 0.01, 1e-6, 20e-3,
-                                        2.0627, 500e-9, 1e-6, t_stop=60e-6)], root, workers=2, progress=None)
+                                        2.0627, 500e-9, 1e-6, t_stop=60e-6),
+                       ex.stage1_mc_job(range(1, 13), 500e-9, (64.0, 4.0), (10.0, 20.0), name="stage1")],
+                      root, workers=2, progress=None)
     b = out["bandgap"].values
     vout = ex.by_temp(b, "vout", TEMPS)
     assert vout[1] == pytest.approx(1.8, abs=0.01)
@@ -83,6 +85,11 @@ def test_bandgap_designed_from_extracted_data_hits_vout_and_is_flat(round1) -> N
     assert s_vos == pytest.approx(hand, rel=0.1)  # offset gain: simulation against the closed form
     step = out["step"].values
     assert 0.0 < step["dv"] < 0.3 and step["v0"] == pytest.approx(1.8, abs=0.01)
+    # whole first stage (pair + mirror load), servo-balanced: offsets of the order Pelgrom gives for a
+    # 256 um^2 pfet pair and a 200 um^2 nfet load (about 1.2 mV), small mean, every seed distinct
+    vos = [x["vos"] for x in out["stage1"].values["samples"]]
+    m, sd = F.sample_sigma(vos)
+    assert len(set(vos)) == len(vos) and 0.4e-3 < sd < 3e-3 and abs(m) < 2 * sd
 
 
 def test_job_cache(tmp_path: Path) -> None:

@@ -173,3 +173,100 @@ def test_hand_helpers() -> None:
         hand._eval_kit_expr("{1;2}", {})
     assert [hand._round125(x) for x in (0.3e-6, 1e-6, 1.01e-6, 2.3e-6, 7e-6)] == pytest.approx(
         [0.5e-6, 1e-6, 2e-6, 5e-6, 10e-6])
+
+
+# ----------------------------------------------------------------------------- final design point
+
+def test_mirror_pole_pole_and_zero() -> None:
+    lp = _loop(p_mirror=1e5)
+    f = np.array([1e-6, 1e5, 1e12])
+    m = lp.mirror(f)
+    assert m[0] == pytest.approx(1.0)  # DC: the mirror passes the whole signal
+    assert m[1] == pytest.approx((1 + 1 / (1 + 1j)) / 2)
+    assert abs(m[2]) == pytest.approx(0.5, rel=1e-6)  # above the pole only the direct half is left
+    # (1 + 1/(1+s/p))/2 = (1 + s/2p)/(1 + s/p): a zero at 2 p
+    s = 1j * 3e5 / 1e5
+    assert lp.mirror(np.array([3e5]))[0] == pytest.approx((1 + s / 2) / (1 + s))
+    assert lp.dc_gain == pytest.approx(_loop().dc_gain)
+    assert np.all(_loop().mirror(f) == 1)
+    assert "mirror (zero at 2×)" in lp.poles_hz() and "mirror (zero at 2×)" not in _loop().poles_hz()
+    assert F.mirror_pole(2 * math.pi * 1e-6, 1e-12) == pytest.approx(1e6)
+
+
+def test_cell_scaling_and_node_resistance() -> None:
+    r1, r2, re = 1.37e6, 10e6, 0.647e6
+    assert F.node_resistance_y(r1, r2, re) == pytest.approx(r2 * (r1 + re) / (r2 + r1 + re))
+    a = F.scaled_cell(r1, r2, re, 40e-9, 400e-9)
+    assert a == pytest.approx((r1 / 10, r2 / 10, re / 10))
+    # scaling every resistance by 1/k leaves the cell's gain and moves its pole up by k
+    assert F.cell_gain(*a) == pytest.approx(F.cell_gain(r1, r2, re))
+    f = np.array([1e5])
+    assert F.cell_transfer(f * 10, *a, 1e-12, 1e-12)[0] == pytest.approx(F.cell_transfer(f, r1, r2, re, 1e-12, 1e-12)[0])
+
+
+def test_mismatch_helpers() -> None:
+    assert F.pelgrom_sigma(0.018, 324.0) == pytest.approx(0.001)
+    assert F.stage_offset_sigma(3e-3, 4e-3, 1e-6, 1e-6) == pytest.approx(5e-3)
+    assert F.stage_offset_sigma(1e-3, 1e-3, 0.0, 1e-6) == pytest.approx(1e-3)
+    s0sq, c = F.split_variance(math.sqrt(1e-6 + 2e-6 * 1), 1.0, math.sqrt(1e-6 + 2e-6 * 10), 10.0)
+    assert s0sq == pytest.approx(1e-6) and c == pytest.approx(2e-6)
+    s0sq, c = F.split_variance(2e-3, 1.0, 1.9e-3, 10.0)  # sampling noise: negative slope clipped
+    assert c == 0.0 and s0sq == pytest.approx(4e-6)
+
+
+def test_offset_pole_optimum_against_a_scan() -> None:
+    for a, b in ((1.16, 3.5e-6), (0.5, 1e-4), (2.0, 1e-7)):
+        wl, e = F.offset_pole_optimum(a, b)
+        assert a / math.sqrt(wl) + b * wl == pytest.approx(e, rel=1e-12)
+        grid = np.logspace(0, 8, 20001)
+        vals = a / np.sqrt(grid) + b * grid
+        assert e == pytest.approx(vals.min(), rel=1e-6)
+        assert wl == pytest.approx(grid[np.argmin(vals)], rel=2e-3)
+        assert a / math.sqrt(wl) == pytest.approx(2 * b * wl, rel=1e-9)  # the offset term is twice the other
+
+
+def test_worst_margin_matches_margins() -> None:
+    f = F.freq_grid(1e-1, 1e8, 12)
+    rows = []
+    for t0, p1, p2, z in ((1e3, 1.0, 1e5, 1e9), (50.0, 1e3, 3e4, 1e6), (300.0, 10.0, 2e5, 5e4)):
+        rows.append(t0 * (1 + 1j * f / z) / ((1 + 1j * f / p1) * (1 + 1j * f / p2)))
+    t = np.vstack(rows)
+    _, pm = F.margins(f, t)
+    assert F.worst_margin(f, t) == pytest.approx(float(pm.min()), abs=1e-9)
+    assert F.worst_margin(f, np.vstack([t[0], 0.5 / (1 + 1j * f)])) == -999.0
+
+
+def test_final_search_helpers() -> None:
+    from blocks.ldo import final
+    r1, r2, re, c = 1.37e6, 10e6, 0.647e6, 300e-15
+    f3 = 150e3
+    cx = final.fit_extra_cap(f3, r1, r2, re, c)
+    h = abs(F.cell_transfer(np.array([f3]), r1, r2, re, c + cx, c + cx)[0]) / F.cell_gain(r1, r2, re)
+    assert cx > 0 and h == pytest.approx(1 / math.sqrt(2), rel=1e-6)
+    assert final.fit_extra_cap(1e12, r1, r2, re, c) == 0.0  # already below at that frequency
+    assert final.res_area_factor(0.69, 0.056) == pytest.approx(1.0)
+    assert final.res_area_factor(1.41, 0.056) == pytest.approx(1.41 * 1.354 / (0.69 * 0.634))
+    assert final.res_width(40e-9) == 0.69 and final.res_width(300e-9) == 1.41
+    assert final._ceil_to(0.04757, 0.005) == pytest.approx(0.05)
+    assert final._ceil_to(0.05, 0.005) == pytest.approx(0.05)
+    p = lambda psrr, err: final.Point(1e-7, 1, (1, 1), (1, 1), (1, 1), 1e-7, 1e-7, 1.0, 1.0, 1, 60, 0, 0, psrr, 0,
+                                      err, 0, 0.69)
+    assert final._better(p(41, 0.06), None)
+    assert final._better(p(41, 0.06), p(39, 0.04))  # meeting the PSRR row first
+    assert final._better(p(41, 0.05), p(41, 0.06)) and not final._better(p(39, 0.05), p(41, 0.06))
+
+
+def test_report_row_checks() -> None:
+    from blocks.ldo import report
+    assert report.meets({"min": None, "max": 0.2}, None, 0.19) is True
+    assert report.meets({"min": None, "max": 0.2}, None, 0.21) is False
+    assert report.meets({"min": 1.71, "max": 1.89}, 1.72, 1.88) is True
+    assert report.meets({"min": 1.71, "max": 1.89}, 1.70, 1.88) is False
+    assert report.meets({"min": 40, "max": None}, None, None) is None
+    book = hand.Book()
+    for k, v in (("vout_err_total", 0.05), ("sigma_vout", 0.01), ("vout_27_sim", 1.8)):
+        book.add(k, k, v, "", "")
+    key, lo, hi, _ = report.row_value("vout", book, 1.8)
+    assert key == "vout_err_total" and (lo, hi) == pytest.approx((1.71, 1.89))
+    assert report.row_value("vout_mismatch", book, 1.8)[1:3] == pytest.approx((1.77, 1.83))
+    assert report.row_value("startup_time", book, 1.8) is None

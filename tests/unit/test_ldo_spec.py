@@ -152,3 +152,27 @@ def test_ldo_spec_refs_exist_in_the_generated_report() -> None:
     assert spec.check_refs(t, text) == []
     for r in t.revised:  # a revision's reason must point at a number of the report
         assert r.revision.ref, r.id
+
+
+def test_ldo_spec_statuses_follow_the_final_point() -> None:
+    """No row is left not_met without a revision, and the generated report finds no status its numbers contradict."""
+    t = spec.load(LDO_SPEC)
+    for r in t.rows:
+        assert r.hand_status in {"met", "at_risk", "open"} or r.revision is not None, r.id
+    text = LDO_REPORT.read_text(encoding="utf-8")
+    assert "⚠" not in text
+    assert "# Part A — the final design point" in text and "# Part B — design point 1" in text
+
+
+def test_ldo_vout_revision_keeps_the_brief_and_points_at_the_report() -> None:
+    t = spec.load(LDO_SPEC)
+    assert [r.id for r in t.revised] == ["vout"]
+    r = t.row("vout")
+    assert r.brief == ISSUE4_BRIEF[1][1]  # the brief's figure stays beside the revision
+    assert (r.limits["min"], r.limits["max"]) == pytest.approx((1.746, 1.854))
+    lim = r.effective
+    assert lim["min"] < 1.746 and lim["max"] > 1.854 and lim["typ"] == pytest.approx(1.8)
+    anchors = set(__import__("re").findall(r'id="([^"]+)"', LDO_REPORT.read_text(encoding="utf-8")))
+    assert r.revision.ref in anchors
+    cited = set(__import__("re").findall(r"\(([a-z_0-9]+)\)", r.revision.reason))
+    assert cited and cited <= anchors, cited - anchors  # every key the reason names is in the report
