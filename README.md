@@ -39,7 +39,11 @@ with a picture of each primitive. Built so far:
   differential pairs with dummies, the 1:8 PNP 3x3 centroid array, unit-resistor arrays, MiM capacitor
   arrays — 23 gallery cells (`tests/cases/gallery.yaml`), all 0/0 DRC and LVS clean.
 
-The LDO (spec and hand analysis first) and the charge pump are in the issues, not yet here.
+- the LDO's first milestone: its specification as data (`blocks/ldo/spec.yaml`, `make ldo-spec`) and the
+  hand analysis from kit-model runs (`make ldo-hand` regenerates [docs/ldo/hand_analysis.md](docs/ldo/hand_analysis.md)),
+  with one revision (VOUT ±3 % -> ±5 %) and its reason traced to the report.
+
+The LDO at transistor level, its layout and the charge pump are in the issues, not yet signed off.
 
 Run times seen on this machine: `make primitives` about 1.5 min with 2 jobs; `make test` about 5 min
 (`bash .ci/run` on a clean clone, including the venv install, about 6 min).
