@@ -7,7 +7,7 @@ PY     := $(VENV)/bin/python
 STAMP  := $(VENV)/.joltkit-installed
 JOBS   ?= 2
 
-.PHONY: help setup check-tools primitives docs ldo-hand ldo-spec signoff test test-fast clean
+.PHONY: help setup check-tools primitives docs ldo-hand ldo-spec ldo ldo-benches ldo-check signoff test test-fast clean
 
 help:  ## list the targets
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 16
@@ -35,6 +35,15 @@ ldo-hand: check-tools  ## LDO hand analysis from kit-model runs -> docs/ldo/hand
 
 ldo-spec: $(STAMP)  ## print the LDO specification table (blocks/ldo/spec.yaml), checked against the report
 	$(PY) -m joltkit.spec.table blocks/ldo/spec.yaml --report docs/ldo/hand_analysis.md
+
+ldo: check-tools  ## LDO schematic (blocks/ldo/joltkit_ldo.sch) and its LVS netlist -> build/ldo/joltkit_ldo.spice
+	$(PY) -m blocks.ldo.circuit
+
+ldo-benches: ldo  ## LDO benches over corners (about 9 min on 2 jobs) -> build/ldo/measured.json
+	$(PY) -m blocks.ldo.benches --jobs $(JOBS)
+
+ldo-check: $(STAMP)  ## hold the LDO measurements against the spec -> build/ldo/spec.json (fails on any row)
+	$(PY) -m blocks.ldo.check
 
 signoff: check-tools  ## build every block and primitive, run DRC/LVS/PEX/spec, print one table
 	$(PY) -m joltkit.signoff --jobs $(JOBS)

@@ -1,0 +1,132 @@
+"""Deck templates for the joltkit_ldo benches (see the package doc)."""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+from joltkit.sim import ngspice as ng
+from joltkit.sim.ngspice import Deck, Point
+
+C_OUT = 1e-6
+ESR = 0.010
+LOADS = {"0": 0.0, "1u": 1e-6, "20m": 20e-3}
+
+
+def probe_netlist(netlist: Path, out: Path) -> Path:
+    """The block with the pass drain brought out as pin VOUTP (for the loop-gain probe)."""
+    text = Path(netlist).read_text()
+    text, n1 = re.subn(r"^\.subckt joltkit_ldo VIN VOUT VSS\s*$", ".subckt joltkit_ldo_probe VIN VOUT VSS VOUTP",
+                       text, flags=re.M)
+    text, n2 = re.subn(r"^(XMP )VOUT( pg )", r"\1VOUTP\2", text, flags=re.M)
+    if n1 != 1 or n2 != 1:
+        raise ValueError(f"{netlist}: cannot find the subckt header or the pass device XMP")
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return out
+
+
+VOUT_NOM = 1.8
+
+
+def _load(iload: float) -> str:
+    """A resistor drawing `iload` at 1.8 V (an ideal current sink can pull VOUT below VSS into a false DC
+    solution when the pass device is off, which no real load does); 0 means no load."""
+    return f"RLOAD vout 0 {VOUT_NOM / iload:.6g}" if iload > 0 else "RLOAD vout 0 1e12"
+
+
+def _head(netlist: Path, vin: float, iload: float, probe: bool = False, vin_spec: str | None = None) -> str:
+    x = "X1 vin vout vss voutp joltkit_ldo_probe" if probe else "X1 vin vout vss joltkit_ldo"
+    # rshunt 1 TΩ on every node (≤ 5.5 pA each): keeps the resistor models' internal nodes from making the
+    # matrix singular while the first op point steps gmin
+    lines = [f".include {Path(netlist).resolve()}", ".option rshunt=1e12",
+             vin_spec or f"VIN vin 0 DC {vin:g}",
+             "VSSM vss 0 DC 0",
+             x,
+             _load(iload),
+             f"CO vout co {C_OUT:g}",
+             f"RESR co 0 {ESR:g}"]
+    v = vin
+    # a starting guess for the first op (bench side only; the block's own start-up is checked by the
+    # start-up bench): without it gmin stepping passes through singular matrices on the resistor strings
+    lines.append(f".nodeset v(vout)=1.8 v(x1.fb)=0.98 v(x1.x)=0.65 v(x1.y)=0.65 v(x1.n1)=1.0 v(x1.da)=0.87 "
+                 f"v(x1.tail)=1.5 v(x1.nb)=0.8 v(x1.pb)={v - 1.06:g} v(x1.pg)={v - 0.7:g} v(x1.m)={v - 1.7:g} v(x1.ns)=0.15 v(x1.dd)=0.3 "
+                 f"v(x1.k)=0.05")
+    if probe:
+        lines += ["VPRB vout voutp DC 0 AC 0", "IINJ 0 vout DC 0 AC 0"]
+    return "\n".join(lines)
+
+
+def dc(netlist: Path):
+    """VOUT and ground current at loads 0, 1 µA, 20 mA (one op each) at the point's VIN."""
+    def template(pt: Point) -> Deck:
+        ctl = []
+        for key in ("1u", "20m", "0"):
+            r = VOUT_NOM / LOADS[key] if LOADS[key] > 0 else 1e12
+            ctl += [f"alter RLOAD {r:.6g}", "op",
+                    ng.measure_lines({f"vout_{key}": "v(vout)", f"iq_{key}": "i(VSSM)", f"vpg_{key}": "v(x1.pg)",
+                                     f"il_{key}": f"v(vout)/{r:.6g}"})]
+        return Deck(_head(netlist, pt.supply, 1e-6), "\n".join(ctl))
+    return template
+
+
+def dropout(netlist: Path, iload: float = 20e-3, vmin: float = 1.6, vmax: float = 2.7, step: float = 0.005):
+    """VOUT against VIN at 20 mA (DC sweep written to dropout.dat: VIN, VOUT, ground current)."""
+    def template(pt: Point) -> Deck:
+        ctl = [f"dc VIN {vmin:g} {vmax:g} {step:g}", "wrdata dropout.dat v(vout) i(VSSM) v(x1.pg)"]
+        return Deck(_head(netlist, vmax, iload), "\n".join(ctl), {"vout_top": "v(vout)[length(v(vout))-1]"})
+    return template
+
+
+def loop(probe: Path, iload: float, fstart: float = 1.0, fstop: float = 100e6, ppd: int = 20):
+    """Middlebrook double injection at the pass drain: loop.dat holds f, Tv and Ti parts (see loop_gain)."""
+    def template(pt: Point) -> Deck:
+        ac = f"ac dec {ppd} {fstart:g} {fstop:g}"
+        ctl = ["alter VPRB acmag=1", "alter IINJ acmag=0", ac,
+               "let vo1 = v(vout)", "let vp1 = v(voutp)",
+               "alter VPRB acmag=0", "alter IINJ acmag=1", ac,
+               # i(VPRB) flows vout -> voutp: the current out of the pass side into the junction is -i(VPRB)
+               "let ir2 = -i(VPRB)", "let if2 = 1 + ir2",
+               "let tv = -ac1.vp1/ac1.vo1", "let ti = -ir2/if2",
+               "let t = (tv*ti - 1)/(tv + ti + 2)",
+               "let tre = real(t)", "let tim = imag(t)",
+               "wrdata loop.dat tre tim",
+               "op"]
+        return Deck(_head(probe, pt.supply, iload, probe=True), "\n".join(ctl),
+                    {"vout_op": "v(vout)", "iq_op": "i(VSSM)"})
+    return template
+
+
+def temp_op(netlist: Path, temps, iload: float = 1e-6):
+    """One op point per temperature (no .dc temp sweep: self-biased loops can jump to a false solution)."""
+    def template(pt: Point) -> Deck:
+        ctl = []
+        for i, t in enumerate(temps):
+            ctl += [f"option temp={t:g}", "op",
+                    ng.measure_lines({f"vout_t{i}": "v(vout)", f"vfb_t{i}": "v(x1.fb)", f"iq_t{i}": "i(VSSM)"})]
+        return Deck(_head(netlist, pt.supply, iload), "\n".join(ctl))
+    return template
+
+
+def load_step(netlist: Path, i_lo: float = 1e-6, i_hi: float = 20e-3, edge: float = 1e-6,
+              t_hi: float = 200e-6, t_stop: float = 600e-6, t_pre: float = 100e-6):
+    """Load step i_lo -> i_hi (edge) at t_pre, back at t_pre + t_hi; tran.dat holds VOUT and the pass gate."""
+    def template(pt: Point) -> Deck:
+        # the light-load resistor stays; the step is an ideal current pulse on top of it
+        pulse = (f"ILOAD vout 0 PULSE(0 {i_hi - i_lo:g} {t_pre:g} {edge:g} {edge:g} {t_hi:g} 1)")
+        head = _head(netlist, pt.supply, i_lo) + "\n" + pulse
+        ctl = [f"tran 50n {t_stop:g} 0 200n", "wrdata tran.dat v(vout) v(x1.pg)"]
+        return Deck(head, "\n".join(ctl), {"vout_end": f"v(vout)[length(v(vout))-1]"})
+    return template
+
+
+def startup(netlist: Path, t_ramp: float, iload: float = 0.0, t_stop: float | None = None):
+    """VIN ramps 0 -> the point's VIN in t_ramp; start.dat holds VIN, VOUT and the bias node pb."""
+    t_stop = t_stop or max(2e-3, 3 * t_ramp)
+
+    def template(pt: Point) -> Deck:
+        vin = f"VIN vin 0 PWL(0 0 {t_ramp:g} {pt.supply:g})"
+        ctl = [f"tran {t_stop / 2000:g} {t_stop:g} uic", "wrdata start.dat v(vin) v(vout) v(x1.pb) v(x1.nb)"]
+        return Deck(_head(netlist, pt.supply, iload, vin_spec=vin), "\n".join(ctl),
+                    {"vout_end": "v(vout)[length(v(vout))-1]"})
+    return template
