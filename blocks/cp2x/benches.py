@@ -1,0 +1,278 @@
+"""Benches of joltkit_cp2x: ngspice decks from templates keyed by bench, corner, temperature, VDD and clock.
+
+Every deck includes the block's netlist as exported (build/cp2x/joltkit_cp2x.spice, or a variant) and the
+hd cells' SPICE from the kit, ramps VDD from 0 V in 100 ns with the clock running (so every bench starts
+up from rest; no initial conditions are forced), and drives CLK with a 0/1 pulse scaled by VDD. Ideal
+sources and loads live here only. Benches:
+
+* ``startup_100u`` — 100 uA load from the start (a current sink that fades out below 0.2 V), 1.5 us:
+  start-up time to 2 % of the final VOUT, then VOUT, ripple, supply current / efficiency, and the
+  non-overlap spans over the last 0.5 us (a whole number of clock periods).
+* ``noload`` — no load, 1.5 us: VOUT, supply current, and the charge through the four switches per
+  cycle (shoot-through: with no load nothing should flow through them).
+* ``load_step`` — 10 uA until 1.0 us, then 100 uA in 10 ns, 2.0 us: VOUT at both loads (Rout) and the
+  settling time into a 1 % band.
+
+Forms: ``full`` = corners tt ss ff sf fs x -40/27/125 C x VDD 1.71/1.89 V plus the typical point, at the
+nominal 20 MHz; ``short`` = the typical point and the two extreme points chosen from the full run (SHORT,
+with the reason). Both add ``startup_100u`` at the clock tolerance's ends on the extreme points.
+
+    .venv/bin/python -m blocks.cp2x.benches --form short     # -> build/cp2x/spec.json, exit 1 on a failed row
+    .venv/bin/python -m blocks.cp2x.benches --form full --jobs 2
+    .venv/bin/python -m blocks.cp2x.benches --fault no_nonoverlap   # a planted fault, its own spec.json
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict, dataclass
+from pathlib import Path
+from typing import Callable, Sequence
+
+from blocks.cp2x import check, circuit
+from blocks.cp2x.design import DESIGN, FAULTS, Design
+from joltkit.pdk import sky130
+from joltkit.sim import ngspice as ng
+
+BENCHES = ("startup_100u", "noload", "load_step")
+TEMPS = (-40.0, 27.0, 125.0)
+T_RAMP, T_STEP, I_LOW = check.T_RAMP, check.T_STEP, check.I_LOW  # VDD ramp; load_step: 10 -> 100 uA at T_STEP
+T_STOP = 1.5e-6       # startup_100u, noload
+WINDOW = 0.5e-6       # averaging window at the end (whole periods at 18, 20 and 22 MHz)
+T_STOP_STEP = 2.0e-6
+T_EDGE_LOAD = 10e-9
+CLK_EDGE = 100e-12
+START_SETTLE = 0.02   # start-up: within 2 % of the final VOUT
+STEP_BAND = 0.01      # load step: within 1 % of the final VOUT
+
+# The short form: the typical point and the two extremes of the full run, with the reason for each
+# (from build/cp2x/bench_full.json; docs/cp2x/datasheet.md lists every point).
+SHORT: tuple[tuple[str, float, float, str], ...] = (
+    ("tt", 27.0, 1.8, "typical"),
+    ("sf", -40.0, 1.71, "low extreme of the full run: lowest VOUT at 100 uA, highest Rout, slowest start-up "
+                        "and load-step settling, longest non-overlap; run at 18 MHz as well"),
+    ("fs", -40.0, 1.89, "high extreme of the full run: highest VOUT at 100 uA and largest ripple (the two brief "
+                        "rows nearest their limits on this side); run at 22 MHz as well"),
+)
+
+
+@dataclass(frozen=True)
+class Case:
+    """One deck: a bench at a corner, temperature, VDD and clock frequency."""
+
+    bench: str
+    corner: str
+    temp: float
+    vdd: float
+    f: float
+
+    @property
+    def label(self) -> str:
+        return f"{self.bench} {self.corner} {self.temp:g}C {self.vdd:g}V {self.f / 1e6:g}MHz"
+
+    @property
+    def folder(self) -> str:
+        return self.label.replace(" ", "_").replace("-", "m")
+
+    @property
+    def where(self) -> str:
+        return f"{self.corner}, {self.temp:g} °C, VDD {self.vdd:g} V, {self.f / 1e6:g} MHz ({self.bench})"
+
+
+# ----------------------------------------------------------------------------- points and forms
+
+def full_points(d: Design = DESIGN) -> list[tuple[str, float, float]]:
+    pts = [("tt", 27.0, d.vdd)]
+    pts += [(c, t, v) for c in ng.MOS_CORNERS for t in TEMPS for v in (d.vdd_min, d.vdd_max)]
+    return pts
+
+
+def short_points() -> list[tuple[str, float, float]]:
+    return [(c, t, v) for c, t, v, _ in SHORT]
+
+
+def cases(form: str, d: Design = DESIGN) -> list[Case]:
+    """Every deck of a form: each bench at each point at f_clk, plus startup_100u at f_min on the low
+    extreme and at f_max on the high extreme (the clock tolerance)."""
+    if form not in ("short", "full"):
+        raise ValueError(f"form {form!r}: allowed 'short' or 'full'")
+    pts = short_points() if form == "short" else full_points(d)
+    out = [Case(b, c, t, v, d.f_clk) for (c, t, v) in pts for b in BENCHES]
+    (c1, t1, v1, _), (c2, t2, v2, _) = SHORT[1], SHORT[2]
+    out += [Case("startup_100u", c1, t1, v1, d.f_min), Case("startup_100u", c2, t2, v2, d.f_max)]
+    return out
+
+
+# ----------------------------------------------------------------------------- deck templates
+
+def window_periods(f: float, window: float = WINDOW) -> tuple[int, float]:
+    """Whole clock periods in `window` and their length (s)."""
+    n = max(1, round(window * f))
+    return n, n / f
+
+
+def clock_edge_after(t: float, f: float) -> float:
+    """First rising CLK edge at or after t (edges at T/2 + k T)."""
+    period = 1.0 / f
+    k = math.ceil((t - period / 2) / period - 1e-9)
+    return period / 2 + k * period
+
+
+def switch_vector(name: str, kind: str) -> str:
+    return f"@m.xdut.x{name.lower()}.msky130_fd_pr__{kind}_g5v0d10v5[id]"
+
+
+def _common(case: Case, netlist: Path, load: str | None) -> str:
+    period = 1.0 / case.f
+    lines = [f".include {sky130.paths()['hd_spice']}", f".include {Path(netlist).resolve()}",
+             f"VDD VDD 0 PWL(0 0 {T_RAMP:g} {case.vdd:g})", "VSS VSS 0 0",
+             f"VCLK CLKU 0 PULSE(0 1 {period / 2:g} {CLK_EDGE:g} {CLK_EDGE:g} {period / 2 - CLK_EDGE:g} {period:g})",
+             "BCLK CLK 0 V=v(VDD)*v(CLKU)",
+             f"XDUT VDD VOUT VSS CLK {circuit.NAME}"]
+    if load:
+        lines.append(f"BIL VOUT 0 I=({load})*min(1, max(v(VOUT), 0)/0.2)")
+    return "\n".join(lines)
+
+
+def _tran(t_stop: float) -> str:
+    return f"option method=gear\ntran 0.5n {t_stop:g} 0 0.25n"
+
+
+def deck(case: Case, netlist: Path, d: Design = DESIGN) -> ng.Deck:
+    """The deck of one case (module doc). Raw measures only; check.derive turns them into row values.
+    (No `meas` result may be named like a node: `meas tran vout ...` would replace the VOUT vector.)"""
+    period = 1.0 / case.f
+    if case.bench == "startup_100u":
+        n, win = window_periods(case.f)
+        t0 = T_STOP - win
+        tw = clock_edge_after(t0, case.f)
+        half = tw + period / 2
+        vh = case.vdd / 2
+        ctl = [_tran(T_STOP),
+               f"meas tran vavg avg v(VOUT) from={t0:g} to={T_STOP:g}",
+               f"meas tran vmax max v(VOUT) from={t0:g} to={T_STOP:g}",
+               f"meas tran vmin min v(VOUT) from={t0:g} to={T_STOP:g}",
+               f"meas tran idd avg i(VDD) from={t0:g} to={T_STOP:g}",
+               f"let vthr = {1 - START_SETTLE:g}*vavg",
+               f"meas tran tcross when v(VOUT)=$&vthr rise=1",
+               f"meas tran gap1 trig v(xdut.ca) val={vh:g} td={tw:g} rise=1 targ v(xdut.cb) val={vh:g} td={tw:g} fall=1",
+               f"meas tran gap2 trig v(xdut.cb) val={vh:g} td={half:g} rise=1 targ v(xdut.ca) val={vh:g} td={half:g} fall=1",
+               f"meas tran mrg1 trig v(xdut.ka) val={vh:g} td={tw:g} fall=1 targ v(xdut.ca) val={vh:g} td={tw:g} rise=1",
+               f"meas tran mrg2 trig v(xdut.cb) val={vh:g} td={tw:g} fall=1 targ v(xdut.kb) val={vh:g} td={tw:g} rise=1",
+               f"meas tran mrg3 trig v(xdut.kb) val={vh:g} td={half:g} fall=1 targ v(xdut.cb) val={vh:g} td={half:g} rise=1",
+               f"meas tran mrg4 trig v(xdut.ca) val={vh:g} td={half:g} fall=1 targ v(xdut.ka) val={vh:g} td={half:g} rise=1"]
+        ms = {"vout": "vavg", "vmax": "vmax", "vmin": "vmin", "idd": "-idd", "tcross": "tcross",
+              "gap1": "gap1", "gap2": "gap2", "mrg1": "mrg1", "mrg2": "mrg2", "mrg3": "mrg3", "mrg4": "mrg4"}
+        return ng.Deck(_common(case, netlist, f"{d.i_load:g}"), "\n".join(ctl), ms)
+    if case.bench == "noload":
+        n, win = window_periods(case.f)
+        t0 = T_STOP - win
+        vecs = [switch_vector(nm, kind) for nm, kind in circuit.SWITCHES.items()]
+        ctl = [f"save all {' '.join(vecs)}", _tran(T_STOP),
+               f"meas tran vavg avg v(VOUT) from={t0:g} to={T_STOP:g}",
+               f"meas tran idd avg i(VDD) from={t0:g} to={T_STOP:g}",
+               "let isw = " + " + ".join(f"abs({v})" for v in vecs),
+               f"meas tran qsw integ isw from={t0:g} to={T_STOP:g}"]
+        ms = {"vout": "vavg", "idd": "-idd", "qsw": f"qsw/{n}"}
+        return ng.Deck(_common(case, netlist, None), "\n".join(ctl), ms)
+    if case.bench == "load_step":
+        n, win = window_periods(case.f)
+        load = f"{I_LOW:g} + {d.i_load - I_LOW:g}*min(1, max(time - {T_STEP:g}, 0)/{T_EDGE_LOAD:g})"
+        ctl = [_tran(T_STOP_STEP),
+               f"meas tran vlow avg v(VOUT) from={T_STEP - win:g} to={T_STEP:g}",
+               f"meas tran vhigh avg v(VOUT) from={T_STOP_STEP - win:g} to={T_STOP_STEP:g}",
+               f"meas tran vdip min v(VOUT) from={T_STEP:g} to={T_STOP_STEP:g}",
+               f"let vband = (1 + {STEP_BAND:g})*vhigh",
+               f"meas tran tband when v(VOUT)=$&vband fall=1 td={T_STEP:g}"]
+        ms = {"vlow": "vlow", "vhigh": "vhigh", "vdip": "vdip", "tband": "tband"}
+        return ng.Deck(_common(case, netlist, load), "\n".join(ctl), ms)
+    raise ValueError(f"unknown bench {case.bench!r}; allowed: {', '.join(BENCHES)}")
+
+
+# ----------------------------------------------------------------------------- running
+
+def run_cases(all_cases: Sequence[Case], netlist: Path, build: Path, d: Design = DESIGN,
+              workers: int | None = None, progress: Callable[[str], None] | None = print) -> list[dict]:
+    """Run every case in its own folder under `build`, in parallel; one record per case (case fields,
+    raw measures, seconds), in order. A failed run raises after all have ended."""
+    build = Path(build)
+    decks = []
+    for c in all_cases:
+        dk = deck(c, netlist, d)
+        decks.append(ng.write_deck(build / c.folder, dk.body, c.corner, c.temp, None, dk.control, dk.measures,
+                                   title=c.label))
+    lock, done, total, t_all = threading.Lock(), [0], len(all_cases), time.monotonic()
+
+    def one(i: int) -> dict:
+        t0 = time.monotonic()
+        status = "failed"
+        try:
+            res = ng.run(decks[i], timeout=900, allow_failed=True)
+            status = "done" + (f" (failed measures: {', '.join(res.failed)})" if res.failed else "")
+            return {**asdict(all_cases[i]), "measures": res.values, "seconds": res.seconds,
+                    "deck": str(decks[i])}
+        finally:
+            with lock:
+                done[0] += 1
+                if progress:
+                    progress(f"[{done[0]}/{total}] {all_cases[i].label} {status} {time.monotonic() - t0:.1f} s "
+                             f"(elapsed {time.monotonic() - t_all:.0f} s)")
+
+    with ThreadPoolExecutor(max_workers=workers or ng.default_workers()) as pool:
+        futures = [pool.submit(one, i) for i in range(total)]
+        records, err = [], None
+        for fut in futures:
+            e = fut.exception()
+            if e is None:
+                records.append(fut.result())
+            err = err or e
+    if err is not None:
+        raise err
+    return records
+
+
+def run_form(form: str, netlist: Path, out_dir: Path, d: Design = DESIGN, workers: int | None = None,
+             spec_path: Path | None = None, progress=print) -> tuple[list[dict], list[dict], int]:
+    """Run a form, write <out_dir>/bench_<form>.json (records) and spec.json; returns (records, rows, exit)."""
+    t0 = time.monotonic()
+    records = run_cases(cases(form, d), netlist, Path(out_dir) / "benches" / form, d, workers, progress)
+    seconds = time.monotonic() - t0
+    (Path(out_dir) / f"bench_{form}.json").write_text(json.dumps(
+        {"form": form, "netlist": str(netlist), "seconds": seconds, "records": records}, indent=1))
+    rows = check.evaluate(check.load_spec(spec_path), [check.derive(r, d) for r in records], d,
+                          extra={"area": check.area_estimate(d)})
+    doc = check.spec_json(circuit.NAME, rows, form=form, seconds=seconds)
+    (Path(out_dir) / "spec.json").write_text(json.dumps(doc, indent=1, ensure_ascii=False))
+    if progress:
+        progress(check.format_rows(rows))
+        progress(f"{form} form: {len(records)} decks in {seconds:.0f} s -> {Path(out_dir) / 'spec.json'}")
+    return records, rows, 0 if all(r["pass"] for r in rows) else 1
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m blocks.cp2x.benches", description=__doc__.splitlines()[0])
+    ap.add_argument("--form", choices=("short", "full"), default="short")
+    ap.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: min(2, cores))")
+    ap.add_argument("--netlist", type=Path, help="netlist to simulate (default: export the schematic)")
+    ap.add_argument("--fault", choices=sorted(FAULTS), help="run a planted-fault variant (own build folder)")
+    args = ap.parse_args(argv)
+    d = DESIGN
+    out = circuit.build_dir()
+    if args.fault:
+        d = DESIGN.variant(**FAULTS[args.fault])
+        netlist = circuit.variant_netlist(d, args.fault)
+        out = netlist.parent
+    else:
+        netlist = args.netlist or circuit.export()
+    out.mkdir(parents=True, exist_ok=True)
+    _, _, code = run_form(args.form, netlist, out, d, args.jobs)
+    return code
+
+
+if __name__ == "__main__":
+    sys.exit(main())

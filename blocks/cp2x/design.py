@@ -1,0 +1,88 @@
+"""The sizes and operating figures of joltkit_cp2x, in one place.
+
+`Design` holds every value the schematic is drawn from (device sizes, capacitor unit counts, the hd cells
+of the clock path) and the operating figures the benches and the hand analysis share (supply, clock,
+load). The hand analysis (blocks/cp2x/hand.py) shows where each size comes from and checks it; the
+schematic (circuit.py) and the benches (benches.py) read the same object, so a size is changed here only.
+
+Pure: no tools, no files.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, replace
+
+# MiM unit sizes the mim_array primitive draws (um); cap_mim_m3_1 is about 2 fF/um^2 (simulated in the
+# hand analysis, key mim_density).
+MIM_UNIT_MAIN = 30.0
+MIM_UNIT_AUX = 15.0
+
+
+@dataclass(frozen=True)
+class Design:
+    """Choices of the design. Units: V, A, Hz, um, unit counts."""
+
+    # --- operating figures
+    vdd: float = 1.8                  # brief
+    vdd_tol: float = 0.05             # design tolerance on VDD (+-5 %)
+    i_load: float = 100e-6            # brief
+    f_clk: float = 20e6               # CLK input frequency
+    f_tol: float = 0.10               # CLK input frequency tolerance (+-10 %)
+    # --- switches (5 V class, L = 0.5 um minimum of g5v0d10v5)
+    wn: float = 20.0                  # charge switches MN1/MN2 (VDD -> pump node), total width
+    nfn: int = 2
+    wp: float = 20.0                  # output switches MP1/MP2 (pump node -> VOUT), total width
+    nfp: int = 2
+    wa: float = 2.0                   # gate-pump keepers MA1/MA2 (VDD -> gate node)
+    nfa: int = 1
+    l: float = 0.5
+    # --- capacitors: cap_mim_m3_1 units (w = l = unit size)
+    fly_units: int = 6                # each flying capacitor, 30 x 30 um units
+    out_units: int = 16               # output capacitor, 30 x 30 um units
+    aux_units: int = 2                # each gate-boost capacitor, 15 x 15 um units
+    unit_main: float = MIM_UNIT_MAIN
+    unit_aux: float = MIM_UNIT_AUX
+    # --- clock path (sky130_fd_sc_hd cells)
+    cell_clkb: str = "inv_1"          # CLK -> CLKB
+    cell_phase: str = "nor2b_1"       # X1 = !(CLK | !F2), X2 = !(CLKB | !F1): the non-overlap latch
+    cell_feedback: str = "dlygate4sd3_1"  # F1 = delayed CA, F2 = delayed CB (bottom-plate feedback)
+    cell_window: str = "dlygate4sd3_1"    # Y = delayed X: nests the gate window inside the phase
+    cell_plate_logic: str = "nor2_1"  # WA = !(X1 | Y1): bottom plate low while X1 or Y1
+    cell_gate_logic: str = "and2_1"   # K1 = X1 & Y1: charge-switch gate window
+    cell_plate_drv: str = "buf_16"    # WA -> CA (flying-capacitor bottom plate)
+    cell_gate_drv: str = "buf_2"      # K1 -> KA (gate-boost capacitor bottom plate)
+    # --- planted-fault switches (design value first)
+    nonoverlap: bool = True           # False ties the latch's feedback inputs off: non-overlap removed
+    fly1_scale: float = 1.0           # area scale of flying capacitor C1 only (0.1: a tenth of its value)
+
+    @property
+    def vdd_min(self) -> float:
+        return round(self.vdd * (1 - self.vdd_tol), 4)
+
+    @property
+    def vdd_max(self) -> float:
+        return round(self.vdd * (1 + self.vdd_tol), 4)
+
+    @property
+    def f_min(self) -> float:
+        return self.f_clk * (1 - self.f_tol)
+
+    @property
+    def f_max(self) -> float:
+        return self.f_clk * (1 + self.f_tol)
+
+    @property
+    def fly1_unit(self) -> float:
+        """Unit side (um) of C1's units: the main unit, scaled in area by fly1_scale (planted fault)."""
+        return round(self.unit_main * self.fly1_scale ** 0.5, 2)
+
+    def variant(self, **changes) -> "Design":
+        return replace(self, **changes)
+
+
+DESIGN = Design()
+
+# Planted faults of issue 7 (schematic level): name -> changes to DESIGN.
+FAULTS: dict[str, dict] = {
+    "fly_tenth": {"fly1_scale": 0.1},     # flying capacitor C1 at a tenth of its value
+    "no_nonoverlap": {"nonoverlap": False},
+}

@@ -1,0 +1,497 @@
+"""Charge-pump hand analysis (issue 7): device data from short ngspice runs, closed-form design, report.
+
+Run from the repository root:
+
+    .venv/bin/python -m blocks.cp2x.hand          # extract (cached under build/cp2x/hand/), analyse,
+                                                  # write docs/cp2x/hand_analysis.md
+    .venv/bin/python -m blocks.cp2x.hand --jobs 2 --out docs/cp2x/hand_analysis.md
+
+Formulas: blocks/cp2x/formulas.py (pure, unit-tested); decks: blocks/cp2x/extract.py; the sizes being
+checked: blocks/cp2x/design.py (the same object the schematic is drawn from). `Targets` holds the
+analysis's own choices and assumptions; every other number is kit data, an ngspice result, or a formula
+of those, named beside it in the report.
+"""
+from __future__ import annotations
+
+import argparse
+import math
+import re
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from blocks.cp2x import circuit
+from blocks.cp2x import extract as ex
+from blocks.cp2x import formulas as F
+from blocks.cp2x.design import DESIGN, Design
+from joltkit.pdk import sky130
+from joltkit.primitives.mim_array import mim_unit_positions
+
+REPO = Path(__file__).resolve().parents[2]
+REPORT = REPO / "docs" / "cp2x" / "hand_analysis.md"
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+
+
+@dataclass(frozen=True)
+class Targets:
+    """Choices (C) and assumptions (A) of the analysis; the sizes themselves are in design.Design."""
+
+    vout_target: float = 3.30        # C: VOUT at 100 uA, tt, 27 C, VDD 1.8 V (the brief's "about 3.3 V")
+    vout_tol: float = 0.10           # C: +-10 % band for "about" (2 VIN alone moves +-5 % with VIN)
+    ripple_limit: float = 0.050      # C: brief
+    ripple_design: float = 0.035     # C: design ripple at the worst condition (70 % of the limit)
+    c_wire_node: float = 30e-15      # A: wiring on each pump node A/B (F), to confirm by PEX
+    c_wire_gate: float = 10e-15      # A: wiring on each boost node GA/GB (F), to confirm by PEX
+    settle: float = 0.02             # C: start-up "within 2 % of final"
+    step_band: float = 0.01          # C: load-step settling band, fraction of VOUT
+    ring_margin: float = 4.0         # A: guard ring + spacing added to each side sum of a MOS (um)
+    finger_pitch: float = 1.6        # A: finger pitch incl. S/D contacts (um)
+    spine_pitch: float = 1.0         # A: MiM array spine pitch per net (um)
+    route_factor: float = 1.25       # A: placement and routing overhead on the summed areas
+    freqs: tuple[float, ...] = (5e6, 10e6, 20e6, 40e6)  # C: frequency trade table
+
+
+TARGETS = Targets()
+
+
+# ============================================================================ the book of numbers
+
+@dataclass
+class Q:
+    key: str
+    label: str
+    value: float
+    unit: str
+    formula: str
+    conditions: str
+
+
+@dataclass
+class Book:
+    items: dict[str, Q] = field(default_factory=dict)
+    tables: dict[str, tuple[list[str], list[list[str]]]] = field(default_factory=dict)
+
+    def add(self, key: str, label: str, value: float, unit: str, formula: str = "", conditions: str = "") -> float:
+        if key in self.items:
+            raise KeyError(f"duplicate quantity {key}")
+        self.items[key] = Q(key, label, float(value), unit, formula, conditions)
+        return float(value)
+
+    def __getitem__(self, key: str) -> float:
+        return self.items[key].value
+
+
+@dataclass
+class Cond:
+    corner: str
+    temp: float
+    vdd: float
+
+
+@dataclass
+class CondResult:
+    cond: Cond
+    r1: float
+    r2: float
+    t1: float
+    t2: float
+    rout: float
+    vout0: float
+    vout: float
+    ripple: float
+    iq: float
+    eta: float
+    eta_limit: float
+    gap: float
+    margin: float
+    edge: float
+    edge_k: float
+    t_start: float
+    t_settle: float
+    vgs_n: float
+    vsg_p: float
+
+
+@dataclass
+class State:
+    design: Design
+    targets: Targets
+    book: Book = field(default_factory=Book)
+    temps: tuple[float, ...] = ex.TEMPS
+    vdds: tuple[float, ...] = ()
+    results: list[CondResult] = field(default_factory=list)
+    switch: dict = field(default_factory=dict)
+    clock: dict = field(default_factory=dict)
+    topology: dict = field(default_factory=dict)
+    freq: list = field(default_factory=list)
+    seconds: float = 0.0
+
+
+# ============================================================================ kit data from files
+
+def hd_cell_sizes(cells: list[str]) -> dict[str, tuple[float, float]]:
+    """Cell -> (width, height) um from the kit's hd LEF."""
+    lef = sky130.kit_path("libs.ref", "sky130_fd_sc_hd", "lef", "sky130_fd_sc_hd.lef").read_text()
+    out = {}
+    for c in cells:
+        m = re.search(rf"^MACRO {re.escape(c)}\s*$.*?^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", lef, re.M | re.S)
+        if not m:
+            raise ValueError(f"{c} not in the hd LEF")
+        out[c] = (float(m.group(1)), float(m.group(2)))
+    return out
+
+
+def kit_met3_caps() -> tuple[float, float]:
+    """met3-to-substrate area (aF/um^2) and perimeter (aF/um) capacitance: the first (nominal) entries
+    of Magic's sky130A.tech extraction section."""
+    tech = sky130.kit_path("libs.tech", "magic", "sky130A.tech").read_text()
+    a = re.search(r"^\s*defaultareacap\s+allm3\s+metal3\s+([\d.]+)\s*$", tech, re.M)
+    p = re.search(r"^\s*defaultperimeter\s+allm3\s+metal3\s+([\d.]+)\s*$", tech, re.M)
+    if not (a and p):
+        raise ValueError("metal3 area/perimeter capacitance not found in sky130A.tech")
+    return float(a.group(1)), float(p.group(1))
+
+
+def bottom_plate_cap(side: float, units: int) -> float:
+    """met3 bottom plate of `units` square MiM units of `side` um to substrate (F): the plate is capm plus
+    the mim_array primitive's met3 margins (UNIT_MET3)."""
+    from joltkit.primitives.mim_array import UNIT_MET3
+    area_c, perim_c = kit_met3_caps()
+    w = side + UNIT_MET3[0] + UNIT_MET3[1]
+    h = side + UNIT_MET3[2] + UNIT_MET3[3]
+    return units * (area_c * w * h + perim_c * 2 * (w + h)) * 1e-18
+
+
+# ============================================================================ analysis
+
+def _si(v: float, unit: str) -> str:
+    from joltkit.sim.ngspice import si
+    return si(v, unit, 4)
+
+
+def node_caps(s: State, v: dict) -> tuple[float, float]:
+    """Pump-node and boost-node parasitics (F) at tt, 27 C (op-point data + wiring assumption)."""
+    k = ex.suffix(s.temps.index(27.0))
+    c_a = v[f"cgg_p{k}"] + v[f"cjs_n{k}"] + v[f"cjs_p{k}"] + s.targets.c_wire_node
+    c_g = v[f"cgg_n{k}"] + v[f"cgg_a{k}"] + v[f"cjs_a{k}"] + s.targets.c_wire_gate
+    return c_a, c_g
+
+
+def analyse_devices(s: State, sw: dict, mim: dict) -> dict:
+    d, t, b = s.design, s.targets, s.book
+    c_unit = b.add("c_unit", "cap_mim_m3_1 30 × 30 µm", mim["c0"], "F", "AC current at 1 MHz", "tt")
+    c_unit_aux = b.add("c_unit_aux", "cap_mim_m3_1 15 × 15 µm", mim["c1"], "F", "AC current at 1 MHz", "tt")
+    b.add("mim_density", "MiM capacitance per area", F.mim_density(mim["c0"], 30, 30), "fF/µm²",
+          "C(30 × 30) / 900 µm²", "tt")
+    b.add("mim_density_10", "MiM per area, 10 × 10 µm plate", F.mim_density(mim["c2"], 10, 10), "fF/µm²",
+          "C(10 × 10) / 100 µm²", "edge effect of small plates")
+    c_fly = b.add("c_fly", "flying capacitor C1 = C2", d.fly_units * c_unit, "F", f"{d.fly_units} × c_unit", "")
+    c_out = b.add("c_out", "output capacitor CO", d.out_units * c_unit, "F", f"{d.out_units} × c_unit", "")
+    c_aux = b.add("c_aux", "gate-boost capacitor CG1 = CG2", d.aux_units * c_unit_aux, "F",
+                  f"{d.aux_units} × c_unit_aux", "")
+    tt = sw["tt"]
+    c_a, c_g = node_caps(s, tt)
+    k = ex.suffix(s.temps.index(27.0))
+    b.add("cgg_mp", "gate capacitance of MP (W = 20 µm, on)", tt[f"cgg_p{k}"], "F", "op point", "tt, 27 °C")
+    b.add("cgg_mn", "gate capacitance of MN (W = 20 µm, on)", tt[f"cgg_n{k}"], "F", "op point", "tt, 27 °C")
+    b.add("c_node", "parasitic on pump node A (B)", c_a, "F",
+          "cgg(MP2) + C_js(MN1) + C_js(MP1) + c_wire_node", "junction areas from the kit template")
+    b.add("c_gnode", "parasitic on boost node GA (GB)", c_g, "F", "cgg(MN1) + cgg(MA2) + C_js(MA1) + c_wire_gate", "")
+    kf = b.add("k_fly", "pump-node swing / VDD", F.boost_ratio(c_fly, c_a), "", "C_fly / (C_fly + C_node)", "")
+    kg = b.add("k_gate", "boost-node swing / VDD", F.boost_ratio(c_aux, c_g), "", "C_aux / (C_aux + C_gnode)", "")
+    area_c, perim_c = kit_met3_caps()
+    b.add("met3_areacap", "met3 to substrate, area", area_c, "aF/µm²", "Magic sky130A.tech, nominal", "kit file")
+    b.add("met3_perimcap", "met3 to substrate, perimeter", perim_c, "aF/µm", "Magic sky130A.tech, nominal", "kit file")
+    c_bot = b.add("c_bot_fly", "bottom-plate parasitic of a flying capacitor", bottom_plate_cap(d.unit_main, d.fly_units),
+                  "F", "units × (areacap · A + perimcap · P), met3 plate of the mim_array unit", "")
+    c_bot_g = b.add("c_bot_aux", "bottom-plate parasitic of a boost capacitor", bottom_plate_cap(d.unit_aux, d.aux_units),
+                    "F", "as above", "")
+    plate = F.series(c_fly, c_a) + c_bot
+    gate = F.series(c_aux, c_g) + c_bot_g
+    b.add("load_plate", "load each plate driver moves", plate, "F",
+          "C_fly in series with C_node, + c_bot_fly", "the top node floats while its plate moves")
+    b.add("load_gate", "load each boost driver moves", gate, "F", "C_aux in series with C_gnode, + c_bot_aux", "")
+    # Ron tables
+    rows = []
+    for c in CORNERS:
+        for kt, temp in enumerate(s.temps):
+            rn = [sw[c][f"rn{ex.suffix(kt, kg=g)}"] for g in range(len(ex.VGS_TABLE))]
+            rp = [sw[c][f"rp{ex.suffix(kt, kg=g)}"] for g in range(len(ex.VGS_TABLE))]
+            rows.append([c, f"{temp:g}"] + [f"{x:.0f} / {y:.0f}" for x, y in zip(rn, rp)] +
+                        [f"{sw[c]['rbuf_pd' + ex.suffix(kt)]:.0f} / {sw[c]['rbuf_pu' + ex.suffix(kt)]:.0f}"])
+    b.tables["ron"] = (["corner", "T (°C)"] + [f"VGS {g:g} V: MN / MP (Ω)" for g in ex.VGS_TABLE] +
+                       [f"{d.cell_plate_drv} down / up (Ω)"], rows)
+    return {"c_unit": c_unit, "c_unit_aux": c_unit_aux, "c_fly": c_fly, "c_out": c_out, "c_aux": c_aux,
+            "kf": kf, "kg": kg, "loads": ex.Loads(plate, gate)}
+
+
+def condition(s: State, dev: dict, c: str, kt: int, kv: int, f: float | None = None,
+              c_fly: float | None = None, c_out: float | None = None) -> CondResult:
+    """Rout, VOUT, ripple, efficiency, timing at one corner / temperature / VDD (from the tables)."""
+    d, t = s.design, s.targets
+    f = f or d.f_clk
+    c_fly = c_fly or dev["c_fly"]
+    c_out = c_out or dev["c_out"]
+    vdd = s.vdds[kv]
+    sw, ck = s.switch[c], s.clock[c]
+    g = lambda name: ex.by_condition(ck, name, kt, kv)
+    vgs_n = dev["kg"] * vdd
+    rn = F.interp(vgs_n, ex.VGS_TABLE, [sw[f"rn{ex.suffix(kt, kg=k)}"] for k in range(len(ex.VGS_TABLE))])
+    r1 = rn + sw[f"rbuf_pd{ex.suffix(kt)}"]
+    gap = g("gap")
+    t1 = (0.5 / f) - (0.5 / d.f_clk - g("kwin"))  # the gate window is a half period less fixed delays
+    t2 = 0.5 / f - gap
+    vout0 = vdd * (1 + dev["kf"])
+    x = 0.3
+    rout = vsg_p = r2 = 0.0
+    for _ in range(6):  # VSG of MP depends on the droop it causes
+        vsg_p = dev["kf"] * vdd - x / 2
+        rp = F.interp(vsg_p, ex.VGS_TABLE, [sw[f"rp{ex.suffix(kt, kg=k)}"] for k in range(len(ex.VGS_TABLE))])
+        r2 = rp + sw[f"rbuf_pu{ex.suffix(kt)}"]
+        rout = F.rout_doubler(f, c_fly, r1, t1, r2, t2)
+        x = d.i_load * rout
+    vout = vout0 - d.i_load * rout
+    iq = g("idd") * f / d.f_clk  # switching current scales with f
+    ripple = F.ripple_pp(d.i_load, f, c_fly, c_out, r2, t2)
+    eta = F.efficiency(vout, vdd, d.i_load, iq)
+    return CondResult(Cond(c, s.temps[kt], vdd), r1, r2, t1, t2, rout, vout0, vout, ripple, iq, eta,
+                      F.efficiency_limit(vout, vdd), gap, min(g("margin_end"), g("margin_start")), g("edge"),
+                      g("edge_k"), F.startup_time(rout, c_out, c_fly, t.settle),
+                      rout * (c_out + c_fly) * math.log(max(1.0, 0.9 * d.i_load * rout / (t.step_band * vout))),
+                      vgs_n, vsg_p)
+
+
+def analyse(s: State, dev: dict) -> None:
+    d, t, b = s.design, s.targets, s.book
+    s.results = [condition(s, dev, c, kt, kv) for c in CORNERS for kt in range(len(s.temps))
+                 for kv in range(len(s.vdds))]
+    res = s.results
+    kv_nom = s.vdds.index(d.vdd)
+    typ = next(r for r in res if r.cond.corner == "tt" and r.cond.temp == 27.0 and r.cond.vdd == d.vdd)
+    where = lambda r: f"{r.cond.corner}, {r.cond.temp:g} °C, VDD {r.cond.vdd:g} V"
+    # --- output resistance and capacitor sizing
+    b.add("r1_tt", "charge path R1 = Ron(MN) + plate driver pull-down", typ.r1, "Ω",
+          "Ron(MN) at VGS = k_gate · VDD, from the Ron table", where(typ))
+    b.add("r2_tt", "delivery path R2 = Ron(MP) + plate driver pull-up", typ.r2, "Ω",
+          "Ron(MP) at VSG = k_fly · VDD − droop/2", where(typ))
+    b.add("t1_tt", "charge time t1 (gate window)", typ.t1, "s", "measured K window of the clock path", where(typ))
+    b.add("t2_tt", "delivery time t2", typ.t2, "s", "T/2 − non-overlap gap", where(typ))
+    b.add("rout_ssl", "Rout slow-switching limit 1/(2 f C_fly)", F.rout_ssl(d.f_clk, dev["c_fly"]), "Ω", "", "")
+    b.add("rout_fsl_tt", "Rout fast-switching limit", F.rout_fsl(d.f_clk, typ.r1, typ.t1, typ.r2, typ.t2), "Ω",
+          "(R1/t1 + R2/t2)/(2 f)", where(typ))
+    b.add("rout_tt", "Rout (exact two-phase formula)", typ.rout, "Ω", "(1 − ab)/(2 f C (1 − a)(1 − b))", where(typ))
+    b.add("vout0_tt", "VOUT at no load", typ.vout0, "V", "VDD (1 + k_fly)", where(typ))
+    b.add("vout_tt", "VOUT at 100 µA", typ.vout, "V", "VDD (1 + k_fly) − I Rout", where(typ))
+    rout_need = (typ.vout0 - t.vout_target) / d.i_load
+    b.add("rout_needed", "Rout for VOUT = 3.3 V at 100 µA", rout_need, "Ω", "(VOUT0 − 3.3 V)/I", where(typ))
+    c_need = F.c_fly_for_rout(d.f_clk, rout_need, typ.r1, typ.t1, typ.r2, typ.t2)
+    b.add("c_fly_needed", "flying capacitance for that Rout", c_need, "F", "rout_doubler(C) = Rout_needed", where(typ))
+    b.add("fly_units_needed", "30 × 30 µm units per flying capacitor", c_need / dev["c_unit"], "",
+          "c_fly_needed / c_unit (chosen: Design.fly_units, rounded up to an even count)", "")
+    # --- the corners
+    lo = min(res, key=lambda r: r.vout)
+    hi = max(res, key=lambda r: r.vout)
+    b.add("vout_min", "lowest VOUT at 100 µA", lo.vout, "V", "over corners × temperatures × VDD", where(lo))
+    b.add("vout_max", "highest VOUT at 100 µA", hi.vout, "V", "", where(hi))
+    b.add("vout_band_lo", "VOUT band, low end (3.3 V − 10 %)", t.vout_target * (1 - t.vout_tol), "V", "", "")
+    b.add("vout_band_hi", "VOUT band, high end (3.3 V + 10 %)", t.vout_target * (1 + t.vout_tol), "V", "", "")
+    lo0 = min(res, key=lambda r: r.vout0)
+    b.add("vout0_min", "lowest VOUT at no load", lo0.vout0, "V", "VDD (1 + k_fly)", where(lo0))
+    b.add("vout0_max", "highest VOUT at no load", max(r.vout0 for r in res), "V", "", f"VDD {max(s.vdds):g} V")
+    rmax = max(res, key=lambda r: r.rout)
+    b.add("rout_max", "highest Rout", rmax.rout, "Ω", "", where(rmax))
+    b.add("rout_min", "lowest Rout", min(r.rout for r in res), "Ω", "", "")
+    # --- ripple
+    rip = max(res, key=lambda r: r.ripple)
+    b.add("ripple_max", "largest ripple (exponential-delivery model)", rip.ripple, "V",
+          "ripple_pp(I, f, C_fly, C_out, R2, t2)", where(rip))
+    b.add("ripple_bound", "impulse bound I/(2 f C_out)", F.ripple_impulse(d.i_load, d.f_clk, dev["c_out"]), "V",
+          "all of a half period's charge at once", "")
+    rmin_r2 = min(res, key=lambda r: r.r2)
+    c_out_need = F.c_out_for_ripple(t.ripple_design, d.i_load, d.f_clk, dev["c_fly"], rmin_r2.r2, rmin_r2.t2)
+    b.add("c_out_needed", f"C_out for {t.ripple_design * 1e3:g} mV at the lowest R2", c_out_need, "F",
+          "c_out_for_ripple", where(rmin_r2))
+    b.add("out_units_needed", "30 × 30 µm units for C_out", c_out_need / dev["c_unit"], "",
+          "c_out_needed / c_unit (chosen: Design.out_units, even)", "")
+    # --- efficiency
+    b.add("eta_limit_tt", "efficiency limit VOUT/(2 VDD)", typ.eta_limit * 100, "%", "", where(typ))
+    b.add("iq_tt", "no-load supply current (clock path and plates)", typ.iq, "A",
+          "clock-path run with the plate and boost loads", where(typ))
+    b.add("eta_tt", "efficiency at 100 µA", typ.eta * 100, "%", "VOUT I / (VDD (2 I + I_q))", where(typ))
+    e_lo = min(res, key=lambda r: r.eta)
+    b.add("eta_min", "lowest efficiency at 100 µA", e_lo.eta * 100, "%", "", where(e_lo))
+    q_hi = max(res, key=lambda r: r.iq)
+    b.add("iq_max", "highest no-load supply current", q_hi.iq, "A", "", where(q_hi))
+    b.add("q_cycle", "charge delivered per cycle at 100 µA", d.i_load / d.f_clk, "C", "I / f", "")
+    # --- timing
+    g_lo = min(res, key=lambda r: r.gap)
+    g_hi = max(res, key=lambda r: r.gap)
+    e_hi = max(res, key=lambda r: r.edge)
+    ek_hi = max(res, key=lambda r: r.edge_k)
+    m_lo = min(res, key=lambda r: r.margin)
+    b.add("gap_min", "shortest non-overlap gap (both plates high)", g_lo.gap, "s",
+          "t(CB falls) − t(CA rises): delay gate + nor2b + nor2 + buf_16", where(g_lo))
+    b.add("gap_max", "longest non-overlap gap", g_hi.gap, "s", "", where(g_hi))
+    b.add("edge_max", "slowest plate edge (10–90 %) = the switches' delay", e_hi.edge, "s",
+          "the pump nodes follow the plates; the switches turn over within this edge", where(e_hi))
+    b.add("edge_k_max", "slowest boost edge (90–10 %)", ek_hi.edge_k, "s", "", where(ek_hi))
+    b.add("margin_min", "smallest gate-window margin", m_lo.margin, "s",
+          "min(CA rise − KA fall, KB rise − CB fall): one delay gate less the and2/buf_2 path", where(m_lo))
+    b.add("gap_over_edge", "non-overlap gap / plate edge, worst", min(r.gap / r.edge for r in res), "",
+          "must exceed 1: the falling plate starts after the rising one has finished", "")
+    b.add("margin_over_edge", "gate margin / boost edge, worst", min(r.margin / r.edge_k for r in res), "",
+          "must exceed 1", "")
+    b.add("dead_fraction", "dead time share of a half period, worst", g_hi.gap / (0.5 / d.f_clk), "", "", where(g_hi))
+    # --- start-up and load step
+    st = max(res, key=lambda r: r.t_start)
+    b.add("t_start_max", "start-up time to 2 % (100 µA)", st.t_start, "s", "Rout (C_out + C_fly) ln 50", where(st))
+    se = max(res, key=lambda r: r.t_settle)
+    b.add("t_settle_max", "load-step settling (10 → 100 µA, 1 % band)", se.t_settle, "s",
+          "Rout (C_out + C_fly) ln(90 µA Rout / (1 % VOUT))", where(se))
+    # --- corner table
+    rows = []
+    for r in res:
+        rows.append([r.cond.corner, f"{r.cond.temp:g}", f"{r.cond.vdd:g}", f"{r.vgs_n:.2f}", f"{r.vsg_p:.2f}",
+                     f"{r.r1:.0f}", f"{r.r2:.0f}", f"{r.rout:.0f}", f"{r.vout0:.3f}", f"{r.vout:.3f}",
+                     f"{r.ripple * 1e3:.1f}", _si(r.iq, "A"), f"{r.eta * 100:.1f}", f"{r.gap * 1e9:.2f}",
+                     f"{r.margin * 1e9:.2f}", f"{r.edge * 1e12:.0f}"])
+    b.tables["corners"] = (["corner", "T (°C)", "VDD", "VGS MN", "VSG MP", "R1 (Ω)", "R2 (Ω)", "Rout (Ω)",
+                            "VOUT0", "VOUT 100 µA", "ripple (mV)", "I_q", "η (%)", "gap (ns)", "margin (ns)",
+                            "plate edge (ps)"], rows)
+    # --- frequency trade (tt, 27 C, VDD nominal)
+    kt = s.temps.index(27.0)
+    rows = []
+    area_unit = area_per_unit(d.unit_main, d, t)
+    for fq in t.freqs:
+        c_need_f = F.c_fly_for_rout(fq, rout_need, typ.r1, typ.t1 + 0.5 / fq - 0.5 / d.f_clk, typ.r2,
+                                    typ.t2 + 0.5 / fq - 0.5 / d.f_clk)
+        nf_ = F.even_units(F.units_for(c_need_f, dev["c_unit"]))
+        cf = nf_ * dev["c_unit"]
+        c_o = F.c_out_for_ripple(t.ripple_design, d.i_load, fq, cf, rmin_r2.r2, rmin_r2.t2 + 0.5 / fq - 0.5 / d.f_clk)
+        no_ = F.even_units(F.units_for(c_o, dev["c_unit"]))
+        r = condition(s, dev, "tt", kt, kv_nom, f=fq, c_fly=cf, c_out=no_ * dev["c_unit"])
+        s.freq.append((fq, nf_, no_, (2 * nf_ + no_) * area_unit * 1e-12, r.iq, r.eta))
+        rows.append([_si(fq, "Hz"), str(nf_), str(no_), f"{(2 * nf_ + no_) * area_unit * 1e-6:.4f}",
+                     _si(r.iq, "A"), f"{r.vout:.3f}", f"{r.ripple * 1e3:.1f}", f"{r.eta * 100:.1f}"])
+    b.tables["freq"] = (["f_CLK", "units / C_fly", "units C_out", "MiM array area (mm²)", "I_q", "VOUT 100 µA",
+                         "ripple (mV)", "η (%)"], rows)
+
+
+def analyse_topology(s: State) -> None:
+    """The plain cross-coupled doubler with and without a both-low dead time against this block, same
+    capacitors, switches and plate drivers, tt, 27 C, VDD nominal."""
+    d, b, tp = s.design, s.book, s.topology
+    eta = lambda tag: F.efficiency(tp[tag + "_load"]["vout"], d.vdd, d.i_load,
+                                   tp[tag + "_load"]["idd"] - 2 * d.i_load)
+    rows = []
+    names = {"plain_dead": "plain cross-coupled, both-low dead time",
+             "plain_nodead": "plain cross-coupled, no dead time",
+             "four_phase": "this block: boosted MN gates, both-high dead time"}
+    for tag, label in names.items():
+        ld, nl = tp[tag + "_load"], tp[tag + "_noload"]
+        rows.append([label, f"{ld['vout']:.3f}", _si(ld["idd"], "A"), f"{eta(tag) * 100:.1f}", f"{nl['vout']:.3f}",
+                     _si(nl["idd"], "A")])
+        b.add(f"eta_{tag}", f"efficiency at 100 µA, {label}", eta(tag) * 100, "%", "simulated: VOUT I/(VDD IDD)",
+              "tt, 27 °C, VDD 1.8 V")
+        b.add(f"idd0_{tag}", f"no-load supply current, {label}", nl["idd"], "A", "simulated", "tt, 27 °C, VDD 1.8 V")
+    b.add("vout_sim_tt", "VOUT at 100 µA, this block simulated", tp["four_phase_load"]["vout"], "V",
+          "schematic netlist (no junction areas, no plate parasitics)", "tt, 27 °C, VDD 1.8 V")
+    b.tables["topology"] = (["topology (same C, switches, drivers)", "VOUT 100 µA", "IDD 100 µA", "η (%)",
+                             "VOUT no load", "IDD no load"], rows)
+
+
+def area_per_unit(unit: float, d: Design, t: Targets) -> float:
+    """um^2 per MiM unit in the array, from the primitive's own placement pitch."""
+    units = mim_unit_positions(unit, unit, (2, 2), dummies=False)
+    xs = sorted({u.x for u in units})
+    ys = sorted({u.y for u in units})
+    return (xs[1] - xs[0]) * (ys[1] - ys[0])
+
+
+def array_area(unit: float, counts: tuple[int, ...], t: Targets) -> tuple[float, float, float]:
+    """(width, height, area) um of a mim_array without dummies, from the primitive's unit positions."""
+    units = mim_unit_positions(unit, unit, counts, dummies=False)
+    xs = sorted({u.x for u in units})
+    ys = sorted({u.y for u in units})
+    px = xs[1] - xs[0] if len(xs) > 1 else unit + 3.1
+    py = ys[1] - ys[0] if len(ys) > 1 else unit + 5.0
+    nets = 2 * len(counts)
+    w = len(xs) * px + nets * t.spine_pitch
+    h = len(ys) * py
+    return w, h, w * h
+
+
+def area_parts(d: Design, t: Targets) -> dict:
+    """Block area by part (m²) and the array sizes (um), from the primitives' geometry and the kit LEF."""
+    w1, h1, a1 = array_area(d.unit_main, (d.fly_units, d.fly_units, d.out_units), t)
+    w2, h2, a2 = array_area(d.unit_aux, (d.aux_units, d.aux_units), t)
+    mos = [(d.wn, d.nfn, 2), (d.wp, d.nfp, 2), (d.wa, d.nfa, 2)]
+    a_mos = sum(n * (w / nf + t.ring_margin) * (nf * t.finger_pitch + t.ring_margin) for w, nf, n in mos)
+    cells = circuit.hd_cells(d)
+    sizes = hd_cell_sizes(list(cells))
+    a_hd = sum(n * sizes[c][0] * sizes[c][1] for c, n in cells.items())
+    total = (a1 + a2 + a_mos + a_hd) * t.route_factor
+    return {"mim_main": a1 * 1e-12, "mim_aux": a2 * 1e-12, "mos": a_mos * 1e-12, "hd": a_hd * 1e-12,
+            "total": total * 1e-12, "main_wh": (w1, h1), "aux_wh": (w2, h2), "cells": cells, "sizes": sizes}
+
+
+def analyse_area(s: State) -> None:
+    d, t, b = s.design, s.targets, s.book
+    p = area_parts(d, t)
+    (w1, h1), (w2, h2) = p["main_wh"], p["aux_wh"]
+    b.add("area_mim_main", f"MiM array C1 C2 CO ({w1:.0f} × {h1:.0f} µm)", p["mim_main"], "m²",
+          "mim_unit_positions pitch × grid + spines", f"counts {d.fly_units}, {d.fly_units}, {d.out_units}")
+    b.add("area_mim_aux", f"MiM array CG1 CG2 ({w2:.0f} × {h2:.0f} µm)", p["mim_aux"], "m²", "", "")
+    b.add("area_mos", "six 5 V switches in guard rings", p["mos"], "m²",
+          "(finger + ring) × (nf · pitch + ring) each", "ring_margin, finger_pitch assumed")
+    cells, sizes = p["cells"], p["sizes"]
+    b.add("area_hd", f"{sum(cells.values())} hd cells (kit LEF sizes)", p["hd"], "m²", "Σ width × 2.72 µm", "")
+    b.add("area_total", "block area estimate", p["total"], "m²", "Σ × route_factor", f"route_factor {t.route_factor:g}")
+    b.tables["hd"] = (["cell", "count", "W × H (µm)"], [[c, str(n), f"{sizes[c][0]:g} × {sizes[c][1]:g}"]
+                                                         for c, n in cells.items()])
+
+
+# ============================================================================ driver
+
+def run(d: Design = DESIGN, t: Targets = TARGETS, workers: int | None = None, out: Path | None = REPORT,
+        progress=print) -> State:
+    t0 = time.monotonic()
+    s = State(d, t, vdds=(d.vdd_min, d.vdd, d.vdd_max))
+    vout_nom = t.vout_target
+    topo = [ex.plain_doubler_job(d, dt, il) for dt in (True, False) for il in (d.i_load, 0.0)]
+    topo += [ex.block_job(d, il) for il in (d.i_load, 0.0)]
+    jobs = [ex.mim_job()] + [ex.switch_job(c, d, d.vdd, vout_nom) for c in CORNERS] + topo
+    r1 = ex.run_jobs(jobs, workers=workers, progress=progress)
+    s.topology = {j.name: r1[j.name].values for j in topo}
+    s.switch = {c: r1[f"switch_{c}"].values for c in CORNERS}
+    dev = analyse_devices(s, s.switch, r1["mim"].values)
+    r2 = ex.run_jobs([ex.clock_job(c, d, dev["loads"], s.vdds) for c in CORNERS], workers=workers,
+                     progress=progress)
+    s.clock = {c: r2[f"clock_{c}"].values for c in CORNERS}
+    analyse(s, dev)
+    analyse_topology(s)
+    analyse_area(s)
+    s.seconds = time.monotonic() - t0
+    if out is not None:
+        from blocks.cp2x import report
+        out = Path(out)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(report.render(s), encoding="utf-8")
+        progress(f"wrote {out}")
+    return s
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m blocks.cp2x.hand", description=__doc__.splitlines()[0])
+    ap.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: min(2, cores))")
+    ap.add_argument("--out", type=Path, default=REPORT, help="report path (default docs/cp2x/hand_analysis.md)")
+    args = ap.parse_args(argv)
+    t0 = time.monotonic()
+    run(workers=args.jobs, out=args.out)
+    print(f"done in {time.monotonic() - t0:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

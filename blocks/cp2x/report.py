@@ -1,0 +1,216 @@
+"""Markdown for docs/cp2x/hand_analysis.md from a finished `hand.State`. Generated; never edit the output."""
+from __future__ import annotations
+
+import math
+from dataclasses import fields
+
+from joltkit.sim.ngspice import si
+
+ASSUMPTIONS = {"c_wire_node", "c_wire_gate", "ring_margin", "finger_pitch", "spine_pitch",
+               "route_factor"}
+
+
+def _fmt(v: float, unit: str) -> str:
+    if isinstance(v, float) and math.isnan(v):
+        return "n/a"
+    if unit == "":
+        return f"{v:.4g}"
+    if unit in ("%",):
+        return f"{v:.1f} %"
+    if unit in ("fF/µm²", "aF/µm²", "aF/µm"):
+        return f"{v:.4g} {unit}"
+    if unit == "m²":
+        return f"{v * 1e6:.4f} mm²"
+    return si(v, unit, 4)
+
+
+def table(head: list[str], rows: list[list[str]]) -> str:
+    out = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    out += ["| " + " | ".join(str(c).replace("|", "\\|") for c in r) + " |" for r in rows]
+    return "\n".join(out)
+
+
+def quantities(book, keys: list[str]) -> str:
+    rows = []
+    for k in keys:
+        q = book.items[k]
+        rows.append([f"<a id=\"{k}\"></a>`{k}`", q.label, _fmt(q.value, q.unit), q.formula or "—", q.conditions or "—"])
+    return table(["key", "quantity", "value", "formula", "conditions"], rows)
+
+
+def _ok(flag: bool) -> str:
+    return "meets" if flag else "does NOT meet"
+
+
+def findings(s) -> list[str]:
+    b, d, t = s.book, s.design, s.targets
+    g = lambda k: _fmt(b[k], b.items[k].unit)
+    lo, hi = b["vout_band_lo"], b["vout_band_hi"]
+    short = b["out_units_needed"] - d.out_units
+    co_note = (f" ({short:.2f} unit short of the self-imposed {t.ripple_design * 1e3:g} mV; the brief's 50 mV keeps "
+               f"{1e3 * (t.ripple_limit - b['ripple_max']):.0f} mV of margin by hand)"
+               if short > 0 else "")
+    i_bot = 2 * (b["c_bot_fly"] + b["c_bot_aux"]) * d.vdd * d.f_clk
+    return [
+        f"- Sizes checked: C_fly = {d.fly_units} units ({g('c_fly')}) against {b['fly_units_needed']:.2f} needed for "
+        f"3.3 V at 100 µA; C_out = {d.out_units} units ({g('c_out')}) against {b['out_units_needed']:.2f} needed for "
+        f"{t.ripple_design * 1e3:g} mV of ripple at the lowest R2{co_note}. Rout = {g('rout_tt')} at tt (SSL "
+        f"{g('rout_ssl')}, FSL {g('rout_fsl_tt')}): the capacitors, not the switches, set most of the droop, so "
+        f"VOUT follows VDD and the clock more than the corners.",
+        f"- VOUT at 100 µA: {g('vout_tt')} typical, {g('vout_min')} … {g('vout_max')} over corners, −40…125 °C and "
+        f"VDD ±{d.vdd_tol * 100:g} %: {_ok(lo <= b['vout_min'] and b['vout_max'] <= hi)} the "
+        f"{lo:.2f} … {hi:.2f} V band. No load: {g('vout0_min')} … {g('vout0_max')}.",
+        f"- Ripple {g('ripple_max')} worst ({_ok(b['ripple_max'] <= t.ripple_limit)} the 50 mV row; the impulse "
+        f"bound is {g('ripple_bound')}).",
+        f"- Efficiency: limit VOUT/(2 VDD) = {b['eta_limit_tt']:.1f} % at tt; with the clock path's "
+        f"{g('iq_tt')} it is {b['eta_tt']:.1f} %, worst {b['eta_min']:.1f} % ([`eta_min`](#eta_min)). "
+        f"No-load supply current worst {g('iq_max')}.",
+        f"- Non-overlap: the plates are both high for {g('gap_min')} … {g('gap_max')} at each change-over, "
+        f"{b['gap_over_edge']:.1f}× the slowest plate edge ({g('edge_max')}, the switches' delay); the charge "
+        f"switches' gate window sits at least {g('margin_min')} inside the plate's low phase "
+        f"({b['margin_over_edge']:.1f}× the boost edge). The dead time costs at most "
+        f"{b['dead_fraction'] * 100:.1f} % of a half period.",
+        f"- Hand against the schematic simulation at tt, 27 °C, 1.8 V: VOUT at 100 µA {g('vout_tt')} against "
+        f"{g('vout_sim_tt')}; no-load current {g('iq_tt')} against {g('idd0_four_phase')}, efficiency "
+        f"{b['eta_tt']:.1f} % against {b['eta_four_phase']:.1f} %. The hand figures carry the MiM bottom plates' "
+        f"parasitic to substrate ({_fmt(i_bot, 'A')} of supply current at 20 MHz) and the junctions, which the "
+        f"schematic netlist lacks and the extracted (post-layout) netlist will have.",
+        f"- Start-up to 2 % under 100 µA: {g('t_start_max')} worst; 10 → 100 µA settling {g('t_settle_max')}.",
+        f"- Area estimate {b['area_total'] * 1e6:.4f} mm², {100 * (b['area_mim_main'] + b['area_mim_aux']) / b['area_total'] * t.route_factor:.0f} % of it MiM.",
+    ]
+
+
+def freq_sentence(s) -> str:
+    rows = {round(f): (nf, no, a, iq, eta) for f, nf, no, a, iq, eta in s.freq}
+    f0 = round(s.design.f_clk)
+    if f0 not in rows:
+        return ""
+    out = [f"At the chosen {si(f0, 'Hz')}: MiM {rows[f0][2] * 1e6:.4f} mm², η {rows[f0][4] * 100:.1f} %."]
+    for f, (nf, no, a, iq, eta) in sorted(rows.items()):
+        if f != f0:
+            out.append(f"{si(f, 'Hz')}: {a / rows[f0][2]:.2f}× the MiM area, η {100 * (eta - rows[f0][4]):+.1f} points.")
+    return " ".join(out) + (" The hd cells' dead time is a fixed time, so its share of the half period grows "
+                            "with f as well.")
+
+
+def render(s) -> str:
+    b, d, t = s.book, s.design, s.targets
+    q = lambda *keys: quantities(b, list(keys))
+    tb = lambda name: table(*b.tables[name])
+    parts = [
+        "# joltkit_cp2x hand analysis (generated)",
+        "",
+        "Generated by `.venv/bin/python -m blocks.cp2x.hand` from short ngspice runs of the SKY130 kit models "
+        "(combined library, `.spiceinit` beside each deck; hd cells from the kit's SPICE). **Do not edit this "
+        "file**: change `blocks/cp2x/hand.py`, `formulas.py`, `extract.py` or the sizes in `design.py` and "
+        "regenerate. Every number is an ngspice result, kit data, a choice or assumption of section 0, or a "
+        "formula of those (named beside it). The `key` column is the anchor spec rows point to.",
+        "",
+        "Topology (blocks/cp2x/circuit.py): two flying capacitors in anti-phase; output switches MP1/MP2 "
+        "cross-coupled to the pump nodes; charge switches MN1/MN2 gated by small boost nodes GA/GB (VDD ↔ 2 VDD) "
+        "so that their turn-on and turn-off can be timed apart from the plates; a four-phase clock of hd cells "
+        "from the CLK pin. Why not the plain cross-coupled pair (both pairs gated by the opposite pump node) "
+        "with the usual both-low dead time: while the delivering node falls, its output PMOS is still gated by "
+        "the other node sitting at VDD, so it conducts VOUT back into the falling node; and a both-high dead "
+        "time would instead turn the falling node's NMOS on and dump its charge into VDD. Here the two plates "
+        "are both HIGH during the dead time while the NMOS gates, driven separately, already sit at VDD: the "
+        "PMOS gates are high (off), the NMOS are off, and nothing conducts while the nodes change over. "
+        "Simulated with the same capacitors, switches and plate drivers (tt, 27 °C, 1.8 V):",
+        "",
+        tb("topology"),
+        "",
+        f"The dead time makes the plain doubler worse ({b['eta_plain_dead']:.1f} % against "
+        f"{b['eta_plain_nodead']:.1f} % without it); this block reaches {b['eta_four_phase']:.1f} % with a real "
+        f"non-overlap, and its no-load current is {_fmt(b['idd0_four_phase'], 'A')} against "
+        f"{_fmt(b['idd0_plain_dead'], 'A')}.",
+        "",
+        "## Findings",
+        "",
+        *findings(s),
+        "",
+        "## 0. Sizes, choices and assumptions",
+        "",
+        table(["Design field (blocks/cp2x/design.py)", "value"],
+              [[f.name, repr(getattr(d, f.name))] for f in fields(d)]),
+        "",
+        table(["Targets field", "value", "kind"],
+              [[f.name, repr(getattr(t, f.name)), "A" if f.name in ASSUMPTIONS else "C"] for f in fields(t)]),
+        "",
+        "C = choice, A = assumption to be confirmed by the layout (PEX). The schematic netlist carries no "
+        "junction areas (the kit's LVS format), so the schematic benches see less node capacitance than "
+        "assumed here; the post-layout benches see the real one.",
+        "",
+        "## 1. Device data",
+        "",
+        "On-resistance at |VDS| = 50 mV, MN (W = 20 µm, nf = 2) with its source at VDD = 1.8 V and body at 0 V "
+        "(VSB = 1.8 V: the body effect the charge switch works against), MP (W = 20 µm, nf = 2) with its source "
+        "at 3.4 V and body at 3.3 V; the plate driver's output resistance 50 mV from either rail.",
+        "",
+        tb("ron"),
+        "",
+        q("c_unit", "c_unit_aux", "mim_density", "mim_density_10", "c_fly", "c_out", "c_aux", "cgg_mp", "cgg_mn",
+          "c_node", "c_gnode", "k_fly", "k_gate", "met3_areacap", "met3_perimcap", "c_bot_fly", "c_bot_aux",
+          "load_plate", "load_gate"),
+        "",
+        "## 2. Output resistance, droop and the flying capacitors",
+        "",
+        "Each flying capacitor charges through R1 for t1 and delivers through R2 for t2 (formulas.py): "
+        "Rout = (1 − ab)/(2 f C (1 − a)(1 − b)), a = e^(−t1/R1C), b = e^(−t2/R2C); VOUT = VDD (1 + k_fly) − I Rout.",
+        "",
+        q("r1_tt", "r2_tt", "t1_tt", "t2_tt", "rout_ssl", "rout_fsl_tt", "rout_tt", "vout0_tt", "vout_tt",
+          "rout_needed", "c_fly_needed", "fly_units_needed", "vout_min", "vout_max", "vout_band_lo", "vout_band_hi",
+          "vout0_min", "vout0_max", "rout_max", "rout_min"),
+        "",
+        "## 3. Ripple and the output capacitor",
+        "",
+        "The delivering node drives C_out through R2 with a current that decays with τ = R2 · C_fly C_out/(C_fly + C_out); "
+        "VOUT rises while that current exceeds I and sags for the rest of the half period.",
+        "",
+        q("ripple_max", "ripple_bound", "c_out_needed", "out_units_needed"),
+        "",
+        "## 4. Efficiency and the no-load current",
+        "",
+        "An ideal doubler draws 2 I for I out, so η ≤ VOUT/(2 VDD). The rest is the clock path: the hd cells and "
+        "the charge each plate driver moves into its floating top node (the switches move no net charge at no "
+        "load). That current is taken from a run of the block's own hd cells with the plate and boost loads of "
+        "section 1 (extract.clock_job).",
+        "",
+        q("eta_limit_tt", "iq_tt", "eta_tt", "eta_min", "iq_max", "q_cycle"),
+        "",
+        "## 5. Non-overlap against the switches' delay",
+        "",
+        "The switches are gated by the pump nodes (MP) and the boost nodes (MN), which follow their plates, so "
+        "a switch turns over within its plate's edge. Sequence after CLK rises: K1 falls (MN1 off), then one "
+        "delay gate later CA rises (A up, MP2 off), then — fed back from CA itself through a delay gate — "
+        "CB falls (B down, MP1 on), then one delay gate later K2 rises (MN2 on). Spans from the clock-path run:",
+        "",
+        q("gap_min", "gap_max", "edge_max", "edge_k_max", "margin_min", "gap_over_edge", "margin_over_edge",
+          "dead_fraction"),
+        "",
+        "## 6. Start-up and load step",
+        "",
+        q("t_start_max", "t_settle_max"),
+        "",
+        "## 7. Area",
+        "",
+        q("area_mim_main", "area_mim_aux", "area_mos", "area_hd", "area_total"),
+        "",
+        tb("hd"),
+        "",
+        "## 8. Every corner",
+        "",
+        f"Corners × temperatures × VDD (the full bench set): VGS of MN = k_gate · VDD, VSG of MP = k_fly · VDD − droop/2.",
+        "",
+        tb("corners"),
+        "",
+        "## 9. Clock frequency",
+        "",
+        "At tt, 27 °C, VDD 1.8 V, holding VOUT = 3.3 V at 100 µA and the design ripple: the capacitors shrink "
+        "as 1/f while the clock path's current grows as f. " + freq_sentence(s),
+        "",
+        tb("freq"),
+        "",
+        f"Extraction and analysis took {s.seconds:.0f} s (cached runs are reused).",
+        "",
+    ]
+    return "\n".join(parts)

@@ -1,0 +1,95 @@
+"""The block's device list, its planted-fault variants and the bench deck templates (no tools run)."""
+import re
+from pathlib import Path
+
+import pytest
+
+from blocks.cp2x import benches, circuit
+from blocks.cp2x.design import DESIGN, FAULTS
+
+HD_PINS = {  # pin order of the kit's hd subckts used (A B / A B_N ... VGND VNB VPB VPWR out)
+    "sky130_fd_sc_hd__inv_1": ["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
+    "sky130_fd_sc_hd__nor2b_1": ["A", "B_N", "VGND", "VNB", "VPB", "VPWR", "Y"],
+    "sky130_fd_sc_hd__nor2_1": ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"],
+    "sky130_fd_sc_hd__and2_1": ["A", "B", "VGND", "VNB", "VPB", "VPWR", "X"],
+    "sky130_fd_sc_hd__dlygate4sd3_1": ["A", "VGND", "VNB", "VPB", "VPWR", "X"],
+    "sky130_fd_sc_hd__buf_16": ["A", "VGND", "VNB", "VPB", "VPWR", "X"],
+    "sky130_fd_sc_hd__buf_2": ["A", "VGND", "VNB", "VPB", "VPWR", "X"],
+}
+
+
+def test_pins_and_unique_names():
+    assert [p for p, _ in circuit.PINS] == ["VDD", "VOUT", "VSS", "CLK"]
+    names = [d.name for d in circuit.devices()]
+    assert len(names) == len(set(names))
+    assert all(d.name.startswith("x") for d in circuit.devices() if d.kind == "hd")
+
+
+def test_every_net_has_two_connections():
+    # xschem fails the export on a net with one pin; a dangling net is also a wiring error here
+    for d in (DESIGN, *(DESIGN.variant(**f) for f in FAULTS.values())):
+        single = [n for n, k in circuit.nets(d).items() if k < 2]
+        assert single == [], single
+
+
+def test_only_kit_devices():
+    for dev in circuit.devices():
+        assert dev.symbol.startswith(("sky130_stdcells/", "sky130_fd_pr/")), dev.symbol
+        if dev.kind == "pr":
+            assert dev.cell in ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5",
+                                "sky130_fd_pr__cap_mim_m3_1")
+
+
+def test_switch_connections():
+    dev = {d.name: d for d in circuit.devices()}
+    assert dev["MP1"].nets == {"D": "VOUT", "G": "B", "S": "A", "B": "VOUT"}
+    assert dev["MP2"].nets == {"D": "VOUT", "G": "A", "S": "B", "B": "VOUT"}
+    assert dev["MN1"].nets == {"D": "VDD", "G": "GA", "S": "A", "B": "VSS"}
+    assert dev["C1"].nets == {"c0": "A", "c1": "CA"} and dev["CO"].nets == {"c0": "VOUT", "c1": "VSS"}
+    assert dev["C1"].props["MF"] == DESIGN.fly_units and dev["CO"].props["MF"] == DESIGN.out_units
+
+
+def test_faults():
+    no = {d.name: d for d in circuit.devices(DESIGN.variant(**FAULTS["no_nonoverlap"]))}
+    assert "xFB1" not in no and no["xPH1"].nets["B_N"] == "VDD"
+    tenth = {d.name: d for d in circuit.devices(DESIGN.variant(**FAULTS["fly_tenth"]))}
+    area = float(tenth["C1"].props["W"]) ** 2 / DESIGN.unit_main ** 2
+    assert area == pytest.approx(0.1, rel=0.01)
+    assert tenth["C2"].props["W"] == f"{DESIGN.unit_main:g}"
+
+
+def test_reference_subckt_lines():
+    text = circuit.reference_subckt(DESIGN, lambda c: HD_PINS[c])
+    assert text.startswith(".subckt joltkit_cp2x VDD VOUT VSS CLK\n")
+    assert "xPH1 CLK F2 VSS VSS VDD VDD X1 sky130_fd_sc_hd__nor2b_1" in text
+    assert "XMP1 VOUT B A VOUT sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=20 nf=2 m=1" in text
+    assert "XC1 A CA sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=6" in text
+
+
+def test_forms_and_windows():
+    short = benches.cases("short")
+    assert len(short) == 3 * len(benches.BENCHES) + 2
+    assert {(c.f) for c in short} == {DESIGN.f_min, DESIGN.f_clk, DESIGN.f_max}
+    full = benches.cases("full")
+    assert len(full) == (1 + 5 * 3 * 2) * len(benches.BENCHES) + 2
+    with pytest.raises(ValueError):
+        benches.cases("medium")
+    for f in (DESIGN.f_min, DESIGN.f_clk, DESIGN.f_max):
+        n, w = benches.window_periods(f)
+        assert w == pytest.approx(n / f) and w == pytest.approx(benches.WINDOW, rel=0.01)
+    assert benches.clock_edge_after(1.0e-6, 20e6) == pytest.approx(1.025e-6)
+    assert benches.clock_edge_after(1.025e-6, 20e6) == pytest.approx(1.025e-6)
+
+
+@pytest.mark.parametrize("bench", benches.BENCHES)
+def test_deck_measure_names_never_shadow_nodes(bench):
+    case = benches.Case(bench, "tt", 27.0, 1.8, 20e6)
+    dk = benches.deck(case, Path("/nonexistent/joltkit_cp2x.spice"))
+    names = re.findall(r"^meas tran (\w+)", dk.control, re.M) + re.findall(r"^let (\w+)", dk.control, re.M)
+    nodes = {"vout", "vdd", "vss", "clk", "clku"}
+    assert names and not nodes & {n.lower() for n in names}
+    assert "XDUT VDD VOUT VSS CLK joltkit_cp2x" in dk.body
+    for expr in dk.measures.values():
+        assert expr.split("/")[0].lstrip("-") in names
+    with pytest.raises(ValueError):
+        benches.deck(benches.Case("nosuch", "tt", 27.0, 1.8, 20e6), Path("x"))
