@@ -45,8 +45,8 @@ with a picture of each primitive. Built so far:
 
 The LDO at transistor level, its layout and the charge pump are in the issues, not yet signed off.
 
-Run times seen on this machine: `make primitives` about 1.5 min with 2 jobs; `make test` about 5 min
-(`bash .ci/run` on a clean clone, including the venv install, about 6 min).
+Run times seen on this machine: `make primitives` about 1.5 min with 2 jobs; `bash .ci/run` on a clean
+clone (venv install + `make test`, 310 tests) 8 min.
 
 ## Layout of the repository
 
