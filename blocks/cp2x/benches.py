@@ -36,6 +36,7 @@ from typing import Callable, Sequence
 
 from blocks.cp2x import check, circuit
 from blocks.cp2x.design import DESIGN, FAULTS, Design
+from blocks.cp2x.extract import quiet_openmp
 from joltkit.pdk import sky130
 from joltkit.sim import ngspice as ng
 
@@ -200,6 +201,7 @@ def run_cases(all_cases: Sequence[Case], netlist: Path, build: Path, d: Design =
               workers: int | None = None, progress: Callable[[str], None] | None = print) -> list[dict]:
     """Run every case in its own folder under `build`, in parallel; one record per case (case fields,
     raw measures, seconds), in order. A failed run raises after all have ended."""
+    quiet_openmp()
     build = Path(build)
     decks = []
     for c in all_cases:

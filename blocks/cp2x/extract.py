@@ -10,11 +10,12 @@ from __future__ import annotations
 
 import hashlib
 import json
+import os
 import re
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable, Mapping, Sequence
 
@@ -35,6 +36,13 @@ VDS_RON = 0.05
 
 def build_root() -> Path:
     return tools.build_dir() / "cp2x" / "hand"
+
+
+def quiet_openmp() -> None:
+    """ngspice runs its device loads on 2 OpenMP threads, which busy-wait by default: two parallel runs on
+    a 2-core machine then took 4.5 min instead of 21 s. Passive waiting removes that (set for the ngspice
+    processes started from here unless the caller chose a policy)."""
+    os.environ.setdefault("OMP_WAIT_POLICY", "PASSIVE")
 
 
 # ----------------------------------------------------------------------------- jobs
@@ -85,6 +93,7 @@ def run_job(job: Job, root: Path) -> JobResult:
 def run_jobs(jobs: Sequence[Job], root: Path | None = None, workers: int | None = None,
              progress: Callable[[str], None] | None = print) -> dict[str, JobResult]:
     """Run `jobs` in parallel (ngspice processes from a thread pool); results by name."""
+    quiet_openmp()
     root = Path(root or build_root())
     root.mkdir(parents=True, exist_ok=True)
     names = [j.name for j in jobs]

@@ -349,6 +349,15 @@ def analyse(s: State, dev: dict) -> None:
     se = max(res, key=lambda r: r.t_settle)
     b.add("t_settle_max", "load-step settling (10 → 100 µA, 1 % band)", se.t_settle, "s",
           "Rout (C_out + C_fly) ln(90 µA Rout / (1 % VOUT))", where(se))
+    # --- clock-path delays
+    rows = []
+    names = [e[0] for e in ex.CLOCK_EDGES] + ["edge", "edge_k"]
+    for c in CORNERS:
+        for kt, temp in enumerate(s.temps):
+            for kv, v in enumerate(s.vdds):
+                rows.append([c, f"{temp:g}", f"{v:g}"] +
+                            [f"{ex.by_condition(s.clock[c], n, kt, kv) * 1e12:.0f}" for n in names])
+    b.tables["delays"] = (["corner", "T (°C)", "VDD"] + names, rows)
     # --- corner table
     rows = []
     for r in res:

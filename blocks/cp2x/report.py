@@ -187,6 +187,13 @@ def render(s) -> str:
         q("gap_min", "gap_max", "edge_max", "edge_k_max", "margin_min", "gap_over_edge", "margin_over_edge",
           "dead_fraction"),
         "",
+        "Stage delays of the clock path (ps, at VDD/2; `edge` is the plate CA's 10–90 % rise, `edge_k` the "
+        "boost plate KA's 90–10 % fall), each hd cell loaded as in the block, plates and boost plates by "
+        "`load_plate` / `load_gate`. Names: `<stage>_<r|f>` is the output edge; `gap`, `margin_end`, "
+        "`margin_start` are the spans above.",
+        "",
+        tb("delays"),
+        "",
         "## 6. Start-up and load step",
         "",
         q("t_start_max", "t_settle_max"),
