@@ -52,7 +52,7 @@ def _dat(folder: Path, name: str) -> np.ndarray:
 
 def run(only=BENCHES, workers=None, root: Path | None = None) -> dict:
     root = Path(root) if root else circuit.build_dir()
-    net = circuit.write(outdir=root)
+    net = circuit.write(sch=root / "joltkit_ldo.sch", outdir=root)  # never the committed schematic
     probe = D.probe_netlist(net, root / "joltkit_ldo_probe.spice")
     bench = root / "benches"
     fig: dict = {}

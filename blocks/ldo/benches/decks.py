@@ -35,6 +35,39 @@ def _load(iload: float) -> str:
     return f"RLOAD vout 0 {VOUT_NOM / iload:.6g}" if iload > 0 else "RLOAD vout 0 1e12"
 
 
+def _fallback_nodeset(vin: float) -> dict[str, float]:
+    """The guesses of the first-cut circuit (node names inside X1), used only while blocks.ldo.circuit has no
+    `nodeset(vin)`: VOUT 1.8 V, FB ≈ 0.98 V, cell nodes at a pnp VBE, driver nodes referred to VIN."""
+    return {"vout": 1.8, "x1.fb": 0.98, "x1.x": 0.65, "x1.y": 0.65, "x1.n1": 1.0, "x1.da": 0.87,
+            "x1.tail": 1.5, "x1.nb": 0.8, "x1.pb": vin - 1.06, "x1.pg": vin - 0.7, "x1.m": vin - 1.7,
+            "x1.ns": 0.15, "x1.dd": 0.3, "x1.k": 0.05}
+
+
+def nodeset_guess(vin: float) -> dict[str, float]:
+    """`.nodeset` guesses for a bench at `vin`: {node: volts} with block nodes as `x1.<net>`.
+
+    Read from blocks.ldo.circuit.nodeset(vin) (the circuit's own op-point guesses, keyed by the block's net
+    names; names without a `x1.` prefix other than vout/vin are taken as block-internal). FALLBACK: while the
+    circuit module has no `nodeset`, the first-cut values above are used (_fallback_nodeset)."""
+    if not 0.0 <= vin <= 6.0:
+        raise ValueError(f"vin = {vin!r} V outside 0 .. 6 V")
+    from blocks.ldo import circuit
+    fn = getattr(circuit, "nodeset", None)
+    if fn is None:
+        return _fallback_nodeset(vin)
+    out = {}
+    for node, volts in dict(fn(vin)).items():
+        n = str(node).lower()
+        if n in ("vout", "out"):
+            n = "vout"
+        elif n == "vin":
+            continue  # driven by the source
+        elif not n.startswith("x1."):
+            n = "x1." + n
+        out[n] = float(volts)
+    return out
+
+
 def _head(netlist: Path, vin: float, iload: float, probe: bool = False, vin_spec: str | None = None) -> str:
     x = "X1 vin vout vss voutp joltkit_ldo_probe" if probe else "X1 vin vout vss joltkit_ldo"
     # rshunt 1 TΩ on every node (≤ 5.5 pA each): keeps the resistor models' internal nodes from making the
@@ -46,12 +79,9 @@ def _head(netlist: Path, vin: float, iload: float, probe: bool = False, vin_spec
              _load(iload),
              f"CO vout co {C_OUT:g}",
              f"RESR co 0 {ESR:g}"]
-    v = vin
     # a starting guess for the first op (bench side only; the block's own start-up is checked by the
     # start-up bench): without it gmin stepping passes through singular matrices on the resistor strings
-    lines.append(f".nodeset v(vout)=1.8 v(x1.fb)=0.98 v(x1.x)=0.65 v(x1.y)=0.65 v(x1.n1)=1.0 v(x1.da)=0.87 "
-                 f"v(x1.tail)=1.5 v(x1.nb)=0.8 v(x1.pb)={v - 1.06:g} v(x1.pg)={v - 0.7:g} v(x1.m)={v - 1.7:g} v(x1.ns)=0.15 v(x1.dd)=0.3 "
-                 f"v(x1.k)=0.05")
+    lines.append(".nodeset " + " ".join(f"v({n})={v:.4g}" for n, v in nodeset_guess(vin).items()))
     if probe:
         lines += ["VPRB vout voutp DC 0 AC 0", "IINJ 0 vout DC 0 AC 0"]
     return "\n".join(lines)
