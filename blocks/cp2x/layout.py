@@ -1,0 +1,580 @@
+"""joltkit_cp2x's layout, drawn whole from joltkit primitives and the kit's sky130_fd_sc_hd cells.
+
+Pins (top-level met2 labels): VDD, VOUT, VSS, CLK — the schematic's pins (circuit.PINS).
+
+Floorplan (two tiers around one routing channel)::
+
+      +--------------------------+  +--------------------------+
+      |  C1 / C2 (mim_array,     |  |  CO (mim_array, 16 units) |   top tier: MiM arrays, pins (met3
+      |  6 + 6 units of 30 um)   |  |                           |   spine ends) at their bottom edge
+      +|||-----------------------+  +|||------------------------+
+       |||  met3 stubs down                                           channel: one horizontal met2 track
+  ===========================================================         per net (power and pump nets wide);
+  ===========================================================         every pin reaches its track with a
+       |||      ||| ||| |||          |||||||||||||||||               vertical met3 stub and a via2 stack
+      +|||---+  MN1 MN2 MA1 MA2 MP1 MP2   [ hd row: tap, inv, nor2b, dlygate, nor2, and2, buf_16, buf_2 ]
+      | CG1  |  (mos_in_ring, 5 V,                                    bottom tier: the gate-boost MiM
+      | CG2  |   p rings to VSS, n ring to VOUT)                      array (mirrored, pins up), the six
+      +------+                                                        switches in guard rings, the hd row
+
+* The hd cells are instanced from the kit's GDS ($PDK_ROOT/.../sky130_fd_sc_hd.gds) at build time and
+  keep their own names and labels, so Magic extracts them as subcircuits that netgen compares with the
+  kit's own netlists. Gaps that pin spacing needs are filled with the kit's fill_1 cells; tapvpwrvgnd_1
+  cells tie the row's well and substrate (at most TAP_PITCH apart).
+* Each hd pin gets an mcon + via + via2 stack on one of the cell's pin squares (or lower/higher on the
+  same li1 shape, clear of the rails), and a met3 stub straight up to the channel; pin stubs keep the met3
+  bus pitch from each other (cells are spread with fill where a cell's own pins are closer).
+* The primitives are copied in flat and without their labels (the block's nets are named by the top-level
+  pins only); the hd cells stay as subcells.
+
+Every stub has its own x (checked: ``StubClash`` when two stubs closer than the pitch share a y span).
+
+    .venv/bin/python -m blocks.cp2x.layout            # build/cp2x/joltkit_cp2x.gds
+    .venv/bin/python -m blocks.cp2x.layout --signoff  # plus both DRCs, LVS, PEX -> build/cp2x/layout.json
+"""
+from __future__ import annotations
+
+import argparse
+import itertools
+import json
+import math
+import re
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from blocks.cp2x import circuit
+from blocks.cp2x.design import DESIGN, Design
+from joltkit.layout import Box, cell_box, new_layout, pin, rect, snap, via_stack, write_gds
+from joltkit.pdk import sky130
+from joltkit.primitives import mim_array, mos_in_ring
+from joltkit.primitives.base import Primitive
+
+R = sky130.RULES
+NAME = circuit.NAME
+PINS = [p for p, _ in circuit.PINS]
+HD = circuit.HD_PREFIX
+
+# ---- layout choices, built on the rule table
+PAD = R["mos_array.track_width"]        # 0.32 um: via pad (0.15 via + 2 x 0.085) = met2 stub width
+PITCH = round(PAD + R["met2.space"], 4)  # 0.46 um: stub pitch (one hd site)
+TRACK_W = R["mos_array.bus_width"]      # 0.37 um: signal track (met3), holds a via2 with 0.085 enclosure
+TRACK_W_WIDE = 1.50                     # supply, output and pump-node tracks (low R for the ~20 mA plate edges)
+TRACK_SPACE = R["met3.space"]           # between met3 tracks
+CHANNEL_CLEAR = 1.0                     # tier edge to the nearest track
+BLOCK_GAP = 3 * R["nwell.space_hv"]     # between blocks: keeps hv wells, hvi and the hd row's LV well apart
+TAP_PITCH = 10.0                        # hd row: a tapvpwrvgnd_1 at least every 10 um (well / substrate ties)
+MIN_CUT = {"mcon": sky130.CUTS["mcon"].size}
+WIDE_NETS = {"VDD", "VSS", "VOUT", "A", "B", "CA", "CB"}
+
+
+class StubClash(RuntimeError):
+    """Two stubs closer than the pitch over a common y span: a placement bug."""
+
+
+@dataclass
+class Port:
+    """A pin of a block that has a met3 pad at (x, y) and needs a stub to its net's track."""
+
+    net: str
+    x: float
+    y: float
+    tier: str  # "top" (stub goes down) or "bottom" (stub goes up)
+    width: float = PAD
+
+
+@dataclass
+class Built:
+    layout: db.Layout
+    cell: db.Cell
+    ports: list[Port]
+    tracks: dict[str, Box]
+    hd_instances: list[tuple[str, str, float]]  # (instance, cell, x)
+    reference: str = ""
+    params: dict = field(default_factory=dict)
+
+    def write(self, folder: Path) -> Path:
+        return write_gds(self.layout, self.cell, Path(folder) / f"{NAME}.gds")
+
+
+# ----------------------------------------------------------------------------- helpers
+
+def _um(b: db.Box) -> Box:
+    d = sky130.DBU_UM
+    return Box(round(b.left * d, 4), round(b.bottom * d, 4), round(b.right * d, 4), round(b.top * d, 4))
+
+
+def _shapes(cell: db.Cell, layer: str) -> list[Box]:
+    li = cell.layout().find_layer(*sky130.layer(layer))
+    if li is None:
+        return []
+    reg = db.Region(cell.begin_shapes_rec(li)).merged()
+    return [_um(p.bbox()) for p in reg.each()]
+
+
+def _strip_labels(prim: Primitive) -> None:
+    """Remove the primitive's texts and pin-purpose shapes (the block names its nets at the top only)."""
+    ly = prim.layout
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        if info.datatype in (5, 16):
+            prim.cell.shapes(li).clear()
+
+
+def _copy_flat(ly: db.Layout, top: db.Cell, prim: Primitive, x: float, y: float, mirror: bool = False) -> Box:
+    """Copy `prim` (labels stripped) into `top`, flattened, with its bounding box's lower left at (x, y)
+    (mirrored about the x axis first when `mirror`); returns the placed box."""
+    _strip_labels(prim)
+    b = cell_box(prim.cell)
+    tmp = ly.create_cell(prim.name)
+    tmp.copy_tree(prim.cell)
+    if mirror:  # y -> -y; the box's lower left becomes (x1, -y2)
+        ox, oy = snap(x - b.x1), snap(y + b.y2)
+        t = db.Trans(0, True, round(ox / sky130.DBU_UM), round(oy / sky130.DBU_UM))
+        placed = Box(b.x1 + ox, -b.y2 + oy, b.x2 + ox, -b.y1 + oy)
+    else:
+        ox, oy = snap(x - b.x1), snap(y - b.y1)
+        t = db.Trans(0, False, round(ox / sky130.DBU_UM), round(oy / sky130.DBU_UM))
+        placed = Box(b.x1 + ox, b.y1 + oy, b.x2 + ox, b.y2 + oy)
+    inst = top.insert(db.CellInstArray(tmp.cell_index(), t))
+    inst.flatten()
+    ly.delete_cell(tmp.cell_index())
+    return placed
+
+
+def _xf(p: tuple[float, float], ox: float, oy: float, mirror: bool) -> tuple[float, float]:
+    return (round(p[0] + ox, 4), round((-p[1] if mirror else p[1]) + oy, 4))
+
+
+# ----------------------------------------------------------------------------- MiM arrays
+
+def _mim_ports(prim: Primitive, nets: dict[str, str]) -> list[tuple[str, Box]]:
+    """(net, pin box) of a mim_array primitive, from its met3 pin shapes and labels (before stripping)."""
+    ly = prim.layout
+    texts = []
+    li = ly.find_layer(*sky130.layer("met3_label"))
+    for s in prim.cell.shapes(li).each():
+        if s.is_text():
+            texts.append((s.text.string, s.text.x * sky130.DBU_UM, s.text.y * sky130.DBU_UM))
+    pins = _shapes(prim.cell, "met3_pin")
+    out = []
+    for name, x, y in texts:
+        box = next(b for b in pins if b.x1 <= x <= b.x2 and b.y1 <= y <= b.y2)
+        out.append((nets[name], box))
+    return out
+
+
+def place_mim(ly, top, prim: Primitive, nets: dict[str, str], x: float, y: float, mirror: bool,
+              tier: str) -> tuple[Box, list[Port]]:
+    ports = _mim_ports(prim, nets)
+    b = cell_box(prim.cell)
+    placed = _copy_flat(ly, top, prim, x, y, mirror)
+    ox = placed.x1 - b.x1
+    oy = (placed.y1 + b.y2) if mirror else (placed.y1 - b.y1)
+    out = []
+    for net, pb in ports:
+        cx, cy = _xf((pb.cx, pb.cy), ox, oy, mirror)
+        hw = pb.w / 2
+        box = Box(snap(cx - hw), snap(cy - hw), snap(cx - hw) + pb.w, snap(cy - hw) + pb.w)
+        via_stack(top, "met2", "met3", box)  # the spine's end down to a met2 stub
+        out.append(Port(net, cx, cy, tier))
+    return placed, out
+
+
+# ----------------------------------------------------------------------------- switches
+
+def mos_prim(kind: str, w_total: float, nf: int, l: float) -> Primitive:
+    w = w_total / nf
+    if not math.isclose(snap(w), w):
+        raise ValueError(f"{kind}: finger width {w} um (W {w_total} / nf {nf}) is off the {sky130.GRID_UM} um grid")
+    return mos_in_ring(kind, w=w, l=l, nf=nf)
+
+
+def place_mos(ly, top, prim: Primitive, nets: dict[str, str], x: float, y: float) -> tuple[Box, list[Port]]:
+    """One switch in its ring, and its four ports (met2: the S and D bars, via stacks on G and the ring).
+
+    Pad x positions (left to right): B on the ring's left stripe, S over the first stripe, D over the
+    second stripe (the drain bar), G past the drain by one pitch on the gate bar's right end, raised
+    clear of the S/D stripes."""
+    cell = prim.cell
+    m2 = sorted(_shapes(cell, "met2"), key=lambda b: b.y1)
+    s_bar, d_bar = m2[0], m2[-1]
+    m1 = _shapes(cell, "met1")
+    ring = max(m1, key=lambda b: b.w * b.h)  # the ring's met1 (merged loop) has the largest bbox
+    stripes = [b for b in m1 if b is not ring and b.y1 < d_bar.y2 and b.y2 > s_bar.y1 and b.h > 0.5]
+    gate = max((b for b in m1 if b is not ring and b.y1 >= max(s.y2 for s in stripes)), key=lambda b: b.y1)
+    t = R["tap.ring_width"]
+    ring_x = snap(ring.x1 + R["ring.met1_width"] / 2)
+    hp = PAD / 2
+    pads = {  # S and D start on their met2 bars; B and G get a met1 -> met2 via stack
+        "B": ("met1", Box(snap(ring_x - hp), snap(ring.cy - hp), snap(ring_x - hp) + PAD, snap(ring.cy - hp) + PAD)),
+        "S": (None, Box(snap(stripes[0].cx - hp), s_bar.y1, snap(stripes[0].cx - hp) + PAD, s_bar.y2)),
+        "D": (None, Box(snap(d_bar.cx - hp), d_bar.y1, snap(d_bar.cx - hp) + PAD, d_bar.y2)),
+    }
+    gx = snap(d_bar.cx + PITCH - hp)
+    if gx + PAD / 2 > gate.x2 + PAD:
+        raise RuntimeError(f"{prim.name}: gate bar ends at {gate.x2} um, too short for a pad at {gx}")
+    pads["G"] = ("met1", Box(gx, gate.y1, gx + PAD, snap(gate.y1 + PAD)))
+    # the gate pad must clear the S/D stripes (met1.space) and the ring's inner edge
+    top_stripe = max(s.y2 for s in stripes)
+    if gate.y1 - top_stripe < R["met1.space"] or ring.y2 - t - (gate.y1 + PAD) < R["met1.space"] - 1e-9:
+        raise RuntimeError(f"{prim.name}: no room for the gate pad between the stripes and the ring")
+    b = cell_box(cell)
+    placed = _copy_flat(ly, top, prim, x, y)
+    ox, oy = placed.x1 - b.x1, placed.y1 - b.y1
+    ports = []
+    for role, (layer, pb) in pads.items():
+        moved = Box(snap(pb.x1 + ox), snap(pb.y1 + oy), snap(pb.x2 + ox), snap(pb.y2 + oy))
+        if layer:
+            via_stack(top, layer, "met2", moved)
+        ports.append(Port(nets[role], moved.cx, moved.cy, "bottom"))
+    return placed, ports
+
+
+# ----------------------------------------------------------------------------- hd row
+
+class HdLib:
+    """The kit's sky130_fd_sc_hd GDS, read once; cells copied into a target layout on demand."""
+
+    def __init__(self) -> None:
+        self.src = db.Layout()
+        self.src.read(str(sky130.paths()["hd_gds"]))
+        self.copied: dict[str, db.Cell] = {}
+
+    def cell(self, ly: db.Layout, name: str) -> db.Cell:
+        full = name if name.startswith(HD) else HD + name
+        if full not in self.copied:
+            src = self.src.cell(full)
+            if src is None:
+                raise ValueError(f"hd cell {full} is not in the kit's GDS")
+            c = ly.create_cell(full)
+            c.copy_tree(src)
+            self.copied[full] = c
+        return self.copied[full]
+
+    def width(self, name: str) -> float:
+        full = name if name.startswith(HD) else HD + name
+        return _um(self.rails(full[len(HD):]).bbox()).w  # the met1 rails span the cell's width exactly
+
+    def pin_squares(self, name: str) -> dict[str, list[Box]]:
+        """Label name -> the li1 pin squares (67/16) it marks."""
+        c = self.src.cell(HD + name)
+        lab = self.src.find_layer(*sky130.layer("li1_label"))
+        squares = _shapes(c, "li1_pin")
+        out: dict[str, list[Box]] = {}
+        for s in c.shapes(lab).each():
+            if s.is_text():
+                x, y = s.text.x * sky130.DBU_UM, s.text.y * sky130.DBU_UM
+                for b in squares:
+                    if b.x1 - 1e-6 <= x <= b.x2 + 1e-6 and b.y1 - 1e-6 <= y <= b.y2 + 1e-6:
+                        out.setdefault(s.text.string, [])
+                        if b not in out[s.text.string]:
+                            out[s.text.string].append(b)
+        return out
+
+    def li1(self, name: str) -> db.Region:
+        c = self.src.cell(HD + name)
+        return db.Region(c.begin_shapes_rec(self.src.find_layer(*sky130.layer("li1")))).merged()
+
+    def rails(self, name: str) -> db.Region:
+        c = self.src.cell(HD + name)
+        return db.Region(c.begin_shapes_rec(self.src.find_layer(*sky130.layer("met1")))).merged()
+
+
+def _pad_spots(lib: HdLib, cell: str, label: str, step: float = 0.05) -> list[tuple[float, float]]:
+    """Candidate pad centres for one pin of an hd cell (cell coordinates), on a `step` grid over the li1
+    shape that holds the pin's squares: the mcon lies inside that shape and the met1 pad (PAD square)
+    keeps met1.space from the rails."""
+    squares = lib.pin_squares(cell)[label]
+    li1 = lib.li1(cell)
+    rails = lib.rails(cell)
+    cut = MIN_CUT["mcon"]
+    dbu = sky130.DBU_UM
+    space = round(R["met1.space"] / dbu)
+    spots = set()
+    for poly in li1.each():
+        pr = db.Region(poly)
+        if not any(not (pr & db.Region(db.Box(*(round(v / dbu) for v in sq)))).is_empty() for sq in squares):
+            continue
+        bb = _um(poly.bbox())
+        nx, ny = int(bb.w / step) + 1, int(bb.h / step) + 1
+        for i in range(nx):
+            for j in range(ny):
+                cx, cy = snap(bb.x1 + i * step), snap(bb.y1 + j * step)
+                mc = db.Region(db.Box(*(round(v / dbu) for v in (cx - cut / 2, cy - cut / 2, cx + cut / 2, cy + cut / 2))))
+                if not (mc - pr).is_empty():
+                    continue
+                pad = db.Region(db.Box(*(round(v / dbu) for v in (cx - PAD / 2, cy - PAD / 2, cx + PAD / 2, cy + PAD / 2))))
+                if not (pad.sized(space - 1) & rails).is_empty():
+                    continue
+                spots.add((cx, cy))
+    return sorted(spots)
+
+
+def _assign(spots: dict[str, list[tuple[float, float]]], ox: float, last: float,
+            forbidden) -> dict[str, tuple[float, float]] | None:
+    """One spot per pin (absolute x = ox + spot x), every x at least PITCH from the others and from
+    `last`, none inside a forbidden span; tries every pin order, keeps the one ending leftmost."""
+    best = None
+    for order in itertools.permutations(spots):
+        chosen, ls = {}, last
+        for lab in order:
+            cand = [p for p in spots[lab] if p[0] + ox - ls >= PITCH - 1e-9
+                    and all(not (lo - PITCH < p[0] + ox < hi + PITCH) for lo, hi in forbidden)]
+            if not cand:
+                break
+            p = min(cand, key=lambda q: (q[0], abs(q[1] - 1.36)))
+            chosen[lab] = (round(p[0] + ox, 4), p[1])
+            ls = p[0] + ox
+        else:
+            end = max(c[0] for c in chosen.values())
+            if best is None or end < best[0]:
+                best = (end, chosen)
+    return best[1] if best else None
+
+
+def hd_row_plan(d: Design, lib: HdLib, x0: float, forbidden: list[tuple[float, float]] = ()) -> list[dict]:
+    """Left-to-right placement of the hd cells (kit cells, fill and taps) with one pad spot per signal pin.
+
+    Each cell is pushed right by whole sites until every pin has a spot whose x keeps PITCH from the
+    previous stub (and from the `forbidden` x spans of the other tier's stubs); taps every TAP_PITCH."""
+    site = lib.width("fill_1")
+    devs = [dv for dv in circuit.devices(d) if dv.kind == "hd"]
+    plan: list[dict] = []
+    x = x0
+    # two power stubs (VGND, VPWR) over the first tap and a fill site
+    plan.append({"cell": "tapvpwrvgnd_1", "x": x, "name": None,
+                 "power": [("VSS", snap(x0 + site / 2)), ("VDD", snap(x0 + site / 2 + PITCH))]})
+    last_tap = x
+    x += site
+    plan.append({"cell": "fill_1", "x": x, "name": None})
+    x += site
+    last_stub = snap(x0 + site / 2 + PITCH)
+    spot_cache: dict[tuple[str, str], list] = {}
+    for dv in devs:
+        cname = dv.cell[len(HD):]
+        w = lib.width(cname)
+        if x + w - last_tap > TAP_PITCH:
+            plan.append({"cell": "tapvpwrvgnd_1", "x": x, "name": None})
+            last_tap = x
+            x += site
+        spots = {}
+        for lab in dv.nets:
+            if (cname, lab) not in spot_cache:
+                spot_cache[(cname, lab)] = _pad_spots(lib, cname, lab)
+            spots[lab] = spot_cache[(cname, lab)]
+            if not spots[lab]:
+                raise RuntimeError(f"hd cell {cname}: no pad spot for pin {lab}")
+        for shift in range(41):
+            chosen = _assign(spots, x + shift * site, last_stub, forbidden)
+            if chosen:
+                break
+        else:
+            raise RuntimeError(f"hd cell {cname} at x={x}: cannot place its pins at pitch {PITCH} (last stub {last_stub}, forbidden {forbidden})")
+        for k in range(shift):
+            plan.append({"cell": "fill_1", "x": x + k * site, "name": None})
+        x += shift * site
+        plan.append({"cell": cname, "x": x, "name": dv.name,
+                     "pins": {lab: (chosen[lab], dv.nets[lab]) for lab in chosen}})
+        last_stub = max(c[0] for c in chosen.values())
+        x += w
+    while x < last_stub + PAD / 2:
+        plan.append({"cell": "fill_1", "x": x, "name": None})
+        x += site
+    plan.append({"cell": "tapvpwrvgnd_1", "x": x, "name": None})
+    return plan
+
+
+def place_hd_row(ly, top, lib: HdLib, plan: list[dict], y: float) -> tuple[Box, list[Port], list]:
+    ports, insts = [], []
+    x_lo, x_hi = math.inf, -math.inf
+    for it in plan:
+        c = lib.cell(ly, it["cell"])
+        top.insert(db.CellInstArray(c.cell_index(), db.Trans(round(it["x"] / sky130.DBU_UM), round(y / sky130.DBU_UM))))
+        x_lo, x_hi = min(x_lo, it["x"]), max(x_hi, it["x"] + lib.width(it["cell"]))
+        if it["name"]:
+            insts.append((it["name"], HD + it["cell"], it["x"]))
+            for lab, ((px, py), net) in it["pins"].items():
+                cx, cy = px, round(py + y, 4)
+                cut = MIN_CUT["mcon"]
+                rect(top, "mcon", Box(snap(cx - cut / 2), snap(cy - cut / 2), snap(cx - cut / 2) + cut, snap(cy - cut / 2) + cut))
+                via_stack(top, "met1", "met2", Box(snap(cx - PAD / 2), snap(cy - PAD / 2), snap(cx - PAD / 2) + PAD,
+                                                  snap(cy - PAD / 2) + PAD))
+                ports.append(Port(net, cx, cy, "bottom"))
+        for net, px in it.get("power", []):
+            ry = y if net == "VSS" else y + 2.72
+            via_stack(top, "met1", "met2", Box(snap(px - PAD / 2), snap(ry - PAD / 2), snap(px - PAD / 2) + PAD,
+                                              snap(ry - PAD / 2) + PAD))
+            ports.append(Port(net, px, ry, "bottom"))
+    return Box(x_lo, y - 0.24, x_hi, y + 2.96), ports, insts
+
+
+# ----------------------------------------------------------------------------- the block
+
+def build(d: Design = DESIGN) -> Built:
+    ly = new_layout()
+    top = ly.create_cell(NAME)
+    # top tier
+    c12 = mim_array(w=d.unit_main, l=d.unit_main, counts=(d.fly_units, d.fly_units), dummies=False)
+    co = mim_array(w=d.unit_main, l=d.unit_main, counts=(d.out_units,), dummies=False)
+    cg = mim_array(w=d.unit_aux, l=d.unit_aux, counts=(d.aux_units, d.aux_units), dummies=False)
+    if d.fly1_scale != 1.0:
+        raise ValueError(f"fly1_scale={d.fly1_scale}: the layout draws the design value 1.0 only")
+    y_top = 0.0
+    b12, p12 = place_mim(ly, top, c12, {"A_TOP": "A", "A_BOT": "CA", "B_TOP": "B", "B_BOT": "CB"}, 0.0, y_top,
+                         False, "top")
+    bco, pco = place_mim(ly, top, co, {"A_TOP": "VOUT", "A_BOT": "VSS"}, b12.x2 + BLOCK_GAP, y_top, False, "top")
+    ports = p12 + pco
+    forbidden = [(min(p.x for p in grp) - PAD, max(p.x for p in grp) + PAD) for grp in (p12, pco)]
+    # bottom tier, top-aligned at y_bt (computed after the channel height is known): place at 0, move later
+    ntracks = {}
+    # nets and their widths decide the channel height; collect the nets first from the schematic
+    nets_all = sorted({n for dv in circuit.devices(d) for n in dv.nets.values()} | {"VDD", "VSS", "VOUT"})
+    for n in nets_all:
+        ntracks[n] = TRACK_W_WIDE if n in WIDE_NETS else TRACK_W
+    order = sorted(nets_all, key=lambda n: (n not in WIDE_NETS, n))
+    ch_top = y_top - CHANNEL_CLEAR
+    tracks: dict[str, tuple[float, float]] = {}
+    yc = ch_top
+    for n in order:
+        tracks[n] = (snap(yc - ntracks[n]), snap(yc))
+        yc = snap(yc - ntracks[n] - TRACK_SPACE)
+    ch_bot = yc + TRACK_SPACE
+    y_bt = snap(ch_bot - CHANNEL_CLEAR)  # bottom tier's top edge
+    # bottom tier: CG array (mirrored: pins on top), the six switches, the hd row
+    x = 0.0
+    cg_h = cell_box(cg.cell).h
+    x = _skip(x, cell_box(cg.cell).w, forbidden, 3.0)
+    bcg, pcg = place_mim(ly, top, cg, {"A_TOP": "GA", "A_BOT": "KA", "B_TOP": "GB", "B_BOT": "KB"}, x,
+                         snap(y_bt - cg_h), True, "bottom")
+    ports += pcg
+    x = bcg.x2 + BLOCK_GAP
+    switches = [("MN1", "nfet", d.wn, d.nfn), ("MN2", "nfet", d.wn, d.nfn), ("MA1", "nfet", d.wa, 2),
+                ("MA2", "nfet", d.wa, 2), ("MP1", "pfet", d.wp, d.nfp), ("MP2", "pfet", d.wp, d.nfp)]
+    devs = {dv.name: dv for dv in circuit.devices(d)}
+    for name, kind, w, nf in switches:
+        prim = mos_prim(kind, w, nf, d.l)
+        bb = cell_box(prim.cell)
+        x = _skip(x, bb.w, forbidden, 3.0)
+        placed, pp = place_mos(ly, top, prim, devs[name].nets, x, snap(y_bt - bb.h))
+        ports += pp
+        x = placed.x2 + BLOCK_GAP
+    lib = HdLib()
+    plan = hd_row_plan(d, lib, snap(x), forbidden)
+    brow, prow, insts = place_hd_row(ly, top, lib, plan, snap(y_bt - 2.96))
+    ports += prow
+    # stubs and tracks
+    check_stubs(ports, tracks)
+    x_lo = min(p.x for p in ports) - 2.0
+    track_boxes = {}
+    for n, (y1, y2) in tracks.items():
+        mine = [p for p in ports if p.net == n]
+        if not mine:
+            continue
+        xs = [p.x for p in mine]
+        end = PAD / 2 + R["met3.width"] / 2  # the end stubs' via2 keep the track's 0.065 enclosure
+        x1 = snap(x_lo) if n in PINS else snap(min(xs) - end)
+        x2 = snap(max(xs) + end)
+        track_boxes[n] = Box(x1, y1, x2, y2)
+        rect(top, "met3", track_boxes[n])
+        if n in PINS:
+            pin(top, "met3", Box(x1, y1, snap(x1 + max(R["pin.length"], PAD)), y2), n)
+    for p in ports:
+        y1, y2 = tracks[p.net]
+        hw = PAD / 2
+        x1, x2 = snap(p.x - hw), snap(p.x - hw) + PAD
+        if p.tier == "top":
+            rect(top, "met2", Box(x1, y1, x2, snap(p.y)))
+        else:
+            rect(top, "met2", Box(x1, snap(p.y), x2, y2))
+        _via2_column(top, x1, x2, y1, y2)
+    return Built(ly, top, ports, track_boxes, insts,
+                 params=dict(fly=(d.fly_units, d.unit_main), out=(d.out_units, d.unit_main),
+                             aux=(d.aux_units, d.unit_aux), switches=switches))
+
+
+def _via2_column(top: db.Cell, x1: float, x2: float, y1: float, y2: float) -> None:
+    """via2 cuts down the middle of a met2 stub (x1..x2) where it crosses its met3 track (y1..y2): the stub
+    encloses them by (PAD - size) / 2 across (>= 0.04) and the track by its own edge distance (>= 0.065)."""
+    c = sky130.CUTS["via2"]
+    enc = max(c.enc_above)
+    n = max(1, int((y2 - y1 - 2 * enc + c.space) // (c.size + c.space)))
+    span = n * c.size + (n - 1) * c.space
+    cy = snap((y1 + y2 - span) / 2)
+    cx = snap((x1 + x2 - c.size) / 2)
+    if cx - x1 < c.enc_below[0] - 1e-9 or cy - y1 < enc - 1e-9:
+        raise ValueError(f"via2 column in {(x1, y1, x2, y2)}: enclosure too small")
+    for k in range(n):
+        y = snap(cy + k * (c.size + c.space))
+        rect(top, "via2", Box(cx, y, snap(cx + c.size), snap(y + c.size)))
+
+
+def _skip(x: float, w: float, forbidden, margin: float) -> float:
+    """Smallest x' >= x so that [x', x'+w] keeps `margin` from every forbidden span."""
+    moved = True
+    while moved:
+        moved = False
+        for lo, hi in forbidden:
+            if x < hi + margin and x + w > lo - margin:
+                x = snap(hi + margin)
+                moved = True
+    return snap(x)
+
+
+def check_stubs(ports: list[Port], tracks: dict[str, tuple[float, float]]) -> None:
+    spans = []
+    for p in ports:
+        y1, y2 = tracks[p.net]
+        lo, hi = (y1, p.y) if p.tier == "top" else (p.y, y2)
+        spans.append((p, lo, hi))
+    spans.sort(key=lambda s: s[0].x)
+    for i, (p, lo, hi) in enumerate(spans):
+        for q, lo2, hi2 in spans[i + 1:]:
+            if q.x - p.x >= PITCH - 1e-9:
+                break
+            if lo < hi2 and lo2 < hi and p.net != q.net:
+                raise StubClash(f"stubs {p.net} at x={p.x} and {q.net} at x={q.x} are closer than the pitch")
+
+
+# ----------------------------------------------------------------------------- reference netlist
+
+def reference_netlist(schematic_spice: Path, out: Path, d: Design = DESIGN) -> Path:
+    """LVS reference: the kit's own subcircuits of the hd cells used (read from the kit's SPICE at build
+    time, not stored here) followed by the schematic's exported netlist."""
+    kit = Path(sky130.paths()["hd_spice"]).read_text()
+    parts = [f"* LVS reference for {NAME}: hd cells from {sky130.paths()['hd_spice']}, then the schematic"]
+    for cell in sorted(circuit.hd_cells(d)):
+        m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends", kit, re.M | re.S)
+        if not m:
+            raise ValueError(f"{cell} not found in the kit's hd SPICE")
+        parts.append(m.group(0))
+    parts.append(Path(schematic_spice).read_text())
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(parts) + "\n")
+    return out
+
+
+def area_mm2(built: Built) -> float:
+    b = cell_box(built.cell)
+    return b.w * b.h * 1e-6
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m blocks.cp2x.layout", description=__doc__.splitlines()[0])
+    ap.add_argument("--out", type=Path, default=None)
+    args = ap.parse_args(argv)
+    t0 = time.monotonic()
+    b = build()
+    out = args.out or circuit.build_dir()
+    gds = b.write(out)
+    box = cell_box(b.cell)
+    print(f"{gds}: {box.w:.1f} x {box.h:.1f} um = {area_mm2(b):.4f} mm2, {len(b.ports)} stubs, "
+          f"{len(b.tracks)} tracks, {time.monotonic() - t0:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
