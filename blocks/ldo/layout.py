@@ -1,0 +1,518 @@
+"""The LDO `joltkit_ldo` laid out whole from joltkit's primitives, and its sign-off.
+
+    .venv/bin/python -m blocks.ldo.layout       # writes build/ldo/joltkit_ldo.gds, runs DRC (KLayout,
+                                                # Magic), LVS (netgen), guard-ring check, R+C PEX; prints
+                                                # a DRC/LVS/area table with stage times
+
+The device list and sizes come from blocks.ldo.circuit (Design + build(), exported by xschem), so the
+layout follows the circuit. Blocks (one guard ring each):
+
+* PNP 1:8 3x3 centroid (pnp_array, dummy ring) and the cell's ratioed resistors R2A/R2B/R1 interleaved in
+  one res_array: bottom-left row, the corner furthest from the pass device.
+* divider RT/RBD interleaved in one res_array; the 0.35 um resistor strings one res_array each.
+* amplifier pair XMA1/XMA2: diff_pair (common centroid, dummies, ring, body = tail); its nfet load
+  XMA3/XMA4: current_mirror (units of half the width, dummies).
+* MiM capacitors: mim_array per capacitor; every other MOS: mos_in_ring (a device with more than
+  MAX_NF fingers is split into parallel rings).
+* pass device: drawn here (layout_parts.pass_device): rows of fingers, gate driven from both ends, met2+met3
+  plates and met4 spines sized for I_MAX with the kit's current densities (read from the kit's tech LEF).
+
+Routing: every pin is lifted to met4 and a maze router joins the nets on met3 / met4 over the blocks
+(layout_route). VIN and VOUT are the pass device's met4 spines, pinned at the block's top edge; VSS is a
+met3 bus along the bottom edge, pinned at its left end.
+
+The reference netlist for LVS is the xschem netlist plus the dummy devices the primitives draw (their
+terminals all on one net each), listed under a comment: netgen keeps such devices, so the schematic must
+carry them to compare.
+"""
+from __future__ import annotations
+
+import argparse
+import math
+import re
+import sys
+import time
+from pathlib import Path
+
+import klayout.db as db
+
+from blocks.ldo import circuit
+from blocks.ldo.layout_parts import Block, Dev, Term, dummy_lines, from_primitive, parse_netlist, pass_device
+from blocks.ldo.layout_route import PITCH, WIRE, Grid, _box_c, draw_paths, route_net, stack_up, _cut_pads
+from joltkit.layout import Box, cell_box, new_layout, pin, place, rect, region, snap, write_gds
+from joltkit.pdk import sky130
+from joltkit.primitives import current_mirror, diff_pair, mim_array, mos_in_ring, pnp_array, res_array
+from joltkit.schematic import export_netlist
+
+NAME = "joltkit_ldo"
+I_MAX = 20.0          # mA on VIN, VOUT, VSS
+MAX_NF = 7            # fingers per mos_in_ring before a device is split into parallel rings
+GAP = 3.0             # block to block (um): > hv N-well spacing 2.0 um (nwell.2b)
+AREA_LIMIT_MM2 = 0.12
+# blocks drawn together (matched): resistor strings interleaved in one array
+RES_GROUPS = [("R2A", "R2B", "R1"), ("RT", "RBD")]
+
+
+def build_dir() -> Path:
+    return circuit.build_dir()
+
+
+def current_density() -> dict[str, float]:
+    """DC current limits from the kit's tech LEF (mA/um for metals, mA per cut for vias), Tj = 90 C."""
+    lef = sky130.kit_path("libs.ref", "sky130_fd_sc_hd", "techlef", "sky130_fd_sc_hd__nom.tlef")
+    out, layer = {}, None
+    for ln in lef.read_text().splitlines():
+        m = re.match(r"\s*LAYER\s+(\S+)", ln)
+        if m:
+            layer = m.group(1)
+        m = re.match(r"\s*DCCURRENTDENSITY\s+AVERAGE\s+([0-9.]+)", ln)
+        if m and layer:
+            out[layer] = float(m.group(1))
+    for need in ("met3", "met4", "via2", "via3"):
+        if need not in out:
+            raise RuntimeError(f"no DC current density for {need} in {lef}")
+    return out
+
+
+# ------------------------------------------------------------------------------------- netlist -> blocks
+def reference(d: circuit.Design | None, folder: Path) -> tuple[Path, str]:
+    """Export the circuit's LVS netlist (xschem) into `folder`; returns its path and text."""
+    folder.mkdir(parents=True, exist_ok=True)
+    sch = folder / f"{NAME}.sch"
+    circuit.build(d).write(sch)
+    net = export_netlist(sch, folder)
+    return net, net.read_text()
+
+
+def _string_ends(units: list[Dev]) -> tuple[str, str]:
+    count: dict[str, int] = {}
+    for u in units:
+        for n in u.nets[:2]:
+            count[n] = count.get(n, 0) + 1
+    ends = [n for n, c in count.items() if c == 1]
+    if len(ends) != 2:
+        raise ValueError(f"resistor string {units[0].prefix}: not a simple series string (ends {ends})")
+    return ends[0], ends[1]
+
+
+def make_blocks(ly: db.Layout, devs: list[Dev]) -> list[Block]:
+    blocks: list[Block] = []
+    used: set[str] = set()
+    mos = {dv.name: dv for dv in devs if dv.model.endswith("fet_g5v0d10v5")}
+
+    # --- PNP 1:N centroid
+    pnps = [dv for dv in devs if dv.model.startswith("pnp_05v5")]
+    if pnps:
+        em: dict[str, list[Dev]] = {}
+        for dv in pnps:
+            em.setdefault(dv.nets[2], []).append(dv)
+        (e1, g1), (en, gn) = sorted(em.items(), key=lambda kv: len(kv[1]))
+        if len(g1) != 1 or len(gn) + 1 != 9:
+            raise ValueError(f"PNP units {len(g1)} : {len(gn)}: the 3x3 centroid needs 1 : 8")
+        col, base = pnps[0].nets[0], pnps[0].nets[1]
+        p = pnp_array(3, 3, True)
+        nm = {"E1": e1, p.pins[1]: en, "B": base, "SUB": col}
+        blocks.append(from_primitive(ly, p, nm, "pnp", "b_pnp", dummy_lines(p, nm, "pnp")))
+        used |= {dv.name for dv in pnps}
+
+    # --- resistor strings
+    strings: dict[str, list[Dev]] = {}
+    for dv in devs:
+        if dv.model.startswith("res_xhigh_po"):
+            strings.setdefault(dv.prefix, []).append(dv)
+    groups = [g for g in RES_GROUPS if all(s in strings for s in g)]
+    grouped = {s for g in groups for s in g}
+    groups += [(s,) for s in strings if s not in grouped]
+    for g in groups:
+        units = [strings[s] for s in g]
+        w = float(units[0][0].model.rsplit("_", 1)[1].replace("p", "."))
+        length = units[0][0].params["l"]
+        body = {u.nets[2] for us in units for u in us}
+        if len(body) != 1 or any(u.params["l"] != length or u.model != units[0][0].model for us in units for u in us):
+            raise ValueError(f"resistor group {g}: units differ in size or body net")
+        p = res_array(w, length, [len(us) for us in units], 1, 1)
+        nm = {"B": body.pop()}
+        for letter, us in zip("ABCDEF", units):
+            a, b = _string_ends(us)
+            nm[f"{letter}_P"], nm[f"{letter}_N"] = a, b
+        tag = "b_res_" + "_".join(g).lower()
+        blocks.append(from_primitive(ly, p, nm, "res", tag, dummy_lines(p, nm, tag)))
+        used |= {u.name for us in units for u in us}
+
+    # --- MiM capacitors
+    caps: dict[str, list[Dev]] = {}
+    for dv in devs:
+        if dv.model.startswith("cap_mim"):
+            caps.setdefault(dv.prefix, []).append(dv)
+    for c, us in caps.items():
+        w, l = us[0].params["w"], us[0].params["l"]
+        p = mim_array(w, l, [len(us)], dummies=False)
+        nm = {"A_TOP": us[0].nets[0], "A_BOT": us[0].nets[1]}
+        blocks.append(from_primitive(ly, p, nm, "mim", f"b_cap_{c.lower()}"))
+        used |= {u.name for u in us}
+
+    # --- differential pair: two pfets of equal size and m >= 2 on one source that is also their body
+    pf = [dv for dv in mos.values() if dv.model.startswith("pfet") and dv.params.get("m", 1) >= 2]
+    for a in pf:
+        b = next((b for b in pf if b is not a and b.params == a.params and b.nets[2] == a.nets[2]
+                  and b.nets[1] != a.nets[1]
+                  and a.nets[3] == a.nets[2] and b.nets[3] == b.nets[2]), None)
+        if b and a.name not in used and b.name not in used:
+            m = int(a.params["m"])
+            p = diff_pair("pfet", a.params["w"], a.params["l"], units=m, rows=2, n_dummy=1)
+            nm = {"GA": a.nets[1], "GB": b.nets[1], "DA": a.nets[0], "DB": b.nets[0], "S": a.nets[2], "B": a.nets[3]}
+            blocks.append(from_primitive(ly, p, nm, "pair", "b_pair", dummy_lines(p, nm, "pair")))
+            used |= {a.name, b.name}
+    # --- nfet mirror: a diode and an output of equal size on one gate and source
+    nf_ = [dv for dv in mos.values() if dv.model.startswith("nfet") and dv.name not in used]
+    for a in nf_:
+        if a.nets[0] != a.nets[1] or a.params.get("m", 1) != 1 or a.params["w"] < 8:
+            continue
+        b = next((b for b in nf_ if b is not a and b.params == a.params and b.nets[1] == a.nets[0]
+                  and b.nets[2] == a.nets[2] and b.nets[0] != a.nets[0]), None)
+        if b and b.name not in used and a.name not in used:
+            p = current_mirror("nfet", snap(a.params["w"] / 2), a.params["l"], (1, 1), units=2, rows=2, n_dummy=1)
+            nm = {"REF": a.nets[0], "OUT": b.nets[0], "S": a.nets[2], "B": a.nets[3]}
+            blocks.append(from_primitive(ly, p, nm, "mirror", "b_nmirror", dummy_lines(p, nm, "nmirror")))
+            used |= {a.name, b.name}
+
+    # --- pass device: the widest pfet
+    pmax = max((dv for dv in mos.values() if dv.model.startswith("pfet")), key=lambda dv: dv.params["w"])
+    j = current_density()
+    blocks.append(pass_device(ly, "b_pass", pmax.params["w"], pmax.params["l"], int(pmax.params.get("nf", 1)),
+                              {"D": pmax.nets[0], "G": pmax.nets[1], "S": pmax.nets[2]}, j["met3"], j["met4"], I_MAX))
+    used.add(pmax.name)
+
+    # --- every other MOS in its own ring (fingers = nf x m, split above MAX_NF)
+    for dv in mos.values():
+        if dv.name in used:
+            continue
+        kind = "nfet" if dv.model.startswith("nfet") else "pfet"
+        nf = int(dv.params.get("nf", 1))
+        m = int(dv.params.get("m", 1))
+        wf = dv.params["w"] / nf
+        total = nf * m
+        parts = math.ceil(total / MAX_NF)
+        sizes = [total // parts + (1 if i < total % parts else 0) for i in range(parts)]
+        for i, n in enumerate(sizes):
+            p = mos_in_ring(kind, wf, dv.params["l"], n)
+            nm = dict(zip(["D", "G", "S", "B"], dv.nets))
+            blocks.append(from_primitive(ly, p, nm, "mos", f"b_{dv.name.lower()}_{i}"))
+        used.add(dv.name)
+    missing = [dv.name for dv in devs if dv.name not in used]
+    if missing:
+        raise ValueError(f"devices not placed: {missing}")
+    return blocks
+
+
+# ------------------------------------------------------------------------------------------- floorplan
+def floorplan(top: db.Cell, blocks: list[Block]) -> Box:
+    """Rows from the bottom: PNP + cell resistors; divider + the other resistors; pair, mirror, caps;
+    the MOS rings shelf-packed; the pass device alone at the right, top-aligned (far from the PNP)."""
+    by = {b.name: b for b in blocks}
+    pas = by["b_pass"]
+    row0 = [b for b in blocks if b.kind == "pnp"] + [b for b in blocks if b.name == "b_res_r2a_r2b_r1"]
+    row1 = [b for b in blocks if b.kind == "res" and b not in row0]
+    row2 = [b for b in blocks if b.kind in ("pair", "mirror", "mim")]
+    rest = [b for b in blocks if b.kind == "mos"]
+    rest.sort(key=lambda b: -cell_box(b.cell).h)
+    width = max(sum(cell_box(b.cell).w + GAP for b in r) for r in (row0, row1, row2) if r)
+    rows = [row0, row1, row2]
+    cur: list[Block] = []
+    for b in rest:
+        if cur and sum(cell_box(c.cell).w + GAP for c in cur) + cell_box(b.cell).w > width:
+            rows.append(cur)
+            cur = []
+        cur.append(b)
+    if cur:
+        rows.append(cur)
+    y = 6.0  # room for the VSS bus below
+    for r in rows:
+        x = 0.0
+        h = max(cell_box(b.cell).h for b in r)
+        for b in r:
+            cb = cell_box(b.cell)
+            ox, oy = snap(x - cb.x1), snap(y - cb.y1)
+            place(top, b.cell, ox, oy)
+            b.box = Box(cb.x1 + ox, cb.y1 + oy, cb.x2 + ox, cb.y2 + oy)
+            x += cb.w + GAP
+        y = snap(y + h + GAP)
+    y_top = y - GAP
+    cb = cell_box(pas.cell)
+    ox, oy = snap(width + 2 * GAP - cb.x1), snap(max(y_top, cb.h + 6.0) - cb.y2)
+    place(top, pas.cell, ox, oy)
+    pas.box = Box(cb.x1 + ox, cb.y1 + oy, cb.x2 + ox, cb.y2 + oy)
+    return Box(0, 0, pas.box.x2, max(y_top, pas.box.y2))
+
+
+def _shift(b: Box, dx: float, dy: float) -> Box:
+    return Box(round(b.x1 + dx, 4), round(b.y1 + dy, 4), round(b.x2 + dx, 4), round(b.y2 + dy, 4))
+
+
+# ---------------------------------------------------------------------------------------------- routing
+def _layer_regions(top: db.Cell) -> dict[str, db.Region]:
+    return {n: region(top, n).merged() for n in ("met1", "met2", "met3", "met4")}
+
+
+def _dbox(b: Box, grow: float = 0.0) -> db.Box:
+    return db.Box(round((b.x1 - grow) / sky130.DBU_UM), round((b.y1 - grow) / sky130.DBU_UM),
+                  round((b.x2 + grow) / sky130.DBU_UM), round((b.y2 + grow) / sky130.DBU_UM))
+
+
+def _stack_boxes(layer: str, x: float, y: float, horizontal: bool) -> dict[str, Box]:
+    """The pads stack_up draws (for clearance checks), per layer."""
+    from blocks.ldo.layout_route import CUT, STACK
+    out: dict[str, Box] = {}
+    i0 = STACK.index(layer)
+    for i in range(i0, len(STACK) - 1):
+        lo, hi = STACK[i], STACK[i + 1]
+        bw, bh, aw, ah = _cut_pads(CUT[lo], horizontal)
+        side = max(aw, ah, math.ceil(math.sqrt(sky130.RULES["met3.area"]) / 0.01) * 0.01)
+        for name, box in ((lo, _box_c(x, y, bw, bh)), (hi, _box_c(x, y, side, side) if hi == "met3" else _box_c(x, y, aw, ah))):
+            if name in out:
+                o = out[name]
+                box = Box(min(o.x1, box.x1), min(o.y1, box.y1), max(o.x2, box.x2), max(o.y2, box.y2))
+            out[name] = box
+    return out
+
+
+SPACE = {"met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3}
+
+
+def access(top: db.Cell, grid: Grid, regs: dict[str, db.Region], t: Term, k: int) -> tuple[int, int, int]:
+    """Lift terminal t to met4 at a free spot of its metal and jog onto a grid node; returns the node."""
+    M = t.box
+    horizontal = M.w >= M.h
+    own = db.Region(_dbox(M))
+    cands = []
+    # stack positions along the metal: grid columns (rows) inside it, else its centre; each with the
+    # nodes around it, nearest first
+    if horizontal:
+        y = snap(M.cy)
+        i_lo = math.ceil((M.x1 + 0.3 - grid.x0) / PITCH)
+        i_hi = math.floor((M.x2 - 0.3 - grid.x0) / PITCH)
+        xs = [snap(grid.x0 + i * PITCH) for i in range(i_lo, i_hi + 1)] or [snap(M.cx)]
+        pos = [(x, y) for x in sorted(xs, key=lambda x: abs(x - t.at[0]))]
+    else:
+        x = snap(M.cx)
+        j_lo = math.ceil((M.y1 + 0.3 - grid.y0) / PITCH)
+        j_hi = math.floor((M.y2 - 0.3 - grid.y0) / PITCH)
+        ys = [snap(grid.y0 + j * PITCH) for j in range(j_lo, j_hi + 1)] or [snap(M.cy)]
+        pos = [(x, y) for y in sorted(ys, key=lambda y: abs(y - t.at[1]))]
+    for x, y in pos[:40]:
+        i0, j0 = int(round((x - grid.x0) / PITCH)), int(round((y - grid.y0) / PITCH))
+        near = [(i0 + di, j0 + dj) for di in (-1, 0, 1, -2, 2) for dj in (-1, 0, 1, -2, 2)]
+        near.sort(key=lambda q: abs(grid.x0 + q[0] * PITCH - x) + abs(grid.y0 + q[1] * PITCH - y))
+        cands += [(x, y, i, j) for i, j in near]
+    for x, y, i, j in cands:
+        if not (0 <= i < grid.nx and 0 <= j < grid.ny) or grid.owner[1, j, i] != -1:
+            continue
+        nx_, ny_ = grid.xy(i, j)
+        pads = _stack_boxes(t.layer, x, y, horizontal)
+        h = WIRE / 2
+        jogs = [Box(min(x, nx_) - h, y - h, max(x, nx_) + h, y + h),      # along x at the stack's y,
+                Box(nx_ - h, min(y, ny_) - h, nx_ + h, max(y, ny_) + h)]  # then along y to the node
+        ok = True
+        for lname, b in list(pads.items()) + [("met4", jg) for jg in jogs]:
+            near = regs[lname].interacting(db.Region(_dbox(b, SPACE[lname] - 0.001)))
+            if lname == t.layer:
+                near = near - own.interacting(own)  # its own metal is fine
+                near = near.not_interacting(own)
+            if not near.is_empty():
+                ok = False
+                break
+        if not ok:
+            continue
+        stack_up(top, t.layer, x, y, horizontal)
+        for jg in jogs:
+            rect(top, "met4", jg)
+        for lname, b in list(pads.items()) + [("met4", jg) for jg in jogs]:
+            regs[lname] = regs[lname] + db.Region(_dbox(b))
+            if lname in ("met3", "met4"):
+                grid.mark(0 if lname == "met3" else 1, b, k, SPACE[lname])
+        grid.owner[1, j, i] = k
+        return (1, j, i)
+    raise RuntimeError(f"no access to a {t.layer} pin of net {t.net} at {t.at} (box {tuple(M)})")
+
+
+def route_all(top: db.Cell, blocks: list[Block], outline: Box, ports: list[str]) -> dict:
+    """Access every terminal, draw the wide nets, route every net; returns routing statistics."""
+    regs = _layer_regions(top)
+    x0, y0 = snap(outline.x1 - 1.4), snap(outline.y1 - 1.4)
+    grid = Grid(x0, y0, int((outline.w + 2.8) / PITCH) + 1, int((outline.h + 2.8) / PITCH) + 1)
+    # obstacles: every met3 / met4 shape of the blocks (MiM arrays as a whole)
+    for b in blocks:
+        if b.kind == "mim":  # keep capm.2b's 1.2 um (+ the bottom plate's 0.14) from every MiM block
+            clear = sky130.RULES["capm.bottom_space"] + sky130.RULES["capm.enc_met3"]
+            grid.mark(0, b.box, -2, clear)
+            grid.mark(1, b.box, -2, clear)
+            regs["met3"] = regs["met3"] + db.Region(_dbox(b.box, clear - SPACE["met3"]))
+    for li, name in ((0, "met3"), (1, "met4")):
+        for p in regs[name].each():
+            bb = p.bbox()
+            grid.mark(li, Box(bb.left * 1e-3, bb.bottom * 1e-3, bb.right * 1e-3, bb.top * 1e-3), -2, SPACE[name])
+    nets = sorted({t.net for b in blocks for t in b.terms} | set(ports) | {n for b in blocks for n in b.wide})
+    index = {n: i for i, n in enumerate(nets)}
+    groups: dict[str, list[list[tuple[int, int, int]]]] = {n: [] for n in nets}
+    # wide nets: the pass device's spines (met4) and the VSS bus (met3, bottom edge)
+    for b in blocks:
+        for n, sp in b.wide.items():
+            nodes = []
+            for i in range(grid.nx):
+                for j in range(grid.ny):
+                    x, y = grid.xy(i, j)
+                    if sp.x1 + 0.2 <= x <= sp.x2 - 0.2 and sp.y1 + 0.2 <= y <= sp.y2 - 0.2:
+                        grid.owner[1, j, i] = index[n]
+                        nodes.append((1, j, i))
+            groups[n].append(nodes)
+    jd = current_density()
+    vss_w = snap(math.ceil(I_MAX / jd["met3"] * 10) / 10 + 0.5)
+    vss = Box(outline.x1, 1.0, outline.x2, snap(1.0 + vss_w))
+    rect(top, "met3", vss)
+    vnodes = []
+    for i in range(grid.nx):
+        for j in range(grid.ny):
+            x, y = grid.xy(i, j)
+            if vss.x1 + 0.2 <= x <= vss.x2 - 0.2 and vss.y1 + 0.2 <= y <= vss.y2 - 0.2:
+                grid.owner[0, j, i] = index["VSS"]
+                vnodes.append((0, j, i))
+    grid.mark(0, vss, -2, SPACE["met3"])
+    for (l, j, i) in vnodes:
+        grid.owner[l, j, i] = index["VSS"]
+    groups["VSS"].append(vnodes)
+    regs["met3"] = regs["met3"] + db.Region(_dbox(vss))
+    # pin access, pins of the wide blocks first
+    failed = []
+    for b in sorted(blocks, key=lambda b: b.kind != "pass"):
+        for t in b.terms:
+            try:
+                groups[t.net].append([access(top, grid, regs, t, index[t.net])])
+            except RuntimeError as e:
+                failed.append(str(e))
+    stats = {"nets": 0, "unrouted": [], "access_failed": failed}
+    order = sorted(nets, key=lambda n: (n in ("VSS", "VIN", "VOUT"), len(groups[n])))
+    for n in order:
+        g = [x for x in groups[n] if x]
+        if len(g) < 2:
+            continue
+        paths = route_net(grid, index[n], g)
+        if paths is None:
+            stats["unrouted"].append(n)
+            continue
+        draw_paths(top, grid, paths)
+        stats["nets"] += 1
+    return {**stats, "vss_bus": vss}
+
+
+# ------------------------------------------------------------------------------------------------ build
+def layout(d: circuit.Design | None = None, folder: Path | None = None) -> tuple[db.Layout, db.Cell, str, dict]:
+    """Draw the LDO; returns (layout, top cell, reference netlist text, info)."""
+    folder = Path(folder) if folder else build_dir() / "layout"
+    t0 = time.monotonic()
+    _, ref_text = reference(d, folder / "ref")
+    ports, devs = parse_netlist(ref_text, NAME)
+    ly = new_layout()
+    top = ly.create_cell(NAME)
+    blocks = make_blocks(ly, devs)
+    t_blocks = time.monotonic() - t0
+    outline = floorplan(top, blocks)
+    for b in blocks:  # terminals into top coordinates
+        dx, dy = b.box.x1 - cell_box(b.cell).x1, b.box.y1 - cell_box(b.cell).y1
+        b.terms = [Term(t.net, t.layer, _shift(t.box, dx, dy), (t.at[0] + dx, t.at[1] + dy)) for t in b.terms]
+        b.wide = {n: _shift(w, dx, dy) for n, w in b.wide.items()}
+    top.flatten(True)
+    t1 = time.monotonic()
+    stats = route_all(top, blocks, outline, ports)
+    t_route = time.monotonic() - t1
+    # pins: VIN / VOUT at the top of the pass device's spines (met4), VSS at the bus's left end (met3)
+    pas = next(b for b in blocks if b.kind == "pass")
+    for n, sp in pas.wide.items():
+        pin(top, "met4", Box(sp.x1, snap(sp.y2 - 2.0), sp.x2, sp.y2), n)
+    v = stats["vss_bus"]
+    pin(top, "met3", Box(v.x1, v.y1, snap(v.x1 + 3.0), v.y2), "VSS")
+    extra = [ln for b in blocks for ln in b.ref_extra]
+    ref = ref_text.replace(".ends", "* dummy devices drawn by the primitives (all terminals on one net each)\n"
+                           + "\n".join(extra) + "\n.ends", 1) if extra else ref_text
+    bb = cell_box(top)
+    info = {"blocks": len(blocks), "routing": {k: v for k, v in stats.items() if k != "vss_bus"},
+            "bbox_um": (round(bb.w, 2), round(bb.h, 2)), "area_mm2": round(bb.w * bb.h * 1e-6, 5),
+            "seconds": {"blocks": round(t_blocks, 1), "route": round(t_route, 1)}}
+    return ly, top, ref, info
+
+
+def write(d: circuit.Design | None = None, out: Path | None = None) -> tuple[Path, Path, dict]:
+    out = Path(out) if out else build_dir()
+    ly, top, ref, info = layout(d, out / "layout")
+    gds = write_gds(ly, top, out / f"{NAME}.gds")
+    ref_path = out / "layout" / f"{NAME}.ref.spice"
+    ref_path.write_text(ref)
+    return gds, ref_path, info
+
+
+def signoff(gds: Path, ref: Path, out: Path, pex: bool = True) -> dict:
+    from joltkit.verify.drc_klayout import run_klayout_drc
+    from joltkit.verify.layout_checks import check_guard_rings
+    from joltkit.verify.layout_checks_bjt import check_bjt_guard_ring
+    from joltkit.verify.lvs import run_lvs
+    from joltkit.verify.magic import extract, run_magic_drc
+    rec: dict = {"seconds": {}}
+    t = time.monotonic()
+    kl = run_klayout_drc(gds, NAME, out / "drc")
+    rec["klayout_drc"], rec["klayout_rules"] = kl.total, kl.per_rule
+    rec["seconds"]["klayout_drc"] = round(time.monotonic() - t, 1)
+    t = time.monotonic()
+    mg = run_magic_drc(gds, NAME, out / "drc")
+    rec["magic_drc"], rec["magic_rules"] = mg.total, mg.per_rule
+    rec["seconds"]["magic_drc"] = round(time.monotonic() - t, 1)
+    t = time.monotonic()
+    lvs = run_lvs(gds, NAME, ref, out / "lvs")
+    rec["lvs"], rec["lvs_clean"], rec["lvs_report"] = lvs.verdict, lvs.clean, str(lvs.report)
+    rec["seconds"]["lvs"] = round(time.monotonic() - t, 1)
+    ly = db.Layout()
+    ly.read(str(gds))
+    ring = check_guard_rings(ly.cell(NAME))
+    bjt = check_bjt_guard_ring(ly.cell(NAME))
+    rec["guard_rings"] = "ok" if ring.clean and bjt.clean else "; ".join(ring.locations + bjt.locations)
+    if pex:
+        t = time.monotonic()
+        p = extract(gds, NAME, out / "pex", mode="pex", pins=["VIN", "VOUT", "VSS"])
+        final = out / f"{NAME}_pex.spice"
+        final.write_text(p.read_text())
+        rec["pex"] = str(final)
+        rec["seconds"]["pex"] = round(time.monotonic() - t, 1)
+    return rec
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--no-pex", action="store_true")
+    ap.add_argument("--no-signoff", action="store_true")
+    a = ap.parse_args(argv)
+    t0 = time.monotonic()
+    out = build_dir()
+    gds, ref, info = write(out=out)
+    print(f"wrote {gds}  blocks {info['blocks']}  bbox {info['bbox_um'][0]} x {info['bbox_um'][1]} um "
+          f"= {info['area_mm2']} mm2  routing {info['routing']}")
+    if a.no_signoff:
+        return 0
+    rec = signoff(gds, ref, out / "layout", pex=not a.no_pex)
+    rec.update(info)
+    import json
+    (out / "layout" / "signoff.json").write_text(json.dumps(rec, indent=1, default=str))
+    print(f"{'check':<14}{'result':<40}{'time':>8}")
+    rows = [("KLayout DRC", f"{rec['klayout_drc']} {rec['klayout_rules'] or ''}", rec["seconds"].get("klayout_drc")),
+            ("Magic DRC", f"{rec['magic_drc']} {rec['magic_rules'] or ''}", rec["seconds"].get("magic_drc")),
+            ("LVS", rec["lvs"], rec["seconds"].get("lvs")),
+            ("guard rings", rec["guard_rings"], None),
+            ("area", f"{info['area_mm2']} mm2 (limit {AREA_LIMIT_MM2})", None),
+            ("PEX", rec.get("pex", "not run"), rec["seconds"].get("pex"))]
+    for n, r, s in rows:
+        print(f"{n:<14}{str(r)[:200]:<40}{'' if s is None else f'{s:.1f} s':>8}")
+    print(f"total {time.monotonic() - t0:.1f} s")
+    ok = rec["klayout_drc"] == 0 and rec["magic_drc"] == 0 and rec["lvs_clean"] and rec["guard_rings"] == "ok" \
+        and info["area_mm2"] <= AREA_LIMIT_MM2
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
