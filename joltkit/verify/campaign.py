@@ -10,8 +10,8 @@ the campaign draws mutants of twelve kinds:
 - reference netlist (NETLIST_MUTATIONS): wl (W or L changed), mult (m/nf/mult changed), res_drop (one
   resistor unit dropped), pnp_ratio (one PNP moved to the other emitter).
 
-Each mutant is written and checked like the original: Magic extraction + netgen LVS and the MOS finger
-check (finger_check.py) always; for layout mutants also both DRC engines, the MOS and bipolar guard-ring
+Each mutant is written and checked like the original: Magic extraction + netgen LVS and the device-unit
+check (finger_check.py: MOS fingers and m/mult units, which netgen's kit setup does not compare) always; for layout mutants also both DRC engines, the MOS and bipolar guard-ring
 checks and the tap-ring check (layout_checks_taps.py). Netlist mutants leave the layout as it was, so its
 DRC and ring verdicts are the baseline's. A mutant is `caught` when any check fails. An uncaught mutant is `harmless` only
 with a computed reason (a deleted cut whose net count did not change, with the number of redundant cuts
@@ -158,7 +158,7 @@ KINDS = list(mutate.LAYOUT_MUTATIONS) + list(NETLIST_MUTATIONS)
 
 
 # --------------------------------------------------------------------------------------------- checks
-CHECKS = ("klayout_drc", "magic_drc", "lvs", "fingers", "mos_rings", "bjt_ring", "tap_rings")
+CHECKS = ("klayout_drc", "magic_drc", "lvs", "units", "mos_rings", "bjt_ring", "tap_rings")
 
 
 def run_checks(prim, folder: Path, netlist_text: str | None = None, layout_too: bool = True) -> dict:
@@ -179,8 +179,8 @@ def run_checks(prim, folder: Path, netlist_text: str | None = None, layout_too: 
     lvs = run_lvs(gds, prim.name, spice, folder / "lvs")
     res["lvs"] = {"failed": not lvs.clean, "detail": lvs.verdict + ("; " + "; ".join(lvs.messages[-3:])
                                                                    if not lvs.clean else "")}
-    fingers = check_fingers(folder / "lvs" / f"{prim.name}.ext.spice", spice, prim.name)
-    res["fingers"] = {"failed": not fingers.clean, "detail": fingers.differences[:3]}
+    units = check_fingers(folder / "lvs" / f"{prim.name}.ext.spice", spice, prim.name)
+    res["units"] = {"failed": not units.clean, "detail": units.differences[:3]}
     if layout_too:
         kl = run_klayout_drc(gds, prim.name, folder / "drc")
         res["klayout_drc"] = {"failed": not kl.clean, "detail": kl.per_rule}
@@ -268,7 +268,14 @@ def _mutant(plan: Plan, out: str) -> dict:
             rec.update(variant=plan.kind, description=desc, net_count=None, facts={})
             res = run_checks(prim, folder, netlist_text=text, layout_too=False)
         else:
-            m = mutate.LAYOUT_MUTATIONS[plan.kind](prim.cell, rng)
+            for attempt in range(6):  # a seed whose random picks find no target: the next derived seed
+                try:
+                    m = mutate.LAYOUT_MUTATIONS[plan.kind](prim.cell, rng)
+                    break
+                except mutate.NotApplicable:
+                    if attempt == 5:
+                        raise
+                    prim, rng = build(plan.ref), random.Random(plan.seed + attempt + 1)
             rec.update(variant=m.variant, description=m.description, net_count=m.net_count, facts=m.facts)
             res = run_checks(prim, folder)
     except tools.ToolError as err:

@@ -1,10 +1,15 @@
-"""MOS finger geometry, layout against reference: a check netgen's sky130 setup does not make.
+"""Device multiplicity and MOS finger geometry, layout against reference: checks netgen's sky130 setup
+does not make.
 
-netgen merges parallel fingers and compares the summed width, so a reference `W=2 nf=2 m=2` (four 1 um
-fingers) matches a layout of two 2 um fingers ("match uniquely", no property error), although the two
-differ in drain/source area and perimeter and so simulate differently. This check compares, per MOS model
-and gate length, the multiset of finger widths: reference fingers are m*nf of W/nf each; each extracted
-device line is w/nf wide, m*nf times.
+- netgen merges parallel fingers and compares the summed width, so a reference `W=2 nf=2 m=2` (four 1 um
+  fingers) matches a layout of two 2 um fingers ("match uniquely", no property error), although the two
+  differ in drain/source area and perimeter and so simulate differently.
+- the kit's netgen setup deletes the `mult` property of every device before comparing, so a reference
+  resistor `mult=2` (two units in parallel, half the resistance in ngspice) matches a single unit.
+
+Per model and size the check counts units: a MOS contributes m*mult*nf fingers of W/nf (key: model, L,
+finger W); any other device m*mult*nf units (key: model and its w/l as written). The counts of layout and
+reference must be equal.
 """
 from __future__ import annotations
 
@@ -26,20 +31,26 @@ def _lines(text: str) -> list[str]:
     return out
 
 
-def mos_fingers(spice_text: str) -> Counter:
-    """Counter of (model, L um, finger W um) -> finger count over the MOS instances of a netlist."""
+def device_units(spice_text: str) -> Counter:
+    """Counter of (model, L um, W um) -> units over the device instances (X or M lines) of a netlist; for a
+    MOS, W is the finger width and a unit is a finger. Missing sizes are None (e.g. the fixed PNP)."""
     c: Counter = Counter()
     for ln in _lines(spice_text):
         toks = ln.split()
-        model = next((t for t in toks[1:] if "fet" in t and "=" not in t), None)
-        if toks[0][:1].upper() not in "XM" or model is None:
+        if toks[0][:1].upper() not in "XM":
             continue
+        model = next((t for t in reversed(toks[1:]) if "=" not in t), None)
+        if model is None or not model.startswith("sky130_"):
+            continue  # a subcircuit of ours, not a kit device
         p = {k.lower(): float(v) for k, v in _KV.findall(ln)}
-        if "w" not in p or "l" not in p:
-            raise ValueError(f"MOS line without w/l: {ln}")
         nf = int(round(p.get("nf", 1)))
-        m = int(round(p.get("m", p.get("mult", 1))))
-        c[(model, round(p["l"], 4), round(p["w"] / nf, 4))] += m * nf
+        units = int(round(p.get("m", 1))) * int(round(p.get("mult", 1))) * nf
+        w, l = p.get("w"), p.get("l")
+        if "fet" in model:
+            if w is None or l is None:
+                raise ValueError(f"MOS line without w/l: {ln}")
+            w = w / nf
+        c[(model, None if l is None else round(l, 4), None if w is None else round(w, 4))] += units
     return c
 
 
@@ -56,8 +67,8 @@ class FingerCheck:
 
 
 def check_fingers(layout_spice: Path, ref_spice: Path, cell: str) -> FingerCheck:
-    lay, ref = mos_fingers(Path(layout_spice).read_text()), mos_fingers(Path(ref_spice).read_text())
-    diffs = [f"{k[0]} L={k[1]} finger W={k[2]}: layout {lay.get(k, 0)}, reference {ref.get(k, 0)}"
-             for k in sorted(set(lay) | set(ref)) if lay.get(k, 0) != ref.get(k, 0)]
-    fmt = lambda c: {f"{k[0]} L={k[1]} W={k[2]}": n for k, n in sorted(c.items())}  # noqa: E731
+    lay, ref = device_units(Path(layout_spice).read_text()), device_units(Path(ref_spice).read_text())
+    diffs = [f"{k[0]} L={k[1]} W={k[2]}: layout {lay.get(k, 0)} units, reference {ref.get(k, 0)}"
+             for k in sorted(set(lay) | set(ref), key=str) if lay.get(k, 0) != ref.get(k, 0)]
+    fmt = lambda c: {f"{k[0]} L={k[1]} W={k[2]}": n for k, n in sorted(c.items(), key=str)}  # noqa: E731
     return FingerCheck(cell, fmt(lay), fmt(ref), diffs)

@@ -133,7 +133,14 @@ def _replace(cell: db.Cell, name: str, region: db.Region) -> None:
 
 
 def net_count(cell: db.Cell) -> int:
-    """Number of connected conductor nets of a flat cell: poly (resistor bodies cut out), source/drain and tap
+    """Number of connected conductor nets of a flat cell (see _netlister)."""
+    l2n, _ = _netlister(cell)
+    top = l2n.netlist().top_circuit()
+    return sum(1 for _ in top.each_net()) if top is not None else 0
+
+
+def _netlister(cell: db.Cell) -> tuple[db.LayoutToNetlist, dict[str, db.Region]]:
+    """Conductor connectivity of connected conductor nets of a flat cell: poly (resistor bodies cut out), source/drain and tap
     diffusion (diff minus gates), li1, met1-met4, the MiM top plate, joined by licon/mcon/via/via2/via3.
     Wells and the substrate are left out, so two taps joined only through a well count as two nets (a
     conservative count: it never hides an open)."""
@@ -179,8 +186,7 @@ def net_count(cell: db.Cell) -> int:
     l2n.connect(via3_on, capm)
     l2n.connect(via3_on, layers["met4"])
     l2n.extract_netlist()
-    top = l2n.netlist().top_circuit()
-    return sum(1 for _ in top.each_net()) if top is not None else 0
+    return l2n, layers
 
 
 def _shuffled(rng: random.Random, items) -> list:
@@ -232,7 +238,7 @@ def spacing_violation(cell: db.Cell, rng: random.Random) -> Mutation:
         space, width = _dbu(sky130.RULES[f"{layer}.space"]), _dbu(sky130.RULES[f"{layer}.width"])
         before = r.space_check(space).count()
         pairs = list(r.space_check(3 * space, False, db.Metrics.Projection).each())
-        for ep in _shuffled(rng, pairs)[:40]:
+        for ep in _shuffled(rng, pairs)[:200]:
             g = _gap_box(ep)
             if g is None or g[3] - g[2] < width:
                 continue
@@ -267,7 +273,7 @@ def narrow_wire(cell: db.Cell, rng: random.Random) -> Mutation:
         boxes = [s.box for s in cell.shapes(li).each() if s.is_box()]
         cands = [b for b in boxes if min(b.width(), b.height()) >= width and max(b.width(), b.height()) >= 6 * width]
         before = r.width_check(width).count()
-        for b in _shuffled(rng, cands)[:40]:
+        for b in _shuffled(rng, cands)[:200]:
             horiz = b.width() >= b.height()
             length = 2 * width
             span = (b.width() if horiz else b.height()) - 2 * length
@@ -490,14 +496,23 @@ def pin_to_wrong_net(cell: db.Cell, rng: random.Random) -> Mutation:
     if not labels:
         raise NotApplicable("no labels")
     n0 = net_count(cell)
+    l2n, cond = _netlister(cell)
+
+    def net_at(layer: str, pt: db.Point) -> int | None:
+        net = l2n.probe_net(cond[layer], pt)
+        return net.cluster_id if net is not None else None
+
     for layer, lab in _shuffled(rng, labels):
         r = conductor(cell, layer)
         p0 = lab.text.trans.disp
+        home_net = net_at(layer, p0)
         home = r.interacting(db.Region(db.Box(p0.x - 1, p0.y - 1, p0.x + 1, p0.y + 1)))
         others = [p for p in (r - home).each()]
-        for q in _shuffled(rng, others)[:20]:
+        for q in _shuffled(rng, others)[:40]:
             pt, room = _inner_point(q)
             pt = db.Point(pt.x // g * g, pt.y // g * g)
+            if home_net is None or net_at(layer, pt) in (None, home_net):
+                continue  # same net (joined below or above this layer): not a wrong net
             pins = _li(cell, f"{layer}_pin")
             pin = next((s for s in cell.shapes(pins).each() if s.bbox().contains(p0)), None)
             dx, dy = pt.x - p0.x, pt.y - p0.y
@@ -512,7 +527,7 @@ def pin_to_wrong_net(cell: db.Cell, rng: random.Random) -> Mutation:
             name = lab.text.string
             lab.transform(db.Trans(dx, dy))
             return Mutation("pin_label", layer, f"label {name!r} on {layer} moved from {p0.to_dtype(sky130.DBU_UM)} "
-                            f"to {pt.to_dtype(sky130.DBU_UM)} (another shape)", (n0, net_count(cell)),
+                            f"to {pt.to_dtype(sky130.DBU_UM)} (another net)", (n0, net_count(cell)),
                             facts={"label": name})
     raise NotApplicable("no other shape to move a label to")
 
