@@ -1,33 +1,53 @@
-"""`python -m blocks.cp2x`: build joltkit_cp2x's schematic netlist and check it against its spec.
+"""`python -m blocks.cp2x` (`make cp2x`): joltkit_cp2x from schematic to post-layout spec check.
 
-    .venv/bin/python -m blocks.cp2x            # build/cp2x/joltkit_cp2x.spice, short form -> build/cp2x/spec.json
-    .venv/bin/python -m blocks.cp2x --full     # the full corner set instead (about 16 min on 2 cores)
+    .venv/bin/python -m blocks.cp2x            # everything below, short bench form
+    .venv/bin/python -m blocks.cp2x --full     # the schematic benches over the full corner set (about 9 min, 5 jobs)
     .venv/bin/python -m blocks.cp2x --netlist-only
+    .venv/bin/python -m blocks.cp2x --no-post  # skip the post-layout benches (sign-off still runs)
 
-Exit status 1 when a spec row fails. (Layout, LVS and PEX join this command in the layout milestone.)
+Writes build/cp2x/joltkit_cp2x.spice (schematic, xschem LVS export), joltkit_cp2x.gds (top cell
+joltkit_cp2x), joltkit_cp2x_pex.spice (Magic R+C), layout.json (DRC both engines, LVS, PEX) and
+spec.json (every row: schematic worst case, and `post_layout` from the short form on the PEX netlist).
+Exit status 1 when a row fails in either column or the layout is not clean.
 """
 from __future__ import annotations
 
 import argparse
+import json
 import sys
 
-from blocks.cp2x import benches, circuit
+from blocks.cp2x import benches, check, circuit, layout
 from blocks.cp2x.design import DESIGN
 
 
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m blocks.cp2x", description=__doc__.splitlines()[0])
-    ap.add_argument("--full", action="store_true", help="run the full corner set instead of the short form")
+    ap.add_argument("--full", action="store_true", help="schematic benches over the full corner set")
     ap.add_argument("--netlist-only", action="store_true", help="only export the schematic netlist")
+    ap.add_argument("--no-post", action="store_true", help="skip the post-layout benches")
     ap.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: min(2, cores))")
     args = ap.parse_args(argv)
     netlist = circuit.export()
     print(f"netlist: {netlist}")
     if args.netlist_only:
         return 0
-    _, _, code = benches.run_form("full" if args.full else "short", netlist, circuit.build_dir(), DESIGN,
-                                  args.jobs)
-    return code
+    out = circuit.build_dir()
+    rec = layout.signoff(out, DESIGN, netlist, drc_threads=args.jobs)
+    print(f"layout: {rec['gds']} {rec['size_um'][0]:.1f} x {rec['size_um'][1]:.1f} um ({rec['area_mm2']:.4f} mm²); "
+          f"KLayout DRC {rec['klayout_drc']}, Magic DRC {rec['magic_drc']}, LVS {rec['lvs']}; PEX {rec['pex']} "
+          f"({rec['pex_resistors']} R, {rec['pex_capacitors']} C)")
+    extra = {"area": rec["area_mm2"], "area_where": f"layout bounding box {rec['size_um'][0]:.1f} x "
+                                                     f"{rec['size_um'][1]:.1f} µm"}
+    _, rows, _ = benches.run_form("full" if args.full else "short", netlist, out, DESIGN, args.jobs, extra=extra)
+    post = []
+    if not args.no_post:
+        _, post, _ = benches.run_form("short", rec["pex"], out / "post", DESIGN, args.jobs, extra=extra)
+    doc = check.merge_post_layout(rows, post, rec)
+    (out / "spec.json").write_text(json.dumps(doc, indent=1, ensure_ascii=False))
+    print(f"spec.json: schematic {'pass' if doc['pass_schematic'] else 'FAIL'}, post-layout "
+          f"{'pass' if doc['pass_post_layout'] else ('not run' if not post else 'FAIL')}, layout "
+          f"{'clean' if rec['clean'] else 'NOT CLEAN'} -> {out / 'spec.json'}")
+    return 0 if doc["pass"] else 1
 
 
 if __name__ == "__main__":

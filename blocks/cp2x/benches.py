@@ -26,6 +26,7 @@ from __future__ import annotations
 import argparse
 import json
 import math
+import re
 import sys
 import threading
 import time
@@ -128,6 +129,24 @@ def switch_vector(name: str, kind: str) -> str:
     return f"@m.xdut.x{name.lower()}.msky130_fd_pr__{kind}_g5v0d10v5[id]"
 
 
+def switch_vectors(netlist: Path, d: Design = DESIGN) -> list[str]:
+    """Drain-current vectors of the four switches MN1 MN2 MP1 MP2: by instance name in the schematic's
+    netlist; in an extracted (flat) netlist, every 5 V finger as wide as a switch finger (the keepers
+    MA1/MA2 are ten times narrower)."""
+    text = Path(netlist).read_text()
+    if re.search(r"^XMN1\s", text, re.M):
+        return [switch_vector(nm, kind) for nm, kind in circuit.SWITCHES.items()]
+    w_min = min(d.wn / d.nfn, d.wp / d.nfp) * 0.99
+    out = []
+    for m in re.finditer(r"^(X\S+)\s.*?sky130_fd_pr__(nfet|pfet)_g5v0d10v5\s.*?\bw=([0-9.eE+-]+)", text, re.M):
+        if float(m.group(3)) >= w_min:
+            out.append(f"@m.xdut.{m.group(1).lower()}.msky130_fd_pr__{m.group(2)}_g5v0d10v5[id]")
+    expect = d.nfn * 2 + d.nfp * 2
+    if len(out) != expect:
+        raise ValueError(f"{netlist}: found {len(out)} switch fingers, expected {expect}")
+    return out
+
+
 def _common(case: Case, netlist: Path, load: str | None) -> str:
     period = 1.0 / case.f
     lines = [f".include {sky130.paths()['hd_spice']}", f".include {Path(netlist).resolve()}",
@@ -173,7 +192,7 @@ def deck(case: Case, netlist: Path, d: Design = DESIGN) -> ng.Deck:
     if case.bench == "noload":
         n, win = window_periods(case.f)
         t0 = T_STOP - win
-        vecs = [switch_vector(nm, kind) for nm, kind in circuit.SWITCHES.items()]
+        vecs = switch_vectors(netlist, d)
         ctl = [f"save all {' '.join(vecs)}", _tran(T_STOP),
                f"meas tran vavg avg v(VOUT) from={t0:g} to={T_STOP:g}",
                f"meas tran idd avg i(VDD) from={t0:g} to={T_STOP:g}",
@@ -239,7 +258,8 @@ def run_cases(all_cases: Sequence[Case], netlist: Path, build: Path, d: Design =
 
 
 def run_form(form: str, netlist: Path, out_dir: Path, d: Design = DESIGN, workers: int | None = None,
-             spec_path: Path | None = None, progress=print) -> tuple[list[dict], list[dict], int]:
+             spec_path: Path | None = None, progress=print, extra: dict | None = None
+             ) -> tuple[list[dict], list[dict], int]:
     """Run a form, write <out_dir>/bench_<form>.json (records) and spec.json; returns (records, rows, exit)."""
     t0 = time.monotonic()
     records = run_cases(cases(form, d), netlist, Path(out_dir) / "benches" / form, d, workers, progress)
@@ -247,7 +267,7 @@ def run_form(form: str, netlist: Path, out_dir: Path, d: Design = DESIGN, worker
     (Path(out_dir) / f"bench_{form}.json").write_text(json.dumps(
         {"form": form, "netlist": str(netlist), "seconds": seconds, "records": records}, indent=1))
     rows = check.evaluate(check.load_spec(spec_path), [check.derive(r, d) for r in records], d,
-                          extra={"area": check.area_estimate(d)})
+                          extra=extra or {"area": check.area_estimate(d)})
     doc = check.spec_json(circuit.NAME, rows, form=form, seconds=seconds)
     (Path(out_dir) / "spec.json").write_text(json.dumps(doc, indent=1, ensure_ascii=False))
     if progress:

@@ -123,7 +123,8 @@ def evaluate_row(row: spec.Row, records: Sequence[Mapping], extra: Mapping[str, 
     if bench == "estimate":
         value = (extra or {}).get(qty, math.nan)
         margin = _margin(value, lim)
-        return {**base, "worst": value, "where": "estimate from the primitives' geometry (no layout yet)",
+        src = (extra or {}).get(f"{qty}_where", "estimate from the primitives' geometry (no layout yet)")
+        return {**base, "worst": value, "where": src,
                 "margin": margin, "pass": bool(margin >= 0) if not math.isnan(margin) else False, "n": 1}
     recs = [r for r in records if bench is None or r["bench"] == bench]
     if row.id in NOMINAL_CLOCK_ONLY:
@@ -175,6 +176,33 @@ def spec_json(block: str, rows: Sequence[Mapping], **info) -> dict:
                 c[k] = None
         clean.append(c)
     return {"block": block, **info, "pass": all(r["pass"] for r in rows), "rows": clean}
+
+
+def merge_post_layout(rows: Sequence[Mapping], post: Sequence[Mapping], layout: Mapping | None = None) -> dict:
+    """spec.json with a post-layout column: each schematic row gets `post_layout` {worst, where, margin,
+    pass} from the extracted netlist's benches (None where the row has no post-layout measure); `pass`
+    at the top needs every row in both columns and a clean layout (DRC 0 in both engines, LVS clean)."""
+    by_id = {r["id"]: r for r in post}
+    out = []
+    for r in rows:
+        c = dict(r)
+        q = by_id.get(r["id"])
+        c["post_layout"] = None if q is None else {k: q[k] for k in ("worst", "where", "margin", "pass")}
+        out.append(c)
+    doc = spec_json("joltkit_cp2x", out)
+    ok_post = all(q["pass"] for q in post) if post else False
+    doc["pass_schematic"] = all(r["pass"] for r in rows)
+    doc["pass_post_layout"] = ok_post
+    if layout is not None:
+        doc["layout"] = dict(layout)
+    doc["pass"] = doc["pass_schematic"] and ok_post and bool(layout and layout.get("clean"))
+    for c in doc["rows"]:
+        pl = c.get("post_layout")
+        if pl:
+            for k in ("worst", "margin"):
+                if isinstance(pl.get(k), float) and (math.isnan(pl[k]) or math.isinf(pl[k])):
+                    pl[k] = None
+    return doc
 
 
 def _fmt(v, unit: str) -> str:

@@ -414,7 +414,14 @@ def place_hd_row(ly, top, lib: HdLib, plan: list[dict], y: float) -> tuple[Box, 
 
 # ----------------------------------------------------------------------------- the block
 
-def build(d: Design = DESIGN) -> Built:
+LAYOUT_FAULTS = {"open_net": "CLKB"}  # planted fault: the stub of one CLKB pin (xPH2.A) left out
+
+
+def build(d: Design = DESIGN, fault: str | None = None) -> Built:
+    """The whole block (module doc). `fault` = "open_net" leaves one stub of LAYOUT_FAULTS's net out
+    (a net opened in the layout, for the LVS planted-fault test)."""
+    if fault is not None and fault not in LAYOUT_FAULTS:
+        raise ValueError(f"fault {fault!r}: allowed None or {', '.join(LAYOUT_FAULTS)}")
     ly = new_layout()
     top = ly.create_cell(NAME)
     # top tier
@@ -480,9 +487,18 @@ def build(d: Design = DESIGN) -> Built:
         x2 = snap(max(xs) + end)
         track_boxes[n] = Box(x1, y1, x2, y2)
         rect(top, "met3", track_boxes[n])
+        if n not in PINS:  # a plain label (no pin shape): names the net for LVS reports and post-layout probes
+            top.shapes(ly.layer(*sky130.layer("met3_label"))).insert(
+                db.Text(n, db.Trans(round(snap(track_boxes[n].cx) / sky130.DBU_UM), round(snap(track_boxes[n].cy) / sky130.DBU_UM))))
         if n in PINS:
             pin(top, "met3", Box(x1, y1, snap(x1 + max(R["pin.length"], PAD)), y2), n)
+    skipped = None
+    if fault:
+        skipped = next(p for p in ports if p.net == LAYOUT_FAULTS[fault] and p.tier == "bottom"
+                       and p is not min((q for q in ports if q.net == LAYOUT_FAULTS[fault]), key=lambda q: q.x))
     for p in ports:
+        if p is skipped:
+            continue
         y1, y2 = tracks[p.net]
         hw = PAD / 2
         x1, x2 = snap(p.x - hw), snap(p.x - hw) + PAD
@@ -562,13 +578,60 @@ def area_mm2(built: Built) -> float:
     return b.w * b.h * 1e-6
 
 
+def signoff(out: Path | None = None, d: Design = DESIGN, schematic: Path | None = None,
+            fault: str | None = None, drc_threads: int | None = None) -> dict:
+    """Build the layout into `out` (default build/cp2x), run KLayout's full deck, Magic drc(full), netgen
+    LVS (hd cells against the kit's netlists) and Magic R+C extraction -> <out>/joltkit_cp2x_pex.spice.
+    Returns the record (also written to <out>/layout.json); `clean` = 0/0 DRC and LVS clean."""
+    from joltkit.verify.drc_klayout import run_klayout_drc
+    from joltkit.verify.lvs import run_lvs
+    from joltkit.verify.magic import extract, run_magic_drc
+    out = Path(out or circuit.build_dir())
+    t0 = time.monotonic()
+    b = build(d, fault)
+    gds = b.write(out)
+    box = cell_box(b.cell)
+    t = {"build": time.monotonic() - t0}
+    kl = run_klayout_drc(gds, NAME, out / "drc", threads=drc_threads)
+    mg = run_magic_drc(gds, NAME, out / "drc")
+    t["klayout_drc"], t["magic_drc"] = kl.seconds, mg.seconds
+    sch = Path(schematic) if schematic else circuit.export()
+    ref = reference_netlist(sch, out / "lvs" / f"{NAME}_ref.spice", d)
+    t1 = time.monotonic()
+    lvs = run_lvs(gds, NAME, ref, out / "lvs")
+    t["lvs"] = time.monotonic() - t1
+    t1 = time.monotonic()
+    pex = extract(gds, NAME, out, mode="pex", pins=PINS)
+    t["pex"] = time.monotonic() - t1
+    lines = pex.read_text().splitlines()
+    rec = {"gds": str(gds), "pex": str(pex), "reference": str(ref), "fault": fault,
+           "size_um": [round(box.w, 3), round(box.h, 3)], "area_mm2": round(box.w * box.h * 1e-6, 5),
+           "klayout_drc": kl.total, "klayout_drc_rules": kl.per_rule,
+           "magic_drc": mg.total, "magic_drc_rules": mg.per_rule,
+           "lvs": lvs.verdict, "lvs_match_unique": lvs.match_unique, "lvs_property_errors": lvs.property_errors,
+           "lvs_pin_mismatch": lvs.pin_mismatch, "lvs_report": str(lvs.report),
+           "lvs_devices": lvs.device_counts, "lvs_nets": lvs.net_counts,
+           "pex_resistors": sum(ln.startswith("R") for ln in lines),
+           "pex_capacitors": sum(ln.startswith("C") for ln in lines),
+           "hd_instances": [list(x) for x in b.hd_instances],
+           "seconds": {k: round(v, 2) for k, v in t.items()}}
+    rec["clean"] = kl.clean and mg.clean and lvs.clean
+    (out / ("layout.json" if not fault else f"layout_{fault}.json")).write_text(json.dumps(rec, indent=1))
+    return rec
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m blocks.cp2x.layout", description=__doc__.splitlines()[0])
     ap.add_argument("--out", type=Path, default=None)
+    ap.add_argument("--signoff", action="store_true", help="also DRC (both engines), LVS and PEX")
     args = ap.parse_args(argv)
     t0 = time.monotonic()
-    b = build()
     out = args.out or circuit.build_dir()
+    if args.signoff:
+        rec = signoff(out)
+        print(json.dumps({k: v for k, v in rec.items() if k != "hd_instances"}, indent=1))
+        return 0 if rec["clean"] else 1
+    b = build()
     gds = b.write(out)
     box = cell_box(b.cell)
     print(f"{gds}: {box.w:.1f} x {box.h:.1f} um = {area_mm2(b):.4f} mm2, {len(b.ports)} stubs, "

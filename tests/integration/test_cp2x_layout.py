@@ -1,0 +1,102 @@
+"""joltkit_cp2x's layout: both DRC engines at 0, netgen LVS clean with the hd cells matched against the kit's
+own subcircuits, Magic R+C extraction with the schematic's pins, a net opened in the layout fails LVS, and a
+short bench on the extracted netlist."""
+import json
+import re
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from blocks.cp2x import benches, check, circuit, layout
+from blocks.cp2x.design import DESIGN
+from joltkit.pdk import sky130
+from joltkit.verify.lvs import run_lvs, subckt_pins
+
+pytestmark = pytest.mark.tools
+
+
+@pytest.fixture(scope="module")
+def signed(tmp_path_factory):
+    """One layout build and sign-off for the module (its own build folder)."""
+    root = tmp_path_factory.mktemp("cp2x_layout")
+    with pytest.MonkeyPatch.context() as mp:
+        mp.setenv("JOLTKIT_BUILD", str(root / "build"))
+        sch = circuit.export()
+        rec = layout.signoff(root / "build" / "cp2x", DESIGN, sch, drc_threads=2)
+        yield rec, sch, root
+
+
+def test_drc_both_engines_zero(signed):
+    rec, _, _ = signed
+    assert rec["klayout_drc"] == 0, rec["klayout_drc_rules"]
+    assert rec["magic_drc"] == 0, rec["magic_drc_rules"]
+
+
+def test_lvs_clean_with_kit_hd_cells(signed):
+    rec, _, _ = signed
+    assert rec["lvs_match_unique"] and not rec["lvs_property_errors"] and not rec["lvs_pin_mismatch"], rec
+    n_dev = len(circuit.devices(DESIGN))
+    assert rec["lvs_devices"] == [n_dev, n_dev] or rec["lvs_devices"] == (n_dev, n_dev)
+    report = Path(rec["lvs_report"]).read_text()
+    for cell in circuit.hd_cells(DESIGN):
+        # compared as subcircuits (the kit's netlist against the extracted cell), not as black boxes
+        assert f"Device classes {cell} and {cell} are equivalent." in report, cell
+        assert not re.search(rf"{cell} and Circuit 2 cell {cell} are black boxes", report), cell
+    ref = Path(rec["reference"]).read_text()
+    for cell in circuit.hd_cells(DESIGN):
+        assert re.search(rf"^\.subckt {cell}\b", ref, re.M)
+
+
+def test_gds_holds_kit_cells_and_pins(signed):
+    rec, _, _ = signed
+    ly = db.Layout()
+    ly.read(rec["gds"])
+    top = ly.cell(circuit.NAME)
+    assert top is not None
+    kit = db.Layout()
+    kit.read(str(sky130.paths()["hd_gds"]))
+    for cell in circuit.hd_cells(DESIGN):
+        mine, theirs = ly.cell(cell), kit.cell(cell)
+        assert mine is not None and mine.bbox() == theirs.bbox(), cell
+    labels = {s.text.string for li in ly.layer_indexes() if ly.get_info(li).datatype == 5
+              for s in top.shapes(li).each() if s.is_text()}
+    assert {"VDD", "VOUT", "VSS", "CLK"} <= labels
+    assert rec["area_mm2"] <= check.load_spec().row("area").effective["max"]
+
+
+def test_pex_netlist(signed):
+    rec, _, _ = signed
+    text = Path(rec["pex"]).read_text()
+    assert subckt_pins(text, circuit.NAME) == ["VDD", "VOUT", "VSS", "CLK"]
+    assert rec["pex_resistors"] > 100 and rec["pex_capacitors"] > 100
+    fingers = re.findall(r"^X\S+ .*sky130_fd_pr__[np]fet_g5v0d10v5 .*", text, re.M)
+    assert len(fingers) == 2 * DESIGN.nfn + 2 * DESIGN.nfp + 2 * 2  # MN, MP, and the keepers (2 fingers each)
+    assert len(re.findall(r"^X\S+ .*sky130_fd_pr__cap_mim_m3_1 ", text, re.M)) == \
+        2 * DESIGN.fly_units + DESIGN.out_units + 2 * DESIGN.aux_units
+    assert re.search(r"sky130_fd_pr__nfet_01v8 ", text)  # the hd cells' transistors, flattened
+
+
+def test_planted_fault_open_net_fails_lvs(signed, tmp_path):
+    rec, sch, _ = signed
+    b = layout.build(DESIGN, fault="open_net")
+    gds = b.write(tmp_path)
+    res = run_lvs(gds, circuit.NAME, Path(rec["reference"]), tmp_path / "lvs")
+    assert not res.clean
+    assert not res.match_unique or res.pin_mismatch
+
+
+def test_post_layout_short_bench(signed):
+    """startup_100u at the typical point on the extracted netlist: the deck runs, every measure exists,
+    and the brief's VOUT and ripple rows pass post-layout."""
+    rec, _, root = signed
+    case = benches.Case("startup_100u", "tt", 27.0, DESIGN.vdd, DESIGN.f_clk)
+    recs = benches.run_cases([case], Path(rec["pex"]), root / "post", DESIGN)
+    m = recs[0]["measures"]
+    assert all(m.get(k) is not None for k in ("vout", "vmax", "vmin", "idd", "tcross", "gap1", "gap2"))
+    table = check.load_spec()
+    derived = [check.derive(r, DESIGN) for r in recs]
+    for row in ("vout_100u", "ripple"):
+        r = check.evaluate_row(table.row(row), derived)
+        assert r["pass"], r
+    (root / "post" / "tt.json").write_text(json.dumps(recs))

@@ -1,0 +1,44 @@
+"""Post-layout column of the charge pump's spec.json and the switch lookup in extracted netlists (no tools)."""
+from pathlib import Path
+
+import pytest
+
+from blocks.cp2x import benches, check
+from blocks.cp2x.design import DESIGN
+
+
+def _row(i, ok, worst=1.0):
+    return {"id": i, "parameter": i, "unit": "V", "brief": "b", "limit": {"min": None, "max": 2.0},
+            "worst": worst, "where": "tt", "margin": 2.0 - worst, "pass": ok}
+
+
+def test_merge_needs_both_columns_and_a_clean_layout():
+    sch = [_row("a", True), _row("b", True)]
+    post = [_row("a", True), _row("b", False, 3.0)]
+    doc = check.merge_post_layout(sch, post, {"clean": True})
+    assert doc["pass_schematic"] and not doc["pass_post_layout"] and not doc["pass"]
+    assert doc["rows"][1]["post_layout"] == {"worst": 3.0, "where": "tt", "margin": -1.0, "pass": False}
+    assert check.merge_post_layout(sch, [_row("a", True), _row("b", True)], {"clean": True})["pass"]
+    assert not check.merge_post_layout(sch, [_row("a", True), _row("b", True)], {"clean": False})["pass"]
+    assert not check.merge_post_layout(sch, [], {"clean": True})["pass"]  # no post-layout run: not a pass
+    assert check.merge_post_layout(sch, [_row("a", True)], {"clean": True})["rows"][1]["post_layout"] is None
+
+
+def test_switch_vectors_schematic_and_extracted(tmp_path: Path):
+    sch = tmp_path / "s.spice"
+    sch.write_text(".subckt joltkit_cp2x VDD VOUT VSS CLK\nXMN1 VDD GA A VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=20 nf=2 m=1\n.ends\n")
+    assert benches.switch_vectors(sch)[0] == "@m.xdut.xmn1.msky130_fd_pr__nfet_g5v0d10v5[id]"
+    lines = [".subckt joltkit_cp2x VDD VOUT VSS CLK"]
+    k = 0
+    for kind, w, n in (("nfet", 10, 4), ("pfet", 10, 4), ("nfet", 1, 4)):
+        for _ in range(n):
+            lines.append(f"X{k} a b c d sky130_fd_pr__{kind}_g5v0d10v5 ad=1 pd=1 as=1 ps=1 w={w} l=0.5")
+            k += 1
+    pex = tmp_path / "p.spice"
+    pex.write_text("\n".join(lines + [".ends"]))
+    vecs = benches.switch_vectors(pex, DESIGN)
+    assert len(vecs) == 8 and vecs[0] == "@m.xdut.x0.msky130_fd_pr__nfet_g5v0d10v5[id]"
+    assert all("x8." not in v and "x11." not in v for v in vecs)  # the narrow keepers are left out
+    pex.write_text("\n".join(lines[:3] + [".ends"]))
+    with pytest.raises(ValueError, match="switch fingers"):
+        benches.switch_vectors(pex, DESIGN)
