@@ -159,7 +159,7 @@ def make_blocks(ly: db.Layout, devs: list[Dev]) -> list[Block]:
                   and a.nets[3] == a.nets[2] and b.nets[3] == b.nets[2]), None)
         if b and a.name not in used and b.name not in used:
             m = int(a.params["m"])
-            p = diff_pair("pfet", a.params["w"], a.params["l"], units=m, rows=2, n_dummy=1)
+            p = diff_pair("pfet", a.params["w"], a.params["l"], units=m, rows=1, n_dummy=1)  # one row: LU.3
             nm = {"GA": a.nets[1], "GB": b.nets[1], "DA": a.nets[0], "DB": b.nets[0], "S": a.nets[2], "B": a.nets[3]}
             blocks.append(from_primitive(ly, p, nm, "pair", "b_pair", dummy_lines(p, nm, "pair")))
             used |= {a.name, b.name}
@@ -192,6 +192,8 @@ def make_blocks(ly: db.Layout, devs: list[Dev]) -> list[Block]:
         m = int(dv.params.get("m", 1))
         wf = dv.params["w"] / nf
         total = nf * m
+        if total == 1 and wf >= 4.0:  # two fingers of half the width: a gate bar long enough to reach
+            total, wf = 2, snap(wf / 2)
         parts = math.ceil(total / MAX_NF)
         sizes = [total // parts + (1 if i < total % parts else 0) for i in range(parts)]
         for i, n in enumerate(sizes):
@@ -279,7 +281,8 @@ def _stack_boxes(layer: str, x: float, y: float, horizontal: bool) -> dict[str, 
 SPACE = {"met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3}
 
 
-def access(top: db.Cell, grid: Grid, regs: dict[str, db.Region], t: Term, k: int) -> tuple[int, int, int]:
+def access(top: db.Cell, grid: Grid, regs: dict[str, db.Region], t: Term, k: int, novia: set,
+           keepout: db.Region | None = None) -> tuple[int, int, int]:
     """Lift terminal t to met4 at a free spot of its metal and jog onto a grid node; returns the node."""
     M = t.box
     horizontal = M.w >= M.h
@@ -292,14 +295,16 @@ def access(top: db.Cell, grid: Grid, regs: dict[str, db.Region], t: Term, k: int
         i_lo = math.ceil((M.x1 + 0.3 - grid.x0) / PITCH)
         i_hi = math.floor((M.x2 - 0.3 - grid.x0) / PITCH)
         xs = [snap(grid.x0 + i * PITCH) for i in range(i_lo, i_hi + 1)] or [snap(M.cx)]
-        pos = [(x, y) for x in sorted(xs, key=lambda x: abs(x - t.at[0]))]
+        # a thin bar (a gate bar) may take its stack slightly off its centre line
+        dys = (0.0,) if M.h >= 0.3 else (0.0, 0.05, 0.1, -0.05, -0.1)
+        pos = [(x, snap(y + dy)) for dy in dys for x in sorted(xs, key=lambda x: abs(x - t.at[0]))]
     else:
         x = snap(M.cx)
         j_lo = math.ceil((M.y1 + 0.3 - grid.y0) / PITCH)
         j_hi = math.floor((M.y2 - 0.3 - grid.y0) / PITCH)
         ys = [snap(grid.y0 + j * PITCH) for j in range(j_lo, j_hi + 1)] or [snap(M.cy)]
         pos = [(x, y) for y in sorted(ys, key=lambda y: abs(y - t.at[1]))]
-    for x, y in pos[:40]:
+    for x, y in pos[:60]:
         i0, j0 = int(round((x - grid.x0) / PITCH)), int(round((y - grid.y0) / PITCH))
         near = [(i0 + di, j0 + dj) for di in (-1, 0, 1, -2, 2) for dj in (-1, 0, 1, -2, 2)]
         near.sort(key=lambda q: abs(grid.x0 + q[0] * PITCH - x) + abs(grid.y0 + q[1] * PITCH - y))
@@ -314,6 +319,10 @@ def access(top: db.Cell, grid: Grid, regs: dict[str, db.Region], t: Term, k: int
                 Box(nx_ - h, min(y, ny_) - h, nx_ + h, max(y, ny_) + h)]  # then along y to the node
         ok = True
         for lname, b in list(pads.items()) + [("met4", jg) for jg in jogs]:
+            if keepout is not None and lname in ("met3", "met4") and \
+                    not keepout.interacting(db.Region(_dbox(b))).is_empty():
+                ok = False
+                break
             near = regs[lname].interacting(db.Region(_dbox(b, SPACE[lname] - 0.001)))
             if lname == t.layer:
                 near = near - own.interacting(own)  # its own metal is fine
@@ -328,9 +337,10 @@ def access(top: db.Cell, grid: Grid, regs: dict[str, db.Region], t: Term, k: int
             rect(top, "met4", jg)
         for lname, b in list(pads.items()) + [("met4", jg) for jg in jogs]:
             regs[lname] = regs[lname] + db.Region(_dbox(b))
-            if lname in ("met3", "met4"):
-                grid.mark(0 if lname == "met3" else 1, b, k, SPACE[lname])
+        touched = grid.mark_pin(0, [pads["met3"]], k, SPACE["met3"])
+        touched |= grid.mark_pin(1, [pads["met4"], *jogs], k, SPACE["met4"])
         grid.owner[1, j, i] = k
+        novia.update(touched)
         return (1, j, i)
     raise RuntimeError(f"no access to a {t.layer} pin of net {t.net} at {t.at} (box {tuple(M)})")
 
@@ -341,12 +351,15 @@ def route_all(top: db.Cell, blocks: list[Block], outline: Box, ports: list[str])
     x0, y0 = snap(outline.x1 - 1.4), snap(outline.y1 - 1.4)
     grid = Grid(x0, y0, int((outline.w + 2.8) / PITCH) + 1, int((outline.h + 2.8) / PITCH) + 1)
     # obstacles: every met3 / met4 shape of the blocks (MiM arrays as a whole)
-    for b in blocks:
-        if b.kind == "mim":  # keep capm.2b's 1.2 um (+ the bottom plate's 0.14) from every MiM block
-            clear = sky130.RULES["capm.bottom_space"] + sky130.RULES["capm.enc_met3"]
-            grid.mark(0, b.box, -2, clear)
-            grid.mark(1, b.box, -2, clear)
-            regs["met3"] = regs["met3"] + db.Region(_dbox(b.box, clear - SPACE["met3"]))
+    # keep capm.2b's 1.2 um (+ the bottom plate's 0.14) from every MiM plate
+    clear = sky130.RULES["capm.bottom_space"] + sky130.RULES["capm.enc_met3"]
+    keepout = db.Region()
+    for p in region(top, "capm").merged().each():
+        bb = p.bbox()
+        box = Box(bb.left * 1e-3, bb.bottom * 1e-3, bb.right * 1e-3, bb.top * 1e-3)
+        grid.mark(0, box, -2, clear)
+        grid.mark(1, box, -2, clear)
+        keepout += db.Region(_dbox(box, clear))
     for li, name in ((0, "met3"), (1, "met4")):
         for p in regs[name].each():
             bb = p.bbox()
@@ -383,10 +396,12 @@ def route_all(top: db.Cell, blocks: list[Block], outline: Box, ports: list[str])
     regs["met3"] = regs["met3"] + db.Region(_dbox(vss))
     # pin access, pins of the wide blocks first
     failed = []
+    novia: set = set()
     for b in sorted(blocks, key=lambda b: b.kind != "pass"):
         for t in b.terms:
             try:
-                groups[t.net].append([access(top, grid, regs, t, index[t.net])])
+                groups[t.net].append([access(top, grid, regs, t, index[t.net], novia,
+                                             None if b.kind == "mim" else keepout)])
             except RuntimeError as e:
                 failed.append(str(e))
     stats = {"nets": 0, "unrouted": [], "access_failed": failed}
@@ -395,7 +410,7 @@ def route_all(top: db.Cell, blocks: list[Block], outline: Box, ports: list[str])
         g = [x for x in groups[n] if x]
         if len(g) < 2:
             continue
-        paths = route_net(grid, index[n], g)
+        paths = route_net(grid, index[n], g, novia=novia)
         if paths is None:
             stats["unrouted"].append(n)
             continue

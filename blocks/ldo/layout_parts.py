@@ -216,7 +216,8 @@ def pass_device(ly: db.Layout, tag: str, w_total: float, l: float, nf: int, nets
     plate_h = h_avail  # use the room there is
     spine_w = snap(math.ceil(i_max / j_met4 * 10) / 10 + 1.0)
     gsp_w = 0.5  # met1 gate spine width
-    left = snap(core.x1 - R["met1.space"] - 0.2 - gsp_w)
+    # the left gate spine keeps the wide-met2/met3 spacing (0.28 / 0.4 um) plus an access pad from the plates
+    left = snap(core.x1 - R["met1.space"] - 1.2 - gsp_w)
     right = snap(core.x2 + R["met1.space"] + 0.2)
     # one row: device, gate bars over its top and bottom contacts, gate spines at both ends, plates;
     # each row in its own N+ ring (P-diff within 15 um of an N-tap, LU.3); rings share their stripes
@@ -240,7 +241,8 @@ def pass_device(ly: db.Layout, tag: str, w_total: float, l: float, nf: int, nets
             rect(row, "met1", wide)
             for c in cut_array(wide, "via", (via.enc_below[0], via.enc_below[1])):
                 rect(row, "via", c)
-        pl = Box(snap(st[0].x1 - 0.3), z1, snap(st[-1].x2 + 0.3), z2)
+        half = snap(max(st[0].w, via.size + 2 * via.enc_below[0] + 0.02) / 2)
+        pl = Box(snap(st[0].cx - half), z1, snap(st[-1].cx + half), z2)
         rect(row, "met2", pl)
         for c in cut_array(pl, "via2", via2.enc_below[1]):
             rect(row, "via2", c)
@@ -248,7 +250,8 @@ def pass_device(ly: db.Layout, tag: str, w_total: float, l: float, nf: int, nets
     inner = ring_box_around(row)
     outer = draw_guard_ring(row, "n", inner)
     t = R["tap.ring_width"]
-    pitch = snap(outer.h - t)
+    # rings 0.7 um apart: N+ implants (0.125 um beyond the taps) keep nsdm.1's 0.38 um; N-wells merge
+    pitch = snap(outer.h + 0.7)
     plates = {"S": [], "D": []}
     gates = []
     for r in range(rows):
@@ -260,6 +263,12 @@ def pass_device(ly: db.Layout, tag: str, w_total: float, l: float, nf: int, nets
         for gx in (left,):  # the left spines carry the terminals; bars tie the right ones
             gates.append(Box(gx, snap(core.y1 + oy), gx + gsp_w, snap(core.y2 + oy)))
     top_y = snap(outer.y2 + (rows - 1) * pitch)
+    well = outer.grow(R["nwell.enc_ntap_hv"])
+    for r in range(rows - 1):  # N-well and hvi across the gaps between the rings: one well
+        y1 = snap(well.y2 - R["nwell.enc_ntap_hv"] + r * pitch)
+        gap_box = Box(well.x1, y1, well.x2, snap(y1 + 0.7 + 2 * R["nwell.enc_ntap_hv"]))
+        rect(cell, "nwell", gap_box)
+        rect(cell, "hvi", gap_box)
     all_outer = Box(outer.x1, outer.y1, outer.x2, top_y)
     # spines right of the rings: VOUT (drains) then VIN (sources)
     xo = snap(all_outer.x2 + R["nwell.enc_ntap_hv"] + 1.0)

@@ -106,13 +106,41 @@ class Grid:
             sub[(sub >= 0) & (sub != value)] = -2
             sub[sub == -1] = value
 
+    def mark_pin(self, layer: int, shapes: list[Box], k: int, space: float) -> set:
+        """A pin's pads: nodes whose wire overlaps them become net k's (no via there: returned), nodes
+        closer than `space` without overlapping are blocked for every net (same-net notches too)."""
+        touched = set()
+        for b in shapes:
+            i1 = max(0, math.ceil((b.x1 - WIRE / 2 - self.x0) / PITCH + 1e-9))
+            i2 = min(self.nx - 1, math.floor((b.x2 + WIRE / 2 - self.x0) / PITCH - 1e-9))
+            j1 = max(0, math.ceil((b.y1 - WIRE / 2 - self.y0) / PITCH + 1e-9))
+            j2 = min(self.ny - 1, math.floor((b.y2 + WIRE / 2 - self.y0) / PITCH - 1e-9))
+            for j in range(j1, j2 + 1):
+                for i in range(i1, i2 + 1):
+                    if self.owner[layer, j, i] == -1 or self.owner[layer, j, i] == k:
+                        self.owner[layer, j, i] = k
+                        touched.add((layer, j, i))
+                    else:
+                        self.owner[layer, j, i] = -2
+        for b in shapes:
+            g = space + WIRE / 2  # a node exactly `space` away is legal
+            i1 = max(0, math.ceil((b.x1 - g - self.x0) / PITCH + 1e-6))
+            i2 = min(self.nx - 1, math.floor((b.x2 + g - self.x0) / PITCH - 1e-6))
+            j1 = max(0, math.ceil((b.y1 - g - self.y0) / PITCH + 1e-6))
+            j2 = min(self.ny - 1, math.floor((b.y2 + g - self.y0) / PITCH - 1e-6))
+            for j in range(j1, j2 + 1):
+                for i in range(i1, i2 + 1):
+                    if (layer, j, i) not in touched:
+                        self.owner[layer, j, i] = -2
+        return touched
+
 
 def route_net(grid: Grid, k: int, groups: list[list[tuple[int, int, int]]], window: int = 60,
               novia: set | None = None) -> list[list[tuple[int, int, int]]] | None:
     """Connect the terminal node groups of net k; returns the paths (lists of (layer, j, i)) or None."""
     own = grid.owner
-    if novia is None:  # no layer change on a pin's own node (its stack's via3 sits within a jog of it)
-        novia = {n for g in groups for n in g if len(g) == 1}
+    if novia is None:
+        novia = set()
     tree = set(groups[0])
     todo = [set(g) for g in groups[1:]]
     paths = []
