@@ -113,6 +113,88 @@ def settle_time(t: Sequence[float], v: Sequence[float], target: float, tol: floa
     return float(t[last + 1] - t0)
 
 
+def psrr_db(h: Sequence[complex]) -> np.ndarray:
+    """PSRR in dB of the small-signal VOUT/VIN transfer `h`: −20 log10 |h| (positive = rejection)."""
+    h = np.abs(np.asarray(h, dtype=complex))
+    if np.any(h <= 0):
+        raise ValueError("VOUT/VIN transfer has a zero magnitude: PSRR is unbounded (check the deck)")
+    return -20.0 * np.log10(h)
+
+
+def psrr_at(f: Sequence[float], h: Sequence[complex], f0: float) -> float:
+    """PSRR (dB) at `f0`, interpolated in log f between the swept points; ValueError outside the sweep."""
+    f = np.asarray(f, float)
+    if not f[0] <= f0 <= f[-1]:
+        raise ValueError(f"f0 = {f0!r} Hz outside the sweep {f[0]:g} .. {f[-1]:g} Hz")
+    return float(np.interp(math.log10(f0), np.log10(f), psrr_db(h)))
+
+
+def line_step_figures(t: Sequence[float], v: Sequence[float], t_rise: float, t_fall: float, edge: float,
+                      tol: float = 0.01) -> dict[str, float]:
+    """Line step VIN low -> high at t_rise and back at t_fall (each edge `edge` long).
+
+    overshoot = max VOUT after the rise − VOUT just before it; undershoot = VOUT just before the fall − min
+    after it (both ≥ 0 when VOUT moves with VIN, as a real LDO's does); settling times to within ±tol × the
+    final value of each half (value just before the next edge / at the end), counted from the end of the edge.
+    """
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if not t[0] < t_rise < t_fall < t[-1]:
+        raise ValueError(f"edges {t_rise!r}, {t_fall!r} s not inside the run {t[0]:g} .. {t[-1]:g} s")
+    pre_r = float(v[t < t_rise][-1])
+    pre_f = float(v[t < t_fall][-1])
+    end = float(v[-1])
+    up = (t >= t_rise) & (t < t_fall)
+    dn = t >= t_fall
+    s_up = settle_time(t[t < t_fall], v[t < t_fall], pre_f, tol * abs(pre_f), t_rise + edge)
+    s_dn = settle_time(t, v, end, tol * abs(end), t_fall + edge)
+    return {"line_overshoot": float(v[up].max() - pre_r), "line_undershoot": float(pre_f - v[dn].min()),
+            "line_dip_on_rise": float(pre_r - v[up].min()), "line_bump_on_fall": float(v[dn].max() - pre_f),
+            "settle_rise": s_up, "settle_fall": s_dn, "v_low": pre_r, "v_high": pre_f, "v_end": end}
+
+
+def box_tc(values: Sequence[float], t_lo: float, t_hi: float, v_ref: float | None = None) -> float:
+    """Box-method temperature coefficient in ppm/K: (max − min) / (v_ref · (t_hi − t_lo)) · 1e6, with v_ref
+    the mean of `values` unless given."""
+    x = np.asarray(values, float)
+    if x.size < 2 or not t_hi > t_lo:
+        raise ValueError(f"need ≥ 2 values and t_hi > t_lo, got {x.size} values, {t_lo!r} .. {t_hi!r}")
+    ref = float(np.mean(x)) if v_ref is None else float(v_ref)
+    return float((x.max() - x.min()) / ref / (t_hi - t_lo) * 1e6)
+
+
+def startup_figures(t: Sequence[float], vout: Sequence[float], pb: Sequence[float], nb: Sequence[float],
+                    vin: float, vout_nom: float, tol: float = 0.02) -> dict:
+    """Start-up from 0 V: overshoot of VOUT above vout_nom, time from t = 0 to stay within ±tol·vout_nom,
+    and whether the self-biased reference and the loop started.
+
+    The bias generator runs when its pfet gate pb sits more than 0.5 V below VIN and its nfet gate nb above
+    0.3 V at the end (a stalled generator leaves pb at VIN and nb at 0); `started` also needs VOUT within
+    ±tol at the end."""
+    t = np.asarray(t, float)
+    vout = np.asarray(vout, float)
+    bias = bool(vin - float(pb[-1]) > 0.5 and float(nb[-1]) > 0.3)
+    end_ok = bool(abs(float(vout[-1]) - vout_nom) <= tol * vout_nom)
+    return {"overshoot": float(vout.max() - vout_nom), "t_settle": settle_time(t, vout, vout_nom, tol * vout_nom),
+            "bias_started": bias, "started": bias and end_ok, "vout_end": float(vout[-1])}
+
+
+def mc_stats(values: Sequence[float]) -> dict:
+    """Mean, sample σ (n − 1) and mean ± 3σ of Monte Carlo samples (ValueError under 2 samples or NaN)."""
+    x = np.asarray(values, float)
+    if x.size < 2 or np.isnan(x).any():
+        raise ValueError(f"need ≥ 2 finite samples, got {x.size} ({int(np.isnan(x).sum())} NaN)")
+    m, s = float(x.mean()), float(x.std(ddof=1))
+    return {"n": int(x.size), "mean": m, "sigma": s, "lo3": m - 3 * s, "hi3": m + 3 * s,
+            "min": float(x.min()), "max": float(x.max())}
+
+
+def row_limits(row_id: str, spec: Path = SPEC) -> tuple[float, float]:
+    """(min, max) in force for a row, −inf/+inf where open."""
+    lim = spec_table.load(spec).row(row_id).effective
+    return (-math.inf if lim["min"] is None else lim["min"], math.inf if lim["max"] is None else lim["max"])
+
+
 # ----------------------------------------------------------------------------- the check
 
 def margin(row: spec_table.Row, value: float) -> float:
@@ -126,8 +208,9 @@ def margin(row: spec_table.Row, value: float) -> float:
     return min(ms) if ms else math.inf
 
 
-def limit_text(row: spec_table.Row) -> str:
-    lim = row.effective
+def limit_text(row: spec_table.Row, original: bool = False) -> str:
+    """The limits in force as text (`original`: the row's own limits, before any revision)."""
+    lim = row.limits if original else row.effective
     lo, hi = lim["min"], lim["max"]
     if lo is not None and hi is not None:
         return f"{lo:g} … {hi:g}"
@@ -152,7 +235,8 @@ def evaluate(table: spec_table.SpecTable, figures: Mapping[str, Iterable[Mapping
         vals = [x for x in entries if not x.get("suspect") and x.get("value") is not None
                 and not (isinstance(x["value"], float) and math.isnan(x["value"]))]
         base = {"id": r.id, "parameter": r.parameter, "unit": r.unit, "brief": r.brief,
-                "limit": limit_text(r)}
+                "limit": limit_text(r), "revised": r.revision is not None,
+                "limit_before_revision": limit_text(r, original=True) if r.revision is not None else None}
         if not vals:
             where = "not measured" + (f" ({len(suspect)} unresolved points)" if suspect else "")
             rows.append({**base, "worst": None, "where": where, "margin": None, "pass": False,
@@ -177,15 +261,39 @@ def _fmt(v, unit):
     return f"{v:.4g} {unit}"
 
 
+def verdict(r: Mapping) -> str:
+    if not r["measured"]:
+        return "FAIL (not measured)"
+    if r["pass"]:
+        return "pass"
+    if r.get("unresolved") and r["margin"] is not None and r["margin"] >= 0:
+        return "FAIL (unresolved)"
+    return "FAIL"
+
+
 def format_rows(rows: Sequence[Mapping]) -> str:
-    out = [f"{'row':<18} {'limit':<16} {'worst':<14} {'margin':<14} {'verdict':<13} where"]
+    """The table as text, one line per spec row: id, parameter, brief figure, limit in force (marked
+    'rev.' where revised, with the brief's limit), worst, margin, verdict, where."""
+    out = [f"{'row':<18} {'parameter':<34} {'brief':<26} {'limit':<26} {'worst':<12} {'margin':<12} "
+           f"{'verdict':<20} where"]
     for r in rows:
-        verdict = ("not measured" if not r["measured"] else "pass" if r["pass"]
-                   else "FAIL (unresolved)" if r.get("unresolved") and r["margin"] is not None and r["margin"] >= 0
-                   else "FAIL")
-        out.append(f"{r['id']:<18} {r['limit'] + ' ' + r['unit']:<16} {_fmt(r['worst'], r['unit']):<14} "
-                   f"{_fmt(r['margin'], r['unit']):<14} {verdict:<13} {r['where']}")
+        lim = r["limit"] + " " + r["unit"]
+        if r.get("revised"):
+            lim = f"{lim} (rev.; was {r['limit_before_revision']})"
+        brief = (r["brief"] or "(added row)")
+        brief = brief if len(brief) <= 25 else brief[:24] + "…"
+        par = r["parameter"] if len(r["parameter"]) <= 33 else r["parameter"][:32] + "…"
+        out.append(f"{r['id']:<18} {par:<34} {brief:<26} {lim:<26} {_fmt(r['worst'], r['unit']):<12} "
+                   f"{_fmt(r['margin'], r['unit']):<12} {verdict(r):<20} {r['where']}")
     return "\n".join(out)
+
+
+def spec_json(rows: Sequence[Mapping]) -> dict:
+    """build/ldo/spec.json in the form of issue 5: {"block", "rows": [{parameter, unit, brief, limit, worst,
+    where, margin, pass}, ...]}; each row also carries its id and whether it was measured."""
+    keys = ("parameter", "unit", "brief", "limit", "worst", "where", "margin", "pass")
+    return {"block": "joltkit_ldo",
+            "rows": [{k: r[k] for k in keys} | {"id": r["id"], "measured": r["measured"]} for r in rows]}
 
 
 def main(argv=None) -> int:
@@ -201,9 +309,7 @@ def main(argv=None) -> int:
     rows = evaluate(table, figures)
     print(format_rows(rows))
     a.out.parent.mkdir(parents=True, exist_ok=True)
-    a.out.write_text(json.dumps({"block": "joltkit_ldo", "rows": [
-        {k: r[k] for k in ("parameter", "unit", "brief", "limit", "worst", "where", "margin", "pass")}
-        | {"id": r["id"], "measured": r["measured"]} for r in rows]}, indent=1, ensure_ascii=False))
+    a.out.write_text(json.dumps(spec_json(rows), indent=1, ensure_ascii=False))
     failed = [r["id"] for r in rows if not r["pass"]]
     print(f"wrote {a.out}; {len(rows) - len(failed)}/{len(rows)} rows pass"
           + (f"; failing or not measured: {', '.join(failed)}" if failed else ""))

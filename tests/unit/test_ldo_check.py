@@ -111,3 +111,67 @@ def test_suspect_points_fail_the_row_but_not_the_worst(spec):
     r = {x["id"]: x for x in C.evaluate(spec, figs)}["iq"]
     assert r["worst"] == 4e-6 and r["pass"] is False and "false op" in r["where"]
     assert "FAIL (unresolved)" in C.format_rows([r])
+
+
+def test_psrr_of_a_first_order_transfer():
+    # h = 0.01 (1 + s/1 kHz): 40 dB at DC, 37 dB at 1 kHz (|h| = 0.01·√2)
+    f = np.logspace(1, 6, 101)
+    h = 0.01 * (1 + 1j * f / 1e3)
+    assert C.psrr_db(h)[0] == pytest.approx(40.0, abs=1e-3)
+    assert C.psrr_at(f, h, 1e3) == pytest.approx(40.0 - 20 * math.log10(math.sqrt(2)), abs=1e-6)
+    with pytest.raises(ValueError, match="outside the sweep"):
+        C.psrr_at(f, h, 5.0)
+    with pytest.raises(ValueError, match="zero magnitude"):
+        C.psrr_db(np.zeros(3))
+
+
+def test_line_step_figures():
+    t = np.linspace(0, 700e-6, 7001)
+    v = np.full_like(t, 1.80)
+    v[t >= 101e-6] = 1.805                              # 5 mV line regulation
+    v[(t >= 100e-6) & (t < 110e-6)] = 1.83               # 30 mV bump on the rise, gone 9 µs after the edge
+    v[(t >= 401e-6) & (t < 405e-6)] = 1.79               # 15 mV dip on the fall
+    v[t >= 405e-6] = 1.80
+    e = C.line_step_figures(t, v, 100e-6, 401e-6, 1e-6)
+    assert e["line_overshoot"] == pytest.approx(0.03)
+    assert e["line_undershoot"] == pytest.approx(0.015)
+    assert e["v_high"] == pytest.approx(1.805) and e["v_end"] == pytest.approx(1.80)
+    assert e["settle_rise"] == pytest.approx(9e-6, abs=2e-7)     # back within ±1 % (18 mV) at 110 µs
+    assert e["settle_fall"] == 0.0                               # 15 mV stays within ±18 mV
+    with pytest.raises(ValueError):
+        C.line_step_figures(t, v, 500e-6, 401e-6, 1e-6)
+
+
+def test_box_tc_and_mc_stats():
+    assert C.box_tc([1.80, 1.801, 1.7991], -40, 125, v_ref=1.8) == pytest.approx(0.0019 / 1.8 / 165 * 1e6)
+    with pytest.raises(ValueError):
+        C.box_tc([1.8], -40, 125)
+    s = C.mc_stats([1.0, 2.0, 3.0])
+    assert s["mean"] == 2.0 and s["sigma"] == pytest.approx(1.0) and s["lo3"] == pytest.approx(-1.0)
+    assert s["n"] == 3 and s["hi3"] == pytest.approx(5.0)
+    with pytest.raises(ValueError, match="NaN"):
+        C.mc_stats([1.0, float("nan")])
+
+
+def test_startup_figures_detect_a_stalled_reference():
+    t = np.linspace(0, 2e-3, 2001)
+    vout = np.clip(t / 1e-4, 0, 1) * 1.8
+    vout[(t > 1e-4) & (t < 1.5e-4)] = 1.84               # 40 mV overshoot
+    run = C.startup_figures(t, vout, pb=np.full_like(t, 4.4), nb=np.full_like(t, 0.6), vin=5.5, vout_nom=1.8)
+    assert run["started"] and run["bias_started"] and run["overshoot"] == pytest.approx(0.04)
+    assert run["t_settle"] == pytest.approx(1.5e-4, abs=2e-6)
+    # the reference never ran: pb at VIN, nb at 0 -> not started even if VOUT happened to be right
+    stalled = C.startup_figures(t, vout, pb=np.full_like(t, 5.5), nb=np.zeros_like(t), vin=5.5, vout_nom=1.8)
+    assert not stalled["started"] and not stalled["bias_started"]
+    low = C.startup_figures(t, 0.5 * vout, pb=np.full_like(t, 4.4), nb=np.full_like(t, 0.6), vin=5.5, vout_nom=1.8)
+    assert low["bias_started"] and not low["started"] and math.isnan(low["t_settle"])
+
+
+def test_format_rows_names_parameter_brief_and_revision(spec):
+    rows = C.evaluate(spec, {"vout": [{"value": 1.80, "where": "tt"}]})
+    text = C.format_rows(rows)
+    vout = next(ln for ln in text.splitlines() if ln.startswith("vout "))
+    assert "output voltage, total error" in vout and "rev.; was 1.746 … 1.854" in vout and "pass" in vout
+    assert "FAIL (not measured)" in text
+    doc = C.spec_json(rows)
+    assert set(doc) == {"block", "rows"} and len(doc["rows"]) == len(spec.rows)

@@ -1,36 +1,252 @@
-"""Run the LDO benches and write build/ldo/measured.json (read by blocks.ldo.check).
+"""Run the LDO benches and write build/ldo/measured.json (read by blocks.ldo.check and blocks.ldo.page).
 
-    .venv/bin/python -m blocks.ldo.benches [--jobs 2] [--only dc,dropout,loop,temp,step,startup]
+    .venv/bin/python -m blocks.ldo.benches [--full] [--jobs N] [--only dc,loop,...] [--out FILE]
 
-Short set (this round's; the full corner run of issue 5 is not implemented yet):
-  dc       tt 27 °C, ss 125 °C, ff -40 °C at VIN 2.7 and 5.5 V; loads 0, 1 µA, 20 mA (resistor loads)
-  dropout  tt 27 °C and sf 125 °C (the hand analysis's worst pass-device corner), 20 mA, VIN swept 1.6..2.7 V
-  loop     tt 27 °C at VIN 2.7 / 5.5 V, and ff -40 °C 5.5 V (hand's worst at 20 mA); 1 µA and 20 mA
-  temp     tt, VIN 3.3 V, 1 µA; one op point per temperature -40..125 °C
-  step     tt 27 °C, VIN 2.7 V: 1 µA -> 20 mA -> 1 µA, 1 µs edges, 1 µF + 10 mΩ
-  startup  tt 27 °C: VIN 0 -> 2.7 V and 0 -> 5.5 V in 10 µs, and 0 -> 5.5 V in 1 ms; no load
+Every bench is a list of cases (bench, corner, temperature, VIN, options); all cases of a run go into one
+pool of `--jobs` ngspice processes (progress: one line per finished case, with the count and elapsed time).
+A case whose simulation fails is recorded as an *unresolved* figure of the rows it feeds, so the check fails
+those rows rather than leaving them out.
+
+Benches (decks in decks.py; figures -> spec rows):
+  dc       op at loads 0, 1 µA, 20 mA                      -> vout, iq, load_reg, line_reg, vin, iout, temp
+  dropout  VOUT against VIN 1.6..2.7 V at 20 mA (DC)      -> dropout, ignd_dropout
+  loop     Middlebrook loop gain at 1 µA and 20 mA         -> pm
+  psrr     AC on VIN, 10 Hz..1 MHz, at 1 µA and 20 mA      -> psrr (value at 1 kHz)
+  step     load 1 µA -> 20 mA -> 1 µA, 1 µs edges, VIN 2.7 -> undershoot, release_overshoot
+  line     VIN 2.7 -> 5.5 -> 2.7 V, 1 µs edges, 1 µA and 20 mA: overshoot, undershoot, settling (±1 %)
+           (no spec row: reported on the page; line_reg is the DC figure)
+  iqvin    ground current and VOUT against VIN 5.5 -> 0 V at 0 and 20 mA -> iq (VIN 2.7..5.5), ignd_dropout
+           (VIN 1.8..2.0)
+  temp     one op per temperature -40..125 °C, 1 µA, 3.3 V -> vout_tc (tt), vout; VREF (the cell node fb)
+  startup  VIN 0 -> VIN in 10 µs (fast) and 1 ms (slow) from all nodes at 0 V; the self-biased reference
+           must start in every case (pb below VIN by > 0.5 V, nb > 0.3 V at the end, and VOUT regulating)
+           -> startup_time, startup_overshoot (fast ramps, the rows' condition); a case whose reference or
+           loop does not start makes startup_time fail
+  mc       mismatch Monte Carlo (tt_mm, 27 °C, 3.3 V, 1 µA), fixed seeds 1..N via ngspice.monte_carlo,
+           split in chunks across the pool -> vout_mismatch (mean ± 3σ); vout gets each op value ± 3σ
+
+Forms (corner = MOS corner of the combined library; ll/hh are its resistor corners with tt FETs: the
+reference's ΔVBE/R ratio and the pnp saturation current follow them, so the full run includes them):
+  --full   tt ss ff sf fs (and ll hh for dc, dropout, temp) × -40/27/125 °C × VIN 2.7/5.5 V for dc, loop,
+           psrr, startup (fast ramps at 0 and 20 mA, slow ramps at 0 A), dropout/step at VIN 2.7 V, iqvin,
+           line at the MOS corners; MC with 200 seeds.
+  short    (default, `make test`): tt 27 °C plus the two extreme corners SHORT_EXTREMES, chosen from the
+           full run's worst cases: see SHORT_EXTREMES below for the reason; MC with 30 seeds.
 """
 from __future__ import annotations
 
 import argparse
 import json
 import math
+import os
+import re
+import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
 from pathlib import Path
+from typing import Callable
 
 import numpy as np
 
 from blocks.ldo import check as C
 from blocks.ldo import circuit
 from blocks.ldo.benches import decks as D
+from joltkit import tools
 from joltkit.sim import ngspice as ng
 
 TEMPS = (-40.0, -15.0, 0.0, 27.0, 50.0, 75.0, 100.0, 125.0)
-BENCHES = ("dc", "dropout", "loop", "temp", "step", "startup")
-
+BENCHES = ("dc", "dropout", "loop", "psrr", "step", "line", "iqvin", "temp", "startup", "mc")
+MOS = ("tt", "ss", "ff", "sf", "fs")
+RES_CORNERS = ("ll", "hh")           # combined-library sections: tt FETs, low / high resistors
+FULL_TEMPS = (-40.0, 27.0, 125.0)
+VINS = (2.7, 5.5)
+MC_SEEDS = {"short": 30, "full": 200}
+MC_CHUNK = 25
+# The short form's two extreme corners (besides tt 27 °C), from the full run of this round's circuit
+# (build/ldo/measured.json of `--full`, rows ranked by margin in check): see the module doc and the report.
+SHORT_EXTREMES = (("ss", 125.0), ("ff", -40.0))
+SHORT_REASON = ("ss 125 °C: the slowest pass device and the lowest pnp VBE (dropout, VOUT low side); "
+                "ff -40 °C: the highest VBE and fastest devices (VOUT high side, loop gain/phase margin)")
 
 FALSE_OP = "op solution with VOUT near VIN (> 2.5 V): non-physical (internal nodes far outside the rails), not a measurement"
 
+
+@dataclass(frozen=True)
+class Case:
+    """One simulation: bench, corner (MOS or resistor section), temperature, VIN and bench options."""
+
+    bench: str
+    corner: str
+    temp: float
+    vin: float
+    opts: tuple = ()
+
+    def __post_init__(self) -> None:
+        if self.bench not in BENCHES:
+            raise ValueError(f"bench {self.bench!r} not in {BENCHES}")
+        if self.corner not in MOS + RES_CORNERS:
+            raise ValueError(f"corner {self.corner!r} not in {MOS + RES_CORNERS}")
+        if not -55.0 <= self.temp <= 150.0:
+            raise ValueError(f"temp = {self.temp!r} °C outside -55 .. 150")
+        if not 0.0 < self.vin <= 6.0:
+            raise ValueError(f"vin = {self.vin!r} V outside (0, 6]")
+
+    @property
+    def o(self) -> dict:
+        return dict(self.opts)
+
+    @property
+    def point(self) -> str:
+        return f"{self.corner} {self.temp:g}C {self.vin:g}V"
+
+    @property
+    def label(self) -> str:
+        extra = " ".join(f"{k}={_fmt_opt(v)}" for k, v in self.opts)
+        return f"{self.bench} {self.point}" + (f" {extra}" if extra else "")
+
+    @property
+    def folder(self) -> str:
+        return re.sub(r"[^A-Za-z0-9_.=-]+", "_", self.label.replace("-", "m"))
+
+
+def _fmt_opt(v) -> str:
+    return ng.si(v).replace(" ", "") if isinstance(v, float) else str(v)
+
+
+def _c(bench, corner, temp, vin, **opts) -> Case:
+    return Case(bench, corner, float(temp), float(vin), tuple(sorted(opts.items())))
+
+
+# ----------------------------------------------------------------------------- case lists
+
+def cases(form: str = "short", only=BENCHES) -> list[Case]:
+    """The cases of the `short` or `full` form, restricted to the benches in `only`."""
+    if form not in ("short", "full"):
+        raise ValueError(f"form {form!r} not in ('short', 'full')")
+    if form == "full":
+        grid = [(c, t) for c in MOS for t in FULL_TEMPS]
+        rgrid = grid + [(c, t) for c in RES_CORNERS for t in FULL_TEMPS]
+    else:
+        grid = [("tt", 27.0)] + list(SHORT_EXTREMES)
+        rgrid = grid
+    out: list[Case] = []
+    for c, t in rgrid:
+        out += [_c("dc", c, t, v) for v in VINS]
+        out.append(_c("dropout", c, t, 2.7))
+    for c, t in grid:
+        for il in (1e-6, 20e-3):
+            out += [_c("loop", c, t, v, iload=il) for v in VINS]
+        out.append(_c("step", c, t, 2.7))
+        for v in VINS:
+            out.append(_c("startup", c, t, v, iload=0.0, ramp=10e-6))
+    if form == "full":
+        for c, t in grid:
+            for il in (1e-6, 20e-3):
+                out += [_c("psrr", c, t, v, iload=il) for v in VINS]
+                out.append(_c("line", c, t, 2.7, iload=il))
+                out.append(_c("iqvin", c, t, 5.5, iload=il if il > 1e-6 else 0.0))
+            for v in VINS:
+                out.append(_c("startup", c, t, v, iload=20e-3, ramp=10e-6))
+                out.append(_c("startup", c, t, v, iload=0.0, ramp=1e-3))
+        temps_corners = ("tt",) + RES_CORNERS
+    else:
+        for il in (1e-6, 20e-3):
+            out.append(_c("psrr", "tt", 27, 2.7, iload=il))
+            out.append(_c("line", "tt", 27, 2.7, iload=il))
+            out.append(_c("iqvin", "tt", 27, 5.5, iload=il if il > 1e-6 else 0.0))
+        out.append(_c("startup", "tt", 27, 5.5, iload=0.0, ramp=1e-3))
+        temps_corners = ("tt",)
+    out += [_c("temp", c, 27, 3.3) for c in temps_corners]
+    n = MC_SEEDS[form]
+    for first in range(1, n + 1, MC_CHUNK):
+        out.append(_c("mc", "tt", 27, 3.3, seeds=f"{first}-{min(n, first + MC_CHUNK - 1)}"))
+    return [x for x in out if x.bench in only]
+
+
+# ----------------------------------------------------------------------------- running
+
+def _template(case: Case, net: Path, probe: Path) -> Callable:
+    o = case.o
+    b = case.bench
+    if b == "dc":
+        return D.dc(net)
+    if b == "dropout":
+        return D.dropout(net)
+    if b == "loop":
+        return D.loop(probe, o["iload"])
+    if b == "psrr":
+        return D.psrr(net, o["iload"])
+    if b == "step":
+        return D.load_step(net)
+    if b == "line":
+        return D.line_step(net, o["iload"])
+    if b == "iqvin":
+        return D.iq_vin(net, o["iload"])
+    if b == "temp":
+        return D.temp_op(net, TEMPS)
+    if b == "startup":
+        ramp = o["ramp"]
+        return D.startup(net, ramp, iload=o["iload"], t_stop=2e-3 if ramp <= 1e-4 else ramp + 1e-3)
+    raise ValueError(f"no template for bench {b!r}")
+
+
+def _lib_section(deck: Path, corner: str) -> None:
+    """Point the deck's `.lib ... tt` at a resistor-corner section (ll, hh) of the same library."""
+    if corner in RES_CORNERS:
+        text = deck.read_text()
+        text, n = re.subn(r"^(\.lib \S+) tt$", rf"\1 {corner}", text, count=1, flags=re.M)
+        if n != 1:
+            raise ValueError(f"{deck}: no '.lib ... tt' line to switch to {corner}")
+        deck.write_text(text)
+
+
+def run_case(case: Case, net: Path, probe: Path, folder: Path, timeout: float = 900) -> dict:
+    """Write and run one case; returns {"values": {...}, "folder": str} (values of the measures)."""
+    folder.mkdir(parents=True, exist_ok=True)
+    mos = case.corner if case.corner in MOS else "tt"
+    if case.bench == "mc":
+        lo, hi = (int(x) for x in case.o["seeds"].split("-"))
+        body = D._head(net, case.vin, 1e-6)
+        vals = ng.monte_carlo(folder, body, {"vout": "v(vout)", "vfb": "v(x1.fb)", "iq": "i(VSSM)"},
+                              list(range(lo, hi + 1)), corner=mos, temp=case.temp, timeout=timeout)
+        return {"values": {}, "samples": vals, "folder": str(folder)}
+    d = _template(case, net, probe)(ng.Point(mos, case.temp, case.vin))
+    deck = ng.write_deck(folder, d.body, mos, case.temp, d.supplies, d.control, d.measures, title=case.label)
+    _lib_section(deck, case.corner)
+    r = ng.run(deck, timeout, allow_failed=True, expect=list(d.measures))
+    return {"values": r.values, "folder": str(folder), "seconds": r.seconds}
+
+
+def run_all(todo: list[Case], net: Path, probe: Path, root: Path, jobs: int | None,
+            progress: Callable[[str], None] = print) -> dict[Case, dict]:
+    """Every case in one pool of `jobs` workers; failures are returned as {"error": text}."""
+    results: dict[Case, dict] = {}
+    lock = threading.Lock()
+    t_start = time.monotonic()
+    # longest first (transients, then sweeps), so the pool does not end on one long run
+    order = {"startup": 0, "line": 1, "step": 2, "mc": 3, "iqvin": 4, "dropout": 5, "loop": 6, "psrr": 7,
+             "temp": 8, "dc": 9}
+    todo = sorted(todo, key=lambda c: order[c.bench])
+
+    def one(case: Case) -> None:
+        t0 = time.monotonic()
+        try:
+            res = run_case(case, net, probe, root / case.bench / case.folder)
+            status = "done"
+        except (tools.ToolError, ValueError, OSError) as e:
+            res, status = {"error": str(e)}, "FAILED"
+        with lock:
+            results[case] = res
+            progress(f"[{len(results)}/{len(todo)}] {case.label} {status} {time.monotonic() - t0:.0f} s "
+                     f"(elapsed {time.monotonic() - t_start:.0f} s)")
+
+    with ThreadPoolExecutor(max_workers=jobs or ng.default_workers()) as pool:
+        list(pool.map(one, todo))
+    return results
+
+
+# ----------------------------------------------------------------------------- figures
 
 def _add(fig: dict, row: str, value: float, where: str, suspect: str | None = None) -> None:
     e = {"value": float(value), "where": where}
@@ -41,123 +257,242 @@ def _add(fig: dict, row: str, value: float, where: str, suspect: str | None = No
 
 def _false_op(vout: float, vin: float) -> str | None:
     """ngspice's op sometimes converges to a solution with the pass device fully on and internal nodes at
-    1e5 V (seen at ff -40 °C 5.5 V, ss 125 °C 5.5 V, tt 0/125 °C 3.3 V); a VIN ramp at the same points
-    regulates. Such points are flagged, never used as a measurement."""
+    1e5 V (seen at ff -40 °C 5.5 V, ss 125 °C 5.5 V, tt 0/125 °C 3.3 V with the first-cut circuit); a VIN
+    ramp at the same points regulates. Such points are flagged, never used as a measurement."""
     return FALSE_OP if vout > min(vin - 0.1, 2.5) else None
 
 
-def _dat(folder: Path, name: str) -> np.ndarray:
-    return np.loadtxt(next(folder.glob(f"*/{name}")) if not (folder / name).is_file() else folder / name)
+ROWS_OF = {"dc": ("vout", "iq", "load_reg", "line_reg", "vin", "iout", "temp"),
+           "dropout": ("dropout", "ignd_dropout"), "loop": ("pm",), "psrr": ("psrr",),
+           "step": ("undershoot", "release_overshoot"), "line": (), "iqvin": ("iq",),
+           "temp": ("vout_tc",), "startup": ("startup_time",), "mc": ("vout_mismatch",)}
 
 
-def run(only=BENCHES, workers=None, root: Path | None = None) -> dict:
-    root = Path(root) if root else circuit.build_dir()
-    net = circuit.write(sch=root / "joltkit_ldo.sch", outdir=root)  # never the committed schematic
-    probe = D.probe_netlist(net, root / "joltkit_ldo_probe.spice")
-    bench = root / "benches"
+def _dat(res: dict, name: str) -> np.ndarray:
+    return np.loadtxt(Path(res["folder"]) / name, ndmin=2)
+
+
+def figures(results: dict[Case, dict], vout_limits: tuple[float, float]) -> tuple[dict, dict]:
+    """(figures by spec row, raw per case) from the results of run_all."""
     fig: dict = {}
     raw: dict = {}
-
-    if "dc" in only:
-        pts = [ng.Point(c, t, v) for c, t in (("tt", 27), ("ss", 125), ("ff", -40)) for v in (2.7, 5.5)]
-        res = ng.run_points(D.dc(net), pts, bench / "dc", workers)
-        by = {}
-        for p, r in zip(pts, res):
-            raw[f"dc {p.label}"] = r.values
-            by[(p.corner, p.temp, p.supply)] = r.values
-            bad = {key: _false_op(r.values[f"vout_{key}"], p.supply) for key in ("0", "1u", "20m")}
-            for key, lab in (("0", "0 A"), ("1u", "1 µA"), ("20m", "20 mA")):
-                _add(fig, "vout", r.values[f"vout_{key}"], f"{p.label} {lab}", bad[key])
-                _add(fig, "iq", r.values[f"iq_{key}"], f"{p.label} {lab}", bad[key])
-            _add(fig, "load_reg", abs(r.values["vout_1u"] - r.values["vout_20m"]), f"{p.label} 1 µA→20 mA",
-                 bad["1u"] or bad["20m"])
-        for (c, t, v), vals in by.items():
-            if v == 2.7 and (c, t, 5.5) in by:
-                for key in ("0", "1u", "20m"):
-                    hi, lo = by[(c, t, 5.5)][f"vout_{key}"], vals[f"vout_{key}"]
-                    _add(fig, "line_reg", abs(hi - lo), f"{c} {t:g}C {key} 2.7→5.5 V",
-                         _false_op(hi, 5.5) or _false_op(lo, 2.7))
-
-    if "dropout" in only:
-        pts = [ng.Point("tt", 27, 2.7), ng.Point("sf", 125, 2.7)]
-        ng.run_points(D.dropout(net), pts, bench / "dropout", workers)
-        for i, p in enumerate(pts):
-            d = np.loadtxt(next((bench / "dropout").glob(f"{i:03d}_*/dropout.dat")))
+    lo_lim, hi_lim = vout_limits
+    by_dc: dict = {}
+    for case, res in sorted(results.items(), key=lambda kv: kv[0].label):
+        if "error" in res:
+            for row in ROWS_OF[case.bench]:
+                _add(fig, row, math.nan, case.label, f"simulation failed: {res['error'][:200]}")
+            raw[case.label] = {"error": res["error"]}
+            continue
+        v = res.get("values", {})
+        b, p = case.bench, case.point
+        rec: dict = {"bench": b, "corner": case.corner, "temp": case.temp, "vin": case.vin,
+                     "opts": case.o, "folder": res["folder"]}
+        if b == "dc":
+            bad = {k: _false_op(v[f"vout_{k}"], case.vin) for k in ("0", "1u", "20m")}
+            for k, lab, il in (("0", "0 A", 0.0), ("1u", "1 µA", 1e-6), ("20m", "20 mA", 20e-3)):
+                x = v[f"vout_{k}"]
+                _add(fig, "vout", x, f"{p} {lab}", bad[k])
+                _add(fig, "iq", v[f"iq_{k}"], f"{p} {lab}", bad[k])
+                # the range rows hold a condition value only where VOUT regulates (within the vout limits)
+                reg = None if lo_lim <= x <= hi_lim and not bad[k] else \
+                    f"VOUT {x:.4g} V outside {lo_lim:g}..{hi_lim:g} V: not in regulation"
+                _add(fig, "vin", case.vin, f"{p} {lab}", reg)
+                _add(fig, "iout", il, f"{p} {lab}", reg)
+                _add(fig, "temp", case.temp, f"{p} {lab}", reg)
+            _add(fig, "load_reg", abs(v["vout_1u"] - v["vout_20m"]), f"{p} 1 µA→20 mA", bad["1u"] or bad["20m"])
+            by_dc[(case.corner, case.temp, case.vin)] = (v, bad)
+            rec.update(v)
+        elif b == "dropout":
+            d = _dat(res, "dropout.dat")
+            d = d[np.argsort(d[:, 0])]  # swept downwards: ascending VIN for dropout_voltage
             vin, vout, ignd = d[:, 0], d[:, 1], d[:, 3]
-            vnom = float(vout[-1])
-            do = C.dropout_voltage(vin, vout, vnom)
-            raw[f"dropout {p.label}"] = {"dropout": do, "vout_2p7": vnom}
-            if not math.isnan(do):
-                _add(fig, "dropout", do, f"{p.label.rsplit(' ', 1)[0]} 20 mA (VOUT −2 % of VOUT(2.7 V))")
+            do = C.dropout_voltage(vin, vout, float(vout[-1]))
+            rec.update(dropout=do, vout_2p7=float(vout[-1]))
+            where = f"{case.corner} {case.temp:g}C 20 mA (VOUT −2 % of VOUT(2.7 V))"
+            _add(fig, "dropout", do if not math.isnan(do) else math.nan, where,
+                 None if not math.isnan(do) else "VOUT never fell 2 % below VOUT(2.7 V) in 1.6..2.7 V, "
+                                                 "or never regulated")
             sel = (vin >= 1.8) & (vin <= 2.0)
-            _add(fig, "ignd_dropout", float(ignd[sel].max()), f"{p.label.rsplit(' ', 1)[0]} 20 mA VIN 1.8–2.0 V")
+            _add(fig, "ignd_dropout", float(ignd[sel].max()), f"{case.corner} {case.temp:g}C 20 mA VIN 1.8–2.0 V")
+        elif b == "loop":
+            d = _dat(res, "loop.dat")
+            pm, fc, t0 = C.phase_margin(d[:, 0], d[:, 1] + 1j * d[:, 3])
+            lab = ng.si(case.o["iload"], "A")
+            rec.update(pm=pm, fc=fc, t0=t0)
+            _add(fig, "pm", pm, f"{p} {lab} (fc {ng.si(fc, 'Hz')}, T0 {t0:.0f})",
+                 None if not math.isnan(pm) else "no unity-gain crossing")
+        elif b == "psrr":
+            d = _dat(res, "psrr.dat")
+            f, h = d[:, 0], d[:, 1] + 1j * d[:, 3]
+            ps = C.psrr_at(f, h, 1e3)
+            rec.update(psrr_1k=ps, psrr_min=float(np.min(C.psrr_db(h))), vout_op=v.get("vout_op"))
+            _add(fig, "psrr", ps, f"{p} {ng.si(case.o['iload'], 'A')} 1 kHz",
+                 _false_op(v.get("vout_op", 0.0), case.vin))
+        elif b == "step":
+            d = _dat(res, "tran.dat")
+            e = C.step_extremes(d[:, 0], d[:, 1], D.T_PRE, D.T_PRE + D.EDGE + D.T_HI)
+            rec.update(e)
+            _add(fig, "undershoot", e["undershoot"], f"{p} 1 µA→20 mA, 1 µs")
+            _add(fig, "release_overshoot", e["overshoot"], f"{p} 20 mA→1 µA, 1 µs")
+        elif b == "line":
+            d = _dat(res, "line.dat")
+            rec.update(C.line_step_figures(d[:, 0], d[:, 3], D.T_PRE, D.T_PRE + D.EDGE + D.T_HI, D.EDGE))
+        elif b == "iqvin":
+            d = _dat(res, "iqv.dat")
+            vin, vout, ignd = d[:, 0], d[:, 1], d[:, 3]
+            lab = ng.si(case.o["iload"], "A")
+            sel = (vin >= 2.7 - 1e-9) & (vin <= 5.5 + 1e-9)
+            i_max = int(np.argmax(np.where(sel, ignd, -np.inf)))
+            rec.update(iq_max_reg=float(ignd[i_max]), vin_at_max=float(vin[i_max]))
+            _add(fig, "iq", float(ignd[i_max]), f"{case.corner} {case.temp:g}C {lab} VIN {vin[i_max]:.2f} V (sweep)",
+                 _false_op(float(vout[sel].max()), 2.7))
+            seld = (vin >= 1.8 - 1e-9) & (vin <= 2.0 + 1e-9)
+            _add(fig, "ignd_dropout", float(ignd[seld].max()), f"{case.corner} {case.temp:g}C {lab} VIN 1.8–2.0 V (sweep)")
+        elif b == "temp":
+            vs = [v[f"vout_t{i}"] for i in range(len(TEMPS))]
+            vf = [v[f"vfb_t{i}"] for i in range(len(TEMPS))]
+            iq = [v[f"iq_t{i}"] for i in range(len(TEMPS))]
+            rec.update(temps=list(TEMPS), vout=vs, vref=vf, iq=iq)
+            for t, x, q in zip(TEMPS, vs, iq):
+                _add(fig, "vout", x, f"{case.corner} {t:g}C 3.3V 1 µA", _false_op(x, 3.3))
+                _add(fig, "iq", q, f"{case.corner} {t:g}C 3.3V 1 µA", _false_op(x, 3.3))
+            if case.corner == "tt":  # the row's condition
+                ok = [x for x in vs if not _false_op(x, 3.3)]
+                bad_t = [f"{t:g}" for t, x in zip(TEMPS, vs) if _false_op(x, 3.3)]
+                if ok:
+                    _add(fig, "vout_tc", C.box_tc(ok, TEMPS[0], TEMPS[-1]), "tt 3.3V 1 µA, -40..125 °C box"
+                         + (f" over the valid points (false op at {', '.join(bad_t)} °C)" if bad_t else ""),
+                         FALSE_OP if bad_t else None)
+        elif b == "startup":
+            d = _dat(res, "start.dat")
+            t, vin_w, vout, pb, nb = d[:, 0], d[:, 1], d[:, 3], d[:, 5], d[:, 7]
+            ramp, il = case.o["ramp"], case.o["iload"]
+            s = C.startup_figures(t, vout, pb, nb, case.vin, D.VOUT_NOM)
+            rec.update(s)
+            where = f"{p} 0→VIN in {ng.si(ramp, 's')}, {ng.si(il, 'A') if il else '0 A'}"
+            fail = None if s["started"] else \
+                f"did not start: bias started {s['bias_started']}, VOUT end {s['vout_end']:.3f} V"
+            if ramp <= 10e-6:  # the rows' condition: a 10 µs VIN step
+                _add(fig, "startup_time", s["t_settle"] if not math.isnan(s["t_settle"]) else t[-1],
+                     where if not math.isnan(s["t_settle"]) else where + f" (not within 2 % by {ng.si(t[-1], 's')})",
+                     fail)
+                if il == 0.0:
+                    _add(fig, "startup_overshoot", max(s["overshoot"], 0.0), where, fail)
+            elif fail:  # a slow ramp that does not start fails the start-up row as well
+                _add(fig, "startup_time", math.nan, where, fail)
+        elif b == "mc":
+            rec["samples"] = res["samples"]
+        raw[case.label] = rec
+    # line regulation from the dc pairs (same corner and temperature, VIN 2.7 and 5.5 V)
+    for (c, t, vin), (v, bad) in by_dc.items():
+        if vin == 2.7 and (c, t, 5.5) in by_dc:
+            vh, bh = by_dc[(c, t, 5.5)]
+            for k in ("0", "1u", "20m"):
+                _add(fig, "line_reg", abs(vh[f"vout_{k}"] - v[f"vout_{k}"]), f"{c} {t:g}C {k} 2.7→5.5 V",
+                     bad[k] or bh[k])
+    # Monte Carlo: every chunk's samples together
+    samples = [s for case, res in results.items() if case.bench == "mc" and "samples" in res
+               for s in res["samples"]]
+    if samples:
+        vv = np.array([s["vout"] for s in samples])
+        st = C.mc_stats(vv)
+        raw["mc tt 27C 3.3V"] = {**st, "vout": vv.tolist(), "vref": [s["vfb"] for s in samples]}
+        where = f"tt_mm 27C 3.3V 1 µA, {st['n']} seeds: mean {st['mean']:.4f} V, σ {ng.si(st['sigma'], 'V')}"
+        _add(fig, "vout_mismatch", st["lo3"], where + " (mean − 3σ)")
+        _add(fig, "vout_mismatch", st["hi3"], where + " (mean + 3σ)")
+        # the vout row's condition includes mismatch at 3σ: every corner op value ± 3σ
+        for e in list(fig.get("vout", [])):
+            if not e.get("suspect"):
+                for sgn, lab in ((1, "+"), (-1, "−")):
+                    _add(fig, "vout", e["value"] + sgn * 3 * st["sigma"], e["where"] + f" {lab}3σ mismatch")
+    return fig, raw
 
-    if "loop" in only:
-        for il, lab in ((1e-6, "1u"), (20e-3, "20m")):
-            pts = [ng.Point("tt", 27, 2.7), ng.Point("tt", 27, 5.5), ng.Point("ff", -40, 5.5)]
-            folder = bench / f"loop_{lab}"
-            ng.run_points(D.loop(probe, il), pts, folder, workers)
-            for i, p in enumerate(pts):
-                d = np.loadtxt(next(folder.glob(f"{i:03d}_*/loop.dat")))
-                pm, fc, t0 = C.phase_margin(d[:, 0], d[:, 1] + 1j * d[:, 3])
-                raw[f"loop {lab} {p.label}"] = {"pm": pm, "fc": fc, "t0": t0}
-                _add(fig, "pm", pm, f"{p.label} {lab} (fc {ng.si(fc, 'Hz')}, T0 {t0:.0f})")
 
-    if "temp" in only:
-        res = ng.run_points(D.temp_op(net, TEMPS), [ng.Point("tt", 27, 3.3)], bench / "temp", workers)
-        v = [res[0].values[f"vout_t{i}"] for i in range(len(TEMPS))]
-        raw["temp tt 3.3V"] = {"temps": TEMPS, "vout": v, "iq": [res[0].values[f"iq_t{i}"] for i in range(len(TEMPS))]}
-        for t, x, iq in zip(TEMPS, v, raw["temp tt 3.3V"]["iq"]):
-            _add(fig, "vout", x, f"tt {t:g}C 3.3V 1 µA", _false_op(x, 3.3))
-            _add(fig, "iq", iq, f"tt {t:g}C 3.3V 1 µA", _false_op(x, 3.3))
-        ok = [x for x in v if not _false_op(x, 3.3)]
-        v27 = v[TEMPS.index(27.0)]
-        bad_t = [f"{t:g}" for t, x in zip(TEMPS, v) if _false_op(x, 3.3)]
-        _add(fig, "vout_tc", (max(ok) - min(ok)) / v27 / (TEMPS[-1] - TEMPS[0]) * 1e6,
-             "tt 3.3V 1 µA, -40..125 °C box" + (f" over the valid points (false op at {', '.join(bad_t)} °C)"
-                                               if bad_t else ""), FALSE_OP if bad_t else None)
+def _case_json(case: Case, res: dict) -> dict:
+    return {"bench": case.bench, "corner": case.corner, "temp": case.temp, "vin": case.vin,
+            "opts": [list(x) for x in case.opts], "result": res}
 
-    if "step" in only:
-        ng.run_points(D.load_step(net), [ng.Point("tt", 27, 2.7)], bench / "step", workers)
-        d = np.loadtxt(next((bench / "step").glob("000_*/tran.dat")))
-        e = C.step_extremes(d[:, 0], d[:, 1], 100e-6, 300e-6)
-        raw["step tt 27C 2.7V"] = e
-        _add(fig, "undershoot", e["undershoot"], "tt 27C 2.7V 1 µA→20 mA, 1 µs")
-        _add(fig, "release_overshoot", e["overshoot"], "tt 27C 2.7V 20 mA→1 µA, 1 µs")
 
-    if "startup" in only:
-        cases = [(2.7, 10e-6, 2e-3), (5.5, 10e-6, 2e-3), (5.5, 1e-3, 4e-3)]
-        for j, (vin, tr, ts) in enumerate(cases):
-            folder = bench / f"startup_{j}"
-            ng.run_points(D.startup(net, tr, t_stop=ts), [ng.Point("tt", 27, vin)], folder, workers)
-            d = np.loadtxt(next(folder.glob("000_*/start.dat")))
-            t, vout, pb = d[:, 0], d[:, 3], d[:, 5]
-            where = f"tt 27C 0→{vin:g} V in {ng.si(tr, 's')}, 0 A"
-            over = float(vout.max() - D.VOUT_NOM)
-            st = C.settle_time(t, vout, D.VOUT_NOM, 0.02 * D.VOUT_NOM)
-            started = bool(vin - pb[-1] > 0.5)  # bias pfet gate below VIN: the reference runs
-            raw[f"startup {where}"] = {"overshoot": over, "t_settle": st, "bias_started": started,
-                                       "vout_end": float(vout[-1])}
-            _add(fig, "startup_overshoot", max(over, 0.0), where)
-            # never within ±2 % by the end of the run: record the run length, marked in `where`
-            _add(fig, "startup_time", st if not math.isnan(st) else t[-1],
-                 where if not math.isnan(st) else where + f" (not within 2 % by {ng.si(t[-1], 's')})")
-    return {"figures": fig, "raw": raw}
+def _case_from_json(e: dict) -> tuple[Case, dict]:
+    return Case(e["bench"], e["corner"], e["temp"], e["vin"], tuple(tuple(x) for x in e["opts"])), e["result"]
+
+
+def run(form: str = "short", only=BENCHES, jobs: int | None = None, root: Path | None = None,
+        design: "circuit.Design | None" = None, progress: Callable[[str], None] = print,
+        merge: dict | None = None, todo: list[Case] | None = None) -> dict:
+    """Build the netlist (of `design`, default the circuit's), run the form's cases, return measured data.
+
+    `merge`: a previous run's measured data whose cases are kept where this run has no case of the same
+    label (to complete a long full run bench by bench); the figures are recomputed over all cases.
+    `todo`: run these cases instead of the form's (the planted-fault tests run one or two)."""
+    root = Path(root) if root else circuit.build_dir()
+    root.mkdir(parents=True, exist_ok=True)
+    net = circuit.write(design, sch=root / f"{circuit.NAME}.sch", outdir=root)  # never the committed schematic
+    probe = D.probe_netlist(net, root / "joltkit_ldo_probe.spice")
+    todo = list(todo) if todo is not None else cases(form, only)
+    t0 = time.monotonic()
+    cpu0 = _child_cpu()
+    progress(f"{form} form: {len(todo)} cases on {jobs or ng.default_workers()} jobs")
+    results = run_all(todo, net, probe, root / "benches" / form, jobs, progress)
+    cpu = _child_cpu() - cpu0
+    seconds = time.monotonic() - t0
+    if merge:
+        for e in merge.get("cases", []):
+            c, r = _case_from_json(e)
+            results.setdefault(c, r)
+        cpu += merge.get("cpu_seconds", 0.0)
+        seconds += merge.get("seconds", 0.0)
+    lim = C.row_limits("vout")
+    fig, raw = figures(results, lim)
+    progress(f"{len(results)} cases, {seconds:.0f} s wall, {cpu:.0f} s ngspice CPU "
+             f"(≈ {cpu / 2:.0f} s on 2 idle cores)")
+    return {"form": form, "benches": sorted({c.bench for c in results}), "seconds": seconds,
+            "cpu_seconds": cpu,
+            "cases": [_case_json(c, r) for c, r in sorted(results.items(), key=lambda kv: kv[0].label)],
+            "short_extremes": [list(x) for x in SHORT_EXTREMES], "short_reason": SHORT_REASON,
+            "figures": fig, "raw": raw}
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="run the LDO benches")
-    ap.add_argument("--jobs", type=int, default=None)
+    ap.add_argument("--full", action="store_true", help="the full corner run (default: the short form)")
+    ap.add_argument("--jobs", type=int, default=None, help=f"parallel ngspice runs (default {ng.default_workers()};"
+                                                         f" this machine has {os.cpu_count()} cores)")
     ap.add_argument("--only", default=",".join(BENCHES))
     ap.add_argument("--out", type=Path, default=None)
+    ap.add_argument("--merge", action="store_true",
+                    help="keep the cases of the existing output file that this run does not repeat")
     a = ap.parse_args(argv)
-    t0 = time.monotonic()
     only = tuple(x.strip() for x in a.only.split(",") if x.strip())
-    out = run(only, a.jobs)
+    bad = [x for x in only if x not in BENCHES]
+    if bad:
+        raise SystemExit(f"unknown bench(es) {bad}; allowed: {', '.join(BENCHES)}")
     path = a.out or circuit.build_dir() / "measured.json"
-    path.write_text(json.dumps(out, indent=1, ensure_ascii=False, default=float))
-    print(f"wrote {path} ({time.monotonic() - t0:.0f} s)")
+    prev = json.loads(path.read_text()) if a.merge and path.is_file() else None
+    form = "full" if a.full else "short"
+    if prev and prev.get("form") != form:
+        raise SystemExit(f"--merge: {path} holds a {prev.get('form')} run, this is {form}")
+    out = run(form, only, a.jobs, merge=prev)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(out, indent=1, ensure_ascii=False, default=_json_default))
+    print(f"wrote {path} ({out['seconds']:.0f} s)")
     return 0
+
+
+def _child_cpu() -> float:
+    """CPU seconds (user + system) of the finished child processes (ngspice, xschem) of this process."""
+    import resource
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
+def _json_default(x):
+    if isinstance(x, (np.floating, np.integer)):
+        return x.item()
+    if isinstance(x, np.bool_):
+        return bool(x)
+    raise TypeError(f"not JSON serialisable: {type(x)}")
 
 
 if __name__ == "__main__":

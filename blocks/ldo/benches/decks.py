@@ -100,11 +100,16 @@ def dc(netlist: Path):
     return template
 
 
-def dropout(netlist: Path, iload: float = 20e-3, vmin: float = 1.6, vmax: float = 2.7, step: float = 0.005):
-    """VOUT against VIN at 20 mA (DC sweep written to dropout.dat: VIN, VOUT, ground current)."""
+def dropout(netlist: Path, iload: float = 20e-3, vmin: float = 1.6, vmax: float = 2.7, step: float = 0.01):
+    """VOUT against VIN at 20 mA, DC sweep from vmax down to vmin (so the sweep starts from the regulating
+    op at vmax and follows it into dropout; an upward sweep from 1.6 V took minutes of gmin stepping);
+    dropout.dat: VIN, VOUT, ground current, pass gate (descending VIN)."""
+    if not 0 < vmin < vmax:
+        raise ValueError(f"need 0 < vmin < vmax, got {vmin!r}, {vmax!r}")
+
     def template(pt: Point) -> Deck:
-        ctl = [f"dc VIN {vmin:g} {vmax:g} {step:g}", "wrdata dropout.dat v(vout) i(VSSM) v(x1.pg)"]
-        return Deck(_head(netlist, vmax, iload), "\n".join(ctl), {"vout_top": "v(vout)[length(v(vout))-1]"})
+        ctl = [f"dc VIN {vmax:g} {vmin:g} {-step:g}", "wrdata dropout.dat v(vout) i(VSSM) v(x1.pg)"]
+        return Deck(_head(netlist, vmax, iload), "\n".join(ctl), {"vout_top": "v(vout)[0]"})
     return template
 
 
@@ -138,20 +143,26 @@ def temp_op(netlist: Path, temps, iload: float = 1e-6):
     return template
 
 
-def load_step(netlist: Path, i_lo: float = 1e-6, i_hi: float = 20e-3, edge: float = 1e-6,
-              t_hi: float = 200e-6, t_stop: float = 600e-6, t_pre: float = 100e-6):
+# load and line steps: edge at T_PRE, held T_HI, run to T_STOP (s). The undershoot peaks within a few µs
+# (1 µF against the loop's crossover), the release overshoot within tens of µs; 100 µs holds cover both.
+T_PRE, T_HI, T_STOP, EDGE = 20e-6, 100e-6, 250e-6, 1e-6
+
+
+def load_step(netlist: Path, i_lo: float = 1e-6, i_hi: float = 20e-3, edge: float = EDGE,
+              t_hi: float = T_HI, t_stop: float = T_STOP, t_pre: float = T_PRE):
     """Load step i_lo -> i_hi (edge) at t_pre, back at t_pre + t_hi; tran.dat holds VOUT and the pass gate."""
     def template(pt: Point) -> Deck:
         # the light-load resistor stays; the step is an ideal current pulse on top of it
         pulse = (f"ILOAD vout 0 PULSE(0 {i_hi - i_lo:g} {t_pre:g} {edge:g} {edge:g} {t_hi:g} 1)")
         head = _head(netlist, pt.supply, i_lo) + "\n" + pulse
-        ctl = [f"tran 50n {t_stop:g} 0 200n", "wrdata tran.dat v(vout) v(x1.pg)"]
+        ctl = [f"tran 100n {t_stop:g} 0 1u", "wrdata tran.dat v(vout) v(x1.pg)"]
         return Deck(head, "\n".join(ctl), {"vout_end": f"v(vout)[length(v(vout))-1]"})
     return template
 
 
 def startup(netlist: Path, t_ramp: float, iload: float = 0.0, t_stop: float | None = None):
-    """VIN ramps 0 -> the point's VIN in t_ramp; start.dat holds VIN, VOUT and the bias node pb."""
+    """VIN ramps 0 -> the point's VIN in t_ramp (all nodes start at 0 V: `uic`); start.dat holds VIN, VOUT
+    and the bias nodes pb (pfet bias gate) and nb (nfet bias gate) of the self-biased reference."""
     t_stop = t_stop or max(2e-3, 3 * t_ramp)
 
     def template(pt: Point) -> Deck:
@@ -159,4 +170,42 @@ def startup(netlist: Path, t_ramp: float, iload: float = 0.0, t_stop: float | No
         ctl = [f"tran {t_stop / 2000:g} {t_stop:g} uic", "wrdata start.dat v(vin) v(vout) v(x1.pb) v(x1.nb)"]
         return Deck(_head(netlist, pt.supply, iload, vin_spec=vin), "\n".join(ctl),
                     {"vout_end": "v(vout)[length(v(vout))-1]"})
+    return template
+
+
+def psrr(netlist: Path, iload: float, fstart: float = 10.0, fstop: float = 1e6, ppd: int = 20):
+    """Small-signal VOUT/VIN with the loop closed (AC 1 on VIN); psrr.dat holds f, Re, Im of v(vout)."""
+    def template(pt: Point) -> Deck:
+        vin = f"VIN vin 0 DC {pt.supply:g} AC 1"
+        ctl = [f"ac dec {ppd} {fstart:g} {fstop:g}", "let hre = real(v(vout))", "let him = imag(v(vout))",
+               "wrdata psrr.dat hre him", "op"]
+        return Deck(_head(netlist, pt.supply, iload, vin_spec=vin), "\n".join(ctl),
+                    {"vout_op": "v(vout)", "iq_op": "i(VSSM)"})
+    return template
+
+
+def line_step(netlist: Path, iload: float, v_lo: float = 2.7, v_hi: float = 5.5, edge: float = EDGE,
+              t_pre: float = T_PRE, t_hi: float = T_HI, t_stop: float = T_STOP):
+    """VIN v_lo -> v_hi at t_pre (rise `edge`), back at t_pre + edge + t_hi (fall `edge`); line.dat: VIN, VOUT."""
+    if not 0 < edge < t_hi:
+        raise ValueError(f"edge = {edge!r} s must be in (0, t_hi = {t_hi!r})")
+
+    def template(pt: Point) -> Deck:
+        vin = f"VIN vin 0 PULSE({v_lo:g} {v_hi:g} {t_pre:g} {edge:g} {edge:g} {t_hi:g} 1)"
+        ctl = [f"tran 100n {t_stop:g} 0 1u", "wrdata line.dat v(vin) v(vout)"]
+        return Deck(_head(netlist, v_lo, iload, vin_spec=vin), "\n".join(ctl),
+                    {"vout_end": "v(vout)[length(v(vout))-1]"})
+    return template
+
+
+def iq_vin(netlist: Path, iload: float, vmax: float = 5.5, vmin: float = 1.0, step: float = 0.1):
+    """Ground current (into VSS) and VOUT against VIN, swept down from vmax to vmin (starting from the
+    regulating op at vmax, so the sweep follows the running state; below about 1 V nothing is biased and
+    the sweep only costs gmin steps); iqv.dat: VIN, VOUT, i(VSSM)."""
+    if not 0 <= vmin < vmax:
+        raise ValueError(f"need 0 <= vmin < vmax, got {vmin!r}, {vmax!r}")
+
+    def template(pt: Point) -> Deck:
+        ctl = [f"dc VIN {vmax:g} {vmin:g} {-step:g}", "wrdata iqv.dat v(vout) i(VSSM)"]
+        return Deck(_head(netlist, vmax, iload), "\n".join(ctl), {"vout_top": "v(vout)[0]"})
     return template
