@@ -1,0 +1,80 @@
+"""Verilog-A views against the transistor level: each block's model (compiled with openvaf, loaded in
+ngspice with pre_osdi) runs in the same bench decks as its transistor-level netlist, with parameters
+fitted by the block's model_fit script from those transistor-level runs; each compared figure must lie
+within its stated tolerance (model_fit.TOL). The transistor-level results are cached under
+build/<block>/views keyed by the netlist's digest, so a changed circuit is simulated again.
+
+A model with one parameter moved (a reference 20 mV off, a tenth of the loop gain, a third of the
+pump's output capacitor) must fail the same comparison: the check can fail."""
+import time
+
+import pytest
+
+from blocks.cp2x import model_fit as CP
+from blocks.ldo import model_fit as LDO
+
+pytestmark = pytest.mark.tools
+
+LDO_FIGURES = ("vout_0", "vout_1u", "vout_20m", "dropout", "iq_1u", "iq_20m", "psrr_20m", "psrr_1u",
+               "undershoot")
+CP_FIGURES = ("vout_10u", "vout_100u", "ripple")
+
+
+@pytest.fixture(scope="module")
+def ldo():
+    t0 = time.monotonic()
+    root = LDO.build_root()
+    tl = LDO.transistor(root)
+    f = LDO.fit(tl, root, progress=None)
+    m = LDO.model_figures(f["params"], root / "model")
+    return {"tl": tl, "params": f["params"], "model": m, "root": root, "seconds": time.monotonic() - t0}
+
+
+@pytest.fixture(scope="module")
+def cp2x():
+    t0 = time.monotonic()
+    root = CP.build_root()
+    tl = CP.transistor(root)
+    f = CP.fit(tl, root, progress=None)
+    m = CP.model_figures(f["params"], root / "model")
+    return {"tl": tl, "params": f["params"], "model": m, "root": root, "seconds": time.monotonic() - t0}
+
+
+def _check(rows, figures):
+    by = {r["figure"]: r for r in rows}
+    assert set(figures) <= set(by), f"figures not compared: {set(figures) - set(by)}"
+    bad = [f"{k}: transistor {by[k]['transistor']:.6g}, model {by[k]['model']:.6g}, tol {by[k]['tol']:g}"
+           for k in figures if not by[k]["ok"]]
+    assert not bad, "model outside tolerance: " + "; ".join(bad)
+
+
+def test_ldo_model_matches_transistor_level(ldo):
+    rows = LDO.compare(ldo["tl"], ldo["model"])
+    print(LDO.format_compare(rows))
+    _check(rows, LDO_FIGURES)
+    # the transistor-level figures are real measurements of this circuit, not placeholders
+    assert 1.5 < ldo["tl"]["vout_1u"] < 2.1 and ldo["tl"]["undershoot"] > 0
+
+
+def test_cp2x_model_matches_transistor_level(cp2x):
+    rows = CP.compare(cp2x["tl"], cp2x["model"])
+    print(CP.format_compare(rows))
+    _check(rows, CP_FIGURES)
+    assert 2.5 < cp2x["tl"]["vout_100u"] < 3.7 and cp2x["tl"]["ripple"] > 0
+
+
+@pytest.mark.parametrize("change", [{"v0": 0.02}, {"a0": 0.1}])
+def test_ldo_moved_parameter_fails(ldo, tmp_path, change):
+    p = dict(ldo["params"])
+    for k, v in change.items():
+        p[k] = p[k] + v if k == "v0" else p[k] * v
+    m = LDO.model_figures(p, tmp_path, light=True, skip=("dropout", "step", "psrr_1u", "psrr_20m"))
+    rows = [r for r in LDO.compare(ldo["tl"], {**ldo["model"], **m}) if r["figure"] in m]
+    assert not all(r["ok"] for r in rows), f"{change} still within tolerance"
+
+
+def test_cp2x_moved_parameter_fails(cp2x, tmp_path):
+    p = {**cp2x["params"], "cout": cp2x["params"]["cout"] / 3}
+    m = CP.model_figures(p, tmp_path, light=True)
+    by = {r["figure"]: r for r in CP.compare(cp2x["tl"], m)}
+    assert not by["ripple"]["ok"]
