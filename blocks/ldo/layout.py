@@ -192,8 +192,8 @@ def make_blocks(ly: db.Layout, devs: list[Dev]) -> list[Block]:
         m = int(dv.params.get("m", 1))
         wf = dv.params["w"] / nf
         total = nf * m
-        if total == 1 and wf >= 4.0:  # two fingers of half the width: a gate bar long enough to reach
-            total, wf = 2, snap(wf / 2)
+        if total == 1 and wf >= 3.2:  # four fingers of a quarter width: a gate bar long enough for
+            total, wf = 4, snap(wf / 4)  # its stack beside the drain's
         parts = math.ceil(total / MAX_NF)
         sizes = [total // parts + (1 if i < total % parts else 0) for i in range(parts)]
         for i, n in enumerate(sizes):
@@ -228,7 +228,7 @@ def floorplan(top: db.Cell, blocks: list[Block]) -> Box:
         cur.append(b)
     if cur:
         rows.append(cur)
-    y = 6.0  # room for the VSS bus below
+    y = 8.0  # room for the VSS bus below and the pins that face it
     for r in rows:
         x = 0.0
         h = max(cell_box(b.cell).h for b in r)
@@ -278,11 +278,29 @@ def _stack_boxes(layer: str, x: float, y: float, horizontal: bool) -> dict[str, 
     return out
 
 
+_WIDE_CACHE: dict[int, tuple[int, db.Region]] = {}
+
+
+def _wide(reg: db.Region) -> db.Region:
+    """The parts of `reg` wider than WIDE in both directions (an opening by WIDE / 2)."""
+    key = id(reg)
+    hit = _WIDE_CACHE.get(key)
+    if hit and hit[0] == reg.count():
+        return hit[1]
+    h = round(WIDE / 2 / sky130.DBU_UM)
+    out = reg.sized(-h).sized(h) & reg
+    _WIDE_CACHE[key] = (reg.count(), out)
+    return out
+
+
 SPACE = {"met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3}
+# met3 / met4 wider than 3 um keep 0.4 um (m3.3cd; the same figure is used for met4); met2 wider than 3 um 0.28
+WIDE, WIDE_SPACE = 3.0, 0.4
+WIDE_SPACE_M2 = 0.28
 
 
 def access(top: db.Cell, grid: Grid, regs: dict[str, db.Region], t: Term, k: int, novia: set,
-           keepout: db.Region | None = None) -> tuple[int, int, int]:
+           keepout: db.Region | None = None, ring_sides: bool = False) -> tuple[int, int, int]:
     """Lift terminal t to met4 at a free spot of its metal and jog onto a grid node; returns the node."""
     M = t.box
     horizontal = M.w >= M.h
@@ -324,6 +342,14 @@ def access(top: db.Cell, grid: Grid, regs: dict[str, db.Region], t: Term, k: int
                 ok = False
                 break
             near = regs[lname].interacting(db.Region(_dbox(b, SPACE[lname] - 0.001)))
+            if lname != "met1":
+                ws = WIDE_SPACE_M2 if lname == "met2" else WIDE_SPACE
+                wide = _wide(regs[lname]).interacting(db.Region(_dbox(b, ws - 0.001)))
+                if lname == t.layer:
+                    wide = wide.not_interacting(own)
+                if not wide.is_empty():
+                    ok = False
+                    break
             if lname == t.layer:
                 near = near - own.interacting(own)  # its own metal is fine
                 near = near.not_interacting(own)
@@ -342,6 +368,22 @@ def access(top: db.Cell, grid: Grid, regs: dict[str, db.Region], t: Term, k: int
         grid.owner[1, j, i] = k
         novia.update(touched)
         return (1, j, i)
+    if not ring_sides:
+        # a guard-ring pin: try the ring's other sides
+        pt = db.Point(round(t.at[0] / sky130.DBU_UM), round(t.at[1] / sky130.DBU_UM))
+        poly = next((p for p in regs[t.layer].each() if p.inside(pt) and p.holes() > 0), None)
+        if poly is not None:
+            o = poly.bbox()
+            hbb = db.Polygon(list(poly.each_point_hole(0))).bbox()
+            d = sky130.DBU_UM
+            sides = [Box(o.left * d, o.bottom * d, hbb.left * d, o.top * d), Box(hbb.right * d, o.bottom * d, o.right * d, o.top * d),
+                     Box(hbb.left * d, o.bottom * d, hbb.right * d, hbb.bottom * d), Box(hbb.left * d, hbb.top * d, hbb.right * d, o.top * d)]
+            for sd in sides:
+                sd = Box(*(round(v, 4) for v in sd))
+                try:
+                    return access(top, grid, regs, Term(t.net, t.layer, sd, (sd.cx, sd.cy)), k, novia, keepout, True)
+                except RuntimeError:
+                    continue
     raise RuntimeError(f"no access to a {t.layer} pin of net {t.net} at {t.at} (box {tuple(M)})")
 
 
@@ -364,6 +406,9 @@ def route_all(top: db.Cell, blocks: list[Block], outline: Box, ports: list[str])
         for p in regs[name].each():
             bb = p.bbox()
             grid.mark(li, Box(bb.left * 1e-3, bb.bottom * 1e-3, bb.right * 1e-3, bb.top * 1e-3), -2, SPACE[name])
+        for p in _wide(regs[name]).each():
+            bb = p.bbox()
+            grid.mark(li, Box(bb.left * 1e-3, bb.bottom * 1e-3, bb.right * 1e-3, bb.top * 1e-3), -2, WIDE_SPACE)
     nets = sorted({t.net for b in blocks for t in b.terms} | set(ports) | {n for b in blocks for n in b.wide})
     index = {n: i for i, n in enumerate(nets)}
     groups: dict[str, list[list[tuple[int, int, int]]]] = {n: [] for n in nets}
@@ -389,7 +434,7 @@ def route_all(top: db.Cell, blocks: list[Block], outline: Box, ports: list[str])
             if vss.x1 + 0.2 <= x <= vss.x2 - 0.2 and vss.y1 + 0.2 <= y <= vss.y2 - 0.2:
                 grid.owner[0, j, i] = index["VSS"]
                 vnodes.append((0, j, i))
-    grid.mark(0, vss, -2, SPACE["met3"])
+    grid.mark(0, vss, -2, WIDE_SPACE)
     for (l, j, i) in vnodes:
         grid.owner[l, j, i] = index["VSS"]
     groups["VSS"].append(vnodes)
