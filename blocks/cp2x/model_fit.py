@@ -37,7 +37,9 @@ C_UNIT_30 = 1.82e-12
 # Tolerances of the model against the transistor level (absolute).
 TOL = {"vout_10u": 0.020, "vout_100u": 0.020, "vout_0": 0.020,   # V
        "ripple": 0.004,                                          # V peak-to-peak
-       "idd_100u": 10e-6, "idd_0": 3e-6}                         # A
+       "idd_100u": 10e-6, "idd_0": 3e-6,                         # A
+       # not fitted: a prediction (VOUT at 100 µA from the load-step bench, after a 10 -> 100 µA step)
+       "vout_100u_step": 0.020}
 
 
 def build_root() -> Path:

@@ -55,6 +55,9 @@ TOL = {
     "iq_1u": 0.2e-6, "iq_1u_5p5": 0.2e-6, "iq_20m": 0.2e-6,  # A
     "psrr_1u": 3.0, "psrr_20m": 3.0,                         # dB
     "undershoot": 0.015,                                    # V
+    # not fitted: the model's predictions
+    "vout_20m_5p5": 0.005,                                  # V, VIN 5.5 V, 20 mA
+    "iq_0": 0.2e-6, "iq_20m_5p5": 0.2e-6,                   # A
 }
 # tanh(Vd / VSAT): the pass device's drain characteristic; the dropout sweep holds only points with
 # Vd > 0.7 V (the pass device saturated, the limit set by its gate swing), so VSAT is not identifiable
@@ -292,23 +295,29 @@ def model_figures(params: dict, root: Path, light: bool = False, osdi: Path | No
 
 
 def compare(tl: dict, model: dict) -> list[dict]:
-    """Each figure of TOL: transistor, model, difference, tolerance, within."""
+    """Each figure of TOL: transistor, model, difference, tolerance, within, and whether the fit aimed at
+    it (`fitted`: a target of the fit's corrections or closed-form steps) or it is a prediction."""
     out = []
     for k, tol in TOL.items():
         a, b = tl[k], model[k]
         ok = math.isfinite(a) and math.isfinite(b) and abs(b - a) <= tol
-        out.append({"figure": k, "transistor": a, "model": b, "diff": b - a, "tol": tol, "ok": bool(ok)})
+        out.append({"figure": k, "transistor": a, "model": b, "diff": b - a, "tol": tol, "ok": bool(ok),
+                    "fitted": k in FITTED})
     return out
+
+
+# figures the fit aims at (FIT_KEYS, and the ground current's least squares over four DC points)
+FITTED = set(FIT_KEYS) | {"iq_1u", "iq_1u_5p5", "iq_20m"}
 
 
 def format_compare(rows: list[dict]) -> str:
     unit = lambda k: "dB" if k.startswith("psrr") else ("A" if k.startswith("iq") else "V")
-    lines = [f"{'figure':<14}{'transistor':>14}{'model':>14}{'diff':>14}{'tol':>12}  ok"]
+    lines = [f"{'figure':<14}{'transistor':>14}{'model':>14}{'diff':>14}{'tol':>12}  ok   (fit target or prediction)"]
     for r in rows:
         u = unit(r["figure"])
         f = (lambda v: f"{v:.2f} dB") if u == "dB" else (lambda v: ng.si(v, u, 4))
         lines.append(f"{r['figure']:<14}{f(r['transistor']):>14}{f(r['model']):>14}{f(r['diff']):>14}"
-                     f"{f(r['tol']):>12}  {'yes' if r['ok'] else 'NO'}")
+                     f"{f(r['tol']):>12}  {'yes' if r['ok'] else 'NO ':<4} {'fit' if r['fitted'] else 'prediction'}")
     return "\n".join(lines)
 
 

@@ -1,0 +1,85 @@
+"""`make views`: the hand-over views of each block.
+
+    .venv/bin/python -m joltkit.views [--blocks ldo,cp2x] [--skip lef|models] [--jobs 2]
+
+* LEF: build/<block>/joltkit_<block>.lef from the block's GDS (build/<block>/joltkit_<block>.gds, written by
+  the block's layout step), read back by KLayout and OpenROAD with the pins compared to the layout's;
+  the read-back record goes to build/<block>/views/lef_check.json.
+* Verilog-A model: blocks/<block>/model_fit.py (transistor-level runs, fit, comparison in the same
+  benches) -> build/<block>/views/{transistor,model,compare}.json and the compiled .osdi there.
+Exit 1 when a GDS is missing, a read-back fails or a model figure is outside its tolerance.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+import time
+from dataclasses import asdict
+from pathlib import Path
+
+from joltkit import tools
+from joltkit.views import lef as L
+
+BLOCKS = {
+    "ldo": {"top": "joltkit_ldo", "pins": ["VIN:INOUT:POWER", "VOUT:OUTPUT:POWER", "VSS:INOUT:GROUND"],
+            "layout": "python -m blocks.ldo.layout"},
+    "cp2x": {"top": "joltkit_cp2x", "pins": ["VDD:INOUT:POWER", "VOUT:OUTPUT:POWER", "VSS:INOUT:GROUND",
+                                             "CLK:INPUT:CLOCK"],
+             "layout": "python -m blocks.cp2x.layout"},
+}
+
+
+def lef_view(block: str) -> bool:
+    b = BLOCKS[block]
+    folder = tools.build_dir() / block
+    gds = folder / f"{b['top']}.gds"
+    if not gds.is_file():
+        print(f"{block}: no {gds}; run the layout first ({b['layout']})")
+        return False
+    lef, a = L.write_lef(gds, b["top"], b["pins"], folder / f"{b['top']}.lef")
+    checks = L.check_lef(lef, a, openroad=True)
+    out = folder / "views" / "lef_check.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps({"lef": str(lef), "gds": str(gds), "size_um": a.size,
+                               "obs_layers": list(a.obs),
+                               "checks": [{**asdict(c), "log": str(c.log) if c.log else None} for c in checks]},
+                              indent=1))
+    ok = all(c.ok for c in checks)
+    print(f"{block}: {lef} {a.size[0]:g} x {a.size[1]:g} µm, pins {', '.join(a.pins)}; read-back "
+          + ", ".join(f"{c.reader} {'ok' if c.ok else 'FAILED: ' + '; '.join(c.problems[:3])}" for c in checks))
+    return ok
+
+
+def model_view(block: str, jobs: int | None) -> bool:
+    if block == "ldo":
+        from blocks.ldo import model_fit as M
+    else:
+        from blocks.cp2x import model_fit as M
+    args = ["--jobs", str(jobs)] if jobs else []
+    return M.main(args) == 0
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m joltkit.views", description=__doc__.splitlines()[0])
+    ap.add_argument("--blocks", default=",".join(BLOCKS))
+    ap.add_argument("--skip", choices=("lef", "models"), action="append", default=[])
+    ap.add_argument("--jobs", type=int, default=None)
+    a = ap.parse_args(argv)
+    blocks = [b.strip() for b in a.blocks.split(",") if b.strip()]
+    bad = [b for b in blocks if b not in BLOCKS]
+    if bad:
+        raise SystemExit(f"unknown block(s) {', '.join(bad)}; allowed: {', '.join(BLOCKS)}")
+    ok = True
+    t0 = time.monotonic()
+    for b in blocks:
+        if "lef" not in a.skip:
+            ok &= lef_view(b)
+        if "models" not in a.skip:
+            ok &= model_view(b, a.jobs)
+    print(f"views {'done' if ok else 'FAILED'} in {time.monotonic() - t0:.0f} s")
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
