@@ -310,26 +310,42 @@ def _below(cell: db.Cell, cut: str, at: db.Region) -> tuple[str, db.Region]:
     return lower, conductor(cell, lower)
 
 
-def delete_cut(cell: db.Cell, rng: random.Random) -> Mutation:
-    """Delete one contact or via. Facts: the other cuts of the same layer that join the same two conductor
-    shapes (a redundant neighbour keeps the connection) and the net count before and after."""
-    layers = [c for c in CUT_LAYERS if cell.shapes(_li(cell, c)).size()]
-    if not layers:
-        raise NotApplicable("no contacts or vias")
-    cut = rng.choice(layers)
+def _cut_neighbours(cell: db.Cell, cut: str, box: db.Box) -> tuple[str, int]:
+    """The conductor below a cut and how many other cuts of its layer join the same two conductor shapes."""
     above = {"licon": "li1", "mcon": "met1", "via": "met2", "via2": "met3", "via3": "met4"}[cut]
-    shapes = list(cell.shapes(_li(cell, cut)).each())
-    victim = rng.choice(shapes)
-    box = victim.bbox()
-    n0 = net_count(cell)
     at = db.Region(box)
     below_name, below = _below(cell, cut, at)
     lo, hi = below.interacting(at), conductor(cell, above).interacting(at)
-    others = (_reg(cell, cut) - at).interacting(lo).interacting(hi).count()
+    return below_name, (_reg(cell, cut) - at).interacting(lo).interacting(hi).count()
+
+
+def delete_cut(cell: db.Cell, rng: random.Random) -> Mutation:
+    """Delete one contact or via: half of the time any cut ('any'), otherwise one with no other cut of its
+    layer joining the same two shapes ('lone', when the cell has one). Facts: the number of such redundant
+    neighbours and the net count before and after."""
+    layers = [c for c in CUT_LAYERS if cell.shapes(_li(cell, c)).size()]
+    if not layers:
+        raise NotApplicable("no contacts or vias")
+    variant, victim = "any", None
+    if rng.random() < 0.5:
+        for cut in _shuffled(rng, layers):
+            for s in _shuffled(rng, cell.shapes(_li(cell, cut)).each())[:30]:
+                if _cut_neighbours(cell, cut, s.bbox())[1] == 0:
+                    variant, victim = "lone", s
+                    break
+            if victim is not None:
+                break
+    if victim is None:
+        cut = rng.choice(layers)
+        victim = rng.choice(list(cell.shapes(_li(cell, cut)).each()))
+    box = victim.bbox()
+    above = {"licon": "li1", "mcon": "met1", "via": "met2", "via2": "met3", "via3": "met4"}[cut]
+    below_name, others = _cut_neighbours(cell, cut, box)
+    n0 = net_count(cell)
     cell.shapes(_li(cell, cut)).erase(victim)
     n1 = net_count(cell)
-    return Mutation("via_delete", cut, f"{cut} at {box.to_dtype(sky130.DBU_UM)} deleted ({below_name} to {above}); "
-                    f"{others} other {cut} join the same two shapes", (n0, n1),
+    return Mutation("via_delete", f"{cut} {variant}", f"{cut} at {box.to_dtype(sky130.DBU_UM)} deleted "
+                    f"({below_name} to {above}); {others} other {cut} join the same two shapes", (n0, n1),
                     facts={"cut": cut, "redundant_neighbours": others})
 
 
