@@ -26,12 +26,17 @@ Benches (decks in decks.py; figures -> spec rows):
            split in chunks across the pool -> vout_mismatch (mean ± 3σ); vout gets each op value ± 3σ
 
 Forms (corner = MOS corner of the combined library; ll/hh are its resistor corners with tt FETs: the
-reference's ΔVBE/R ratio and the pnp saturation current follow them, so the full run includes them):
-  --full   tt ss ff sf fs (and ll hh for dc, dropout, temp) × -40/27/125 °C × VIN 2.7/5.5 V for dc, loop,
-           psrr, startup (fast ramps at 0 and 20 mA, slow ramps at 0 A), dropout/step at VIN 2.7 V, iqvin,
-           line at the MOS corners; MC with 200 seeds.
-  short    (default, `make test`): tt 27 °C plus the two extreme corners SHORT_EXTREMES, chosen from the
-           full run's worst cases: see SHORT_EXTREMES below for the reason; MC with 30 seeds.
+reference's ΔVBE/R ratio and the pnp saturation current follow them, so the full run includes them for the
+DC, dropout and temperature benches):
+  --full   tt ss ff sf fs × -40/27/125 °C; dc at VIN 2.7 and 5.5 V (and ll, hh), dropout (and ll, hh);
+           loop and psrr at 1 µA and 20 mA × VIN 2.7/5.5 V; line and iqvin at 1 µA (0 A) and 20 mA; load
+           step at 2.7 V; start-up 0 → 2.7/5.5 V: 10 µs ramps at 0 and 20 mA, 1 ms ramps at 0 A; temp at tt,
+           ll, hh; MC 200 seeds. 359 cases. `--merge` completes an earlier full run bench by bench (the
+           netlist hash must match).
+  short    (default; tests/integration/test_ldo_short.py): tt 27 °C and the two extremes SHORT_EXTREMES
+           (reason in SHORT_REASON, from the full run's worst cases): dc and dropout at all three points,
+           loop at each point (ff at 5.5 V, the others at 2.7 V) at 1 µA and 20 mA, one case each of psrr
+           (both loads), step, line, iqvin, start-up and temp at tt 27 °C, MC 30 seeds. 24 cases.
 """
 from __future__ import annotations
 
@@ -131,31 +136,37 @@ def cases(form: str = "short", only=BENCHES) -> list[Case]:
         grid = [("tt", 27.0)] + list(SHORT_EXTREMES)
         rgrid = grid
     out: list[Case] = []
-    for c, t in rgrid:
-        out += [_c("dc", c, t, v) for v in VINS]
-        out.append(_c("dropout", c, t, 2.7))
-    for c, t in grid:
-        for il in (1e-6, 20e-3):
-            out += [_c("loop", c, t, v, iload=il) for v in VINS]
-        out.append(_c("step", c, t, 2.7))
-        for v in VINS:
-            out.append(_c("startup", c, t, v, iload=0.0, ramp=10e-6))
     if form == "full":
+        for c, t in rgrid:
+            out += [_c("dc", c, t, v) for v in VINS]
+            out.append(_c("dropout", c, t, 2.7))
         for c, t in grid:
             for il in (1e-6, 20e-3):
+                out += [_c("loop", c, t, v, iload=il) for v in VINS]
                 out += [_c("psrr", c, t, v, iload=il) for v in VINS]
                 out.append(_c("line", c, t, 2.7, iload=il))
                 out.append(_c("iqvin", c, t, 5.5, iload=il if il > 1e-6 else 0.0))
+            out.append(_c("step", c, t, 2.7))
             for v in VINS:
+                out.append(_c("startup", c, t, v, iload=0.0, ramp=10e-6))
                 out.append(_c("startup", c, t, v, iload=20e-3, ramp=10e-6))
                 out.append(_c("startup", c, t, v, iload=0.0, ramp=1e-3))
         temps_corners = ("tt",) + RES_CORNERS
     else:
+        # CI budget (≤ 5 min on 2 cores): DC and dropout at all three points, the loop at each extreme's
+        # worse VIN and both loads, one case of every other bench at tt 27 °C
+        for c, t in grid:
+            out += [_c("dc", c, t, v) for v in VINS]
+            out.append(_c("dropout", c, t, 2.7))
         for il in (1e-6, 20e-3):
+            out.append(_c("loop", "tt", 27, 2.7, iload=il))
+            for c, t in SHORT_EXTREMES:
+                out.append(_c("loop", c, t, 5.5 if c == "ff" else 2.7, iload=il))
             out.append(_c("psrr", "tt", 27, 2.7, iload=il))
-            out.append(_c("line", "tt", 27, 2.7, iload=il))
-            out.append(_c("iqvin", "tt", 27, 5.5, iload=il if il > 1e-6 else 0.0))
-        out.append(_c("startup", "tt", 27, 5.5, iload=0.0, ramp=1e-3))
+        out.append(_c("step", "tt", 27, 2.7))
+        out.append(_c("line", "tt", 27, 2.7, iload=20e-3))
+        out.append(_c("iqvin", "tt", 27, 5.5, iload=20e-3))
+        out.append(_c("startup", "tt", 27, 5.5, iload=0.0, ramp=10e-6))
         temps_corners = ("tt",)
     out += [_c("temp", c, 27, 3.3) for c in temps_corners]
     n = MC_SEEDS[form]
@@ -187,7 +198,7 @@ def _template(case: Case, net: Path, probe: Path) -> Callable:
         return D.temp_op(net, TEMPS)
     if b == "startup":
         ramp = o["ramp"]
-        return D.startup(net, ramp, iload=o["iload"], t_stop=2e-3 if ramp <= 1e-4 else ramp + 1e-3)
+        return D.startup(net, ramp, iload=o["iload"], t_stop=1.2e-3 if ramp <= 1e-4 else ramp + 1e-3)
     raise ValueError(f"no template for bench {b!r}")
 
 
@@ -371,16 +382,19 @@ def figures(results: dict[Case, dict], vout_limits: tuple[float, float]) -> tupl
             s = C.startup_figures(t, vout, pb, nb, case.vin, D.VOUT_NOM)
             rec.update(s)
             where = f"{p} 0→VIN in {ng.si(ramp, 's')}, {ng.si(il, 'A') if il else '0 A'}"
-            fail = None if s["started"] else \
-                f"did not start: bias started {s['bias_started']}, VOUT end {s['vout_end']:.3f} V"
+            # a reference that never runs is no start-up time at all (the row fails as unresolved); a
+            # running reference with VOUT still outside ±2 % at the end is a measured (too long) time
+            fail = None if s["bias_started"] else \
+                f"the self-biased reference did not start (VOUT end {s['vout_end']:.3f} V)"
             if ramp <= 10e-6:  # the rows' condition: a 10 µs VIN step
                 _add(fig, "startup_time", s["t_settle"] if not math.isnan(s["t_settle"]) else t[-1],
                      where if not math.isnan(s["t_settle"]) else where + f" (not within 2 % by {ng.si(t[-1], 's')})",
                      fail)
                 if il == 0.0:
                     _add(fig, "startup_overshoot", max(s["overshoot"], 0.0), where, fail)
-            elif fail:  # a slow ramp that does not start fails the start-up row as well
-                _add(fig, "startup_time", math.nan, where, fail)
+            elif not s["started"]:  # a slow ramp that does not start and regulate fails the start-up row
+                _add(fig, "startup_time", math.nan, where,
+                     fail or f"slow ramp: VOUT {s['vout_end']:.3f} V at the end, not within ±2 %")
         elif b == "mc":
             rec["samples"] = res["samples"]
         raw[case.label] = rec
@@ -430,6 +444,11 @@ def run(form: str = "short", only=BENCHES, jobs: int | None = None, root: Path |
     root.mkdir(parents=True, exist_ok=True)
     net = circuit.write(design, sch=root / f"{circuit.NAME}.sch", outdir=root)  # never the committed schematic
     probe = D.probe_netlist(net, root / "joltkit_ldo_probe.spice")
+    import hashlib
+    net_hash = hashlib.sha256(net.read_bytes()).hexdigest()[:16]
+    if merge and merge.get("netlist_sha256") != net_hash:
+        raise ValueError(f"--merge: the earlier run measured netlist {merge.get('netlist_sha256')}, the circuit "
+                         f"on disk is {net_hash}: cases of two circuits cannot be merged")
     todo = list(todo) if todo is not None else cases(form, only)
     t0 = time.monotonic()
     cpu0 = _child_cpu()
@@ -447,7 +466,8 @@ def run(form: str = "short", only=BENCHES, jobs: int | None = None, root: Path |
     fig, raw = figures(results, lim)
     progress(f"{len(results)} cases, {seconds:.0f} s wall, {cpu:.0f} s ngspice CPU "
              f"(≈ {cpu / 2:.0f} s on 2 idle cores)")
-    return {"form": form, "benches": sorted({c.bench for c in results}), "seconds": seconds,
+    return {"form": form, "netlist_sha256": net_hash, "circuit_rev": _rev(), "benches": sorted({c.bench for c in results}),
+            "seconds": seconds,
             "cpu_seconds": cpu,
             "cases": [_case_json(c, r) for c, r in sorted(results.items(), key=lambda kv: kv[0].label)],
             "short_extremes": [list(x) for x in SHORT_EXTREMES], "short_reason": SHORT_REASON,
@@ -478,6 +498,20 @@ def main(argv=None) -> int:
     path.write_text(json.dumps(out, indent=1, ensure_ascii=False, default=_json_default))
     print(f"wrote {path} ({out['seconds']:.0f} s)")
     return 0
+
+
+def _rev() -> str:
+    """Commit of the tree, marked when blocks/ldo/circuit.py differs from it (the netlist hash is exact)."""
+    import subprocess
+    top = Path(__file__).resolve().parents[3]
+    try:
+        rev = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                             cwd=top).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--", "blocks/ldo/circuit.py"],
+                               capture_output=True, text=True, cwd=top).stdout.strip()
+    except OSError:
+        return "?"
+    return rev + (" + uncommitted blocks/ldo/circuit.py" if dirty else "")
 
 
 def _child_cpu() -> float:

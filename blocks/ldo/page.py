@@ -1,0 +1,350 @@
+"""Datasheet-style page of the LDO from the benches' data: docs/ldo/README.md and its PNG plots.
+
+    .venv/bin/python -m blocks.ldo.page [--measured build/ldo/measured.json] [--out docs/ldo]
+
+Reads measured.json (written by `python -m blocks.ldo.benches [--full]`) and the waveform files in the case
+folders it names; the table is blocks.ldo.check's evaluation of the same figures against spec.yaml. Every
+number on the page comes from those runs; nothing is typed in. Plots are drawn for the typical point
+(tt 27 °C) where the bench ran there; the temperature plot shows each corner that ran.
+"""
+from __future__ import annotations
+
+import argparse
+import datetime as _dt
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+
+from blocks.ldo import check as C
+from blocks.ldo import circuit
+from joltkit.sim.ngspice import si
+from joltkit.spec import table as spec_table
+
+HERE = Path(__file__).parent
+DOCS = HERE.parent.parent / "docs" / "ldo"
+MAX_PNG = 150_000  # bytes
+
+
+def _plt():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    plt.rcParams.update({"font.size": 8, "figure.dpi": 80, "axes.grid": True, "grid.alpha": 0.3})
+    return plt
+
+
+def _cases(raw: dict, bench: str, **match) -> list[tuple[str, dict]]:
+    out = []
+    for label, r in raw.items():
+        if r.get("bench") != bench or "error" in r:
+            continue
+        if all((r.get(k) == v) if k not in ("iload", "ramp") else (r["opts"].get(k) == v) for k, v in match.items()):
+            out.append((label, r))
+    return out
+
+
+def _load(rec: dict, name: str) -> np.ndarray | None:
+    p = Path(rec["folder"]) / name
+    return np.loadtxt(p, ndmin=2) if p.is_file() else None
+
+
+def _save(fig, path: Path) -> Path:
+    fig.tight_layout()
+    fig.savefig(path, dpi=80)
+    import matplotlib.pyplot as plt
+    plt.close(fig)
+    if path.stat().st_size > MAX_PNG:
+        raise ValueError(f"{path} is {path.stat().st_size} bytes > {MAX_PNG}")
+    return path
+
+
+def plot_loop(raw: dict, out: Path) -> str | None:
+    cs = _cases(raw, "loop", corner="tt", temp=27.0)
+    if not cs:
+        return None
+    plt = _plt()
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
+    for label, r in cs:
+        d = _load(r, "loop.dat")
+        if d is None:
+            continue
+        t = d[:, 1] + 1j * d[:, 3]
+        lab = f"{si(r['opts']['iload'], 'A')}, VIN {r['vin']:g} V (PM {r['pm']:.1f}°)"
+        a1.semilogx(d[:, 0], 20 * np.log10(np.abs(t)), label=lab)
+        a2.semilogx(d[:, 0], np.unwrap(np.angle(t)) * 180 / np.pi, label=lab)
+    a1.axhline(0, color="k", lw=0.6)
+    a2.axhline(-180 + 55, color="r", lw=0.6, ls="--", label="−125° (PM 55°)")
+    a1.set_ylabel("|T| (dB)")
+    a2.set_ylabel("phase T (°)")
+    a2.set_xlabel("f (Hz)")
+    a1.set_title("Loop gain (Middlebrook, pass drain), tt 27 °C, 1 µF + 10 mΩ")
+    a1.legend(fontsize=6)
+    a2.legend(fontsize=6)
+    _save(fig, out / "loop_gain.png")
+    return "loop_gain.png"
+
+
+def plot_psrr(raw: dict, out: Path) -> str | None:
+    cs = _cases(raw, "psrr", corner="tt", temp=27.0)
+    if not cs:
+        return None
+    plt = _plt()
+    fig, ax = plt.subplots(figsize=(6, 3.2))
+    for label, r in cs:
+        d = _load(r, "psrr.dat")
+        if d is None:
+            continue
+        ax.semilogx(d[:, 0], C.psrr_db(d[:, 1] + 1j * d[:, 3]),
+                    label=f"{si(r['opts']['iload'], 'A')}, VIN {r['vin']:g} V ({r['psrr_1k']:.1f} dB at 1 kHz)")
+    ax.axhline(40, color="r", lw=0.6, ls="--", label="40 dB limit (1 kHz)")
+    ax.axvline(1e3, color="k", lw=0.4)
+    ax.set_xlabel("f (Hz)")
+    ax.set_ylabel("PSRR (dB)")
+    ax.set_title("PSRR against frequency, tt 27 °C")
+    ax.legend(fontsize=6)
+    _save(fig, out / "psrr.png")
+    return "psrr.png"
+
+
+def plot_load_step(raw: dict, out: Path) -> str | None:
+    cs = _cases(raw, "step", corner="tt", temp=27.0)
+    if not cs:
+        return None
+    plt = _plt()
+    label, r = cs[0]
+    d = _load(r, "tran.dat")
+    if d is None:
+        return None
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 3.8), sharex=True)
+    a1.plot(d[:, 0] * 1e6, d[:, 1], lw=0.8)
+    a1.set_ylabel("VOUT (V)")
+    a1.set_title(f"Load step 1 µA → 20 mA → 1 µA (1 µs edges), tt 27 °C, VIN 2.7 V: undershoot "
+                 f"{si(r['undershoot'], 'V')}, release overshoot {si(r['overshoot'], 'V')}", fontsize=7)
+    a2.plot(d[:, 0] * 1e6, d[:, 3], lw=0.8, color="C1")
+    a2.set_ylabel("pass gate (V)")
+    a2.set_xlabel("t (µs)")
+    _save(fig, out / "load_step.png")
+    return "load_step.png"
+
+
+def plot_line_step(raw: dict, out: Path) -> str | None:
+    cs = _cases(raw, "line", corner="tt", temp=27.0)
+    if not cs:
+        return None
+    plt = _plt()
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 3.8), sharex=True)
+    for label, r in cs:
+        d = _load(r, "line.dat")
+        if d is None:
+            continue
+        a2.plot(d[:, 0] * 1e6, d[:, 3], lw=0.8,
+                label=f"{si(r['opts']['iload'], 'A')}: +{si(r['line_overshoot'], 'V')} / "
+                      f"−{si(r['line_undershoot'], 'V')}")
+        a1.plot(d[:, 0] * 1e6, d[:, 1], lw=0.8, color="k")
+    a1.set_ylabel("VIN (V)")
+    a1.set_title("Line step 2.7 → 5.5 → 2.7 V (1 µs edges), tt 27 °C, 1 µF + 10 mΩ")
+    a2.set_ylabel("VOUT (V)")
+    a2.set_xlabel("t (µs)")
+    a2.legend(fontsize=6)
+    _save(fig, out / "line_step.png")
+    return "line_step.png"
+
+
+def plot_startup(raw: dict, out: Path) -> str | None:
+    cs = _cases(raw, "startup", corner="tt", temp=27.0)
+    if not cs:
+        return None
+    plt = _plt()
+    fig, ax = plt.subplots(figsize=(6, 3.2))
+    for label, r in cs:
+        d = _load(r, "start.dat")
+        if d is None:
+            continue
+        ax.plot(d[:, 0] * 1e3, d[:, 3], lw=0.8,
+                label=f"0→{r['vin']:g} V in {si(r['opts']['ramp'], 's')}, {si(r['opts']['iload'], 'A') if r['opts']['iload'] else '0 A'}"
+                      f" ({'started' if r['started'] else 'DID NOT START'})")
+    ax.set_xlabel("t (ms)")
+    ax.set_ylabel("VOUT (V)")
+    ax.set_title("Start-up from 0 V (all nodes at 0), tt 27 °C")
+    ax.legend(fontsize=6)
+    _save(fig, out / "startup.png")
+    return "startup.png"
+
+
+def plot_iq_vin(raw: dict, out: Path) -> str | None:
+    cs = _cases(raw, "iqvin", corner="tt", temp=27.0)
+    if not cs:
+        return None
+    plt = _plt()
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 3.8), sharex=True)
+    for label, r in cs:
+        d = _load(r, "iqv.dat")
+        if d is None:
+            continue
+        lab = si(r["opts"]["iload"], "A") if r["opts"]["iload"] else "0 A"
+        a1.plot(d[:, 0], d[:, 3] * 1e6, lw=0.8, label=lab)
+        a2.plot(d[:, 0], d[:, 1], lw=0.8, label=lab)
+    a1.axhline(5, color="r", lw=0.6, ls="--", label="5 µA")
+    a1.set_ylabel("ground current (µA)")
+    a1.set_title("Ground current and VOUT against VIN (swept down from 5.5 V), tt 27 °C")
+    a1.legend(fontsize=6)
+    a2.set_ylabel("VOUT (V)")
+    a2.set_xlabel("VIN (V)")
+    _save(fig, out / "iq_vin.png")
+    return "iq_vin.png"
+
+
+def plot_temp(raw: dict, out: Path) -> str | None:
+    cs = _cases(raw, "temp")
+    if not cs:
+        return None
+    plt = _plt()
+    fig, (a1, a2) = plt.subplots(1, 2, figsize=(6.4, 2.8))
+    from blocks.ldo.benches.__main__ import _false_op
+    dropped = []
+    for label, r in cs:
+        ok = [not _false_op(v, r["vin"]) for v in r["vout"]]
+        dropped += [f"{r['corner']} {t:g} °C" for t, k in zip(r["temps"], ok) if not k]
+        t = np.array(r["temps"])[ok]
+        a1.plot(t, np.array(r["vout"])[ok], marker=".", lw=0.8, label=r["corner"])
+        a2.plot(t, np.array(r["vref"])[ok], marker=".", lw=0.8, label=r["corner"])
+    if dropped:
+        fig.suptitle("non-physical op points left out: " + ", ".join(dropped), fontsize=6, color="r")
+    a1.set_xlabel("T (°C)")
+    a1.set_ylabel("VOUT (V)")
+    a2.set_xlabel("T (°C)")
+    a2.set_ylabel("VREF = fb (V)")
+    a1.set_title("VOUT, 3.3 V, 1 µA", fontsize=7)
+    a2.set_title("VREF (cell node fb)", fontsize=7)
+    a1.legend(fontsize=6)
+    _save(fig, out / "temperature.png")
+    return "temperature.png"
+
+
+def plot_mc(raw: dict, out: Path) -> str | None:
+    r = next((v for k, v in raw.items() if k.startswith("mc ") and "vout" in v), None)
+    if r is None:
+        return None
+    plt = _plt()
+    fig, ax = plt.subplots(figsize=(6, 3))
+    ax.hist(r["vout"], bins=max(8, int(math.sqrt(r["n"]))), color="C0", alpha=0.8)
+    for x, ls in ((r["mean"], "-"), (r["lo3"], "--"), (r["hi3"], "--")):
+        ax.axvline(x, color="k", lw=0.7, ls=ls)
+    ax.set_xlabel("VOUT (V)")
+    ax.set_ylabel("samples")
+    ax.set_title(f"Mismatch Monte Carlo, tt_mm 27 °C, 3.3 V, 1 µA: {r['n']} fixed seeds, mean {r['mean']:.4f} V, "
+                 f"σ {si(r['sigma'], 'V')}", fontsize=7)
+    _save(fig, out / "mc_vout.png")
+    return "mc_vout.png"
+
+
+PLOTS = (("Loop gain", plot_loop), ("PSRR", plot_psrr), ("Load step", plot_load_step),
+         ("Line step", plot_line_step), ("Start-up", plot_startup), ("Ground current against VIN", plot_iq_vin),
+         ("VREF and VOUT against temperature", plot_temp), ("Monte Carlo (mismatch)", plot_mc))
+
+
+def _md_val(v, unit):
+    if v is None or (isinstance(v, float) and math.isnan(v)):
+        return "—"
+    return si(v, unit) if unit in ("V", "A", "s") else f"{v:.4g} {unit}"
+
+
+def table_md(rows) -> str:
+    out = ["| row | parameter | brief | limit | worst | margin | verdict | where |",
+           "|---|---|---|---|---|---|---|---|"]
+    for r in rows:
+        lim = f"{r['limit']} {r['unit']}" + (f" (revised; was {r['limit_before_revision']})" if r.get("revised") else "")
+        w = str(r["where"]).replace("|", "/")
+        out.append(f"| {r['id']} | {r['parameter']} | {r['brief'] or '(added)'} | {lim} | "
+                   f"{_md_val(r['worst'], r['unit'])} | {_md_val(r['margin'], r['unit'])} | "
+                   f"**{C.verdict(r)}** | {w} |")
+    return "\n".join(out)
+
+
+def _line_table(raw: dict) -> str:
+    cs = _cases(raw, "line")
+    if not cs:
+        return ""
+    out = ["| case | overshoot (rise) | undershoot (fall) | settling ±1 % after rise | after fall |",
+           "|---|---|---|---|---|"]
+    for label, r in cs:
+        out.append(f"| {label} | {si(r['line_overshoot'], 'V')} | {si(r['line_undershoot'], 'V')} | "
+                   f"{si(r['settle_rise'], 's')} | {si(r['settle_fall'], 's')} |")
+    return "\n".join(out)
+
+
+def _startup_table(raw: dict) -> str:
+    cs = _cases(raw, "startup")
+    if not cs:
+        return ""
+    n_ok = sum(1 for _, r in cs if r["started"])
+    out = [f"Start-up cases: {len(cs)}, started (reference running and VOUT within ±2 % at the end): {n_ok}."]
+    bad = [label for label, r in cs if not r["started"]]
+    if bad:
+        out.append("Did not start: " + "; ".join(bad) + ".")
+    return "\n".join(out)
+
+
+def generate(measured: Path, out: Path = DOCS) -> Path:
+    data = json.loads(Path(measured).read_text())
+    raw = data["raw"]
+    out.mkdir(parents=True, exist_ok=True)
+    rows = C.evaluate(spec_table.load(C.SPEC), data["figures"])
+    n_pass = sum(r["pass"] for r in rows)
+    rev = data.get("circuit_rev", "?")
+    failed_cases = [k for k, v in raw.items() if "error" in v]
+    md = [f"# joltkit_ldo — 1.8 V LDO, measured at transistor level",
+          "",
+          f"Generated by `python -m blocks.ldo.page` from `{Path(measured).name}` ({data['form']} form, "
+          f"{sum(1 for v in raw.values() if 'bench' in v or 'error' in v)} cases, {data['seconds']:.0f} s of "
+          f"simulation wall time) on the schematic of commit {rev} (netlist sha256 "
+          f"{data.get('netlist_sha256', '?')}), page written {_dt.date.today().isoformat()}. "
+          "Nothing on this page is typed in: the table is `blocks.ldo.check` over the same figures, the plots "
+          "are the benches' waveforms (`blocks/ldo/benches`). Reproduce: `python -m blocks.ldo.benches --full "
+          "--jobs N && python -m blocks.ldo.check && python -m blocks.ldo.page`.",
+          "",
+          f"**{n_pass} of {len(rows)} specification rows pass.**"
+          + (f" Failing: {', '.join(r['id'] for r in rows if not r['pass'])}." if n_pass < len(rows) else ""),
+          ""]
+    if data["form"] == "short":
+        md += [f"Short form: tt 27 °C and the extremes {', '.join(f'{c} {t:g} °C' for c, t in data['short_extremes'])}"
+               f" ({data['short_reason']}).", ""]
+    else:
+        md += ["Full form: tt ss ff sf fs (plus the resistor corners ll, hh for DC, dropout and temperature) × "
+               "-40/27/125 °C × VIN 2.7/5.5 V; mismatch Monte Carlo with fixed seeds.", ""]
+    if failed_cases:
+        md += [f"Simulations that failed ({len(failed_cases)}; their rows fail as unresolved): "
+               + "; ".join(failed_cases[:20]) + ("…" if len(failed_cases) > 20 else ""), ""]
+    md += ["## Specification check", "", table_md(rows), "",
+           "Limits are those of `blocks/ldo/spec.yaml` (the revised one is marked). *worst* is the measured "
+           "value with the least margin over every case of the run; *where* names that case. A row with no "
+           "measurement, or with a case that did not resolve (simulation failed, non-physical op point, "
+           "not in regulation), fails.", ""]
+    for title, fn in PLOTS:
+        name = fn(raw, out)
+        if name:
+            md += [f"## {title}", "", f"![{title}]({name})", ""]
+            if fn is plot_line_step:
+                md += [_line_table(raw), ""]
+            if fn is plot_startup:
+                md += [_startup_table(raw), ""]
+    page = out / "README.md"
+    page.write_text("\n".join(md))
+    return page
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description="write docs/ldo/README.md from the LDO benches' data")
+    ap.add_argument("--measured", type=Path, default=circuit.build_dir() / "measured.json")
+    ap.add_argument("--out", type=Path, default=DOCS)
+    a = ap.parse_args(argv)
+    if not a.measured.is_file():
+        raise SystemExit(f"no {a.measured}: run `python -m blocks.ldo.benches [--full]` first")
+    print(f"wrote {generate(a.measured, a.out)}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

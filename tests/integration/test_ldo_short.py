@@ -1,0 +1,38 @@
+"""joltkit_ldo's short bench form (the default of `python -m blocks.ldo.benches`) and the spec check on the
+netlist of the circuit on disk: spec.json has the form of issue 5 with every spec row present; the check
+exits non-zero exactly when a row fails. While the circuit is not to spec the 'every row passes' assertion
+is an xfail whose reason names the failing rows, computed from this run."""
+import json
+from pathlib import Path
+
+import pytest
+
+from blocks.ldo import check as C
+from blocks.ldo.benches.__main__ import cases, run
+from joltkit.spec import table as spec_table
+
+pytestmark = pytest.mark.tools
+
+
+def test_short_form_and_check(build: Path):
+    out = run("short", jobs=2, root=build / "ldo")
+    measured = build / "ldo" / "measured.json"
+    measured.write_text(json.dumps(out, default=float))
+    assert len(out["cases"]) == len(cases("short"))
+    spec = build / "ldo" / "spec.json"
+    code = C.main(["--measured", str(measured), "--out", str(spec)])
+    doc = json.loads(spec.read_text())
+    table = spec_table.load(C.SPEC)
+    assert doc["block"] == "joltkit_ldo"
+    assert [r["id"] for r in doc["rows"]] == [r.id for r in table.rows]
+    keys = {"parameter", "unit", "brief", "limit", "worst", "where", "margin", "pass"}
+    assert all(keys <= set(r) for r in doc["rows"])
+    failing = [r["id"] for r in doc["rows"] if r["pass"] is not True]
+    assert code == (1 if failing else 0)
+    # every row except the layout area gets figures from the short form (values or unresolved points)
+    no_figures = [r.id for r in table.rows if not out["figures"].get(r.id)]
+    assert set(no_figures) <= {"area"}, no_figures
+    if failing:
+        detail = "; ".join(f"{r['id']} {r['worst']} vs {r['limit']} ({r['where'][:60]})"
+                           for r in doc["rows"] if r["pass"] is not True)
+        pytest.xfail(f"circuit not yet to spec, {len(failing)} rows fail: {detail}")
