@@ -60,8 +60,8 @@ def figures(rec: dict) -> dict:
 
 def model_deck(dk: ng.Deck) -> ng.Deck:
     """The bench deck without what reads the block's internal nodes (`xdut.<node>`: the clock path's
-    non-overlap spans, the switch currents), which the model does not have, nor the lines and measures
-    built on those; every other line is kept."""
+    non-overlap spans, the switch currents, waveform dumps), which the model does not have, nor the lines
+    and measures built on those; every other line is kept."""
     keep, gone = [], set()
     for line in dk.control.splitlines():
         words = set(re.findall(r"[a-z_][a-z0-9_]*", line.lower()))
@@ -69,8 +69,8 @@ def model_deck(dk: ng.Deck) -> ng.Deck:
             m = re.match(r"^\s*(?:meas\s+\w+|let)\s+(\w+)", line, re.I)
             if m:
                 gone.add(m.group(1).lower())
-            elif not line.strip().lower().startswith("save"):
-                raise ValueError(f"cannot drop bench line {line!r}: not a save, let or meas")
+            elif line.strip().lower().split()[0] not in ("save", "wrdata", "print"):
+                raise ValueError(f"cannot drop bench line {line!r}: not a save, wrdata, print, let or meas")
             continue
         keep.append(line)
     measures = {k: v for k, v in dk.measures.items()
@@ -79,14 +79,21 @@ def model_deck(dk: ng.Deck) -> ng.Deck:
 
 
 def run(netlist: Path, root: Path, osdi: Path | None = None, light: bool = False,
-        workers: int | None = None) -> dict:
+        workers: int | None = None, deck_netlist: Path | None = None) -> dict:
     """Figures of `netlist` (transistor level, or the model wrapper with `osdi`) in the three benches.
+    `deck_netlist`: write each deck for this (transistor-level) netlist, then include `netlist` in its place
+    (the bench may read the transistor-level netlist to choose what it probes).
     `light`: model-only decks without the kit MOS library (the fit's inner runs)."""
     root = Path(root)
     B.quiet_openmp()
 
     def one(c: B.Case) -> dict:
-        dk = B.deck(c, netlist)
+        dk = B.deck(c, deck_netlist or netlist)
+        if deck_netlist:
+            old, new = str(Path(deck_netlist).resolve()), str(Path(netlist).resolve())
+            if old not in dk.body:
+                raise ValueError(f"bench deck does not include {old}")
+            dk = ng.Deck(dk.body.replace(old, new), dk.control, dk.measures, dk.supplies)
         # only the measures the figures use (a measure of the settling can fail on a model that never
         # enters the band, and is not compared)
         dk = ng.Deck(dk.body, dk.control, {k: v for k, v in dk.measures.items() if k in need[c.bench]}, dk.supplies)
@@ -125,11 +132,16 @@ def transistor(root: Path | None = None, workers: int | None = None) -> dict:
 
 
 def model_figures(params: dict, root: Path, osdi: Path | None = None, light: bool = False,
-                  workers: int | None = None) -> dict:
+                  workers: int | None = None, tl_netlist: Path | None = None) -> dict:
+    """The model with `params` in the benches (decks written for the transistor-level netlist
+    `tl_netlist`, default build/cp2x/views/joltkit_cp2x.spice as `transistor` exports it)."""
     root = Path(root)
     osdi = osdi or O.compile_va(VA, root)
     net = O.wrapper_netlist(root / "joltkit_cp2x_model.spice", circuit.NAME, PINS, MODULE, PINS, params)
-    return run(net, root, osdi, light, workers)
+    tl_netlist = Path(tl_netlist or build_root() / f"{circuit.NAME}.spice")
+    if not tl_netlist.is_file():
+        raise ValueError(f"transistor-level netlist {tl_netlist} missing: run transistor() first")
+    return run(net, root, osdi, light, workers, deck_netlist=tl_netlist)
 
 
 def fit(tl: dict, root: Path | None = None, max_evals: int = 40, progress=print) -> dict:
@@ -158,7 +170,7 @@ def fit(tl: dict, root: Path | None = None, max_evals: int = 40, progress=print)
 
     def resid(x):
         q = params(x)
-        m = model_figures(q, root / "fit" / f"e{len(log)}", osdi, light=True)
+        m = model_figures(q, root / "fit" / f"e{len(log)}", osdi, light=True, tl_netlist=root / f"{circuit.NAME}.spice")
         log.append({"params": q, "figures": {k: m[k] for k in keys}})
         if progress:
             progress(f"fit {len(log)}: " + ", ".join(f"{k} {m[k]:.4g}/{tl[k]:.4g}" for k in keys))
@@ -177,17 +189,22 @@ def compare(tl: dict, model: dict) -> list[dict]:
     for k, tol in TOL.items():
         a, b = tl[k], model[k]
         ok = math.isfinite(a) and math.isfinite(b) and abs(b - a) <= tol
-        out.append({"figure": k, "transistor": a, "model": b, "diff": b - a, "tol": tol, "ok": bool(ok)})
+        out.append({"figure": k, "transistor": a, "model": b, "diff": b - a, "tol": tol, "ok": bool(ok),
+                    "fitted": k in FITTED})
     return out
 
 
+# figures the least squares aims at; the others are predictions
+FITTED = {"vout_10u", "vout_100u", "ripple", "vout_0", "idd_0", "idd_100u"}
+
+
 def format_compare(rows: list[dict]) -> str:
-    lines = [f"{'figure':<12}{'transistor':>14}{'model':>14}{'diff':>14}{'tol':>12}  ok"]
+    lines = [f"{'figure':<16}{'transistor':>14}{'model':>14}{'diff':>14}{'tol':>12}  ok   (fit target or prediction)"]
     for r in rows:
         u = "A" if r["figure"].startswith("idd") else "V"
         f = lambda v: ng.si(v, u, 4)
-        lines.append(f"{r['figure']:<12}{f(r['transistor']):>14}{f(r['model']):>14}{f(r['diff']):>14}"
-                     f"{f(r['tol']):>12}  {'yes' if r['ok'] else 'NO'}")
+        lines.append(f"{r['figure']:<16}{f(r['transistor']):>14}{f(r['model']):>14}{f(r['diff']):>14}"
+                     f"{f(r['tol']):>12}  {'yes' if r['ok'] else 'NO ':<4} {'fit' if r['fitted'] else 'prediction'}")
     return "\n".join(lines)
 
 
@@ -201,7 +218,7 @@ def main(argv=None) -> int:
     tl = transistor(root, a.jobs)
     f = fit(tl, root)
     (root / "model.json").write_text(json.dumps(f, indent=1))
-    m = model_figures(f["params"], root / "model", workers=a.jobs)
+    m = model_figures(f["params"], root / "model", workers=a.jobs, tl_netlist=root / f"{circuit.NAME}.spice")
     rows = compare(tl, m)
     (root / "compare.json").write_text(json.dumps({"rows": rows, "params": f["params"]}, indent=1))
     print(format_compare(rows))

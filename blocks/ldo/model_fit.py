@@ -115,10 +115,13 @@ def figures(values: dict, folder: dict) -> dict:
         vin, vout = d[:, 0], d[:, 1]
         fig["dropout"] = C.dropout_voltage(vin, vout, float(vout[-1]))   # referred to VOUT at the top VIN
         fig["dropout_curve"] = [[float(a), float(b)] for a, b in zip(vin, vout)]
-    t = np.loadtxt(Path(folder["step"]) / "tran.dat")
-    e = C.step_extremes(t[:, 0], t[:, 1], STEP["t_pre"], STEP["t_pre"] + STEP["t_hi"])
-    fig["undershoot"] = e["undershoot"]
-    fig["psrr_1u"], fig["psrr_20m"] = values["psrr_1u"]["psrr"], values["psrr_20m"]["psrr"]
+    if "step" in folder:
+        t = np.loadtxt(Path(folder["step"]) / "tran.dat")
+        e = C.step_extremes(t[:, 0], t[:, 1], STEP["t_pre"], STEP["t_pre"] + STEP["t_hi"])
+        fig["undershoot"] = e["undershoot"]
+    for k in ("psrr_1u", "psrr_20m"):
+        if k in values:
+            fig[k] = values[k]["psrr"]
     return fig
 
 

@@ -59,7 +59,9 @@ def test_cp2x_model_deck_drops_internal_node_measures():
     assert "xdut" not in d.control and "qsw" not in d.control and "meas tran vavg" in d.control
     assert d.measures == {"vout": "vavg"}
     with pytest.raises(ValueError):
-        CP.model_deck(Deck("body", "print v(xdut.ca)", {}))
+        CP.model_deck(Deck("body", "plot v(xdut.ca)", {}))
+    d = CP.model_deck(Deck("body", "wrdata w.txt v(VOUT) v(xdut.ca)\ntran 1n 1u", {}))
+    assert d.control == "tran 1n 1u"
 
 
 def test_ldo_line_terms_and_secant():
