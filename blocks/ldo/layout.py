@@ -294,7 +294,7 @@ def _wide(reg: db.Region) -> db.Region:
 
 
 SPACE = {"met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3}
-# met3 / met4 wider than 3 um keep 0.4 um (m3.3cd; the same figure is used for met4); met2 wider than 3 um 0.28
+# met3 / met4 wider than 3 um keep 0.4 um (m3.3cd, m4.5ab); met2 wider than 3 um 0.28 (m2.3ab)
 WIDE, WIDE_SPACE = 3.0, 0.4
 WIDE_SPACE_M2 = 0.28
 
@@ -461,6 +461,12 @@ def route_all(top: db.Cell, blocks: list[Block], outline: Box, ports: list[str])
             continue
         draw_paths(top, grid, paths)
         stats["nets"] += 1
+        if n not in ports:  # name the net where its first wire starts (Magic's extraction keeps the name)
+            l, j, i = paths[0][0]
+            x, y = grid.xy(i, j)
+            lab = ("met3_label", "met4_label")[l]
+            top.shapes(top.layout().layer(*sky130.layer(lab))).insert(
+                db.Text(n, db.Trans(db.Vector(round(x / sky130.DBU_UM), round(y / sky130.DBU_UM)))))
     return {**stats, "vss_bus": vss}
 
 
@@ -496,7 +502,10 @@ def layout(d: circuit.Design | None = None, folder: Path | None = None) -> tuple
     bb = cell_box(top)
     info = {"blocks": len(blocks), "routing": {k: v for k, v in stats.items() if k != "vss_bus"},
             "bbox_um": (round(bb.w, 2), round(bb.h, 2)), "area_mm2": round(bb.w * bb.h * 1e-6, 5),
-            "seconds": {"blocks": round(t_blocks, 1), "route": round(t_route, 1)}}
+            "seconds": {"blocks": round(t_blocks, 1), "route": round(t_route, 1)},
+            "blocks_at": {b.name: tuple(b.box) for b in blocks},
+            "wide": {n: tuple(w) for n, w in pas.wide.items()}, "vss_bus": tuple(v),
+            "current_density": {k: current_density()[k] for k in ("met3", "met4", "via2", "via3")}}
     return ly, top, ref, info
 
 
@@ -536,11 +545,23 @@ def signoff(gds: Path, ref: Path, out: Path, pex: bool = True) -> dict:
     if pex:
         t = time.monotonic()
         p = extract(gds, NAME, out / "pex", mode="pex", pins=["VIN", "VOUT", "VSS"])
-        final = out / f"{NAME}_pex.spice"
+        final = out.parent / f"{NAME}_pex.spice"
         final.write_text(p.read_text())
         rec["pex"] = str(final)
         rec["seconds"]["pex"] = round(time.monotonic() - t, 1)
     return rec
+
+
+def op_point(netlist: Path, folder: Path, vin: float = 3.3, iload: float = 1e-3, corner: str = "tt",
+             temp: float = 27.0) -> float:
+    """VOUT (V) of `.subckt joltkit_ldo VIN VOUT VSS` from `netlist` at one operating point (ideal supply
+    and load current around the block, as a bench does)."""
+    from blocks.ldo.benches.decks import _head  # the LDO benches' DUT wiring, load and start guesses
+    from joltkit.sim import ngspice
+    deck = ngspice.write_deck(folder, _head(Path(netlist), vin, iload), corner=corner, temp=temp,
+                              control="op", measures={"vout": "v(vout)"})
+    res = ngspice.run(deck, timeout=1800, allow_failed=True)
+    return res.values.get("vout", math.nan)
 
 
 def main(argv=None) -> int:
@@ -556,11 +577,14 @@ def main(argv=None) -> int:
     if a.no_signoff:
         return 0
     rec = signoff(gds, ref, out / "layout", pex=not a.no_pex)
-    rec.update(info)
+    rec["seconds"] = {**info["seconds"], **rec["seconds"]}
+    rec.update({k: v for k, v in info.items() if k != "seconds"})
     import json
     (out / "layout" / "signoff.json").write_text(json.dumps(rec, indent=1, default=str))
     print(f"{'check':<14}{'result':<40}{'time':>8}")
-    rows = [("KLayout DRC", f"{rec['klayout_drc']} {rec['klayout_rules'] or ''}", rec["seconds"].get("klayout_drc")),
+    rows = [("draw blocks", f"{info['blocks']} blocks", rec["seconds"].get("blocks")),
+            ("place+route", f"{info['routing']['nets']} nets, unrouted {info['routing']['unrouted']}", rec["seconds"].get("route")),
+            ("KLayout DRC", f"{rec['klayout_drc']} {rec['klayout_rules'] or ''}", rec["seconds"].get("klayout_drc")),
             ("Magic DRC", f"{rec['magic_drc']} {rec['magic_rules'] or ''}", rec["seconds"].get("magic_drc")),
             ("LVS", rec["lvs"], rec["seconds"].get("lvs")),
             ("guard rings", rec["guard_rings"], None),

@@ -1,0 +1,138 @@
+"""The LDO laid out whole (blocks.ldo.layout): DRC 0/0 in both engines, LVS clean against the xschem
+netlist, area within the specification; and the planted layout faults, each caught by its own check.
+
+The layout is drawn and routed once per module (about 1.5 min); each fault works on a fresh copy of it.
+"""
+from __future__ import annotations
+
+import shutil
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from blocks.ldo import layout as L
+from joltkit.layout import write_gds
+from joltkit.pdk import sky130
+from joltkit.verify import mutate
+from joltkit.verify.drc_klayout import run_klayout_drc
+from joltkit.verify.layout_checks import check_guard_rings
+from joltkit.verify.lvs import run_lvs
+from joltkit.verify.magic import run_magic_drc
+
+pytestmark = pytest.mark.tools
+
+NAME = L.NAME
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("ldo_layout")
+    gds, ref, info = L.write(out=out)
+    return out, gds, ref, info
+
+
+def _copy(built, tag: str):
+    """A fresh copy of the routed layout: (folder, layout, top cell)."""
+    out, gds, ref, info = built
+    folder = out / tag
+    folder.mkdir()
+    ly = db.Layout()
+    ly.read(str(gds))
+    return folder, ly, ly.cell(NAME)
+
+
+def _dbox(b) -> db.Box:
+    return db.Box(*(round(v / sky130.DBU_UM) for v in b))
+
+
+def test_drc_lvs_area(built):
+    out, gds, ref, info = built
+    kl = run_klayout_drc(gds, NAME, out / "drc")
+    mg = run_magic_drc(gds, NAME, out / "drc")
+    assert kl.total == 0, kl.per_rule
+    assert mg.total == 0, mg.per_rule
+    lvs = run_lvs(gds, NAME, ref, out / "lvs")
+    assert lvs.match_unique and not lvs.property_errors and not lvs.pin_mismatch, lvs.report
+    assert lvs.clean
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell(NAME)
+    b = top.dbbox()
+    area = b.width() * b.height() * 1e-6
+    assert area <= L.AREA_LIMIT_MM2, f"bounding box {b.width():.1f} x {b.height():.1f} um = {area:.4f} mm2"
+    assert check_guard_rings(top).clean
+    # pins on an upper metal at the block's edge
+    labels = {s.text.string: s for li in ly.layer_indexes() for s in top.shapes(li).each() if s.is_text()}
+    for p in ("VIN", "VOUT", "VSS"):
+        assert p in labels, f"no {p} label"
+    assert info["routing"]["unrouted"] == [] and info["routing"]["access_failed"] == []
+
+
+def test_fault_guard_ring_removed(built):
+    """The pair's guard ring (a sensitive group) deleted: the ring check names the PMOS left outside."""
+    folder, ly, top = _copy(built, "ring")
+    box = _dbox(built[3]["blocks_at"]["b_pair"])
+    tap = ly.layer(*sky130.layer("tap"))
+    removed = 0
+    for s in list(top.shapes(tap).each_overlapping(box)):
+        top.shapes(tap).erase(s)
+        removed += 1
+    assert removed
+    ring = check_guard_rings(top)
+    assert not ring.clean and ring.pmos_outside > 0, ring
+
+
+def test_fault_pass_device_tenth_width(built):
+    """The pass device's diffusion cut to a tenth of its height (W / 10): LVS property error."""
+    folder, ly, top = _copy(built, "tenth")
+    box = _dbox(built[3]["blocks_at"]["b_pass"])
+    diff = ly.layer(*sky130.layer("diff"))
+    reg = db.Region(top.shapes(diff).each_overlapping(box))
+    cut = db.Region()
+    for p in reg.each():
+        b = p.bbox()
+        cut.insert(db.Box(b.left, b.bottom, b.right, b.bottom + b.height() // 10))
+    for s in list(top.shapes(diff).each_overlapping(box)):
+        top.shapes(diff).erase(s)
+    top.shapes(diff).insert(cut)
+    gds = write_gds(ly, top, folder / f"{NAME}.gds")
+    lvs = run_lvs(gds, NAME, built[2], folder / "lvs")
+    assert lvs.property_errors and not lvs.clean, lvs.report
+
+
+def test_fault_short(built):
+    """VIN and VOUT spines bridged in met4: LVS fails."""
+    folder, ly, top = _copy(built, "short")
+    w = built[3]["wide"]
+    a, b = w["VOUT"], w["VIN"]
+    y = (a[1] + a[3]) / 2
+    top.shapes(ly.layer(*sky130.layer("met4"))).insert(_dbox((a[0], y, b[2], y + 1.0)))
+    gds = write_gds(ly, top, folder / f"{NAME}.gds")
+    lvs = run_lvs(gds, NAME, built[2], folder / "lvs")
+    assert not lvs.clean and (not lvs.match_unique or lvs.pin_mismatch), lvs.report
+
+
+def test_fault_open(built):
+    """The VSS bus cut between the VSS pin and the blocks (mutate.cut_gap): LVS fails."""
+    folder, ly, top = _copy(built, "open")
+    v = built[3]["vss_bus"]
+    x = round((v[0] + 6.0) / sky130.DBU_UM)  # past the pin (3 um), before the first block
+    mutate.cut_gap(top, "met3", _dbox(v), x, gap=1000)
+    gds = write_gds(ly, top, folder / f"{NAME}.gds")
+    lvs = run_lvs(gds, NAME, built[2], folder / "lvs")
+    assert not lvs.clean, lvs.report
+
+
+def test_fault_spacing_cut(built):
+    """The VOUT spine moved to 0.2 um from the VIN spine (mutate.move_box): KLayout names the wide-met4
+    spacing rule m4.5ab (both spines are wider than 3 um)."""
+    folder, ly, top = _copy(built, "spacing")
+    w = built[3]["wide"]
+    a, b = w["VOUT"], w["VIN"]
+    gap = b[0] - a[2]
+    mutate.move_box(top, "met4", _dbox(a), round((gap - 0.2) / sky130.DBU_UM), 0)
+    gds = write_gds(ly, top, folder / f"{NAME}.gds")
+    kl = run_klayout_drc(gds, NAME, folder / "drc")
+    assert kl.total > 0
+    assert "m4.5ab" in kl.per_rule, kl.per_rule
