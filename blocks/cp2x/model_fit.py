@@ -38,24 +38,35 @@ C_UNIT_30 = 1.82e-12
 TOL = {"vout_10u": 0.020, "vout_100u": 0.020, "vout_0": 0.020,   # V
        "ripple": 0.004,                                          # V peak-to-peak
        "idd_100u": 10e-6, "idd_0": 3e-6,                         # A
-       # not fitted: a prediction (VOUT at 100 µA from the load-step bench, after a 10 -> 100 µA step)
-       "vout_100u_step": 0.020}
+       # not fitted: predictions (VOUT at 100 µA from the load-step bench, after a 10 -> 100 µA step;
+       # VOUT, ripple and supply current at 100 µA with VDD at its low end, 1.71 V)
+       "vout_100u_step": 0.020, "vout_100u_vddmin": 0.020, "ripple_vddmin": 0.004, "idd_100u_vddmin": 10e-6}
 
 
 def build_root() -> Path:
     return circuit.build_dir() / "views"
 
 
-def cases() -> list[B.Case]:
-    return [B.Case(b, "tt", 27.0, DESIGN.vdd, DESIGN.f_clk) for b in ("startup_100u", "load_step", "noload")]
+def cases(predict: bool = True) -> list[tuple[str, B.Case]]:
+    """(key, case): the three benches at VDD 1.8 V, and with `predict` startup_100u at the low VDD
+    (1.71 V), which the fit does not use: the model's prediction of VOUT and ripple there."""
+    out = [(b, B.Case(b, "tt", 27.0, DESIGN.vdd, DESIGN.f_clk)) for b in ("startup_100u", "load_step", "noload")]
+    if predict:
+        out.append(("startup_100u_vddmin", B.Case("startup_100u", "tt", 27.0, DESIGN.vdd_min, DESIGN.f_clk)))
+    return out
 
 
 def figures(rec: dict) -> dict:
     s, st, n = rec["startup_100u"], rec["load_step"], rec["noload"]
-    return {"vout_100u": s["vout"], "ripple": s["vmax"] - s["vmin"], "idd_100u": s["idd"],
-            "vout_10u": st["vlow"], "vout_100u_step": st["vhigh"],
-            "rout": (st["vlow"] - st["vhigh"]) / (DESIGN.i_load - B.I_LOW),
-            "vout_0": n["vout"], "idd_0": n["idd"]}
+    fig = {"vout_100u": s["vout"], "ripple": s["vmax"] - s["vmin"], "idd_100u": s["idd"],
+           "vout_10u": st["vlow"], "vout_100u_step": st["vhigh"],
+           "rout": (st["vlow"] - st["vhigh"]) / (DESIGN.i_load - B.I_LOW),
+           "vout_0": n["vout"], "idd_0": n["idd"]}
+    if "startup_100u_vddmin" in rec:
+        lo = rec["startup_100u_vddmin"]
+        fig.update({"vout_100u_vddmin": lo["vout"], "ripple_vddmin": lo["vmax"] - lo["vmin"],
+                    "idd_100u_vddmin": lo["idd"]})
+    return fig
 
 
 def model_deck(dk: ng.Deck) -> ng.Deck:
@@ -79,7 +90,7 @@ def model_deck(dk: ng.Deck) -> ng.Deck:
 
 
 def run(netlist: Path, root: Path, osdi: Path | None = None, light: bool = False,
-        workers: int | None = None, deck_netlist: Path | None = None) -> dict:
+        workers: int | None = None, deck_netlist: Path | None = None, predict: bool = True) -> dict:
     """Figures of `netlist` (transistor level, or the model wrapper with `osdi`) in the three benches.
     `deck_netlist`: write each deck for this (transistor-level) netlist, then include `netlist` in its place
     (the bench may read the transistor-level netlist to choose what it probes).
@@ -107,11 +118,11 @@ def run(netlist: Path, root: Path, osdi: Path | None = None, light: bool = False
                              title=c.label)
         return ng.run(deck, timeout=900).values
 
-    cs = cases()
+    cs = cases(predict)
     need = {"startup_100u": ("vout", "vmax", "vmin", "idd"), "load_step": ("vlow", "vhigh"), "noload": ("vout", "idd")}
     with ThreadPoolExecutor(max_workers=workers or ng.default_workers()) as pool:
-        vals = list(pool.map(one, cs))
-    return figures({c.bench: v for c, v in zip(cs, vals)})
+        vals = list(pool.map(one, [c for _, c in cs]))
+    return figures({k: v for (k, _), v in zip(cs, vals)})
 
 
 def transistor(root: Path | None = None, workers: int | None = None) -> dict:
@@ -132,7 +143,7 @@ def transistor(root: Path | None = None, workers: int | None = None) -> dict:
 
 
 def model_figures(params: dict, root: Path, osdi: Path | None = None, light: bool = False,
-                  workers: int | None = None, tl_netlist: Path | None = None) -> dict:
+                  workers: int | None = None, tl_netlist: Path | None = None, predict: bool = True) -> dict:
     """The model with `params` in the benches (decks written for the transistor-level netlist
     `tl_netlist`, default build/cp2x/views/joltkit_cp2x.spice as `transistor` exports it)."""
     root = Path(root)
@@ -141,7 +152,7 @@ def model_figures(params: dict, root: Path, osdi: Path | None = None, light: boo
     tl_netlist = Path(tl_netlist or build_root() / f"{circuit.NAME}.spice")
     if not tl_netlist.is_file():
         raise ValueError(f"transistor-level netlist {tl_netlist} missing: run transistor() first")
-    return run(net, root, osdi, light, workers, deck_netlist=tl_netlist)
+    return run(net, root, osdi, light, workers, deck_netlist=tl_netlist, predict=predict)
 
 
 def fit(tl: dict, root: Path | None = None, max_evals: int = 40, progress=print) -> dict:
@@ -170,7 +181,8 @@ def fit(tl: dict, root: Path | None = None, max_evals: int = 40, progress=print)
 
     def resid(x):
         q = params(x)
-        m = model_figures(q, root / "fit" / f"e{len(log)}", osdi, light=True, tl_netlist=root / f"{circuit.NAME}.spice")
+        m = model_figures(q, root / "fit" / f"e{len(log)}", osdi, light=True, tl_netlist=root / f"{circuit.NAME}.spice",
+                          predict=False)
         log.append({"params": q, "figures": {k: m[k] for k in keys}})
         if progress:
             progress(f"fit {len(log)}: " + ", ".join(f"{k} {m[k]:.4g}/{tl[k]:.4g}" for k in keys))
