@@ -185,7 +185,10 @@ def deck(case: Case, netlist: Path, d: Design = DESIGN) -> ng.Deck:
                f"meas tran mrg1 trig v(xdut.ka) val={vh:g} td={tw:g} fall=1 targ v(xdut.ca) val={vh:g} td={tw:g} rise=1",
                f"meas tran mrg2 trig v(xdut.cb) val={vh:g} td={tw:g} fall=1 targ v(xdut.kb) val={vh:g} td={tw:g} rise=1",
                f"meas tran mrg3 trig v(xdut.kb) val={vh:g} td={half:g} fall=1 targ v(xdut.cb) val={vh:g} td={half:g} rise=1",
-               f"meas tran mrg4 trig v(xdut.ca) val={vh:g} td={half:g} fall=1 targ v(xdut.ka) val={vh:g} td={half:g} rise=1"]
+               f"meas tran mrg4 trig v(xdut.ca) val={vh:g} td={half:g} fall=1 targ v(xdut.ka) val={vh:g} td={half:g} rise=1",
+               # waveforms for the datasheet's plots (written beside the deck)
+               "set wr_singlescale", "set wr_vecnames",
+               "wrdata wave.txt v(VOUT) v(VDD) v(xdut.ca) v(xdut.cb) v(xdut.a) v(xdut.b)"]
         ms = {"vout": "vavg", "vmax": "vmax", "vmin": "vmin", "idd": "-idd", "tcross": "tcross",
               "gap1": "gap1", "gap2": "gap2", "mrg1": "mrg1", "mrg2": "mrg2", "mrg3": "mrg3", "mrg4": "mrg4"}
         return ng.Deck(_common(case, netlist, f"{d.i_load:g}"), "\n".join(ctl), ms)

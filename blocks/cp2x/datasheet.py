@@ -1,6 +1,7 @@
-"""docs/cp2x/datasheet.md from the bench records: pins, sizes, the spec table with worst cases, every point.
+"""docs/cp2x/datasheet.md from the bench records: pins, sizes, the spec table with worst cases (schematic and
+post-layout columns), the layout's sign-off, every point, and plots (docs/cp2x/*.png).
 
-    .venv/bin/python -m blocks.cp2x.datasheet                 # from build/cp2x/bench_full.json
+    .venv/bin/python -m blocks.cp2x.datasheet                 # from build/cp2x/bench_full.json (+ post/, layout.json)
     .venv/bin/python -m blocks.cp2x.datasheet --records build/cp2x/bench_short.json
 
 Generated; never edit the output.
@@ -38,17 +39,97 @@ def _v(v, unit):
     return check._fmt(v, unit)
 
 
-def render(data: dict) -> str:
+def _extra(lay: dict | None) -> dict:
+    if lay:
+        return {"area": lay["area_mm2"], "area_where": f"layout bounding box {lay['size_um'][0]:.1f} x "
+                                                       f"{lay['size_um'][1]:.1f} µm"}
+    return {"area": check.area_estimate(DESIGN)}
+
+
+def plot_corners(derived: list[dict], out: Path, post: list[dict] | None = None) -> Path:
+    """Four panels over every 20 MHz point: VOUT at 100 µA, ripple, efficiency, no-load supply current,
+    with the spec limits; post-layout points (when given) as black crosses."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    d = DESIGN
+    table = {r.id: r.effective for r in check.load_spec().rows}
+    panels = [("startup_100u", "vout", 1.0, "VOUT at 100 µA (V)", "vout_100u"),
+              ("startup_100u", "ripple", 1e3, "ripple (mV)", "ripple"),
+              ("startup_100u", "efficiency", 1.0, "efficiency (%)", "efficiency"),
+              ("noload", "idd", 1e6, "IDD at no load (µA)", "idd_noload")]
+    pts = sorted({(r["corner"], r["temp"], r["vdd"]) for r in derived if abs(r["f"] - d.f_clk) < 1})
+    pts.sort(key=lambda p: (p[0] != "tt", p))
+    idx = {p: i for i, p in enumerate(pts)}
+    colours = {-40.0: "tab:blue", 27.0: "tab:green", 125.0: "tab:red"}
+    fig, axes = plt.subplots(4, 1, figsize=(10, 11), sharex=True)
+    for ax, (bench, qty, scale, label, row) in zip(axes, panels):
+        for r in derived:
+            if r["bench"] == bench and abs(r["f"] - d.f_clk) < 1 and (r["corner"], r["temp"], r["vdd"]) in idx:
+                ax.plot(idx[(r["corner"], r["temp"], r["vdd"])], r[qty] * scale, "o", color=colours.get(r["temp"], "k"),
+                        ms=5)
+        for r in post or []:
+            if r["bench"] == bench and abs(r["f"] - d.f_clk) < 1 and (r["corner"], r["temp"], r["vdd"]) in idx:
+                ax.plot(idx[(r["corner"], r["temp"], r["vdd"])], r[qty] * scale, "kx", ms=8, mew=2)
+        lim = table[row]
+        for k in ("min", "max"):
+            if lim[k] is not None:
+                ax.axhline(lim[k] * (scale if row not in ("efficiency",) else 1), color="grey", ls="--", lw=1)
+        ax.set_ylabel(label)
+        ax.grid(alpha=0.3)
+    axes[-1].set_xticks(range(len(pts)))
+    axes[-1].set_xticklabels([f"{c} {t:g}°C {v:g}V" for c, t, v in pts], rotation=90, fontsize=7)
+    axes[0].set_title("joltkit_cp2x over corners (20 MHz): dots schematic (blue −40 °C, green 27 °C, red 125 °C), "
+                      "crosses post-layout; dashed: spec limits", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out, dpi=90)
+    plt.close(fig)
+    return out
+
+
+def plot_wave(wave_file: Path, out: Path, title: str) -> Path | None:
+    """Start-up and steady state of the typical point from the startup_100u deck's wave.txt."""
+    if not Path(wave_file).is_file():
+        return None
+    import numpy as np
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    head = Path(wave_file).read_text().splitlines()[0].split()
+    data = np.loadtxt(wave_file, skiprows=1)
+    col = {n.lower(): i for i, n in enumerate(head)}
+    t = data[:, 0] * 1e9
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(10, 6.5))
+    for n in ("v(vout)", "v(vdd)"):
+        a1.plot(t, data[:, col[n]], label=n)
+    a1.set_xlabel("time (ns)"); a1.set_ylabel("V"); a1.legend(); a1.grid(alpha=0.3); a1.set_title(title, fontsize=9)
+    sel = t > t[-1] - 150
+    for n in ("v(xdut.a)", "v(xdut.b)", "v(xdut.ca)", "v(xdut.cb)"):
+        a2.plot(t[sel], data[sel, col[n]], label=n)
+    a2.set_xlabel("time (ns)"); a2.set_ylabel("V"); a2.legend(fontsize=8, ncol=4); a2.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out, dpi=90)
+    plt.close(fig)
+    return out
+
+
+def render(data: dict, post: dict | None = None, lay: dict | None = None, plots: dict | None = None) -> str:
     d = DESIGN
     derived = [check.derive(r, d) for r in data["records"]]
-    rows = check.evaluate(check.load_spec(), derived, d, extra={"area": check.area_estimate(d)})
+    rows = check.evaluate(check.load_spec(), derived, d, extra=_extra(lay))
+    post_rows = {}
+    if post:
+        post_rows = {r["id"]: r for r in check.evaluate(check.load_spec(), [check.derive(r, d) for r in post["records"]],
+                                                        d, extra=_extra(lay))}
     spec_rows = []
     for r in rows:
         lim = r["limit"]
         lt = " … ".join(_v(lim[k], r["unit"]) if lim[k] is not None else "" for k in ("min", "max"))
+        q = post_rows.get(r["id"])
+        pl = "—" if q is None else f"{_v(q['worst'], r['unit'])} {'pass' if q['pass'] else '**FAIL**'} ({q['where']})"
         spec_rows.append([r["id"], r["parameter"], r["brief"] if not r["brief"].startswith("(added)") else "(added)",
                           lt, _v(r["worst"], r["unit"]), _v(r["margin"], r["unit"]),
-                          "pass" if r["pass"] else "**FAIL**", r["where"]])
+                          "pass" if r["pass"] else "**FAIL**", r["where"], pl])
     by_point = defaultdict(dict)
     for rec in derived:
         if abs(rec["f"] - d.f_clk) > 1:
@@ -71,12 +152,32 @@ def render(data: dict) -> str:
                  " ".join(f"{k}={x.props[k]}" for k in ("W", "L", "nf", "MF") if k in x.props)] for x in devs]
     short = "\n".join(f"- {c} {t:g} °C {v:g} V — {why}" for c, t, v, why in benches.SHORT)
     ok = all(r["pass"] for r in rows)
+    ok_post = bool(post_rows) and all(r["pass"] for r in post_rows.values())
+    lay_lines = ["No layout record (build/cp2x/layout.json) was found when this page was generated."]
+    if lay:
+        lay_lines = [
+            f"- `build/cp2x/joltkit_cp2x.gds`, top cell `joltkit_cp2x`, {lay['size_um'][0]:.1f} × {lay['size_um'][1]:.1f} µm "
+            f"= {lay['area_mm2']:.4f} mm², drawn by `blocks/cp2x/layout.py` from mim_array, mos_in_ring and "
+            f"{len(lay['hd_instances'])} sky130_fd_sc_hd cells instanced from the kit's GDS (plus the kit's fill and tap cells).",
+            f"- KLayout full deck (feol, beol, offgrid, floating_met): **{lay['klayout_drc']}**; "
+            f"Magic drc(full): **{lay['magic_drc']}**.",
+            f"- netgen LVS against the xschem export plus the kit's own hd subcircuits: **{lay['lvs']}** "
+            f"(unique match {lay['lvs_match_unique']}, property errors {lay['lvs_property_errors']}, pin mismatch "
+            f"{lay['lvs_pin_mismatch']}; devices {lay['lvs_devices'][0]}/{lay['lvs_devices'][1]}, nets "
+            f"{lay['lvs_nets'][0]}/{lay['lvs_nets'][1]}).",
+            f"- Magic R+C extraction: `build/cp2x/joltkit_cp2x_pex.spice`, {lay['pex_resistors']} R, "
+            f"{lay['pex_capacitors']} C.",
+        ]
+    post_text = ("The post-layout column is the short form run on the extracted netlist "
+                 f"({len(post['records'])} decks, {post.get('seconds', 0):.0f} s): "
+                 f"{'every row passes' if ok_post else 'SOME ROWS FAIL'}." if post else
+                 "No post-layout records (build/cp2x/post/bench_short.json) were found.")
+    plot_lines = [f"![{k}]({Path(v).name})" for k, v in (plots or {}).items() if v]
     return "\n".join([
         "# joltkit_cp2x datasheet (generated)",
         "",
         f"Generated by `.venv/bin/python -m blocks.cp2x.datasheet` from `{Path(data.get('netlist', '')).name}` benches "
-        f"({data['form']} form, {len(data['records'])} decks, {data.get('seconds', 0):.0f} s). **Do not edit.** "
-        f"Schematic level: the extracted (post-layout) columns come with the layout milestone.",
+        f"({data['form']} form, {len(data['records'])} decks, {data.get('seconds', 0):.0f} s). **Do not edit.**",
         "",
         "Cross-coupled 2× charge pump: 1.8 V in, about 3.3 V out at 100 µA, four-phase clock of sky130_fd_sc_hd "
         "cells from the CLK pin (design and reasons: [README.md](README.md); numbers behind the sizes: "
@@ -86,9 +187,21 @@ def render(data: dict) -> str:
         "",
         _table(["pin", "direction", "description"], [[p, dr, PIN_TEXT[p]] for p, dr in circuit.PINS]),
         "",
-        f"## Specification ({'every row passes' if ok else 'SOME ROWS FAIL'})",
+        f"## Specification (schematic: {'every row passes' if ok else 'SOME ROWS FAIL'}; post-layout: "
+        f"{'every row passes' if ok_post else ('not run' if not post else 'SOME ROWS FAIL')})",
         "",
-        _table(["row", "parameter", "brief", "limit", "worst", "margin", "pass", "where"], spec_rows),
+        post_text,
+        "",
+        _table(["row", "parameter", "brief", "limit", "worst (schematic)", "margin", "pass", "where",
+                "post-layout worst, verdict (where)"], spec_rows),
+        "",
+        "## Layout and sign-off",
+        "",
+        *lay_lines,
+        "",
+        "## Plots",
+        "",
+        *plot_lines,
         "",
         "## Every point (20 MHz)",
         "",
@@ -114,11 +227,27 @@ def render(data: dict) -> str:
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m blocks.cp2x.datasheet", description=__doc__.splitlines()[0])
     ap.add_argument("--records", type=Path, default=circuit.build_dir() / "bench_full.json")
+    ap.add_argument("--post", type=Path, default=circuit.build_dir() / "post" / "bench_short.json")
+    ap.add_argument("--layout", type=Path, default=circuit.build_dir() / "layout.json")
+    ap.add_argument("--wave", type=Path, default=None, help="wave.txt of a typical startup_100u deck")
     ap.add_argument("--out", type=Path, default=OUT)
     args = ap.parse_args(argv)
     data = json.loads(args.records.read_text())
+    post = json.loads(args.post.read_text()) if args.post.is_file() else None
+    lay = json.loads(args.layout.read_text()) if args.layout.is_file() else None
     args.out.parent.mkdir(parents=True, exist_ok=True)
-    args.out.write_text(render(data), encoding="utf-8")
+    d = DESIGN
+    derived = [check.derive(r, d) for r in data["records"]]
+    post_derived = [check.derive(r, d) for r in post["records"]] if post else None
+    plots = {"corners": plot_corners(derived, args.out.parent / "cp2x_corners.png", post_derived)}
+    wave = args.wave or next((Path(r["deck"]).parent / "wave.txt" for r in data["records"]
+                              if r["bench"] == "startup_100u" and r["corner"] == "tt" and r["temp"] == 27.0
+                              and abs(r["f"] - d.f_clk) < 1 and r["vdd"] == d.vdd), None)
+    if wave is not None:
+        plots["startup"] = plot_wave(wave, args.out.parent / "cp2x_startup.png",
+                                     "typical point (tt, 27 °C, 1.8 V, 20 MHz, 100 µA), schematic: start-up, then "
+                                     "the last 150 ns (pump nodes A/B, plates CA/CB)")
+    args.out.write_text(render(data, post, lay, plots), encoding="utf-8")
     print(args.out)
     return 0
 

@@ -1,10 +1,14 @@
 # joltkit_cp2x — cross-coupled 2× charge pump (issue 7)
 
-1.8 V in, about 3.3 V out at 100 µA, output ripple ≤ 50 mV, all on chip. Schematic level so far (this
-milestone: spec, hand analysis, schematic, benches); the layout, LVS and PEX come next.
+1.8 V in, about 3.3 V out at 100 µA, output ripple ≤ 50 mV, all on chip. Spec, hand analysis, schematic,
+benches over the LDO's corner set, layout from the primitives and the kit's hd cells, DRC (KLayout 0,
+Magic 0), LVS (unique match, hd cells compared with the kit's own netlists) and Magic R+C extraction are
+done. **Every row passes at schematic level (full form, 95 decks); post-layout, on the extracted netlist,
+several rows fail** (efficiency, non-overlap, no-load current, shoot-through, and at the low corner VOUT and
+ripple): see "Post-layout" below.
 
-- [datasheet.md](datasheet.md) — generated from the benches: every spec row with its worst case and where,
-  every corner point, the devices.
+- [datasheet.md](datasheet.md) — generated from the benches: every spec row with its worst case and where
+  (schematic and post-layout columns), the layout's sign-off, every corner point, plots, the devices.
 - [hand_analysis.md](hand_analysis.md) — generated: device data from short ngspice runs, the sizing, every
   number the spec rows point to.
 - `blocks/cp2x/spec.yaml` — the specification as data (the brief's three rows verbatim, eleven added rows
@@ -68,13 +72,16 @@ planted fault) puts about 2 pC per cycle through the switches at no load (tt), a
 ## Commands
 
 ```sh
-.venv/bin/python -m blocks.cp2x                   # export build/cp2x/joltkit_cp2x.spice, short form -> build/cp2x/spec.json
-.venv/bin/python -m blocks.cp2x --full            # the same with the full corner set (about 16 min on 2 cores)
+.venv/bin/python -m blocks.cp2x --jobs 2          # make cp2x: netlist, layout + DRC/LVS/PEX, short form on the schematic
+                                                  # and on the PEX netlist -> build/cp2x/{joltkit_cp2x.spice,.gds,_pex.spice,spec.json}
+.venv/bin/python -m blocks.cp2x --full            # the schematic benches over the full corner set (9 min with 5 jobs)
+.venv/bin/python -m blocks.cp2x.layout --signoff  # layout only: GDS, both DRCs, LVS, PEX -> build/cp2x/layout.json
 .venv/bin/python -m blocks.cp2x.circuit --write-sch   # rewrite blocks/cp2x/joltkit_cp2x.sch from design.py
 .venv/bin/python -m blocks.cp2x.hand --jobs 2     # docs/cp2x/hand_analysis.md (about 5 min cold, cached after)
 .venv/bin/python -m blocks.cp2x.benches --form short|full [--fault no_nonoverlap|fly_tenth]
 .venv/bin/python -m blocks.cp2x.check build/cp2x/bench_full.json   # re-check saved records
-.venv/bin/python -m blocks.cp2x.datasheet         # docs/cp2x/datasheet.md from build/cp2x/bench_full.json
+.venv/bin/python -m blocks.cp2x.datasheet         # docs/cp2x/datasheet.md (+ PNGs) from build/cp2x/bench_full.json,
+                                                  # post/bench_short.json and layout.json
 .venv/bin/python -m joltkit.spec.table blocks/cp2x/spec.yaml --report docs/cp2x/hand_analysis.md
 .venv/bin/python -m pytest -q tests/unit/test_cp2x_*.py tests/integration/test_cp2x_*.py
 ```
@@ -99,6 +106,52 @@ cycle), `load_step` (10 → 100 µA: Rout, settling). Full form: tt ss ff sf fs 
 (lowest VOUT, highest Rout, slowest start-up) and fs −40 °C 1.89 V (highest VOUT, largest ripple); both
 forms add 18 MHz on the low extreme and 22 MHz on the high one.
 
+## Layout
+
+`blocks/cp2x/layout.py` draws the whole block (275.8 × 198.0 µm = 0.0546 mm², [picture](cp2x_layout.png)):
+
+- top tier: C1/C2 as one mim_array (6 + 6 units of 30 µm, common centroid, no dummies) and CO (16 units),
+  pins at their bottom edge; bottom tier: CG1/CG2 (mirrored, pins up), the six 5 V switches each in its
+  mos_in_ring (p rings on VSS, n rings of MP1/MP2 on VOUT) and one row of sky130_fd_sc_hd cells;
+- a channel between the tiers with one horizontal met3 track per net (VDD VSS VOUT A B CA CB 1.5 µm, the
+  others 0.37 µm); every pin reaches its track with a vertical met2 stub and via2 cuts, each stub at its
+  own x (checked while drawing);
+- the hd cells are read from `$PDK_ROOT/.../sky130_fd_sc_hd.gds` at build time and placed under their kit
+  names (Magic extracts them as subcircuits, netgen compares them with the kit's `.subckt`s, which
+  `reference_netlist` copies from the kit's SPICE into build/ in front of the xschem export); the row has
+  kit `tapvpwrvgnd_1` cells at most 10 µm apart and kit `fill_1` cells where a cell is pushed right so
+  its pins' stubs keep the 0.46 µm pitch; a pin's pad is an mcon + via on its li1 shape, clear of the rails;
+- MA1/MA2 are drawn as 2 fingers of 1 µm (W = 2 µm as in the schematic's single finger; LVS matches the
+  total width without property errors) so that their gate pad clears the drain bar;
+- the primitives are copied flat without their labels; internal nets get plain labels on their tracks
+  (named nodes in LVS reports and in the PEX netlist: the benches probe `xdut.ca` etc. there too).
+
+## Post-layout
+
+The short form on `joltkit_cp2x_pex.spice` (Magic R+C, flattened) fails rows the schematic passes (numbers
+in the datasheet). At tt, 27 °C, 1.8 V: VOUT 3.17 V (3.32 V schematic), efficiency 52.7 % (87.1 %),
+non-overlap 2.0 ns (0.64 ns, limit 1.5 ns). The cause is capacitance, not wiring resistance (tt, PEX
+netlist edited for the diagnosis only):
+
+| PEX netlist | VOUT | efficiency | non-overlap |
+|---|---|---|---|
+| as extracted | 3.172 V | 52.7 % | 2.03 ns |
+| every R set to 1 mΩ | 3.212 V | 53.6 % | 1.76 ns |
+| C from MiM plate nodes to VSS removed | 3.269 V | 72.9 % | 1.70 ns |
+| both | 3.300 V | 73.6 % | 1.58 ns |
+
+Magic (8.3.629, the kit's sky130A.tech) puts about 82 fF from **each** plate of every 30 × 30 µm MiM unit to
+the substrate (0.6 pF on A, 0.72 pF on CA per flying capacitor). A bare met3 plate of the unit's bottom-plate
+size extracts as 17.1 fF with the same flow — the figure the hand analysis uses (`c_bot_fly`, 102 fF per
+6 units) — and the top plate lies over its own bottom plate. So the extraction gives the bottom plate
+about 4.8× the met3 plate's capacitance and the top plate a substrate capacitance it should not have; it
+looks like the extraction problem reported for another kit's MiM layer (the cap layer on a metal plane,
+substrate parasitics under it given to the top plate). Not settled here; the sign-off column uses the
+extraction as it is. Even without those capacitors the efficiency (73.6 %) is under the 75 % row and the
+non-overlap over its 1.5 ns limit: the other parasitics (switch junctions, wiring, the plates' coupling)
+slow the plate edges that the non-overlap latch waits on. What would close it is a design step (stronger
+plate drivers or a shorter feedback delay, then the hand analysis again), not a layout change.
+
 ## Known limits of the schematic-level numbers
 
 - The LVS netlist carries no junction areas, and the MiM model has no bottom-plate parasitic; the hand
@@ -107,7 +160,5 @@ forms add 18 MHz on the low extreme and 22 MHz on the high one.
   The post-layout benches will carry them.
 - The no-load VOUT row's upper limit is 2·VDD at 1.89 V (3.78 V), which an unloaded doubler cannot
   exceed; its margin is therefore small (about 10 mV) by construction.
-- The area row uses the estimate from the primitives' own geometry (0.045 mm²) until the layout exists.
-- For the layout: MiM arrays without dummy rings (matching is not needed here): C1 C2 CO as counts
-  (6, 6, 16) of 30 µm units and CG1 CG2 as (2, 2) of 15 µm units; MP1/MP2 in an n ring tied to VOUT,
-  MN1/MN2/MA1/MA2 in p rings tied to VSS.
+- The area row takes the layout's bounding box when the layout has been built (`python -m blocks.cp2x`),
+  the primitives' estimate (0.045 mm²) otherwise.
