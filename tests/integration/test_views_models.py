@@ -52,6 +52,7 @@ def test_ldo_model_matches_transistor_level(ldo):
     rows = LDO.compare(ldo["tl"], ldo["model"])
     print(LDO.format_compare(rows))
     _check(rows, LDO_FIGURES + tuple(LDO.TOL))
+    assert any(not r["fitted"] for r in rows), "no prediction among the compared figures"
     # the transistor-level figures are real measurements of this circuit, not placeholders
     assert 1.5 < ldo["tl"]["vout_1u"] < 2.1 and ldo["tl"]["undershoot"] > 0
 
@@ -60,6 +61,7 @@ def test_cp2x_model_matches_transistor_level(cp2x):
     rows = CP.compare(cp2x["tl"], cp2x["model"])
     print(CP.format_compare(rows))
     _check(rows, CP_FIGURES + tuple(CP.TOL))
+    assert any(not r["fitted"] for r in rows), "no prediction among the compared figures"
     assert 2.5 < cp2x["tl"]["vout_100u"] < 3.7 and cp2x["tl"]["ripple"] > 0
 
 
