@@ -28,17 +28,15 @@ import json
 import math
 import re
 import sys
-import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass
 from pathlib import Path
 from typing import Callable, Sequence
 
 from blocks.cp2x import check, circuit
 from blocks.cp2x.design import DESIGN, FAULTS, Design
-from blocks.cp2x.extract import quiet_openmp
 from joltkit.pdk import sky130
+from joltkit.sim import jobs
 from joltkit.sim import ngspice as ng
 
 BENCHES = ("startup_100u", "noload", "load_step")
@@ -133,8 +131,8 @@ def switch_vectors(netlist: Path, d: Design = DESIGN) -> list[str]:
     """Drain-current vectors of the four switches MN1 MN2 MP1 MP2: by instance name in the schematic's
     netlist; in an extracted (flat) netlist, every 5 V finger as wide as a switch finger (the keepers
     MA1/MA2 are ten times narrower)."""
-    text = Path(netlist).read_text()
-    if re.search(r"^XMN1\s", text, re.M):
+    text = Path(netlist).read_text() if Path(netlist).is_file() else ""
+    if not text or re.search(r"^XMN1\s", text, re.M):  # (a deck written before its netlist: the schematic's)
         return [switch_vector(nm, kind) for nm, kind in circuit.SWITCHES.items()]
     w_min = min(d.wn / d.nfn, d.wp / d.nfp) * 0.99
     out = []
@@ -223,41 +221,24 @@ def run_cases(all_cases: Sequence[Case], netlist: Path, build: Path, d: Design =
               workers: int | None = None, progress: Callable[[str], None] | None = print) -> list[dict]:
     """Run every case in its own folder under `build`, in parallel; one record per case (case fields,
     raw measures, seconds), in order. A failed run raises after all have ended."""
-    quiet_openmp()
     build = Path(build)
     decks = []
     for c in all_cases:
         dk = deck(c, netlist, d)
         decks.append(ng.write_deck(build / c.folder, dk.body, c.corner, c.temp, None, dk.control, dk.measures,
                                    title=c.label))
-    lock, done, total, t_all = threading.Lock(), [0], len(all_cases), time.monotonic()
 
     def one(i: int) -> dict:
-        t0 = time.monotonic()
-        status = "failed"
-        try:
-            res = ng.run(decks[i], timeout=900, allow_failed=True)
-            status = "done" + (f" (failed measures: {', '.join(res.failed)})" if res.failed else "")
-            return {**asdict(all_cases[i]), "measures": res.values, "seconds": res.seconds,
-                    "deck": str(decks[i])}
-        finally:
-            with lock:
-                done[0] += 1
-                if progress:
-                    progress(f"[{done[0]}/{total}] {all_cases[i].label} {status} {time.monotonic() - t0:.1f} s "
-                             f"(elapsed {time.monotonic() - t_all:.0f} s)")
+        res = ng.run(decks[i], timeout=900, allow_failed=True)
+        return {**asdict(all_cases[i]), "measures": res.values, "seconds": res.seconds, "deck": str(decks[i]),
+                "failed": list(res.failed)}
 
-    with ThreadPoolExecutor(max_workers=workers or ng.default_workers()) as pool:
-        futures = [pool.submit(one, i) for i in range(total)]
-        records, err = [], None
-        for fut in futures:
-            e = fut.exception()
-            if e is None:
-                records.append(fut.result())
-            err = err or e
-    if err is not None:
-        raise err
-    return records
+    def label(i: int, rec: dict | None) -> str:
+        status = "failed" if rec is None else "done" + (
+            f" (failed measures: {', '.join(rec['failed'])})" if rec["failed"] else "")
+        return f"{all_cases[i].label} {status}"
+
+    return jobs.run_pool(list(range(len(all_cases))), one, workers, progress, label)
 
 
 def run_form(form: str, netlist: Path, out_dir: Path, d: Design = DESIGN, workers: int | None = None,

@@ -17,6 +17,7 @@ from pathlib import Path
 from blocks.cp2x import benches, check, circuit
 from blocks.cp2x.design import DESIGN
 from joltkit.sim.ngspice import si
+from joltkit.spec import markdown
 
 REPO = Path(__file__).resolve().parents[2]
 OUT = REPO / "docs" / "cp2x" / "datasheet.md"
@@ -29,10 +30,7 @@ PIN_TEXT = {
 }
 
 
-def _table(head, rows) -> str:
-    out = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
-    out += ["| " + " | ".join(str(c).replace("|", "\\|") for c in r) + " |" for r in rows]
-    return "\n".join(out)
+_table = markdown.table
 
 
 def _v(v, unit):

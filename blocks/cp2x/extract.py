@@ -8,13 +8,7 @@ Jobs are cached under build/cp2x/hand/<job>/result.json while their inputs are u
 """
 from __future__ import annotations
 
-import hashlib
-import json
-import os
 import re
-import threading
-import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable, Mapping, Sequence
@@ -23,6 +17,7 @@ from blocks.cp2x import circuit
 from blocks.cp2x.design import Design
 from joltkit import tools
 from joltkit.pdk import sky130
+from joltkit.sim import jobs
 from joltkit.sim import ngspice as ng
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -39,10 +34,9 @@ def build_root() -> Path:
 
 
 def quiet_openmp() -> None:
-    """ngspice runs its device loads on 2 OpenMP threads, which busy-wait by default: two parallel runs on
-    a 2-core machine then took 4.5 min instead of 21 s. Passive waiting removes that (set for the ngspice
-    processes started from here unless the caller chose a policy)."""
-    os.environ.setdefault("OMP_WAIT_POLICY", "PASSIVE")
+    """ngspice's OpenMP threads wait passively (joltkit.sim.jobs.quiet_openmp): two busy-waiting parallel
+    runs on a 2-core machine took 4.5 min instead of 21 s."""
+    jobs.quiet_openmp()
 
 
 # ----------------------------------------------------------------------------- jobs
@@ -56,9 +50,8 @@ class Job:
     temp: float = 27.0
 
     def key(self) -> str:
-        text = json.dumps([CACHE_VERSION, str(sky130.paths()["spice_lib"]), str(sky130.paths()["hd_spice"]),
-                           self.body, self.control, self.corner, self.temp])
-        return hashlib.sha256(text.encode()).hexdigest()
+        return jobs.digest(CACHE_VERSION, str(sky130.paths()["spice_lib"]), str(sky130.paths()["hd_spice"]),
+                           self.body, self.control, self.corner, self.temp)
 
 
 @dataclass
@@ -72,56 +65,27 @@ class JobResult:
 
 def run_job(job: Job, root: Path) -> JobResult:
     folder = root / job.name
-    cache = folder / "result.json"
-    key = job.key()
-    if cache.is_file():
-        try:
-            saved = json.loads(cache.read_text())
-            if saved.get("key") == key:
-                return JobResult(job.name, saved["values"], saved["seconds"], True, folder)
-        except (ValueError, KeyError):
-            pass
-    t0 = time.monotonic()
-    deck = ng.write_deck(folder, job.body, job.corner, job.temp, control=job.control,
-                         title=f"cp2x hand: {job.name}")
-    values = dict(ng.run(deck).values)
-    dt = time.monotonic() - t0
-    cache.write_text(json.dumps({"key": key, "values": values, "seconds": dt}, indent=1))
-    return JobResult(job.name, values, dt, False, folder)
+
+    def compute() -> dict:
+        deck = ng.write_deck(folder, job.body, job.corner, job.temp, control=job.control,
+                             title=f"cp2x hand: {job.name}")
+        return dict(ng.run(deck).values)
+
+    values, dt, hit = jobs.cached(folder, job.key(), compute)
+    return JobResult(job.name, values, dt, hit, folder)
 
 
-def run_jobs(jobs: Sequence[Job], root: Path | None = None, workers: int | None = None,
+def run_jobs(job_list: Sequence[Job], root: Path | None = None, workers: int | None = None,
              progress: Callable[[str], None] | None = print) -> dict[str, JobResult]:
-    """Run `jobs` in parallel (ngspice processes from a thread pool); results by name."""
-    quiet_openmp()
+    """Run `job_list` in parallel (ngspice processes from a thread pool); results by name."""
     root = Path(root or build_root())
     root.mkdir(parents=True, exist_ok=True)
-    names = [j.name for j in jobs]
+    names = [j.name for j in job_list]
     if len(set(names)) != len(names):
         raise ValueError("job names must be unique")
-    lock, done = threading.Lock(), [0]
-
-    def one(job: Job) -> JobResult:
-        r = run_job(job, root)
-        with lock:
-            done[0] += 1
-            if progress:
-                how = "cached" if r.cached else f"{r.seconds:.1f} s"
-                progress(f"[{done[0]}/{len(jobs)}] {job.name} {how}")
-        return r
-
-    with ThreadPoolExecutor(max_workers=workers or ng.default_workers()) as pool:
-        futures = [pool.submit(one, j) for j in jobs]
-        out, err = {}, None
-        for fut in futures:
-            e = fut.exception()
-            if e is None:
-                r = fut.result()
-                out[r.name] = r
-            err = err or e
-    if err is not None:
-        raise err
-    return out
+    res = jobs.run_pool(job_list, lambda j: run_job(j, root), workers, progress,
+                        label=lambda j, r: f"{j.name} " + ("failed" if r is None else "cached" if r.cached else "done"))
+    return {r.name: r for r in res}
 
 
 # ----------------------------------------------------------------------------- helpers (pure)

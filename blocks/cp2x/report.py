@@ -5,6 +5,7 @@ import math
 from dataclasses import fields
 
 from joltkit.sim.ngspice import si
+from joltkit.spec import markdown
 
 ASSUMPTIONS = {"c_wire_node", "c_wire_gate", "ring_margin", "finger_pitch", "spine_pitch",
                "route_factor"}
@@ -24,10 +25,7 @@ def _fmt(v: float, unit: str) -> str:
     return si(v, unit, 4)
 
 
-def table(head: list[str], rows: list[list[str]]) -> str:
-    out = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
-    out += ["| " + " | ".join(str(c).replace("|", "\\|") for c in r) + " |" for r in rows]
-    return "\n".join(out)
+table = markdown.table
 
 
 def quantities(book, keys: list[str]) -> str:

@@ -23,22 +23,38 @@ def test_short_form_passes(build: Path):
     assert len(records) == len(benches.cases("short"))
 
 
-def _fault_rows(build: Path, fault: str, bench: str, row_ids: list[str]) -> dict:
-    d = DESIGN.variant(**FAULTS[fault])
-    netlist = circuit.variant_netlist(d, fault)
-    recs = benches.run_cases([benches.Case(bench, "tt", 27.0, d.vdd, d.f_clk)], netlist,
-                             build / "faults" / fault, d)
+FAULT_DECKS = {"no_nonoverlap": ("noload", ["shoot_through"]),
+               "fly_tenth": ("startup_100u", ["ripple", "vout_100u"])}
+
+
+@pytest.fixture(scope="module")
+def fault_rows(tmp_path_factory) -> dict:
+    """Both planted faults' decks at the typical point, run side by side (one ngspice each); the rows each
+    fault should fail, evaluated by the checker."""
+    from concurrent.futures import ThreadPoolExecutor
+    root = tmp_path_factory.mktemp("cp2x_faults")
     table = check.load_spec()
-    return {i: check.evaluate_row(table.row(i), [check.derive(r, d) for r in recs]) for i in row_ids}
+
+    def one(fault: str) -> tuple[str, dict]:
+        d = DESIGN.variant(**FAULTS[fault])
+        bench, row_ids = FAULT_DECKS[fault]
+        netlist = circuit.variant_netlist(d, fault, root)
+        recs = benches.run_cases([benches.Case(bench, "tt", 27.0, d.vdd, d.f_clk)], netlist,
+                                 root / "faults" / fault, d, workers=1)
+        derived = [check.derive(r, d) for r in recs]
+        return fault, {i: check.evaluate_row(table.row(i), derived) for i in row_ids}
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return dict(pool.map(one, FAULT_DECKS))
 
 
-def test_planted_fault_no_nonoverlap_fails_shoot_through(build: Path):
-    rows = _fault_rows(build, "no_nonoverlap", "noload", ["shoot_through"])
+def test_planted_fault_no_nonoverlap_fails_shoot_through(fault_rows):
+    rows = fault_rows["no_nonoverlap"]
     assert not rows["shoot_through"]["pass"], rows
 
 
-def test_planted_fault_flying_cap_tenth_fails_ripple_or_vout(build: Path):
+def test_planted_fault_flying_cap_tenth_fails_ripple_or_vout(fault_rows):
     # one flying capacitor at a tenth: every other half period delivers little (at tt the ripple row fails
     # first, about 0.14 V; at the low corners VOUT falls under 2.97 V as well)
-    rows = _fault_rows(build, "fly_tenth", "startup_100u", ["ripple", "vout_100u"])
+    rows = fault_rows["fly_tenth"]
     assert not (rows["ripple"]["pass"] and rows["vout_100u"]["pass"]), rows
