@@ -17,6 +17,7 @@ from __future__ import annotations
 import argparse
 import json
 import math
+import os
 import re
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -96,7 +97,8 @@ def run(netlist: Path, root: Path, osdi: Path | None = None, light: bool = False
     (the bench may read the transistor-level netlist to choose what it probes).
     `light`: model-only decks without the kit MOS library (the fit's inner runs)."""
     root = Path(root)
-    B.quiet_openmp()
+    # ngspice's OpenMP threads wait passively: two busy-waiting parallel runs thrash a 2-core machine
+    os.environ.setdefault("OMP_WAIT_POLICY", "PASSIVE")
 
     def one(c: B.Case) -> dict:
         dk = B.deck(c, deck_netlist or netlist)

@@ -7,6 +7,7 @@
   the read-back record goes to build/<block>/views/lef_check.json.
 * Verilog-A model: blocks/<block>/model_fit.py (transistor-level runs, fit, comparison in the same
   benches) -> build/<block>/views/{transistor,model,compare}.json and the compiled .osdi there.
+* build/<block>/views/views.md: both in a short markdown section, for the block's datasheet to include.
 Exit 1 when a GDS is missing, a read-back fails or a model figure is outside its tolerance.
 """
 from __future__ import annotations
@@ -60,6 +61,44 @@ def model_view(block: str, jobs: int | None) -> bool:
     return M.main(args) == 0
 
 
+def _fmt(v: float, figure: str) -> str:
+    from joltkit.sim.ngspice import si
+    if figure.startswith("psrr"):
+        return f"{v:.2f} dB"
+    return si(v, "A" if figure.startswith(("iq", "idd")) else "V", 4)
+
+
+def summary_md(block: str) -> Path | None:
+    """build/<block>/views/views.md: the LEF's size, pins and read-back, and the model-against-transistor
+    table, for a datasheet to include (written from lef_check.json and compare.json; None if neither)."""
+    folder = tools.build_dir() / block / "views"
+    lines = [f"## Views of {BLOCKS[block]['top']}", ""]
+    lc, cmp_ = folder / "lef_check.json", folder / "compare.json"
+    if not lc.is_file() and not cmp_.is_file():
+        return None
+    if lc.is_file():
+        d = json.loads(lc.read_text())
+        checks = ", ".join(f"{c['reader']} {'pins match' if c['ok'] else 'FAILED'}" for c in d["checks"])
+        pins = sorted(d["checks"][0]["pins"]) if d["checks"] else []
+        lines += [f"LEF `{Path(d['lef']).name}`: {d['size_um'][0]:g} × {d['size_um'][1]:g} µm, pins "
+                  f"{', '.join(pins)}, obstructions on {', '.join(d['obs_layers'])}; read back: {checks}.", ""]
+    if cmp_.is_file():
+        d = json.loads(cmp_.read_text())
+        lines += [f"Verilog-A model `blocks/{block}/{BLOCKS[block]['top']}.va` (OSDI via openvaf) against the "
+                  "transistor level in the same benches (tt, 27 °C):", "",
+                  "| figure | transistor | model | difference | tolerance | within | |",
+                  "|---|---|---|---|---|---|---|"]
+        for r in d["rows"]:
+            f = r["figure"]
+            lines.append(f"| {f} | {_fmt(r['transistor'], f)} | {_fmt(r['model'], f)} | {_fmt(r['diff'], f)} | "
+                         f"{_fmt(r['tol'], f)} | {'yes' if r['ok'] else 'NO'} | "
+                         f"{'fit target' if r.get('fitted') else 'prediction'} |")
+        lines.append("")
+    out = folder / "views.md"
+    out.write_text("\n".join(lines))
+    return out
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m joltkit.views", description=__doc__.splitlines()[0])
     ap.add_argument("--blocks", default=",".join(BLOCKS))
@@ -77,6 +116,9 @@ def main(argv=None) -> int:
             ok &= lef_view(b)
         if "models" not in a.skip:
             ok &= model_view(b, a.jobs)
+        md = summary_md(b)
+        if md:
+            print(f"{b}: {md}")
     print(f"views {'done' if ok else 'FAILED'} in {time.monotonic() - t0:.0f} s")
     return 0 if ok else 1
 
