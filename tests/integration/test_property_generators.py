@@ -9,39 +9,41 @@ import re
 from pathlib import Path
 
 import pytest
-from hypothesis import HealthCheck, given, settings
+from hypothesis import HealthCheck, Phase, given, settings
 from hypothesis import strategies as st
 
 from joltkit.primitives import BUILDERS
-from joltkit.verify.signoff import signoff_cell
+from joltkit.verify.campaign import run_checks
 
 pytestmark = pytest.mark.tools
 
 GRID = 0.005
+DEV_GRID = 0.01  # Magic draws device sizes on 10 nm: see test_known_finding_device_size_5nm
 
 
-def on_grid(lo: float, hi: float) -> st.SearchStrategy[float]:
-    return st.integers(int(round(lo / GRID)), int(round(hi / GRID))).map(lambda k: round(k * GRID, 3))
+def on_grid(lo: float, hi: float, grid: float = GRID) -> st.SearchStrategy[float]:
+    return st.integers(int(round(lo / grid)), int(round(hi / grid))).map(lambda k: round(k * grid, 3))
 
 
 mos = st.sampled_from(["nfet", "pfet"])
 VALID = {
-    "guard_ring": st.fixed_dictionaries({"kind": st.sampled_from(["p", "n"]), "width": on_grid(0.55, 8.0),
-                                         "height": on_grid(0.51, 8.0)}),
-    "mos_in_ring": st.fixed_dictionaries({"mos": mos, "w": on_grid(0.8, 6.0), "l": on_grid(0.5, 2.0),
+    # 0.51 um (the documented minimum) .. about 0.8 um is not DRC-clean: test_known_finding_small_ring
+    "guard_ring": st.fixed_dictionaries({"kind": st.sampled_from(["p", "n"]), "width": on_grid(0.8, 8.0),
+                                         "height": on_grid(0.8, 8.0)}),
+    "mos_in_ring": st.fixed_dictionaries({"mos": mos, "w": on_grid(0.8, 6.0, DEV_GRID), "l": on_grid(0.5, 2.0, DEV_GRID),
                                           "nf": st.integers(1, 4)}),
-    "current_mirror": st.fixed_dictionaries({"mos": mos, "w": on_grid(1.5, 4.0), "l": on_grid(0.5, 2.0),
+    "current_mirror": st.fixed_dictionaries({"mos": mos, "w": on_grid(1.5, 4.0, DEV_GRID), "l": on_grid(0.5, 2.0, DEV_GRID),
                                              "ratios": st.lists(st.integers(1, 3), min_size=2, max_size=3).map(tuple),
                                              "units": st.integers(1, 2), "rows": st.integers(1, 2),
                                              "n_dummy": st.integers(0, 1)}),
-    "diff_pair": st.fixed_dictionaries({"mos": mos, "w": on_grid(1.5, 4.0), "l": on_grid(0.5, 2.0),
+    "diff_pair": st.fixed_dictionaries({"mos": mos, "w": on_grid(1.5, 4.0, DEV_GRID), "l": on_grid(0.5, 2.0, DEV_GRID),
                                         "units": st.integers(1, 4), "rows": st.integers(1, 2),
                                         "n_dummy": st.integers(0, 1)}),
     "pnp_array": st.fixed_dictionaries({"nx": st.just(3), "ny": st.sampled_from([3, 5]), "dummies": st.booleans()}),
-    "res_array": st.fixed_dictionaries({"width": st.sampled_from([0.35, 0.69, 1.41]), "length": on_grid(1.0, 12.0),
+    "res_array": st.fixed_dictionaries({"width": st.sampled_from([0.35, 0.69, 1.41]), "length": on_grid(1.0, 12.0, DEV_GRID),
                                         "series": st.lists(st.integers(1, 4), min_size=1, max_size=2),
                                         "parallel": st.integers(1, 2), "dummies": st.integers(0, 1)}),
-    "mim_array": st.fixed_dictionaries({"w": on_grid(2.0, 6.0), "l": on_grid(2.0, 6.0),
+    "mim_array": st.fixed_dictionaries({"w": on_grid(2.0, 6.0, DEV_GRID), "l": on_grid(2.0, 6.0, DEV_GRID),
                                         "counts": st.lists(st.integers(1, 4), min_size=1, max_size=2),
                                         "dummies": st.booleans()}),
 }
@@ -64,7 +66,7 @@ def _half_written(build: Path) -> list[Path]:
 def test_valid_values_give_a_clean_cell(name, tmp_path):
     out = tmp_path / "cells"
 
-    @settings(max_examples=2, deadline=None, derandomize=True, database=None,
+    @settings(max_examples=2, deadline=None, derandomize=True, database=None, phases=[Phase.generate],
               suppress_health_check=[HealthCheck.too_slow, HealthCheck.function_scoped_fixture])
     @given(VALID[name])
     def check(kwargs):
@@ -73,12 +75,11 @@ def test_valid_values_give_a_clean_cell(name, tmp_path):
         except ValueError as err:  # a combination the generator refuses: it must say which parameter
             assert any(re.search(rf"\b{p}s?\b|\b{p[:-1]}\b", str(err)) for p in kwargs), (kwargs, str(err))
             return
-        rec = signoff_cell(prim, out)
-        assert rec["klayout_drc"] == 0, (kwargs, rec["klayout_drc_rules"])
-        assert rec["magic_drc"] == 0, (kwargs, rec["magic_drc_rules"])
-        assert rec["lvs"] == "match", (kwargs, rec["lvs_report"])
-        assert rec["guard_rings"] == "ok", (kwargs, rec["guard_rings"])
-        assert rec["clean"]
+        # both DRC engines, LVS, device units, MOS / bipolar / tap ring checks (the campaign's checks)
+        res = run_checks(prim, out / prim.name)
+        assert {"klayout_drc", "magic_drc", "lvs", "units", "mos_rings", "bjt_ring", "tap_rings"} <= set(res)
+        failed = {k: v["detail"] for k, v in res.items() if v["failed"]}
+        assert not failed, (kwargs, failed)
         assert not _half_written(out), _half_written(out)
 
     check()
@@ -89,3 +90,33 @@ def tools_build() -> Path:
     from joltkit.tools import build_dir
 
     return build_dir()
+
+
+@pytest.mark.xfail(strict=True, reason="finding: guard_ring accepts 0.51 <= width/height < ~0.8 um, whose "
+                   "implant ring breaks psdm.1 / nsdm.1 in KLayout (Magic passes it)")
+@pytest.mark.parametrize("kind", ["p", "n"])
+def test_known_finding_small_ring(kind, tmp_path):
+    from joltkit.primitives import guard_ring
+    from joltkit.verify.drc_klayout import run_klayout_drc
+
+    prim = guard_ring(kind, 0.6, 0.6)
+    gds, _ = prim.write(tmp_path)
+    assert run_klayout_drc(gds, prim.name, tmp_path).clean
+
+
+@pytest.mark.xfail(strict=True, reason="finding: Magic's generators draw device sizes on a 10 nm grid; a 5 nm "
+                   "value (accepted by validate_params) is drawn 5 nm larger than the reference says, and netgen "
+                   "passes it within its tolerance")
+@pytest.mark.parametrize("builder, kwargs", [
+    ("mos_in_ring", dict(mos="nfet", w=2.005, l=1.0, nf=1)),
+    ("res_array", dict(width=0.35, length=5.005, series=[2, 2])),
+    ("mim_array", dict(w=3.005, l=3.0, counts=[1, 2])),
+])
+def test_known_finding_device_size_5nm(builder, kwargs, tmp_path):
+    from joltkit.verify.finger_check import check_fingers
+    from joltkit.verify.magic import extract
+
+    prim = BUILDERS[builder](**kwargs)
+    gds, spice = prim.write(tmp_path)
+    lay = extract(gds, prim.name, tmp_path / "ext")
+    assert check_fingers(lay, spice, prim.name).clean
