@@ -303,14 +303,20 @@ def _mutant(plan: Plan, out: str) -> dict:
 def harmless_reason(rec: dict) -> str | None:
     """Why an uncaught mutant cannot change the circuit, from computed facts; None if there is no such reason.
 
-    A deleted cut is harmless when the conductor net count is unchanged (the connection survives) and at
-    least one other cut of the same layer still joins the same two conductor shapes."""
+    A deleted cut is harmless when (a) the conductor net count is unchanged and other cuts of the same layer
+    still join the same two conductor shapes (a redundant cut), or (b) every device terminal piece (gate and
+    resistor-head poly, source/drain/tap diffusion, MiM plates) and every pin label stays in the same net as
+    before: the cut only cut off a stub that carries no terminal (mutate.terminal_partition)."""
     if rec["kind"] == "via_delete":
         n0, n1 = rec["net_count"]
-        k = rec["facts"].get("redundant_neighbours", 0)
+        f = rec["facts"]
+        k = f.get("redundant_neighbours", 0)
         if n0 == n1 and k > 0:
-            return f"redundant cut: {k} other {rec['facts']['cut']} still join the same two shapes; " \
+            return f"redundant cut: {k} other {f['cut']} still join the same two shapes; " \
                    f"conductor nets {n0} before and after"
+        if f.get("terminal_nets_unchanged"):
+            return f"dangling stub: conductor nets {n0} -> {n1}, but all {f['terminals']} device terminals " \
+                   f"and pin labels stay on the nets they were on"
     return None
 
 

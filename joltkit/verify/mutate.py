@@ -140,7 +140,7 @@ def net_count(cell: db.Cell) -> int:
 
 
 def _netlister(cell: db.Cell) -> tuple[db.LayoutToNetlist, dict[str, db.Region]]:
-    """Conductor connectivity of connected conductor nets of a flat cell: poly (resistor bodies cut out), source/drain and tap
+    """Conductor connectivity of a flat cell: poly (resistor bodies cut out), source/drain and tap
     diffusion (diff minus gates), li1, met1-met4, the MiM top plate, joined by licon/mcon/via/via2/via3.
     Wells and the substrate are left out, so two taps joined only through a well count as two nets (a
     conservative count: it never hides an open)."""
@@ -187,6 +187,33 @@ def _netlister(cell: db.Cell) -> tuple[db.LayoutToNetlist, dict[str, db.Region]]
     l2n.connect(via3_on, layers["met4"])
     l2n.extract_netlist()
     return l2n, layers
+
+
+def _anchors(cell: db.Cell) -> list[tuple[str, db.Point]]:
+    """Points that stand for what a circuit connects to: each poly piece (gates, resistor heads), each
+    source/drain/tap piece, each MiM top plate and the met3 under it (bottom plate), each label."""
+    ly = cell.layout()
+    poly_c = _reg(cell, "poly") - _raw_region(cell, POLY_RES_MARK)
+    sd = (_reg(cell, "diff") + _reg(cell, "tap")) - _reg(cell, "poly")
+    capm = _reg(cell, "capm")
+    out: list[tuple[str, db.Point]] = []
+    for name, r in (("poly", poly_c), ("sd", sd), ("capm", capm), ("met3", conductor(cell, "met3") & capm)):
+        out += [(name, _inner_point(p)[0]) for p in r.merged().each()]
+    for m in METALS + ("met4",):
+        li = ly.find_layer(*sky130.layer(f"{m}_label"))
+        if li is not None:
+            out += [(m, s.text.trans.disp.to_p()) for s in cell.shapes(li).each() if s.is_text()]
+    return out
+
+
+def terminal_partition(cell: db.Cell, anchors: list[tuple[str, db.Point]]) -> frozenset:
+    """How the anchors (see _anchors) fall into conductor nets: a set of sets of anchor indices."""
+    l2n, layers = _netlister(cell)
+    groups: dict[object, set[int]] = {}
+    for i, (layer, pt) in enumerate(anchors):
+        net = l2n.probe_net(layers[layer], pt)
+        groups.setdefault(net.cluster_id if net is not None else ("none", i), set()).add(i)
+    return frozenset(frozenset(g) for g in groups.values())
 
 
 def _shuffled(rng: random.Random, items) -> list:
@@ -342,11 +369,15 @@ def delete_cut(cell: db.Cell, rng: random.Random) -> Mutation:
     above = {"licon": "li1", "mcon": "met1", "via": "met2", "via2": "met3", "via3": "met4"}[cut]
     below_name, others = _cut_neighbours(cell, cut, box)
     n0 = net_count(cell)
+    anchors = _anchors(cell)
+    part0 = terminal_partition(cell, anchors)
     cell.shapes(_li(cell, cut)).erase(victim)
     n1 = net_count(cell)
+    same = terminal_partition(cell, anchors) == part0
     return Mutation("via_delete", f"{cut} {variant}", f"{cut} at {box.to_dtype(sky130.DBU_UM)} deleted "
                     f"({below_name} to {above}); {others} other {cut} join the same two shapes", (n0, n1),
-                    facts={"cut": cut, "redundant_neighbours": others})
+                    facts={"cut": cut, "redundant_neighbours": others, "terminals": len(anchors),
+                           "terminal_nets_unchanged": same})
 
 
 def _facing_pairs(r: db.Region, dist: int) -> list[db.EdgePair]:

@@ -45,9 +45,12 @@ def test_every_non_harmless_mutant_caught(summary):
     assert not findings
     for r in summary["mutants"]:
         if r["status"] == "harmless":
-            # harmless only with a computed reason: the connection survives through redundant cuts
+            # harmless only with a computed reason: the connection survives through redundant cuts, or only a
+            # stub without any device terminal or pin was cut off
             assert r["kind"] == "via_delete" and r["reason"], r
-            assert r["net_count"][0] == r["net_count"][1] and r["facts"]["redundant_neighbours"] > 0
+            f = r["facts"]
+            assert (r["net_count"][0] == r["net_count"][1] and f["redundant_neighbours"] > 0) or \
+                f["terminal_nets_unchanged"], r
     non_harmless = [r for r in summary["mutants"] if r["status"] != "harmless"]
     assert non_harmless and all(r["caught_by"] for r in non_harmless)
 
