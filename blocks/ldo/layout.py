@@ -449,7 +449,7 @@ def route_all(top: db.Cell, blocks: list[Block], outline: Box, ports: list[str])
                                              None if b.kind == "mim" else keepout)])
             except RuntimeError as e:
                 failed.append(str(e))
-    stats = {"nets": 0, "unrouted": [], "access_failed": failed}
+    stats = {"nets": 0, "unrouted": [], "access_failed": failed, "paths": {}, "terminals": {}}
     order = sorted(nets, key=lambda n: (n in ("VSS", "VIN", "VOUT"), len(groups[n])))
     for n in order:
         g = [x for x in groups[n] if x]
@@ -461,6 +461,8 @@ def route_all(top: db.Cell, blocks: list[Block], outline: Box, ports: list[str])
             continue
         draw_paths(top, grid, paths)
         stats["nets"] += 1
+        stats["paths"][n] = [[(l, *grid.xy(i, j)) for (l, j, i) in path] for path in paths]
+        stats["terminals"][n] = len(g)
         if n not in ports:  # name the net where its first wire starts (Magic's extraction keeps the name)
             l, j, i = paths[0][0]
             x, y = grid.xy(i, j)
@@ -500,7 +502,9 @@ def layout(d: circuit.Design | None = None, folder: Path | None = None) -> tuple
     ref = ref_text.replace(".ends", "* dummy devices drawn by the primitives (all terminals on one net each)\n"
                            + "\n".join(extra) + "\n.ends", 1) if extra else ref_text
     bb = cell_box(top)
-    info = {"blocks": len(blocks), "routing": {k: v for k, v in stats.items() if k != "vss_bus"},
+    info = {"blocks": len(blocks),
+            "routing": {k: v for k, v in stats.items() if k not in ("vss_bus", "paths", "terminals")},
+            "paths": stats["paths"], "terminals": stats["terminals"],
             "bbox_um": (round(bb.w, 2), round(bb.h, 2)), "area_mm2": round(bb.w * bb.h * 1e-6, 5),
             "seconds": {"blocks": round(t_blocks, 1), "route": round(t_route, 1)},
             "blocks_at": {b.name: tuple(b.box) for b in blocks},
@@ -568,6 +572,8 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--no-pex", action="store_true")
     ap.add_argument("--no-signoff", action="store_true")
+    ap.add_argument("--op", action="store_true",
+                    help="also simulate one op point (tt 27 C, 3.3 V, 1 mA) on the schematic and PEX netlists")
     a = ap.parse_args(argv)
     t0 = time.monotonic()
     out = build_dir()
@@ -592,6 +598,14 @@ def main(argv=None) -> int:
             ("PEX", rec.get("pex", "not run"), rec["seconds"].get("pex"))]
     for n, r, s in rows:
         print(f"{n:<14}{str(r)[:200]:<40}{'' if s is None else f'{s:.1f} s':>8}")
+    if a.op and "pex" in rec:
+        from joltkit.sim.ngspice import si
+        for tag, net in (("schematic", out / "layout" / "ref" / f"{NAME}.spice"), ("post-layout", Path(rec["pex"]))):
+            t = time.monotonic()
+            v = op_point(net, out / "layout" / f"op_{tag}")
+            rec[f"vout_{tag}"] = v
+            print(f"{'VOUT ' + tag:<14}{si(v, 'V', 5):<40}{time.monotonic() - t:>6.1f} s")
+        (out / "layout" / "signoff.json").write_text(json.dumps(rec, indent=1, default=str))
     print(f"total {time.monotonic() - t0:.1f} s")
     ok = rec["klayout_drc"] == 0 and rec["magic_drc"] == 0 and rec["lvs_clean"] and rec["guard_rings"] == "ok" \
         and info["area_mm2"] <= AREA_LIMIT_MM2

@@ -88,10 +88,9 @@ def test_fault_pass_device_tenth_width(built):
     folder, ly, top = _copy(built, "tenth")
     box = _dbox(built[3]["blocks_at"]["b_pass"])
     diff = ly.layer(*sky130.layer("diff"))
-    reg = db.Region(top.shapes(diff).each_overlapping(box))
     cut = db.Region()
-    for p in reg.each():
-        b = p.bbox()
+    for s in top.shapes(diff).each_overlapping(box):
+        b = s.bbox()
         cut.insert(db.Box(b.left, b.bottom, b.right, b.bottom + b.height() // 10))
     for s in list(top.shapes(diff).each_overlapping(box)):
         top.shapes(diff).erase(s)
@@ -114,14 +113,29 @@ def test_fault_short(built):
 
 
 def test_fault_open(built):
-    """The VSS bus cut between the VSS pin and the blocks (mutate.cut_gap): LVS fails."""
+    """A point-to-point net's routed wire cut in the middle (mutate.cut_gap): LVS fails. (A VSS cut would
+    not do: the substrate joins every P+ ring in the extraction.)"""
     folder, ly, top = _copy(built, "open")
-    v = built[3]["vss_bus"]
-    x = round((v[0] + 6.0) / sky130.DBU_UM)  # past the pin (3 um), before the first block
-    mutate.cut_gap(top, "met3", _dbox(v), x, gap=1000)
+    info = built[3]
+    two = [n for n, k in info["terminals"].items() if k == 2]
+    assert two, "no two-pin net to open"
+    net, run = None, None
+    for n in two:
+        for path in info["paths"][n]:
+            same = [i for i in range(1, len(path) - 1) if path[i - 1][0] == path[i][0] == path[i + 1][0]]
+            if same:
+                net, run = n, path[same[len(same) // 2]]
+                break
+        if net:
+            break
+    assert net, f"no straight run on {two}"
+    layer = ("met3", "met4")[run[0]]
+    x, y = run[1], run[2]
+    # a 0.8 um slice across the 0.4 um wire; neighbouring tracks (0.7 um away) stay whole
+    mutate.cut_gap(top, layer, _dbox((x - 0.2, y - 0.2, x + 0.2, y + 0.2)), round(x / sky130.DBU_UM), gap=800)
     gds = write_gds(ly, top, folder / f"{NAME}.gds")
     lvs = run_lvs(gds, NAME, built[2], folder / "lvs")
-    assert not lvs.clean, lvs.report
+    assert not lvs.clean, f"net {net} cut at ({x}, {y}) on {layer}: {lvs.report}"
 
 
 def test_fault_spacing_cut(built):
