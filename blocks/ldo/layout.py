@@ -392,7 +392,7 @@ def route_all(top: db.Cell, blocks: list[Block], outline: Box, ports: list[str])
     regs = _layer_regions(top)
     x0, y0 = snap(outline.x1 - 1.4), snap(outline.y1 - 1.4)
     grid = Grid(x0, y0, int((outline.w + 2.8) / PITCH) + 1, int((outline.h + 2.8) / PITCH) + 1)
-    # obstacles: every met3 / met4 shape of the blocks (MiM arrays as a whole)
+    # obstacles: every met3 / met4 shape of the blocks, and a keep-out around the MiM plates
     # keep capm.2b's 1.2 um (+ the bottom plate's 0.14) from every MiM plate
     clear = sky130.RULES["capm.bottom_space"] + sky130.RULES["capm.enc_met3"]
     keepout = db.Region()

@@ -10,14 +10,13 @@ from __future__ import annotations
 import math
 import re
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import klayout.db as db
 
 from joltkit.devices import device_cell
 from joltkit.layout import Box, bbox_of, cut_array, rect, region, snap, via_stack
 from joltkit.pdk import sky130
-from joltkit.primitives import Primitive, current_mirror, diff_pair, mim_array, mos_in_ring, pnp_array, res_array
+from joltkit.primitives import Primitive
 from joltkit.primitives.guard_ring import draw_guard_ring, ring_box_around
 
 R = sky130.RULES

@@ -5,8 +5,6 @@ The layout is drawn and routed once per module (about 1.5 min); each fault works
 """
 from __future__ import annotations
 
-import shutil
-from pathlib import Path
 
 import klayout.db as db
 import pytest
