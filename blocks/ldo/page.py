@@ -308,6 +308,9 @@ def generate(measured: Path, out: Path = DOCS) -> Path:
           f"**{n_pass} of {len(rows)} specification rows pass.**"
           + (f" Failing: {', '.join(r['id'] for r in rows if not r['pass'])}." if n_pass < len(rows) else ""),
           ""]
+    if data.get("partial"):
+        md += [f"**Partial run:** {data['partial']}; the rows below are held against the finished cases only "
+               "(a row whose benches did not run reads 'not measured').", ""]
     if data["form"] == "short":
         md += [f"Short form: tt 27 °C and the extremes {', '.join(f'{c} {t:g} °C' for c, t in data['short_extremes'])}"
                f" ({data['short_reason']}).", ""]

@@ -9,7 +9,7 @@ those rows rather than leaving them out.
 
 Benches (decks in decks.py; figures -> spec rows):
   dc       op at loads 0, 1 µA, 20 mA                      -> vout, iq, load_reg, line_reg, vin, iout, temp
-  dropout  VOUT against VIN 1.6..2.7 V at 20 mA (DC)      -> dropout, ignd_dropout
+  dropout  VOUT against VIN ramped 2.7 -> 1.7 V in 1 ms at 20 mA -> dropout, ignd_dropout
   loop     Middlebrook loop gain at 1 µA and 20 mA         -> pm
   psrr     AC on VIN, 10 Hz..1 MHz, at 1 µA and 20 mA      -> psrr (value at 1 kHz)
   step     load 1 µA -> 20 mA -> 1 µA, 1 µs edges, VIN 2.7 -> undershoot, release_overshoot
@@ -230,14 +230,15 @@ def run_case(case: Case, net: Path, probe: Path, folder: Path, timeout: float = 
 
 
 def run_all(todo: list[Case], net: Path, probe: Path, root: Path, jobs: int | None,
-            progress: Callable[[str], None] = print) -> dict[Case, dict]:
-    """Every case in one pool of `jobs` workers; failures are returned as {"error": text}."""
+            progress: Callable[[str], None] = print, log: Path | None = None) -> dict[Case, dict]:
+    """Every case in one pool of `jobs` workers; failures are returned as {"error": text}. Each finished
+    case is appended to `log` (JSON lines) as it ends."""
     results: dict[Case, dict] = {}
     lock = threading.Lock()
     t_start = time.monotonic()
-    # longest first (transients, then sweeps), so the pool does not end on one long run
-    order = {"startup": 0, "line": 1, "step": 2, "mc": 3, "iqvin": 4, "dropout": 5, "loop": 6, "psrr": 7,
-             "temp": 8, "dc": 9}
+    # the benches most rows depend on first (a long full run stopped early still has them), transients last
+    order = {"dc": 0, "dropout": 1, "mc": 2, "temp": 3, "loop": 4, "psrr": 5, "step": 6, "iqvin": 7,
+             "line": 8, "startup": 9}
     todo = sorted(todo, key=lambda c: order[c.bench])
 
     def one(case: Case) -> None:
@@ -249,6 +250,9 @@ def run_all(todo: list[Case], net: Path, probe: Path, root: Path, jobs: int | No
             res, status = {"error": str(e)}, "FAILED"
         with lock:
             results[case] = res
+            if log is not None:  # one line per finished case: an interrupted run can be collected
+                with open(log, "a") as fh:
+                    fh.write(json.dumps(_case_json(case, res), default=_json_default) + "\n")
             progress(f"[{len(results)}/{len(todo)}] {case.label} {status} {time.monotonic() - t0:.0f} s "
                      f"(elapsed {time.monotonic() - t_start:.0f} s)")
 
@@ -316,13 +320,16 @@ def figures(results: dict[Case, dict], vout_limits: tuple[float, float]) -> tupl
             rec.update(v)
         elif b == "dropout":
             d = _dat(res, "dropout.dat")
-            d = d[np.argsort(d[:, 0])]  # swept downwards: ascending VIN for dropout_voltage
-            vin, vout, ignd = d[:, 0], d[:, 1], d[:, 3]
-            do = C.dropout_voltage(vin, vout, float(vout[-1]))
-            rec.update(dropout=do, vout_2p7=float(vout[-1]))
+            t_all, vin_t, vout_t = d[:, 0], d[:, 1], d[:, 3]
+            v_nom = float(vout_t[t_all <= D.DROP_HOLD][-1])   # regulated VOUT at 2.7 V, end of the hold
+            ramp = t_all > D.DROP_HOLD
+            o = np.argsort(vin_t[ramp], kind="stable")
+            vin, vout, ignd = vin_t[ramp][o], vout_t[ramp][o], d[ramp, 5][o]
+            do = C.dropout_voltage(vin, vout, v_nom)
+            rec.update(dropout=do, vout_2p7=v_nom)
             where = f"{case.corner} {case.temp:g}C 20 mA (VOUT −2 % of VOUT(2.7 V))"
             _add(fig, "dropout", do if not math.isnan(do) else math.nan, where,
-                 None if not math.isnan(do) else "VOUT never fell 2 % below VOUT(2.7 V) in 1.6..2.7 V, "
+                 None if not math.isnan(do) else "VOUT never fell 2 % below VOUT(2.7 V) in 1.7..2.7 V, "
                                                  "or never regulated")
             sel = (vin >= 1.8) & (vin <= 2.0)
             _add(fig, "ignd_dropout", float(ignd[sel].max()), f"{case.corner} {case.temp:g}C 20 mA VIN 1.8–2.0 V")
@@ -453,7 +460,10 @@ def run(form: str = "short", only=BENCHES, jobs: int | None = None, root: Path |
     t0 = time.monotonic()
     cpu0 = _child_cpu()
     progress(f"{form} form: {len(todo)} cases on {jobs or ng.default_workers()} jobs")
-    results = run_all(todo, net, probe, root / "benches" / form, jobs, progress)
+    log = root / "benches" / form / "cases.jsonl"
+    log.parent.mkdir(parents=True, exist_ok=True)
+    log.write_text("")
+    results = run_all(todo, net, probe, root / "benches" / form, jobs, progress, log)
     cpu = _child_cpu() - cpu0
     seconds = time.monotonic() - t0
     if merge:
@@ -474,6 +484,22 @@ def run(form: str = "short", only=BENCHES, jobs: int | None = None, root: Path |
             "figures": fig, "raw": raw}
 
 
+def collect(log: Path, form: str) -> dict:
+    """measured data from the finished cases of an interrupted run (its cases.jsonl); marked `partial`."""
+    results = dict(_case_from_json(json.loads(ln)) for ln in Path(log).read_text().splitlines() if ln.strip())
+    fig, raw = figures(results, C.row_limits("vout"))
+    root = Path(log).parents[2]
+    net = root / f"{circuit.NAME}.spice"
+    import hashlib
+    return {"form": form, "partial": f"{len(results)} of {len(cases(form))} cases of the form finished",
+            "netlist_sha256": hashlib.sha256(net.read_bytes()).hexdigest()[:16] if net.is_file() else "?",
+            "circuit_rev": "?", "benches": sorted({c.bench for c in results}), "seconds": math.nan,
+            "cpu_seconds": math.nan, "short_extremes": [list(x) for x in SHORT_EXTREMES],
+            "short_reason": SHORT_REASON,
+            "cases": [_case_json(c, r) for c, r in sorted(results.items(), key=lambda kv: kv[0].label)],
+            "figures": fig, "raw": raw}
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="run the LDO benches")
     ap.add_argument("--full", action="store_true", help="the full corner run (default: the short form)")
@@ -481,6 +507,8 @@ def main(argv=None) -> int:
                                                          f" this machine has {os.cpu_count()} cores)")
     ap.add_argument("--only", default=",".join(BENCHES))
     ap.add_argument("--out", type=Path, default=None)
+    ap.add_argument("--collect", type=Path, default=None, metavar="CASES_JSONL",
+                    help="no simulation: build the output from the cases.jsonl of an interrupted run")
     ap.add_argument("--merge", action="store_true",
                     help="keep the cases of the existing output file that this run does not repeat")
     a = ap.parse_args(argv)
@@ -489,6 +517,11 @@ def main(argv=None) -> int:
     if bad:
         raise SystemExit(f"unknown bench(es) {bad}; allowed: {', '.join(BENCHES)}")
     path = a.out or circuit.build_dir() / "measured.json"
+    if a.collect:
+        out = collect(a.collect, "full" if a.full else "short")
+        path.write_text(json.dumps(out, indent=1, ensure_ascii=False, default=_json_default))
+        print(f"wrote {path} from {len(out['cases'])} finished cases of {a.collect}")
+        return 0
     prev = json.loads(path.read_text()) if a.merge and path.is_file() else None
     form = "full" if a.full else "short"
     if prev and prev.get("form") != form:

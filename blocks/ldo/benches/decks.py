@@ -100,16 +100,23 @@ def dc(netlist: Path):
     return template
 
 
-def dropout(netlist: Path, iload: float = 20e-3, vmin: float = 1.6, vmax: float = 2.7, step: float = 0.01):
-    """VOUT against VIN at 20 mA, DC sweep from vmax down to vmin (so the sweep starts from the regulating
-    op at vmax and follows it into dropout; an upward sweep from 1.6 V took minutes of gmin stepping);
-    dropout.dat: VIN, VOUT, ground current, pass gate (descending VIN)."""
-    if not 0 < vmin < vmax:
-        raise ValueError(f"need 0 < vmin < vmax, got {vmin!r}, {vmax!r}")
+DROP_HOLD = 50e-6  # s at 2.7 V before the dropout ramp
+
+
+def dropout(netlist: Path, iload: float = 20e-3, vmin: float = 1.7, vmax: float = 2.7, t_hold: float = DROP_HOLD,
+            t_ramp: float = 1e-3):
+    """VOUT against VIN at 20 mA: VIN held at vmax for t_hold, then ramped down to vmin in t_ramp (a slow
+    transient: 1 V/ms moves VOUT's 1 µF by at most 1 mA, 5 % of the load). A DC sweep needed dynamic gmin
+    stepping at every point (about 3 s of CPU each, 900 s time-outs under load); the ramp costs about 70 s.
+    dropout.dat: t, VIN, VOUT, ground current, pass gate (each after a time column)."""
+    if not 0 < vmin < vmax or t_ramp <= 0 or t_hold <= 0:
+        raise ValueError(f"need 0 < vmin < vmax and positive times, got {vmin!r}, {vmax!r}, {t_hold!r}, {t_ramp!r}")
 
     def template(pt: Point) -> Deck:
-        ctl = [f"dc VIN {vmax:g} {vmin:g} {-step:g}", "wrdata dropout.dat v(vout) i(VSSM) v(x1.pg)"]
-        return Deck(_head(netlist, vmax, iload), "\n".join(ctl), {"vout_top": "v(vout)[0]"})
+        vin = f"VIN vin 0 PWL(0 {vmax:g} {t_hold:g} {vmax:g} {t_hold + t_ramp:g} {vmin:g})"
+        ctl = [f"tran 1u {t_hold + t_ramp:g}", "wrdata dropout.dat v(vin) v(vout) i(VSSM) v(x1.pg)"]
+        return Deck(_head(netlist, vmax, iload, vin_spec=vin), "\n".join(ctl),
+                    {"vout_hold": "v(vout)[0]"})
     return template
 
 
