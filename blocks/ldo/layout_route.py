@@ -151,16 +151,23 @@ def route_net(grid: Grid, k: int, groups: list[list[tuple[int, int, int]]], wind
         jh = min(grid.ny - 1, max(p[1] for p in pts) + window)
         il = max(0, min(p[2] for p in pts) - window)
         ih = min(grid.nx - 1, max(p[2] for p in pts) + window)
+        # A*: the grid distance to the targets' bounding box never overestimates (every step costs >= 1)
+        tj1, tj2 = min(p[1] for p in targets), max(p[1] for p in targets)
+        ti1, ti2 = min(p[2] for p in targets), max(p[2] for p in targets)
+
+        def h(j: int, i: int) -> int:
+            return max(tj1 - j, 0, j - tj2) + max(ti1 - i, 0, i - ti2)
+
         dist = {}
         prev = {}
         heap = []
         for n in tree:
             dist[n] = 0
-            heap.append((0, n))
+            heap.append((h(n[1], n[2]), 0, n))
         heapq.heapify(heap)
         hit = None
         while heap:
-            dcur, n = heapq.heappop(heap)
+            _, dcur, n = heapq.heappop(heap)
             if dist.get(n, 1e18) < dcur:
                 continue
             if n in targets:
@@ -185,10 +192,11 @@ def route_net(grid: Grid, k: int, groups: list[list[tuple[int, int, int]]], wind
                 if nd < dist.get(m, 1e18):
                     dist[m] = nd
                     prev[m] = n
-                    heapq.heappush(heap, (nd, m))
+                    heapq.heappush(heap, (nd + h(mj, mi), nd, m))
         if hit is None:
-            if window < max(grid.nx, grid.ny):
-                return route_net(grid, k, [list(tree)] + [list(g) for g in todo], window * 3, novia)
+            if window < max(grid.nx, grid.ny):  # widen the search window; keep what is routed so far
+                rest = route_net(grid, k, [list(tree)] + [list(g) for g in todo], window * 3, novia)
+                return None if rest is None else paths + rest
             return None
         path = [hit]
         while path[-1] not in tree:
