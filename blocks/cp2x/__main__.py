@@ -20,6 +20,12 @@ from blocks.cp2x import benches, check, circuit, layout
 from blocks.cp2x.design import DESIGN
 
 
+# The extracted netlist starts up slower (its plates carry the layout's capacitance: at sf, -40 °C, 1.71 V VOUT
+# was still rising at 1.5 us); its startup_100u and noload decks run to 3 us, and every deck's last two
+# windows must agree within check.DRIFT_MAX.
+POST_T_STOP = 3.0e-6
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m blocks.cp2x", description=__doc__.splitlines()[0])
     ap.add_argument("--full", action="store_true", help="schematic benches over the full corner set")
@@ -41,7 +47,8 @@ def main(argv: list[str] | None = None) -> int:
     _, rows, _ = benches.run_form("full" if args.full else "short", netlist, out, DESIGN, args.jobs, extra=extra)
     post = []
     if not args.no_post:
-        _, post, _ = benches.run_form("short", rec["pex"], out / "post", DESIGN, args.jobs, extra=extra)
+        _, post, _ = benches.run_form("short", rec["pex"], out / "post", DESIGN, args.jobs, extra=extra,
+                                      t_stop=POST_T_STOP)
     doc = check.merge_post_layout(rows, post, rec)
     (out / "spec.json").write_text(json.dumps(doc, indent=1, ensure_ascii=False))
     print(f"spec.json: schematic {'pass' if doc['pass_schematic'] else 'FAIL'}, post-layout "

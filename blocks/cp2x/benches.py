@@ -161,18 +161,21 @@ def _tran(t_stop: float) -> str:
     return f"option method=gear\ntran 0.5n {t_stop:g} 0 0.25n"
 
 
-def deck(case: Case, netlist: Path, d: Design = DESIGN) -> ng.Deck:
+def deck(case: Case, netlist: Path, d: Design = DESIGN, t_stop: float = T_STOP) -> ng.Deck:
     """The deck of one case (module doc). Raw measures only; check.derive turns them into row values.
     (No `meas` result may be named like a node: `meas tran vout ...` would replace the VOUT vector.)"""
     period = 1.0 / case.f
     if case.bench == "startup_100u":
         n, win = window_periods(case.f)
+        T_STOP = t_stop  # noqa: N806 (the deck's own end; steady state: the window's two halves agree)
         t0 = T_STOP - win
         tw = clock_edge_after(t0, case.f)
         half = tw + period / 2
         vh = case.vdd / 2
         ctl = [_tran(T_STOP),
                f"meas tran vavg avg v(VOUT) from={t0:g} to={T_STOP:g}",
+               f"meas tran vprev avg v(VOUT) from={t0:g} to={t0 + (n // 2) / case.f:g}",
+               f"meas tran vlast avg v(VOUT) from={t0 + (n // 2) / case.f:g} to={T_STOP:g}",
                f"meas tran vmax max v(VOUT) from={t0:g} to={T_STOP:g}",
                f"meas tran vmin min v(VOUT) from={t0:g} to={T_STOP:g}",
                f"meas tran idd avg i(VDD) from={t0:g} to={T_STOP:g}",
@@ -187,19 +190,23 @@ def deck(case: Case, netlist: Path, d: Design = DESIGN) -> ng.Deck:
                # waveforms for the datasheet's plots (written beside the deck)
                "set wr_singlescale", "set wr_vecnames",
                "wrdata wave.txt v(VOUT) v(VDD) v(xdut.ca) v(xdut.cb) v(xdut.a) v(xdut.b)"]
-        ms = {"vout": "vavg", "vmax": "vmax", "vmin": "vmin", "idd": "-idd", "tcross": "tcross",
+        ms = {"vout": "vavg", "vprev": "vprev", "vlast": "vlast", "vmax": "vmax", "vmin": "vmin", "idd": "-idd",
+              "tcross": "tcross",
               "gap1": "gap1", "gap2": "gap2", "mrg1": "mrg1", "mrg2": "mrg2", "mrg3": "mrg3", "mrg4": "mrg4"}
         return ng.Deck(_common(case, netlist, f"{d.i_load:g}"), "\n".join(ctl), ms)
     if case.bench == "noload":
         n, win = window_periods(case.f)
+        T_STOP = t_stop  # noqa: N806
         t0 = T_STOP - win
         vecs = switch_vectors(netlist, d)
         ctl = [f"save all {' '.join(vecs)}", _tran(T_STOP),
                f"meas tran vavg avg v(VOUT) from={t0:g} to={T_STOP:g}",
+               f"meas tran vprev avg v(VOUT) from={t0:g} to={t0 + (n // 2) / case.f:g}",
+               f"meas tran vlast avg v(VOUT) from={t0 + (n // 2) / case.f:g} to={T_STOP:g}",
                f"meas tran idd avg i(VDD) from={t0:g} to={T_STOP:g}",
                "let isw = " + " + ".join(f"abs({v})" for v in vecs),
                f"meas tran qsw integ isw from={t0:g} to={T_STOP:g}"]
-        ms = {"vout": "vavg", "idd": "-idd", "qsw": f"qsw/{n}"}
+        ms = {"vout": "vavg", "vprev": "vprev", "vlast": "vlast", "idd": "-idd", "qsw": f"qsw/{n}"}
         return ng.Deck(_common(case, netlist, None), "\n".join(ctl), ms)
     if case.bench == "load_step":
         n, win = window_periods(case.f)
@@ -218,20 +225,24 @@ def deck(case: Case, netlist: Path, d: Design = DESIGN) -> ng.Deck:
 # ----------------------------------------------------------------------------- running
 
 def run_cases(all_cases: Sequence[Case], netlist: Path, build: Path, d: Design = DESIGN,
-              workers: int | None = None, progress: Callable[[str], None] | None = print) -> list[dict]:
+              workers: int | None = None, progress: Callable[[str], None] | None = print,
+              t_stop: float = T_STOP) -> list[dict]:
     """Run every case in its own folder under `build`, in parallel; one record per case (case fields,
-    raw measures, seconds), in order. A failed run raises after all have ended."""
+    raw measures, seconds), in order. A failed run raises after all have ended. `t_stop`: end of the
+    startup_100u and noload decks (longer for a netlist that starts up slower, e.g. the extracted one)."""
+    if not T_STOP <= t_stop <= 10e-6:
+        raise ValueError(f"t_stop={t_stop!r} s: allowed {T_STOP:g} .. 1e-05 s")
     build = Path(build)
     decks = []
     for c in all_cases:
-        dk = deck(c, netlist, d)
+        dk = deck(c, netlist, d, t_stop)
         decks.append(ng.write_deck(build / c.folder, dk.body, c.corner, c.temp, None, dk.control, dk.measures,
                                    title=c.label))
 
     def one(i: int) -> dict:
         res = ng.run(decks[i], timeout=900, allow_failed=True)
         return {**asdict(all_cases[i]), "measures": res.values, "seconds": res.seconds, "deck": str(decks[i]),
-                "failed": list(res.failed)}
+                "failed": list(res.failed), "t_stop": t_stop}
 
     def label(i: int, rec: dict | None) -> str:
         status = "failed" if rec is None else "done" + (
@@ -242,14 +253,14 @@ def run_cases(all_cases: Sequence[Case], netlist: Path, build: Path, d: Design =
 
 
 def run_form(form: str, netlist: Path, out_dir: Path, d: Design = DESIGN, workers: int | None = None,
-             spec_path: Path | None = None, progress=print, extra: dict | None = None
-             ) -> tuple[list[dict], list[dict], int]:
+             spec_path: Path | None = None, progress=print, extra: dict | None = None,
+             t_stop: float = T_STOP) -> tuple[list[dict], list[dict], int]:
     """Run a form, write <out_dir>/bench_<form>.json (records) and spec.json; returns (records, rows, exit)."""
     t0 = time.monotonic()
-    records = run_cases(cases(form, d), netlist, Path(out_dir) / "benches" / form, d, workers, progress)
+    records = run_cases(cases(form, d), netlist, Path(out_dir) / "benches" / form, d, workers, progress, t_stop)
     seconds = time.monotonic() - t0
     (Path(out_dir) / f"bench_{form}.json").write_text(json.dumps(
-        {"form": form, "netlist": str(netlist), "seconds": seconds, "records": records}, indent=1))
+        {"form": form, "netlist": str(netlist), "seconds": seconds, "t_stop": t_stop, "records": records}, indent=1))
     rows = check.evaluate(check.load_spec(spec_path), [check.derive(r, d) for r in records], d,
                           extra=extra or {"area": check.area_estimate(d)})
     doc = check.spec_json(circuit.NAME, rows, form=form, seconds=seconds)

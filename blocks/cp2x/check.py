@@ -48,6 +48,12 @@ ROW_MEASURES: dict[str, tuple[str | None, str, str]] = {
     "shoot_through": ("noload", "qsw", "max"),
     "area": ("estimate", "area", "max"),
 }
+# steady state: VOUT's averages over the two halves of the measuring window (whole clock periods each) may
+# differ by at most this much; a deck that ends while VOUT still moves fails every row measured from it
+# ("not settled"). 5 mV is 0.15 % of VOUT; the schematic's slowest point (sf, -40 °C, 1.71 V, 18 MHz) moves
+# about 3.6 mV between the halves of its window.
+DRIFT_MAX = 5e-3
+SETTLING_BENCHES = ("startup_100u", "noload")
 # rows measured at the nominal clock only (the others also take the 18 / 22 MHz cases)
 NOMINAL_CLOCK_ONLY = {"t_nonoverlap", "t_gate_margin", "efficiency", "startup"}
 
@@ -70,6 +76,8 @@ def derive(record: Mapping, d: Design = DESIGN) -> dict:
     g = lambda k: m.get(k, math.nan)
     out = {k: record[k] for k in ("bench", "corner", "temp", "vdd", "f")}
     b = record["bench"]
+    if b in SETTLING_BENCHES:
+        out["drift"] = g("vlast") - g("vprev") if "vlast" in m else 0.0  # (records from before the halves: 0)
     if b == "startup_100u":
         out["vout"] = g("vout")
         out["ripple"] = g("vmax") - g("vmin")
@@ -148,6 +156,14 @@ def evaluate_row(row: spec.Row, records: Sequence[Mapping], extra: Mapping[str, 
         v, r = bad[0]
         return {**base, "worst": None, "where": f"measure failed: {where(r)}", "margin": None, "pass": False,
                 "n": len(vals)}
+    moving = [r for _, r in vals if r["bench"] in SETTLING_BENCHES and not abs(r.get("drift", 0.0)) <= DRIFT_MAX]
+    if moving:
+        r = max(moving, key=lambda x: abs(x.get("drift", math.nan)) if not math.isnan(x.get("drift", math.nan))
+                else math.inf)
+        return {**base, "worst": None, "where": f"not settled: VOUT moved {r.get('drift', math.nan) * 1e3:.1f} mV "
+                                                f"between the last two windows at {where(r)} "
+                                                f"({len(moving)} of {len(vals)} decks)",
+                "margin": None, "pass": False, "n": len(vals)}
     if how == "min":
         v, r = min(vals, key=lambda x: x[0])
     elif how == "max":

@@ -42,3 +42,17 @@ def test_switch_vectors_schematic_and_extracted(tmp_path: Path):
     pex.write_text("\n".join(lines[:3] + [".ends"]))
     with pytest.raises(ValueError, match="switch fingers"):
         benches.switch_vectors(pex, DESIGN)
+
+
+def test_a_deck_that_ends_before_vout_settles_fails_its_rows():
+    from blocks.cp2x.design import DESIGN as D
+    table = check.load_spec()
+    m = dict(vout=3.3, vprev=3.25, vlast=3.30, vmax=3.31, vmin=3.29, idd=210e-6, tcross=0.5e-6, gap1=0.7e-9, gap2=0.6e-9,
+             mrg1=0.5e-9, mrg2=0.45e-9, mrg3=0.5e-9, mrg4=0.46e-9)
+    rec = {"bench": "startup_100u", "corner": "sf", "temp": -40.0, "vdd": 1.71, "f": D.f_clk, "measures": m}
+    derived = [check.derive(rec)]
+    assert derived[0]["drift"] == pytest.approx(0.05)
+    row = check.evaluate_row(table.row("vout_100u"), derived)
+    assert not row["pass"] and row["where"].startswith("not settled: VOUT moved 50.0 mV")
+    settled = [check.derive({**rec, "measures": {**m, "vprev": 3.299}})]
+    assert check.evaluate_row(table.row("vout_100u"), settled)["pass"]
