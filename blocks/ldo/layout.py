@@ -600,7 +600,7 @@ def main(argv=None) -> int:
         print(f"{n:<14}{str(r)[:200]:<40}{'' if s is None else f'{s:.1f} s':>8}")
     if a.op and "pex" in rec:
         from joltkit.sim.ngspice import si
-        for tag, net in (("schematic", out / "layout" / "ref" / f"{NAME}.spice"), ("post-layout", Path(rec["pex"]))):
+        for tag, net in (("sch", out / "layout" / "ref" / f"{NAME}.spice"), ("PEX", Path(rec["pex"]))):
             t = time.monotonic()
             v = op_point(net, out / "layout" / f"op_{tag}")
             rec[f"vout_{tag}"] = v
