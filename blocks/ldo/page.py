@@ -287,7 +287,9 @@ def _startup_table(raw: dict) -> str:
     return "\n".join(out)
 
 
-def generate(measured: Path, out: Path = DOCS) -> Path:
+def generate(measured: Path, out: Path = DOCS, full: Path | None = None) -> Path:
+    """Write the page from `measured` (plots and first table); `full`: a (possibly partial) full corner run
+    whose check table is added below."""
     data = json.loads(Path(measured).read_text())
     raw = data["raw"]
     out.mkdir(parents=True, exist_ok=True)
@@ -325,6 +327,15 @@ def generate(measured: Path, out: Path = DOCS) -> Path:
            "value with the least margin over every case of the run; *where* names that case. A row with no "
            "measurement, or with a case that did not resolve (simulation failed, non-physical op point, "
            "not in regulation), fails.", ""]
+    if full is not None:
+        fd = json.loads(Path(full).read_text())
+        frows = C.evaluate(spec_table.load(C.SPEC), fd["figures"])
+        same = fd.get("netlist_sha256") == data.get("netlist_sha256")
+        md += [f"## Specification check over the full corner run ({fd['form']} form)", "",
+               (f"**Partial:** {fd['partial']} (benches {', '.join(fd['benches'])}). " if fd.get("partial") else "")
+               + f"Netlist sha256 {fd.get('netlist_sha256', '?')}"
+               + (" (the same circuit as above)." if same else " — NOT the circuit of the table above."),
+               "", f"**{sum(r['pass'] for r in frows)} of {len(frows)} rows pass.**", "", table_md(frows), ""]
     for title, fn in PLOTS:
         name = fn(raw, out)
         if name:
@@ -342,10 +353,11 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="write docs/ldo/README.md from the LDO benches' data")
     ap.add_argument("--measured", type=Path, default=circuit.build_dir() / "measured.json")
     ap.add_argument("--out", type=Path, default=DOCS)
+    ap.add_argument("--full", type=Path, default=None, help="a full run's measured.json: its table is added")
     a = ap.parse_args(argv)
     if not a.measured.is_file():
         raise SystemExit(f"no {a.measured}: run `python -m blocks.ldo.benches [--full]` first")
-    print(f"wrote {generate(a.measured, a.out)}")
+    print(f"wrote {generate(a.measured, a.out, a.full)}")
     return 0
 
 

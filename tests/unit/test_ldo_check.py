@@ -175,3 +175,26 @@ def test_format_rows_names_parameter_brief_and_revision(spec):
     assert "FAIL (not measured)" in text
     doc = C.spec_json(rows)
     assert set(doc) == {"block", "rows"} and len(doc["rows"]) == len(spec.rows)
+
+
+def test_bench_case_lists():
+    from blocks.ldo.benches.__main__ import BENCHES, FULL_TEMPS, MOS, SHORT_EXTREMES, VINS, Case, cases
+    short, full = cases("short"), cases("full")
+    assert {c.bench for c in short} == set(BENCHES) == {c.bench for c in full}
+    for form in (short, full):
+        assert len({c.label for c in form}) == len(form)          # every case has its own folder
+    dc = {(c.corner, c.temp, c.vin) for c in full if c.bench == "dc"}
+    assert {(m, t, v) for m in MOS for t in FULL_TEMPS for v in VINS} <= dc
+    assert {("ll", 27.0, 2.7), ("hh", 125.0, 5.5)} <= dc        # resistor corners
+    pts = {(c.corner, c.temp) for c in short}
+    assert ("tt", 27.0) in pts and set(SHORT_EXTREMES) <= pts
+    starts = [c for c in full if c.bench == "startup"]
+    assert {c.o["ramp"] for c in starts} == {10e-6, 1e-3} and {c.o["iload"] for c in starts} == {0.0, 20e-3}
+    seeds = sorted(int(x) for c in full if c.bench == "mc" for x in c.o["seeds"].split("-"))
+    assert seeds[0] == 1 and seeds[-1] == 200
+    with pytest.raises(ValueError, match="corner"):
+        Case("dc", "xx", 27.0, 2.7)
+    with pytest.raises(ValueError, match="vin"):
+        Case("dc", "tt", 27.0, 7.0)
+    with pytest.raises(ValueError, match="form"):
+        cases("long")
