@@ -11,7 +11,7 @@ from pathlib import Path
 
 from joltkit.pdk import sky130
 
-REQUIRED_TOOLS = ("magic", "netgen", "klayout", "ngspice", "xschem")
+REQUIRED_TOOLS = ("magic", "netgen", "klayout", "ngspice", "xschem", "openvaf", "openroad")
 
 
 class ToolError(RuntimeError):
@@ -81,7 +81,7 @@ def main() -> int:
     missing = missing_requirements()
     if missing:
         print("joltkit needs, and this machine lacks:\n  " + "\n  ".join(missing), file=sys.stderr)
-        print("Install the EDA tools (magic, netgen, klayout, ngspice, xschem) on PATH and set PDK_ROOT to the "
+        print("Install the EDA tools (magic, netgen, klayout, ngspice, xschem, openvaf, openroad) on PATH and set PDK_ROOT to the "
               "folder holding sky130A.", file=sys.stderr)
         return 2
     for t in REQUIRED_TOOLS:
