@@ -336,15 +336,19 @@ def tabulate(records: list[dict]) -> list[dict]:
         if not rs:
             continue
         by: dict[str, int] = {}
+        only: dict[str, int] = {}  # mutants that this check alone caught
         for r in rs:
             for c in r.get("caught_by", []):
                 by[c] = by.get(c, 0) + 1
+            if len(r.get("caught_by", [])) == 1:
+                only[r["caught_by"][0]] = only.get(r["caught_by"][0], 0) + 1
         caught = sum(r["status"] == "caught" for r in rs)
         harmless = sum(r["status"] == "harmless" for r in rs)
         rows.append({"kind": kind, "mutants": len(rs), "caught": caught, "harmless": harmless,
                      "findings": sum(r["status"] == "finding" for r in rs),
                      "errors": sum(r["status"] == "error" for r in rs),
-                     "catch_rate": round(caught / max(1, len(rs) - harmless), 4), "caught_by": by})
+                     "catch_rate": round(caught / max(1, len(rs) - harmless), 4), "caught_by": by,
+                     "only_by": only})
     return rows
 
 
@@ -359,12 +363,18 @@ def write_docs(summary: dict, path: Path = DOCS) -> Path:
              "joltkit/verify/finger_check.py), mos_rings, bjt_ring, tap_rings (layout_checks*.py). "
              "A cell source (a block) joins through `SOURCES` and `EXTRA_CHECKS` in joltkit/verify/campaign.py.",
              "",
-             "| kind | mutants | caught | harmless | findings | errors | catch rate | caught by |",
-             "|---|---:|---:|---:|---:|---:|---:|---|"]
+             "Two checks exist because earlier runs of this campaign found mutants that nothing caught: "
+             "tap_rings (a guard ring opened in a lone ring cell or a resistor array is DRC- and LVS-clean) "
+             "and units (a reference `nf` changed at equal total W, and a resistor `mult`, which the kit's "
+             "netgen setup deletes before comparing, both pass netgen).",
+             "",
+             "| kind | mutants | caught | harmless | findings | errors | catch rate | caught by | caught only by |",
+             "|---|---:|---:|---:|---:|---:|---:|---|---|"]
     for r in s["table"]:
         by = ", ".join(f"{k} {v}" for k, v in sorted(r["caught_by"].items(), key=lambda kv: -kv[1]))
         lines.append(f"| {r['kind']} | {r['mutants']} | {r['caught']} | {r['harmless']} | {r['findings']} | "
-                     f"{r['errors']} | {100 * r['catch_rate']:.0f} % | {by} |")
+                     f"{r['errors']} | {100 * r['catch_rate']:.0f} % | {by} | "
+                     f"{', '.join(f'{k} {v}' for k, v in sorted(r.get('only_by', {}).items()))} |")
     uncaught = [r for r in s["mutants"] if r["status"] in ("harmless", "finding", "error")]
     if uncaught:
         lines += ["", "Uncaught mutants:", ""]
