@@ -1,5 +1,5 @@
 """The fixed-seed CI subset of the fault campaign (make faults runs the full one): 36 mutants, three of
-each of the twelve kinds, on six small gallery cells. Every mutant that is not shown harmless must be caught,
+each of the twelve kinds, drawn from six small gallery cells. Every mutant that is not shown harmless must be caught,
 and each kind by the check meant for it."""
 import json
 
@@ -31,7 +31,9 @@ def summary(tmp_path_factory):
 
 
 def test_ci_subset_covers_every_kind(summary):
-    assert len(summary["baseline"]) == 6 and all(b["clean"] for b in summary["baseline"]), summary["baseline"]
+    # every cell a mutant was drawn from was clean before (baseline), and only those were run
+    assert all(b["clean"] for b in summary["baseline"]), summary["baseline"]
+    assert {b["cell"] for b in summary["baseline"]} == {r["cell"] for r in summary["mutants"]}
     assert summary["skipped"] == 0
     kinds = {r["kind"] for r in summary["mutants"]}
     assert kinds == set(campaign.KINDS)
