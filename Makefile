@@ -7,7 +7,7 @@ PY     := $(VENV)/bin/python
 STAMP  := $(VENV)/.joltkit-installed
 JOBS   ?= 2
 
-.PHONY: help setup check-tools primitives docs ldo-hand ldo-spec ldo ldo-benches ldo-check signoff test test-fast clean
+.PHONY: help setup check-tools primitives docs ldo-hand ldo-spec ldo ldo-benches ldo-check ldo-layout views faults signoff test test-fast clean
 
 help:  ## list the targets
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 16
@@ -16,7 +16,7 @@ $(STAMP): pyproject.toml
 	@$(PYTHON) -c 'import sys; sys.exit(0 if sys.version_info >= (3, 11) else "joltkit needs Python >= 3.11, found " + sys.version.split()[0])'
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install -q --upgrade pip
-	$(VENV)/bin/pip install -q -e .
+	$(VENV)/bin/pip install -q -e '.[test]'
 	@touch $@
 
 setup: $(STAMP)  ## create .venv and install joltkit with its Python packages (from PyPI)
@@ -44,6 +44,15 @@ ldo-benches: ldo  ## LDO benches over corners (about 9 min on 2 jobs) -> build/l
 
 ldo-check: $(STAMP)  ## hold the LDO measurements against the spec -> build/ldo/spec.json (fails on any row)
 	$(PY) -m blocks.ldo.check
+
+ldo-layout: ldo  ## LDO layout: GDS, DRC (KLayout, Magic), LVS, R+C PEX -> build/ldo/joltkit_ldo.gds, joltkit_ldo_pex.spice
+	$(PY) -m blocks.ldo.layout
+
+views: check-tools  ## hand-over views: LEF (KLayout/OpenROAD read-back), Verilog-A models fitted to and checked against transistor level
+	$(PY) -m joltkit.views --jobs $(JOBS)
+
+faults: check-tools  ## seeded fault campaign (240 mutants over the gallery) -> build/faults/summary.json, docs/faults.md
+	$(PY) -m joltkit.verify.campaign --seed 1 --count 240 --jobs $(JOBS) --docs
 
 signoff: check-tools  ## build every block and primitive, run DRC/LVS/PEX/spec, print one table
 	$(PY) -m joltkit.signoff --jobs $(JOBS)
