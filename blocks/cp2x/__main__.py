@@ -31,24 +31,43 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--full", action="store_true", help="schematic benches over the full corner set")
     ap.add_argument("--netlist-only", action="store_true", help="only export the schematic netlist")
     ap.add_argument("--no-post", action="store_true", help="skip the post-layout benches")
+    ap.add_argument("--post-only", action="store_true",
+                    help="reuse build/cp2x/layout.json and the schematic's bench_short.json; run the post-layout benches")
     ap.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: min(2, cores))")
     args = ap.parse_args(argv)
+    out = circuit.build_dir()
+    if args.post_only:
+        rec = json.loads((out / "layout.json").read_text())
+        data = json.loads((out / "bench_short.json").read_text())
+        extra = _area(rec)
+        rows = check.evaluate(check.load_spec(), [check.derive(r, DESIGN) for r in data["records"]], DESIGN,
+                              extra=extra)
+        _, post, _ = benches.run_form("short", rec["pex"], out / "post", DESIGN, args.jobs, extra=extra,
+                                      t_stop=POST_T_STOP)
+        return _write(out, rows, post, rec)
     netlist = circuit.export()
     print(f"netlist: {netlist}")
     if args.netlist_only:
         return 0
-    out = circuit.build_dir()
     rec = layout.signoff(out, DESIGN, netlist, drc_threads=args.jobs)
     print(f"layout: {rec['gds']} {rec['size_um'][0]:.1f} x {rec['size_um'][1]:.1f} um ({rec['area_mm2']:.4f} mm²); "
           f"KLayout DRC {rec['klayout_drc']}, Magic DRC {rec['magic_drc']}, LVS {rec['lvs']}; PEX {rec['pex']} "
           f"({rec['pex_resistors']} R, {rec['pex_capacitors']} C)")
-    extra = {"area": rec["area_mm2"], "area_where": f"layout bounding box {rec['size_um'][0]:.1f} x "
-                                                     f"{rec['size_um'][1]:.1f} µm"}
+    extra = _area(rec)
     _, rows, _ = benches.run_form("full" if args.full else "short", netlist, out, DESIGN, args.jobs, extra=extra)
     post = []
     if not args.no_post:
         _, post, _ = benches.run_form("short", rec["pex"], out / "post", DESIGN, args.jobs, extra=extra,
                                       t_stop=POST_T_STOP)
+    return _write(out, rows, post, rec)
+
+
+def _area(rec: dict) -> dict:
+    return {"area": rec["area_mm2"], "area_where": f"layout bounding box {rec['size_um'][0]:.1f} x "
+                                                   f"{rec['size_um'][1]:.1f} µm"}
+
+
+def _write(out, rows, post, rec) -> int:
     doc = check.merge_post_layout(rows, post, rec)
     (out / "spec.json").write_text(json.dumps(doc, indent=1, ensure_ascii=False))
     print(f"spec.json: schematic {'pass' if doc['pass_schematic'] else 'FAIL'}, post-layout "

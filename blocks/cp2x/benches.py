@@ -240,7 +240,7 @@ def run_cases(all_cases: Sequence[Case], netlist: Path, build: Path, d: Design =
                                    title=c.label))
 
     def one(i: int) -> dict:
-        res = ng.run(decks[i], timeout=900, allow_failed=True)
+        res = ng.run(decks[i], timeout=900 * t_stop / T_STOP * 2, allow_failed=True)  # (a loaded machine: room)
         return {**asdict(all_cases[i]), "measures": res.values, "seconds": res.seconds, "deck": str(decks[i]),
                 "failed": list(res.failed), "t_stop": t_stop}
 

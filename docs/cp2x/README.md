@@ -106,6 +106,17 @@ cycle), `load_step` (10 → 100 µA: Rout, settling). Full form: tt ss ff sf fs 
 (lowest VOUT, highest Rout, slowest start-up) and fs −40 °C 1.89 V (highest VOUT, largest ripple); both
 forms add 18 MHz on the low extreme and 22 MHz on the high one.
 
+Steady state is checked, not assumed: `startup_100u` and `noload` average VOUT over the two halves of their
+last 0.5 µs (whole clock periods each); when the halves differ by more than 5 mV (`check.DRIFT_MAX`) every
+row measured from that deck fails as "not settled". The schematic's slowest point (sf, −40 °C, 1.71 V,
+18 MHz) moves 3.6 mV between the halves at 1.5 µs. The extracted netlist starts up slower (at sf, −40 °C,
+1.71 V it was still rising by about 30 mV per 0.25 µs at 1.5 µs), so `python -m blocks.cp2x` runs its
+post-layout `startup_100u` and `noload` decks to 3 µs (`POST_T_STOP`).
+
+CI (`pytest tests/unit/test_cp2x_*.py tests/integration/test_cp2x_*.py`, 45 tests) took 5 min 0 s pinned
+to 2 cores (`taskset -c 0,1`) on a shared, loaded 8-core machine: the post-layout deck 137 s, the short form
+104 s, the layout build with both DRCs, LVS and PEX 29 s, the planted faults about 30 s.
+
 ## Layout
 
 `blocks/cp2x/layout.py` draws the whole block (275.8 × 198.0 µm = 0.0546 mm², [picture](cp2x_layout.png)):
