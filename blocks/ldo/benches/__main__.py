@@ -35,7 +35,7 @@ DC, dropout and temperature benches):
            netlist hash must match).
   short    (default; tests/integration/test_ldo_short.py): tt 27 °C and the two extremes SHORT_EXTREMES
            (reason in SHORT_REASON, from the full run's worst cases): dc and dropout at all three points,
-           loop at each point (ff at 5.5 V, the others at 2.7 V) at 1 µA and 20 mA, one case each of psrr
+           loop at each point (tt at 2.7 V, the extremes at SHORT_LOOP_VIN) at 1 µA and 20 mA, one case each of psrr
            (both loads), step, line, iqvin, start-up and temp at tt 27 °C, MC 30 seeds. 24 cases.
 """
 from __future__ import annotations
@@ -68,11 +68,17 @@ FULL_TEMPS = (-40.0, 27.0, 125.0)
 VINS = (2.7, 5.5)
 MC_SEEDS = {"short": 30, "full": 200}
 MC_CHUNK = 25
-# The short form's two extreme corners (besides tt 27 °C), from the full run of this round's circuit
-# (build/ldo/measured.json of `--full`, rows ranked by margin in check): see the module doc and the report.
-SHORT_EXTREMES = (("ss", 125.0), ("ff", -40.0))
-SHORT_REASON = ("ss 125 °C: the slowest pass device and the lowest pnp VBE (dropout, VOUT low side); "
-                "ff -40 °C: the highest VBE and fastest devices (VOUT high side, loop gain/phase margin)")
+# The short form's two extreme corners (besides tt 27 °C) with the VIN of their loop cases, from the full
+# run's DC benches (42 cases, tt ss ff sf fs ll hh × -40/27/125 °C × 2.7/5.5 V, circuit of 16 Dec 2026
+# 05:35 UTC, netlist sha256 44c2531f7927da18): the worst cases were
+#   ss -40 °C 5.5 V: the most unresolved op points (non-physical solution at 0 A, 1 µA and 20 mA), as at the
+#                    other -40 °C 5.5 V points (ff, tt, fs, ll, hh);
+#   ll 125 °C 5.5 V: the highest ground current (6.64 µA at 1 µA against 5 µA), resistor-low corner.
+# (The lowest VOUT, 1.768 V at sf 27 °C 2.7 V 20 mA, still had 58 mV of margin.)
+SHORT_EXTREMES = (("ss", -40.0), ("ll", 125.0))
+SHORT_LOOP_VIN = {("ss", -40.0): 5.5, ("ll", 125.0): 5.5}
+SHORT_REASON = ("ss -40 °C: most non-physical op points in the full DC run (all loads at 5.5 V); "
+                "ll 125 °C: the highest ground current of the full DC run (6.64 µA at 5.5 V, 1 µA)")
 
 FALSE_OP = "op solution with VOUT near VIN (> 2.5 V): non-physical (internal nodes far outside the rails), not a measurement"
 
@@ -161,7 +167,7 @@ def cases(form: str = "short", only=BENCHES) -> list[Case]:
         for il in (1e-6, 20e-3):
             out.append(_c("loop", "tt", 27, 2.7, iload=il))
             for c, t in SHORT_EXTREMES:
-                out.append(_c("loop", c, t, 5.5 if c == "ff" else 2.7, iload=il))
+                out.append(_c("loop", c, t, SHORT_LOOP_VIN.get((c, t), 2.7), iload=il))
             out.append(_c("psrr", "tt", 27, 2.7, iload=il))
         out.append(_c("step", "tt", 27, 2.7))
         out.append(_c("line", "tt", 27, 2.7, iload=20e-3))
