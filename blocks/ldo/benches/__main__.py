@@ -67,7 +67,7 @@ RES_CORNERS = ("ll", "hh")           # combined-library sections: tt FETs, low /
 FULL_TEMPS = (-40.0, 27.0, 125.0)
 VINS = (2.7, 5.5)
 MC_SEEDS = {"short": 30, "full": 200}
-MC_CHUNK = 25
+MC_CHUNK = 10
 # The short form's two extreme corners (besides tt 27 °C) with the VIN of their loop cases, from the full
 # run's DC benches (42 cases, tt ss ff sf fs ll hh × -40/27/125 °C × 2.7/5.5 V, circuit of 16 Dec 2026
 # 05:35 UTC, netlist sha256 44c2531f7927da18): the worst cases were
@@ -218,7 +218,7 @@ def _lib_section(deck: Path, corner: str) -> None:
         deck.write_text(text)
 
 
-def run_case(case: Case, net: Path, probe: Path, folder: Path, timeout: float = 900) -> dict:
+def run_case(case: Case, net: Path, probe: Path, folder: Path, timeout: float = 1800) -> dict:
     """Write and run one case; returns {"values": {...}, "folder": str} (values of the measures)."""
     folder.mkdir(parents=True, exist_ok=True)
     mos = case.corner if case.corner in MOS else "tt"
