@@ -7,6 +7,7 @@ success, so a folder that exists is always a finished one.
 from __future__ import annotations
 
 import hashlib
+import math
 import json
 import shutil
 import tempfile
@@ -71,8 +72,8 @@ def validate_params(device: str, params: dict) -> dict:
             if not lo <= value <= hi:
                 rng = f"= {lo}" if lo == hi else f"in [{lo}, {hi}] um"
                 raise ValueError(f"{device}: {key}={value} out of range; allowed {key} {rng}")
-            if abs(round(value / sky130.GRID_UM) * sky130.GRID_UM - value) > 1e-9:
-                raise ValueError(f"{device}: {key}={value} is off the {sky130.GRID_UM} um grid")
+            if not math.isfinite(value) or abs(round(value / sky130.DEVICE_GRID_UM) * sky130.DEVICE_GRID_UM - value) > 1e-9:
+                raise ValueError(f"{device}: {key}={value} is off the {sky130.DEVICE_GRID_UM} um device grid")
             out[key] = round(float(value), 4)
         elif key in kind.integer:
             lo, hi = kind.integer[key]

@@ -14,6 +14,9 @@ from pathlib import Path
 PDK_NAME = "sky130A"
 DBU_UM = 0.001  # database unit, um
 GRID_UM = 0.005  # manufacturing grid, um
+# Magic's sky130 device generators snap W, L and sizes to 10 nm: a 5 nm value would be drawn 5 nm off the
+# reference (and netgen passes it within tolerance), so device sizes are refused off this grid.
+DEVICE_GRID_UM = 0.01
 
 # name -> (layer, datatype)
 LAYERS: dict[str, tuple[int, int]] = {
@@ -105,6 +108,10 @@ RULES: dict[str, float] = {
     "met4.width": 0.30,
     "met4.space": 0.30,
     "ring.met1_width": 0.29,  # met1 over a guard ring stripe
+    # smallest opening of a lone guard ring: below it the implant ring breaks psdm.1 / nsdm.1 (KLayout sweep:
+    # 0.60 um fails for both kinds, 0.65 um clean); largest accepted side of a lone ring
+    "ring.min_opening": 0.65,
+    "ring.max_opening": 2000.0,
     "ring.li1_width": 0.17,
     # resistor and MiM arrays (res_array.py, mim_array.py)
     "poly.res_space": 0.48,  # poly.9: poly resistor to poly / diff / tap spacing (units side by side, ring)

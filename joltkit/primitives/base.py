@@ -38,6 +38,19 @@ class Primitive:
         return gds, spice
 
 
+def check_size(name: str, value: object, lo: float, hi: float, grid: float, what: str = "") -> float:
+    """`value` as a float if it is a finite number in [lo, hi] on `grid`; else ValueError naming `name`."""
+    import math
+    where = f" ({what})" if what else ""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"{name}={value!r}: must be a finite number of um in [{lo}, {hi}]{where}")
+    if not lo <= value <= hi:
+        raise ValueError(f"{name}={value} um out of range; allowed {name} in [{lo}, {hi}] um{where}")
+    if abs(round(value / grid) * grid - value) > 1e-9:
+        raise ValueError(f"{name}={value} um is off the {grid} um grid{where}")
+    return float(value)
+
+
 def fmt(value: float) -> str:
     """A number as it appears in a cell name: 1.5 -> '1p5', 10 -> '10'."""
     text = f"{value:.4f}".rstrip("0").rstrip(".")

@@ -2,7 +2,7 @@
 from __future__ import annotations
 
 from joltkit.primitives.base import Primitive
-from joltkit.primitives.mos_array import (MosType, Nets, array_name, centroid_pattern, draw_mos_array,
+from joltkit.primitives.mos_array import (_check_size, MosType, Nets, array_name, centroid_pattern, draw_mos_array,
                                           with_dummies)
 
 
@@ -24,6 +24,7 @@ def diff_pair(mos: MosType = "nfet", w: float = 4.0, l: float = 1.0, units: int 
 
     Raises ValueError when `units` has no common-centroid arrangement in `rows` rows.
     """
+    _check_size(mos, w, l)
     if isinstance(units, bool) or not isinstance(units, int) or not 1 <= units <= 32:
         raise ValueError(f"units={units!r}: allowed integers 1..32 per device")
     counts = {"A": units, "B": units}

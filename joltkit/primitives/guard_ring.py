@@ -24,7 +24,7 @@ import klayout.db as db
 from joltkit.devices import DEVICES, device_cell
 from joltkit.layout import Box, bbox_of, cut_array, new_layout, on_grid, pin, rect, region, snap, via_stack
 from joltkit.pdk import sky130
-from joltkit.primitives.base import Primitive, fmt
+from joltkit.primitives.base import Primitive, check_size, fmt
 
 RingKind = Literal["p", "n"]
 R = sky130.RULES
@@ -111,12 +111,7 @@ def guard_ring(kind: RingKind = "p", width: float = 5.0, height: float = 5.0) ->
     """A lone guard ring enclosing a `width` x `height` um box, with its body pin B on met1."""
     _check_kind(kind)
     for nm, v in (("width", width), ("height", height)):
-        if isinstance(v, bool) or not isinstance(v, (int, float)) or v <= 0:
-            raise ValueError(f"guard ring {nm}={v!r} must be a positive number of um")
-        if not on_grid(v):
-            raise ValueError(f"guard ring {nm}={v} um is off the {sky130.GRID_UM} um grid")
-        if v < 2 * sky130.CUTS["licon"].space + sky130.CUTS["licon"].size:
-            raise ValueError(f"guard ring {nm}={v} um: allowed >= 0.51 um (room for one contact between corners)")
+        check_size(nm, v, R["ring.min_opening"], R["ring.max_opening"], sky130.GRID_UM, "guard ring opening")
     name = ring_name(kind, width, height)
     ly = new_layout()
     cell = ly.create_cell(name)
@@ -150,9 +145,12 @@ def mos_in_ring(mos: MosType = "nfet", w: float = 5.0, l: float = 1.0, nf: int =
         raise ValueError(f"mos={mos!r}: allowed 'nfet' or 'pfet'")
     if isinstance(nf, bool) or not isinstance(nf, int) or nf < 1:
         raise ValueError(f"nf={nf!r} must be an integer >= 1")
-    if isinstance(w, (int, float)) and not isinstance(w, bool) and w < 0.8:
-        raise ValueError(f"w={w} um: allowed w >= 0.8 um for the routed device (two met2 bars on each stripe)")
     device = _MOS_DEVICE[mos]
+    w_lo, w_hi = DEVICES[device].numeric["w"]
+    l_lo, l_hi = DEVICES[device].numeric["l"]
+    # w >= 0.8 um: two met2 bars on each S/D stripe
+    check_size("w", w, max(0.8, w_lo), w_hi, sky130.DEVICE_GRID_UM, "routed device")
+    check_size("l", l, l_lo, l_hi, sky130.DEVICE_GRID_UM)
     name = f"jk_{mos}_ring_w{fmt(w)}_l{fmt(l)}_nf{nf}"
     ly = new_layout()
     cell = ly.create_cell(name)

@@ -48,7 +48,7 @@ import klayout.db as db
 from joltkit.devices import DEVICES, device_cell
 from joltkit.layout import Box, bbox_of, new_layout, on_grid, pin, rect, region, snap, via_stack
 from joltkit.pdk import sky130
-from joltkit.primitives.base import Primitive, fmt
+from joltkit.primitives.base import Primitive, check_size, fmt
 
 R = sky130.RULES
 DEVICE = "cap_mim_m3_1"
@@ -89,8 +89,7 @@ def _check(w: float, l: float, counts: Sequence[int], rows: int | None, dummies:
     for nm, v in (("w", w), ("l", l)):
         if isinstance(v, bool) or not isinstance(v, (int, float)) or not SIZE_RANGE[0] <= v <= SIZE_RANGE[1]:
             raise ValueError(f"{nm}={v!r}: allowed {SIZE_RANGE[0]} .. {SIZE_RANGE[1]} um (cap_mim_m3_1)")
-        if not on_grid(v):
-            raise ValueError(f"{nm}={v} um is off the {sky130.GRID_UM} um grid")
+        check_size(nm, v, *SIZE_RANGE, sky130.DEVICE_GRID_UM, "cap_mim_m3_1")
     if isinstance(counts, (str, bytes)) or not isinstance(counts, Sequence) or not 1 <= len(counts) <= len(NAMES):
         raise ValueError(f"counts={counts!r}: give 1..{len(NAMES)} unit counts, one per capacitor")
     for c in counts:

@@ -2,7 +2,7 @@
 from __future__ import annotations
 
 from joltkit.primitives.base import Primitive
-from joltkit.primitives.mos_array import (MosType, Nets, array_name, centroid_pattern, draw_mos_array,
+from joltkit.primitives.mos_array import (_check_size, MosType, Nets, array_name, centroid_pattern, draw_mos_array,
                                           with_dummies)
 
 
@@ -36,6 +36,7 @@ def current_mirror(mos: MosType = "nfet", w: float = 2.0, l: float = 2.0, ratios
 
     Raises ValueError for ratios with no common-centroid arrangement in `rows` rows (odd counts).
     """
+    _check_size(mos, w, l)
     counts = mirror_counts(tuple(ratios), units)
     grid = with_dummies(centroid_pattern(counts, rows), n_dummy)
     name = array_name("mirror", mos, w, l, counts, rows, n_dummy)

@@ -30,7 +30,7 @@ import klayout.db as db
 from joltkit.devices import DEVICES, device_cell
 from joltkit.layout import Box, bbox_of, region, rect, pin, snap, via_stack, new_layout
 from joltkit.pdk import sky130
-from joltkit.primitives.base import Primitive, fmt
+from joltkit.primitives.base import Primitive, check_size, fmt
 from joltkit.primitives.guard_ring import draw_guard_ring, ring_box_around
 
 R = sky130.RULES
@@ -127,8 +127,7 @@ def _check_size(mos: str, w: float, l: float) -> str:
     kind = DEVICES[device]
     for key, v in (("w", w), ("l", l)):
         lo, hi = kind.numeric[key]
-        if isinstance(v, bool) or not isinstance(v, (int, float)) or not lo <= v <= hi:
-            raise ValueError(f"{key}={v!r} um out of range; allowed {key} in [{lo}, {hi}] um")
+        check_size(key, v, lo, hi, sky130.DEVICE_GRID_UM)
     return device
 
 

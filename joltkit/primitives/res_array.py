@@ -44,7 +44,7 @@ import klayout.db as db
 from joltkit.devices import DEVICES, device_cell
 from joltkit.layout import Box, bbox_of, new_layout, on_grid, pin, rect, region, snap, via_stack
 from joltkit.pdk import sky130
-from joltkit.primitives.base import Primitive, fmt
+from joltkit.primitives.base import Primitive, check_size, fmt
 from joltkit.primitives.guard_ring import draw_guard_ring
 
 R = sky130.RULES
@@ -83,8 +83,7 @@ def _check(width: float, length: float, series: Sequence[int], parallel: int, du
     if isinstance(length, bool) or not isinstance(length, (int, float)) or \
             not LENGTH_RANGE[0] <= length <= LENGTH_RANGE[1]:
         raise ValueError(f"length={length!r}: allowed {LENGTH_RANGE[0]} .. {LENGTH_RANGE[1]} um")
-    if not on_grid(length):
-        raise ValueError(f"length={length} um is off the {sky130.GRID_UM} um grid")
+    check_size("length", length, *LENGTH_RANGE, sky130.DEVICE_GRID_UM, "res_xhigh_po")
     if isinstance(series, (str, bytes)) or not isinstance(series, Sequence) or not 1 <= len(series) <= len(NAMES):
         raise ValueError(f"series={series!r}: give 1..{len(NAMES)} unit counts (units in series per string), "
                          f"one per resistor")

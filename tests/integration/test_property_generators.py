@@ -92,31 +92,29 @@ def tools_build() -> Path:
     return build_dir()
 
 
-@pytest.mark.xfail(strict=True, reason="finding: guard_ring accepts 0.51 <= width/height < ~0.8 um, whose "
-                   "implant ring breaks psdm.1 / nsdm.1 in KLayout (Magic passes it)")
 @pytest.mark.parametrize("kind", ["p", "n"])
-def test_known_finding_small_ring(kind, tmp_path):
+def test_smallest_ring_is_clean_and_smaller_refused(kind, tmp_path):
+    """Former finding: 0.51..0.6 um openings were accepted but broke psdm.1 / nsdm.1 in KLayout. The minimum is
+    now RULES["ring.min_opening"]: that size draws clean, one grid step below is refused naming the parameter."""
+    from joltkit.pdk import sky130
     from joltkit.primitives import guard_ring
     from joltkit.verify.drc_klayout import run_klayout_drc
 
-    prim = guard_ring(kind, 0.6, 0.6)
+    lo = sky130.RULES["ring.min_opening"]
+    prim = guard_ring(kind, lo, lo)
     gds, _ = prim.write(tmp_path)
     assert run_klayout_drc(gds, prim.name, tmp_path).clean
+    with pytest.raises(ValueError, match="width"):
+        guard_ring(kind, round(lo - sky130.GRID_UM, 3), 2.0)
 
 
-@pytest.mark.xfail(strict=True, reason="finding: Magic's generators draw device sizes on a 10 nm grid; a 5 nm "
-                   "value (accepted by validate_params) is drawn 5 nm larger than the reference says, and netgen "
-                   "passes it within its tolerance")
-@pytest.mark.parametrize("builder, kwargs", [
-    ("mos_in_ring", dict(mos="nfet", w=2.005, l=1.0, nf=1)),
-    ("res_array", dict(width=0.35, length=5.005, series=[2, 2])),
-    ("mim_array", dict(w=3.005, l=3.0, counts=[1, 2])),
+@pytest.mark.parametrize("builder, kwargs, param", [
+    ("mos_in_ring", dict(mos="nfet", w=2.005, l=1.0, nf=1), "w"),
+    ("res_array", dict(width=0.35, length=5.005, series=[2, 2]), "length"),
+    ("mim_array", dict(w=3.005, l=3.0, counts=[1, 2]), "w"),
 ])
-def test_known_finding_device_size_5nm(builder, kwargs, tmp_path):
-    from joltkit.verify.finger_check import check_fingers
-    from joltkit.verify.magic import extract
-
-    prim = BUILDERS[builder](**kwargs)
-    gds, spice = prim.write(tmp_path)
-    lay = extract(gds, prim.name, tmp_path / "ext")
-    assert check_fingers(lay, spice, prim.name).clean
+def test_device_size_off_10nm_refused(builder, kwargs, param):
+    """Former finding: Magic draws device sizes on 10 nm, so a 5 nm value was drawn 5 nm off the reference
+    (and netgen passed it). Such sizes are now refused at the boundary, naming the parameter."""
+    with pytest.raises(ValueError, match=rf"{param}=.* off the 0.01 um"):
+        BUILDERS[builder](**kwargs)

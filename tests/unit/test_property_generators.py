@@ -25,7 +25,7 @@ import joltkit.devices.magic as magic_devices
 from joltkit.primitives import BUILDERS, Primitive
 from joltkit.primitives.mim_array import MAX_UNITS
 
-GRID = 0.005
+GRID = 0.01  # device sizes: Magic draws on 10 nm (joltkit.pdk.sky130.DEVICE_GRID_UM)
 
 
 class ReachedMagic(Exception):
@@ -38,9 +38,9 @@ def on_grid(lo: float, hi: float) -> st.SearchStrategy[float]:
 
 BAD_NUMBER_VALUES = [0, -1, -0.5, 1e9, math.nan, math.inf, -math.inf, "1", None, True, False, [1]]
 
-# Findings (generators that break the property today; reported, not ours to fix). Their values are left out
-# of the pools below and pinned one by one in test_known_finding (strict xfail: it fails loudly once fixed).
-KNOWN = {
+# Former findings (values that broke the property until the generators were fixed; now in the pools too and
+# pinned one by one in test_former_finding).
+FORMER_FINDINGS = {
     ("guard_ring", "width"): [math.nan, math.inf, 1e9, 0.51, 0.53, 0.545],  # NaN/inf/huge: not a ValueError
     ("guard_ring", "height"): [math.nan, math.inf, 1e9],  # naming it; 0.51 <= width < 0.55: "box too small"
     ("mos_in_ring", "w"): ["1", None, [1]], ("mos_in_ring", "l"): ["1", None, [1]],  # fmt() of a non-number
@@ -50,17 +50,17 @@ KNOWN = {
 
 
 def _bad_number(gen: str, param: str) -> st.SearchStrategy:
-    skip = KNOWN.get((gen, param), [])
-    return st.sampled_from([v for v in BAD_NUMBER_VALUES if not any(v is k or v == k for k in skip)])
+    return st.sampled_from(BAD_NUMBER_VALUES)
 BAD_COUNT = st.sampled_from([0, -1, 2.5, 1e9, math.nan, "2", None, True, [2]])
-OFF_GRID = st.sampled_from([1.001, 2.0021, 5.0004, 10.0001])
+OFF_GRID_5NM = st.sampled_from([1.001, 2.0021, 5.0004, 10.0001])  # off the 5 nm manufacturing grid
+OFF_GRID = st.sampled_from([1.001, 2.0021, 5.0004, 10.0001, 2.005])  # device sizes: also off 10 nm
 
 # per generator: parameter -> (valid strategy, bad strategy)
 SPACE: dict[str, dict[str, tuple[st.SearchStrategy, st.SearchStrategy]]] = {
     "guard_ring": {
         "kind": (st.sampled_from(["p", "n"]), st.sampled_from(["x", "P", "", None, 1, True])),
-        "width": (on_grid(0.55, 40.0), st.one_of(_bad_number("guard_ring", "width"), OFF_GRID, st.just(0.3))),
-        "height": (on_grid(0.51, 40.0), st.one_of(_bad_number("guard_ring", "height"), OFF_GRID, st.just(0.5))),
+        "width": (on_grid(0.65, 40.0), st.one_of(_bad_number("guard_ring", "width"), OFF_GRID_5NM, st.just(0.3), st.just(0.6))),
+        "height": (on_grid(0.65, 40.0), st.one_of(_bad_number("guard_ring", "height"), OFF_GRID_5NM, st.just(0.5))),
     },
     "mos_in_ring": {
         "mos": (st.sampled_from(["nfet", "pfet"]), st.sampled_from(["bjt", "NFET", "", None, 0])),
@@ -201,10 +201,9 @@ def test_every_parameter_refused_alone(name, no_magic):
     check()
 
 
-@pytest.mark.xfail(strict=True, reason="finding: see KNOWN; the generator does not name the bad parameter")
-@pytest.mark.parametrize("gen, param, value", [(g, p, v) for (g, p), vs in KNOWN.items() for v in vs],
+@pytest.mark.parametrize("gen, param, value", [(g, p, v) for (g, p), vs in FORMER_FINDINGS.items() for v in vs],
                          ids=lambda v: repr(v))
-def test_known_finding(gen, param, value, no_magic):
+def test_former_finding(gen, param, value, no_magic):
     kwargs = {param: value}
     if gen == "guard_ring" and param == "width" and isinstance(value, float) and value < 1:
         kwargs["height"] = 2.0

@@ -121,7 +121,7 @@ def test_mim_pattern_examples():
 @pytest.mark.parametrize("kwargs, message", [
     (dict(width=0.5), "width=0.5: allowed 0.35, 0.69, 1.41"),
     (dict(length=0.5), r"length=0.5: allowed 1.0 .. 100.0"),
-    (dict(length=10.001), "length=10.001 um is off the 0.005 um grid"),
+    (dict(length=10.001), "length=10.001 um is off the 0.01 um grid"),
     (dict(series=()), r"series=\(\): give 1..6"),
     (dict(series=(2, 0)), "each count must be an integer >= 1"),
     (dict(series=(3, 5)), "resistors A, B all have an odd unit count"),
@@ -140,7 +140,7 @@ def test_res_array_rejects(kwargs, message):
 @pytest.mark.parametrize("kwargs, message", [
     (dict(w=1.0), r"w=1.0: allowed 2.0 .. 30.0"),
     (dict(l=40.0), r"l=40.0: allowed 2.0 .. 30.0"),
-    (dict(w=5.003), "w=5.003 um is off the 0.005 um grid"),
+    (dict(w=5.003), "w=5.003 um is off the 0.01 um grid"),
     (dict(counts=(1, 1)), "capacitors A, B have odd unit counts"),
     (dict(counts=(2, 0)), "each count must be an integer >= 1"),
     (dict(counts=(2, 2), rows=3), "rows=3: the unit total 4"),
