@@ -331,9 +331,14 @@ def figures(results: dict[Case, dict], vout_limits: tuple[float, float]) -> tupl
             ramp = t_all > D.DROP_HOLD
             o = np.argsort(vin_t[ramp], kind="stable")
             vin, vout, ignd = vin_t[ramp][o], vout_t[ramp][o], d[ramp, 5][o]
-            do = C.dropout_voltage(vin, vout, v_nom)
-            rec.update(dropout=do, vout_2p7=v_nom)
-            where = f"{case.corner} {case.temp:g}C 20 mA (VOUT −2 % of VOUT(2.7 V))"
+            # reference: VOUT on the same ramp at VIN 2.5 V. The ramp start shifts VOUT by up to ~35 mV
+            # (seen at tt 27 °C: 1.789 V held, 1.755 V at 2.6 V on the ramp, flat below); the held value
+            # would put the 2 % point at the ramp's first millivolts instead of the loss of regulation
+            v_ref = float(np.interp(D.DROP_REF_VIN, vin, vout))
+            do = C.dropout_voltage(vin, vout, v_ref)
+            rec.update(dropout=do, vout_2p7=v_nom, vout_ref=v_ref)
+            where = (f"{case.corner} {case.temp:g}C 20 mA (VOUT −2 % of VOUT at {D.DROP_REF_VIN:g} V on the ramp, "
+                     f"{v_ref:.4f} V)")
             _add(fig, "dropout", do if not math.isnan(do) else math.nan, where,
                  None if not math.isnan(do) else "VOUT never fell 2 % below VOUT(2.7 V) in 1.7..2.7 V, "
                                                  "or never regulated")

@@ -101,6 +101,7 @@ def dc(netlist: Path):
 
 
 DROP_HOLD = 50e-6  # s at 2.7 V before the dropout ramp
+DROP_REF_VIN = 2.5  # V: the regulated reference point on the ramp for the −2 % dropout criterion
 
 
 def dropout(netlist: Path, iload: float = 20e-3, vmin: float = 1.7, vmax: float = 2.7, t_hold: float = DROP_HOLD,
