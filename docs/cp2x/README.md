@@ -4,8 +4,8 @@
 benches over the LDO's corner set, layout from the primitives and the kit's hd cells, DRC (KLayout 0,
 Magic 0), LVS (unique match, hd cells compared with the kit's own netlists) and Magic R+C extraction are
 done. **Every row passes at schematic level (full form, 95 decks); post-layout, on the extracted netlist,
-several rows fail** (efficiency, non-overlap, no-load current, shoot-through, and at the low corner VOUT and
-ripple): see "Post-layout" below.
+six rows fail** (efficiency, non-overlap, no-load current, shoot-through, and at the low corner VOUT with
+and without load): see "Post-layout" below.
 
 - [datasheet.md](datasheet.md) — generated from the benches: every spec row with its worst case and where
   (schematic and post-layout columns), the layout's sign-off, every corner point, plots, the devices.
@@ -75,6 +75,7 @@ planted fault) puts about 2 pC per cycle through the switches at no load (tt), a
 .venv/bin/python -m blocks.cp2x --jobs 2          # make cp2x: netlist, layout + DRC/LVS/PEX, short form on the schematic
                                                   # and on the PEX netlist -> build/cp2x/{joltkit_cp2x.spice,.gds,_pex.spice,spec.json}
 .venv/bin/python -m blocks.cp2x --full            # the schematic benches over the full corner set (9 min with 5 jobs)
+.venv/bin/python -m blocks.cp2x --post-only       # rerun only the post-layout benches on the signed-off layout
 .venv/bin/python -m blocks.cp2x.layout --signoff  # layout only: GDS, both DRCs, LVS, PEX -> build/cp2x/layout.json
 .venv/bin/python -m blocks.cp2x.circuit --write-sch   # rewrite blocks/cp2x/joltkit_cp2x.sch from design.py
 .venv/bin/python -m blocks.cp2x.hand --jobs 2     # docs/cp2x/hand_analysis.md (about 5 min cold, cached after)
@@ -139,10 +140,15 @@ to 2 cores (`taskset -c 0,1`) on a shared, loaded 8-core machine: the post-layou
 
 ## Post-layout
 
-The short form on `joltkit_cp2x_pex.spice` (Magic R+C, flattened) fails rows the schematic passes (numbers
-in the datasheet). At tt, 27 °C, 1.8 V: VOUT 3.17 V (3.32 V schematic), efficiency 52.7 % (87.1 %),
-non-overlap 2.0 ns (0.64 ns, limit 1.5 ns). The cause is capacitance, not wiring resistance (tt, PEX
-netlist edited for the diagnosis only):
+The short form on `joltkit_cp2x_pex.spice` (Magic R+C, flattened; its `startup_100u` and `noload` decks run
+to 3 µs and every one of them settled) passes 8 of the 14 rows and fails 6 that the schematic passes:
+VOUT at 100 µA at the low extreme (2.874 V at sf, −40 °C, 1.71 V, 18 MHz; limit 2.97 V), non-overlap
+(2.36 ns; limit 1.5 ns), efficiency (52.0 %; limit 75 %), no-load VOUT (3.308 V at sf; limit 3.35 V),
+no-load supply current (147 µA; limit 40 µA) and shoot-through (405 fC per cycle; limit 100 fC). Ripple
+(30 mV), Rout, settling, start-up (937 ns against 1 µs) and the gate margin pass. At tt, 27 °C, 1.8 V:
+VOUT 3.173 V (3.325 V schematic), ripple 24.9 mV, efficiency 52.8 % (87.0 %), no-load VOUT 3.482 V
+(3.590 V). The cause is capacitance, not wiring resistance (tt, 1.5 µs decks, PEX netlist edited for the
+diagnosis only):
 
 | PEX netlist | VOUT | efficiency | non-overlap |
 |---|---|---|---|
