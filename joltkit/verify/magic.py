@@ -76,8 +76,39 @@ def order_ports(text: str, top: str, pins: list[str]) -> str:
     return text[:m.start()] + f".subckt {top} {' '.join(pins)}" + text[m.end():]
 
 
-def extract(gds: Path, top: str, outdir: Path, mode: str = "lvs", pins: list[str] | None = None) -> Path:
+def pex_env(tol: float = 10.0, rmin: float | None = None, nets: list[str] | None = None,
+            cmin: float = 0.0, skip: list[str] | None = None) -> dict[str, str]:
+    """Environment for magic_extract.tcl's pex options (the defaults give the gallery's full extraction).
+
+    tol: extresist tolerance (> 0; a larger value gives resistor networks to more nets); rmin: extresist
+    threshold in ohms (resistors below it are merged; None = Magic's default); nets: extract resistance of only
+    these nets (None = all); cmin: ext2spice cthresh in fF (capacitors below it are dropped; 0 keeps all);
+    skip: Magic layer types given no resistance (extresist skip; None = none)."""
+    if not tol > 0:
+        raise ValueError(f"pex tolerance {tol!r}: must be > 0")
+    if rmin is not None and not rmin >= 0:
+        raise ValueError(f"pex rmin {rmin!r} ohm: must be >= 0")
+    if not cmin >= 0:
+        raise ValueError(f"pex cmin {cmin!r} fF: must be >= 0")
+    if nets is not None and (not nets or any(not re.fullmatch(r"[A-Za-z_][\w.\[\]]*", n) for n in nets)):
+        raise ValueError(f"pex nets {nets!r}: need a non-empty list of plain net names")
+    if skip is not None and (not skip or any(not re.fullmatch(r"[a-z][a-z0-9]*", t) for t in skip)):
+        raise ValueError(f"pex skip {skip!r}: need a non-empty list of Magic layer type names")
+    env = {"JK_PEX_TOL": f"{tol:g}", "JK_PEX_CMIN": f"{cmin:g}"}
+    if rmin is not None:
+        env["JK_PEX_RMIN"] = f"{rmin:g}"
+    if skip is not None:
+        env["JK_PEX_SKIP"] = ",".join(skip)
+    if nets is not None:
+        env["JK_PEX_NETS"] = " ".join(nets)
+    return env
+
+
+def extract(gds: Path, top: str, outdir: Path, mode: str = "lvs", pins: list[str] | None = None,
+            pex: dict[str, str] | None = None) -> Path:
     """Extract `top` to SPICE: mode 'lvs' (devices, connectivity) or 'pex' (plus R and C).
+
+    `pex`: options from pex_env() (None = its defaults, the full R+C extraction the gallery signs off with).
 
     Runs in a fresh folder so no stale .ext is reused; returns outdir/<top>[_pex].spice. With `pins`, the
     subcircuit's ports are put in that order (so the netlist drops into a bench written for the schematic);
@@ -95,8 +126,10 @@ def extract(gds: Path, top: str, outdir: Path, mode: str = "lvs", pins: list[str
     spice.unlink(missing_ok=True)
     tmp = work / "out.spice"
     log = outdir / f"{top}.magic_{mode}.log"
-    _magic("magic_extract.tcl", {"JK_GDS": str(gds), "JK_TOP": top, "JK_MODE": mode, "JK_SPICE": str(tmp)},
-           log, work)
+    env = {"JK_GDS": str(gds), "JK_TOP": top, "JK_MODE": mode, "JK_SPICE": str(tmp)}
+    if mode == "pex":
+        env.update(pex if pex is not None else pex_env())
+    _magic("magic_extract.tcl", env, log, work)
     if not tmp.is_file():
         raise tools.ToolError("magic", f"{mode} extraction wrote no netlist", log)
     text = tmp.read_text()

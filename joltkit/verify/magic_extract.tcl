@@ -1,5 +1,9 @@
 # Magic extraction of one cell, batch, run inside the output folder.
 # Environment: JK_GDS, JK_TOP, JK_MODE (lvs: devices and connectivity; pex: with R and C), JK_SPICE.
+# pex options (unset = the gallery's defaults): JK_PEX_TOL (extresist tolerance, 10), JK_PEX_RMIN (extresist
+# threshold: resistors below it are merged, unset = Magic's default), JK_PEX_NETS (extresist include: only these
+# nets get a resistor network, space-separated; unset = all nets), JK_PEX_SKIP (extresist skip: layer types
+# given no resistance, comma-separated; unset = none), JK_PEX_CMIN (ext2spice cthresh, fF, 0).
 drc off
 gds read $env(JK_GDS)
 load $env(JK_TOP)
@@ -19,10 +23,17 @@ if {$mode eq "lvs"} {
     extract all
     ext2sim labels on
     ext2sim
-    extresist tolerance 10
+    set tol 10
+    if {[info exists env(JK_PEX_TOL)]} {set tol $env(JK_PEX_TOL)}
+    extresist tolerance $tol
+    if {[info exists env(JK_PEX_RMIN)]} {extresist threshold $env(JK_PEX_RMIN)}
+    if {[info exists env(JK_PEX_SKIP)]} {extresist skip $env(JK_PEX_SKIP)}
+    if {[info exists env(JK_PEX_NETS)]} {foreach n $env(JK_PEX_NETS) {extresist include $n}}
     extresist all
     ext2spice lvs
-    ext2spice cthresh 0
+    set cmin 0
+    if {[info exists env(JK_PEX_CMIN)]} {set cmin $env(JK_PEX_CMIN)}
+    ext2spice cthresh $cmin
     ext2spice extresist on
     ext2spice -o $env(JK_SPICE)
 } else {

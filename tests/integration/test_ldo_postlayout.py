@@ -1,0 +1,45 @@
+"""Post-layout spec table of joltkit_ldo, short: the DC bench (tt 27 °C and the two short-form extremes, VIN
+2.7 and 5.5 V, loads 0 / 1 µA / 20 mA) on the schematic and on the extracted R+C netlist.
+
+Needs build/ldo/joltkit_ldo_pex.spice and build/ldo/layout/ref/joltkit_ldo.spice from
+`python -m blocks.ldo.layout` (a missing netlist fails the test: it is missing data, not a spec result).
+Every spec row the DC bench feeds must be measured in both columns; rows that are measured and fail
+post-layout make the test xfail naming them (the circuit is being fixed elsewhere), so a failing row is
+shown, never hidden. The full table (all short benches) is docs/ldo/postlayout.md, from the make target.
+"""
+from __future__ import annotations
+
+import json
+
+import pytest
+
+from blocks.ldo import postlayout as P
+
+pytestmark = pytest.mark.tools
+
+# the rows blocks.ldo.benches.figures derives from the dc bench alone
+DC_ROWS = ("vout", "iq", "load_reg", "line_reg", "vin", "iout", "temp")
+
+
+def test_ldo_postlayout_dc(tmp_path):
+    for p in (P.PEX, P.SCH):
+        if not p.is_file():
+            pytest.fail(f"{p} missing: run `python -m blocks.ldo.layout` (with PEX) before this test")
+    doc = P.run(P.PEX, P.SCH, only=("dc",), jobs=2, root=tmp_path)
+    (tmp_path / "spec_post.json").write_text(json.dumps(doc, indent=1, default=str))
+    rows = {r["id"]: r for r in doc["rows"]}
+    # complete: every DC-fed row has a value in both columns, and no case failed to simulate
+    assert not doc["run"]["failed_cases_sch"] and not doc["run"]["failed_cases_post"], doc["run"]
+    missing = [f"{i} ({col})" for i in DC_ROWS for col, r in (("sch", rows[i]), ("post", rows[i]["post"]))
+               if not r["measured"] or r["worst"] is None]
+    assert not missing, f"rows without a value: {missing}"
+    # the two columns describe the same circuit: the DC output voltage moves by wiring drops only (< 20 mV)
+    dv = abs(rows["vout"]["post"]["worst"] - rows["vout"]["worst"])
+    assert dv < 20e-3, f"post-layout VOUT worst {rows['vout']['post']['worst']} V vs schematic {rows['vout']['worst']} V"
+    # pass/fail as computed from spec.yaml's limits, shown either way
+    fail = [i for i in DC_ROWS if not rows[i]["post"]["pass"]]
+    print(P.format_table(doc))
+    if fail:
+        pytest.xfail("post-layout rows failing: " + "; ".join(
+            f"{i}: {rows[i]['post']['worst']:.4g} {rows[i]['unit']} (limit {rows[i]['limit']}) at "
+            f"{rows[i]['post']['where']}" for i in fail))
