@@ -427,17 +427,26 @@ def figures(results: dict[Case, dict], vout_limits: tuple[float, float]) -> tupl
     samples = [s for case, res in results.items() if case.bench == "mc" and "samples" in res
                for s in res["samples"]]
     if samples:
-        vv = np.array([s["vout"] for s in samples])
-        st = C.mc_stats(vv)
-        raw["mc tt 27C 3.3V"] = {**st, "vout": vv.tolist(), "vref": [s["vfb"] for s in samples]}
-        where = f"tt_mm 27C 3.3V 1 µA, {st['n']} seeds: mean {st['mean']:.4f} V, σ {ng.si(st['sigma'], 'V')}"
-        _add(fig, "vout_mismatch", st["lo3"], where + " (mean − 3σ)")
-        _add(fig, "vout_mismatch", st["hi3"], where + " (mean + 3σ)")
-        # the vout row's condition includes mismatch at 3σ: every corner op value ± 3σ
-        for e in list(fig.get("vout", [])):
-            if not e.get("suspect"):
-                for sgn, lab in ((1, "+"), (-1, "−")):
-                    _add(fig, "vout", e["value"] + sgn * 3 * st["sigma"], e["where"] + f" {lab}3σ mismatch")
+        vall = np.array([s["vout"] for s in samples])
+        ok = np.array([not _false_op(x, 3.3) and not math.isnan(x) for x in vall])
+        vv = vall[ok]
+        bad_n = int((~ok).sum())
+        if vv.size >= 2:
+            st = C.mc_stats(vv)
+            raw["mc tt 27C 3.3V"] = {**st, "vout": vv.tolist(), "vref": [s["vfb"] for s, k in zip(samples, ok) if k],
+                                     "n_nonphysical": bad_n, "n_total": int(vall.size)}
+            where = (f"tt_mm 27C 3.3V 1 µA, {st['n']} seeds: mean {st['mean']:.4f} V, σ {ng.si(st['sigma'], 'V')}"
+                     + (f" ({bad_n} of {vall.size} seeds left out: non-physical op)" if bad_n else ""))
+            _add(fig, "vout_mismatch", st["lo3"], where + " (mean − 3σ)")
+            _add(fig, "vout_mismatch", st["hi3"], where + " (mean + 3σ)")
+            # the vout row's condition includes mismatch at 3σ: every corner op value ± 3σ
+            for e in list(fig.get("vout", [])):
+                if not e.get("suspect"):
+                    for sgn, lab in ((1, "+"), (-1, "−")):
+                        _add(fig, "vout", e["value"] + sgn * 3 * st["sigma"], e["where"] + f" {lab}3σ mismatch")
+        if bad_n:
+            _add(fig, "vout_mismatch", math.nan, f"tt_mm 27C 3.3V: {bad_n} of {vall.size} seeds",
+                 FALSE_OP)
     return fig, raw
 
 
