@@ -114,9 +114,9 @@ row measured from that deck fails as "not settled". The schematic's slowest poin
 1.71 V it was still rising by about 30 mV per 0.25 µs at 1.5 µs), so `python -m blocks.cp2x` runs its
 post-layout `startup_100u` and `noload` decks to 3 µs (`POST_T_STOP`).
 
-CI (`pytest tests/unit/test_cp2x_*.py tests/integration/test_cp2x_*.py`, 45 tests) took 5 min 0 s pinned
-to 2 cores (`taskset -c 0,1`) on a shared, loaded 8-core machine: the post-layout deck 137 s, the short form
-104 s, the layout build with both DRCs, LVS and PEX 29 s, the planted faults about 30 s.
+CI (`pytest tests/unit/test_cp2x_*.py tests/integration/test_cp2x_*.py`, 46 tests) took 5 min 3 s pinned
+to 2 cores (`taskset -c 0,1`) on a shared, loaded 8-core machine: the post-layout deck 153 s, the short form
+103 s, the layout build with both DRCs, LVS and PEX 24 s, the two planted-fault decks side by side 18 s.
 
 ## Layout
 
