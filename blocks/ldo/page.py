@@ -120,8 +120,8 @@ def plot_load_step(raw: dict, out: Path) -> str | None:
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 3.8), sharex=True)
     a1.plot(d[:, 0] * 1e6, d[:, 1], lw=0.8)
     a1.set_ylabel("VOUT (V)")
-    a1.set_title(f"Load step 1 µA → 20 mA → 1 µA (1 µs edges), tt 27 °C, VIN 2.7 V: undershoot "
-                 f"{si(r['undershoot'], 'V')}, release overshoot {si(r['overshoot'], 'V')}", fontsize=7)
+    a1.set_title(f"Load step 1 µA → 20 mA → 1 µA (1 µs edges), tt 27 °C, VIN 2.7 V, 1 µF + 10 mΩ\n"
+                 f"undershoot {si(r['undershoot'], 'V')}, release overshoot {si(r['overshoot'], 'V')}", fontsize=7)
     a2.plot(d[:, 0] * 1e6, d[:, 3], lw=0.8, color="C1")
     a2.set_ylabel("pass gate (V)")
     a2.set_xlabel("t (µs)")
@@ -164,7 +164,7 @@ def plot_startup(raw: dict, out: Path) -> str | None:
             continue
         ax.plot(d[:, 0] * 1e3, d[:, 3], lw=0.8,
                 label=f"0→{r['vin']:g} V in {si(r['opts']['ramp'], 's')}, {si(r['opts']['iload'], 'A') if r['opts']['iload'] else '0 A'}"
-                      f" ({'started' if r['started'] else 'DID NOT START'})")
+                      f" (reference {'running' if r['bias_started'] else 'DID NOT START'}; VOUT {r['vout_end']:.3f} V at the end)")
     ax.set_xlabel("t (ms)")
     ax.set_ylabel("VOUT (V)")
     ax.set_title("Start-up from 0 V (all nodes at 0), tt 27 °C")
@@ -184,11 +184,12 @@ def plot_iq_vin(raw: dict, out: Path) -> str | None:
         if d is None:
             continue
         lab = si(r["opts"]["iload"], "A") if r["opts"]["iload"] else "0 A"
-        a1.plot(d[:, 0], d[:, 3] * 1e6, lw=0.8, label=lab)
-        a2.plot(d[:, 0], d[:, 1], lw=0.8, label=lab)
+        d = d[d[:, 0] > 50e-6]  # the ramp (after the hold at 5.5 V)
+        a1.plot(d[:, 1], d[:, 5] * 1e6, lw=0.8, label=lab)
+        a2.plot(d[:, 1], d[:, 3], lw=0.8, label=lab)
     a1.axhline(5, color="r", lw=0.6, ls="--", label="5 µA")
     a1.set_ylabel("ground current (µA)")
-    a1.set_title("Ground current and VOUT against VIN (swept down from 5.5 V), tt 27 °C")
+    a1.set_title("Ground current and VOUT against VIN (ramped 5.5 → 1 V in 2 ms), tt 27 °C")
     a1.legend(fontsize=6)
     a2.set_ylabel("VOUT (V)")
     a2.set_xlabel("VIN (V)")
@@ -279,11 +280,16 @@ def _startup_table(raw: dict) -> str:
     cs = _cases(raw, "startup")
     if not cs:
         return ""
+    n_ref = sum(1 for _, r in cs if r["bias_started"])
     n_ok = sum(1 for _, r in cs if r["started"])
-    out = [f"Start-up cases: {len(cs)}, started (reference running and VOUT within ±2 % at the end): {n_ok}."]
-    bad = [label for label, r in cs if not r["started"]]
+    out = [f"Start-up cases: {len(cs)}; self-biased reference running at the end: {n_ref}; "
+           f"VOUT also within ±2 % at the end: {n_ok}."]
+    bad = [label for label, r in cs if not r["bias_started"]]
     if bad:
-        out.append("Did not start: " + "; ".join(bad) + ".")
+        out.append("Reference did not start: " + "; ".join(bad) + ".")
+    slow = [f"{label} (VOUT {r['vout_end']:.3f} V)" for label, r in cs if r["bias_started"] and not r["started"]]
+    if slow:
+        out.append("Reference running but VOUT outside ±2 % at the end of the run: " + "; ".join(slow) + ".")
     return "\n".join(out)
 
 

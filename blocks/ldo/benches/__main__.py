@@ -15,7 +15,7 @@ Benches (decks in decks.py; figures -> spec rows):
   step     load 1 µA -> 20 mA -> 1 µA, 1 µs edges, VIN 2.7 -> undershoot, release_overshoot
   line     VIN 2.7 -> 5.5 -> 2.7 V, 1 µs edges, 1 µA and 20 mA: overshoot, undershoot, settling (±1 %)
            (no spec row: reported on the page; line_reg is the DC figure)
-  iqvin    ground current and VOUT against VIN 5.5 -> 0 V at 0 and 20 mA -> iq (VIN 2.7..5.5), ignd_dropout
+  iqvin    ground current and VOUT against VIN ramped 5.5 -> 1 V in 2 ms at 0 and 20 mA -> iq (VIN 2.7..5.5), ignd_dropout
            (VIN 1.8..2.0)
   temp     one op per temperature -40..125 °C, 1 µA, 3.3 V -> vout_tc (tt), vout; VREF (the cell node fb)
   startup  VIN 0 -> VIN in 10 µs (fast) and 1 ms (slow) from all nodes at 0 V; the self-biased reference
@@ -369,15 +369,17 @@ def figures(results: dict[Case, dict], vout_limits: tuple[float, float]) -> tupl
             rec.update(C.line_step_figures(d[:, 0], d[:, 3], D.T_PRE, D.T_PRE + D.EDGE + D.T_HI, D.EDGE))
         elif b == "iqvin":
             d = _dat(res, "iqv.dat")
-            vin, vout, ignd = d[:, 0], d[:, 1], d[:, 3]
+            d = d[d[:, 0] > D.DROP_HOLD]
+            o = np.argsort(d[:, 1], kind="stable")
+            vin, vout, ignd = d[o, 1], d[o, 3], d[o, 5]
             lab = ng.si(case.o["iload"], "A")
             sel = (vin >= 2.7 - 1e-9) & (vin <= 5.5 + 1e-9)
             i_max = int(np.argmax(np.where(sel, ignd, -np.inf)))
             rec.update(iq_max_reg=float(ignd[i_max]), vin_at_max=float(vin[i_max]))
-            _add(fig, "iq", float(ignd[i_max]), f"{case.corner} {case.temp:g}C {lab} VIN {vin[i_max]:.2f} V (sweep)",
+            _add(fig, "iq", float(ignd[i_max]), f"{case.corner} {case.temp:g}C {lab} VIN {vin[i_max]:.2f} V (ramp)",
                  _false_op(float(vout[sel].max()), 2.7))
             seld = (vin >= 1.8 - 1e-9) & (vin <= 2.0 + 1e-9)
-            _add(fig, "ignd_dropout", float(ignd[seld].max()), f"{case.corner} {case.temp:g}C {lab} VIN 1.8–2.0 V (sweep)")
+            _add(fig, "ignd_dropout", float(ignd[seld].max()), f"{case.corner} {case.temp:g}C {lab} VIN 1.8–2.0 V (ramp)")
         elif b == "temp":
             vs = [v[f"vout_t{i}"] for i in range(len(TEMPS))]
             vf = [v[f"vfb_t{i}"] for i in range(len(TEMPS))]

@@ -206,14 +206,16 @@ def line_step(netlist: Path, iload: float, v_lo: float = 2.7, v_hi: float = 5.5,
     return template
 
 
-def iq_vin(netlist: Path, iload: float, vmax: float = 5.5, vmin: float = 1.0, step: float = 0.1):
-    """Ground current (into VSS) and VOUT against VIN, swept down from vmax to vmin (starting from the
-    regulating op at vmax, so the sweep follows the running state; below about 1 V nothing is biased and
-    the sweep only costs gmin steps); iqv.dat: VIN, VOUT, i(VSSM)."""
-    if not 0 <= vmin < vmax:
-        raise ValueError(f"need 0 <= vmin < vmax, got {vmin!r}, {vmax!r}")
+def iq_vin(netlist: Path, iload: float, vmax: float = 5.5, vmin: float = 1.0, t_hold: float = DROP_HOLD,
+           t_ramp: float = 2e-3):
+    """Ground current (into VSS) and VOUT against VIN: VIN held at vmax for t_hold, then ramped down to vmin
+    in t_ramp (2.25 V/ms: the internal capacitors to VSS, about 10 pF, add about 20 nA). A DC sweep needed
+    gmin stepping at every point and ran past 20 min under load. iqv.dat: t, VIN, VOUT, i(VSSM)."""
+    if not 0 <= vmin < vmax or t_ramp <= 0 or t_hold <= 0:
+        raise ValueError(f"need 0 <= vmin < vmax and positive times, got {vmin!r}, {vmax!r}, {t_hold!r}, {t_ramp!r}")
 
     def template(pt: Point) -> Deck:
-        ctl = [f"dc VIN {vmax:g} {vmin:g} {-step:g}", "wrdata iqv.dat v(vout) i(VSSM)"]
-        return Deck(_head(netlist, vmax, iload), "\n".join(ctl), {"vout_top": "v(vout)[0]"})
+        vin = f"VIN vin 0 PWL(0 {vmax:g} {t_hold:g} {vmax:g} {t_hold + t_ramp:g} {vmin:g})"
+        ctl = [f"tran 2u {t_hold + t_ramp:g}", "wrdata iqv.dat v(vin) v(vout) i(VSSM)"]
+        return Deck(_head(netlist, vmax, iload, vin_spec=vin), "\n".join(ctl), {"vout_hold": "v(vout)[0]"})
     return template
