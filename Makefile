@@ -7,7 +7,7 @@ PY     := $(VENV)/bin/python
 STAMP  := $(VENV)/.joltkit-installed
 JOBS   ?= 2
 
-.PHONY: help setup check-tools primitives docs ldo-hand ldo-spec ldo ldo-benches ldo-check ldo-layout views faults signoff test test-fast clean
+.PHONY: help setup check-tools primitives docs ldo-hand ldo-spec ldo ldo-benches ldo-check ldo-layout cp2x views faults signoff test test-fast clean
 
 help:  ## list the targets
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 16
@@ -47,6 +47,9 @@ ldo-check: $(STAMP)  ## hold the LDO measurements against the spec -> build/ldo/
 
 ldo-layout: ldo  ## LDO layout: GDS, DRC (KLayout, Magic), LVS, R+C PEX -> build/ldo/joltkit_ldo.gds, joltkit_ldo_pex.spice
 	$(PY) -m blocks.ldo.layout
+
+cp2x: check-tools  ## charge pump: netlist, layout + DRC/LVS/PEX, short benches on schematic and PEX -> build/cp2x/
+	$(PY) -m blocks.cp2x --jobs $(JOBS)
 
 views: check-tools  ## hand-over views: LEF (KLayout/OpenROAD read-back), Verilog-A models fitted to and checked against transistor level
 	$(PY) -m joltkit.views --jobs $(JOBS)
