@@ -515,7 +515,7 @@ def collect(log: Path, form: str) -> dict:
     import hashlib
     return {"form": form, "partial": f"{len(results)} of {len(cases(form))} cases of the form finished",
             "netlist_sha256": hashlib.sha256(net.read_bytes()).hexdigest()[:16] if net.is_file() else "?",
-            "circuit_rev": "?", "benches": sorted({c.bench for c in results}), "seconds": math.nan,
+            "circuit_rev": "unknown (collected from an interrupted run's cases.jsonl)", "benches": sorted({c.bench for c in results}), "seconds": math.nan,
             "cpu_seconds": math.nan, "short_extremes": [list(x) for x in SHORT_EXTREMES],
             "short_reason": SHORT_REASON,
             "cases": [_case_json(c, r) for c, r in sorted(results.items(), key=lambda kv: kv[0].label)],
