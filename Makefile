@@ -57,8 +57,17 @@ views: check-tools  ## hand-over views: LEF (KLayout/OpenROAD read-back), Verilo
 faults: check-tools  ## seeded fault campaign (240 mutants over the gallery) -> build/faults/summary.json, docs/faults.md
 	$(PY) -m joltkit.verify.campaign --seed 1 --count 240 --jobs $(JOBS) --docs
 
-signoff: check-tools  ## build every block and primitive, run DRC/LVS/PEX/spec, print one table
-	$(PY) -m joltkit.signoff --jobs $(JOBS)
+signoff: check-tools  ## everything: primitives, LDO and charge pump (layout, DRC/LVS/PEX, benches, spec) -> one table
+	@st=0; \
+	$(PY) -m joltkit.signoff --jobs $(JOBS) || st=1; \
+	$(PY) -m blocks.ldo.circuit || st=1; \
+	$(PY) -m blocks.ldo.layout || st=1; \
+	$(PY) -m blocks.ldo.benches --jobs $(JOBS) || st=1; \
+	$(PY) -m blocks.ldo.check || st=1; \
+	$(PY) -m blocks.ldo.postlayout --jobs $(JOBS) || st=1; \
+	$(PY) -m blocks.cp2x --jobs $(JOBS) || st=1; \
+	$(PY) -m blocks.signoff || st=1; \
+	exit $$st
 
 test: check-tools  ## the test suite that CI runs (unit and tool tests)
 	$(PY) -m pytest -q
