@@ -485,6 +485,8 @@ def run(form: str = "short", only=BENCHES, jobs: int | None = None, root: Path |
     log = root / "benches" / form / "cases.jsonl"
     log.parent.mkdir(parents=True, exist_ok=True)
     log.write_text("")
+    (log.parent / "run.json").write_text(json.dumps({"netlist_sha256": net_hash, "circuit_rev": _rev(),
+                                                     "form": form, "cases": len(todo)}))
     results = run_all(todo, net, probe, root / "benches" / form, jobs, progress, log)
     cpu = _child_cpu() - cpu0
     seconds = time.monotonic() - t0
@@ -510,12 +512,11 @@ def collect(log: Path, form: str) -> dict:
     """measured data from the finished cases of an interrupted run (its cases.jsonl); marked `partial`."""
     results = dict(_case_from_json(json.loads(ln)) for ln in Path(log).read_text().splitlines() if ln.strip())
     fig, raw = figures(results, C.row_limits("vout"))
-    root = Path(log).parents[2]
-    net = root / f"{circuit.NAME}.spice"
-    import hashlib
+    meta_file = Path(log).parent / "run.json"   # written when the run started
+    meta = json.loads(meta_file.read_text()) if meta_file.is_file() else {}
     return {"form": form, "partial": f"{len(results)} of {len(cases(form))} cases of the form finished",
-            "netlist_sha256": hashlib.sha256(net.read_bytes()).hexdigest()[:16] if net.is_file() else "?",
-            "circuit_rev": "unknown (collected from an interrupted run's cases.jsonl)", "benches": sorted({c.bench for c in results}), "seconds": math.nan,
+            "netlist_sha256": meta.get("netlist_sha256", "unknown"),
+            "circuit_rev": meta.get("circuit_rev", "unknown"), "benches": sorted({c.bench for c in results}), "seconds": math.nan,
             "cpu_seconds": math.nan, "short_extremes": [list(x) for x in SHORT_EXTREMES],
             "short_reason": SHORT_REASON,
             "cases": [_case_json(c, r) for c, r in sorted(results.items(), key=lambda kv: kv[0].label)],
