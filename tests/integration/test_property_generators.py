@@ -2,7 +2,7 @@
 each generator's parameter space (kept small, a few examples each, derandomized so CI repeats them) give
 either a ValueError naming a parameter (combinations the generator refuses) or a cell that is clean in both
 DRC engines, LVS and the ring checks; no half-written file is left in build/. The bad-value side runs
-widely without tools in tests/unit/test_property_generators.py."""
+widely without tools in tests/unit/test_property_bad_input.py."""
 from __future__ import annotations
 
 import re
