@@ -578,6 +578,21 @@ def area_mm2(built: Built) -> float:
     return b.w * b.h * 1e-6
 
 
+# Nets extracted without a resistance network: every net on a MiM plate. extresist (Magic 8.3.629) adds each
+# coupling capacitor of a net it builds a network for to that net's capacitance to the substrate as well,
+# while ext2spice keeps the coupling capacitor (Magic issue #550; docs/cp2x/README.md "MiM plate parasitics":
+# one 30 um unit extracts 82.1 / 97.2 fF plate-to-substrate with it, 3.1 / 18.2 fF without, the tech file's
+# met3 plate 17.08 fF). A plate's coupling is its own MiM's met4/met3 overlap (about 79 fF per unit), so the
+# error is large exactly there; the plates' resistance is milliohms (0.025 ohm per unit extracted), so
+# leaving them without a network loses nothing. Every other named net keeps its resistance network.
+PLATE_NETS = frozenset({"A", "B", "CA", "CB", "GA", "GB", "KA", "KB", "VOUT"})
+
+
+def resistance_nets(d: Design = DESIGN) -> list[str]:
+    """Named nets that get a resistance network in the PEX: all of the block's nets but the MiM plates."""
+    return sorted(n for n in circuit.nets(d) if n not in PLATE_NETS)
+
+
 def signoff(out: Path | None = None, d: Design = DESIGN, schematic: Path | None = None,
             fault: str | None = None, drc_threads: int | None = None) -> dict:
     """Build the layout into `out` (default build/cp2x), run KLayout's full deck, Magic drc(full), netgen
@@ -585,7 +600,7 @@ def signoff(out: Path | None = None, d: Design = DESIGN, schematic: Path | None 
     Returns the record (also written to <out>/layout.json); `clean` = 0/0 DRC and LVS clean."""
     from joltkit.verify.drc_klayout import run_klayout_drc
     from joltkit.verify.lvs import run_lvs
-    from joltkit.verify.magic import extract, run_magic_drc
+    from joltkit.verify.magic import extract, pex_env, run_magic_drc
     out = Path(out or circuit.build_dir())
     t0 = time.monotonic()
     b = build(d, fault)
@@ -601,7 +616,7 @@ def signoff(out: Path | None = None, d: Design = DESIGN, schematic: Path | None 
     lvs = run_lvs(gds, NAME, ref, out / "lvs")
     t["lvs"] = time.monotonic() - t1
     t1 = time.monotonic()
-    pex = extract(gds, NAME, out, mode="pex", pins=PINS)
+    pex = extract(gds, NAME, out, mode="pex", pins=PINS, pex=pex_env(nets=resistance_nets(d)))
     t["pex"] = time.monotonic() - t1
     lines = pex.read_text().splitlines()
     rec = {"gds": str(gds), "pex": str(pex), "reference": str(ref), "fault": fault,

@@ -31,6 +31,9 @@ from joltkit.pdk import sky130
 from joltkit.verify import magic
 
 CASES = ("unit", "met3", "stack", "met4")
+# the unit again, extracted as the block's sign-off does (blocks.cp2x.layout.PLATE_NETS: no resistance
+# network on a MiM plate): extresist is told to build networks only for a net the cell does not have
+NO_NETWORK = "JK_NO_SUCH_NET"
 SIZE_RANGE = (2.0, 30.0)  # Magic's cap_mim_m3_1 w / l limits (um)
 _SCALE = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -100,8 +103,9 @@ def _cell(case: str, w: float, l: float):
 
 def parse_caps(text: str, net: str) -> tuple[float, float, int]:
     """(C to substrate, C to other nets, MiM devices) of `net` in a Magic PEX netlist. A node belongs to
-    `net` when it is `net` or one of its R-network nodes `net.N`."""
-    sub = ("VSUBS", "0", "VSS")
+    `net` when it is `net` or one of its R-network nodes `net.N`. The substrate is VSUBS / 0 / VSS, or
+    Magic's own name for it in a cell without a substrate port (`w_<x>_<y>#`, from the .ext `substrate`)."""
+    is_sub = lambda n: n in ("VSUBS", "0", "VSS") or re.fullmatch(r"w_n?\d+_n?\d+#", n) is not None  # noqa: E731
     c_sub = c_other = 0.0
     mims = 0
     mine = lambda n: n == net or n.startswith(net + ".")  # noqa: E731
@@ -117,7 +121,7 @@ def parse_caps(text: str, net: str) -> tuple[float, float, int]:
             v = _value(tok[3])
             if mine(a) or mine(b):
                 other = b if mine(a) else a
-                if other in sub:
+                if is_sub(other):
                     c_sub += v
                 elif not mine(other):
                     c_other += v
@@ -144,10 +148,15 @@ def run(w: float = 30.0, l: float = 30.0, out: Path | None = None) -> list[Plate
             ca, cp = tech_caps("metal3" if case == "met3" else "metal4")
             exp = (ca * area + cp * perim) * 1e-18
         results.append(PlateCaps(case, net, c_sub, c_other, mims, round(area, 3), round(perim, 3), exp))
-        if case == "unit":  # the unit's other plate too
+        if case == "unit":  # the unit's other plate too, and both plates without a resistance network
+            a3, p3 = round((m3.x2 - m3.x1) * (m3.y2 - m3.y1), 3), round(2 * ((m3.x2 - m3.x1) + (m3.y2 - m3.y1)), 3)
             c2, o2, _ = parse_caps(spice.read_text(), "BOT")
-            results.append(PlateCaps("unit", "BOT", c2, o2, mims, round((m3.x2 - m3.x1) * (m3.y2 - m3.y1), 3),
-                                     round(2 * ((m3.x2 - m3.x1) + (m3.y2 - m3.y1)), 3), None))
+            results.append(PlateCaps("unit", "BOT", c2, o2, mims, a3, p3, None))
+            plain = magic.extract(gds, top.name, d / "plain", mode="pex", pex=magic.pex_env(nets=[NO_NETWORK]))
+            text = plain.read_text()
+            for n, a, p in (("TOP", area, perim), ("BOT", a3, p3)):
+                cs, co, mm = parse_caps(text, n)
+                results.append(PlateCaps("unit_plain", n, cs, co, mm, a, p, None))
     (out / "result.json").write_text(json.dumps([asdict(r) for r in results], indent=1))
     return results
 
