@@ -548,7 +548,8 @@ def signoff(gds: Path, ref: Path, out: Path, pex: bool = True) -> dict:
     rec["guard_rings"] = "ok" if ring.clean and bjt.clean else "; ".join(ring.locations + bjt.locations)
     if pex:
         t = time.monotonic()
-        p = extract(gds, NAME, out / "pex", mode="pex", pins=["VIN", "VOUT", "VSS"])
+        from joltkit.verify.magic import PEX_LIGHT, pex_env  # light R+C: see docs/ldo/postlayout.md
+        p = extract(gds, NAME, out / "pex", mode="pex", pins=["VIN", "VOUT", "VSS"], pex=pex_env(**PEX_LIGHT))
         final = out.parent / f"{NAME}_pex.spice"
         final.write_text(p.read_text())
         rec["pex"] = str(final)

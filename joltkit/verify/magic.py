@@ -76,6 +76,12 @@ def order_ports(text: str, top: str, pins: list[str]) -> str:
     return text[:m.start()] + f".subckt {top} {' '.join(pins)}" + text[m.end():]
 
 
+# A light R+C style for blocks too large for the full network (the LDO: 139k R, 43k C, an op point in 10 min):
+# no resistance in li1 and tap diffusion (guard rings, device straps: they carry no DC current of note), and
+# capacitors under 0.1 fF left out (3 % of the total C). Measured on the LDO, docs/ldo/postlayout.md.
+PEX_LIGHT = {"skip": ["locali", "psd", "nsd", "mvpsd", "mvnsd"], "cmin": 0.1}
+
+
 def pex_env(tol: float = 10.0, rmin: float | None = None, nets: list[str] | None = None,
             cmin: float = 0.0, skip: list[str] | None = None) -> dict[str, str]:
     """Environment for magic_extract.tcl's pex options (the defaults give the gallery's full extraction).

@@ -27,7 +27,7 @@ if {$mode eq "lvs"} {
     if {[info exists env(JK_PEX_TOL)]} {set tol $env(JK_PEX_TOL)}
     extresist tolerance $tol
     if {[info exists env(JK_PEX_RMIN)]} {extresist threshold $env(JK_PEX_RMIN)}
-    if {[info exists env(JK_PEX_SKIP)]} {extresist skip $env(JK_PEX_SKIP)}
+    if {[info exists env(JK_PEX_SKIP)]} {foreach t [split $env(JK_PEX_SKIP) ,] {extresist skip $t}}
     if {[info exists env(JK_PEX_NETS)]} {foreach n $env(JK_PEX_NETS) {extresist include $n}}
     extresist all
     ext2spice lvs
