@@ -1,5 +1,6 @@
-"""Post-layout spec table of joltkit_ldo, short: the DC bench (tt 27 °C and the two short-form extremes, VIN
-2.7 and 5.5 V, loads 0 / 1 µA / 20 mA) on the schematic and on the extracted R+C netlist.
+"""Post-layout spec table of joltkit_ldo, short: the DC bench at tt 27 °C (VIN 2.7 and 5.5 V, loads 0 / 1 µA /
+20 mA) on the schematic and on the extracted R+C netlist. (The extreme corners are in the full table of
+`python -m blocks.ldo.postlayout`: an extracted DC case takes minutes, more than CI's budget.)
 
 Needs build/ldo/joltkit_ldo_pex.spice and build/ldo/layout/ref/joltkit_ldo.spice from
 `python -m blocks.ldo.layout` (a missing netlist fails the test: it is missing data, not a spec result).
@@ -25,7 +26,8 @@ def test_ldo_postlayout_dc(tmp_path):
     for p in (P.PEX, P.SCH):
         if not p.is_file():
             pytest.fail(f"{p} missing: run `python -m blocks.ldo.layout` (with PEX) before this test")
-    doc = P.run(P.PEX, P.SCH, only=("dc",), jobs=2, root=tmp_path)
+    doc = P.run(P.PEX, P.SCH, only=("dc",), jobs=2, root=tmp_path,
+                where=lambda c: c.corner == "tt" and c.temp == 27.0)
     (tmp_path / "spec_post.json").write_text(json.dumps(doc, indent=1, default=str))
     rows = {r["id"]: r for r in doc["rows"]}
     # complete: every DC-fed row has a value in both columns, and no case failed to simulate
