@@ -4,8 +4,9 @@
 benches over the LDO's corner set, layout from the primitives and the kit's hd cells, DRC (KLayout 0,
 Magic 0), LVS (unique match, hd cells compared with the kit's own netlists) and Magic R+C extraction are
 done. **Every row passes at schematic level (full form, 95 decks); post-layout, on the extracted netlist,
-six rows fail** (efficiency, non-overlap, no-load current, shoot-through, and at the low corner VOUT with
-and without load): see "Post-layout" below.
+four rows fail** (efficiency 74.1 %, non-overlap 2.40 ns, no-load current 49 µA, shoot-through 359 fC): see
+"Post-layout" below. The large MiM plate-to-substrate capacitance of the first extraction was a Magic
+extresist artefact (see "MiM plate parasitics"); the sign-off extraction now avoids it on the plate nets.
 
 - [datasheet.md](datasheet.md) — generated from the benches: every spec row with its worst case and where
   (schematic and post-layout columns), the layout's sign-off, every corner point, plots, the devices.
@@ -140,34 +141,109 @@ to 2 cores (`taskset -c 0,1`) on a shared, loaded 8-core machine: the post-layou
 
 ## Post-layout
 
-The short form on `joltkit_cp2x_pex.spice` (Magic R+C, flattened; its `startup_100u` and `noload` decks run
-to 3 µs and every one of them settled) passes 8 of the 14 rows and fails 6 that the schematic passes:
-VOUT at 100 µA at the low extreme (2.874 V at sf, −40 °C, 1.71 V, 18 MHz; limit 2.97 V), non-overlap
-(2.36 ns; limit 1.5 ns), efficiency (52.0 %; limit 75 %), no-load VOUT (3.308 V at sf; limit 3.35 V),
-no-load supply current (147 µA; limit 40 µA) and shoot-through (405 fC per cycle; limit 100 fC). Ripple
-(30 mV), Rout, settling, start-up (937 ns against 1 µs) and the gate margin pass. At tt, 27 °C, 1.8 V:
-VOUT 3.173 V (3.325 V schematic), ripple 24.9 mV, efficiency 52.8 % (87.0 %), no-load VOUT 3.482 V
-(3.590 V). The cause is capacitance, not wiring resistance (tt, 1.5 µs decks, PEX netlist edited for the
-diagnosis only):
+The short form on `joltkit_cp2x_pex.spice` (Magic R+C, flattened, resistor networks on every named net but
+the MiM plate nets — see "MiM plate parasitics" below; its `startup_100u` and `noload` decks run to 3 µs and
+every one of them settled) passes 10 of the 14 rows and fails 4 that the schematic passes:
 
-| PEX netlist | VOUT | efficiency | non-overlap |
-|---|---|---|---|
-| as extracted | 3.172 V | 52.7 % | 2.03 ns |
-| every R set to 1 mΩ | 3.212 V | 53.6 % | 1.76 ns |
-| C from MiM plate nodes to VSS removed | 3.269 V | 72.9 % | 1.70 ns |
-| both | 3.300 V | 73.6 % | 1.58 ns |
+| row | post-layout worst | limit | where | schematic (short form) |
+|---|---|---|---|---|
+| non-overlap | 2.395 ns | 0.3 … 1.5 ns | sf, −40 °C, 1.71 V, 20 MHz | 0.84 ns |
+| efficiency | 74.13 % | ≥ 75 % | sf, −40 °C, 1.71 V, 20 MHz | – |
+| no-load supply current | 49.3 µA | ≤ 40 µA | fs, −40 °C, 1.89 V | 13.1 µA |
+| shoot-through | 358.7 fC | ≤ 100 fC | fs, −40 °C, 1.89 V | 26.2 fC |
 
-Magic (8.3.629, the kit's sky130A.tech) puts about 82 fF from **each** plate of every 30 × 30 µm MiM unit to
-the substrate (0.6 pF on A, 0.72 pF on CA per flying capacitor). A bare met3 plate of the unit's bottom-plate
-size extracts as 17.1 fF with the same flow — the figure the hand analysis uses (`c_bot_fly`, 102 fF per
-6 units) — and the top plate lies over its own bottom plate. So the extraction gives the bottom plate
-about 4.8× the met3 plate's capacitance and the top plate a substrate capacitance it should not have; it
-looks like the extraction problem reported for another kit's MiM layer (the cap layer on a metal plane,
-substrate parasitics under it given to the top plate). Not settled here; the sign-off column uses the
-extraction as it is. Even without those capacitors the efficiency (73.6 %) is under the 75 % row and the
-non-overlap over its 1.5 ns limit: the other parasitics (switch junctions, wiring, the plates' coupling)
-slow the plate edges that the non-overlap latch waits on. What would close it is a design step (stronger
-plate drivers or a shorter feedback delay, then the hand analysis again), not a layout change.
+Passing now (they failed with the doubled plate capacitance): VOUT at 100 µA 3.046 V at sf, −40 °C, 1.71 V,
+18 MHz (limit 2.97 V; it was 2.874 V), no-load VOUT 3.389 V at sf (limit 3.35 V; was 3.308 V). Ripple 35.2 mV,
+Rout 2.76 kΩ, settling 230 ns, start-up 712 ns, gate margin 741 ps. At tt, 27 °C, 1.8 V: VOUT 3.296 V
+(schematic 3.325 V), supply current at 100 µA 245 µA (212 µA), no load 47.1 µA (12.6 µA), non-overlap
+1.80 ns (0.68 ns).
+
+History of the same layout (tt, 27 °C, 1.8 V; sf/fs worst in brackets):
+
+| extraction | VOUT 100 µA | efficiency | non-overlap | no-load current | shoot-through |
+|---|---|---|---|---|---|
+| R networks on every net (first sign-off) | 3.173 V | 52.8 % (52.0) | 2.04 ns (2.36) | 140 µA (147) | 353 fC (405) |
+| networks on VDD, VSS only (diagnosis) | 3.295 V | 75.3 % (74.8) | 1.54 ns (1.91) | 44.9 µA (46.9) | 307 fC (350) |
+| networks on named nets but the plates (sign-off now) | 3.296 V | 74.6 % (74.1) | 1.80 ns (2.40) | 47.1 µA (49.3) | 315 fC (359) |
+
+The networks on the clock-path nets cost about 0.5 ns of non-overlap at sf: their wire resistance is tens of
+ohms into fF, so most of it is probably the same extresist artefact on their coupling to the 1.5 µm plate
+tracks beside them in the channel (not separated here). The remaining four failures are a design
+matter and are open:
+
+- the excess supply current (≈ 34 µA at no load over the schematic, the same at 100 µA, which is what takes
+  the efficiency under 75 %) is C·V·f of capacitance the schematic does not have: the hd cells as drawn
+  (the kit's hd SPICE has no AD/AS/PD/PS, the extracted cells do, and their wiring), the plates' met3
+  (≈ 0.1 pF each, physical) and the plate tracks' coupling; 34 µA at 1.8 V and 20 MHz is ≈ 0.95 pF
+  switched per cycle. Larger plate drivers would add to it;
+- the non-overlap is the plate edge plus the feedback delay gate: with `buf_1` in place of `dlygate4sd3_1`
+  in the feedback (tried as a variant: layout DRC 0/0, LVS match, same extraction) the short form gave
+  1.24 ns at tt (1.80 now) and 1.62 ns at sf, −40 °C, 1.71 V (2.40 now), still over 1.5 ns, with
+  efficiency 74.62 %, no-load current 48.3 µA and shoot-through 361 fC, so the same four rows fail; it
+  was not run over the schematic's full corner set (the 0.3 ns lower limit at ff/fs) and is not adopted;
+- shoot-through at no load (≈ 0.3 pC per cycle through the four switches against 0.026 pC on the
+  schematic) was not traced to its instant in the cycle within this work.
+
+## MiM plate parasitics
+
+The "82 fF from each plate of every 30 × 30 µm unit to the substrate" of the first post-layout run is an
+**extraction artefact**, not physics, and not the tech file's: it is Magic's resistance extraction
+(`extresist`) adding every coupling capacitor of a net it builds a resistor network for to that net's
+capacitance to the substrate as well, while `ext2spice` keeps the coupling capacitor too.
+
+What the kit says:
+
+- `sky130A.tech` (extract style ngspice): `mimcap`/`capm` lies on its own plane `cap1` and has **no**
+  `areacap`, `perimc` or `overlap` rule of its own; met3 has `defaultareacap allm3 metal3 12.37`
+  (aF/µm²) and `defaultperimeter allm3 metal3 40.99` (aF/µm) to the substrate, met4 8.42 / 36.68, and
+  `defaultoverlap allm4 metal4 allm3 metal3 84.03` for met4 over met3. The device is
+  `device csubcircuit sky130_fd_pr__cap_mim_m3_1 *mimcap *m3 w=w l=l`: capm + its met3 give the
+  two-terminal device, nothing else.
+- The SPICE model (`libs.tech/combined/continuous/models_capacitors.spice`) is one capacitor `c0`–`c1`
+  of `sw_cap_mim_ca·(w+dw)·(l+dw)`: **no bottom-plate parasitic**. So the extraction must carry the
+  met3 plate's capacitance to the substrate (it is physical: 17 fF per unit), and there is nothing for it
+  to double-count from the model.
+
+Measured (`python -m blocks.cp2x.mim_pex`, each cell alone through `joltkit.verify.magic.extract`, Magic
+8.3.629; substrate capacitance summed over the net and its resistor-network nodes):
+
+| cell | net | C to substrate | other C | tech file (area·12.37 + perimeter·40.99 aF) |
+|---|---|---|---|---|
+| bare met3 plate, unit's bottom-plate size (968.5 µm², 124.5 µm) | BOT | 17.09 fF | – | 17.08 fF |
+| bare met4 plate, unit's top-plate size (876.8 µm², 118.4 µm) | TOP | 11.73 fF | – | 11.73 fF (8.42 / 36.68) |
+| capm + via3 + met4, no met3 | TOP | 12.45 fF | 1.65 fF | – |
+| one 30 × 30 unit, pex as signed off before (R networks everywhere) | TOP | **82.11 fF** | 78.99 fF to BOT | – |
+| | BOT | **97.23 fF** | 78.99 fF to TOP | – |
+| the same unit, no resistor network on its nets | TOP | 3.12 fF | 78.99 fF to BOT | – |
+| | BOT | 18.24 fF | 78.99 fF to TOP | – |
+
+With the networks, each plate gets its plate-to-plate coupling (79.0 fF: the tech file's met4-over-met3
+overlap, 84.03 aF/µm² over the met4 plate, and fringe) once more to the substrate: 82.11 − 3.12 = 78.99 fF
+and 97.23 − 18.24 = 78.99 fF. The `.res.ext` file shows it directly: the rnodes of TOP carry 10.73 +
+68.26 = 78.99 fF and those of BOT 22.74 + 56.26 = 78.99 fF, on top of the node capacitances of the `.ext`
+(3.12 and 18.24 fF). This is Magic's `ResReadCapacitor()` (resis/ResReadExt.c: "coupling capacitors are
+added twice, moving the capacitance to the substrate"), reported as
+[RTimothyEdwards/magic#550](https://github.com/RTimothyEdwards/magic/issues/550) (open). Without the
+networks the bottom plate carries 18.24 fF — the bare met3 plate's 17.09 fF and 1.2 fF more (met4 fringe beyond it) —
+and the top plate 3.12 fF (its fringe beyond the met3 plate: it is shielded), as the tech file says.
+The artefact is not MiM-specific (any coupling capacitor of a net with a network is doubled), but it is
+large on the plates because every unit couples its plates by 79 fF; on the block it was 596/629 fF
+(A/B) and 718/701 fF (CA/CB) to the substrate against 36/24 and 103/118 fF without it.
+
+(The 79 fF met4-over-met3 coupling itself is probably also too much — capm lies between the two and
+shields most of it — but it is in parallel with the 10.9 pF flying capacitor, +4.7 %, which is harmless
+to every row; it is left as extracted.)
+
+**What the sign-off does about it** (`blocks/cp2x/layout.py`, `PLATE_NETS` / `resistance_nets`): the PEX
+builds resistor networks for every named net except the MiM plate nets (A B CA CB GA GB KA KB VOUT), via
+the existing `pex_env(nets=...)` option of `joltkit.verify.magic` (Magic's `extresist include`). The
+plates' own resistance is milliohms (0.025 Ω per unit extracted) so nothing physical is lost; their
+capacitance is then exactly the tech file's. Still affected: the coupling capacitance of the named
+clock-path and supply nets that keep networks (a few fF each; the doubled part on VDD/VSS sits on nodes
+tied to ideal sources in the benches), and the unnamed hd-cell internal nets get no network (their
+`a_x_y#` names cannot be passed to `extresist include`). No netlist is edited and no row is waived. A
+proper fix is in Magic; a flow-wide option (for example extracting C without `extresist` and R with it,
+then merging) would belong in `joltkit/verify/magic*.py`, which this work did not touch.
 
 ## Known limits of the schematic-level numbers
 
