@@ -479,13 +479,14 @@ def run(form: str = "short", only=BENCHES, jobs: int | None = None, root: Path |
         raise ValueError(f"--merge: the earlier run measured netlist {merge.get('netlist_sha256')}, the circuit "
                          f"on disk is {net_hash}: cases of two circuits cannot be merged")
     todo = list(todo) if todo is not None else cases(form, only)
+    rev = _rev()  # at the start: the netlist above is this tree's circuit
     t0 = time.monotonic()
     cpu0 = _child_cpu()
     progress(f"{form} form: {len(todo)} cases on {jobs or ng.default_workers()} jobs")
     log = root / "benches" / form / "cases.jsonl"
     log.parent.mkdir(parents=True, exist_ok=True)
     log.write_text("")
-    (log.parent / "run.json").write_text(json.dumps({"netlist_sha256": net_hash, "circuit_rev": _rev(),
+    (log.parent / "run.json").write_text(json.dumps({"netlist_sha256": net_hash, "circuit_rev": rev,
                                                      "form": form, "cases": len(todo)}))
     results = run_all(todo, net, probe, root / "benches" / form, jobs, progress, log)
     cpu = _child_cpu() - cpu0
@@ -500,7 +501,7 @@ def run(form: str = "short", only=BENCHES, jobs: int | None = None, root: Path |
     fig, raw = figures(results, lim)
     progress(f"{len(results)} cases, {seconds:.0f} s wall, {cpu:.0f} s ngspice CPU "
              f"(≈ {cpu / 2:.0f} s on 2 idle cores)")
-    return {"form": form, "netlist_sha256": net_hash, "circuit_rev": _rev(), "benches": sorted({c.bench for c in results}),
+    return {"form": form, "netlist_sha256": net_hash, "circuit_rev": rev, "benches": sorted({c.bench for c in results}),
             "seconds": seconds,
             "cpu_seconds": cpu,
             "cases": [_case_json(c, r) for c, r in sorted(results.items(), key=lambda kv: kv[0].label)],
