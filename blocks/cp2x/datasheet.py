@@ -163,7 +163,8 @@ def render(data: dict, post: dict | None = None, lay: dict | None = None, plots:
             f"(unique match {lay['lvs_match_unique']}, property errors {lay['lvs_property_errors']}, pin mismatch "
             f"{lay['lvs_pin_mismatch']}; devices {lay['lvs_devices'][0]}/{lay['lvs_devices'][1]}, nets "
             f"{lay['lvs_nets'][0]}/{lay['lvs_nets'][1]}).",
-            f"- Magic R+C extraction: `build/cp2x/joltkit_cp2x_pex.spice`, {lay['pex_resistors']} R, "
+            "- Magic R+C extraction (no resistor network on the MiM plate nets, see README \"MiM plate "
+            f"parasitics\"): `build/cp2x/joltkit_cp2x_pex.spice`, {lay['pex_resistors']} R, "
             f"{lay['pex_capacitors']} C.",
         ]
     post_text = ("The post-layout column is the short form run on the extracted netlist "

@@ -39,7 +39,7 @@ The post-layout column is the short form run on the extracted netlist (11 decks,
 - `build/cp2x/joltkit_cp2x.gds`, top cell `joltkit_cp2x`, 275.8 × 198.0 µm = 0.0546 mm², drawn by `blocks/cp2x/layout.py` from mim_array, mos_in_ring and 15 sky130_fd_sc_hd cells instanced from the kit's GDS (plus the kit's fill and tap cells).
 - KLayout full deck (feol, beol, offgrid, floating_met): **0**; Magic drc(full): **0**.
 - netgen LVS against the xschem export plus the kit's own hd subcircuits: **match** (unique match True, property errors False, pin mismatch False; devices 26/26, nets 23/23).
-- Magic R+C extraction: `build/cp2x/joltkit_cp2x_pex.spice`, 3228 R, 1131 C.
+- Magic R+C extraction (no resistor network on the MiM plate nets, see README "MiM plate parasitics"): `build/cp2x/joltkit_cp2x_pex.spice`, 3228 R, 1131 C.
 
 ## Plots
 
