@@ -293,11 +293,20 @@ def _startup_table(raw: dict) -> str:
     return "\n".join(out)
 
 
-def generate(measured: Path, out: Path = DOCS, full: Path | None = None) -> Path:
+KEEP = {"plot_loop": "loop_gain.png", "plot_psrr": "psrr.png", "plot_load_step": "load_step.png",
+        "plot_line_step": "line_step.png", "plot_startup": "startup.png", "plot_iq_vin": "iq_vin.png",
+        "plot_temp": "temperature.png", "plot_mc": "mc_vout.png"}
+
+
+def generate(measured: Path, out: Path = DOCS, full: Path | None = None, keep: bool = False) -> Path:
     """Write the page from `measured` (plots and first table); `full`: a (possibly partial) full corner run
     whose check table is added below."""
-    data = json.loads(Path(measured).read_text())
+    from blocks.ldo.benches.__main__ import refigure
+    # figures recomputed from the cases, so both tables use this post-processing (a long run may have been
+    # started with an earlier one)
+    data = refigure(json.loads(Path(measured).read_text()))
     raw = data["raw"]
+    keep_plots = KEEP if keep else None
     out.mkdir(parents=True, exist_ok=True)
     rows = C.evaluate(spec_table.load(C.SPEC), data["figures"])
     n_pass = sum(r["pass"] for r in rows)
@@ -335,7 +344,7 @@ def generate(measured: Path, out: Path = DOCS, full: Path | None = None) -> Path
            "measurement, or with a case that did not resolve (simulation failed, non-physical op point, "
            "not in regulation), fails.", ""]
     if full is not None:
-        fd = json.loads(Path(full).read_text())
+        fd = refigure(json.loads(Path(full).read_text()))
         frows = C.evaluate(spec_table.load(C.SPEC), fd["figures"])
         same = fd.get("netlist_sha256") == data.get("netlist_sha256")
         md += [f"## Specification check over the full corner run ({fd['form']} form)", "",
@@ -344,7 +353,16 @@ def generate(measured: Path, out: Path = DOCS, full: Path | None = None) -> Path
                + (" (the same circuit as above)." if same else " — NOT the circuit of the table above."),
                "", f"**{sum(r['pass'] for r in frows)} of {len(frows)} rows pass.**", "", table_md(frows), ""]
     for title, fn in PLOTS:
-        name = fn(raw, out)
+        gone = any("folder" in r and not Path(r["folder"]).is_dir() for r in raw.values())
+        name = None if (keep_plots and gone) else fn(raw, out)
+        if name is None and keep_plots:
+            # the run's waveform folders are gone: reuse the PNG drawn earlier from this same measured file
+            name = keep_plots.get(fn.__name__)
+            if name and (out / name).is_file():
+                md += [f"*(plot drawn earlier from the same run, {Path(measured).name}; its waveforms are no "
+                       "longer on disk)*", ""]
+            else:
+                name = None
         if name:
             md += [f"## {title}", "", f"![{title}]({name})", ""]
             if fn is plot_line_step:
@@ -361,10 +379,12 @@ def main(argv=None) -> int:
     ap.add_argument("--measured", type=Path, default=circuit.build_dir() / "measured.json")
     ap.add_argument("--out", type=Path, default=DOCS)
     ap.add_argument("--full", type=Path, default=None, help="a full run's measured.json: its table is added")
+    ap.add_argument("--keep-plots", action="store_true",
+                    help="where a run's waveforms are gone, link the PNG already in --out (drawn from the same run)")
     a = ap.parse_args(argv)
     if not a.measured.is_file():
         raise SystemExit(f"no {a.measured}: run `python -m blocks.ldo.benches [--full]` first")
-    print(f"wrote {generate(a.measured, a.out, a.full)}")
+    print(f"wrote {generate(a.measured, a.out, a.full, a.keep_plots)}")
     return 0
 
 

@@ -509,6 +509,16 @@ def run(form: str = "short", only=BENCHES, jobs: int | None = None, root: Path |
             "figures": fig, "raw": raw}
 
 
+def refigure(data: dict) -> dict:
+    """`data` (a measured.json) with figures and raw recomputed from its cases by this post-processing
+    (the waveform files in the case folders must still exist)."""
+    results = dict(_case_from_json(e) for e in data.get("cases", []))
+    if not results or any("folder" in r and not Path(r["folder"]).is_dir() for r in results.values()):
+        return data  # no cases, or their waveform folders are gone: keep the figures stored with the run
+    fig, raw = figures(results, C.row_limits("vout"))
+    return {**data, "figures": fig, "raw": raw}
+
+
 def collect(log: Path, form: str) -> dict:
     """measured data from the finished cases of an interrupted run (its cases.jsonl); marked `partial`."""
     results = dict(_case_from_json(json.loads(ln)) for ln in Path(log).read_text().splitlines() if ln.strip())

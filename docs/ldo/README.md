@@ -40,10 +40,10 @@ Netlist sha256 44c2531f7927da18 — NOT the circuit of the table above.
 | row | parameter | brief | limit | worst | margin | verdict | where |
 |---|---|---|---|---|---|---|---|
 | vin | input voltage range in regulation | VIN 2.7 to 5.5 V | 2.7 … 5.5 V | 2.70 V | 0 V | **FAIL (unresolved)** | ff -40C 2.7V 0 A; + 14 unresolved point(s): ff -40C 5.5V 0 A (VOUT 5.509 V outside 1.71..1.89 V: not in regulation) |
-| vout | output voltage, total error | VOUT 1.8 V ±3 % (over line, load, temperature, corners and mismatch) | 1.71 … 1.89 V (revised; was 1.746 … 1.854) | 16.5 mV | -1.69 V | **FAIL** | sf 27C 2.7V 20 mA −3σ mismatch; + 15 unresolved point(s): ff -40C 5.5V 0 A (op solution with VOUT near VIN (> 2.5 V): non-physical (internal nodes far outside the rails), not a measurement) |
+| vout | output voltage, total error | VOUT 1.8 V ±3 % (over line, load, temperature, corners and mismatch) | 1.71 … 1.89 V (revised; was 1.746 … 1.854) | 1.65 V | -58.2 mV | **FAIL** | sf 27C 2.7V 20 mA −3σ mismatch; + 15 unresolved point(s): ff -40C 5.5V 0 A (op solution with VOUT near VIN (> 2.5 V): non-physical (internal nodes far outside the rails), not a measurement) |
 | iout | load current | 0 to 20 mA | 0 … 0.02 A | 0 A | 0 A | **FAIL (unresolved)** | ff -40C 2.7V 0 A; + 14 unresolved point(s): ff -40C 5.5V 0 A (VOUT 5.509 V outside 1.71..1.89 V: not in regulation) |
 | temp | junction temperature range | -40 to 125 °C | -40 … 125 °C | -40 °C | 0 °C | **FAIL (unresolved)** | ff -40C 2.7V 0 A; + 14 unresolved point(s): ff -40C 5.5V 0 A (VOUT 5.509 V outside 1.71..1.89 V: not in regulation) |
-| dropout | dropout voltage VIN − VOUT | ≤ 200 mV at 20 mA | ≤ 0.2 V | 843 mV | -643 mV | **FAIL** | tt 27C 20 mA (VOUT −2 % of VOUT(2.7 V)) |
+| dropout | dropout voltage VIN − VOUT | ≤ 200 mV at 20 mA | ≤ 0.2 V | 810 mV | -610 mV | **FAIL** | sf 125C 20 mA (VOUT −2 % of VOUT at 2.5 V on the ramp, 1.6958 V) |
 | iq | quiescent (ground) current at DC | ≤ 5 µA, flat over load | ≤ 5e-06 A | 6.64 µA | -1.64 µA | **FAIL** | ll 125C 5.5V 1 µA; + 15 unresolved point(s): ff -40C 5.5V 0 A (op solution with VOUT near VIN (> 2.5 V): non-physical (internal nodes far outside the rails), not a measurement) |
 | pm | loop phase margin | ≥ 55° at 1 µA and at 20 mA load | ≥ 55 ° | 2.801 ° | -52.2 ° | **FAIL** | sf -40C 2.7V 20.0 mA (fc 42.0 kHz, T0 2432); + 3 unresolved point(s): fs -40C 5.5V 20.0 mA (fc nan Hz, T0 0) (no unity-gain crossing) |
 | undershoot | VOUT undershoot on a load step | ≤ 100 mV with 1 µF output capacitor | ≤ 0.1 V | — | — | **FAIL (not measured)** | not measured |
@@ -52,23 +52,31 @@ Netlist sha256 44c2531f7927da18 — NOT the circuit of the table above.
 | line_reg | line regulation (VOUT change) | (added) | ≤ 0.015 V | 10.3 mV | 4.72 mV | **FAIL (unresolved)** | ll -40C 20m 2.7→5.5 V; + 14 unresolved point(s): ff -40C 0 2.7→5.5 V (op solution with VOUT near VIN (> 2.5 V): non-physical (internal nodes far outside the rails), not a measurement) |
 | load_reg | load regulation (VOUT change) | (added) | ≤ 0.06 V | 25.5 mV | 34.5 mV | **FAIL (unresolved)** | sf 27C 2.7V 1 µA→20 mA; + 7 unresolved point(s): fs -40C 5.5V 1 µA→20 mA (op solution with VOUT near VIN (> 2.5 V): non-physical (internal nodes far outside the rails), not a measurement) |
 | vout_tc | VOUT temperature coefficient (box method) | (added) | ≤ 30 ppm/K | 39.51 ppm/K | -9.508 ppm/K | **FAIL** | tt 3.3V 1 µA, -40..125 °C box |
-| vout_mismatch | VOUT spread from mismatch, mean ± 3σ | (added) | 1.7568 … 1.8432 V | 3.77 V | -1.93 V | **FAIL** | tt_mm 27C 3.3V 1 µA, 200 seeds: mean 2.0207 V, σ 584 mV (mean + 3σ) |
+| vout_mismatch | VOUT spread from mismatch, mean ± 3σ | (added) | 1.7568 … 1.8432 V | 1.68 V | -81.7 mV | **FAIL** | tt_mm 27C 3.3V 1 µA, 172 seeds: mean 1.7913 V, σ 38.7 mV (28 of 200 seeds left out: non-physical op) (mean − 3σ); + 1 unresolved point(s): tt_mm 27C 3.3V: 28 of 200 seeds (op solution with VOUT near VIN (> 2.5 V): non-physical (internal nodes far outside the rails), not a measurement) |
 | release_overshoot | VOUT overshoot on load release | (added) | ≤ 0.1 V | — | — | **FAIL (not measured)** | not measured |
 | startup_time | start-up time (VIN step to VOUT within 2 %) | (added) | ≤ 0.001 s | — | — | **FAIL (not measured)** | not measured |
 | startup_overshoot | start-up overshoot of VOUT | (added) | ≤ 0.036 V | — | — | **FAIL (not measured)** | not measured |
 | ignd_dropout | ground current in dropout | (added) | ≤ 5e-06 A | 9.13 µA | -4.13 µA | **FAIL** | ll 125C 20 mA VIN 1.8–2.0 V |
 
+*(plot drawn earlier from the same run, short_final.json; its waveforms are no longer on disk)*
+
 ## Loop gain
 
 ![Loop gain](loop_gain.png)
+
+*(plot drawn earlier from the same run, short_final.json; its waveforms are no longer on disk)*
 
 ## PSRR
 
 ![PSRR](psrr.png)
 
+*(plot drawn earlier from the same run, short_final.json; its waveforms are no longer on disk)*
+
 ## Load step
 
 ![Load step](load_step.png)
+
+*(plot drawn earlier from the same run, short_final.json; its waveforms are no longer on disk)*
 
 ## Line step
 
@@ -78,6 +86,8 @@ Netlist sha256 44c2531f7927da18 — NOT the circuit of the table above.
 |---|---|---|---|---|
 | line tt 27C 2.7V iload=20.0m | 841 mV | 57.0 mV | 90.1 µs | 28.1 µs |
 
+*(plot drawn earlier from the same run, short_final.json; its waveforms are no longer on disk)*
+
 ## Start-up
 
 ![Start-up](startup.png)
@@ -85,13 +95,19 @@ Netlist sha256 44c2531f7927da18 — NOT the circuit of the table above.
 Start-up cases: 1; self-biased reference running at the end: 1; VOUT also within ±2 % at the end: 0.
 Reference running but VOUT outside ±2 % at the end of the run: startup tt 27C 5.5V iload=0 ramp=10.0µ (VOUT 2.095 V).
 
+*(plot drawn earlier from the same run, short_final.json; its waveforms are no longer on disk)*
+
 ## Ground current against VIN
 
 ![Ground current against VIN](iq_vin.png)
 
+*(plot drawn earlier from the same run, short_final.json; its waveforms are no longer on disk)*
+
 ## VREF and VOUT against temperature
 
 ![VREF and VOUT against temperature](temperature.png)
+
+*(plot drawn earlier from the same run, short_final.json; its waveforms are no longer on disk)*
 
 ## Monte Carlo (mismatch)
 
