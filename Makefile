@@ -7,7 +7,7 @@ PY     := $(VENV)/bin/python
 STAMP  := $(VENV)/.joltkit-installed
 JOBS   ?= 2
 
-.PHONY: help setup check-tools primitives docs ldo-hand ldo-spec ldo ldo-benches ldo-check ldo-layout cp2x views faults signoff test test-fast clean
+.PHONY: help setup check-tools primitives docs ldo-hand ldo-spec ldo ldo-benches ldo-benches-full ldo-page ldo-post ldo-check ldo-layout cp2x views faults signoff test test-fast clean
 
 help:  ## list the targets
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 16
@@ -39,8 +39,17 @@ ldo-spec: $(STAMP)  ## print the LDO specification table (blocks/ldo/spec.yaml),
 ldo: check-tools  ## LDO schematic (blocks/ldo/joltkit_ldo.sch) and its LVS netlist -> build/ldo/joltkit_ldo.spice
 	$(PY) -m blocks.ldo.circuit
 
-ldo-benches: ldo  ## LDO benches over corners (about 9 min on 2 jobs) -> build/ldo/measured.json
+ldo-benches: ldo  ## LDO benches, short form (tt and two extreme corners) -> build/ldo/measured.json
 	$(PY) -m blocks.ldo.benches --jobs $(JOBS)
+
+ldo-benches-full: ldo  ## LDO benches, full corner set and 200-seed Monte Carlo (hours on 2 cores) -> build/ldo/measured_full.json
+	$(PY) -m blocks.ldo.benches --full --jobs $(JOBS) --out build/ldo/measured_full.json
+
+ldo-page: $(STAMP)  ## docs/ldo/README.md and its plots from the LDO bench runs
+	$(PY) -m blocks.ldo.page --measured build/ldo/measured.json --full build/ldo/measured_full.json
+
+ldo-post: $(STAMP)  ## LDO short benches on the PEX netlist beside the schematic -> build/ldo/spec_post.json
+	$(PY) -m blocks.ldo.postlayout --jobs $(JOBS)
 
 ldo-check: $(STAMP)  ## hold the LDO measurements against the spec -> build/ldo/spec.json (fails on any row)
 	$(PY) -m blocks.ldo.check

@@ -28,7 +28,9 @@ from joltkit import tools
 from joltkit.pdk import sky130
 
 MOS_CORNERS: tuple[str, ...] = ("tt", "ss", "ff", "sf", "fs")
-ALLOWED_CORNERS: tuple[str, ...] = MOS_CORNERS + tuple(c + "_mm" for c in MOS_CORNERS)
+# the combined library's resistor/capacitor corners (low/high R and C, MOS at tt), sections ll hh hl lh
+RC_CORNERS: tuple[str, ...] = ("ll", "hh", "hl", "lh")
+ALLOWED_CORNERS: tuple[str, ...] = MOS_CORNERS + RC_CORNERS + tuple(c + "_mm" for c in MOS_CORNERS + RC_CORNERS)
 
 _NAME = re.compile(r"^[a-z][a-z0-9_]*$")
 _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
