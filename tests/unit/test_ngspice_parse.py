@@ -50,20 +50,20 @@ def test_find_errors() -> None:
     assert ng.find_errors(read("meas_block.log")) == []
 
 
-@pytest.mark.parametrize("name", ["tt", "ss", "ff", "sf", "fs", "tt_mm", "FS_MM", " ss "])
+@pytest.mark.parametrize("name", ["tt", "ss", "ff", "sf", "fs", "tt_mm", "FS_MM", " ss ", "ll", "hh_mm"])
 def test_valid_corners(name: str) -> None:
     c = ng.Corner.parse(name)
-    assert c.process in ng.MOS_CORNERS
+    assert c.process in ng.MOS_CORNERS + ng.RC_CORNERS
     assert c.mismatch == name.strip().lower().endswith("_mm")
     assert ng.check_corner(name) == name.strip().lower()
 
 
-@pytest.mark.parametrize("name", ["typ", "ll", "hh", "mc", "tt_m", ""])
+@pytest.mark.parametrize("name", ["typ", "lll", "h", "mc", "tt_m", ""])
 def test_unknown_corner_names_it_and_the_allowed_list(name: str) -> None:
     with pytest.raises(ValueError) as exc:
         ng.Corner.parse(name)
     assert repr(name) in str(exc.value)
-    assert "tt, ss, ff, sf, fs, tt_mm" in str(exc.value)
+    assert "tt, ss, ff, sf, fs, ll, hh, hl, lh, tt_mm" in str(exc.value)
 
 
 def test_point_rejects_bad_corner() -> None:
