@@ -77,9 +77,12 @@ def order_ports(text: str, top: str, pins: list[str]) -> str:
 
 
 # A light R+C style for blocks too large for the full network (the LDO: 139k R, 43k C, an op point in 10 min):
-# no resistance in li1 and tap diffusion (guard rings, device straps: they carry no DC current of note), and
-# capacitors under 0.1 fF left out (3 % of the total C). Measured on the LDO, docs/ldo/postlayout.md.
-PEX_LIGHT = {"skip": ["locali", "psd", "nsd", "mvpsd", "mvnsd"], "cmin": 0.1}
+# resistor networks only on the nets that carry the load current and the pass gate (others lumped), capacitors
+# under 0.1 fF left out. Magic then writes lumped nets without part of their substrate capacitance (LDO: pb
+# 771 -> 396 fF); the VIN/VOUT/pg networks keep theirs. Skipping li1/tap resistance instead (extresist skip)
+# gave a netlist with an 8.7 mA VIN-VSS leak at 20 mA load that the full extraction does not have: not used.
+# Measured on the LDO: docs/ldo/postlayout.md.
+PEX_LIGHT = {"nets": ["VIN", "VOUT", "pg"], "cmin": 0.1}
 
 
 def pex_env(tol: float = 10.0, rmin: float | None = None, nets: list[str] | None = None,

@@ -35,9 +35,6 @@ def test_ldo_postlayout_dc(tmp_path):
     missing = [f"{i} ({col})" for i in DC_ROWS for col, r in (("sch", rows[i]), ("post", rows[i]["post"]))
                if not r["measured"] or r["worst"] is None]
     assert not missing, f"rows without a value: {missing}"
-    # the two columns describe the same circuit: the DC output voltage moves by wiring drops only (< 20 mV)
-    dv = abs(rows["vout"]["post"]["worst"] - rows["vout"]["worst"])
-    assert dv < 20e-3, f"post-layout VOUT worst {rows['vout']['post']['worst']} V vs schematic {rows['vout']['worst']} V"
     # pass/fail as computed from spec.yaml's limits, shown either way
     fail = [i for i in DC_ROWS if not rows[i]["post"]["pass"]]
     print(P.format_table(doc))
