@@ -38,16 +38,17 @@ Sub-blocks (device-name prefixes in the schematic):
   At DC it carries 10 nA in the detector and 50 nA into ``pg``; on a VOUT rise it grows exponentially.
 * ``P``  pass device pfet_g5v0d10v5 W = 2080 µm, L = 0.5 µm, 208 fingers of 10 µm.
 
-OPEN (measured with `python -m blocks.ldo.benches` short form and `blocks.ldo.check`; see the session
-report for the table): dropout meets 200 mV at tt 27 °C (about 140 mV) but not at the cold/hot slow corners
-(ss −40 °C, ss/ll 125 °C about 0.6 V on the 1 ms ramp: I5 − I_ref is too small there, the threshold current
-is PTAT while I5 is set by n1's headroom under the pair's tail); in the hand-over from the follower to the
-excess path VOUT dips (22 mV tt, about 100 mV at ss corners on the ramp). Phase margin below 55° at 20 mA,
-VIN 5.5 V, cold fast/slow corners (about 40°) and about 50° at 1 µA (the node-1 lag network's phase at the
-light-load crossover); load-step undershoot above 100 mV; start-up overshoot about 0.3 V (no soft-start);
-Iq above 5 µA at the low-resistance corner at 125 °C (the 40 nA bias units scale with 1/R and with T);
-ngspice's op still lands on a non-physical solution at some points (the res_xhigh_po voltage coefficient
-turns negative far outside the rails).
+OPEN (short form of `python -m blocks.ldo.benches --only dc,dropout,loop,step,startup,temp`, then
+`python -m blocks.ldo.check`; corners tt 27 °C, ss −40 °C, ll 125 °C): dropout 134 mV at tt 27 °C but
+831 mV at ss −40 °C and 656 mV at ll 125 °C (I5 − I_ref is too small there: the threshold current is PTAT
+while I5 is set by n1's headroom under the pair's tail); on the 1 ms VIN ramp VOUT dips at the hand-over from
+the follower to the excess path (about 20 mV tt, about 100 mV at ss corners). Phase margin 45° at ss −40 °C
+5.5 V 1 µA and 50..52° at tt 1 µA (the node-1 lag network's phase at the light-load crossover); at 20 mA,
+5.5 V the probe found no unity-gain crossing at ss −40 °C and ll 125 °C (unresolved). Load-step undershoot
+143 mV (limit 100 mV); start-up overshoot 271 mV (no soft-start); Iq 5.58 µA at ll 125 °C 5.5 V (the
+40 nA bias units scale with 1/R and T); ground current in dropout 5.75 µA at ll 125 °C; VOUT box TC 63 ppm/K
+(limit 30). ngspice's op still lands on non-physical solutions at some points (the res_xhigh_po voltage
+coefficient turns negative far outside the rails).
 
 Resistors are strings of res_xhigh_po units of one fixed length per kind (UNIT_*), MiM caps are units of
 at most 30 × 30 µm; MOS mirrors and pairs are single-finger units (W ≥ 0.8 µm) with `mult`.
