@@ -115,9 +115,10 @@ row measured from that deck fails as "not settled". The schematic's slowest poin
 1.71 V it was still rising by about 30 mV per 0.25 µs at 1.5 µs), so `python -m blocks.cp2x` runs its
 post-layout `startup_100u` and `noload` decks to 3 µs (`POST_T_STOP`).
 
-CI (`pytest tests/unit/test_cp2x_*.py tests/integration/test_cp2x_*.py`, 46 tests) took 5 min 3 s pinned
-to 2 cores (`taskset -c 0,1`) on a shared, loaded 8-core machine: the post-layout deck 153 s, the short form
-103 s, the layout build with both DRCs, LVS and PEX 24 s, the two planted-fault decks side by side 18 s.
+CI (`pytest -q tests -k cp2x`, 56 tests) took 4 min 59 s pinned to 2 cores (`taskset -c 0,1`) on a shared,
+loaded 8-core machine (earlier breakdown: the post-layout deck 153 s, the short form 103 s, the layout build
+with both DRCs, LVS and PEX 24 s, the two planted-fault decks side by side 18 s; the MiM extraction test
+added for issue 7 takes about 8 s).
 
 ## Layout
 
