@@ -183,7 +183,14 @@ matter and are open:
   efficiency 74.62 %, no-load current 48.3 µA and shoot-through 361 fC, so the same four rows fail; it
   was not run over the schematic's full corner set (the 0.3 ns lower limit at ff/fs) and is not adopted;
 - shoot-through at no load (≈ 0.3 pC per cycle through the four switches against 0.026 pC on the
-  schematic) was not traced to its instant in the cycle within this work.
+  schematic): one diagnostic run (tt, 27 °C, no load, signed-off PEX, last 0.1 µs of 3 µs, |id| per finger
+  integrated) gives per cycle MP1 128 fC, MP2 75 fC, MN1 55 fC, MN2 56 fC, in short pulses (MP1 up to
+  0.2 mA for ≈ 1 ns after CB falls; MP2 as CA rises), then an exponential tail of a few µA while VOUT
+  recovers 2–4 mV. VOUT (29 pF) dips by a few mV at every change-over, which suggests (not shown) charge
+  moved into layout capacitance coupling VOUT and the pump nodes to the switching nets (VOUT–A 11.7 fF,
+  VOUT–B 11.8 fF in the extraction, the switches' own overlap and junctions) and back through the
+  switches, rather than a switch pair conducting together; the bench's |i| integral cannot tell the two
+  apart. Not traced further here.
 
 ## MiM plate parasitics
 
