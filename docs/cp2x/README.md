@@ -82,6 +82,8 @@ planted fault) puts about 2 pC per cycle through the switches at no load (tt), a
 .venv/bin/python -m blocks.cp2x.hand --jobs 2     # docs/cp2x/hand_analysis.md (about 5 min cold, cached after)
 .venv/bin/python -m blocks.cp2x.benches --form short|full [--fault no_nonoverlap|fly_tenth]
 .venv/bin/python -m blocks.cp2x.check build/cp2x/bench_full.json   # re-check saved records
+.venv/bin/python -m blocks.cp2x.mim_pex          # one MiM unit, bare met3 / met4 plates, capm+met4, extracted alone
+                                                  # (README "MiM plate parasitics") -> build/cp2x/mim_pex/result.json
 .venv/bin/python -m blocks.cp2x.datasheet         # docs/cp2x/datasheet.md (+ PNGs) from build/cp2x/bench_full.json,
                                                   # post/bench_short.json and layout.json
 .venv/bin/python -m joltkit.spec.table blocks/cp2x/spec.yaml --report docs/cp2x/hand_analysis.md
