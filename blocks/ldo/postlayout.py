@@ -39,6 +39,7 @@ BUILD = Path("build/ldo")
 PEX = BUILD / f"{NAME}_pex.spice"
 SCH = BUILD / "layout" / "ref" / f"{NAME}.spice"
 OUT = BUILD / "spec_post.json"
+KEEP = "## Extraction used"
 # pass-device fingers in the extracted netlist: pfet_g5v0d10v5 with the gate on net pg (pg or pg.<n>)
 _PASS_MODEL = "sky130_fd_pr__pfet_g5v0d10v5"
 
@@ -200,7 +201,8 @@ def main(argv=None) -> int:
     ap.add_argument("--md", type=Path, default=None, help="also write the table as Markdown (docs/ldo/postlayout.md)")
     ap.add_argument("--collect", type=Path, default=None, metavar="ROOT",
                     help="no simulation: the table from the finished cases of an interrupted run under ROOT")
-    ap.add_argument("--note", default="", help="a paragraph for the Markdown page (the extraction's settings)")
+    ap.add_argument("--note", default="", help=f"text or file for the page's '{KEEP}' section (default: keep the "
+                                                 "page's own)")
     a = ap.parse_args(argv)
     only = tuple(x.strip() for x in a.only.split(",") if x.strip())
     bad = [x for x in only if x not in B.BENCHES]
@@ -221,7 +223,11 @@ def main(argv=None) -> int:
     print(format_table(doc))
     if a.md:
         a.md.parent.mkdir(parents=True, exist_ok=True)
-        a.md.write_text(markdown(doc, a.note))
+        # the page's hand-written extraction section (from KEEP to the end) survives a regeneration
+        old = a.md.read_text() if a.md.is_file() else ""
+        kept = old[old.index(KEEP):] if KEEP in old else ""
+        note = Path(a.note).read_text() if a.note and Path(a.note).is_file() else a.note
+        a.md.write_text(markdown(doc) + "\n" + (note or kept))
     fail_post, nm_post = failing(doc, "post")
     print(f"wrote {a.out}; post-layout failing: {', '.join(fail_post) or 'none'}; "
           f"not measured: {', '.join(nm_post) or 'none'}")
