@@ -25,6 +25,8 @@ These are not installed by the project; `make check-tools` checks them and names
 | `klayout` (0.30) | DRC with the kit's `sky130A_mr.drc` (feol, beol, offgrid, floating_met on) |
 | `ngspice` (45) | simulation with `libs.tech/combined/sky130.lib.spice` |
 | `xschem` | schematics and their netlists |
+| `openvaf` | Verilog-A models compiled to OSDI for ngspice (views) |
+| `openroad` | LEF read-back check (views) |
 | `$PDK_ROOT/sky130A` | the open_pdks sky130A kit; its files are read where they lie, never copied here |
 
 ## Status
@@ -43,10 +45,27 @@ with a picture of each primitive. Built so far:
   hand analysis from kit-model runs (`make ldo-hand` regenerates [docs/ldo/hand_analysis.md](docs/ldo/hand_analysis.md)),
   with one revision (VOUT ±3 % -> ±5 %) and its reason traced to the report.
 
-The LDO at transistor level, its layout and the charge pump are in the issues, not yet signed off.
+- the LDO `joltkit_ldo` (`blocks/ldo/`): transistor-level schematic from Python (xschem), benches for loop
+  gain, PSRR, line and load steps, start-up, Iq and dropout, temperature and seeded Monte Carlo in a short and
+  a full corner form (`make ldo-benches`, `make ldo-benches-full`, `make ldo-check`, page
+  [docs/ldo/README.md](docs/ldo/README.md)); its layout from the primitives (`make ldo-layout`: KLayout 0,
+  Magic 0, LVS, area about 0.09 mm², [docs/ldo/layout.png](docs/ldo/layout.png)) and a lighter R+C extraction
+  for post-layout benches (`make ldo-post`). **Not signed off: the circuit does not yet meet its
+  specification** (dropout at the slow corners, Iq at 125 °C, phase margin, load-step undershoot, start-up
+  overshoot, temperature drift); the rows and their worst cases are in the table `make signoff` prints.
+- the charge pump `joltkit_cp2x` (`blocks/cp2x/`, `make cp2x`): schematic with a non-overlap clock of kit hd
+  cells, benches over the full corner set (all rows pass on the schematic), layout DRC 0/0 and LVS clean with
+  the hd cells matched against the kit's netlists, R+C extraction. **Not signed off: four rows fail
+  post-layout** (efficiency, non-overlap, no-load current, shoot-through); see
+  [docs/cp2x/README.md](docs/cp2x/README.md), which also documents a Magic extraction artefact on MiM plates.
+- hand-over views (`make views`): LEF from the layout with KLayout and OpenROAD read-back, Verilog-A models
+  compiled with openvaf, fitted to and compared against the transistor level.
+- a seeded fault campaign (`make faults`, [docs/faults.md](docs/faults.md)): layout and netlist mutants of
+  every gallery cell, per-kind catch rates, each uncaught mutant either explained or a new check; property
+  tests of every generator's bad input; byte-identical rebuilds.
 
-Run times seen on this machine: `make primitives` about 1.5 min with 2 jobs; `bash .ci/run` on a clean
-clone (venv install + `make test`, 310 tests) 8 min.
+`make signoff` runs every flow and ends with one table per block (DRC, LVS, area, every spec row in the
+schematic and post-layout columns); it exits non-zero while any row fails.
 
 ## Layout of the repository
 
