@@ -315,14 +315,17 @@ def access(top: db.Cell, grid: Grid, regs: dict[str, db.Region], t: Term, k: int
         xs = [snap(grid.x0 + i * PITCH) for i in range(i_lo, i_hi + 1)] or [snap(M.cx)]
         # a thin bar (a gate bar) may take its stack slightly off its centre line
         dys = (0.0,) if M.h >= 0.3 else (0.0, 0.05, 0.1, -0.05, -0.1)
-        pos = [(x, snap(y + dy)) for dy in dys for x in sorted(xs, key=lambda x: abs(x - t.at[0]))]
+        # at most 60 columns per offset: a long bar (a gate bar of many fingers) still reaches its
+        # off-centre rows when a strap under it blocks every centred stack
+        pos = [(x, snap(y + dy)) for dy in dys for x in sorted(xs, key=lambda x: abs(x - t.at[0]))[:60]]
     else:
         x = snap(M.cx)
         j_lo = math.ceil((M.y1 + 0.3 - grid.y0) / PITCH)
         j_hi = math.floor((M.y2 - 0.3 - grid.y0) / PITCH)
         ys = [snap(grid.y0 + j * PITCH) for j in range(j_lo, j_hi + 1)] or [snap(M.cy)]
         pos = [(x, y) for y in sorted(ys, key=lambda y: abs(y - t.at[1]))]
-    for x, y in pos[:60]:
+        pos = pos[:60]
+    for x, y in pos:
         i0, j0 = int(round((x - grid.x0) / PITCH)), int(round((y - grid.y0) / PITCH))
         near = [(i0 + di, j0 + dj) for di in (-1, 0, 1, -2, 2) for dj in (-1, 0, 1, -2, 2)]
         near.sort(key=lambda q: abs(grid.x0 + q[0] * PITCH - x) + abs(grid.y0 + q[1] * PITCH - y))
