@@ -4,9 +4,8 @@
 
 1. Transistor level: the block's LVS netlist (exported from blocks/ldo/circuit.py as it is now) in the
    benches of blocks/ldo/benches/decks.py at tt, 27 °C: `dc` at VIN 2.7 and 5.5 V (VOUT and ground current
-   at 0, 1 µA, 20 mA), `dropout` (20 mA, VIN swept 1.9..2.7 V in 100 mV steps: every point of the sweep
-   needs gmin stepping, about 6 s each, so the bench's 10 mV grid is too slow for a test; the 2 % point is
-   interpolated on the same grid for both views), `load_step` (1 µA -> 20 mA in 1 µs,
+   at 0, 1 µA, 20 mA), `dropout` (20 mA, the bench's slow VIN ramp 2.7 -> 1.5 V; the 2 % point is
+   referred to VOUT at 2.5 V on the same ramp, as in the bench, for both views), `load_step` (1 µA -> 20 mA in 1 µs,
    stopped 20 µs after the release) and the PSRR bench `psrr` below (1 kHz, VIN 3.3 V, 1 µA and 20 mA).
    Results are cached in transistor.json under the netlist's digest: a changed circuit is simulated again.
 2. Fit (`fit`): ground-current terms from the DC points (linear least squares), the driver's current limit
@@ -44,7 +43,7 @@ PINS = ("VIN", "VOUT", "VSS")
 PORTS = ("VIN", "VOUT", "VSS", "pg")   # model state node named pg so benches that print x1.pg find a node
 VIN_LO, VIN_HI, VIN_PSRR = 2.7, 5.5, 3.3
 F_PSRR = 1e3
-DROPOUT_SWEEP = (1.9, 2.7, 0.1)
+DROPOUT_RAMP = dict(vmin=1.5, vmax=2.7)  # the bench's slow VIN ramp (decks.dropout), down to 1.5 V
 STEP = {"t_pre": 100e-6, "t_hi": 200e-6, "t_stop": 320e-6}
 # Tolerances of the model against the transistor level (absolute, in the figure's unit).
 TOL = {
@@ -94,7 +93,7 @@ class Job:
 def jobs(net: Path) -> list[Job]:
     return [Job("dc_lo", D.dc(net), Point("tt", 27, VIN_LO)),
             Job("dc_hi", D.dc(net), Point("tt", 27, VIN_HI)),
-            Job("dropout", D.dropout(net, 20e-3, *DROPOUT_SWEEP), Point("tt", 27, VIN_LO)),
+            Job("dropout", D.dropout(net, 20e-3, **DROPOUT_RAMP), Point("tt", 27, VIN_LO)),
             Job("step", D.load_step(net, **STEP), Point("tt", 27, VIN_LO)),
             Job("psrr_1u", psrr(net, 1e-6), Point("tt", 27, VIN_PSRR)),
             Job("psrr_20m", psrr(net, 20e-3), Point("tt", 27, VIN_PSRR))]
@@ -111,10 +110,14 @@ def figures(values: dict, folder: dict) -> dict:
     fig["line_reg_1u"] = hi["vout_1u"] - lo["vout_1u"]
     if "dropout" in folder:
         d = np.loadtxt(Path(folder["dropout"]) / "dropout.dat")
-        d = d[np.argsort(d[:, 0])]          # the bench may sweep downwards
-        vin, vout = d[:, 0], d[:, 1]
-        fig["dropout"] = C.dropout_voltage(vin, vout, float(vout[-1]))   # referred to VOUT at the top VIN
-        fig["dropout_curve"] = [[float(a), float(b)] for a, b in zip(vin, vout)]
+        # wrdata columns: t, VIN, t, VOUT, ...; the ramp part only (after the hold at vmax), by rising VIN
+        ramp = d[:, 0] > D.DROP_HOLD
+        o = np.argsort(d[ramp, 1], kind="stable")
+        vin, vout = d[ramp, 1][o], d[ramp, 3][o]
+        # as the bench: the 2 % point referred to VOUT on the same ramp at DROP_REF_VIN
+        fig["dropout_vref"] = float(np.interp(D.DROP_REF_VIN, vin, vout))
+        fig["dropout"] = C.dropout_voltage(vin, vout, fig["dropout_vref"])
+        fig["dropout_curve"] = [[float(a), float(b)] for a, b in zip(vin[::5], vout[::5])]
     if "step" in folder:
         t = np.loadtxt(Path(folder["step"]) / "tran.dat")
         e = C.step_extremes(t[:, 0], t[:, 1], STEP["t_pre"], STEP["t_pre"] + STEP["t_hi"])
@@ -158,7 +161,7 @@ def transistor(root: Path | None = None, workers: int | None = None, progress=pr
     root.mkdir(parents=True, exist_ok=True)
     net = circuit.write(sch=root / f"{circuit.NAME}.sch", outdir=root)
     # the result belongs to this netlist, these bench templates and these jobs' settings
-    key = O.file_digest(net, Path(D.__file__)) + O.text_digest(repr((DROPOUT_SWEEP, STEP, VIN_LO, VIN_HI, VIN_PSRR, F_PSRR)))
+    key = O.file_digest(net, Path(D.__file__)) + O.text_digest(repr((DROPOUT_RAMP, D.DROP_HOLD, D.DROP_REF_VIN, STEP, VIN_LO, VIN_HI, VIN_PSRR, F_PSRR)))
     cache = root / "transistor.json"
     if cache.is_file():
         doc = json.loads(cache.read_text())
@@ -208,8 +211,8 @@ def fit(tl: dict, root: Path | None = None, rounds: int = 12, progress=print) ->
     # closed-form start: reference and line term from the 1 µA points, gain from load regulation
     p = {"vin0": VIN_LO, "v0": tl["vout_1u"], "kline": tl["line_reg_1u"] / (VIN_HI - VIN_LO), "kl2": 0.0,
          "rdiv": rdiv, "lam": 0.0, "ud": 1e-7, "iscale": 20e-3, "vsat": VSAT}
-    # the 2 % point is referred to VOUT at the sweep's top (2.7 V), as in the dropout bench
-    vnom = tl["dropout_curve"][-1][1]
+    # the 2 % point is referred to VOUT on the ramp at DROP_REF_VIN, as in the dropout bench
+    vnom = tl["dropout_vref"]
     p.update(_limit_fit(tl["dropout_curve"], vnom, rload, rdiv))
     # load regulation of a loop of DC gain a0 on a current demand iscale * s: dVOUT/dI = 1 / (a0 iscale)
     p["a0"] = 1.0 / max(tl["load_reg"] / 20e-3, 1e-3) / p["iscale"]
