@@ -2,8 +2,8 @@
 20 mA) on the schematic and on the extracted R+C netlist. (The extreme corners are in the full table of
 `python -m blocks.ldo.postlayout`: an extracted DC case takes minutes, more than CI's budget.)
 
-Needs build/ldo/joltkit_ldo_pex.spice and build/ldo/layout/ref/joltkit_ldo.spice from
-`python -m blocks.ldo.layout` (a missing netlist fails the test: it is missing data, not a spec result).
+Uses build/ldo/joltkit_ldo_pex.spice and build/ldo/layout/ref/joltkit_ldo.spice from
+`python -m blocks.ldo.layout`; on a fresh clone the test draws the layout and extracts it (light R+C) itself.
 Every spec row the DC bench feeds must be measured in both columns; rows that are measured and fail
 post-layout make the test xfail naming them (the circuit is being fixed elsewhere), so a failing row is
 shown, never hidden. The full table (all short benches) is docs/ldo/postlayout.md, from the make target.
@@ -22,10 +22,22 @@ pytestmark = pytest.mark.tools
 DC_ROWS = ("vout", "iq", "load_reg", "line_reg", "vin", "iout", "temp")
 
 
+def _build_pex() -> None:
+    """The layout and its light R+C extraction into build/ldo, as `python -m blocks.ldo.layout` writes them."""
+    from blocks.ldo import layout as L
+    from joltkit.verify.magic import PEX_LIGHT, extract, pex_env
+
+    gds, _, _ = L.write(out=P.BUILD)
+    net = extract(gds, L.NAME, P.BUILD / "layout" / "pex", mode="pex", pins=["VIN", "VOUT", "VSS"],
+                  pex=pex_env(**PEX_LIGHT))
+    P.PEX.write_text(net.read_text())
+
+
 def test_ldo_postlayout_dc(tmp_path):
+    if not (P.PEX.is_file() and P.SCH.is_file()):
+        _build_pex()
     for p in (P.PEX, P.SCH):
-        if not p.is_file():
-            pytest.fail(f"{p} missing: run `python -m blocks.ldo.layout` (with PEX) before this test")
+        assert p.is_file(), f"{p} missing after drawing and extracting the layout"
     doc = P.run(P.PEX, P.SCH, only=("dc",), jobs=2, root=tmp_path,
                 where=lambda c: c.corner == "tt" and c.temp == 27.0)
     (tmp_path / "spec_post.json").write_text(json.dumps(doc, indent=1, default=str))
