@@ -67,6 +67,9 @@ with a picture of each primitive. Built so far:
 `make signoff` runs every flow and ends with one table per block (DRC, LVS, area, every spec row in the
 schematic and post-layout columns); it exits non-zero while any row fails.
 
+Run times seen on this machine: `make primitives` about 1.5 min with 2 jobs; `bash .ci/run` on a clean
+clone (venv install + `make test`, 498 tests, tests one at a time, ngspice cases 2 in parallel) 15 min 19 s.
+
 ## Layout of the repository
 
 ```
