@@ -198,3 +198,27 @@ def test_bench_case_lists():
         Case("dc", "tt", 27.0, 7.0)
     with pytest.raises(ValueError, match="form"):
         cases("long")
+
+
+def test_sim_netlist_adds_mult_to_mos_lines_only(tmp_path):
+    from blocks.ldo.benches import decks as D
+    lvs = tmp_path / "lvs.spice"
+    lvs.write_text(".subckt joltkit_ldo VIN VOUT VSS\n"
+                   "XMA1 da x tail tail sky130_fd_pr__pfet_g5v0d10v5 L=4 W=16 nf=1 m=16\n"
+                   "XMB1 nb nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=8 W=2 nf=1 m=1\n"
+                   "XRB_0 rb_1 rsb VSS sky130_fd_pr__res_xhigh_po_0p35 L=50.0 mult=1 m=1\n"
+                   ".ends\n")
+    out = D.sim_netlist(lvs, tmp_path / "sim.spice").read_text().splitlines()
+    assert out[1].endswith("m=16 mult=16")
+    assert out[2].endswith("m=1 mult=1")
+    assert out[3].endswith("mult=1 m=1")          # resistor line as it was
+    assert out[0] == ".subckt joltkit_ldo VIN VOUT VSS"
+
+
+def test_sim_netlist_refuses_a_netlist_without_mos(tmp_path):
+    from blocks.ldo.benches import decks as D
+    lvs = tmp_path / "lvs.spice"
+    lvs.write_text(".subckt x a b\nR1 a b 1k\n.ends\n")
+    with pytest.raises(ValueError, match="no MOS line"):
+        D.sim_netlist(lvs, tmp_path / "sim.spice")
+    assert not (tmp_path / "sim.spice").exists()

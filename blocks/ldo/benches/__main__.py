@@ -35,7 +35,7 @@ DC, dropout and temperature benches):
            netlist hash must match).
   short    (default; tests/integration/test_ldo_short.py): tt 27 °C and the two extremes SHORT_EXTREMES
            (reason in SHORT_REASON, from the full run's worst cases): dc and dropout at all three points,
-           loop at each point (tt at 2.7 V, the extremes at SHORT_LOOP_VIN) at 1 µA and 20 mA, one case each of psrr
+           loop at each point (tt at 2.7 V, the extremes at the VINs and loads of SHORT_LOOP_VIN), one case each of psrr
            (both loads), step, line, iqvin, start-up and temp at tt 27 °C, MC 30 seeds. 24 cases.
 """
 from __future__ import annotations
@@ -76,7 +76,10 @@ MC_CHUNK = 10
 #   ll 125 °C 5.5 V: the highest ground current (6.64 µA at 1 µA against 5 µA), resistor-low corner.
 # (The lowest VOUT, 1.768 V at sf 27 °C 2.7 V 20 mA, still had 58 mV of margin.)
 SHORT_EXTREMES = (("ss", -40.0), ("ll", 125.0))
-SHORT_LOOP_VIN = {("ss", -40.0): 5.5, ("ll", 125.0): 5.5}
+# loop cases of the extremes: (VIN, loads). ss -40 °C 2.7 V 20 mA added 16 Dec 2026: there the excess-current
+# pull-down is engaged while regulating and the loop measured PM 1° (T0 1165) on the circuit of that day
+# (the full run before had its worst PM, 2.8°, at sf -40 °C 2.7 V 20 mA)
+SHORT_LOOP_VIN = {("ss", -40.0): ((5.5, (1e-6, 20e-3)), (2.7, (20e-3,))), ("ll", 125.0): ((5.5, (1e-6, 20e-3)),)}
 SHORT_REASON = ("ss -40 °C: most non-physical op points in the full DC run (all loads at 5.5 V); "
                 "ll 125 °C: the highest ground current of the full DC run (6.64 µA at 5.5 V, 1 µA)")
 
@@ -166,9 +169,10 @@ def cases(form: str = "short", only=BENCHES) -> list[Case]:
             out.append(_c("dropout", c, t, 2.7))
         for il in (1e-6, 20e-3):
             out.append(_c("loop", "tt", 27, 2.7, iload=il))
-            for c, t in SHORT_EXTREMES:
-                out.append(_c("loop", c, t, SHORT_LOOP_VIN.get((c, t), 2.7), iload=il))
             out.append(_c("psrr", "tt", 27, 2.7, iload=il))
+        for c, t in SHORT_EXTREMES:
+            for v, loads in SHORT_LOOP_VIN.get((c, t), ((2.7, (1e-6, 20e-3)),)):
+                out += [_c("loop", c, t, v, iload=il) for il in loads]
         out.append(_c("step", "tt", 27, 2.7))
         out.append(_c("line", "tt", 27, 2.7, iload=20e-3))
         out.append(_c("iqvin", "tt", 27, 5.5, iload=20e-3))
@@ -376,10 +380,13 @@ def figures(results: dict[Case, dict], vout_limits: tuple[float, float]) -> tupl
             sel = (vin >= 2.7 - 1e-9) & (vin <= 5.5 + 1e-9)
             i_max = int(np.argmax(np.where(sel, ignd, -np.inf)))
             rec.update(iq_max_reg=float(ignd[i_max]), vin_at_max=float(vin[i_max]))
+            # a ramp that starts from a non-physical op (VOUT near VIN) stays on it: both rows unresolved
+            bad_start = _false_op(float(vout[sel].max()), 2.7)
             _add(fig, "iq", float(ignd[i_max]), f"{case.corner} {case.temp:g}C {lab} VIN {vin[i_max]:.2f} V (ramp)",
-                 _false_op(float(vout[sel].max()), 2.7))
+                 bad_start)
             seld = (vin >= 1.8 - 1e-9) & (vin <= 2.0 + 1e-9)
-            _add(fig, "ignd_dropout", float(ignd[seld].max()), f"{case.corner} {case.temp:g}C {lab} VIN 1.8–2.0 V (ramp)")
+            _add(fig, "ignd_dropout", float(ignd[seld].max()), f"{case.corner} {case.temp:g}C {lab} VIN 1.8–2.0 V (ramp)",
+                 bad_start)
         elif b == "temp":
             vs = [v[f"vout_t{i}"] for i in range(len(TEMPS))]
             vf = [v[f"vfb_t{i}"] for i in range(len(TEMPS))]
@@ -471,10 +478,12 @@ def run(form: str = "short", only=BENCHES, jobs: int | None = None, root: Path |
     `todo`: run these cases instead of the form's (the planted-fault tests run one or two)."""
     root = Path(root) if root else circuit.build_dir()
     root.mkdir(parents=True, exist_ok=True)
-    net = circuit.write(design, sch=root / f"{circuit.NAME}.sch", outdir=root)  # never the committed schematic
-    probe = D.probe_netlist(net, root / "joltkit_ldo_probe.spice")
+    lvs_net = circuit.write(design, sch=root / f"{circuit.NAME}.sch", outdir=root)  # never the committed schematic
     import hashlib
-    net_hash = hashlib.sha256(net.read_bytes()).hexdigest()[:16]
+    net_hash = hashlib.sha256(lvs_net.read_bytes()).hexdigest()[:16]
+    # simulate the kit's simulation form of the same netlist (mult= beside m=: per-unit mismatch)
+    net = D.sim_netlist(lvs_net, root / "joltkit_ldo_sim.spice")
+    probe = D.probe_netlist(net, root / "joltkit_ldo_probe.spice")
     if merge and merge.get("netlist_sha256") != net_hash:
         raise ValueError(f"--merge: the earlier run measured netlist {merge.get('netlist_sha256')}, the circuit "
                          f"on disk is {net_hash}: cases of two circuits cannot be merged")

@@ -12,6 +12,32 @@ ESR = 0.010
 LOADS = {"0": 0.0, "1u": 1e-6, "20m": 20e-3}
 
 
+_MOS_M = re.compile(r"^(X\S+ .*sky130_fd_pr__[np]fet_g5v0d10v5 .*) m=(\d+)\s*$")
+
+
+def sim_netlist(netlist: Path, out: Path) -> Path:
+    """The LVS netlist with `mult=N` beside `m=N` on every MOS line, as the kit's own simulation format writes.
+
+    The kit's MOS models draw one mismatch sample per instance and divide its spread by sqrt(w*l*mult);
+    `m=N` alone (xschem's LVS format) copies ONE sample N times, so an N-unit device simulated with N times
+    one unit's mismatch instead of the average of N independent units. Nothing else changes (m still
+    multiplies the current)."""
+    lines = []
+    n = 0
+    for ln in Path(netlist).read_text().splitlines():
+        m = _MOS_M.match(ln)
+        if m and "mult=" not in ln:
+            ln = f"{m.group(1)} m={m.group(2)} mult={m.group(2)}"
+            n += 1
+        lines.append(ln)
+    if n == 0:
+        raise ValueError(f"{netlist}: no MOS line with m=N found")
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
 def probe_netlist(netlist: Path, out: Path) -> Path:
     """The block with the pass drain brought out as pin VOUTP (for the loop-gain probe)."""
     text = Path(netlist).read_text()
