@@ -49,10 +49,13 @@ with a picture of each primitive. Built so far:
   gain, PSRR, line and load steps, start-up, Iq and dropout, temperature and seeded Monte Carlo in a short and
   a full corner form (`make ldo-benches`, `make ldo-benches-full`, `make ldo-check`, page
   [docs/ldo/README.md](docs/ldo/README.md)); its layout from the primitives (`make ldo-layout`: KLayout 0,
-  Magic 0, LVS, area about 0.09 mm², [docs/ldo/layout.png](docs/ldo/layout.png)) and a lighter R+C extraction
+  Magic 0, LVS, area about 0.08 mm², [docs/ldo/layout.png](docs/ldo/layout.png)) and a lighter R+C extraction
   for post-layout benches (`make ldo-post`). **Not signed off: the circuit does not yet meet its
-  specification** (dropout at the slow corners, Iq at 125 °C, phase margin, load-step undershoot, start-up
-  overshoot, temperature drift); the rows and their worst cases are in the table `make signoff` prints.
+  specification** (phase margin — unstable at ss −40 °C 2.7 V 20 mA where the dropout pull-down engages —,
+  dropout at hot corners, load-step undershoot, start-up overshoot and time; Iq, TC, mismatch and PSRR now
+  pass on every resolved point); the rows and their worst cases are in the table `make signoff` prints.
+  The benches simulate the kit's simulation form of the netlist (`mult=` beside `m=`, so an N-unit device
+  gets N independent mismatch samples, as in silicon); the LVS netlist is unchanged.
 - the charge pump `joltkit_cp2x` (`blocks/cp2x/`, `make cp2x`): schematic with a non-overlap clock of kit hd
   cells, benches over the full corner set (all rows pass on the schematic), layout DRC 0/0 and LVS clean with
   the hd cells matched against the kit's netlists, R+C extraction. **Not signed off: four rows fail
