@@ -28,9 +28,12 @@ class Design:
     f_clk: float = 20e6               # CLK input frequency
     f_tol: float = 0.10               # CLK input frequency tolerance (+-10 %)
     # --- switches (5 V class, L = 0.5 um minimum of g5v0d10v5)
-    wn: float = 20.0                  # charge switches MN1/MN2 (VDD -> pump node), total width
+    # 16 um (was 20): each switch's gate is a pump or boost node that swings 1.8 V every cycle, so its
+    # gate and junction capacitance is drawn from VDD at 20 MHz; 16 um keeps Rout inside its row (issue 7,
+    # post-layout no-load current; docs/cp2x/README.md "Post-layout")
+    wn: float = 16.0                  # charge switches MN1/MN2 (VDD -> pump node), total width
     nfn: int = 2
-    wp: float = 20.0                  # output switches MP1/MP2 (pump node -> VOUT), total width
+    wp: float = 16.0                  # output switches MP1/MP2 (pump node -> VOUT), total width
     nfp: int = 2
     wa: float = 2.0                   # gate-pump keepers MA1/MA2 (VDD -> gate node)
     nfa: int = 1
@@ -43,12 +46,18 @@ class Design:
     unit_aux: float = MIM_UNIT_AUX
     # --- clock path (sky130_fd_sc_hd cells)
     cell_clkb: str = "inv_1"          # CLK -> CLKB
-    cell_phase: str = "nor2b_1"       # X1 = !(CLK | !F2), X2 = !(CLKB | !F1): the non-overlap latch
-    cell_feedback: str = "dlygate4sd3_1"  # F1 = delayed CA, F2 = delayed CB (bottom-plate feedback)
+    # The non-overlap is CA -> feedback -> nor2b -> nor2 -> plate driver -> CB. Post-layout the first cut
+    # (dlygate4sd3_1, nor2b_1, nor2_1) gave 2.4 ns against 0.8 ns on the schematic: the delay gate doubled
+    # and nor2b_1's rising output (two series hvt pfets into ~20 fF of extracted X-net) went from 0.09 to
+    # 0.49 ns. A shorter delay buffer and the x2 drive strengths keep the schematic's fastest point above
+    # 0.3 ns and the extracted slowest under 1.5 ns (docs/cp2x/README.md "Post-layout").
+    cell_phase: str = "nor2b_2"       # X1 = !(CLK | !F2), X2 = !(CLKB | !F1): the non-overlap latch
+    cell_feedback: str = "clkdlybuf4s25_1"  # F1 = delayed CA, F2 = delayed CB (bottom-plate feedback)
     cell_window: str = "dlygate4sd3_1"    # Y = delayed X: nests the gate window inside the phase
-    cell_plate_logic: str = "nor2_1"  # WA = !(X1 | Y1): bottom plate low while X1 or Y1
+    cell_plate_logic: str = "nor2_2"  # WA = !(X1 | Y1): bottom plate low while X1 or Y1
     cell_gate_logic: str = "and2_1"   # K1 = X1 & Y1: charge-switch gate window
-    cell_plate_drv: str = "buf_16"    # WA -> CA (flying-capacitor bottom plate)
+    cell_plate_drv: str = "buf_12"    # WA -> CA (flying-capacitor bottom plate); buf_16 cost 1.4 uA more
+                                      # at no load (schematic, tt) for the same non-overlap
     cell_gate_drv: str = "buf_2"      # K1 -> KA (gate-boost capacitor bottom plate)
     # --- planted-fault switches (design value first)
     nonoverlap: bool = True           # False ties the latch's feedback inputs off: non-overlap removed

@@ -71,6 +71,29 @@ MIN_CUT = {"mcon": sky130.CUTS["mcon"].size}
 WIDE_NETS = {"VDD", "VSS", "VOUT", "A", "B", "CA", "CB"}
 
 
+FLY_ROWS = 3                            # rows of each flying-capacitor array (6 units: 3 x 2, CO's height or less)
+# Channel track order. Nets that move together (a MiM's two plates: A/CA, B/CB, GA/KA, GB/KB) share a group;
+# the groups are kept apart by the static wide nets (VDD, VSS, VOUT) and by GROUP_SPACE, so that no two
+# anti-phase pump nets run side by side along the channel: a coupling C between a top plate and a net of
+# the other phase moves C x 1.8 V through the switches at every edge (the first layout's A B CA CB order
+# gave B-CA 17 fF, CA-CB 24 fF, A-B 17 fF from the tracks alone; docs/cp2x/README.md "Post-layout").
+TRACK_GROUPS = (("A", "CA"), ("VDD",), ("B", "CB"), ("VSS",), ("GA", "KA"), ("VOUT",), ("GB", "KB"))
+GROUP_SPACE = 1.0                       # between track groups (met3.space 0.3 within a group)
+
+
+def _group(net: str | None) -> int:
+    for i, g in enumerate(TRACK_GROUPS):
+        if net in g:
+            return i
+    return len(TRACK_GROUPS)  # the clock-path nets: one group below the pump nets
+
+
+def track_order(nets: list[str]) -> list[str]:
+    """Channel tracks from the top: TRACK_GROUPS in their order, then the other nets sorted."""
+    first = [n for g in TRACK_GROUPS for n in g if n in nets]
+    return first + sorted(n for n in nets if n not in first)
+
+
 class StubClash(RuntimeError):
     """Two stubs closer than the pitch over a common y span: a placement bug."""
 
@@ -425,30 +448,34 @@ def build(d: Design = DESIGN, fault: str | None = None) -> Built:
     ly = new_layout()
     top = ly.create_cell(NAME)
     # top tier
-    c12 = mim_array(w=d.unit_main, l=d.unit_main, counts=(d.fly_units, d.fly_units), dummies=False)
+    # C1 and C2 as two arrays of their own (not one interleaved array): inside a common-centroid C1/C2
+    # array the met2 buses and met4 stubs of one capacitor run beside the other's plates, which coupled
+    # B to CA by 45 fF and CB to A by 9 fF (anti-phase nets; docs/cp2x/README.md "Post-layout").
+    c1 = mim_array(w=d.unit_main, l=d.unit_main, counts=(d.fly_units,), rows=FLY_ROWS, dummies=False)
+    c2 = mim_array(w=d.unit_main, l=d.unit_main, counts=(d.fly_units,), rows=FLY_ROWS, dummies=False)
     co = mim_array(w=d.unit_main, l=d.unit_main, counts=(d.out_units,), dummies=False)
     cg = mim_array(w=d.unit_aux, l=d.unit_aux, counts=(d.aux_units, d.aux_units), dummies=False)
     if d.fly1_scale != 1.0:
         raise ValueError(f"fly1_scale={d.fly1_scale}: the layout draws the design value 1.0 only")
     y_top = 0.0
-    b12, p12 = place_mim(ly, top, c12, {"A_TOP": "A", "A_BOT": "CA", "B_TOP": "B", "B_BOT": "CB"}, 0.0, y_top,
-                         False, "top")
-    bco, pco = place_mim(ly, top, co, {"A_TOP": "VOUT", "A_BOT": "VSS"}, b12.x2 + BLOCK_GAP, y_top, False, "top")
-    ports = p12 + pco
-    forbidden = [(min(p.x for p in grp) - PAD, max(p.x for p in grp) + PAD) for grp in (p12, pco)]
+    b1, p1 = place_mim(ly, top, c1, {"A_TOP": "A", "A_BOT": "CA"}, 0.0, y_top, False, "top")
+    b2, p2 = place_mim(ly, top, c2, {"A_TOP": "B", "A_BOT": "CB"}, b1.x2 + BLOCK_GAP, y_top, False, "top")
+    bco, pco = place_mim(ly, top, co, {"A_TOP": "VOUT", "A_BOT": "VSS"}, b2.x2 + BLOCK_GAP, y_top, False, "top")
+    ports = p1 + p2 + pco
+    forbidden = [(min(p.x for p in grp) - PAD, max(p.x for p in grp) + PAD) for grp in (p1, p2, pco)]
     # bottom tier, top-aligned at y_bt (computed after the channel height is known): place at 0, move later
     ntracks = {}
     # nets and their widths decide the channel height; collect the nets first from the schematic
     nets_all = sorted({n for dv in circuit.devices(d) for n in dv.nets.values()} | {"VDD", "VSS", "VOUT"})
     for n in nets_all:
         ntracks[n] = TRACK_W_WIDE if n in WIDE_NETS else TRACK_W
-    order = sorted(nets_all, key=lambda n: (n not in WIDE_NETS, n))
+    order = track_order(nets_all)
     ch_top = y_top - CHANNEL_CLEAR
     tracks: dict[str, tuple[float, float]] = {}
     yc = ch_top
-    for n in order:
+    for n, nxt in zip(order, order[1:] + [None]):
         tracks[n] = (snap(yc - ntracks[n]), snap(yc))
-        yc = snap(yc - ntracks[n] - TRACK_SPACE)
+        yc = snap(yc - ntracks[n] - (GROUP_SPACE if _group(n) != _group(nxt) else TRACK_SPACE))
     ch_bot = yc + TRACK_SPACE
     y_bt = snap(ch_bot - CHANNEL_CLEAR)  # bottom tier's top edge
     # bottom tier: CG array (mirrored: pins on top), the six switches, the hd row

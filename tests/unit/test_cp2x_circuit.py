@@ -9,11 +9,12 @@ from blocks.cp2x.design import DESIGN, FAULTS
 
 HD_PINS = {  # pin order of the kit's hd subckts used (A B / A B_N ... VGND VNB VPB VPWR out)
     "sky130_fd_sc_hd__inv_1": ["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
-    "sky130_fd_sc_hd__nor2b_1": ["A", "B_N", "VGND", "VNB", "VPB", "VPWR", "Y"],
-    "sky130_fd_sc_hd__nor2_1": ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"],
+    "sky130_fd_sc_hd__nor2b_2": ["A", "B_N", "VGND", "VNB", "VPB", "VPWR", "Y"],
+    "sky130_fd_sc_hd__nor2_2": ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"],
     "sky130_fd_sc_hd__and2_1": ["A", "B", "VGND", "VNB", "VPB", "VPWR", "X"],
     "sky130_fd_sc_hd__dlygate4sd3_1": ["A", "VGND", "VNB", "VPB", "VPWR", "X"],
-    "sky130_fd_sc_hd__buf_16": ["A", "VGND", "VNB", "VPB", "VPWR", "X"],
+    "sky130_fd_sc_hd__clkdlybuf4s25_1": ["A", "VGND", "VNB", "VPB", "VPWR", "X"],
+    "sky130_fd_sc_hd__buf_12": ["A", "VGND", "VNB", "VPB", "VPWR", "X"],
     "sky130_fd_sc_hd__buf_2": ["A", "VGND", "VNB", "VPB", "VPWR", "X"],
 }
 
@@ -61,8 +62,8 @@ def test_faults():
 def test_reference_subckt_lines():
     text = circuit.reference_subckt(DESIGN, lambda c: HD_PINS[c])
     assert text.startswith(".subckt joltkit_cp2x VDD VOUT VSS CLK\n")
-    assert "xPH1 CLK F2 VSS VSS VDD VDD X1 sky130_fd_sc_hd__nor2b_1" in text
-    assert "XMP1 VOUT B A VOUT sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=20 nf=2 m=1" in text
+    assert "xPH1 CLK F2 VSS VSS VDD VDD X1 sky130_fd_sc_hd__nor2b_2" in text
+    assert "XMP1 VOUT B A VOUT sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=16 nf=2 m=1" in text
     assert "XC1 A CA sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=6" in text
 
 
