@@ -5,10 +5,10 @@ hd cells' SPICE from the kit, ramps VDD from 0 V in 100 ns with the clock runnin
 up from rest; no initial conditions are forced), and drives CLK with a 0/1 pulse scaled by VDD. Ideal
 sources and loads live here only. Benches:
 
-* ``startup_100u`` — 100 uA load from the start (a current sink that fades out below 0.2 V), 1.5 us:
+* ``startup_100u`` — 100 uA load from the start (a current sink that fades out below 0.2 V), 2 us:
   start-up time to 2 % of the final VOUT, then VOUT, ripple, supply current / efficiency, and the
   non-overlap spans over the last 0.5 us (a whole number of clock periods).
-* ``noload`` — no load, 1.5 us: VOUT, supply current, and the charge through the four switches per
+* ``noload`` — no load, 2 us: VOUT, supply current, and the charge through the four switches per
   cycle (shoot-through: with no load nothing should flow through them).
 * ``load_step`` — 10 uA until 1.0 us, then 100 uA in 10 ns, 2.0 us: VOUT at both loads (Rout) and the
   settling time into a 1 % band.
@@ -42,7 +42,10 @@ from joltkit.sim import ngspice as ng
 BENCHES = ("startup_100u", "noload", "load_step")
 TEMPS = (-40.0, 27.0, 125.0)
 T_RAMP, T_STEP, I_LOW = check.T_RAMP, check.T_STEP, check.I_LOW  # VDD ramp; load_step: 10 -> 100 uA at T_STEP
-T_STOP = 1.5e-6       # startup_100u, noload
+# startup_100u, noload. 2 us (was 1.5): with the 16 um switches (design.py) the schematic's slowest point
+# (sf, -40 °C, 1.71 V, 18 MHz) still moved 8.8 mV between the last two windows at 1.5 us (VOUT 3.017 V at
+# 1.0 us, 3.029 V at 1.2 us, 3.032 V at 1.4 us); the steady-state check (check.DRIFT_MAX) is unchanged.
+T_STOP = 2.0e-6
 WINDOW = 0.5e-6       # averaging window at the end (whole periods at 18, 20 and 22 MHz)
 T_STOP_STEP = 2.0e-6
 T_EDGE_LOAD = 10e-9

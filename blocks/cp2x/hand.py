@@ -193,8 +193,8 @@ def analyse_devices(s: State, sw: dict, mim: dict) -> dict:
     tt = sw["tt"]
     c_a, c_g = node_caps(s, tt)
     k = ex.suffix(s.temps.index(27.0))
-    b.add("cgg_mp", "gate capacitance of MP (W = 20 µm, on)", tt[f"cgg_p{k}"], "F", "op point", "tt, 27 °C")
-    b.add("cgg_mn", "gate capacitance of MN (W = 20 µm, on)", tt[f"cgg_n{k}"], "F", "op point", "tt, 27 °C")
+    b.add("cgg_mp", f"gate capacitance of MP (W = {d.wp:g} µm, on)", tt[f"cgg_p{k}"], "F", "op point", "tt, 27 °C")
+    b.add("cgg_mn", f"gate capacitance of MN (W = {d.wn:g} µm, on)", tt[f"cgg_n{k}"], "F", "op point", "tt, 27 °C")
     b.add("c_node", "parasitic on pump node A (B)", c_a, "F",
           "cgg(MP2) + C_js(MN1) + C_js(MP1) + c_wire_node", "junction areas from the kit template")
     b.add("c_gnode", "parasitic on boost node GA (GB)", c_g, "F", "cgg(MN1) + cgg(MA2) + C_js(MA1) + c_wire_gate", "")
@@ -331,7 +331,7 @@ def analyse(s: State, dev: dict) -> None:
     ek_hi = max(res, key=lambda r: r.edge_k)
     m_lo = min(res, key=lambda r: r.margin)
     b.add("gap_min", "shortest non-overlap gap (both plates high)", g_lo.gap, "s",
-          "t(CB falls) − t(CA rises): delay gate + nor2b + nor2 + buf_16", where(g_lo))
+          f"t(CB falls) − t(CA rises): {d.cell_feedback} + {d.cell_phase} + {d.cell_plate_logic} + {d.cell_plate_drv}", where(g_lo))
     b.add("gap_max", "longest non-overlap gap", g_hi.gap, "s", "", where(g_hi))
     b.add("edge_max", "slowest plate edge (10–90 %) = the switches' delay", e_hi.edge, "s",
           "the pump nodes follow the plates; the switches turn over within this edge", where(e_hi))

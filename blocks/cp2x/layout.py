@@ -4,15 +4,15 @@ Pins (top-level met2 labels): VDD, VOUT, VSS, CLK — the schematic's pins (circ
 
 Floorplan (two tiers around one routing channel)::
 
-      +--------------------------+  +--------------------------+
-      |  C1 / C2 (mim_array,     |  |  CO (mim_array, 16 units) |   top tier: MiM arrays, pins (met3
-      |  6 + 6 units of 30 um)   |  |                           |   spine ends) at their bottom edge
-      +|||-----------------------+  +|||------------------------+
+      +-----------+ +-----------+  +--------------------------+
+      |  C1 (6 x  | |  C2 (6 x  |  |  CO (mim_array, 16 units) |   top tier: MiM arrays, pins (met3
+      |  30 um)   | |  30 um)   |  |                           |   spine ends) at their bottom edge
+      +|||--------+ +|||--------+  +|||------------------------+
        |||  met3 stubs down                                           channel: one horizontal met2 track
   ===========================================================         per net (power and pump nets wide);
   ===========================================================         every pin reaches its track with a
        |||      ||| ||| |||          |||||||||||||||||               vertical met3 stub and a via2 stack
-      +|||---+  MN1 MN2 MA1 MA2 MP1 MP2   [ hd row: tap, inv, nor2b, dlygate, nor2, and2, buf_16, buf_2 ]
+      +|||---+  MN1 MN2 MA1 MA2 MP1 MP2   [ hd row: tap, inv, nor2b, delay cells, nor2, and2, buf_12, buf_2 ]
       | CG1  |  (mos_in_ring, 5 V,                                    bottom tier: the gate-boost MiM
       | CG2  |   p rings to VSS, n ring to VOUT)                      array (mirrored, pins up), the six
       +------+                                                        switches in guard rings, the hd row

@@ -140,8 +140,8 @@ def render(s) -> str:
         "",
         "## 1. Device data",
         "",
-        "On-resistance at |VDS| = 50 mV, MN (W = 20 µm, nf = 2) with its source at VDD = 1.8 V and body at 0 V "
-        "(VSB = 1.8 V: the body effect the charge switch works against), MP (W = 20 µm, nf = 2) with its source "
+        f"On-resistance at |VDS| = 50 mV, MN (W = {d.wn:g} µm, nf = {d.nfn}) with its source at VDD = 1.8 V and body at 0 V "
+        f"(VSB = 1.8 V: the body effect the charge switch works against), MP (W = {d.wp:g} µm, nf = {d.nfp}) with its source "
         "at 3.4 V and body at 3.3 V; the plate driver's output resistance 50 mV from either rail.",
         "",
         tb("ron"),
