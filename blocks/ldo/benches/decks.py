@@ -107,22 +107,45 @@ def _head(netlist: Path, vin: float, iload: float, probe: bool = False, vin_spec
              f"RESR co 0 {ESR:g}"]
     # a starting guess for the first op (bench side only; the block's own start-up is checked by the
     # start-up bench): without it gmin stepping passes through singular matrices on the resistor strings
-    lines.append(".nodeset " + " ".join(f"v({n})={v:.4g}" for n, v in nodeset_guess(vin).items()))
+    guess = nodeset_guess(vin)
+    if iload >= 1e-3 and "x1.pg" in guess and "x1.m" in guess:
+        # heavy load: the pass gate about 1.4 V below VIN (20 mA at tt), the follower's gate one VSG lower;
+        # with the light-load guesses the op at 20 mA could land on the non-physical VOUT ≈ VIN solution
+        guess["x1.pg"] = round(max(vin - 1.4, 0.3), 4)
+        guess["x1.m"] = round(max(vin - 2.3, 0.05), 4)
+    lines.append(".nodeset " + " ".join(f"v({n})={v:.4g}" for n, v in guess.items()))
     if probe:
         lines += ["VPRB vout voutp DC 0 AC 0", "IINJ 0 vout DC 0 AC 0"]
     return "\n".join(lines)
 
 
+DC_RAMP, DC_SETTLE = 50e-6, 1.5e-3   # s: the 20 mA point's load ramp and settling time
+
+
 def dc(netlist: Path):
-    """VOUT and ground current at loads 0, 1 µA, 20 mA (one op each) at the point's VIN."""
+    """VOUT and ground current at loads 1 µA and 0 (one op each) and 20 mA at the point's VIN.
+
+    The 20 mA point is the end of a transient from the 1 µA op: the load current ramps up in DC_RAMP on top of
+    the 1 µA resistor and is held DC_SETTLE (≥ 10 loop time constants at 20 mA). A fresh op at 20 mA landed on
+    a non-physical solution (VOUT near VIN, nodes at 1e5 V) at some 5.5 V points; starting from the regulated
+    1 µA state does not. `dv_20m` is VOUT's change over the last 100 µs (settled when ≪ 1 mV)."""
     def template(pt: Point) -> Deck:
-        ctl = []
-        for key in ("1u", "20m", "0"):
-            r = VOUT_NOM / LOADS[key] if LOADS[key] > 0 else 1e12
-            ctl += [f"alter RLOAD {r:.6g}", "op",
-                    ng.measure_lines({f"vout_{key}": "v(vout)", f"iq_{key}": "i(VSSM)", f"vpg_{key}": "v(x1.pg)",
-                                     f"il_{key}": f"v(vout)/{r:.6g}"})]
-        return Deck(_head(netlist, pt.supply, 1e-6), "\n".join(ctl))
+        i20 = LOADS["20m"] - LOADS["1u"]
+        ctl = ["op", ng.measure_lines({"vout_1u": "v(vout)", "iq_1u": "i(VSSM)", "vpg_1u": "v(x1.pg)",
+                                       "il_1u": f"v(vout)/{VOUT_NOM / LOADS['1u']:.6g}"})]
+        t_end = DC_RAMP + DC_SETTLE
+        ctl += [f"tran 1u {t_end:g} 0 5u",
+                "let n20 = length(v(vout)) - 1",
+                "meas tran vout_100u_before find v(vout) at=" + f"{t_end - 100e-6:g}",
+                ng.measure_lines({"vout_20m": "v(vout)[n20]", "iq_20m": "i(VSSM)[n20]", "vpg_20m": "v(x1.pg)[n20]",
+                                  "il_20m": f"v(vout)[n20]/{VOUT_NOM / LOADS['1u']:.6g} + {i20:g}",
+                                  "dv_20m": "abs(v(vout)[n20] - vout_100u_before)"})]
+        r0 = 1e12
+        ctl += [f"alter RLOAD {r0:g}", "alter ILDC dc=0", "op",
+                ng.measure_lines({"vout_0": "v(vout)", "iq_0": "i(VSSM)", "vpg_0": "v(x1.pg)",
+                                  "il_0": f"v(vout)/{r0:g}"})]
+        head = _head(netlist, pt.supply, 1e-6) + f"\nILDC vout 0 DC 0 PWL(0 0 {DC_RAMP:g} {i20:g})"
+        return Deck(head, "\n".join(ctl))
     return template
 
 
