@@ -40,18 +40,19 @@ Sub-blocks (device-name prefixes in the schematic):
 * ``P``  pass device pfet_g5v0d10v5 W = 2080 µm, L = 0.5 µm, 208 fingers of 10 µm.
 
 OPEN (short form, `python -m blocks.ldo.benches` then `python -m blocks.ldo.check`, 16 Dec 2026; corners tt 27 °C,
-ss −40 °C, ll 125 °C): 8 of 18 rows pass outright (psrr 44.5 dB, vout_tc 19 ppm/K, vout_mismatch σ 12.2 mV,
-release overshoot 94 mV, and the range rows where they resolve); iq 4.97 µA and line/load regulation pass on every
-resolved point but fail as unresolved, because ngspice's op lands on a non-physical solution (VOUT near VIN, nodes
-at 1e5 V) at one 5.5 V 20 mA point (which one moves with the circuit; a transient from VOUT = 5.3 V recovers, so
-it is not a second state of the circuit). Failing: phase margin — at ss −40 °C 2.7 V 20 mA the excess-current
-pull-down is engaged while regulating and the loop is unstable (T0 7142, PM −21°); light-load PM 42..47° (the
-node-1 lag network; more Rz helps 1 µA and hurts 20 mA); dropout 0.13 V at ss −40 °C but 0.51 V at ll 125 °C
-(the amplifier loses headroom near VIN 2 V and n1 falls, releasing the gate); undershoot 179 mV (no helper
-for a VOUT drop); start-up overshoot 467 mV (no soft start). Changes of this round: simulation netlist with
-``mult`` (per-unit mismatch, see benches.decks.sim_netlist), amplifier load ×4, follower 40/1, bias units
-tail 18 -> 13 and follower 16 -> 10 (Iq at ll 125 °C 5.58 -> 4.97 µA), cell R2 56 -> 52 units and divider
-Rt 31 / Rb 64 (box TC 63 -> 19 ppm/K).
+ss −40 °C, ll 125 °C): 11 of 18 rows pass (Iq 4.97 µA at ll 125 °C 5.5 V, PSRR 44.5 dB, line 11.4 mV, load
+15.2 mV, box TC 19 ppm/K, mismatch σ 12.2 mV, release overshoot 94 mV, the VOUT and range rows). Failing:
+phase margin 37.8° at ss −40 °C 2.7 V 20 mA, where the excess-current pull-down is engaged while regulating
+(n_pull 8 made it unstable there: T0 7142, PM −21°; 2 gives T0 368, PM 38°, but weakens the pull-down in
+dropout), 42..48° at 1 µA (node-1 lag network: more Rz helps 1 µA and hurts 20 mA); dropout 0.76 V at tt and
+0.51 V at ll 125 °C (the gate is not pulled low enough near VIN 2 V; at ss −40 °C the amplifier also runs out
+of headroom); undershoot 179 mV; start-up overshoot 471 mV and 1.2 ms (no soft start); ground current in
+dropout 7.3 µA at ll 125 °C. Tried and not kept (measured): an m-sensing pull-down with a 5 V or a native
+nfet (engaged in regulation / lost regulation at ss −40 °C 2.7 V), a pnp emitter follower (the n1 threshold
+problem stays), an AC-coupled undershoot helper onto m (tt undershoot 179 -> 100 mV, but PSRR 44 -> 38 dB,
+tt dropout and start-up overshoot worse). Changes of this round: simulation netlist with ``mult``
+(per-unit mismatch, see benches.decks.sim_netlist), amplifier load ×4, follower 40/1, bias units tail
+18 -> 13 and follower 16 -> 10, excess mirror 8 -> 2, cell R2 56 -> 52 units, divider Rt 31 / Rb 64.
 
 Resistors are strings of res_xhigh_po units of one fixed length per kind (UNIT_*), MiM caps are units of
 at most 30 × 30 µm; MOS mirrors and pairs are single-finger units (W ≥ 0.8 µm) with `mult`.
@@ -110,7 +111,8 @@ class Design:
     md5: tuple = (32.0, 2.0)  # dropout detector: replica of MD1 (gate n1) W, L
     n_rs5: int = 2            # its degeneration (0.35 units)
     n_ref: int = 7            # excess-current threshold, 40 nA units
-    n_pull: int = 8           # excess-current mirror gain onto pg (2/2 units)
+    n_pull: int = 2           # excess-current mirror gain onto pg (2/2 units); 8 made the loop unstable where
+                              # the path engages in regulation (ss -40 °C 2.7 V 20 mA: T0 7142, PM −21°; 2: PM 38°)
     n_hbias: int = 4          # helper detector diode units (detector MH2 is one unit)
     n_hmirror: int = 5        # helper pfet mirror gain
     extra: dict = field(default_factory=dict)

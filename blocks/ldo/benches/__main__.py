@@ -315,8 +315,9 @@ def figures(results: dict[Case, dict], vout_limits: tuple[float, float]) -> tupl
                      "opts": case.o, "folder": res["folder"]}
         if b == "dc":
             bad = {k: _false_op(v[f"vout_{k}"], case.vin) for k in ("0", "1u", "20m")}
-            if not bad["20m"] and v.get("dv_20m", 0.0) > 1e-3:  # the 20 mA point is a settled transient
-                bad["20m"] = f"VOUT still moving {v['dv_20m'] * 1e3:.2f} mV in the last 100 µs of the 20 mA settle"
+            for k in ("0", "20m"):  # these points are settled transients
+                if not bad[k] and v.get(f"dv_{k}", 0.0) > 1e-3:
+                    bad[k] = f"VOUT still moving {v[f'dv_{k}'] * 1e3:.2f} mV in the last 100 µs of the {k} A settle"
             for k, lab, il in (("0", "0 A", 0.0), ("1u", "1 µA", 1e-6), ("20m", "20 mA", 20e-3)):
                 x = v[f"vout_{k}"]
                 _add(fig, "vout", x, f"{p} {lab}", bad[k])

@@ -119,32 +119,36 @@ def _head(netlist: Path, vin: float, iload: float, probe: bool = False, vin_spec
     return "\n".join(lines)
 
 
-DC_RAMP, DC_SETTLE = 50e-6, 1.5e-3   # s: the 20 mA point's load ramp and settling time
+DC_RAMP, DC_SETTLE0, DC_SETTLE = 50e-6, 0.5e-3, 1.5e-3   # s: load ramps, settling at 0 A and at 20 mA
 
 
 def dc(netlist: Path):
-    """VOUT and ground current at loads 1 µA and 0 (one op each) and 20 mA at the point's VIN.
+    """VOUT and ground current at loads 1 µA (op), 0 and 20 mA (settled transient) at the point's VIN.
 
-    The 20 mA point is the end of a transient from the 1 µA op: the load current ramps up in DC_RAMP on top of
-    the 1 µA resistor and is held DC_SETTLE (≥ 10 loop time constants at 20 mA). A fresh op at 20 mA landed on
-    a non-physical solution (VOUT near VIN, nodes at 1e5 V) at some 5.5 V points; starting from the regulated
-    1 µA state does not. `dv_20m` is VOUT's change over the last 100 µs (settled when ≪ 1 mV)."""
+    From the 1 µA op, one transient: a bench current source cancels the 1 µA resistor's current (ramp
+    DC_RAMP, held DC_SETTLE0: the 0 A point, within ±10 nA), then ramps to 20 mA and is held DC_SETTLE (≥ 10 loop
+    time constants at 20 mA): the 20 mA point. A fresh op at 0 A or 20 mA landed on a non-physical solution
+    (VOUT near VIN, nodes at 1e5 V) at some 5.5 V points; starting from the regulated 1 µA state does not.
+    `dv_0` and `dv_20m` are VOUT's change over the last 100 µs of each hold (settled when ≪ 1 mV)."""
     def template(pt: Point) -> Deck:
+        r1 = VOUT_NOM / LOADS["1u"]
+        i0 = -LOADS["1u"]                      # cancels the 1 µA resistor at VOUT_NOM
         i20 = LOADS["20m"] - LOADS["1u"]
+        t0 = DC_RAMP + DC_SETTLE0              # end of the 0 A hold
+        t20 = t0 + DC_RAMP + DC_SETTLE         # end of the 20 mA hold
         ctl = ["op", ng.measure_lines({"vout_1u": "v(vout)", "iq_1u": "i(VSSM)", "vpg_1u": "v(x1.pg)",
-                                       "il_1u": f"v(vout)/{VOUT_NOM / LOADS['1u']:.6g}"})]
-        t_end = DC_RAMP + DC_SETTLE
-        ctl += [f"tran 1u {t_end:g} 0 5u",
-                "let n20 = length(v(vout)) - 1",
-                "meas tran vout_100u_before find v(vout) at=" + f"{t_end - 100e-6:g}",
-                ng.measure_lines({"vout_20m": "v(vout)[n20]", "iq_20m": "i(VSSM)[n20]", "vpg_20m": "v(x1.pg)[n20]",
-                                  "il_20m": f"v(vout)[n20]/{VOUT_NOM / LOADS['1u']:.6g} + {i20:g}",
-                                  "dv_20m": "abs(v(vout)[n20] - vout_100u_before)"})]
-        r0 = 1e12
-        ctl += [f"alter RLOAD {r0:g}", "alter ILDC dc=0", "op",
-                ng.measure_lines({"vout_0": "v(vout)", "iq_0": "i(VSSM)", "vpg_0": "v(x1.pg)",
-                                  "il_0": f"v(vout)/{r0:g}"})]
-        head = _head(netlist, pt.supply, 1e-6) + f"\nILDC vout 0 DC 0 PWL(0 0 {DC_RAMP:g} {i20:g})"
+                                       "il_1u": f"v(vout)/{r1:.6g}"})]
+        ctl += [f"tran 1u {t20:g} 0 5u"]
+        for key, t_end, extra in (("0", t0, f"{i0:g}"), ("20m", t20, f"{i20:g}")):
+            ctl += [f"meas tran vo_{key}_a find v(vout) at={t_end - 100e-6:g}",
+                    f"meas tran vo_{key} find v(vout) at={t_end:g}",
+                    f"meas tran iq_{key}_t find i(VSSM) at={t_end:g}",
+                    f"meas tran pg_{key}_t find v(x1.pg) at={t_end:g}",
+                    ng.measure_lines({f"vout_{key}": f"vo_{key}", f"iq_{key}": f"iq_{key}_t",
+                                      f"vpg_{key}": f"pg_{key}_t", f"il_{key}": f"vo_{key}/{r1:.6g} + {extra}",
+                                      f"dv_{key}": f"abs(vo_{key} - vo_{key}_a)"})]
+        head = _head(netlist, pt.supply, 1e-6) + \
+            f"\nILDC vout 0 DC 0 PWL(0 0 {DC_RAMP:g} {i0:g} {t0:g} {i0:g} {t0 + DC_RAMP:g} {i20:g})"
         return Deck(head, "\n".join(ctl))
     return template
 
