@@ -46,7 +46,7 @@ phase margin 37.8° at ss −40 °C 2.7 V 20 mA, where the excess-current pull-d
 (n_pull 8 made it unstable there: T0 7142, PM −21°; 2 gives T0 368, PM 38°, but weakens the pull-down in
 dropout), 42..48° at 1 µA (node-1 lag network: more Rz helps 1 µA and hurts 20 mA); dropout 0.76 V at tt and
 0.51 V at ll 125 °C (the gate is not pulled low enough near VIN 2 V; at ss −40 °C the amplifier also runs out
-of headroom); undershoot 179 mV; start-up overshoot 471 mV and 1.2 ms (no soft start); ground current in
+of headroom); undershoot 179 mV; start-up overshoot 1.52 V at a 10 µs 0 -> 5.5 V ramp (the start-up kick drives n1 high and the pass fully on; VOUT passes 1.8 V in about 9 µs, before the loop takes the gate back; no soft start) — the start-up bench used to start VOUT at 1.8 V (a .nodeset is taken as the initial state under `uic`), which hid this; ground current in
 dropout 7.3 µA at ll 125 °C. Tried and not kept (measured): an m-sensing pull-down with a 5 V or a native
 nfet (engaged in regulation / lost regulation at ss −40 °C 2.7 V), a pnp emitter follower (the n1 threshold
 problem stays), an AC-coupled undershoot helper onto m (tt undershoot 179 -> 100 mV, but PSRR 44 -> 38 dB,

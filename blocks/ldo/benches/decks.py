@@ -94,7 +94,8 @@ def nodeset_guess(vin: float) -> dict[str, float]:
     return out
 
 
-def _head(netlist: Path, vin: float, iload: float, probe: bool = False, vin_spec: str | None = None) -> str:
+def _head(netlist: Path, vin: float, iload: float, probe: bool = False, vin_spec: str | None = None,
+          nodeset: bool = True) -> str:
     x = "X1 vin vout vss voutp joltkit_ldo_probe" if probe else "X1 vin vout vss joltkit_ldo"
     # rshunt 1 TΩ on every node (≤ 5.5 pA each): keeps the resistor models' internal nodes from making the
     # matrix singular while the first op point steps gmin
@@ -107,6 +108,8 @@ def _head(netlist: Path, vin: float, iload: float, probe: bool = False, vin_spec
              f"RESR co 0 {ESR:g}"]
     # a starting guess for the first op (bench side only; the block's own start-up is checked by the
     # start-up bench): without it gmin stepping passes through singular matrices on the resistor strings
+    if not nodeset:
+        return "\n".join(lines)
     guess = nodeset_guess(vin)
     if iload >= 1e-3 and "x1.pg" in guess and "x1.m" in guess:
         # heavy load: the pass gate about 1.4 V below VIN (20 mA at tt), the follower's gate one VSG lower;
@@ -228,8 +231,10 @@ def startup(netlist: Path, t_ramp: float, iload: float = 0.0, t_stop: float | No
 
     def template(pt: Point) -> Deck:
         vin = f"VIN vin 0 PWL(0 0 {t_ramp:g} {pt.supply:g})"
-        ctl = [f"tran {t_stop / 2000:g} {t_stop:g} uic", "wrdata start.dat v(vin) v(vout) v(x1.pb) v(x1.nb)"]
-        return Deck(_head(netlist, pt.supply, iload, vin_spec=vin), "\n".join(ctl),
+        ctl = [f"tran {t_stop / 2000:g} {t_stop:g} uic", "wrdata start.dat v(vin) v(vout) v(x1.pb) v(x1.nb) v(x1.pg) v(x1.n1)"]
+        # no .nodeset: with `uic` ngspice starts the nodes at the nodeset values (seen: VOUT at 1.8 V and the
+        # bias nodes running at t = 0), which is not a start from zero
+        return Deck(_head(netlist, pt.supply, iload, vin_spec=vin, nodeset=False), "\n".join(ctl),
                     {"vout_end": "v(vout)[length(v(vout))-1]"})
     return template
 
