@@ -3,10 +3,13 @@
 1.8 V in, about 3.3 V out at 100 µA, output ripple ≤ 50 mV, all on chip. Spec, hand analysis, schematic,
 benches over the LDO's corner set, layout from the primitives and the kit's hd cells, DRC (KLayout 0,
 Magic 0), LVS (unique match, hd cells compared with the kit's own netlists) and Magic R+C extraction are
-done. **Every row passes at schematic level (full form, 95 decks); post-layout, on the extracted netlist,
-four rows fail** (efficiency 74.1 %, non-overlap 2.40 ns, no-load current 49 µA, shoot-through 359 fC): see
+done. **Every row passes at schematic level (full form, 95 decks) and post-layout in the short form on
+the extracted netlist (11 decks); not signed off: at ss, 125 °C, 1.89 V the extracted netlist draws
+41.8 µA at no load (limit 40 µA), a point the short form does not contain** (see "Post-layout"). The first layout failed four rows post-layout (efficiency 74.1 %,
+non-overlap 2.40 ns, no-load current 49 µA, shoot-through 359 fC); the causes (couplings between anti-phase
+pump nets, and a clock path whose delay grew 2–5× with its extracted wiring) and the changes are in
 "Post-layout" below. The large MiM plate-to-substrate capacitance of the first extraction was a Magic
-extresist artefact (see "MiM plate parasitics"); the sign-off extraction now avoids it on the plate nets.
+extresist artefact (see "MiM plate parasitics"); the sign-off extraction avoids it on the plate nets.
 
 - [datasheet.md](datasheet.md) — generated from the benches: every spec row with its worst case and where
   (schematic and post-layout columns), the layout's sign-off, every corner point, plots, the devices.
@@ -47,27 +50,29 @@ it exactly. A ring can be put in front of CLK later without touching the pump.
 
 - Two flying capacitors C1, C2 (6 × 30×30 µm cap_mim_m3_1 each, 10.9 pF) in anti-phase; CO 16 units
   (29 pF). Top plates (capm/met4) on the 3.3 V side, bottom plates (met3) on the driven / ground side.
-- Output switches MP1/MP2 (pfet_g5v0d10v5, W 20 µm, nf 2, L 0.5 µm), cross-coupled to the pump nodes,
-  body at VOUT. Charge switches MN1/MN2 (nfet_g5v0d10v5, W 20 µm, nf 2, L 0.5 µm, body VSS), their gates
+- Output switches MP1/MP2 (pfet_g5v0d10v5, W 16 µm, nf 2, L 0.5 µm), cross-coupled to the pump nodes,
+  body at VOUT. Charge switches MN1/MN2 (nfet_g5v0d10v5, W 16 µm, nf 2, L 0.5 µm, body VSS), their gates
   on small boost nodes GA/GB (CG 2 × 15×15 µm, keepers MA1/MA2 W 2 µm) that swing VDD ↔ 2·VDD.
   5 V devices because the nodes reach 2·VDD ≈ 3.8 V against the substrate and the gates see 3.6 V.
 - Clock path of 15 sky130_fd_sc_hd cells, instanced by their kit symbols (SPICE read from `$PDK_ROOT`
-  at simulation time): `inv_1` (CLKB); the non-overlap latch `nor2b_1` × 2, fed back from the plates
-  themselves through `dlygate4sd3_1`; `dlygate4sd3_1` × 2 delaying each phase; `nor2_1` (plate low while
-  X or its delayed copy is high) and `and2_1` (gate window while both are); `buf_16` plate drivers and
-  `buf_2` boost drivers.
+  at simulation time): `inv_1` (CLKB); the non-overlap latch `nor2b_2` × 2, fed back from the plates
+  themselves through `clkdlybuf4s25_1`; `dlygate4sd3_1` × 2 delaying each phase; `nor2_2` (plate low while
+  X or its delayed copy is high) and `and2_1` (gate window while both are); `buf_12` plate drivers and
+  `buf_2` boost drivers. (Until issue 7's post-layout work: `nor2b_1`, `dlygate4sd3_1` in the feedback,
+  `nor2_1`, `buf_16`, switches 20 µm; see "Post-layout".)
 
 Sequence after CLK rises: K1 falls (MN1 off) → one delay gate later CA rises (A up, MP2 off) → CA,
 through the feedback delay gate, lets X2 rise → CB falls (B down, MP1 on) → one delay gate later K2 rises
-(MN2 on). At each change-over both plates are **high** for the non-overlap time (0.5–0.8 ns simulated,
-about 3× the plates' edge) with every switch off.
+(MN2 on). At each change-over both plates are **high** for the non-overlap time (0.34 ns at ff, −40 °C,
+1.89 V on the schematic; 0.94–1.34 ns on the extracted netlist) with every switch off.
 
 Why not the plain cross-coupled doubler (both pairs gated by the opposite pump node) with the usual
 both-low dead time: while the delivering node falls its PMOS is still gated by the other node at VDD and
 conducts VOUT back into it; a both-high dead time instead turns the falling node's NMOS on and dumps its
 charge into VDD. The hand analysis simulates that topology with the same capacitors, switches and
-drivers: 79.6 % efficient with the dead time, 86.6 % without it, 39 µA at no load; this block 87.1 % with
-a real non-overlap and 12.6 µA at no load (tt, 27 °C, schematic). Removing this block's non-overlap (the
+drivers: 84.1 % efficient with the dead time, 87.5 % without it, 22.3 µA at no load; this block 86.9 % with
+a real non-overlap and 11.4 µA at no load (tt, 27 °C, schematic; hand analysis regenerated for the
+current sizes). Removing this block's non-overlap (the
 planted fault) puts about 2 pC per cycle through the switches at no load (tt), against 0.03 pC.
 
 ## Commands
@@ -112,26 +117,32 @@ forms add 18 MHz on the low extreme and 22 MHz on the high one.
 
 Steady state is checked, not assumed: `startup_100u` and `noload` average VOUT over the two halves of their
 last 0.5 µs (whole clock periods each); when the halves differ by more than 5 mV (`check.DRIFT_MAX`) every
-row measured from that deck fails as "not settled". The schematic's slowest point (sf, −40 °C, 1.71 V,
-18 MHz) moves 3.6 mV between the halves at 1.5 µs. The extracted netlist starts up slower (at sf, −40 °C,
+row measured from that deck fails as "not settled". The schematic's decks run to 2 µs (`benches.T_STOP`;
+1.5 µs until the switches went from 20 to 16 µm: the slowest point, sf, −40 °C, 1.71 V, 18 MHz, then moved
+8.8 mV between the halves at 1.5 µs). The extracted netlist starts up slower (at sf, −40 °C,
 1.71 V it was still rising by about 30 mV per 0.25 µs at 1.5 µs), so `python -m blocks.cp2x` runs its
 post-layout `startup_100u` and `noload` decks to 3 µs (`POST_T_STOP`).
 
-CI (`pytest -q tests -k cp2x`, 56 tests) took 4 min 59 s pinned to 2 cores (`taskset -c 0,1`) on a shared,
+CI (`pytest -q tests -k cp2x`, 56 tests) passed in 11 min 11 s after the issue 7 post-layout changes, unpinned
+on the same machine while the hand analysis (2 jobs) and another engineer's LDO tests ran; earlier it took
+4 min 59 s pinned to 2 cores (`taskset -c 0,1`) on a shared,
 loaded 8-core machine (earlier breakdown: the post-layout deck 153 s, the short form 103 s, the layout build
 with both DRCs, LVS and PEX 24 s, the two planted-fault decks side by side 18 s; the MiM extraction test
 added for issue 7 takes about 8 s).
 
 ## Layout
 
-`blocks/cp2x/layout.py` draws the whole block (275.8 × 198.0 µm = 0.0546 mm², [picture](cp2x_layout.png)):
+`blocks/cp2x/layout.py` draws the whole block (281.4 × 202.9 µm = 0.0571 mm², [picture](cp2x_layout.png)):
 
-- top tier: C1/C2 as one mim_array (6 + 6 units of 30 µm, common centroid, no dummies) and CO (16 units),
-  pins at their bottom edge; bottom tier: CG1/CG2 (mirrored, pins up), the six 5 V switches each in its
-  mos_in_ring (p rings on VSS, n rings of MP1/MP2 on VOUT) and one row of sky130_fd_sc_hd cells;
+- top tier: C1 and C2 as two mim_arrays of their own (6 units of 30 µm each, 3 × 2, no dummies; a flying
+  capacitor needs no matching to the other, and one interleaved array coupled them, see "Post-layout") and
+  CO (16 units), pins at their bottom edge; bottom tier: CG1/CG2 (mirrored, pins up), the six 5 V switches
+  each in its mos_in_ring (p rings on VSS, n rings of MP1/MP2 on VOUT) and one row of sky130_fd_sc_hd cells;
 - a channel between the tiers with one horizontal met3 track per net (VDD VSS VOUT A B CA CB 1.5 µm, the
-  others 0.37 µm); every pin reaches its track with a vertical met2 stub and via2 cuts, each stub at its
-  own x (checked while drawing);
+  others 0.37 µm), ordered by phase (`TRACK_GROUPS`): A CA | VDD | B CB | VSS | GA KA | VOUT | GB KB |
+  clock-path nets, 1 µm between groups, so that a MiM's two plates (which move together) are neighbours
+  and no two anti-phase pump nets are; every pin reaches its track with a vertical met2 stub and via2 cuts,
+  each stub at its own x (checked while drawing);
 - the hd cells are read from `$PDK_ROOT/.../sky130_fd_sc_hd.gds` at build time and placed under their kit
   names (Magic extracts them as subcircuits, netgen compares them with the kit's `.subckt`s, which
   `reference_netlist` copies from the kit's SPICE into build/ in front of the xschem export); the row has
@@ -146,53 +157,103 @@ added for issue 7 takes about 8 s).
 
 The short form on `joltkit_cp2x_pex.spice` (Magic R+C, flattened, resistor networks on every named net but
 the MiM plate nets — see "MiM plate parasitics" below; its `startup_100u` and `noload` decks run to 3 µs and
-every one of them settled) passes 10 of the 14 rows and fails 4 that the schematic passes:
+every one of them settled) passes every row:
 
-| row | post-layout worst | limit | where | schematic (short form) |
+| row | post-layout worst | limit | where | first layout (post-layout) |
 |---|---|---|---|---|
-| non-overlap | 2.395 ns | 0.3 … 1.5 ns | sf, −40 °C, 1.71 V, 20 MHz | 0.84 ns |
-| efficiency | 74.13 % | ≥ 75 % | sf, −40 °C, 1.71 V, 20 MHz | – |
-| no-load supply current | 49.3 µA | ≤ 40 µA | fs, −40 °C, 1.89 V | 13.1 µA |
-| shoot-through | 358.7 fC | ≤ 100 fC | fs, −40 °C, 1.89 V | 26.2 fC |
+| VOUT at 100 µA | 3.022 V | 2.97 … 3.63 V | sf, −40 °C, 1.71 V, 18 MHz | 3.046 V |
+| ripple | 27.5 mV | ≤ 50 mV | fs, −40 °C, 1.89 V, 20 MHz | 35.2 mV |
+| non-overlap | 1.316 ns | 0.3 … 1.5 ns | sf, −40 °C, 1.71 V, 20 MHz | **2.395 ns** |
+| gate margin | 576 ps | ≥ 200 ps | fs, −40 °C, 1.89 V, 20 MHz | 741 ps |
+| efficiency | 76.56 % | ≥ 75 % | sf, −40 °C, 1.71 V, 20 MHz | **74.13 %** |
+| no-load VOUT | 3.762 V | 3.35 … 3.78 V | fs, −40 °C, 1.89 V | – |
+| Rout | 2.93 kΩ | ≤ 3.5 kΩ | sf, −40 °C, 1.71 V | 2.76 kΩ |
+| settling | 278 ns | ≤ 500 ns | sf, −40 °C, 1.71 V | 230 ns |
+| start-up | 807 ns | ≤ 1 µs | sf, −40 °C, 1.71 V, 20 MHz | 712 ns |
+| no-load supply current | 37.7 µA | ≤ 40 µA | fs, −40 °C, 1.89 V | **49.3 µA** |
+| shoot-through | 33.1 fC | ≤ 100 fC | fs, −40 °C, 1.89 V | **358.7 fC** |
 
-Passing now (they failed with the doubled plate capacitance): VOUT at 100 µA 3.046 V at sf, −40 °C, 1.71 V,
-18 MHz (limit 2.97 V; it was 2.874 V), no-load VOUT 3.389 V at sf (limit 3.35 V; was 3.308 V). Ripple 35.2 mV,
-Rout 2.76 kΩ, settling 230 ns, start-up 712 ns, gate margin 741 ps. At tt, 27 °C, 1.8 V: VOUT 3.296 V
-(schematic 3.325 V), supply current at 100 µA 245 µA (212 µA), no load 47.1 µA (12.6 µA), non-overlap
-1.80 ns (0.68 ns).
+At tt, 27 °C, 1.8 V: VOUT 3.284 V at 100 µA, efficiency 77.6 %, no load 3.583 V and 36.1 µA, non-overlap
+1.06 ns. The post-layout column covers the short form's three points only; the full corner set runs on
+the schematic.
 
-History of the same layout (tt, 27 °C, 1.8 V; sf/fs worst in brackets):
+**Open: the hot corners fail post-layout outside the short form.** Four more decks on the same extracted
+netlist (3 µs, every one settled; `build/cp2x/post_extra`, run once by hand, not part of the flow):
 
-| extraction | VOUT 100 µA | efficiency | non-overlap | no-load current | shoot-through |
-|---|---|---|---|---|---|
-| R networks on every net (first sign-off) | 3.173 V | 52.8 % (52.0) | 2.04 ns (2.36) | 140 µA (147) | 353 fC (405) |
-| networks on VDD, VSS only (diagnosis) | 3.295 V | 75.3 % (74.8) | 1.54 ns (1.91) | 44.9 µA (46.9) | 307 fC (350) |
-| networks on named nets but the plates (sign-off now) | 3.296 V | 74.6 % (74.1) | 1.80 ns (2.40) | 47.1 µA (49.3) | 315 fC (359) |
+| deck | result | limit |
+|---|---|---|
+| noload ss, 125 °C, 1.89 V | IDD **41.8 µA** (fails), VOUT 3.762 V, 32 fC | ≤ 40 µA |
+| noload ff, 125 °C, 1.89 V | IDD 39.6 µA, 33 fC | ≤ 40 µA |
+| noload tt, 125 °C, 1.89 V | IDD 38.9 µA, 32 fC | ≤ 40 µA |
+| startup_100u ss, 125 °C, 1.71 V | efficiency 75.36 %, VOUT 3.035 V, non-overlap 1.38 ns | ≥ 75 % |
 
-The networks on the clock-path nets cost about 0.5 ns of non-overlap at sf: their wire resistance is tens of
-ohms into fF, so most of it is probably the same extresist artefact on their coupling to the 1.5 µm plate
-tracks beside them in the channel (not separated here). The remaining four failures are a design
-matter and are open:
+The short form's extreme points were picked from the schematic's full run, where the no-load current is
+highest at ss, 125 °C, 1.89 V as well (15.7 µA against 11.9 µA at fs, −40 °C) but far from its limit; the
+post-layout short form does not contain that point, so its "pass" does not cover it. Next steps: add
+ss 125 °C 1.89 V (noload) and ss 125 °C 1.71 V (startup_100u) to the post-layout points, and take about
+3 µA more out of the no-load current (what is left is listed below: the pump nets' remaining capacitance,
+mostly physical, and the clock path's).
 
-- the excess supply current (≈ 34 µA at no load over the schematic, the same at 100 µA, which is what takes
-  the efficiency under 75 %) is C·V·f of capacitance the schematic does not have: the hd cells as drawn
-  (the kit's hd SPICE has no AD/AS/PD/PS, the extracted cells do, and their wiring), the plates' met3
-  (≈ 0.1 pF each, physical) and the plate tracks' coupling; 34 µA at 1.8 V and 20 MHz is ≈ 0.95 pF
-  switched per cycle. Larger plate drivers would add to it;
-- the non-overlap is the plate edge plus the feedback delay gate: with `buf_1` in place of `dlygate4sd3_1`
-  in the feedback (tried as a variant: layout DRC 0/0, LVS match, same extraction) the short form gave
-  1.24 ns at tt (1.80 now) and 1.62 ns at sf, −40 °C, 1.71 V (2.40 now), still over 1.5 ns, with
-  efficiency 74.62 %, no-load current 48.3 µA and shoot-through 361 fC, so the same four rows fail; it
-  was not run over the schematic's full corner set (the 0.3 ns lower limit at ff/fs) and is not adopted;
-- shoot-through at no load (≈ 0.3 pC per cycle through the four switches against 0.026 pC on the
-  schematic): one diagnostic run (tt, 27 °C, no load, signed-off PEX, last 0.1 µs of 3 µs, |id| per finger
-  integrated) gives per cycle MP1 128 fC, MP2 75 fC, MN1 55 fC, MN2 56 fC, in short pulses (MP1 up to
-  0.2 mA for ≈ 1 ns after CB falls; MP2 as CA rises), then an exponential tail of a few µA while VOUT
-  recovers 2–4 mV. VOUT (29 pF) dips by a few mV at every change-over, which suggests (not shown) charge
-  moved into layout capacitance coupling VOUT and the pump nodes to the switching nets (VOUT–A 11.7 fF,
-  VOUT–B 11.8 fF in the extraction, the switches' own overlap and junctions) and back through the
-  switches, rather than a switch pair conducting together; the bench's |i| integral cannot tell the two
-  apart. Not traced further here.
+### What caused the four failures (first layout)
+
+Found by simulating diagnostic copies of the extracted netlist with one group of parasitics removed at a
+time (tt, 27 °C, 1.8 V, no load, 1.2 µs, last 0.2 µs; copies in /tmp, never signed off):
+
+| netlist | no-load IDD | switch charge / cycle | non-overlap |
+|---|---|---|---|
+| schematic | 12.6 µA | 25 fC | 0.67 ns |
+| extracted, as signed off | 47.2 µA | 315 fC | 1.81 ns |
+| without the capacitors on the pump nets A B CA CB GA GB KA KB (MiM devices kept) | 20.2 µA | 29 fC | 1.59 ns |
+| without the capacitors of the clock-path nets and the hd cells' internal nets | 41.2 µA | 320 fC | 0.94 ns |
+| supply resistor networks shorted (VDD, VSS) | 47.2 µA | 314 fC | 1.70 ns |
+| hd transistors' junction areas zeroed | 46.4 µA | 316 fC | 1.74 ns |
+
+- **Shoot-through and most of the excess current: couplings between anti-phase pump nets.** The
+  extraction had B–CA 56.2 fF, CA–CB 36.6 fF, A–B 17.0 fF, A–CB 10.5 fF, KA–KB 20.7 fF, GA–GB and GB–KA
+  9.0 fF. A top plate (A or B) is held by its switch to VOUT or VDD; a coupling C to a net of the other
+  phase that swings 1.8 V pushes C·1.8 V through that switch at every edge (56 fF: 100 fC), and the
+  charge is made up from VDD. Two edges per cycle over B–CA, A–B and A–CB give ≈ 300 fC per cycle,
+  the 315 fC the bench saw; it is not two switches conducting together. Where they came from: the
+  channel's track order (A B CA CB side by side, 1.5 µm met3 at 0.3 µm spacing, ≈ 0.17 fF/µm over about
+  100–140 µm) and the C1/C2 common-centroid array, whose met2 buses and met4 stubs of one capacitor run
+  beside the other's plates (the 6 + 6 array extracted alone: CA–B 44.8 fF, CA–CB 20.8 fF, A–CB 8.7 fF).
+  The MiM bottom plates to substrate (≈ 115 fF on CA and on CB) are physical and stay.
+- **Non-overlap: clock-path delay that grew with its extracted load, not an extraction artefact.** Stage
+  delays CA→CB, schematic → extracted, tt (sf, −40 °C, 1.71 V): feedback `dlygate4sd3_1` 0.39 → 0.79 ns
+  (0.47 → 1.03), `nor2b_1` B_N→Y rising 0.09 → 0.49 ns (0.14 → 0.79; two series hvt pfets into ≈ 20 fF of
+  X net: the cells' own li1/poly and the stubs, plus ≈ 6 fF of inputs), `nor2_1` 0.08 → 0.25 ns,
+  `buf_16` 0.11 → 0.28 ns. Removing the clock-path capacitances brings 1.81 ns to 0.94 ns; shorting the
+  supply networks only to 1.70 ns. (The hd cells' VPWR reaches their pfet sources through a few hundred
+  ohms of licon resistance in Magic's extraction, e.g. 321 Ω in one branch of the plate driver; it
+  costs 0.1 ns here and was not investigated further.)
+- **Efficiency** followed the supply current (≈ 34 µA over the schematic at 100 µA as at no load).
+
+### What was changed
+
+- Layout: C1 and C2 as two separate arrays; channel tracks grouped by phase with the static wide nets
+  (VDD, VSS, VOUT) between groups and 1 µm between groups (`layout.TRACK_GROUPS`, `GROUP_SPACE`). Now:
+  A–B 2.7 fF, CA–CB 1.9 fF, A–CB 1.3 fF, B–CA 1.0 fF, KA–KB 4.8 fF, GB–KA 6.5 fF.
+  Area 0.0546 → 0.0571 mm² (limit 0.06).
+- Clock path: feedback `clkdlybuf4s25_1` for `dlygate4sd3_1`, `nor2b_2` for `nor2b_1`, `nor2_2` for
+  `nor2_1`. The window is set by both columns: the schematic's fastest point must stay above 0.3 ns
+  and the extracted slowest under 1.5 ns. Tried on the schematic (no load, ff, −40 °C, 1.89 V, with
+  nor2b_2 / nor2_2): feedback `dlygate4sd2_1` 0.31 ns, `clkdlybuf4s18_1` 0.31 ns, `clkdlybuf4s25_1`
+  0.35 ns, `dlygate4sd3_1` 0.47 ns; extracted (second layout, sf, −40 °C, 1.71 V): `clkdlybuf4s18_1`
+  1.26 ns, `clkdlybuf4s25_1` 1.38 ns, against 2.43 ns for the first cut. Signed off: 0.341 ns
+  (schematic, ff, −40 °C, 1.89 V) and 1.316 ns (extracted, sf, −40 °C, 1.71 V).
+- A side effect to watch: with `buf_12` the slowest plate edge in the hand analysis is 335 ps (269 ps
+  with `buf_16`), above the non-overlap row's 0.3 ns lower limit, which was derived from that edge
+  (`edge_max`); the schematic's shortest non-overlap, 341 ps (ff, −40 °C, 1.89 V), is still longer than
+  the edge, but only just (the hand's `gap_min` is 1.8× `edge_max`, was 3×). The limit is unchanged.
+- Plate drivers `buf_12` for `buf_16` (schematic, tt, no load: 12.1 against 13.5 µA, same non-overlap;
+  `buf_8` saved more but its slower plate edge raised the switch charge by about three quarters),
+  switches MN/MP 16 µm for 20 µm (their gates are pump and boost nodes that swing every cycle; 14 µm saved
+  1.3 µA on the schematic, 16 µm was kept for Rout).
+  The cost is Rout: 3.26 kΩ worst on the schematic (2.90 before; limit 3.5), 2.93 kΩ extracted.
+- The layout diagnosis after the layout change (same method, tt, clkdlybuf4s18_1 variant): 39.1 µA at no
+  load, of which 18.4 µA goes with the pump nets' remaining capacitance (the MiM bottom plates, the
+  switches, the tracks to static neighbours) and 5.7 µA with the clock path's; the last two changes
+  took it to 36.1 µA.
 
 ## MiM plate parasitics
 

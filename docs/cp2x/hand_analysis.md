@@ -6,22 +6,22 @@ Topology (blocks/cp2x/circuit.py): two flying capacitors in anti-phase; output s
 
 | topology (same C, switches, drivers) | VOUT 100 µA | IDD 100 µA | η (%) | VOUT no load | IDD no load |
 |---|---|---|---|---|---|
-| plain cross-coupled, both-low dead time | 3.288 | 229.6 µA | 79.6 | 3.538 | 39.47 µA |
-| plain cross-coupled, no dead time | 3.314 | 212.6 µA | 86.6 | 3.574 | 15.46 µA |
-| this block: boosted MN gates, both-high dead time | 3.325 | 212.1 µA | 87.1 | 3.590 | 12.56 µA |
+| plain cross-coupled, both-low dead time | 3.276 | 216.4 µA | 84.1 | 3.561 | 22.30 µA |
+| plain cross-coupled, no dead time | 3.290 | 208.9 µA | 87.5 | 3.581 | 10.93 µA |
+| this block: boosted MN gates, both-high dead time | 3.299 | 211.0 µA | 86.9 | 3.592 | 11.44 µA |
 
-The dead time makes the plain doubler worse (79.6 % against 86.6 % without it); this block reaches 87.1 % with a real non-overlap, and its no-load current is 12.56 µA against 39.47 µA.
+The dead time makes the plain doubler worse (84.1 % against 87.5 % without it); this block reaches 86.9 % with a real non-overlap, and its no-load current is 11.44 µA against 22.30 µA.
 
 ## Findings
 
-- Sizes checked: C_fly = 6 units (10.91 pF) against 5.31 needed for 3.3 V at 100 µA; C_out = 16 units (29.09 pF) against 16.15 needed for 35 mV of ripple at the lowest R2 (0.15 unit short of the self-imposed 35 mV; the brief's 50 mV keeps 15 mV of margin by hand). Rout = 2.652 kΩ at tt (SSL 2.292 kΩ, FSL 1.564 kΩ): the capacitors, not the switches, set most of the droop, so VOUT follows VDD and the clock more than the corners.
-- VOUT at 100 µA: 3.324 V typical, 3.107 V … 3.523 V over corners, −40…125 °C and VDD ±5 %: meets the 2.97 … 3.63 V band. No load: 3.409 V … 3.768 V.
-- Ripple 35.40 mV worst (meets the 50 mV row; the impulse bound is 85.94 mV).
-- Efficiency: limit VOUT/(2 VDD) = 92.3 % at tt; with the clock path's 23.88 µA it is 82.5 %, worst 79.5 % ([`eta_min`](#eta_min)). No-load supply current worst 32.08 µA.
-- Non-overlap: the plates are both high for 563.9 ps … 941.3 ps at each change-over, 3.0× the slowest plate edge (269.0 ps, the switches' delay); the charge switches' gate window sits at least 337.2 ps inside the plate's low phase (1.8× the boost edge). The dead time costs at most 3.8 % of a half period.
-- Hand against the schematic simulation at tt, 27 °C, 1.8 V: VOUT at 100 µA 3.324 V against 3.325 V; no-load current 23.88 µA against 12.56 µA, efficiency 82.5 % against 87.1 %. The hand figures carry the MiM bottom plates' parasitic to substrate (8.224 µA of supply current at 20 MHz) and the junctions, which the schematic netlist lacks and the extracted (post-layout) netlist will have.
-- Start-up to 2 % under 100 µA: 473.4 ns worst; 10 → 100 µA settling 262.7 ns.
-- Area estimate 0.0452 mm², 98 % of it MiM.
+- Sizes checked: C_fly = 6 units (10.91 pF) against 6.05 needed for 3.3 V at 100 µA; C_out = 16 units (29.09 pF) against 13.85 needed for 35 mV of ripple at the lowest R2. Rout = 2.913 kΩ at tt (SSL 2.292 kΩ, FSL 1.980 kΩ): the capacitors, not the switches, set most of the droop, so VOUT follows VDD and the clock more than the corners.
+- VOUT at 100 µA: 3.299 V typical, 3.061 V … 3.509 V over corners, −40…125 °C and VDD ±5 %: meets the 2.97 … 3.63 V band. No load: 3.411 V … 3.770 V.
+- Ripple 29.34 mV worst (meets the 50 mV row; the impulse bound is 85.94 mV).
+- Efficiency: limit VOUT/(2 VDD) = 91.6 % at tt; with the clock path's 22.57 µA it is 82.3 %, worst 80.1 % ([`eta_min`](#eta_min)). No-load supply current worst 27.34 µA.
+- Non-overlap: the plates are both high for 397.0 ps … 730.0 ps at each change-over, 1.8× the slowest plate edge (335.3 ps, the switches' delay); the charge switches' gate window sits at least 304.5 ps inside the plate's low phase (1.8× the boost edge). The dead time costs at most 2.9 % of a half period.
+- Hand against the schematic simulation at tt, 27 °C, 1.8 V: VOUT at 100 µA 3.299 V against 3.299 V; no-load current 22.57 µA against 11.44 µA, efficiency 82.3 % against 86.9 %. The hand figures carry the MiM bottom plates' parasitic to substrate (8.224 µA of supply current at 20 MHz) and the junctions, which the schematic netlist lacks and the extracted (post-layout) netlist will have.
+- Start-up to 2 % under 100 µA: 547.2 ns worst; 10 → 100 µA settling 326.0 ns.
+- Area estimate 0.0451 mm², 98 % of it MiM.
 
 ## 0. Sizes, choices and assumptions
 
@@ -32,9 +32,9 @@ The dead time makes the plain doubler worse (79.6 % against 86.6 % without it); 
 | i_load | 0.0001 |
 | f_clk | 20000000.0 |
 | f_tol | 0.1 |
-| wn | 20.0 |
+| wn | 16.0 |
 | nfn | 2 |
-| wp | 20.0 |
+| wp | 16.0 |
 | nfp | 2 |
 | wa | 2.0 |
 | nfa | 1 |
@@ -45,12 +45,12 @@ The dead time makes the plain doubler worse (79.6 % against 86.6 % without it); 
 | unit_main | 30.0 |
 | unit_aux | 15.0 |
 | cell_clkb | 'inv_1' |
-| cell_phase | 'nor2b_1' |
-| cell_feedback | 'dlygate4sd3_1' |
+| cell_phase | 'nor2b_2' |
+| cell_feedback | 'clkdlybuf4s25_1' |
 | cell_window | 'dlygate4sd3_1' |
-| cell_plate_logic | 'nor2_1' |
+| cell_plate_logic | 'nor2_2' |
 | cell_gate_logic | 'and2_1' |
-| cell_plate_drv | 'buf_16' |
+| cell_plate_drv | 'buf_12' |
 | cell_gate_drv | 'buf_2' |
 | nonoverlap | True |
 | fly1_scale | 1.0 |
@@ -75,25 +75,25 @@ C = choice, A = assumption to be confirmed by the layout (PEX). The schematic ne
 
 ## 1. Device data
 
-On-resistance at |VDS| = 50 mV, MN (W = 20 µm, nf = 2) with its source at VDD = 1.8 V and body at 0 V (VSB = 1.8 V: the body effect the charge switch works against), MP (W = 20 µm, nf = 2) with its source at 3.4 V and body at 3.3 V; the plate driver's output resistance 50 mV from either rail.
+On-resistance at |VDS| = 50 mV, MN (W = 16 µm, nf = 2) with its source at VDD = 1.8 V and body at 0 V (VSB = 1.8 V: the body effect the charge switch works against), MP (W = 16 µm, nf = 2) with its source at 3.4 V and body at 3.3 V; the plate driver's output resistance 50 mV from either rail.
 
-| corner | T (°C) | VGS 1.3 V: MN / MP (Ω) | VGS 1.4 V: MN / MP (Ω) | VGS 1.5 V: MN / MP (Ω) | VGS 1.6 V: MN / MP (Ω) | VGS 1.7 V: MN / MP (Ω) | VGS 1.8 V: MN / MP (Ω) | VGS 1.9 V: MN / MP (Ω) | buf_16 down / up (Ω) |
+| corner | T (°C) | VGS 1.3 V: MN / MP (Ω) | VGS 1.4 V: MN / MP (Ω) | VGS 1.5 V: MN / MP (Ω) | VGS 1.6 V: MN / MP (Ω) | VGS 1.7 V: MN / MP (Ω) | VGS 1.8 V: MN / MP (Ω) | VGS 1.9 V: MN / MP (Ω) | buf_12 down / up (Ω) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 1921 / 1808 | 730 / 1266 | 447 / 985 | 328 / 815 | 264 / 700 | 223 / 617 | 196 / 555 | 74 / 271 |
-| tt | 27 | 1298 / 1557 | 728 / 1230 | 510 / 1026 | 397 / 887 | 329 / 785 | 283 / 707 | 250 / 646 | 91 / 268 |
-| tt | 125 | 1112 / 1435 | 780 / 1228 | 605 / 1080 | 498 / 970 | 426 / 883 | 375 / 813 | 336 / 755 | 118 / 266 |
-| ss | -40 | 6288 / 2422 | 1263 / 1552 | 614 / 1155 | 410 / 930 | 313 / 785 | 257 / 684 | 221 / 609 | 86 / 302 |
-| ss | 27 | 2416 / 1889 | 1044 / 1433 | 653 / 1167 | 480 / 993 | 384 / 869 | 323 / 777 | 281 / 705 | 107 / 308 |
-| ss | 125 | 1564 / 1645 | 995 / 1382 | 731 / 1201 | 583 / 1068 | 488 / 966 | 422 / 884 | 374 / 818 | 139 / 312 |
-| ff | -40 | 916 / 1420 | 496 / 1058 | 346 / 852 | 271 / 720 | 226 / 627 | 196 / 559 | 175 / 507 | 64 / 247 |
-| ff | 27 | 833 / 1311 | 547 / 1068 | 412 / 908 | 335 / 795 | 285 / 711 | 250 / 646 | 224 / 594 | 78 / 240 |
-| ff | 125 | 840 / 1262 | 631 / 1096 | 510 / 975 | 431 / 882 | 376 / 808 | 335 / 748 | 304 / 698 | 100 / 235 |
-| sf | -40 | 682 / 3180 | 427 / 1817 | 317 / 1280 | 256 / 1000 | 218 / 828 | 191 / 712 | 172 / 628 | 68 / 314 |
-| sf | 27 | 690 / 2181 | 489 / 1576 | 383 / 1248 | 319 / 1043 | 275 / 902 | 244 / 799 | 220 / 720 | 84 / 302 |
-| sf | 125 | 745 / 1773 | 582 / 1458 | 481 / 1249 | 413 / 1100 | 364 / 987 | 327 / 899 | 298 / 828 | 109 / 291 |
-| fs | -40 | 20141 / 1252 | 2222 / 971 | 785 / 802 | 469 / 688 | 341 / 606 | 272 / 545 | 230 / 497 | 80 / 235 |
-| fs | 27 | 4504 / 1211 | 1416 / 1009 | 771 / 871 | 532 / 771 | 412 / 694 | 339 / 634 | 291 / 586 | 99 / 240 |
-| fs | 125 | 2080 / 1206 | 1180 / 1061 | 818 / 951 | 630 / 866 | 516 / 798 | 441 / 741 | 387 / 694 | 129 / 244 |
+| tt | -40 | 2294 / 2241 | 895 / 1578 | 553 / 1233 | 408 / 1021 | 328 / 878 | 278 / 775 | 244 / 697 | 98 / 361 |
+| tt | 27 | 1587 / 1945 | 900 / 1540 | 633 / 1287 | 494 / 1113 | 410 / 986 | 353 / 889 | 312 / 813 | 122 / 358 |
+| tt | 125 | 1375 / 1801 | 969 / 1543 | 754 / 1359 | 622 / 1220 | 533 / 1111 | 469 / 1023 | 421 / 951 | 157 / 355 |
+| ss | -40 | 7374 / 2996 | 1538 / 1934 | 759 / 1445 | 509 / 1166 | 390 / 985 | 321 / 859 | 275 / 766 | 114 / 403 |
+| ss | 27 | 2934 / 2358 | 1289 / 1795 | 810 / 1465 | 597 / 1247 | 479 / 1093 | 403 / 977 | 351 / 887 | 143 / 411 |
+| ss | 125 | 1933 / 2065 | 1237 / 1737 | 912 / 1511 | 728 / 1344 | 610 / 1216 | 528 / 1114 | 468 / 1030 | 186 / 416 |
+| ff | -40 | 1110 / 1763 | 610 / 1319 | 429 / 1066 | 337 / 902 | 281 / 787 | 244 / 702 | 218 / 637 | 85 / 329 |
+| ff | 27 | 1023 / 1638 | 676 / 1337 | 512 / 1139 | 417 / 999 | 355 / 893 | 312 / 812 | 280 / 746 | 104 / 319 |
+| ff | 125 | 1040 / 1583 | 784 / 1377 | 635 / 1226 | 537 / 1109 | 469 / 1017 | 418 / 941 | 379 / 878 | 134 / 314 |
+| sf | -40 | 836 / 3899 | 528 / 2255 | 394 / 1597 | 319 / 1251 | 271 / 1038 | 238 / 893 | 214 / 789 | 91 / 418 |
+| sf | 27 | 853 / 2715 | 607 / 1970 | 477 / 1564 | 397 / 1309 | 343 / 1133 | 304 / 1004 | 275 / 906 | 113 / 403 |
+| sf | 125 | 925 / 2223 | 724 / 1831 | 600 / 1570 | 515 / 1383 | 455 / 1242 | 409 / 1132 | 373 / 1042 | 145 / 388 |
+| fs | -40 | 23121 / 1559 | 2655 / 1214 | 964 / 1004 | 580 / 863 | 423 / 761 | 339 / 685 | 286 / 625 | 106 / 314 |
+| fs | 27 | 5376 / 1516 | 1732 / 1265 | 953 / 1093 | 661 / 968 | 512 / 873 | 423 / 798 | 364 / 737 | 132 / 319 |
+| fs | 125 | 2554 / 1515 | 1461 / 1333 | 1017 / 1197 | 785 / 1090 | 645 / 1004 | 551 / 933 | 484 / 874 | 171 / 325 |
 
 | key | quantity | value | formula | conditions |
 |---|---|---|---|---|
@@ -104,18 +104,18 @@ On-resistance at |VDS| = 50 mV, MN (W = 20 µm, nf = 2) with its source at VDD =
 | <a id="c_fly"></a>`c_fly` | flying capacitor C1 = C2 | 10.91 pF | 6 × c_unit | — |
 | <a id="c_out"></a>`c_out` | output capacitor CO | 29.09 pF | 16 × c_unit | — |
 | <a id="c_aux"></a>`c_aux` | gate-boost capacitor CG1 = CG2 | 918.1 fF | 2 × c_unit_aux | — |
-| <a id="cgg_mp"></a>`cgg_mp` | gate capacitance of MP (W = 20 µm, on) | 22.63 fF | op point | tt, 27 °C |
-| <a id="cgg_mn"></a>`cgg_mn` | gate capacitance of MN (W = 20 µm, on) | 20.86 fF | op point | tt, 27 °C |
-| <a id="c_node"></a>`c_node` | parasitic on pump node A (B) | 67.72 fF | cgg(MP2) + C_js(MN1) + C_js(MP1) + c_wire_node | junction areas from the kit template |
-| <a id="c_gnode"></a>`c_gnode` | parasitic on boost node GA (GB) | 33.52 fF | cgg(MN1) + cgg(MA2) + C_js(MA1) + c_wire_gate | — |
-| <a id="k_fly"></a>`k_fly` | pump-node swing / VDD | 0.9938 | C_fly / (C_fly + C_node) | — |
-| <a id="k_gate"></a>`k_gate` | boost-node swing / VDD | 0.9648 | C_aux / (C_aux + C_gnode) | — |
+| <a id="cgg_mp"></a>`cgg_mp` | gate capacitance of MP (W = 16 µm, on) | 18.11 fF | op point | tt, 27 °C |
+| <a id="cgg_mn"></a>`cgg_mn` | gate capacitance of MN (W = 16 µm, on) | 16.69 fF | op point | tt, 27 °C |
+| <a id="c_node"></a>`c_node` | parasitic on pump node A (B) | 60.22 fF | cgg(MP2) + C_js(MN1) + C_js(MP1) + c_wire_node | junction areas from the kit template |
+| <a id="c_gnode"></a>`c_gnode` | parasitic on boost node GA (GB) | 29.35 fF | cgg(MN1) + cgg(MA2) + C_js(MA1) + c_wire_gate | — |
+| <a id="k_fly"></a>`k_fly` | pump-node swing / VDD | 0.9945 | C_fly / (C_fly + C_node) | — |
+| <a id="k_gate"></a>`k_gate` | boost-node swing / VDD | 0.969 | C_aux / (C_aux + C_gnode) | — |
 | <a id="met3_areacap"></a>`met3_areacap` | met3 to substrate, area | 12.37 aF/µm² | Magic sky130A.tech, nominal | kit file |
 | <a id="met3_perimcap"></a>`met3_perimcap` | met3 to substrate, perimeter | 40.99 aF/µm | Magic sky130A.tech, nominal | kit file |
 | <a id="c_bot_fly"></a>`c_bot_fly` | bottom-plate parasitic of a flying capacitor | 102.5 fF | units × (areacap · A + perimcap · P), met3 plate of the mim_array unit | — |
 | <a id="c_bot_aux"></a>`c_bot_aux` | bottom-plate parasitic of a boost capacitor | 11.71 fF | as above | — |
-| <a id="load_plate"></a>`load_plate` | load each plate driver moves | 169.8 fF | C_fly in series with C_node, + c_bot_fly | the top node floats while its plate moves |
-| <a id="load_gate"></a>`load_gate` | load each boost driver moves | 44.06 fF | C_aux in series with C_gnode, + c_bot_aux | — |
+| <a id="load_plate"></a>`load_plate` | load each plate driver moves | 162.4 fF | C_fly in series with C_node, + c_bot_fly | the top node floats while its plate moves |
+| <a id="load_gate"></a>`load_gate` | load each boost driver moves | 40.16 fF | C_aux in series with C_gnode, + c_bot_aux | — |
 
 ## 2. Output resistance, droop and the flying capacitors
 
@@ -123,26 +123,26 @@ Each flying capacitor charges through R1 for t1 and delivers through R2 for t2 (
 
 | key | quantity | value | formula | conditions |
 |---|---|---|---|---|
-| <a id="r1_tt"></a>`r1_tt` | charge path R1 = Ron(MN) + plate driver pull-down | 403.1 Ω | Ron(MN) at VGS = k_gate · VDD, from the Ron table | tt, 27 °C, VDD 1.8 V |
-| <a id="r2_tt"></a>`r2_tt` | delivery path R2 = Ron(MP) + plate driver pull-up | 1.098 kΩ | Ron(MP) at VSG = k_fly · VDD − droop/2 | tt, 27 °C, VDD 1.8 V |
-| <a id="t1_tt"></a>`t1_tt` | charge time t1 (gate window) | 23.31 ns | measured K window of the clock path | tt, 27 °C, VDD 1.8 V |
-| <a id="t2_tt"></a>`t2_tt` | delivery time t2 | 24.25 ns | T/2 − non-overlap gap | tt, 27 °C, VDD 1.8 V |
+| <a id="r1_tt"></a>`r1_tt` | charge path R1 = Ron(MN) + plate driver pull-down | 506.1 Ω | Ron(MN) at VGS = k_gate · VDD, from the Ron table | tt, 27 °C, VDD 1.8 V |
+| <a id="r2_tt"></a>`r2_tt` | delivery path R2 = Ron(MP) + plate driver pull-up | 1.415 kΩ | Ron(MP) at VSG = k_fly · VDD − droop/2 | tt, 27 °C, VDD 1.8 V |
+| <a id="t1_tt"></a>`t1_tt` | charge time t1 (gate window) | 23.64 ns | measured K window of the clock path | tt, 27 °C, VDD 1.8 V |
+| <a id="t2_tt"></a>`t2_tt` | delivery time t2 | 24.49 ns | T/2 − non-overlap gap | tt, 27 °C, VDD 1.8 V |
 | <a id="rout_ssl"></a>`rout_ssl` | Rout slow-switching limit 1/(2 f C_fly) | 2.292 kΩ | — | — |
-| <a id="rout_fsl_tt"></a>`rout_fsl_tt` | Rout fast-switching limit | 1.564 kΩ | (R1/t1 + R2/t2)/(2 f) | tt, 27 °C, VDD 1.8 V |
-| <a id="rout_tt"></a>`rout_tt` | Rout (exact two-phase formula) | 2.652 kΩ | (1 − ab)/(2 f C (1 − a)(1 − b)) | tt, 27 °C, VDD 1.8 V |
-| <a id="vout0_tt"></a>`vout0_tt` | VOUT at no load | 3.589 V | VDD (1 + k_fly) | tt, 27 °C, VDD 1.8 V |
-| <a id="vout_tt"></a>`vout_tt` | VOUT at 100 µA | 3.324 V | VDD (1 + k_fly) − I Rout | tt, 27 °C, VDD 1.8 V |
-| <a id="rout_needed"></a>`rout_needed` | Rout for VOUT = 3.3 V at 100 µA | 2.889 kΩ | (VOUT0 − 3.3 V)/I | tt, 27 °C, VDD 1.8 V |
-| <a id="c_fly_needed"></a>`c_fly_needed` | flying capacitance for that Rout | 9.652 pF | rout_doubler(C) = Rout_needed | tt, 27 °C, VDD 1.8 V |
-| <a id="fly_units_needed"></a>`fly_units_needed` | 30 × 30 µm units per flying capacitor | 5.309 | c_fly_needed / c_unit (chosen: Design.fly_units, rounded up to an even count) | — |
-| <a id="vout_min"></a>`vout_min` | lowest VOUT at 100 µA | 3.107 V | over corners × temperatures × VDD | ss, 125 °C, VDD 1.71 V |
-| <a id="vout_max"></a>`vout_max` | highest VOUT at 100 µA | 3.523 V | — | fs, -40 °C, VDD 1.89 V |
+| <a id="rout_fsl_tt"></a>`rout_fsl_tt` | Rout fast-switching limit | 1.980 kΩ | (R1/t1 + R2/t2)/(2 f) | tt, 27 °C, VDD 1.8 V |
+| <a id="rout_tt"></a>`rout_tt` | Rout (exact two-phase formula) | 2.913 kΩ | (1 − ab)/(2 f C (1 − a)(1 − b)) | tt, 27 °C, VDD 1.8 V |
+| <a id="vout0_tt"></a>`vout0_tt` | VOUT at no load | 3.590 V | VDD (1 + k_fly) | tt, 27 °C, VDD 1.8 V |
+| <a id="vout_tt"></a>`vout_tt` | VOUT at 100 µA | 3.299 V | VDD (1 + k_fly) − I Rout | tt, 27 °C, VDD 1.8 V |
+| <a id="rout_needed"></a>`rout_needed` | Rout for VOUT = 3.3 V at 100 µA | 2.901 kΩ | (VOUT0 − 3.3 V)/I | tt, 27 °C, VDD 1.8 V |
+| <a id="c_fly_needed"></a>`c_fly_needed` | flying capacitance for that Rout | 10.99 pF | rout_doubler(C) = Rout_needed | tt, 27 °C, VDD 1.8 V |
+| <a id="fly_units_needed"></a>`fly_units_needed` | 30 × 30 µm units per flying capacitor | 6.046 | c_fly_needed / c_unit (chosen: Design.fly_units, rounded up to an even count) | — |
+| <a id="vout_min"></a>`vout_min` | lowest VOUT at 100 µA | 3.061 V | over corners × temperatures × VDD | ss, 125 °C, VDD 1.71 V |
+| <a id="vout_max"></a>`vout_max` | highest VOUT at 100 µA | 3.509 V | — | fs, -40 °C, VDD 1.89 V |
 | <a id="vout_band_lo"></a>`vout_band_lo` | VOUT band, low end (3.3 V − 10 %) | 2.970 V | — | — |
 | <a id="vout_band_hi"></a>`vout_band_hi` | VOUT band, high end (3.3 V + 10 %) | 3.630 V | — | — |
-| <a id="vout0_min"></a>`vout0_min` | lowest VOUT at no load | 3.409 V | VDD (1 + k_fly) | tt, -40 °C, VDD 1.71 V |
-| <a id="vout0_max"></a>`vout0_max` | highest VOUT at no load | 3.768 V | — | VDD 1.89 V |
-| <a id="rout_max"></a>`rout_max` | highest Rout | 3.025 kΩ | — | ss, 125 °C, VDD 1.71 V |
-| <a id="rout_min"></a>`rout_min` | lowest Rout | 2.450 kΩ | — | — |
+| <a id="vout0_min"></a>`vout0_min` | lowest VOUT at no load | 3.411 V | VDD (1 + k_fly) | tt, -40 °C, VDD 1.71 V |
+| <a id="vout0_max"></a>`vout0_max` | highest VOUT at no load | 3.770 V | — | VDD 1.89 V |
+| <a id="rout_max"></a>`rout_max` | highest Rout | 3.497 kΩ | — | ss, 125 °C, VDD 1.71 V |
+| <a id="rout_min"></a>`rout_min` | lowest Rout | 2.601 kΩ | — | — |
 
 ## 3. Ripple and the output capacitor
 
@@ -150,10 +150,10 @@ The delivering node drives C_out through R2 with a current that decays with τ =
 
 | key | quantity | value | formula | conditions |
 |---|---|---|---|---|
-| <a id="ripple_max"></a>`ripple_max` | largest ripple (exponential-delivery model) | 35.40 mV | ripple_pp(I, f, C_fly, C_out, R2, t2) | fs, -40 °C, VDD 1.89 V |
+| <a id="ripple_max"></a>`ripple_max` | largest ripple (exponential-delivery model) | 29.34 mV | ripple_pp(I, f, C_fly, C_out, R2, t2) | fs, -40 °C, VDD 1.89 V |
 | <a id="ripple_bound"></a>`ripple_bound` | impulse bound I/(2 f C_out) | 85.94 mV | all of a half period's charge at once | — |
-| <a id="c_out_needed"></a>`c_out_needed` | C_out for 35 mV at the lowest R2 | 29.37 pF | c_out_for_ripple | fs, -40 °C, VDD 1.89 V |
-| <a id="out_units_needed"></a>`out_units_needed` | 30 × 30 µm units for C_out | 16.15 | c_out_needed / c_unit (chosen: Design.out_units, even) | — |
+| <a id="c_out_needed"></a>`c_out_needed` | C_out for 35 mV at the lowest R2 | 25.18 pF | c_out_for_ripple | fs, -40 °C, VDD 1.89 V |
+| <a id="out_units_needed"></a>`out_units_needed` | 30 × 30 µm units for C_out | 13.85 | c_out_needed / c_unit (chosen: Design.out_units, even) | — |
 
 ## 4. Efficiency and the no-load current
 
@@ -161,11 +161,11 @@ An ideal doubler draws 2 I for I out, so η ≤ VOUT/(2 VDD). The rest is the cl
 
 | key | quantity | value | formula | conditions |
 |---|---|---|---|---|
-| <a id="eta_limit_tt"></a>`eta_limit_tt` | efficiency limit VOUT/(2 VDD) | 92.3 % | — | tt, 27 °C, VDD 1.8 V |
-| <a id="iq_tt"></a>`iq_tt` | no-load supply current (clock path and plates) | 23.88 µA | clock-path run with the plate and boost loads | tt, 27 °C, VDD 1.8 V |
-| <a id="eta_tt"></a>`eta_tt` | efficiency at 100 µA | 82.5 % | VOUT I / (VDD (2 I + I_q)) | tt, 27 °C, VDD 1.8 V |
-| <a id="eta_min"></a>`eta_min` | lowest efficiency at 100 µA | 79.5 % | — | ss, 125 °C, VDD 1.89 V |
-| <a id="iq_max"></a>`iq_max` | highest no-load supply current | 32.08 µA | — | ss, 125 °C, VDD 1.89 V |
+| <a id="eta_limit_tt"></a>`eta_limit_tt` | efficiency limit VOUT/(2 VDD) | 91.6 % | — | tt, 27 °C, VDD 1.8 V |
+| <a id="iq_tt"></a>`iq_tt` | no-load supply current (clock path and plates) | 22.57 µA | clock-path run with the plate and boost loads | tt, 27 °C, VDD 1.8 V |
+| <a id="eta_tt"></a>`eta_tt` | efficiency at 100 µA | 82.3 % | VOUT I / (VDD (2 I + I_q)) | tt, 27 °C, VDD 1.8 V |
+| <a id="eta_min"></a>`eta_min` | lowest efficiency at 100 µA | 80.1 % | — | ss, 125 °C, VDD 1.71 V |
+| <a id="iq_max"></a>`iq_max` | highest no-load supply current | 27.34 µA | — | ss, 125 °C, VDD 1.89 V |
 | <a id="q_cycle"></a>`q_cycle` | charge delivered per cycle at 100 µA | 5.000 pC | I / f | — |
 
 ## 5. Non-overlap against the switches' delay
@@ -174,71 +174,71 @@ The switches are gated by the pump nodes (MP) and the boost nodes (MN), which fo
 
 | key | quantity | value | formula | conditions |
 |---|---|---|---|---|
-| <a id="gap_min"></a>`gap_min` | shortest non-overlap gap (both plates high) | 563.9 ps | t(CB falls) − t(CA rises): delay gate + nor2b + nor2 + buf_16 | ff, -40 °C, VDD 1.89 V |
-| <a id="gap_max"></a>`gap_max` | longest non-overlap gap | 941.3 ps | — | sf, -40 °C, VDD 1.71 V |
-| <a id="edge_max"></a>`edge_max` | slowest plate edge (10–90 %) = the switches' delay | 269.0 ps | the pump nodes follow the plates; the switches turn over within this edge | sf, -40 °C, VDD 1.71 V |
-| <a id="edge_k_max"></a>`edge_k_max` | slowest boost edge (90–10 %) | 221.6 ps | — | ss, 125 °C, VDD 1.71 V |
-| <a id="margin_min"></a>`margin_min` | smallest gate-window margin | 337.2 ps | min(CA rise − KA fall, KB rise − CB fall): one delay gate less the and2/buf_2 path | ss, -40 °C, VDD 1.89 V |
-| <a id="gap_over_edge"></a>`gap_over_edge` | non-overlap gap / plate edge, worst | 3.039 | must exceed 1: the falling plate starts after the rising one has finished | — |
-| <a id="margin_over_edge"></a>`margin_over_edge` | gate margin / boost edge, worst | 1.781 | must exceed 1 | — |
-| <a id="dead_fraction"></a>`dead_fraction` | dead time share of a half period, worst | 0.03765 | — | sf, -40 °C, VDD 1.71 V |
+| <a id="gap_min"></a>`gap_min` | shortest non-overlap gap (both plates high) | 397.0 ps | t(CB falls) − t(CA rises): clkdlybuf4s25_1 + nor2b_2 + nor2_2 + buf_12 | ff, -40 °C, VDD 1.89 V |
+| <a id="gap_max"></a>`gap_max` | longest non-overlap gap | 730.0 ps | — | ss, -40 °C, VDD 1.71 V |
+| <a id="edge_max"></a>`edge_max` | slowest plate edge (10–90 %) = the switches' delay | 335.3 ps | the pump nodes follow the plates; the switches turn over within this edge | sf, -40 °C, VDD 1.71 V |
+| <a id="edge_k_max"></a>`edge_k_max` | slowest boost edge (90–10 %) | 205.2 ps | — | ss, 125 °C, VDD 1.71 V |
+| <a id="margin_min"></a>`margin_min` | smallest gate-window margin | 304.5 ps | min(CA rise − KA fall, KB rise − CB fall): one delay gate less the and2/buf_2 path | ss, -40 °C, VDD 1.89 V |
+| <a id="gap_over_edge"></a>`gap_over_edge` | non-overlap gap / plate edge, worst | 1.816 | must exceed 1: the falling plate starts after the rising one has finished | — |
+| <a id="margin_over_edge"></a>`margin_over_edge` | gate margin / boost edge, worst | 1.815 | must exceed 1 | — |
+| <a id="dead_fraction"></a>`dead_fraction` | dead time share of a half period, worst | 0.0292 | — | ss, -40 °C, VDD 1.71 V |
 
 Stage delays of the clock path (ps, at VDD/2; `edge` is the plate CA's 10–90 % rise, `edge_k` the boost plate KA's 90–10 % fall), each hd cell loaded as in the block, plates and boost plates by `load_plate` / `load_gate`. Names: `<stage>_<r|f>` is the output edge; `gap`, `margin_end`, `margin_start` are the spans above.
 
 | corner | T (°C) | VDD | ph_f | dly_f | and_f | buf2_f | nor_r | buf16_r | fb_r | ph_r | nor_f | buf16_f | dly_r | and_r | buf2_r | gap | margin_end | margin_start | edge | edge_k |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 1.71 | 29 | 446 | 98 | 195 | 271 | 249 | 460 | 139 | 90 | 171 | 465 | 85 | 269 | 859 | 673 | 559 | 215 | 149 |
-| tt | -40 | 1.8 | 27 | 387 | 89 | 174 | 242 | 215 | 391 | 122 | 81 | 155 | 401 | 77 | 242 | 748 | 580 | 486 | 194 | 141 |
-| tt | -40 | 1.89 | 26 | 343 | 80 | 166 | 221 | 189 | 345 | 109 | 74 | 142 | 352 | 68 | 223 | 670 | 508 | 427 | 180 | 134 |
-| tt | 27 | 1.71 | 31 | 449 | 98 | 196 | 247 | 230 | 453 | 128 | 94 | 170 | 461 | 86 | 249 | 845 | 633 | 533 | 199 | 164 |
-| tt | 27 | 1.8 | 30 | 399 | 90 | 177 | 225 | 202 | 397 | 116 | 86 | 155 | 407 | 78 | 229 | 754 | 559 | 473 | 182 | 156 |
-| tt | 27 | 1.89 | 29 | 359 | 82 | 169 | 208 | 181 | 355 | 106 | 79 | 144 | 364 | 71 | 212 | 684 | 497 | 424 | 171 | 148 |
-| tt | 125 | 1.71 | 35 | 456 | 97 | 200 | 219 | 215 | 446 | 119 | 103 | 170 | 458 | 87 | 233 | 838 | 593 | 505 | 186 | 189 |
-| tt | 125 | 1.8 | 34 | 415 | 89 | 186 | 204 | 193 | 402 | 110 | 95 | 157 | 414 | 79 | 217 | 765 | 537 | 457 | 174 | 179 |
-| tt | 125 | 1.89 | 33 | 382 | 84 | 175 | 191 | 176 | 367 | 103 | 89 | 147 | 379 | 73 | 204 | 706 | 490 | 420 | 165 | 171 |
-| ss | -40 | 1.71 | 32 | 308 | 125 | 241 | 324 | 313 | 301 | 173 | 107 | 206 | 301 | 109 | 335 | 787 | 579 | 432 | 256 | 175 |
-| ss | -40 | 1.8 | 30 | 277 | 110 | 217 | 286 | 265 | 264 | 148 | 95 | 184 | 268 | 95 | 294 | 691 | 502 | 378 | 225 | 164 |
-| ss | -40 | 1.89 | 29 | 254 | 98 | 204 | 257 | 230 | 236 | 133 | 86 | 167 | 240 | 85 | 264 | 622 | 438 | 337 | 205 | 154 |
-| ss | 27 | 1.71 | 35 | 336 | 126 | 238 | 298 | 288 | 316 | 162 | 111 | 206 | 322 | 110 | 311 | 796 | 558 | 426 | 236 | 194 |
-| ss | 27 | 1.8 | 33 | 307 | 113 | 220 | 267 | 250 | 284 | 142 | 101 | 186 | 290 | 98 | 280 | 713 | 491 | 381 | 214 | 182 |
-| ss | 27 | 1.89 | 32 | 283 | 103 | 203 | 244 | 221 | 257 | 131 | 93 | 171 | 265 | 90 | 256 | 652 | 443 | 346 | 198 | 171 |
-| ss | 125 | 1.71 | 40 | 371 | 126 | 240 | 264 | 265 | 338 | 149 | 121 | 206 | 349 | 113 | 286 | 813 | 533 | 422 | 219 | 222 |
-| ss | 125 | 1.8 | 38 | 343 | 115 | 223 | 244 | 236 | 308 | 136 | 111 | 189 | 319 | 103 | 263 | 744 | 483 | 385 | 203 | 209 |
-| ss | 125 | 1.89 | 36 | 320 | 107 | 209 | 227 | 213 | 284 | 126 | 103 | 176 | 295 | 94 | 245 | 689 | 445 | 355 | 191 | 199 |
-| ff | -40 | 1.71 | 25 | 366 | 78 | 155 | 231 | 203 | 375 | 118 | 75 | 145 | 382 | 71 | 233 | 712 | 567 | 467 | 193 | 129 |
-| ff | -40 | 1.8 | 24 | 321 | 72 | 144 | 213 | 177 | 323 | 107 | 68 | 133 | 331 | 64 | 215 | 631 | 495 | 409 | 178 | 122 |
-| ff | -40 | 1.89 | 23 | 287 | 65 | 138 | 197 | 157 | 285 | 94 | 62 | 123 | 293 | 59 | 199 | 564 | 438 | 367 | 167 | 116 |
-| ff | 27 | 1.71 | 28 | 371 | 77 | 160 | 214 | 191 | 373 | 107 | 79 | 145 | 384 | 70 | 224 | 705 | 540 | 453 | 182 | 141 |
-| ff | 27 | 1.8 | 27 | 332 | 72 | 147 | 199 | 170 | 331 | 98 | 73 | 134 | 341 | 65 | 208 | 636 | 482 | 407 | 171 | 134 |
-| ff | 27 | 1.89 | 26 | 301 | 66 | 141 | 187 | 154 | 298 | 93 | 68 | 126 | 307 | 61 | 197 | 584 | 435 | 371 | 162 | 128 |
-| ff | 125 | 1.71 | 31 | 381 | 78 | 169 | 202 | 191 | 374 | 105 | 88 | 150 | 386 | 73 | 226 | 718 | 527 | 447 | 184 | 161 |
-| ff | 125 | 1.8 | 30 | 349 | 73 | 156 | 191 | 174 | 341 | 98 | 82 | 141 | 352 | 68 | 215 | 661 | 484 | 412 | 174 | 154 |
-| ff | 125 | 1.89 | 29 | 323 | 69 | 149 | 182 | 160 | 313 | 93 | 77 | 133 | 324 | 64 | 205 | 614 | 447 | 384 | 167 | 147 |
-| sf | -40 | 1.71 | 25 | 515 | 119 | 212 | 353 | 268 | 508 | 165 | 84 | 184 | 521 | 84 | 325 | 941 | 805 | 662 | 269 | 144 |
-| sf | -40 | 1.8 | 24 | 437 | 105 | 188 | 310 | 224 | 426 | 144 | 74 | 165 | 438 | 75 | 287 | 809 | 678 | 561 | 238 | 135 |
-| sf | -40 | 1.89 | 23 | 382 | 94 | 173 | 281 | 192 | 367 | 126 | 67 | 150 | 379 | 68 | 258 | 710 | 589 | 487 | 216 | 129 |
-| sf | 27 | 1.71 | 27 | 497 | 112 | 201 | 308 | 233 | 485 | 146 | 85 | 176 | 499 | 83 | 285 | 892 | 724 | 606 | 235 | 156 |
-| sf | 27 | 1.8 | 26 | 435 | 100 | 188 | 277 | 201 | 420 | 129 | 77 | 161 | 433 | 74 | 257 | 786 | 626 | 527 | 213 | 147 |
-| sf | 27 | 1.89 | 26 | 389 | 92 | 173 | 253 | 177 | 371 | 117 | 71 | 148 | 383 | 68 | 237 | 707 | 555 | 468 | 197 | 141 |
-| sf | 125 | 1.71 | 31 | 484 | 106 | 199 | 261 | 205 | 463 | 126 | 91 | 171 | 478 | 80 | 251 | 851 | 646 | 547 | 208 | 175 |
-| sf | 125 | 1.8 | 30 | 436 | 96 | 187 | 241 | 184 | 414 | 117 | 84 | 158 | 428 | 73 | 232 | 772 | 579 | 491 | 194 | 167 |
-| sf | 125 | 1.89 | 29 | 400 | 90 | 175 | 225 | 167 | 375 | 108 | 79 | 148 | 389 | 69 | 218 | 710 | 526 | 449 | 182 | 161 |
-| fs | -40 | 1.71 | 33 | 396 | 88 | 182 | 212 | 234 | 418 | 121 | 97 | 164 | 421 | 89 | 233 | 800 | 573 | 482 | 175 | 161 |
-| fs | -40 | 1.8 | 31 | 349 | 78 | 172 | 192 | 206 | 363 | 109 | 88 | 148 | 368 | 80 | 212 | 709 | 497 | 423 | 162 | 150 |
-| fs | -40 | 1.89 | 30 | 313 | 72 | 156 | 177 | 184 | 322 | 101 | 81 | 136 | 327 | 73 | 195 | 640 | 447 | 378 | 151 | 140 |
-| fs | 27 | 1.71 | 36 | 414 | 90 | 191 | 200 | 229 | 424 | 118 | 105 | 167 | 432 | 92 | 226 | 814 | 561 | 478 | 171 | 179 |
-| fs | 27 | 1.8 | 34 | 371 | 83 | 176 | 183 | 204 | 377 | 108 | 96 | 153 | 385 | 83 | 208 | 734 | 499 | 427 | 159 | 168 |
-| fs | 27 | 1.89 | 32 | 337 | 76 | 167 | 171 | 184 | 340 | 98 | 89 | 141 | 348 | 78 | 193 | 668 | 449 | 388 | 150 | 159 |
-| fs | 125 | 1.71 | 41 | 436 | 93 | 204 | 185 | 224 | 432 | 116 | 117 | 171 | 443 | 96 | 221 | 836 | 548 | 471 | 168 | 207 |
-| fs | 125 | 1.8 | 39 | 398 | 85 | 189 | 172 | 202 | 392 | 106 | 108 | 158 | 402 | 89 | 205 | 765 | 499 | 430 | 158 | 195 |
-| fs | 125 | 1.89 | 37 | 368 | 81 | 177 | 163 | 185 | 360 | 100 | 100 | 147 | 370 | 81 | 194 | 708 | 458 | 396 | 150 | 185 |
+| tt | -40 | 1.71 | 26 | 455 | 96 | 185 | 126 | 228 | 232 | 130 | 53 | 171 | 476 | 92 | 254 | 586 | 528 | 598 | 266 | 140 |
+| tt | -40 | 1.8 | 24 | 396 | 86 | 172 | 112 | 201 | 203 | 118 | 47 | 156 | 409 | 81 | 226 | 523 | 451 | 513 | 240 | 131 |
+| tt | -40 | 1.89 | 23 | 352 | 79 | 156 | 100 | 182 | 177 | 108 | 42 | 143 | 360 | 72 | 209 | 469 | 399 | 456 | 221 | 125 |
+| tt | 27 | 1.71 | 28 | 460 | 96 | 186 | 115 | 213 | 223 | 124 | 55 | 169 | 470 | 90 | 234 | 571 | 506 | 569 | 245 | 153 |
+| tt | 27 | 1.8 | 27 | 408 | 87 | 173 | 103 | 193 | 196 | 112 | 49 | 156 | 415 | 81 | 215 | 513 | 444 | 505 | 225 | 145 |
+| tt | 27 | 1.89 | 26 | 369 | 79 | 161 | 95 | 176 | 176 | 105 | 45 | 144 | 372 | 74 | 198 | 470 | 399 | 454 | 210 | 138 |
+| tt | 125 | 1.71 | 31 | 468 | 95 | 191 | 103 | 202 | 212 | 120 | 60 | 170 | 467 | 89 | 219 | 562 | 487 | 545 | 226 | 174 |
+| tt | 125 | 1.8 | 30 | 426 | 89 | 178 | 94 | 186 | 194 | 111 | 54 | 159 | 422 | 82 | 203 | 518 | 440 | 495 | 211 | 166 |
+| tt | 125 | 1.89 | 29 | 392 | 82 | 170 | 89 | 172 | 177 | 105 | 50 | 149 | 386 | 75 | 191 | 481 | 402 | 454 | 200 | 159 |
+| ss | -40 | 1.71 | 28 | 315 | 122 | 237 | 149 | 281 | 298 | 163 | 65 | 204 | 310 | 116 | 314 | 730 | 387 | 471 | 318 | 163 |
+| ss | -40 | 1.8 | 27 | 284 | 108 | 211 | 129 | 244 | 254 | 142 | 57 | 182 | 275 | 101 | 275 | 635 | 338 | 413 | 280 | 152 |
+| ss | -40 | 1.89 | 26 | 261 | 97 | 193 | 117 | 216 | 220 | 130 | 50 | 167 | 248 | 89 | 248 | 567 | 305 | 369 | 254 | 144 |
+| ss | 27 | 1.71 | 31 | 345 | 123 | 231 | 136 | 263 | 280 | 156 | 67 | 203 | 331 | 116 | 292 | 706 | 389 | 469 | 292 | 180 |
+| ss | 27 | 1.8 | 30 | 314 | 111 | 209 | 123 | 234 | 245 | 141 | 60 | 184 | 298 | 103 | 263 | 629 | 351 | 421 | 265 | 168 |
+| ss | 27 | 1.89 | 28 | 291 | 100 | 197 | 111 | 212 | 219 | 130 | 54 | 170 | 273 | 93 | 241 | 572 | 315 | 383 | 244 | 159 |
+| ss | 125 | 1.71 | 35 | 382 | 124 | 230 | 122 | 245 | 265 | 149 | 71 | 203 | 357 | 117 | 270 | 688 | 396 | 471 | 268 | 205 |
+| ss | 125 | 1.8 | 33 | 353 | 113 | 215 | 112 | 224 | 240 | 137 | 64 | 188 | 327 | 106 | 249 | 629 | 362 | 430 | 248 | 193 |
+| ss | 125 | 1.89 | 32 | 330 | 105 | 201 | 104 | 206 | 217 | 129 | 59 | 175 | 303 | 97 | 231 | 581 | 334 | 397 | 233 | 184 |
+| ff | -40 | 1.71 | 22 | 375 | 78 | 149 | 105 | 193 | 186 | 109 | 43 | 146 | 390 | 73 | 219 | 484 | 446 | 494 | 238 | 120 |
+| ff | -40 | 1.8 | 21 | 329 | 69 | 142 | 95 | 174 | 162 | 100 | 38 | 136 | 339 | 67 | 200 | 435 | 386 | 433 | 220 | 113 |
+| ff | -40 | 1.89 | 20 | 294 | 63 | 134 | 88 | 160 | 145 | 91 | 34 | 127 | 303 | 61 | 186 | 397 | 344 | 389 | 206 | 109 |
+| ff | 27 | 1.71 | 25 | 380 | 76 | 152 | 97 | 186 | 181 | 105 | 45 | 147 | 392 | 74 | 209 | 478 | 435 | 483 | 224 | 131 |
+| ff | 27 | 1.8 | 23 | 340 | 69 | 145 | 90 | 171 | 162 | 97 | 40 | 137 | 349 | 67 | 195 | 436 | 386 | 432 | 209 | 125 |
+| ff | 27 | 1.89 | 22 | 310 | 64 | 135 | 83 | 158 | 148 | 91 | 37 | 130 | 315 | 62 | 184 | 406 | 352 | 395 | 198 | 120 |
+| ff | 125 | 1.71 | 28 | 391 | 76 | 160 | 91 | 188 | 181 | 103 | 50 | 154 | 395 | 75 | 212 | 487 | 434 | 479 | 222 | 149 |
+| ff | 125 | 1.8 | 26 | 358 | 72 | 151 | 86 | 176 | 166 | 98 | 45 | 145 | 361 | 70 | 201 | 455 | 397 | 442 | 211 | 143 |
+| ff | 125 | 1.89 | 26 | 331 | 66 | 145 | 80 | 166 | 153 | 92 | 42 | 138 | 332 | 66 | 192 | 424 | 367 | 411 | 201 | 136 |
+| sf | -40 | 1.71 | 22 | 528 | 119 | 203 | 158 | 264 | 239 | 148 | 47 | 186 | 535 | 89 | 302 | 620 | 628 | 694 | 335 | 135 |
+| sf | -40 | 1.8 | 20 | 450 | 104 | 185 | 137 | 229 | 201 | 133 | 41 | 166 | 452 | 79 | 267 | 540 | 526 | 591 | 295 | 127 |
+| sf | -40 | 1.89 | 20 | 393 | 93 | 170 | 122 | 203 | 178 | 121 | 36 | 151 | 391 | 71 | 241 | 486 | 455 | 516 | 268 | 122 |
+| sf | 27 | 1.71 | 24 | 509 | 110 | 196 | 138 | 233 | 219 | 137 | 48 | 176 | 512 | 86 | 266 | 579 | 574 | 640 | 291 | 145 |
+| sf | 27 | 1.8 | 23 | 446 | 99 | 179 | 123 | 208 | 193 | 122 | 42 | 161 | 445 | 76 | 240 | 518 | 499 | 558 | 264 | 137 |
+| sf | 27 | 1.89 | 22 | 399 | 90 | 169 | 113 | 189 | 174 | 113 | 38 | 149 | 395 | 70 | 221 | 474 | 442 | 498 | 243 | 131 |
+| sf | 125 | 1.71 | 27 | 495 | 103 | 194 | 118 | 210 | 205 | 123 | 51 | 170 | 489 | 82 | 234 | 549 | 527 | 586 | 254 | 163 |
+| sf | 125 | 1.8 | 27 | 447 | 95 | 179 | 108 | 192 | 185 | 113 | 46 | 159 | 439 | 76 | 217 | 503 | 474 | 528 | 237 | 156 |
+| sf | 125 | 1.89 | 26 | 409 | 87 | 170 | 100 | 178 | 171 | 107 | 42 | 149 | 399 | 69 | 204 | 469 | 430 | 481 | 223 | 149 |
+| fs | -40 | 1.71 | 30 | 405 | 86 | 176 | 102 | 202 | 228 | 118 | 59 | 163 | 425 | 94 | 219 | 568 | 448 | 517 | 217 | 149 |
+| fs | -40 | 1.8 | 28 | 358 | 76 | 162 | 91 | 182 | 197 | 108 | 53 | 149 | 374 | 85 | 198 | 507 | 393 | 455 | 198 | 140 |
+| fs | -40 | 1.89 | 27 | 322 | 71 | 149 | 83 | 166 | 176 | 99 | 47 | 138 | 333 | 76 | 183 | 460 | 350 | 407 | 185 | 131 |
+| fs | 27 | 1.71 | 32 | 425 | 89 | 183 | 96 | 200 | 222 | 120 | 63 | 167 | 437 | 97 | 214 | 572 | 449 | 518 | 208 | 166 |
+| fs | 27 | 1.8 | 30 | 381 | 80 | 171 | 88 | 181 | 200 | 108 | 56 | 154 | 390 | 88 | 195 | 517 | 399 | 463 | 193 | 156 |
+| fs | 27 | 1.89 | 29 | 347 | 74 | 157 | 81 | 167 | 181 | 100 | 52 | 142 | 352 | 79 | 184 | 475 | 363 | 420 | 182 | 147 |
+| fs | 125 | 1.71 | 36 | 449 | 91 | 194 | 89 | 198 | 221 | 119 | 69 | 173 | 449 | 100 | 207 | 583 | 451 | 514 | 202 | 192 |
+| fs | 125 | 1.8 | 34 | 411 | 85 | 180 | 83 | 181 | 201 | 112 | 63 | 161 | 408 | 91 | 194 | 536 | 410 | 469 | 190 | 180 |
+| fs | 125 | 1.89 | 32 | 380 | 78 | 171 | 78 | 169 | 185 | 105 | 58 | 150 | 376 | 83 | 182 | 498 | 377 | 433 | 181 | 171 |
 
 ## 6. Start-up and load step
 
 | key | quantity | value | formula | conditions |
 |---|---|---|---|---|
-| <a id="t_start_max"></a>`t_start_max` | start-up time to 2 % (100 µA) | 473.4 ns | Rout (C_out + C_fly) ln 50 | ss, 125 °C, VDD 1.71 V |
-| <a id="t_settle_max"></a>`t_settle_max` | load-step settling (10 → 100 µA, 1 % band) | 262.7 ns | Rout (C_out + C_fly) ln(90 µA Rout / (1 % VOUT)) | ss, 125 °C, VDD 1.71 V |
+| <a id="t_start_max"></a>`t_start_max` | start-up time to 2 % (100 µA) | 547.2 ns | Rout (C_out + C_fly) ln 50 | ss, 125 °C, VDD 1.71 V |
+| <a id="t_settle_max"></a>`t_settle_max` | load-step settling (10 → 100 µA, 1 % band) | 326.0 ns | Rout (C_out + C_fly) ln(90 µA Rout / (1 % VOUT)) | ss, 125 °C, VDD 1.71 V |
 
 ## 7. Area
 
@@ -246,18 +246,19 @@ Stage delays of the clock path (ps, at VDD/2; `edge` is the plate CA's 10–90 %
 |---|---|---|---|---|
 | <a id="area_mim_main"></a>`area_mim_main` | MiM array C1 C2 CO (237 × 143 µm) | 0.0340 mm² | mim_unit_positions pitch × grid + spines | counts 6, 6, 16 |
 | <a id="area_mim_aux"></a>`area_mim_aux` | MiM array CG1 CG2 (40 × 39 µm) | 0.0016 mm² | — | — |
-| <a id="area_mos"></a>`area_mos` | six 5 V switches in guard rings | 0.0005 mm² | (finger + ring) × (nf · pitch + ring) each | ring_margin, finger_pitch assumed |
+| <a id="area_mos"></a>`area_mos` | six 5 V switches in guard rings | 0.0004 mm² | (finger + ring) × (nf · pitch + ring) each | ring_margin, finger_pitch assumed |
 | <a id="area_hd"></a>`area_hd` | 15 hd cells (kit LEF sizes) | 0.0001 mm² | Σ width × 2.72 µm | — |
-| <a id="area_total"></a>`area_total` | block area estimate | 0.0452 mm² | Σ × route_factor | route_factor 1.25 |
+| <a id="area_total"></a>`area_total` | block area estimate | 0.0451 mm² | Σ × route_factor | route_factor 1.25 |
 
 | cell | count | W × H (µm) |
 |---|---|---|
 | sky130_fd_sc_hd__inv_1 | 1 | 1.38 × 2.72 |
-| sky130_fd_sc_hd__nor2b_1 | 2 | 2.3 × 2.72 |
-| sky130_fd_sc_hd__dlygate4sd3_1 | 4 | 3.68 × 2.72 |
-| sky130_fd_sc_hd__nor2_1 | 2 | 1.38 × 2.72 |
+| sky130_fd_sc_hd__nor2b_2 | 2 | 3.22 × 2.72 |
+| sky130_fd_sc_hd__clkdlybuf4s25_1 | 2 | 3.68 × 2.72 |
+| sky130_fd_sc_hd__dlygate4sd3_1 | 2 | 3.68 × 2.72 |
+| sky130_fd_sc_hd__nor2_2 | 2 | 2.3 × 2.72 |
 | sky130_fd_sc_hd__and2_1 | 2 | 2.3 × 2.72 |
-| sky130_fd_sc_hd__buf_16 | 2 | 10.12 × 2.72 |
+| sky130_fd_sc_hd__buf_12 | 2 | 7.36 × 2.72 |
 | sky130_fd_sc_hd__buf_2 | 2 | 1.84 × 2.72 |
 
 ## 8. Every corner
@@ -266,61 +267,61 @@ Corners × temperatures × VDD (the full bench set): VGS of MN = k_gate · VDD, 
 
 | corner | T (°C) | VDD | VGS MN | VSG MP | R1 (Ω) | R2 (Ω) | Rout (Ω) | VOUT0 | VOUT 100 µA | ripple (mV) | I_q | η (%) | gap (ns) | margin (ns) | plate edge (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 1.71 | 1.65 | 1.57 | 370 | 1145 | 2687 | 3.409 | 3.141 | 27.3 | 22.34 µA | 82.6 | 0.86 | 0.56 | 215 |
-| tt | -40 | 1.8 | 1.74 | 1.66 | 322 | 1017 | 2585 | 3.589 | 3.330 | 29.9 | 23.59 µA | 82.7 | 0.75 | 0.49 | 194 |
-| tt | -40 | 1.89 | 1.82 | 1.75 | 290 | 927 | 2520 | 3.768 | 3.516 | 32.0 | 24.89 µA | 82.7 | 0.67 | 0.43 | 180 |
-| tt | 27 | 1.71 | 1.65 | 1.56 | 454 | 1208 | 2750 | 3.409 | 3.134 | 26.2 | 22.57 µA | 82.4 | 0.84 | 0.53 | 199 |
-| tt | 27 | 1.8 | 1.74 | 1.66 | 403 | 1098 | 2652 | 3.589 | 3.324 | 28.2 | 23.88 µA | 82.5 | 0.75 | 0.47 | 182 |
-| tt | 27 | 1.89 | 1.82 | 1.75 | 366 | 1015 | 2585 | 3.768 | 3.510 | 29.9 | 25.20 µA | 82.5 | 0.68 | 0.42 | 171 |
-| tt | 125 | 1.71 | 1.65 | 1.56 | 580 | 1283 | 2849 | 3.409 | 3.125 | 24.9 | 23.05 µA | 81.9 | 0.84 | 0.50 | 186 |
-| tt | 125 | 1.8 | 1.74 | 1.65 | 525 | 1191 | 2752 | 3.589 | 3.314 | 26.4 | 24.41 µA | 82.0 | 0.77 | 0.46 | 174 |
-| tt | 125 | 1.89 | 1.82 | 1.74 | 484 | 1118 | 2681 | 3.768 | 3.500 | 27.8 | 25.81 µA | 82.0 | 0.71 | 0.42 | 165 |
-| ss | -40 | 1.71 | 1.65 | 1.56 | 447 | 1328 | 2842 | 3.409 | 3.125 | 24.2 | 22.41 µA | 82.2 | 0.79 | 0.43 | 256 |
-| ss | -40 | 1.8 | 1.74 | 1.65 | 378 | 1153 | 2687 | 3.589 | 3.320 | 27.1 | 24.00 µA | 82.3 | 0.69 | 0.38 | 225 |
-| ss | -40 | 1.89 | 1.82 | 1.75 | 334 | 1038 | 2596 | 3.768 | 3.509 | 29.4 | 25.86 µA | 82.2 | 0.62 | 0.34 | 205 |
-| ss | 27 | 1.71 | 1.65 | 1.55 | 539 | 1381 | 2911 | 3.409 | 3.118 | 23.4 | 23.49 µA | 81.6 | 0.80 | 0.43 | 236 |
-| ss | 27 | 1.8 | 1.74 | 1.65 | 468 | 1239 | 2770 | 3.589 | 3.312 | 25.6 | 25.54 µA | 81.6 | 0.71 | 0.38 | 214 |
-| ss | 27 | 1.89 | 1.82 | 1.74 | 420 | 1136 | 2679 | 3.768 | 3.500 | 27.4 | 27.84 µA | 81.3 | 0.65 | 0.35 | 198 |
-| ss | 125 | 1.71 | 1.65 | 1.55 | 675 | 1449 | 3025 | 3.409 | 3.107 | 22.5 | 26.48 µA | 80.2 | 0.81 | 0.42 | 219 |
-| ss | 125 | 1.8 | 1.74 | 1.64 | 603 | 1334 | 2892 | 3.589 | 3.300 | 24.1 | 29.16 µA | 80.0 | 0.74 | 0.38 | 203 |
-| ss | 125 | 1.89 | 1.82 | 1.74 | 550 | 1246 | 2798 | 3.768 | 3.489 | 25.4 | 32.08 µA | 79.5 | 0.69 | 0.36 | 191 |
-| ff | -40 | 1.71 | 1.65 | 1.57 | 312 | 1005 | 2575 | 3.409 | 3.152 | 30.2 | 22.47 µA | 82.9 | 0.71 | 0.47 | 193 |
-| ff | -40 | 1.8 | 1.74 | 1.66 | 279 | 908 | 2507 | 3.589 | 3.338 | 32.5 | 23.76 µA | 82.9 | 0.63 | 0.41 | 178 |
-| ff | -40 | 1.89 | 1.82 | 1.76 | 255 | 837 | 2461 | 3.768 | 3.522 | 34.5 | 25.06 µA | 82.8 | 0.56 | 0.37 | 167 |
-| ff | 27 | 1.71 | 1.65 | 1.57 | 388 | 1071 | 2628 | 3.409 | 3.147 | 28.7 | 22.76 µA | 82.6 | 0.70 | 0.45 | 182 |
-| ff | 27 | 1.8 | 1.74 | 1.66 | 350 | 984 | 2561 | 3.589 | 3.333 | 30.6 | 24.11 µA | 82.6 | 0.64 | 0.41 | 171 |
-| ff | 27 | 1.89 | 1.82 | 1.75 | 322 | 916 | 2513 | 3.768 | 3.517 | 32.3 | 25.50 µA | 82.5 | 0.58 | 0.37 | 162 |
-| ff | 125 | 1.71 | 1.65 | 1.56 | 504 | 1151 | 2712 | 3.409 | 3.138 | 27.1 | 23.47 µA | 82.1 | 0.72 | 0.45 | 184 |
-| ff | 125 | 1.8 | 1.74 | 1.66 | 461 | 1075 | 2642 | 3.589 | 3.325 | 28.6 | 24.91 µA | 82.1 | 0.66 | 0.41 | 174 |
-| ff | 125 | 1.89 | 1.82 | 1.75 | 428 | 1014 | 2590 | 3.768 | 3.509 | 29.9 | 26.40 µA | 82.0 | 0.61 | 0.38 | 167 |
-| sf | -40 | 1.71 | 1.65 | 1.55 | 305 | 1445 | 2931 | 3.409 | 3.116 | 22.7 | 22.16 µA | 82.0 | 0.94 | 0.66 | 269 |
-| sf | -40 | 1.8 | 1.74 | 1.65 | 276 | 1224 | 2741 | 3.589 | 3.315 | 25.9 | 23.44 µA | 82.4 | 0.81 | 0.56 | 238 |
-| sf | -40 | 1.89 | 1.82 | 1.75 | 255 | 1087 | 2632 | 3.768 | 3.505 | 28.4 | 24.71 µA | 82.5 | 0.71 | 0.49 | 216 |
-| sf | 27 | 1.71 | 1.65 | 1.55 | 381 | 1442 | 2933 | 3.409 | 3.116 | 22.7 | 22.42 µA | 81.9 | 0.89 | 0.61 | 235 |
-| sf | 27 | 1.8 | 1.74 | 1.65 | 348 | 1275 | 2785 | 3.589 | 3.310 | 25.0 | 23.70 µA | 82.2 | 0.79 | 0.53 | 213 |
-| sf | 27 | 1.89 | 1.82 | 1.74 | 323 | 1159 | 2688 | 3.768 | 3.500 | 27.0 | 25.04 µA | 82.3 | 0.71 | 0.47 | 197 |
-| sf | 125 | 1.71 | 1.65 | 1.55 | 497 | 1465 | 2974 | 3.409 | 3.112 | 22.3 | 22.92 µA | 81.6 | 0.85 | 0.55 | 208 |
-| sf | 125 | 1.8 | 1.74 | 1.65 | 459 | 1339 | 2853 | 3.589 | 3.304 | 24.0 | 24.29 µA | 81.8 | 0.77 | 0.49 | 194 |
-| sf | 125 | 1.89 | 1.82 | 1.74 | 429 | 1243 | 2766 | 3.768 | 3.492 | 25.5 | 25.69 µA | 81.9 | 0.71 | 0.45 | 182 |
-| fs | -40 | 1.71 | 1.65 | 1.57 | 485 | 956 | 2570 | 3.409 | 3.152 | 31.4 | 22.52 µA | 82.8 | 0.80 | 0.48 | 175 |
-| fs | -40 | 1.8 | 1.74 | 1.66 | 395 | 871 | 2494 | 3.589 | 3.339 | 33.6 | 23.80 µA | 82.9 | 0.71 | 0.42 | 162 |
-| fs | -40 | 1.89 | 1.82 | 1.76 | 342 | 807 | 2450 | 3.768 | 3.523 | 35.4 | 25.07 µA | 82.8 | 0.64 | 0.38 | 151 |
-| fs | 27 | 1.71 | 1.65 | 1.57 | 571 | 1044 | 2660 | 3.409 | 3.143 | 29.3 | 22.75 µA | 82.5 | 0.81 | 0.48 | 171 |
-| fs | 27 | 1.8 | 1.74 | 1.66 | 484 | 964 | 2573 | 3.589 | 3.332 | 31.1 | 24.06 µA | 82.6 | 0.73 | 0.43 | 159 |
-| fs | 27 | 1.89 | 1.82 | 1.75 | 427 | 902 | 2518 | 3.768 | 3.517 | 32.7 | 25.38 µA | 82.6 | 0.67 | 0.39 | 150 |
-| fs | 125 | 1.71 | 1.65 | 1.56 | 702 | 1145 | 2795 | 3.409 | 3.130 | 27.3 | 23.22 µA | 82.0 | 0.84 | 0.47 | 168 |
-| fs | 125 | 1.8 | 1.74 | 1.65 | 617 | 1073 | 2696 | 3.589 | 3.319 | 28.7 | 24.60 µA | 82.1 | 0.76 | 0.43 | 158 |
-| fs | 125 | 1.89 | 1.82 | 1.75 | 557 | 1015 | 2628 | 3.768 | 3.506 | 29.9 | 26.00 µA | 82.1 | 0.71 | 0.40 | 150 |
+| tt | -40 | 1.71 | 1.66 | 1.55 | 460 | 1482 | 2964 | 3.411 | 3.114 | 21.9 | 21.11 µA | 82.4 | 0.59 | 0.53 | 266 |
+| tt | -40 | 1.8 | 1.74 | 1.65 | 404 | 1311 | 2807 | 3.590 | 3.309 | 24.3 | 22.32 µA | 82.7 | 0.52 | 0.45 | 240 |
+| tt | -40 | 1.89 | 1.83 | 1.74 | 365 | 1193 | 2708 | 3.770 | 3.499 | 26.2 | 23.48 µA | 82.8 | 0.47 | 0.40 | 221 |
+| tt | 27 | 1.71 | 1.66 | 1.55 | 567 | 1562 | 3063 | 3.411 | 3.104 | 21.0 | 21.35 µA | 82.0 | 0.57 | 0.51 | 245 |
+| tt | 27 | 1.8 | 1.74 | 1.64 | 506 | 1415 | 2913 | 3.590 | 3.299 | 22.8 | 22.57 µA | 82.3 | 0.51 | 0.44 | 225 |
+| tt | 27 | 1.89 | 1.83 | 1.74 | 462 | 1306 | 2811 | 3.770 | 3.488 | 24.3 | 23.77 µA | 82.5 | 0.47 | 0.40 | 210 |
+| tt | 125 | 1.71 | 1.66 | 1.54 | 728 | 1658 | 3218 | 3.411 | 3.089 | 19.9 | 21.75 µA | 81.5 | 0.56 | 0.49 | 226 |
+| tt | 125 | 1.8 | 1.74 | 1.64 | 661 | 1535 | 3073 | 3.590 | 3.283 | 21.2 | 23.00 µA | 81.8 | 0.52 | 0.44 | 211 |
+| tt | 125 | 1.89 | 1.83 | 1.73 | 611 | 1438 | 2966 | 3.770 | 3.473 | 22.4 | 24.26 µA | 81.9 | 0.48 | 0.40 | 200 |
+| ss | -40 | 1.71 | 1.66 | 1.54 | 555 | 1737 | 3221 | 3.411 | 3.088 | 19.3 | 21.10 µA | 81.7 | 0.73 | 0.39 | 318 |
+| ss | -40 | 1.8 | 1.74 | 1.64 | 473 | 1494 | 2978 | 3.590 | 3.292 | 21.8 | 22.45 µA | 82.2 | 0.63 | 0.34 | 280 |
+| ss | -40 | 1.89 | 1.83 | 1.74 | 421 | 1340 | 2835 | 3.770 | 3.486 | 23.9 | 23.93 µA | 82.4 | 0.57 | 0.30 | 254 |
+| ss | 27 | 1.71 | 1.66 | 1.53 | 672 | 1801 | 3325 | 3.411 | 3.078 | 18.6 | 21.77 µA | 81.2 | 0.71 | 0.39 | 292 |
+| ss | 27 | 1.8 | 1.74 | 1.63 | 588 | 1604 | 3107 | 3.590 | 3.279 | 20.5 | 23.35 µA | 81.6 | 0.63 | 0.35 | 265 |
+| ss | 27 | 1.89 | 1.83 | 1.73 | 529 | 1467 | 2966 | 3.770 | 3.473 | 22.1 | 25.06 µA | 81.6 | 0.57 | 0.32 | 244 |
+| ss | 125 | 1.71 | 1.66 | 1.53 | 846 | 1883 | 3497 | 3.411 | 3.061 | 17.9 | 23.42 µA | 80.1 | 0.69 | 0.40 | 268 |
+| ss | 125 | 1.8 | 1.74 | 1.63 | 759 | 1727 | 3298 | 3.590 | 3.260 | 19.3 | 25.32 µA | 80.4 | 0.63 | 0.36 | 248 |
+| ss | 125 | 1.89 | 1.83 | 1.72 | 695 | 1609 | 3155 | 3.770 | 3.454 | 20.4 | 27.34 µA | 80.4 | 0.58 | 0.33 | 233 |
+| ff | -40 | 1.71 | 1.66 | 1.56 | 390 | 1295 | 2791 | 3.411 | 3.132 | 24.5 | 21.23 µA | 82.8 | 0.48 | 0.45 | 238 |
+| ff | -40 | 1.8 | 1.74 | 1.66 | 350 | 1167 | 2686 | 3.590 | 3.322 | 26.7 | 22.42 µA | 83.0 | 0.43 | 0.39 | 220 |
+| ff | -40 | 1.89 | 1.83 | 1.75 | 321 | 1075 | 2615 | 3.770 | 3.508 | 28.5 | 23.64 µA | 83.0 | 0.40 | 0.34 | 206 |
+| ff | 27 | 1.71 | 1.66 | 1.56 | 486 | 1379 | 2876 | 3.411 | 3.123 | 23.3 | 21.50 µA | 82.5 | 0.48 | 0.43 | 224 |
+| ff | 27 | 1.8 | 1.74 | 1.65 | 440 | 1264 | 2772 | 3.590 | 3.313 | 25.0 | 22.73 µA | 82.6 | 0.44 | 0.39 | 209 |
+| ff | 27 | 1.89 | 1.83 | 1.74 | 406 | 1176 | 2697 | 3.770 | 3.500 | 26.5 | 23.98 µA | 82.7 | 0.41 | 0.35 | 198 |
+| ff | 125 | 1.71 | 1.66 | 1.55 | 632 | 1481 | 3012 | 3.411 | 3.109 | 21.9 | 22.00 µA | 81.9 | 0.49 | 0.43 | 222 |
+| ff | 125 | 1.8 | 1.74 | 1.64 | 580 | 1382 | 2906 | 3.590 | 3.300 | 23.2 | 23.29 µA | 82.1 | 0.45 | 0.40 | 211 |
+| ff | 125 | 1.89 | 1.83 | 1.74 | 539 | 1302 | 2825 | 3.770 | 3.487 | 24.4 | 24.58 µA | 82.2 | 0.42 | 0.37 | 201 |
+| sf | -40 | 1.71 | 1.66 | 1.53 | 383 | 1896 | 3319 | 3.411 | 3.079 | 17.8 | 20.96 µA | 81.5 | 0.62 | 0.63 | 335 |
+| sf | -40 | 1.8 | 1.74 | 1.64 | 348 | 1588 | 3034 | 3.590 | 3.287 | 20.6 | 22.16 µA | 82.2 | 0.54 | 0.53 | 295 |
+| sf | -40 | 1.89 | 1.83 | 1.74 | 322 | 1404 | 2874 | 3.770 | 3.482 | 22.9 | 23.36 µA | 82.5 | 0.49 | 0.46 | 268 |
+| sf | 27 | 1.71 | 1.66 | 1.53 | 479 | 1879 | 3318 | 3.411 | 3.079 | 17.9 | 21.21 µA | 81.4 | 0.58 | 0.57 | 291 |
+| sf | 27 | 1.8 | 1.74 | 1.64 | 439 | 1650 | 3100 | 3.590 | 3.280 | 19.9 | 22.41 µA | 81.9 | 0.52 | 0.50 | 264 |
+| sf | 27 | 1.89 | 1.83 | 1.73 | 408 | 1495 | 2958 | 3.770 | 3.474 | 21.7 | 23.62 µA | 82.2 | 0.47 | 0.44 | 243 |
+| sf | 125 | 1.71 | 1.66 | 1.53 | 626 | 1900 | 3385 | 3.411 | 3.072 | 17.7 | 21.61 µA | 81.1 | 0.55 | 0.53 | 254 |
+| sf | 125 | 1.8 | 1.74 | 1.63 | 579 | 1730 | 3209 | 3.590 | 3.269 | 19.1 | 22.87 µA | 81.5 | 0.50 | 0.47 | 237 |
+| sf | 125 | 1.89 | 1.83 | 1.73 | 542 | 1603 | 3081 | 3.770 | 3.462 | 20.4 | 24.13 µA | 81.7 | 0.47 | 0.43 | 223 |
+| fs | -40 | 1.71 | 1.66 | 1.56 | 597 | 1232 | 2799 | 3.411 | 3.131 | 25.6 | 21.26 µA | 82.7 | 0.57 | 0.45 | 217 |
+| fs | -40 | 1.8 | 1.74 | 1.66 | 492 | 1119 | 2676 | 3.590 | 3.323 | 27.6 | 22.49 µA | 83.0 | 0.51 | 0.39 | 198 |
+| fs | -40 | 1.89 | 1.83 | 1.75 | 429 | 1037 | 2601 | 3.770 | 3.509 | 29.3 | 23.69 µA | 83.0 | 0.46 | 0.35 | 185 |
+| fs | 27 | 1.71 | 1.66 | 1.55 | 709 | 1346 | 2942 | 3.411 | 3.116 | 23.8 | 21.54 µA | 82.3 | 0.57 | 0.45 | 208 |
+| fs | 27 | 1.8 | 1.74 | 1.65 | 605 | 1240 | 2805 | 3.590 | 3.310 | 25.4 | 22.75 µA | 82.5 | 0.52 | 0.40 | 193 |
+| fs | 27 | 1.89 | 1.83 | 1.74 | 537 | 1159 | 2717 | 3.770 | 3.498 | 26.9 | 23.95 µA | 82.6 | 0.48 | 0.36 | 182 |
+| fs | 125 | 1.71 | 1.66 | 1.54 | 877 | 1476 | 3150 | 3.411 | 3.096 | 22.0 | 21.93 µA | 81.6 | 0.58 | 0.45 | 202 |
+| fs | 125 | 1.8 | 1.74 | 1.64 | 775 | 1381 | 3003 | 3.590 | 3.290 | 23.3 | 23.19 µA | 81.9 | 0.54 | 0.41 | 190 |
+| fs | 125 | 1.89 | 1.83 | 1.73 | 701 | 1305 | 2898 | 3.770 | 3.480 | 24.4 | 24.44 µA | 82.0 | 0.50 | 0.38 | 181 |
 
 ## 9. Clock frequency
 
-At tt, 27 °C, VDD 1.8 V, holding VOUT = 3.3 V at 100 µA and the design ripple: the capacitors shrink as 1/f while the clock path's current grows as f. At the chosen 20.0 MHz: MiM 0.0344 mm², η 82.5 %. 5.00 MHz: 3.73× the MiM area, η +6.8 points. 10.0 MHz: 1.93× the MiM area, η +4.7 points. 40.0 MHz: 0.53× the MiM area, η -7.1 points. The hd cells' dead time is a fixed time, so its share of the half period grows with f as well.
+At tt, 27 °C, VDD 1.8 V, holding VOUT = 3.3 V at 100 µA and the design ripple: the capacitors shrink as 1/f while the clock path's current grows as f. At the chosen 20.0 MHz: MiM 0.0344 mm², η 83.3 %. 5.00 MHz: 3.47× the MiM area, η +5.9 points. 10.0 MHz: 1.73× the MiM area, η +3.5 points. 40.0 MHz: 0.53× the MiM area, η -7.8 points. The hd cells' dead time is a fixed time, so its share of the half period grows with f as well.
 
 | f_CLK | units / C_fly | units C_out | MiM array area (mm²) | I_q | VOUT 100 µA | ripple (mV) | η (%) |
 |---|---|---|---|---|---|---|---|
-| 5.000 MHz | 22 | 68 | 0.1285 | 5.969 µA | 3.309 | 27.2 | 89.2 |
-| 10.00 MHz | 12 | 34 | 0.0665 | 11.94 µA | 3.325 | 26.0 | 87.2 |
-| 20.00 MHz | 6 | 18 | 0.0344 | 23.88 µA | 3.324 | 24.5 | 82.5 |
-| 40.00 MHz | 4 | 8 | 0.0184 | 47.75 µA | 3.363 | 24.8 | 75.4 |
+| 5.000 MHz | 24 | 56 | 0.1193 | 5.642 µA | 3.301 | 26.6 | 89.2 |
+| 10.00 MHz | 12 | 28 | 0.0597 | 11.28 µA | 3.300 | 26.7 | 86.8 |
+| 20.00 MHz | 8 | 14 | 0.0344 | 22.57 µA | 3.338 | 23.1 | 83.3 |
+| 40.00 MHz | 4 | 8 | 0.0184 | 45.14 µA | 3.334 | 19.8 | 75.6 |
 
-Extraction and analysis took 0 s (cached runs are reused).
+Extraction and analysis took 378 s (cached runs are reused).
