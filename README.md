@@ -58,8 +58,10 @@ with a picture of each primitive. Built so far:
   gets N independent mismatch samples, as in silicon); the LVS netlist is unchanged.
 - the charge pump `joltkit_cp2x` (`blocks/cp2x/`, `make cp2x`): schematic with a non-overlap clock of kit hd
   cells, benches over the full corner set (all rows pass on the schematic), layout DRC 0/0 and LVS clean with
-  the hd cells matched against the kit's netlists, R+C extraction. **Not signed off: four rows fail
-  post-layout** (efficiency, non-overlap, no-load current, shoot-through); see
+  the hd cells matched against the kit's netlists, R+C extraction. **Not signed off:** every row passes
+  in the schematic column (full form) and in the post-layout short form after the layout separated the
+  anti-phase pump nets (couplings 17–56 fF -> 1–6.5 fF) and the clock path was re-sized, but a hand-run hot
+  corner (ss 125 °C 1.89 V) draws 41.8 µA at no load post-layout (limit 40 µA); see
   [docs/cp2x/README.md](docs/cp2x/README.md), which also documents a Magic extraction artefact on MiM plates.
 - hand-over views (`make views`): LEF from the layout with KLayout and OpenROAD read-back, Verilog-A models
   compiled with openvaf, fitted to and compared against the transistor level.
