@@ -122,7 +122,8 @@ def _head(netlist: Path, vin: float, iload: float, probe: bool = False, vin_spec
     return "\n".join(lines)
 
 
-DC_RAMP, DC_SETTLE0, DC_SETTLE = 50e-6, 0.5e-3, 1.5e-3   # s: load ramps, settling at 0 A and at 20 mA
+DC_RAMP, DC_SETTLE0, DC_SETTLE = 50e-6, 0.2e-3, 0.4e-3   # s: load ramps, settling at 0 A and at 20 mA
+# (0.2 / 0.4 ms against 0.5 / 1.5 ms: VOUT at 20 mA the same to 10 µV, at 0 A within 0.2 mV, tt ss ll at 2.7 and 5.5 V)
 
 
 def dc(netlist: Path):
