@@ -130,8 +130,7 @@ def dc(netlist: Path):
     """VOUT and ground current at loads 1 µA (op), 0 and 20 mA (settled transient) at the point's VIN.
 
     From the 1 µA op, one transient: a bench current source cancels the 1 µA resistor's current (ramp
-    DC_RAMP, held DC_SETTLE0: the 0 A point, within ±10 nA), then ramps to 20 mA and is held DC_SETTLE (≥ 10 loop
-    time constants at 20 mA): the 20 mA point. A fresh op at 0 A or 20 mA landed on a non-physical solution
+    DC_RAMP, held DC_SETTLE0: the 0 A point, within ±10 nA), then ramps to 20 mA and is held DC_SETTLE: the 20 mA point. A fresh op at 0 A or 20 mA landed on a non-physical solution
     (VOUT near VIN, nodes at 1e5 V) at some 5.5 V points; starting from the regulated 1 µA state does not.
     `dv_0` and `dv_20m` are VOUT's change over the last 100 µs of each hold (settled when ≪ 1 mV)."""
     def template(pt: Point) -> Deck:
