@@ -201,7 +201,7 @@ def _limit_fit(curve: list, vnom: float, rload: float, rdiv: float) -> dict:
 FIT_KEYS = ("vout_1u", "line_reg_1u", "psrr_1u", "psrr_20m", "load_reg", "undershoot", "vout_20m", "dropout")
 
 
-def fit(tl: dict, root: Path | None = None, rounds: int = 12, progress=print) -> dict:
+def fit(tl: dict, root: Path | None = None, rounds: int = 20, progress=print) -> dict:
     """Model parameters from the transistor-level figures `tl` (see the module doc)."""
     root = Path(root or build_root())
     osdi = O.compile_va(VA, root)
@@ -234,11 +234,17 @@ def fit(tl: dict, root: Path | None = None, rounds: int = 12, progress=print) ->
     # one parameter that moves it most; secant steps on it, all together, for `rounds` rounds
     log: list = []
     prev: dict = {}
+    best = None
     for it in range(rounds):
         m = model_figures(p, root / "fit" / f"r{it}", light=True, osdi=osdi)
         log.append({"params": {k: p[k] for k in FIT_PARAMS}, "figures": {k: m[k] for k in FIT_KEYS}})
         if progress:
             progress(f"fit {it}: " + ", ".join(f"{k} {m[k]:.4g}/{tl[k]:.4g}" for k in FIT_KEYS))
+        # the rounds are coupled (gain, time constant and pass conductance near the driver's limit) and can
+        # swing around the target: the round with the smallest worst error relative to its tolerance is kept
+        err = max(abs(m[k] - tl[k]) / TOL[k] for k in FIT_KEYS)
+        if best is None or err < best[0]:
+            best = (err, dict(p))
         if all(abs(m[k] - tl[k]) <= 0.2 * TOL[k] for k in FIT_KEYS):
             break
         p["v0"] += tl["vout_1u"] - m["vout_1u"]
@@ -246,7 +252,7 @@ def fit(tl: dict, root: Path | None = None, rounds: int = 12, progress=print) ->
                               a_psrr1 - 10 ** (-m["psrr_1u"] / 20), 0.0, 0.0)
         p["kline"] += dk
         p["kl2"] += dk2
-        p["a0"] *= _clip(m["load_reg"] / tl["load_reg"])
+        p["a0"] *= _clip(m["load_reg"] / tl["load_reg"]) ** 0.5   # damped: a full step overshot near the limit
         # the smooth limit rounds the knee: shift the limit along VIN by the dropout's error
         if math.isfinite(m["dropout"]) and math.isfinite(tl["dropout"]):
             p["vlim"] += max(-0.2, min(0.2, tl["dropout"] - m["dropout"]))
@@ -258,7 +264,8 @@ def fit(tl: dict, root: Path | None = None, rounds: int = 12, progress=print) ->
         used = log[-1]["params"]   # the values this round's runs were made with
         prev = {"tau": (math.log(used["tau"]), math.log(m["undershoot"])), "lam": (used["lam"], got)}
         p["lam"] = max(0.0, lam_new)
-    return {"params": {k: float(v) for k, v in p.items()}, "log": log}
+    p = best[1] if best is not None else p
+    return {"params": {k: float(v) for k, v in p.items()}, "log": log, "best_round_error": best[0] if best else None}
 
 
 FIT_PARAMS = ("v0", "kline", "kl2", "a0", "tau", "lam", "vlim")
