@@ -73,7 +73,7 @@ with a picture of each primitive. Built so far:
 schematic and post-layout columns); it exits non-zero while any row fails.
 
 Run times seen on this machine: `make primitives` about 1.5 min with 2 jobs; `bash .ci/run` on a clean
-clone (venv install + `make test`, 498 tests, tests one at a time, ngspice cases 2 in parallel) 15 min 19 s.
+clone (venv install + `make test`, 498 tests, tests one at a time, ngspice cases 2 in parallel) 15 min 19 s. On 16 Dec 2026 a clean-clone run took 41 min 19 s while other simulations shared the machine (the LDO dc bench then held its 20 mA point 1.5 ms; now 0.4 ms): re-measure on an idle 2-core machine.
 
 ## Layout of the repository
 
