@@ -7,7 +7,7 @@ PY     := $(VENV)/bin/python
 STAMP  := $(VENV)/.joltkit-installed
 JOBS   ?= 2
 
-.PHONY: help setup check-tools primitives docs ldo-hand ldo-spec ldo ldo-benches ldo-benches-full ldo-page ldo-post ldo-check ldo-layout cp2x views faults signoff test test-fast clean
+.PHONY: help setup check-tools primitives docs ldo-hand ldo-spec ldo ldo-benches ldo-benches-full ldo-page ldo-post ldo-check ldo-layout ldo-datasheet cp2x views faults signoff test test-fast clean
 
 help:  ## list the targets
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 16
@@ -57,10 +57,13 @@ ldo-check: $(STAMP)  ## hold the LDO measurements against the spec -> build/ldo/
 ldo-layout: ldo  ## LDO layout: GDS, DRC (KLayout, Magic), LVS, R+C PEX -> build/ldo/joltkit_ldo.gds, joltkit_ldo_pex.spice
 	$(PY) -m blocks.ldo.layout
 
+ldo-datasheet: $(STAMP)  ## docs/ldo/datasheet.md from build/ldo/*.json (no simulation; also part of views and signoff)
+	$(PY) -m blocks.ldo.datasheet
+
 cp2x: check-tools  ## charge pump: netlist, layout + DRC/LVS/PEX, short benches on schematic and PEX -> build/cp2x/
 	$(PY) -m blocks.cp2x --jobs $(JOBS)
 
-views: check-tools  ## hand-over views: LEF (KLayout/OpenROAD read-back), Verilog-A models fitted to and checked against transistor level
+views: check-tools  ## hand-over views: LEF (KLayout/OpenROAD read-back), Verilog-A models fitted to and checked against transistor level, datasheets docs/<block>/datasheet.md
 	$(PY) -m joltkit.views --jobs $(JOBS)
 
 faults: check-tools  ## seeded fault campaign (240 mutants over the gallery) -> build/faults/summary.json, docs/faults.md
@@ -74,6 +77,7 @@ signoff: check-tools  ## everything: primitives, LDO and charge pump (layout, DR
 	$(PY) -m blocks.ldo.benches --jobs $(JOBS) || st=1; \
 	$(PY) -m blocks.ldo.check || st=1; \
 	$(PY) -m blocks.ldo.postlayout --jobs $(JOBS) || st=1; \
+	$(PY) -m blocks.ldo.datasheet || st=1; \
 	$(PY) -m blocks.cp2x --jobs $(JOBS) || st=1; \
 	$(PY) -m blocks.signoff || st=1; \
 	exit $$st

@@ -8,7 +8,10 @@
 * Verilog-A model: blocks/<block>/model_fit.py (transistor-level runs, fit, comparison in the same
   benches) -> build/<block>/views/{transistor,model,compare}.json and the compiled .osdi there.
 * build/<block>/views/views.md: both in a short markdown section, for the block's datasheet to include.
-Exit 1 when a GDS is missing, a read-back fails or a model figure is outside its tolerance.
+* Datasheet: docs/<block>/datasheet.md from the block's records (blocks/<block>/datasheet.py), written last so
+  it includes views.md; it reads the bench records and never reruns them (a missing record names its target).
+Exit 1 when a GDS is missing, a read-back fails, a model figure is outside its tolerance or a datasheet's
+records are missing. A datasheet that reports failing spec rows is written and is not a views failure.
 """
 from __future__ import annotations
 
@@ -24,10 +27,10 @@ from joltkit.views import lef as L
 
 BLOCKS = {
     "ldo": {"top": "joltkit_ldo", "pins": ["VIN:INOUT:POWER", "VOUT:OUTPUT:POWER", "VSS:INOUT:GROUND"],
-            "layout": "python -m blocks.ldo.layout"},
+            "layout": "python -m blocks.ldo.layout", "datasheet": "blocks.ldo.datasheet"},
     "cp2x": {"top": "joltkit_cp2x", "pins": ["VDD:INOUT:POWER", "VOUT:OUTPUT:POWER", "VSS:INOUT:GROUND",
                                              "CLK:INPUT:CLOCK"],
-             "layout": "python -m blocks.cp2x.layout"},
+             "layout": "python -m blocks.cp2x.layout", "datasheet": "blocks.cp2x.datasheet"},
 }
 
 
@@ -59,6 +62,20 @@ def model_view(block: str, jobs: int | None) -> bool:
         from blocks.cp2x import model_fit as M
     args = ["--jobs", str(jobs)] if jobs else []
     return M.main(args) == 0
+
+
+def datasheet_view(block: str) -> bool:
+    """docs/<block>/datasheet.md by the block's generator (its own default inputs under build/<block>)."""
+    import importlib
+    mod = importlib.import_module(BLOCKS[block]["datasheet"])
+    if block == "cp2x" and not (tools.build_dir() / "cp2x" / "bench_full.json").is_file():
+        print(f"{block}: no build/cp2x/bench_full.json for the datasheet; `python -m blocks.cp2x --full` writes it")
+        return False
+    try:
+        return mod.main([]) == 0
+    except (OSError, ValueError, KeyError) as err:
+        print(f"{block}: datasheet FAILED: {err!r}")
+        return False
 
 
 def _fmt(v: float, figure: str) -> str:
@@ -102,7 +119,7 @@ def summary_md(block: str) -> Path | None:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m joltkit.views", description=__doc__.splitlines()[0])
     ap.add_argument("--blocks", default=",".join(BLOCKS))
-    ap.add_argument("--skip", choices=("lef", "models"), action="append", default=[])
+    ap.add_argument("--skip", choices=("lef", "models", "datasheet"), action="append", default=[])
     ap.add_argument("--jobs", type=int, default=None)
     a = ap.parse_args(argv)
     blocks = [b.strip() for b in a.blocks.split(",") if b.strip()]
@@ -119,6 +136,8 @@ def main(argv=None) -> int:
         md = summary_md(b)
         if md:
             print(f"{b}: {md}")
+        if "datasheet" not in a.skip:
+            ok &= datasheet_view(b)
     print(f"views {'done' if ok else 'FAILED'} in {time.monotonic() - t0:.0f} s")
     return 0 if ok else 1
 

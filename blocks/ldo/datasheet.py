@@ -1,0 +1,449 @@
+"""docs/ldo/datasheet.md from the LDO's records: features, pins, layout picture, the specification table
+(min / typ / max over the corners and mismatch samples that ran, the brief's figure, the verdict, the
+post-layout column where it ran) with the reference paper's Table I beside it, the application circuit,
+area, the conditions of every figure, and the typical-performance plots of docs/ldo (drawn by
+`python -m blocks.ldo.page`).
+
+    .venv/bin/python -m blocks.ldo.datasheet [--measured build/ldo/measured.json] [--out docs/ldo/datasheet.md]
+
+Reads (never reruns): build/ldo/measured.json (`make ldo-benches`), build/ldo/spec_post.json if present
+(`make ldo-post`), build/ldo/layout/signoff.json (`make ldo-layout`), build/ldo/views/views.md if present
+(`make views`), blocks/ldo/spec.yaml and the paper's Table I as data (blocks/ldo/paper_table1.yaml).
+The rows are `blocks.ldo.check.evaluate` over the measured figures, so the verdicts are those of
+`make ldo-check`; a failing row prints FAIL. Exit 2 when measured.json is missing (naming the target that
+writes it). Generated; never edit the output.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import re
+import sys
+from pathlib import Path
+from typing import Mapping, Sequence
+
+import yaml
+
+from blocks.ldo import check as C
+from blocks.ldo.benches import decks as D
+from joltkit import tools
+from joltkit.sim.ngspice import si
+from joltkit.spec import markdown
+from joltkit.spec import table as spec_table
+
+HERE = Path(__file__).parent
+REPO = HERE.parent.parent
+DOCS = REPO / "docs" / "ldo"
+OUT = DOCS / "datasheet.md"
+PAPER = HERE / "paper_table1.yaml"
+
+PIN_TEXT = {
+    "VIN": "supply input, 2.7 to 5.5 V; the pass device's source",
+    "VOUT": "regulated output, 1.8 V; the external output capacitor goes here (see the application circuit)",
+    "VSS": "ground and substrate; the ground current returns here",
+}
+PINS = (("VIN", "inout, power"), ("VOUT", "output, power"), ("VSS", "inout, ground"))
+
+# the typical-performance plots of docs/ldo (blocks.ldo.page draws them; each PNG's title holds its conditions)
+PLOTS = (("loop_gain.png", "Loop gain (Middlebrook injection at the pass drain)",
+          "tt 27 °C, loads 1 µA and 20 mA, COUT 1 µF + 10 mΩ; the dashed line is the −125° phase of a 55° margin"),
+         ("psrr.png", "PSRR against frequency", "tt 27 °C, loads 1 µA and 20 mA; the dashed line is the 40 dB limit"),
+         ("load_step.png", "Load step", "tt 27 °C, VIN 2.7 V, 1 µA → 20 mA → 1 µA with 1 µs edges, COUT 1 µF + 10 mΩ"),
+         ("line_step.png", "Line step", "tt 27 °C, VIN 2.7 → 5.5 → 2.7 V with 1 µs edges, COUT 1 µF + 10 mΩ"),
+         ("startup.png", "Start-up from 0 V", "tt 27 °C, VIN ramp 0 → VIN in 10 µs, every node starting at 0 V"),
+         ("iq_vin.png", "Ground current and VOUT against VIN", "tt 27 °C, VIN ramped 5.5 → 1 V in 2 ms"),
+         ("temperature.png", "VOUT and the reference against temperature", "VIN 3.3 V, 1 µA, each corner that ran"),
+         ("mc_vout.png", "Mismatch Monte Carlo of VOUT", "tt_mm 27 °C, VIN 3.3 V, 1 µA, fixed seeds"))
+
+_table = markdown.table
+
+
+# ----------------------------------------------------------------------------- pure parts
+
+class PaperError(ValueError):
+    """paper_table1.yaml breaks its form; the message names the entry."""
+
+
+def load_paper(path: Path = PAPER, spec_ids: Sequence[str] | None = None) -> dict:
+    """The paper's Table I as data: {citation, ref, table, process, kind, rows: [{parameter, figure, row,
+    ours}]}; PaperError for a missing key, an empty figure, or (given spec_ids) a row naming no spec row."""
+    data = yaml.safe_load(Path(path).read_text(encoding="utf-8"))
+    for key in ("citation", "ref", "table", "process", "rows"):
+        if not data.get(key):
+            raise PaperError(f"{path}: missing {key!r}")
+    for i, r in enumerate(data["rows"]):
+        if not r.get("parameter") or not str(r.get("figure") or "").strip():
+            raise PaperError(f"{path}: entry {i + 1} needs a parameter and its figure")
+        if r.get("row") is None and not r.get("ours"):
+            raise PaperError(f"{path}: {r['parameter']!r} has neither a spec row nor an 'ours' figure")
+        if spec_ids is not None and r.get("row") is not None and r["row"] not in spec_ids:
+            raise PaperError(f"{path}: {r['parameter']!r} names spec row {r['row']!r}, not in the spec")
+    return data
+
+
+def paper_by_row(paper: Mapping) -> dict[str, list[dict]]:
+    """{spec row id: [Table I entries beside it]}."""
+    out: dict[str, list[dict]] = {}
+    for r in paper["rows"]:
+        if r.get("row"):
+            out.setdefault(r["row"], []).append(r)
+    return out
+
+
+def _valid(entries: Sequence[Mapping]) -> list[Mapping]:
+    return [e for e in entries if not e.get("suspect") and e.get("value") is not None
+            and not (isinstance(e["value"], float) and math.isnan(e["value"]))]
+
+
+def _is_typ(where: str) -> bool:
+    """A typical point: tt (or tt_mm) at 27 °C without a mismatch offset, or tt with no temperature named."""
+    w = where.split()
+    if not w or w[0] not in ("tt", "tt_mm") or "mismatch" in where:
+        return False
+    temps = [t for t in w[1:3] if re.fullmatch(r"-?\d+(\.\d+)?C", t)]
+    return not temps or temps[0] == "27C"
+
+
+def row_stats(entries: Sequence[Mapping]) -> dict:
+    """min, max over every resolved entry (corners and ±3σ mismatch alike), the typical entries' range,
+    the count, the unresolved count and the corners (first word + temperature of each `where`)."""
+    vals = _valid(entries)
+    typ = [float(e["value"]) for e in vals if _is_typ(str(e.get("where", "")))]
+    corners = []
+    for e in vals:
+        w = str(e.get("where", "")).split()
+        c = " ".join(w[:2]) if len(w) > 1 and re.fullmatch(r"-?\d+(\.\d+)?C", w[1]) else (w[0] if w else "?")
+        if c not in corners:
+            corners.append(c)
+    x = [float(e["value"]) for e in vals]
+    return {"n": len(vals), "unresolved": len(entries) - len(vals),
+            "min": min(x) if x else None, "max": max(x) if x else None,
+            "typ": (min(typ), max(typ)) if typ else None, "corners": corners,
+            "mismatch": any("mismatch" in str(e.get("where", "")) or str(e.get("where", "")).startswith("tt_mm")
+                            for e in vals)}
+
+
+def fmt(v, unit: str) -> str:
+    if v is None or (isinstance(v, float) and math.isnan(v)):
+        return "—"
+    return C._fmt(v, unit)
+
+
+def fmt_typ(typ, unit: str) -> str:
+    if typ is None:
+        return "—"
+    lo, hi = typ
+    return fmt(lo, unit) if fmt(lo, unit) == fmt(hi, unit) else f"{fmt(lo, unit)} … {fmt(hi, unit)}"
+
+
+def limit_cell(row: spec_table.Row) -> str:
+    lim = row.effective
+    lo, hi = lim["min"], lim["max"]
+    f = lambda v: spec_table.format_value(v, row.unit)  # noqa: E731
+    txt = f"{f(lo)} … {f(hi)}" if lo is not None and hi is not None else (f"≥ {f(lo)}" if lo is not None
+                                                                       else f"≤ {f(hi)}")
+    return txt + (" (revised)" if row.revision is not None else "")
+
+
+def verdict_cell(r: Mapping) -> str:
+    """'pass' or the check's failing verdict in bold (FAIL, FAIL (not measured), FAIL (unresolved))."""
+    v = C.verdict(r)
+    return v if v == "pass" else f"**{v}**"
+
+
+def spec_table_rows(table: spec_table.SpecTable, results: Sequence[Mapping], figures: Mapping,
+                    paper: Mapping, post: Mapping[str, Mapping] | None = None) -> list[list[str]]:
+    """One Markdown row per spec row: id, parameter, brief, limit in force, min, typ, max, worst (where),
+    verdict, post-layout, and the paper's Table I figure(s) beside it (from `paper`, never typed here)."""
+    beside = paper_by_row(paper)
+    out = []
+    for r in results:
+        row = table.row(r["id"])
+        s = row_stats(figures.get(r["id"], []))
+        p = (post or {}).get(r["id"])
+        pl = "not run" if p is None else \
+            f"{fmt(p.get('worst'), row.unit)} {'pass' if p.get('pass') else '**FAIL**'}"
+        pap = "; ".join(f"{e['parameter']}: {e['figure']}" for e in beside.get(r["id"], [])) or "—"
+        out.append([r["id"], r["parameter"], r["brief"] or "(added)", limit_cell(row),
+                    fmt(s["min"], row.unit), fmt_typ(s["typ"], row.unit), fmt(s["max"], row.unit),
+                    f"{fmt(r['worst'], row.unit)} ({r['where']})", verdict_cell(r), pl, pap])
+    return out
+
+
+def conditions_rows(table: spec_table.SpecTable, results: Sequence[Mapping], figures: Mapping) -> list[list[str]]:
+    """Per row: the spec's conditions, what this run covered (corners, points, mismatch), and the bench."""
+    out = []
+    for r in results:
+        row = table.row(r["id"])
+        s = row_stats(figures.get(r["id"], []))
+        ran = (f"{s['n']} point{'s' if s['n'] != 1 else ''}: {', '.join(s['corners'])}" + (" (incl. ±3σ mismatch)" if s["mismatch"] else "")
+               if s["n"] else r["where"])
+        if s["unresolved"]:
+            ran += f"; {s['unresolved']} unresolved"
+        out.append([r["id"], row.conditions, ran, row.bench])
+    return out
+
+
+def status_line(results: Sequence[Mapping], post: Mapping[str, Mapping] | None) -> str:
+    failing = [r["id"] for r in results if not r["pass"]]
+    n = len(results)
+    if failing:
+        head = (f"**Status: NOT SIGNED OFF.** {n - len(failing)} of {n} specification rows pass at schematic "
+                f"level; failing: {', '.join(failing)}. The failing rows are reported as measured, not "
+                "waived.")
+    else:
+        head = f"Schematic level: all {n} rows pass."
+    if post is None:
+        return head + " Post-layout column: not run (`make ldo-post` writes build/ldo/spec_post.json)" + \
+            ("; the block is not signed off without it." if not failing else ".")
+    pf = [k for k, p in post.items() if not p.get("pass")]
+    tail = (f" Post-layout: {len(post) - len(pf)} of {len(post)} pass" + (f"; failing: {', '.join(pf)}." if pf else "."))
+    if not failing and not pf:
+        return head + tail + " Every row passes in both columns."
+    return head + tail
+
+
+def compare_rows(paper: Mapping, results: Sequence[Mapping], ours_extra: Mapping[str, str],
+                 table: spec_table.SpecTable, figures: Mapping) -> list[list[str]]:
+    """Table I row, its figure (paper, from the YAML), ours (the span over the run for a range row, else the
+    worst case, with the verdict; or the named extra figure), and where ours was taken."""
+    res = {r["id"]: r for r in results}
+    out = []
+    for e in paper["rows"]:
+        if e.get("row"):
+            r = res.get(e["row"])
+            unit = table.row(e["row"]).unit
+            lim = table.row(e["row"]).effective
+            s = row_stats(figures.get(e["row"], []))
+            if r is None:
+                ours = "—"
+            elif lim["min"] is not None and lim["max"] is not None and s["n"]:
+                # a range row: the span the run covered, not one worst point
+                ours = f"{fmt(s['min'], unit)} … {fmt(s['max'], unit)} over the run ({C.verdict(r)})"
+            else:
+                ours = f"{fmt(r['worst'], unit)} worst ({C.verdict(r)})"
+            where = "—" if r is None else f"row {e['row']} (worst point: {r['where']})"
+            if e["row"] == "line_reg" and r is not None and r["worst"] is not None:
+                span = table.row("vin").effective
+                ours += f"; = {r['worst'] / (span['max'] - span['min']) * 1e3:.2f} mV/V over {span['max'] - span['min']:g} V"
+        else:
+            ours, where = ours_extra.get(e["ours"], "—"), e["ours"]
+        out.append([e["parameter"], e["figure"], ours, where])
+    return out
+
+
+# ----------------------------------------------------------------------------- from the records
+
+def extras(measured: Mapping, lay: Mapping | None) -> dict[str, str]:
+    """Our figures for the Table I rows without a spec row, from the raw bench results."""
+    raw = measured.get("raw", {})
+    out = {"technology": "SkyWater SKY130 (open_pdks sky130A), 5 V MOS (g5v0d10v5) and the kit's pnp and resistors",
+           "cout": f"{si(D.C_OUT, 'F')} external, ESR {si(D.ESR, 'Ω')} (the only ESR simulated)"}
+    loops = [r for r in raw.values() if r.get("bench") == "loop" and r.get("corner") == "tt" and r.get("temp") == 27.0
+             and r.get("t0")]
+    if loops:
+        out["loop_gain"] = "|T| at the lowest swept frequency: " + "; ".join(f"{20 * math.log10(r['t0']):.1f} dB @ {si(r['opts']['iload'], 'A')}, "
+                                     f"VIN {r['vin']:g} V (tt 27 °C, PM {r['pm']:.1f}°)" for r in loops)
+    lines = [r for r in raw.values() if r.get("bench") == "line" and r.get("corner") == "tt" and r.get("temp") == 27.0]
+    if lines:
+        out["line_transient"] = "; ".join(f"+{si(r['line_overshoot'], 'V')} / −{si(r['line_undershoot'], 'V')} "
+                                          f"@ VIN 2.7 ↔ 5.5 V in 1 µs, {si(r['opts']['iload'], 'A')} (tt 27 °C)"
+                                          for r in lines)
+    return out
+
+
+def _sha_of_page(page: Path) -> str | None:
+    m = re.search(r"netlist sha256 ([0-9a-f]+)", page.read_text(encoding="utf-8")) if page.is_file() else None
+    return m.group(1) if m else None
+
+
+def render(measured: Mapping, paper: Mapping, lay: Mapping | None = None, post_doc: Mapping | None = None,
+           views_md: str | None = None, docs: Path = DOCS, measured_name: str = "measured.json") -> str:
+    table = spec_table.load(C.SPEC)
+    figures = dict(measured["figures"])
+    if lay and lay.get("area_mm2") is not None and not figures.get("area"):
+        figures["area"] = [{"value": float(lay["area_mm2"]),
+                            "where": f"layout bounding box {lay['bbox_um'][0]:.1f} × {lay['bbox_um'][1]:.1f} µm"
+                            if lay.get("bbox_um") else "layout bounding box"}]
+    results = C.evaluate(table, figures)
+    post = {r["id"]: r["post"] for r in post_doc["rows"] if r.get("post")} if post_doc else None
+    ok = all(r["pass"] for r in results)
+    area_row = next(r for r in results if r["id"] == "area")
+    res = {r["id"]: r for r in results}
+
+    def feat(rid, text):
+        r = res[rid]
+        return f"- {text}: {fmt(r['worst'], r['unit'])} worst case — {'pass' if r['pass'] else '**FAIL**'} " \
+               f"(limit {limit_cell(table.row(rid))})"
+
+    features = [
+        "- Input 2.7 to 5.5 V, output 1.8 V, load 0 to 20 mA, −40 to 125 °C (the spec's ranges).",
+        feat("vout", "Output voltage over line, load, temperature, corners and ±3σ mismatch"),
+        feat("iq", "Quiescent current at DC, any load"),
+        feat("psrr", "PSRR at 1 kHz"),
+        feat("dropout", "Dropout at 20 mA"),
+        feat("pm", "Phase margin"),
+        feat("undershoot", "Load-step undershoot (1 µA → 20 mA in 1 µs)"),
+        f"- Needs an external {si(D.C_OUT, 'F')} output capacitor (ESR {si(D.ESR, 'Ω')} simulated); "
+        "self-biased reference inside the loop (architecture after the reference paper).",
+        feat("area", "Area"),
+    ]
+    lay_lines = ["No layout record (build/ldo/layout/signoff.json, `make ldo-layout`) was found: area not measured."]
+    if lay:
+        lay_lines = [f"- `build/ldo/joltkit_ldo.gds`, top cell `joltkit_ldo`, "
+                     + (f"{lay['bbox_um'][0]:.1f} × {lay['bbox_um'][1]:.1f} µm = " if lay.get("bbox_um") else "")
+                     + f"{lay.get('area_mm2')} mm² (bounding box), drawn by `blocks/ldo/layout.py` from the primitives.",
+                     f"- KLayout DRC: **{lay.get('klayout_drc')}**; Magic drc(full): **{lay.get('magic_drc')}**; "
+                     f"netgen LVS: **{lay.get('lvs')}**; guard rings: {lay.get('guard_rings', '—')}.",
+                     f"- Area row: {fmt(area_row['worst'], 'mm²')} against {limit_cell(table.row('area'))} — "
+                     f"{C.verdict(area_row)}."]
+    page_sha, sha = _sha_of_page(docs / "README.md"), measured.get("netlist_sha256")
+    plot_note = ("The plots are those of [README.md](README.md), drawn by `python -m blocks.ldo.page` "
+                 + (f"from the same run (netlist sha256 {sha})." if page_sha == sha else
+                    f"from netlist sha256 {page_sha or '?'}, **not the run of the table above ({sha})**; "
+                    "regenerate with `make ldo-page`."))
+    plot_lines = []
+    for name, title, cond in PLOTS:
+        if (docs / name).is_file():
+            plot_lines += [f"### {title}", "", f"![{title}]({name})", "", f"*Conditions: {cond}.*", ""]
+    if not plot_lines:
+        plot_lines = ["No plots in docs/ldo: run `make ldo-page`.", ""]
+    short = ""
+    if measured.get("form") == "short":
+        short = (f"Short form: tt 27 °C plus the extremes "
+                 f"{', '.join(f'{c} {t:g} °C' for c, t in measured.get('short_extremes', []))} "
+                 f"({measured.get('short_reason', '')}). The full corner set is `make ldo-benches-full`.")
+    app = "\n".join([
+        "```",
+        " VIN 2.7 .. 5.5 V o----+",
+        "                       |",
+        "                  +----+------+",
+        "                  |    VIN    |",
+        "                  |joltkit_ldo|",
+        "                  |      VOUT +----+------------o VOUT 1.8 V, 0 .. 20 mA to the load",
+        "                  |    VSS    |    |",
+        "                  +----+------+   COUT " + si(D.C_OUT, "F") + " (external)",
+        "                       |           |",
+        "                       |          ESR " + si(D.ESR, "Ω"),
+        "                       |           |",
+        " GND o-----------------+-----------+",
+        "```",
+    ])
+    mc = measured.get("raw", {}).get("mc tt 27C 3.3V")
+    mc_line = (f"Mismatch: {mc['n']} fixed-seed Monte Carlo samples at tt_mm 27 °C, VIN 3.3 V, 1 µA: mean "
+               f"{mc['mean']:.4f} V, σ {si(mc['sigma'], 'V')}; the vout row adds ±3σ of this spread to every corner "
+               "point (rows marked 'incl. ±3σ mismatch' below)." if mc else
+               "No mismatch Monte Carlo in this run.")
+    pcite = " ".join(str(paper["citation"]).split())
+    return "\n".join([
+        "# joltkit_ldo datasheet (generated)",
+        "",
+        f"Generated by `.venv/bin/python -m blocks.ldo.datasheet` (also run by `make views`) from "
+        f"`build/ldo/{measured_name}` ({measured.get('form', '?')} form, {len(measured.get('cases', []))} cases, "
+        f"circuit commit {measured.get('circuit_rev', '?')}, netlist sha256 {sha or '?'}), "
+        f"`build/ldo/layout/signoff.json`{', `build/ldo/spec_post.json`' if post_doc else ''}, "
+        "`blocks/ldo/spec.yaml` and `blocks/ldo/paper_table1.yaml`. **Do not edit.** Every number is from those "
+        "records; the verdicts are `blocks.ldo.check`'s.",
+        "",
+        status_line(results, post),
+        "",
+        "1.8 V micropower low-dropout regulator for SKY130, 2.7 to 5.5 V in, 0 to 20 mA (design and measurements: "
+        "[README.md](README.md); hand analysis: [hand_analysis.md](hand_analysis.md)).",
+        "",
+        "## Features (as measured; failing figures marked)",
+        "",
+        *features,
+        "",
+        "## Pins",
+        "",
+        _table(["pin", "direction", "description"], [[p, d, PIN_TEXT[p]] for p, d in PINS]),
+        "",
+        "![layout](layout.png)" if (docs / "layout.png").is_file() else "(no docs/ldo/layout.png)",
+        "",
+        "*Layout of joltkit_ldo (docs/ldo/layout.png, drawn by `make ldo-layout`).*",
+        "",
+        "## Specification",
+        "",
+        short,
+        "",
+        "*min / max*: over every resolved point of the run (corners, temperatures, VIN, loads and, for vout, "
+        "the ±3σ mismatch offsets); *typ*: the tt 27 °C points (a range where several loads or VIN ran); "
+        "*worst*: the point with the least margin, and where. The last column is the reference paper's "
+        f"Table I ({paper['process']}, {paper.get('kind', '')}; a different process, output and load class — "
+        "context, not a limit).",
+        "",
+        _table(["row", "parameter", "brief", "limit in force", "min", "typ (tt 27 °C)", "max", "worst (where)",
+                "verdict", "post-layout", "paper, Table I"],
+               spec_table_rows(table, results, figures, paper, post)),
+        "",
+        mc_line,
+        "",
+        "### Conditions of every figure",
+        "",
+        _table(["row", "conditions (spec.yaml)", "covered by this run", "bench"],
+               conditions_rows(table, results, figures)),
+        "",
+        "## Application circuit",
+        "",
+        app,
+        "",
+        f"- COUT: {si(D.C_OUT, 'F')} external (not on chip), the value every bench uses and the brief names.",
+        f"- ESR: every bench uses {si(D.ESR, 'Ω')} in series with COUT (`blocks/ldo/benches/decks.py`); "
+        "no other ESR has been simulated, so no ESR range is characterised — keep the capacitor's ESR near "
+        f"{si(D.ESR, 'Ω')} (a ceramic part) until a sweep is run.",
+        "- The benches drive VIN from an ideal source (no input capacitor) and load VOUT with a resistor "
+        "(1.8 V / IOUT).",
+        "",
+        "## Layout and area",
+        "",
+        *lay_lines,
+        "",
+        "## Comparison with the reference paper",
+        "",
+        f"{pcite} ({paper['table']}; process {paper['process']}). The paper's figures are copied as data into "
+        "`blocks/ldo/paper_table1.yaml`; ours are this run's worst cases (for a range row, the span the run "
+        "covered), with the spec verdict.",
+        "",
+        _table(["Table I parameter", "paper (its conditions)", "joltkit_ldo (this run)", "ours from"],
+               compare_rows(paper, results, extras(measured, lay), table, figures)),
+        "",
+        "## Typical performance",
+        "",
+        plot_note,
+        "",
+        *plot_lines,
+        *(["*The views section below is `make views`' own record (build/ldo/views/): its transistor-level column "
+           "comes from the views' runs, which may be of a later netlist than the benches above.*", "", views_md, ""]
+          if views_md else []),
+    ]) + "\n"
+
+
+def main(argv: list[str] | None = None) -> int:
+    build = tools.build_dir() / "ldo"
+    ap = argparse.ArgumentParser(prog="python -m blocks.ldo.datasheet", description=__doc__.splitlines()[0])
+    ap.add_argument("--measured", type=Path, default=build / "measured.json")
+    ap.add_argument("--post", type=Path, default=build / "spec_post.json")
+    ap.add_argument("--layout", type=Path, default=build / "layout" / "signoff.json")
+    ap.add_argument("--views", type=Path, default=build / "views" / "views.md")
+    ap.add_argument("--paper", type=Path, default=PAPER)
+    ap.add_argument("--out", type=Path, default=OUT)
+    a = ap.parse_args(argv)
+    if not a.measured.is_file():
+        print(f"error: no {a.measured}; `make ldo-benches` writes it (then `make ldo-layout` for the area and "
+              "`make ldo-post` for the post-layout column). Nothing was written.", file=sys.stderr)
+        return 2
+    measured = json.loads(a.measured.read_text())
+    paper = load_paper(a.paper, [r.id for r in spec_table.load(C.SPEC).rows])
+    lay = json.loads(a.layout.read_text()) if a.layout.is_file() else None
+    post = json.loads(a.post.read_text()) if a.post.is_file() else None
+    views = a.views.read_text() if a.views.is_file() else None
+    a.out.parent.mkdir(parents=True, exist_ok=True)
+    a.out.write_text(render(measured, paper, lay, post, views, docs=a.out.parent, measured_name=a.measured.name),
+                     encoding="utf-8")
+    print(a.out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -65,6 +65,9 @@ with a picture of each primitive. Built so far:
   [docs/cp2x/README.md](docs/cp2x/README.md), which also documents a Magic extraction artefact on MiM plates.
 - hand-over views (`make views`): LEF from the layout with KLayout and OpenROAD read-back, Verilog-A models
   compiled with openvaf, fitted to and compared against the transistor level.
+  `make views` ends with the datasheets [docs/ldo/datasheet.md](docs/ldo/datasheet.md) (`make ldo-datasheet`
+  alone: from build/ldo/*.json, spec rows with min/typ/max, FAIL where failing, the reference paper's Table I
+  beside them from `blocks/ldo/paper_table1.yaml`) and [docs/cp2x/datasheet.md](docs/cp2x/datasheet.md).
 - a seeded fault campaign (`make faults`, [docs/faults.md](docs/faults.md)): layout and netlist mutants of
   every gallery cell, per-kind catch rates, each uncaught mutant either explained or a new check; property
   tests of every generator's bad input; byte-identical rebuilds.
