@@ -9,7 +9,7 @@ those rows rather than leaving them out.
 
 Benches (decks in decks.py; figures -> spec rows):
   dc       op at loads 0, 1 µA, 20 mA                      -> vout, iq, load_reg, line_reg, vin, iout, temp
-  dropout  VOUT against VIN ramped 2.7 -> 1.7 V in 1 ms at 20 mA -> dropout, ignd_dropout
+  dropout  VOUT against VIN ramped 2.7 -> 1.7 V in 5 ms at 20 mA -> dropout, ignd_dropout
   loop     Middlebrook loop gain at 1 µA and 20 mA         -> pm
   psrr     AC on VIN, 10 Hz..1 MHz, at 1 µA and 20 mA      -> psrr (value at 1 kHz)
   step     load 1 µA -> 20 mA -> 1 µA, 1 µs edges, VIN 2.7 -> undershoot, release_overshoot

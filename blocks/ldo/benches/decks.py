@@ -161,17 +161,20 @@ DROP_REF_VIN = 2.5  # V: the regulated reference point on the ramp for the −2 
 
 
 def dropout(netlist: Path, iload: float = 20e-3, vmin: float = 1.7, vmax: float = 2.7, t_hold: float = DROP_HOLD,
-            t_ramp: float = 1e-3):
+            t_ramp: float = 5e-3):
     """VOUT against VIN at 20 mA: VIN held at vmax for t_hold, then ramped down to vmin in t_ramp (a slow
-    transient: 1 V/ms moves VOUT's 1 µF by at most 1 mA, 5 % of the load). A DC sweep needed dynamic gmin
-    stepping at every point (about 3 s of CPU each, 900 s time-outs under load); the ramp costs about 70 s.
+    transient standing in for a DC sweep, which needed dynamic gmin stepping at every point: about 3 s of CPU
+    each, 900 s time-outs under load). Dropout is a DC figure, so the ramp must be quasi-static: at 1 V/ms the
+    hand-over from the pass-gate follower to the dropout pull-down (n1 has to move about 0.2 V through the
+    node-1 network) left a transient dip of 55 mV at tt 27 °C near VIN 2.4 V, against 15 mV at 0.1 V/ms; 0.2 V/ms
+    (5 ms) is within a few mV of 0.1 V/ms (the dip itself is a line-transient figure, not dropout).
     dropout.dat: t, VIN, VOUT, ground current, pass gate (each after a time column)."""
     if not 0 < vmin < vmax or t_ramp <= 0 or t_hold <= 0:
         raise ValueError(f"need 0 < vmin < vmax and positive times, got {vmin!r}, {vmax!r}, {t_hold!r}, {t_ramp!r}")
 
     def template(pt: Point) -> Deck:
         vin = f"VIN vin 0 PWL(0 {vmax:g} {t_hold:g} {vmax:g} {t_hold + t_ramp:g} {vmin:g})"
-        ctl = [f"tran 1u {t_hold + t_ramp:g}", "wrdata dropout.dat v(vin) v(vout) i(VSSM) v(x1.pg)"]
+        ctl = [f"tran {t_ramp / 1000:g} {t_hold + t_ramp:g}", "wrdata dropout.dat v(vin) v(vout) i(VSSM) v(x1.pg)"]
         return Deck(_head(netlist, vmax, iload, vin_spec=vin), "\n".join(ctl),
                     {"vout_hold": "v(vout)[0]"})
     return template
