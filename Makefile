@@ -66,8 +66,8 @@ cp2x: check-tools  ## charge pump: netlist, layout + DRC/LVS/PEX, short benches 
 views: check-tools  ## hand-over views: LEF (KLayout/OpenROAD read-back), Verilog-A models fitted to and checked against transistor level, datasheets docs/<block>/datasheet.md
 	$(PY) -m joltkit.views --jobs $(JOBS)
 
-faults: check-tools  ## seeded fault campaign (240 mutants over the gallery) -> build/faults/summary.json, docs/faults.md
-	$(PY) -m joltkit.verify.campaign --seed 1 --count 240 --jobs $(JOBS) --docs
+faults: check-tools  ## seeded fault campaign (240 mutants over the gallery, 72 over cp2x and the LDO) -> build/faults/summary.json, docs/faults.md
+	$(PY) -m joltkit.verify.campaign --seed 1 --count 240 --block-count 72 --spec --jobs $(JOBS) --docs
 
 signoff: check-tools  ## everything: primitives, LDO and charge pump (layout, DRC/LVS/PEX, benches, spec) -> one table
 	@st=0; \

@@ -53,7 +53,11 @@ class Design:
     # 0.3 ns and the extracted slowest under 1.5 ns (docs/cp2x/README.md "Post-layout").
     cell_phase: str = "nor2b_2"       # X1 = !(CLK | !F2), X2 = !(CLKB | !F1): the non-overlap latch
     cell_feedback: str = "clkdlybuf4s25_1"  # F1 = delayed CA, F2 = delayed CB (bottom-plate feedback)
-    cell_window: str = "dlygate4sd3_1"    # Y = delayed X: nests the gate window inside the phase
+    # Y = delayed X: nests the gate window inside the phase. clkdlybuf4s50_1 (was dlygate4sd3_1): the
+    # dlygate's slow L = 0.5 um inner stages conduct through at ss, 125 °C (2.2 uA per cell at no load on
+    # the schematic against 0.5 uA at tt, 27 °C); clkdlybuf4s50_1 is as long or longer at every corner
+    # (gate margin) and draws 0.8..1.0 uA (docs/cp2x/README.md "Hot corners")
+    cell_window: str = "clkdlybuf4s50_1"
     cell_plate_logic: str = "nor2_2"  # WA = !(X1 | Y1): bottom plate low while X1 or Y1
     cell_gate_logic: str = "and2_1"   # K1 = X1 & Y1: charge-switch gate window
     cell_plate_drv: str = "buf_12"    # WA -> CA (flying-capacitor bottom plate); buf_16 cost 1.4 uA more

@@ -25,10 +25,10 @@ C {devices/lab_pin.sym} 640 0 0 0 {name=l10 lab=F1}
 C {sky130_stdcells/clkdlybuf4s25_1.sym} 800 0 0 0 {name=xFB2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 760 0 0 1 {name=l11 lab=CB}
 C {devices/lab_pin.sym} 840 0 0 0 {name=l12 lab=F2}
-C {sky130_stdcells/dlygate4sd3_1.sym} 1000 0 0 0 {name=xDY1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 1000 0 0 0 {name=xDY1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 960 0 0 1 {name=l13 lab=X1}
 C {devices/lab_pin.sym} 1040 0 0 0 {name=l14 lab=Y1}
-C {sky130_stdcells/dlygate4sd3_1.sym} 1200 0 0 0 {name=xDY2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 1200 0 0 0 {name=xDY2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 1160 0 0 1 {name=l15 lab=X2}
 C {devices/lab_pin.sym} 1240 0 0 0 {name=l16 lab=Y2}
 C {sky130_stdcells/nor2_2.sym} 1400 0 0 0 {name=xWA VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}

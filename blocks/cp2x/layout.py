@@ -12,10 +12,12 @@ Floorplan (two tiers around one routing channel)::
   ===========================================================         per net (power and pump nets wide);
   ===========================================================         every pin reaches its track with a
        |||      ||| ||| |||          |||||||||||||||||               vertical met3 stub and a via2 stack
-      +|||---+  MN1 MN2 MA1 MA2 MP1 MP2   [ hd row: tap, inv, nor2b, delay cells, nor2, and2, buf_12, buf_2 ]
-      | CG1  |  (mos_in_ring, 5 V,                                    bottom tier: the gate-boost MiM
-      | CG2  |   p rings to VSS, n ring to VOUT)                      array (mirrored, pins up), the six
-      +------+                                                        switches in guard rings, the hd row
+   [ hd row: tap, inv, nor2b, delay cells,   MN1 MN2 MA1 MA2 MP1 MP2   +|||-+ +|||-+
+     nor2, and2, buf_12, buf_2 ]             (mos_in_ring, 5 V,         | CG1 | | CG2 |  bottom tier: the hd row
+                                              p rings to VSS,            +-----+ +-----+  under C1's pins, the six
+                                              n ring to VOUT)                             switches in guard rings,
+                                                                                          the gate-boost MiM arrays
+                                                                                          (mirrored, pins up)
 
 * The hd cells are instanced from the kit's GDS ($PDK_ROOT/.../sky130_fd_sc_hd.gds) at build time and
   keep their own names and labels, so Magic extracts them as subcircuits that netgen compares with the
@@ -89,9 +91,11 @@ def _group(net: str | None) -> int:
 
 
 def track_order(nets: list[str]) -> list[str]:
-    """Channel tracks from the top: TRACK_GROUPS in their order, then the other nets sorted."""
+    """Channel tracks from the top: TRACK_GROUPS in their order, then the other nets sorted, with the
+    CLK pin's track last: it runs the channel's whole length from the pin, and next to KB (the last
+    group) it coupled 6.1 fF into a boost net of the other phase."""
     first = [n for g in TRACK_GROUPS for n in g if n in nets]
-    return first + sorted(n for n in nets if n not in first)
+    return first + sorted((n for n in nets if n not in first), key=lambda n: (n == "CLK", n))
 
 
 class StubClash(RuntimeError):
@@ -454,7 +458,11 @@ def build(d: Design = DESIGN, fault: str | None = None) -> Built:
     c1 = mim_array(w=d.unit_main, l=d.unit_main, counts=(d.fly_units,), rows=FLY_ROWS, dummies=False)
     c2 = mim_array(w=d.unit_main, l=d.unit_main, counts=(d.fly_units,), rows=FLY_ROWS, dummies=False)
     co = mim_array(w=d.unit_main, l=d.unit_main, counts=(d.out_units,), dummies=False)
-    cg = mim_array(w=d.unit_aux, l=d.unit_aux, counts=(d.aux_units, d.aux_units), dummies=False)
+    # CG1 and CG2 as two arrays of their own, for the reason C1 and C2 are: in one interleaved 2 + 2 array
+    # the boost nets of the two phases ran side by side (KA-GB 6.5 fF, KA-KB 4.8 fF, GA-KB 1.4 fF, GA-GB
+    # 1.2 fF in the second layout), and an anti-phase coupling is charged twice per edge from VDD.
+    cg1 = mim_array(w=d.unit_aux, l=d.unit_aux, counts=(d.aux_units,), dummies=False)
+    cg2 = mim_array(w=d.unit_aux, l=d.unit_aux, counts=(d.aux_units,), dummies=False)
     if d.fly1_scale != 1.0:
         raise ValueError(f"fly1_scale={d.fly1_scale}: the layout draws the design value 1.0 only")
     y_top = 0.0
@@ -478,17 +486,20 @@ def build(d: Design = DESIGN, fault: str | None = None) -> Built:
         yc = snap(yc - ntracks[n] - (GROUP_SPACE if _group(n) != _group(nxt) else TRACK_SPACE))
     ch_bot = yc + TRACK_SPACE
     y_bt = snap(ch_bot - CHANNEL_CLEAR)  # bottom tier's top edge
-    # bottom tier: CG array (mirrored: pins on top), the six switches, the hd row
-    x = 0.0
-    cg_h = cell_box(cg.cell).h
-    x = _skip(x, cell_box(cg.cell).w, forbidden, 3.0)
-    bcg, pcg = place_mim(ly, top, cg, {"A_TOP": "GA", "A_BOT": "KA", "B_TOP": "GB", "B_BOT": "KB"}, x,
-                         snap(y_bt - cg_h), True, "bottom")
-    ports += pcg
-    x = bcg.x2 + BLOCK_GAP
+    # bottom tier, left to right: the hd row, the six switches, CG1 and CG2 (mirrored: pins on top). The
+    # plate and boost drivers sit at the left, under C1/C2's pins (their spines end at the arrays' lower
+    # left corners), so the driven nets' tracks are short: with the row at the right end CA ran 228 µm,
+    # KA 236 µm, CB and KB 165 µm of channel (met3 to substrate about 0.09-0.1 fF/µm, all charged from VDD
+    # every cycle; docs/cp2x/README.md "Hot corners").
     switches = [("MN1", "nfet", d.wn, d.nfn), ("MN2", "nfet", d.wn, d.nfn), ("MA1", "nfet", d.wa, 2),
                 ("MA2", "nfet", d.wa, 2), ("MP1", "pfet", d.wp, d.nfp), ("MP2", "pfet", d.wp, d.nfp)]
     devs = {dv.name: dv for dv in circuit.devices(d)}
+    lib = HdLib()
+    x = _skip(0.0, 2 * PITCH + PAD, forbidden, 3.0)  # the row's first tap carries the VSS / VDD stubs
+    plan = hd_row_plan(d, lib, snap(x), forbidden)
+    brow, prow, insts = place_hd_row(ly, top, lib, plan, snap(y_bt - 2.96))
+    ports += prow
+    x = brow.x2 + BLOCK_GAP
     for name, kind, w, nf in switches:
         prim = mos_prim(kind, w, nf, d.l)
         bb = cell_box(prim.cell)
@@ -496,10 +507,12 @@ def build(d: Design = DESIGN, fault: str | None = None) -> Built:
         placed, pp = place_mos(ly, top, prim, devs[name].nets, x, snap(y_bt - bb.h))
         ports += pp
         x = placed.x2 + BLOCK_GAP
-    lib = HdLib()
-    plan = hd_row_plan(d, lib, snap(x), forbidden)
-    brow, prow, insts = place_hd_row(ly, top, lib, plan, snap(y_bt - 2.96))
-    ports += prow
+    for cg, nets in ((cg1, {"A_TOP": "GA", "A_BOT": "KA"}), (cg2, {"A_TOP": "GB", "A_BOT": "KB"})):
+        cg_box = cell_box(cg.cell)
+        x = _skip(x, cg_box.w, forbidden, 3.0)
+        bcg, pcg = place_mim(ly, top, cg, nets, x, snap(y_bt - cg_box.h), True, "bottom")
+        ports += pcg
+        x = bcg.x2 + BLOCK_GAP
     # stubs and tracks
     check_stubs(ports, tracks)
     x_lo = min(p.x for p in ports) - 2.0

@@ -54,7 +54,11 @@ pb mirrors lagged VIN, which lifted k and turned the pass fully on: line step 2.
 20 mA overshot 1.25 V, now 0.28 V (MS2 10/1 and CPB 1.7 pF from VIN to pb); the dropout bench ramps in 5 ms
 (quasi-static, see benches.decks.dropout). Earlier rejected experiments: an m-sensing pull-down with a 5 V or
 a native nfet, a pnp emitter follower, an AC-coupled undershoot helper onto m (undershoot 179 -> 100 mV, PSRR
-44 -> 38 dB), weaker MK2, Rz/Cz variants (1 µA and 20 mA margins trade against each other).
+44 -> 38 dB), weaker MK2, Rz/Cz variants (1 µA and 20 mA margins trade against each other). Tried this round
+and not kept: the helper's mirror also onto m (5 units: start-up overshoot 1.62 V -> 108 mV, undershoot 163 ->
+123 mV, release 85 -> 56 mV, but PM at ss −40 °C 2.7 V 20 mA 50 -> 26°, Iq 4.86 -> 5.02 µA and box TC 24 -> 35
+ppm/K; 10 units: undershoot 99 mV but PM 38° at tt 20 mA and one start-up at 2.7 V 20 mA that never started);
+MK2 limited to 1 µA by a series nb device (start-up overshoot unchanged: the driver, not MK2, holds pg low).
 
 Resistors are strings of res_xhigh_po units of one fixed length per kind (UNIT_*), MiM caps are units of
 at most 30 × 30 µm; MOS mirrors and pairs are single-finger units (W ≥ 0.8 µm) with `mult`.

@@ -1,9 +1,11 @@
 """Seeded fault campaign: mutants of signed-off cells, each run through the checks the original passed.
 
-`python -m joltkit.verify.campaign --seed N --count M --jobs J [--cells SUBSTRING] [--out DIR]`
+`python -m joltkit.verify.campaign --seed N --count M [--block-count B [--blocks REGEX]] --jobs J
+[--cells REGEX] [--out DIR]`
 
-From every cell of a cell source (the primitive gallery now; a block registers its own source in SOURCES),
-the campaign draws mutants of twelve kinds:
+From every cell of a cell source (the primitive gallery: `count` mutants; the blocks joltkit_cp2x and
+joltkit_ldo: `block_count` mutants, each block drawn once per run, joltkit/verify/block_faults.py), the
+campaign draws mutants of twelve kinds:
 
 - layout (joltkit.verify.mutate.LAYOUT_MUTATIONS): spacing, narrow, via_delete, bridge, device (finger
   removed, MOS W trimmed, MiM plate trimmed), tap_delete, pin_label, well_shrink;
@@ -65,7 +67,22 @@ def _gallery_cells() -> list[tuple[str, Callable]]:
 
 # name -> function listing (label, factory) pairs; a factory returns an object with name, layout, cell, pins,
 # netlist and write(folder) -> (gds, spice), as joltkit.primitives.Primitive does. Blocks add themselves here.
-SOURCES: dict[str, Callable[[], list[tuple[str, Callable]]]] = {"gallery": _gallery_cells}
+def _block_cells() -> list[tuple[str, Callable]]:
+    from joltkit.verify import block_faults
+    return block_faults.cells()
+
+
+SOURCES: dict[str, Callable[[], list[tuple[str, Callable]]]] = {"gallery": _gallery_cells, "blocks": _block_cells}
+# sources drawn once per run before their mutants (fn(out) called in the main process, before the workers start)
+PREPARE: dict[str, Callable[[Path, list[str]], dict]] = {}
+
+
+def _prepare_blocks(out: Path, labels: list[str]) -> dict:
+    from joltkit.verify import block_faults
+    return block_faults.prepare(out, tuple(labels))
+
+
+PREPARE["blocks"] = _prepare_blocks
 # source -> {check name: fn(prim, folder) -> (failed, detail)}: checks a source adds to every mutant of its
 # cells, e.g. a block's post-layout short benches (run on the mutant's extraction in `folder`).
 EXTRA_CHECKS: dict[str, dict[str, Callable[[object, Path], tuple[bool, object]]]] = {}
@@ -160,8 +177,21 @@ NETLIST_MUTATIONS: dict[str, Callable[[str, random.Random], tuple[str, str]]] = 
 KINDS = list(mutate.LAYOUT_MUTATIONS) + list(NETLIST_MUTATIONS)
 
 
+def _netlist_mutant(prim, kind: str, rng: random.Random) -> tuple[str, str]:
+    """A netlist mutant of `prim`'s reference; a block mutates its own subcircuit only (mutate_netlist)."""
+    fn = NETLIST_MUTATIONS[kind]
+    return prim.mutate_netlist(fn, rng) if hasattr(prim, "mutate_netlist") else fn(prim.netlist, rng)
+
+
 # --------------------------------------------------------------------------------------------- checks
 CHECKS = ("klayout_drc", "magic_drc", "lvs", "units", "mos_rings", "bjt_ring", "tap_rings")
+# the check(s) each kind is meant for (the CI subsets hold that some mutant of a kind is caught by one of them)
+MEANT = {
+    "spacing": {"klayout_drc", "magic_drc"}, "narrow": {"klayout_drc", "magic_drc"},
+    "well_shrink": {"klayout_drc", "magic_drc"}, "via_delete": {"lvs"}, "bridge": {"lvs"},
+    "device": {"lvs", "units"}, "tap_delete": {"mos_rings", "bjt_ring", "tap_rings"}, "pin_label": {"lvs"},
+    "wl": {"lvs"}, "mult": {"lvs", "units"}, "res_drop": {"lvs"}, "pnp_ratio": {"lvs"},
+}
 
 
 def run_checks(prim, folder: Path, netlist_text: str | None = None, layout_too: bool = True,
@@ -183,18 +213,22 @@ def run_checks(prim, folder: Path, netlist_text: str | None = None, layout_too: 
     lvs = run_lvs(gds, prim.name, spice, folder / "lvs")
     res["lvs"] = {"failed": not lvs.clean, "detail": lvs.verdict + ("; " + "; ".join(lvs.messages[-3:])
                                                                    if not lvs.clean else "")}
-    units = check_fingers(folder / "lvs" / f"{prim.name}.ext.spice", spice, prim.name)
-    res["units"] = {"failed": not units.clean, "detail": units.differences[:3]}
+    units = check_fingers(folder / "lvs" / f"{prim.name}.ext.spice", spice, prim.name,
+                          top_only=getattr(prim, "units_top_only", False))
+    known = set(getattr(prim, "units_known", None) or ())  # a block's baseline differences (see _baseline)
+    diffs = [d for d in units.differences if d not in known]
+    res["units"] = {"failed": bool(diffs), "detail": diffs[:3], "all": units.differences}
     if layout_too:
         kl = run_klayout_drc(gds, prim.name, folder / "drc")
         res["klayout_drc"] = {"failed": not kl.clean, "detail": kl.per_rule}
         mg = run_magic_drc(gds, prim.name, folder / "drc")
         res["magic_drc"] = {"failed": not mg.clean, "detail": mg.per_rule}
-        ring = check_guard_rings(prim.cell)
+        own = getattr(prim, "ring_cell", prim.cell)  # a block: its own devices (kit cells have row taps)
+        ring = check_guard_rings(own)
         res["mos_rings"] = {"failed": not ring.clean, "detail": ring.locations[:3]}
-        bjt = check_bjt_guard_ring(prim.cell)
+        bjt = check_bjt_guard_ring(own)
         res["bjt_ring"] = {"failed": not bjt.clean, "detail": bjt.locations[:3]}
-        taps = check_tap_rings(prim.cell)
+        taps = check_tap_rings(own)
         res["tap_rings"] = {"failed": not taps.clean, "detail": taps.locations[:3]}
     for name, fn in (extra or {}).items():
         failed, detail = fn(prim, folder)
@@ -219,7 +253,9 @@ def applicable(refs: list[CellRef]) -> dict[str, list[CellRef]]:
         for kind in KINDS:
             try:
                 if kind in NETLIST_MUTATIONS:
-                    NETLIST_MUTATIONS[kind](prim.netlist, random.Random(0))
+                    _netlist_mutant(prim, kind, random.Random(0))
+                elif hasattr(prim, "mutate_layout"):
+                    pass  # a block offers every layout kind; trying each on a whole block would cost minutes
                 else:
                     ly = prim.layout.dup()
                     mutate.LAYOUT_MUTATIONS[kind](ly.cell(prim.cell.name), random.Random(0))
@@ -246,6 +282,23 @@ def make_plan(refs: list[CellRef], seed: int, count: int, kinds: list[str] | Non
     return plans
 
 
+def make_block_plan(refs: list[CellRef], seed: int, count: int, kinds: list[str] | None = None) -> list[Plan]:
+    """`count` block mutants: kinds taken in turn and, per kind, the blocks it applies to taken in turn (so
+    each block gets each of its kinds about equally often); seeds from Random(seed). Ids b0000_<kind>..."""
+    kinds = kinds or KINDS
+    table = applicable(refs)
+    usable = [k for k in kinds if table[k]]
+    if not usable:
+        raise ValueError("no mutation kind applies to the chosen blocks")
+    rng = random.Random(seed)
+    plans = []
+    for n in range(count):
+        kind = usable[n % len(usable)]
+        ref = table[kind][(n // len(usable)) % len(table[kind])]
+        plans.append(Plan(f"b{n:04d}_{kind}", ref, kind, rng.randrange(2 ** 31)))
+    return plans
+
+
 # --------------------------------------------------------------------------------------------- workers
 def _baseline(ref: CellRef, out: str) -> dict:
     folder = Path(out) / "baseline" / f"{ref.source}{ref.index:03d}"
@@ -257,8 +310,22 @@ def _baseline(ref: CellRef, out: str) -> dict:
     except tools.ToolError as err:
         return {"ref": ref.__dict__, "cell": prim.name, "clean": False, "error": str(err)}
     failed = [k for k, v in res.items() if v["failed"]]
+    known = []
+    if getattr(prim, "units_baseline", False) and "units" in failed:
+        # a block whose schematic and layout already differ in finger split (netgen passes them): the
+        # differences are recorded, reported, and a mutant is caught by `units` only if it changes them
+        known = res["units"]["all"]
+        failed.remove("units")
+    (folder / "units_known.json").write_text(json.dumps(known))
     return {"ref": ref.__dict__, "cell": prim.name, "clean": not failed, "failed": failed,
-            "details": {k: res[k]["detail"] for k in failed}, "seconds": round(time.monotonic() - t0, 2)}
+            "details": {k: res[k]["detail"] for k in failed}, "units_known": known,
+            "seconds": round(time.monotonic() - t0, 2)}
+
+
+def _load_known(prim, ref: CellRef, out: str) -> None:
+    if getattr(prim, "units_baseline", False):
+        f = Path(out) / "baseline" / f"{ref.source}{ref.index:03d}" / "units_known.json"
+        prim.units_known = json.loads(f.read_text())
 
 
 def _mutant(plan: Plan, out: str) -> dict:
@@ -268,22 +335,25 @@ def _mutant(plan: Plan, out: str) -> dict:
     rec = {"id": plan.id, "kind": plan.kind, "seed": plan.seed, "ref": plan.ref.__dict__}
     try:
         prim = build(plan.ref)
+        _load_known(prim, plan.ref, out)
         rec["cell"] = prim.name
         rng = random.Random(plan.seed)
         if plan.kind in NETLIST_MUTATIONS:
-            text, desc = NETLIST_MUTATIONS[plan.kind](prim.netlist, rng)
+            text, desc = _netlist_mutant(prim, plan.kind, rng)
             rec.update(variant=plan.kind, description=desc, net_count=None, facts={})
             res = run_checks(prim, folder, netlist_text=text, layout_too=False,
                              extra=EXTRA_CHECKS.get(plan.ref.source))
         else:
             for attempt in range(6):  # a seed whose random picks find no target: the next derived seed
                 try:
-                    m = mutate.LAYOUT_MUTATIONS[plan.kind](prim.cell, rng)
+                    m = prim.mutate_layout(plan.kind, rng) if hasattr(prim, "mutate_layout") else \
+                        mutate.LAYOUT_MUTATIONS[plan.kind](prim.cell, rng)
                     break
                 except mutate.NotApplicable:
                     if attempt == 5:
                         raise
                     prim, rng = build(plan.ref), random.Random(plan.seed + attempt + 1)
+                    _load_known(prim, plan.ref, out)
             rec.update(variant=m.variant, description=m.description, net_count=m.net_count, facts=m.facts)
             res = run_checks(prim, folder, extra=EXTRA_CHECKS.get(plan.ref.source))
     except tools.ToolError as err:
@@ -328,6 +398,53 @@ def harmless_reason(rec: dict) -> str | None:
     return None
 
 
+# -------------------------------------------------------------------------------------- spec check (LDO)
+def _spec_one(rec_id: str, netlist: str, folder: str) -> tuple[str, dict]:
+    from joltkit.verify import spec_faults
+    return rec_id, spec_faults.rows(Path(netlist), Path(folder))
+
+
+def add_spec_checks(summary: dict, out: Path, jobs: int, say=print) -> dict:
+    """The specification check (joltkit/verify/spec_faults.py) on every LDO netlist mutant of `summary`:
+    the mutant's reference netlist as written in <out>/mutants/<id>/ is simulated on spec_faults.CASES
+    beside the nominal one; a row the nominal passes and the mutant fails adds `spec` to its caught_by.
+    Updates the records and tables in place; returns the summary."""
+    from joltkit.verify import spec_faults
+    out = Path(out)
+    todo = [r for r in summary["mutants"] if r.get("cell") == "joltkit_ldo" and r["kind"] in NETLIST_MUTATIONS
+            and r["status"] != "error"]
+    if not todo:
+        return summary
+    nominal_net = out / "blocks" / "joltkit_ldo" / "joltkit_ldo_ref.spice"
+    say(f"spec check: nominal LDO and {len(todo)} netlist mutants on {len(spec_faults.CASES)} dc cases", flush=True)
+    t0 = time.monotonic()
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        futs = [pool.submit(_spec_one, "nominal", str(nominal_net), str(out / "spec" / "nominal"))]
+        futs += [pool.submit(_spec_one, r["id"], str(out / "mutants" / r["id"] / "joltkit_ldo.spice"),
+                             str(out / "spec" / r["id"])) for r in todo]
+        got = dict(f.result() for f in futs)
+    nominal = {k: v for k, v in got.pop("nominal").items()}
+    for r in todo:
+        failed, detail = spec_faults.judge(nominal, got[r["id"]])
+        r["checks"]["spec"] = failed
+        r.setdefault("spec", detail)
+        if failed:
+            r["caught_by"].append("spec")
+            r["details"]["spec"] = {k: v for k, v in detail.items() if v["nominal_pass"] and not v["mutant_pass"]}
+            if r["status"] != "caught":
+                r["status"] = "caught"
+                r.pop("reason", None)
+    summary["spec"] = {"cases": [c.label for c in spec_faults.CASES], "mutants": len(todo),
+                       "nominal": {k: {"worst": v.get("worst"), "pass": v.get("pass")} for k, v in nominal.items()},
+                       "seconds": round(time.monotonic() - t0, 1)}
+    by_cell: dict[str, list[dict]] = {}
+    for r in summary["mutants"]:
+        if r["ref"]["source"] == "blocks":
+            by_cell.setdefault(r["ref"]["label"], []).append(r)
+    summary["block_tables"] = {k: tabulate(v) for k, v in sorted(by_cell.items())}
+    return summary
+
+
 # ----------------------------------------------------------------------------------------------- report
 def tabulate(records: list[dict]) -> list[dict]:
     rows = []
@@ -352,11 +469,62 @@ def tabulate(records: list[dict]) -> list[dict]:
     return rows
 
 
+def _md_table(rows: list[dict]) -> list[str]:
+    lines = ["| kind | mutants | caught | harmless | findings | errors | catch rate | caught by | caught only by |",
+             "|---|---:|---:|---:|---:|---:|---:|---|---|"]
+    for r in rows:
+        by = ", ".join(f"{k} {v}" for k, v in sorted(r["caught_by"].items(), key=lambda kv: -kv[1]))
+        lines.append(f"| {r['kind']} | {r['mutants']} | {r['caught']} | {r['harmless']} | {r['findings']} | "
+                     f"{r['errors']} | {100 * r['catch_rate']:.0f} % | {by} | "
+                     f"{', '.join(f'{k} {v}' for k, v in sorted(r.get('only_by', {}).items()))} |")
+    return lines
+
+
+def _uncaught(records: list[dict]) -> list[str]:
+    out = []
+    for r in records:
+        if r["status"] in ("harmless", "finding", "error"):
+            why = r.get("reason") or r.get("error") or "no check flags it"
+            out.append(f"- {r['id']} ({r.get('cell', '?')}): {r['status']}: {r.get('description', '')} -- {why}")
+    return out
+
+
+BLOCK_NOTES = [
+    "Each block is drawn once per run (blocks/cp2x/layout.build, blocks/ldo/layout.layout) into "
+    "build/faults/blocks/<name>/ with its LVS reference; every mutant is a copy read back from that GDS, "
+    "mutated with a seed from the plan (joltkit/verify/block_faults.py). The mutants run through the "
+    "block sign-off's checks (KLayout full deck, Magic drc(full), netgen LVS; for cp2x the hd cells against "
+    "the kit's netlists) and the campaign's own (units, ring checks on the block's own shapes).",
+    "",
+    "- cp2x keeps the kit's hd cells as subcells: a mutation is applied to a flattened copy and carried "
+    "back to the top cell as a per-layer difference; one that would change a kit cell is refused and the next "
+    "derived seed is drawn. device, tap_delete and well_shrink see the block's own shapes only; pin_label "
+    "moves the block's pin labels only (VDD VOUT VSS CLK; VIN VOUT VSS), not net-name labels.",
+    "- Netlist mutants change the block's own subcircuit in the reference (never the kit's hd subcircuits, "
+    "nor the LDO's list of primitive dummies); the layout stays the signed-off one, so LVS or units must "
+    "see the difference. With --spec the LDO's netlist mutants are also simulated (joltkit/verify/spec_faults.py: "
+    "the LDO's own benches, figures and spec rows, on the dc cases listed below) and `spec` counts a mutant "
+    "when a row the nominal netlist passes on those cases fails: it shows which schematic faults the "
+    "specification alone would have caught had the layout followed the schematic. The cp2x netlist mutants "
+    "get no spec check (its benches are transients of tens of seconds per case at 18 MHz).",
+    "- Post-layout benches are not run for block mutants: every block mutant is already caught by DRC, LVS "
+    "or units (tables below), a mutant would need its own R+C extraction (LDO 2 min) and bench set "
+    "(cp2x short form, LDO short form: tens of minutes each), and the blocks' own post-layout columns do "
+    "not all pass yet (README status), so a failing row could not be told from the baseline's.",
+    "- units on a block compares the block's own devices (its top subcircuit) and is judged against the "
+    "block's baseline: the drawn blocks already differ from their schematics in finger split, which netgen "
+    "passes (summed W). Those baseline differences are listed below (a finding for the block owners), and a "
+    "mutant is caught by units only if it changes them.",
+]
+
+
 def write_docs(summary: dict, path: Path = DOCS) -> Path:
     s = summary
     lines = ["# Fault campaign", "",
              f"Generated by `python -m joltkit.verify.campaign --seed {s['seed']} --count {s['count']} "
-             f"--jobs {s['jobs']}{' --cells ' + repr(s['cells']) if s['cells'] else ''} --docs` "
+             f"--jobs {s['jobs']}{' --cells ' + repr(s['cells']) if s['cells'] else ''}"
+             f"{' --block-count ' + str(s.get('block_count')) if s.get('block_count') else ''}"
+             f"{' --spec' if s.get('spec') else ''} --docs` "
              f"({len(s['baseline'])} cells, {s['seconds']:.0f} s). Records: build/faults/summary.json.", "",
              "Catch rate = caught / (mutants - harmless). A check is counted for every mutant it flags. Checks: "
              "klayout_drc, magic_drc (full decks), lvs (Magic + netgen), units (device units and MOS fingers, "
@@ -367,20 +535,49 @@ def write_docs(summary: dict, path: Path = DOCS) -> Path:
              "tap_rings (a guard ring opened in a lone ring cell or a resistor array is DRC- and LVS-clean) "
              "and units (a reference `nf` changed at equal total W, and a resistor `mult`, which the kit's "
              "netgen setup deletes before comparing, both pass netgen).",
-             "",
-             "| kind | mutants | caught | harmless | findings | errors | catch rate | caught by | caught only by |",
-             "|---|---:|---:|---:|---:|---:|---:|---|---|"]
-    for r in s["table"]:
-        by = ", ".join(f"{k} {v}" for k, v in sorted(r["caught_by"].items(), key=lambda kv: -kv[1]))
-        lines.append(f"| {r['kind']} | {r['mutants']} | {r['caught']} | {r['harmless']} | {r['findings']} | "
-                     f"{r['errors']} | {100 * r['catch_rate']:.0f} % | {by} | "
-                     f"{', '.join(f'{k} {v}' for k, v in sorted(r.get('only_by', {}).items()))} |")
-    uncaught = [r for r in s["mutants"] if r["status"] in ("harmless", "finding", "error")]
-    if uncaught:
-        lines += ["", "Uncaught mutants:", ""]
-        for r in uncaught:
-            why = r.get("reason") or r.get("error") or "no check flags it"
-            lines.append(f"- {r['id']} ({r.get('cell', '?')}): {r['status']}: {r.get('description', '')} -- {why}")
+             ""]
+    gallery = [r for r in s["mutants"] if r["ref"]["source"] != "blocks"]
+    if gallery:
+        lines += ["## Primitives (gallery)", ""] + _md_table(s["table"])
+        unc = _uncaught(gallery)
+        if unc:
+            lines += ["", "Uncaught mutants:", ""] + unc
+    if s.get("block_tables"):
+        lines += ["", "## Blocks", "", *BLOCK_NOTES, ""]
+        if s.get("spec"):
+            sp = s["spec"]
+            nom = ", ".join(f"{k} {v['worst']:.4g}" for k, v in sp["nominal"].items()
+                            if v["pass"] and k in ("vout", "iq", "load_reg") and isinstance(v["worst"], (int, float)))
+            lines += [f"Spec check cases: {'; '.join(sp['cases'])}; nominal worst values (passing): {nom}; "
+                      f"{sp['mutants']} LDO netlist mutants in {sp['seconds']:.0f} s.", ""]
+        drawn = s.get("blocks_drawn_seconds") or {}
+        for b in s["baseline"]:
+            if b["ref"]["source"] != "blocks":
+                continue
+            name = b["cell"]
+            recs = [r for r in s["mutants"] if r.get("cell") == name]
+            secs = [r["seconds"] for r in recs]
+            lines += [f"### {name}", "",
+                      f"Drawn once in {drawn.get(name, '?')} s; baseline {'clean' if b['clean'] else 'NOT clean'} "
+                      f"({b.get('seconds', '?')} s of checks); {len(recs)} mutants, "
+                      f"{(sum(secs) / len(secs)) if secs else 0:.0f} s each on average.", ""]
+            if b.get("units_known"):
+                lines += ["Baseline unit differences (schematic against layout; netgen passes them):", ""]
+                lines += [f"- {d}" for d in b["units_known"]] + [""]
+            lines += _md_table(s["block_tables"].get(name, []))
+            specd = [r for r in recs if "spec" in r.get("checks", {})]
+            if specd:
+                lines += ["", f"Spec check on the {len(specd)} netlist mutants "
+                          f"({sum(r['checks']['spec'] for r in specd)} caught by spec):", ""]
+                for r in specd:
+                    d = r.get("spec", {})
+                    vals = "; ".join(f"{k} {v['mutant']:.4g}" + ("" if v["mutant_pass"] else " FAIL")
+                                     for k, v in d.items() if k in ("vout", "iq", "load_reg")
+                                     and isinstance(v.get("mutant"), (int, float)))
+                    lines.append(f"- {r['id']}: {r.get('description', '')}: "
+                                 f"{'caught' if r['checks']['spec'] else 'passes the spec rows'} ({vals or 'not measured'})")
+            unc = _uncaught(recs)
+            lines += ["", "Uncaught mutants:", ""] + (unc or ["- none"]) + [""]
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_suffix(".md.tmp")
     tmp.write_text("\n".join(lines) + "\n")
@@ -390,12 +587,20 @@ def write_docs(summary: dict, path: Path = DOCS) -> Path:
 
 def run_campaign(seed: int = 1, count: int = 48, jobs: int | None = None, cells: str | None = None,
                  sources: list[str] | None = None, out: Path | None = None, kinds: list[str] | None = None,
-                 progress: bool = True) -> dict:
-    """Plan, run the baselines, run the mutants in parallel; write and return the summary."""
+                 progress: bool = True, block_count: int = 0, blocks: str | None = None, spec: bool = False) -> dict:
+    """Plan, run the baselines, run the mutants in parallel; write and return the summary.
+
+    `count` mutants over the cells of `sources` (default the gallery) whose label matches `cells`, plus
+    `block_count` mutants over the blocks whose name matches `blocks` (make_block_plan); each block is drawn
+    once (PREPARE) before any of its mutants runs."""
     if not isinstance(seed, int) or seed < 0:
         raise ValueError(f"seed={seed!r}: allowed an integer >= 0")
-    if not isinstance(count, int) or count < 1:
-        raise ValueError(f"count={count!r}: allowed an integer >= 1")
+    if not isinstance(count, int) or count < 0:
+        raise ValueError(f"count={count!r}: allowed an integer >= 0")
+    if not isinstance(block_count, int) or block_count < 0:
+        raise ValueError(f"block_count={block_count!r}: allowed an integer >= 0")
+    if count + block_count < 1:
+        raise ValueError("count + block_count must be >= 1")
     for k in kinds or []:
         if k not in KINDS:
             raise ValueError(f"kind {k!r}: allowed {', '.join(KINDS)}")
@@ -406,12 +611,22 @@ def run_campaign(seed: int = 1, count: int = 48, jobs: int | None = None, cells:
     tools.check_requirements()
     jobs = jobs or min(2, os.cpu_count() or 1)
     t0 = time.monotonic()
-    refs = cell_refs(sources or list(SOURCES), cells)
-    if not refs:
-        raise ValueError(f"cells={cells!r} matches no cell")
-    plans = make_plan(refs, seed, count, kinds)
-    used = sorted({p.ref for p in plans}, key=lambda r: (r.source, r.index))
     say = print if progress else (lambda *a, **k: None)
+    plans: list[Plan] = []
+    if count:
+        refs = cell_refs([x for x in (sources or ["gallery"]) if x != "blocks"], cells)
+        if not refs:
+            raise ValueError(f"cells={cells!r} matches no cell")
+        plans += make_plan(refs, seed, count, kinds)
+    prepared = {}
+    if block_count:
+        brefs = [r for r in cell_refs(["blocks"], blocks)]
+        if not brefs:
+            raise ValueError(f"blocks={blocks!r} matches no block")
+        say(f"drawing {len(brefs)} block(s) once: {', '.join(r.label for r in brefs)}", flush=True)
+        prepared = PREPARE["blocks"](out, [r.label for r in brefs])
+        plans += make_block_plan(brefs, seed, block_count, kinds)
+    used = sorted({p.ref for p in plans}, key=lambda r: (r.source, r.index))
     say(f"fault campaign: seed {seed}, {len(plans)} mutants over {len(used)} cells, {jobs} jobs", flush=True)
     records: list[dict] = []
     with ProcessPoolExecutor(max_workers=jobs) as pool:
@@ -430,10 +645,20 @@ def run_campaign(seed: int = 1, count: int = 48, jobs: int | None = None, cells:
                 f"{' by ' + ','.join(rec['caught_by']) if rec.get('caught_by') else ''} ({rec['seconds']:.1f} s)",
                 flush=True)
     records.sort(key=lambda r: r["id"])
+    by_cell: dict[str, list[dict]] = {}
+    for r in records:
+        if r["ref"]["source"] == "blocks":
+            by_cell.setdefault(r["ref"]["label"], []).append(r)
     summary = {"seed": seed, "count": count, "jobs": jobs, "cells": cells, "kinds": kinds or KINDS,
+               "block_count": block_count, "blocks": blocks, "out": str(out), "blocks_drawn_seconds": prepared,
+               "block_tables": {k: tabulate(v) for k, v in sorted(by_cell.items())},
                "baseline": sorted(baseline, key=lambda b: (b["ref"]["source"], b["ref"]["index"])),
-               "skipped": len(plans) - len(todo), "table": tabulate(records), "mutants": records,
+               "skipped": len(plans) - len(todo),
+               "table": tabulate([r for r in records if r["ref"]["source"] != "blocks"]), "mutants": records,
                "seconds": round(time.monotonic() - t0, 1)}
+    if spec:
+        add_spec_checks(summary, out, jobs, say)
+        summary["seconds"] = round(time.monotonic() - t0, 1)
     tmp = summary_path.with_suffix(".json.tmp")
     tmp.write_text(json.dumps(summary, indent=1, default=str))
     tmp.replace(summary_path)
@@ -441,16 +666,23 @@ def run_campaign(seed: int = 1, count: int = 48, jobs: int | None = None, cells:
 
 
 def print_table(summary: dict) -> None:
-    print(f"{'kind':12s} {'mutants':>7s} {'caught':>6s} {'harmless':>8s} {'finding':>7s} {'error':>5s} {'rate':>6s}  caught by")
-    for r in summary["table"]:
-        by = ", ".join(f"{k} {v}" for k, v in sorted(r["caught_by"].items(), key=lambda kv: -kv[1]))
-        print(f"{r['kind']:12s} {r['mutants']:7d} {r['caught']:6d} {r['harmless']:8d} {r['findings']:7d} "
-              f"{r['errors']:5d} {100 * r['catch_rate']:5.0f}%  {by}")
+    for name, rows in [("primitives", summary["table"]), *summary.get("block_tables", {}).items()]:
+        if rows:
+            _print_rows(name, rows)
     for r in summary["mutants"]:
         if r["status"] in ("finding", "error"):
             print(f"{r['status'].upper()}: {r['id']} {r.get('cell', '')}: {r.get('description', '')} "
                   f"{r.get('error', '')}")
     print(f"{summary['seconds']:.0f} s")
+
+
+def _print_rows(name: str, rows: list[dict]) -> None:
+    print(name)
+    print(f"{'kind':12s} {'mutants':>7s} {'caught':>6s} {'harmless':>8s} {'finding':>7s} {'error':>5s} {'rate':>6s}  caught by")
+    for r in rows:
+        by = ", ".join(f"{k} {v}" for k, v in sorted(r["caught_by"].items(), key=lambda kv: -kv[1]))
+        print(f"{r['kind']:12s} {r['mutants']:7d} {r['caught']:6d} {r['harmless']:8d} {r['findings']:7d} "
+              f"{r['errors']:5d} {100 * r['catch_rate']:5.0f}%  {by}")
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -461,11 +693,15 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--cells", default=None, help="regular expression on the cell labels")
     ap.add_argument("--source", action="append", default=None, help=f"cell source ({', '.join(SOURCES)})")
     ap.add_argument("--kind", action="append", default=None, help=f"only these kinds ({', '.join(KINDS)})")
+    ap.add_argument("--block-count", type=int, default=0, help="mutants over the blocks (cp2x, LDO)")
+    ap.add_argument("--blocks", default=None, help="regular expression on the block names")
+    ap.add_argument("--spec", action="store_true", help="also the LDO spec check on its netlist mutants")
     ap.add_argument("--out", type=Path, default=None)
     ap.add_argument("--docs", action="store_true", help=f"also write {DOCS.relative_to(DOCS.parents[1])}")
     args = ap.parse_args(argv)
     try:
-        summary = run_campaign(args.seed, args.count, args.jobs, args.cells, args.source, args.out, args.kind)
+        summary = run_campaign(args.seed, args.count, args.jobs, args.cells, args.source, args.out, args.kind,
+                               block_count=args.block_count, blocks=args.blocks, spec=args.spec)
     except (tools.ToolError, ValueError) as err:
         print(f"error: {err}", file=sys.stderr)
         return 2

@@ -66,8 +66,25 @@ class FingerCheck:
         return not self.differences
 
 
-def check_fingers(layout_spice: Path, ref_spice: Path, cell: str) -> FingerCheck:
-    lay, ref = device_units(Path(layout_spice).read_text()), device_units(Path(ref_spice).read_text())
+def subckt_body(spice_text: str, cell: str) -> str:
+    """The lines of `.subckt cell ... .ends` (continuations kept); ValueError if the netlist has none."""
+    lines = spice_text.splitlines()
+    try:
+        a = next(i for i, ln in enumerate(lines) if re.match(rf"\.subckt\s+{re.escape(cell)}\s", ln + " ", re.I))
+    except StopIteration:
+        raise ValueError(f"no .subckt {cell} in the netlist") from None
+    b = next((i for i in range(a + 1, len(lines)) if lines[i].lower().startswith(".ends")), len(lines))
+    return "\n".join(lines[a:b + 1]) + "\n"
+
+
+def check_fingers(layout_spice: Path, ref_spice: Path, cell: str, top_only: bool = False) -> FingerCheck:
+    """Units per model and size, layout against reference. `top_only`: the devices drawn in `cell` itself
+    (a block that keeps kit standard cells as subcircuits, which netgen compares with the kit's own
+    netlists: their unit counts per definition say nothing about the instances)."""
+    lt, rt = Path(layout_spice).read_text(), Path(ref_spice).read_text()
+    if top_only:
+        lt, rt = subckt_body(lt, cell), subckt_body(rt, cell)
+    lay, ref = device_units(lt), device_units(rt)
     diffs = [f"{k[0]} L={k[1]} W={k[2]}: layout {lay.get(k, 0)} units, reference {ref.get(k, 0)}"
              for k in sorted(set(lay) | set(ref), key=str) if lay.get(k, 0) != ref.get(k, 0)]
     fmt = lambda c: {f"{k[0]} L={k[1]} W={k[2]}": n for k, n in sorted(c.items(), key=str)}  # noqa: E731

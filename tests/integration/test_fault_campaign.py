@@ -14,12 +14,7 @@ CI_CELLS = (r"^(guard_ring small|mos_in_ring typical \{'mos': 'pfet'|diff_pair s
 CI_SEED, CI_COUNT = 9, 36
 
 # the check(s) a kind is meant for: at least one mutant of the kind must be caught by one of them
-MEANT = {
-    "spacing": {"klayout_drc", "magic_drc"}, "narrow": {"klayout_drc", "magic_drc"},
-    "well_shrink": {"klayout_drc", "magic_drc"}, "via_delete": {"lvs"}, "bridge": {"lvs"},
-    "device": {"lvs", "units"}, "tap_delete": {"mos_rings", "bjt_ring", "tap_rings"}, "pin_label": {"lvs"},
-    "wl": {"lvs"}, "mult": {"lvs", "units"}, "res_drop": {"lvs"}, "pnp_ratio": {"lvs"},
-}
+MEANT = campaign.MEANT
 
 
 @pytest.fixture(scope="module")

@@ -14,6 +14,7 @@ HD_PINS = {  # pin order of the kit's hd subckts used (A B / A B_N ... VGND VNB 
     "sky130_fd_sc_hd__and2_1": ["A", "B", "VGND", "VNB", "VPB", "VPWR", "X"],
     "sky130_fd_sc_hd__dlygate4sd3_1": ["A", "VGND", "VNB", "VPB", "VPWR", "X"],
     "sky130_fd_sc_hd__clkdlybuf4s25_1": ["A", "VGND", "VNB", "VPB", "VPWR", "X"],
+    "sky130_fd_sc_hd__clkdlybuf4s50_1": ["A", "VGND", "VNB", "VPB", "VPWR", "X"],
     "sky130_fd_sc_hd__buf_12": ["A", "VGND", "VNB", "VPB", "VPWR", "X"],
     "sky130_fd_sc_hd__buf_2": ["A", "VGND", "VNB", "VPB", "VPWR", "X"],
 }

@@ -69,7 +69,8 @@ with a picture of each primitive. Built so far:
   alone: from build/ldo/*.json, spec rows with min/typ/max, FAIL where failing, the reference paper's Table I
   beside them from `blocks/ldo/paper_table1.yaml`) and [docs/cp2x/datasheet.md](docs/cp2x/datasheet.md).
 - a seeded fault campaign (`make faults`, [docs/faults.md](docs/faults.md)): layout and netlist mutants of
-  every gallery cell, per-kind catch rates, each uncaught mutant either explained or a new check; property
+  every gallery cell and of both blocks (cp2x, LDO: each drawn once, mutated copies run through the block
+  sign-off's DRC and LVS), per-kind catch rates, each uncaught mutant either explained or a new check; property
   tests of every generator's bad input; byte-identical rebuilds.
 
 `make signoff` runs every flow and ends with one table per block (DRC, LVS, area, every spec row in the
