@@ -15,7 +15,8 @@ sources and loads live here only. Benches:
 
 Forms: ``full`` = corners tt ss ff sf fs x -40/27/125 C x VDD 1.71/1.89 V plus the typical point, at the
 nominal 20 MHz; ``short`` = the typical point and the two extreme points chosen from the full run (SHORT,
-with the reason). Both add ``startup_100u`` at the clock tolerance's ends on the extreme points.
+with the reason), plus three single hot decks (SHORT_HOT: the no-load current and the efficiency peak at
+125 °C). Both add ``startup_100u`` at the clock tolerance's ends on the extreme points.
 
     .venv/bin/python -m blocks.cp2x.benches --form short     # -> build/cp2x/spec.json, exit 1 on a failed row
     .venv/bin/python -m blocks.cp2x.benches --form full --jobs 2
@@ -64,6 +65,22 @@ SHORT: tuple[tuple[str, float, float, str], ...] = (
 )
 
 
+# Hot decks of the short form: one bench each, where the extracted netlist's rows peak at 125 °C (from
+# the post-layout hot survey of issue 7, every 125 °C corner at the VDD end that matters;
+# docs/cp2x/README.md "Hot corners"). The cold extremes above do not cover them: the clock path's
+# current and the efficiency move the other way with temperature.
+SHORT_HOT: tuple[tuple[str, str, float, float, str], ...] = (
+    ("noload", "ff", 125.0, 1.89, "highest no-load supply current post-layout (37.1 µA; ss 36.2, fs 36.6, "
+                                  "sf 36.3, tt 36.5 µA at 125 °C, 1.89 V): hot leakage on top of the fast "
+                                  "corner's switching current"),
+    ("noload", "ss", 125.0, 1.89, "where the clock path conducts through most (slow edges, low thresholds): "
+                                  "the old dlygate4sd3_1 window cells drew 2.2 µA each here and took the "
+                                  "extracted netlist to 41.8 µA; highest on the schematic"),
+    ("startup_100u", "ss", 125.0, 1.71, "lowest efficiency at 125 °C post-layout (76.7 %; tt 77.5, sf 77.1, "
+                                        "fs 77.6 %): weakest switches and drivers at the low supply"),
+)
+
+
 @dataclass(frozen=True)
 class Case:
     """One deck: a bench at a corner, temperature, VDD and clock frequency."""
@@ -101,13 +118,15 @@ def short_points() -> list[tuple[str, float, float]]:
 
 def cases(form: str, d: Design = DESIGN) -> list[Case]:
     """Every deck of a form: each bench at each point at f_clk, plus startup_100u at f_min on the low
-    extreme and at f_max on the high extreme (the clock tolerance)."""
+    extreme and at f_max on the high extreme (the clock tolerance); the short form adds SHORT_HOT."""
     if form not in ("short", "full"):
         raise ValueError(f"form {form!r}: allowed 'short' or 'full'")
     pts = short_points() if form == "short" else full_points(d)
     out = [Case(b, c, t, v, d.f_clk) for (c, t, v) in pts for b in BENCHES]
     (c1, t1, v1, _), (c2, t2, v2, _) = SHORT[1], SHORT[2]
     out += [Case("startup_100u", c1, t1, v1, d.f_min), Case("startup_100u", c2, t2, v2, d.f_max)]
+    if form == "short":
+        out += [Case(b, c, t, v, d.f_clk) for b, c, t, v, _ in SHORT_HOT]
     return out
 
 

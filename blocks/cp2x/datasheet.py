@@ -148,7 +148,8 @@ def render(data: dict, post: dict | None = None, lay: dict | None = None, plots:
     devs = circuit.devices(d)
     dev_rows = [[x.name, x.cell, ", ".join(f"{k}={v}" for k, v in x.nets.items()),
                  " ".join(f"{k}={x.props[k]}" for k in ("W", "L", "nf", "MF") if k in x.props)] for x in devs]
-    short = "\n".join(f"- {c} {t:g} °C {v:g} V — {why}" for c, t, v, why in benches.SHORT)
+    short = "\n".join([f"- {c} {t:g} °C {v:g} V — {why}" for c, t, v, why in benches.SHORT] +
+                      [f"- {b} only: {c} {t:g} °C {v:g} V — {why}" for b, c, t, v, why in benches.SHORT_HOT])
     ok = all(r["pass"] for r in rows)
     ok_post = bool(post_rows) and all(r["pass"] for r in post_rows.values())
     lay_lines = ["No layout record (build/cp2x/layout.json) was found when this page was generated."]
@@ -212,7 +213,8 @@ def render(data: dict, post: dict | None = None, lay: dict | None = None, plots:
         "",
         _table(["corner", "T (°C)", "VDD", "f", "VOUT 100 µA", "ripple (mV)"], edge_rows),
         "",
-        "The short form (CI) runs the typical point and the two extremes:",
+        "The short form (CI on the schematic; `make cp2x` on the schematic and the extracted netlist) runs the "
+        "typical point, the two extremes and three hot decks:",
         "",
         short,
         "",

@@ -70,7 +70,10 @@ def test_reference_subckt_lines():
 
 def test_forms_and_windows():
     short = benches.cases("short")
-    assert len(short) == 3 * len(benches.BENCHES) + 2
+    assert len(short) == 3 * len(benches.BENCHES) + 2 + len(benches.SHORT_HOT)
+    hot = [c for c in short if c.temp == 125.0]
+    assert {(c.bench, c.corner, c.vdd) for c in hot} == {(b, c, v) for b, c, _, v, _ in benches.SHORT_HOT}
+    assert {c.bench for c in hot} == {"noload", "startup_100u"} and all(c.f == DESIGN.f_clk for c in hot)
     assert {(c.f) for c in short} == {DESIGN.f_min, DESIGN.f_clk, DESIGN.f_max}
     full = benches.cases("full")
     assert len(full) == (1 + 5 * 3 * 2) * len(benches.BENCHES) + 2
