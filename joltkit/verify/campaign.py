@@ -506,9 +506,14 @@ BLOCK_NOTES = [
     "the LDO's own benches, figures and spec rows, on the dc cases listed below) and `spec` counts a mutant "
     "when a row the nominal netlist passes on those cases fails: it shows which schematic faults the "
     "specification alone would have caught had the layout followed the schematic. The cp2x netlist mutants "
-    "get no spec check (its benches are transients of tens of seconds per case at 18 MHz).",
-    "- Post-layout benches are not run for block mutants: every block mutant is already caught by DRC, LVS "
-    "or units (tables below), a mutant would need its own R+C extraction (LDO 2 min) and bench set "
+    "get no spec check (its benches are transients of tens of seconds per case at 18 MHz). A resistor "
+    "multiplier is invisible to the spec check: with the kit's combined library in ngspice-45 neither `m=2` "
+    "nor `mult=2` on a res_xhigh_po_1p41 instance changes its current (measured: 49.54 uA at 1 V, L=13.64, "
+    "for m=1, m=2 and mult=2), so such a mutant simulates exactly as the nominal netlist; units catches it "
+    "against the layout. The LDO's own netlist uses m=1 mult=1 on every resistor, so its benches are not "
+    "affected.",
+    "- Post-layout benches are not run for block mutants (too costly for what they would add): a mutant "
+    "would need its own R+C extraction (LDO 2 min) and bench set "
     "(cp2x short form, LDO short form: tens of minutes each), and the blocks' own post-layout columns do "
     "not all pass yet (README status), so a failing row could not be told from the baseline's.",
     "- units on a block compares the block's own devices (its top subcircuit) and is judged against the "
