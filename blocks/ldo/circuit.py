@@ -51,7 +51,8 @@ weak transresistance signal (fb +0.1 V is only a few mV at x − y) cannot bring
 1.8 V; at zero load the overshoot then decays through the divider only. Fixed in this round (measured): the
 bias start-up re-fired on every fast VIN rise (CS coupled su high; MS2 2/8 at 40 nA could not hold it) and the
 pb mirrors lagged VIN, which lifted k and turned the pass fully on: line step 2.7 -> 5.5 V in 1 µs at tt
-20 mA overshot 1.25 V, now 0.28 V (MS2 10/1 and CPB 1.7 pF from VIN to pb); the dropout bench ramps in 5 ms
+20 mA overshot 1.25 V, now 0.35 V (MS2 10/1; a 1.7 pF MiM from VIN to pb took it to 0.28 V but its pins
+found no router access, so it is not drawn); the dropout bench ramps in 5 ms
 (quasi-static, see benches.decks.dropout). Earlier rejected experiments: an m-sensing pull-down with a 5 V or
 a native nfet, a pnp emitter follower, an AC-coupled undershoot helper onto m (undershoot 179 -> 100 mV, PSRR
 44 -> 38 dB), weaker MK2, Rz/Cz variants (1 µA and 20 mA margins trade against each other). Tried this round
@@ -190,10 +191,6 @@ def build_into(k: "Builder", d: Design) -> None:
     k.res("XRB", "rsb", G, d.n_rbias, UNIT_B)
     k.pfet("XMB3", "nb", "pb", V, V, 2, 8)
     k.pfet("XMB4", "pb", "pb", V, V, 2, 8)
-    # pb bypass to VIN: on a fast VIN rise the gate-drain capacitance of the ~30 mirror units held pb behind,
-    # every pb mirror briefly carried µA, and the loop start-up node k (MK0) jumped to VIN and turned the pass
-    # fully on (line step 2.7 -> 5.5 V in 1 µs: VOUT +1.25 V). CPB keeps pb's VSG through the edge.
-    k.mim("XCPB", V, "pb", 29, 29)
     k.nfet("XMS1", "pb", "su", G, G, 0.8, 2)
     # MS2 clamps su once the bias runs: a wide short device on the nb gate, so a fast VIN rise coupled through CS
     # (2.8 V in 1 µs: about 0.6 µA) cannot lift su and re-fire MS1 in a running regulator (with 2/8 it did,

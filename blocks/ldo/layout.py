@@ -475,6 +475,24 @@ def route_all(top: db.Cell, blocks: list[Block], outline: Box, ports: list[str])
     return {**stats, "vss_bus": vss}
 
 
+def _close_notches(top: db.Cell) -> None:
+    """Fill what access jogs and routed paths can enclose on met3/met4: a hole below the layer's minimum hole
+    area (seen: a 0.3 x 0.525 um hole between a jog and a path on met4, m4.7, whose corners also broke m4.1
+    diagonally), and slivers and notches narrower than the minimum space. Holes are inside one polygon (one
+    net) and the closing by just under half the minimum space fills only gaps that would already break that
+    spacing, so neither can join two nets that are legally apart."""
+    for name in ("met3", "met4"):
+        li = top.layout().find_layer(*sky130.layer(name))
+        if li is None:
+            continue
+        half = round((sky130.RULES[f"{name}.space"] / 2 - 0.01) / sky130.DBU_UM)
+        reg = db.Region(top.shapes(li)).merged()
+        small = 1.5 * sky130.RULES[f"{name}.hole_area"] / sky130.DBU_UM ** 2  # with margin, in dbu^2
+        reg = (reg + reg.holes().with_area(0, round(small), False)).merged()
+        top.shapes(li).clear()
+        top.shapes(li).insert(reg.sized(half).sized(-half))
+
+
 # ------------------------------------------------------------------------------------------------ build
 def layout(d: circuit.Design | None = None, folder: Path | None = None) -> tuple[db.Layout, db.Cell, str, dict]:
     """Draw the LDO; returns (layout, top cell, reference netlist text, info)."""
@@ -495,6 +513,7 @@ def layout(d: circuit.Design | None = None, folder: Path | None = None) -> tuple
     t1 = time.monotonic()
     stats = route_all(top, blocks, outline, ports)
     t_route = time.monotonic() - t1
+    _close_notches(top)
     # pins: VIN / VOUT at the top of the pass device's spines (met4), VSS at the bus's left end (met3)
     pas = next(b for b in blocks if b.kind == "pass")
     for n, sp in pas.wide.items():

@@ -107,6 +107,8 @@ RULES: dict[str, float] = {
     "met3.space": 0.30,
     "met4.width": 0.30,
     "met4.space": 0.30,
+    "met3.hole_area": 0.20,  # m3.7: min. enclosed (hole) area, um^2
+    "met4.hole_area": 0.20,  # m4.7
     "ring.met1_width": 0.29,  # met1 over a guard ring stripe
     # smallest opening of a lone guard ring: below it the implant ring breaks psdm.1 / nsdm.1 (KLayout sweep:
     # 0.60 um fails for both kinds, 0.65 um clean); largest accepted side of a lone ring
