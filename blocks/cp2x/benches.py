@@ -75,7 +75,7 @@ SHORT_HOT: tuple[tuple[str, str, float, float, str], ...] = (
                                   "corner's switching current"),
     ("noload", "ss", 125.0, 1.89, "where the clock path conducts through most (slow edges, low thresholds): "
                                   "the old dlygate4sd3_1 window cells drew 2.2 µA each here and took the "
-                                  "extracted netlist to 41.8 µA; highest on the schematic"),
+                                  "extracted netlist to 41.8 µA (now 36.2 µA)"),
     ("startup_100u", "ss", 125.0, 1.71, "lowest efficiency at 125 °C post-layout (76.7 %; tt 77.5, sf 77.1, "
                                         "fs 77.6 %): weakest switches and drivers at the low supply"),
 )

@@ -57,12 +57,14 @@ with a picture of each primitive. Built so far:
   The benches simulate the kit's simulation form of the netlist (`mult=` beside `m=`, so an N-unit device
   gets N independent mismatch samples, as in silicon); the LVS netlist is unchanged.
 - the charge pump `joltkit_cp2x` (`blocks/cp2x/`, `make cp2x`): schematic with a non-overlap clock of kit hd
-  cells, benches over the full corner set (all rows pass on the schematic), layout DRC 0/0 and LVS clean with
-  the hd cells matched against the kit's netlists, R+C extraction. **Not signed off:** every row passes
-  in the schematic column (full form) and in the post-layout short form after the layout separated the
-  anti-phase pump nets (couplings 17–56 fF -> 1–6.5 fF) and the clock path was re-sized, but a hand-run hot
-  corner (ss 125 °C 1.89 V) draws 41.8 µA at no load post-layout (limit 40 µA); see
-  [docs/cp2x/README.md](docs/cp2x/README.md), which also documents a Magic extraction artefact on MiM plates.
+  cells, benches over the full corner set, layout DRC 0/0 and LVS clean with the hd cells matched against the
+  kit's netlists, R+C extraction. Every row passes in the schematic column (full form, 95 decks) and in the
+  post-layout short form (14 decks, with three hot decks at 125 °C). The hot corners had failed post-layout
+  (41.8 µA at no load at ss 125 °C 1.89 V, limit 40 µA); after new gate-window delay cells (the old ones
+  conducted through at ss, hot), separate boost-capacitor arrays and a floorplan with short driven tracks the
+  worst is 37.1 µA (ff 125 °C) and the lowest efficiency 76.7 % (ss 125 °C 1.71 V, limit 75 %); see
+  [docs/cp2x/README.md](docs/cp2x/README.md) ("Hot corners"), which also documents a Magic extraction
+  artefact on MiM plates.
 - hand-over views (`make views`): LEF from the layout with KLayout and OpenROAD read-back, Verilog-A models
   compiled with openvaf, fitted to and compared against the transistor level.
   `make views` ends with the datasheets [docs/ldo/datasheet.md](docs/ldo/datasheet.md) (`make ldo-datasheet`

@@ -4,8 +4,9 @@
 benches over the LDO's corner set, layout from the primitives and the kit's hd cells, DRC (KLayout 0,
 Magic 0), LVS (unique match, hd cells compared with the kit's own netlists) and Magic R+C extraction are
 done. **Every row passes at schematic level (full form, 95 decks) and post-layout in the short form on
-the extracted netlist (11 decks); not signed off: at ss, 125 °C, 1.89 V the extracted netlist draws
-41.8 µA at no load (limit 40 µA), a point the short form does not contain** (see "Post-layout"). The first layout failed four rows post-layout (efficiency 74.1 %,
+the extracted netlist (14 decks, now with three hot decks at 125 °C).** The hot corners had failed
+post-layout (41.8 µA at no load at ss, 125 °C, 1.89 V against 40 µA); the causes and the changes that took
+the worst hot no-load current to 37.1 µA are in "Hot corners". The first layout failed four rows post-layout (efficiency 74.1 %,
 non-overlap 2.40 ns, no-load current 49 µA, shoot-through 359 fC); the causes (couplings between anti-phase
 pump nets, and a clock path whose delay grew 2–5× with its extracted wiring) and the changes are in
 "Post-layout" below. The large MiM plate-to-substrate capacitance of the first extraction was a Magic
@@ -56,7 +57,8 @@ it exactly. A ring can be put in front of CLK later without touching the pump.
   5 V devices because the nodes reach 2·VDD ≈ 3.8 V against the substrate and the gates see 3.6 V.
 - Clock path of 15 sky130_fd_sc_hd cells, instanced by their kit symbols (SPICE read from `$PDK_ROOT`
   at simulation time): `inv_1` (CLKB); the non-overlap latch `nor2b_2` × 2, fed back from the plates
-  themselves through `clkdlybuf4s25_1`; `dlygate4sd3_1` × 2 delaying each phase; `nor2_2` (plate low while
+  themselves through `clkdlybuf4s25_1`; `clkdlybuf4s50_1` × 2 delaying each phase (the gate window; was
+  `dlygate4sd3_1`, see "Hot corners"); `nor2_2` (plate low while
   X or its delayed copy is high) and `and2_1` (gate window while both are); `buf_12` plate drivers and
   `buf_2` boost drivers. (Until issue 7's post-layout work: `nor2b_1`, `dlygate4sd3_1` in the feedback,
   `nor2_1`, `buf_16`, switches 20 µm; see "Post-layout".)
@@ -113,7 +115,11 @@ efficiency and the non-overlap spans), `noload` (VOUT, supply current, charge th
 cycle), `load_step` (10 → 100 µA: Rout, settling). Full form: tt ss ff sf fs × −40/27/125 °C × VDD
 1.71/1.89 V plus the typical point, at 20 MHz; the short form (CI) is the typical point, sf −40 °C 1.71 V
 (lowest VOUT, highest Rout, slowest start-up) and fs −40 °C 1.89 V (highest VOUT, largest ripple); both
-forms add 18 MHz on the low extreme and 22 MHz on the high one.
+forms add 18 MHz on the low extreme and 22 MHz on the high one. The short form also runs three single
+hot decks (`benches.SHORT_HOT`, 14 decks in all): `noload` at ff, 125 °C, 1.89 V (highest no-load supply
+current post-layout), `noload` at ss, 125 °C, 1.89 V (where the clock path conducts through most; the old
+window cells failed there) and `startup_100u` at ss, 125 °C, 1.71 V (lowest efficiency post-layout);
+see "Hot corners" for the survey they were chosen from.
 
 Steady state is checked, not assumed: `startup_100u` and `noload` average VOUT over the two halves of their
 last 0.5 µs (whole clock periods each); when the halves differ by more than 5 mV (`check.DRIFT_MAX`) every
@@ -132,15 +138,18 @@ added for issue 7 takes about 8 s).
 
 ## Layout
 
-`blocks/cp2x/layout.py` draws the whole block (281.4 × 202.9 µm = 0.0571 mm², [picture](cp2x_layout.png)):
+`blocks/cp2x/layout.py` draws the whole block (281.4 × 182.1 µm = 0.0512 mm², [picture](cp2x_layout.png);
+0.0571 mm² before "Hot corners"):
 
 - top tier: C1 and C2 as two mim_arrays of their own (6 units of 30 µm each, 3 × 2, no dummies; a flying
   capacitor needs no matching to the other, and one interleaved array coupled them, see "Post-layout") and
-  CO (16 units), pins at their bottom edge; bottom tier: CG1/CG2 (mirrored, pins up), the six 5 V switches
-  each in its mos_in_ring (p rings on VSS, n rings of MP1/MP2 on VOUT) and one row of sky130_fd_sc_hd cells;
+  CO (16 units), pins at their bottom edge; bottom tier, left to right: one row of sky130_fd_sc_hd cells
+  under C1's pins (the plate and boost drivers near the arrays' pins, so the driven nets' tracks are short),
+  the six 5 V switches each in its mos_in_ring (p rings on VSS, n rings of MP1/MP2 on VOUT), and CG1 and
+  CG2 as two mim_arrays of their own (2 units of 15 µm each, mirrored, pins up);
 - a channel between the tiers with one horizontal met3 track per net (VDD VSS VOUT A B CA CB 1.5 µm, the
   others 0.37 µm), ordered by phase (`TRACK_GROUPS`): A CA | VDD | B CB | VSS | GA KA | VOUT | GB KB |
-  clock-path nets, 1 µm between groups, so that a MiM's two plates (which move together) are neighbours
+  clock-path nets with the CLK pin's full-length track last, 1 µm between groups, so that a MiM's two plates (which move together) are neighbours
   and no two anti-phase pump nets are; every pin reaches its track with a vertical met2 stub and via2 cuts,
   each stub at its own x (checked while drawing);
 - the hd cells are read from `$PDK_ROOT/.../sky130_fd_sc_hd.gds` at build time and placed under their kit
@@ -157,42 +166,86 @@ added for issue 7 takes about 8 s).
 
 The short form on `joltkit_cp2x_pex.spice` (Magic R+C, flattened, resistor networks on every named net but
 the MiM plate nets — see "MiM plate parasitics" below; its `startup_100u` and `noload` decks run to 3 µs and
-every one of them settled) passes every row:
+every one of them settled), 14 decks with the three hot ones, passes every row:
 
-| row | post-layout worst | limit | where | first layout (post-layout) |
-|---|---|---|---|---|
-| VOUT at 100 µA | 3.022 V | 2.97 … 3.63 V | sf, −40 °C, 1.71 V, 18 MHz | 3.046 V |
-| ripple | 27.5 mV | ≤ 50 mV | fs, −40 °C, 1.89 V, 20 MHz | 35.2 mV |
-| non-overlap | 1.316 ns | 0.3 … 1.5 ns | sf, −40 °C, 1.71 V, 20 MHz | **2.395 ns** |
-| gate margin | 576 ps | ≥ 200 ps | fs, −40 °C, 1.89 V, 20 MHz | 741 ps |
-| efficiency | 76.56 % | ≥ 75 % | sf, −40 °C, 1.71 V, 20 MHz | **74.13 %** |
-| no-load VOUT | 3.762 V | 3.35 … 3.78 V | fs, −40 °C, 1.89 V | – |
-| Rout | 2.93 kΩ | ≤ 3.5 kΩ | sf, −40 °C, 1.71 V | 2.76 kΩ |
-| settling | 278 ns | ≤ 500 ns | sf, −40 °C, 1.71 V | 230 ns |
-| start-up | 807 ns | ≤ 1 µs | sf, −40 °C, 1.71 V, 20 MHz | 712 ns |
-| no-load supply current | 37.7 µA | ≤ 40 µA | fs, −40 °C, 1.89 V | **49.3 µA** |
-| shoot-through | 33.1 fC | ≤ 100 fC | fs, −40 °C, 1.89 V | **358.7 fC** |
+| row | post-layout worst | limit | where | before "Hot corners" (11 decks) | first layout |
+|---|---|---|---|---|---|
+| VOUT at 100 µA | 3.021 V | 2.97 … 3.63 V | sf, −40 °C, 1.71 V, 18 MHz | 3.022 V | 3.046 V |
+| ripple | 27.7 mV | ≤ 50 mV | fs, −40 °C, 1.89 V, 20 MHz | 27.5 mV | 35.2 mV |
+| non-overlap | 1.353 ns | 0.3 … 1.5 ns | ss, 125 °C, 1.71 V, 20 MHz | 1.316 ns (sf, −40 °C) | **2.395 ns** |
+| gate margin | 443 ps | ≥ 200 ps | fs, −40 °C, 1.89 V, 20 MHz | 576 ps | 741 ps |
+| efficiency | 76.70 % | ≥ 75 % | ss, 125 °C, 1.71 V, 20 MHz | 76.56 % (sf, −40 °C; 75.36 % at ss, 125 °C by hand) | **74.13 %** |
+| no-load VOUT | 3.762 V | 3.35 … 3.78 V | fs, −40 °C, 1.89 V | 3.762 V | – |
+| Rout | 2.94 kΩ | ≤ 3.5 kΩ | sf, −40 °C, 1.71 V | 2.93 kΩ | 2.76 kΩ |
+| settling | 278 ns | ≤ 500 ns | sf, −40 °C, 1.71 V | 278 ns | 230 ns |
+| start-up | 807 ns | ≤ 1 µs | sf, −40 °C, 1.71 V, 20 MHz | 807 ns | 712 ns |
+| no-load supply current | 37.06 µA | ≤ 40 µA | ff, 125 °C, 1.89 V | 37.7 µA (fs, −40 °C; 41.8 µA at ss, 125 °C by hand) | **49.3 µA** |
+| shoot-through | 34.7 fC | ≤ 100 fC | fs, −40 °C, 1.89 V | 33.1 fC | **358.7 fC** |
 
-At tt, 27 °C, 1.8 V: VOUT 3.284 V at 100 µA, efficiency 77.6 %, no load 3.583 V and 36.1 µA, non-overlap
-1.06 ns. The post-layout column covers the short form's three points only; the full corner set runs on
-the schematic.
+At tt, 27 °C, 1.8 V: VOUT 3.285 V at 100 µA, efficiency 78.4 %, no load 3.583 V and 33.7 µA (was 36.1),
+non-overlap 1.02 ns. Other points: no load at fs, −40 °C, 1.89 V 35.3 µA (was 37.7), at sf, −40 °C,
+1.71 V 31.4 µA; efficiency at sf, −40 °C, 1.71 V 77.25 % (was 76.56). The post-layout column covers the
+short form's points only; the full corner set runs on the schematic.
 
-**Open: the hot corners fail post-layout outside the short form.** Four more decks on the same extracted
-netlist (3 µs, every one settled; `build/cp2x/post_extra`, run once by hand, not part of the flow):
+### Hot corners
 
-| deck | result | limit |
+The first post-layout short form held only the typical point and the two cold extremes, picked from the
+schematic's full run. By hand, four decks at 125 °C on the same extracted netlist gave: no load at
+ss 1.89 V **41.8 µA** (limit 40), ff 39.6, tt 38.9 µA; efficiency at ss 1.71 V 75.36 % (limit 75).
+
+**Where the current went** (diagnostic copies of the netlists with a 0 V source in the VDD lead of every
+device, no load, 125 °C, 1.89 V, mean over the last 0.5 µs of 2 µs; scripts under build/, not part of the
+flow):
+
+- The gate-window delay cells `dlygate4sd3_1`: their inner stages are L = 0.5 µm inverters with slow edges
+  that conduct through at ss, hot. Schematic, per cell: 2.22 µA at ss, 125 °C against 0.80 µA at ss,
+  −40 °C and 0.53 µA at tt, 27 °C; on the extracted netlist the four inner pfets of the two cells drew
+  4.1 µA at ss, 125 °C against 0.8 µA at ff or tt. That is the whole of ss's lead over tt (41.8 against
+  38.9 µA).
+- The plate drivers `buf_12`: 8.8 µA per side in their output pfets (≈ 233 fF moved from VDD every cycle:
+  the C1/C2 bottom plate to substrate, 103 fF, is physical; the rest is the pump node's switch gates and
+  junctions, the top plate's fringe and the tracks), 1.35 µA per side in their first stage.
+- The boost drivers `buf_2`: 3.5 µA per side (≈ 93 fF per cycle) where the hand analysis expects
+  40 fF: 14 fF of anti-phase couplings inside the interleaved CG1/CG2 array (KA–GB 6.5 fF, KA–KB 4.8 fF,
+  GA–KB 1.4 fF, GA–GB 1.2 fF; an anti-phase coupling is charged twice per edge), and long tracks.
+- Tracks: with the hd row at the right end of the bottom tier, the driven nets crossed most of the
+  channel: CA 228 µm, KA 236 µm, CB 163 µm, KB 165 µm, GA 159 µm; met3 to substrate is about
+  0.09–0.1 fF/µm (fringe dominates), all of it charged from VDD every cycle. The CLK pin's track ran the
+  channel's length beside KB (6.1 fF).
+
+The bottom plates are already on the strongly driven side (C1/C2's met3 on CA/CB, CG's on KA/KB):
+charging a bottom-plate capacitance Cb costs Cb·VDD per cycle on either node, and on the pump node it
+would also divide the pump swing (k_fly), so they stay there. The clock frequency was not lowered:
+Rout ∝ 1/f with Rout already 3.26 kΩ of 3.5 kΩ on the schematic (sf, −40 °C, 1.71 V), the ripple ∝ 1/f,
+and the frequency row (18–22 MHz) would have to move. `buf_8` plate drivers saved 1.2–1.4 µA on the
+schematic but cost 37 mV of VOUT and 0.75 points of efficiency at sf, −40 °C, 1.71 V (both rows tight
+post-layout); `buf_1` boost drivers saved 0.25 µA and cost gate margin. Both were left out.
+
+**What was changed**
+
+| change | schematic (no load, 125 °C, 1.89 V) | extracted (no load, 125 °C, 1.89 V, 2 µs diagnostic decks) |
 |---|---|---|
-| noload ss, 125 °C, 1.89 V | IDD **41.8 µA** (fails), VOUT 3.762 V, 32 fC | ≤ 40 µA |
-| noload ff, 125 °C, 1.89 V | IDD 39.6 µA, 33 fC | ≤ 40 µA |
-| noload tt, 125 °C, 1.89 V | IDD 38.9 µA, 32 fC | ≤ 40 µA |
-| startup_100u ss, 125 °C, 1.71 V | efficiency 75.36 %, VOUT 3.035 V, non-overlap 1.38 ns | ≥ 75 % |
+| before | ss 15.66, ff 13.43 µA | ss 41.81, ff 39.54, tt 38.94 µA |
+| window cells `clkdlybuf4s50_1` for `dlygate4sd3_1`; CG1 and CG2 as two arrays; CLK track last | ss 12.74, ff 13.90 µA | ss 37.97, ff 38.96, tt 38.36 µA |
+| hd row moved to the left of the bottom tier (CA 43 µm, CB 57, KA 97, GA 85 µm of track) | (same) | ss 36.15, ff 37.09, tt 36.49 µA |
 
-The short form's extreme points were picked from the schematic's full run, where the no-load current is
-highest at ss, 125 °C, 1.89 V as well (15.7 µA against 11.9 µA at fs, −40 °C) but far from its limit; the
-post-layout short form does not contain that point, so its "pass" does not cover it. Next steps: add
-ss 125 °C 1.89 V (noload) and ss 125 °C 1.71 V (startup_100u) to the post-layout points, and take about
-3 µA more out of the no-load current (what is left is listed below: the pump nets' remaining capacitance,
-mostly physical, and the clock path's).
+- `clkdlybuf4s50_1` as the window delay: alone, driving the window's real load (`nor2_2` + `and2_1`
+  inputs), it draws 0.8–1.05 µA at 20 MHz at every corner (`dlygate4sd3_1`: 2.47 µA at ss, 125 °C) and is
+  as long or longer (ss, −40 °C, 1.89 V: 448/365 ps rise/fall against 272/279 ps; sf, −40 °C, 1.71 V:
+  588/425 against 600/549 ps). The shorter cells (`dlygate4sd1_1`/`sd2_1`, `clkdlybuf4s18_1`/`s25_1`:
+  about 200 ps at ss, −40 °C) would have taken the gate margin, 226 ps on the schematic, under its 200 ps
+  row. Schematic gate margin now 241 ps (ff, −40 °C, 1.89 V). The non-overlap path does not pass through
+  these cells.
+- CG1 and CG2 as separate arrays: KA–KB 1.1 fF, GA–GB 0.4 fF, KA–GB < 0.2 fF.
+- The layout's area fell to 0.0512 mm² (the two CG arrays sit in one row).
+
+**Hot survey** on the extracted netlist of the signed-off layout (3 µs, every deck settled): no load at
+125 °C, 1.89 V: ff 37.06, fs 36.63, tt 36.52, sf 36.33, ss 36.15 µA; efficiency at 125 °C, 1.71 V:
+ss 76.70, sf 77.05, tt 77.48, fs 77.64 %. From it the short form's hot decks (`benches.SHORT_HOT`): no load at
+ff and ss, 125 °C, 1.89 V, and `startup_100u` at ss, 125 °C, 1.71 V. In `make cp2x` they gave 37.06 µA,
+36.15 µA and 76.70 % (VOUT 3.036 V, non-overlap 1.353 ns, gate margin 650 ps); on the schematic (full
+form) the same points give 13.90 µA, 12.74 µA and 84.98 %. Margins post-layout: no-load current 2.9 µA
+(7 %), efficiency 1.7 points.
 
 ### What caused the four failures (first layout)
 

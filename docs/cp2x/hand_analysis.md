@@ -8,19 +8,19 @@ Topology (blocks/cp2x/circuit.py): two flying capacitors in anti-phase; output s
 |---|---|---|---|---|---|
 | plain cross-coupled, both-low dead time | 3.276 | 216.4 µA | 84.1 | 3.561 | 22.30 µA |
 | plain cross-coupled, no dead time | 3.290 | 208.9 µA | 87.5 | 3.581 | 10.93 µA |
-| this block: boosted MN gates, both-high dead time | 3.299 | 211.0 µA | 86.9 | 3.592 | 11.44 µA |
+| this block: boosted MN gates, both-high dead time | 3.299 | 211.3 µA | 86.7 | 3.592 | 11.66 µA |
 
-The dead time makes the plain doubler worse (84.1 % against 87.5 % without it); this block reaches 86.9 % with a real non-overlap, and its no-load current is 11.44 µA against 22.30 µA.
+The dead time makes the plain doubler worse (84.1 % against 87.5 % without it); this block reaches 86.7 % with a real non-overlap, and its no-load current is 11.66 µA against 22.30 µA.
 
 ## Findings
 
-- Sizes checked: C_fly = 6 units (10.91 pF) against 6.05 needed for 3.3 V at 100 µA; C_out = 16 units (29.09 pF) against 13.85 needed for 35 mV of ripple at the lowest R2. Rout = 2.913 kΩ at tt (SSL 2.292 kΩ, FSL 1.980 kΩ): the capacitors, not the switches, set most of the droop, so VOUT follows VDD and the clock more than the corners.
-- VOUT at 100 µA: 3.299 V typical, 3.061 V … 3.509 V over corners, −40…125 °C and VDD ±5 %: meets the 2.97 … 3.63 V band. No load: 3.411 V … 3.770 V.
+- Sizes checked: C_fly = 6 units (10.91 pF) against 6.05 needed for 3.3 V at 100 µA; C_out = 16 units (29.09 pF) against 13.85 needed for 35 mV of ripple at the lowest R2. Rout = 2.913 kΩ at tt (SSL 2.292 kΩ, FSL 1.979 kΩ): the capacitors, not the switches, set most of the droop, so VOUT follows VDD and the clock more than the corners.
+- VOUT at 100 µA: 3.299 V typical, 3.060 V … 3.509 V over corners, −40…125 °C and VDD ±5 %: meets the 2.97 … 3.63 V band. No load: 3.411 V … 3.770 V.
 - Ripple 29.34 mV worst (meets the 50 mV row; the impulse bound is 85.94 mV).
-- Efficiency: limit VOUT/(2 VDD) = 91.6 % at tt; with the clock path's 22.57 µA it is 82.3 %, worst 80.1 % ([`eta_min`](#eta_min)). No-load supply current worst 27.34 µA.
-- Non-overlap: the plates are both high for 397.0 ps … 730.0 ps at each change-over, 1.8× the slowest plate edge (335.3 ps, the switches' delay); the charge switches' gate window sits at least 304.5 ps inside the plate's low phase (1.8× the boost edge). The dead time costs at most 2.9 % of a half period.
-- Hand against the schematic simulation at tt, 27 °C, 1.8 V: VOUT at 100 µA 3.299 V against 3.299 V; no-load current 22.57 µA against 11.44 µA, efficiency 82.3 % against 86.9 %. The hand figures carry the MiM bottom plates' parasitic to substrate (8.224 µA of supply current at 20 MHz) and the junctions, which the schematic netlist lacks and the extracted (post-layout) netlist will have.
-- Start-up to 2 % under 100 µA: 547.2 ns worst; 10 → 100 µA settling 326.0 ns.
+- Efficiency: limit VOUT/(2 VDD) = 91.6 % at tt; with the clock path's 22.92 µA it is 82.2 %, worst 80.6 % ([`eta_min`](#eta_min)). No-load supply current worst 25.01 µA.
+- Non-overlap: the plates are both high for 406.9 ps … 739.7 ps at each change-over, 1.9× the slowest plate edge (335.4 ps, the switches' delay); the charge switches' gate window sits at least 305.2 ps inside the plate's low phase (1.9× the boost edge). The dead time costs at most 3.0 % of a half period.
+- Hand against the schematic simulation at tt, 27 °C, 1.8 V: VOUT at 100 µA 3.299 V against 3.299 V; no-load current 22.92 µA against 11.66 µA, efficiency 82.2 % against 86.7 %. The hand figures carry the MiM bottom plates' parasitic to substrate (8.224 µA of supply current at 20 MHz) and the junctions, which the schematic netlist lacks and the extracted (post-layout) netlist will have.
+- Start-up to 2 % under 100 µA: 548.4 ns worst; 10 → 100 µA settling 327.0 ns.
 - Area estimate 0.0451 mm², 98 % of it MiM.
 
 ## 0. Sizes, choices and assumptions
@@ -47,7 +47,7 @@ The dead time makes the plain doubler worse (84.1 % against 87.5 % without it); 
 | cell_clkb | 'inv_1' |
 | cell_phase | 'nor2b_2' |
 | cell_feedback | 'clkdlybuf4s25_1' |
-| cell_window | 'dlygate4sd3_1' |
+| cell_window | 'clkdlybuf4s50_1' |
 | cell_plate_logic | 'nor2_2' |
 | cell_gate_logic | 'and2_1' |
 | cell_plate_drv | 'buf_12' |
@@ -125,24 +125,24 @@ Each flying capacitor charges through R1 for t1 and delivers through R2 for t2 (
 |---|---|---|---|---|
 | <a id="r1_tt"></a>`r1_tt` | charge path R1 = Ron(MN) + plate driver pull-down | 506.1 Ω | Ron(MN) at VGS = k_gate · VDD, from the Ron table | tt, 27 °C, VDD 1.8 V |
 | <a id="r2_tt"></a>`r2_tt` | delivery path R2 = Ron(MP) + plate driver pull-up | 1.415 kΩ | Ron(MP) at VSG = k_fly · VDD − droop/2 | tt, 27 °C, VDD 1.8 V |
-| <a id="t1_tt"></a>`t1_tt` | charge time t1 (gate window) | 23.64 ns | measured K window of the clock path | tt, 27 °C, VDD 1.8 V |
-| <a id="t2_tt"></a>`t2_tt` | delivery time t2 | 24.49 ns | T/2 − non-overlap gap | tt, 27 °C, VDD 1.8 V |
+| <a id="t1_tt"></a>`t1_tt` | charge time t1 (gate window) | 23.71 ns | measured K window of the clock path | tt, 27 °C, VDD 1.8 V |
+| <a id="t2_tt"></a>`t2_tt` | delivery time t2 | 24.48 ns | T/2 − non-overlap gap | tt, 27 °C, VDD 1.8 V |
 | <a id="rout_ssl"></a>`rout_ssl` | Rout slow-switching limit 1/(2 f C_fly) | 2.292 kΩ | — | — |
-| <a id="rout_fsl_tt"></a>`rout_fsl_tt` | Rout fast-switching limit | 1.980 kΩ | (R1/t1 + R2/t2)/(2 f) | tt, 27 °C, VDD 1.8 V |
+| <a id="rout_fsl_tt"></a>`rout_fsl_tt` | Rout fast-switching limit | 1.979 kΩ | (R1/t1 + R2/t2)/(2 f) | tt, 27 °C, VDD 1.8 V |
 | <a id="rout_tt"></a>`rout_tt` | Rout (exact two-phase formula) | 2.913 kΩ | (1 − ab)/(2 f C (1 − a)(1 − b)) | tt, 27 °C, VDD 1.8 V |
 | <a id="vout0_tt"></a>`vout0_tt` | VOUT at no load | 3.590 V | VDD (1 + k_fly) | tt, 27 °C, VDD 1.8 V |
 | <a id="vout_tt"></a>`vout_tt` | VOUT at 100 µA | 3.299 V | VDD (1 + k_fly) − I Rout | tt, 27 °C, VDD 1.8 V |
 | <a id="rout_needed"></a>`rout_needed` | Rout for VOUT = 3.3 V at 100 µA | 2.901 kΩ | (VOUT0 − 3.3 V)/I | tt, 27 °C, VDD 1.8 V |
 | <a id="c_fly_needed"></a>`c_fly_needed` | flying capacitance for that Rout | 10.99 pF | rout_doubler(C) = Rout_needed | tt, 27 °C, VDD 1.8 V |
-| <a id="fly_units_needed"></a>`fly_units_needed` | 30 × 30 µm units per flying capacitor | 6.046 | c_fly_needed / c_unit (chosen: Design.fly_units, rounded up to an even count) | — |
-| <a id="vout_min"></a>`vout_min` | lowest VOUT at 100 µA | 3.061 V | over corners × temperatures × VDD | ss, 125 °C, VDD 1.71 V |
+| <a id="fly_units_needed"></a>`fly_units_needed` | 30 × 30 µm units per flying capacitor | 6.047 | c_fly_needed / c_unit (chosen: Design.fly_units, rounded up to an even count) | — |
+| <a id="vout_min"></a>`vout_min` | lowest VOUT at 100 µA | 3.060 V | over corners × temperatures × VDD | ss, 125 °C, VDD 1.71 V |
 | <a id="vout_max"></a>`vout_max` | highest VOUT at 100 µA | 3.509 V | — | fs, -40 °C, VDD 1.89 V |
 | <a id="vout_band_lo"></a>`vout_band_lo` | VOUT band, low end (3.3 V − 10 %) | 2.970 V | — | — |
 | <a id="vout_band_hi"></a>`vout_band_hi` | VOUT band, high end (3.3 V + 10 %) | 3.630 V | — | — |
 | <a id="vout0_min"></a>`vout0_min` | lowest VOUT at no load | 3.411 V | VDD (1 + k_fly) | tt, -40 °C, VDD 1.71 V |
 | <a id="vout0_max"></a>`vout0_max` | highest VOUT at no load | 3.770 V | — | VDD 1.89 V |
-| <a id="rout_max"></a>`rout_max` | highest Rout | 3.497 kΩ | — | ss, 125 °C, VDD 1.71 V |
-| <a id="rout_min"></a>`rout_min` | lowest Rout | 2.601 kΩ | — | — |
+| <a id="rout_max"></a>`rout_max` | highest Rout | 3.505 kΩ | — | ss, 125 °C, VDD 1.71 V |
+| <a id="rout_min"></a>`rout_min` | lowest Rout | 2.602 kΩ | — | — |
 
 ## 3. Ripple and the output capacitor
 
@@ -152,7 +152,7 @@ The delivering node drives C_out through R2 with a current that decays with τ =
 |---|---|---|---|---|
 | <a id="ripple_max"></a>`ripple_max` | largest ripple (exponential-delivery model) | 29.34 mV | ripple_pp(I, f, C_fly, C_out, R2, t2) | fs, -40 °C, VDD 1.89 V |
 | <a id="ripple_bound"></a>`ripple_bound` | impulse bound I/(2 f C_out) | 85.94 mV | all of a half period's charge at once | — |
-| <a id="c_out_needed"></a>`c_out_needed` | C_out for 35 mV at the lowest R2 | 25.18 pF | c_out_for_ripple | fs, -40 °C, VDD 1.89 V |
+| <a id="c_out_needed"></a>`c_out_needed` | C_out for 35 mV at the lowest R2 | 25.19 pF | c_out_for_ripple | fs, -40 °C, VDD 1.89 V |
 | <a id="out_units_needed"></a>`out_units_needed` | 30 × 30 µm units for C_out | 13.85 | c_out_needed / c_unit (chosen: Design.out_units, even) | — |
 
 ## 4. Efficiency and the no-load current
@@ -162,10 +162,10 @@ An ideal doubler draws 2 I for I out, so η ≤ VOUT/(2 VDD). The rest is the cl
 | key | quantity | value | formula | conditions |
 |---|---|---|---|---|
 | <a id="eta_limit_tt"></a>`eta_limit_tt` | efficiency limit VOUT/(2 VDD) | 91.6 % | — | tt, 27 °C, VDD 1.8 V |
-| <a id="iq_tt"></a>`iq_tt` | no-load supply current (clock path and plates) | 22.57 µA | clock-path run with the plate and boost loads | tt, 27 °C, VDD 1.8 V |
-| <a id="eta_tt"></a>`eta_tt` | efficiency at 100 µA | 82.3 % | VOUT I / (VDD (2 I + I_q)) | tt, 27 °C, VDD 1.8 V |
-| <a id="eta_min"></a>`eta_min` | lowest efficiency at 100 µA | 80.1 % | — | ss, 125 °C, VDD 1.71 V |
-| <a id="iq_max"></a>`iq_max` | highest no-load supply current | 27.34 µA | — | ss, 125 °C, VDD 1.89 V |
+| <a id="iq_tt"></a>`iq_tt` | no-load supply current (clock path and plates) | 22.92 µA | clock-path run with the plate and boost loads | tt, 27 °C, VDD 1.8 V |
+| <a id="eta_tt"></a>`eta_tt` | efficiency at 100 µA | 82.2 % | VOUT I / (VDD (2 I + I_q)) | tt, 27 °C, VDD 1.8 V |
+| <a id="eta_min"></a>`eta_min` | lowest efficiency at 100 µA | 80.6 % | — | ss, 125 °C, VDD 1.71 V |
+| <a id="iq_max"></a>`iq_max` | highest no-load supply current | 25.01 µA | — | ff, 125 °C, VDD 1.89 V |
 | <a id="q_cycle"></a>`q_cycle` | charge delivered per cycle at 100 µA | 5.000 pC | I / f | — |
 
 ## 5. Non-overlap against the switches' delay
@@ -174,71 +174,71 @@ The switches are gated by the pump nodes (MP) and the boost nodes (MN), which fo
 
 | key | quantity | value | formula | conditions |
 |---|---|---|---|---|
-| <a id="gap_min"></a>`gap_min` | shortest non-overlap gap (both plates high) | 397.0 ps | t(CB falls) − t(CA rises): clkdlybuf4s25_1 + nor2b_2 + nor2_2 + buf_12 | ff, -40 °C, VDD 1.89 V |
-| <a id="gap_max"></a>`gap_max` | longest non-overlap gap | 730.0 ps | — | ss, -40 °C, VDD 1.71 V |
-| <a id="edge_max"></a>`edge_max` | slowest plate edge (10–90 %) = the switches' delay | 335.3 ps | the pump nodes follow the plates; the switches turn over within this edge | sf, -40 °C, VDD 1.71 V |
-| <a id="edge_k_max"></a>`edge_k_max` | slowest boost edge (90–10 %) | 205.2 ps | — | ss, 125 °C, VDD 1.71 V |
-| <a id="margin_min"></a>`margin_min` | smallest gate-window margin | 304.5 ps | min(CA rise − KA fall, KB rise − CB fall): one delay gate less the and2/buf_2 path | ss, -40 °C, VDD 1.89 V |
-| <a id="gap_over_edge"></a>`gap_over_edge` | non-overlap gap / plate edge, worst | 1.816 | must exceed 1: the falling plate starts after the rising one has finished | — |
-| <a id="margin_over_edge"></a>`margin_over_edge` | gate margin / boost edge, worst | 1.815 | must exceed 1 | — |
-| <a id="dead_fraction"></a>`dead_fraction` | dead time share of a half period, worst | 0.0292 | — | ss, -40 °C, VDD 1.71 V |
+| <a id="gap_min"></a>`gap_min` | shortest non-overlap gap (both plates high) | 406.9 ps | t(CB falls) − t(CA rises): clkdlybuf4s25_1 + nor2b_2 + nor2_2 + buf_12 | ff, -40 °C, VDD 1.89 V |
+| <a id="gap_max"></a>`gap_max` | longest non-overlap gap | 739.7 ps | — | ss, -40 °C, VDD 1.71 V |
+| <a id="edge_max"></a>`edge_max` | slowest plate edge (10–90 %) = the switches' delay | 335.4 ps | the pump nodes follow the plates; the switches turn over within this edge | sf, -40 °C, VDD 1.71 V |
+| <a id="edge_k_max"></a>`edge_k_max` | slowest boost edge (90–10 %) | 205.3 ps | — | ss, 125 °C, VDD 1.71 V |
+| <a id="margin_min"></a>`margin_min` | smallest gate-window margin | 305.2 ps | min(CA rise − KA fall, KB rise − CB fall): one delay gate less the and2/buf_2 path | ff, -40 °C, VDD 1.89 V |
+| <a id="gap_over_edge"></a>`gap_over_edge` | non-overlap gap / plate edge, worst | 1.85 | must exceed 1: the falling plate starts after the rising one has finished | — |
+| <a id="margin_over_edge"></a>`margin_over_edge` | gate margin / boost edge, worst | 1.946 | must exceed 1 | — |
+| <a id="dead_fraction"></a>`dead_fraction` | dead time share of a half period, worst | 0.02959 | — | ss, -40 °C, VDD 1.71 V |
 
 Stage delays of the clock path (ps, at VDD/2; `edge` is the plate CA's 10–90 % rise, `edge_k` the boost plate KA's 90–10 % fall), each hd cell loaded as in the block, plates and boost plates by `load_plate` / `load_gate`. Names: `<stage>_<r|f>` is the output edge; `gap`, `margin_end`, `margin_start` are the spans above.
 
 | corner | T (°C) | VDD | ph_f | dly_f | and_f | buf2_f | nor_r | buf16_r | fb_r | ph_r | nor_f | buf16_f | dly_r | and_r | buf2_r | gap | margin_end | margin_start | edge | edge_k |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 1.71 | 26 | 455 | 96 | 185 | 126 | 228 | 232 | 130 | 53 | 171 | 476 | 92 | 254 | 586 | 528 | 598 | 266 | 140 |
-| tt | -40 | 1.8 | 24 | 396 | 86 | 172 | 112 | 201 | 203 | 118 | 47 | 156 | 409 | 81 | 226 | 523 | 451 | 513 | 240 | 131 |
-| tt | -40 | 1.89 | 23 | 352 | 79 | 156 | 100 | 182 | 177 | 108 | 42 | 143 | 360 | 72 | 209 | 469 | 399 | 456 | 221 | 125 |
-| tt | 27 | 1.71 | 28 | 460 | 96 | 186 | 115 | 213 | 223 | 124 | 55 | 169 | 470 | 90 | 234 | 571 | 506 | 569 | 245 | 153 |
-| tt | 27 | 1.8 | 27 | 408 | 87 | 173 | 103 | 193 | 196 | 112 | 49 | 156 | 415 | 81 | 215 | 513 | 444 | 505 | 225 | 145 |
-| tt | 27 | 1.89 | 26 | 369 | 79 | 161 | 95 | 176 | 176 | 105 | 45 | 144 | 372 | 74 | 198 | 470 | 399 | 454 | 210 | 138 |
-| tt | 125 | 1.71 | 31 | 468 | 95 | 191 | 103 | 202 | 212 | 120 | 60 | 170 | 467 | 89 | 219 | 562 | 487 | 545 | 226 | 174 |
-| tt | 125 | 1.8 | 30 | 426 | 89 | 178 | 94 | 186 | 194 | 111 | 54 | 159 | 422 | 82 | 203 | 518 | 440 | 495 | 211 | 166 |
-| tt | 125 | 1.89 | 29 | 392 | 82 | 170 | 89 | 172 | 177 | 105 | 50 | 149 | 386 | 75 | 191 | 481 | 402 | 454 | 200 | 159 |
-| ss | -40 | 1.71 | 28 | 315 | 122 | 237 | 149 | 281 | 298 | 163 | 65 | 204 | 310 | 116 | 314 | 730 | 387 | 471 | 318 | 163 |
-| ss | -40 | 1.8 | 27 | 284 | 108 | 211 | 129 | 244 | 254 | 142 | 57 | 182 | 275 | 101 | 275 | 635 | 338 | 413 | 280 | 152 |
-| ss | -40 | 1.89 | 26 | 261 | 97 | 193 | 117 | 216 | 220 | 130 | 50 | 167 | 248 | 89 | 248 | 567 | 305 | 369 | 254 | 144 |
-| ss | 27 | 1.71 | 31 | 345 | 123 | 231 | 136 | 263 | 280 | 156 | 67 | 203 | 331 | 116 | 292 | 706 | 389 | 469 | 292 | 180 |
-| ss | 27 | 1.8 | 30 | 314 | 111 | 209 | 123 | 234 | 245 | 141 | 60 | 184 | 298 | 103 | 263 | 629 | 351 | 421 | 265 | 168 |
-| ss | 27 | 1.89 | 28 | 291 | 100 | 197 | 111 | 212 | 219 | 130 | 54 | 170 | 273 | 93 | 241 | 572 | 315 | 383 | 244 | 159 |
-| ss | 125 | 1.71 | 35 | 382 | 124 | 230 | 122 | 245 | 265 | 149 | 71 | 203 | 357 | 117 | 270 | 688 | 396 | 471 | 268 | 205 |
-| ss | 125 | 1.8 | 33 | 353 | 113 | 215 | 112 | 224 | 240 | 137 | 64 | 188 | 327 | 106 | 249 | 629 | 362 | 430 | 248 | 193 |
-| ss | 125 | 1.89 | 32 | 330 | 105 | 201 | 104 | 206 | 217 | 129 | 59 | 175 | 303 | 97 | 231 | 581 | 334 | 397 | 233 | 184 |
-| ff | -40 | 1.71 | 22 | 375 | 78 | 149 | 105 | 193 | 186 | 109 | 43 | 146 | 390 | 73 | 219 | 484 | 446 | 494 | 238 | 120 |
-| ff | -40 | 1.8 | 21 | 329 | 69 | 142 | 95 | 174 | 162 | 100 | 38 | 136 | 339 | 67 | 200 | 435 | 386 | 433 | 220 | 113 |
-| ff | -40 | 1.89 | 20 | 294 | 63 | 134 | 88 | 160 | 145 | 91 | 34 | 127 | 303 | 61 | 186 | 397 | 344 | 389 | 206 | 109 |
-| ff | 27 | 1.71 | 25 | 380 | 76 | 152 | 97 | 186 | 181 | 105 | 45 | 147 | 392 | 74 | 209 | 478 | 435 | 483 | 224 | 131 |
-| ff | 27 | 1.8 | 23 | 340 | 69 | 145 | 90 | 171 | 162 | 97 | 40 | 137 | 349 | 67 | 195 | 436 | 386 | 432 | 209 | 125 |
-| ff | 27 | 1.89 | 22 | 310 | 64 | 135 | 83 | 158 | 148 | 91 | 37 | 130 | 315 | 62 | 184 | 406 | 352 | 395 | 198 | 120 |
-| ff | 125 | 1.71 | 28 | 391 | 76 | 160 | 91 | 188 | 181 | 103 | 50 | 154 | 395 | 75 | 212 | 487 | 434 | 479 | 222 | 149 |
-| ff | 125 | 1.8 | 26 | 358 | 72 | 151 | 86 | 176 | 166 | 98 | 45 | 145 | 361 | 70 | 201 | 455 | 397 | 442 | 211 | 143 |
-| ff | 125 | 1.89 | 26 | 331 | 66 | 145 | 80 | 166 | 153 | 92 | 42 | 138 | 332 | 66 | 192 | 424 | 367 | 411 | 201 | 136 |
-| sf | -40 | 1.71 | 22 | 528 | 119 | 203 | 158 | 264 | 239 | 148 | 47 | 186 | 535 | 89 | 302 | 620 | 628 | 694 | 335 | 135 |
-| sf | -40 | 1.8 | 20 | 450 | 104 | 185 | 137 | 229 | 201 | 133 | 41 | 166 | 452 | 79 | 267 | 540 | 526 | 591 | 295 | 127 |
-| sf | -40 | 1.89 | 20 | 393 | 93 | 170 | 122 | 203 | 178 | 121 | 36 | 151 | 391 | 71 | 241 | 486 | 455 | 516 | 268 | 122 |
-| sf | 27 | 1.71 | 24 | 509 | 110 | 196 | 138 | 233 | 219 | 137 | 48 | 176 | 512 | 86 | 266 | 579 | 574 | 640 | 291 | 145 |
-| sf | 27 | 1.8 | 23 | 446 | 99 | 179 | 123 | 208 | 193 | 122 | 42 | 161 | 445 | 76 | 240 | 518 | 499 | 558 | 264 | 137 |
-| sf | 27 | 1.89 | 22 | 399 | 90 | 169 | 113 | 189 | 174 | 113 | 38 | 149 | 395 | 70 | 221 | 474 | 442 | 498 | 243 | 131 |
-| sf | 125 | 1.71 | 27 | 495 | 103 | 194 | 118 | 210 | 205 | 123 | 51 | 170 | 489 | 82 | 234 | 549 | 527 | 586 | 254 | 163 |
-| sf | 125 | 1.8 | 27 | 447 | 95 | 179 | 108 | 192 | 185 | 113 | 46 | 159 | 439 | 76 | 217 | 503 | 474 | 528 | 237 | 156 |
-| sf | 125 | 1.89 | 26 | 409 | 87 | 170 | 100 | 178 | 171 | 107 | 42 | 149 | 399 | 69 | 204 | 469 | 430 | 481 | 223 | 149 |
-| fs | -40 | 1.71 | 30 | 405 | 86 | 176 | 102 | 202 | 228 | 118 | 59 | 163 | 425 | 94 | 219 | 568 | 448 | 517 | 217 | 149 |
-| fs | -40 | 1.8 | 28 | 358 | 76 | 162 | 91 | 182 | 197 | 108 | 53 | 149 | 374 | 85 | 198 | 507 | 393 | 455 | 198 | 140 |
-| fs | -40 | 1.89 | 27 | 322 | 71 | 149 | 83 | 166 | 176 | 99 | 47 | 138 | 333 | 76 | 183 | 460 | 350 | 407 | 185 | 131 |
-| fs | 27 | 1.71 | 32 | 425 | 89 | 183 | 96 | 200 | 222 | 120 | 63 | 167 | 437 | 97 | 214 | 572 | 449 | 518 | 208 | 166 |
-| fs | 27 | 1.8 | 30 | 381 | 80 | 171 | 88 | 181 | 200 | 108 | 56 | 154 | 390 | 88 | 195 | 517 | 399 | 463 | 193 | 156 |
-| fs | 27 | 1.89 | 29 | 347 | 74 | 157 | 81 | 167 | 181 | 100 | 52 | 142 | 352 | 79 | 184 | 475 | 363 | 420 | 182 | 147 |
-| fs | 125 | 1.71 | 36 | 449 | 91 | 194 | 89 | 198 | 221 | 119 | 69 | 173 | 449 | 100 | 207 | 583 | 451 | 514 | 202 | 192 |
-| fs | 125 | 1.8 | 34 | 411 | 85 | 180 | 83 | 181 | 201 | 112 | 63 | 161 | 408 | 91 | 194 | 536 | 410 | 469 | 190 | 180 |
-| fs | 125 | 1.89 | 32 | 380 | 78 | 171 | 78 | 169 | 185 | 105 | 58 | 150 | 376 | 83 | 182 | 498 | 377 | 433 | 181 | 171 |
+| tt | -40 | 1.71 | 26 | 372 | 97 | 185 | 126 | 228 | 234 | 136 | 54 | 170 | 482 | 90 | 252 | 594 | 443 | 599 | 266 | 140 |
+| tt | -40 | 1.8 | 25 | 326 | 87 | 171 | 112 | 202 | 200 | 123 | 48 | 154 | 414 | 80 | 228 | 524 | 381 | 520 | 240 | 131 |
+| tt | -40 | 1.89 | 24 | 292 | 79 | 158 | 101 | 182 | 177 | 114 | 43 | 142 | 366 | 71 | 209 | 476 | 339 | 461 | 221 | 125 |
+| tt | 27 | 1.71 | 29 | 375 | 96 | 187 | 116 | 213 | 220 | 133 | 56 | 170 | 469 | 89 | 234 | 580 | 421 | 566 | 245 | 153 |
+| tt | 27 | 1.8 | 27 | 336 | 88 | 172 | 105 | 192 | 198 | 119 | 50 | 156 | 413 | 80 | 215 | 523 | 373 | 502 | 225 | 145 |
+| tt | 27 | 1.89 | 26 | 306 | 80 | 162 | 96 | 176 | 176 | 109 | 46 | 145 | 371 | 73 | 198 | 476 | 336 | 451 | 210 | 138 |
+| tt | 125 | 1.71 | 32 | 389 | 96 | 192 | 104 | 202 | 213 | 124 | 61 | 171 | 461 | 89 | 218 | 568 | 408 | 536 | 226 | 175 |
+| tt | 125 | 1.8 | 31 | 356 | 89 | 178 | 97 | 186 | 192 | 117 | 55 | 159 | 417 | 81 | 204 | 523 | 372 | 487 | 211 | 166 |
+| tt | 125 | 1.89 | 30 | 330 | 83 | 170 | 90 | 173 | 177 | 110 | 51 | 149 | 381 | 75 | 191 | 487 | 340 | 447 | 200 | 159 |
+| ss | -40 | 1.71 | 29 | 443 | 123 | 236 | 157 | 281 | 298 | 170 | 67 | 204 | 579 | 117 | 314 | 740 | 522 | 738 | 318 | 163 |
+| ss | -40 | 1.8 | 28 | 383 | 109 | 210 | 137 | 244 | 255 | 149 | 58 | 183 | 490 | 101 | 276 | 644 | 445 | 626 | 280 | 152 |
+| ss | -40 | 1.89 | 27 | 340 | 97 | 194 | 123 | 217 | 220 | 137 | 51 | 166 | 428 | 91 | 249 | 574 | 388 | 550 | 253 | 143 |
+| ss | 27 | 1.71 | 32 | 444 | 125 | 230 | 145 | 263 | 281 | 164 | 69 | 203 | 560 | 116 | 292 | 716 | 497 | 696 | 293 | 180 |
+| ss | 27 | 1.8 | 30 | 394 | 112 | 210 | 130 | 234 | 244 | 149 | 61 | 185 | 489 | 104 | 262 | 639 | 437 | 609 | 265 | 168 |
+| ss | 27 | 1.89 | 29 | 357 | 101 | 198 | 118 | 211 | 219 | 136 | 55 | 171 | 435 | 93 | 241 | 581 | 387 | 543 | 244 | 158 |
+| ss | 125 | 1.71 | 36 | 457 | 125 | 230 | 131 | 245 | 265 | 156 | 73 | 203 | 546 | 116 | 270 | 698 | 478 | 656 | 268 | 205 |
+| ss | 125 | 1.8 | 34 | 416 | 114 | 215 | 119 | 224 | 238 | 145 | 66 | 188 | 491 | 106 | 249 | 637 | 430 | 591 | 248 | 193 |
+| ss | 125 | 1.89 | 33 | 384 | 106 | 200 | 111 | 206 | 218 | 135 | 61 | 176 | 447 | 97 | 231 | 589 | 394 | 539 | 233 | 184 |
+| ff | -40 | 1.71 | 23 | 319 | 77 | 149 | 106 | 193 | 184 | 114 | 43 | 148 | 409 | 73 | 218 | 489 | 390 | 509 | 238 | 119 |
+| ff | -40 | 1.8 | 22 | 282 | 71 | 139 | 96 | 174 | 162 | 105 | 38 | 136 | 355 | 67 | 200 | 442 | 342 | 448 | 219 | 113 |
+| ff | -40 | 1.89 | 20 | 255 | 64 | 133 | 88 | 160 | 148 | 97 | 34 | 127 | 317 | 60 | 187 | 407 | 305 | 402 | 205 | 109 |
+| ff | 27 | 1.71 | 25 | 325 | 77 | 152 | 98 | 186 | 180 | 109 | 46 | 148 | 402 | 72 | 210 | 483 | 379 | 491 | 224 | 131 |
+| ff | 27 | 1.8 | 24 | 293 | 71 | 143 | 90 | 170 | 164 | 103 | 41 | 138 | 357 | 66 | 196 | 445 | 339 | 440 | 210 | 125 |
+| ff | 27 | 1.89 | 23 | 269 | 65 | 137 | 83 | 159 | 147 | 95 | 37 | 129 | 323 | 61 | 183 | 409 | 309 | 401 | 198 | 119 |
+| ff | 125 | 1.71 | 28 | 344 | 77 | 160 | 92 | 188 | 181 | 110 | 51 | 154 | 402 | 74 | 212 | 496 | 387 | 484 | 223 | 150 |
+| ff | 125 | 1.8 | 27 | 317 | 73 | 150 | 87 | 176 | 167 | 103 | 46 | 146 | 366 | 69 | 201 | 461 | 356 | 445 | 211 | 143 |
+| ff | 125 | 1.89 | 26 | 295 | 67 | 145 | 82 | 166 | 154 | 97 | 43 | 138 | 336 | 64 | 192 | 432 | 331 | 413 | 202 | 136 |
+| sf | -40 | 1.71 | 22 | 402 | 119 | 204 | 156 | 263 | 239 | 157 | 49 | 184 | 534 | 89 | 304 | 629 | 499 | 694 | 335 | 134 |
+| sf | -40 | 1.8 | 21 | 346 | 104 | 188 | 136 | 229 | 202 | 141 | 42 | 166 | 449 | 78 | 268 | 551 | 419 | 587 | 295 | 127 |
+| sf | -40 | 1.89 | 20 | 307 | 94 | 167 | 122 | 204 | 178 | 128 | 36 | 153 | 391 | 70 | 240 | 495 | 370 | 512 | 268 | 122 |
+| sf | 27 | 1.71 | 25 | 389 | 111 | 195 | 136 | 233 | 219 | 144 | 48 | 176 | 501 | 84 | 266 | 588 | 452 | 626 | 291 | 146 |
+| sf | 27 | 1.8 | 24 | 345 | 99 | 179 | 122 | 208 | 193 | 129 | 43 | 160 | 436 | 76 | 240 | 525 | 397 | 549 | 264 | 137 |
+| sf | 27 | 1.89 | 23 | 312 | 91 | 168 | 111 | 189 | 171 | 118 | 38 | 150 | 387 | 69 | 221 | 477 | 355 | 488 | 244 | 131 |
+| sf | 125 | 1.71 | 28 | 390 | 104 | 193 | 118 | 210 | 204 | 130 | 52 | 170 | 475 | 82 | 234 | 556 | 421 | 569 | 255 | 162 |
+| sf | 125 | 1.8 | 27 | 355 | 95 | 179 | 109 | 192 | 186 | 120 | 47 | 159 | 426 | 74 | 217 | 512 | 382 | 512 | 237 | 156 |
+| sf | 125 | 1.89 | 26 | 328 | 88 | 170 | 101 | 178 | 171 | 113 | 43 | 149 | 388 | 70 | 204 | 476 | 349 | 469 | 223 | 149 |
+| fs | -40 | 1.71 | 30 | 351 | 87 | 176 | 105 | 203 | 229 | 123 | 60 | 163 | 441 | 94 | 218 | 575 | 397 | 530 | 217 | 149 |
+| fs | -40 | 1.8 | 29 | 312 | 77 | 163 | 94 | 182 | 197 | 112 | 54 | 149 | 385 | 82 | 201 | 511 | 348 | 466 | 198 | 140 |
+| fs | -40 | 1.89 | 27 | 282 | 72 | 149 | 86 | 166 | 177 | 104 | 48 | 137 | 343 | 74 | 185 | 466 | 313 | 417 | 185 | 131 |
+| fs | 27 | 1.71 | 33 | 367 | 89 | 182 | 100 | 200 | 222 | 125 | 65 | 167 | 444 | 96 | 213 | 579 | 395 | 521 | 208 | 166 |
+| fs | 27 | 1.8 | 31 | 331 | 81 | 172 | 91 | 181 | 198 | 115 | 58 | 154 | 395 | 87 | 195 | 524 | 351 | 466 | 193 | 155 |
+| fs | 27 | 1.89 | 30 | 303 | 74 | 158 | 83 | 167 | 181 | 105 | 52 | 143 | 357 | 79 | 182 | 481 | 321 | 423 | 182 | 147 |
+| fs | 125 | 1.71 | 37 | 392 | 91 | 195 | 93 | 198 | 222 | 123 | 71 | 173 | 451 | 98 | 209 | 588 | 397 | 514 | 202 | 192 |
+| fs | 125 | 1.8 | 35 | 360 | 85 | 180 | 86 | 182 | 201 | 116 | 64 | 160 | 410 | 89 | 194 | 542 | 362 | 468 | 190 | 181 |
+| fs | 125 | 1.89 | 33 | 334 | 79 | 171 | 81 | 169 | 185 | 109 | 59 | 151 | 376 | 81 | 183 | 504 | 333 | 431 | 180 | 171 |
 
 ## 6. Start-up and load step
 
 | key | quantity | value | formula | conditions |
 |---|---|---|---|---|
-| <a id="t_start_max"></a>`t_start_max` | start-up time to 2 % (100 µA) | 547.2 ns | Rout (C_out + C_fly) ln 50 | ss, 125 °C, VDD 1.71 V |
-| <a id="t_settle_max"></a>`t_settle_max` | load-step settling (10 → 100 µA, 1 % band) | 326.0 ns | Rout (C_out + C_fly) ln(90 µA Rout / (1 % VOUT)) | ss, 125 °C, VDD 1.71 V |
+| <a id="t_start_max"></a>`t_start_max` | start-up time to 2 % (100 µA) | 548.4 ns | Rout (C_out + C_fly) ln 50 | ss, 125 °C, VDD 1.71 V |
+| <a id="t_settle_max"></a>`t_settle_max` | load-step settling (10 → 100 µA, 1 % band) | 327.0 ns | Rout (C_out + C_fly) ln(90 µA Rout / (1 % VOUT)) | ss, 125 °C, VDD 1.71 V |
 
 ## 7. Area
 
@@ -255,7 +255,7 @@ Stage delays of the clock path (ps, at VDD/2; `edge` is the plate CA's 10–90 %
 | sky130_fd_sc_hd__inv_1 | 1 | 1.38 × 2.72 |
 | sky130_fd_sc_hd__nor2b_2 | 2 | 3.22 × 2.72 |
 | sky130_fd_sc_hd__clkdlybuf4s25_1 | 2 | 3.68 × 2.72 |
-| sky130_fd_sc_hd__dlygate4sd3_1 | 2 | 3.68 × 2.72 |
+| sky130_fd_sc_hd__clkdlybuf4s50_1 | 2 | 3.68 × 2.72 |
 | sky130_fd_sc_hd__nor2_2 | 2 | 2.3 × 2.72 |
 | sky130_fd_sc_hd__and2_1 | 2 | 2.3 × 2.72 |
 | sky130_fd_sc_hd__buf_12 | 2 | 7.36 × 2.72 |
@@ -267,61 +267,61 @@ Corners × temperatures × VDD (the full bench set): VGS of MN = k_gate · VDD, 
 
 | corner | T (°C) | VDD | VGS MN | VSG MP | R1 (Ω) | R2 (Ω) | Rout (Ω) | VOUT0 | VOUT 100 µA | ripple (mV) | I_q | η (%) | gap (ns) | margin (ns) | plate edge (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 1.71 | 1.66 | 1.55 | 460 | 1482 | 2964 | 3.411 | 3.114 | 21.9 | 21.11 µA | 82.4 | 0.59 | 0.53 | 266 |
-| tt | -40 | 1.8 | 1.74 | 1.65 | 404 | 1311 | 2807 | 3.590 | 3.309 | 24.3 | 22.32 µA | 82.7 | 0.52 | 0.45 | 240 |
-| tt | -40 | 1.89 | 1.83 | 1.74 | 365 | 1193 | 2708 | 3.770 | 3.499 | 26.2 | 23.48 µA | 82.8 | 0.47 | 0.40 | 221 |
-| tt | 27 | 1.71 | 1.66 | 1.55 | 567 | 1562 | 3063 | 3.411 | 3.104 | 21.0 | 21.35 µA | 82.0 | 0.57 | 0.51 | 245 |
-| tt | 27 | 1.8 | 1.74 | 1.64 | 506 | 1415 | 2913 | 3.590 | 3.299 | 22.8 | 22.57 µA | 82.3 | 0.51 | 0.44 | 225 |
-| tt | 27 | 1.89 | 1.83 | 1.74 | 462 | 1306 | 2811 | 3.770 | 3.488 | 24.3 | 23.77 µA | 82.5 | 0.47 | 0.40 | 210 |
-| tt | 125 | 1.71 | 1.66 | 1.54 | 728 | 1658 | 3218 | 3.411 | 3.089 | 19.9 | 21.75 µA | 81.5 | 0.56 | 0.49 | 226 |
-| tt | 125 | 1.8 | 1.74 | 1.64 | 661 | 1535 | 3073 | 3.590 | 3.283 | 21.2 | 23.00 µA | 81.8 | 0.52 | 0.44 | 211 |
-| tt | 125 | 1.89 | 1.83 | 1.73 | 611 | 1438 | 2966 | 3.770 | 3.473 | 22.4 | 24.26 µA | 81.9 | 0.48 | 0.40 | 200 |
-| ss | -40 | 1.71 | 1.66 | 1.54 | 555 | 1737 | 3221 | 3.411 | 3.088 | 19.3 | 21.10 µA | 81.7 | 0.73 | 0.39 | 318 |
-| ss | -40 | 1.8 | 1.74 | 1.64 | 473 | 1494 | 2978 | 3.590 | 3.292 | 21.8 | 22.45 µA | 82.2 | 0.63 | 0.34 | 280 |
-| ss | -40 | 1.89 | 1.83 | 1.74 | 421 | 1340 | 2835 | 3.770 | 3.486 | 23.9 | 23.93 µA | 82.4 | 0.57 | 0.30 | 254 |
-| ss | 27 | 1.71 | 1.66 | 1.53 | 672 | 1801 | 3325 | 3.411 | 3.078 | 18.6 | 21.77 µA | 81.2 | 0.71 | 0.39 | 292 |
-| ss | 27 | 1.8 | 1.74 | 1.63 | 588 | 1604 | 3107 | 3.590 | 3.279 | 20.5 | 23.35 µA | 81.6 | 0.63 | 0.35 | 265 |
-| ss | 27 | 1.89 | 1.83 | 1.73 | 529 | 1467 | 2966 | 3.770 | 3.473 | 22.1 | 25.06 µA | 81.6 | 0.57 | 0.32 | 244 |
-| ss | 125 | 1.71 | 1.66 | 1.53 | 846 | 1883 | 3497 | 3.411 | 3.061 | 17.9 | 23.42 µA | 80.1 | 0.69 | 0.40 | 268 |
-| ss | 125 | 1.8 | 1.74 | 1.63 | 759 | 1727 | 3298 | 3.590 | 3.260 | 19.3 | 25.32 µA | 80.4 | 0.63 | 0.36 | 248 |
-| ss | 125 | 1.89 | 1.83 | 1.72 | 695 | 1609 | 3155 | 3.770 | 3.454 | 20.4 | 27.34 µA | 80.4 | 0.58 | 0.33 | 233 |
-| ff | -40 | 1.71 | 1.66 | 1.56 | 390 | 1295 | 2791 | 3.411 | 3.132 | 24.5 | 21.23 µA | 82.8 | 0.48 | 0.45 | 238 |
-| ff | -40 | 1.8 | 1.74 | 1.66 | 350 | 1167 | 2686 | 3.590 | 3.322 | 26.7 | 22.42 µA | 83.0 | 0.43 | 0.39 | 220 |
-| ff | -40 | 1.89 | 1.83 | 1.75 | 321 | 1075 | 2615 | 3.770 | 3.508 | 28.5 | 23.64 µA | 83.0 | 0.40 | 0.34 | 206 |
-| ff | 27 | 1.71 | 1.66 | 1.56 | 486 | 1379 | 2876 | 3.411 | 3.123 | 23.3 | 21.50 µA | 82.5 | 0.48 | 0.43 | 224 |
-| ff | 27 | 1.8 | 1.74 | 1.65 | 440 | 1264 | 2772 | 3.590 | 3.313 | 25.0 | 22.73 µA | 82.6 | 0.44 | 0.39 | 209 |
-| ff | 27 | 1.89 | 1.83 | 1.74 | 406 | 1176 | 2697 | 3.770 | 3.500 | 26.5 | 23.98 µA | 82.7 | 0.41 | 0.35 | 198 |
-| ff | 125 | 1.71 | 1.66 | 1.55 | 632 | 1481 | 3012 | 3.411 | 3.109 | 21.9 | 22.00 µA | 81.9 | 0.49 | 0.43 | 222 |
-| ff | 125 | 1.8 | 1.74 | 1.64 | 580 | 1382 | 2906 | 3.590 | 3.300 | 23.2 | 23.29 µA | 82.1 | 0.45 | 0.40 | 211 |
-| ff | 125 | 1.89 | 1.83 | 1.74 | 539 | 1302 | 2825 | 3.770 | 3.487 | 24.4 | 24.58 µA | 82.2 | 0.42 | 0.37 | 201 |
-| sf | -40 | 1.71 | 1.66 | 1.53 | 383 | 1896 | 3319 | 3.411 | 3.079 | 17.8 | 20.96 µA | 81.5 | 0.62 | 0.63 | 335 |
-| sf | -40 | 1.8 | 1.74 | 1.64 | 348 | 1588 | 3034 | 3.590 | 3.287 | 20.6 | 22.16 µA | 82.2 | 0.54 | 0.53 | 295 |
-| sf | -40 | 1.89 | 1.83 | 1.74 | 322 | 1404 | 2874 | 3.770 | 3.482 | 22.9 | 23.36 µA | 82.5 | 0.49 | 0.46 | 268 |
-| sf | 27 | 1.71 | 1.66 | 1.53 | 479 | 1879 | 3318 | 3.411 | 3.079 | 17.9 | 21.21 µA | 81.4 | 0.58 | 0.57 | 291 |
-| sf | 27 | 1.8 | 1.74 | 1.64 | 439 | 1650 | 3100 | 3.590 | 3.280 | 19.9 | 22.41 µA | 81.9 | 0.52 | 0.50 | 264 |
-| sf | 27 | 1.89 | 1.83 | 1.73 | 408 | 1495 | 2958 | 3.770 | 3.474 | 21.7 | 23.62 µA | 82.2 | 0.47 | 0.44 | 243 |
-| sf | 125 | 1.71 | 1.66 | 1.53 | 626 | 1900 | 3385 | 3.411 | 3.072 | 17.7 | 21.61 µA | 81.1 | 0.55 | 0.53 | 254 |
-| sf | 125 | 1.8 | 1.74 | 1.63 | 579 | 1730 | 3209 | 3.590 | 3.269 | 19.1 | 22.87 µA | 81.5 | 0.50 | 0.47 | 237 |
-| sf | 125 | 1.89 | 1.83 | 1.73 | 542 | 1603 | 3081 | 3.770 | 3.462 | 20.4 | 24.13 µA | 81.7 | 0.47 | 0.43 | 223 |
-| fs | -40 | 1.71 | 1.66 | 1.56 | 597 | 1232 | 2799 | 3.411 | 3.131 | 25.6 | 21.26 µA | 82.7 | 0.57 | 0.45 | 217 |
-| fs | -40 | 1.8 | 1.74 | 1.66 | 492 | 1119 | 2676 | 3.590 | 3.323 | 27.6 | 22.49 µA | 83.0 | 0.51 | 0.39 | 198 |
-| fs | -40 | 1.89 | 1.83 | 1.75 | 429 | 1037 | 2601 | 3.770 | 3.509 | 29.3 | 23.69 µA | 83.0 | 0.46 | 0.35 | 185 |
-| fs | 27 | 1.71 | 1.66 | 1.55 | 709 | 1346 | 2942 | 3.411 | 3.116 | 23.8 | 21.54 µA | 82.3 | 0.57 | 0.45 | 208 |
-| fs | 27 | 1.8 | 1.74 | 1.65 | 605 | 1240 | 2805 | 3.590 | 3.310 | 25.4 | 22.75 µA | 82.5 | 0.52 | 0.40 | 193 |
-| fs | 27 | 1.89 | 1.83 | 1.74 | 537 | 1159 | 2717 | 3.770 | 3.498 | 26.9 | 23.95 µA | 82.6 | 0.48 | 0.36 | 182 |
-| fs | 125 | 1.71 | 1.66 | 1.54 | 877 | 1476 | 3150 | 3.411 | 3.096 | 22.0 | 21.93 µA | 81.6 | 0.58 | 0.45 | 202 |
-| fs | 125 | 1.8 | 1.74 | 1.64 | 775 | 1381 | 3003 | 3.590 | 3.290 | 23.3 | 23.19 µA | 81.9 | 0.54 | 0.41 | 190 |
-| fs | 125 | 1.89 | 1.83 | 1.73 | 701 | 1305 | 2898 | 3.770 | 3.480 | 24.4 | 24.44 µA | 82.0 | 0.50 | 0.38 | 181 |
+| tt | -40 | 1.71 | 1.66 | 1.55 | 460 | 1482 | 2964 | 3.411 | 3.114 | 21.9 | 21.43 µA | 82.2 | 0.59 | 0.44 | 266 |
+| tt | -40 | 1.8 | 1.74 | 1.65 | 404 | 1311 | 2807 | 3.590 | 3.309 | 24.3 | 22.65 µA | 82.6 | 0.52 | 0.38 | 240 |
+| tt | -40 | 1.89 | 1.83 | 1.74 | 365 | 1193 | 2708 | 3.770 | 3.499 | 26.2 | 23.87 µA | 82.7 | 0.48 | 0.34 | 221 |
+| tt | 27 | 1.71 | 1.66 | 1.55 | 567 | 1562 | 3062 | 3.411 | 3.104 | 21.0 | 21.71 µA | 81.9 | 0.58 | 0.42 | 245 |
+| tt | 27 | 1.8 | 1.74 | 1.64 | 506 | 1415 | 2913 | 3.590 | 3.299 | 22.8 | 22.92 µA | 82.2 | 0.52 | 0.37 | 225 |
+| tt | 27 | 1.89 | 1.83 | 1.74 | 462 | 1306 | 2811 | 3.770 | 3.488 | 24.3 | 24.17 µA | 82.3 | 0.48 | 0.34 | 210 |
+| tt | 125 | 1.71 | 1.66 | 1.54 | 728 | 1658 | 3217 | 3.411 | 3.089 | 19.9 | 22.13 µA | 81.3 | 0.57 | 0.41 | 226 |
+| tt | 125 | 1.8 | 1.74 | 1.64 | 661 | 1535 | 3072 | 3.590 | 3.283 | 21.2 | 23.40 µA | 81.6 | 0.52 | 0.37 | 211 |
+| tt | 125 | 1.89 | 1.83 | 1.73 | 611 | 1438 | 2966 | 3.770 | 3.473 | 22.4 | 24.68 µA | 81.8 | 0.49 | 0.34 | 200 |
+| ss | -40 | 1.71 | 1.66 | 1.54 | 555 | 1738 | 3226 | 3.411 | 3.088 | 19.3 | 21.33 µA | 81.6 | 0.74 | 0.52 | 318 |
+| ss | -40 | 1.8 | 1.74 | 1.64 | 473 | 1494 | 2980 | 3.590 | 3.292 | 21.8 | 22.55 µA | 82.2 | 0.64 | 0.44 | 280 |
+| ss | -40 | 1.89 | 1.83 | 1.74 | 421 | 1340 | 2836 | 3.770 | 3.486 | 23.9 | 23.77 µA | 82.4 | 0.57 | 0.39 | 253 |
+| ss | 27 | 1.71 | 1.66 | 1.53 | 672 | 1801 | 3331 | 3.411 | 3.077 | 18.7 | 21.55 µA | 81.2 | 0.72 | 0.50 | 293 |
+| ss | 27 | 1.8 | 1.74 | 1.63 | 588 | 1604 | 3111 | 3.590 | 3.279 | 20.5 | 22.78 µA | 81.8 | 0.64 | 0.44 | 265 |
+| ss | 27 | 1.89 | 1.83 | 1.73 | 529 | 1467 | 2968 | 3.770 | 3.473 | 22.1 | 24.01 µA | 82.0 | 0.58 | 0.39 | 244 |
+| ss | 125 | 1.71 | 1.66 | 1.53 | 846 | 1884 | 3505 | 3.411 | 3.060 | 17.9 | 21.92 µA | 80.6 | 0.70 | 0.48 | 268 |
+| ss | 125 | 1.8 | 1.74 | 1.62 | 759 | 1728 | 3303 | 3.590 | 3.260 | 19.3 | 23.17 µA | 81.1 | 0.64 | 0.43 | 248 |
+| ss | 125 | 1.89 | 1.83 | 1.72 | 695 | 1609 | 3158 | 3.770 | 3.454 | 20.4 | 24.43 µA | 81.4 | 0.59 | 0.39 | 233 |
+| ff | -40 | 1.71 | 1.66 | 1.56 | 390 | 1295 | 2791 | 3.411 | 3.131 | 24.5 | 21.57 µA | 82.7 | 0.49 | 0.39 | 238 |
+| ff | -40 | 1.8 | 1.74 | 1.66 | 350 | 1167 | 2686 | 3.590 | 3.322 | 26.7 | 22.80 µA | 82.8 | 0.44 | 0.34 | 219 |
+| ff | -40 | 1.89 | 1.83 | 1.75 | 321 | 1075 | 2615 | 3.770 | 3.508 | 28.5 | 24.03 µA | 82.9 | 0.41 | 0.31 | 205 |
+| ff | 27 | 1.71 | 1.66 | 1.56 | 486 | 1379 | 2876 | 3.411 | 3.123 | 23.3 | 21.86 µA | 82.3 | 0.48 | 0.38 | 224 |
+| ff | 27 | 1.8 | 1.74 | 1.65 | 440 | 1264 | 2772 | 3.590 | 3.313 | 25.0 | 23.10 µA | 82.5 | 0.44 | 0.34 | 210 |
+| ff | 27 | 1.89 | 1.83 | 1.74 | 406 | 1176 | 2697 | 3.770 | 3.500 | 26.5 | 24.37 µA | 82.5 | 0.41 | 0.31 | 198 |
+| ff | 125 | 1.71 | 1.66 | 1.55 | 632 | 1481 | 3012 | 3.411 | 3.109 | 21.9 | 22.39 µA | 81.8 | 0.50 | 0.39 | 223 |
+| ff | 125 | 1.8 | 1.74 | 1.64 | 580 | 1382 | 2906 | 3.590 | 3.300 | 23.2 | 23.69 µA | 81.9 | 0.46 | 0.36 | 211 |
+| ff | 125 | 1.89 | 1.83 | 1.74 | 539 | 1302 | 2825 | 3.770 | 3.487 | 24.4 | 25.01 µA | 82.0 | 0.43 | 0.33 | 202 |
+| sf | -40 | 1.71 | 1.66 | 1.53 | 383 | 1896 | 3319 | 3.411 | 3.079 | 17.8 | 21.29 µA | 81.4 | 0.63 | 0.50 | 335 |
+| sf | -40 | 1.8 | 1.74 | 1.64 | 348 | 1588 | 3035 | 3.590 | 3.287 | 20.7 | 22.52 µA | 82.1 | 0.55 | 0.42 | 295 |
+| sf | -40 | 1.89 | 1.83 | 1.74 | 322 | 1404 | 2875 | 3.770 | 3.482 | 22.9 | 23.74 µA | 82.3 | 0.50 | 0.37 | 268 |
+| sf | 27 | 1.71 | 1.66 | 1.53 | 479 | 1879 | 3318 | 3.411 | 3.079 | 17.9 | 21.55 µA | 81.3 | 0.59 | 0.45 | 291 |
+| sf | 27 | 1.8 | 1.74 | 1.64 | 439 | 1650 | 3100 | 3.590 | 3.280 | 20.0 | 22.78 µA | 81.8 | 0.53 | 0.40 | 264 |
+| sf | 27 | 1.89 | 1.83 | 1.73 | 408 | 1495 | 2958 | 3.770 | 3.474 | 21.7 | 24.03 µA | 82.0 | 0.48 | 0.35 | 244 |
+| sf | 125 | 1.71 | 1.66 | 1.53 | 626 | 1900 | 3384 | 3.411 | 3.072 | 17.7 | 21.99 µA | 80.9 | 0.56 | 0.42 | 255 |
+| sf | 125 | 1.8 | 1.74 | 1.63 | 579 | 1730 | 3208 | 3.590 | 3.269 | 19.1 | 23.26 µA | 81.4 | 0.51 | 0.38 | 237 |
+| sf | 125 | 1.89 | 1.83 | 1.73 | 542 | 1603 | 3081 | 3.770 | 3.462 | 20.4 | 24.55 µA | 81.6 | 0.48 | 0.35 | 223 |
+| fs | -40 | 1.71 | 1.66 | 1.56 | 597 | 1232 | 2799 | 3.411 | 3.131 | 25.6 | 21.64 µA | 82.6 | 0.58 | 0.40 | 217 |
+| fs | -40 | 1.8 | 1.74 | 1.66 | 492 | 1119 | 2676 | 3.590 | 3.323 | 27.6 | 22.84 µA | 82.8 | 0.51 | 0.35 | 198 |
+| fs | -40 | 1.89 | 1.83 | 1.75 | 429 | 1037 | 2602 | 3.770 | 3.509 | 29.3 | 24.07 µA | 82.9 | 0.47 | 0.31 | 185 |
+| fs | 27 | 1.71 | 1.66 | 1.55 | 709 | 1346 | 2941 | 3.411 | 3.116 | 23.8 | 21.89 µA | 82.1 | 0.58 | 0.39 | 208 |
+| fs | 27 | 1.8 | 1.74 | 1.65 | 605 | 1240 | 2805 | 3.590 | 3.310 | 25.4 | 23.13 µA | 82.4 | 0.52 | 0.35 | 193 |
+| fs | 27 | 1.89 | 1.83 | 1.74 | 537 | 1159 | 2717 | 3.770 | 3.498 | 26.9 | 24.35 µA | 82.5 | 0.48 | 0.32 | 182 |
+| fs | 125 | 1.71 | 1.66 | 1.54 | 877 | 1476 | 3149 | 3.411 | 3.096 | 22.0 | 22.31 µA | 81.4 | 0.59 | 0.40 | 202 |
+| fs | 125 | 1.8 | 1.74 | 1.64 | 775 | 1381 | 3002 | 3.590 | 3.290 | 23.3 | 23.58 µA | 81.7 | 0.54 | 0.36 | 190 |
+| fs | 125 | 1.89 | 1.83 | 1.73 | 701 | 1305 | 2898 | 3.770 | 3.480 | 24.4 | 24.86 µA | 81.9 | 0.50 | 0.33 | 180 |
 
 ## 9. Clock frequency
 
-At tt, 27 °C, VDD 1.8 V, holding VOUT = 3.3 V at 100 µA and the design ripple: the capacitors shrink as 1/f while the clock path's current grows as f. At the chosen 20.0 MHz: MiM 0.0344 mm², η 83.3 %. 5.00 MHz: 3.47× the MiM area, η +5.9 points. 10.0 MHz: 1.73× the MiM area, η +3.5 points. 40.0 MHz: 0.53× the MiM area, η -7.8 points. The hd cells' dead time is a fixed time, so its share of the half period grows with f as well.
+At tt, 27 °C, VDD 1.8 V, holding VOUT = 3.3 V at 100 µA and the design ripple: the capacitors shrink as 1/f while the clock path's current grows as f. At the chosen 20.0 MHz: MiM 0.0344 mm², η 83.2 %. 5.00 MHz: 3.47× the MiM area, η +6.0 points. 10.0 MHz: 1.73× the MiM area, η +3.5 points. 40.0 MHz: 0.53× the MiM area, η -7.9 points. The hd cells' dead time is a fixed time, so its share of the half period grows with f as well.
 
 | f_CLK | units / C_fly | units C_out | MiM array area (mm²) | I_q | VOUT 100 µA | ripple (mV) | η (%) |
 |---|---|---|---|---|---|---|---|
-| 5.000 MHz | 24 | 56 | 0.1193 | 5.642 µA | 3.301 | 26.6 | 89.2 |
-| 10.00 MHz | 12 | 28 | 0.0597 | 11.28 µA | 3.300 | 26.7 | 86.8 |
-| 20.00 MHz | 8 | 14 | 0.0344 | 22.57 µA | 3.338 | 23.1 | 83.3 |
-| 40.00 MHz | 4 | 8 | 0.0184 | 45.14 µA | 3.334 | 19.8 | 75.6 |
+| 5.000 MHz | 24 | 56 | 0.1193 | 5.730 µA | 3.301 | 26.6 | 89.1 |
+| 10.00 MHz | 12 | 28 | 0.0597 | 11.46 µA | 3.300 | 26.7 | 86.7 |
+| 20.00 MHz | 8 | 14 | 0.0344 | 22.92 µA | 3.338 | 23.2 | 83.2 |
+| 40.00 MHz | 4 | 8 | 0.0184 | 45.84 µA | 3.334 | 19.9 | 75.3 |
 
-Extraction and analysis took 378 s (cached runs are reused).
+Extraction and analysis took 312 s (cached runs are reused).
