@@ -530,7 +530,8 @@ def write_docs(summary: dict, path: Path = DOCS) -> Path:
              f"--jobs {s['jobs']}{' --cells ' + repr(s['cells']) if s['cells'] else ''}"
              f"{' --block-count ' + str(s.get('block_count')) if s.get('block_count') else ''}"
              f"{' --spec' if s.get('spec') else ''} --docs` "
-             f"({len(s['baseline'])} cells, {s['seconds']:.0f} s). Records: build/faults/summary.json.", "",
+             f"({len(s['baseline'])} cells, {s['seconds']:.0f} s"
+             f"{', sources ' + s['revision'] if s.get('revision') else ''}). Records: build/faults/summary.json.", "",
              "Catch rate = caught / (mutants - harmless). A check is counted for every mutant it flags. Checks: "
              "klayout_drc, magic_drc (full decks), lvs (Magic + netgen), units (device units and MOS fingers, "
              "joltkit/verify/finger_check.py), mos_rings, bjt_ring, tap_rings (layout_checks*.py). "
@@ -563,7 +564,8 @@ def write_docs(summary: dict, path: Path = DOCS) -> Path:
             recs = [r for r in s["mutants"] if r.get("cell") == name]
             secs = [r["seconds"] for r in recs]
             lines += [f"### {name}", "",
-                      f"Drawn once in {drawn.get(name, '?')} s; baseline {'clean' if b['clean'] else 'NOT clean'} "
+                      f"Drawn once in {drawn.get(name, '?')} s; baseline "
+                      f"{'clean' if b['clean'] else 'NOT clean (' + ', '.join(b.get('failed') or [b.get('error', '?')]) + '), its mutants skipped'} "
                       f"({b.get('seconds', '?')} s of checks); {len(recs)} mutants, "
                       f"{(sum(secs) / len(secs)) if secs else 0:.0f} s each on average.", ""]
             if b.get("units_known"):
@@ -588,6 +590,16 @@ def write_docs(summary: dict, path: Path = DOCS) -> Path:
     tmp.write_text("\n".join(lines) + "\n")
     tmp.replace(path)
     return path
+
+
+def _revision() -> str:
+    """The sources the run drew (git describe --always --dirty), or '' outside a git tree."""
+    import subprocess
+    try:
+        return subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True,
+                              cwd=Path(__file__).parent, timeout=30).stdout.strip()
+    except (OSError, subprocess.SubprocessError):
+        return ""
 
 
 def run_campaign(seed: int = 1, count: int = 48, jobs: int | None = None, cells: str | None = None,
@@ -655,7 +667,7 @@ def run_campaign(seed: int = 1, count: int = 48, jobs: int | None = None, cells:
         if r["ref"]["source"] == "blocks":
             by_cell.setdefault(r["ref"]["label"], []).append(r)
     summary = {"seed": seed, "count": count, "jobs": jobs, "cells": cells, "kinds": kinds or KINDS,
-               "block_count": block_count, "blocks": blocks, "out": str(out), "blocks_drawn_seconds": prepared,
+               "block_count": block_count, "blocks": blocks, "out": str(out), "revision": _revision(), "blocks_drawn_seconds": prepared,
                "block_tables": {k: tabulate(v) for k, v in sorted(by_cell.items())},
                "baseline": sorted(baseline, key=lambda b: (b["ref"]["source"], b["ref"]["index"])),
                "skipped": len(plans) - len(todo),
