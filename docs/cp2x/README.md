@@ -129,7 +129,9 @@ row measured from that deck fails as "not settled". The schematic's decks run to
 1.71 V it was still rising by about 30 mV per 0.25 µs at 1.5 µs), so `python -m blocks.cp2x` runs its
 post-layout `startup_100u` and `noload` decks to 3 µs (`POST_T_STOP`).
 
-CI (`pytest -q tests -k cp2x`, 56 tests) passed in 11 min 11 s after the issue 7 post-layout changes, unpinned
+CI (`pytest -q tests -k cp2x`, 56 tests) passed in 9 min 33 s with the three hot decks in the short form,
+pinned to 2 cores (`taskset -c 0,1`) while the machine's load average was about 14 (other people's
+simulations; not an idle 2-core figure: re-measure there). Before: 11 min 11 s after the issue 7 post-layout changes, unpinned
 on the same machine while the hand analysis (2 jobs) and another engineer's LDO tests ran; earlier it took
 4 min 59 s pinned to 2 cores (`taskset -c 0,1`) on a shared,
 loaded 8-core machine (earlier breakdown: the post-layout deck 153 s, the short form 103 s, the layout build
