@@ -60,6 +60,19 @@ and not kept: the helper's mirror also onto m (5 units: start-up overshoot 1.62 
 123 mV, release 85 -> 56 mV, but PM at ss −40 °C 2.7 V 20 mA 50 -> 26°, Iq 4.86 -> 5.02 µA and box TC 24 -> 35
 ppm/K; 10 units: undershoot 99 mV but PM 38° at tt 20 mA and one start-up at 2.7 V 20 mA that never started);
 MK2 limited to 1 µA by a series nb device (start-up overshoot unchanged: the driver, not MK2, holds pg low).
+Measured and left for the next round (each needs layout work or trades a passing row): (a) a feed-forward MiM
+across Rt (1.7 pF: zero ≈ 150 kHz) adds 9..15° at the 20 mA crossover (ss −40 °C 5.5 V 35 -> 50°, tt 47 -> 56°),
+undershoot 163 -> 153 mV, start-up overshoot 1.62 -> 1.14 V, nothing at 1 µA; with it the router found pin access
+for every MiM only after reserving the MiM pins' stacks, and then VSS did not route. (b) The 1 µA margin is set by
+node 1's resistance Rn1 (≈ 35 MΩ): fc(1 µA) ∝ Rn1 and the node-1 pole ∝ 1/(Rn1 + Rz), so fc/p2 ∝ Rn1². A 35 MΩ
+string from n1 to a replica of n1's own level (a 40 nA pb unit into a 4/2 nfet diode over 8 × Rs) halves Rn1
+without a DC offset: with (a) every loop point measured ≥ 56° except ss −40 °C 5.5 V 20 mA (50°), but line
+regulation rose to 22.5 mV (limit 15) at ss −40 °C 20 mA, where MD1 is already in triode at VIN 2.7 V (m 0.198 V,
+ns 0.193 V) and the dropout pull-down regulates with n1 0.2 V from the replica's level; the follower floor (pass
+VSG ≈ 1.5 V + VSG3 ≈ 1.0 V at 20 mA, ss −40 °C) has to come down first (MD3 80/1: 49..72°, line 8.9 mV at ll 125 °C;
+pass ×1.5 costs heavy-load margin). (c) The helper's detector copied onto n1 (MH5 2/8) with MK2 limited to 1 µA
+removed the start-up overshoot at tt, ss −40 and ll 125 °C (−0.03 V, settled in 130 µs) but pulls 10 nA from n1 at
+DC (VOUT −40 mV; cancelling it with a 0.5/8 pb pfet overshot to +45 mV) and costs heavy-load margin (33..50°).
 
 Resistors are strings of res_xhigh_po units of one fixed length per kind (UNIT_*), MiM caps are units of
 at most 30 × 30 µm; MOS mirrors and pairs are single-finger units (W ≥ 0.8 µm) with `mult`.
