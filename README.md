@@ -51,9 +51,10 @@ with a picture of each primitive. Built so far:
   [docs/ldo/README.md](docs/ldo/README.md)); its layout from the primitives (`make ldo-layout`: KLayout 0,
   Magic 0, LVS, area about 0.08 mm², [docs/ldo/layout.png](docs/ldo/layout.png)) and a lighter R+C extraction
   for post-layout benches (`make ldo-post`). **Not signed off: the circuit does not yet meet its
-  specification** — 11 of 18 rows pass in the short form; failing: phase margin (38° at ss −40 °C 2.7 V
-  20 mA, 42..48° at 1 µA), dropout (0.76 V at tt), load-step undershoot (179 mV), start-up overshoot and time,
-  ground current in dropout; the rows and their worst cases are in the table `make signoff` prints.
+  specification** — 13 of 18 bench rows pass in the short form (dropout 0.165 V, ground current in dropout
+  4.46 µA, Iq 4.86 µA); failing: phase margin (38° at ss −40 °C 5.5 V 20 mA, 40..44° at 1 µA), load-step
+  undershoot (163 mV), start-up overshoot (1.3 V at a 10 µs ramp to 5.5 V) and time; the area row is measured on
+  the layout (0.0787 mm²). The rows and their worst cases are in the table `make signoff` prints.
   The benches simulate the kit's simulation form of the netlist (`mult=` beside `m=`, so an N-unit device
   gets N independent mismatch samples, as in silicon); the LVS netlist is unchanged.
 - the charge pump `joltkit_cp2x` (`blocks/cp2x/`, `make cp2x`): schematic with a non-overlap clock of kit hd
