@@ -40,8 +40,15 @@ Sub-blocks (device-name prefixes in the schematic):
   At DC it carries 10 nA in the detector and 50 nA into ``pg``; on a VOUT rise it grows exponentially.
 * ``P``  pass device pfet_g5v0d10v5 W = 2080 µm, L = 0.5 µm, 208 fingers of 10 µm.
 
-OPEN (short form, `python -m blocks.ldo.benches` then `python -m blocks.ldo.check`, 16 Dec 2026; corners tt 27 °C,
-ss −40 °C, ll 125 °C): 13 of 18 bench rows pass (Iq 4.86 µA at ll 125 °C 5.5 V 20 mA, dropout 0.165 V, ground
+OPEN (16 Dec 2026, circuit of commit 2280f37). Full run (371 cases, tt ss ff sf fs × -40/27/125 °C, ll hh,
+200 MC seeds; `make ldo-benches-full`): passing only VOUT TC (23.9 ppm/K) and mismatch (σ 12.9 mV); worst cases
+sf -40 °C 2.7 V 20 mA PM 1.8° (T0 1777: the follower is at its floor at VIN 2.7 V, the dropout pull-down
+regulates and its gain into the high-impedance pass gate is far too high; the dc bench sees it oscillate),
+dropout 0.71 V (sf -40 °C) and 0.28 V (fs 125 °C), undershoot 230 mV (sf -40 °C), PSRR 20.9 dB at tt -40 °C
+2.7 V 20 mA, release overshoot 170 mV (ss -40 °C), start-up overshoot 1.46 V (sf 27 °C 5.5 V), start-up time
+> 1 ms; PM 35..38° at many -40 °C points at both loads. The short form now takes its extremes from this run
+(sf -40 °C, fs 125 °C, ll 125 °C; 5 of 18 rows). On the earlier short form (ss -40 °C, ll 125 °C): 13 of 18
+bench rows passed (Iq 4.86 µA at ll 125 °C 5.5 V 20 mA, dropout 0.165 V, ground
 current in dropout 4.46 µA, PSRR 47.9 dB, line 7.4 mV, load 13 mV, box TC 24 ppm/K, σ 11.7 mV, release overshoot
 85 mV, the VOUT and range rows). Failing: phase margin 35° at ss −40 °C 5.5 V 20 mA (fc 73 kHz against poles of
 the m node, Rup × C_m, and pg near 100..300 kHz) and 44° at 1 µA (fc 500 Hz at the node-1 pole; the Rz·Cz zero

@@ -68,20 +68,19 @@ FULL_TEMPS = (-40.0, 27.0, 125.0)
 VINS = (2.7, 5.5)
 MC_SEEDS = {"short": 30, "full": 200}
 MC_CHUNK = 10
-# The short form's two extreme corners (besides tt 27 °C) with the VIN of their loop cases, from the full
-# run's DC benches (42 cases, tt ss ff sf fs ll hh × -40/27/125 °C × 2.7/5.5 V, circuit of 16 Dec 2026
-# 05:35 UTC, netlist sha256 44c2531f7927da18): the worst cases were
-#   ss -40 °C 5.5 V: the most unresolved op points (non-physical solution at 0 A, 1 µA and 20 mA), as at the
-#                    other -40 °C 5.5 V points (ff, tt, fs, ll, hh);
-#   ll 125 °C 5.5 V: the highest ground current (6.64 µA at 1 µA against 5 µA), resistor-low corner.
-# (The lowest VOUT, 1.768 V at sf 27 °C 2.7 V 20 mA, still had 58 mV of margin.)
-SHORT_EXTREMES = (("ss", -40.0), ("ll", 125.0))
-# loop cases of the extremes: (VIN, loads). ss -40 °C 2.7 V 20 mA added 16 Dec 2026: there the excess-current
-# pull-down is engaged while regulating and the loop measured PM 1° (T0 1165) on the circuit of that day
-# (the full run before had its worst PM, 2.8°, at sf -40 °C 2.7 V 20 mA)
-SHORT_LOOP_VIN = {("ss", -40.0): ((5.5, (1e-6, 20e-3)), (2.7, (20e-3,))), ("ll", 125.0): ((5.5, (1e-6, 20e-3)),)}
-SHORT_REASON = ("ss -40 °C: most non-physical op points in the full DC run (all loads at 5.5 V); "
-                "ll 125 °C: the highest ground current of the full DC run (6.64 µA at 5.5 V, 1 µA)")
+# The short form's extreme corners (besides tt 27 °C) with the VIN of their loop cases, from the full run of
+# 16 Dec 2026 13:10 UTC (371 cases, tt ss ff sf fs × -40/27/125 °C and ll hh; circuit of commit 2280f37):
+#   sf -40 °C: the worst phase margin (1.8° at 2.7 V 20 mA, T0 1777: the dropout pull-down regulates there and
+#              its gain is high), the worst dropout (0.71 V) and the worst load-step undershoot (230 mV);
+#   fs 125 °C: the second-worst dropout (0.28 V) at the hot end (pass leakage highest);
+#   ll 125 °C: the highest ground current (4.86 µA at 5.5 V 20 mA, resistor-low corner).
+# Not covered here (named in the full table): PSRR 20.9 dB at tt -40 °C 2.7 V 20 mA, release overshoot 170 mV at
+# ss -40 °C, start-up overshoot 1.46 V at sf 27 °C 5.5 V.
+SHORT_EXTREMES = (("sf", -40.0), ("fs", 125.0), ("ll", 125.0))
+SHORT_LOOP_VIN = {("sf", -40.0): ((2.7, (1e-6, 20e-3)), (5.5, (20e-3,))), ("fs", 125.0): ((2.7, (20e-3,)),),
+                  ("ll", 125.0): ((5.5, (20e-3,)),)}
+SHORT_REASON = ("sf -40 °C: worst phase margin, dropout and undershoot of the full run; fs 125 °C: second-worst "
+                "dropout (hot); ll 125 °C: highest ground current (4.86 µA at 5.5 V 20 mA)")
 
 FALSE_OP = "op solution with VOUT near VIN (> 2.5 V): non-physical (internal nodes far outside the rails), not a measurement"
 

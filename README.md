@@ -51,10 +51,14 @@ with a picture of each primitive. Built so far:
   [docs/ldo/README.md](docs/ldo/README.md)); its layout from the primitives (`make ldo-layout`: KLayout 0,
   Magic 0, LVS, area about 0.08 mm², [docs/ldo/layout.png](docs/ldo/layout.png)) and a lighter R+C extraction
   for post-layout benches (`make ldo-post`). **Not signed off: the circuit does not yet meet its
-  specification** — 13 of 18 bench rows pass in the short form (dropout 0.165 V, ground current in dropout
-  4.46 µA, Iq 4.86 µA); failing: phase margin (38° at ss −40 °C 5.5 V 20 mA, 40..44° at 1 µA), load-step
-  undershoot (163 mV), start-up overshoot (1.3 V at a 10 µs ramp to 5.5 V) and time; the area row is measured on
-  the layout (0.0787 mm²). The rows and their worst cases are in the table `make signoff` prints.
+  specification**. Full corner run (`make ldo-benches-full`, 371 cases): only the VOUT TC and mismatch rows
+  pass outright (Iq, line and load regulation, VOUT and ground current in dropout have passing values but
+  unresolved points: the oscillating sf −40 °C point and false op solutions at hh −40 °C); the worst corner is sf −40 °C, where at VIN 2.7 V 20 mA the pass-gate follower is at its floor and the
+  dropout pull-down regulates with far too much gain (PM 1.8°, the DC point oscillates; dropout 0.71 V,
+  undershoot 230 mV there); PSRR 20.9 dB at tt −40 °C; start-up overshoot up to 1.46 V. The short form takes its
+  extremes from that run (sf −40 °C, fs 125 °C, ll 125 °C) and shows 5 of 18 rows; at tt 27 °C dropout is
+  0.14 V, Iq 3.4 µA, PSRR 47.9 dB, PM 44° (1 µA) / 47° (20 mA). The area row is measured on the layout
+  (0.0787 mm²). The rows and their worst cases are in the table `make signoff` prints.
   The benches simulate the kit's simulation form of the netlist (`mult=` beside `m=`, so an N-unit device
   gets N independent mismatch samples, as in silicon); the LVS netlist is unchanged.
 - the charge pump `joltkit_cp2x` (`blocks/cp2x/`, `make cp2x`): schematic with a non-overlap clock of kit hd
