@@ -100,7 +100,7 @@ def collect(root: Path, column: str, only=B.BENCHES) -> dict:
     return {"figures": fig, "cases": len(results), "seconds": math.nan, "cpu_seconds": math.nan,
             "failed_cases": [c.label for c, r in results.items() if "error" in r]
             + [f"{c.label} (not finished)" for c in todo if c not in results],
-            "corners": sorted({(c.corner, c.temp) for c in todo})}
+            "corners": sorted({(c.corner, c.temp) for c in results})}  # what ran, not what the code lists now
 
 
 def with_area(figures: dict, signoff: Path = BUILD / "layout" / "signoff.json") -> dict:
