@@ -83,8 +83,11 @@ with a picture of each primitive. Built so far:
 `make signoff` runs every flow and ends with one table per block (DRC, LVS, area, every spec row in the
 schematic and post-layout columns); it exits non-zero while any row fails.
 
-Run times seen on this machine: `make primitives` about 1.5 min with 2 jobs; `bash .ci/run` on a clean
-clone (venv install + `make test`, 498 tests, tests one at a time, ngspice cases 2 in parallel) 15 min 19 s. On 16 Dec 2026 a clean-clone run took 41 min 19 s while other simulations shared the machine (the LDO dc bench then held its 20 mA point 1.5 ms; now 0.4 ms): re-measure on an idle 2-core machine.
+Run times seen on this machine: `make primitives` about 1.5 min with 2 jobs; `bash .ci/run` on a clean clone
+of daf4408 (venv install + `make test`: 550 passed, 1 xfailed; tests one at a time, ngspice cases 2 in
+parallel) took 49 min wall (pytest 40 min 14 s) on 16 Dec 2026 while LDO post-layout simulations shared the
+8-core machine — close to the 60-minute budget; the block benches (cp2x with its hot decks, LDO short form) are
+the largest share. `make ldo-benches-full` 35 min at 5 jobs; `make ldo-post` about 50 min at 2 jobs.
 
 ## Layout of the repository
 
