@@ -187,24 +187,26 @@ The plots are those of [README.md](README.md), drawn by `python -m blocks.ldo.pa
 
 ## Views of joltkit_ldo
 
+LEF `joltkit_ldo.lef`: 361.425 × 217.6 µm, pins VIN, VOUT, VSS, obstructions on li1, met1, met2, met3, met4; read back: klayout pins match, openroad pins match.
+
 Verilog-A model `blocks/ldo/joltkit_ldo.va` (OSDI via openvaf) against the transistor level in the same benches (tt, 27 °C):
 
 | figure | transistor | model | difference | tolerance | within | |
 |---|---|---|---|---|---|---|
-| vout_0 | 1.796 V | 1.796 V | -205.0 µV | 5.000 mV | yes | prediction |
-| vout_1u | 1.796 V | 1.796 V | -259.2 nV | 5.000 mV | yes | fit target |
-| vout_20m | 1.788 V | 1.783 V | -4.483 mV | 5.000 mV | yes | fit target |
-| load_reg | 8.177 mV | 12.66 mV | 4.483 mV | 2.000 mV | NO | fit target |
-| line_reg_1u | 2.042 mV | 2.030 mV | -12.18 µV | 3.000 mV | yes | fit target |
-| dropout | 762.7 mV | 759.9 mV | -2.780 mV | 30.00 mV | yes | fit target |
-| iq_1u | 3.219 µA | 3.220 µA | 1.555 nA | 200.0 nA | yes | fit target |
-| iq_1u_5p5 | 3.491 µA | 3.490 µA | -1.562 nA | 200.0 nA | yes | fit target |
-| iq_20m | 3.496 µA | 3.493 µA | -3.265 nA | 200.0 nA | yes | fit target |
-| psrr_1u | 64.20 dB | 64.22 dB | 0.01 dB | 3.00 dB | yes | fit target |
-| psrr_20m | 52.91 dB | 58.67 dB | 5.75 dB | 3.00 dB | NO | fit target |
-| undershoot | 179.3 mV | 133.7 mV | -45.56 mV | 15.00 mV | NO | fit target |
-| vout_20m_5p5 | 1.790 V | 1.798 V | 7.953 mV | 5.000 mV | NO | prediction |
-| iq_0 | 3.217 µA | 3.220 µA | 3.464 nA | 200.0 nA | yes | prediction |
-| iq_20m_5p5 | 3.763 µA | 3.755 µA | -7.443 nA | 200.0 nA | yes | prediction |
+| vout_0 | 1.797 V | 1.797 V | -197.0 µV | 5.000 mV | yes | prediction |
+| vout_1u | 1.797 V | 1.797 V | -2.401 nV | 5.000 mV | yes | fit target |
+| vout_20m | 1.790 V | 1.790 V | 435.0 µV | 5.000 mV | yes | fit target |
+| load_reg | 7.154 mV | 6.719 mV | -435.0 µV | 2.000 mV | yes | fit target |
+| line_reg_1u | 2.150 mV | 2.152 mV | 2.185 µV | 3.000 mV | yes | fit target |
+| dropout | 139.0 mV | 157.2 mV | 18.30 mV | 30.00 mV | yes | fit target |
+| iq_1u | 3.122 µA | 3.122 µA | 578.3 pA | 200.0 nA | yes | fit target |
+| iq_1u_5p5 | 3.410 µA | 3.410 µA | -577.2 pA | 200.0 nA | yes | fit target |
+| iq_20m | 3.320 µA | 3.319 µA | -932.0 pA | 200.0 nA | yes | fit target |
+| psrr_1u | 63.67 dB | 63.66 dB | -0.01 dB | 3.00 dB | yes | fit target |
+| psrr_20m | 53.96 dB | 54.79 dB | 0.83 dB | 3.00 dB | yes | fit target |
+| undershoot | 162.7 mV | 155.8 mV | -6.960 mV | 15.00 mV | yes | fit target |
+| vout_20m_5p5 | 1.792 V | 1.795 V | 2.895 mV | 5.000 mV | yes | prediction |
+| iq_0 | 3.120 µA | 3.122 µA | 2.127 nA | 200.0 nA | yes | prediction |
+| iq_20m_5p5 | 3.606 µA | 3.615 µA | 9.406 nA | 200.0 nA | yes | prediction |
 
 
