@@ -84,10 +84,10 @@ with a picture of each primitive. Built so far:
 schematic and post-layout columns); it exits non-zero while any row fails.
 
 Run times seen on this machine: `make primitives` about 1.5 min with 2 jobs; `bash .ci/run` on a clean clone
-of daf4408 (venv install + `make test`: 550 passed, 1 xfailed; tests one at a time, ngspice cases 2 in
-parallel) took 49 min wall (pytest 40 min 14 s) on 16 Dec 2026 while LDO post-layout simulations shared the
-8-core machine — close to the 60-minute budget; the block benches (cp2x with its hot decks, LDO short form) are
-the largest share. `make ldo-benches-full` 35 min at 5 jobs; `make ldo-post` about 50 min at 2 jobs.
+of b3be7f1 (venv install + `make test`: 550 passed, 1 xfailed; tests one at a time, ngspice cases 2 in
+parallel) took 44 min wall (pytest 42 min 7 s) on 16 Dec 2026 with nothing else running — inside the 60-minute
+budget with little room; the block benches (cp2x with its hot decks, LDO short form of 29 cases) are the largest
+share. `make ldo-benches-full` 35 min at 5 jobs; `make ldo-post` about 50 min at 2 jobs.
 
 ## Layout of the repository
 
