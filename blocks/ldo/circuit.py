@@ -16,21 +16,22 @@ Sub-blocks (device-name prefixes in the schematic):
   mirror load 4 units of 20/20 per side, tail 520 nA (13 bias units); node-1 lag network Rz + Cz to VSS. The hand analysis's
   18.2 MΩ + 5 pF assumed a driver gain below 1; the VIN-referred driver here has a gain of several (needed
   for the pass-gate swing at VIN = 2.7 V), so the loop gain is about 4 to 7 times the hand model's, and the
-  network was re-chosen by the loop-gain bench (tt, 27 °C, 3.3 V): Rz 5 units ≈ 1.84 MΩ, Cz 4 units ≈ 6.8 pF.
+  network was re-chosen by the loop-gain bench (tt, 27 °C, 3.3 V): Rz 5 units, Cz 4 units; with the pnp follower (see D) Rz 3 units ≈ 1.1 MΩ, Cz 6 units ≈ 10.2 pF.
 * ``D``  gate driver referred to VIN: n1 drives the degenerated nfet MD1 (32/2, Rs 1 unit ≈ 368 kΩ; gain
-  ≈ Rup/(Rs + 1/gm)), whose current flows from VIN through Rup (13 units ≈ 4.8 MΩ), so node ``m`` =
-  VIN − I·Rup follows VIN; the pfet source follower MD3 (40/1 in 4 fingers, 400 nA from 10 bias units, MD4)
-  copies ``m`` to the pass gate ``pg``. The follower cannot take ``pg`` below about m + VSG3 (≈ 1.0..1.2 V with
-  m ≥ ns + a few Ut), so near dropout a second path takes over: the replica MD5 (8/2 over 4 units, a quarter of
-  MD1 at four times its degeneration) puts ns5 = ns while MD1 is saturated; when m bottoms out MD1 enters
-  triode, its current stops near VIN/Rup and ns5 climbs above ns. The ratioed pfet pair MC1 : MC2 (1 : 4 units,
-  80 nA tail) then steers its tail into the diode ME3, mirrored × 12 by ME4 onto ``pg``. The threshold compares
-  MD1 with its own replica, so it holds over VIN, load and temperature. Measured (short form): dropout 0.14 V
-  at tt 27 °C and ss −40 °C, 0.165 V at ll 125 °C; ground current in dropout 4.46 µA. At ss −40 °C 2.7 V 20 mA
-  the follower is already at its floor and the pull-down regulates (PM 50°). Replaced: a pull-down that
-  compared the replica's current with a fixed 280 nA bias threshold; MD1's current in regulation is
-  (VSG_pass + VSG3)/Rup, independent of VIN and largest when cold, so that threshold engaged while regulating
-  at ss −40 °C (PM 38°, or unstable with more gain) and left dropout at 0.76 V (tt) / 0.51 V (ll 125 °C).
+  ≈ Rup/(Rs + 1/gm)), whose current flows from VIN through Rup (8 units ≈ 2.9 MΩ), so node ``m`` =
+  VIN − I·Rup follows VIN; the emitter follower QF (9 pnp_05v5 in parallel, base m, collector the substrate,
+  240 nA from 6 bias units, MD4) copies ``m`` to the pass gate ``pg`` one VEB higher. It replaced a pfet
+  source follower (MD3 40/1) whose VSG (≈ 1.0..1.2 V cold) on top of the pass VSG (≈ 1.54 V at sf −40 °C,
+  20 mA) and m's floor (≈ 0.2 V) needed more than the 2.7 V of the lowest VIN: there the follower was off and
+  the dropout pull-down below regulated with far too much gain (PM 1.8°, dropout 0.71 V). The pnp's VEB
+  (0.6 V at 27 °C, 0.75 V cold) leaves ≈ 0.2 V of room at that point. Its cost is the base resistance seen
+  at pg, R_m/(β+1) (β ≈ 5..15), which puts the pg pole near the 20 mA crossover: hence Rup 13 -> 8 units and
+  the node-1 network Rz 3 units / Cz 6 units (fc at 20 mA ≈ 22..37 kHz instead of 40..73 kHz).
+  Near dropout a second path takes over: the replica MD5 (8/2 over 4 units, a quarter of MD1 at four times
+  its degeneration) puts ns5 = ns while MD1 is saturated; when m bottoms out MD1 enters triode, its current
+  stops near VIN/Rup and ns5 climbs above ns. The ratioed pfet pair MC1 : MC2 (1 : 4 units, 80 nA tail) then
+  steers its tail into the diode ME3, mirrored × 12 by ME4 onto ``pg``. The threshold compares MD1 with its
+  own replica, so it holds over VIN, load and temperature.
 * ``K``  loop start-up: with VOUT low, node k (a 40 nA unit from VIN) is high; MK1 steals the amplifier's
   diode-side current and MK2 pulls ``pg`` down, so the pass device turns on; MK3 (4 × 0.8/20 in series,
   gates at VOUT) pulls k to VSS above VOUT ≈ 1 V. Needed because the cell has a second balance X = Y = FB
@@ -123,17 +124,20 @@ class Design:
     pass_l: float = 0.5
     pass_nf: int = 208
     n_rbias: int = 5          # bias-generator source resistor (0.35 units)
-    n_rz: int = 5             # node-1 lag resistor, 5 × 368 kΩ ≈ 1.84 MΩ (hand: 18.2 MΩ, see module doc)
-    n_cz: int = 4             # MiM 29 × 29 units, ≈ 1.70 pF each -> ≈ 6.8 pF (hand: 5 pF)
+    n_rz: int = 3             # node-1 lag resistor, 3 × 368 kΩ ≈ 1.1 MΩ (hand: 18.2 MΩ, see module doc)
+    n_cz: int = 6             # MiM 29 × 29 units, ≈ 1.70 pF each -> ≈ 10.2 pF (hand: 5 pF)
     n_tail: int = 13          # 40 nA units -> 520 nA tail (18 gave Iq 5.4 µA at ll 125 °C 5.5 V)
-    n_follow: int = 10        # 40 nA units -> 400 nA follower (12: Iq 5.05 µA at ll 125 °C 5.5 V 20 mA)
+    n_follow: int = 6         # 40 nA units -> 240 nA follower (pfet follower: 10 units)
     n_pair: int = 16          # amplifier pair units of 16/4 per side
     ma_load: tuple = (20.0, 20.0)  # amplifier nfet mirror load unit W, L
     n_load: int = 4           # its units per side (1 unit: VOUT σ 13 mV from the load's offset; 4: 9 mV)
     md3: tuple = (40.0, 1.0)  # pass-gate follower W, L (4/1: VSG 1.20 V at ss -40 °C, 640 nA; 40/0.5: 0.99 V)
+    follower: str = "pnp"     # pass-gate follower: "pnp" (QF, pnp_05v5 emitter follower) or "pfet" (MD3, the
+    #                           previous circuit: its VSG left no room at VIN 2.7 V, sf -40 °C, 20 mA)
+    n_qf: int = 9             # pnp follower units (9: the 3 x 3 array drawn with every emitter on pg)
     md3_nf: int = 4           # its fingers (at L = 0.5 µm the router found no access to the gate bar)
     n_rs: int = 1             # driver degeneration (0.35 units, ≈ 368 kΩ): ns ≈ 0.12 V, so MD1 stays saturated down to m ≈ 0.2 V
-    n_rup: int = 13           # driver VIN-side resistor (≈ 4.8 MΩ)
+    n_rup: int = 8            # driver VIN-side resistor (≈ 2.9 MΩ; 13 with the pfet follower)
     md1: tuple = (32.0, 2.0)  # driver nfet W, L
     md5: tuple = (8.0, 2.0)   # dropout detector: replica of MD1 (gate n1) at 1/4 width, W, L
     n_rs5: int = 4            # its degeneration (0.35 units): 4 × n_rs, so ns5 = ns while MD1 is saturated
@@ -177,6 +181,14 @@ class Builder:
         self.nets.add(e)
         self.s.device(PNP, name, {"collector": "VSS", "base": "VSS", "emitter": e},
                       model="pnp_05v5_W3p40L3p40", m=1, spiceprefix="X")
+
+    def pnp_follower(self, name, base, emitter, n=1):
+        """An emitter follower of n pnp_05v5 units in parallel (collector = substrate = VSS)."""
+        name = name.removeprefix("X")
+        self.nets.update((base, emitter))
+        for i in range(n):
+            self.s.device(PNP, f"{name}_{i}", {"collector": "VSS", "base": base, "emitter": emitter},
+                          model="pnp_05v5_W3p40L3p40", m=1, spiceprefix="X")
 
     def res(self, name, a, b, n, unit):
         """n series units of `unit` = (w, l) from a to b (inner nets name_1 ...)."""
@@ -249,8 +261,15 @@ def build_into(k: "Builder", d: Design) -> None:
     k.nfet("XMD1", "m", "n1", "ns", G, d.md1[0], d.md1[1])
     k.res("XRS", "ns", G, d.n_rs, UNIT_B)
     k.res("XRUP", V, "m", d.n_rup, UNIT_B)
-    k.pfet("XMD3", G, "m", "pg", "pg", *d.md3, nf=d.md3_nf)
-    k.pfet("XMD4", "pg", "pb", V, V, 2, 8, mult=d.n_follow)
+    x = d.extra
+    if d.follower == "pnp":
+        k.pnp_follower("XQF", "m", "pg", d.n_qf)
+    else:
+        k.pfet("XMD3", G, "m", "pg", "pg", *d.md3, nf=d.md3_nf)
+    if x.get("n_rpg"):
+        k.res("XRPG", V, "pg", x["n_rpg"], UNIT_B)
+    else:
+        k.pfet("XMD4", "pg", "pb", V, V, 2, 8, mult=d.n_follow)
     # dropout pull-down: the replica MD5 (gate n1, 1/k of MD1's width over k times its degeneration) copies
     #     MD1's source voltage ns onto ns5 while MD1 is saturated. Once the follower's floor is reached and m
     #     bottoms out, MD1 goes into triode (its current stops at about VIN/Rup) while n1 keeps rising: ns5
@@ -279,15 +298,16 @@ def build_into(k: "Builder", d: Design) -> None:
     k.pfet("XMP", "VOUT", "pg", V, V, d.pass_w, d.pass_l, nf=d.pass_nf)
 
 
-# Op-point guesses, v = a + b·VIN (from op runs of this design at tt 27 °C, 1 µA, VIN 2.7 and 5.5 V):
+# Op-point guesses, v = a + b·VIN (from op runs of this design at tt 27 °C, 1 µA, VIN 2.7 and 5.5 V; the pnp
+# follower's nets refreshed 16 Dec 2026 evening):
 # ground-referred nodes have b ≈ 0, nodes referred to VIN b ≈ 1.
-_GUESS = {"vout": (1.795, 0.001), "fb": (0.959, 0.0), "x": (0.648, 0.0), "y": (0.647, 0.0), "yq": (0.593, 0.0),
-          "tail": (1.529, 0.004), "da": (0.735, 0.004), "n1": (0.870, -0.005), "nz": (0.870, -0.005),
+_GUESS = {"vout": (1.789, 0.001), "fb": (0.957, 0.0), "x": (0.648, 0.0), "y": (0.647, 0.0), "yq": (0.593, 0.0),
+          "tail": (1.529, 0.004), "da": (0.735, 0.004), "n1": (0.948, -0.01), "nz": (0.948, -0.01),
           "nb": (0.793, 0.005), "pb": (-1.054, 0.997), "rsb": (0.076, 0.003), "su": (0.0, 0.0),
           "k": (0.035, 0.005), "k_1": (0.026, 0.004), "k_2": (0.017, 0.002), "k_3": (0.009, 0.001),
           "hb": (0.716, 0.005), "hg": (0.715, 0.005), "hd": (-0.872, 0.995),
-          "pg": (-0.733, 1.021), "m": (-1.637, 1.026), "ns": (0.127, -0.003), "ns5": (0.129, -0.003),
-          "ct": (1.121, 0.002), "e2": (0.665, 0.004)}
+          "pg": (-0.733, 1.021), "m": (-1.311, 1.027), "ns": (0.172, -0.005), "ns5": (0.173, -0.005),
+          "ct": (1.165, -0.0), "e2": (0.665, 0.004)}
 
 
 def nodeset(vin: float) -> dict[str, float]:

@@ -47,7 +47,8 @@ from joltkit.schematic import export_netlist
 NAME = "joltkit_ldo"
 I_MAX = 20.0          # mA on VIN, VOUT, VSS
 MAX_NF = 7            # fingers per mos_in_ring before a device is split into parallel rings
-GAP = 3.0             # block to block (um): > hv N-well spacing 2.0 um (nwell.2b)
+GAP = 3.2             # block to block (um): > hv N-well spacing 2.0 um (nwell.2b); 3.0 and 3.35 left the
+                      # helper MiM's hg foot without a stack column after the pnp follower array was added
 AREA_LIMIT_MM2 = 0.12
 # blocks drawn together (matched): resistor strings interleaved in one array
 RES_GROUPS = [("R2A", "R2B", "R1"), ("RT", "RBD")]
@@ -102,6 +103,19 @@ def make_blocks(ly: db.Layout, devs: list[Dev]) -> list[Block]:
 
     # --- PNP 1:N centroid
     pnps = [dv for dv in devs if dv.model.startswith("pnp_05v5")]
+    # --- pnp emitter follower (base not at the collector): 9 units in parallel drawn as a 3x3 array without
+    #     dummies, both emitter pins on one net
+    fol = [dv for dv in pnps if dv.nets[1] != dv.nets[0]]
+    if fol:
+        if len(fol) != 9 or len({tuple(dv.nets) for dv in fol}) != 1:
+            raise ValueError(f"pnp follower: {len(fol)} units on {sorted({tuple(dv.nets) for dv in fol})}; "
+                             "the layout draws 9 parallel units (one 3x3 array)")
+        col, base, em = fol[0].nets
+        p = pnp_array(3, 3, False)
+        nm = {"E1": em, p.pins[1]: em, "B": base, "SUB": col}
+        blocks.append(from_primitive(ly, p, nm, "pnp", "b_pnp_follower"))
+        used |= {dv.name for dv in fol}
+        pnps = [dv for dv in pnps if dv not in fol]
     if pnps:
         em: dict[str, list[Dev]] = {}
         for dv in pnps:
@@ -442,10 +456,11 @@ def route_all(top: db.Cell, blocks: list[Block], outline: Box, ports: list[str])
         grid.owner[l, j, i] = index["VSS"]
     groups["VSS"].append(vnodes)
     regs["met3"] = regs["met3"] + db.Region(_dbox(vss))
-    # pin access, pins of the wide blocks first
+    # pin access: the pass device's pins first (wide), then the MiM arrays' (two short spine feet 0.7 um apart,
+    # the hardest to reach: taken after other pins, one of them found no stack column), then the rest
     failed = []
     novia: set = set()
-    for b in sorted(blocks, key=lambda b: b.kind != "pass"):
+    for b in sorted(blocks, key=lambda b: (b.kind != "pass", b.kind != "mim")):
         for t in b.terms:
             try:
                 groups[t.net].append([access(top, grid, regs, t, index[t.net], novia,

@@ -114,8 +114,9 @@ def _head(netlist: Path, vin: float, iload: float, probe: bool = False, vin_spec
     if iload >= 1e-3 and "x1.pg" in guess and "x1.m" in guess:
         # heavy load: the pass gate about 1.4 V below VIN (20 mA at tt), the follower's gate one VSG lower;
         # with the light-load guesses the op at 20 mA could land on the non-physical VOUT ≈ VIN solution
+        shift = guess["x1.pg"] - guess["x1.m"]     # the follower's level shift in the circuit's own guesses
         guess["x1.pg"] = round(max(vin - 1.4, 0.3), 4)
-        guess["x1.m"] = round(max(vin - 2.3, 0.05), 4)
+        guess["x1.m"] = round(max(guess["x1.pg"] - shift, 0.05), 4)
     lines.append(".nodeset " + " ".join(f"v({n})={v:.4g}" for n, v in guess.items()))
     if probe:
         lines += ["VPRB vout voutp DC 0 AC 0", "IINJ 0 vout DC 0 AC 0"]
