@@ -7,7 +7,8 @@
 //
 // Equations (all smooth, so DC, AC and transient converge):
 //   target    vt   = v0 + kline (VIN - vin0) + kl2 (VIN - vin0)^2            reference's line dependence
-//   loop      tau ds/dt + s = a0 (vt - VOUT)                                dominant pole 1/(2 pi tau), DC gain a0
+//   loop      tau ds/dt + s = a0 (1 + tz d/dt) (vt - VOUT)                  dominant pole 1/(2 pi tau), DC gain a0,
+//                                                                           zero 1/(2 pi tz) (the node-1 network Rz Cz)
 //   demand    idem = iscale * smooth max(s, 0)                              current the loop asks of the pass device
 //   limit     ilim = ilo + glim w ln(1 + exp((VIN - vlim) / w))             the most the driver can make the pass
 //                                                                           device carry (its gate swing ends
@@ -27,6 +28,7 @@ module joltkit_ldo_va(vin, vout, vss, s);
     parameter real kl2 = 0.0;
     parameter real a0 = 100.0 from (0:inf);
     parameter real tau = 1e-5 from (0:inf);
+    parameter real tz = 0.0 from [0:inf);
     parameter real iscale = 0.02 from (0:inf);
     parameter real ilo = 0.01 from [0:inf);
     parameter real glim = 0.05 from [0:inf);
@@ -47,8 +49,9 @@ module joltkit_ldo_va(vin, vout, vss, s);
         vo = V(vout, vss);
         vd = vi - vo;
         vt = v0 + kline * (vi - vin0) + kl2 * (vi - vin0) * (vi - vin0);
-        // state node (unit conductance and capacitance tau): tau ds/dt + s = a0 (vt - vo)
+        // state node (unit conductance and capacitance tau): tau ds/dt + s = a0 (1 + tz d/dt) (vt - vo)
         I(s, vss) <+ V(s, vss) - a0 * (vt - vo);
+        I(s, vss) <+ -ddt(a0 * tz * (vt - vo));
         I(s, vss) <+ ddt(tau * V(s, vss));
         x = V(s, vss);
         idem = iscale * 0.5 * (x + sqrt(x * x + ud * ud));

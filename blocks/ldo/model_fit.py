@@ -12,7 +12,8 @@
    against VIN from the dropout sweep's points below the 2 % line (least squares), the line terms from
    the DC line regulation and the PSRR at 1 µA (two linear equations), then rounds of corrections from
    runs of the model itself in the same decks (model-only, no kit library, well under a second each):
-   reference on VOUT, line terms, loop gain on load regulation, loop time constant on the load-step
+   reference on VOUT, line terms, loop gain on load regulation (the loop's zero is the circuit's Rz Cz),
+   loop time constant on the load-step
    undershoot (secant in log), pass output conductance on the PSRR at 20 mA (secant), the limit's
    position in VIN on the dropout.
 3. Compare (`compare`): the model in the same benches (kit library loaded as for the transistor level,
@@ -64,6 +65,11 @@ TOL = {
 VSAT = 0.2
 # the resistor unit of the divider (circuit.UNIT_P, 1.41 x 13.64 µm res_xhigh_po): about 20.18 kOhm
 R_UNIT_P = 20.18e3
+# the node-1 network's units: circuit.UNIT_B (0.35 x 50 µm res_xhigh_po) about 368 kOhm, a 29 x 29 µm MiM
+# about 1.70 pF; the model's loop zero tz = Rz Cz. Without it a single-pole loop fitted to the pnp-follower
+# circuit's undershoot (tau 0.44 ms) rang with a damping of about 0.02 and had not settled at the dc bench's
+# 20 mA point (VOUT still moving 62 mV in the last 100 µs at VIN 5.5 V)
+R_UNIT_B, C_UNIT_Z = 368e3, 1.70e-12
 
 
 def build_root() -> Path:
@@ -217,6 +223,7 @@ def fit(tl: dict, root: Path | None = None, rounds: int = 20, progress=print) ->
     # load regulation of a loop of DC gain a0 on a current demand iscale * s: dVOUT/dI = 1 / (a0 iscale)
     p["a0"] = 1.0 / max(tl["load_reg"] / 20e-3, 1e-3) / p["iscale"]
     p["tau"] = 1e-5
+    p["tz"] = d.n_rz * R_UNIT_B * d.n_cz * C_UNIT_Z
     # ground current: i(VSS) = iq0 + iqv (VIN - vin0) + iqi Ip + VOUT / rdiv, with Ip = load + VOUT / rdiv
     rows, rhs = [], []
     for vin, key, il in ((VIN_LO, "1u", 1e-6), (VIN_LO, "20m", tl["il_20m"]),
@@ -234,6 +241,7 @@ def fit(tl: dict, root: Path | None = None, rounds: int = 20, progress=print) ->
     # one parameter that moves it most; secant steps on it, all together, for `rounds` rounds
     log: list = []
     prev: dict = {}
+    a0_side: dict = {}   # the last a0 that gave load regulation above ("low" gain) / below ("high") the target
     best = None
     for it in range(rounds):
         m = model_figures(p, root / "fit" / f"r{it}", light=True, osdi=osdi)
@@ -252,7 +260,16 @@ def fit(tl: dict, root: Path | None = None, rounds: int = 20, progress=print) ->
                               a_psrr1 - 10 ** (-m["psrr_1u"] / 20), 0.0, 0.0)
         p["kline"] += dk
         p["kl2"] += dk2
-        p["a0"] *= _clip(m["load_reg"] / tl["load_reg"]) ** 0.5   # damped: a full step overshot near the limit
+        # gain from load regulation: damped steps until the error changes sign, then bisection (geometric) between
+        # the last gain that gave too much load regulation and the last that gave too little. With plain clipped
+        # steps the fit of the pnp-follower circuit settled into a two-round cycle (load_reg −25 / +128 mV
+        # against 11 mV: ×0.45 then ×2.24 of the clip limits, product 1)
+        used_a0 = log[-1]["params"]["a0"]
+        a0_side["low" if m["load_reg"] > tl["load_reg"] else "high"] = used_a0
+        if "low" in a0_side and "high" in a0_side:
+            p["a0"] = math.sqrt(a0_side["low"] * a0_side["high"])
+        else:
+            p["a0"] *= _clip(m["load_reg"] / tl["load_reg"]) ** 0.5   # damped: a full step overshot near the limit
         # the smooth limit rounds the knee: shift the limit along VIN by the dropout's error
         if math.isfinite(m["dropout"]) and math.isfinite(tl["dropout"]):
             p["vlim"] += max(-0.2, min(0.2, tl["dropout"] - m["dropout"]))
