@@ -279,10 +279,17 @@ def _add(fig: dict, row: str, value: float, where: str, suspect: str | None = No
     fig.setdefault(row, []).append(e)
 
 
-def _false_op(vout: float, vin: float) -> str | None:
+FALSE_OP_NODES = "op solution with internal nets far outside the rails (mean |v| over the block's nets above VIN): non-physical, not a measurement"
+
+
+def _false_op(vout: float, vin: float, vnode: float | None = None) -> str | None:
     """ngspice's op sometimes converges to a solution with the pass device fully on and internal nodes at
     1e5 V (seen at ff -40 °C 5.5 V, ss 125 °C 5.5 V, tt 0/125 °C 3.3 V with the first-cut circuit); a VIN
-    ramp at the same points regulates. Such points are flagged, never used as a measurement."""
+    ramp at the same points regulates. Such points are flagged, never used as a measurement. `vnode` (the
+    decks' vnode_op: mean |v| over the block's named nets at the op) also catches a non-physical op whose
+    VOUT looks regulated (seen: ns5 at 110 kV at ff -40 °C, then a dropout ramp from it)."""
+    if vnode is not None and math.isfinite(vnode) and vnode > vin:
+        return FALSE_OP_NODES
     return FALSE_OP if vout > min(vin - 0.1, 2.5) else None
 
 
@@ -313,7 +320,8 @@ def figures(results: dict[Case, dict], vout_limits: tuple[float, float]) -> tupl
         rec: dict = {"bench": b, "corner": case.corner, "temp": case.temp, "vin": case.vin,
                      "opts": case.o, "folder": res["folder"]}
         if b == "dc":
-            bad = {k: _false_op(v[f"vout_{k}"], case.vin) for k in ("0", "1u", "20m")}
+            bad = {k: _false_op(v[f"vout_{k}"], case.vin) or _false_op(0.0, case.vin, v.get("vnode_op"))
+                   for k in ("0", "1u", "20m")}
             for k in ("0", "20m"):  # these points are settled transients
                 if not bad[k] and v.get(f"dv_{k}", 0.0) > 1e-3:
                     bad[k] = f"VOUT still moving {v[f'dv_{k}'] * 1e3:.2f} mV in the last 100 µs of the {k} A settle"
@@ -345,31 +353,35 @@ def figures(results: dict[Case, dict], vout_limits: tuple[float, float]) -> tupl
             rec.update(dropout=do, vout_2p7=v_nom, vout_ref=v_ref)
             where = (f"{case.corner} {case.temp:g}C 20 mA (VOUT −2 % of VOUT at {D.DROP_REF_VIN:g} V on the ramp, "
                      f"{v_ref:.4f} V)")
+            bad_op = _false_op(0.0, 2.7, v.get("vnode_op"))
             _add(fig, "dropout", do if not math.isnan(do) else math.nan, where,
-                 None if not math.isnan(do) else "VOUT never fell 2 % below VOUT(2.7 V) in 1.7..2.7 V, "
-                                                 "or never regulated")
+                 bad_op or (None if not math.isnan(do) else "VOUT never fell 2 % below VOUT(2.7 V) in 1.7..2.7 V, "
+                                                            "or never regulated"))
             sel = (vin >= 1.8) & (vin <= 2.0)
-            _add(fig, "ignd_dropout", float(ignd[sel].max()), f"{case.corner} {case.temp:g}C 20 mA VIN 1.8–2.0 V")
+            _add(fig, "ignd_dropout", float(ignd[sel].max()), f"{case.corner} {case.temp:g}C 20 mA VIN 1.8–2.0 V",
+                 bad_op)
         elif b == "loop":
             d = _dat(res, "loop.dat")
             pm, fc, t0 = C.phase_margin(d[:, 0], d[:, 1] + 1j * d[:, 3])
             lab = ng.si(case.o["iload"], "A")
             rec.update(pm=pm, fc=fc, t0=t0)
             _add(fig, "pm", pm, f"{p} {lab} (fc {ng.si(fc, 'Hz')}, T0 {t0:.0f})",
-                 None if not math.isnan(pm) else "no unity-gain crossing")
+                 _false_op(v.get("vout_op", 0.0), case.vin, v.get("vnode_op"))
+                 or (None if not math.isnan(pm) else "no unity-gain crossing"))
         elif b == "psrr":
             d = _dat(res, "psrr.dat")
             f, h = d[:, 0], d[:, 1] + 1j * d[:, 3]
             ps = C.psrr_at(f, h, 1e3)
             rec.update(psrr_1k=ps, psrr_min=float(np.min(C.psrr_db(h))), vout_op=v.get("vout_op"))
             _add(fig, "psrr", ps, f"{p} {ng.si(case.o['iload'], 'A')} 1 kHz",
-                 _false_op(v.get("vout_op", 0.0), case.vin))
+                 _false_op(v.get("vout_op", 0.0), case.vin, v.get("vnode_op")))
         elif b == "step":
             d = _dat(res, "tran.dat")
             e = C.step_extremes(d[:, 0], d[:, 1], D.T_PRE, D.T_PRE + D.EDGE + D.T_HI)
             rec.update(e)
-            _add(fig, "undershoot", e["undershoot"], f"{p} 1 µA→20 mA, 1 µs")
-            _add(fig, "release_overshoot", e["overshoot"], f"{p} 20 mA→1 µA, 1 µs")
+            bad_op = _false_op(float(d[0, 1]), case.vin, v.get("vnode_op"))
+            _add(fig, "undershoot", e["undershoot"], f"{p} 1 µA→20 mA, 1 µs", bad_op)
+            _add(fig, "release_overshoot", e["overshoot"], f"{p} 20 mA→1 µA, 1 µs", bad_op)
         elif b == "line":
             d = _dat(res, "line.dat")
             rec.update(C.line_step_figures(d[:, 0], d[:, 3], D.T_PRE, D.T_PRE + D.EDGE + D.T_HI, D.EDGE))
@@ -383,7 +395,7 @@ def figures(results: dict[Case, dict], vout_limits: tuple[float, float]) -> tupl
             i_max = int(np.argmax(np.where(sel, ignd, -np.inf)))
             rec.update(iq_max_reg=float(ignd[i_max]), vin_at_max=float(vin[i_max]))
             # a ramp that starts from a non-physical op (VOUT near VIN) stays on it: both rows unresolved
-            bad_start = _false_op(float(vout[sel].max()), 2.7)
+            bad_start = _false_op(float(vout[sel].max()), 2.7) or _false_op(0.0, 5.5, v.get("vnode_op"))
             _add(fig, "iq", float(ignd[i_max]), f"{case.corner} {case.temp:g}C {lab} VIN {vin[i_max]:.2f} V (ramp)",
                  bad_start)
             seld = (vin >= 1.8 - 1e-9) & (vin <= 2.0 + 1e-9)
