@@ -94,12 +94,16 @@ def nodeset_guess(vin: float) -> dict[str, float]:
     return out
 
 
-def node_mean_abs(at: str = "[0]") -> str:
-    """ngspice expression: the mean |v| over the block's named nets (the nets of circuit.nodeset) at vector
-    index `at` ([0]: the op point a transient starts from; after `op` the vectors hold that one point).
-    A physical op keeps every net between VSS and VIN, so a mean above VIN marks a non-physical solution
-    (seen: ns5 at 110 kV at ff -40 °C, carried through a whole dropout ramp; VOUT looked regulated)."""
-    nets = [n for n in nodeset_guess(3.3) if n.startswith("x1.")]
+def node_mean_abs(netlist: Path, at: str = "[0]") -> str:
+    """ngspice expression: the mean |v| over the block's named nets (the nets of circuit.nodeset that
+    `netlist` has: a PEX netlist or the Verilog-A view's wrapper has fewer) at vector index `at` ([0]: the
+    op point a transient starts from; after `op` the vectors hold that one point). A physical op keeps every
+    net between VSS and VIN, so a mean above VIN marks a non-physical solution (seen: ns5 at 110 kV at
+    ff -40 °C, carried through a whole dropout ramp while VOUT looked regulated)."""
+    words = set(re.findall(r"[a-z0-9_.]+", Path(netlist).read_text().lower()))
+    nets = [n for n in nodeset_guess(3.3) if n.startswith("x1.") and n[3:] in words]
+    if not nets:
+        return "0"
     return "(" + " + ".join(f"abs(v({n}){at})" for n in nets) + f")/{len(nets)}"
 
 
@@ -150,7 +154,7 @@ def dc(netlist: Path):
         t0 = DC_RAMP + DC_SETTLE0              # end of the 0 A hold
         t20 = t0 + DC_RAMP + DC_SETTLE         # end of the 20 mA hold
         ctl = ["op", ng.measure_lines({"vout_1u": "v(vout)", "iq_1u": "i(VSSM)", "vpg_1u": "v(x1.pg)",
-                                       "il_1u": f"v(vout)/{r1:.6g}", "vnode_op": node_mean_abs()})]
+                                       "il_1u": f"v(vout)/{r1:.6g}", "vnode_op": node_mean_abs(netlist)})]
         ctl += [f"tran 1u {t20:g} 0 5u"]
         for key, t_end, extra in (("0", t0, f"{i0:g}"), ("20m", t20, f"{i20:g}")):
             ctl += [f"meas tran vo_{key}_a find v(vout) at={t_end - 100e-6:g}",
@@ -186,7 +190,7 @@ def dropout(netlist: Path, iload: float = 20e-3, vmin: float = 1.7, vmax: float 
         vin = f"VIN vin 0 PWL(0 {vmax:g} {t_hold:g} {vmax:g} {t_hold + t_ramp:g} {vmin:g})"
         ctl = [f"tran {t_ramp / 1000:g} {t_hold + t_ramp:g}", "wrdata dropout.dat v(vin) v(vout) i(VSSM) v(x1.pg)"]
         return Deck(_head(netlist, vmax, iload, vin_spec=vin), "\n".join(ctl),
-                    {"vout_hold": "v(vout)[0]", "vnode_op": node_mean_abs()})
+                    {"vout_hold": "v(vout)[0]", "vnode_op": node_mean_abs(netlist)})
     return template
 
 
@@ -205,7 +209,7 @@ def loop(probe: Path, iload: float, fstart: float = 1.0, fstop: float = 100e6, p
                "wrdata loop.dat tre tim",
                "op"]
         return Deck(_head(probe, pt.supply, iload, probe=True), "\n".join(ctl),
-                    {"vout_op": "v(vout)", "iq_op": "i(VSSM)", "vnode_op": node_mean_abs()})
+                    {"vout_op": "v(vout)", "iq_op": "i(VSSM)", "vnode_op": node_mean_abs(probe)})
     return template
 
 
@@ -233,7 +237,7 @@ def load_step(netlist: Path, i_lo: float = 1e-6, i_hi: float = 20e-3, edge: floa
         pulse = (f"ILOAD vout 0 PULSE(0 {i_hi - i_lo:g} {t_pre:g} {edge:g} {edge:g} {t_hi:g} 1)")
         head = _head(netlist, pt.supply, i_lo) + "\n" + pulse
         ctl = [f"tran 100n {t_stop:g} 0 1u", "wrdata tran.dat v(vout) v(x1.pg)"]
-        return Deck(head, "\n".join(ctl), {"vout_end": f"v(vout)[length(v(vout))-1]", "vnode_op": node_mean_abs()})
+        return Deck(head, "\n".join(ctl), {"vout_end": f"v(vout)[length(v(vout))-1]", "vnode_op": node_mean_abs(netlist)})
     return template
 
 
@@ -259,7 +263,7 @@ def psrr(netlist: Path, iload: float, fstart: float = 10.0, fstop: float = 1e6, 
         ctl = [f"ac dec {ppd} {fstart:g} {fstop:g}", "let hre = real(v(vout))", "let him = imag(v(vout))",
                "wrdata psrr.dat hre him", "op"]
         return Deck(_head(netlist, pt.supply, iload, vin_spec=vin), "\n".join(ctl),
-                    {"vout_op": "v(vout)", "iq_op": "i(VSSM)", "vnode_op": node_mean_abs()})
+                    {"vout_op": "v(vout)", "iq_op": "i(VSSM)", "vnode_op": node_mean_abs(netlist)})
     return template
 
 
@@ -273,7 +277,7 @@ def line_step(netlist: Path, iload: float, v_lo: float = 2.7, v_hi: float = 5.5,
         vin = f"VIN vin 0 PULSE({v_lo:g} {v_hi:g} {t_pre:g} {edge:g} {edge:g} {t_hi:g} 1)"
         ctl = [f"tran 100n {t_stop:g} 0 1u", "wrdata line.dat v(vin) v(vout)"]
         return Deck(_head(netlist, v_lo, iload, vin_spec=vin), "\n".join(ctl),
-                    {"vout_end": "v(vout)[length(v(vout))-1]", "vnode_op": node_mean_abs()})
+                    {"vout_end": "v(vout)[length(v(vout))-1]", "vnode_op": node_mean_abs(netlist)})
     return template
 
 
@@ -289,5 +293,5 @@ def iq_vin(netlist: Path, iload: float, vmax: float = 5.5, vmin: float = 1.0, t_
         vin = f"VIN vin 0 PWL(0 {vmax:g} {t_hold:g} {vmax:g} {t_hold + t_ramp:g} {vmin:g})"
         ctl = [f"tran 2u {t_hold + t_ramp:g}", "wrdata iqv.dat v(vin) v(vout) i(VSSM)"]
         return Deck(_head(netlist, vmax, iload, vin_spec=vin), "\n".join(ctl),
-                    {"vout_hold": "v(vout)[0]", "vnode_op": node_mean_abs()})
+                    {"vout_hold": "v(vout)[0]", "vnode_op": node_mean_abs(netlist)})
     return template
