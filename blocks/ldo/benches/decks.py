@@ -97,7 +97,7 @@ def nodeset_guess(vin: float) -> dict[str, float]:
 def node_mean_abs(netlist: Path, at: str = "[0]") -> str:
     """ngspice expression: the mean |v| over the block's named nets (the nets of circuit.nodeset that
     `netlist` has: a PEX netlist or the Verilog-A view's wrapper has fewer) at vector index `at` ([0]: the
-    op point a transient starts from; after `op` the vectors hold that one point). A physical op keeps every
+    op point a transient starts from; "" after `op`, whose vectors are scalars that cannot be indexed). A physical op keeps every
     net between VSS and VIN, so a mean above VIN marks a non-physical solution (seen: ns5 at 110 kV at
     ff -40 °C, carried through a whole dropout ramp while VOUT looked regulated)."""
     words = set(re.findall(r"[a-z0-9_.]+", Path(netlist).read_text().lower()))
@@ -154,7 +154,7 @@ def dc(netlist: Path):
         t0 = DC_RAMP + DC_SETTLE0              # end of the 0 A hold
         t20 = t0 + DC_RAMP + DC_SETTLE         # end of the 20 mA hold
         ctl = ["op", ng.measure_lines({"vout_1u": "v(vout)", "iq_1u": "i(VSSM)", "vpg_1u": "v(x1.pg)",
-                                       "il_1u": f"v(vout)/{r1:.6g}", "vnode_op": node_mean_abs(netlist)})]
+                                       "il_1u": f"v(vout)/{r1:.6g}", "vnode_op": node_mean_abs(netlist, at="")})]
         ctl += [f"tran 1u {t20:g} 0 5u"]
         for key, t_end, extra in (("0", t0, f"{i0:g}"), ("20m", t20, f"{i20:g}")):
             ctl += [f"meas tran vo_{key}_a find v(vout) at={t_end - 100e-6:g}",
@@ -209,7 +209,7 @@ def loop(probe: Path, iload: float, fstart: float = 1.0, fstop: float = 100e6, p
                "wrdata loop.dat tre tim",
                "op"]
         return Deck(_head(probe, pt.supply, iload, probe=True), "\n".join(ctl),
-                    {"vout_op": "v(vout)", "iq_op": "i(VSSM)", "vnode_op": node_mean_abs(probe)})
+                    {"vout_op": "v(vout)", "iq_op": "i(VSSM)", "vnode_op": node_mean_abs(probe, at="")})
     return template
 
 
@@ -263,7 +263,7 @@ def psrr(netlist: Path, iload: float, fstart: float = 10.0, fstop: float = 1e6, 
         ctl = [f"ac dec {ppd} {fstart:g} {fstop:g}", "let hre = real(v(vout))", "let him = imag(v(vout))",
                "wrdata psrr.dat hre him", "op"]
         return Deck(_head(netlist, pt.supply, iload, vin_spec=vin), "\n".join(ctl),
-                    {"vout_op": "v(vout)", "iq_op": "i(VSSM)", "vnode_op": node_mean_abs(netlist)})
+                    {"vout_op": "v(vout)", "iq_op": "i(VSSM)", "vnode_op": node_mean_abs(netlist, at="")})
     return template
 
 
