@@ -117,8 +117,8 @@ class Design:
 
     n_r1: int = 9
     n_r2: int = 52           # 56 -> 52, Rt 30 -> 31, Rb 65 -> 64: VOUT box TC 63 -> about 23 ppm/K, VOUT re-centred
-    n_rt: int = 31
-    n_rb: int = 63            # 64 -> 63 with the pnp follower: VOUT 1.792 -> 1.800 V (tt 27 °C 3.3 V), box TC 15 -> 17 ppm/K
+    n_rt: int = 32
+    n_rb: int = 66            # Rt/Rb 31/64 -> 32/66 with the pnp follower: 30-seed MC mean 1.792 -> 1.800 V (tt 27 °C 3.3 V), box TC 15 -> 23 ppm/K (31/63: both odd, the divider array allows one odd count)
     n_q2: int = 8
     pass_w: float = 2080.0
     pass_l: float = 0.5
