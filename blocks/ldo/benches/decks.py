@@ -100,8 +100,12 @@ def node_mean_abs(netlist: Path, at: str = "[0]") -> str:
     op point a transient starts from; "" after `op`, whose vectors are scalars that cannot be indexed). A physical op keeps every
     net between VSS and VIN, so a mean above VIN marks a non-physical solution (seen: ns5 at 110 kV at
     ff -40 °C, carried through a whole dropout ramp while VOUT looked regulated)."""
-    words = set(re.findall(r"[a-z0-9_.]+", Path(netlist).read_text().lower()))
-    nets = [n for n in nodeset_guess(3.3) if n.startswith("x1.") and n[3:] in words]
+    nets_in = set()
+    for ln in Path(netlist).read_text().lower().splitlines():
+        tok = ln.split()
+        if tok and tok[0][0].isalpha():      # an element line: its name, then nets (and the model) before k=v
+            nets_in.update(t for t in tok[1:] if "=" not in t)
+    nets = [n for n in nodeset_guess(3.3) if n.startswith("x1.") and n[3:] in nets_in]
     if not nets:
         return "0"
     return "(" + " + ".join(f"abs(v({n}){at})" for n in nets) + f")/{len(nets)}"
