@@ -69,18 +69,18 @@ VINS = (2.7, 5.5)
 MC_SEEDS = {"short": 30, "full": 200}
 MC_CHUNK = 10
 # The short form's extreme corners (besides tt 27 °C) with the VIN of their loop cases, from the full run of
-# 16 Dec 2026 13:10 UTC (371 cases, tt ss ff sf fs × -40/27/125 °C and ll hh; circuit of commit 2280f37):
-#   sf -40 °C: the worst phase margin (1.8° at 2.7 V 20 mA, T0 1777: the dropout pull-down regulates there and
-#              its gain is high), the worst dropout (0.71 V) and the worst load-step undershoot (230 mV);
-#   fs 125 °C: the second-worst dropout (0.28 V) at the hot end (pass leakage highest);
-#   ll 125 °C: the highest ground current (4.86 µA at 5.5 V 20 mA, resistor-low corner).
-# Not covered here (named in the full table): PSRR 20.9 dB at tt -40 °C 2.7 V 20 mA, release overshoot 170 mV at
-# ss -40 °C, start-up overshoot 1.46 V at sf 27 °C 5.5 V.
+# 16 Dec 2026 17:47 UTC (371 cases, tt ss ff sf fs × -40/27/125 °C and ll hh; pnp-follower circuit of 210733e):
+#   sf -40 °C: the worst phase margin (35.5° at 2.7 V 1 µA; every -40 °C 2.7 V 1 µA point is within 1.5° of it)
+#              and at 20 mA (48.6° at 5.5 V), the lowest PSRR (42.0 dB at 2.7 V 20 mA);
+#   fs 125 °C: the worst dropout (0.247 V), load-step undershoot (378 mV) and the lowest VOUT (−3σ);
+#   ll 125 °C: the highest ground current (4.70 µA at 5.5 V 20 mA, resistor-low corner).
+# Not covered here (named in the full table): release overshoot 170 mV at ss 125 °C, start-up overshoot 241 mV at
+# sf 125 °C, and the non-physical op solutions at fs/tt/hh -40 °C (m and ns at 26..28 kV; flagged, unresolved).
 SHORT_EXTREMES = (("sf", -40.0), ("fs", 125.0), ("ll", 125.0))
 SHORT_LOOP_VIN = {("sf", -40.0): ((2.7, (1e-6, 20e-3)), (5.5, (20e-3,))), ("fs", 125.0): ((2.7, (20e-3,)),),
                   ("ll", 125.0): ((5.5, (20e-3,)),)}
-SHORT_REASON = ("sf -40 °C: worst phase margin, dropout and undershoot of the full run; fs 125 °C: second-worst "
-                "dropout (hot); ll 125 °C: highest ground current (4.86 µA at 5.5 V 20 mA)")
+SHORT_REASON = ("sf -40 °C: worst phase margin (1 µA and 20 mA) and PSRR of the full run; fs 125 °C: worst dropout, "
+                "undershoot and lowest VOUT; ll 125 °C: highest ground current (4.70 µA at 5.5 V 20 mA)")
 
 FALSE_OP = "op solution with VOUT near VIN (> 2.5 V): non-physical (internal nodes far outside the rails), not a measurement"
 
