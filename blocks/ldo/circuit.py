@@ -41,34 +41,34 @@ Sub-blocks (device-name prefixes in the schematic):
   At DC it carries 10 nA in the detector and 50 nA into ``pg``; on a VOUT rise it grows exponentially.
 * ``P``  pass device pfet_g5v0d10v5 W = 2080 µm, L = 0.5 µm, 208 fingers of 10 µm.
 
-OPEN (16 Dec 2026, circuit of commit 2280f37). Full run (371 cases, tt ss ff sf fs × -40/27/125 °C, ll hh,
-200 MC seeds; `make ldo-benches-full`): passing only VOUT TC (23.9 ppm/K) and mismatch (σ 12.9 mV); worst cases
-sf -40 °C 2.7 V 20 mA PM 1.8° (T0 1777: the follower is at its floor at VIN 2.7 V, the dropout pull-down
-regulates and its gain into the high-impedance pass gate is far too high; the dc bench sees it oscillate),
-dropout 0.71 V (sf -40 °C) and 0.28 V (fs 125 °C), undershoot 230 mV (sf -40 °C), PSRR 20.9 dB at tt -40 °C
-2.7 V 20 mA, release overshoot 170 mV (ss -40 °C), start-up overshoot 1.46 V (sf 27 °C 5.5 V), start-up time
-> 1 ms; PM 35..38° at many -40 °C points at both loads. The short form now takes its extremes from this run
-(sf -40 °C, fs 125 °C, ll 125 °C; 5 of 18 rows). On the earlier short form (ss -40 °C, ll 125 °C): 13 of 18
-bench rows passed (Iq 4.86 µA at ll 125 °C 5.5 V 20 mA, dropout 0.165 V, ground
-current in dropout 4.46 µA, PSRR 47.9 dB, line 7.4 mV, load 13 mV, box TC 24 ppm/K, σ 11.7 mV, release overshoot
-85 mV, the VOUT and range rows). Failing: phase margin 35° at ss −40 °C 5.5 V 20 mA (fc 73 kHz against poles of
-the m node, Rup × C_m, and pg near 100..300 kHz) and 44° at 1 µA (fc 500 Hz at the node-1 pole; the Rz·Cz zero
-is near 10 kHz); undershoot 163 mV; start-up overshoot 1.62 V at a 10 µs 0 -> 5.5 V ramp: the loop start-up
-(k high) makes MK2 pull pg to VSS and MK1 drive n1 to its top, the pass charges 1 µF at about 0.2 A, and the
-weak transresistance signal (fb +0.1 V is only a few mV at x − y) cannot bring n1 back before VOUT passes
-1.8 V; at zero load the overshoot then decays through the divider only. Fixed in this round (measured): the
-bias start-up re-fired on every fast VIN rise (CS coupled su high; MS2 2/8 at 40 nA could not hold it) and the
-pb mirrors lagged VIN, which lifted k and turned the pass fully on: line step 2.7 -> 5.5 V in 1 µs at tt
-20 mA overshot 1.25 V, now 0.35 V (MS2 10/1; a 1.7 pF MiM from VIN to pb took it to 0.28 V but its pins
-found no router access, so it is not drawn); the dropout bench ramps in 5 ms
-(quasi-static, see benches.decks.dropout). Earlier rejected experiments: an m-sensing pull-down with a 5 V or
-a native nfet, a pnp emitter follower, an AC-coupled undershoot helper onto m (undershoot 179 -> 100 mV, PSRR
-44 -> 38 dB), weaker MK2, Rz/Cz variants (1 µA and 20 mA margins trade against each other). Tried this round
-and not kept: the helper's mirror also onto m (5 units: start-up overshoot 1.62 V -> 108 mV, undershoot 163 ->
-123 mV, release 85 -> 56 mV, but PM at ss −40 °C 2.7 V 20 mA 50 -> 26°, Iq 4.86 -> 5.02 µA and box TC 24 -> 35
-ppm/K; 10 units: undershoot 99 mV but PM 38° at tt 20 mA and one start-up at 2.7 V 20 mA that never started);
-MK2 limited to 1 µA by a series nb device (start-up overshoot unchanged: the driver, not MK2, holds pg low).
-Measured and left for the next round (each needs layout work or trades a passing row): (a) a feed-forward MiM
+OPEN (16 Dec 2026 evening, pnp-follower circuit of commit 210733e). Full run (371 cases, tt ss ff sf fs ×
+-40/27/125 °C, ll hh, 200 MC seeds; `make ldo-benches-full`, 18 min at 6 jobs): passing VOUT TC (23.0 ppm/K) and
+mismatch (mean 1.8047 V, σ 11.5 mV); passing values with unresolved points (non-physical op solutions at fs, tt
+and hh -40 °C, see below): VOUT 1.74..1.86 V (±3σ), Iq 4.70 µA (ll 125 °C 5.5 V 20 mA), line 8.3 mV, load 28 mV,
+PSRR 42.0 dB (sf -40 °C 2.7 V 20 mA), ground current in dropout 4.41 µA. Failing: phase margin 35.5° at 1 µA
+(every -40 °C 2.7 V point, fc ≈ 400 Hz against the node-1 pole; 20 mA worst 48.6° at sf -40 °C 5.5 V), dropout
+0.247 V at fs 125 °C (every other corner ≤ 0.176 V), undershoot 378 mV (fs 125 °C; 288 mV at tt), release
+overshoot 170 mV (ss 125 °C), start-up overshoot 241 mV (sf 125 °C) and start-up time (the overshoot at 0 A
+decays through the divider only). Against the pfet-follower circuit's full run (2280f37): PM 1.8° -> 35.5°
+worst, dropout 0.71 -> 0.247 V, PSRR 20.9 -> 42.0 dB, start-up overshoot 1.46 -> 0.24 V; undershoot 230 -> 378 mV
+is worse (fc at 20 mA 40..73 kHz -> 22..37 kHz, the price of the pnp follower's base resistance at pg).
+Non-physical op solutions: at fs -40 °C (and some tt/hh -40 °C points) ngspice's op lands on m and ns at
+26..28 kV (the same 27.77 kV every time: a zero-current point of the res_xhigh_po model's behavioural body far
+outside any rail); at ff -40 °C one landed with ns5 at 110 kV and a dropout ramp ran from it (VOUT looked
+regulated, "dropout 0.66 V, 8.9 mA"). The benches now flag any op whose mean |v| over the block's nets exceeds
+VIN (vnode_op); such points are unresolved, never measurements. A start from a VIN ramp instead of `op` would
+resolve them.
+Measured this round and not kept: the dropout comparator sensing m directly (MC1 4 units on m against MC2 on ns):
+dropout 0.5..0.96 V at most corners; comparator ratio 3 (ff -40 °C fine, but at ratio 3 the comparator's
+balanced share, a quarter of its tail x 12, equals the follower's 240 nA, and ops latched with VOUT = VIN);
+ratio 3 with a 40 nA sink at e2: dropout 0.27..0.34 V hot. Rt/Rb 31/63 centres VOUT as well but is not drawable
+(two odd counts in one common-centroid row). A single pnp follower unit is 2° better at 20 mA than nine, but
+the layout has no single-unit pnp primitive. Next, in this order: the 1 µA margin (node-1 resistance to a
+replica level, notes (b) below), the undershoot (a transient helper on m for load steps), the start-up and
+release overshoots (a discharge path for VOUT, the paper's second method).
+Earlier (pfet follower MD3, circuit of 2280f37): sf -40 °C 2.7 V 20 mA PM 1.8° with the follower at its floor
+and the pull-down regulating; see git history for that round's measurements. Notes carried over:
+Measured with the pfet follower and left for a next round (each needs layout work or trades a passing row): (a) a feed-forward MiM
 across Rt (1.7 pF: zero ≈ 150 kHz) adds 9..15° at the 20 mA crossover (ss −40 °C 5.5 V 35 -> 50°, tt 47 -> 56°),
 undershoot 163 -> 153 mV, start-up overshoot 1.62 -> 1.14 V, nothing at 1 µA; with it the router found pin access
 for every MiM only after reserving the MiM pins' stacks, and then VSS did not route. (b) The 1 µA margin is set by
