@@ -49,16 +49,18 @@ with a picture of each primitive. Built so far:
   gain, PSRR, line and load steps, start-up, Iq and dropout, temperature and seeded Monte Carlo in a short and
   a full corner form (`make ldo-benches`, `make ldo-benches-full`, `make ldo-check`, page
   [docs/ldo/README.md](docs/ldo/README.md)); its layout from the primitives (`make ldo-layout`: KLayout 0,
-  Magic 0, LVS, area about 0.08 mm², [docs/ldo/layout.png](docs/ldo/layout.png)) and a lighter R+C extraction
+  Magic 0, LVS, area 0.0834 mm², [docs/ldo/layout.png](docs/ldo/layout.png)) and a lighter R+C extraction
   for post-layout benches (`make ldo-post`). **Not signed off: the circuit does not yet meet its
-  specification**. Full corner run (`make ldo-benches-full`, 371 cases): only the VOUT TC and mismatch rows
-  pass outright (Iq, line and load regulation, VOUT and ground current in dropout have passing values but
-  unresolved points: the oscillating sf −40 °C point and false op solutions at hh −40 °C); the worst corner is sf −40 °C, where at VIN 2.7 V 20 mA the pass-gate follower is at its floor and the
-  dropout pull-down regulates with far too much gain (PM 1.8°, the DC point oscillates; dropout 0.71 V,
-  undershoot 230 mV there); PSRR 20.9 dB at tt −40 °C; start-up overshoot up to 1.46 V. The short form takes its
-  extremes from that run (sf −40 °C, fs 125 °C, ll 125 °C) and shows 5 of 18 rows; at tt 27 °C dropout is
-  0.14 V, Iq 3.4 µA, PSRR 47.9 dB, PM 44° (1 µA) / 47° (20 mA). The area row is measured on the layout
-  (0.0787 mm²). The rows and their worst cases are in the table `make signoff` prints.
+  specification**. The pass gate is driven by a pnp_05v5 emitter follower (the pfet follower before it left
+  no headroom at VIN 2.7 V, cold, 20 mA: PM 1.8°, dropout 0.71 V). Full corner run (`make ldo-benches-full`,
+  371 cases, 18 min at 6 jobs): the VOUT TC (23 ppm/K) and mismatch (σ 11.5 mV) rows pass outright; VOUT, Iq
+  (4.70 µA), line and load regulation, PSRR (42.0 dB worst) and ground current in dropout (4.41 µA) have passing
+  values but unresolved points (non-physical op solutions at fs/tt/hh −40 °C, flagged by the benches); failing:
+  phase margin 35.5° at 1 µA (−40 °C; 48.6° worst at 20 mA), dropout 0.247 V (fs 125 °C; 0.176 V at every other
+  corner), undershoot 378 mV, release overshoot 170 mV, start-up overshoot 241 mV and start-up time. The short
+  form takes its extremes from that run (sf −40 °C, fs 125 °C, ll 125 °C) and shows 11 of 18 rows (the area
+  row is measured on the layout: 0.0834 mm²); at tt 27 °C dropout 0.14 V, Iq 3.0..3.6 µA, PSRR 46 dB at 20 mA, PM 45° (1 µA)
+  / 53° (20 mA), undershoot 296 mV. What was tried and what comes next is in `blocks/ldo/circuit.py` (OPEN).
   The benches simulate the kit's simulation form of the netlist (`mult=` beside `m=`, so an N-unit device
   gets N independent mismatch samples, as in silicon); the LVS netlist is unchanged.
 - the charge pump `joltkit_cp2x` (`blocks/cp2x/`, `make cp2x`): schematic with a non-overlap clock of kit hd
