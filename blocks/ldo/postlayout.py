@@ -10,7 +10,8 @@ against spec.yaml by blocks.ldo.check.evaluate. Nothing here edits those modules
 the two columns is the netlist included by the decks.
 
 The schematic column uses the netlist the layout was LVS-matched against (layout/ref/joltkit_ldo.spice,
-written by `python -m blocks.ldo.layout`), so both columns describe the same circuit.
+written by `python -m blocks.ldo.layout`) in the kit's simulation form (decks.sim_netlist, as the benches),
+so both columns describe the same circuit.
 
 Loop-gain probe on the extracted netlist: the benches break the loop at the pass device's drain
 (decks.probe_netlist renames XMP's drain). The extracted pass device is many fingers, each on its own node of
@@ -154,6 +155,10 @@ def run(pex: Path = PEX, sch: Path = SCH, only=B.BENCHES, jobs: int | None = Non
         if not p.is_file():
             raise FileNotFoundError(f"{p} missing: run `python -m blocks.ldo.layout` first")
     root = Path(root or BUILD / "postlayout").resolve()
+    # the schematic column simulates the kit's simulation form of the LVS reference (mult= beside m=, as the
+    # benches do): with m= alone an N-unit device drew one mismatch sample for all N units, and the 30-seed
+    # Monte Carlo of this column came out about twice as wide as the benches' (mean − 3σ 1.69 V)
+    sch = D.sim_netlist(sch, root / "sch" / f"{NAME}_sim.spice")
     sch_probe = D.probe_netlist(sch, root / "sch" / f"{NAME}_probe.spice")
     pex_probe_path, fingers = pex_probe(pex, root / "pex" / f"{NAME}_probe.spice")
     progress(f"pex probe: {fingers} pass fingers moved to VOUTP")
