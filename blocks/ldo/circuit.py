@@ -261,15 +261,11 @@ def build_into(k: "Builder", d: Design) -> None:
     k.nfet("XMD1", "m", "n1", "ns", G, d.md1[0], d.md1[1])
     k.res("XRS", "ns", G, d.n_rs, UNIT_B)
     k.res("XRUP", V, "m", d.n_rup, UNIT_B)
-    x = d.extra
     if d.follower == "pnp":
         k.pnp_follower("XQF", "m", "pg", d.n_qf)
     else:
         k.pfet("XMD3", G, "m", "pg", "pg", *d.md3, nf=d.md3_nf)
-    if x.get("n_rpg"):
-        k.res("XRPG", V, "pg", x["n_rpg"], UNIT_B)
-    else:
-        k.pfet("XMD4", "pg", "pb", V, V, 2, 8, mult=d.n_follow)
+    k.pfet("XMD4", "pg", "pb", V, V, 2, 8, mult=d.n_follow)
     # dropout pull-down: the replica MD5 (gate n1, 1/k of MD1's width over k times its degeneration) copies
     #     MD1's source voltage ns onto ns5 while MD1 is saturated. Once the follower's floor is reached and m
     #     bottoms out, MD1 goes into triode (its current stops at about VIN/Rup) while n1 keeps rising: ns5
