@@ -456,8 +456,9 @@ def route_all(top: db.Cell, blocks: list[Block], outline: Box, ports: list[str])
         grid.owner[l, j, i] = index["VSS"]
     groups["VSS"].append(vnodes)
     regs["met3"] = regs["met3"] + db.Region(_dbox(vss))
-    # pin access: the pass device's pins first (wide), then the MiM arrays' (two short spine feet 0.7 um apart,
-    # the hardest to reach: taken after other pins, one of them found no stack column), then the rest
+    # pin access: the pass device's pins first (wide), then the MiM arrays' (two short spine feet 0.7 um apart),
+    # then the rest. MiM-first was tried when the helper MiM's hg foot found no stack column with the pnp
+    # follower added; it did not fix that (GAP 3.2 did) but is the order this layout was signed off with
     failed = []
     novia: set = set()
     for b in sorted(blocks, key=lambda b: (b.kind != "pass", b.kind != "mim")):
