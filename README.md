@@ -86,10 +86,10 @@ with a picture of each primitive. Built so far:
 schematic and post-layout columns); it exits non-zero while any row fails.
 
 Run times seen on this machine: `make primitives` about 1.5 min with 2 jobs; `bash .ci/run` on a clean clone
-of 7bb0c34 (venv install + `make test`: 550 passed, 1 xfailed; tests one at a time, ngspice cases 2 in
-parallel) took 31 min wall (pytest 30 min 51 s) on 16 Dec 2026 on an 8-core machine that was running other
-simulations for the first 20 minutes; the session before measured 44 min for b3be7f1 on an idle machine of the
-same kind. The 60-minute budget is planned for 2 cores: the block benches (cp2x with its hot decks, LDO short
+of db510db (venv install + `make test`: 550 passed, 1 xfailed; tests one at a time, ngspice cases 2 in
+parallel) took 24.6 min wall (pytest 24 min 11 s) on 16 Dec 2026 on an idle 8-core machine (31 min for 7bb0c34
+while other simulations shared it; the session before measured 44 min for b3be7f1 on an idle machine).
+The 60-minute budget is planned for 2 cores: the block benches (cp2x with its hot decks, LDO short
 form of 29 cases) are the largest share. `make ldo-benches-full` 18 min at 6 jobs; `make ldo-post` 13..17 min
 at 6..8 jobs (about 50 min at 2).
 
