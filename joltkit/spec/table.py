@@ -19,6 +19,8 @@ A block's spec file (YAML) holds the brief as it was given and the rows derived 
         derived: null            # for an added row: how its limit was derived (required there)
         revisions: []            # at most one: {figure, reason, ref, min, typ, max}
         hand: {ref: dropout_worst, status: met}   # optional: the hand-analysis number that checks it
+        physical: {min: 0}       # optional: the range the quantity can take at all (a value outside it
+                                 # is a sign, edge or formula error and fails the row as non-physical)
 
 Rules enforced by `validate`: every brief row is present exactly once with its figure verbatim; a
 revision has a non-empty reason and a revised figure; a row is revised at most once; an added row says
@@ -71,6 +73,17 @@ class Row:
     hand_ref: str | None = None
     hand_status: str | None = None
     hand_note: str | None = None
+    physical: dict[str, float | None] = field(default_factory=lambda: {"min": None, "max": None})
+
+    def non_physical(self, value: float) -> str | None:
+        """Why `value` cannot be a measurement of this row (NaN, or outside `physical`); None when it can."""
+        if value is None or (isinstance(value, float) and math.isnan(value)):
+            return "no value (NaN or missing measurement)"
+        lo, hi = self.physical["min"], self.physical["max"]
+        if (lo is not None and value < lo) or (hi is not None and value > hi):
+            rng = f"{'-inf' if lo is None else f'{lo:g}'} .. {'inf' if hi is None else f'{hi:g}'}"
+            return f"non-physical: {value:.6g} {self.unit} outside {rng} (sign, edge or formula error)"
+        return None
 
     @property
     def effective(self) -> dict[str, float | None]:
@@ -188,10 +201,14 @@ def _row(r: Any, where: str, index: int) -> Row:
     status = hand.get("status")
     if status is not None and status not in HAND_STATUS:
         raise SpecError(f"row {rid!r}: hand status {status!r} not one of {sorted(HAND_STATUS)}")
+    phys = r.get("physical") or {}
+    if not isinstance(phys, Mapping) or set(phys) - {"min", "max"}:
+        raise SpecError(f"row {rid!r}: 'physical' must be a mapping with min and/or max")
+    physical = {k: _num(phys.get(k), rid, f"physical {k}") for k in ("min", "max")}
     return Row(id=str(rid), parameter=str(r["parameter"]), conditions=str(r["conditions"]), unit=str(r["unit"]),
                bench=str(r["bench"]), limits=limits, brief_row=r.get("brief_row"), brief=r.get("brief"),
                derived=r.get("derived"), revision=revision, hand_ref=hand.get("ref"), hand_status=status,
-               hand_note=hand.get("note"))
+               hand_note=hand.get("note"), physical=physical)
 
 
 def validate(table: SpecTable, where: str = "spec") -> None:
@@ -224,6 +241,9 @@ def validate(table: SpecTable, where: str = "spec") -> None:
                 raise SpecError(f"row {r.id!r}: no limit (min, typ or max)")
             if vals != sorted(vals):
                 raise SpecError(f"row {r.id!r}: limits not ordered min <= typ <= max: {lim}")
+            lo, hi = r.physical["min"], r.physical["max"]
+            if (lo is not None and vals[0] < lo) or (hi is not None and vals[-1] > hi):
+                raise SpecError(f"row {r.id!r}: limits {lim} lie outside its physical range {r.physical}")
 
 
 def check_refs(table: SpecTable, report_text: str) -> list[str]:

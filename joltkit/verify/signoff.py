@@ -1,8 +1,14 @@
-"""Sign-off of one cell: write it, run both DRC engines, LVS and the guard-ring check; one record."""
+"""One sign-off path for a primitive and a block alike: both DRC engines, LVS, the device-unit check and the
+guard-ring checks on one GDS against one reference netlist (`check_layout`), and PEX for a primitive
+(`signoff_cell`). The blocks call `check_layout` from their own layout flows, so a check added here reaches
+every cell.
+"""
 from __future__ import annotations
 
 import time
 from pathlib import Path
+
+import klayout.db as db
 
 from joltkit.primitives.base import Primitive
 from joltkit.verify.drc_klayout import run_klayout_drc
@@ -13,43 +19,102 @@ from joltkit.verify.finger_check import check_fingers
 from joltkit.verify.lvs import run_lvs
 from joltkit.verify.magic import extract, run_magic_drc
 
+# the layout record's checks, each "ok" or its findings; a record without one of them is not signed off
+LAYOUT_CHECKS = ("klayout_drc", "magic_drc", "lvs", "device_units", "guard_rings")
+
+
+def ring_checks(gds: Path, top: str, exclude: tuple[str, ...] = ()) -> dict:
+    """MOS, PNP and tap-ring checks of `top` in `gds`. `exclude`: cell-name prefixes whose instances in the
+    top cell are left out (kit standard cells, which rely on their row's tap cells, not on rings); how many
+    were left out is part of the result, so the record says what the check covered."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(top)
+    if cell is None:
+        raise ValueError(f"{gds}: no cell {top!r} for the guard-ring check")
+    left_out = 0
+    if exclude:
+        for inst in list(cell.each_inst()):
+            if inst.cell.name.startswith(exclude):
+                inst.delete()
+                left_out += 1
+    ring, bjt, taps = check_guard_rings(cell), check_bjt_guard_ring(cell), check_tap_rings(cell)
+    clean = ring.clean and bjt.clean and taps.clean
+    return {"verdict": "ok" if clean else "; ".join(ring.locations + bjt.locations + taps.locations),
+            "clean": clean, "checks": ["mos", "bjt", "taps"], "pnp_emitters": bjt.emitters,
+            "taps": taps.taps, "excluded_prefixes": list(exclude), "excluded_instances": left_out}
+
+
+def check_layout(gds: Path, top: str, ref_spice: Path, folder: Path, *, ring_exclude: tuple[str, ...] = (),
+                 units_top_only: bool = False, drc_threads: int | None = None) -> dict:
+    """KLayout full deck, Magic drc(full), Magic extraction + netgen LVS, the device-unit check (units and
+    finger widths, which netgen's kit setup does not compare) and the ring checks; a JSON-ready record whose
+    `layout_clean` needs every one of LAYOUT_CHECKS clean. `units_top_only`: compare only the devices drawn
+    in `top` itself (a block whose kit standard cells netgen matches against the kit's netlists)."""
+    folder = Path(folder)
+    t = {}
+    t0 = time.monotonic()
+    kl = run_klayout_drc(gds, top, folder / "drc", threads=drc_threads)
+    t["klayout_drc"] = round(time.monotonic() - t0, 2)
+    t0 = time.monotonic()
+    mg = run_magic_drc(gds, top, folder / "drc")
+    t["magic_drc"] = round(time.monotonic() - t0, 2)
+    t0 = time.monotonic()
+    lvs = run_lvs(gds, top, ref_spice, folder / "lvs")
+    t["lvs"] = round(time.monotonic() - t0, 2)
+    units = check_fingers(folder / "lvs" / f"{top}.ext.spice", ref_spice, top, top_only=units_top_only)
+    rings = ring_checks(gds, top, ring_exclude)
+    rec = {"klayout_drc": kl.total, "klayout_drc_rules": kl.per_rule,
+           "magic_drc": mg.total, "magic_drc_rules": mg.per_rule,
+           "lvs": lvs.verdict, "lvs_clean": lvs.clean, "lvs_report": str(lvs.report),
+           "lvs_match_unique": lvs.match_unique, "lvs_property_errors": lvs.property_errors,
+           "lvs_pin_mismatch": lvs.pin_mismatch, "lvs_devices": lvs.device_counts, "lvs_nets": lvs.net_counts,
+           "device_units": "ok" if units.clean else "; ".join(units.differences),
+           "device_units_checked": {"layout": units.layout, "reference": units.reference, "top_only": units_top_only},
+           "guard_rings": rings["verdict"], "guard_rings_checked": rings,
+           "seconds": t}
+    rec["layout_clean"] = layout_clean(rec)
+    return rec
+
+
+def layout_findings(rec: dict) -> dict[str, str]:
+    """{check: what is wrong} over LAYOUT_CHECKS of a layout record; a check the record lacks is a finding
+    ("not run"), so a record from a flow that skipped a check never passes."""
+    out = {}
+    for k in LAYOUT_CHECKS:
+        v = rec.get(k)
+        if v is None:
+            out[k] = "not run"
+        elif k in ("klayout_drc", "magic_drc"):
+            if v != 0:
+                out[k] = f"{v} errors {rec.get(k + '_rules') or ''}".strip()
+        elif k == "lvs":
+            if not (v == "match" and rec.get("lvs_clean") is True):
+                out[k] = str(v)
+        elif k == "guard_rings" and not rec.get("guard_rings_checked"):
+            out[k] = "no ring check recorded"
+        elif v != "ok":
+            out[k] = str(v)
+    return out
+
+
+def layout_clean(rec: dict) -> bool:
+    return not layout_findings(rec)
+
 
 def signoff_cell(prim: Primitive, outdir: Path) -> dict:
     """Write `prim` into outdir/<name>/ and check it; returns a JSON-ready record with a `clean` verdict."""
     folder = Path(outdir) / prim.name
     t0 = time.monotonic()
     gds, spice = prim.write(folder)
-    kl = run_klayout_drc(gds, prim.name, folder / "drc")
-    mg = run_magic_drc(gds, prim.name, folder / "drc")
-    t_lvs = time.monotonic()
-    lvs = run_lvs(gds, prim.name, spice, folder / "lvs")  # Magic extraction + netgen
-    t_lvs = time.monotonic() - t_lvs
-    ring = check_guard_rings(prim.cell)
-    bjt_ring = check_bjt_guard_ring(prim.cell)
-    taps = check_tap_rings(prim.cell)  # every tap a bar or a closed ring
-    # device units and finger widths, which netgen's kit setup partly ignores (mult)
-    units = check_fingers(folder / "lvs" / f"{prim.name}.ext.spice", spice, prim.name)
+    rec = check_layout(gds, prim.name, spice, folder)
     t_pex = time.monotonic()
     pex = extract(gds, prim.name, folder / "pex", mode="pex", pins=prim.pins)
     elements = [ln[0] for ln in pex.read_text().splitlines() if ln[:1] in ("R", "C", "X")]
-    rec = {
-        "cell": prim.name,
-        "params": prim.params,
-        "gds": str(gds),
-        "spice": str(spice),
-        "klayout_drc": kl.total,
-        "klayout_drc_rules": kl.per_rule,
-        "magic_drc": mg.total,
-        "magic_drc_rules": mg.per_rule,
-        "lvs": lvs.verdict,
-        "lvs_report": str(lvs.report),
-        "pex": {"netlist": str(pex), "resistors": elements.count("R"), "capacitors": elements.count("C")},
-        "guard_rings": "ok" if ring.clean and bjt_ring.clean and taps.clean
-        else "; ".join(ring.locations + bjt_ring.locations + taps.locations),
-        "device_units": "ok" if units.clean else "; ".join(units.differences),
-        "seconds": {"klayout_drc": round(kl.seconds, 2), "magic_drc": round(mg.seconds, 2),
-                    "lvs": round(t_lvs, 2),
-                    "pex": round(time.monotonic() - t_pex, 2), "total": round(time.monotonic() - t0, 2)},
-    }
-    rec["clean"] = kl.clean and mg.clean and lvs.clean and ring.clean and bjt_ring.clean and taps.clean and units.clean
+    seconds = rec.pop("seconds")
+    rec = {"cell": prim.name, "params": prim.params, "gds": str(gds), "spice": str(spice), **rec,
+           "pex": {"netlist": str(pex), "resistors": elements.count("R"), "capacitors": elements.count("C")},
+           "seconds": {**seconds, "pex": round(time.monotonic() - t_pex, 2),
+                       "total": round(time.monotonic() - t0, 2)}}
+    rec["clean"] = rec["layout_clean"]
     return rec

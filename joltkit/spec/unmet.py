@@ -1,0 +1,219 @@
+"""UNMET.yaml: the one list of specification figures not yet met, and the reconciliation of a spec check with it.
+
+    .venv/bin/python -m joltkit.spec.unmet              # print the list as a table (make unmet)
+    .venv/bin/python -m joltkit.spec.unmet --require-empty   # exit 1, printing the list, while it holds a row
+
+The file sits at the repository root::
+
+    rows:
+      - block: ldo                 # spec.yaml's `block`
+        view: schematic            # schematic | post-layout | layout
+        row: dropout               # spec.yaml row id (layout view: a layout check, see LAYOUT_ROWS)
+        form: short                # the run that measured it (a bench form, or `signoff` for layout checks)
+        brief: "≤ 200 mV at 20 mA" # the brief's figure (or "(added row)")
+        limit: "≤ 0.2 V"           # the limit in force
+        worst: 0.247               # the worst measured value (null: not measured / unresolved)
+        where: "fs 125C 20 mA ..." # where it occurred
+        commit: 1052b23            # the commit it was measured at
+
+A spec check of a block and view, run in some form, is *reconciled* with the list (`reconcile`):
+  - a row that fails and is not listed for (block, view) is an error: a new failure or a regression;
+  - a listed row that passes in a run of the entry's own form is an error: the list went stale (a row
+    that now passes leaves it);
+  - a listed row that the run did not judge in its entry's form is reported, not judged.
+The check's exit status is that of the reconciliation; a block is signed off only when the list holds no
+row of it (blocks.signoff), and no release is cut while it holds any row (joltkit.release).
+"""
+from __future__ import annotations
+
+import argparse
+import math
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Iterable, Mapping, Sequence
+
+import yaml
+
+ROOT = Path(__file__).resolve().parents[2]
+UNMET = ROOT / "UNMET.yaml"
+VIEWS = ("schematic", "post-layout", "layout")
+# the checks of a layout record that the layout view lists by these ids
+LAYOUT_ROWS = ("klayout_drc", "magic_drc", "lvs", "device_units", "guard_rings")
+FIELDS = ("block", "view", "row", "form", "brief", "limit", "worst", "where", "commit")
+
+
+class UnmetError(ValueError):
+    """UNMET.yaml breaks a rule; the message names the entry."""
+
+
+@dataclass(frozen=True)
+class Entry:
+    block: str
+    view: str
+    row: str
+    form: str
+    brief: str
+    limit: str
+    worst: float | str | None
+    where: str
+    commit: str
+
+    @property
+    def key(self) -> tuple[str, str, str]:
+        return (self.block, self.view, self.row)
+
+
+def parse(data, where: str = "UNMET.yaml") -> list[Entry]:
+    """Entries of a loaded document; UnmetError naming the entry for a missing field, an unknown view or a
+    (block, view, row) listed twice."""
+    if data is None:
+        data = {"rows": []}
+    if not isinstance(data, Mapping) or not isinstance(data.get("rows", None), list):
+        raise UnmetError(f"{where}: top level must be a mapping with a list 'rows' (may be empty: rows: [])")
+    out: list[Entry] = []
+    seen: set = set()
+    for i, e in enumerate(data["rows"]):
+        tag = f"{where}: entry {i + 1}"
+        if not isinstance(e, Mapping):
+            raise UnmetError(f"{tag} is not a mapping")
+        missing = [k for k in FIELDS if k not in e or (k != "worst" and e[k] in (None, ""))]
+        if missing:
+            raise UnmetError(f"{tag} ({e.get('block')}/{e.get('view')}/{e.get('row')}) lacks {', '.join(missing)}")
+        if e["view"] not in VIEWS:
+            raise UnmetError(f"{tag}: view {e['view']!r} not one of {', '.join(VIEWS)}")
+        x = Entry(*(e[k] if k == "worst" else str(e[k]) for k in FIELDS))
+        if x.key in seen:
+            raise UnmetError(f"{tag}: {'/'.join(x.key)} listed twice (one entry per block, view and row)")
+        seen.add(x.key)
+        out.append(x)
+    return out
+
+
+def load(path: Path | str = UNMET) -> list[Entry]:
+    path = Path(path)
+    if not path.is_file():
+        raise UnmetError(f"{path} missing: the list of unmet figures must exist (rows: [] when empty)")
+    try:
+        data = yaml.safe_load(path.read_text(encoding="utf-8"))
+    except yaml.YAMLError as err:
+        raise UnmetError(f"{path}: not valid YAML: {err}") from None
+    return parse(data, str(path))
+
+
+def entries_for(entries: Iterable[Entry], block: str, view: str | None = None) -> list[Entry]:
+    return [e for e in entries if e.block == block and (view is None or e.view == view)]
+
+
+@dataclass
+class Reconciled:
+    """What a spec check of (block, view) in `form` says about the list."""
+
+    block: str
+    view: str
+    form: str
+    unlisted: list[str] = field(default_factory=list)     # failing, not in the list: "row: worst (where)"
+    stale: list[str] = field(default_factory=list)        # listed, and passing in a run of their form
+    listed_failing: list[str] = field(default_factory=list)   # listed and failing here (as expected)
+    not_judged: list[str] = field(default_factory=list)   # listed for another form, or not run here
+
+    @property
+    def ok(self) -> bool:
+        return not self.unlisted and not self.stale
+
+    def text(self) -> str:
+        head = f"UNMET.yaml against {self.block} {self.view} ({self.form} form): "
+        if self.ok:
+            head += "consistent"
+        else:
+            head += "NOT consistent"
+        lines = [head]
+        for lab, xs in (("failing and not listed (add them to UNMET.yaml, or fix the circuit)", self.unlisted),
+                        ("listed but passing now (remove them from UNMET.yaml)", self.stale),
+                        ("listed and failing, as listed", self.listed_failing),
+                        ("listed, not judged by this run", self.not_judged)):
+            if xs:
+                lines.append(f"  {lab}: " + "; ".join(xs))
+        return "\n".join(lines)
+
+
+def _val(v) -> str:
+    if v is None:
+        return "—"
+    if isinstance(v, float):
+        return "nan" if math.isnan(v) else f"{v:.4g}"
+    if isinstance(v, (list, tuple)):
+        return " … ".join(_val(x) for x in v)
+    return str(v)
+
+
+def reconcile(entries: Iterable[Entry], block: str, view: str, form: str,
+              rows: Sequence[Mapping]) -> Reconciled:
+    """Hold a check's result `rows` ({id, pass, worst, where}) for (block, view), run in `form`, against the
+    list. A row absent from `rows` was not judged by this run."""
+    if view not in VIEWS:
+        raise UnmetError(f"view {view!r} not one of {', '.join(VIEWS)}")
+    listed = {e.row: e for e in entries_for(entries, block, view)}
+    out = Reconciled(block, view, form)
+    judged = set()
+    for r in rows:
+        rid = r["id"]
+        judged.add(rid)
+        e = listed.get(rid)
+        desc = f"{rid}: {_val(r.get('worst'))} ({r.get('where', '')})"
+        if not r["pass"]:
+            (out.listed_failing if e is not None else out.unlisted).append(desc)
+        elif e is not None:
+            if e.form == form:
+                out.stale.append(f"{rid}: listed {_val(e.worst)} ({e.where}), now {_val(r.get('worst'))}")
+            else:
+                out.not_judged.append(f"{rid} (listed from the {e.form} form; passes in this {form} run)")
+    out.not_judged += [f"{rid} (not run)" for rid in listed if rid not in judged]
+    return out
+
+
+def entry_from_row(block: str, view: str, form: str, row: Mapping, commit: str) -> dict:
+    """A list entry (as a dict for YAML) from a failing result row of a spec check."""
+    lim = row.get("limit")
+    if isinstance(lim, Mapping):
+        lo, hi = lim.get("min"), lim.get("max")
+        lim = f"{lo:g} … {hi:g}" if lo is not None and hi is not None else \
+            (f"≥ {lo:g}" if lo is not None else f"≤ {hi:g}")
+    worst = row.get("worst")
+    if isinstance(worst, float) and math.isnan(worst):
+        worst = None
+    return {"block": block, "view": view, "row": row["id"], "form": form,
+            "brief": str(row.get("brief") or "(added row)"), "limit": f"{lim} {row.get('unit', '')}".strip(),
+            "worst": worst, "where": str(row.get("where", "")), "commit": commit}
+
+
+def format_table(entries: Sequence[Entry]) -> str:
+    if not entries:
+        return "UNMET.yaml: no unmet figures."
+    head = ("block", "view", "row", "brief", "limit", "worst", "where", "form", "commit")
+    rows = [(e.block, e.view, e.row, e.brief, e.limit, _val(e.worst), e.where, e.form, e.commit) for e in entries]
+    widths = [min(60, max(len(str(x)) for x in col)) for col in zip(head, *rows)]
+    fmt = lambda cells: "  ".join(str(c)[:w].ljust(w) for c, w in zip(cells, widths)).rstrip()  # noqa: E731
+    return "\n".join([f"UNMET.yaml: {len(entries)} figure(s) not yet met", fmt(head), fmt("-" * w for w in widths)]
+                     + [fmt(r) for r in rows])
+
+
+def main(argv: Sequence[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m joltkit.spec.unmet", description=__doc__.splitlines()[0])
+    ap.add_argument("--file", type=Path, default=UNMET)
+    ap.add_argument("--require-empty", action="store_true", help="exit 1 while the list holds a row")
+    a = ap.parse_args(argv)
+    try:
+        entries = load(a.file)
+    except UnmetError as err:
+        print(f"error: {err}", file=sys.stderr)
+        return 2
+    print(format_table(entries))
+    if a.require_empty and entries:
+        print(f"refused: {a.file} holds {len(entries)} unmet figure(s); no release while the list holds a row")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
