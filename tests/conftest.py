@@ -2,9 +2,15 @@ from pathlib import Path
 
 import pytest
 
+import strict_outcomes
 from joltkit.tools import missing_requirements
 
 CASES = Path(__file__).parent / "cases"
+
+
+def pytest_configure(config):
+    """Any skipped, xfailed or xpassed test fails the session, listed at the end (tests/strict_outcomes.py)."""
+    strict_outcomes.register(config)
 
 
 @pytest.fixture
