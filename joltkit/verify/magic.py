@@ -16,6 +16,13 @@ _RULE_ID = re.compile(r"\(([^()]+)\)\s*$")
 def _magic(script: str, env: dict, log: Path, cwd: Path, timeout: float = 1800) -> tools.RunResult:
     res = tools.run("magic", ["-dnull", "-noconsole", "-rcfile", str(sky130.paths()["magicrc"]), str(HERE / script)],
                     log=log, cwd=cwd, env=env, timeout=timeout)
+    m = re.search(r"^JK_NO_TOP (.*)$", res.stdout, flags=re.M)
+    if m:
+        cells = re.search(r"^JK_CELLS(.*)$", res.stdout, flags=re.M)
+        held = cells.group(1).split() if cells else []
+        shown = ", ".join(held[:12]) + (f" and {len(held) - 12} more" if len(held) > 12 else "")
+        raise tools.ToolError("magic", f"top cell {m.group(1).strip()!r} is not in {env.get('JK_GDS')} "
+                              f"(it holds: {shown or 'no cells'}); refusing to check an empty cell", log)
     if "JK_DONE" not in res.stdout or "JK_ERROR" in res.stderr:
         raise tools.ToolError("magic", f"{script} did not finish", log)
     return res

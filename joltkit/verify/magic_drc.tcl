@@ -2,6 +2,14 @@
 # Prints JK_DRC_TOTAL <n> and one "JK_DRC_RULE <count> <rule text>" line per rule, then JK_DONE.
 drc off
 gds read $env(JK_GDS)
+# `load` of a name the GDS does not hold would create an empty cell (and a clean DRC, an empty netlist):
+# refuse it, naming the cell, before anything is checked
+set jk_cells [lsearch -all -inline -not -exact [cellname list allcells] "(UNNAMED)"]
+if {[lsearch -exact $jk_cells $env(JK_TOP)] < 0} {
+    puts "JK_NO_TOP $env(JK_TOP)"
+    puts "JK_CELLS [lsort $jk_cells]"
+    quit -noprompt
+}
 load $env(JK_TOP)
 select top cell
 drc style drc(full)

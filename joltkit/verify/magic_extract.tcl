@@ -6,6 +6,14 @@
 # given no resistance, comma-separated; unset = none), JK_PEX_CMIN (ext2spice cthresh, fF, 0).
 drc off
 gds read $env(JK_GDS)
+# `load` of a name the GDS does not hold would create an empty cell (and a clean DRC, an empty netlist):
+# refuse it, naming the cell, before anything is checked
+set jk_cells [lsearch -all -inline -not -exact [cellname list allcells] "(UNNAMED)"]
+if {[lsearch -exact $jk_cells $env(JK_TOP)] < 0} {
+    puts "JK_NO_TOP $env(JK_TOP)"
+    puts "JK_CELLS [lsort $jk_cells]"
+    quit -noprompt
+}
 load $env(JK_TOP)
 select top cell
 set mode $env(JK_MODE)
