@@ -48,26 +48,12 @@ def _check(rows, figures):
     assert not bad, "model outside tolerance: " + "; ".join(bad)
 
 
-DROPOUT_SPEC = 0.200   # V, blocks/ldo/spec.yaml row `dropout`
-
-
 def test_ldo_model_matches_transistor_level(ldo):
     rows = LDO.compare(ldo["tl"], ldo["model"])
     print(LDO.format_compare(rows))
     assert any(not r["fitted"] for r in rows), "no prediction among the compared figures"
     # the transistor-level figures are real measurements of this circuit, not placeholders
     assert 1.5 < ldo["tl"]["vout_1u"] < 2.1 and ldo["tl"]["undershoot"] > 0
-    # While the circuit's dropout is outside its spec row, the 20 mA figures at VIN 2.7 V are taken just above
-    # the driver's limit (0.76 V dropout: 0.14 V of headroom on 16 Dec 2026), where the model's smooth limit
-    # and the circuit's knee differ and the coupled fit does not settle (measured: load regulation, PSRR at
-    # 20 mA and undershoot out of tolerance). Then the mismatch is an expected failure, named; once the
-    # circuit meets its dropout row the comparison must pass as it is.
-    by = {r["figure"]: r for r in rows}
-    bad = [f"{k}: transistor {by[k]['transistor']:.6g}, model {by[k]['model']:.6g}, tol {by[k]['tol']:g}"
-           for k in LDO_FIGURES + tuple(LDO.TOL) if k in by and not by[k]["ok"]]
-    if bad and ldo["tl"]["dropout"] > DROPOUT_SPEC:
-        pytest.xfail(f"circuit dropout {ldo['tl']['dropout'] * 1e3:.0f} mV > {DROPOUT_SPEC * 1e3:.0f} mV; "
-                     "model outside tolerance: " + "; ".join(bad))
     _check(rows, LDO_FIGURES + tuple(LDO.TOL))
 
 
