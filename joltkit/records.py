@@ -15,8 +15,12 @@ KEY = "netlist_sha256"
 
 
 def netlist_sha256(path: Path | str) -> str:
-    """First 16 hex digits of the sha256 of the netlist file's bytes."""
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:16]
+    """First 16 hex digits of the sha256 of the netlist's content: its lines without comments ('*' lines,
+    e.g. xschem's `** sch_path:` naming the folder it was exported in) and trailing blanks, so the same
+    circuit exported in two folders has one digest."""
+    lines = [ln.rstrip() for ln in Path(path).read_text().splitlines()]
+    body = "\n".join(ln for ln in lines if ln and not ln.lstrip().startswith("*"))
+    return hashlib.sha256(body.encode()).hexdigest()[:16]
 
 
 def stale_records(records: Mapping[str, Mapping | None], current: str | None) -> list[str]:

@@ -6,7 +6,9 @@
 "where": "tt 27C 2.7V 20mA"}, ...]}}. For each spec row the worst value is the one with the least margin
 to the limit in force (the revision's where revised). A row without any measured value is printed as
 "not measured" and counts as a failure (`pass: false`, `measured: false`): nothing unmeasured passes.
-Exit status: 0 when every row passes, 1 otherwise.
+The result is reconciled with UNMET.yaml (joltkit.spec.unmet; view schematic, the measured run's form).
+Exit status: 0 when it is consistent with the list (every failing row listed, no listed row of this form
+passing), 1 otherwise. A block is signed off only when no row fails (blocks.signoff).
 
 The post-processing helpers (phase margin, dropout, step over/undershoot, settling, start-up time) are
 pure functions of arrays, tested without ngspice in tests/unit/test_ldo_check.py.
@@ -22,8 +24,10 @@ from typing import Iterable, Mapping, Sequence
 
 import numpy as np
 
+from joltkit import records
 from joltkit.sim.ngspice import si
 from joltkit.spec import table as spec_table
+from joltkit.spec import unmet
 
 HERE = Path(__file__).parent
 SPEC = HERE / "spec.yaml"
@@ -31,26 +35,53 @@ SPEC = HERE / "spec.yaml"
 
 # ----------------------------------------------------------------------------- post-processing
 
+def loop_gain_problem(t: Sequence[complex]) -> str | None:
+    """Why the loop gain `t` gives no phase margin at all: at its first (lowest) frequency it must be
+    positive, Re T > 0 (negative feedback with its sign removed: the phase there lies within ±90° even when
+    the dominant pole sits below the sweep), and above 1 in magnitude (a loop that regulates). A negative
+    T(0) is positive feedback or a swapped probe: a 'margin' read off its phase would be 180° off."""
+    t0 = complex(np.asarray(t, dtype=complex)[0])
+    if not (math.isfinite(t0.real) and math.isfinite(t0.imag)):
+        return f"T(0) = {t0} is not finite"
+    if t0.real <= 0.0:
+        return f"T(0) = {t0.real:.4g} {t0.imag:+.4g}j: not positive at DC (positive feedback or a swapped probe)"
+    if abs(t0) <= 1.0:
+        return f"|T(0)| = {abs(t0):.4g}: not above 1 (no loop gain to regulate with)"
+    return None
+
+
+def wrap_degrees(x: float) -> float:
+    """An angle in degrees folded into (−180°, 180°]."""
+    y = math.fmod(x + 180.0, 360.0)
+    y = y + 360.0 if y <= 0.0 else y
+    return y - 180.0
+
+
 def phase_margin(f: Sequence[float], t: Sequence[complex]) -> tuple[float, float, float]:
-    """(phase margin in degrees, crossover frequency, |T| at the first frequency) of the loop gain `t`.
+    """(phase margin in degrees, crossover frequency, T(0)) of the loop gain `t`.
 
     `t` is the return ratio with the negative-feedback sign removed (positive and real at DC for a stable
     regulator); the phase is unwrapped from the first point. The crossover is found by log-linear
-    interpolation of |T| where it first falls through 1. NaN margin if |T| never crosses 1 (or starts below).
+    interpolation of |T| where it first falls through 1. The margin is 180° + phase at the crossover,
+    folded into (−180°, 180°]. NaN margin if T(0) is not positive and above 1 (loop_gain_problem says
+    which), or if |T| never crosses 1. The third value is |T| at the first frequency, with the sign of Re T.
     """
     f = np.asarray(f, dtype=float)
     t = np.asarray(t, dtype=complex)
     mag = np.abs(t)
+    t0 = float(math.copysign(mag[0], t[0].real))
+    if loop_gain_problem(t) is not None:
+        return math.nan, math.nan, t0
     ph = np.unwrap(np.angle(t)) * 180.0 / np.pi
     below = np.nonzero(mag < 1.0)[0]
-    if mag[0] < 1.0 or below.size == 0:
-        return math.nan, math.nan, float(mag[0])
+    if below.size == 0:
+        return math.nan, math.nan, t0
     i = int(below[0])
     lm0, lm1 = math.log10(mag[i - 1]), math.log10(mag[i])
     a = lm0 / (lm0 - lm1)  # fraction of the way from i-1 to i where log|T| = 0
     lf = math.log10(f[i - 1]) + a * (math.log10(f[i]) - math.log10(f[i - 1]))
     phase = ph[i - 1] + a * (ph[i] - ph[i - 1])
-    return 180.0 + float(phase), 10.0 ** lf, float(mag[0])
+    return wrap_degrees(180.0 + float(phase)), 10.0 ** lf, t0
 
 
 def middlebrook(tv: complex | np.ndarray, ti: complex | np.ndarray):
@@ -165,8 +196,13 @@ def box_tc(values: Sequence[float], t_lo: float, t_hi: float, v_ref: float | Non
 
 def startup_figures(t: Sequence[float], vout: Sequence[float], pb: Sequence[float], nb: Sequence[float],
                     vin: float, vout_nom: float, tol: float = 0.02) -> dict:
-    """Start-up from 0 V: overshoot of VOUT above vout_nom, time from t = 0 to stay within ±tol·vout_nom,
-    and whether the self-biased reference and the loop started.
+    """Start-up from 0 V: overshoot of VOUT, time from t = 0 to stay within ±tol·vout_nom, and whether the
+    self-biased reference and the loop started.
+
+    The overshoot is the peak above the level VOUT settles to: the lower of VOUT at the end of the run and
+    vout_nom (where VOUT regulates below nominal, its final value; where the run ends with VOUT still above
+    nominal, an overshoot still decaying, the nominal). So it is ≥ 0 by construction and never a peak
+    measured from a level above the one reached.
 
     The bias generator runs when its pfet gate pb sits more than 0.5 V below VIN and its nfet gate nb above
     0.3 V at the end (a stalled generator leaves pb at VIN and nb at 0); `started` also needs VOUT within
@@ -175,7 +211,8 @@ def startup_figures(t: Sequence[float], vout: Sequence[float], pb: Sequence[floa
     vout = np.asarray(vout, float)
     bias = bool(vin - float(pb[-1]) > 0.5 and float(nb[-1]) > 0.3)
     end_ok = bool(abs(float(vout[-1]) - vout_nom) <= tol * vout_nom)
-    return {"overshoot": float(vout.max() - vout_nom), "t_settle": settle_time(t, vout, vout_nom, tol * vout_nom),
+    ref = min(float(vout[-1]), vout_nom)
+    return {"overshoot": float(vout.max() - ref), "t_settle": settle_time(t, vout, vout_nom, tol * vout_nom),
             "bias_started": bias, "started": bias and end_ok, "vout_end": float(vout[-1])}
 
 
@@ -221,41 +258,84 @@ def limit_text(row: spec_table.Row, original: bool = False) -> str:
     return "—"
 
 
+# rows whose figure is the range of conditions over which the block regulated (the benches add the condition
+# value of every regulating point, and a point that does not regulate as unresolved)
+RANGE_ROWS = ("vin", "iout", "temp")
+# rows measured on the layout, not by a schematic bench (the area): the schematic check takes them from the
+# layout record of the same netlist when there is one, and otherwise leaves them to the layout's columns
+LAYOUT_ROWS = ("area",)
+
+
+def _is_nan(v) -> bool:
+    return v is None or (isinstance(v, float) and math.isnan(v))
+
+
 def evaluate(table: spec_table.SpecTable, figures: Mapping[str, Iterable[Mapping]]) -> list[dict]:
     """One result row per spec row: worst measured value (least margin), where, margin, pass.
 
-    An entry with `"suspect": "<reason>"` (a simulation result that is not a valid measurement, e.g. an
-    op point that converged to a non-physical solution) is left out of the worst value but makes the row
-    fail, and the count is added to `where`: an unresolved point never lets a row pass.
+    A row fails when it has no entry ("not measured"), and also when any entry is
+    - unresolved (`"suspect": "<reason>"`: a simulation that failed, or an op point that converged to a
+      non-physical solution; left out of the worst value),
+    - NaN or missing (a measurement that did not happen), or
+    - outside the row's physical range (spec.yaml `physical`: a sign, edge or formula error);
+    each such entry is named in `where` (the first one, and the count). A range row (RANGE_ROWS) passes
+    only when regulating points at both ends of its limits ran: its worst value is the covered [lo, hi].
     """
     rows = []
     for r in table.rows:
         entries = list(figures.get(r.id, []))
         suspect = [x for x in entries if x.get("suspect")]
-        vals = [x for x in entries if not x.get("suspect") and x.get("value") is not None
-                and not (isinstance(x["value"], float) and math.isnan(x["value"]))]
+        nan = [x for x in entries if not x.get("suspect") and _is_nan(x.get("value"))]
+        vals = [x for x in entries if not x.get("suspect") and not _is_nan(x.get("value"))]
+        wrong = [(x, r.non_physical(float(x["value"]))) for x in vals]
+        wrong = [(x, why) for x, why in wrong if why]
+        vals = [x for x in vals if not r.non_physical(float(x["value"]))]
         base = {"id": r.id, "parameter": r.parameter, "unit": r.unit, "brief": r.brief,
                 "limit": limit_text(r), "revised": r.revision is not None,
                 "limit_before_revision": limit_text(r, original=True) if r.revision is not None else None}
+        bad = [f"{len(suspect)} unresolved point(s): {suspect[0]['where']} ({suspect[0]['suspect']})"] if suspect else []
+        bad += [f"{len(nan)} point(s) without a value: {nan[0].get('where', '?')}"] if nan else []
+        bad += [f"{len(wrong)} non-physical value(s): {wrong[0][0].get('where', '?')}: {wrong[0][1]}"] if wrong else []
         if not vals:
-            where = "not measured" + (f" ({len(suspect)} unresolved points)" if suspect else "")
+            where = "not measured" + (f" ({'; '.join(bad)})" if bad else "")
             rows.append({**base, "worst": None, "where": where, "margin": None, "pass": False,
-                         "measured": False})
+                         "measured": False, "n": 0, "unresolved": len(suspect) + len(nan) + len(wrong)})
             continue
-        worst = min(vals, key=lambda x: margin(r, float(x["value"])))
-        m = margin(r, float(worst["value"]))
-        where = worst.get("where", "")
-        if suspect:
-            where += f"; + {len(suspect)} unresolved point(s): {suspect[0]['where']} ({suspect[0]['suspect']})"
-        rows.append({**base, "worst": float(worst["value"]), "where": where,
-                     "margin": None if math.isinf(m) else m, "pass": bool(m >= 0 and not suspect),
-                     "measured": True, "n": len(vals), "unresolved": len(suspect)})
+        if r.id in RANGE_ROWS:
+            worst, m, where = _range(r, [float(x["value"]) for x in vals])
+        else:
+            w = min(vals, key=lambda x: margin(r, float(x["value"])))
+            worst, m, where = float(w["value"]), margin(r, float(w["value"])), w.get("where", "")
+        if bad:
+            where += "; + " + "; ".join(bad)
+        rows.append({**base, "worst": worst, "where": where,
+                     "margin": None if math.isinf(m) else m, "pass": bool(m >= 0 and not bad),
+                     "measured": True, "n": len(vals), "unresolved": len(suspect) + len(nan) + len(wrong)})
     return rows
+
+
+def _range(row: spec_table.Row, values: Sequence[float]) -> tuple[list[float], float, str]:
+    """([lo, hi] covered by regulating points, margin, where) of a range row: the margin is how far the
+    covered range reaches past the limits (negative: an end of the range was not run, or did not regulate)."""
+    lim = row.effective
+    lo, hi = min(values), max(values)
+    need_lo = lim["min"] if lim["min"] is not None else lo
+    need_hi = lim["max"] if lim["max"] is not None else hi
+    tol = 1e-9 * max(abs(need_lo), abs(need_hi), 1.0)
+    m = min(need_lo - lo, hi - need_hi)
+    m = 0.0 if abs(m) <= tol else m
+    missing = [f"{e:g}" for e, ok in ((need_lo, lo <= need_lo + tol), (need_hi, hi >= need_hi - tol)) if not ok]
+    where = f"regulating points cover {lo:g} … {hi:g} {row.unit} ({len(values)} points)"
+    if missing:
+        where += f"; no regulating point at {' and '.join(missing)} {row.unit}"
+    return [lo, hi], m, where
 
 
 def _fmt(v, unit):
     if v is None:
         return "—"
+    if isinstance(v, (list, tuple)):
+        return " … ".join(_fmt(x, unit) for x in v)
     if unit in ("V", "A", "s"):
         return si(v, unit)
     return f"{v:.4g} {unit}"
@@ -288,32 +368,66 @@ def format_rows(rows: Sequence[Mapping]) -> str:
     return "\n".join(out)
 
 
-def spec_json(rows: Sequence[Mapping]) -> dict:
+def spec_json(rows: Sequence[Mapping], **info) -> dict:
     """build/ldo/spec.json in the form of issue 5: {"block", "rows": [{parameter, unit, brief, limit, worst,
-    where, margin, pass}, ...]}; each row also carries its id and whether it was measured."""
+    where, margin, pass}, ...]}; each row also carries its id and whether it was measured; `info` (the
+    netlist digest, the form, the reconciliation with UNMET.yaml) goes to the top level."""
     keys = ("parameter", "unit", "brief", "limit", "worst", "where", "margin", "pass")
-    return {"block": "joltkit_ldo",
+    return {"block": "joltkit_ldo", **info,
             "rows": [{k: r[k] for k in keys} | {"id": r["id"], "measured": r["measured"]} for r in rows]}
 
 
+def layout_figures(layout: Path, netlist_sha256: str | None) -> tuple[dict, str]:
+    """The area row's figure from the layout sign-off record of the same netlist: ({"area": [...]}, note), or
+    ({}, why not) when there is no record or it belongs to another netlist."""
+    if not Path(layout).is_file():
+        return {}, f"no layout record {layout} (make ldo-layout)"
+    rec = json.loads(Path(layout).read_text())
+    if rec.get(records.KEY) != netlist_sha256 or netlist_sha256 is None:
+        return {}, f"{layout} is of netlist {rec.get(records.KEY)}, the benches of {netlist_sha256}: not used"
+    return {"area": [{"value": float(rec["area_mm2"]), "where": f"layout bounding box ({layout})"}]}, ""
+
+
+def reconcile(rows: Sequence[Mapping], view: str, form: str, unmet_file: Path = unmet.UNMET,
+              spec: Path = SPEC) -> unmet.Reconciled:
+    """The check's rows held against UNMET.yaml for (ldo, view) in `form`. A layout row (LAYOUT_ROWS) that
+    the schematic check could not take from a layout record is left to the layout's columns, not judged."""
+    judged = [r for r in rows if not (view == "schematic" and r["id"] in LAYOUT_ROWS and not r["measured"])]
+    return unmet.reconcile(unmet.load(unmet_file), spec_table.load(spec).block, view, form, judged)
+
+
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description="LDO spec check")
+    ap = argparse.ArgumentParser(description="LDO spec check, reconciled with UNMET.yaml")
     ap.add_argument("--measured", type=Path, default=Path("build/ldo/measured.json"))
     ap.add_argument("--out", type=Path, default=Path("build/ldo/spec.json"))
     ap.add_argument("--spec", type=Path, default=SPEC)
+    ap.add_argument("--layout", type=Path, default=Path("build/ldo/layout/signoff.json"),
+                    help="layout sign-off record for the area row (used when its netlist digest matches)")
+    ap.add_argument("--unmet", type=Path, default=unmet.UNMET)
     a = ap.parse_args(argv)
     table = spec_table.load(a.spec)
-    figures = json.loads(a.measured.read_text())["figures"] if a.measured.is_file() else {}
     if not a.measured.is_file():
         print(f"no {a.measured}: every row is 'not measured' (run python -m blocks.ldo.benches)")
-    rows = evaluate(table, figures)
+    data = json.loads(a.measured.read_text()) if a.measured.is_file() else {}
+    sha = data.get(records.KEY)
+    # a partial run (collected from an interrupted one) judges no listed row stale: its missing cases could
+    # be the failing ones
+    form = str(data.get("form", "none")) + (" (partial)" if data.get("partial") else "")
+    lay, why = layout_figures(a.layout, sha)
+    rows = evaluate(table, {**data.get("figures", {}), **lay})
     print(format_rows(rows))
+    if why:
+        print(f"area: {why}; the row is left to the layout's columns")
+    rec = reconcile(rows, "schematic", form, a.unmet, a.spec)
+    print(rec.text())
     a.out.parent.mkdir(parents=True, exist_ok=True)
-    a.out.write_text(json.dumps(spec_json(rows), indent=1, ensure_ascii=False))
+    a.out.write_text(json.dumps(spec_json(rows, **{records.KEY: sha, "form": form, "view": "schematic",
+                                                    "unmet_consistent": rec.ok}), indent=1, ensure_ascii=False))
     failed = [r["id"] for r in rows if not r["pass"]]
     print(f"wrote {a.out}; {len(rows) - len(failed)}/{len(rows)} rows pass"
-          + (f"; failing or not measured: {', '.join(failed)}" if failed else ""))
-    return 1 if failed else 0
+          + (f"; failing or not measured: {', '.join(failed)}" if failed else "")
+          + f"; UNMET.yaml {'consistent' if rec.ok else 'NOT consistent'}")
+    return 0 if rec.ok else 1
 
 
 if __name__ == "__main__":

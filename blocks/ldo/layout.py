@@ -561,29 +561,13 @@ def write(d: circuit.Design | None = None, out: Path | None = None) -> tuple[Pat
 
 
 def signoff(gds: Path, ref: Path, out: Path, pex: bool = True) -> dict:
-    from joltkit.verify.drc_klayout import run_klayout_drc
-    from joltkit.verify.layout_checks import check_guard_rings
-    from joltkit.verify.layout_checks_bjt import check_bjt_guard_ring
-    from joltkit.verify.lvs import run_lvs
-    from joltkit.verify.magic import extract, run_magic_drc
-    rec: dict = {"seconds": {}}
-    t = time.monotonic()
-    kl = run_klayout_drc(gds, NAME, out / "drc")
-    rec["klayout_drc"], rec["klayout_rules"] = kl.total, kl.per_rule
-    rec["seconds"]["klayout_drc"] = round(time.monotonic() - t, 1)
-    t = time.monotonic()
-    mg = run_magic_drc(gds, NAME, out / "drc")
-    rec["magic_drc"], rec["magic_rules"] = mg.total, mg.per_rule
-    rec["seconds"]["magic_drc"] = round(time.monotonic() - t, 1)
-    t = time.monotonic()
-    lvs = run_lvs(gds, NAME, ref, out / "lvs")
-    rec["lvs"], rec["lvs_clean"], rec["lvs_report"] = lvs.verdict, lvs.clean, str(lvs.report)
-    rec["seconds"]["lvs"] = round(time.monotonic() - t, 1)
-    ly = db.Layout()
-    ly.read(str(gds))
-    ring = check_guard_rings(ly.cell(NAME))
-    bjt = check_bjt_guard_ring(ly.cell(NAME))
-    rec["guard_rings"] = "ok" if ring.clean and bjt.clean else "; ".join(ring.locations + bjt.locations)
+    """The shared layout check (joltkit.verify.signoff.check_layout: both DRC engines, LVS, device units,
+    rings) and the light R+C extraction; the record carries the digest of the circuit's LVS netlist."""
+    from joltkit import records
+    from joltkit.verify.magic import extract
+    from joltkit.verify.signoff import check_layout
+    rec = check_layout(gds, NAME, ref, out)
+    rec[records.KEY] = records.netlist_sha256(out / "ref" / f"{NAME}.spice")
     if pex:
         t = time.monotonic()
         from joltkit.verify.magic import PEX_LIGHT, pex_env  # light R+C: see docs/ldo/postlayout.md
@@ -629,10 +613,11 @@ def main(argv=None) -> int:
     print(f"{'check':<14}{'result':<40}{'time':>8}")
     rows = [("draw blocks", f"{info['blocks']} blocks", rec["seconds"].get("blocks")),
             ("place+route", f"{info['routing']['nets']} nets, unrouted {info['routing']['unrouted']}", rec["seconds"].get("route")),
-            ("KLayout DRC", f"{rec['klayout_drc']} {rec['klayout_rules'] or ''}", rec["seconds"].get("klayout_drc")),
-            ("Magic DRC", f"{rec['magic_drc']} {rec['magic_rules'] or ''}", rec["seconds"].get("magic_drc")),
+            ("KLayout DRC", f"{rec['klayout_drc']} {rec['klayout_drc_rules'] or ''}", rec["seconds"].get("klayout_drc")),
+            ("Magic DRC", f"{rec['magic_drc']} {rec['magic_drc_rules'] or ''}", rec["seconds"].get("magic_drc")),
             ("LVS", rec["lvs"], rec["seconds"].get("lvs")),
             ("guard rings", rec["guard_rings"], None),
+            ("device units", rec["device_units"], None),
             ("area", f"{info['area_mm2']} mm2 (limit {AREA_LIMIT_MM2})", None),
             ("PEX", rec.get("pex", "not run"), rec["seconds"].get("pex"))]
     for n, r, s in rows:
@@ -646,9 +631,12 @@ def main(argv=None) -> int:
             print(f"{'VOUT ' + tag:<14}{si(v, 'V', 5):<40}{time.monotonic() - t:>6.1f} s")
         (out / "layout" / "signoff.json").write_text(json.dumps(rec, indent=1, default=str))
     print(f"total {time.monotonic() - t0:.1f} s")
-    ok = rec["klayout_drc"] == 0 and rec["magic_drc"] == 0 and rec["lvs_clean"] and rec["guard_rings"] == "ok" \
-        and info["area_mm2"] <= AREA_LIMIT_MM2
-    return 0 if ok else 1
+    # held against UNMET.yaml (view layout): a finding not listed, or a listed check now clean, fails
+    from joltkit.spec import unmet
+    from joltkit.verify.signoff import layout_rows
+    rc = unmet.reconcile(unmet.load(), "ldo", "layout", "signoff", layout_rows(rec, str(gds.name)))
+    print(rc.text())
+    return 0 if rc.ok and info["area_mm2"] <= AREA_LIMIT_MM2 else 1
 
 
 if __name__ == "__main__":

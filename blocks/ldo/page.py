@@ -249,6 +249,8 @@ PLOTS = (("Loop gain", plot_loop), ("PSRR", plot_psrr), ("Load step", plot_load_
 def _md_val(v, unit):
     if v is None or (isinstance(v, float) and math.isnan(v)):
         return "—"
+    if isinstance(v, (list, tuple)):  # a range row: the span covered
+        return " … ".join(_md_val(x, unit) for x in v)
     return si(v, unit) if unit in ("V", "A", "s") else f"{v:.4g} {unit}"
 
 

@@ -33,7 +33,9 @@ from pathlib import Path
 from blocks.ldo import check as C
 from blocks.ldo.benches import __main__ as B
 from blocks.ldo.benches import decks as D
+from joltkit import records
 from joltkit.spec import table as spec_table
+from joltkit.spec import unmet
 
 NAME = "joltkit_ldo"
 BUILD = Path("build/ldo")
@@ -105,14 +107,25 @@ def collect(root: Path, column: str, only=B.BENCHES) -> dict:
 
 
 def with_area(figures: dict, signoff: Path = BUILD / "layout" / "signoff.json") -> dict:
-    """Post-layout figures plus the area row: the layout's bounding box from the layout sign-off record
-    (the benches measure no area; without the record the row stays not measured)."""
+    """Figures plus the area row: the layout's bounding box from the layout sign-off record (the benches
+    measure no area; without the record the row stays not measured). Both columns take it: the area is a
+    figure of the layout the schematic column's netlist was LVS-matched against."""
     out = dict(figures)
     if Path(signoff).is_file():
         a = json.loads(Path(signoff).read_text()).get("area_mm2")
         if a is not None:
             out["area"] = [{"value": float(a), "where": f"layout bounding box ({signoff})"}]
     return out
+
+
+def reconcile(doc: dict, unmet_file: Path = unmet.UNMET) -> list[unmet.Reconciled]:
+    """Both columns of spec_post.json held against UNMET.yaml (views schematic and post-layout, the doc's form)."""
+    entries = unmet.load(unmet_file)
+    block = spec_table.load(C.SPEC).block
+    sch = [{k: r[k] for k in ("id", "pass", "worst", "where")} for r in doc["rows"]]
+    post = [{"id": r["id"], **{k: r["post"][k] for k in ("pass", "worst", "where")}} for r in doc["rows"]]
+    return [unmet.reconcile(entries, block, "schematic", doc["form"], sch),
+            unmet.reconcile(entries, block, "post-layout", doc["form"], post)]
 
 
 def side_by_side(sch_rows: list[dict], post_rows: list[dict]) -> dict:
@@ -149,12 +162,15 @@ def failing(doc: dict, column: str = "post") -> tuple[list[str], list[str]]:
 
 
 def run(pex: Path = PEX, sch: Path = SCH, only=B.BENCHES, jobs: int | None = None, root: Path | None = None,
-        progress=print, where=None) -> dict:
+        progress=print, where=None, form: str | None = None, layout: Path = BUILD / "layout" / "signoff.json") -> dict:
+    """Both columns; `form` names the run for UNMET.yaml (default: "short" for the whole short form, else
+    "short subset"); `layout`: the layout record giving the area to both columns."""
     pex, sch = Path(pex).resolve(), Path(sch).resolve()
     for p in (pex, sch):
         if not p.is_file():
             raise FileNotFoundError(f"{p} missing: run `python -m blocks.ldo.layout` first")
     root = Path(root or BUILD / "postlayout").resolve()
+    digest = records.netlist_sha256(sch)  # the LVS reference the layout matched: the block's netlist
     # the schematic column simulates the kit's simulation form of the LVS reference (mult= beside m=, as the
     # benches do): with m= alone an N-unit device drew one mismatch sample for all N units, and the 30-seed
     # Monte Carlo of this column came out about twice as wide as the benches' (mean − 3σ 1.69 V)
@@ -165,7 +181,10 @@ def run(pex: Path = PEX, sch: Path = SCH, only=B.BENCHES, jobs: int | None = Non
     table = spec_table.load(C.SPEC)
     m_sch = measure(sch, sch_probe, root / "sch", only, jobs, progress, where)
     m_pex = measure(pex, pex_probe_path, root / "pex", only, jobs, progress, where)
-    doc = side_by_side(C.evaluate(table, m_sch["figures"]), C.evaluate(table, with_area(m_pex["figures"])))
+    doc = side_by_side(C.evaluate(table, with_area(m_sch["figures"], layout)),
+                       C.evaluate(table, with_area(m_pex["figures"], layout)))
+    doc[records.KEY] = digest
+    doc["form"] = form or ("short" if where is None and tuple(only) == B.BENCHES else "short subset")
     doc["run"] = {"benches": list(only), "corners": [list(x) for x in m_pex["corners"]],
                   "pex": str(pex), "schematic": str(sch), "pass_fingers_in_probe": fingers,
                   **{f"{k}_{col}": m[k] for col, m in (("sch", m_sch), ("post", m_pex))
@@ -216,7 +235,9 @@ def main(argv=None) -> int:
     if a.collect:
         m_sch, m_pex = collect(a.collect, "sch", only), collect(a.collect, "pex", only)
         table = spec_table.load(C.SPEC)
-        doc = side_by_side(C.evaluate(table, m_sch["figures"]), C.evaluate(table, with_area(m_pex["figures"])))
+        doc = side_by_side(C.evaluate(table, with_area(m_sch["figures"])), C.evaluate(table, with_area(m_pex["figures"])))
+        doc[records.KEY] = records.netlist_sha256(a.sch)
+        doc["form"] = "short (partial)"  # judges no listed row stale: the missing cases could be the failing ones
         doc["run"] = {"benches": list(only), "corners": [list(x) for x in m_pex["corners"]],
                       "pex": str(a.pex), "schematic": str(a.sch), "partial": True,
                       **{f"{k}_{col}": m[k] for col, m in (("sch", m_sch), ("post", m_pex))
@@ -236,7 +257,10 @@ def main(argv=None) -> int:
     fail_post, nm_post = failing(doc, "post")
     print(f"wrote {a.out}; post-layout failing: {', '.join(fail_post) or 'none'}; "
           f"not measured: {', '.join(nm_post) or 'none'}")
-    return 1 if fail_post or nm_post else 0
+    rcs = reconcile(doc)
+    for rc in rcs:
+        print(rc.text())
+    return 0 if all(rc.ok for rc in rcs) else 1
 
 
 if __name__ == "__main__":

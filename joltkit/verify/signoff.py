@@ -118,3 +118,15 @@ def signoff_cell(prim: Primitive, outdir: Path) -> dict:
                        "total": round(time.monotonic() - t0, 2)}}
     rec["clean"] = rec["layout_clean"]
     return rec
+
+
+def layout_rows(rec: dict, where: str = "") -> list[dict]:
+    """The layout checks of a record as result rows {id, pass, worst, where} (id: one of LAYOUT_CHECKS), for
+    holding a layout against the list of unmet figures (joltkit.spec.unmet, view `layout`)."""
+    f = layout_findings(rec)
+    out = []
+    for k in LAYOUT_CHECKS:
+        bad = f.get(k)
+        worst = rec.get(k) if bad is None else (len(bad.split("; ")) if k == "device_units" else rec.get(k, "not run"))
+        out.append({"id": k, "pass": bad is None, "worst": worst, "where": (where + ": " if where else "") + (bad or "ok")})
+    return out

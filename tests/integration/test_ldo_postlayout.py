@@ -4,9 +4,10 @@
 
 Uses build/ldo/joltkit_ldo_pex.spice and build/ldo/layout/ref/joltkit_ldo.spice from
 `python -m blocks.ldo.layout`; on a fresh clone the test draws the layout and extracts it (light R+C) itself.
-Every spec row the DC bench feeds must be measured in both columns; rows that are measured and fail
-post-layout make the test xfail naming them (the circuit is being fixed elsewhere), so a failing row is
-shown, never hidden. The full table (all short benches) is docs/ldo/postlayout.md, from the make target.
+Every spec row the DC bench feeds must be measured in both columns, and a DC row that fails in either
+column must be listed in UNMET.yaml for that view (a new failure fails this test). Listed rows come from the
+make target's whole short form, so this subset judges none of them stale. The full table (all short
+benches) is docs/ldo/postlayout.md, from the make target.
 """
 from __future__ import annotations
 
@@ -39,7 +40,7 @@ def test_ldo_postlayout_dc(tmp_path):
     for p in (P.PEX, P.SCH):
         assert p.is_file(), f"{p} missing after drawing and extracting the layout"
     doc = P.run(P.PEX, P.SCH, only=("dc",), jobs=2, root=tmp_path,
-                where=lambda c: c.corner == "tt" and c.temp == 27.0)
+                where=lambda c: c.corner == "tt" and c.temp == 27.0, form="dc tt 27C")
     (tmp_path / "spec_post.json").write_text(json.dumps(doc, indent=1, default=str))
     rows = {r["id"]: r for r in doc["rows"]}
     # complete: every DC-fed row has a value in both columns, and no case failed to simulate
@@ -47,10 +48,10 @@ def test_ldo_postlayout_dc(tmp_path):
     missing = [f"{i} ({col})" for i in DC_ROWS for col, r in (("sch", rows[i]), ("post", rows[i]["post"]))
                if not r["measured"] or r["worst"] is None]
     assert not missing, f"rows without a value: {missing}"
-    # pass/fail as computed from spec.yaml's limits, shown either way
-    fail = [i for i in DC_ROWS if not rows[i]["post"]["pass"]]
     print(P.format_table(doc))
-    if fail:
-        pytest.xfail("post-layout rows failing: " + "; ".join(
-            f"{i}: {rows[i]['post']['worst']:.4g} {rows[i]['unit']} (limit {rows[i]['limit']}) at "
-            f"{rows[i]['post']['where']}" for i in fail))
+    # pass/fail as computed from spec.yaml's limits, held against UNMET.yaml (the DC rows this run measures)
+    dc_only = {**doc, "rows": [r for r in doc["rows"] if r["id"] in DC_ROWS]}
+    rcs = P.reconcile(dc_only)
+    for rc in rcs:
+        print(rc.text())
+    assert all(rc.ok for rc in rcs), "\n".join(rc.text() for rc in rcs)

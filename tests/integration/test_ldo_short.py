@@ -1,7 +1,7 @@
 """joltkit_ldo's short bench form (the default of `python -m blocks.ldo.benches`) and the spec check on the
-netlist of the circuit on disk: spec.json has the form of issue 5 with every spec row present; the check
-exits non-zero exactly when a row fails. While the circuit is not to spec the 'every row passes' assertion
-is an xfail whose reason names the failing rows, computed from this run."""
+netlist of the circuit on disk: spec.json has the form of issue 5 with every spec row present; the rows
+that fail are exactly those UNMET.yaml lists for the LDO's schematic in the short form (a new failure, a
+regression, or a listed row that now passes fails this test), and the check's exit status says so."""
 import json
 from pathlib import Path
 
@@ -27,12 +27,13 @@ def test_short_form_and_check(build: Path):
     assert [r["id"] for r in doc["rows"]] == [r.id for r in table.rows]
     keys = {"parameter", "unit", "brief", "limit", "worst", "where", "margin", "pass"}
     assert all(keys <= set(r) for r in doc["rows"])
-    failing = [r["id"] for r in doc["rows"] if r["pass"] is not True]
-    assert code == (1 if failing else 0)
     # every row except the layout area gets figures from the short form (values or unresolved points)
     no_figures = [r.id for r in table.rows if not out["figures"].get(r.id)]
     assert set(no_figures) <= {"area"}, no_figures
-    if failing:
-        detail = "; ".join(f"{r['id']} {r['worst']} vs {r['limit']} ({r['where'][:60]})"
-                           for r in doc["rows"] if r["pass"] is not True)
-        pytest.xfail(f"circuit not yet to spec, {len(failing)} rows fail: {detail}")
+    assert doc["netlist_sha256"] == out["netlist_sha256"] and doc["form"] == "short"
+    rows = C.evaluate(table, out["figures"])
+    rc = C.reconcile(rows, "schematic", "short")
+    print(C.format_rows(rows))
+    print(rc.text())
+    assert code == (0 if rc.ok else 1)
+    assert rc.ok, rc.text()

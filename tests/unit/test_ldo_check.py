@@ -87,22 +87,104 @@ def test_worst_value_uses_the_revised_limit(spec):
 
 def test_nan_values_count_as_not_measured(spec):
     rows = {r["id"]: r for r in C.evaluate(spec, {"pm": [{"value": float("nan"), "where": "x"}]})}
-    assert rows["pm"]["where"] == "not measured" and not rows["pm"]["pass"]
+    assert rows["pm"]["where"].startswith("not measured") and not rows["pm"]["pass"] and "x" in rows["pm"]["where"]
+
+
+def test_a_nan_among_good_values_fails_the_row_naming_the_case(spec):
+    good = [{"value": 60.0, "where": "tt 27C 2.7V 1 µA"}]
+    assert {r["id"]: r for r in C.evaluate(spec, {"pm": good})}["pm"]["pass"]
+    figs = {"pm": good + [{"value": float("nan"), "where": "sf -40C 5.5V 20 mA"}]}
+    r = {x["id"]: x for x in C.evaluate(spec, figs)}["pm"]
+    assert not r["pass"] and r["worst"] == 60.0 and "sf -40C 5.5V 20 mA" in r["where"]
+    r = {x["id"]: x for x in C.evaluate(spec, {"pm": good + [{"value": None, "where": "ss 125C"}]})}["pm"]
+    assert not r["pass"] and "ss 125C" in r["where"]
+
+
+@pytest.mark.parametrize("row, edge, bad", [("undershoot", 0.0, -1e-4), ("release_overshoot", 0.0, -1e-4),
+                                            ("startup_overshoot", 0.0, -1e-4), ("startup_time", 0.0, -1e-9),
+                                            ("dropout", 0.0, -1e-4), ("iq", 0.0, -1e-9), ("pm", 180.0, 180.01),
+                                            ("line_reg", 0.0, -1e-6), ("area", 0.0, -1e-6)])
+def test_a_non_physical_value_fails_its_row(spec, row, edge, bad):
+    # the physical edge itself is a measurement (it passes where the limit allows); just past it fails, named
+    at_edge = {x["id"]: x for x in C.evaluate(spec, {row: [{"value": edge, "where": "edge"}]})}[row]
+    assert at_edge["measured"] and at_edge["pass"] and "non-physical" not in at_edge["where"]
+    lim = spec.row(row).effective
+    good = 0.5 * lim["max"] if lim["max"] is not None else 60.0
+    r = {x["id"]: x for x in C.evaluate(spec, {row: [{"value": good, "where": "ok"},
+                                                     {"value": bad, "where": "tt 27C step"}]})}[row]
+    assert not r["pass"] and "non-physical" in r["where"] and "tt 27C step" in r["where"]
+
+
+@pytest.mark.parametrize("row, lo, hi", [("vin", 2.7, 5.5), ("iout", 0.0, 0.02), ("temp", -40.0, 125.0)])
+def test_range_rows_need_regulating_points_at_both_ends(spec, row, lo, hi):
+    pt = lambda v, bad=None: {"value": v, "where": f"at {v}"} | ({"suspect": bad} if bad else {})  # noqa: E731
+    ok = {x["id"]: x for x in C.evaluate(spec, {row: [pt(lo), pt((lo + hi) / 2), pt(hi)]})}[row]
+    assert ok["pass"] and ok["worst"] == [lo, hi]
+    for figs, missing in (([pt(lo), pt((lo + hi) / 2)], hi),                      # the top end never ran
+                          ([pt(hi)], lo),                                         # the bottom end never ran
+                          ([pt(lo), pt(hi - 1e-3 * (hi - lo))], hi)):             # just short of the end
+        r = {x["id"]: x for x in C.evaluate(spec, {row: figs})}[row]
+        assert not r["pass"] and f"no regulating point at {missing:g}" in r["where"], r
+    # an end that ran but did not regulate
+    r = {x["id"]: x for x in C.evaluate(spec, {row: [pt(lo), pt(hi, "VOUT 1.2 V: not in regulation")]})}[row]
+    assert not r["pass"] and "not in regulation" in r["where"]
+
+
+def test_phase_margin_refuses_a_loop_gain_that_is_negative_or_below_one_at_dc():
+    f = np.logspace(0, 8, 801)
+    good = _two_pole(f)
+    assert C.loop_gain_problem(good) is None
+    pm, _, t0 = C.phase_margin(f, -good)          # positive feedback / a swapped probe: T(0) < 0
+    assert math.isnan(pm) and t0 < 0 and "not positive" in C.loop_gain_problem(-good)
+    below = _two_pole(f, t0=0.99, p1=1e3)          # |T(0)| just under 1: no loop to regulate with
+    assert math.isnan(C.phase_margin(f, below)[0]) and "not above 1" in C.loop_gain_problem(below)
+    above = _two_pole(f, t0=1.2, p1=1e3)           # just above 1: a margin
+    assert C.loop_gain_problem(above) is None and 0 < C.phase_margin(f, above)[0] <= 180
+    # a dominant pole below the sweep start: T at the first point is rotated but still positive
+    low = _two_pole(f, t0=641, p1=0.6)
+    assert C.loop_gain_problem(low) is None and not math.isnan(C.phase_margin(f, low)[0])
+
+
+def test_phase_margin_is_folded_into_minus_180_to_180():
+    assert C.wrap_degrees(180.0) == 180.0 and C.wrap_degrees(-180.0) == 180.0
+    assert C.wrap_degrees(190.0) == pytest.approx(-170.0) and C.wrap_degrees(-190.0) == pytest.approx(170.0)
+    assert C.wrap_degrees(35.5) == 35.5 and C.wrap_degrees(35.5 + 720) == pytest.approx(35.5)
+    # three poles before the crossover: the phase there is below −180°, a negative margin (not 360° − x)
+    f = np.logspace(0, 8, 801)
+    s = 1j * f
+    t = 1e5 / ((1 + s / 10) * (1 + s / 1e3) * (1 + s / 2e3))
+    assert -180 < C.phase_margin(f, t)[0] < 0
+
+
+def _unmet(tmp_path, rows=()):
+    import yaml
+    u = tmp_path / "UNMET.yaml"
+    u.write_text(yaml.safe_dump({"rows": [dict(block="ldo", view="schematic", form="short", brief="b", limit="l",
+                                                worst=None, where="w", commit="c", row=r) for r in rows]}))
+    return u
 
 
 def test_main_writes_spec_json_and_fails_on_unmeasured(tmp_path, capsys):
     m = tmp_path / "measured.json"
-    m.write_text(json.dumps({"figures": {"iq": [{"value": 4e-6, "where": "tt 27C"}]}}))
+    m.write_text(json.dumps({"form": "short", "figures": {"iq": [{"value": 4e-6, "where": "tt 27C"}]}}))
     out = tmp_path / "spec.json"
-    assert C.main(["--measured", str(m), "--out", str(out)]) == 1
+    args = ["--measured", str(m), "--out", str(out), "--layout", str(tmp_path / "none.json")]
+    assert C.main(args + ["--unmet", str(_unmet(tmp_path))]) == 1   # unmeasured rows, not listed
     data = json.loads(out.read_text())
-    assert data["block"] == "joltkit_ldo"
+    assert data["block"] == "joltkit_ldo" and data["unmet_consistent"] is False
     keys = {"parameter", "unit", "brief", "limit", "worst", "where", "margin", "pass"}
     assert all(keys <= set(r) for r in data["rows"])
     iq = next(r for r in data["rows"] if r["id"] == "iq")
     assert iq["pass"] is True and iq["worst"] == 4e-6
     printed = capsys.readouterr().out
     assert "not measured" in printed and len([ln for ln in printed.splitlines() if ln.startswith("iq ")]) == 1
+    assert "failing and not listed" in printed
+    # every failing row listed (the area is a layout row, left to the layout's columns here): consistent
+    failing = [r["id"] for r in data["rows"] if not r["pass"] and r["id"] != "area"]
+    assert C.main(args + ["--unmet", str(_unmet(tmp_path, failing))]) == 0
+    # a listed row that passes in the same form: the list went stale
+    assert C.main(args + ["--unmet", str(_unmet(tmp_path, failing + ["iq"]))]) == 1
+    assert "listed but passing now" in capsys.readouterr().out
 
 
 def test_suspect_points_fail_the_row_but_not_the_worst(spec):
@@ -163,6 +245,16 @@ def test_startup_figures_detect_a_stalled_reference():
     # the reference never ran: pb at VIN, nb at 0 -> not started even if VOUT happened to be right
     stalled = C.startup_figures(t, vout, pb=np.full_like(t, 5.5), nb=np.zeros_like(t), vin=5.5, vout_nom=1.8)
     assert not stalled["started"] and not stalled["bias_started"]
+    # the overshoot is taken from the level VOUT settles to: its final value where it regulates below
+    # nominal, the nominal where the run ends with VOUT still above it; never negative
+    v_low = np.clip(t / 1e-4, 0, 1) * 1.79
+    v_low[(t > 1e-4) & (t < 1.5e-4)] = 1.81
+    assert C.startup_figures(t, v_low, np.full_like(t, 4.4), np.full_like(t, 0.6), 5.5, 1.8)["overshoot"] == \
+        pytest.approx(0.02)
+    v_high = np.clip(t / 1e-4, 0, 1) * 1.83
+    v_high[(t > 1e-4) & (t < 1.5e-4)] = 1.9
+    assert C.startup_figures(t, v_high, np.full_like(t, 4.4), np.full_like(t, 0.6), 5.5, 1.8)["overshoot"] == \
+        pytest.approx(0.1)
     low = C.startup_figures(t, 0.5 * vout, pb=np.full_like(t, 4.4), nb=np.full_like(t, 0.6), vin=5.5, vout_nom=1.8)
     assert low["bias_started"] and not low["started"] and math.isnan(low["t_settle"])
 
@@ -222,3 +314,28 @@ def test_sim_netlist_refuses_a_netlist_without_mos(tmp_path):
     with pytest.raises(ValueError, match="no MOS line"):
         D.sim_netlist(lvs, tmp_path / "sim.spice")
     assert not (tmp_path / "sim.spice").exists()
+
+
+def test_every_failed_case_flags_every_row_it_feeds(tmp_path):
+    """A case that crashed in ngspice, and a case whose measures or waveforms are missing, flag each row of
+    rows_of(case) unresolved, named by the case; every spec row but the layout's area is fed by some bench."""
+    from blocks.ldo.benches.__main__ import cases, figures, rows_of
+    from joltkit.spec import table as T
+    full = cases("full")
+    for results, reason in (({c: {"error": "ngspice: boom"} for c in full}, "simulation failed"),
+                            ({c: {"values": {}, "folder": str(tmp_path / "gone")} for c in full},
+                             "post-processing failed")):
+        fig, _ = figures(results, (1.71, 1.89))
+        for c in full:
+            for row in rows_of(c):
+                assert any(e["where"] == c.label and reason in e.get("suspect", "") for e in fig.get(row, [])), \
+                    (c.label, row)
+        rows = {r["id"]: r for r in C.evaluate(T.load(C.SPEC), fig)}
+        assert not any(r["pass"] for r in rows.values())
+    fed = {row for c in full for row in rows_of(c)}
+    assert fed == {r.id for r in T.load(C.SPEC).rows} - set(C.LAYOUT_ROWS)
+    # the short form's crashed temp, iqvin and startup cases flag all their rows
+    short = {c.bench: c for c in cases("short")}
+    assert set(rows_of(short["temp"])) == {"vout_tc", "vout", "iq"}
+    assert set(rows_of(short["iqvin"])) == {"iq", "ignd_dropout"}
+    assert set(rows_of(short["startup"])) == {"startup_time", "startup_overshoot"}

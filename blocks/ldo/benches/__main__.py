@@ -57,7 +57,7 @@ import numpy as np
 from blocks.ldo import check as C
 from blocks.ldo import circuit
 from blocks.ldo.benches import decks as D
-from joltkit import tools
+from joltkit import records, tools
 from joltkit.sim import ngspice as ng
 
 TEMPS = (-40.0, -15.0, 0.0, 27.0, 50.0, 75.0, 100.0, 125.0)
@@ -295,12 +295,154 @@ def _false_op(vout: float, vin: float, vnode: float | None = None) -> str | None
 
 ROWS_OF = {"dc": ("vout", "iq", "load_reg", "line_reg", "vin", "iout", "temp"),
            "dropout": ("dropout", "ignd_dropout"), "loop": ("pm",), "psrr": ("psrr",),
-           "step": ("undershoot", "release_overshoot"), "line": (), "iqvin": ("iq",),
-           "temp": ("vout_tc",), "startup": ("startup_time",), "mc": ("vout_mismatch",)}
+           "step": ("undershoot", "release_overshoot"), "line": (), "iqvin": ("iq", "ignd_dropout"),
+           "temp": ("vout_tc", "vout", "iq"), "startup": ("startup_time", "startup_overshoot"),
+           "mc": ("vout_mismatch", "vout")}
+
+
+def rows_of(case: "Case") -> tuple[str, ...]:
+    """The spec rows a case feeds: a case that fails (to simulate, or in its post-processing) flags every one
+    of them unresolved; a case's figures may go to no other row (figures() checks)."""
+    if case.bench == "temp" and case.corner != "tt":
+        return ("vout", "iq")  # vout_tc's condition is tt
+    if case.bench == "startup":
+        if case.o["ramp"] > 10e-6:
+            return ("startup_time",)  # a slow ramp only says whether it started
+        return ("startup_time", "startup_overshoot") if case.o["iload"] == 0.0 else ("startup_time",)
+    return ROWS_OF[case.bench]
 
 
 def _dat(res: dict, name: str) -> np.ndarray:
     return np.loadtxt(Path(res["folder"]) / name, ndmin=2)
+
+
+def _case_figures(case: Case, res: dict, fig: dict, by_dc: dict, lo_lim: float, hi_lim: float) -> dict:
+    """The figures of one finished case into `fig` (its rows only); returns the case's raw record."""
+    v = res.get("values", {})
+    b, p = case.bench, case.point
+    rec: dict = {"bench": b, "corner": case.corner, "temp": case.temp, "vin": case.vin,
+                 "opts": case.o, "folder": res["folder"]}
+    if b == "dc":
+        bad = {k: _false_op(v[f"vout_{k}"], case.vin) or _false_op(0.0, case.vin, v.get("vnode_op"))
+               for k in ("0", "1u", "20m")}
+        for k in ("0", "20m"):  # these points are settled transients
+            if not bad[k] and v.get(f"dv_{k}", 0.0) > 1e-3:
+                bad[k] = f"VOUT still moving {v[f'dv_{k}'] * 1e3:.2f} mV in the last 100 µs of the {k} A settle"
+        for k, lab, il in (("0", "0 A", 0.0), ("1u", "1 µA", 1e-6), ("20m", "20 mA", 20e-3)):
+            x = v[f"vout_{k}"]
+            _add(fig, "vout", x, f"{p} {lab}", bad[k])
+            _add(fig, "iq", v[f"iq_{k}"], f"{p} {lab}", bad[k])
+            # the range rows hold a condition value only where VOUT regulates (within the vout limits)
+            reg = None if lo_lim <= x <= hi_lim and not bad[k] else \
+                f"VOUT {x:.4g} V outside {lo_lim:g}..{hi_lim:g} V: not in regulation"
+            _add(fig, "vin", case.vin, f"{p} {lab}", reg)
+            _add(fig, "iout", il, f"{p} {lab}", reg)
+            _add(fig, "temp", case.temp, f"{p} {lab}", reg)
+        _add(fig, "load_reg", abs(v["vout_1u"] - v["vout_20m"]), f"{p} 1 µA→20 mA", bad["1u"] or bad["20m"])
+        by_dc[(case.corner, case.temp, case.vin)] = (v, bad)
+        rec.update(v)
+    elif b == "dropout":
+        d = _dat(res, "dropout.dat")
+        t_all, vin_t, vout_t = d[:, 0], d[:, 1], d[:, 3]
+        v_nom = float(vout_t[t_all <= D.DROP_HOLD][-1])   # regulated VOUT at 2.7 V, end of the hold
+        ramp = t_all > D.DROP_HOLD
+        o = np.argsort(vin_t[ramp], kind="stable")
+        vin, vout, ignd = vin_t[ramp][o], vout_t[ramp][o], d[ramp, 5][o]
+        # reference: VOUT on the same ramp at VIN 2.5 V. The ramp start shifts VOUT by up to ~35 mV
+        # (seen at tt 27 °C: 1.789 V held, 1.755 V at 2.6 V on the ramp, flat below); the held value
+        # would put the 2 % point at the ramp's first millivolts instead of the loss of regulation
+        v_ref = float(np.interp(D.DROP_REF_VIN, vin, vout))
+        do = C.dropout_voltage(vin, vout, v_ref)
+        rec.update(dropout=do, vout_2p7=v_nom, vout_ref=v_ref)
+        where = (f"{case.corner} {case.temp:g}C 20 mA (VOUT −2 % of VOUT at {D.DROP_REF_VIN:g} V on the ramp, "
+                 f"{v_ref:.4f} V)")
+        bad_op = _false_op(0.0, 2.7, v.get("vnode_op"))
+        _add(fig, "dropout", do if not math.isnan(do) else math.nan, where,
+             bad_op or (None if not math.isnan(do) else "VOUT never fell 2 % below VOUT(2.7 V) in 1.7..2.7 V, "
+                                                        "or never regulated"))
+        sel = (vin >= 1.8) & (vin <= 2.0)
+        _add(fig, "ignd_dropout", float(ignd[sel].max()), f"{case.corner} {case.temp:g}C 20 mA VIN 1.8–2.0 V",
+             bad_op)
+    elif b == "loop":
+        d = _dat(res, "loop.dat")
+        pm, fc, t0 = C.phase_margin(d[:, 0], d[:, 1] + 1j * d[:, 3])
+        lab = ng.si(case.o["iload"], "A")
+        rec.update(pm=pm, fc=fc, t0=t0)
+        tl = d[:, 1] + 1j * d[:, 3]
+        _add(fig, "pm", pm, f"{p} {lab} (fc {ng.si(fc, 'Hz')}, T0 {t0:.0f})",
+             _false_op(v.get("vout_op", 0.0), case.vin, v.get("vnode_op"))
+             or C.loop_gain_problem(tl) or (None if not math.isnan(pm) else "no unity-gain crossing"))
+    elif b == "psrr":
+        d = _dat(res, "psrr.dat")
+        f, h = d[:, 0], d[:, 1] + 1j * d[:, 3]
+        ps = C.psrr_at(f, h, 1e3)
+        rec.update(psrr_1k=ps, psrr_min=float(np.min(C.psrr_db(h))), vout_op=v.get("vout_op"))
+        _add(fig, "psrr", ps, f"{p} {ng.si(case.o['iload'], 'A')} 1 kHz",
+             _false_op(v.get("vout_op", 0.0), case.vin, v.get("vnode_op")))
+    elif b == "step":
+        d = _dat(res, "tran.dat")
+        e = C.step_extremes(d[:, 0], d[:, 1], D.T_PRE, D.T_PRE + D.EDGE + D.T_HI)
+        rec.update(e)
+        bad_op = _false_op(float(d[0, 1]), case.vin, v.get("vnode_op"))
+        _add(fig, "undershoot", e["undershoot"], f"{p} 1 µA→20 mA, 1 µs", bad_op)
+        _add(fig, "release_overshoot", e["overshoot"], f"{p} 20 mA→1 µA, 1 µs", bad_op)
+    elif b == "line":
+        d = _dat(res, "line.dat")
+        rec.update(C.line_step_figures(d[:, 0], d[:, 3], D.T_PRE, D.T_PRE + D.EDGE + D.T_HI, D.EDGE))
+    elif b == "iqvin":
+        d = _dat(res, "iqv.dat")
+        d = d[d[:, 0] > D.DROP_HOLD]
+        o = np.argsort(d[:, 1], kind="stable")
+        vin, vout, ignd = d[o, 1], d[o, 3], d[o, 5]
+        lab = ng.si(case.o["iload"], "A")
+        sel = (vin >= 2.7 - 1e-9) & (vin <= 5.5 + 1e-9)
+        i_max = int(np.argmax(np.where(sel, ignd, -np.inf)))
+        rec.update(iq_max_reg=float(ignd[i_max]), vin_at_max=float(vin[i_max]))
+        # a ramp that starts from a non-physical op (VOUT near VIN) stays on it: both rows unresolved
+        bad_start = _false_op(float(vout[sel].max()), 2.7) or _false_op(0.0, 5.5, v.get("vnode_op"))
+        _add(fig, "iq", float(ignd[i_max]), f"{case.corner} {case.temp:g}C {lab} VIN {vin[i_max]:.2f} V (ramp)",
+             bad_start)
+        seld = (vin >= 1.8 - 1e-9) & (vin <= 2.0 + 1e-9)
+        _add(fig, "ignd_dropout", float(ignd[seld].max()), f"{case.corner} {case.temp:g}C {lab} VIN 1.8–2.0 V (ramp)",
+             bad_start)
+    elif b == "temp":
+        vs = [v[f"vout_t{i}"] for i in range(len(TEMPS))]
+        vf = [v[f"vfb_t{i}"] for i in range(len(TEMPS))]
+        iq = [v[f"iq_t{i}"] for i in range(len(TEMPS))]
+        rec.update(temps=list(TEMPS), vout=vs, vref=vf, iq=iq)
+        for t, x, q in zip(TEMPS, vs, iq):
+            _add(fig, "vout", x, f"{case.corner} {t:g}C 3.3V 1 µA", _false_op(x, 3.3))
+            _add(fig, "iq", q, f"{case.corner} {t:g}C 3.3V 1 µA", _false_op(x, 3.3))
+        if case.corner == "tt":  # the row's condition
+            ok = [x for x in vs if not _false_op(x, 3.3)]
+            bad_t = [f"{t:g}" for t, x in zip(TEMPS, vs) if _false_op(x, 3.3)]
+            if ok:
+                _add(fig, "vout_tc", C.box_tc(ok, TEMPS[0], TEMPS[-1]), "tt 3.3V 1 µA, -40..125 °C box"
+                     + (f" over the valid points (false op at {', '.join(bad_t)} °C)" if bad_t else ""),
+                     FALSE_OP if bad_t else None)
+    elif b == "startup":
+        d = _dat(res, "start.dat")
+        t, vin_w, vout, pb, nb = d[:, 0], d[:, 1], d[:, 3], d[:, 5], d[:, 7]
+        ramp, il = case.o["ramp"], case.o["iload"]
+        s = C.startup_figures(t, vout, pb, nb, case.vin, D.VOUT_NOM)
+        rec.update(s)
+        where = f"{p} 0→VIN in {ng.si(ramp, 's')}, {ng.si(il, 'A') if il else '0 A'}"
+        # a reference that never runs is no start-up time at all (the row fails as unresolved); a
+        # running reference with VOUT still outside ±2 % at the end is a measured (too long) time
+        fail = None if s["bias_started"] else \
+            f"the self-biased reference did not start (VOUT end {s['vout_end']:.3f} V)"
+        if ramp <= 10e-6:  # the rows' condition: a 10 µs VIN step
+            _add(fig, "startup_time", s["t_settle"] if not math.isnan(s["t_settle"]) else t[-1],
+                 where if not math.isnan(s["t_settle"]) else where + f" (not within 2 % by {ng.si(t[-1], 's')})",
+                 fail)
+            if il == 0.0:
+                _add(fig, "startup_overshoot", s["overshoot"], where, fail)
+        elif not s["started"]:  # a slow ramp that does not start and regulate fails the start-up row
+            _add(fig, "startup_time", math.nan, where,
+                 fail or f"slow ramp: VOUT {s['vout_end']:.3f} V at the end, not within ±2 %")
+    elif b == "mc":
+        rec["samples"] = res["samples"]
+    return rec
 
 
 def figures(results: dict[Case, dict], vout_limits: tuple[float, float]) -> tuple[dict, dict]:
@@ -311,133 +453,23 @@ def figures(results: dict[Case, dict], vout_limits: tuple[float, float]) -> tupl
     by_dc: dict = {}
     for case, res in sorted(results.items(), key=lambda kv: kv[0].label):
         if "error" in res:
-            for row in ROWS_OF[case.bench]:
+            for row in rows_of(case):
                 _add(fig, row, math.nan, case.label, f"simulation failed: {res['error'][:200]}")
             raw[case.label] = {"error": res["error"]}
             continue
-        v = res.get("values", {})
-        b, p = case.bench, case.point
-        rec: dict = {"bench": b, "corner": case.corner, "temp": case.temp, "vin": case.vin,
-                     "opts": case.o, "folder": res["folder"]}
-        if b == "dc":
-            bad = {k: _false_op(v[f"vout_{k}"], case.vin) or _false_op(0.0, case.vin, v.get("vnode_op"))
-                   for k in ("0", "1u", "20m")}
-            for k in ("0", "20m"):  # these points are settled transients
-                if not bad[k] and v.get(f"dv_{k}", 0.0) > 1e-3:
-                    bad[k] = f"VOUT still moving {v[f'dv_{k}'] * 1e3:.2f} mV in the last 100 µs of the {k} A settle"
-            for k, lab, il in (("0", "0 A", 0.0), ("1u", "1 µA", 1e-6), ("20m", "20 mA", 20e-3)):
-                x = v[f"vout_{k}"]
-                _add(fig, "vout", x, f"{p} {lab}", bad[k])
-                _add(fig, "iq", v[f"iq_{k}"], f"{p} {lab}", bad[k])
-                # the range rows hold a condition value only where VOUT regulates (within the vout limits)
-                reg = None if lo_lim <= x <= hi_lim and not bad[k] else \
-                    f"VOUT {x:.4g} V outside {lo_lim:g}..{hi_lim:g} V: not in regulation"
-                _add(fig, "vin", case.vin, f"{p} {lab}", reg)
-                _add(fig, "iout", il, f"{p} {lab}", reg)
-                _add(fig, "temp", case.temp, f"{p} {lab}", reg)
-            _add(fig, "load_reg", abs(v["vout_1u"] - v["vout_20m"]), f"{p} 1 µA→20 mA", bad["1u"] or bad["20m"])
-            by_dc[(case.corner, case.temp, case.vin)] = (v, bad)
-            rec.update(v)
-        elif b == "dropout":
-            d = _dat(res, "dropout.dat")
-            t_all, vin_t, vout_t = d[:, 0], d[:, 1], d[:, 3]
-            v_nom = float(vout_t[t_all <= D.DROP_HOLD][-1])   # regulated VOUT at 2.7 V, end of the hold
-            ramp = t_all > D.DROP_HOLD
-            o = np.argsort(vin_t[ramp], kind="stable")
-            vin, vout, ignd = vin_t[ramp][o], vout_t[ramp][o], d[ramp, 5][o]
-            # reference: VOUT on the same ramp at VIN 2.5 V. The ramp start shifts VOUT by up to ~35 mV
-            # (seen at tt 27 °C: 1.789 V held, 1.755 V at 2.6 V on the ramp, flat below); the held value
-            # would put the 2 % point at the ramp's first millivolts instead of the loss of regulation
-            v_ref = float(np.interp(D.DROP_REF_VIN, vin, vout))
-            do = C.dropout_voltage(vin, vout, v_ref)
-            rec.update(dropout=do, vout_2p7=v_nom, vout_ref=v_ref)
-            where = (f"{case.corner} {case.temp:g}C 20 mA (VOUT −2 % of VOUT at {D.DROP_REF_VIN:g} V on the ramp, "
-                     f"{v_ref:.4f} V)")
-            bad_op = _false_op(0.0, 2.7, v.get("vnode_op"))
-            _add(fig, "dropout", do if not math.isnan(do) else math.nan, where,
-                 bad_op or (None if not math.isnan(do) else "VOUT never fell 2 % below VOUT(2.7 V) in 1.7..2.7 V, "
-                                                            "or never regulated"))
-            sel = (vin >= 1.8) & (vin <= 2.0)
-            _add(fig, "ignd_dropout", float(ignd[sel].max()), f"{case.corner} {case.temp:g}C 20 mA VIN 1.8–2.0 V",
-                 bad_op)
-        elif b == "loop":
-            d = _dat(res, "loop.dat")
-            pm, fc, t0 = C.phase_margin(d[:, 0], d[:, 1] + 1j * d[:, 3])
-            lab = ng.si(case.o["iload"], "A")
-            rec.update(pm=pm, fc=fc, t0=t0)
-            _add(fig, "pm", pm, f"{p} {lab} (fc {ng.si(fc, 'Hz')}, T0 {t0:.0f})",
-                 _false_op(v.get("vout_op", 0.0), case.vin, v.get("vnode_op"))
-                 or (None if not math.isnan(pm) else "no unity-gain crossing"))
-        elif b == "psrr":
-            d = _dat(res, "psrr.dat")
-            f, h = d[:, 0], d[:, 1] + 1j * d[:, 3]
-            ps = C.psrr_at(f, h, 1e3)
-            rec.update(psrr_1k=ps, psrr_min=float(np.min(C.psrr_db(h))), vout_op=v.get("vout_op"))
-            _add(fig, "psrr", ps, f"{p} {ng.si(case.o['iload'], 'A')} 1 kHz",
-                 _false_op(v.get("vout_op", 0.0), case.vin, v.get("vnode_op")))
-        elif b == "step":
-            d = _dat(res, "tran.dat")
-            e = C.step_extremes(d[:, 0], d[:, 1], D.T_PRE, D.T_PRE + D.EDGE + D.T_HI)
-            rec.update(e)
-            bad_op = _false_op(float(d[0, 1]), case.vin, v.get("vnode_op"))
-            _add(fig, "undershoot", e["undershoot"], f"{p} 1 µA→20 mA, 1 µs", bad_op)
-            _add(fig, "release_overshoot", e["overshoot"], f"{p} 20 mA→1 µA, 1 µs", bad_op)
-        elif b == "line":
-            d = _dat(res, "line.dat")
-            rec.update(C.line_step_figures(d[:, 0], d[:, 3], D.T_PRE, D.T_PRE + D.EDGE + D.T_HI, D.EDGE))
-        elif b == "iqvin":
-            d = _dat(res, "iqv.dat")
-            d = d[d[:, 0] > D.DROP_HOLD]
-            o = np.argsort(d[:, 1], kind="stable")
-            vin, vout, ignd = d[o, 1], d[o, 3], d[o, 5]
-            lab = ng.si(case.o["iload"], "A")
-            sel = (vin >= 2.7 - 1e-9) & (vin <= 5.5 + 1e-9)
-            i_max = int(np.argmax(np.where(sel, ignd, -np.inf)))
-            rec.update(iq_max_reg=float(ignd[i_max]), vin_at_max=float(vin[i_max]))
-            # a ramp that starts from a non-physical op (VOUT near VIN) stays on it: both rows unresolved
-            bad_start = _false_op(float(vout[sel].max()), 2.7) or _false_op(0.0, 5.5, v.get("vnode_op"))
-            _add(fig, "iq", float(ignd[i_max]), f"{case.corner} {case.temp:g}C {lab} VIN {vin[i_max]:.2f} V (ramp)",
-                 bad_start)
-            seld = (vin >= 1.8 - 1e-9) & (vin <= 2.0 + 1e-9)
-            _add(fig, "ignd_dropout", float(ignd[seld].max()), f"{case.corner} {case.temp:g}C {lab} VIN 1.8–2.0 V (ramp)",
-                 bad_start)
-        elif b == "temp":
-            vs = [v[f"vout_t{i}"] for i in range(len(TEMPS))]
-            vf = [v[f"vfb_t{i}"] for i in range(len(TEMPS))]
-            iq = [v[f"iq_t{i}"] for i in range(len(TEMPS))]
-            rec.update(temps=list(TEMPS), vout=vs, vref=vf, iq=iq)
-            for t, x, q in zip(TEMPS, vs, iq):
-                _add(fig, "vout", x, f"{case.corner} {t:g}C 3.3V 1 µA", _false_op(x, 3.3))
-                _add(fig, "iq", q, f"{case.corner} {t:g}C 3.3V 1 µA", _false_op(x, 3.3))
-            if case.corner == "tt":  # the row's condition
-                ok = [x for x in vs if not _false_op(x, 3.3)]
-                bad_t = [f"{t:g}" for t, x in zip(TEMPS, vs) if _false_op(x, 3.3)]
-                if ok:
-                    _add(fig, "vout_tc", C.box_tc(ok, TEMPS[0], TEMPS[-1]), "tt 3.3V 1 µA, -40..125 °C box"
-                         + (f" over the valid points (false op at {', '.join(bad_t)} °C)" if bad_t else ""),
-                         FALSE_OP if bad_t else None)
-        elif b == "startup":
-            d = _dat(res, "start.dat")
-            t, vin_w, vout, pb, nb = d[:, 0], d[:, 1], d[:, 3], d[:, 5], d[:, 7]
-            ramp, il = case.o["ramp"], case.o["iload"]
-            s = C.startup_figures(t, vout, pb, nb, case.vin, D.VOUT_NOM)
-            rec.update(s)
-            where = f"{p} 0→VIN in {ng.si(ramp, 's')}, {ng.si(il, 'A') if il else '0 A'}"
-            # a reference that never runs is no start-up time at all (the row fails as unresolved); a
-            # running reference with VOUT still outside ±2 % at the end is a measured (too long) time
-            fail = None if s["bias_started"] else \
-                f"the self-biased reference did not start (VOUT end {s['vout_end']:.3f} V)"
-            if ramp <= 10e-6:  # the rows' condition: a 10 µs VIN step
-                _add(fig, "startup_time", s["t_settle"] if not math.isnan(s["t_settle"]) else t[-1],
-                     where if not math.isnan(s["t_settle"]) else where + f" (not within 2 % by {ng.si(t[-1], 's')})",
-                     fail)
-                if il == 0.0:
-                    _add(fig, "startup_overshoot", max(s["overshoot"], 0.0), where, fail)
-            elif not s["started"]:  # a slow ramp that does not start and regulate fails the start-up row
-                _add(fig, "startup_time", math.nan, where,
-                     fail or f"slow ramp: VOUT {s['vout_end']:.3f} V at the end, not within ±2 %")
-        elif b == "mc":
-            rec["samples"] = res["samples"]
+        own: dict = {}
+        try:
+            rec = _case_figures(case, res, own, by_dc, lo_lim, hi_lim)
+        except (KeyError, OSError, ValueError, IndexError) as err:  # a measure or waveform missing
+            for row in rows_of(case):
+                _add(fig, row, math.nan, case.label, f"post-processing failed: {type(err).__name__}: {str(err)[:160]}")
+            raw[case.label] = {"error": f"post-processing: {err}"}
+            continue
+        stray = sorted(set(own) - set(rows_of(case)))
+        if stray:
+            raise AssertionError(f"{case.label}: figures for rows {stray} that rows_of() does not name")
+        for row, entries in own.items():
+            fig.setdefault(row, []).extend(entries)
         raw[case.label] = rec
     # line regulation from the dc pairs (same corner and temperature, VIN 2.7 and 5.5 V)
     for (c, t, vin), (v, bad) in by_dc.items():
@@ -493,8 +525,7 @@ def run(form: str = "short", only=BENCHES, jobs: int | None = None, root: Path |
     root = Path(root) if root else circuit.build_dir()
     root.mkdir(parents=True, exist_ok=True)
     lvs_net = circuit.write(design, sch=root / f"{circuit.NAME}.sch", outdir=root)  # never the committed schematic
-    import hashlib
-    net_hash = hashlib.sha256(lvs_net.read_bytes()).hexdigest()[:16]
+    net_hash = records.netlist_sha256(lvs_net)
     # simulate the kit's simulation form of the same netlist (mult= beside m=: per-unit mismatch)
     net = D.sim_netlist(lvs_net, root / "joltkit_ldo_sim.spice")
     probe = D.probe_netlist(net, root / "joltkit_ldo_probe.spice")

@@ -1,0 +1,86 @@
+"""joltkit.spec.unmet: the one list of unmet figures, its rules, and a spec check reconciled with it."""
+import pytest
+import yaml
+
+from joltkit.spec import unmet as U
+
+
+def _entry(**kw):
+    e = dict(block="ldo", view="schematic", row="dropout", form="short", brief="≤ 200 mV at 20 mA",
+             limit="≤ 0.2 V", worst=0.247, where="fs 125C 20 mA", commit="abc1234")
+    return e | kw
+
+
+def _file(tmp_path, *entries):
+    p = tmp_path / "UNMET.yaml"
+    p.write_text(yaml.safe_dump({"rows": list(entries)}, allow_unicode=True))
+    return p
+
+
+def test_the_committed_list_loads_and_prints():
+    entries = U.load()
+    assert all(e.view in U.VIEWS for e in entries)
+    text = U.format_table(entries)
+    assert (f"{len(entries)} figure(s) not yet met" in text) if entries else "no unmet figures" in text
+
+
+def test_rules_of_the_list(tmp_path):
+    assert U.load(_file(tmp_path)) == []
+    assert U.load(_file(tmp_path, _entry()))[0].worst == 0.247
+    with pytest.raises(U.UnmetError, match="lacks commit"):
+        U.load(_file(tmp_path, {k: v for k, v in _entry().items() if k != "commit"}))
+    with pytest.raises(U.UnmetError, match="view 'spice'"):
+        U.load(_file(tmp_path, _entry(view="spice")))
+    with pytest.raises(U.UnmetError, match="listed twice"):
+        U.load(_file(tmp_path, _entry(), _entry(worst=0.3)))
+    with pytest.raises(U.UnmetError, match="missing"):
+        U.load(tmp_path / "nothere.yaml")
+    assert U.load(_file(tmp_path, _entry(worst=None)))[0].worst is None   # not measured is a value too
+
+
+ROWS = [{"id": "dropout", "pass": False, "worst": 0.247, "where": "fs 125C"},
+        {"id": "iq", "pass": True, "worst": 4.7e-6, "where": "ll 125C"}]
+
+
+def test_a_listed_failure_is_consistent():
+    rc = U.reconcile(U.parse({"rows": [_entry()]}), "ldo", "schematic", "short", ROWS)
+    assert rc.ok and rc.listed_failing and "consistent" in rc.text()
+
+
+def test_a_failing_row_that_is_not_listed_fails():
+    rc = U.reconcile([], "ldo", "schematic", "short", ROWS)
+    assert not rc.ok and rc.unlisted[0].startswith("dropout") and "not listed" in rc.text()
+    # listed for another view or block: still not listed here
+    for other in (_entry(view="post-layout"), _entry(block="cp2x")):
+        assert not U.reconcile(U.parse({"rows": [other]}), "ldo", "schematic", "short", ROWS).ok
+
+
+def test_a_listed_row_that_passes_in_its_form_is_stale():
+    e = U.parse({"rows": [_entry(), _entry(row="iq", worst=5.1e-6)]})
+    rc = U.reconcile(e, "ldo", "schematic", "short", ROWS)
+    assert not rc.ok and rc.stale and rc.stale[0].startswith("iq") and "remove them" in rc.text()
+    # passing in a run of another form (a CI subset) is not judged: that run may miss the listed point
+    rc = U.reconcile(e, "ldo", "schematic", "dc tt 27C", ROWS)
+    assert rc.ok and any(x.startswith("iq") for x in rc.not_judged)
+    # a listed row the run did not measure at all is reported, not judged
+    rc = U.reconcile(U.parse({"rows": [_entry(row="pm")]}), "ldo", "schematic", "short", ROWS[:1])
+    assert not rc.ok   # dropout fails unlisted
+    rc = U.reconcile(U.parse({"rows": [_entry(), _entry(row="pm")]}), "ldo", "schematic", "short", ROWS)
+    assert rc.ok and "pm (not run)" in rc.not_judged
+
+
+def test_entry_from_a_check_row_round_trips():
+    row = {"id": "rout", "brief": None, "limit": {"min": None, "max": 3500.0}, "unit": "Ω", "worst": 3540.0,
+           "where": "sf, -40 °C", "pass": False}
+    e = U.entry_from_row("cp2x", "schematic", "short", row, "abc")
+    assert e["limit"] == "≤ 3500 Ω" and e["brief"] == "(added row)"
+    assert U.parse({"rows": [e]})[0].key == ("cp2x", "schematic", "rout")
+
+
+def test_require_empty(tmp_path, capsys):
+    assert U.main(["--file", str(_file(tmp_path))]) == 0
+    assert U.main(["--file", str(_file(tmp_path)), "--require-empty"]) == 0
+    assert U.main(["--file", str(_file(tmp_path, _entry())), "--require-empty"]) == 1
+    out = capsys.readouterr().out
+    assert "refused" in out and "dropout" in out and "fs 125C 20 mA" in out
+    assert U.main(["--file", str(tmp_path / "none.yaml")]) == 2
