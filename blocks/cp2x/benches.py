@@ -10,13 +10,15 @@ sources and loads live here only. Benches:
   non-overlap spans over the last 0.5 us (a whole number of clock periods).
 * ``noload`` — no load, 2 us: VOUT, supply current, and the charge through the four switches per
   cycle (shoot-through: with no load nothing should flow through them).
-* ``load_step`` — 10 uA until 1.0 us, then 100 uA in 10 ns, 2.0 us: VOUT at both loads (Rout) and the
-  settling time into a 1 % band.
+* ``load_step`` — 10 uA until 3.0 us (T_STEP; a deck run longer steps at its own t_stop), then 100 uA in
+  10 ns, 1 us more: VOUT averaged over the 0.5 us before the step and the last 0.5 us (Rout), each window's
+  two halves compared (steady state, check.DRIFT_MAX), and the settling time into a 1 % band.
 
 Forms: ``full`` = corners tt ss ff sf fs x -40/27/125 C x VDD 1.71/1.89 V plus the typical point, at the
 nominal 20 MHz; ``short`` = the typical point and the two extreme points chosen from the full run (SHORT,
 with the reason), plus three single hot decks (SHORT_HOT: the no-load current and the efficiency peak at
-125 °C). Both add ``startup_100u`` at the clock tolerance's ends on the extreme points.
+125 °C). Both add ``startup_100u`` at the clock tolerance's ends on the extreme points, and at the CLK
+duty's ends (45 and 55 %; the short form one end on each extreme point, the full form both on both).
 
     .venv/bin/python -m blocks.cp2x.benches --form short     # -> build/cp2x/spec.json, exit 1 on a failed row
     .venv/bin/python -m blocks.cp2x.benches --form full --jobs 2
@@ -36,6 +38,7 @@ from typing import Callable, Sequence
 
 from blocks.cp2x import check, circuit
 from blocks.cp2x.design import DESIGN, FAULTS, Design
+from joltkit import records as records_mod
 from joltkit.pdk import sky130
 from joltkit.sim import jobs
 from joltkit.sim import ngspice as ng
@@ -43,12 +46,16 @@ from joltkit.sim import ngspice as ng
 BENCHES = ("startup_100u", "noload", "load_step")
 TEMPS = (-40.0, 27.0, 125.0)
 T_RAMP, T_STEP, I_LOW = check.T_RAMP, check.T_STEP, check.I_LOW  # VDD ramp; load_step: 10 -> 100 uA at T_STEP
+DUTY, DUTY_MIN, DUTY_MAX = check.DUTY, check.DUTY_MIN, check.DUTY_MAX  # CLK high time / period
 # startup_100u, noload. 2 us (was 1.5): with the 16 um switches (design.py) the schematic's slowest point
 # (sf, -40 °C, 1.71 V, 18 MHz) still moved 8.8 mV between the last two windows at 1.5 us (VOUT 3.017 V at
 # 1.0 us, 3.029 V at 1.2 us, 3.032 V at 1.4 us); the steady-state check (check.DRIFT_MAX) is unchanged.
 T_STOP = 2.0e-6
 WINDOW = 0.5e-6       # averaging window at the end (whole periods at 18, 20 and 22 MHz)
-T_STOP_STEP = 2.0e-6
+# load_step: 1 us at 100 uA after the step (settling into 1 % takes up to about 0.3 us; the last WINDOW is
+# the 100 uA window, drift-checked like the 10 uA window that ends at the step)
+T_AFTER_STEP = 1.0e-6
+T_STOP_STEP = T_STEP + T_AFTER_STEP
 T_EDGE_LOAD = 10e-9
 CLK_EDGE = 100e-12
 START_SETTLE = 0.02   # start-up: within 2 % of the final VOUT
@@ -90,18 +97,24 @@ class Case:
     temp: float
     vdd: float
     f: float
+    duty: float = DUTY  # CLK high time / period
+
+    @property
+    def _duty_text(self) -> str:
+        return "" if abs(self.duty - DUTY) < 1e-9 else f" duty{self.duty * 100:g}%"
 
     @property
     def label(self) -> str:
-        return f"{self.bench} {self.corner} {self.temp:g}C {self.vdd:g}V {self.f / 1e6:g}MHz"
+        return f"{self.bench} {self.corner} {self.temp:g}C {self.vdd:g}V {self.f / 1e6:g}MHz{self._duty_text}"
 
     @property
     def folder(self) -> str:
-        return self.label.replace(" ", "_").replace("-", "m")
+        return self.label.replace(" ", "_").replace("-", "m").replace("%", "pct")
 
     @property
     def where(self) -> str:
-        return f"{self.corner}, {self.temp:g} °C, VDD {self.vdd:g} V, {self.f / 1e6:g} MHz ({self.bench})"
+        dt = "" if abs(self.duty - DUTY) < 1e-9 else f", duty {self.duty * 100:g} %"
+        return f"{self.corner}, {self.temp:g} °C, VDD {self.vdd:g} V, {self.f / 1e6:g} MHz{dt} ({self.bench})"
 
 
 # ----------------------------------------------------------------------------- points and forms
@@ -116,15 +129,28 @@ def short_points() -> list[tuple[str, float, float]]:
     return [(c, t, v) for c, t, v, _ in SHORT]
 
 
+def duty_cases(form: str, d: Design = DESIGN) -> list[Case]:
+    """startup_100u at the CLK duty's ends (DUTY_MIN, DUTY_MAX) at f_clk: the short form 45 % on the low
+    extreme and 55 % on the high one (as the clock tolerance's ends; the pump is symmetric, so 45 % and
+    55 % differ only in which flying capacitor gets the shorter phase), the full form both on both."""
+    (c1, t1, v1, _), (c2, t2, v2, _) = SHORT[1], SHORT[2]
+    if form == "short":
+        return [Case("startup_100u", c1, t1, v1, d.f_clk, DUTY_MIN), Case("startup_100u", c2, t2, v2, d.f_clk, DUTY_MAX)]
+    return [Case("startup_100u", c, t, v, d.f_clk, du) for c, t, v in ((c1, t1, v1), (c2, t2, v2))
+            for du in (DUTY_MIN, DUTY_MAX)]
+
+
 def cases(form: str, d: Design = DESIGN) -> list[Case]:
     """Every deck of a form: each bench at each point at f_clk, plus startup_100u at f_min on the low
-    extreme and at f_max on the high extreme (the clock tolerance); the short form adds SHORT_HOT."""
+    extreme and at f_max on the high extreme (the clock tolerance) and at the duty's ends (duty_cases);
+    the short form adds SHORT_HOT."""
     if form not in ("short", "full"):
         raise ValueError(f"form {form!r}: allowed 'short' or 'full'")
     pts = short_points() if form == "short" else full_points(d)
     out = [Case(b, c, t, v, d.f_clk) for (c, t, v) in pts for b in BENCHES]
     (c1, t1, v1, _), (c2, t2, v2, _) = SHORT[1], SHORT[2]
     out += [Case("startup_100u", c1, t1, v1, d.f_min), Case("startup_100u", c2, t2, v2, d.f_max)]
+    out += duty_cases(form, d)
     if form == "short":
         out += [Case(b, c, t, v, d.f_clk) for b, c, t, v, _ in SHORT_HOT]
     return out
@@ -171,7 +197,9 @@ def _common(case: Case, netlist: Path, load: str | None) -> str:
     period = 1.0 / case.f
     lines = [f".include {sky130.paths()['hd_spice']}", f".include {Path(netlist).resolve()}",
              f"VDD VDD 0 PWL(0 0 {T_RAMP:g} {case.vdd:g})", "VSS VSS 0 0",
-             f"VCLK CLKU 0 PULSE(0 1 {period / 2:g} {CLK_EDGE:g} {CLK_EDGE:g} {period / 2 - CLK_EDGE:g} {period:g})",
+             # high for duty x period between the 50 % points of its 100 ps edges; rising edges at T/2 + k T
+             f"VCLK CLKU 0 PULSE(0 1 {period / 2:g} {CLK_EDGE:g} {CLK_EDGE:g} {case.duty * period - CLK_EDGE:g} "
+             f"{period:g})",
              "BCLK CLK 0 V=v(VDD)*v(CLKU)",
              f"XDUT VDD VOUT VSS CLK {circuit.NAME}"]
     if load:
@@ -183,6 +211,16 @@ def _tran(t_stop: float) -> str:
     return f"option method=gear\ntran 0.5n {t_stop:g} 0 0.25n"
 
 
+def step_time(t_stop: float = T_STOP) -> float:
+    """load_step's step: T_STEP, or a longer deck's t_stop (a netlist that starts up slower gets as long
+    at 10 uA as its other decks get to settle)."""
+    return max(T_STEP, t_stop)
+
+
+def deck_length(bench: str, t_stop: float = T_STOP) -> float:
+    return step_time(t_stop) + T_AFTER_STEP if bench == "load_step" else t_stop
+
+
 def deck(case: Case, netlist: Path, d: Design = DESIGN, t_stop: float = T_STOP) -> ng.Deck:
     """The deck of one case (module doc). Raw measures only; check.derive turns them into row values.
     (No `meas` result may be named like a node: `meas tran vout ...` would replace the VOUT vector.)"""
@@ -192,7 +230,7 @@ def deck(case: Case, netlist: Path, d: Design = DESIGN, t_stop: float = T_STOP) 
         T_STOP = t_stop  # noqa: N806 (the deck's own end; steady state: the window's two halves agree)
         t0 = T_STOP - win
         tw = clock_edge_after(t0, case.f)
-        half = tw + period / 2
+        half = tw + case.duty * period  # CLK's falling edge
         vh = case.vdd / 2
         ctl = [_tran(T_STOP),
                f"meas tran vavg avg v(VOUT) from={t0:g} to={T_STOP:g}",
@@ -232,14 +270,22 @@ def deck(case: Case, netlist: Path, d: Design = DESIGN, t_stop: float = T_STOP) 
         return ng.Deck(_common(case, netlist, None), "\n".join(ctl), ms)
     if case.bench == "load_step":
         n, win = window_periods(case.f)
-        load = f"{I_LOW:g} + {d.i_load - I_LOW:g}*min(1, max(time - {T_STEP:g}, 0)/{T_EDGE_LOAD:g})"
-        ctl = [_tran(T_STOP_STEP),
-               f"meas tran vlow avg v(VOUT) from={T_STEP - win:g} to={T_STEP:g}",
-               f"meas tran vhigh avg v(VOUT) from={T_STOP_STEP - win:g} to={T_STOP_STEP:g}",
-               f"meas tran vdip min v(VOUT) from={T_STEP:g} to={T_STOP_STEP:g}",
+        t_step = step_time(t_stop)
+        t_end = t_step + T_AFTER_STEP
+        mid = (n // 2) / case.f
+        load = f"{I_LOW:g} + {d.i_load - I_LOW:g}*min(1, max(time - {t_step:g}, 0)/{T_EDGE_LOAD:g})"
+        ctl = [_tran(t_end),
+               f"meas tran vlow avg v(VOUT) from={t_step - win:g} to={t_step:g}",
+               f"meas tran vlow_prev avg v(VOUT) from={t_step - win:g} to={t_step - win + mid:g}",
+               f"meas tran vlow_last avg v(VOUT) from={t_step - win + mid:g} to={t_step:g}",
+               f"meas tran vhigh avg v(VOUT) from={t_end - win:g} to={t_end:g}",
+               f"meas tran vhigh_prev avg v(VOUT) from={t_end - win:g} to={t_end - win + mid:g}",
+               f"meas tran vhigh_last avg v(VOUT) from={t_end - win + mid:g} to={t_end:g}",
+               f"meas tran vdip min v(VOUT) from={t_step:g} to={t_end:g}",
                f"let vband = (1 + {STEP_BAND:g})*vhigh",
-               f"meas tran tband when v(VOUT)=$&vband fall=1 td={T_STEP:g}"]
-        ms = {"vlow": "vlow", "vhigh": "vhigh", "vdip": "vdip", "tband": "tband"}
+               f"meas tran tband when v(VOUT)=$&vband fall=1 td={t_step:g}"]
+        ms = {"vlow": "vlow", "vlow_prev": "vlow_prev", "vlow_last": "vlow_last", "vhigh": "vhigh",
+              "vhigh_prev": "vhigh_prev", "vhigh_last": "vhigh_last", "vdip": "vdip", "tband": "tband"}
         return ng.Deck(_common(case, netlist, load), "\n".join(ctl), ms)
     raise ValueError(f"unknown bench {case.bench!r}; allowed: {', '.join(BENCHES)}")
 
@@ -262,9 +308,14 @@ def run_cases(all_cases: Sequence[Case], netlist: Path, build: Path, d: Design =
                                    title=c.label))
 
     def one(i: int) -> dict:
-        res = ng.run(decks[i], timeout=900 * t_stop / T_STOP * 2, allow_failed=True)  # (a loaded machine: room)
-        return {**asdict(all_cases[i]), "measures": res.values, "seconds": res.seconds, "deck": str(decks[i]),
-                "failed": list(res.failed), "t_stop": t_stop}
+        c = all_cases[i]
+        length = deck_length(c.bench, t_stop)
+        res = ng.run(decks[i], timeout=900 * length / T_STOP * 2, allow_failed=True)  # (a loaded machine: room)
+        rec = {**asdict(c), "measures": res.values, "seconds": res.seconds, "deck": str(decks[i]),
+               "failed": list(res.failed), "t_stop": t_stop}
+        if c.bench == "load_step":
+            rec["t_step"] = step_time(t_stop)
+        return rec
 
     def label(i: int, rec: dict | None) -> str:
         status = "failed" if rec is None else "done" + (
@@ -276,21 +327,32 @@ def run_cases(all_cases: Sequence[Case], netlist: Path, build: Path, d: Design =
 
 def run_form(form: str, netlist: Path, out_dir: Path, d: Design = DESIGN, workers: int | None = None,
              spec_path: Path | None = None, progress=print, extra: dict | None = None,
-             t_stop: float = T_STOP) -> tuple[list[dict], list[dict], int]:
-    """Run a form, write <out_dir>/bench_<form>.json (records) and spec.json; returns (records, rows, exit)."""
+             t_stop: float = T_STOP, view: str = "schematic", schematic: Path | None = None,
+             unmet_entries=None) -> tuple[list[dict], list[dict], int]:
+    """Run a form, write <out_dir>/bench_<form>.json (records) and spec.json; returns (records, rows, exit).
+    `view`: the column the netlist stands for (schematic, or post-layout for an extracted netlist);
+    `schematic`: the block's LVS netlist, whose digest every record carries (default: `netlist`, the
+    schematic itself). The exit status is the reconciliation of the rows with UNMET.yaml (`unmet_entries`:
+    a list of joltkit.spec.unmet entries instead of the file): 0 when the failing rows are exactly those
+    listed for cp2x and this view (none listed as failing in this form passes), else 1."""
     t0 = time.monotonic()
+    digest = records_mod.netlist_sha256(schematic or netlist)
     records = run_cases(cases(form, d), netlist, Path(out_dir) / "benches" / form, d, workers, progress, t_stop)
     seconds = time.monotonic() - t0
     (Path(out_dir) / f"bench_{form}.json").write_text(json.dumps(
-        {"form": form, "netlist": str(netlist), "seconds": seconds, "t_stop": t_stop, "records": records}, indent=1))
+        {"form": form, "view": view, "netlist": str(netlist), "netlist_sha256": digest, "seconds": seconds,
+         "t_stop": t_stop, "t_step": step_time(t_stop), "records": records}, indent=1))
     rows = check.evaluate(check.load_spec(spec_path), [check.derive(r, d) for r in records], d,
                           extra=extra or {"area": check.area_estimate(d)})
-    doc = check.spec_json(circuit.NAME, rows, form=form, seconds=seconds)
+    rec = check.reconcile(rows, view, form, unmet_entries)
+    doc = check.spec_json(circuit.NAME, rows, form=form, view=view, seconds=seconds, netlist_sha256=digest,
+                          unmet_ok=rec.ok, unmet=rec.text())
     (Path(out_dir) / "spec.json").write_text(json.dumps(doc, indent=1, ensure_ascii=False))
     if progress:
         progress(check.format_rows(rows))
-        progress(f"{form} form: {len(records)} decks in {seconds:.0f} s -> {Path(out_dir) / 'spec.json'}")
-    return records, rows, 0 if all(r["pass"] for r in rows) else 1
+        progress(f"{form} form ({view}): {len(records)} decks in {seconds:.0f} s -> {Path(out_dir) / 'spec.json'}")
+        progress(rec.text())
+    return records, rows, 0 if rec.ok else 1
 
 
 def main(argv: list[str] | None = None) -> int:

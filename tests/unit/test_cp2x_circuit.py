@@ -70,13 +70,21 @@ def test_reference_subckt_lines():
 
 def test_forms_and_windows():
     short = benches.cases("short")
-    assert len(short) == 3 * len(benches.BENCHES) + 2 + len(benches.SHORT_HOT)
+    assert len(short) == 3 * len(benches.BENCHES) + 2 + 2 + len(benches.SHORT_HOT)
     hot = [c for c in short if c.temp == 125.0]
     assert {(c.bench, c.corner, c.vdd) for c in hot} == {(b, c, v) for b, c, _, v, _ in benches.SHORT_HOT}
     assert {c.bench for c in hot} == {"noload", "startup_100u"} and all(c.f == DESIGN.f_clk for c in hot)
     assert {(c.f) for c in short} == {DESIGN.f_min, DESIGN.f_clk, DESIGN.f_max}
     full = benches.cases("full")
-    assert len(full) == (1 + 5 * 3 * 2) * len(benches.BENCHES) + 2
+    assert len(full) == (1 + 5 * 3 * 2) * len(benches.BENCHES) + 2 + 4
+    # the CLK duty's ends: short form one on each extreme point, full form both on both, all at f_clk
+    lo, hi = benches.SHORT[1][:3], benches.SHORT[2][:3]
+    assert {(c.corner, c.temp, c.vdd, c.duty) for c in short if c.duty != benches.DUTY} == \
+        {(*lo, benches.DUTY_MIN), (*hi, benches.DUTY_MAX)}
+    assert {(c.corner, c.temp, c.vdd, c.duty) for c in full if c.duty != benches.DUTY} == \
+        {(*p, du) for p in (lo, hi) for du in (benches.DUTY_MIN, benches.DUTY_MAX)}
+    assert all(c.bench == "startup_100u" and c.f == DESIGN.f_clk for c in full + short if c.duty != benches.DUTY)
+    assert len({c.folder for c in full}) == len(full) and len({c.folder for c in short}) == len(short)
     with pytest.raises(ValueError):
         benches.cases("medium")
     for f in (DESIGN.f_min, DESIGN.f_clk, DESIGN.f_max):
@@ -98,3 +106,37 @@ def test_deck_measure_names_never_shadow_nodes(bench):
         assert expr.split("/")[0].lstrip("-") in names
     with pytest.raises(ValueError):
         benches.deck(benches.Case("nosuch", "tt", 27.0, 1.8, 20e6), Path("x"))
+
+
+@pytest.mark.parametrize("duty", [0.45, 0.5, 0.55])
+def test_clock_duty_in_the_deck(duty):
+    """CLK is high for duty x period between the 50 % points of its edges; the falling-edge measures start
+    at CLK's falling edge."""
+    case = benches.Case("startup_100u", "tt", 27.0, 1.8, 20e6, duty)
+    dk = benches.deck(case, Path("/nonexistent/joltkit_cp2x.spice"))
+    m = re.search(r"^VCLK CLKU 0 PULSE\(0 1 (\S+) (\S+) (\S+) (\S+) (\S+)\)", dk.body, re.M)
+    td, tr, tf, pw, per = map(float, m.groups())
+    assert per == pytest.approx(50e-9) and td == pytest.approx(per / 2)
+    assert (tr / 2 + pw + tf / 2) == pytest.approx(duty * per)   # high time at the 50 % points
+    tw = float(re.search(r"^meas tran gap1 .* td=(\S+) rise=1 targ", dk.control, re.M).group(1))
+    half = float(re.search(r"^meas tran gap2 .* td=(\S+) rise=1 targ", dk.control, re.M).group(1))
+    assert half - tw == pytest.approx(duty * per)
+    assert ("duty" in case.label) == (duty != benches.DUTY) and ("%" not in case.folder)
+
+
+@pytest.mark.parametrize("t_stop, t_step", [(benches.T_STOP, 3.0e-6), (3.5e-6, 3.5e-6)])
+def test_load_step_deck_windows(t_stop, t_step):
+    """The step comes after start-up (T_STEP, or a longer deck's t_stop); each load's 0.5 us window is
+    measured whole and in halves for the steady-state check."""
+    case = benches.Case("load_step", "sf", -40.0, 1.71, 20e6)
+    dk = benches.deck(case, Path("/nonexistent/joltkit_cp2x.spice"), t_stop=t_stop)
+    assert benches.step_time(t_stop) == pytest.approx(t_step)
+    win = {n: (float(a), float(b)) for n, a, b in
+           re.findall(r"^meas tran (\w+) avg v\(VOUT\) from=(\S+) to=(\S+)", dk.control, re.M)}
+    end = t_step + benches.T_AFTER_STEP
+    assert win["vlow"] == (pytest.approx(t_step - 0.5e-6), pytest.approx(t_step))
+    assert win["vlow_prev"][1] == pytest.approx(win["vlow_last"][0]) and win["vlow_last"][1] == pytest.approx(t_step)
+    assert win["vhigh"] == (pytest.approx(end - 0.5e-6), pytest.approx(end))
+    assert win["vhigh_prev"][0] == pytest.approx(end - 0.5e-6) and win["vhigh_last"][1] == pytest.approx(end)
+    assert f"max(time - {t_step:g}, 0)" in dk.body and f"tran 0.5n {end:g} " in dk.control
+    assert {"vlow_prev", "vlow_last", "vhigh_prev", "vhigh_last"} <= set(dk.measures)
