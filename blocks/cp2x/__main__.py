@@ -7,22 +7,28 @@
 
 Writes build/cp2x/joltkit_cp2x.spice (schematic, xschem LVS export), joltkit_cp2x.gds (top cell
 joltkit_cp2x), joltkit_cp2x_pex.spice (Magic R+C), layout.json (DRC both engines, LVS, PEX) and
-spec.json (every row: schematic worst case, and `post_layout` from the short form on the PEX netlist).
-Exit status 1 when a row fails in either column or the layout is not clean.
+spec.json (every row: schematic worst case, and `post_layout` from the short form on the PEX netlist); every
+record carries `netlist_sha256` of build/cp2x/joltkit_cp2x.spice. The schematic column, the post-layout
+column and the layout checks are each reconciled with UNMET.yaml (joltkit.spec.unmet) and printed; exit
+status 1 when any of them is not consistent with the list (a failing row it does not hold, or a listed row
+that passes in a run of its form), 0 otherwise.
 """
 from __future__ import annotations
 
 import argparse
 import json
 import sys
+from pathlib import Path
 
 from blocks.cp2x import benches, check, circuit, layout
 from blocks.cp2x.design import DESIGN
+from joltkit.records import netlist_sha256
+from joltkit.spec import unmet
 
 
 # The extracted netlist starts up slower (its plates carry the layout's capacitance: at sf, -40 °C, 1.71 V VOUT
-# was still rising at 1.5 us); its startup_100u and noload decks run to 3 us, and every deck's last two
-# windows must agree within check.DRIFT_MAX.
+# was still rising at 1.5 us); its startup_100u and noload decks run to 3 us, its load_step steps at 3 us
+# (benches.step_time), and every measuring window's two halves must agree within check.DRIFT_MAX.
 POST_T_STOP = 3.0e-6
 
 
@@ -39,27 +45,35 @@ def main(argv: list[str] | None = None) -> int:
     if args.post_only:
         rec = json.loads((out / "layout.json").read_text())
         data = json.loads((out / "bench_short.json").read_text())
+        sch = Path(rec.get("schematic") or out / f"{circuit.NAME}.spice")
+        if data.get("netlist_sha256") != rec.get("netlist_sha256") or rec.get("netlist_sha256") != netlist_sha256(sch):
+            print(f"--post-only refused: layout.json ({rec.get('netlist_sha256')}), bench_short.json "
+                  f"({data.get('netlist_sha256')}) and {sch} ({netlist_sha256(sch) if sch.is_file() else 'missing'}) "
+                  f"are not of one netlist; run `python -m blocks.cp2x` whole")
+            return 1
         extra = _area(rec)
         rows = check.evaluate(check.load_spec(), [check.derive(r, DESIGN) for r in data["records"]], DESIGN,
                               extra=extra)
         _, post, _ = benches.run_form("short", rec["pex"], out / "post", DESIGN, args.jobs, extra=extra,
-                                      t_stop=POST_T_STOP)
-        return _write(out, rows, post, rec)
+                                      t_stop=POST_T_STOP, view="post-layout", schematic=sch)
+        return _write(out, rows, post, rec, data.get("form", "short"), rec["netlist_sha256"])
     netlist = circuit.export()
     print(f"netlist: {netlist}")
     if args.netlist_only:
         return 0
     rec = layout.signoff(out, DESIGN, netlist, drc_threads=args.jobs)
     print(f"layout: {rec['gds']} {rec['size_um'][0]:.1f} x {rec['size_um'][1]:.1f} um ({rec['area_mm2']:.4f} mm²); "
-          f"KLayout DRC {rec['klayout_drc']}, Magic DRC {rec['magic_drc']}, LVS {rec['lvs']}; PEX {rec['pex']} "
+          f"KLayout DRC {rec['klayout_drc']}, Magic DRC {rec['magic_drc']}, LVS {rec['lvs']}, device units "
+          f"{rec['device_units']}, guard rings {rec['guard_rings']}; PEX {rec['pex']} "
           f"({rec['pex_resistors']} R, {rec['pex_capacitors']} C)")
     extra = _area(rec)
-    _, rows, _ = benches.run_form("full" if args.full else "short", netlist, out, DESIGN, args.jobs, extra=extra)
+    form = "full" if args.full else "short"
+    _, rows, _ = benches.run_form(form, netlist, out, DESIGN, args.jobs, extra=extra)
     post = []
     if not args.no_post:
         _, post, _ = benches.run_form("short", rec["pex"], out / "post", DESIGN, args.jobs, extra=extra,
-                                      t_stop=POST_T_STOP)
-    return _write(out, rows, post, rec)
+                                      t_stop=POST_T_STOP, view="post-layout", schematic=netlist)
+    return _write(out, rows, post, rec, form, rec["netlist_sha256"])
 
 
 def _area(rec: dict) -> dict:
@@ -67,13 +81,29 @@ def _area(rec: dict) -> dict:
                                                    f"{rec['size_um'][1]:.1f} µm"}
 
 
-def _write(out, rows, post, rec) -> int:
+def _write(out, rows, post, rec, form: str, digest: str) -> int:
+    """spec.json with both columns and the layout record; prints and returns the reconciliation of the
+    schematic column (in `form`), the post-layout column (short form; not judged when not run) and the
+    layout checks (form signoff) with UNMET.yaml: 0 when all three are consistent with it."""
     doc = check.merge_post_layout(rows, post, rec)
+    entries = unmet.load()
+    recs = [check.reconcile(rows, "schematic", form, entries),
+            check.reconcile(check.layout_rows(rec), "layout", "signoff", entries)]
+    if post:
+        recs.append(check.reconcile(post, "post-layout", "short", entries))
+    doc["form"] = form
+    doc["netlist_sha256"] = digest
+    doc["unmet_ok"] = all(r.ok for r in recs)
+    doc["unmet"] = "\n".join(r.text() for r in recs)
     (out / "spec.json").write_text(json.dumps(doc, indent=1, ensure_ascii=False))
     print(f"spec.json: schematic {'pass' if doc['pass_schematic'] else 'FAIL'}, post-layout "
           f"{'pass' if doc['pass_post_layout'] else ('not run' if not post else 'FAIL')}, layout "
-          f"{'clean' if rec['clean'] else 'NOT CLEAN'} -> {out / 'spec.json'}")
-    return 0 if doc["pass"] else 1
+          f"{'clean' if rec['clean'] else 'NOT CLEAN: ' + '; '.join(f'{k}: {v}' for k, v in rec.get('findings', {}).items())}"
+          f" -> {out / 'spec.json'}")
+    print(doc["unmet"])
+    if not post:
+        print("UNMET.yaml against cp2x post-layout: not judged (post-layout benches not run)")
+    return 0 if doc["unmet_ok"] else 1
 
 
 if __name__ == "__main__":

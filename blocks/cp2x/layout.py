@@ -633,44 +633,47 @@ def resistance_nets(d: Design = DESIGN) -> list[str]:
     return sorted(n for n in circuit.nets(d) if n not in PLATE_NETS)
 
 
+# kit standard cells: their wells and substrate are tied by the row's tapvpwrvgnd_1 cells (which Magic's
+# latch-up rules check), not by guard rings; the ring checks leave their instances out (and say how many)
+RING_EXCLUDE = (HD,)
+
+
 def signoff(out: Path | None = None, d: Design = DESIGN, schematic: Path | None = None,
             fault: str | None = None, drc_threads: int | None = None) -> dict:
-    """Build the layout into `out` (default build/cp2x), run KLayout's full deck, Magic drc(full), netgen
-    LVS (hd cells against the kit's netlists) and Magic R+C extraction -> <out>/joltkit_cp2x_pex.spice.
-    Returns the record (also written to <out>/layout.json); `clean` = 0/0 DRC and LVS clean."""
-    from joltkit.verify.drc_klayout import run_klayout_drc
-    from joltkit.verify.lvs import run_lvs
-    from joltkit.verify.magic import extract, pex_env, run_magic_drc
+    """Build the layout into `out` (default build/cp2x) and check it through joltkit.verify.signoff.
+    check_layout (KLayout's full deck, Magic drc(full), netgen LVS with the hd cells against the kit's
+    netlists, the device-unit check on the block's own devices, the MOS/PNP/tap ring checks with the hd
+    cells left out), then Magic R+C extraction -> <out>/joltkit_cp2x_pex.spice. Returns the record (also
+    written to <out>/layout.json) with `netlist_sha256` of the schematic netlist; `clean` when
+    layout_findings finds nothing (`findings` lists what is not clean)."""
+    from joltkit.records import netlist_sha256
+    from joltkit.verify.magic import extract, pex_env
+    from joltkit.verify.signoff import check_layout, layout_findings
     out = Path(out or circuit.build_dir())
     t0 = time.monotonic()
     b = build(d, fault)
     gds = b.write(out)
     box = cell_box(b.cell)
     t = {"build": time.monotonic() - t0}
-    kl = run_klayout_drc(gds, NAME, out / "drc", threads=drc_threads)
-    mg = run_magic_drc(gds, NAME, out / "drc")
-    t["klayout_drc"], t["magic_drc"] = kl.seconds, mg.seconds
     sch = Path(schematic) if schematic else circuit.export()
     ref = reference_netlist(sch, out / "lvs" / f"{NAME}_ref.spice", d)
-    t1 = time.monotonic()
-    lvs = run_lvs(gds, NAME, ref, out / "lvs")
-    t["lvs"] = time.monotonic() - t1
+    checks = check_layout(gds, NAME, ref, out, ring_exclude=RING_EXCLUDE, units_top_only=True,
+                          drc_threads=drc_threads)
+    t.update(checks.pop("seconds"))
     t1 = time.monotonic()
     pex = extract(gds, NAME, out, mode="pex", pins=PINS, pex=pex_env(nets=resistance_nets(d)))
     t["pex"] = time.monotonic() - t1
     lines = pex.read_text().splitlines()
-    rec = {"gds": str(gds), "pex": str(pex), "reference": str(ref), "fault": fault,
+    rec = {"gds": str(gds), "pex": str(pex), "reference": str(ref), "schematic": str(sch),
+           "netlist_sha256": netlist_sha256(sch), "fault": fault,
            "size_um": [round(box.w, 3), round(box.h, 3)], "area_mm2": round(box.w * box.h * 1e-6, 5),
-           "klayout_drc": kl.total, "klayout_drc_rules": kl.per_rule,
-           "magic_drc": mg.total, "magic_drc_rules": mg.per_rule,
-           "lvs": lvs.verdict, "lvs_match_unique": lvs.match_unique, "lvs_property_errors": lvs.property_errors,
-           "lvs_pin_mismatch": lvs.pin_mismatch, "lvs_report": str(lvs.report),
-           "lvs_devices": lvs.device_counts, "lvs_nets": lvs.net_counts,
+           **checks,
            "pex_resistors": sum(ln.startswith("R") for ln in lines),
            "pex_capacitors": sum(ln.startswith("C") for ln in lines),
            "hd_instances": [list(x) for x in b.hd_instances],
            "seconds": {k: round(v, 2) for k, v in t.items()}}
-    rec["clean"] = kl.clean and mg.clean and lvs.clean
+    rec["findings"] = layout_findings(rec)
+    rec["clean"] = not rec["findings"]
     (out / ("layout.json" if not fault else f"layout_{fault}.json")).write_text(json.dumps(rec, indent=1))
     return rec
 
