@@ -7,10 +7,22 @@ PY     := $(VENV)/bin/python
 STAMP  := $(VENV)/.joltkit-installed
 JOBS   ?= 2
 
-.PHONY: help setup check-tools primitives docs ldo-hand ldo-spec ldo ldo-benches ldo-benches-full ldo-page ldo-post ldo-check ldo-layout ldo-datasheet cp2x views faults signoff test test-fast clean
+.PHONY: help setup check-tools unmet primitives docs ldo-hand ldo-spec ldo ldo-benches ldo-benches-full ldo-page ldo-post ldo-check ldo-layout ldo-datasheet cp2x views faults signoff release test test-fast clean
+
+# Files the targets read from build/. A target that needs one builds it when it is missing (a file present
+# is used as it is: the step's own target, `make signoff` or `make clean` redoes it).
+LDO          := build/ldo
+CP           := build/cp2x
+LDO_NET      := $(LDO)/joltkit_ldo.spice
+LDO_LAYOUT   := $(LDO)/joltkit_ldo.gds $(LDO)/joltkit_ldo_pex.spice $(LDO)/layout/signoff.json
+LDO_MEASURED := $(LDO)/measured.json
+LDO_FULL     := $(LDO)/measured_full.json
+LDO_POST     := $(LDO)/spec_post.json
+CP_BUILT     := $(CP)/joltkit_cp2x.gds $(CP)/layout.json $(CP)/post/bench_short.json $(CP)/spec.json
+CP_FULL      := $(CP)/bench_full.json
 
 help:  ## list the targets
-	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 16
+	@grep -E '^[a-z0-9-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 16
 
 $(STAMP): pyproject.toml
 	@$(PYTHON) -c 'import sys; sys.exit(0 if sys.version_info >= (3, 11) else "joltkit needs Python >= 3.11, found " + sys.version.split()[0])'
@@ -23,6 +35,9 @@ setup: $(STAMP)  ## create .venv and install joltkit with its Python packages (f
 
 check-tools: $(STAMP)  ## check magic, netgen, klayout, ngspice, xschem and $PDK_ROOT/sky130A
 	@$(PY) -m joltkit.tools
+
+unmet: $(STAMP)  ## print UNMET.yaml, the one list of specification figures not yet met, as a table
+	@$(PY) -m joltkit.spec.unmet
 
 primitives: check-tools  ## draw and check every gallery primitive -> build/primitives/summary.json
 	$(PY) -m joltkit.gallery --jobs $(JOBS)
@@ -43,46 +58,79 @@ ldo-benches: ldo  ## LDO benches, short form (tt and two extreme corners) -> bui
 	$(PY) -m blocks.ldo.benches --jobs $(JOBS)
 
 ldo-benches-full: ldo  ## LDO benches, full corner set and 200-seed Monte Carlo (hours on 2 cores) -> build/ldo/measured_full.json
-	$(PY) -m blocks.ldo.benches --full --jobs $(JOBS) --out build/ldo/measured_full.json
+	$(PY) -m blocks.ldo.benches --full --jobs $(JOBS) --out $(LDO_FULL)
 
-ldo-page: $(STAMP)  ## docs/ldo/README.md and its plots from the LDO bench runs
-	$(PY) -m blocks.ldo.page --measured build/ldo/measured.json --full build/ldo/measured_full.json
+ldo-page: $(LDO_MEASURED) $(LDO_FULL)  ## docs/ldo/README.md and its plots from the short and full bench runs (runs a missing one: the full form takes hours)
+	$(PY) -m blocks.ldo.page --measured $(LDO_MEASURED) --full $(LDO_FULL)
 
-ldo-post: $(STAMP)  ## LDO short benches on the PEX netlist beside the schematic -> build/ldo/spec_post.json
+ldo-post: $(LDO_LAYOUT)  ## LDO short benches on the PEX netlist beside the schematic -> build/ldo/spec_post.json (lays out first if no PEX netlist)
 	$(PY) -m blocks.ldo.postlayout --jobs $(JOBS)
 
-ldo-check: $(STAMP)  ## hold the LDO measurements against the spec -> build/ldo/spec.json (fails on any row)
+ldo-check: $(LDO_MEASURED) $(LDO_LAYOUT)  ## hold the LDO measurements against the spec and UNMET.yaml -> build/ldo/spec.json
 	$(PY) -m blocks.ldo.check
 
 ldo-layout: ldo  ## LDO layout: GDS, DRC (KLayout, Magic), LVS, R+C PEX -> build/ldo/joltkit_ldo.gds, joltkit_ldo_pex.spice
 	$(PY) -m blocks.ldo.layout
 
-ldo-datasheet: $(STAMP)  ## docs/ldo/datasheet.md from build/ldo/*.json (no simulation; also part of views and signoff)
+ldo-datasheet: $(LDO_MEASURED) $(LDO_LAYOUT) $(LDO_POST)  ## docs/ldo/datasheet.md from build/ldo/*.json (runs only the missing steps; also part of views and signoff)
 	$(PY) -m blocks.ldo.datasheet
 
 cp2x: check-tools  ## charge pump: netlist, layout + DRC/LVS/PEX, short benches on schematic and PEX -> build/cp2x/
 	$(PY) -m blocks.cp2x --jobs $(JOBS)
 
-views: check-tools  ## hand-over views: LEF (KLayout/OpenROAD read-back), Verilog-A models fitted to and checked against transistor level, datasheets docs/<block>/datasheet.md
+views: check-tools $(LDO_LAYOUT) $(LDO_MEASURED) $(LDO_POST) $(CP_FULL) $(CP_BUILT)  ## hand-over views: LEF (KLayout/OpenROAD read-back), Verilog-A models fitted to and checked against transistor level, datasheets docs/<block>/datasheet.md (runs the missing block steps first)
 	$(PY) -m joltkit.views --jobs $(JOBS)
 
 faults: check-tools  ## seeded fault campaign (240 mutants over the gallery, 72 over cp2x and the LDO) -> build/faults/summary.json, docs/faults.md
 	$(PY) -m joltkit.verify.campaign --seed 1 --count 240 --block-count 72 --spec --jobs $(JOBS) --docs
 
-signoff: check-tools  ## everything: primitives, LDO and charge pump (layout, DRC/LVS/PEX, benches, spec) -> one table
-	@st=0; \
-	$(PY) -m joltkit.signoff --jobs $(JOBS) || st=1; \
-	$(PY) -m blocks.ldo.circuit || st=1; \
-	$(PY) -m blocks.ldo.layout || st=1; \
-	$(PY) -m blocks.ldo.benches --jobs $(JOBS) || st=1; \
-	$(PY) -m blocks.ldo.check || st=1; \
-	$(PY) -m blocks.ldo.postlayout --jobs $(JOBS) || st=1; \
-	$(PY) -m blocks.ldo.datasheet || st=1; \
-	$(PY) -m blocks.cp2x --jobs $(JOBS) || st=1; \
-	$(PY) -m blocks.signoff || st=1; \
-	exit $$st
+# Each step runs in order; the first that fails stops the sign-off, named, and the table of the records that
+# exist is printed all the same. A block's spec step exits 0 when its result agrees with UNMET.yaml.
+signoff: check-tools  ## everything: primitives, LDO and charge pump (layout, DRC/LVS/PEX, benches, spec) -> one table; stops at the first failing step, naming it
+	@step() { echo "== signoff step: python $${*:2}"; "$$@" && return 0; st=$$?; \
+	  echo "signoff STOPPED at step 'python $${*:2}' (exit $$st); the steps after it did not run. Records as they stand:"; \
+	  $(PY) -m blocks.signoff; exit $$st; }; \
+	step $(PY) -m joltkit.signoff --jobs $(JOBS); \
+	step $(PY) -m blocks.ldo.circuit; \
+	step $(PY) -m blocks.ldo.layout; \
+	step $(PY) -m blocks.ldo.benches --jobs $(JOBS); \
+	step $(PY) -m blocks.ldo.check; \
+	step $(PY) -m blocks.ldo.postlayout --jobs $(JOBS); \
+	step $(PY) -m blocks.ldo.datasheet; \
+	step $(PY) -m blocks.cp2x --jobs $(JOBS); \
+	echo "== signoff step: python -m blocks.signoff (the table)"; \
+	$(PY) -m blocks.signoff
 
-test: check-tools  ## the test suite that CI runs (unit and tool tests)
+release: $(STAMP)  ## hand-over bundles build/release/<block>/ (gds, lef, netlists, xschem, verilog, docs); refused while UNMET.yaml holds a row, checked before anything is built
+	@$(PY) -m joltkit.spec.unmet --require-empty
+	@$(MAKE) --no-print-directory signoff
+	@$(MAKE) --no-print-directory views
+	$(PY) -m joltkit.release
+
+# the block steps that write the files above, run when a target needs a file that is missing
+$(LDO_NET): | check-tools
+	$(PY) -m blocks.ldo.circuit
+
+$(LDO_LAYOUT) &: | $(LDO_NET)
+	$(PY) -m blocks.ldo.layout
+
+$(LDO_MEASURED): | $(LDO_NET)
+	$(PY) -m blocks.ldo.benches --jobs $(JOBS)
+
+$(LDO_FULL): | $(LDO_NET)
+	$(PY) -m blocks.ldo.benches --full --jobs $(JOBS) --out $(LDO_FULL)
+
+$(LDO_POST): | $(LDO_LAYOUT)
+	$(PY) -m blocks.ldo.postlayout --jobs $(JOBS)
+
+$(CP_BUILT) &: | check-tools
+	$(PY) -m blocks.cp2x --jobs $(JOBS)
+
+# the full corner form (about 95 decks) for the datasheet; it also writes everything `make cp2x` writes
+$(CP_FULL): | check-tools
+	$(PY) -m blocks.cp2x --full --jobs $(JOBS)
+
+test: check-tools  ## the test suite that CI runs (unit and tool tests); any skipped or xfailed test fails it
 	$(PY) -m pytest -q
 
 test-fast: $(STAMP)  ## unit tests only (no EDA tools run)
