@@ -4,6 +4,7 @@
     .venv/bin/python -m blocks.cp2x --full     # the schematic benches over the full corner set (about 9 min, 5 jobs)
     .venv/bin/python -m blocks.cp2x --netlist-only
     .venv/bin/python -m blocks.cp2x --no-post  # skip the post-layout benches (sign-off still runs)
+    .venv/bin/python -m blocks.cp2x --full --reuse-post  # full schematic form, post-layout column from the last run
 
 Writes build/cp2x/joltkit_cp2x.spice (schematic, xschem LVS export), joltkit_cp2x.gds (top cell
 joltkit_cp2x), joltkit_cp2x_pex.spice (Magic R+C), layout.json (DRC both engines, LVS, PEX) and
@@ -39,6 +40,9 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--no-post", action="store_true", help="skip the post-layout benches")
     ap.add_argument("--post-only", action="store_true",
                     help="reuse build/cp2x/layout.json and the schematic's bench_short.json; run the post-layout benches")
+    ap.add_argument("--reuse-post", action="store_true",
+                    help="take the post-layout column from build/cp2x/post/bench_short.json (it must be of this "
+                         "netlist and this layout) instead of running it again, e.g. after --full")
     ap.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: min(2, cores))")
     args = ap.parse_args(argv)
     out = circuit.build_dir()
@@ -70,10 +74,35 @@ def main(argv: list[str] | None = None) -> int:
     form = "full" if args.full else "short"
     _, rows, _ = benches.run_form(form, netlist, out, DESIGN, args.jobs, extra=extra)
     post = []
-    if not args.no_post:
+    if args.reuse_post:
+        post = _reuse_post(out, rec, extra)
+        if post is None:
+            return 1
+    elif not args.no_post:
         _, post, _ = benches.run_form("short", rec["pex"], out / "post", DESIGN, args.jobs, extra=extra,
                                       t_stop=POST_T_STOP, view="post-layout", schematic=netlist)
     return _write(out, rows, post, rec, form, rec["netlist_sha256"])
+
+
+def _reuse_post(out: Path, rec: dict, extra: dict) -> list[dict] | None:
+    """Rows of the saved post-layout records, when they belong to this schematic netlist and to this
+    extraction (same PEX file, written before the records); None (and a message) otherwise."""
+    path = out / "post" / "bench_short.json"
+    if not path.is_file():
+        print(f"--reuse-post: {path} missing")
+        return None
+    data = json.loads(path.read_text())
+    pex = Path(rec["pex"])
+    if data.get("netlist_sha256") != rec["netlist_sha256"] or Path(data.get("netlist", "")) != pex:
+        print(f"--reuse-post refused: {path} is of netlist {data.get('netlist_sha256')} ({data.get('netlist')}), "
+              f"the layout record of {rec['netlist_sha256']} ({pex})")
+        return None
+    if data.get("simulated_sha256") != netlist_sha256(pex):
+        print(f"--reuse-post refused: {path} was simulated on another extraction than {pex} (rebuilt since)")
+        return None
+    print(f"post-layout column from {path} ({len(data['records'])} decks, not rerun)")
+    return check.evaluate(check.load_spec(), [check.derive(r, DESIGN) for r in data["records"]], DESIGN,
+                          extra=extra)
 
 
 def _area(rec: dict) -> dict:

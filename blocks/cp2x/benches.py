@@ -66,9 +66,9 @@ STEP_BAND = 0.01      # load step: within 1 % of the final VOUT
 SHORT: tuple[tuple[str, float, float, str], ...] = (
     ("tt", 27.0, 1.8, "typical"),
     ("sf", -40.0, 1.71, "low extreme of the full run: lowest VOUT at 100 uA, highest Rout, slowest start-up "
-                        "and load-step settling, longest non-overlap; run at 18 MHz as well"),
+                        "and load-step settling, longest non-overlap; run at 18 MHz and at 45 % duty as well"),
     ("fs", -40.0, 1.89, "high extreme of the full run: highest VOUT at 100 uA and largest ripple (the two brief "
-                        "rows nearest their limits on this side); run at 22 MHz as well"),
+                        "rows nearest their limits on this side); run at 22 MHz and at 55 % duty as well"),
 )
 
 
@@ -340,7 +340,8 @@ def run_form(form: str, netlist: Path, out_dir: Path, d: Design = DESIGN, worker
     records = run_cases(cases(form, d), netlist, Path(out_dir) / "benches" / form, d, workers, progress, t_stop)
     seconds = time.monotonic() - t0
     (Path(out_dir) / f"bench_{form}.json").write_text(json.dumps(
-        {"form": form, "view": view, "netlist": str(netlist), "netlist_sha256": digest, "seconds": seconds,
+        {"form": form, "view": view, "netlist": str(netlist), "netlist_sha256": digest,
+         "simulated_sha256": records_mod.netlist_sha256(netlist), "seconds": seconds,
          "t_stop": t_stop, "t_step": step_time(t_stop), "records": records}, indent=1))
     rows = check.evaluate(check.load_spec(spec_path), [check.derive(r, d) for r in records], d,
                           extra=extra or {"area": check.area_estimate(d)})

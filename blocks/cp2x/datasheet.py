@@ -16,8 +16,9 @@ from pathlib import Path
 
 from blocks.cp2x import benches, check, circuit
 from blocks.cp2x.design import DESIGN
+from joltkit import records as records_mod
 from joltkit.sim.ngspice import si
-from joltkit.spec import markdown
+from joltkit.spec import markdown, unmet
 
 REPO = Path(__file__).resolve().parents[2]
 OUT = REPO / "docs" / "cp2x" / "datasheet.md"
@@ -44,6 +45,18 @@ def _extra(lay: dict | None) -> dict:
     return {"area": check.area_estimate(DESIGN)}
 
 
+def _nominal_duty(rec: dict) -> bool:
+    return abs(rec.get("duty", 100 * check.DUTY) - 100 * check.DUTY) < 1e-9
+
+
+def check_digests(data: dict, post: dict | None, lay: dict | None, netlist: Path | None) -> list[str]:
+    """Records of another netlist than the block's current schematic netlist (or of each other when it is
+    not built): one message each (joltkit.records.stale_records); the page is not written from them."""
+    current = records_mod.netlist_sha256(netlist) if netlist and Path(netlist).is_file() else None
+    return records_mod.stale_records({"bench records": data, "post-layout records": post, "layout.json": lay},
+                                     current)
+
+
 def plot_corners(derived: list[dict], out: Path, post: list[dict] | None = None) -> Path:
     """Four panels over every 20 MHz point: VOUT at 100 µA, ripple, efficiency, no-load supply current,
     with the spec limits; post-layout points (when given) as black crosses."""
@@ -56,6 +69,8 @@ def plot_corners(derived: list[dict], out: Path, post: list[dict] | None = None)
               ("startup_100u", "ripple", 1e3, "ripple (mV)", "ripple"),
               ("startup_100u", "efficiency", 1.0, "efficiency (%)", "efficiency"),
               ("noload", "idd", 1e6, "IDD at no load (µA)", "idd_noload")]
+    derived = [r for r in derived if _nominal_duty(r)]
+    post = [r for r in post or [] if _nominal_duty(r)]
     pts = sorted({(r["corner"], r["temp"], r["vdd"]) for r in derived if abs(r["f"] - d.f_clk) < 1})
     pts.sort(key=lambda p: (p[0] != "tt", p))
     idx = {p: i for i, p in enumerate(pts)}
@@ -130,7 +145,7 @@ def render(data: dict, post: dict | None = None, lay: dict | None = None, plots:
                           "pass" if r["pass"] else "**FAIL**", r["where"], pl])
     by_point = defaultdict(dict)
     for rec in derived:
-        if abs(rec["f"] - d.f_clk) > 1:
+        if abs(rec["f"] - d.f_clk) > 1 or not _nominal_duty(rec):
             continue
         by_point[(rec["corner"], rec["temp"], rec["vdd"])].update(
             {f"{rec['bench']}:{k}": v for k, v in rec.items() if isinstance(v, float)})
@@ -142,9 +157,17 @@ def render(data: dict, post: dict | None = None, lay: dict | None = None, plots:
                            g("noload:qsw", 1e15, "{:.1f}"), g("load_step:rout", 1, "{:.0f}"),
                            g("startup_100u:t_start", 1e9, "{:.0f}"), g("load_step:t_settle", 1e9, "{:.0f}"),
                            g("startup_100u:t_gap", 1e9, "{:.2f}"), g("startup_100u:t_margin", 1e9, "{:.2f}")])
-    edge_rows = [[rec["corner"], f"{rec['temp']:g}", f"{rec['vdd']:g}", si(rec["f"], "Hz"), f"{rec['vout']:.3f}",
-                  f"{rec['ripple'] * 1e3:.1f}"] for rec in derived
-                 if rec["bench"] == "startup_100u" and abs(rec["f"] - d.f_clk) > 1]
+    edge_rows = [[rec["corner"], f"{rec['temp']:g}", f"{rec['vdd']:g}", si(rec["f"], "Hz"), f"{rec['duty']:g} %",
+                  f"{rec['vout']:.3f}", f"{rec['ripple'] * 1e3:.1f}", f"{rec['efficiency']:.1f}",
+                  f"{rec['t_start'] * 1e9:.0f}", f"{rec['t_gap'] * 1e9:.2f}", f"{rec['t_margin'] * 1e9:.2f}",
+                  "yes" if check.settled(rec) else "**no**"] for rec in derived
+                 if rec["bench"] == "startup_100u" and (abs(rec["f"] - d.f_clk) > 1 or not _nominal_duty(rec))]
+    step_rows = [[rec["corner"], f"{rec['temp']:g}", f"{rec['vdd']:g}",
+                  f"{rec['rout']:.0f}", f"{rec['drift_low'] * 1e3:+.2f}", f"{rec['drift_high'] * 1e3:+.2f}",
+                  "yes" if check.settled(rec) else "**no**"] for rec in derived if rec["bench"] == "load_step"]
+    listed = unmet.entries_for(unmet.load(), check.load_spec().block) if unmet.UNMET.is_file() else []
+    unmet_rows = [[e.view, e.row, e.limit, e.worst if not isinstance(e.worst, float) else f"{e.worst:.4g}", e.where,
+                   e.form, e.commit] for e in listed]
     devs = circuit.devices(d)
     dev_rows = [[x.name, x.cell, ", ".join(f"{k}={v}" for k, v in x.nets.items()),
                  " ".join(f"{k}={x.props[k]}" for k in ("W", "L", "nf", "MF") if k in x.props)] for x in devs]
@@ -164,6 +187,12 @@ def render(data: dict, post: dict | None = None, lay: dict | None = None, plots:
             f"(unique match {lay['lvs_match_unique']}, property errors {lay['lvs_property_errors']}, pin mismatch "
             f"{lay['lvs_pin_mismatch']}; devices {lay['lvs_devices'][0]}/{lay['lvs_devices'][1]}, nets "
             f"{lay['lvs_nets'][0]}/{lay['lvs_nets'][1]}).",
+            f"- Device units (finger count and width per model, the block's own devices against the schematic): "
+            f"**{lay.get('device_units', 'not run')}**; guard rings (MOS, PNP, taps; the hd cells, tied by the "
+            f"row's tap cells, left out): **{lay.get('guard_rings', 'not run')}**. Layout clean: "
+            f"**{'yes' if lay.get('clean') else 'no'}**"
+            + (" (" + "; ".join(f"{k}: {v}" for k, v in (lay.get('findings') or {}).items()) + ")"
+               if lay.get('findings') else "") + ".",
             "- Magic R+C extraction (no resistor network on the MiM plate nets, see README \"MiM plate "
             f"parasitics\"): `build/cp2x/joltkit_cp2x_pex.spice`, {lay['pex_resistors']} R, "
             f"{lay['pex_capacitors']} C.",
@@ -177,7 +206,8 @@ def render(data: dict, post: dict | None = None, lay: dict | None = None, plots:
         "# joltkit_cp2x datasheet (generated)",
         "",
         f"Generated by `.venv/bin/python -m blocks.cp2x.datasheet` from `{Path(data.get('netlist', '')).name}` benches "
-        f"({data['form']} form, {len(data['records'])} decks, {data.get('seconds', 0):.0f} s). **Do not edit.**",
+        f"({data['form']} form, {len(data['records'])} decks, {data.get('seconds', 0):.0f} s; schematic netlist "
+        f"sha256 {data.get('netlist_sha256', '?')}). **Do not edit.**",
         "",
         "Cross-coupled 2× charge pump: 1.8 V in, about 3.3 V out at 100 µA, four-phase clock of sky130_fd_sc_hd "
         "cells from the CLK pin (design and reasons: [README.md](README.md); numbers behind the sizes: "
@@ -195,6 +225,19 @@ def render(data: dict, post: dict | None = None, lay: dict | None = None, plots:
         _table(["row", "parameter", "brief", "limit", "worst (schematic)", "margin", "pass", "where",
                 "post-layout worst, verdict (where)"], spec_rows),
         "",
+        "Range rows (vin, fclk, duty) are met only where `startup_100u` cases at both ends of the range ran "
+        "and VOUT at 100 µA was inside the vout_100u row and settled in each; every row fails on a missing, NaN "
+        "or non-physical value (each row's `physical` range in spec.yaml), naming the case, and on a measuring "
+        "window whose two halves differ by more than "
+        f"{check.DRIFT_MAX * 1e3:g} mV (not settled). Rout is measured from a 10 µA window that ends at the "
+        f"step ({check.T_STEP * 1e6:g} µs on the schematic, after start-up) and a 100 µA window that ends "
+        f"{benches.T_AFTER_STEP * 1e6:g} µs later; both are checked.",
+        "",
+        "### Unmet figures (UNMET.yaml, cp2x)",
+        "",
+        (_table(["view", "row", "limit", "worst", "where", "form", "commit"], unmet_rows) if unmet_rows
+         else "None listed."),
+        "",
         "## Layout and sign-off",
         "",
         *lay_lines,
@@ -209,9 +252,15 @@ def render(data: dict, post: dict | None = None, lay: dict | None = None, plots:
                 "shoot-through (fC/cycle)", "Rout (Ω)", "start-up (ns)", "settle (ns)", "non-overlap (ns)",
                 "gate margin (ns)"], point_rows),
         "",
-        "## Clock tolerance (18 and 22 MHz on the extreme points)",
+        "## Clock tolerance and duty (18 and 22 MHz, 45 and 55 % on the extreme points)",
         "",
-        _table(["corner", "T (°C)", "VDD", "f", "VOUT 100 µA", "ripple (mV)"], edge_rows),
+        _table(["corner", "T (°C)", "VDD", "f", "duty", "VOUT 100 µA", "ripple (mV)", "η (%)", "start-up (ns)",
+                "non-overlap (ns)", "gate margin (ns)", "settled"], edge_rows),
+        "",
+        "## Load step (Rout): drift between the halves of each window",
+        "",
+        _table(["corner", "T (°C)", "VDD", "Rout (Ω)", "10 µA window drift (mV)", "100 µA window drift (mV)",
+                "settled"], step_rows),
         "",
         "The short form (CI on the schematic; `make cp2x` on the schematic and the extracted netlist) runs the "
         "typical point, the two extremes and three hot decks:",
@@ -232,10 +281,16 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--layout", type=Path, default=circuit.build_dir() / "layout.json")
     ap.add_argument("--wave", type=Path, default=None, help="wave.txt of a typical startup_100u deck")
     ap.add_argument("--out", type=Path, default=OUT)
+    ap.add_argument("--netlist", type=Path, default=circuit.build_dir() / f"{circuit.NAME}.spice",
+                    help="the schematic netlist every record must belong to (netlist_sha256)")
     args = ap.parse_args(argv)
     data = json.loads(args.records.read_text())
     post = json.loads(args.post.read_text()) if args.post.is_file() else None
     lay = json.loads(args.layout.read_text()) if args.layout.is_file() else None
+    stale = check_digests(data, post, lay, args.netlist)
+    if stale:
+        print("refused: " + "; ".join(stale), file=sys.stderr)
+        return 1
     args.out.parent.mkdir(parents=True, exist_ok=True)
     d = DESIGN
     derived = [check.derive(r, d) for r in data["records"]]

@@ -48,6 +48,26 @@ def test_lvs_clean_with_kit_hd_cells(signed):
         assert re.search(rf"^\.subckt {cell}\b", ref, re.M)
 
 
+def test_layout_record_checks_rings_and_units(signed):
+    """The record carries every check of joltkit.verify.signoff.LAYOUT_CHECKS, `clean` follows their
+    findings, the netlist digest is the schematic's, and what is not clean is listed in UNMET.yaml
+    (view layout) and nothing else is."""
+    from joltkit.records import netlist_sha256
+    from joltkit.spec import unmet
+    from joltkit.verify.signoff import LAYOUT_CHECKS, layout_findings
+    rec, sch, _ = signed
+    assert set(LAYOUT_CHECKS) <= set(rec)
+    assert rec["findings"] == layout_findings(rec) and rec["clean"] is (not rec["findings"])
+    assert rec["netlist_sha256"] == netlist_sha256(sch)
+    rings = rec["guard_rings_checked"]
+    assert rings["checks"] == ["mos", "bjt", "taps"] and rings["excluded_prefixes"] == ["sky130_fd_sc_hd__"]
+    assert rings["excluded_instances"] >= len(circuit.hd_cells(DESIGN))  # the hd cells (and their fill/taps)
+    assert rec["guard_rings"] == "ok", rec["guard_rings"]
+    assert rec["device_units_checked"]["top_only"] is True
+    res = check.reconcile(check.layout_rows(rec), "layout", "signoff")
+    assert res.ok, res.text()
+
+
 def test_gds_holds_kit_cells_and_pins(signed):
     rec, _, _ = signed
     ly = db.Layout()
