@@ -27,10 +27,11 @@ import yaml
 
 from blocks.ldo import check as C
 from blocks.ldo.benches import decks as D
-from joltkit import tools
+from joltkit import records, tools
 from joltkit.sim.ngspice import si
 from joltkit.spec import markdown
 from joltkit.spec import table as spec_table
+from joltkit.spec import unmet
 
 HERE = Path(__file__).parent
 REPO = HERE.parent.parent
@@ -262,6 +263,14 @@ def render(measured: Mapping, paper: Mapping, lay: Mapping | None = None, post_d
            views_md: str | None = None, docs: Path = DOCS, measured_name: str = "measured.json") -> str:
     table = spec_table.load(C.SPEC)
     figures = dict(measured["figures"])
+    sha = measured.get(records.KEY)
+    # records of another netlist than the benches' are not shown as this circuit's (named instead)
+    stale = records.stale_records({"build/ldo/layout/signoff.json": lay, "build/ldo/spec_post.json": post_doc}, sha)
+    if any(x.startswith("build/ldo/layout/") for x in stale):
+        lay = None
+    if any(x.startswith("build/ldo/spec_post") for x in stale):
+        post_doc = None
+    listed = unmet.entries_for(unmet.load(), table.block)
     if lay and lay.get("area_mm2") is not None and not figures.get("area"):
         figures["area"] = [{"value": float(lay["area_mm2"]),
                             "where": f"layout bounding box {lay['bbox_um'][0]:.1f} × {lay['bbox_um'][1]:.1f} µm"
@@ -295,10 +304,11 @@ def render(measured: Mapping, paper: Mapping, lay: Mapping | None = None, post_d
                      + (f"{lay['bbox_um'][0]:.1f} × {lay['bbox_um'][1]:.1f} µm = " if lay.get("bbox_um") else "")
                      + f"{lay.get('area_mm2')} mm² (bounding box), drawn by `blocks/ldo/layout.py` from the primitives.",
                      f"- KLayout DRC: **{lay.get('klayout_drc')}**; Magic drc(full): **{lay.get('magic_drc')}**; "
-                     f"netgen LVS: **{lay.get('lvs')}**; guard rings: {lay.get('guard_rings', '—')}.",
+                     f"netgen LVS: **{lay.get('lvs')}**; device units (finger splits, multipliers): "
+                     f"{lay.get('device_units', 'not checked')}; guard rings: {lay.get('guard_rings', '—')}.",
                      f"- Area row: {fmt(area_row['worst'], 'mm²')} against {limit_cell(table.row('area'))} — "
                      f"{C.verdict(area_row)}."]
-    page_sha, sha = _sha_of_page(docs / "README.md"), measured.get("netlist_sha256")
+    page_sha = _sha_of_page(docs / "README.md")
     plot_note = ("The plots are those of [README.md](README.md), drawn by `python -m blocks.ldo.page` "
                  + (f"from the same run (netlist sha256 {sha})." if page_sha == sha else
                     f"from netlist sha256 {page_sha or '?'}, **not the run of the table above ({sha})**; "
@@ -348,6 +358,11 @@ def render(measured: Mapping, paper: Mapping, lay: Mapping | None = None, post_d
         "",
         status_line(results, post),
         "",
+        *([f"**Not yet met** ({len(listed)} rows of UNMET.yaml, the project's one list; no release while it holds "
+           "a row):", "", _table(["view", "row", "limit", "worst", "where", "form", "commit"],
+                                  [[e.view, e.row, e.limit, unmet._val(e.worst), e.where, e.form, e.commit]
+                                   for e in listed]), ""] if listed else ["UNMET.yaml holds no row of this block.", ""]),
+        *([f"Records left out as stale: {'; '.join(stale)}.", ""] if stale else []),
         "1.8 V micropower low-dropout regulator for SKY130, 2.7 to 5.5 V in, 0 to 20 mA (design and measurements: "
         "[README.md](README.md); hand analysis: [hand_analysis.md](hand_analysis.md)).",
         "",

@@ -17,6 +17,8 @@ from joltkit.verify.drc_klayout import run_klayout_drc
 from joltkit.verify.layout_checks import check_guard_rings
 from joltkit.verify.lvs import run_lvs
 from joltkit.verify.magic import run_magic_drc
+from joltkit.spec import unmet
+from joltkit.verify.signoff import layout_rows
 
 pytestmark = pytest.mark.tools
 
@@ -45,14 +47,17 @@ def _dbox(b) -> db.Box:
 
 
 def test_drc_lvs_area(built):
+    """The block's sign-off path (the shared check_layout: both DRC engines, LVS, device units, rings), held
+    against UNMET.yaml's layout rows: a finding not listed, or a listed check now clean, fails."""
     out, gds, ref, info = built
-    kl = run_klayout_drc(gds, NAME, out / "drc")
-    mg = run_magic_drc(gds, NAME, out / "drc")
-    assert kl.total == 0, kl.per_rule
-    assert mg.total == 0, mg.per_rule
-    lvs = run_lvs(gds, NAME, ref, out / "lvs")
-    assert lvs.match_unique and not lvs.property_errors and not lvs.pin_mismatch, lvs.report
-    assert lvs.clean
+    rec = L.signoff(gds, ref, out / "layout", pex=False)
+    assert rec["klayout_drc"] == 0, rec["klayout_drc_rules"]
+    assert rec["magic_drc"] == 0, rec["magic_drc_rules"]
+    assert rec["lvs_match_unique"] and not rec["lvs_property_errors"] and not rec["lvs_pin_mismatch"], rec["lvs_report"]
+    assert rec["guard_rings_checked"]["pnp_emitters"] > 0 and rec["device_units_checked"]["reference"]
+    rc = unmet.reconcile(unmet.load(), "ldo", "layout", "signoff", layout_rows(rec, gds.name))
+    print(rc.text())
+    assert rc.ok, rc.text()
     ly = db.Layout()
     ly.read(str(gds))
     top = ly.cell(NAME)

@@ -57,7 +57,8 @@ def test_failing_row_renders_fail_and_paper_column_comes_from_yaml(tmp_path):
     assert "760 mV" in drop[7] and "tt 27C 20 mA" in drop[7]
     assert drop[4] == "140 mV" and drop[6] == "760 mV"     # min, max over the corners
     assert drop[10] == "Dropout Voltage: 999mV@123mA (a test value)"   # verbatim from the YAML
-    assert rows["iq"][8] == "pass"
+    assert rows["iq"][8] == "**FAIL (unresolved)**"        # its NaN point (ss -40C 5.5V 0 A) fails the row
+    assert "ss -40C 5.5V 0 A" in next(r for r in results if r["id"] == "iq")["where"]
     assert rows["area"][8] == "**FAIL (not measured)**"    # nothing unmeasured passes
     assert rows["pm"][8].startswith("**FAIL")               # a suspect point never lets a row pass
     assert rows["vout"][10] == "—"                          # no Table I entry given for vout in this YAML
