@@ -97,7 +97,7 @@ def _reuse_post(out: Path, rec: dict, extra: dict) -> list[dict] | None:
         print(f"--reuse-post refused: {path} is of netlist {data.get('netlist_sha256')} ({data.get('netlist')}), "
               f"the layout record of {rec['netlist_sha256']} ({pex})")
         return None
-    if data.get("simulated_sha256") != netlist_sha256(pex):
+    if data.get("simulated_sha256") != benches.simulated_sha256(pex):
         print(f"--reuse-post refused: {path} was simulated on another extraction than {pex} (rebuilt since)")
         return None
     print(f"post-layout column from {path} ({len(data['records'])} decks, not rerun)")

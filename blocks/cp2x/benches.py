@@ -325,6 +325,25 @@ def run_cases(all_cases: Sequence[Case], netlist: Path, build: Path, d: Design =
     return jobs.run_pool(list(range(len(all_cases))), one, workers, progress, label)
 
 
+_RC = re.compile(r"^([RC])\S*\s+(\S+)\s+(\S+)\s+(.*)$")
+
+
+def simulated_sha256(netlist: Path) -> str:
+    """Digest of the netlist a bench simulated, blind to the order and numbering of two-terminal R and C
+    elements (Magic writes an extraction's coupling capacitors in a different order from one build to the
+    next); any changed value, node or device line changes it."""
+    import hashlib
+    lines = []
+    for ln in Path(netlist).read_text().splitlines():
+        m = _RC.match(ln.strip())
+        if m:
+            kind, a, b, rest = m.groups()
+            lines.append(f"{kind} {' '.join(sorted((a, b)))} {rest}")
+        else:
+            lines.append(ln.strip())
+    return hashlib.sha256("\n".join(sorted(lines)).encode()).hexdigest()[:16]
+
+
 def run_form(form: str, netlist: Path, out_dir: Path, d: Design = DESIGN, workers: int | None = None,
              spec_path: Path | None = None, progress=print, extra: dict | None = None,
              t_stop: float = T_STOP, view: str = "schematic", schematic: Path | None = None,
@@ -337,11 +356,15 @@ def run_form(form: str, netlist: Path, out_dir: Path, d: Design = DESIGN, worker
     listed for cp2x and this view (none listed as failing in this form passes), else 1."""
     t0 = time.monotonic()
     digest = records_mod.netlist_sha256(schematic or netlist)
+    simulated = simulated_sha256(netlist)
     records = run_cases(cases(form, d), netlist, Path(out_dir) / "benches" / form, d, workers, progress, t_stop)
     seconds = time.monotonic() - t0
+    if simulated_sha256(netlist) != simulated or records_mod.netlist_sha256(schematic or netlist) != digest:
+        raise RuntimeError(f"{netlist} (or its schematic) was rewritten while its benches ran: the records "
+                           f"would mix two netlists; nothing written, run again")
     (Path(out_dir) / f"bench_{form}.json").write_text(json.dumps(
         {"form": form, "view": view, "netlist": str(netlist), "netlist_sha256": digest,
-         "simulated_sha256": records_mod.netlist_sha256(netlist), "seconds": seconds,
+         "simulated_sha256": simulated, "seconds": seconds,
          "t_stop": t_stop, "t_step": step_time(t_stop), "records": records}, indent=1))
     rows = check.evaluate(check.load_spec(spec_path), [check.derive(r, d) for r in records], d,
                           extra=extra or {"area": check.area_estimate(d)})

@@ -56,3 +56,19 @@ def test_a_deck_that_ends_before_vout_settles_fails_its_rows():
     assert not row["pass"] and row["where"].startswith("not settled: VOUT moved 50.0 mV")
     settled = [check.derive({**rec, "measures": {**m, "vprev": 3.299}})]
     assert check.evaluate_row(table.row("vout_100u"), settled)["pass"]
+
+
+def test_simulated_digest_ignores_rc_order_only(tmp_path: Path):
+    """The post-layout records' digest of the extracted netlist: Magic writes coupling capacitors in another
+    order (and numbering) from one extraction to the next; a changed value, node or device changes it."""
+    head = [".subckt joltkit_cp2x VDD VOUT VSS CLK", "X0 a b c d sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5"]
+    body = ["C0 A B 0.5f", "C1 VDD CA 4.1f", "R0 A A.n1 12.5"]
+    a, b = tmp_path / "a.spice", tmp_path / "b.spice"
+    a.write_text("\n".join(head + body + [".ends"]))
+    b.write_text("\n".join(head + ["C7 CA VDD 4.1f", "R3 A A.n1 12.5", "C9 B A 0.5f", ".ends"]))
+    assert benches.simulated_sha256(a) == benches.simulated_sha256(b)
+    for changed in ("C9 B A 0.6f", "C9 B VOUT 0.5f"):
+        b.write_text("\n".join(head + ["C7 CA VDD 4.1f", "R3 A A.n1 12.5", changed, ".ends"]))
+        assert benches.simulated_sha256(a) != benches.simulated_sha256(b), changed
+    b.write_text("\n".join([head[0], head[1].replace("w=8", "w=9")] + body + [".ends"]))
+    assert benches.simulated_sha256(a) != benches.simulated_sha256(b)
