@@ -9,11 +9,12 @@ The file sits at the repository root::
       - block: ldo                 # spec.yaml's `block`
         view: schematic            # schematic | post-layout | layout
         row: dropout               # spec.yaml row id (layout view: a layout check, see LAYOUT_ROWS)
-        form: short                # the run that measured it (a bench form, or `signoff` for layout checks)
+        form: [short, full]        # the runs that measured it failing (bench forms, `signoff` for layout
+                                   # checks); a run of any of them judges whether the row still fails
         brief: "≤ 200 mV at 20 mA" # the brief's figure (or "(added row)")
         limit: "≤ 0.2 V"           # the limit in force
-        worst: 0.247               # the worst measured value (null: not measured / unresolved)
-        where: "fs 125C 20 mA ..." # where it occurred
+        worst: 0.247               # the worst measured value over those runs (null: not measured / unresolved)
+        where: "fs 125C 20 mA ..." # where it occurred (and in which form)
         commit: 1052b23            # the commit it was measured at
 
 A spec check of a block and view, run in some form, is *reconciled* with the list (`reconcile`):
@@ -63,6 +64,10 @@ class Entry:
     def key(self) -> tuple[str, str, str]:
         return (self.block, self.view, self.row)
 
+    @property
+    def forms(self) -> tuple[str, ...]:
+        return tuple(x.strip() for x in self.form.split(","))
+
 
 def parse(data, where: str = "UNMET.yaml") -> list[Entry]:
     """Entries of a loaded document; UnmetError naming the entry for a missing field, an unknown view or a
@@ -82,7 +87,11 @@ def parse(data, where: str = "UNMET.yaml") -> list[Entry]:
             raise UnmetError(f"{tag} ({e.get('block')}/{e.get('view')}/{e.get('row')}) lacks {', '.join(missing)}")
         if e["view"] not in VIEWS:
             raise UnmetError(f"{tag}: view {e['view']!r} not one of {', '.join(VIEWS)}")
-        x = Entry(*(e[k] if k == "worst" else str(e[k]) for k in FIELDS))
+        vals = {k: e[k] if k == "worst" else (", ".join(map(str, e[k])) if isinstance(e[k], list) else str(e[k]))
+                for k in FIELDS}
+        if not vals["form"]:
+            raise UnmetError(f"{tag} ({'/'.join((vals['block'], vals['view'], vals['row']))}) lacks form")
+        x = Entry(**vals)
         if x.key in seen:
             raise UnmetError(f"{tag}: {'/'.join(x.key)} listed twice (one entry per block, view and row)")
         seen.add(x.key)
@@ -164,7 +173,7 @@ def reconcile(entries: Iterable[Entry], block: str, view: str, form: str,
         if not r["pass"]:
             (out.listed_failing if e is not None else out.unlisted).append(desc)
         elif e is not None:
-            if e.form == form:
+            if form in e.forms:
                 out.stale.append(f"{rid}: listed {_val(e.worst)} ({e.where}), now {_val(r.get('worst'))}")
             else:
                 out.not_judged.append(f"{rid} (listed from the {e.form} form; passes in this {form} run)")

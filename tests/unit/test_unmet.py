@@ -84,3 +84,13 @@ def test_require_empty(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "refused" in out and "dropout" in out and "fs 125C 20 mA" in out
     assert U.main(["--file", str(tmp_path / "none.yaml")]) == 2
+
+
+def test_an_entry_measured_in_several_forms_is_judged_by_each():
+    e = U.parse({"rows": [_entry(row="iq", form=["short", "full"])]})
+    assert e[0].forms == ("short", "full")
+    for form in ("short", "full"):
+        assert not U.reconcile(e, "ldo", "schematic", form, ROWS[1:]).ok      # passes now: stale in either
+    assert U.reconcile(e, "ldo", "schematic", "dc tt 27C", ROWS[1:]).ok
+    with pytest.raises(U.UnmetError, match="lacks form"):
+        U.parse({"rows": [_entry(form=[])]})
