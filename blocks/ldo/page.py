@@ -310,7 +310,10 @@ def generate(measured: Path, out: Path = DOCS, full: Path | None = None, keep: b
     raw = data["raw"]
     keep_plots = KEEP if keep else None
     out.mkdir(parents=True, exist_ok=True)
-    rows = C.evaluate(spec_table.load(C.SPEC), data["figures"])
+    # the area row from the layout record of the same netlist (as `make ldo-check`)
+    layout = circuit.build_dir() / "layout" / "signoff.json"
+    lay, lay_why = C.layout_figures(layout, data.get("netlist_sha256"))
+    rows = C.evaluate(spec_table.load(C.SPEC), {**data["figures"], **lay})
     n_pass = sum(r["pass"] for r in rows)
     rev = data.get("circuit_rev", "?")
     failed_cases = [k for k, v in raw.items() if "error" in v]
@@ -327,7 +330,7 @@ def generate(measured: Path, out: Path = DOCS, full: Path | None = None, keep: b
           "",
           f"**{n_pass} of {len(rows)} specification rows pass.**"
           + (f" Failing: {', '.join(r['id'] for r in rows if not r['pass'])}." if n_pass < len(rows) else ""),
-          ""]
+          ""] + ([f"Area: {lay_why}.", ""] if lay_why else [])
     if data.get("partial"):
         md += [f"**Partial run:** {data['partial']}; the rows below are held against the finished cases only "
                "(a row whose benches did not run reads 'not measured').", ""]
@@ -347,7 +350,8 @@ def generate(measured: Path, out: Path = DOCS, full: Path | None = None, keep: b
            "not in regulation), fails.", ""]
     if full is not None:
         fd = refigure(json.loads(Path(full).read_text()))
-        frows = C.evaluate(spec_table.load(C.SPEC), fd["figures"])
+        frows = C.evaluate(spec_table.load(C.SPEC), {**fd["figures"],
+                                                     **C.layout_figures(layout, fd.get("netlist_sha256"))[0]})
         same = fd.get("netlist_sha256") == data.get("netlist_sha256")
         md += [f"## Specification check over the full corner run ({fd['form']} form)", "",
                (f"**Partial:** {fd['partial']} (benches {', '.join(fd['benches'])}). " if fd.get("partial") else "")
