@@ -9,7 +9,8 @@ row's limits in force, `spec_json` gives the document::
 
 `margin` is in the row's unit, positive when the worst value is inside its limit. A row with no data fails.
 
-    .venv/bin/python -m blocks.cp2x.check build/cp2x/bench_short.json   # re-check saved records
+    .venv/bin/python -m blocks.cp2x.check build/cp2x/bench_short.json   # re-check saved records (area from the
+                                                                       # layout.json beside them if of one netlist)
 """
 from __future__ import annotations
 
@@ -404,7 +405,15 @@ def main(argv: list[str] | None = None) -> int:
                     help="the column the records belong to (default: as the records say, else schematic)")
     args = ap.parse_args(argv)
     data = json.loads(args.records.read_text())
-    rows = evaluate(load_spec(), [derive(r) for r in data["records"]], extra={"area": area_estimate()})
+    lay_path = next((p / "layout.json" for p in (args.records.parent, args.records.parent.parent)
+                     if (p / "layout.json").is_file()), args.records.parent / "layout.json")
+    lay = json.loads(lay_path.read_text()) if lay_path.is_file() else None
+    if lay and lay.get("netlist_sha256") and lay.get("netlist_sha256") == data.get("netlist_sha256"):
+        extra = {"area": lay["area_mm2"], "area_where": f"layout bounding box {lay['size_um'][0]:.1f} x "
+                                                        f"{lay['size_um'][1]:.1f} µm ({lay_path.name})"}
+    else:
+        extra = {"area": area_estimate()}
+    rows = evaluate(load_spec(), [derive(r) for r in data["records"]], extra=extra)
     out = args.out or args.records.parent / "spec.json"
     view = args.view or data.get("view", "schematic")
     rec = reconcile(rows, view, data.get("form") or "short")

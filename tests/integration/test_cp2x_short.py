@@ -21,7 +21,7 @@ def test_short_form_matches_the_unmet_list(build: Path):
     entries = unmet.load()
     rec = check.reconcile(rows, "schematic", "short", entries)
     failing = {r["id"]: (r["worst"], r["limit"], r["where"]) for r in rows if not r["pass"]}
-    listed = {e.row for e in unmet.entries_for(entries, check.load_spec().block, "schematic") if e.form == "short"}
+    listed = {e.row for e in unmet.entries_for(entries, check.load_spec().block, "schematic") if "short" in e.forms}
     assert rec.ok and code == 0, rec.text()
     assert set(failing) == listed, (failing, listed)
     doc = json.loads((build / "cp2x" / "spec.json").read_text())
