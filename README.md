@@ -31,6 +31,14 @@ These are not installed by the project; `make check-tools` checks them and names
 
 ## Status
 
+**What is not yet met is one list: [UNMET.yaml](UNMET.yaml)** (`make unmet` prints it; CI prints it at its
+start and its end). Each entry is one (block, view, row) with the brief's figure, the limit in force, the worst
+measured value, where it occurred, the runs (forms) that measured it and the commit. The blocks' spec checks
+(`make ldo-check`, `make ldo-post`, `make cp2x`, the layout flows) are held against it: a row that fails and is
+not listed fails the check, and so does a listed row that passes in a run of its form (it must leave the list).
+Nothing in the test suite is skipped or xfailed (a session with a skip or an xfail fails). `make release`
+assembles the hand-over bundles under build/release/<block>/ and refuses, printing the list, while it holds a row.
+
 The state of each block and primitive is the table `make signoff` prints; the records behind it are in
 `build/primitives/summary.json`, and `make docs` turns them into [docs/primitives.md](docs/primitives.md)
 with a picture of each primitive. Built so far:
@@ -51,16 +59,18 @@ with a picture of each primitive. Built so far:
   [docs/ldo/README.md](docs/ldo/README.md)); its layout from the primitives (`make ldo-layout`: KLayout 0,
   Magic 0, LVS, area 0.0834 mm², [docs/ldo/layout.png](docs/ldo/layout.png)) and a lighter R+C extraction
   for post-layout benches (`make ldo-post`). **Not signed off: the circuit does not yet meet its
-  specification**. The pass gate is driven by a pnp_05v5 emitter follower (the pfet follower before it left
-  no headroom at VIN 2.7 V, cold, 20 mA: PM 1.8°, dropout 0.71 V). Full corner run (`make ldo-benches-full`,
-  371 cases, 18 min at 6 jobs): the VOUT TC (23 ppm/K) and mismatch (σ 11.5 mV) rows pass outright; VOUT, Iq
-  (4.70 µA), line and load regulation, PSRR (42.0 dB worst) and ground current in dropout (4.41 µA) have passing
-  values but unresolved points (non-physical op solutions at fs/tt/hh −40 °C, flagged by the benches); failing:
-  phase margin 35.5° at 1 µA (−40 °C; 48.6° worst at 20 mA), dropout 0.247 V (fs 125 °C; 0.176 V at every other
-  corner), undershoot 378 mV, release overshoot 170 mV, start-up overshoot 241 mV and start-up time. The short
-  form takes its extremes from that run (sf −40 °C, fs 125 °C, ll 125 °C) and shows 11 of 18 rows (the area
-  row is measured on the layout: 0.0834 mm²); at tt 27 °C dropout 0.14 V, Iq 3.0..3.6 µA, PSRR 46 dB at 20 mA, PM 45° (1 µA)
-  / 53° (20 mA), undershoot 296 mV. What was tried and what comes next is in `blocks/ldo/circuit.py` (OPEN).
+  specification** (its rows are in UNMET.yaml). The pass gate is driven by a pnp_05v5 emitter follower. Runs of
+  17 Dec 2026 on the circuit of 91a97b7 (netlist digest 3f647721bc17cd26): full corner run (`make
+  ldo-benches-full`, 371 cases, 49 min at 4 jobs on a shared machine): only the area (0.0834 mm²), VOUT TC
+  (23.0 ppm/K) and mismatch (200 seeds, σ 11.5 mV) rows pass; failing: phase margin 35.5° (sf −40 °C 2.7 V
+  1 µA), dropout 0.247 V (fs 125 °C), undershoot 378 mV (fs 125 °C), release overshoot 170 mV (ss 125 °C),
+  start-up overshoot 241 mV (sf 125 °C) and time; VOUT, Iq (4.70 µA), PSRR (42.0 dB), line and load regulation,
+  ground current in dropout and the VIN/IOUT/temperature range rows have passing values but unresolved points
+  (non-physical op solutions at fs −40 °C, flagged). The short form (sf −40 °C, fs 125 °C, ll 125 °C beside tt
+  27 °C) passes 12 of 18 rows; post-layout (`make ldo-post`, the short form on the R+C extraction) 5 of 18
+  (dropout 0.267 V, PM 34.1°, undershoot 316 mV; an unresolved op at sf −40 °C 5.5 V). The layout's device-unit
+  check (finger splits against the schematic) finds 5 nfet sizes drawn other than the schematic writes them
+  (listed in UNMET.yaml, layout view). What was tried and what comes next is in `blocks/ldo/circuit.py` (OPEN).
   The benches simulate the kit's simulation form of the netlist (`mult=` beside `m=`, so an N-unit device
   gets N independent mismatch samples, as in silicon); the LVS netlist is unchanged.
 - the charge pump `joltkit_cp2x` (`blocks/cp2x/`, `make cp2x`): schematic with a non-overlap clock of kit hd
@@ -82,8 +92,12 @@ with a picture of each primitive. Built so far:
   sign-off's DRC and LVS), per-kind catch rates, each uncaught mutant either explained or a new check; property
   tests of every generator's bad input; byte-identical rebuilds.
 
-`make signoff` runs every flow and ends with one table per block (DRC, LVS, area, every spec row in the
-schematic and post-layout columns); it exits non-zero while any row fails.
+`make signoff` runs every flow in order, stops at the first step that fails (naming it) and ends with one
+table per block (DRC, LVS, device units, rings, area, every spec row in the schematic and post-layout
+columns). A block is signed off only when every row of its spec.yaml is measured and passes in both columns,
+its layout record carries every check (both DRC engines, LVS, the device-unit check, a guard-ring check), all
+its records carry the same netlist digest (a stale record is refused, naming its file) and UNMET.yaml holds no
+row of it; `make signoff` exits non-zero until then.
 
 Run times seen on this machine: `make primitives` about 1.5 min with 2 jobs; `bash .ci/run` on a clean clone
 of db510db (venv install + `make test`: 550 passed, 1 xfailed; tests one at a time, ngspice cases 2 in
@@ -101,8 +115,12 @@ joltkit/devices/     Magic generator driver (gencell.tcl); device GDS cached in 
 joltkit/layout/      shapes, via stacks, routes, pins, placement, repeatable GDS output
 joltkit/primitives/  guard_ring, mirror, diffpair (on mos_array), pnp_array, res_array, mim_array:
                      each returns the layout cell and its reference netlist
-joltkit/verify/      KLayout DRC, Magic DRC, Magic extraction, netgen LVS, guard-ring check, mutations
+joltkit/verify/      KLayout DRC, Magic DRC, Magic extraction, netgen LVS, guard-ring and device-unit checks
+                     (signoff.check_layout: the one layout check path of primitives and blocks), mutations
 joltkit/sim/         ngspice decks, corners, parallel points, seeded Monte Carlo, SI formatting
+joltkit/spec/        spec tables as data (table.py), UNMET.yaml and the reconciliation of a check with it (unmet.py)
+joltkit/records.py   netlist digests that every block record carries (sign-off refuses stale records)
+joltkit/release.py   hand-over bundles build/release/<block>/ (make release; refused while UNMET.yaml holds a row)
 joltkit/gallery.py   the primitive gallery (make primitives)
 joltkit/signoff.py   the sign-off table (make signoff)
 joltkit/docs.py      docs/primitives.md and its PNGs (make docs)
