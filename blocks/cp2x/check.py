@@ -96,7 +96,7 @@ def derive(record: Mapping, d: Design = DESIGN) -> dict:
     m = {k: _nan(v) for k, v in record.get("measures", {}).items()}
     g = lambda k: m.get(k, math.nan)
     out = {k: record[k] for k in ("bench", "corner", "temp", "vdd", "f")}
-    out["duty"] = 100 * float(record.get("duty", DUTY))
+    out["duty"] = round(100 * float(record.get("duty", DUTY)), 9)  # (100 * 0.55 is 55.00000000000001)
     b = record["bench"]
     if b in ("startup_100u", "noload"):
         out["drift"] = _drift(g, "vprev", "vlast")

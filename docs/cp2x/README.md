@@ -3,8 +3,15 @@
 1.8 V in, about 3.3 V out at 100 µA, output ripple ≤ 50 mV, all on chip. Spec, hand analysis, schematic,
 benches over the LDO's corner set, layout from the primitives and the kit's hd cells, DRC (KLayout 0,
 Magic 0), LVS (unique match, hd cells compared with the kit's own netlists) and Magic R+C extraction are
-done. **Every row passes at schematic level (full form, 95 decks) and post-layout in the short form on
-the extracted netlist (14 decks, now with three hot decks at 125 °C).** The hot corners had failed
+done. **Not signed off (issue 16): one row fails in both columns, and the layout has one finding.** With
+Rout measured from settled windows (the 10 µA window used to end at 1 µs, while start-up takes up to
+633 ns on the schematic and 807 ns extracted) Rout is 3.54 kΩ on the schematic (sf, −40 °C, 1.71 V; full
+form, 99 decks, the same worst) and 3.63 kΩ post-layout (short form, 16 decks), limit 3.5 kΩ. The layout's
+device-unit check finds MA1/MA2 drawn as two 1 µm fingers where the schematic has one 2 µm finger. All
+three are in [UNMET.yaml](../../UNMET.yaml); the circuit and the layout are unchanged. Every other row passes
+in both columns, now also at the CLK duty's ends (45 and 55 %), and the range rows (VDD, fCLK, duty) pass
+only where the block was simulated at both ends and regulated there ("Settled Rout, duty and the range
+rows" below). The hot corners had failed
 post-layout (41.8 µA at no load at ss, 125 °C, 1.89 V against 40 µA); the causes and the changes that took
 the worst hot no-load current to 37.1 µA are in "Hot corners". The first layout failed four rows post-layout (efficiency 74.1 %,
 non-overlap 2.40 ns, no-load current 49 µA, shoot-through 359 fC); the causes (couplings between anti-phase
@@ -16,15 +23,16 @@ extresist artefact (see "MiM plate parasitics"); the sign-off extraction avoids 
   (schematic and post-layout columns), the layout's sign-off, every corner point, plots, the devices.
 - [hand_analysis.md](hand_analysis.md) — generated: device data from short ngspice runs, the sizing, every
   number the spec rows point to.
-- `blocks/cp2x/spec.yaml` — the specification as data (the brief's three rows verbatim, eleven added rows
-  each with its derivation; nothing revised).
+- `blocks/cp2x/spec.yaml` — the specification as data (the brief's three rows verbatim, twelve added rows
+  each with its derivation, the CLK duty row added in issue 16; nothing revised; every row has the
+  `physical` range its quantity can take at all).
 
 ## Pins
 
 | pin | direction | |
 |---|---|---|
 | VDD | inout | supply, 1.8 V ± 5 % (the tolerance designed for); also VPWR/VPB of the hd cells |
-| VOUT | inout | output, about 3.3 V at 100 µA; unregulated: 2·VDD − IOUT·Rout, Rout ≈ 2.6 kΩ; CO (29 pF) on chip |
+| VOUT | inout | output, about 3.3 V at 100 µA; unregulated: 2·VDD − IOUT·Rout, Rout 2.9 kΩ at tt, 27 °C (3.54 kΩ at sf, −40 °C, 1.71 V); CO (29 pF) on chip |
 | VSS | inout | ground and substrate; VGND/VNB of the hd cells |
 | CLK | in | clock, 0/VDD square wave, 20 MHz ± 10 %, duty 45–55 % |
 
@@ -82,7 +90,10 @@ planted fault) puts about 2 pC per cycle through the switches at no load (tt), a
 ```sh
 .venv/bin/python -m blocks.cp2x --jobs 2          # make cp2x: netlist, layout + DRC/LVS/PEX, short form on the schematic
                                                   # and on the PEX netlist -> build/cp2x/{joltkit_cp2x.spice,.gds,_pex.spice,spec.json}
-.venv/bin/python -m blocks.cp2x --full            # the schematic benches over the full corner set (9 min with 5 jobs)
+.venv/bin/python -m blocks.cp2x --full            # the schematic benches over the full corner set (99 decks, 16.5 min
+                                                  # with 3 jobs on a shared machine), and the post-layout short form
+.venv/bin/python -m blocks.cp2x --full --reuse-post   # ... taking the post-layout column from post/bench_short.json
+                                                  # when it was simulated on this netlist's extraction
 .venv/bin/python -m blocks.cp2x --post-only       # rerun only the post-layout benches on the signed-off layout
 .venv/bin/python -m blocks.cp2x.layout --signoff  # layout only: GDS, both DRCs, LVS, PEX -> build/cp2x/layout.json
 .venv/bin/python -m blocks.cp2x.circuit --write-sch   # rewrite blocks/cp2x/joltkit_cp2x.sch from design.py
@@ -112,24 +123,45 @@ XDUT VDD VOUT VSS CLK joltkit_cp2x
 Every deck ramps VDD from 0 V with the clock running (no forced initial conditions), so start-up is
 exercised everywhere: `startup_100u` (100 µA from the start: start-up time, then VOUT, ripple,
 efficiency and the non-overlap spans), `noload` (VOUT, supply current, charge through the switches per
-cycle), `load_step` (10 → 100 µA: Rout, settling). Full form: tt ss ff sf fs × −40/27/125 °C × VDD
-1.71/1.89 V plus the typical point, at 20 MHz; the short form (CI) is the typical point, sf −40 °C 1.71 V
-(lowest VOUT, highest Rout, slowest start-up) and fs −40 °C 1.89 V (highest VOUT, largest ripple); both
-forms add 18 MHz on the low extreme and 22 MHz on the high one. The short form also runs three single
-hot decks (`benches.SHORT_HOT`, 14 decks in all): `noload` at ff, 125 °C, 1.89 V (highest no-load supply
+cycle), `load_step` (10 µA until 3 µs, then 100 µA for 1 µs: Rout, settling). Full form: tt ss ff sf fs ×
+−40/27/125 °C × VDD 1.71/1.89 V plus the typical point, at 20 MHz and 50 % duty; the short form (CI) is
+the typical point, sf −40 °C 1.71 V (lowest VOUT, highest Rout, slowest start-up) and fs −40 °C 1.89 V
+(highest VOUT, largest ripple); both forms add `startup_100u` at 18 MHz on the low extreme and 22 MHz on
+the high one, and at the CLK duty's ends: the short form 45 % on the low extreme and 55 % on the high one,
+the full form both on both (99 decks). The short form also runs three single hot decks
+(`benches.SHORT_HOT`, 16 decks in all): `noload` at ff, 125 °C, 1.89 V (highest no-load supply
 current post-layout), `noload` at ss, 125 °C, 1.89 V (where the clock path conducts through most; the old
 window cells failed there) and `startup_100u` at ss, 125 °C, 1.71 V (lowest efficiency post-layout);
 see "Hot corners" for the survey they were chosen from.
 
 Steady state is checked, not assumed: `startup_100u` and `noload` average VOUT over the two halves of their
-last 0.5 µs (whole clock periods each); when the halves differ by more than 5 mV (`check.DRIFT_MAX`) every
-row measured from that deck fails as "not settled". The schematic's decks run to 2 µs (`benches.T_STOP`;
+last 0.5 µs (whole clock periods each), `load_step` over the two halves of its 10 µA window (the 0.5 µs
+before the step) and of its 100 µA window (the last 0.5 µs); when the halves of a window differ by more
+than 5 mV (`check.DRIFT_MAX`) every row measured from that deck fails as "not settled" (a record without
+the halves, from an older bench, fails the same way). Every row also fails, naming the case, on a
+missing, NaN or infinite value and on a value outside the row's `physical` range in spec.yaml (a negative
+Rout, ripple, time or current, an efficiency outside 0–100 %, a non-overlap or gate margin beyond a clock
+phase): such a value is a sign, edge or formula error, not a measurement. The schematic's decks run to 2 µs (`benches.T_STOP`;
 1.5 µs until the switches went from 20 to 16 µm: the slowest point, sf, −40 °C, 1.71 V, 18 MHz, then moved
 8.8 mV between the halves at 1.5 µs). The extracted netlist starts up slower (at sf, −40 °C,
 1.71 V it was still rising by about 30 mV per 0.25 µs at 1.5 µs), so `python -m blocks.cp2x` runs its
-post-layout `startup_100u` and `noload` decks to 3 µs (`POST_T_STOP`).
+post-layout `startup_100u` and `noload` decks to 3 µs (`POST_T_STOP`); its `load_step` steps at 3 µs as
+the schematic's does (`benches.step_time`: T_STEP, or a longer deck's t_stop).
 
-CI (`pytest -q tests -k cp2x`, 56 tests) passed in 9 min 33 s with the three hot decks in the short form,
+Every record the flow writes (`layout.json`, `bench_<form>.json`, `spec.json`) carries `netlist_sha256` of
+`build/cp2x/joltkit_cp2x.spice`; the bench records also carry the digest of the netlist they simulated
+(taken before the run and checked after it; blind to the order of Magic's R/C lines, which changes from
+one extraction to the next). The datasheet refuses records of another netlist. `python -m blocks.cp2x`
+prints the reconciliation of its three checks with UNMET.yaml (schematic column in its form, post-layout
+column in the short form, the layout checks as form `signoff`) and exits 1 when a failing row is not
+listed there or a listed row passes in a run of its form; `python -m blocks.cp2x.check` and
+`python -m blocks.cp2x.benches` do the same for their column.
+
+With issue 16's benches (16 short-form decks, the load steps 4 µs long) `pytest -q tests/unit/test_cp2x_*.py
+tests/integration/test_cp2x_*.py` (101 tests) took 7 min 12 s wall pinned to 2 cores (`taskset -c 0,1`),
+load average about 5 on the shared 8-core machine: the short form 230 s, the post-layout typical deck
+139 s, the layout build with both DRCs, LVS, units, rings and PEX 31 s, the two planted-fault decks 23 s.
+Earlier: CI (`pytest -q tests -k cp2x`, 56 tests) passed in 9 min 33 s with the three hot decks in the short form,
 pinned to 2 cores (`taskset -c 0,1`) while the machine's load average was about 14 (other people's
 simulations; not an idle 2-core figure: re-measure there). Before: 11 min 11 s after the issue 7 post-layout changes, unpinned
 on the same machine while the hand analysis (2 jobs) and another engineer's LDO tests ran; earlier it took
@@ -137,6 +169,66 @@ on the same machine while the hand analysis (2 jobs) and another engineer's LDO 
 loaded 8-core machine (earlier breakdown: the post-layout deck 153 s, the short form 103 s, the layout build
 with both DRCs, LVS and PEX 24 s, the two planted-fault decks side by side 18 s; the MiM extraction test
 added for issue 7 takes about 8 s).
+
+## Settled Rout, duty and the range rows (issue 16)
+
+**Rout.** Until issue 16 `load_step` averaged VOUT at 10 µA over 0.5–1.0 µs, while start-up to 2 % takes
+633 ns at sf, −40 °C, 1.71 V on the schematic and 807 ns extracted (`startup_100u`): the 10 µA average
+was taken while VOUT still rose, came out low, and so did Rout (3.26 kΩ schematic, 2.94 kΩ extracted in
+the runs of issue 7, both "passing"). The step is now at 3 µs (`check.T_STEP`), the 100 µA window is the
+last 0.5 µs of 4 µs, and both windows' halves are compared (`check.DRIFT_MAX`). Settled, the 10 µA window
+moves by less than 0.01 mV between its halves at every point of the full form; the 100 µA window by at most
+2.93 mV (sf, −40 °C, 1.71 V; 3.96 mV extracted), inside the 5 mV check.
+
+| column | Rout worst | where | VOUT at 10 µA / 100 µA | limit |
+|---|---|---|---|---|
+| schematic, full form (99 decks) | **3.540 kΩ** | sf, −40 °C, 1.71 V | 3.383 / 3.065 V | ≤ 3.5 kΩ |
+| schematic, short form (16 decks) | **3.540 kΩ** | sf, −40 °C, 1.71 V | (the same deck) | |
+| post-layout, short form (16 decks) | **3.628 kΩ** | sf, −40 °C, 1.71 V | 3.374 / 3.047 V | |
+
+Next on the schematic (full form): ss, 125 °C, 1.71 V 3.500 kΩ (at the limit), sf, 27 °C, 1.71 V
+3.437 kΩ, sf, 125 °C 3.432 kΩ, ss, 27 °C 3.388 kΩ; at tt, 27 °C, 1.8 V 2.94 kΩ (2.99 kΩ extracted). A
+cross-check of the number: the 100 µA window's VOUT still falls by a few mV; with VOUT at 100 µA from the
+settled `startup_100u` deck of the same point instead (3.0627 V schematic, 3.0442 V extracted) Rout is
+3.56 and 3.66 kΩ, and the no-load and 100 µA columns of the datasheet give (3.413 − 3.063 V)/100 µA =
+3.50 kΩ. The row fails by 1–5 % in both columns; it is listed in UNMET.yaml with these numbers. Neither the
+circuit nor the limit was changed here (the limit is hand `rout_max` + 15 %; Rout ≈ 1/(2 f C_fly) plus the
+switches: a larger C_fly, wider switches — which cost no-load current, see "Hot corners" — or a faster
+clock would lower it).
+
+**Duty.** The CLK pin has been specified for 45–55 % duty since issue 7 but was simulated at 50 % only. The
+`duty` row (added, limits 45 … 55 %) and the `startup_100u` cases at the ends (`Case.duty`; CLK's PULSE is
+high for duty × period between the 50 % points of its edges; the falling-edge measures start at CLK's
+falling edge) now check it. Schematic, 20 MHz:
+
+| point | duty | VOUT at 100 µA | ripple | efficiency | non-overlap | gate margin |
+|---|---|---|---|---|---|---|
+| sf, −40 °C, 1.71 V | 50 % | 3.0627 V | 17.3 mV | 85.11 % | 0.547 ns | 0.381 ns |
+| | 45 % | 3.0615 V | 21.4 mV | 85.12 % | 0.547 ns | 0.381 ns |
+| | 55 % | 3.0612 V | 21.7 mV | 85.03 % | 0.547 ns | 0.381 ns |
+| fs, −40 °C, 1.89 V | 50 % | 3.5136 V | 23.0 mV | 87.76 % | 0.402 ns | 0.259 ns |
+| | 45 % | 3.5128 V | 28.3 mV | 87.74 % | 0.394 ns | 0.259 ns |
+| | 55 % | 3.5127 V | 28.6 mV | 87.72 % | 0.389 ns | 0.260 ns |
+
+VOUT and efficiency hardly move; the ripple grows by a quarter (the longer phase sags longer), and the
+ripple row's worst is now at 55 % duty (28.6 mV schematic, 32.8 mV extracted, limit 50 mV). The two ends
+give nearly the same numbers: the pump is symmetric, and 45 and 55 % differ only in which flying
+capacitor gets the shorter phase, so the short form runs one end on each extreme point. Not simulated:
+a duty end together with a clock-frequency end (18 MHz at 55 %).
+
+**Range rows.** `vin`, `fclk` and `duty` used to pass when the simulated values covered the range. Now a
+range row is met only when `startup_100u` cases at both ends ran and in every one of them VOUT at 100 µA is
+inside the `vout_100u` row and settled; otherwise it fails naming the missing or non-regulating end.
+
+**Layout record.** `layout.signoff` now goes through `joltkit.verify.signoff.check_layout` (both DRC
+engines, LVS, the device-unit check on the block's own devices, the MOS, PNP and tap ring checks with the
+24 hd-cell instances — logic, fill and tap cells, tied by the row's tap cells — left out), and `clean`
+comes from its findings. Rings: ok (6 taps found). Device units: **not clean** — MA1/MA2 are drawn as two
+fingers of 1 µm (see "Layout": so that their gate pad clears the drain bar) where the schematic has one
+finger of 2 µm. netgen matches them (same total W, no property error); the unit check compares fingers
+and finger widths per model and reports layout 4 × 1 µm against reference 2 × 2 µm. Not changed here (no
+geometry change in issue 16): either the schematic's MA1/MA2 get nf = 2 (a circuit change) or the layout
+one 2 µm finger with the gate pad moved. Listed in UNMET.yaml as `layout/device_units`.
 
 ## Layout
 
@@ -167,22 +259,25 @@ added for issue 7 takes about 8 s).
 ## Post-layout
 
 The short form on `joltkit_cp2x_pex.spice` (Magic R+C, flattened, resistor networks on every named net but
-the MiM plate nets — see "MiM plate parasitics" below; its `startup_100u` and `noload` decks run to 3 µs and
-every one of them settled), 14 decks with the three hot ones, passes every row:
+the MiM plate nets — see "MiM plate parasitics" below; its `startup_100u` and `noload` decks run to 3 µs,
+its `load_step` steps at 3 µs, and every window settled), 16 decks with the three hot ones and the two
+duty cases (`python -m blocks.cp2x --post-only --jobs 3`, 905 s at commit 4155079), passes every row but
+Rout:
 
-| row | post-layout worst | limit | where | before "Hot corners" (11 decks) | first layout |
-|---|---|---|---|---|---|
-| VOUT at 100 µA | 3.021 V | 2.97 … 3.63 V | sf, −40 °C, 1.71 V, 18 MHz | 3.022 V | 3.046 V |
-| ripple | 27.7 mV | ≤ 50 mV | fs, −40 °C, 1.89 V, 20 MHz | 27.5 mV | 35.2 mV |
-| non-overlap | 1.353 ns | 0.3 … 1.5 ns | ss, 125 °C, 1.71 V, 20 MHz | 1.316 ns (sf, −40 °C) | **2.395 ns** |
-| gate margin | 443 ps | ≥ 200 ps | fs, −40 °C, 1.89 V, 20 MHz | 576 ps | 741 ps |
-| efficiency | 76.70 % | ≥ 75 % | ss, 125 °C, 1.71 V, 20 MHz | 76.56 % (sf, −40 °C; 75.36 % at ss, 125 °C by hand) | **74.13 %** |
-| no-load VOUT | 3.762 V | 3.35 … 3.78 V | fs, −40 °C, 1.89 V | 3.762 V | – |
-| Rout | 2.94 kΩ | ≤ 3.5 kΩ | sf, −40 °C, 1.71 V | 2.93 kΩ | 2.76 kΩ |
-| settling | 278 ns | ≤ 500 ns | sf, −40 °C, 1.71 V | 278 ns | 230 ns |
-| start-up | 807 ns | ≤ 1 µs | sf, −40 °C, 1.71 V, 20 MHz | 807 ns | 712 ns |
-| no-load supply current | 37.06 µA | ≤ 40 µA | ff, 125 °C, 1.89 V | 37.7 µA (fs, −40 °C; 41.8 µA at ss, 125 °C by hand) | **49.3 µA** |
-| shoot-through | 34.7 fC | ≤ 100 fC | fs, −40 °C, 1.89 V | 33.1 fC | **358.7 fC** |
+| row | post-layout worst | limit | where | before issue 16 (14 decks) | before "Hot corners" (11 decks) | first layout |
+|---|---|---|---|---|---|---|
+| VOUT at 100 µA | 3.021 V | 2.97 … 3.63 V | sf, −40 °C, 1.71 V, 18 MHz | 3.021 V | 3.022 V | 3.046 V |
+| ripple | 32.8 mV | ≤ 50 mV | fs, −40 °C, 1.89 V, 20 MHz, duty 55 % | 27.7 mV (50 % duty only) | 27.5 mV | 35.2 mV |
+| duty | 45 … 55 % | 45 … 55 % | regulating at both ends | (not simulated) | – | – |
+| non-overlap | 1.353 ns | 0.3 … 1.5 ns | ss, 125 °C, 1.71 V, 20 MHz | 1.353 ns | 1.316 ns (sf, −40 °C) | **2.395 ns** |
+| gate margin | 443 ps | ≥ 200 ps | fs, −40 °C, 1.89 V, 20 MHz (50 and 55 %) | 443 ps | 576 ps | 741 ps |
+| efficiency | 76.70 % | ≥ 75 % | ss, 125 °C, 1.71 V, 20 MHz | 76.70 % | 76.56 % (sf, −40 °C; 75.36 % at ss, 125 °C by hand) | **74.13 %** |
+| no-load VOUT | 3.762 V | 3.35 … 3.78 V | fs, −40 °C, 1.89 V | 3.762 V | 3.762 V | – |
+| Rout | **3.628 kΩ** | ≤ 3.5 kΩ | sf, −40 °C, 1.71 V | 2.94 kΩ (unsettled 10 µA window) | 2.93 kΩ | 2.76 kΩ |
+| settling | 278 ns | ≤ 500 ns | sf, −40 °C, 1.71 V | 278 ns | 278 ns | 230 ns |
+| start-up | 807 ns | ≤ 1 µs | sf, −40 °C, 1.71 V, 20 MHz | 807 ns | 807 ns | 712 ns |
+| no-load supply current | 37.06 µA | ≤ 40 µA | ff, 125 °C, 1.89 V | 37.06 µA | 37.7 µA (fs, −40 °C; 41.8 µA at ss, 125 °C by hand) | **49.3 µA** |
+| shoot-through | 34.7 fC | ≤ 100 fC | fs, −40 °C, 1.89 V | 34.7 fC | 33.1 fC | **358.7 fC** |
 
 At tt, 27 °C, 1.8 V: VOUT 3.285 V at 100 µA, efficiency 78.4 %, no load 3.583 V and 33.7 µA (was 36.1),
 non-overlap 1.02 ns. Other points: no load at fs, −40 °C, 1.89 V 35.3 µA (was 37.7), at sf, −40 °C,
@@ -218,7 +313,8 @@ flow):
 The bottom plates are already on the strongly driven side (C1/C2's met3 on CA/CB, CG's on KA/KB):
 charging a bottom-plate capacitance Cb costs Cb·VDD per cycle on either node, and on the pump node it
 would also divide the pump swing (k_fly), so they stay there. The clock frequency was not lowered:
-Rout ∝ 1/f with Rout already 3.26 kΩ of 3.5 kΩ on the schematic (sf, −40 °C, 1.71 V), the ripple ∝ 1/f,
+Rout ∝ 1/f with Rout already 3.26 kΩ of 3.5 kΩ on the schematic (sf, −40 °C, 1.71 V; measured then on an
+unsettled window, settled it is 3.54 kΩ: "Settled Rout, duty and the range rows"), the ripple ∝ 1/f,
 and the frequency row (18–22 MHz) would have to move. `buf_8` plate drivers saved 1.2–1.4 µA on the
 schematic but cost 37 mV of VOUT and 0.75 points of efficiency at sf, −40 °C, 1.71 V (both rows tight
 post-layout); `buf_1` boost drivers saved 0.25 µA and cost gate margin. Both were left out.
@@ -304,7 +400,8 @@ time (tt, 27 °C, 1.8 V, no load, 1.2 µs, last 0.2 µs; copies in /tmp, never s
   `buf_8` saved more but its slower plate edge raised the switch charge by about three quarters),
   switches MN/MP 16 µm for 20 µm (their gates are pump and boost nodes that swing every cycle; 14 µm saved
   1.3 µA on the schematic, 16 µm was kept for Rout).
-  The cost is Rout: 3.26 kΩ worst on the schematic (2.90 before; limit 3.5), 2.93 kΩ extracted.
+  The cost is Rout: 3.26 kΩ worst on the schematic (2.90 before; limit 3.5), 2.93 kΩ extracted (both from
+  the unsettled 1 µs window of that time; settled: 3.54 and 3.63 kΩ, which fail the row).
 - The layout diagnosis after the layout change (same method, tt, clkdlybuf4s18_1 variant): 39.1 µA at no
   load, of which 18.4 µA goes with the pump nets' remaining capacitance (the MiM bottom plates, the
   switches, the tracks to static neighbours) and 5.7 µA with the clock path's; the last two changes
