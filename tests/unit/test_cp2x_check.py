@@ -394,3 +394,28 @@ def test_layout_rows_from_a_record():
     assert not rows["device_units"]["pass"] and "layout 4" in rows["device_units"]["worst"]
     rows = {r["id"]: r for r in check.layout_rows({k: v for k, v in rec.items() if k != "guard_rings"})}
     assert not rows["guard_rings"]["pass"] and rows["guard_rings"]["worst"] == "not run"
+
+
+@pytest.mark.parametrize("row_id, field, bad, good", [
+    ("vin", "vdd", -0.01, 0.0),      # a negative supply: sign error
+    ("fclk", "f", -1.0, 0.0),
+    ("duty", "duty", 100.01, 100.0),  # percent
+    ("duty", "duty", -0.01, 0.0),
+])
+def test_range_rows_fail_on_a_non_physical_case_value(row_id, field, bad, good):
+    recs = records()
+    recs.append({**recs[0], field: bad})
+    r = evaluate(recs)[row_id]
+    assert not r["pass"] and r["where"].startswith("non-physical"), r
+    row = ROWS.row(row_id)
+    assert check.non_physical(row, good) is None and check.non_physical(row, bad) is not None
+
+
+@pytest.mark.parametrize("row_id, bench", [("vout_100u", "startup_100u"), ("vout_noload", "noload")])
+def test_negative_vout_is_non_physical(row_id, bench):
+    recs = records()
+    i = next(i for i, r in enumerate(recs) if r["bench"] == bench)
+    recs[i] = {**recs[i], "vout": -0.001}
+    r = evaluate(recs)[row_id]
+    assert not r["pass"] and r["where"].startswith("non-physical")
+    assert check.non_physical(ROWS.row(row_id), 0.0) is None
