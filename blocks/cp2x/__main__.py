@@ -5,6 +5,10 @@
     .venv/bin/python -m blocks.cp2x --netlist-only
     .venv/bin/python -m blocks.cp2x --no-post  # skip the post-layout benches (sign-off still runs)
     .venv/bin/python -m blocks.cp2x --full --reuse-post  # full schematic form, post-layout column from the last run
+                                               # (refused when the layout was extracted anew: Magic's R+C output
+                                               # is not reproducible to the last digit of every capacitor)
+    .venv/bin/python -m blocks.cp2x --post-only [--full]  # post-layout benches on the current extraction, with the
+                                                          # saved schematic column (bench_short.json / bench_full.json)
 
 Writes build/cp2x/joltkit_cp2x.spice (schematic, xschem LVS export), joltkit_cp2x.gds (top cell
 joltkit_cp2x), joltkit_cp2x_pex.spice (Magic R+C), layout.json (DRC both engines, LVS, PEX) and
@@ -39,7 +43,8 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--netlist-only", action="store_true", help="only export the schematic netlist")
     ap.add_argument("--no-post", action="store_true", help="skip the post-layout benches")
     ap.add_argument("--post-only", action="store_true",
-                    help="reuse build/cp2x/layout.json and the schematic's bench_short.json; run the post-layout benches")
+                    help="reuse build/cp2x/layout.json and the schematic's bench_short.json (bench_full.json with "
+                         "--full); run the post-layout benches")
     ap.add_argument("--reuse-post", action="store_true",
                     help="take the post-layout column from build/cp2x/post/bench_short.json (it must be of this "
                          "netlist and this layout) instead of running it again, e.g. after --full")
@@ -48,10 +53,10 @@ def main(argv: list[str] | None = None) -> int:
     out = circuit.build_dir()
     if args.post_only:
         rec = json.loads((out / "layout.json").read_text())
-        data = json.loads((out / "bench_short.json").read_text())
+        data = json.loads((out / ("bench_full.json" if args.full else "bench_short.json")).read_text())
         sch = Path(rec.get("schematic") or out / f"{circuit.NAME}.spice")
         if data.get("netlist_sha256") != rec.get("netlist_sha256") or rec.get("netlist_sha256") != netlist_sha256(sch):
-            print(f"--post-only refused: layout.json ({rec.get('netlist_sha256')}), bench_short.json "
+            print(f"--post-only refused: layout.json ({rec.get('netlist_sha256')}), {data.get('form')} bench records "
                   f"({data.get('netlist_sha256')}) and {sch} ({netlist_sha256(sch) if sch.is_file() else 'missing'}) "
                   f"are not of one netlist; run `python -m blocks.cp2x` whole")
             return 1
