@@ -93,8 +93,9 @@ planted fault) puts about 2 pC per cycle through the switches at no load (tt), a
 .venv/bin/python -m blocks.cp2x --full            # the schematic benches over the full corner set (99 decks, 16.5 min
                                                   # with 3 jobs on a shared machine), and the post-layout short form
 .venv/bin/python -m blocks.cp2x --full --reuse-post   # ... taking the post-layout column from post/bench_short.json
-                                                  # when it was simulated on this netlist's extraction
-.venv/bin/python -m blocks.cp2x --post-only       # rerun only the post-layout benches on the signed-off layout
+                                                  # when it was simulated on this very extraction (see below)
+.venv/bin/python -m blocks.cp2x --post-only [--full]  # rerun only the post-layout benches on the signed-off layout,
+                                                  # with the saved schematic column (bench_short / bench_full.json)
 .venv/bin/python -m blocks.cp2x.layout --signoff  # layout only: GDS, both DRCs, LVS, PEX -> build/cp2x/layout.json
 .venv/bin/python -m blocks.cp2x.circuit --write-sch   # rewrite blocks/cp2x/joltkit_cp2x.sch from design.py
 .venv/bin/python -m blocks.cp2x.hand --jobs 2     # docs/cp2x/hand_analysis.md (about 5 min cold, cached after)
@@ -151,7 +152,10 @@ the schematic's does (`benches.step_time`: T_STEP, or a longer deck's t_stop).
 Every record the flow writes (`layout.json`, `bench_<form>.json`, `spec.json`) carries `netlist_sha256` of
 `build/cp2x/joltkit_cp2x.spice`; the bench records also carry the digest of the netlist they simulated
 (taken before the run and checked after it; blind to the order of Magic's R/C lines, which changes from
-one extraction to the next). The datasheet refuses records of another netlist. `python -m blocks.cp2x`
+one extraction to the next). Magic's R+C extraction of the same GDS is not reproducible to the last digit
+either: of three extractions in issue 16 one gave two capacitors (VDD.t17 and VDD.t93 to VSS) 0.00796 fF
+instead of 0.00797 fF, so `--reuse-post` refused the post-layout records after a rebuild, as it should;
+`--post-only` runs them again. The datasheet refuses records of another netlist. `python -m blocks.cp2x`
 prints the reconciliation of its three checks with UNMET.yaml (schematic column in its form, post-layout
 column in the short form, the layout checks as form `signoff`) and exits 1 when a failing row is not
 listed there or a listed row passes in a run of its form; `python -m blocks.cp2x.check` and
@@ -261,8 +265,9 @@ one 2 µm finger with the gate pad moved. Listed in UNMET.yaml as `layout/device
 The short form on `joltkit_cp2x_pex.spice` (Magic R+C, flattened, resistor networks on every named net but
 the MiM plate nets — see "MiM plate parasitics" below; its `startup_100u` and `noload` decks run to 3 µs,
 its `load_step` steps at 3 µs, and every window settled), 16 decks with the three hot ones and the two
-duty cases (`python -m blocks.cp2x --post-only --jobs 3`, 905 s at commit 4155079), passes every row but
-Rout:
+duty cases (`python -m blocks.cp2x --post-only --jobs 3`, 905 s at commit 4155079; again on a new
+extraction with `--post-only --full` at 3c0d5ea, 1052 s, the same figures but start-up 807.4 ns), passes
+every row but Rout:
 
 | row | post-layout worst | limit | where | before issue 16 (14 decks) | before "Hot corners" (11 decks) | first layout |
 |---|---|---|---|---|---|---|
