@@ -162,9 +162,10 @@ listed there or a listed row passes in a run of its form; `python -m blocks.cp2x
 `python -m blocks.cp2x.benches` do the same for their column.
 
 With issue 16's benches (16 short-form decks, the load steps 4 µs long) `pytest -q tests/unit/test_cp2x_*.py
-tests/integration/test_cp2x_*.py` (101 tests) took 7 min 12 s wall pinned to 2 cores (`taskset -c 0,1`),
-load average about 5 on the shared 8-core machine: the short form 230 s, the post-layout typical deck
-139 s, the layout build with both DRCs, LVS, units, rings and PEX 31 s, the two planted-fault decks 23 s.
+tests/integration/test_cp2x_*.py` (107 tests, all passing) took 5 min 42 s wall pinned to 2 cores
+(`taskset -c 0,1`), load average about 5 on the shared 8-core machine: the short form 195 s, the
+post-layout typical deck 97 s, the layout build with both DRCs, LVS, units, rings and PEX 26 s, the two
+planted-fault decks 18 s (an earlier run of 101 of them, under more load: 7 min 12 s, short form 230 s).
 Earlier: CI (`pytest -q tests -k cp2x`, 56 tests) passed in 9 min 33 s with the three hot decks in the short form,
 pinned to 2 cores (`taskset -c 0,1`) while the machine's load average was about 14 (other people's
 simulations; not an idle 2-core figure: re-measure there). Before: 11 min 11 s after the issue 7 post-layout changes, unpinned
