@@ -75,13 +75,14 @@ with a picture of each primitive. Built so far:
   gets N independent mismatch samples, as in silicon); the LVS netlist is unchanged.
 - the charge pump `joltkit_cp2x` (`blocks/cp2x/`, `make cp2x`): schematic with a non-overlap clock of kit hd
   cells, benches over the full corner set, layout DRC 0/0 and LVS clean with the hd cells matched against the
-  kit's netlists, R+C extraction. Every row passes in the schematic column (full form, 95 decks) and in the
-  post-layout short form (14 decks, with three hot decks at 125 °C). The hot corners had failed post-layout
-  (41.8 µA at no load at ss 125 °C 1.89 V, limit 40 µA); after new gate-window delay cells (the old ones
-  conducted through at ss, hot), separate boost-capacitor arrays and a floorplan with short driven tracks the
-  worst is 37.1 µA (ff 125 °C) and the lowest efficiency 76.7 % (ss 125 °C 1.71 V, limit 75 %); see
-  [docs/cp2x/README.md](docs/cp2x/README.md) ("Hot corners"), which also documents a Magic extraction
-  artefact on MiM plates.
+  kit's netlists, R+C extraction. **Not signed off** (its rows are in UNMET.yaml): with the load step moved to
+  3 µs so that both averaging windows are settled (each drift-checked), Rout is 3.540 kΩ on the schematic and
+  3.628 kΩ post-layout (sf −40 °C 1.71 V), against ≤ 3.5 kΩ (before, the 10 µA window ended at 1 µs while
+  VOUT still rose, giving 3.26 / 2.94 kΩ); and the layout's device-unit check finds MA1/MA2 drawn as two 1 µm
+  fingers where the schematic has one 2 µm finger. Every other row passes in the full form (99 decks, with CLK
+  duty 45 % and 55 % cases at both extreme points) and the post-layout short form (16 decks, with three hot
+  decks at 125 °C: worst no-load current 37.1 µA, lowest efficiency 76.7 %); see
+  [docs/cp2x/README.md](docs/cp2x/README.md) and [docs/cp2x/datasheet.md](docs/cp2x/datasheet.md).
 - hand-over views (`make views`): LEF from the layout with KLayout and OpenROAD read-back, Verilog-A models
   compiled with openvaf, fitted to and compared against the transistor level.
   `make views` ends with the datasheets [docs/ldo/datasheet.md](docs/ldo/datasheet.md) (`make ldo-datasheet`
