@@ -107,7 +107,7 @@ def spec_rows(doc: dict | None, post_key: str) -> list[tuple[str, str, str, str,
         post = r.get(post_key)
         sch = f"{_num(r.get('worst'))} {'pass' if r.get('pass') else 'FAIL'}"
         pst = "not run" if post is None else f"{_num(post.get('worst'))} {'pass' if post.get('pass') else 'FAIL'}"
-        out.append((r.get("id", r.get("parameter", "?")), str(r.get("brief", "")), _num(r.get("limit")), sch, pst,
+        out.append((r.get("id", r.get("parameter", "?")), str(r.get("brief") or "(added row)"), _num(r.get("limit")), sch, pst,
                     r.get("unit", "")))
     return out
 
