@@ -101,12 +101,12 @@ its records carry the same netlist digest (a stale record is refused, naming its
 row of it; `make signoff` exits non-zero until then.
 
 Run times seen on this machine: `make primitives` about 1.5 min with 2 jobs; `bash .ci/run` on a clean clone
-of db510db (venv install + `make test`: 550 passed, 1 xfailed; tests one at a time, ngspice cases 2 in
-parallel) took 24.6 min wall (pytest 24 min 11 s) on 16 Dec 2026 on an idle 8-core machine (31 min for 7bb0c34
-while other simulations shared it; the session before measured 44 min for b3be7f1 on an idle machine).
-The 60-minute budget is planned for 2 cores: the block benches (cp2x with its hot decks, LDO short
-form of 29 cases) are the largest share. `make ldo-benches-full` 18 min at 6 jobs; `make ldo-post` 13..17 min
-at 6..8 jobs (about 50 min at 2).
+of 262440a pinned to 2 cores (`taskset -c 0,1`, HOME an empty folder; venv install + `make test`: 687 passed,
+nothing skipped or xfailed) took 23.4 min wall (pytest 23 min 0 s) on 17 Dec 2026 on an otherwise idle
+8-core machine. The block benches (cp2x short form with its hot and duty decks, LDO short form of 29 cases)
+are the largest share. `make ldo-benches-full` 49 min at 4 jobs and `make ldo-post` 42 min at 3 jobs this
+session, both on a machine shared with other long runs (18 and 13..17 min at 6 jobs when idle); cp2x
+`--full` (99 decks) about 16.5 min at 3 jobs.
 
 ## Layout of the repository
 
