@@ -158,20 +158,6 @@ def _margin(value: float, lim: Mapping) -> float:
     return min(sides) if sides else math.inf
 
 
-def non_physical(row: spec.Row, value) -> str | None:
-    """Why `value` cannot be a measurement of `row` (missing, NaN, infinite, or outside the row's
-    `physical` range); None when it can."""
-    if value is None:
-        return "no value (missing measurement)"
-    try:
-        v = float(value)
-    except (TypeError, ValueError):
-        return f"no value ({value!r} is not a number)"
-    if math.isinf(v):
-        return f"non-physical: {v} {row.unit} (division by zero or a measure that never triggered)"
-    return row.non_physical(v)
-
-
 def settled(rec: Mapping) -> bool:
     """The record's window(s) settled (a bench without a settling check: True)."""
     if rec["bench"] not in SETTLING_BENCHES:
@@ -210,7 +196,7 @@ def _range_row(row: spec.Row, base: dict, recs: Sequence[Mapping], qty: str, lim
     label, unit, scale = RANGE_ROWS.get(row.id, (row.id, row.unit, 1.0))
     if not recs:
         return {**base, "worst": None, "where": "no data", "margin": None, "pass": False, "n": 0}
-    bad = [(why, r) for r in recs if (why := non_physical(row, r.get(qty)))]
+    bad = [(why, r) for r in recs if (why := row.non_physical(r.get(qty)))]
     if bad:
         return {**base, "worst": None, "where": f"{bad[0][0]} at {where(bad[0][1])}"
                 + (f" ({len(bad)} of {len(recs)} decks)" if len(bad) > 1 else ""),
@@ -256,7 +242,7 @@ def evaluate_row(row: spec.Row, records: Sequence[Mapping], extra: Mapping[str, 
     if bench == "estimate":
         value = (extra or {}).get(qty)
         src = (extra or {}).get(f"{qty}_where", "estimate from the primitives' geometry (no layout yet)")
-        why = non_physical(row, value)
+        why = row.non_physical(value)
         if why:
             return {**base, "worst": None, "where": f"{why} ({src})", "margin": None, "pass": False, "n": 1}
         margin = _margin(float(value), lim)
@@ -271,7 +257,7 @@ def evaluate_row(row: spec.Row, records: Sequence[Mapping], extra: Mapping[str, 
     vals = [(r.get(qty), r) for r in recs]
     if not vals:
         return {**base, "worst": None, "where": "no data", "margin": None, "pass": False, "n": 0}
-    bad = [(why, v, r) for v, r in vals if (why := non_physical(row, v))]
+    bad = [(why, v, r) for v, r in vals if (why := row.non_physical(v))]
     if bad:
         why, v, r = bad[0]
         finite = isinstance(v, (int, float)) and math.isfinite(v)

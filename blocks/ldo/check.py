@@ -287,9 +287,9 @@ def evaluate(table: spec_table.SpecTable, figures: Mapping[str, Iterable[Mapping
         suspect = [x for x in entries if x.get("suspect")]
         nan = [x for x in entries if not x.get("suspect") and _is_nan(x.get("value"))]
         vals = [x for x in entries if not x.get("suspect") and not _is_nan(x.get("value"))]
-        wrong = [(x, r.non_physical(float(x["value"]))) for x in vals]
+        wrong = [(x, r.non_physical(x["value"])) for x in vals]
         wrong = [(x, why) for x, why in wrong if why]
-        vals = [x for x in vals if not r.non_physical(float(x["value"]))]
+        vals = [x for x in vals if not r.non_physical(x["value"])]
         base = {"id": r.id, "parameter": r.parameter, "unit": r.unit, "brief": r.brief,
                 "limit": limit_text(r), "revised": r.revision is not None,
                 "limit_before_revision": limit_text(r, original=True) if r.revision is not None else None}

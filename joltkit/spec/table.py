@@ -75,14 +75,24 @@ class Row:
     hand_note: str | None = None
     physical: dict[str, float | None] = field(default_factory=lambda: {"min": None, "max": None})
 
-    def non_physical(self, value: float) -> str | None:
-        """Why `value` cannot be a measurement of this row (NaN, or outside `physical`); None when it can."""
-        if value is None or (isinstance(value, float) and math.isnan(value)):
-            return "no value (NaN or missing measurement)"
+    def non_physical(self, value) -> str | None:
+        """Why `value` cannot be a measurement of this row: missing (None), not a number, NaN, infinite (a
+        division by zero or a measure that never triggered), or outside `physical` (a sign, edge or formula
+        error); None when it can."""
+        if value is None:
+            return "no value (missing measurement)"
+        try:
+            v = float(value)
+        except (TypeError, ValueError):
+            return f"no value ({value!r} is not a number)"
+        if math.isnan(v):
+            return "no value (NaN: the measurement did not happen)"
+        if math.isinf(v):
+            return f"non-physical: {v} {self.unit} (division by zero or a measure that never triggered)"
         lo, hi = self.physical["min"], self.physical["max"]
-        if (lo is not None and value < lo) or (hi is not None and value > hi):
+        if (lo is not None and v < lo) or (hi is not None and v > hi):
             rng = f"{'-inf' if lo is None else f'{lo:g}'} .. {'inf' if hi is None else f'{hi:g}'}"
-            return f"non-physical: {value:.6g} {self.unit} outside {rng} (sign, edge or formula error)"
+            return f"non-physical: {v:.6g} {self.unit} outside {rng} (sign, edge or formula error)"
         return None
 
     @property

@@ -408,7 +408,7 @@ def test_range_rows_fail_on_a_non_physical_case_value(row_id, field, bad, good):
     r = evaluate(recs)[row_id]
     assert not r["pass"] and r["where"].startswith("non-physical"), r
     row = ROWS.row(row_id)
-    assert check.non_physical(row, good) is None and check.non_physical(row, bad) is not None
+    assert row.non_physical(good) is None and row.non_physical(bad) is not None
 
 
 @pytest.mark.parametrize("row_id, bench", [("vout_100u", "startup_100u"), ("vout_noload", "noload")])
@@ -418,4 +418,4 @@ def test_negative_vout_is_non_physical(row_id, bench):
     recs[i] = {**recs[i], "vout": -0.001}
     r = evaluate(recs)[row_id]
     assert not r["pass"] and r["where"].startswith("non-physical")
-    assert check.non_physical(ROWS.row(row_id), 0.0) is None
+    assert ROWS.row(row_id).non_physical(0.0) is None

@@ -339,3 +339,11 @@ def test_every_failed_case_flags_every_row_it_feeds(tmp_path):
     assert set(rows_of(short["temp"])) == {"vout_tc", "vout", "iq"}
     assert set(rows_of(short["iqvin"])) == {"iq", "ignd_dropout"}
     assert set(rows_of(short["startup"])) == {"startup_time", "startup_overshoot"}
+
+
+def test_an_infinite_value_is_non_physical(spec):
+    # a division by zero or a measure that never triggered: named, never a worst value
+    r = {x["id"]: x for x in C.evaluate(spec, {"undershoot": [{"value": 0.05, "where": "tt"},
+                                                              {"value": math.inf, "where": "ss 125C step"}]})}
+    assert not r["undershoot"]["pass"] and "ss 125C step" in r["undershoot"]["where"]
+    assert "never triggered" in r["undershoot"]["where"] and r["undershoot"]["worst"] == 0.05
