@@ -82,6 +82,8 @@ SHORT_LOOP_VIN = {("sf", -40.0): ((2.7, (1e-6, 20e-3)), (5.5, (20e-3,))), ("fs",
 SHORT_REASON = ("sf -40 °C: worst phase margin (1 µA and 20 mA) and PSRR of the full run; fs 125 °C: worst dropout, "
                 "undershoot and lowest VOUT; ll 125 °C: highest ground current (4.70 µA at 5.5 V 20 mA)")
 
+# a DC point from a settled transient: VOUT moves at most this much over the last 100 µs of its hold
+DC_SETTLED = 1e-3
 FALSE_OP = "op solution with VOUT near VIN (> 2.5 V): non-physical (internal nodes far outside the rails), not a measurement"
 
 
@@ -325,9 +327,10 @@ def _case_figures(case: Case, res: dict, fig: dict, by_dc: dict, lo_lim: float, 
     if b == "dc":
         bad = {k: _false_op(v[f"vout_{k}"], case.vin) or _false_op(0.0, case.vin, v.get("vnode_op"))
                for k in ("0", "1u", "20m")}
-        for k in ("0", "20m"):  # these points are settled transients
-            if not bad[k] and v.get(f"dv_{k}", 0.0) > 1e-3:
-                bad[k] = f"VOUT still moving {v[f'dv_{k}'] * 1e3:.2f} mV in the last 100 µs of the {k} A settle"
+        for k in ("0", "20m"):  # these points are settled transients; a missing or NaN move is not settled
+            dv = v.get(f"dv_{k}", math.nan)
+            if not bad[k] and not dv <= DC_SETTLED:
+                bad[k] = f"VOUT still moving {dv * 1e3:.2f} mV in the last 100 µs of the {k} A settle"
         for k, lab, il in (("0", "0 A", 0.0), ("1u", "1 µA", 1e-6), ("20m", "20 mA", 20e-3)):
             x = v[f"vout_{k}"]
             _add(fig, "vout", x, f"{p} {lab}", bad[k])

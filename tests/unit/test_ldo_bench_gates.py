@@ -1,0 +1,74 @@
+"""The LDO benches' own gates, each just inside and just past its threshold (no ngspice): a DC point from a
+settled transient, the non-physical op detector, and the start-up verdicts (reference running, VOUT within
+±2 % at the end). A point these gates flag is unresolved, so the rows it feeds fail naming it."""
+from __future__ import annotations
+
+import math
+
+import numpy as np
+import pytest
+
+from blocks.ldo import check as C
+from blocks.ldo.benches import __main__ as B
+
+EPS = 1e-6
+VOUT_LIMITS = (1.71, 1.89)
+
+
+def _dc_figures(**over) -> dict:
+    v = {"vout_0": 1.80, "vout_1u": 1.80, "vout_20m": 1.79, "iq_0": 4e-6, "iq_1u": 4e-6, "iq_20m": 4.1e-6,
+         "vpg_0": 2.0, "vpg_1u": 2.0, "vpg_20m": 1.3, "dv_0": 0.0, "dv_20m": 0.0, "vnode_op": 1.0}
+    v.update(over)
+    fig: dict = {}
+    B._case_figures(B.Case("dc", "tt", 27.0, 2.7), {"values": v, "folder": "."}, fig, {}, *VOUT_LIMITS)
+    return fig
+
+
+def _suspect(fig: dict, row: str, where_part: str) -> str | None:
+    return next(e.get("suspect") for e in fig[row] if where_part in e["where"])
+
+
+@pytest.mark.parametrize("k, lab", [("0", "0 A"), ("20m", "20 mA")])
+def test_dc_point_settled_just_inside_and_moving_just_past(k, lab):
+    assert _suspect(_dc_figures(**{f"dv_{k}": B.DC_SETTLED - EPS}), "vout", lab) is None
+    why = _suspect(_dc_figures(**{f"dv_{k}": B.DC_SETTLED + EPS}), "vout", lab)
+    assert why and "still moving" in why
+    why = _suspect(_dc_figures(**{f"dv_{k}": math.nan}), "vout", lab)   # a move not measured is not settled
+    assert why and "still moving" in why
+    # the flagged point fails its rows, naming it
+    r = {x["id"]: x for x in C.evaluate(C.spec_table.load(C.SPEC),
+                                        _dc_figures(**{f"dv_{k}": B.DC_SETTLED + EPS}))}["vout"]
+    assert not r["pass"] and "unresolved" in r["where"] and "still moving" in r["where"]
+
+
+def test_false_op_just_above_its_threshold_and_not_below():
+    # VOUT above min(VIN − 0.1 V, 2.5 V) is the pass device fully on: flagged
+    assert B._false_op(2.5 - EPS, 5.5) is None and B._false_op(2.5 + EPS, 5.5) == B.FALSE_OP
+    assert B._false_op(2.4 - EPS, 2.5) is None and B._false_op(2.4 + EPS, 2.5) == B.FALSE_OP
+    # the mean |v| over the block's nets above VIN: a solution outside the rails
+    assert B._false_op(1.8, 2.7, vnode=2.7 - EPS) is None
+    assert B._false_op(1.8, 2.7, vnode=2.7 + EPS) == B.FALSE_OP_NODES
+
+
+def _startup(pb_end: float, nb_end: float, vout_end: float, vin: float = 5.5) -> dict:
+    t = np.linspace(0, 1e-3, 101)
+    vout = np.full_like(t, vout_end)
+    vout[:10] = np.linspace(0, vout_end, 10)
+    return C.startup_figures(t, vout, np.full_like(t, pb_end), np.full_like(t, nb_end), vin, 1.8)
+
+
+def test_startup_reference_running_just_inside_and_stalled_just_past():
+    # pb more than 0.5 V below VIN and nb above 0.3 V at the end: the self-biased reference runs
+    assert _startup(5.5 - 0.5 - EPS, 0.6, 1.8)["bias_started"]
+    assert not _startup(5.5 - 0.5 + EPS, 0.6, 1.8)["bias_started"]
+    assert _startup(4.4, 0.3 + EPS, 1.8)["bias_started"]
+    assert not _startup(4.4, 0.3 - EPS, 1.8)["bias_started"]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_startup_end_within_2_percent_just_inside_and_just_past(sign):
+    band = 0.02 * 1.8
+    inside = _startup(4.4, 0.6, 1.8 + sign * (band - EPS))
+    assert inside["started"] and not math.isnan(inside["t_settle"])
+    past = _startup(4.4, 0.6, 1.8 + sign * (band + EPS))
+    assert past["bias_started"] and not past["started"] and math.isnan(past["t_settle"])
