@@ -17,7 +17,14 @@ _PIN_FAIL = ("Top level cell failed pin matching", "(no matching pin)", "(no pin
 def parse_netgen_report(text: str, top: str) -> dict:
     """Verdict fields from a netgen LVS report (log file text)."""
     finals = [ln for ln in text.splitlines() if ln.startswith("Final result:")]
-    match_unique = bool(finals) and finals[-1].strip() == "Final result: Circuits match uniquely."
+    # the top cell's own comparison is the last "Netlists ..." line; netgen ends a unique match whose top
+    # pins then differ with "Final result: Top level cell failed pin matching." (netlists matched, the
+    # verdict is the pin mismatch, set below), and a short with the same final line after "do not match"
+    netlists = [ln.strip() for ln in text.splitlines() if ln.startswith("Netlists ")]
+    final = finals[-1].strip() if finals else ""
+    match_unique = final == "Final result: Circuits match uniquely." or (
+        final == "Final result: Top level cell failed pin matching."
+        and bool(netlists) and netlists[-1].startswith("Netlists match uniquely"))
     property_errors = "Property errors were found" in text or "with property errors" in text
     pin_mismatch = any(s in text for s in _PIN_FAIL)
     counts = _COUNT.findall(text)

@@ -8,7 +8,7 @@ import pytest
 
 from joltkit.sim import ngspice as ng
 
-CASES = Path(__file__).resolve().parents[1] / "cases" / "ngspice"
+CASES = Path(__file__).resolve().parents[1] / "fixtures" / "ngspice"
 
 
 def read(name: str) -> str:
