@@ -83,6 +83,49 @@ def order_ports(text: str, top: str, pins: list[str]) -> str:
     return text[:m.start()] + f".subckt {top} {' '.join(pins)}" + text[m.end():]
 
 
+# Extraction styles of the kit's Magic tech (sky130A.tech: `style ngspice variants (),(orig),(si),(hrhc),(lrhc),
+# (hrlc),(lrlc)`): ngspice() is the tech's first style (Magic's default), typical sheet and contact resistance
+# and typical capacitance; (hrhc) high R high C, (lrhc) low R high C, (hrlc) high R low C, (lrlc) low R low C
+# (the tech's "high-end" / "low-end" corner values, e.g. met1 125 / 145 / 105 mohm/sq, met1 area cap to
+# substrate 25.78 / 35.7 / 20.2 aF/um^2). (orig) extracts devices differently and (si) writes SI units against
+# the kit's `.option scale`: neither is a post-layout corner.
+STYLES = ("ngspice()", "ngspice(hrhc)", "ngspice(lrhc)", "ngspice(hrlc)", "ngspice(lrlc)")
+NOMINAL_STYLE = "ngspice()"
+
+
+def check_style(style: str) -> str:
+    """`style` if it is one of STYLES, else ValueError naming it."""
+    if style not in STYLES:
+        raise ValueError(f"extraction style {style!r}: allowed {', '.join(STYLES)}")
+    return style
+
+
+def style_tag(style: str) -> str:
+    """A file-name tag for a style: 'nominal' for ngspice(), else the variant ('hrhc', ...)."""
+    check_style(style)
+    return style[len("ngspice("):-1] or "nominal"
+
+
+def ext_styles(folder: Path) -> dict[str, str]:
+    """The `style` line of every cell's .ext file Magic wrote in `folder` (file name -> style; '' when it has
+    none). extresist's <cell>.res.ext (resistor network only, no header) is not a cell's file."""
+    out = {}
+    for f in sorted(x for x in Path(folder).glob("*.ext") if not x.name.endswith(".res.ext")):
+        m = re.search(r"^style\s+(\S+)\s*$", f.read_text(errors="replace"), flags=re.M)
+        out[f.name] = m.group(1) if m else ""
+    return out
+
+
+STYLE_LINE = "* joltkit: Magic extraction style "
+
+
+def netlist_style(netlist: Path) -> str | None:
+    """The extraction style extract() wrote into `netlist`'s first line (None: not one of its netlists)."""
+    with open(netlist, errors="replace") as fh:
+        first = fh.readline().rstrip("\n")
+    return first[len(STYLE_LINE):].strip() if first.startswith(STYLE_LINE) else None
+
+
 # A light R+C style for blocks too large for the full network (the LDO: 139k R, 43k C, an op point in 10 min):
 # resistor networks only on the nets that carry the load current and the pass gate (others lumped), capacitors
 # under 0.1 fF left out. Magic then writes lumped nets without part of their substrate capacitance (LDO: pb
@@ -121,17 +164,21 @@ def pex_env(tol: float = 10.0, rmin: float | None = None, nets: list[str] | None
 
 
 def extract(gds: Path, top: str, outdir: Path, mode: str = "lvs", pins: list[str] | None = None,
-            pex: dict[str, str] | None = None) -> Path:
+            pex: dict[str, str] | None = None, style: str = NOMINAL_STYLE) -> Path:
     """Extract `top` to SPICE: mode 'lvs' (devices, connectivity) or 'pex' (plus R and C).
 
     `pex`: options from pex_env() (None = its defaults, the full R+C extraction the gallery signs off with).
+    `style`: the extraction style (one of STYLES), set before `extract all`; every .ext file Magic writes must
+    carry it (Magic keeps its old style, with a message only, on a name it does not take), else ToolError.
 
-    Runs in a fresh folder so no stale .ext is reused; returns outdir/<top>[_pex].spice. With `pins`, the
+    Runs in a fresh folder so no stale .ext is reused; returns outdir/<top>[_pex].spice, whose first line names
+    the style (STYLE_LINE; netlist_style() reads it). With `pins`, the
     subcircuit's ports are put in that order (so the netlist drops into a bench written for the schematic);
     a port set that differs raises ToolError.
     """
     if mode not in ("lvs", "pex"):
         raise ValueError(f"extraction mode {mode!r}: allowed 'lvs' or 'pex'")
+    check_style(style)
     gds, outdir = Path(gds).resolve(), Path(outdir).resolve()
     if not gds.is_file():
         raise FileNotFoundError(f"GDS not found: {gds}")
@@ -142,12 +189,17 @@ def extract(gds: Path, top: str, outdir: Path, mode: str = "lvs", pins: list[str
     spice.unlink(missing_ok=True)
     tmp = work / "out.spice"
     log = outdir / f"{top}.magic_{mode}.log"
-    env = {"JK_GDS": str(gds), "JK_TOP": top, "JK_MODE": mode, "JK_SPICE": str(tmp)}
+    env = {"JK_GDS": str(gds), "JK_TOP": top, "JK_MODE": mode, "JK_SPICE": str(tmp), "JK_EXT_STYLE": style}
     if mode == "pex":
         env.update(pex if pex is not None else pex_env())
     _magic("magic_extract.tcl", env, log, work)
     if not tmp.is_file():
         raise tools.ToolError("magic", f"{mode} extraction wrote no netlist", log)
+    got = ext_styles(work)
+    wrong = {f: s for f, s in got.items() if s != style}
+    if not got or wrong:
+        raise tools.ToolError("magic", f"{mode} extraction of {top}: asked for style {style}, the .ext files "
+                              f"carry {wrong or 'nothing (no .ext written)'}", log)
     text = tmp.read_text()
     if mode == "pex":
         # the flattened copy is extracted; give the subcircuit the cell's own name back
@@ -160,5 +212,5 @@ def extract(gds: Path, top: str, outdir: Path, mode: str = "lvs", pins: list[str
             text = order_ports(text, top, pins)
         except ValueError as err:
             raise tools.ToolError("magic", f"{mode} extraction of {top}: {err}", log) from None
-    spice.write_text(text)
+    spice.write_text(f"{STYLE_LINE}{style}\n" + text)
     return spice

@@ -1,5 +1,8 @@
 # Magic extraction of one cell, batch, run inside the output folder.
-# Environment: JK_GDS, JK_TOP, JK_MODE (lvs: devices and connectivity; pex: with R and C), JK_SPICE.
+# Environment: JK_GDS, JK_TOP, JK_MODE (lvs: devices and connectivity; pex: with R and C), JK_SPICE,
+# JK_EXT_STYLE (the extraction style set before `extract all`, e.g. ngspice(hrhc); unset = the tech's first,
+# ngspice()). Magic keeps the old style on a name it does not know (a message only): the caller checks the
+# `style` line of the .ext files written.
 # pex options (unset = the gallery's defaults): JK_PEX_TOL (extresist tolerance, 10), JK_PEX_RMIN (extresist
 # threshold: resistors below it are merged, unset = Magic's default), JK_PEX_NETS (extresist include: only these
 # nets get a resistor network, space-separated; unset = all nets), JK_PEX_SKIP (extresist skip: layer types
@@ -19,6 +22,7 @@ select top cell
 set mode $env(JK_MODE)
 if {$mode eq "lvs"} {
     extract path [pwd]
+    if {[info exists env(JK_EXT_STYLE)]} {extract style $env(JK_EXT_STYLE)}
     extract all
     ext2spice lvs
     ext2spice -o $env(JK_SPICE)
@@ -27,6 +31,7 @@ if {$mode eq "lvs"} {
     load $env(JK_TOP)_flat
     select top cell
     extract path [pwd]
+    if {[info exists env(JK_EXT_STYLE)]} {extract style $env(JK_EXT_STYLE)}
     extract do resistance
     extract all
     ext2sim labels on
