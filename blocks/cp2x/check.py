@@ -395,8 +395,9 @@ def main(argv: list[str] | None = None) -> int:
                      if (p / "layout.json").is_file()), args.records.parent / "layout.json")
     lay = json.loads(lay_path.read_text()) if lay_path.is_file() else None
     if lay and lay.get("netlist_sha256") and lay.get("netlist_sha256") == data.get("netlist_sha256"):
-        extra = {"area": lay["area_mm2"], "area_where": f"layout bounding box {lay['size_um'][0]:.1f} x "
-                                                        f"{lay['size_um'][1]:.1f} µm ({lay_path.name})"}
+        from joltkit.verify.result import area_figure  # the exact area_um2, never the rounded area_mm2
+        area, area_where = area_figure(lay)
+        extra = {"area": area, "area_where": f"{area_where} ({lay_path.name})"}
     else:
         extra = {"area": area_estimate()}
     rows = evaluate(load_spec(), [derive(r) for r in data["records"]], extra=extra)

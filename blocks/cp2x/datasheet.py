@@ -40,8 +40,9 @@ def _v(v, unit):
 
 def _extra(lay: dict | None) -> dict:
     if lay:
-        return {"area": lay["area_mm2"], "area_where": f"layout bounding box {lay['size_um'][0]:.1f} x "
-                                                       f"{lay['size_um'][1]:.1f} µm"}
+        from joltkit.verify.result import area_figure  # the exact area_um2, never the rounded area_mm2
+        area, where = area_figure(lay)
+        return {"area": area, "area_where": where}
     return {"area": check.area_estimate(DESIGN)}
 
 

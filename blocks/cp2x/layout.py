@@ -648,7 +648,7 @@ def signoff(out: Path | None = None, d: Design = DESIGN, schematic: Path | None 
     layout_findings finds nothing (`findings` lists what is not clean)."""
     from joltkit.records import netlist_sha256
     from joltkit.verify.magic import extract, pex_env
-    from joltkit.verify.signoff import check_layout, layout_findings
+    from joltkit.verify.signoff import check_layout, exact_area_um2, layout_findings
     out = Path(out or circuit.build_dir())
     t0 = time.monotonic()
     b = build(d, fault)
@@ -667,6 +667,7 @@ def signoff(out: Path | None = None, d: Design = DESIGN, schematic: Path | None 
     rec = {"gds": str(gds), "pex": str(pex), "reference": str(ref), "schematic": str(sch),
            "netlist_sha256": netlist_sha256(sch), "fault": fault,
            "size_um": [round(box.w, 3), round(box.h, 3)], "area_mm2": round(box.w * box.h * 1e-6, 5),
+           "area_um2": exact_area_um2(b.cell),  # the exact value the area gates judge (area_mm2: display)
            **checks,
            "pex_resistors": sum(ln.startswith("R") for ln in lines),
            "pex_capacitors": sum(ln.startswith("C") for ln in lines),

@@ -379,13 +379,17 @@ def spec_json(rows: Sequence[Mapping], **info) -> dict:
 
 def layout_figures(layout: Path, netlist_sha256: str | None) -> tuple[dict, str]:
     """The area row's figure from the layout sign-off record of the same netlist: ({"area": [...]}, note), or
-    ({}, why not) when there is no record or it belongs to another netlist."""
+    ({}, why not) when there is no record or it belongs to another netlist. The figure is the record's exact
+    area (area_um2, joltkit.verify.result.area_figure), never its rounded area_mm2; a record without it
+    gives the entry no value (the row then fails as not measured, naming why)."""
+    from joltkit.verify.result import area_figure
     if not Path(layout).is_file():
         return {}, f"no layout record {layout} (make ldo-layout)"
     rec = json.loads(Path(layout).read_text())
     if rec.get(records.KEY) != netlist_sha256 or netlist_sha256 is None:
         return {}, f"{layout} is of netlist {rec.get(records.KEY)}, the benches of {netlist_sha256}: not used"
-    return {"area": [{"value": float(rec["area_mm2"]), "where": f"layout bounding box ({layout})"}]}, ""
+    value, where = area_figure(rec)
+    return {"area": [{"value": value, "where": f"{where} ({layout})"}]}, "" if value is not None else where
 
 
 def reconcile(rows: Sequence[Mapping], view: str, form: str, unmet_file: Path = unmet.UNMET,

@@ -271,10 +271,10 @@ def render(measured: Mapping, paper: Mapping, lay: Mapping | None = None, post_d
     if any(x.startswith("build/ldo/spec_post") for x in stale):
         post_doc = None
     listed = unmet.entries_for(unmet.load(), table.block)
-    if lay and lay.get("area_mm2") is not None and not figures.get("area"):
-        figures["area"] = [{"value": float(lay["area_mm2"]),
-                            "where": f"layout bounding box {lay['bbox_um'][0]:.1f} × {lay['bbox_um'][1]:.1f} µm"
-                            if lay.get("bbox_um") else "layout bounding box"}]
+    if lay and not figures.get("area"):
+        from joltkit.verify.result import area_figure  # the exact area_um2, never the rounded area_mm2
+        area, where = area_figure(lay)
+        figures["area"] = [{"value": area, "where": where}]
     results = C.evaluate(table, figures)
     post = {r["id"]: r["post"] for r in post_doc["rows"] if r.get("post")} if post_doc else None
     ok = all(r["pass"] for r in results)

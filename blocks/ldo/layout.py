@@ -43,19 +43,36 @@ from joltkit.layout import Box, cell_box, new_layout, pin, place, rect, region, 
 from joltkit.pdk import sky130
 from joltkit.primitives import current_mirror, diff_pair, mim_array, mos_in_ring, pnp_array, res_array
 from joltkit.schematic import export_netlist
+from joltkit.verify.result import area_figure
+from joltkit.verify.signoff import exact_area_um2
 
 NAME = "joltkit_ldo"
 I_MAX = 20.0          # mA on VIN, VOUT, VSS
 MAX_NF = 7            # fingers per mos_in_ring before a device is split into parallel rings
 GAP = 3.2             # block to block (um): > hv N-well spacing 2.0 um (nwell.2b); 3.0 and 3.35 left the
                       # helper MiM's hg foot without a stack column after the pnp follower array was added
-AREA_LIMIT_MM2 = 0.12
 # blocks drawn together (matched): resistor strings interleaved in one array
 RES_GROUPS = [("R2A", "R2B", "R1"), ("RT", "RBD")]
 
 
 def build_dir() -> Path:
     return circuit.build_dir()
+
+
+def area_limit_mm2() -> float:
+    """The area limit in force (mm²): blocks/ldo/spec.yaml row `area`, max (no copy of it here)."""
+    from joltkit.spec import table
+    return table.load(Path(__file__).with_name("spec.yaml")).row("area").effective["max"]
+
+
+def area_check(info: dict, limit_mm2: float | None = None) -> tuple[bool, str]:
+    """(passes, text) of the layout's area against the spec's limit: judged on the exact `area_um2` of the
+    record (joltkit.verify.signoff.area_figure), never on the rounded `area_mm2`."""
+    lim = area_limit_mm2() if limit_mm2 is None else limit_mm2
+    a, where = area_figure(info)
+    ok = a is not None and a <= lim
+    shown = "no value" if a is None else f"{a:.6f} mm2"
+    return ok, f"area {shown} (limit {lim:g} mm2){'' if ok else ' FAIL'}: {where}"
 
 
 def current_density() -> dict[str, float]:
@@ -544,6 +561,7 @@ def layout(d: circuit.Design | None = None, folder: Path | None = None) -> tuple
             "routing": {k: v for k, v in stats.items() if k not in ("vss_bus", "paths", "terminals")},
             "paths": stats["paths"], "terminals": stats["terminals"],
             "bbox_um": (round(bb.w, 2), round(bb.h, 2)), "area_mm2": round(bb.w * bb.h * 1e-6, 5),
+            "area_um2": exact_area_um2(top),  # the exact value the area gates judge (area_mm2: display)
             "seconds": {"blocks": round(t_blocks, 1), "route": round(t_route, 1)},
             "blocks_at": {b.name: tuple(b.box) for b in blocks},
             "wide": {n: tuple(w) for n, w in pas.wide.items()}, "vss_bus": tuple(v),
@@ -618,7 +636,7 @@ def main(argv=None) -> int:
             ("LVS", rec["lvs"], rec["seconds"].get("lvs")),
             ("guard rings", rec["guard_rings"], None),
             ("device units", rec["device_units"], None),
-            ("area", f"{info['area_mm2']} mm2 (limit {AREA_LIMIT_MM2})", None),
+            ("area", area_check(info)[1], None),
             ("PEX", rec.get("pex", "not run"), rec["seconds"].get("pex"))]
     for n, r, s in rows:
         print(f"{n:<14}{str(r)[:200]:<40}{'' if s is None else f'{s:.1f} s':>8}")
@@ -636,7 +654,7 @@ def main(argv=None) -> int:
     from joltkit.verify.signoff import layout_rows
     rc = unmet.reconcile(unmet.load(), "ldo", "layout", "signoff", layout_rows(rec, str(gds.name)))
     print(rc.text())
-    return 0 if rc.ok and info["area_mm2"] <= AREA_LIMIT_MM2 else 1
+    return 0 if rc.ok and area_check(info)[0] else 1
 
 
 if __name__ == "__main__":

@@ -112,9 +112,9 @@ def with_area(figures: dict, signoff: Path = BUILD / "layout" / "signoff.json") 
     figure of the layout the schematic column's netlist was LVS-matched against."""
     out = dict(figures)
     if Path(signoff).is_file():
-        a = json.loads(Path(signoff).read_text()).get("area_mm2")
-        if a is not None:
-            out["area"] = [{"value": float(a), "where": f"layout bounding box ({signoff})"}]
+        from joltkit.verify.result import area_figure  # the exact area_um2, never the rounded area_mm2
+        a, where = area_figure(json.loads(Path(signoff).read_text()))
+        out["area"] = [{"value": a, "where": f"{where} ({signoff})"}]
     return out
 
 

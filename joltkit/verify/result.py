@@ -58,3 +58,16 @@ class LvsResult:
         d["clean"] = self.clean
         d["verdict"] = self.verdict
         return d
+
+
+def area_figure(rec: dict) -> tuple[float | None, str]:
+    """(area in mm², where) that an area gate judges a layout record by: its exact `area_um2` / 1e6, never
+    the rounded `area_mm2` beside it (kept for display: 5 decimals of mm² are 10 µm² steps, so a layout up to
+    5 µm² over a limit would round onto it). (None, why) for a record without `area_um2` (written before it
+    was recorded): a gate given None fails it as a missing value, naming why."""
+    size = rec.get("size_um") or rec.get("bbox_um")
+    box = f"layout bounding box {size[0]:.1f} x {size[1]:.1f} µm" if size else "layout bounding box"
+    a = rec.get("area_um2")
+    if a is None:
+        return None, f"{box}: the layout record has no exact area (area_um2); rebuild the layout"
+    return float(a) / 1e6, f"{box} = {float(a):.10g} µm²"

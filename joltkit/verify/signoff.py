@@ -120,6 +120,18 @@ def signoff_cell(prim: Primitive, outdir: Path) -> dict:
     return rec
 
 
+def exact_area_um2(cell: db.Cell) -> float:
+    """Bounding-box area of `cell` in µm², exact: from the integer DBU box, w_dbu * h_dbu * dbu², computed as
+    w_dbu * h_dbu / (1/dbu)² with 1/dbu a whole number (1000 for sky130's 1 nm), so the only rounding is the
+    float's last bit (no rounding to a display resolution)."""
+    dbu = cell.layout().dbu
+    per_um = round(1 / dbu)
+    if abs(per_um * dbu - 1) > 1e-9:
+        raise ValueError(f"database unit {dbu!r} um: 1/dbu is not a whole number, the exact area needs one")
+    b = cell.bbox()
+    return b.width() * b.height() / per_um ** 2
+
+
 def layout_rows(rec: dict, where: str = "") -> list[dict]:
     """The layout checks of a record as result rows {id, pass, worst, where} (id: one of LAYOUT_CHECKS), for
     holding a layout against the list of unmet figures (joltkit.spec.unmet, view `layout`)."""
