@@ -34,7 +34,7 @@ import sys
 import time
 from dataclasses import asdict, dataclass
 from pathlib import Path
-from typing import Callable, Sequence
+from typing import Callable, Mapping, Sequence
 
 from blocks.cp2x import check, circuit
 from blocks.cp2x.design import DESIGN, FAULTS, Design
@@ -292,18 +292,32 @@ def deck(case: Case, netlist: Path, d: Design = DESIGN, t_stop: float = T_STOP) 
 
 # ----------------------------------------------------------------------------- running
 
-def run_cases(all_cases: Sequence[Case], netlist: Path, build: Path, d: Design = DESIGN,
+def netlist_for(netlist: Path | Mapping[str, Path], corner: str) -> Path:
+    """The netlist a case at `corner` simulates: `netlist` itself, or (post-layout: each corner on the
+    extraction of its paired style, blocks.cp2x.postlayout) the mapping's entry, ValueError naming a corner
+    it lacks."""
+    if not isinstance(netlist, Mapping):
+        return Path(netlist)
+    if corner not in netlist:
+        raise ValueError(f"no netlist for corner {corner!r} (given for {', '.join(sorted(netlist))})")
+    return Path(netlist[corner])
+
+
+def run_cases(all_cases: Sequence[Case], netlist: Path | Mapping[str, Path], build: Path, d: Design = DESIGN,
               workers: int | None = None, progress: Callable[[str], None] | None = print,
               t_stop: float = T_STOP) -> list[dict]:
     """Run every case in its own folder under `build`, in parallel; one record per case (case fields,
     raw measures, seconds), in order. A failed run raises after all have ended. `t_stop`: end of the
-    startup_100u and noload decks (longer for a netlist that starts up slower, e.g. the extracted one)."""
+    startup_100u and noload decks (longer for a netlist that starts up slower, e.g. the extracted one).
+    `netlist`: one netlist, or one per corner (netlist_for); a record of an extracted netlist names its
+    Magic extraction style (`style`, read from the netlist)."""
     if not T_STOP <= t_stop <= 10e-6:
         raise ValueError(f"t_stop={t_stop!r} s: allowed {T_STOP:g} .. 1e-05 s")
+    from joltkit.verify.magic import netlist_style
     build = Path(build)
-    decks = []
-    for c in all_cases:
-        dk = deck(c, netlist, d, t_stop)
+    decks, nets = [], [netlist_for(netlist, c.corner) for c in all_cases]
+    for c, net in zip(all_cases, nets):
+        dk = deck(c, net, d, t_stop)
         decks.append(ng.write_deck(build / c.folder, dk.body, c.corner, c.temp, None, dk.control, dk.measures,
                                    title=c.label))
 
@@ -313,6 +327,9 @@ def run_cases(all_cases: Sequence[Case], netlist: Path, build: Path, d: Design =
         res = ng.run(decks[i], timeout=900 * length / T_STOP * 2, allow_failed=True)  # (a loaded machine: room)
         rec = {**asdict(c), "measures": res.values, "seconds": res.seconds, "deck": str(decks[i]),
                "failed": list(res.failed), "t_stop": t_stop}
+        style = netlist_style(nets[i])
+        if style is not None:
+            rec.update(netlist=str(nets[i]), style=style)
         if c.bench == "load_step":
             rec["t_step"] = step_time(t_stop)
         return rec
@@ -328,11 +345,13 @@ def run_cases(all_cases: Sequence[Case], netlist: Path, build: Path, d: Design =
 _RC = re.compile(r"^([RC])\S*\s+(\S+)\s+(\S+)\s+(.*)$")
 
 
-def simulated_sha256(netlist: Path) -> str:
+def simulated_sha256(netlist: Path | Mapping[str, Path]) -> str | dict[str, str]:
     """Digest of the netlist a bench simulated, blind to the order and numbering of two-terminal R and C
     elements (Magic writes an extraction's coupling capacitors in a different order from one build to the
-    next); any changed value, node or device line changes it."""
+    next); any changed value, node or device line changes it. Netlists per corner: one digest per corner."""
     import hashlib
+    if isinstance(netlist, Mapping):
+        return {k: simulated_sha256(v) for k, v in sorted(netlist.items())}
     lines = []
     for ln in Path(netlist).read_text().splitlines():
         m = _RC.match(ln.strip())
@@ -344,17 +363,21 @@ def simulated_sha256(netlist: Path) -> str:
     return hashlib.sha256("\n".join(sorted(lines)).encode()).hexdigest()[:16]
 
 
-def run_form(form: str, netlist: Path, out_dir: Path, d: Design = DESIGN, workers: int | None = None,
+def run_form(form: str, netlist: Path | Mapping[str, Path], out_dir: Path, d: Design = DESIGN,
+             workers: int | None = None,
              spec_path: Path | None = None, progress=print, extra: dict | None = None,
              t_stop: float = T_STOP, view: str = "schematic", schematic: Path | None = None,
              unmet_entries=None) -> tuple[list[dict], list[dict], int]:
     """Run a form, write <out_dir>/bench_<form>.json (records) and spec.json; returns (records, rows, exit).
+    `netlist`: one netlist, or one per corner (post-layout: blocks.cp2x.postlayout.netlists);
     `view`: the column the netlist stands for (schematic, or post-layout for an extracted netlist);
     `schematic`: the block's LVS netlist, whose digest every record carries (default: `netlist`, the
     schematic itself). The exit status is the reconciliation of the rows with UNMET.yaml (`unmet_entries`:
     a list of joltkit.spec.unmet entries instead of the file): 0 when the failing rows are exactly those
     listed for cp2x and this view (none listed as failing in this form passes), else 1."""
     t0 = time.monotonic()
+    if isinstance(netlist, Mapping) and schematic is None:
+        raise ValueError("netlists per corner (post-layout) need the schematic netlist they were drawn from")
     digest = records_mod.netlist_sha256(schematic or netlist)
     simulated = simulated_sha256(netlist)
     records = run_cases(cases(form, d), netlist, Path(out_dir) / "benches" / form, d, workers, progress, t_stop)
@@ -363,7 +386,8 @@ def run_form(form: str, netlist: Path, out_dir: Path, d: Design = DESIGN, worker
         raise RuntimeError(f"{netlist} (or its schematic) was rewritten while its benches ran: the records "
                            f"would mix two netlists; nothing written, run again")
     (Path(out_dir) / f"bench_{form}.json").write_text(json.dumps(
-        {"form": form, "view": view, "netlist": str(netlist), "netlist_sha256": digest,
+        {"form": form, "view": view, "netlist_sha256": digest,
+         "netlist": {k: str(v) for k, v in netlist.items()} if isinstance(netlist, Mapping) else str(netlist),
          "simulated_sha256": simulated, "seconds": seconds,
          "t_stop": t_stop, "t_step": step_time(t_stop), "records": records}, indent=1))
     rows = check.evaluate(check.load_spec(spec_path), [check.derive(r, d) for r in records], d,
