@@ -11,8 +11,9 @@
                                                           # saved schematic column (bench_short.json / bench_full.json)
 
 Writes build/cp2x/joltkit_cp2x.spice (schematic, xschem LVS export), joltkit_cp2x.gds (top cell
-joltkit_cp2x), joltkit_cp2x_pex.spice (Magic R+C), layout.json (DRC both engines, LVS, PEX) and
-spec.json (every row: schematic worst case, and `post_layout` from the short form on the PEX netlist); every
+joltkit_cp2x), joltkit_cp2x_pex.spice (Magic R+C, style ngspice()), layout.json (DRC both engines, LVS, PEX) and
+spec.json (every row: schematic worst case, and `post_layout` from the short form on the PEX netlists: each corner
+on the extraction style spec.yaml's post_layout_pairs gives it, post/pex_<style>/ besides ngspice()); every
 record carries `netlist_sha256` of build/cp2x/joltkit_cp2x.spice. The schematic column, the post-layout
 column and the layout checks are each reconciled with UNMET.yaml (joltkit.spec.unmet) and printed; exit
 status 1 when any of them is not consistent with the list (a failing row it does not hold, or a listed row
@@ -25,10 +26,11 @@ import json
 import sys
 from pathlib import Path
 
-from blocks.cp2x import benches, check, circuit, layout
+from blocks.cp2x import benches, check, circuit, layout, postlayout
 from blocks.cp2x.design import DESIGN
 from joltkit.records import netlist_sha256
 from joltkit.spec import unmet
+from joltkit.verify.magic import NOMINAL_STYLE
 
 
 # The extracted netlist starts up slower (its plates carry the layout's capacitance: at sf, -40 °C, 1.71 V VOUT
@@ -63,8 +65,7 @@ def main(argv: list[str] | None = None) -> int:
         extra = _area(rec)
         rows = check.evaluate(check.load_spec(), [check.derive(r, DESIGN) for r in data["records"]], DESIGN,
                               extra=extra)
-        _, post, _ = benches.run_form("short", rec["pex"], out / "post", DESIGN, args.jobs, extra=extra,
-                                      t_stop=POST_T_STOP, view="post-layout", schematic=sch)
+        post = _post(out, rec, extra, sch, args.jobs)
         return _write(out, rows, post, rec, data.get("form", "short"), rec["netlist_sha256"])
     netlist = circuit.export()
     print(f"netlist: {netlist}")
@@ -84,26 +85,47 @@ def main(argv: list[str] | None = None) -> int:
         if post is None:
             return 1
     elif not args.no_post:
-        _, post, _ = benches.run_form("short", rec["pex"], out / "post", DESIGN, args.jobs, extra=extra,
-                                      t_stop=POST_T_STOP, view="post-layout", schematic=netlist)
+        post = _post(out, rec, extra, netlist, args.jobs)
     return _write(out, rows, post, rec, form, rec["netlist_sha256"])
+
+
+def _post(out: Path, rec: dict, extra: dict, schematic: Path, jobs: int | None) -> list[dict]:
+    """The post-layout short form: each corner on the extraction of the style spec.yaml pairs it with
+    (blocks.cp2x.postlayout; the styles besides the sign-off's ngspice() extracted once each), the styles
+    the decks ran on held against the pairs."""
+    nets = postlayout.netlists(rec, out / "post")
+    records, post, _ = benches.run_form(postlayout.FORM, nets, out / "post", DESIGN, jobs, extra=extra,
+                                        t_stop=POST_T_STOP, view="post-layout", schematic=schematic)
+    postlayout.check_records(records)
+    return post
 
 
 def _reuse_post(out: Path, rec: dict, extra: dict) -> list[dict] | None:
     """Rows of the saved post-layout records, when they belong to this schematic netlist and to this
-    extraction (same PEX file, written before the records); None (and a message) otherwise."""
+    extraction (the sign-off PEX file for the ngspice() corners, written before the records; every corner's
+    netlist unchanged since; the styles the spec's pairs); None (and a message) otherwise."""
     path = out / "post" / "bench_short.json"
     if not path.is_file():
         print(f"--reuse-post: {path} missing")
         return None
     data = json.loads(path.read_text())
     pex = Path(rec["pex"])
-    if data.get("netlist_sha256") != rec["netlist_sha256"] or Path(data.get("netlist", "")) != pex:
-        print(f"--reuse-post refused: {path} is of netlist {data.get('netlist_sha256')} ({data.get('netlist')}), "
+    nets = data.get("netlist")
+    nominal = [c for c, s in postlayout.corner_styles(postlayout.plan()).items() if s == NOMINAL_STYLE]
+    if data.get("netlist_sha256") != rec["netlist_sha256"] or not isinstance(nets, dict) or \
+            any(Path(nets.get(c, "")) != pex for c in nominal):
+        print(f"--reuse-post refused: {path} is of netlist {data.get('netlist_sha256')} ({nets}), "
               f"the layout record of {rec['netlist_sha256']} ({pex})")
         return None
-    if data.get("simulated_sha256") != benches.simulated_sha256(pex):
-        print(f"--reuse-post refused: {path} was simulated on another extraction than {pex} (rebuilt since)")
+    missing = [v for v in nets.values() if not Path(v).is_file()]
+    if missing or data.get("simulated_sha256") != benches.simulated_sha256({k: Path(v) for k, v in nets.items()}):
+        print(f"--reuse-post refused: {path} was simulated on other extractions than {nets} (rebuilt since"
+              + (f"; missing: {', '.join(missing)})" if missing else ")"))
+        return None
+    try:
+        postlayout.check_records(data["records"])
+    except ValueError as err:
+        print(f"--reuse-post refused: {err}")
         return None
     print(f"post-layout column from {path} ({len(data['records'])} decks, not rerun)")
     return check.evaluate(check.load_spec(), [check.derive(r, DESIGN) for r in data["records"]], DESIGN,
