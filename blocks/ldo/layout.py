@@ -582,14 +582,14 @@ def signoff(gds: Path, ref: Path, out: Path, pex: bool = True) -> dict:
     """The shared layout check (joltkit.verify.signoff.check_layout: both DRC engines, LVS, device units,
     rings) and the light R+C extraction; the record carries the digest of the circuit's LVS netlist."""
     from joltkit import records
-    from joltkit.verify.magic import extract
     from joltkit.verify.signoff import check_layout
     rec = check_layout(gds, NAME, ref, out)
     rec[records.KEY] = records.netlist_sha256(out / "ref" / f"{NAME}.spice")
     if pex:
         t = time.monotonic()
-        from joltkit.verify.magic import PEX_LIGHT, pex_env  # light R+C: see docs/ldo/postlayout.md
-        p = extract(gds, NAME, out / "pex", mode="pex", pins=["VIN", "VOUT", "VSS"], pex=pex_env(**PEX_LIGHT))
+        from blocks.ldo.postlayout import extract_pex  # light R+C: see docs/ldo/postlayout.md
+        from joltkit.verify.magic import NOMINAL_STYLE  # the other post-layout styles: blocks.ldo.postlayout
+        p = extract_pex(gds, out / "pex", NOMINAL_STYLE)
         final = out.parent / f"{NAME}_pex.spice"
         final.write_text(p.read_text())
         rec["pex"] = str(final)

@@ -1,7 +1,7 @@
 """Post-layout specification of joltkit_ldo: the short benches on the schematic and on the extracted (R+C)
 netlist, side by side; writes build/ldo/spec_post.json.
 
-    .venv/bin/python -m blocks.ldo.postlayout [--pex build/ldo/joltkit_ldo_pex.spice]
+    .venv/bin/python -m blocks.ldo.postlayout [--pex build/ldo/joltkit_ldo_pex.spice] [--gds build/ldo/joltkit_ldo.gds]
         [--sch build/ldo/layout/ref/joltkit_ldo.spice] [--jobs N] [--only dc,dropout,...] [--md docs/ldo/postlayout.md]
 
 The cases are the benches' short form (blocks.ldo.benches.cases("short"): tt 27 °C and the two extremes
@@ -12,6 +12,11 @@ the two columns is the netlist included by the decks.
 The schematic column uses the netlist the layout was LVS-matched against (layout/ref/joltkit_ldo.spice,
 written by `python -m blocks.ldo.layout`) in the kit's simulation form (decks.sim_netlist, as the benches),
 so both columns describe the same circuit.
+
+Post-layout pairs: each case of the post-layout column runs on the extraction in the Magic style spec.yaml's
+`post_layout_pairs` gives its corner (plan(); joltkit.spec.pairs). --pex is the ngspice() extraction that
+`python -m blocks.ldo.layout` writes; every other style the plan needs is extracted once from --gds (same light
+R+C options, extract_pex) into <root>/pex/<style>/, and a corner without a pair is refused, naming it.
 
 Loop-gain probe on the extracted netlist: the benches break the loop at the pass device's drain
 (decks.probe_netlist renames XMP's drain). The extracted pass device is many fingers, each on its own node of
@@ -34,12 +39,15 @@ from blocks.ldo import check as C
 from blocks.ldo.benches import __main__ as B
 from blocks.ldo.benches import decks as D
 from joltkit import records
+from joltkit.spec import pairs as spec_pairs
 from joltkit.spec import table as spec_table
 from joltkit.spec import unmet
 
 NAME = "joltkit_ldo"
 BUILD = Path("build/ldo")
 PEX = BUILD / f"{NAME}_pex.spice"
+GDS = BUILD / f"{NAME}.gds"
+PINS = ["VIN", "VOUT", "VSS"]
 SCH = BUILD / "layout" / "ref" / f"{NAME}.spice"
 OUT = BUILD / "spec_post.json"
 KEEP = "## Extraction used"
@@ -75,21 +83,77 @@ def pex_probe(netlist: Path, out: Path) -> tuple[Path, int]:
     return out, moved
 
 
-def measure(net: Path, probe: Path, root: Path, only=B.BENCHES, jobs: int | None = None,
-            progress=print, where=None) -> dict:
-    """The short-form cases of `only` on `net` (probe: its loop-gain variant); figures and timing.
-    `where(case) -> bool` keeps a subset of those cases (the CI test's)."""
+def plan(only=B.BENCHES, where=None, spec: Path = C.SPEC) -> list[tuple[B.Case, str]]:
+    """The post-layout cases (the short form's cases of `only`, kept by `where(case) -> bool`), each with the
+    extraction style spec.yaml's post_layout_pairs gives its corner; SpecError naming a corner without one."""
     todo = [c for c in B.cases("short", only) if where is None or where(c)]
     if not todo:
         raise ValueError(f"no short-form case of benches {only} is selected")
+    prs = spec_pairs.load(spec)
+    return [(c, spec_pairs.style_for(prs, c.corner)) for c in todo]
+
+
+def extract_pex(gds: Path, folder: Path, style: str) -> Path:
+    """The light R+C extraction (joltkit.verify.magic.PEX_LIGHT, see docs/ldo/postlayout.md) of the layout in
+    `style`, ports in the schematic's order; the one `python -m blocks.ldo.layout` signs off (ngspice())."""
+    from joltkit.verify.magic import PEX_LIGHT, extract, pex_env
+    return extract(gds, NAME, folder, mode="pex", pins=PINS, pex=pex_env(**PEX_LIGHT), style=style)
+
+
+def pex_netlists(styles, pex: Path, gds: Path, root: Path, progress=print) -> dict[str, tuple[Path, Path, int]]:
+    """style -> (netlist, loop-probe netlist, pass fingers moved) for every style in `styles`: `pex` (must be
+    the ngspice() extraction, its first line says so) for ngspice(), each other style extracted once from
+    `gds` into root/<style tag>/ (once per style, whatever the number of cases); probes in root."""
+    from joltkit.verify.magic import NOMINAL_STYLE, netlist_style, style_tag
+    out = {}
+    for style in sorted(set(styles)):
+        tag = style_tag(style)
+        if style == NOMINAL_STYLE:
+            net = Path(pex)
+            if netlist_style(net) != NOMINAL_STYLE:
+                raise ValueError(f"{net}: extraction style {netlist_style(net)} (not {NOMINAL_STYLE}): run "
+                                 "`python -m blocks.ldo.layout` again")
+        else:
+            if not Path(gds).is_file():
+                raise FileNotFoundError(f"{gds} missing (style {style} is extracted from it): run "
+                                        "`python -m blocks.ldo.layout` first")
+            t = time.monotonic()
+            net = extract_pex(gds, root / tag, style)
+            progress(f"extracted {style}: {net} ({time.monotonic() - t:.0f} s)")
+        probe, fingers = pex_probe(net, root / f"{NAME}_{tag}_probe.spice")
+        out[style] = (net, probe, fingers)
+    return out
+
+
+def measure(net: Path, probe: Path, root: Path, only=B.BENCHES, jobs: int | None = None,
+            progress=print, where=None, styles: dict | None = None) -> dict:
+    """The short-form cases of `only` on `net` (probe: its loop-gain variant); figures and timing.
+    `where(case) -> bool` keeps a subset of those cases (the CI test's). `styles` (the post-layout column):
+    style -> (netlist, probe, ...) from pex_netlists(), and each case runs on its corner's paired style
+    (plan()) instead of `net`; the styles the netlists carry are held against spec.yaml's pairs."""
+    todo = plan(only, where)
+    if styles is None:
+        groups = [(net, probe, [c for c, _ in todo])]
+    else:
+        from joltkit.verify.magic import netlist_style
+        missing = sorted({s for _, s in todo} - set(styles))
+        if missing:
+            raise ValueError(f"no extracted netlist of style(s) {', '.join(missing)}")
+        ran = [(c.corner, netlist_style(styles[s][0]) or "none") for c, s in todo]
+        spec_pairs.check_plan(ran, spec_pairs.load(C.SPEC), "LDO post-layout cases")
+        groups = [(styles[s][0], styles[s][1], [c for c, x in todo if x == s]) for s in sorted({s for _, s in todo})]
     root.mkdir(parents=True, exist_ok=True)
     t0 = time.monotonic()
     cpu0 = B._child_cpu()
-    results = B.run_all(todo, net, probe, root, jobs, progress, root / "cases.jsonl")
+    results: dict = {}
+    for g_net, g_probe, g_cases in groups:  # one pool per netlist (one style), in turn
+        results.update(B.run_all(g_cases, g_net, g_probe, root, jobs, progress, root / "cases.jsonl"))
+    todo = [c for c, _ in todo]
     fig, raw = B.figures(results, C.row_limits("vout"))
     failed = [c.label for c, r in results.items() if "error" in r]
     return {"figures": fig, "cases": len(results), "failed_cases": failed,
             "corners": sorted({(c.corner, c.temp) for c in todo}),
+            "pairs": sorted({(c.corner, s) for c, s in plan(only, where)}) if styles is not None else [],
             "seconds": time.monotonic() - t0, "cpu_seconds": B._child_cpu() - cpu0}
 
 
@@ -162,9 +226,11 @@ def failing(doc: dict, column: str = "post") -> tuple[list[str], list[str]]:
 
 
 def run(pex: Path = PEX, sch: Path = SCH, only=B.BENCHES, jobs: int | None = None, root: Path | None = None,
-        progress=print, where=None, form: str | None = None, layout: Path = BUILD / "layout" / "signoff.json") -> dict:
+        progress=print, where=None, form: str | None = None, layout: Path = BUILD / "layout" / "signoff.json",
+        gds: Path = GDS) -> dict:
     """Both columns; `form` names the run for UNMET.yaml (default: "short" for the whole short form, else
-    "short subset"); `layout`: the layout record giving the area to both columns."""
+    "short subset"); `layout`: the layout record giving the area to both columns. `pex`: the ngspice()
+    extraction; the post-layout pairs' other styles are extracted from `gds` (only when the cases need them)."""
     pex, sch = Path(pex).resolve(), Path(sch).resolve()
     for p in (pex, sch):
         if not p.is_file():
@@ -176,17 +242,22 @@ def run(pex: Path = PEX, sch: Path = SCH, only=B.BENCHES, jobs: int | None = Non
     # Monte Carlo of this column came out about twice as wide as the benches' (mean − 3σ 1.69 V)
     sch = D.sim_netlist(sch, root / "sch" / f"{NAME}_sim.spice")
     sch_probe = D.probe_netlist(sch, root / "sch" / f"{NAME}_probe.spice")
-    pex_probe_path, fingers = pex_probe(pex, root / "pex" / f"{NAME}_probe.spice")
-    progress(f"pex probe: {fingers} pass fingers moved to VOUTP")
+    t_ext = time.monotonic()
+    nets = pex_netlists({s for _, s in plan(only, where)}, pex, gds, root / "pex", progress)
+    t_ext = time.monotonic() - t_ext
+    fingers = {s: f for s, (_, _, f) in nets.items()}
+    progress(f"pex probe: pass fingers moved to VOUTP: {fingers}")
     table = spec_table.load(C.SPEC)
     m_sch = measure(sch, sch_probe, root / "sch", only, jobs, progress, where)
-    m_pex = measure(pex, pex_probe_path, root / "pex", only, jobs, progress, where)
+    m_pex = measure(pex, pex, root / "pex", only, jobs, progress, where, styles=nets)  # (nets per case's style)
     doc = side_by_side(C.evaluate(table, with_area(m_sch["figures"], layout)),
                        C.evaluate(table, with_area(m_pex["figures"], layout)))
     doc[records.KEY] = digest
     doc["form"] = form or ("short" if where is None and tuple(only) == B.BENCHES else "short subset")
     doc["run"] = {"benches": list(only), "corners": [list(x) for x in m_pex["corners"]],
                   "pex": str(pex), "schematic": str(sch), "pass_fingers_in_probe": fingers,
+                  "pairs": [list(x) for x in m_pex["pairs"]], "pex_netlists": {s: str(n) for s, (n, _, _) in nets.items()},
+                  "extraction_seconds": round(t_ext, 1),
                   **{f"{k}_{col}": m[k] for col, m in (("sch", m_sch), ("post", m_pex))
                      for k in ("cases", "failed_cases", "seconds", "cpu_seconds")}}
     return doc
@@ -200,7 +271,9 @@ def markdown(doc: dict, pex_note: str = "") -> str:
              "Generated by `python -m blocks.ldo.postlayout` (do not edit by hand). Short-form benches "
              f"({', '.join(r['benches'])}) at " + ", ".join(f"{c} {t:g} °C" for c, t in r["corners"]) +
              " (the corners of each bench as in blocks.ldo.benches' short form), on the schematic netlist the "
-             "layout was LVS-matched against and on the extracted R+C netlist.", ""]
+             "layout was LVS-matched against and on the extracted R+C netlist"
+             + (", each corner in the Magic extraction style spec.yaml pairs it with: "
+                + ", ".join(f"{c} {s}" for c, s in r["pairs"]) if r.get("pairs") else "") + ".", ""]
     if pex_note:
         lines += [pex_note, ""]
     lines += [format_table(doc), "",
@@ -217,7 +290,8 @@ def markdown(doc: dict, pex_note: str = "") -> str:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--pex", type=Path, default=PEX)
+    ap.add_argument("--pex", type=Path, default=PEX, help="the ngspice() extraction (python -m blocks.ldo.layout)")
+    ap.add_argument("--gds", type=Path, default=GDS, help="the layout the other styles are extracted from")
     ap.add_argument("--sch", type=Path, default=SCH)
     ap.add_argument("--jobs", type=int, default=None)
     ap.add_argument("--only", default=",".join(B.BENCHES))
@@ -243,7 +317,7 @@ def main(argv=None) -> int:
                       **{f"{k}_{col}": m[k] for col, m in (("sch", m_sch), ("post", m_pex))
                          for k in ("cases", "failed_cases", "seconds", "cpu_seconds")}}
     else:
-        doc = run(a.pex, a.sch, only, a.jobs)
+        doc = run(a.pex, a.sch, only, a.jobs, gds=a.gds)
     a.out.parent.mkdir(parents=True, exist_ok=True)
     a.out.write_text(json.dumps(doc, indent=1, ensure_ascii=False, default=B._json_default))
     print(format_table(doc))
