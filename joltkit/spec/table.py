@@ -21,10 +21,23 @@ A block's spec file (YAML) holds the brief as it was given and the rows derived 
         hand: {ref: dropout_worst, status: met}   # optional: the hand-analysis number that checks it
         physical: {min: 0}       # optional: the range the quantity can take at all (a value outside it
                                  # is a sign, edge or formula error and fails the row as non-physical)
+        at: {iout: 0.020}        # optional: the conditions as numbers (CONDITION_KEYS), read by the benches
+
+and, optionally, what every bench of the block shares (BENCH_KEYS), read by the benches and checkers::
+
+    bench_conditions:
+      corners: [tt, ss, ff, sf, fs]     # MOS corners of the combined library
+      rc_corners: [ll, hh]              # its resistor sections (tt FETs)
+      temperatures: [-40, 27, 125]      # the corner grid (°C)
+      cout: 1.0e-6                      # the external output capacitor (F) and its ESR (Ω)
+      esr: 0.010
 
 Rules enforced by `validate`: every brief row is present exactly once with its figure verbatim; a
 revision has a non-empty reason and a revised figure; a row is revised at most once; an added row says
-how its limit was derived. Each error names the row. `check_refs` lists anchors a report lacks.
+how its limit was derived; an `at` or `bench_conditions` value is of its key's kind, and a row's `cout` or
+`esr` is the bench's. Each error names the row (and the key). `check_refs` lists anchors a report lacks;
+joltkit.spec.conditions holds `at` against the row's text and the code's constants against the spec.
+Top-level keys other than block, source, brief, rows and bench_conditions are left to their own loaders.
 """
 from __future__ import annotations
 
@@ -44,6 +57,22 @@ REQUIRED_FIELDS = ("id", "parameter", "conditions", "unit", "bench")
 LIMITS = ("min", "typ", "max")
 SI_UNITS = {"V", "A", "F", "s", "Hz", "Ω", "W", "V/A", "A/V"}
 HAND_STATUS = {"met", "not_met", "at_risk", "open"}
+
+# A row's structured conditions `at`: key -> the unit its value is stated in within the row's text. Values are
+# SI numbers (temperatures in °C, duty in %, `band` a fraction of VOUT stated in %), one value or a list: the
+# points the row is checked at (for a range, its ends). `corner` takes corner names.
+CONDITION_KEYS: dict[str, str] = {
+    "vin": "V", "vdd": "V", "iout": "A", "temp": "°C", "corner": "", "cout": "F", "esr": "Ω",
+    "edge": "s", "ramp": "s", "f": "Hz", "fclk": "Hz", "duty": "%", "band": "%",
+    "t_step": "s", "hold": "s", "window": "s", "drift": "V",
+}
+# The block-level `bench_conditions`: key -> kind ("names": a list of corner names, "numbers": a list of
+# numbers, "number": one number > 0); `corners` and `temperatures` are required when the section is there.
+BENCH_KEYS: dict[str, str] = {"corners": "names", "rc_corners": "names", "temperatures": "numbers",
+                              "temp_sweep": "numbers", "cout": "number", "esr": "number"}
+BENCH_REQUIRED = ("corners", "temperatures")
+# keys a row's `at` and bench_conditions may both give: they must agree (one output capacitor for all benches)
+BENCH_SHARED = ("cout", "esr")
 
 
 class SpecError(ValueError):
@@ -74,6 +103,19 @@ class Row:
     hand_status: str | None = None
     hand_note: str | None = None
     physical: dict[str, float | None] = field(default_factory=lambda: {"min": None, "max": None})
+    at: dict[str, Any] = field(default_factory=dict)
+
+    def cond(self, key: str):
+        """The structured condition `key` of this row (a float, a tuple of floats, or corner names);
+        SpecError naming the row and the key when the row's `at` does not give it."""
+        if key not in self.at:
+            raise SpecError(f"row {self.id!r}: no condition {key!r} in its 'at' (has: {', '.join(self.at) or 'none'})")
+        return self.at[key]
+
+    def points(self, key: str) -> tuple:
+        """`cond(key)` as a tuple (one value: a 1-tuple)."""
+        v = self.cond(key)
+        return v if isinstance(v, tuple) else (v,)
 
     def non_physical(self, value) -> str | None:
         """Why `value` cannot be a measurement of this row: missing (None), not a number, NaN, infinite (a
@@ -113,6 +155,14 @@ class SpecTable:
     brief: list[tuple[str, str]]
     rows: list[Row] = field(default_factory=list)
     path: Path | None = None
+    bench: dict[str, Any] = field(default_factory=dict)   # bench_conditions
+
+    def bench_condition(self, key: str):
+        """A value of `bench_conditions` (a tuple of names or numbers, or a float); SpecError naming the key
+        when the spec does not give it."""
+        if key not in self.bench:
+            raise SpecError(f"{self.block}: bench_conditions has no {key!r} (has: {', '.join(self.bench) or 'none'})")
+        return self.bench[key]
 
     def row(self, row_id: str) -> Row:
         for r in self.rows:
@@ -159,7 +209,7 @@ def parse(data: Any, where: str = "spec") -> SpecTable:
     if not isinstance(data["rows"], list):
         raise SpecError(f"{where}: 'rows' must be a list")
     rows = [_row(r, where, i) for i, r in enumerate(data["rows"])]
-    table = SpecTable(str(data["block"]), brief, rows)
+    table = SpecTable(str(data["block"]), brief, rows, bench=_bench(data.get("bench_conditions"), where))
     validate(table, where)
     return table
 
@@ -170,6 +220,61 @@ def _num(value: Any, row: str, key: str) -> float | None:
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise SpecError(f"row {row!r}: {key} must be a number or null, got {value!r}")
     return float(value)
+
+
+def _value(value: Any, who: str, key: str, kind: str):
+    """One structured value of kind "number", "numbers" (one or a list; a list becomes a tuple) or "names";
+    SpecError naming `who` and `key` when it is missing, empty, not of the kind, or not finite."""
+    if value is None or value == [] or value == "":
+        raise SpecError(f"{who}: {key} has no value")
+    if kind == "names":
+        vals = value if isinstance(value, list) else [value]
+        if not all(isinstance(v, str) and v.strip() for v in vals):
+            raise SpecError(f"{who}: {key} must be a name or a list of names, got {value!r}")
+        return tuple(vals) if isinstance(value, list) else value
+    vals = value if isinstance(value, list) and kind == "numbers" else [value]
+    for v in vals:
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+            want = "a number" if kind == "number" else "a number or a list of numbers"
+            raise SpecError(f"{who}: {key} must be {want}, got {value!r}")
+    out = tuple(float(v) for v in vals)
+    return out if isinstance(value, list) else out[0]
+
+
+def _at(raw: Any, rid: str) -> dict[str, Any]:
+    """A row's `at`: {key: float | tuple of floats | name(s)}, keys from CONDITION_KEYS."""
+    if raw is None:
+        return {}
+    if not isinstance(raw, Mapping):
+        raise SpecError(f"row {rid!r}: 'at' must be a mapping of conditions, got {raw!r}")
+    out = {}
+    for key, value in raw.items():
+        if key not in CONDITION_KEYS:
+            raise SpecError(f"row {rid!r}: at {key!r} is not a condition key ({', '.join(CONDITION_KEYS)})")
+        out[key] = _value(value, f"row {rid!r}", f"at {key}", "names" if key == "corner" else "numbers")
+    return out
+
+
+def _bench(raw: Any, where: str) -> dict[str, Any]:
+    """The block-level `bench_conditions` ({} when the spec has none)."""
+    if raw is None:
+        return {}
+    if not isinstance(raw, Mapping):
+        raise SpecError(f"{where}: 'bench_conditions' must be a mapping")
+    out = {}
+    for key, value in raw.items():
+        if key not in BENCH_KEYS:
+            raise SpecError(f"bench_conditions: {key!r} is not a bench key ({', '.join(BENCH_KEYS)})")
+        kind = BENCH_KEYS[key]
+        v = _value(value if kind == "number" or isinstance(value, list) or value is None else [value],
+                   "bench_conditions", key, kind)
+        if kind == "number" and v <= 0:
+            raise SpecError(f"bench_conditions: {key} must be > 0, got {value!r}")
+        out[key] = v
+    for key in BENCH_REQUIRED:
+        if key not in out:
+            raise SpecError(f"bench_conditions: missing {key!r}")
+    return out
 
 
 def _row(r: Any, where: str, index: int) -> Row:
@@ -218,7 +323,7 @@ def _row(r: Any, where: str, index: int) -> Row:
     return Row(id=str(rid), parameter=str(r["parameter"]), conditions=str(r["conditions"]), unit=str(r["unit"]),
                bench=str(r["bench"]), limits=limits, brief_row=r.get("brief_row"), brief=r.get("brief"),
                derived=r.get("derived"), revision=revision, hand_ref=hand.get("ref"), hand_status=status,
-               hand_note=hand.get("note"), physical=physical)
+               hand_note=hand.get("note"), physical=physical, at=_at(r.get("at"), str(rid)))
 
 
 def validate(table: SpecTable, where: str = "spec") -> None:
@@ -254,6 +359,10 @@ def validate(table: SpecTable, where: str = "spec") -> None:
             lo, hi = r.physical["min"], r.physical["max"]
             if (lo is not None and vals[0] < lo) or (hi is not None and vals[-1] > hi):
                 raise SpecError(f"row {r.id!r}: limits {lim} lie outside its physical range {r.physical}")
+        for key in BENCH_SHARED:
+            if key in r.at and key in table.bench and not math.isclose(r.at[key], table.bench[key], rel_tol=1e-12):
+                raise SpecError(f"row {r.id!r}: at {key} = {r.at[key]:g} is not bench_conditions {key} = "
+                                f"{table.bench[key]:g} (one value for every bench)")
 
 
 def check_refs(table: SpecTable, report_text: str) -> list[str]:
