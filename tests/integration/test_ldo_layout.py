@@ -18,7 +18,7 @@ from joltkit.verify.layout_checks import check_guard_rings
 from joltkit.verify.lvs import run_lvs
 from joltkit.verify.magic import run_magic_drc
 from joltkit.spec import unmet
-from joltkit.verify.signoff import layout_rows
+from joltkit.verify.signoff import exact_area_um2, layout_rows
 
 pytestmark = pytest.mark.tools
 
@@ -61,9 +61,10 @@ def test_drc_lvs_area(built):
     ly = db.Layout()
     ly.read(str(gds))
     top = ly.cell(NAME)
-    b = top.dbbox()
-    area = b.width() * b.height() * 1e-6
-    assert area <= L.AREA_LIMIT_MM2, f"bounding box {b.width():.1f} x {b.height():.1f} um = {area:.4f} mm2"
+    # the record's exact area is the GDS's bounding box, judged against the spec's area row (area_check)
+    assert info["area_um2"] == exact_area_um2(top)
+    ok, text = L.area_check(info)
+    assert ok, text
     assert check_guard_rings(top).clean
     # pins on an upper metal at the block's edge
     labels = {s.text.string: s for li in ly.layer_indexes() for s in top.shapes(li).each() if s.is_text()}
