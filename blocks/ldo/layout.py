@@ -67,7 +67,7 @@ def area_limit_mm2() -> float:
 
 def area_check(info: dict, limit_mm2: float | None = None) -> tuple[bool, str]:
     """(passes, text) of the layout's area against the spec's limit: judged on the exact `area_um2` of the
-    record (joltkit.verify.signoff.area_figure), never on the rounded `area_mm2`."""
+    record (joltkit.verify.result.area_figure), never on the rounded `area_mm2`."""
     lim = area_limit_mm2() if limit_mm2 is None else limit_mm2
     a, where = area_figure(info)
     ok = a is not None and a <= lim
