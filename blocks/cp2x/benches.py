@@ -42,32 +42,38 @@ from joltkit import records as records_mod
 from joltkit.pdk import sky130
 from joltkit.sim import jobs
 from joltkit.sim import ngspice as ng
+from joltkit.spec import table as spec_table
 
 BENCHES = ("startup_100u", "noload", "load_step")
-TEMPS = (-40.0, 27.0, 125.0)
+# Corners, temperatures, VDD, clock, loads, edges and bands: spec.yaml (bench_conditions and the rows' `at`;
+# VDD, clock and load through design.DESIGN, the shared bench constants through check); spec_disagreements()
+# holds them and the case lists against it.
+SPEC = check.load_spec()
+CORNERS = SPEC.bench_condition("corners")
+TEMPS = SPEC.bench_condition("temperatures")
 T_RAMP, T_STEP, I_LOW = check.T_RAMP, check.T_STEP, check.I_LOW  # VDD ramp; load_step: 10 -> 100 uA at T_STEP
 DUTY, DUTY_MIN, DUTY_MAX = check.DUTY, check.DUTY_MIN, check.DUTY_MAX  # CLK high time / period
 # startup_100u, noload. 2 us (was 1.5): with the 16 um switches (design.py) the schematic's slowest point
 # (sf, -40 °C, 1.71 V, 18 MHz) still moved 8.8 mV between the last two windows at 1.5 us (VOUT 3.017 V at
 # 1.0 us, 3.029 V at 1.2 us, 3.032 V at 1.4 us); the steady-state check (check.DRIFT_MAX) is unchanged.
 T_STOP = 2.0e-6
-WINDOW = 0.5e-6       # averaging window at the end (whole periods at 18, 20 and 22 MHz)
+WINDOW = SPEC.row("rout").cond("window")   # averaging window at the end (0.5 us: whole periods at 18, 20, 22 MHz)
 # load_step: 1 us at 100 uA after the step (settling into 1 % takes up to about 0.3 us; the last WINDOW is
 # the 100 uA window, drift-checked like the 10 uA window that ends at the step)
-T_AFTER_STEP = 1.0e-6
+T_AFTER_STEP = SPEC.row("rout").cond("hold")
 T_STOP_STEP = T_STEP + T_AFTER_STEP
-T_EDGE_LOAD = 10e-9
+T_EDGE_LOAD = SPEC.row("load_step_settle").cond("edge")   # 10 ns
 CLK_EDGE = 100e-12
-START_SETTLE = 0.02   # start-up: within 2 % of the final VOUT
-STEP_BAND = 0.01      # load step: within 1 % of the final VOUT
+START_SETTLE = SPEC.row("startup").cond("band")           # start-up: within 2 % of the final VOUT
+STEP_BAND = SPEC.row("load_step_settle").cond("band")     # load step: within 1 % of the final VOUT
 
 # The short form: the typical point and the two extremes of the full run, with the reason for each
 # (from build/cp2x/bench_full.json; docs/cp2x/datasheet.md lists every point).
 SHORT: tuple[tuple[str, float, float, str], ...] = (
-    ("tt", 27.0, 1.8, "typical"),
-    ("sf", -40.0, 1.71, "low extreme of the full run: lowest VOUT at 100 uA, highest Rout, slowest start-up "
+    ("tt", 27.0, DESIGN.vdd, "typical"),
+    ("sf", -40.0, DESIGN.vdd_min, "low extreme of the full run: lowest VOUT at 100 uA, highest Rout, slowest start-up "
                         "and load-step settling, longest non-overlap; run at 18 MHz and at 45 % duty as well"),
-    ("fs", -40.0, 1.89, "high extreme of the full run: highest VOUT at 100 uA and largest ripple (the two brief "
+    ("fs", -40.0, DESIGN.vdd_max, "high extreme of the full run: highest VOUT at 100 uA and largest ripple (the two brief "
                         "rows nearest their limits on this side); run at 22 MHz and at 55 % duty as well"),
 )
 
@@ -77,13 +83,13 @@ SHORT: tuple[tuple[str, float, float, str], ...] = (
 # docs/cp2x/README.md "Hot corners"). The cold extremes above do not cover them: the clock path's
 # current and the efficiency move the other way with temperature.
 SHORT_HOT: tuple[tuple[str, str, float, float, str], ...] = (
-    ("noload", "ff", 125.0, 1.89, "highest no-load supply current post-layout (37.1 µA; ss 36.2, fs 36.6, "
+    ("noload", "ff", 125.0, DESIGN.vdd_max, "highest no-load supply current post-layout (37.1 µA; ss 36.2, fs 36.6, "
                                   "sf 36.3, tt 36.5 µA at 125 °C, 1.89 V): hot leakage on top of the fast "
                                   "corner's switching current"),
-    ("noload", "ss", 125.0, 1.89, "where the clock path conducts through most (slow edges, low thresholds): "
+    ("noload", "ss", 125.0, DESIGN.vdd_max, "where the clock path conducts through most (slow edges, low thresholds): "
                                   "the old dlygate4sd3_1 window cells drew 2.2 µA each here and took the "
                                   "extracted netlist to 41.8 µA (now 36.2 µA)"),
-    ("startup_100u", "ss", 125.0, 1.71, "lowest efficiency at 125 °C post-layout (76.7 %; tt 77.5, sf 77.1, "
+    ("startup_100u", "ss", 125.0, DESIGN.vdd_min, "lowest efficiency at 125 °C post-layout (76.7 %; tt 77.5, sf 77.1, "
                                         "fs 77.6 %): weakest switches and drivers at the low supply"),
 )
 
@@ -121,7 +127,7 @@ class Case:
 
 def full_points(d: Design = DESIGN) -> list[tuple[str, float, float]]:
     pts = [("tt", 27.0, d.vdd)]
-    pts += [(c, t, v) for c in ng.MOS_CORNERS for t in TEMPS for v in (d.vdd_min, d.vdd_max)]
+    pts += [(c, t, v) for c in CORNERS for t in TEMPS for v in (d.vdd_min, d.vdd_max)]
     return pts
 
 
@@ -154,6 +160,94 @@ def cases(form: str, d: Design = DESIGN) -> list[Case]:
     if form == "short":
         out += [Case(b, c, t, v, d.f_clk) for b, c, t, v, _ in SHORT_HOT]
     return out
+
+
+def spec_disagreements(spec: "spec_table.SpecTable | None" = None) -> list[str]:
+    """Every number and name the charge pump's benches, checker, design and hand analysis run with that
+    spec.yaml (`spec`, default blocks/cp2x/spec.yaml) does not give, as "NAME = CODE but spec.yaml WHERE =
+    SPEC" strings (empty when all agree): VDD, clock, duty and load of design.DESIGN, the benches' and the
+    checker's constants, the corners, temperatures, VDD, clock frequencies and duties the full and short case
+    lists run, and the hand analysis's copies of the limits. Read at call time, so a changed one is named."""
+    from blocks.cp2x import design as design_mod
+    from blocks.cp2x import hand
+    from joltkit.spec.conditions import compare
+
+    t = spec if spec is not None else check.load_spec()
+    d = design_mod.DESIGN
+    bc, row = t.bench_condition, t.row
+    lim = lambda r, k: row(r).effective[k]                                     # noqa: E731
+    ends = lambda r: (lim(r, "min"), lim(r, "max"))                            # noqa: E731
+    pts = lambda r, k: row(r).points(k)                                        # noqa: E731
+    at = lambda r, k: row(r).cond(k)                                           # noqa: E731
+    duty = tuple(lim("duty", k) / 100 for k in ("min", "typ", "max"))
+    tg = hand.TARGETS
+    checks = [
+        # VDD, clock and load (design.py)
+        ("DESIGN.vdd", d.vdd, lim("vin", "typ"), "vin.typ"),
+        ("(DESIGN.vdd_min, DESIGN.vdd_max)", (d.vdd_min, d.vdd_max), ends("vin"), "(vin.min, vin.max)"),
+        ("DESIGN.f_clk", d.f_clk, lim("fclk", "typ"), "fclk.typ"),
+        ("(DESIGN.f_min, DESIGN.f_max)", (d.f_min, d.f_max), ends("fclk"), "(fclk.min, fclk.max)"),
+        ("DESIGN.i_load", d.i_load, at("vout_100u", "iout"), "vout_100u.at.iout"),
+        ("DESIGN.i_load", d.i_load, max(pts("rout", "iout")), "max of rout.at.iout"),
+        ("DESIGN.i_load", d.i_load, max(pts("load_step_settle", "iout")), "max of load_step_settle.at.iout"),
+        # the checker's constants (check.py) and the benches' copies of them
+        ("(check.DUTY_MIN, check.DUTY, check.DUTY_MAX)", (check.DUTY_MIN, check.DUTY, check.DUTY_MAX), duty,
+         "(duty.min, duty.typ, duty.max) / 100"),
+        ("(DUTY_MIN, DUTY, DUTY_MAX)", (DUTY_MIN, DUTY, DUTY_MAX), duty, "(duty.min, duty.typ, duty.max) / 100"),
+        ("check.T_RAMP", check.T_RAMP, at("startup", "ramp"), "startup.at.ramp"),
+        ("T_RAMP", T_RAMP, at("startup", "ramp"), "startup.at.ramp"),
+        ("check.T_STEP", check.T_STEP, at("rout", "t_step"), "rout.at.t_step"),
+        ("T_STEP", T_STEP, at("rout", "t_step"), "rout.at.t_step"),
+        ("check.I_LOW", check.I_LOW, min(pts("rout", "iout")), "min of rout.at.iout"),
+        ("I_LOW", I_LOW, min(pts("load_step_settle", "iout")), "min of load_step_settle.at.iout"),
+        ("check.DRIFT_MAX", check.DRIFT_MAX, at("rout", "drift"), "rout.at.drift"),
+        # the benches' constants
+        ("CORNERS", CORNERS, bc("corners"), "bench_conditions.corners"),
+        ("TEMPS", TEMPS, bc("temperatures"), "bench_conditions.temperatures"),
+        ("WINDOW", WINDOW, at("rout", "window"), "rout.at.window"),
+        ("T_AFTER_STEP", T_AFTER_STEP, at("rout", "hold"), "rout.at.hold"),
+        ("T_EDGE_LOAD", T_EDGE_LOAD, at("load_step_settle", "edge"), "load_step_settle.at.edge"),
+        ("START_SETTLE", START_SETTLE, at("startup", "band"), "startup.at.band"),
+        ("STEP_BAND", STEP_BAND, at("load_step_settle", "band"), "load_step_settle.at.band"),
+        # the hand analysis's copies (hand.TARGETS): the limits and bands it sizes for
+        ("hand.TARGETS.ripple_limit", tg.ripple_limit, lim("ripple", "max"), "ripple.max"),
+        ("hand.TARGETS.vout_target", tg.vout_target, lim("vout_100u", "typ"), "vout_100u.typ"),
+        ("hand.TARGETS.vout_target x (1 -+ vout_tol)",
+         (tg.vout_target * (1 - tg.vout_tol), tg.vout_target * (1 + tg.vout_tol)), ends("vout_100u"),
+         "(vout_100u.min, vout_100u.max)"),
+        ("hand.TARGETS.settle", tg.settle, at("startup", "band"), "startup.at.band"),
+        ("hand.TARGETS.step_band", tg.step_band, at("load_step_settle", "band"), "load_step_settle.at.band"),
+    ]
+    # what the case lists run (a case list that cannot be built is itself a disagreement)
+    try:
+        full, short = cases("full", d), cases("short", d)
+    except ValueError as err:
+        return compare(checks) + [f"cases(): {err}"]
+    grid = [c for c in full if (c.corner, c.temp, c.vdd) != ("tt", 27.0, d.vdd)]   # the corner grid
+    f_ends = [c for c in full + short if abs(c.f - d.f_clk) > 1e-6 * d.f_clk]
+    duty_ends = [c for c in short if abs(c.duty - DUTY) > 1e-9]
+    checks += [
+        ("corners of cases('full')", {c.corner for c in grid}, set(bc("corners")), "bench_conditions.corners"),
+        ("temperatures of cases('full')", {c.temp for c in grid}, set(bc("temperatures")),
+         "bench_conditions.temperatures"),
+        ("VDD of cases('full')", {c.vdd for c in full}, set(pts("vin", "vdd")), "vin.at.vdd"),
+        ("fCLK of cases('full')", {c.f for c in full}, set(pts("fclk", "fclk")), "fclk.at.fclk"),
+        ("fCLK of the clock-tolerance cases", {c.f for c in f_ends}, set(pts("vout_100u", "fclk")),
+         "vout_100u.at.fclk"),
+        ("duty of cases('full')", {round(100 * c.duty, 9) for c in full}, {lim("duty", k) for k in ("min", "typ", "max")},
+         "(duty.min, duty.typ, duty.max)"),
+        ("(duty %, corner, temperature, VDD, fCLK) of the duty cases of cases('short')",
+         [(round(100 * c.duty, 9), c.corner, c.temp, c.vdd, c.f) for c in duty_ends],
+         [(du, co, at("duty", "temp"), v, at("duty", "fclk"))
+          for du, co, v in zip(pts("duty", "duty"), pts("duty", "corner"), pts("duty", "vdd"))], "duty.at"),
+        ("corners of cases('short') outside the spec's", {c.corner for c in short} - set(bc("corners")), set(),
+         "bench_conditions.corners"),
+        ("temperatures of cases('short') outside the grid", {c.temp for c in short} - set(bc("temperatures")),
+         set(), "bench_conditions.temperatures"),
+        ("VDD of cases('short') outside the vin row's", {c.vdd for c in short} - set(pts("vin", "vdd")), set(),
+         "vin.at.vdd"),
+    ]
+    return compare(checks)
 
 
 # ----------------------------------------------------------------------------- deck templates

@@ -27,18 +27,20 @@ from joltkit.spec import unmet
 
 SPEC = Path(__file__).resolve().parent / "spec.yaml"
 
-# bench constants shared with benches.py (kept here so the checker stays free of ngspice imports)
-T_RAMP = 100e-9
+# bench constants shared with benches.py (kept here so the checker stays free of ngspice imports), read from
+# spec.yaml's rows (`at` and limits); benches.spec_disagreements holds them against it
+_SPEC = spec.load(SPEC)
+T_RAMP = _SPEC.row("startup").cond("ramp")          # s: VDD 0 -> VDD (100 ns)
 # load_step: 10 uA until T_STEP, then 100 uA. 3 us (was 1 us): start-up takes up to 633 ns on the schematic
 # (sf, -40 °C, 1.71 V) and longer on the extracted netlist, and the 10 uA window ending at 1 us still held
 # VOUT on its way up, so Rout came out low (issue 16). Both windows are now drift-checked (DRIFT_MAX).
 # A deck longer than this (benches.run_cases t_stop) steps at its t_stop; every record carries its t_step.
-T_STEP = 3.0e-6
-I_LOW = 10e-6
+T_STEP = _SPEC.row("rout").cond("t_step")           # s: 3 us
+I_LOW = min(_SPEC.row("rout").points("iout"))       # A: 10 uA
 # CLK duty (high time / period at VDD/2): the pin's stated 45 to 55 % (spec row `duty`); every deck runs at
 # DUTY except the duty-range cases (benches.cases), which run at the two ends.
-DUTY = 0.5
-DUTY_MIN, DUTY_MAX = 0.45, 0.55
+DUTY = _SPEC.row("duty").effective["typ"] / 100     # 0.5
+DUTY_MIN, DUTY_MAX = (_SPEC.row("duty").effective[k] / 100 for k in ("min", "max"))   # 0.45, 0.55
 
 # row id -> (bench, quantity from `derive`, how to reduce): "min" / "max" compare one side, "both" takes
 # the value nearest either limit, "range" checks that the values cover [min, max].
@@ -64,7 +66,7 @@ ROW_MEASURES: dict[str, tuple[str | None, str, str]] = {
 # ("not settled"). 5 mV is 0.15 % of VOUT; the schematic's slowest point (sf, -40 °C, 1.71 V, 18 MHz) moves
 # about 3.6 mV between the halves of its window. load_step has two windows (10 uA before the step, 100 uA
 # at the end), each checked; a record without the halves (an older bench) is not settled either.
-DRIFT_MAX = 5e-3
+DRIFT_MAX = _SPEC.row("rout").cond("drift")         # V: 5 mV (the rout row's conditions)
 SETTLING_BENCHES = ("startup_100u", "noload", "load_step")
 # the range rows: what a case must show at an end of the range for the row to count that end as met
 RANGE_ROWS = {"vin": ("VDD", "V", 1.0), "fclk": ("fCLK", "MHz", 1e-6), "duty": ("duty", "%", 1.0)}

@@ -4,12 +4,21 @@
 of the clock path) and the operating figures the benches and the hand analysis share (supply, clock,
 load). The hand analysis (blocks/cp2x/hand.py) shows where each size comes from and checks it; the
 schematic (circuit.py) and the benches (benches.py) read the same object, so a size is changed here only.
+The operating figures are the spec's (blocks/cp2x/spec.yaml): VDD the vin row (typical, and the tolerance
+its ends make), the clock the fclk row, the load the vout_100u row's `at`.
 
-Pure: no tools, no files.
+Pure: no tools; the one file read is spec.yaml.
 """
 from __future__ import annotations
 
 from dataclasses import dataclass, replace
+from pathlib import Path
+
+from joltkit.spec import table as spec_table
+
+_SPEC = spec_table.load(Path(__file__).resolve().parent / "spec.yaml")
+_VDD = _SPEC.row("vin").effective     # V: 1.71 / 1.8 / 1.89
+_FCLK = _SPEC.row("fclk").effective   # Hz: 18 / 20 / 22 MHz
 
 # MiM unit sizes the mim_array primitive draws (um); cap_mim_m3_1 is about 2 fF/um^2 (simulated in the
 # hand analysis, key mim_density).
@@ -22,11 +31,13 @@ class Design:
     """Choices of the design. Units: V, A, Hz, um, unit counts."""
 
     # --- operating figures
-    vdd: float = 1.8                  # brief
-    vdd_tol: float = 0.05             # design tolerance on VDD (+-5 %)
-    i_load: float = 100e-6            # brief
-    f_clk: float = 20e6               # CLK input frequency
-    f_tol: float = 0.10               # CLK input frequency tolerance (+-10 %)
+    vdd: float = _VDD["typ"]          # brief (spec.yaml vin)
+    # design tolerance on VDD (+-5 %): half the vin row's span over its typical
+    vdd_tol: float = round((_VDD["max"] - _VDD["min"]) / (2 * _VDD["typ"]), 6)
+    i_load: float = _SPEC.row("vout_100u").cond("iout")   # brief (100 uA)
+    f_clk: float = _FCLK["typ"]       # CLK input frequency (spec.yaml fclk)
+    # CLK input frequency tolerance (+-10 %): half the fclk row's span over its typical
+    f_tol: float = round((_FCLK["max"] - _FCLK["min"]) / (2 * _FCLK["typ"]), 6)
     # --- switches (5 V class, L = 0.5 um minimum of g5v0d10v5)
     # 16 um (was 20): each switch's gate is a pump or boost node that swings 1.8 V every cycle, so its
     # gate and junction capacitance is drawn from VDD at 20 MHz; 16 um keeps Rout inside its row (issue 7,

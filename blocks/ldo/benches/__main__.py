@@ -59,13 +59,29 @@ from blocks.ldo import circuit
 from blocks.ldo.benches import decks as D
 from joltkit import records, tools
 from joltkit.sim import ngspice as ng
+from joltkit.spec import table as spec_table
 
-TEMPS = (-40.0, -15.0, 0.0, 27.0, 50.0, 75.0, 100.0, 125.0)
 BENCHES = ("dc", "dropout", "loop", "psrr", "step", "line", "iqvin", "temp", "startup", "mc")
-MOS = ("tt", "ss", "ff", "sf", "fs")
-RES_CORNERS = ("ll", "hh")           # combined-library sections: tt FETs, low / high resistors
-FULL_TEMPS = (-40.0, 27.0, 125.0)
-VINS = (2.7, 5.5)
+# Corners, temperatures, supplies, loads and frequencies of the cases: blocks/ldo/spec.yaml (decks.SPEC), its
+# bench_conditions and the rows' `at`; spec_disagreements() holds these and the case lists against it.
+SPEC = D.SPEC
+TEMPS = SPEC.bench_condition("temp_sweep")          # °C: the temp bench's op points (vout_tc)
+MOS = SPEC.bench_condition("corners")
+RES_CORNERS = SPEC.bench_condition("rc_corners")    # combined-library sections: tt FETs, low / high resistors
+FULL_TEMPS = SPEC.bench_condition("temperatures")
+VINS = (D.VIN_MIN, D.VIN_MAX)                       # V: the vin row's ends
+T_TYP = SPEC.row("temp").effective["typ"]           # °C: the typical point's temperature (27)
+AC_LOADS = SPEC.row("pm").points("iout")            # A: loop, psrr, line and iqvin loads (1 µA, 20 mA)
+PSRR_F = SPEC.row("psrr").cond("f")                 # Hz: the psrr row's frequency (1 kHz)
+STARTUP_VINS = SPEC.row("startup_time").points("vin")
+STARTUP_LOADS = SPEC.row("startup_time").points("iout")
+STARTUP_RAMP = SPEC.row("startup_time").cond("ramp")  # s: the rows' VIN step (10 µs)
+SLOW_RAMP = 1e-3                                    # s: a slow VIN ramp that must start too (no row's condition)
+IQ_VIN = SPEC.row("iq").points("vin")               # V: the iq row's VIN range on the iqvin ramp (2.7 .. 5.5)
+IGND_VIN = SPEC.row("ignd_dropout").points("vin")   # V: the ignd_dropout row's VIN range (1.8 .. 2.0)
+TC_CORNER = SPEC.row("vout_tc").cond("corner")      # the vout_tc row's corner (tt)
+MC_CORNER = SPEC.row("vout_mismatch").cond("corner").removesuffix("_mm")  # tt (ngspice.monte_carlo adds _mm)
+MC_TEMP, MC_VIN, MC_IOUT = (SPEC.row("vout_mismatch").cond(k) for k in ("temp", "vin", "iout"))
 MC_SEEDS = {"short": 30, "full": 200}
 MC_CHUNK = 10
 # The short form's extreme corners (besides tt 27 °C) with the VIN of their loop cases, from the full run of
@@ -77,8 +93,8 @@ MC_CHUNK = 10
 # Not covered here (named in the full table): release overshoot 170 mV at ss 125 °C, start-up overshoot 241 mV at
 # sf 125 °C, and the non-physical op solutions at fs/tt/hh -40 °C (m and ns at 26..28 kV; flagged, unresolved).
 SHORT_EXTREMES = (("sf", -40.0), ("fs", 125.0), ("ll", 125.0))
-SHORT_LOOP_VIN = {("sf", -40.0): ((2.7, (1e-6, 20e-3)), (5.5, (20e-3,))), ("fs", 125.0): ((2.7, (20e-3,)),),
-                  ("ll", 125.0): ((5.5, (20e-3,)),)}
+SHORT_LOOP_VIN = {("sf", -40.0): ((D.VIN_MIN, AC_LOADS), (D.VIN_MAX, (D.I_MAX,))),
+                  ("fs", 125.0): ((D.VIN_MIN, (D.I_MAX,)),), ("ll", 125.0): ((D.VIN_MAX, (D.I_MAX,)),)}
 SHORT_REASON = ("sf -40 °C: worst phase margin (1 µA and 20 mA) and PSRR of the full run; fs 125 °C: worst dropout, "
                 "undershoot and lowest VOUT; ll 125 °C: highest ground current (4.70 µA at 5.5 V 20 mA)")
 
@@ -143,47 +159,191 @@ def cases(form: str = "short", only=BENCHES) -> list[Case]:
         grid = [(c, t) for c in MOS for t in FULL_TEMPS]
         rgrid = grid + [(c, t) for c in RES_CORNERS for t in FULL_TEMPS]
     else:
-        grid = [("tt", 27.0)] + list(SHORT_EXTREMES)
+        grid = [("tt", T_TYP)] + list(SHORT_EXTREMES)
         rgrid = grid
     out: list[Case] = []
     if form == "full":
         for c, t in rgrid:
             out += [_c("dc", c, t, v) for v in VINS]
-            out.append(_c("dropout", c, t, 2.7))
+            out.append(_c("dropout", c, t, D.VIN_MIN))
         for c, t in grid:
-            for il in (1e-6, 20e-3):
+            for il in AC_LOADS:
                 out += [_c("loop", c, t, v, iload=il) for v in VINS]
                 out += [_c("psrr", c, t, v, iload=il) for v in VINS]
-                out.append(_c("line", c, t, 2.7, iload=il))
-                out.append(_c("iqvin", c, t, 5.5, iload=il if il > 1e-6 else 0.0))
-            out.append(_c("step", c, t, 2.7))
-            for v in VINS:
-                out.append(_c("startup", c, t, v, iload=0.0, ramp=10e-6))
-                out.append(_c("startup", c, t, v, iload=20e-3, ramp=10e-6))
-                out.append(_c("startup", c, t, v, iload=0.0, ramp=1e-3))
-        temps_corners = ("tt",) + RES_CORNERS
+                out.append(_c("line", c, t, D.LINE_VIN[0], iload=il))
+                out.append(_c("iqvin", c, t, D.VIN_MAX, iload=il if il > D.I_LIGHT else 0.0))
+            out.append(_c("step", c, t, D.STEP_VIN))
+            for v in STARTUP_VINS:
+                out += [_c("startup", c, t, v, iload=il, ramp=STARTUP_RAMP) for il in STARTUP_LOADS]
+                out.append(_c("startup", c, t, v, iload=0.0, ramp=SLOW_RAMP))
+        temps_corners = (TC_CORNER,) + RES_CORNERS
     else:
         # CI budget (≤ 5 min on 2 cores): DC and dropout at all three points, the loop at each extreme's
         # worse VIN and both loads, one case of every other bench at tt 27 °C
         for c, t in grid:
             out += [_c("dc", c, t, v) for v in VINS]
-            out.append(_c("dropout", c, t, 2.7))
-        for il in (1e-6, 20e-3):
-            out.append(_c("loop", "tt", 27, 2.7, iload=il))
-            out.append(_c("psrr", "tt", 27, 2.7, iload=il))
+            out.append(_c("dropout", c, t, D.VIN_MIN))
+        for il in AC_LOADS:
+            out.append(_c("loop", "tt", T_TYP, D.VIN_MIN, iload=il))
+            out.append(_c("psrr", "tt", T_TYP, D.VIN_MIN, iload=il))
         for c, t in SHORT_EXTREMES:
-            for v, loads in SHORT_LOOP_VIN.get((c, t), ((2.7, (1e-6, 20e-3)),)):
+            for v, loads in SHORT_LOOP_VIN.get((c, t), ((D.VIN_MIN, AC_LOADS),)):
                 out += [_c("loop", c, t, v, iload=il) for il in loads]
-        out.append(_c("step", "tt", 27, 2.7))
-        out.append(_c("line", "tt", 27, 2.7, iload=20e-3))
-        out.append(_c("iqvin", "tt", 27, 5.5, iload=20e-3))
-        out.append(_c("startup", "tt", 27, 5.5, iload=0.0, ramp=10e-6))
-        temps_corners = ("tt",)
-    out += [_c("temp", c, 27, 3.3) for c in temps_corners]
+        out.append(_c("step", "tt", T_TYP, D.STEP_VIN))
+        out.append(_c("line", "tt", T_TYP, D.LINE_VIN[0], iload=D.I_MAX))
+        out.append(_c("iqvin", "tt", T_TYP, D.VIN_MAX, iload=D.I_MAX))
+        out.append(_c("startup", "tt", T_TYP, STARTUP_VINS[-1], iload=0.0, ramp=STARTUP_RAMP))
+        temps_corners = (TC_CORNER,)
+    out += [_c("temp", c, T_TYP, D.TC_VIN) for c in temps_corners]
     n = MC_SEEDS[form]
     for first in range(1, n + 1, MC_CHUNK):
-        out.append(_c("mc", "tt", 27, 3.3, seeds=f"{first}-{min(n, first + MC_CHUNK - 1)}"))
+        out.append(_c("mc", MC_CORNER, MC_TEMP, MC_VIN, seeds=f"{first}-{min(n, first + MC_CHUNK - 1)}"))
     return [x for x in out if x.bench in only]
+
+
+# ----------------------------------------------------------------------------- held against the spec
+
+def spec_disagreements(spec: "spec_table.SpecTable | None" = None) -> list[str]:
+    """Every number and name the LDO's benches, checker and hand analysis run with that spec.yaml (`spec`,
+    default blocks/ldo/spec.yaml) does not give, as "NAME = CODE but spec.yaml WHERE = SPEC" strings (empty
+    when all agree): the decks' and benches' constants and function defaults, the corners, temperatures,
+    supplies, loads, ramps and frequency the full and short case lists run, the checker's 2 % criteria, and
+    the hand analysis's copies of the brief's figures. Read at call time, so a changed constant is named."""
+    import inspect
+
+    from blocks.ldo import final, hand
+    from joltkit.spec.conditions import compare
+
+    t = spec if spec is not None else spec_table.load(C.SPEC)
+    bc, row = t.bench_condition, t.row
+    lim = lambda r, k: row(r).effective[k]                                     # noqa: E731
+    pts = lambda r, k: row(r).points(k)                                        # noqa: E731
+    at = lambda r, k: row(r).cond(k)                                           # noqa: E731
+    dflt = lambda f, p: inspect.signature(f).parameters[p].default             # noqa: E731
+    vin_ends = (lim("vin", "min"), lim("vin", "max"))
+    hd = hand.Design()
+    checks = [
+        # what every deck shares
+        ("decks.C_OUT", D.C_OUT, bc("cout"), "bench_conditions.cout"),
+        ("decks.ESR", D.ESR, bc("esr"), "bench_conditions.esr"),
+        ("decks.VOUT_NOM", D.VOUT_NOM, lim("vout", "typ"), "vout.typ"),
+        ("(decks.VIN_MIN, decks.VIN_MAX)", (D.VIN_MIN, D.VIN_MAX), vin_ends, "(vin.min, vin.max)"),
+        ("decks.LOADS", tuple(D.LOADS.values()), (0.0, min(pts("pm", "iout")), lim("iout", "max")),
+         "(0, min of pm.at.iout, iout.max)"),
+        ("decks.I_LIGHT", D.I_LIGHT, min(pts("pm", "iout")), "min of pm.at.iout"),
+        ("decks.I_MAX", D.I_MAX, lim("iout", "max"), "iout.max"),
+        # the step, line, dropout and temperature decks
+        ("decks.EDGE", D.EDGE, at("undershoot", "edge"), "undershoot.at.edge"),
+        ("decks.EDGE", D.EDGE, at("release_overshoot", "edge"), "release_overshoot.at.edge"),
+        ("decks.STEP_LOADS", D.STEP_LOADS, pts("undershoot", "iout"), "undershoot.at.iout"),
+        ("decks.STEP_LOADS reversed", D.STEP_LOADS[::-1], pts("release_overshoot", "iout"),
+         "release_overshoot.at.iout"),
+        ("decks.STEP_VIN", D.STEP_VIN, at("undershoot", "vin"), "undershoot.at.vin"),
+        ("decks.STEP_VIN", D.STEP_VIN, at("release_overshoot", "vin"), "release_overshoot.at.vin"),
+        ("decks.DROP_IOUT", D.DROP_IOUT, at("dropout", "iout"), "dropout.at.iout"),
+        ("decks.LINE_VIN", D.LINE_VIN, pts("line_reg", "vin"), "line_reg.at.vin"),
+        ("decks.TC_IOUT", D.TC_IOUT, at("vout_tc", "iout"), "vout_tc.at.iout"),
+        ("decks.TC_VIN", D.TC_VIN, at("vout_tc", "vin"), "vout_tc.at.vin"),
+        ("decks.dropout(iload=)", dflt(D.dropout, "iload"), at("dropout", "iout"), "dropout.at.iout"),
+        ("decks.dropout(vmax=)", dflt(D.dropout, "vmax"), lim("vin", "min"), "vin.min"),
+        ("decks.load_step(i_lo=, i_hi=)", (dflt(D.load_step, "i_lo"), dflt(D.load_step, "i_hi")),
+         pts("undershoot", "iout"), "undershoot.at.iout"),
+        ("decks.load_step(edge=)", dflt(D.load_step, "edge"), at("undershoot", "edge"), "undershoot.at.edge"),
+        ("decks.line_step(v_lo=, v_hi=)", (dflt(D.line_step, "v_lo"), dflt(D.line_step, "v_hi")),
+         pts("line_reg", "vin"), "line_reg.at.vin"),
+        ("decks.iq_vin(vmax=)", dflt(D.iq_vin, "vmax"), max(pts("iq", "vin")), "max of iq.at.vin"),
+        ("decks.temp_op(iload=)", dflt(D.temp_op, "iload"), at("vout_tc", "iout"), "vout_tc.at.iout"),
+        # the benches' grid and conditions
+        ("MOS", MOS, bc("corners"), "bench_conditions.corners"),
+        ("RES_CORNERS", RES_CORNERS, bc("rc_corners"), "bench_conditions.rc_corners"),
+        ("FULL_TEMPS", FULL_TEMPS, bc("temperatures"), "bench_conditions.temperatures"),
+        ("TEMPS", TEMPS, bc("temp_sweep"), "bench_conditions.temp_sweep"),
+        ("VINS", VINS, vin_ends, "(vin.min, vin.max)"),
+        ("T_TYP", T_TYP, lim("temp", "typ"), "temp.typ"),
+        ("AC_LOADS", AC_LOADS, pts("pm", "iout"), "pm.at.iout"),
+        ("AC_LOADS", AC_LOADS, pts("psrr", "iout"), "psrr.at.iout"),
+        ("PSRR_F", PSRR_F, at("psrr", "f"), "psrr.at.f"),
+        ("STARTUP_VINS", STARTUP_VINS, pts("startup_time", "vin"), "startup_time.at.vin"),
+        ("STARTUP_LOADS", STARTUP_LOADS, pts("startup_time", "iout"), "startup_time.at.iout"),
+        ("STARTUP_RAMP", STARTUP_RAMP, at("startup_time", "ramp"), "startup_time.at.ramp"),
+        ("IQ_VIN", IQ_VIN, pts("iq", "vin"), "iq.at.vin"),
+        ("IGND_VIN", IGND_VIN, pts("ignd_dropout", "vin"), "ignd_dropout.at.vin"),
+        ("TC_CORNER", TC_CORNER, at("vout_tc", "corner"), "vout_tc.at.corner"),
+        ("(MC_CORNER + '_mm', MC_TEMP, MC_VIN, MC_IOUT)", (MC_CORNER + "_mm", MC_TEMP, MC_VIN, MC_IOUT),
+         tuple(at("vout_mismatch", k) for k in ("corner", "temp", "vin", "iout")), "vout_mismatch.at"),
+        # the spec's own grid against its rows
+        ("bench_conditions.temperatures (ends)", (bc("temperatures")[0], bc("temperatures")[-1]),
+         (lim("temp", "min"), lim("temp", "max")), "(temp.min, temp.max)"),
+        ("bench_conditions.temp_sweep (ends)", (bc("temp_sweep")[0], bc("temp_sweep")[-1]),
+         pts("vout_tc", "temp"), "vout_tc.at.temp"),
+        # the checker's criteria (blocks/ldo/check.py)
+        ("check.dropout_voltage(drop=)", dflt(C.dropout_voltage, "drop"), at("dropout", "band"), "dropout.at.band"),
+        ("check.startup_figures(tol=)", dflt(C.startup_figures, "tol"), at("startup_time", "band"),
+         "startup_time.at.band"),
+        # the hand analysis's copies of the brief (blocks/ldo/hand.py, final.py)
+        ("hand.Design.vout", hd.vout, lim("vout", "typ"), "vout.typ"),
+        ("(hand.Design.vin_min, vin_max)", (hd.vin_min, hd.vin_max), vin_ends, "(vin.min, vin.max)"),
+        ("hand.Design.i_load_max", hd.i_load_max, lim("iout", "max"), "iout.max"),
+        ("hand.Design.i_load_min_pm", hd.i_load_min_pm, min(pts("pm", "iout")), "min of pm.at.iout"),
+        ("hand.Design.dropout", hd.dropout, lim("dropout", "max"), "dropout.max"),
+        ("(hand.Design.t_min, t_max)", (hd.t_min, hd.t_max), (lim("temp", "min"), lim("temp", "max")),
+         "(temp.min, temp.max)"),
+        ("hand.Design.temps", hd.temps, bc("temp_sweep"), "bench_conditions.temp_sweep"),
+        ("hand.Design.corner_temps", hd.corner_temps, bc("temperatures"), "bench_conditions.temperatures"),
+        ("hand.Design.corners", hd.corners, bc("corners"), "bench_conditions.corners"),
+        ("hand.Design.c_out", hd.c_out, bc("cout"), "bench_conditions.cout"),
+        ("hand.Design.esr", hd.esr, bc("esr"), "bench_conditions.esr"),
+        ("hand.Design.pm_min", hd.pm_min, lim("pm", "min"), "pm.min"),
+        ("hand.Design.t_edge", hd.t_edge, at("undershoot", "edge"), "undershoot.at.edge"),
+        ("final.IQ_LIMIT", final.IQ_LIMIT, lim("iq", "max"), "iq.max"),
+        ("final.PM_FLOOR", final.PM_FLOOR, lim("pm", "min"), "pm.min"),
+    ]
+    # what the case lists run (a case list that cannot be built is itself a disagreement)
+    try:
+        full, short = cases("full"), cases("short")
+    except ValueError as err:
+        return compare(checks) + [f"cases(): {err}"]
+    of = lambda cs, bench, f: {f(c) for c in cs if c.bench == bench}         # noqa: E731
+    fast = [c for c in full if c.bench == "startup" and c.o["ramp"] <= STARTUP_RAMP]
+    checks += [
+        ("corners of cases('full')", {c.corner for c in full}, set(bc("corners")) | set(bc("rc_corners")),
+         "bench_conditions.corners + rc_corners"),
+        ("temperatures of cases('full') (but temp, mc)",
+         {c.temp for c in full if c.bench not in ("temp", "mc")}, set(bc("temperatures")),
+         "bench_conditions.temperatures"),
+        ("dc VIN of cases('full')", of(full, "dc", lambda c: c.vin), set(vin_ends), "(vin.min, vin.max)"),
+        ("dropout VIN of cases('full')", of(full, "dropout", lambda c: c.vin), {lim("vin", "min")}, "vin.min"),
+        ("loop loads of cases('full')", of(full, "loop", lambda c: c.o["iload"]), set(pts("pm", "iout")),
+         "pm.at.iout"),
+        ("loop VIN of cases('full')", of(full, "loop", lambda c: c.vin), set(pts("pm", "vin")), "pm.at.vin"),
+        ("psrr loads of cases('full')", of(full, "psrr", lambda c: c.o["iload"]), set(pts("psrr", "iout")),
+         "psrr.at.iout"),
+        ("psrr VIN of cases('full')", of(full, "psrr", lambda c: c.vin), set(pts("psrr", "vin")), "psrr.at.vin"),
+        ("step VIN of cases('full')", of(full, "step", lambda c: c.vin), {at("undershoot", "vin")},
+         "undershoot.at.vin"),
+        ("line VIN of cases('full')", of(full, "line", lambda c: c.vin), {min(pts("line_reg", "vin"))},
+         "min of line_reg.at.vin"),
+        ("iqvin VIN of cases('full')", of(full, "iqvin", lambda c: c.vin), {max(pts("iq", "vin"))},
+         "max of iq.at.vin"),
+        ("startup (VIN, load) of the fast ramps of cases('full')", {(c.vin, c.o["iload"]) for c in fast},
+         {(v, i) for v in pts("startup_time", "vin") for i in pts("startup_time", "iout")},
+         "startup_time.at.vin x startup_time.at.iout"),
+        ("startup ramps of cases('full') (the fast ones)", {c.o["ramp"] for c in fast},
+         {at("startup_time", "ramp")}, "startup_time.at.ramp"),
+        ("temp VIN of cases('full')", of(full, "temp", lambda c: c.vin), {at("vout_tc", "vin")}, "vout_tc.at.vin"),
+        ("vout_tc's corner missing from the temp cases of cases('full')",
+         {at("vout_tc", "corner")} - of(full, "temp", lambda c: c.corner), set(), "vout_tc.at.corner"),
+        ("mc (corner_mm, temp, VIN) of cases('full')", of(full, "mc", lambda c: (c.corner + "_mm", c.temp, c.vin)),
+         {tuple(at("vout_mismatch", k) for k in ("corner", "temp", "vin"))}, "vout_mismatch.at"),
+        ("corners of cases('short') outside the spec's", {c.corner for c in short}
+         - set(bc("corners")) - set(bc("rc_corners")), set(), "bench_conditions.corners + rc_corners"),
+        ("temperatures of cases('short') outside the grid", {c.temp for c in short} - set(bc("temperatures")),
+         set(), "bench_conditions.temperatures"),
+        ("loop (VIN, load) of cases('short') outside pm's", of(short, "loop", lambda c: (c.vin, c.o["iload"]))
+         - {(v, i) for v in pts("pm", "vin") for i in pts("pm", "iout")}, set(), "pm.at.vin x pm.at.iout"),
+        ("dc VIN of cases('short')", of(short, "dc", lambda c: c.vin), set(vin_ends), "(vin.min, vin.max)"),
+    ]
+    return compare(checks)
 
 
 # ----------------------------------------------------------------------------- running
@@ -229,7 +389,7 @@ def run_case(case: Case, net: Path, probe: Path, folder: Path, timeout: float = 
     mos = case.corner if case.corner in MOS else "tt"
     if case.bench == "mc":
         lo, hi = (int(x) for x in case.o["seeds"].split("-"))
-        body = D._head(net, case.vin, 1e-6)
+        body = D._head(net, case.vin, MC_IOUT)
         vals = ng.monte_carlo(folder, body, {"vout": "v(vout)", "vfb": "v(x1.fb)", "iq": "i(VSSM)"},
                               list(range(lo, hi + 1)), corner=mos, temp=case.temp, timeout=timeout)
         return {"values": {}, "samples": vals, "folder": str(folder)}
@@ -305,10 +465,10 @@ ROWS_OF = {"dc": ("vout", "iq", "load_reg", "line_reg", "vin", "iout", "temp"),
 def rows_of(case: "Case") -> tuple[str, ...]:
     """The spec rows a case feeds: a case that fails (to simulate, or in its post-processing) flags every one
     of them unresolved; a case's figures may go to no other row (figures() checks)."""
-    if case.bench == "temp" and case.corner != "tt":
+    if case.bench == "temp" and case.corner != TC_CORNER:
         return ("vout", "iq")  # vout_tc's condition is tt
     if case.bench == "startup":
-        if case.o["ramp"] > 10e-6:
+        if case.o["ramp"] > STARTUP_RAMP:
             return ("startup_time",)  # a slow ramp only says whether it started
         return ("startup_time", "startup_overshoot") if case.o["iload"] == 0.0 else ("startup_time",)
     return ROWS_OF[case.bench]
@@ -331,7 +491,8 @@ def _case_figures(case: Case, res: dict, fig: dict, by_dc: dict, lo_lim: float, 
             dv = v.get(f"dv_{k}", math.nan)
             if not bad[k] and not dv <= DC_SETTLED:
                 bad[k] = f"VOUT still moving {dv * 1e3:.2f} mV in the last 100 µs of the {k} A settle"
-        for k, lab, il in (("0", "0 A", 0.0), ("1u", "1 µA", 1e-6), ("20m", "20 mA", 20e-3)):
+        for k, lab in (("0", "0 A"), ("1u", "1 µA"), ("20m", "20 mA")):
+            il = D.LOADS[k]
             x = v[f"vout_{k}"]
             _add(fig, "vout", x, f"{p} {lab}", bad[k])
             _add(fig, "iq", v[f"iq_{k}"], f"{p} {lab}", bad[k])
@@ -359,11 +520,11 @@ def _case_figures(case: Case, res: dict, fig: dict, by_dc: dict, lo_lim: float, 
         rec.update(dropout=do, vout_2p7=v_nom, vout_ref=v_ref)
         where = (f"{case.corner} {case.temp:g}C 20 mA (VOUT −2 % of VOUT at {D.DROP_REF_VIN:g} V on the ramp, "
                  f"{v_ref:.4f} V)")
-        bad_op = _false_op(0.0, 2.7, v.get("vnode_op"))
+        bad_op = _false_op(0.0, D.VIN_MIN, v.get("vnode_op"))
         _add(fig, "dropout", do if not math.isnan(do) else math.nan, where,
              bad_op or (None if not math.isnan(do) else "VOUT never fell 2 % below VOUT(2.7 V) in 1.7..2.7 V, "
                                                         "or never regulated"))
-        sel = (vin >= 1.8) & (vin <= 2.0)
+        sel = (vin >= IGND_VIN[0]) & (vin <= IGND_VIN[-1])
         _add(fig, "ignd_dropout", float(ignd[sel].max()), f"{case.corner} {case.temp:g}C 20 mA VIN 1.8–2.0 V",
              bad_op)
     elif b == "loop":
@@ -378,7 +539,7 @@ def _case_figures(case: Case, res: dict, fig: dict, by_dc: dict, lo_lim: float, 
     elif b == "psrr":
         d = _dat(res, "psrr.dat")
         f, h = d[:, 0], d[:, 1] + 1j * d[:, 3]
-        ps = C.psrr_at(f, h, 1e3)
+        ps = C.psrr_at(f, h, PSRR_F)
         rec.update(psrr_1k=ps, psrr_min=float(np.min(C.psrr_db(h))), vout_op=v.get("vout_op"))
         _add(fig, "psrr", ps, f"{p} {ng.si(case.o['iload'], 'A')} 1 kHz",
              _false_op(v.get("vout_op", 0.0), case.vin, v.get("vnode_op")))
@@ -398,14 +559,14 @@ def _case_figures(case: Case, res: dict, fig: dict, by_dc: dict, lo_lim: float, 
         o = np.argsort(d[:, 1], kind="stable")
         vin, vout, ignd = d[o, 1], d[o, 3], d[o, 5]
         lab = ng.si(case.o["iload"], "A")
-        sel = (vin >= 2.7 - 1e-9) & (vin <= 5.5 + 1e-9)
+        sel = (vin >= IQ_VIN[0] - 1e-9) & (vin <= IQ_VIN[-1] + 1e-9)
         i_max = int(np.argmax(np.where(sel, ignd, -np.inf)))
         rec.update(iq_max_reg=float(ignd[i_max]), vin_at_max=float(vin[i_max]))
         # a ramp that starts from a non-physical op (VOUT near VIN) stays on it: both rows unresolved
-        bad_start = _false_op(float(vout[sel].max()), 2.7) or _false_op(0.0, 5.5, v.get("vnode_op"))
+        bad_start = _false_op(float(vout[sel].max()), IQ_VIN[0]) or _false_op(0.0, D.VIN_MAX, v.get("vnode_op"))
         _add(fig, "iq", float(ignd[i_max]), f"{case.corner} {case.temp:g}C {lab} VIN {vin[i_max]:.2f} V (ramp)",
              bad_start)
-        seld = (vin >= 1.8 - 1e-9) & (vin <= 2.0 + 1e-9)
+        seld = (vin >= IGND_VIN[0] - 1e-9) & (vin <= IGND_VIN[-1] + 1e-9)
         _add(fig, "ignd_dropout", float(ignd[seld].max()), f"{case.corner} {case.temp:g}C {lab} VIN 1.8–2.0 V (ramp)",
              bad_start)
     elif b == "temp":
@@ -414,11 +575,11 @@ def _case_figures(case: Case, res: dict, fig: dict, by_dc: dict, lo_lim: float, 
         iq = [v[f"iq_t{i}"] for i in range(len(TEMPS))]
         rec.update(temps=list(TEMPS), vout=vs, vref=vf, iq=iq)
         for t, x, q in zip(TEMPS, vs, iq):
-            _add(fig, "vout", x, f"{case.corner} {t:g}C 3.3V 1 µA", _false_op(x, 3.3))
-            _add(fig, "iq", q, f"{case.corner} {t:g}C 3.3V 1 µA", _false_op(x, 3.3))
-        if case.corner == "tt":  # the row's condition
-            ok = [x for x in vs if not _false_op(x, 3.3)]
-            bad_t = [f"{t:g}" for t, x in zip(TEMPS, vs) if _false_op(x, 3.3)]
+            _add(fig, "vout", x, f"{case.corner} {t:g}C 3.3V 1 µA", _false_op(x, D.TC_VIN))
+            _add(fig, "iq", q, f"{case.corner} {t:g}C 3.3V 1 µA", _false_op(x, D.TC_VIN))
+        if case.corner == TC_CORNER:  # the row's condition
+            ok = [x for x in vs if not _false_op(x, D.TC_VIN)]
+            bad_t = [f"{t:g}" for t, x in zip(TEMPS, vs) if _false_op(x, D.TC_VIN)]
             if ok:
                 _add(fig, "vout_tc", C.box_tc(ok, TEMPS[0], TEMPS[-1]), "tt 3.3V 1 µA, -40..125 °C box"
                      + (f" over the valid points (false op at {', '.join(bad_t)} °C)" if bad_t else ""),
@@ -434,7 +595,7 @@ def _case_figures(case: Case, res: dict, fig: dict, by_dc: dict, lo_lim: float, 
         # running reference with VOUT still outside ±2 % at the end is a measured (too long) time
         fail = None if s["bias_started"] else \
             f"the self-biased reference did not start (VOUT end {s['vout_end']:.3f} V)"
-        if ramp <= 10e-6:  # the rows' condition: a 10 µs VIN step
+        if ramp <= STARTUP_RAMP:  # the rows' condition: a 10 µs VIN step
             _add(fig, "startup_time", s["t_settle"] if not math.isnan(s["t_settle"]) else t[-1],
                  where if not math.isnan(s["t_settle"]) else where + f" (not within 2 % by {ng.si(t[-1], 's')})",
                  fail)
@@ -476,8 +637,8 @@ def figures(results: dict[Case, dict], vout_limits: tuple[float, float]) -> tupl
         raw[case.label] = rec
     # line regulation from the dc pairs (same corner and temperature, VIN 2.7 and 5.5 V)
     for (c, t, vin), (v, bad) in by_dc.items():
-        if vin == 2.7 and (c, t, 5.5) in by_dc:
-            vh, bh = by_dc[(c, t, 5.5)]
+        if vin == VINS[0] and (c, t, VINS[1]) in by_dc:
+            vh, bh = by_dc[(c, t, VINS[1])]
             for k in ("0", "1u", "20m"):
                 _add(fig, "line_reg", abs(vh[f"vout_{k}"] - v[f"vout_{k}"]), f"{c} {t:g}C {k} 2.7→5.5 V",
                      bad[k] or bh[k])
@@ -486,7 +647,7 @@ def figures(results: dict[Case, dict], vout_limits: tuple[float, float]) -> tupl
                for s in res["samples"]]
     if samples:
         vall = np.array([s["vout"] for s in samples])
-        ok = np.array([not _false_op(x, 3.3) and not math.isnan(x) for x in vall])
+        ok = np.array([not _false_op(x, MC_VIN) and not math.isnan(x) for x in vall])
         vv = vall[ok]
         bad_n = int((~ok).sum())
         if vv.size >= 2:

@@ -6,10 +6,17 @@ from pathlib import Path
 
 from joltkit.sim import ngspice as ng
 from joltkit.sim.ngspice import Deck, Point
+from joltkit.spec import table as spec_table
 
-C_OUT = 1e-6
-ESR = 0.010
-LOADS = {"0": 0.0, "1u": 1e-6, "20m": 20e-3}
+# The conditions of the decks, read from blocks/ldo/spec.yaml (its bench_conditions and the rows' `at`);
+# tests/unit/test_spec_conditions.py holds every one of them, and the benches' case lists, against the spec.
+SPEC = spec_table.load(Path(__file__).resolve().parents[1] / "spec.yaml")
+C_OUT = SPEC.bench_condition("cout")                    # F: the external output capacitor
+ESR = SPEC.bench_condition("esr")                       # Ω: its series resistance
+VIN_MIN, VIN_MAX = (SPEC.row("vin").effective[k] for k in ("min", "max"))   # V: the supply's ends
+I_LIGHT = min(SPEC.row("pm").points("iout"))            # A: the light load of the margin rows (1 µA)
+I_MAX = SPEC.row("iout").effective["max"]               # A: the rated load (20 mA)
+LOADS = {"0": 0.0, "1u": I_LIGHT, "20m": I_MAX}
 
 
 _MOS_M = re.compile(r"^(X\S+ .*sky130_fd_pr__[np]fet_g5v0d10v5 .*) m=(\d+)\s*$")
@@ -52,7 +59,7 @@ def probe_netlist(netlist: Path, out: Path) -> Path:
     return out
 
 
-VOUT_NOM = 1.8
+VOUT_NOM = SPEC.row("vout").effective["typ"]   # V: the nominal output (1.8 V)
 
 
 def _load(iload: float) -> str:
@@ -176,9 +183,10 @@ def dc(netlist: Path):
 
 DROP_HOLD = 50e-6  # s at 2.7 V before the dropout ramp
 DROP_REF_VIN = 2.5  # V: the regulated reference point on the ramp for the −2 % dropout criterion
+DROP_IOUT = SPEC.row("dropout").cond("iout")   # A: the dropout row's load (20 mA)
 
 
-def dropout(netlist: Path, iload: float = 20e-3, vmin: float = 1.7, vmax: float = 2.7, t_hold: float = DROP_HOLD,
+def dropout(netlist: Path, iload: float = DROP_IOUT, vmin: float = 1.7, vmax: float = VIN_MIN, t_hold: float = DROP_HOLD,
             t_ramp: float = 5e-3):
     """VOUT against VIN at 20 mA: VIN held at vmax for t_hold, then ramped down to vmin in t_ramp (a slow
     transient standing in for a DC sweep, which needed dynamic gmin stepping at every point: about 3 s of CPU
@@ -217,7 +225,10 @@ def loop(probe: Path, iload: float, fstart: float = 1.0, fstop: float = 100e6, p
     return template
 
 
-def temp_op(netlist: Path, temps, iload: float = 1e-6):
+TC_IOUT, TC_VIN = SPEC.row("vout_tc").cond("iout"), SPEC.row("vout_tc").cond("vin")   # 1 µA, 3.3 V
+
+
+def temp_op(netlist: Path, temps, iload: float = TC_IOUT):
     """One op point per temperature (no .dc temp sweep: self-biased loops can jump to a false solution)."""
     def template(pt: Point) -> Deck:
         ctl = []
@@ -230,10 +241,14 @@ def temp_op(netlist: Path, temps, iload: float = 1e-6):
 
 # load and line steps: edge at T_PRE, held T_HI, run to T_STOP (s). The undershoot peaks within a few µs
 # (1 µF against the loop's crossover), the release overshoot within tens of µs; 100 µs holds cover both.
-T_PRE, T_HI, T_STOP, EDGE = 20e-6, 100e-6, 250e-6, 1e-6
+# EDGE: the step rows' edge (spec.yaml undershoot `at`); STEP_LOADS: the load step's light and heavy load
+T_PRE, T_HI, T_STOP = 20e-6, 100e-6, 250e-6
+EDGE = SPEC.row("undershoot").cond("edge")
+STEP_LOADS = SPEC.row("undershoot").points("iout")      # A: (1 µA, 20 mA)
+STEP_VIN = SPEC.row("undershoot").cond("vin")           # V: 2.7
 
 
-def load_step(netlist: Path, i_lo: float = 1e-6, i_hi: float = 20e-3, edge: float = EDGE,
+def load_step(netlist: Path, i_lo: float = STEP_LOADS[0], i_hi: float = STEP_LOADS[1], edge: float = EDGE,
               t_hi: float = T_HI, t_stop: float = T_STOP, t_pre: float = T_PRE):
     """Load step i_lo -> i_hi (edge) at t_pre, back at t_pre + t_hi; tran.dat holds VOUT and the pass gate."""
     def template(pt: Point) -> Deck:
@@ -271,7 +286,10 @@ def psrr(netlist: Path, iload: float, fstart: float = 10.0, fstop: float = 1e6, 
     return template
 
 
-def line_step(netlist: Path, iload: float, v_lo: float = 2.7, v_hi: float = 5.5, edge: float = EDGE,
+LINE_VIN = SPEC.row("line_reg").points("vin")          # V: the line step's (and line_reg's) 2.7 → 5.5 V
+
+
+def line_step(netlist: Path, iload: float, v_lo: float = LINE_VIN[0], v_hi: float = LINE_VIN[1], edge: float = EDGE,
               t_pre: float = T_PRE, t_hi: float = T_HI, t_stop: float = T_STOP):
     """VIN v_lo -> v_hi at t_pre (rise `edge`), back at t_pre + edge + t_hi (fall `edge`); line.dat: VIN, VOUT."""
     if not 0 < edge < t_hi:
@@ -285,7 +303,7 @@ def line_step(netlist: Path, iload: float, v_lo: float = 2.7, v_hi: float = 5.5,
     return template
 
 
-def iq_vin(netlist: Path, iload: float, vmax: float = 5.5, vmin: float = 1.0, t_hold: float = DROP_HOLD,
+def iq_vin(netlist: Path, iload: float, vmax: float = VIN_MAX, vmin: float = 1.0, t_hold: float = DROP_HOLD,
            t_ramp: float = 2e-3):
     """Ground current (into VSS) and VOUT against VIN: VIN held at vmax for t_hold, then ramped down to vmin
     in t_ramp (2.25 V/ms: the internal capacitors to VSS, about 10 pF, add about 20 nA). A DC sweep needed
