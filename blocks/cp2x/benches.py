@@ -71,10 +71,12 @@ STEP_BAND = SPEC.row("load_step_settle").cond("band")     # load step: within 1 
 # (from build/cp2x/bench_full.json; docs/cp2x/datasheet.md lists every point).
 SHORT: tuple[tuple[str, float, float, str], ...] = (
     ("tt", 27.0, DESIGN.vdd, "typical"),
-    ("sf", -40.0, DESIGN.vdd_min, "low extreme of the full run: lowest VOUT at 100 uA, highest Rout, slowest start-up "
-                        "and load-step settling, longest non-overlap; run at 18 MHz and at 45 % duty as well"),
-    ("fs", -40.0, DESIGN.vdd_max, "high extreme of the full run: highest VOUT at 100 uA and largest ripple (the two brief "
-                        "rows nearest their limits on this side); run at 22 MHz and at 55 % duty as well"),
+    ("sf", -40.0, DESIGN.vdd_min, "low extreme of the full run: lowest VOUT at 100 uA, highest Rout, slowest "
+                                  "start-up and load-step settling, longest non-overlap; run at 18 MHz and at 45 % "
+                                  "duty as well"),
+    ("fs", -40.0, DESIGN.vdd_max, "high extreme of the full run: highest VOUT at 100 uA and largest ripple (the two "
+                                  "brief rows nearest their limits on this side); run at 22 MHz and at 55 % duty "
+                                  "as well"),
 )
 
 
@@ -223,7 +225,8 @@ def spec_disagreements(spec: "spec_table.SpecTable | None" = None) -> list[str]:
         full, short = cases("full", d), cases("short", d)
     except ValueError as err:
         return compare(checks) + [f"cases(): {err}"]
-    grid = [c for c in full if (c.corner, c.temp, c.vdd) != ("tt", 27.0, d.vdd)]   # the corner grid
+    # the corner grid: the noload decks (every point of the full form, at f_clk), but the typical point
+    grid = [c for c in full if c.bench == "noload" and (c.corner, c.temp, c.vdd) != ("tt", 27.0, d.vdd)]
     f_ends = [c for c in full + short if abs(c.f - d.f_clk) > 1e-6 * d.f_clk]
     duty_ends = [c for c in short if abs(c.duty - DUTY) > 1e-9]
     checks += [
@@ -234,8 +237,8 @@ def spec_disagreements(spec: "spec_table.SpecTable | None" = None) -> list[str]:
         ("fCLK of cases('full')", {c.f for c in full}, set(pts("fclk", "fclk")), "fclk.at.fclk"),
         ("fCLK of the clock-tolerance cases", {c.f for c in f_ends}, set(pts("vout_100u", "fclk")),
          "vout_100u.at.fclk"),
-        ("duty of cases('full')", {round(100 * c.duty, 9) for c in full}, {lim("duty", k) for k in ("min", "typ", "max")},
-         "(duty.min, duty.typ, duty.max)"),
+        ("duty of cases('full')", {round(100 * c.duty, 9) for c in full},
+         {lim("duty", k) for k in ("min", "typ", "max")}, "(duty.min, duty.typ, duty.max)"),
         ("(duty %, corner, temperature, VDD, fCLK) of the duty cases of cases('short')",
          [(round(100 * c.duty, 9), c.corner, c.temp, c.vdd, c.f) for c in duty_ends],
          [(du, co, at("duty", "temp"), v, at("duty", "fclk"))

@@ -186,8 +186,8 @@ DROP_REF_VIN = 2.5  # V: the regulated reference point on the ramp for the −2 
 DROP_IOUT = SPEC.row("dropout").cond("iout")   # A: the dropout row's load (20 mA)
 
 
-def dropout(netlist: Path, iload: float = DROP_IOUT, vmin: float = 1.7, vmax: float = VIN_MIN, t_hold: float = DROP_HOLD,
-            t_ramp: float = 5e-3):
+def dropout(netlist: Path, iload: float = DROP_IOUT, vmin: float = 1.7, vmax: float = VIN_MIN,
+            t_hold: float = DROP_HOLD, t_ramp: float = 5e-3):
     """VOUT against VIN at 20 mA: VIN held at vmax for t_hold, then ramped down to vmin in t_ramp (a slow
     transient standing in for a DC sweep, which needed dynamic gmin stepping at every point: about 3 s of CPU
     each, 900 s time-outs under load). Dropout is a DC figure, so the ramp must be quasi-static: at 1 V/ms the
@@ -289,7 +289,8 @@ def psrr(netlist: Path, iload: float, fstart: float = 10.0, fstop: float = 1e6, 
 LINE_VIN = SPEC.row("line_reg").points("vin")          # V: the line step's (and line_reg's) 2.7 → 5.5 V
 
 
-def line_step(netlist: Path, iload: float, v_lo: float = LINE_VIN[0], v_hi: float = LINE_VIN[1], edge: float = EDGE,
+def line_step(netlist: Path, iload: float, v_lo: float = LINE_VIN[0], v_hi: float = LINE_VIN[1],
+              edge: float = EDGE,
               t_pre: float = T_PRE, t_hi: float = T_HI, t_stop: float = T_STOP):
     """VIN v_lo -> v_hi at t_pre (rise `edge`), back at t_pre + edge + t_hi (fall `edge`); line.dat: VIN, VOUT."""
     if not 0 < edge < t_hi:
