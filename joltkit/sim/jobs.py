@@ -1,8 +1,10 @@
 """Many ngspice runs at once, and results cached by a key: the pieces a block's hand analysis and benches share.
 
-* `quiet_openmp()` — ngspice's OpenMP threads busy-wait by default, so parallel runs on a 2-core machine
-  slow each other down many times over; passive waiting is set for the processes started afterwards
-  (unless the caller chose a policy).
+* `quiet_openmp()` — OpenMP threads busy-wait by default, so parallel runs on a 2-core machine slow each
+  other down many times over; passive waiting is set for the processes started afterwards (unless the
+  caller chose a policy). ngspice itself runs one thread per process (joltkit.sim.ngspice.one_thread,
+  RUN_ENV and the `set num_threads=1` in each deck's .spiceinit), so this only matters for other OpenMP
+  code the processes may load.
 * `cached(folder, key, compute)` — `compute()` -> dict of values, stored in folder/result.json with `key`;
   a later call with the same key reads it back instead of running again.
 * `run_pool(items, fn, workers, progress, label)` — fn(item) for every item on a thread pool (each call

@@ -16,7 +16,6 @@ from __future__ import annotations
 import math
 import os
 import re
-import shutil
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -31,6 +30,15 @@ MOS_CORNERS: tuple[str, ...] = ("tt", "ss", "ff", "sf", "fs")
 # the combined library's resistor/capacitor corners (low/high R and C, MOS at tt), sections ll hh hl lh
 RC_CORNERS: tuple[str, ...] = ("ll", "hh", "hl", "lh")
 ALLOWED_CORNERS: tuple[str, ...] = MOS_CORNERS + RC_CORNERS + tuple(c + "_mm" for c in MOS_CORNERS + RC_CORNERS)
+
+# One thread per ngspice process. Without the variable `num_threads` ngspice runs its device loads (BSIM4,
+# OSDI) on two OpenMP threads, so two parallel jobs put four threads on a 2-core machine. Checked with
+# ngspice-45: neither OMP_NUM_THREADS=1 nor `-D num_threads=1` on the command line changes that; the
+# variable set in .spiceinit (or in the control block before the analysis) does. write_deck puts it in the
+# .spiceinit beside each deck and `run` adds it to a deck folder's .spiceinit that lacks it (decks written
+# by hand, e.g. joltkit.views.osdi's model-only runs); OMP_NUM_THREADS=1 covers other OpenMP code.
+SPICEINIT_THREADS = "set num_threads=1"
+RUN_ENV: dict[str, str] = {"OMP_NUM_THREADS": "1"}
 
 _NAME = re.compile(r"^[a-z][a-z0-9_]*$")
 _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -202,9 +210,10 @@ def write_deck(folder: Path, body: str, corner: str | Corner = "tt", temp: float
     section = check_corner(corner)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    # ngspice reads .spiceinit from its working directory; it sets ngbehavior=hsa, without which
-    # W=20 nf=4 and W=5 m=4 differ.
-    shutil.copyfile(sky130.paths()["spinit"], folder / ".spiceinit")
+    # ngspice reads .spiceinit from its working directory; the kit's spinit sets ngbehavior=hsa, without
+    # which W=20 nf=4 and W=5 m=4 differ; then one thread per process (SPICEINIT_THREADS).
+    spinit = sky130.paths()["spinit"].read_text()
+    (folder / ".spiceinit").write_text(spinit.rstrip("\n") + f"\n{SPICEINIT_THREADS}\n")
     lines = [f"* {title}", f".lib {lib} {section}", f".temp {temp:g}"]
     for net, volts in (supplies or {}).items():
         lines.append(f"V{net.upper()} {net} 0 DC {volts:g}")
@@ -220,6 +229,16 @@ def write_deck(folder: Path, body: str, corner: str | Corner = "tt", temp: float
 
 
 # ----------------------------------------------------------------------------- running
+
+def one_thread(folder: Path) -> Path:
+    """`folder/.spiceinit` with SPICEINIT_THREADS: appended to one that lacks it, written alone where
+    there is none (a deck without the kit needs none of the kit's settings). Returns its path."""
+    init = Path(folder) / ".spiceinit"
+    text = init.read_text() if init.is_file() else ""
+    if SPICEINIT_THREADS not in text.splitlines():
+        init.write_text(text + ("\n" if text and not text.endswith("\n") else "") + SPICEINIT_THREADS + "\n")
+    return init
+
 
 @dataclass
 class SimResult:
@@ -238,7 +257,8 @@ class SimResult:
 
 def run(deck: Path, timeout: float = 300, allow_failed: bool = False,
         expect: Iterable[str] = ()) -> SimResult:
-    """Run `ngspice -b deck` in the deck's folder and read back its measures.
+    """Run `ngspice -b deck` in the deck's folder, one thread (`one_thread`, RUN_ENV), and read back its
+    measures.
 
     Raises ToolError (naming the log) when ngspice is missing, times out, exits non-zero, prints an
     error (ERROR_PATTERNS), or, unless `allow_failed`, when a measure failed or an `expect`ed one is
@@ -246,7 +266,9 @@ def run(deck: Path, timeout: float = 300, allow_failed: bool = False,
     """
     deck = Path(deck).resolve()
     log = deck.with_suffix(".log")
-    res = tools.run("ngspice", ["-b", deck.name], log, cwd=deck.parent, timeout=timeout, check=False)
+    one_thread(deck.parent)
+    res = tools.run("ngspice", ["-b", deck.name], log, cwd=deck.parent, timeout=timeout, env=RUN_ENV,
+                    check=False)
     text = res.stdout + "\n" + res.stderr
     errors = find_errors(text)
     if errors or res.returncode != 0:

@@ -8,6 +8,7 @@ import pytest
 
 from joltkit.pdk import sky130
 from joltkit.sim import ngspice as ng
+from joltkit import tools
 from joltkit.tools import ToolError
 
 
@@ -64,3 +65,59 @@ def test_failed_measure_is_not_zero(tmp_path: Path) -> None:
     res = ng.run(deck, timeout=60, allow_failed=True)
     assert res.failed == ("never",) and math.isnan(res.values["never"])
     assert res.values["vmax"] == pytest.approx(1.0, abs=0.01)
+
+
+# The thread count of the ngspice process, read while it waits on `shell` after the analysis (its OpenMP
+# threads, once started, stay until it exits): the script walks up from its own shell to the ngspice
+# process and prints its /proc Threads field as a JK_MEAS line.
+THREADS_SH = """p=$$
+while [ "$p" -gt 1 ]; do
+  if [ "$(cat /proc/$p/comm)" = ngspice ]; then
+    echo "JK_MEAS threads $(awk '/^Threads:/ {print $2}' /proc/$p/status)"; exit 0
+  fi
+  p=$(awk '{print $4}' /proc/$p/stat)
+done
+echo "JK_MEAS threads"
+"""
+PROBE = "op\nshell sh threads.sh"
+
+
+def _threads(res: ng.SimResult | str) -> float:
+    values = ng.parse_measures(res) if isinstance(res, str) else res.values
+    return values["threads"]
+
+
+@pytest.mark.tools
+def test_one_thread_per_process(tmp_path: Path) -> None:
+    """Every ngspice that joltkit starts runs one thread: the .spiceinit write_deck writes says so, and the
+    running process has one thread; the same deck with the kit's spinit alone (no num_threads) runs two,
+    so the probe sees what it counts."""
+    deck = ng.write_deck(tmp_path / "one", NFET, "tt", 27, control=PROBE)
+    (deck.parent / "threads.sh").write_text(THREADS_SH)
+    assert ng.SPICEINIT_THREADS == "set num_threads=1"
+    assert (deck.parent / ".spiceinit").read_text().splitlines()[-1] == "set num_threads=1"
+    res = ng.run(deck, timeout=600, expect=["threads"])
+    assert _threads(res) == 1, res.log
+
+    # counter-case: the kit's spinit alone, ngspice started directly (not through ng.run)
+    two = tmp_path / "two"
+    two.mkdir()
+    (two / "deck.spice").write_text(deck.read_text())
+    (two / "threads.sh").write_text(THREADS_SH)
+    (two / ".spiceinit").write_text(sky130.paths()["spinit"].read_text())
+    raw = tools.run("ngspice", ["-b", "deck.spice"], two / "deck.log", cwd=two, timeout=600,
+                    env=ng.RUN_ENV)
+    assert _threads(raw.stdout) == 2, raw.log  # ngspice's default, OMP_NUM_THREADS=1 notwithstanding
+
+
+@pytest.mark.tools
+def test_hand_written_deck_runs_one_thread(tmp_path: Path) -> None:
+    """A deck written without write_deck (no .spiceinit, as joltkit.views.osdi's model-only decks) also
+    runs one thread: ng.run writes the one line into the folder's .spiceinit."""
+    lib = sky130.paths()["spice_lib"]
+    deck = tmp_path / "deck.spice"
+    deck.write_text(f"* hand-written\n.lib {lib} tt\n{NFET}\n.control\n{PROBE}\n.endc\n.end\n")
+    (tmp_path / "threads.sh").write_text(THREADS_SH)
+    res = ng.run(deck, timeout=600, expect=["threads"])
+    assert (tmp_path / ".spiceinit").read_text() == "set num_threads=1\n"
+    assert _threads(res) == 1, res.log

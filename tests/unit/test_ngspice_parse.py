@@ -112,6 +112,7 @@ def test_write_deck(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
     assert f".lib {lib / 'sky130.lib.spice'} ss\n" in text
     assert ".temp 125\n" in text and "VVDD vdd 0 DC 5.5\n" in text
     assert text.index(".control") < text.index("op\n") < text.index("print jkm_i") < text.index(".endc")
-    assert (deck.parent / ".spiceinit").read_text() == "set ngbehavior=hsa\n"
+    # the kit's spinit, then one ngspice thread per process
+    assert (deck.parent / ".spiceinit").read_text() == "set ngbehavior=hsa\nset num_threads=1\n"
     with pytest.raises(ValueError, match="'xx'"):
         ng.write_deck(tmp_path / "bad", "", "xx")
