@@ -8,7 +8,6 @@ just past the other, and the comparison names what disagrees.
 """
 from __future__ import annotations
 
-import copy
 import dataclasses
 import functools
 from pathlib import Path
@@ -168,6 +167,7 @@ PAST = [
     ("ldo-esr", "ldo", lambda mp: _set(mp, LD, "ESR"), ["decks.ESR"]),
     ("ldo-cout-hand", "ldo", lambda mp: _hand(mp, "c_out"), ["hand.Design.c_out"]),
     ("ldo-esr-hand", "ldo", lambda mp: _hand(mp, "esr"), ["hand.Design.esr"]),
+    ("ldo-load-hand", "ldo", lambda mp: _hand(mp, "i_load_max"), ["hand.Design.i_load_max"]),
     # clock frequency and duty
     ("cp2x-fclk", "cp2x", lambda mp: _design(mp, "f_clk"), ["DESIGN.f_clk", "fCLK of cases('full')"]),
     ("cp2x-fclk-tolerance", "cp2x", lambda mp: _design(mp, "f_tol"),
@@ -347,6 +347,6 @@ def test_specs_without_the_new_sections_still_load(cases: Path) -> None:
     keys (post_layout_pairs) are left to their own loaders."""
     t = spec.load(cases / "spec" / "ok.yaml")
     assert t.bench == {} and all(r.at == {} for r in t.rows)
-    data = copy.deepcopy(_data("ldo"))
+    data = _data("ldo")
     data["post_layout_pairs"] = [{"corner": "tt", "style": "ngspice()"}]
     assert spec.parse(data).bench["corners"] == ("tt", "ss", "ff", "sf", "fs")

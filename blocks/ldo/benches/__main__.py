@@ -294,6 +294,7 @@ def spec_disagreements(spec: "spec_table.SpecTable | None" = None) -> list[str]:
         ("hand.Design.c_out", hd.c_out, bc("cout"), "bench_conditions.cout"),
         ("hand.Design.esr", hd.esr, bc("esr"), "bench_conditions.esr"),
         ("hand.Design.pm_min", hd.pm_min, lim("pm", "min"), "pm.min"),
+        ("hand.Design.pm_loads (ends)", (hd.pm_loads[0], hd.pm_loads[-1]), pts("pm", "iout"), "pm.at.iout"),
         ("hand.Design.t_edge", hd.t_edge, at("undershoot", "edge"), "undershoot.at.edge"),
         ("final.IQ_LIMIT", final.IQ_LIMIT, lim("iq", "max"), "iq.max"),
         ("final.PM_FLOOR", final.PM_FLOOR, lim("pm", "min"), "pm.min"),

@@ -71,7 +71,7 @@ def _load(iload: float) -> str:
 def _fallback_nodeset(vin: float) -> dict[str, float]:
     """The guesses of the first-cut circuit (node names inside X1), used only while blocks.ldo.circuit has no
     `nodeset(vin)`: VOUT 1.8 V, FB ≈ 0.98 V, cell nodes at a pnp VBE, driver nodes referred to VIN."""
-    return {"vout": 1.8, "x1.fb": 0.98, "x1.x": 0.65, "x1.y": 0.65, "x1.n1": 1.0, "x1.da": 0.87,
+    return {"vout": VOUT_NOM, "x1.fb": 0.98, "x1.x": 0.65, "x1.y": 0.65, "x1.n1": 1.0, "x1.da": 0.87,
             "x1.tail": 1.5, "x1.nb": 0.8, "x1.pb": vin - 1.06, "x1.pg": vin - 0.7, "x1.m": vin - 1.7,
             "x1.ns": 0.15, "x1.dd": 0.3, "x1.k": 0.05}
 
@@ -175,7 +175,7 @@ def dc(netlist: Path):
                     ng.measure_lines({f"vout_{key}": f"vo_{key}", f"iq_{key}": f"iq_{key}_t",
                                       f"vpg_{key}": f"pg_{key}_t", f"il_{key}": f"vo_{key}/{r1:.6g} + {extra}",
                                       f"dv_{key}": f"abs(vo_{key} - vo_{key}_a)"})]
-        head = _head(netlist, pt.supply, 1e-6) + \
+        head = _head(netlist, pt.supply, LOADS["1u"]) + \
             f"\nILDC vout 0 DC 0 PWL(0 0 {DC_RAMP:g} {i0:g} {t0:g} {i0:g} {t0 + DC_RAMP:g} {i20:g})"
         return Deck(head, "\n".join(ctl))
     return template
