@@ -34,6 +34,7 @@ FOLLOWER_SHAPES = ((10.0, 1.0), (4.0, 1.0))
 CELL_MC_HI = 400e-9     # second cell current of the cell mismatch MC (splits pnp from resistor mismatch)
 A_REF_LOAD = (10.0, 20.0)  # nfet reference for the load's Pelgrom coefficient
 IQ_LIMIT = 5.0e-6       # the brief's row: the search reports its best within this as well as the design target
+PSRR_LIMIT = 40.0       # dB at 1 kHz, the brief's row: a point below it is not taken
 
 
 def shape_devices() -> dict[str, tuple]:
@@ -224,7 +225,7 @@ def search(s1, r: dict, iq_target: float, progress: Callable[[str], None] = prin
                                 scored.sort(key=lambda x: -x[0])
                                 # prune: even the largest gain cannot beat a best point that meets the PSRR row
                                 lb = (fixed + b["dvg_max"] / scored[0][0] / 2 + 3 * sigma) / d.vout
-                                if all(q is not None and q.psrr >= 40.0 and lb >= q.err
+                                if all(q is not None and q.psrr >= PSRR_LIMIT and lb >= q.err
                                        for q in (best["limit"], best_ic)):
                                     continue
                                 for fwd, rz, cz in scored:
@@ -264,7 +265,7 @@ def _better(p: Point, q: Point | None) -> bool:
     """Meeting the brief's PSRR (40 dB at 1 kHz, gate tracking VIN) first, then the smallest VOUT error."""
     if q is None:
         return True
-    kp, kq = (p.psrr < 40.0, p.err), (q.psrr < 40.0, q.err)
+    kp, kq = (p.psrr < PSRR_LIMIT, p.err), (q.psrr < PSRR_LIMIT, q.err)
     return kp < kq
 
 

@@ -60,6 +60,11 @@ def _save(fig, path: Path) -> Path:
     return path
 
 
+def _spec() -> spec_table.SpecTable:
+    """The LDO's spec: the limit lines the plots draw are its rows' limits in force."""
+    return spec_table.load(C.SPEC)
+
+
 def plot_loop(raw: dict, out: Path) -> str | None:
     cs = _cases(raw, "loop", corner="tt", temp=27.0)
     if not cs:
@@ -75,7 +80,8 @@ def plot_loop(raw: dict, out: Path) -> str | None:
         a1.semilogx(d[:, 0], 20 * np.log10(np.abs(t)), label=lab)
         a2.semilogx(d[:, 0], np.unwrap(np.angle(t)) * 180 / np.pi, label=lab)
     a1.axhline(0, color="k", lw=0.6)
-    a2.axhline(-180 + 55, color="r", lw=0.6, ls="--", label="−125° (PM 55°)")
+    pm_min = _spec().row("pm").effective["min"]
+    a2.axhline(-180 + pm_min, color="r", lw=0.6, ls="--", label=f"{-180 + pm_min:g}° (PM {pm_min:g}°)")
     a1.set_ylabel("|T| (dB)")
     a2.set_ylabel("phase T (°)")
     a2.set_xlabel("f (Hz)")
@@ -98,8 +104,11 @@ def plot_psrr(raw: dict, out: Path) -> str | None:
             continue
         ax.semilogx(d[:, 0], C.psrr_db(d[:, 1] + 1j * d[:, 3]),
                     label=f"{si(r['opts']['iload'], 'A')}, VIN {r['vin']:g} V ({r['psrr_1k']:.1f} dB at 1 kHz)")
-    ax.axhline(40, color="r", lw=0.6, ls="--", label="40 dB limit (1 kHz)")
-    ax.axvline(1e3, color="k", lw=0.4)
+    row = _spec().row("psrr")
+    f0 = row.cond("f")
+    ax.axhline(row.effective["min"], color="r", lw=0.6, ls="--",
+               label=f"{row.effective['min']:g} dB limit ({si(f0, 'Hz')})")
+    ax.axvline(f0, color="k", lw=0.4)
     ax.set_xlabel("f (Hz)")
     ax.set_ylabel("PSRR (dB)")
     ax.set_title("PSRR against frequency, tt 27 °C")
@@ -187,7 +196,8 @@ def plot_iq_vin(raw: dict, out: Path) -> str | None:
         d = d[d[:, 0] > 50e-6]  # the ramp (after the hold at 5.5 V)
         a1.plot(d[:, 1], d[:, 5] * 1e6, lw=0.8, label=lab)
         a2.plot(d[:, 1], d[:, 3], lw=0.8, label=lab)
-    a1.axhline(5, color="r", lw=0.6, ls="--", label="5 µA")
+    iq_max = _spec().row("iq").effective["max"]
+    a1.axhline(iq_max * 1e6, color="r", lw=0.6, ls="--", label=si(iq_max, "A"))
     a1.set_ylabel("ground current (µA)")
     a1.set_title("Ground current and VOUT against VIN (ramped 5.5 → 1 V in 2 ms), tt 27 °C")
     a1.legend(fontsize=6)

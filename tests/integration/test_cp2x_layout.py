@@ -12,6 +12,7 @@ from blocks.cp2x import benches, check, circuit, layout
 from blocks.cp2x.design import DESIGN
 from joltkit.pdk import sky130
 from joltkit.verify.lvs import run_lvs, subckt_pins
+from joltkit.verify.result import area_figure
 
 pytestmark = pytest.mark.tools
 
@@ -82,7 +83,8 @@ def test_gds_holds_kit_cells_and_pins(signed):
     labels = {s.text.string for li in ly.layer_indexes() if ly.get_info(li).datatype == 5
               for s in top.shapes(li).each() if s.is_text()}
     assert {"VDD", "VOUT", "VSS", "CLK"} <= labels
-    assert rec["area_mm2"] <= check.load_spec().row("area").effective["max"]
+    area, where = area_figure(rec)   # the exact area the gates judge, not the rounded display value
+    assert area is not None and area <= check.load_spec().row("area").effective["max"], where
 
 
 def test_pex_netlist(signed):

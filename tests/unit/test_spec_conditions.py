@@ -125,6 +125,7 @@ PAST = [
     # limits (the hand analyses' and checkers' copies of the spec's limits)
     ("ldo-limit-iq", "ldo", lambda mp: _set(mp, lfinal, "IQ_LIMIT"), ["final.IQ_LIMIT"]),
     ("ldo-limit-pm", "ldo", lambda mp: _set(mp, lfinal, "PM_FLOOR", factor=0.999), ["final.PM_FLOOR"]),
+    ("ldo-limit-psrr", "ldo", lambda mp: _set(mp, lfinal, "PSRR_LIMIT", factor=0.999), ["final.PSRR_LIMIT"]),
     ("ldo-limit-dropout", "ldo", lambda mp: _hand(mp, "dropout"), ["hand.Design.dropout"]),
     ("ldo-limit-pm-hand", "ldo", lambda mp: _hand(mp, "pm_min", 0.999), ["hand.Design.pm_min"]),
     ("cp2x-limit-ripple", "cp2x", lambda mp: _set(mp, chand, "TARGETS", dataclasses.replace(

@@ -298,6 +298,7 @@ def spec_disagreements(spec: "spec_table.SpecTable | None" = None) -> list[str]:
         ("hand.Design.t_edge", hd.t_edge, at("undershoot", "edge"), "undershoot.at.edge"),
         ("final.IQ_LIMIT", final.IQ_LIMIT, lim("iq", "max"), "iq.max"),
         ("final.PM_FLOOR", final.PM_FLOOR, lim("pm", "min"), "pm.min"),
+        ("final.PSRR_LIMIT", final.PSRR_LIMIT, lim("psrr", "min"), "psrr.min"),
     ]
     # what the case lists run (a case list that cannot be built is itself a disagreement)
     try:
