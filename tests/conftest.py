@@ -1,11 +1,18 @@
 from pathlib import Path
 
 import pytest
+from hypothesis import settings
 
 import strict_outcomes
 from joltkit.tools import missing_requirements
 
 CASES = Path(__file__).parent / "cases"
+
+# Every property test draws the same examples on every run and machine (derandomize: examples from a fixed
+# seed per test), keeps no example database between runs, and has no per-example time limit (a test passes
+# or fails on what it checks, never on wall-clock time). A test's own @settings overrides only what it names.
+settings.register_profile("joltkit", derandomize=True, database=None, deadline=None, print_blob=False)
+settings.load_profile("joltkit")
 
 
 def pytest_configure(config):
