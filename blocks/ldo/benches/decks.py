@@ -121,9 +121,9 @@ def node_mean_abs(netlist: Path, at: str = "[0]") -> str:
 def _head(netlist: Path, vin: float, iload: float, probe: bool = False, vin_spec: str | None = None,
           nodeset: bool = True) -> str:
     x = "X1 vin vout vss voutp joltkit_ldo_probe" if probe else "X1 vin vout vss joltkit_ldo"
-    # rshunt 1 TΩ on every node (≤ 5.5 pA each): keeps the resistor models' internal nodes from making the
-    # matrix singular while the first op point steps gmin
-    lines = [f".include {Path(netlist).resolve()}", ".option rshunt=1e12",
+    # no `.option rshunt`: the short form (29 cases) converges without it and its figures moved by at most
+    # 0.42 mV (VOUT), 0.08° (PM), 0.24 ppm/°C (VOUT TC) when the 1 TΩ shunts were taken out (issue 17)
+    lines = [f".include {Path(netlist).resolve()}",
              vin_spec or f"VIN vin 0 DC {vin:g}",
              "VSSM vss 0 DC 0",
              x,
