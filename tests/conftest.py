@@ -1,3 +1,6 @@
+import json
+import os
+import time
 from pathlib import Path
 
 import pytest
@@ -16,8 +19,48 @@ settings.load_profile("joltkit")
 
 
 def pytest_configure(config):
-    """Any skipped, xfailed or xpassed test fails the session, listed at the end (tests/strict_outcomes.py)."""
+    """Any skipped, xfailed or xpassed test fails the session, listed at the end (tests/strict_outcomes.py);
+    the time per test file is recorded for .ci/run's table (tests/timing.py)."""
     strict_outcomes.register(config)
+    config.pluginmanager.register(StageTimes(), StageTimes.name)
+
+
+class StageTimes:
+    """Seconds and tests per test file, written to JOLTKIT_TEST_TIMES at the end of the session (the format
+    and the table .ci/run prints from it: tests/timing.py)."""
+
+    name = "joltkit-stage-times"
+
+    def __init__(self):
+        self.t0 = time.monotonic()
+        self.collection = 0.0
+        self.files: dict[str, dict] = {}
+        self._tests: dict[str, set[str]] = {}
+
+    def _file(self, nodeid: str) -> dict:
+        path = nodeid.split("::", 1)[0]
+        return self.files.setdefault(path, {"seconds": 0.0, "tests": 0, "tools": False})
+
+    def pytest_collection_finish(self, session):
+        self.collection = time.monotonic() - self.t0
+        for item in session.items:
+            if item.get_closest_marker("tools"):
+                self._file(item.nodeid)["tools"] = True
+
+    def pytest_runtest_logreport(self, report):
+        f = self._file(report.nodeid)
+        f["seconds"] += report.duration   # setup, call and teardown
+        seen = self._tests.setdefault(report.nodeid.split("::", 1)[0], set())
+        seen.add(report.nodeid)
+        f["tests"] = len(seen)
+
+    def pytest_sessionfinish(self, session, exitstatus):
+        out = os.environ.get("JOLTKIT_TEST_TIMES")
+        # only the repository's own session writes (not a pytest a test starts on a copy of this conftest)
+        if out and session.config.rootpath == Path(__file__).resolve().parents[1]:
+            Path(out).write_text(json.dumps({"session_seconds": time.monotonic() - self.t0,
+                                             "collection_seconds": self.collection, "files": self.files},
+                                            indent=1))
 
 
 @pytest.fixture

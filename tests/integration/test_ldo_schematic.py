@@ -25,7 +25,8 @@ def test_netlist_exports_and_regulates_at_typical(tmp_path):
     vout_lim = spec.row("vout").effective
     iq_max = spec.row("iq").effective["max"]
     deck = D.dc(net)(ng.Point("tt", 27, 3.3))
-    res = ng.run(ng.write_deck(tmp_path / "dc", deck.body, "tt", 27, control=deck.control), timeout=170)
+    # the timeout only guards against a hung ngspice (the blocks' own long runs use 1800 s); no pass/fail on time
+    res = ng.run(ng.write_deck(tmp_path / "dc", deck.body, "tt", 27, control=deck.control), timeout=1800)
     vout, iq = res["vout_1u"], res["iq_1u"]
     assert vout_lim["min"] <= vout <= vout_lim["max"], f"VOUT {vout:.4f} V at tt 27 °C 3.3 V 1 µA"
     assert 0 < iq <= iq_max, f"Iq {iq * 1e6:.3f} µA at tt 27 °C 3.3 V 1 µA"

@@ -2,10 +2,10 @@
 OpenROAD (`read_lef` after the kit's tech LEF) with every pin's shapes equal to the layout's; a LEF with
 a moved pin, a missing pin or a wrong size is caught by both readers."""
 import re
-import time
 
 import pytest
 
+from joltkit import tools
 from joltkit.gallery import load_gallery
 from joltkit.primitives import BUILDERS
 from joltkit.views import lef as L
@@ -30,22 +30,27 @@ def drawn(tmp_path_factory):
 
 
 @pytest.mark.parametrize("kind", KINDS)
-def test_lef_reads_back_with_layout_pins(drawn, kind):
-    t0 = time.monotonic()
+def test_lef_reads_back_with_layout_pins(drawn, kind, monkeypatch):
+    runs: list[str] = []
+    real_run = tools.run
+    monkeypatch.setattr(tools, "run", lambda tool, *args, **kw: runs.append(tool) or real_run(tool, *args, **kw))
     p, gds, lef, a = drawn[kind]
     assert list(a.pins) == p.pins
     cell = p.cell
     box = cell.bbox()
     assert a.size == pytest.approx((box.width() * p.layout.dbu, box.height() * p.layout.dbu), abs=1e-3)
     assert a.obs, "a primitive has metal besides its pins: OBS must not be empty"
-    for c in L.check_lef(lef, a, openroad=True):
+    checks = L.check_lef(lef, a, openroad=True)
+    assert [c.reader for c in checks] == ["klayout", "openroad"]
+    for c in checks:
         assert c.ok, f"{c.reader}: {c.problems}"
         assert set(c.pins) == set(p.pins)
         assert c.size == pytest.approx(a.size, abs=1e-3)
+    # the cost of a read-back as a count, not a time: KLayout reads in this process, OpenROAD runs once
+    assert runs == ["openroad"], runs
     text = lef.read_text()
     for layer in a.obs:
         assert re.search(rf"OBS\n(.*\n)*?    LAYER {layer} ;", text)
-    assert time.monotonic() - t0 < 60
 
 
 def _mutants(text: str, a) -> dict[str, str]:

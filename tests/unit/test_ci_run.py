@@ -1,6 +1,10 @@
-""".ci/run prints the list of unmet figures before and after the tests (after them also when they fail) and
-exits with the tests' status. Run on a copy of the script with a fake `make` first on PATH that records
-its targets; `make test` exits with FAKE_TEST_STATUS."""
+""".ci/run prints the list of unmet figures before and after the tests (after them also when they fail),
+ends with the table of the time each stage took, and exits with the tests' status. Run on a copy of the
+script (and of tests/timing.py, which prints the table) with a fake `make` first on PATH that records its
+targets; `make test` writes per-file times where JOLTKIT_TEST_TIMES says (unless FAKE_NO_TIMES) and exits
+with FAKE_TEST_STATUS."""
+import json
+import re
 import shutil
 import stat
 import subprocess
@@ -15,16 +19,29 @@ target="${@: -1}"
 echo "$target" >> "$FAKE_LOG"
 case "$target" in
   unmet) echo "UNMET.yaml: fake table" ;;
-  test) echo "fake tests"; exit "${FAKE_TEST_STATUS:-0}" ;;
+  test) echo "fake tests"
+        [ -n "${FAKE_NO_TIMES:-}" ] || cp "$FAKE_TIMES" "$JOLTKIT_TEST_TIMES"
+        exit "${FAKE_TEST_STATUS:-0}" ;;
 esac
 exit 0
 """
+
+
+# what the repository's conftest (StageTimes) writes: two unit files, two tool-test files in the order they ran
+TIMES = {"session_seconds": 200.0, "collection_seconds": 4.0, "files": {
+    "tests/integration/test_b_tools.py": {"seconds": 100.0, "tests": 3, "tools": True},
+    "tests/integration/test_a_tools.py": {"seconds": 62.5, "tests": 1, "tools": True},
+    "tests/unit/test_x.py": {"seconds": 20.0, "tests": 40, "tools": False},
+    "tests/unit/test_y.py": {"seconds": 10.0, "tests": 7, "tools": False}}}
 
 
 @pytest.fixture
 def ci(tmp_path):
     (tmp_path / ".ci").mkdir()
     shutil.copy(REPO / ".ci" / "run", tmp_path / ".ci" / "run")
+    (tmp_path / "tests").mkdir()
+    shutil.copy(REPO / "tests" / "timing.py", tmp_path / "tests" / "timing.py")
+    (tmp_path / "times.json").write_text(json.dumps(TIMES))
     bin_dir = tmp_path / "bin"
     bin_dir.mkdir()
     make = bin_dir / "make"
@@ -34,11 +51,13 @@ def ci(tmp_path):
     home = tmp_path / "home"
     home.mkdir()
 
-    def run(test_status: int):
+    def run(test_status: int, times: bool = True):
         log.write_text("")
+        env = {"PATH": f"{bin_dir}:/usr/bin:/bin", "HOME": str(home), "FAKE_LOG": str(log),
+               "FAKE_TEST_STATUS": str(test_status), "FAKE_TIMES": str(tmp_path / "times.json")}
+        # the timeout guards against a hung script only
         r = subprocess.run(["bash", str(tmp_path / ".ci" / "run")], capture_output=True, text=True, timeout=60,
-                           env={"PATH": f"{bin_dir}:/usr/bin:/bin", "HOME": str(home), "FAKE_LOG": str(log),
-                                "FAKE_TEST_STATUS": str(test_status)})
+                           env=env | ({} if times else {"FAKE_NO_TIMES": "1"}))
         return r, log.read_text().split()
     return run
 
@@ -52,6 +71,42 @@ def test_unmet_printed_around_the_tests_and_their_status_kept(ci, status):
     assert out.count("UNMET.yaml: fake table") == 2
     assert out.index("== UNMET.yaml (at the start)") < out.index("fake tests") < \
         out.index(f"== UNMET.yaml (at the end; tests exit status {status})")
+
+
+def _table(out: str) -> list[list[str]]:
+    """The rows of the timing table at the end of the output, split on runs of two or more spaces."""
+    lines = out.splitlines()
+    start = next(i for i, ln in enumerate(lines) if ln.startswith("== time per stage"))
+    assert lines[start + 1].split() == ["stage", "time", "tests"]
+    return [re.split(r"\s{2,}", ln.strip()) for ln in lines[start + 3:]]
+
+
+@pytest.mark.parametrize("status", [0, 1])
+def test_timing_table_ends_the_run(ci, status):
+    r, _ = ci(status)
+    assert r.returncode == status, r.stdout + r.stderr
+    out = r.stdout
+    assert out.index("== UNMET.yaml (at the end") < out.index("== time per stage")
+    rows = _table(out)
+    stages = [row[0] for row in rows]
+    assert stages[:2] == ["setup (make setup: venv, PyPI packages)", "test collection"]
+    # the unit files together (30 s, 47 tests), then each tool-test file in the order it ran
+    assert rows[2] == ["unit tests (2 files)", "0:30", "47"]
+    assert rows[3] == ["tests/integration/test_b_tools.py", "1:40", "3"]
+    assert rows[4] == ["tests/integration/test_a_tools.py", "1:02", "1"]
+    assert rows[5][0] == "the rest (make, tool check, UNMET.yaml lists)"
+    assert rows[6][0] == "total" and re.fullmatch(r"\d+:\d\d", rows[6][1])
+    assert re.search(r"\(budget 60 min on 2 cores; this run \d+\.\d min\)$", out.rstrip())
+    assert out.rstrip().splitlines()[-1].startswith("(budget 60 min")  # the table is the last thing printed
+
+
+def test_timing_table_when_the_tests_wrote_none(ci):
+    """Tests that died before the end of their session write no times: the table says so, the status stays."""
+    r, _ = ci(3, times=False)
+    assert r.returncode == 3, r.stdout + r.stderr
+    stages = [row[0] for row in _table(r.stdout)]
+    assert "tests: no per-file times (the test session did not finish)" in stages
+    assert stages[-2] == "total"
 
 
 @pytest.mark.parametrize("home", [None, ""])
