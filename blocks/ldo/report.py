@@ -6,8 +6,10 @@ from dataclasses import fields
 from pathlib import Path
 
 from joltkit.sim.ngspice import si
+from joltkit.spec import table as spec_table
 from joltkit.spec.table import format_value
 
+SPEC = Path(__file__).resolve().parent / "spec.yaml"
 CHOICE_NOTES = {  # which Design fields are choices (C) and which assumptions (A); see hand.Design
     "res_space": "A", "pass_pitch": "A", "vg_min": "A", "esr": "A", "c_wire": "A",
 }
@@ -68,6 +70,12 @@ def findings_p1(s, prefix: str = "p1_") -> list[str]:
     b, d = s.book, s.design
     c = s.loop_choice["choice"]
     g = lambda k, u, n=4: _fmt(b[k], u) if k in b.items else "n/a"
+    # the brief's rows as spec.yaml holds them (design point 1 is read against the brief, before any revision)
+    spec = spec_table.load(SPEC)
+    us, iq = spec.row("undershoot").limits["max"], spec.row("iq").limits["max"]
+    ps = spec.row("psrr").limits["min"]
+    vrow = spec.row("vout").limits
+    tol = round((vrow["max"] - vrow["typ"]) / vrow["typ"], 12)
     out = [
         f"- ΔVBE of the 1 : 8 pair is within {100 * b['dvbe_err_max']:.1f} % of VT ln 8 from −40 to 125 °C "
         f"({link('dvbe_err_max', prefix)}). R1 = {g('R1', 'Ω')}, K = (R2 + 2 Rth)/R1 = {b['K']:.2f}, "
@@ -81,19 +89,19 @@ def findings_p1(s, prefix: str = "p1_") -> list[str]:
         f"{b['pm_static_heavy']:.1f}° ({link('pm_static_heavy', prefix)}): it {_ok(b['pm_static_heavy'] >= d.pm_min)} "
         f"the {d.pm_min:g}° row (short by {d.pm_min - b['pm_static_heavy']:.0f}°); at 1 µA it is {b['pm_static_light']:.1f}°. "
         f"A 40 nA gate drive leaves an undershoot of {g('undershoot_static', 'V')} ({link('undershoot_static', prefix)}), "
-        f"{_ok(b['undershoot_static'] <= 0.1)} the 100 mV row (over by {_fmt(b['undershoot_static'] - 0.1, 'V')}).",
+        f"{_ok(b['undershoot_static'] <= us)} the {si(us, 'V')} row (over by {_fmt(b['undershoot_static'] - us, 'V')}).",
         f"- The design therefore biases the error amplifier at {g('i1_design', 'A')} per side and the gate-driver follower at "
         f"{g('i2_design', 'A')} (static, flat over load), with node-1 network {c.network()}; worst phase margin "
         f"{b['pm_design_min']:.1f}° over every load, corner, temperature and VIN ({link('pm_design_min', prefix)}). "
         f"Load steps are carried by transient-only helper current of {g('i_boost', 'A')} (zero at DC): undershoot "
         f"{g('undershoot_design', 'V')}, release overshoot {g('overshoot_design', 'V')}. Iq = {g('iq_125', 'A')} at 125 °C "
-        f"({_ok(b['iq_125'] <= 5e-6)} the 5 µA row).",
+        f"({_ok(b['iq_125'] <= iq)} the {si(iq, 'A', 1)} row).",
         f"- The phase margin caps the loop gain: DC gain VOUT → gate {b['fwd_design']:.2f}, so the load regulation is "
         f"{g('load_reg', 'V')} and the line change {g('line_reg_v', 'V')}; with the mismatch 3σ of "
         f"{100 * b['vout_3sigma_pct']:.1f} % the worst-case VOUT error is {100 * b['vout_err_total']:.1f} % "
-        f"({link('vout_err_total', prefix)}): the design {_ok(b['vout_err_total'] <= 0.03)} the ±3 % row. "
+        f"({link('vout_err_total', prefix)}): the design {_ok(b['vout_err_total'] <= tol)} the ±{100 * tol:g} % row. "
         f"PSRR at 1 kHz and 20 mA is {b['psrr_1k_track']:.1f} dB even with the gate following VIN "
-        f"({link('psrr_1k_track', prefix)}): {_ok(b['psrr_1k_track'] >= 40)} the 40 dB row.",
+        f"({link('psrr_1k_track', prefix)}): {_ok(b['psrr_1k_track'] >= ps)} the {ps:g} dB row.",
         f"- Meeting both needs about {b['gain_ratio_needed']:.0f}× more loop gain at 20 mA at the same phase margin: "
         f"either an output capacitor of about {g('cout_needed', 'F')} (ref. 000 uses 10 µF), or non-dominant poles near "
         f"{g('poles_needed', 'Hz')}, which for the cell alone means about {g('cell_current_needed', 'A')} per branch "
@@ -288,8 +296,6 @@ def sections(s, prefix: str, used: set[str]) -> list[str]:  # noqa: C901 - one l
 
 # ----------------------------------------------------------------------------- the rows against the spec
 
-SPEC = Path(__file__).resolve().parent / "spec.yaml"
-
 
 def row_value(row_id: str, b, vout: float):
     """(key, low, high, text) of the hand-analysis number that checks a spec row, in the row's unit; None when
@@ -329,8 +335,7 @@ def meets(lim: dict, lo, hi) -> bool | None:
 def decision(s2) -> list[str]:
     """One line per spec row: the brief, the limit in force, design point 1 and the final point against them,
     and the status spec.yaml gives. A status that the numbers contradict is flagged with ⚠."""
-    from joltkit.spec import table as spec
-    t = spec.load(SPEC)
+    t = spec_table.load(SPEC)
     b, b1, d = s2.book, s2.p1.book, s2.design
     rows = []
     for r in t.rows:
