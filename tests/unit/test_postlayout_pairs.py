@@ -63,11 +63,12 @@ def test_plan_runs_the_spec_pairs(block):
 
 def test_short_form_pairs_as_decided():
     """The decision the spec file records (its reasons say why): typical nominal, the margin/dropout/Rout and
-    current/loss corners high R high C, the high-VOUT/ripple and low-resistor corners low R low C."""
+    loss corners high R high C, the high-VOUT/ripple and low-resistor corners low R low C, the no-load current's
+    hot fast corner low R high C (measured: the capacitance sets it, low R raises it slightly)."""
     ldo = {c: p.style for c, p in pairs.load(SPECS["ldo"]).items()}
     cp = {c: p.style for c, p in pairs.load(SPECS["cp2x"]).items()}
     assert ldo == {"tt": "ngspice()", "sf": "ngspice(hrhc)", "fs": "ngspice(hrhc)", "ll": "ngspice(lrlc)"}
-    assert cp == {"tt": "ngspice()", "sf": "ngspice(hrhc)", "fs": "ngspice(lrlc)", "ff": "ngspice(hrhc)",
+    assert cp == {"tt": "ngspice()", "sf": "ngspice(hrhc)", "fs": "ngspice(lrlc)", "ff": "ngspice(lrhc)",
                   "ss": "ngspice(hrhc)"}
 
 
