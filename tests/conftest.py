@@ -1,5 +1,7 @@
 import json
 import os
+import shutil
+import tempfile
 import time
 from pathlib import Path
 
@@ -20,9 +22,27 @@ settings.load_profile("joltkit")
 
 def pytest_configure(config):
     """Any skipped, xfailed or xpassed test fails the session, listed at the end (tests/strict_outcomes.py);
-    the time per test file is recorded for .ci/run's table (tests/timing.py)."""
+    the time per test file is recorded for .ci/run's table (tests/timing.py); the session's default output
+    folder is a fresh one (below)."""
     strict_outcomes.register(config)
     config.pluginmanager.register(StageTimes(), StageTimes.name)
+    # No test writes into, or reads what a make target left in, the repository's build/ (or a JOLTKIT_BUILD
+    # set outside): code called with its default output folder writes into a fresh folder for this session,
+    # set before the test modules are imported (some take paths from it at import). Tests that need their
+    # own folder set JOLTKIT_BUILD again (the `build` fixture) or pass one.
+    config._joltkit_build_before = os.environ.get("JOLTKIT_BUILD")
+    config._joltkit_build = tempfile.mkdtemp(prefix="joltkit-test-build-")
+    os.environ["JOLTKIT_BUILD"] = config._joltkit_build
+
+
+def pytest_unconfigure(config):
+    before = getattr(config, "_joltkit_build_before", None)
+    if before is None:
+        os.environ.pop("JOLTKIT_BUILD", None)
+    else:
+        os.environ["JOLTKIT_BUILD"] = before
+    if getattr(config, "_joltkit_build", None):
+        shutil.rmtree(config._joltkit_build, ignore_errors=True)
 
 
 class StageTimes:
@@ -80,6 +100,18 @@ def _tools_present(request):
 
 @pytest.fixture
 def build(tmp_path, monkeypatch):
-    """A private build folder for a test (JOLTKIT_BUILD); the device cache stays shared."""
+    """A private build folder for a test (JOLTKIT_BUILD), its device cache included."""
     monkeypatch.setenv("JOLTKIT_BUILD", str(tmp_path / "build"))
     return tmp_path / "build"
+
+
+@pytest.fixture(scope="session")
+def ldo_layout(tmp_path_factory):
+    """The LDO drawn and routed once for the session (blocks.ldo.layout.write, about 1.5 min) in its own
+    folder: (folder, GDS, reference netlist, info); the LVS reference is folder/layout/ref/joltkit_ldo.spice.
+    Shared by the tests that need the layout: they read it and write into their own folders."""
+    from blocks.ldo import layout as L
+
+    out = tmp_path_factory.mktemp("ldo_layout")
+    gds, ref, info = L.write(out=out)
+    return out, gds, ref, info

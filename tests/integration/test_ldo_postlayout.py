@@ -2,8 +2,9 @@
 20 mA) on the schematic and on the extracted R+C netlist. (The extreme corners are in the full table of
 `python -m blocks.ldo.postlayout`: an extracted DC case takes minutes, more than CI's budget.)
 
-Uses build/ldo/joltkit_ldo_pex.spice and build/ldo/layout/ref/joltkit_ldo.spice from
-`python -m blocks.ldo.layout`; on a fresh clone the test draws the layout and extracts it (light R+C) itself.
+The layout is the session's (tests/conftest.py `ldo_layout`, drawn once in its own folder); its light R+C
+extraction in the nominal style (blocks.ldo.postlayout.extract_pex, as `python -m blocks.ldo.layout` signs
+off) and the runs go into this module's folders: nothing is read from or written to build/ldo.
 Every spec row the DC bench feeds must be measured in both columns, and a DC row that fails in either
 column must be listed in UNMET.yaml for that view (a new failure fails this test). Listed rows come from the
 make target's whole short form, so this subset judges none of them stale. The full table (all short
@@ -12,6 +13,7 @@ benches) is docs/ldo/postlayout.md, from the make target.
 from __future__ import annotations
 
 import json
+from pathlib import Path
 
 import pytest
 
@@ -23,23 +25,24 @@ pytestmark = pytest.mark.tools
 DC_ROWS = ("vout", "iq", "load_reg", "line_reg", "vin", "iout", "temp")
 
 
-def _build_pex() -> None:
-    """The layout and its light R+C extraction into build/ldo, as `python -m blocks.ldo.layout` writes them."""
-    from blocks.ldo import layout as L
-    from joltkit.verify.magic import PEX_LIGHT, extract, pex_env
+@pytest.fixture(scope="module")
+def pex(ldo_layout, tmp_path_factory) -> tuple[Path, Path, Path]:
+    """(ngspice() extraction, LVS reference netlist, GDS) of the session's layout."""
+    from joltkit.verify.magic import NOMINAL_STYLE
 
-    gds, _, _ = L.write(out=P.BUILD)
-    net = extract(gds, L.NAME, P.BUILD / "layout" / "pex", mode="pex", pins=["VIN", "VOUT", "VSS"],
-                  pex=pex_env(**PEX_LIGHT))
-    P.PEX.write_text(net.read_text())
+    out, gds, _, _ = ldo_layout
+    net = P.extract_pex(gds, tmp_path_factory.mktemp("ldo_pex"), NOMINAL_STYLE)
+    sch = out / "layout" / "ref" / f"{P.NAME}.spice"
+    for f in (net, sch):
+        assert f.is_file(), f"{f} missing after drawing and extracting the layout"
+    return net, sch, gds
 
 
-def test_ldo_postlayout_dc(tmp_path):
-    if not (P.PEX.is_file() and P.SCH.is_file()):
-        _build_pex()
-    for p in (P.PEX, P.SCH):
-        assert p.is_file(), f"{p} missing after drawing and extracting the layout"
-    doc = P.run(P.PEX, P.SCH, only=("dc",), jobs=2, root=tmp_path,
+def test_ldo_postlayout_dc(pex, tmp_path):
+    net, sch, gds = pex
+    # no layout sign-off record in this run: the area row stays not measured (it is not a DC row)
+    doc = P.run(net, sch, only=("dc",), jobs=2, root=tmp_path / "run", gds=gds,
+                layout=tmp_path / "no_layout_signoff.json",
                 where=lambda c: c.corner == "tt" and c.temp == 27.0, form="dc tt 27C")
     (tmp_path / "spec_post.json").write_text(json.dumps(doc, indent=1, default=str))
     rows = {r["id"]: r for r in doc["rows"]}

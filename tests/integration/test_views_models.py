@@ -1,15 +1,14 @@
 """Verilog-A views against the transistor level: each block's model (compiled with openvaf, loaded in
 ngspice with pre_osdi) runs in the same bench decks as its transistor-level netlist, with parameters
 fitted by the block's model_fit script from those transistor-level runs; each compared figure must lie
-within its stated tolerance (model_fit.TOL). The transistor-level results are cached under
-build/<block>/views keyed by the netlist's digest, so a changed circuit is simulated again.
+within its stated tolerance (model_fit.TOL). Each block's transistor-level runs, fit and model runs happen
+once per module in the module's own folder (never build/<block>/views, which `make views` writes).
 
 A model with one parameter moved (a reference 20 mV off, a tenth of the loop gain, a third of the
 pump's output capacitor) must fail the same comparison: the check can fail."""
-import time
-
 import pytest
 
+from blocks.cp2x import circuit as cp_circuit
 from blocks.cp2x import model_fit as CP
 from blocks.ldo import model_fit as LDO
 
@@ -21,23 +20,21 @@ CP_FIGURES = ("vout_10u", "vout_100u", "ripple")
 
 
 @pytest.fixture(scope="module")
-def ldo():
-    t0 = time.monotonic()
-    root = LDO.build_root()
+def ldo(tmp_path_factory):
+    root = tmp_path_factory.mktemp("ldo_views")
     tl = LDO.transistor(root)
     f = LDO.fit(tl, root, progress=None)
     m = LDO.model_figures(f["params"], root / "model")
-    return {"tl": tl, "params": f["params"], "model": m, "root": root, "seconds": time.monotonic() - t0}
+    return {"tl": tl, "params": f["params"], "model": m, "root": root}
 
 
 @pytest.fixture(scope="module")
-def cp2x():
-    t0 = time.monotonic()
-    root = CP.build_root()
+def cp2x(tmp_path_factory):
+    root = tmp_path_factory.mktemp("cp2x_views")
     tl = CP.transistor(root)
     f = CP.fit(tl, root, progress=None)
-    m = CP.model_figures(f["params"], root / "model")
-    return {"tl": tl, "params": f["params"], "model": m, "root": root, "seconds": time.monotonic() - t0}
+    m = CP.model_figures(f["params"], root / "model", tl_netlist=root / f"{cp_circuit.NAME}.spice")
+    return {"tl": tl, "params": f["params"], "model": m, "root": root}
 
 
 def _check(rows, figures):
@@ -77,6 +74,6 @@ def test_ldo_moved_parameter_fails(ldo, tmp_path, change):
 
 def test_cp2x_moved_parameter_fails(cp2x, tmp_path):
     p = {**cp2x["params"], "cout": cp2x["params"]["cout"] / 3}
-    m = CP.model_figures(p, tmp_path, light=True)
+    m = CP.model_figures(p, tmp_path, light=True, tl_netlist=cp2x["root"] / f"{cp_circuit.NAME}.spice")
     by = {r["figure"]: r for r in CP.compare(cp2x["tl"], m)}
     assert not by["ripple"]["ok"]
