@@ -20,7 +20,9 @@ def test_short_form_and_check(build: Path):
     measured.write_text(json.dumps(out, default=float))
     assert len(out["cases"]) == len(cases("short"))
     spec = build / "ldo" / "spec.json"
-    code = C.main(["--measured", str(measured), "--out", str(spec)])
+    # the layout record from this test's own folder (there is none): never build/ldo's from a make target
+    code = C.main(["--measured", str(measured), "--out", str(spec),
+                   "--layout", str(build / "ldo" / "layout" / "signoff.json")])
     doc = json.loads(spec.read_text())
     table = spec_table.load(C.SPEC)
     assert doc["block"] == "joltkit_ldo"

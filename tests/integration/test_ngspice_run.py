@@ -19,6 +19,9 @@ NFET = """VG g 0 1.8
 VD d 0 1.8
 XM1 d g 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1 nf=1"""
 ID = {"id": "-i(VD)"}
+# ngspice's timeout in these tests only guards against a hung process (a deck here takes seconds): no test
+# passes or fails on wall-clock time
+HANG = 600
 
 
 @pytest.mark.tools
@@ -49,7 +52,7 @@ def test_unknown_model_raises(tmp_path: Path) -> None:
     body = NFET.replace("nfet_g5v0d10v5", "nfet_does_not_exist")
     deck = ng.write_deck(tmp_path, body, "tt", 27, control="op", measures=ID)
     with pytest.raises(ToolError) as exc:
-        ng.run(deck, timeout=60)
+        ng.run(deck, timeout=HANG)
     assert exc.value.tool == "ngspice" and exc.value.log == deck.with_suffix(".log")
     assert "unknown subckt" in str(exc.value) and str(exc.value.log) in str(exc.value)
 
@@ -61,8 +64,8 @@ def test_failed_measure_is_not_zero(tmp_path: Path) -> None:
            ".meas tran never WHEN v(b)=5\n.meas tran vmax MAX v(b)"
     deck = ng.write_deck(tmp_path, body, "tt", 27, control="run")
     with pytest.raises(ToolError, match="never"):
-        ng.run(deck, timeout=60)
-    res = ng.run(deck, timeout=60, allow_failed=True)
+        ng.run(deck, timeout=HANG)
+    res = ng.run(deck, timeout=HANG, allow_failed=True)
     assert res.failed == ("never",) and math.isnan(res.values["never"])
     assert res.values["vmax"] == pytest.approx(1.0, abs=0.01)
 
@@ -96,7 +99,7 @@ def test_one_thread_per_process(tmp_path: Path) -> None:
     (deck.parent / "threads.sh").write_text(THREADS_SH)
     assert ng.SPICEINIT_THREADS == "set num_threads=1"
     assert (deck.parent / ".spiceinit").read_text().splitlines()[-1] == "set num_threads=1"
-    res = ng.run(deck, timeout=600, expect=["threads"])
+    res = ng.run(deck, timeout=HANG, expect=["threads"])
     assert _threads(res) == 1, res.log
 
     # counter-case: the kit's spinit alone, ngspice started directly (not through ng.run)
@@ -105,7 +108,7 @@ def test_one_thread_per_process(tmp_path: Path) -> None:
     (two / "deck.spice").write_text(deck.read_text())
     (two / "threads.sh").write_text(THREADS_SH)
     (two / ".spiceinit").write_text(sky130.paths()["spinit"].read_text())
-    raw = tools.run("ngspice", ["-b", "deck.spice"], two / "deck.log", cwd=two, timeout=600,
+    raw = tools.run("ngspice", ["-b", "deck.spice"], two / "deck.log", cwd=two, timeout=HANG,
                     env=ng.RUN_ENV)
     assert _threads(raw.stdout) == 2, raw.log  # ngspice's default, OMP_NUM_THREADS=1 notwithstanding
 
@@ -118,6 +121,6 @@ def test_hand_written_deck_runs_one_thread(tmp_path: Path) -> None:
     deck = tmp_path / "deck.spice"
     deck.write_text(f"* hand-written\n.lib {lib} tt\n{NFET}\n.control\n{PROBE}\n.endc\n.end\n")
     (tmp_path / "threads.sh").write_text(THREADS_SH)
-    res = ng.run(deck, timeout=600, expect=["threads"])
+    res = ng.run(deck, timeout=HANG, expect=["threads"])
     assert (tmp_path / ".spiceinit").read_text() == "set num_threads=1\n"
     assert _threads(res) == 1, res.log
