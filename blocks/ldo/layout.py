@@ -584,7 +584,8 @@ def signoff(gds: Path, ref: Path, out: Path, pex: bool = True) -> dict:
     from joltkit import records
     from joltkit.verify.signoff import check_layout
     rec = check_layout(gds, NAME, ref, out)
-    rec[records.KEY] = records.netlist_sha256(out / "ref" / f"{NAME}.spice")
+    # the circuit's own LVS netlist (xschem's export) lies beside the reference `write` made from it
+    rec[records.KEY] = records.netlist_sha256(Path(ref).parent / "ref" / f"{NAME}.spice")
     if pex:
         t = time.monotonic()
         from blocks.ldo.postlayout import extract_pex  # light R+C: see docs/ldo/postlayout.md

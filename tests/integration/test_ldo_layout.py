@@ -1,7 +1,8 @@
 """The LDO laid out whole (blocks.ldo.layout): DRC 0/0 in both engines, LVS clean against the xschem
 netlist, area within the specification; and the planted layout faults, each caught by its own check.
 
-The layout is drawn and routed once per module (about 1.5 min); each fault works on a fresh copy of it.
+The layout is drawn and routed once per session (conftest ldo_layout, about 1.5 min); each fault works on a
+fresh copy of it in this module's own folder.
 """
 from __future__ import annotations
 
@@ -26,10 +27,11 @@ NAME = L.NAME
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    out = tmp_path_factory.mktemp("ldo_layout")
-    gds, ref, info = L.write(out=out)
-    return out, gds, ref, info
+def built(ldo_layout, tmp_path_factory):
+    """The session's LDO layout (tests/conftest.py ldo_layout, drawn once), read only; this module writes its
+    checks and fault copies into a folder of its own."""
+    _, gds, ref, info = ldo_layout
+    return tmp_path_factory.mktemp("ldo_layout_checks"), gds, ref, info
 
 
 def _copy(built, tag: str):
