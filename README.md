@@ -39,6 +39,33 @@ not listed fails the check, and so does a listed row that passes in a run of its
 Nothing in the test suite is skipped or xfailed (a session with a skip or an xfail fails). `make release`
 assembles the hand-over bundles under build/release/<block>/ and refuses, printing the list, while it holds a row.
 
+**Every gate is shown to fail just past its limit.** `joltkit/spec/gates.py` generates, from each spec.yaml, two
+cases per row and side: the measured value one step inside the limit in force (must pass) and one step past it
+(must fail, for that reason); the step is one unit in the limit's last printed digit or 0.1 % of it, whichever
+is smaller. tests/unit/test_spec_gates.py feeds them to each block's check at the kind of row it is (the worst
+over several cases and a single value, the Monte Carlo mean ± 3σ through the benches' own figures, the
+coverage of a VIN/load/temperature/clock/duty range, the layout area); a new row gets its cases with no new
+test code, and each test id names block, row, side and position (`ldo-undershoot-max-past`).
+tests/unit/test_layout_gates.py does the same for the layout gates: DRC counts 0 and 1 per engine, the LVS
+verdicts (match, property error, pin mismatch with a unique match, no match, missing and truncated report), the
+guard-ring and device-unit checks one grid step past, and the area at its limit ± 1 µm² (records carry the
+exact `area_um2`).
+
+**Conditions, limits and post-layout pairs live in spec.yaml only.** Each row carries its conditions as data
+(`at`, beside the text, which must state the same numbers), `bench_conditions` holds what every bench shares
+(corners, resistor sections, temperatures, COUT and ESR), and `post_layout_pairs` pairs every model corner of the
+post-layout forms with the Magic extraction style its netlist is extracted in (`ngspice()`, `(hrhc)`,
+`(lrlc)`, `(lrhc)`, each with its reason). The benches and checkers read them; tests/unit/test_spec_conditions.py
+(`spec_disagreements()` of each block's benches: constants, defaults, case lists, the hand analyses' copies)
+and tests/unit/test_postlayout_pairs.py fail, naming the constant or corner, when code and spec disagree.
+
+**Run hygiene.** ngspice runs one thread per process (`set num_threads=1` in each deck's `.spiceinit`,
+OMP_NUM_THREADS=1), so N jobs load N cores; tests write only into their own temporary folders (the session's
+JOLTKIT_BUILD is a fresh one; the LDO layout is drawn once per session); property tests are derandomized; no
+test passes or fails on wall-clock time; the wrong-kit tests use the made-up kit `nokit`. Fixtures we write are
+in tests/cases/, files other programs wrote (netgen reports, KLayout and Magic DRC reports, ngspice logs) in
+tests/fixtures/ with a README saying how each was made. `.ci/run` ends with a table of the time each stage took.
+
 The state of each block and primitive is the table `make signoff` prints; the records behind it are in
 `build/primitives/summary.json`, and `make docs` turns them into [docs/primitives.md](docs/primitives.md)
 with a picture of each primitive. Built so far:
@@ -67,8 +94,11 @@ with a picture of each primitive. Built so far:
   start-up overshoot 241 mV (sf 125 °C) and time; VOUT, Iq (4.70 µA), PSRR (42.0 dB), line and load regulation,
   ground current in dropout and the VIN/IOUT/temperature range rows have passing values but unresolved points
   (non-physical op solutions at fs −40 °C, flagged). The short form (sf −40 °C, fs 125 °C, ll 125 °C beside tt
-  27 °C) passes 12 of 18 rows; post-layout (`make ldo-post`, the short form on the R+C extraction) 5 of 18
-  (dropout 0.267 V, PM 34.1°, undershoot 316 mV; an unresolved op at sf −40 °C 5.5 V). The layout's device-unit
+  27 °C) passes 12 of 18 rows (the same verdicts without `.option rshunt`, which the decks no longer carry:
+  the largest move 0.42 mV in VOUT, 0.08° in PM); post-layout (`make ldo-post`, the short form on the R+C
+  extraction, each corner in the extraction style spec.yaml pairs it with: sf and fs (hrhc), ll (lrlc), tt
+  nominal) 5 of 18 (dropout 0.273 V at fs 125 °C, PM 33.3° at sf −40 °C, undershoot 316 mV; an unresolved op at
+  sf −40 °C 5.5 V; on the nominal extraction alone it was 0.267 V and 34.1°). The layout's device-unit
   check (finger splits against the schematic) finds 5 nfet sizes drawn other than the schematic writes them
   (listed in UNMET.yaml, layout view). What was tried and what comes next is in `blocks/ldo/circuit.py` (OPEN).
   The benches simulate the kit's simulation form of the netlist (`mult=` beside `m=`, so an N-unit device
@@ -77,11 +107,13 @@ with a picture of each primitive. Built so far:
   cells, benches over the full corner set, layout DRC 0/0 and LVS clean with the hd cells matched against the
   kit's netlists, R+C extraction. **Not signed off** (its rows are in UNMET.yaml): with the load step moved to
   3 µs so that both averaging windows are settled (each drift-checked), Rout is 3.540 kΩ on the schematic and
-  3.628 kΩ post-layout (sf −40 °C 1.71 V), against ≤ 3.5 kΩ (before, the 10 µA window ended at 1 µs while
-  VOUT still rose, giving 3.26 / 2.94 kΩ); and the layout's device-unit check finds MA1/MA2 drawn as two 1 µm
-  fingers where the schematic has one 2 µm finger. Every other row passes in the full form (99 decks, with CLK
-  duty 45 % and 55 % cases at both extreme points) and the post-layout short form (16 decks, with three hot
-  decks at 125 °C: worst no-load current 37.1 µA, lowest efficiency 76.7 %); see
+  3.594 kΩ post-layout (sf −40 °C 1.71 V, extraction style (hrhc)), against ≤ 3.5 kΩ (before, the 10 µA
+  window ended at 1 µs while VOUT still rose, giving 3.26 / 2.94 kΩ); with each corner on the extraction style
+  spec.yaml pairs it with, the no-load supply current fails post-layout: 42.2 µA at ff 125 °C 1.89 V on
+  (lrhc) against ≤ 40 µA (37.1 µA on the nominal extraction: the parasitic capacitance sets it); and the
+  layout's device-unit check finds MA1/MA2 drawn as two 1 µm fingers where the schematic has one 2 µm finger.
+  Every other row passes in the full form (99 decks, with CLK duty 45 % and 55 % cases at both extreme points)
+  and the post-layout short form (16 decks, with three hot decks at 125 °C: lowest efficiency 75.2 %); see
   [docs/cp2x/README.md](docs/cp2x/README.md) and [docs/cp2x/datasheet.md](docs/cp2x/datasheet.md).
 - hand-over views (`make views`): LEF from the layout with KLayout and OpenROAD read-back, Verilog-A models
   compiled with openvaf, fitted to and compared against the transistor level.
@@ -119,13 +151,16 @@ joltkit/primitives/  guard_ring, mirror, diffpair (on mos_array), pnp_array, res
 joltkit/verify/      KLayout DRC, Magic DRC, Magic extraction, netgen LVS, guard-ring and device-unit checks
                      (signoff.check_layout: the one layout check path of primitives and blocks), mutations
 joltkit/sim/         ngspice decks, corners, parallel points, seeded Monte Carlo, SI formatting
-joltkit/spec/        spec tables as data (table.py), UNMET.yaml and the reconciliation of a check with it (unmet.py)
+joltkit/spec/        spec tables as data (table.py), their conditions held against code (conditions.py), the
+                     post-layout corner/extraction pairs (pairs.py), the just-past-limit gate cases (gates.py),
+                     UNMET.yaml and the reconciliation of a check with it (unmet.py)
 joltkit/records.py   netlist digests that every block record carries (sign-off refuses stale records)
 joltkit/release.py   hand-over bundles build/release/<block>/ (make release; refused while UNMET.yaml holds a row)
 joltkit/gallery.py   the primitive gallery (make primitives)
 joltkit/signoff.py   the sign-off table (make signoff)
 joltkit/docs.py      docs/primitives.md and its PNGs (make docs)
-tests/unit/          no tools; tests/integration/ runs the tools (pytest -m tools); tests/cases/ our inputs
+tests/unit/          no tools; tests/integration/ runs the tools (pytest -m tools); tests/cases/ our inputs;
+                     tests/fixtures/ files other programs wrote; tests/timing.py the CI's time-per-stage table
 ```
 
 ## Using a primitive
