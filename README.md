@@ -133,12 +133,17 @@ its records carry the same netlist digest (a stale record is refused, naming its
 row of it; `make signoff` exits non-zero until then.
 
 Run times seen on this machine: `make primitives` about 1.5 min with 2 jobs; `bash .ci/run` on a clean clone
-of 262440a pinned to 2 cores (`taskset -c 0,1`, HOME an empty folder; venv install + `make test`: 687 passed,
-nothing skipped or xfailed) took 23.4 min wall (pytest 23 min 0 s) on 17 Dec 2026 on an otherwise idle
-8-core machine. The block benches (cp2x short form with its hot and duty decks, LDO short form of 29 cases)
-are the largest share. `make ldo-benches-full` 49 min at 4 jobs and `make ldo-post` 42 min at 3 jobs this
-session, both on a machine shared with other long runs (18 and 13..17 min at 6 jobs when idle); cp2x
-`--full` (99 decks) about 16.5 min at 3 jobs.
+of 48ad8f1 pinned to 2 cores (`taskset -c 0,1`, HOME an empty folder; venv install + `make test`: 992 passed,
+nothing skipped or xfailed) took 48.8 min wall (pytest 48 min 3 s) on 17 Dec 2026 on an otherwise idle 8-core
+machine, within the 60 min budget; its closing table gives each stage (largest: the cp2x short form 7.5 min,
+fault campaign of the blocks 4.4 min, cp2x layout 4.1 min, LDO short form 3.8 min, Verilog-A fits 3.6 min,
+LDO post-layout DC 3.5 min, LDO layout 3.4 min). An earlier session measured 23.4 min at 262440a (687 passed);
+side by side on this machine today, tests/integration/test_cp2x_short.py took 7 min 29 s at f51d750 (before
+this change) and 7 min 23 s at 48ad8f1, each pinned to 2 cores: the rise is the machine's speed today and the
+new tests, not the one-thread ngspice. Earlier sessions: `make ldo-benches-full`
+49 min at 4 jobs and `make ldo-post` 42 min at 3 jobs, both on a shared machine (18 and 13..17 min at 6 jobs when
+idle); cp2x `--full` (99 decks) about 16.5 min at 3 jobs. With the post-layout pairs `make ldo-post` extracts
+two more styles (81..93 s each on one core) and cp2x three more (about 4 s each).
 
 ## Layout of the repository
 
