@@ -19,6 +19,17 @@ pump nets, and a clock path whose delay grew 2–5× with its extracted wiring) 
 "Post-layout" below. The large MiM plate-to-substrate capacitance of the first extraction was a Magic
 extresist artefact (see "MiM plate parasitics"); the sign-off extraction avoids it on the plate nets.
 
+**Issue 17: post-layout at spec.yaml's corner/extraction pairs.** Each corner of the post-layout short form now
+runs on the netlist extracted in the Magic style `post_layout_pairs` gives it (tt ngspice(), sf and ss (hrhc),
+fs (lrlc), ff (lrhc); extracted once per style, about 4 s each). With the pairs the no-load supply current fails
+again: 42.22 µA at ff, 125 °C, 1.89 V on (lrhc) and 41.19 µA at ss, 125 °C, 1.89 V on (hrhc), against 40 µA
+(37.1 µA on the nominal extraction; (hrlc) gives 33.6 µA at ff: the parasitic capacitance sets it, the clock
+path and plates charged every cycle). Rout post-layout is 3.594 kΩ (sf, −40 °C, 1.71 V, (hrhc)); efficiency
+75.18 % at ss, 125 °C, 1.71 V (limit 75 %) and the non-overlap 1.494 ns (limit 1.5 ns) pass by small margins.
+The full schematic form, rerun at 48ad8f1 (99 decks), is unchanged (Rout 3.540 kΩ, every other row passing).
+Both post-layout failures are in UNMET.yaml; [datasheet.md](datasheet.md) is regenerated from these runs. The
+sections below describe the runs on the nominal extraction before the pairs.
+
 - [datasheet.md](datasheet.md) — generated from the benches: every spec row with its worst case and where
   (schematic and post-layout columns), the layout's sign-off, every corner point, plots, the devices.
 - [hand_analysis.md](hand_analysis.md) — generated: device data from short ngspice runs, the sizing, every
