@@ -101,13 +101,13 @@ def layout_line(b: Block, rec: dict | None) -> tuple[str, dict[str, str]]:
 
 
 def spec_rows(doc: dict | None, post_key: str) -> list[tuple[str, str, str, str, str, str]]:
-    """(row, brief, limit, schematic worst + verdict, post-layout worst + verdict, unit) per row."""
+    """(row, required, limit, schematic worst + verdict, post-layout worst + verdict, unit) per row."""
     out = []
     for r in (doc or {}).get("rows", []):
         post = r.get(post_key)
         sch = f"{_num(r.get('worst'))} {'pass' if r.get('pass') else 'FAIL'}"
         pst = "not run" if post is None else f"{_num(post.get('worst'))} {'pass' if post.get('pass') else 'FAIL'}"
-        out.append((r.get("id", r.get("parameter", "?")), str(r.get("brief") or "(added row)"), _num(r.get("limit")), sch, pst,
+        out.append((r.get("id", r.get("parameter", "?")), str(r.get("required") or "(added row)"), _num(r.get("limit")), sch, pst,
                     r.get("unit", "")))
     return out
 
@@ -131,7 +131,7 @@ def row_problems(b: Block, doc: dict) -> list[str]:
 
 
 def table(rows: list[tuple]) -> str:
-    head = ("row", "brief", "limit", "schematic", "post-layout", "unit")
+    head = ("row", "required", "limit", "schematic", "post-layout", "unit")
     widths = [min(44, max(len(str(x)) for x in col)) for col in zip(head, *rows)] if rows else [len(h) for h in head]
     fmt = lambda cells: "  ".join(str(c)[:w].ljust(w) for c, w in zip(cells, widths))  # noqa: E731
     return "\n".join([fmt(head), fmt("-" * w for w in widths)] + [fmt(r) for r in rows])

@@ -75,7 +75,7 @@ SHORT: tuple[tuple[str, float, float, str], ...] = (
                                   "start-up and load-step settling, longest non-overlap; run at 18 MHz and at 45 % "
                                   "duty as well"),
     ("fs", -40.0, DESIGN.vdd_max, "high extreme of the full run: highest VOUT at 100 uA and largest ripple (the two "
-                                  "brief rows nearest their limits on this side); run at 22 MHz and at 55 % duty "
+                                  "required rows nearest their limits on this side); run at 22 MHz and at 55 % duty "
                                   "as well"),
 )
 
@@ -177,7 +177,7 @@ def spec_disagreements(spec: "spec_table.SpecTable | None" = None) -> list[str]:
     t = spec if spec is not None else check.load_spec()
     d = design_mod.DESIGN
     bc, row = t.bench_condition, t.row
-    lim = lambda r, k: row(r).effective[k]                                     # noqa: E731
+    lim = lambda r, k: row(r).limits[k]                                     # noqa: E731
     ends = lambda r: (lim(r, "min"), lim(r, "max"))                            # noqa: E731
     pts = lambda r, k: row(r).points(k)                                        # noqa: E731
     at = lambda r, k: row(r).cond(k)                                           # noqa: E731

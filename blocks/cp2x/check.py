@@ -4,7 +4,7 @@ Pure post-processing (no ngspice): `derive` turns one bench record's raw measure
 `evaluate` reduces them over every corner / temperature / VDD / clock per spec row and compares with the
 row's limits in force, `spec_json` gives the document::
 
-    {"block": "joltkit_cp2x", "rows": [{"parameter", "unit", "brief", "limit", "worst", "where", "margin",
+    {"block": "joltkit_cp2x", "rows": [{"parameter", "unit", "required", "limit", "worst", "where", "margin",
                                         "pass", ...}]}
 
 `margin` is in the row's unit, positive when the worst value is inside its limit. A row with no data fails.
@@ -39,8 +39,8 @@ T_STEP = _SPEC.row("rout").cond("t_step")           # s: 3 us
 I_LOW = min(_SPEC.row("rout").points("iout"))       # A: 10 uA
 # CLK duty (high time / period at VDD/2): the pin's stated 45 to 55 % (spec row `duty`); every deck runs at
 # DUTY except the duty-range cases (benches.cases), which run at the two ends.
-DUTY = _SPEC.row("duty").effective["typ"] / 100     # 0.5
-DUTY_MIN, DUTY_MAX = (_SPEC.row("duty").effective[k] / 100 for k in ("min", "max"))   # 0.45, 0.55
+DUTY = _SPEC.row("duty").limits["typ"] / 100     # 0.5
+DUTY_MIN, DUTY_MAX = (_SPEC.row("duty").limits[k] / 100 for k in ("min", "max"))   # 0.45, 0.55
 
 # row id -> (bench, quantity from `derive`, how to reduce): "min" / "max" compare one side, "both" takes
 # the value nearest either limit, "range" checks that the values cover [min, max].
@@ -144,7 +144,7 @@ def where(rec: Mapping) -> str:
 
 
 def _limit(row: spec.Row) -> dict:
-    lim = row.effective
+    lim = row.limits
     return {"min": lim["min"], "max": lim["max"]}
 
 
@@ -239,7 +239,7 @@ def evaluate_row(row: spec.Row, records: Sequence[Mapping], extra: Mapping[str, 
     bench, qty, how = ROW_MEASURES[row.id]
     lim = _limit(row)
     base = {"id": row.id, "parameter": row.parameter, "unit": row.unit,
-            "brief": row.brief if row.brief is not None else f"(added) {row.derived}",
+            "required": row.required if row.required is not None else f"(added) {row.derived}",
             "limit": lim, "bench": row.bench, "conditions": row.conditions}
     if bench == "estimate":
         value = (extra or {}).get(qty)

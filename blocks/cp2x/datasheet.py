@@ -65,7 +65,7 @@ def plot_corners(derived: list[dict], out: Path, post: list[dict] | None = None)
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     d = DESIGN
-    table = {r.id: r.effective for r in check.load_spec().rows}
+    table = {r.id: r.limits for r in check.load_spec().rows}
     panels = [("startup_100u", "vout", 1.0, "VOUT at 100 µA (V)", "vout_100u"),
               ("startup_100u", "ripple", 1e3, "ripple (mV)", "ripple"),
               ("startup_100u", "efficiency", 1.0, "efficiency (%)", "efficiency"),
@@ -141,7 +141,7 @@ def render(data: dict, post: dict | None = None, lay: dict | None = None, plots:
         lt = " … ".join(_v(lim[k], r["unit"]) if lim[k] is not None else "" for k in ("min", "max"))
         q = post_rows.get(r["id"])
         pl = "—" if q is None else f"{_v(q['worst'], r['unit'])} {'pass' if q['pass'] else '**FAIL**'} ({q['where']})"
-        spec_rows.append([r["id"], r["parameter"], r["brief"] if not r["brief"].startswith("(added)") else "(added)",
+        spec_rows.append([r["id"], r["parameter"], r["required"] if not r["required"].startswith("(added)") else "(added)",
                           lt, _v(r["worst"], r["unit"]), _v(r["margin"], r["unit"]),
                           "pass" if r["pass"] else "**FAIL**", r["where"], pl])
     by_point = defaultdict(dict)
@@ -223,7 +223,7 @@ def render(data: dict, post: dict | None = None, lay: dict | None = None, plots:
         "",
         post_text,
         "",
-        _table(["row", "parameter", "brief", "limit", "worst (schematic)", "margin", "pass", "where",
+        _table(["row", "parameter", "required", "limit", "worst (schematic)", "margin", "pass", "where",
                 "post-layout worst, verdict (where)"], spec_rows),
         "",
         "Range rows (vin, fclk, duty) are met only where `startup_100u` cases at both ends of the range ran "

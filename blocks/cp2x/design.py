@@ -17,8 +17,8 @@ from pathlib import Path
 from joltkit.spec import table as spec_table
 
 _SPEC = spec_table.load(Path(__file__).resolve().parent / "spec.yaml")
-_VDD = _SPEC.row("vin").effective     # V: 1.71 / 1.8 / 1.89
-_FCLK = _SPEC.row("fclk").effective   # Hz: 18 / 20 / 22 MHz
+_VDD = _SPEC.row("vin").limits     # V: 1.71 / 1.8 / 1.89
+_FCLK = _SPEC.row("fclk").limits   # Hz: 18 / 20 / 22 MHz
 
 # MiM unit sizes the mim_array primitive draws (um); cap_mim_m3_1 is about 2 fF/um^2 (simulated in the
 # hand analysis, key mim_density).
@@ -31,10 +31,10 @@ class Design:
     """Choices of the design. Units: V, A, Hz, um, unit counts."""
 
     # --- operating figures
-    vdd: float = _VDD["typ"]          # brief (spec.yaml vin)
+    vdd: float = _VDD["typ"]          # specification (spec.yaml vin)
     # design tolerance on VDD (+-5 %): half the vin row's span over its typical
     vdd_tol: float = round((_VDD["max"] - _VDD["min"]) / (2 * _VDD["typ"]), 6)
-    i_load: float = _SPEC.row("vout_100u").cond("iout")   # brief (100 uA)
+    i_load: float = _SPEC.row("vout_100u").cond("iout")   # specification (100 uA)
     f_clk: float = _FCLK["typ"]       # CLK input frequency (spec.yaml fclk)
     # CLK input frequency tolerance (+-10 %): half the fclk row's span over its typical
     f_tol: float = round((_FCLK["max"] - _FCLK["min"]) / (2 * _FCLK["typ"]), 6)

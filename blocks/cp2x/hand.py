@@ -37,9 +37,9 @@ CORNERS = ("tt", "ss", "ff", "sf", "fs")
 class Targets:
     """Choices (C) and assumptions (A) of the analysis; the sizes themselves are in design.Design."""
 
-    vout_target: float = 3.30        # C: VOUT at 100 uA, tt, 27 C, VDD 1.8 V (the brief's "about 3.3 V")
+    vout_target: float = 3.30        # C: VOUT at 100 uA, tt, 27 C, VDD 1.8 V (the specification's "about 3.3 V")
     vout_tol: float = 0.10           # C: +-10 % band for "about" (2 VIN alone moves +-5 % with VIN)
-    ripple_limit: float = 0.050      # C: brief
+    ripple_limit: float = 0.050      # C: specification
     ripple_design: float = 0.035     # C: design ripple at the worst condition (70 % of the limit)
     c_wire_node: float = 30e-15      # A: wiring on each pump node A/B (F), to confirm by PEX
     c_wire_gate: float = 10e-15      # A: wiring on each boost node GA/GB (F), to confirm by PEX

@@ -4,7 +4,7 @@
 
 `measured.json` is written by `python -m blocks.ldo.benches`: {"figures": {row_id: [{"value": v,
 "where": "tt 27C 2.7V 20mA"}, ...]}}. For each spec row the worst value is the one with the least margin
-to the limit in force (the revision's where revised). A row without any measured value is printed as
+to the row's limits. A row without any measured value is printed as
 "not measured" and counts as a failure (`pass: false`, `measured: false`): nothing unmeasured passes.
 The result is reconciled with UNMET.yaml (joltkit.spec.unmet; view schematic, the measured run's form).
 Exit status: 0 when it is consistent with the list (every failing row listed, no listed row of this form
@@ -228,7 +228,7 @@ def mc_stats(values: Sequence[float]) -> dict:
 
 def row_limits(row_id: str, spec: Path = SPEC) -> tuple[float, float]:
     """(min, max) in force for a row, −inf/+inf where open."""
-    lim = spec_table.load(spec).row(row_id).effective
+    lim = spec_table.load(spec).row(row_id).limits
     return (-math.inf if lim["min"] is None else lim["min"], math.inf if lim["max"] is None else lim["max"])
 
 
@@ -236,7 +236,7 @@ def row_limits(row_id: str, spec: Path = SPEC) -> tuple[float, float]:
 
 def margin(row: spec_table.Row, value: float) -> float:
     """Distance of `value` inside the limits in force (negative outside); in the row's unit."""
-    lim = row.effective
+    lim = row.limits
     ms = []
     if lim["min"] is not None:
         ms.append(value - lim["min"])
@@ -245,9 +245,9 @@ def margin(row: spec_table.Row, value: float) -> float:
     return min(ms) if ms else math.inf
 
 
-def limit_text(row: spec_table.Row, original: bool = False) -> str:
-    """The limits in force as text (`original`: the row's own limits, before any revision)."""
-    lim = row.limits if original else row.effective
+def limit_text(row: spec_table.Row) -> str:
+    """The row's limits as text."""
+    lim = row.limits
     lo, hi = lim["min"], lim["max"]
     if lo is not None and hi is not None:
         return f"{lo:g} … {hi:g}"
@@ -290,9 +290,8 @@ def evaluate(table: spec_table.SpecTable, figures: Mapping[str, Iterable[Mapping
         wrong = [(x, r.non_physical(x["value"])) for x in vals]
         wrong = [(x, why) for x, why in wrong if why]
         vals = [x for x in vals if not r.non_physical(x["value"])]
-        base = {"id": r.id, "parameter": r.parameter, "unit": r.unit, "brief": r.brief,
-                "limit": limit_text(r), "revised": r.revision is not None,
-                "limit_before_revision": limit_text(r, original=True) if r.revision is not None else None}
+        base = {"id": r.id, "parameter": r.parameter, "unit": r.unit, "required": r.required,
+                "limit": limit_text(r)}
         bad = [f"{len(suspect)} unresolved point(s): {suspect[0]['where']} ({suspect[0]['suspect']})"] if suspect else []
         bad += [f"{len(nan)} point(s) without a value: {nan[0].get('where', '?')}"] if nan else []
         bad += [f"{len(wrong)} non-physical value(s): {wrong[0][0].get('where', '?')}: {wrong[0][1]}"] if wrong else []
@@ -317,7 +316,7 @@ def evaluate(table: spec_table.SpecTable, figures: Mapping[str, Iterable[Mapping
 def _range(row: spec_table.Row, values: Sequence[float]) -> tuple[list[float], float, str]:
     """([lo, hi] covered by regulating points, margin, where) of a range row: the margin is how far the
     covered range reaches past the limits (negative: an end of the range was not run, or did not regulate)."""
-    lim = row.effective
+    lim = row.limits
     lo, hi = min(values), max(values)
     need_lo = lim["min"] if lim["min"] is not None else lo
     need_hi = lim["max"] if lim["max"] is not None else hi
@@ -352,27 +351,25 @@ def verdict(r: Mapping) -> str:
 
 
 def format_rows(rows: Sequence[Mapping]) -> str:
-    """The table as text, one line per spec row: id, parameter, brief figure, limit in force (marked
-    'rev.' where revised, with the brief's limit), worst, margin, verdict, where."""
-    out = [f"{'row':<18} {'parameter':<34} {'brief':<26} {'limit':<26} {'worst':<12} {'margin':<12} "
+    """The table as text, one line per spec row: id, parameter, required figure, limit, worst, margin,
+    verdict, where."""
+    out = [f"{'row':<18} {'parameter':<34} {'required':<26} {'limit':<26} {'worst':<12} {'margin':<12} "
            f"{'verdict':<20} where"]
     for r in rows:
         lim = r["limit"] + " " + r["unit"]
-        if r.get("revised"):
-            lim = f"{lim} (rev.; was {r['limit_before_revision']})"
-        brief = (r["brief"] or "(added row)")
-        brief = brief if len(brief) <= 25 else brief[:24] + "…"
+        req = (r["required"] or "(added row)")
+        req = req if len(req) <= 25 else req[:24] + "…"
         par = r["parameter"] if len(r["parameter"]) <= 33 else r["parameter"][:32] + "…"
-        out.append(f"{r['id']:<18} {par:<34} {brief:<26} {lim:<26} {_fmt(r['worst'], r['unit']):<12} "
+        out.append(f"{r['id']:<18} {par:<34} {req:<26} {lim:<26} {_fmt(r['worst'], r['unit']):<12} "
                    f"{_fmt(r['margin'], r['unit']):<12} {verdict(r):<20} {r['where']}")
     return "\n".join(out)
 
 
 def spec_json(rows: Sequence[Mapping], **info) -> dict:
-    """build/ldo/spec.json in the form of issue 5: {"block", "rows": [{parameter, unit, brief, limit, worst,
+    """build/ldo/spec.json in the form of issue 5: {"block", "rows": [{parameter, unit, required, limit, worst,
     where, margin, pass}, ...]}; each row also carries its id and whether it was measured; `info` (the
     netlist digest, the form, the reconciliation with UNMET.yaml) goes to the top level."""
-    keys = ("parameter", "unit", "brief", "limit", "worst", "where", "margin", "pass")
+    keys = ("parameter", "unit", "required", "limit", "worst", "where", "margin", "pass")
     return {"block": "joltkit_ldo", **info,
             "rows": [{k: r[k] for k in keys} | {"id": r["id"], "measured": r["measured"]} for r in rows]}
 

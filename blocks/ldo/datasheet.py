@@ -1,5 +1,5 @@
 """docs/ldo/datasheet.md from the LDO's records: features, pins, layout picture, the specification table
-(min / typ / max over the corners and mismatch samples that ran, the brief's figure, the verdict, the
+(min / typ / max over the corners and mismatch samples that ran, the specification's figure, the verdict, the
 post-layout column where it ran) with the reference paper's Table I beside it, the application circuit,
 area, the conditions of every figure, and the typical-performance plots of docs/ldo (drawn by
 `python -m blocks.ldo.page`).
@@ -139,12 +139,12 @@ def fmt_typ(typ, unit: str) -> str:
 
 
 def limit_cell(row: spec_table.Row) -> str:
-    lim = row.effective
+    lim = row.limits
     lo, hi = lim["min"], lim["max"]
     f = lambda v: spec_table.format_value(v, row.unit)  # noqa: E731
     txt = f"{f(lo)} … {f(hi)}" if lo is not None and hi is not None else (f"≥ {f(lo)}" if lo is not None
                                                                        else f"≤ {f(hi)}")
-    return txt + (" (revised)" if row.revision is not None else "")
+    return txt
 
 
 def verdict_cell(r: Mapping) -> str:
@@ -155,7 +155,7 @@ def verdict_cell(r: Mapping) -> str:
 
 def spec_table_rows(table: spec_table.SpecTable, results: Sequence[Mapping], figures: Mapping,
                     paper: Mapping, post: Mapping[str, Mapping] | None = None) -> list[list[str]]:
-    """One Markdown row per spec row: id, parameter, brief, limit in force, min, typ, max, worst (where),
+    """One Markdown row per spec row: id, parameter, required figure, limit in force, min, typ, max, worst (where),
     verdict, post-layout, and the paper's Table I figure(s) beside it (from `paper`, never typed here)."""
     beside = paper_by_row(paper)
     out = []
@@ -166,7 +166,7 @@ def spec_table_rows(table: spec_table.SpecTable, results: Sequence[Mapping], fig
         pl = "not run" if p is None else \
             f"{fmt(p.get('worst'), row.unit)} {'pass' if p.get('pass') else '**FAIL**'}"
         pap = "; ".join(f"{e['parameter']}: {e['figure']}" for e in beside.get(r["id"], [])) or "—"
-        out.append([r["id"], r["parameter"], r["brief"] or "(added)", limit_cell(row),
+        out.append([r["id"], r["parameter"], r["required"] or "(added)", limit_cell(row),
                     fmt(s["min"], row.unit), fmt_typ(s["typ"], row.unit), fmt(s["max"], row.unit),
                     f"{fmt(r['worst'], row.unit)} ({r['where']})", verdict_cell(r), pl, pap])
     return out
@@ -215,7 +215,7 @@ def compare_rows(paper: Mapping, results: Sequence[Mapping], ours_extra: Mapping
         if e.get("row"):
             r = res.get(e["row"])
             unit = table.row(e["row"]).unit
-            lim = table.row(e["row"]).effective
+            lim = table.row(e["row"]).limits
             s = row_stats(figures.get(e["row"], []))
             if r is None:
                 ours = "—"
@@ -226,7 +226,7 @@ def compare_rows(paper: Mapping, results: Sequence[Mapping], ours_extra: Mapping
                 ours = f"{fmt(r['worst'], unit)} worst ({C.verdict(r)})"
             where = "—" if r is None else f"row {e['row']} (worst point: {r['where']})"
             if e["row"] == "line_reg" and r is not None and r["worst"] is not None:
-                span = table.row("vin").effective
+                span = table.row("vin").limits
                 ours += f"; = {r['worst'] / (span['max'] - span['min']) * 1e3:.2f} mV/V over {span['max'] - span['min']:g} V"
         else:
             ours, where = ours_extra.get(e["ours"], "—"), e["ours"]
@@ -388,7 +388,7 @@ def render(measured: Mapping, paper: Mapping, lay: Mapping | None = None, post_d
         f"Table I ({paper['process']}, {paper.get('kind', '')}; a different process, output and load class — "
         "context, not a limit).",
         "",
-        _table(["row", "parameter", "brief", "limit in force", "min", "typ (tt 27 °C)", "max", "worst (where)",
+        _table(["row", "parameter", "required", "limit in force", "min", "typ (tt 27 °C)", "max", "worst (where)",
                 "verdict", "post-layout", "paper, Table I"],
                spec_table_rows(table, results, figures, paper, post)),
         "",
@@ -403,7 +403,7 @@ def render(measured: Mapping, paper: Mapping, lay: Mapping | None = None, post_d
         "",
         app,
         "",
-        f"- COUT: {si(D.C_OUT, 'F')} external (not on chip), the value every bench uses and the brief names.",
+        f"- COUT: {si(D.C_OUT, 'F')} external (not on chip), the value every bench uses and the specification names.",
         f"- ESR: every bench uses {si(D.ESR, 'Ω')} in series with COUT (`blocks/ldo/benches/decks.py`); "
         "no other ESR has been simulated, so no ESR range is characterised — keep the capacitor's ESR near "
         f"{si(D.ESR, 'Ω')} (a ceramic part) until a sweep is run.",

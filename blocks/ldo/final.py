@@ -1,5 +1,5 @@
 """The final LDO design point: a search over the static branch currents, the input pair, the mirror load and
-the compensation, built on the device data of design point 1 (the brief's 40 nA reading) plus a few more
+the compensation, built on the device data of design point 1 (the specification's 40 nA reading) plus a few more
 kit-model runs. The point it picks is then analysed in full by `hand.analyse_point`, with every deck rerun
 at its own currents and sizes.
 
@@ -33,8 +33,8 @@ LOAD_SHAPES = ((5.0, 20.0), (10.0, 20.0), (20.0, 20.0))
 FOLLOWER_SHAPES = ((10.0, 1.0), (4.0, 1.0))
 CELL_MC_HI = 400e-9     # second cell current of the cell mismatch MC (splits pnp from resistor mismatch)
 A_REF_LOAD = (10.0, 20.0)  # nfet reference for the load's Pelgrom coefficient
-IQ_LIMIT = 5.0e-6       # the brief's row: the search reports its best within this as well as the design target
-PSRR_LIMIT = 40.0       # dB at 1 kHz, the brief's row: a point below it is not taken
+IQ_LIMIT = 5.0e-6       # the specification's row: the search reports its best within this as well as the design target
+PSRR_LIMIT = 40.0       # dB at 1 kHz, the specification's row: a point below it is not taken
 
 
 def shape_devices() -> dict[str, tuple]:
@@ -49,7 +49,7 @@ def shape_devices() -> dict[str, tuple]:
 
 
 def res_width(i_c: float) -> float:
-    """Resistor width rule: 0.69 um at the brief's currents, 1.41 um from 100 nA up (keeps the resistor
+    """Resistor width rule: 0.69 um at the specification's currents, 1.41 um from 100 nA up (keeps the resistor
     area, hence its mismatch, from shrinking as the resistances fall with I_c)."""
     return 0.69 if i_c < 100e-9 else 1.41
 
@@ -129,7 +129,7 @@ def fit_extra_cap(f3: float, r1: float, r2: float, re: float, c_pair: float) -> 
 
 def search(s1, r: dict, iq_target: float, progress: Callable[[str], None] = print):
     """Evaluate the design space on design point 1's data; returns (best within iq_target, best within the
-    brief's 5 uA, per-I_c table rows, constants used)."""
+    specification's 5 uA, per-I_c table rows, constants used)."""
     from blocks.ldo import hand as H
     d, b = s1.design, s1.book
     small = r["search_shapes"].values
@@ -262,7 +262,7 @@ def search(s1, r: dict, iq_target: float, progress: Callable[[str], None] = prin
 
 
 def _better(p: Point, q: Point | None) -> bool:
-    """Meeting the brief's PSRR (40 dB at 1 kHz, gate tracking VIN) first, then the smallest VOUT error."""
+    """Meeting the specification's PSRR (40 dB at 1 kHz, gate tracking VIN) first, then the smallest VOUT error."""
     if q is None:
         return True
     kp, kq = (p.psrr < PSRR_LIMIT, p.err), (q.psrr < PSRR_LIMIT, q.err)
@@ -276,7 +276,7 @@ def design_for(d1, p: Point, iq_target: float):
                    iq_design=iq_target)
 
 
-PM_FLOOR = 55.0  # the brief's phase margin: the idealised floor lets the cell pole use all of 180 − 90 − 55
+PM_FLOOR = 55.0  # the specification's phase margin: the idealised floor lets the cell pole use all of 180 − 90 − 55
 
 
 def record(s2, s1, search_out, r: dict, seconds: float) -> None:
@@ -303,7 +303,7 @@ def record(s2, s1, search_out, r: dict, seconds: float) -> None:
     b.add("search_c_extra", "capacitance added on X and Y to match the simulated cell pole", consts["c_extra"], "F",
           "fit_extra_cap at design point 1's cell −3 dB", "stands for the pnp junctions")
     for key, p, what in (("target", tgt, f"Iq ≤ {_si(d2.iq_design, 'A')} at 125 °C (design target)"),
-                         ("limit", lim, f"Iq ≤ {_si(IQ_LIMIT, 'A')} at 125 °C (the brief's row)")):
+                         ("limit", lim, f"Iq ≤ {_si(IQ_LIMIT, 'A')} at 125 °C (the specification's row)")):
         b.add(f"search_err_{key}", f"smallest worst-case VOUT error found, {what}", p.err, "",
               "linear sum as in 'VOUT budget' (search model)", p.label())
         b.add(f"search_psrr_{key}", f"its PSRR at 1 kHz (gate tracks VIN)", p.psrr, "dB", "search model", "")
@@ -339,9 +339,9 @@ def record(s2, s1, search_out, r: dict, seconds: float) -> None:
     b.add("vout_err_floor", "idealised floor of the worst-case VOUT error", floor / d2.vout, "",
           "(nominal + temperature/2 + resistor corner + 3σ_pnp + e_min) / VOUT",
           "no amplifier or driver current, no amplifier phase, no load or resistor mismatch: not reachable")
-    # --- where the branches leave the brief's 40 nA (27 °C values; bias-derived branches are PTAT)
+    # --- where the branches leave the specification's 40 nA (27 °C values; bias-derived branches are PTAT)
     c2 = s2.loop_choice["choice"]
-    b.tables["deviation"] = (["branch", "the brief's reading", "final point", "× 40 nA", "why (numbers in this report)"], [
+    b.tables["deviation"] = (["branch", "the specification's reading", "final point", "× 40 nA", "why (numbers in this report)"], [
         ["bandgap cell arm (each of 2)", "40 nA", _si(d2.i_branch, "A"), f"{d2.i_branch / 40e-9:.1f}",
          f"the cell's node poles scale with its current: {_si(b1['cell_f3db'], 'Hz')} at 40 nA "
          f"([`p1_cell_f3db`](#p1_cell_f3db)), {_si(b['cell_f3db'], 'Hz')} now ([`cell_f3db`](#cell_f3db)); "
@@ -373,7 +373,7 @@ def allocate(s2) -> None:
     point's own number; the gate tracking the line allocation then asks of the driver."""
     b, d = s2.book, s2.design
     tol = b.add("vout_tol_revised", "VOUT tolerance the final point supports", _ceil_to(b["vout_err_total"], 0.005), "",
-                "vout_err_total rounded up to the next 0.5 %", "the brief's ±3 % is kept beside it in spec.yaml")
+                "vout_err_total rounded up to the next 0.5 %", "the specification's ±3 % is kept beside it in spec.yaml")
     fixed = sum(v for n, v, _ in _terms(s2) if n in ("nominal offset at 27 °C", "temperature (half the box)",
                                                      "resistor sheet corner"))
     a_load = b.add("alloc_load_reg", "load-regulation allocation", _ceil_to(b["load_reg"], 5e-3), "V",

@@ -6,7 +6,7 @@ Run from the repository root:
                                                    # write docs/ldo/hand_analysis.md
     .venv/bin/python -m blocks.ldo.hand --jobs 2 --out docs/ldo/hand_analysis.md
 
-Two design points: design point 1 is the brief's reading (40 nA per reference and amplifier branch, with
+Two design points: design point 1 is the specification's reading (40 nA per reference and amplifier branch, with
 the amplifier and follower currents its own search needs); blocks/ldo/final.py then searches branch
 currents, pair, mirror load and compensation on its device data, and the point it picks is analysed again
 in full (every deck rerun under build/ldo/hand/final/). The report shows the final point first.
@@ -43,19 +43,19 @@ PAPER_ALPHA = 17.2  # ref 000, eq. (6): comparison only
 class Design:
     """Choices (C) and assumptions (A) the analysis starts from; all else is computed."""
 
-    vout: float = 1.8                      # C: brief
-    vin_min: float = 2.7                   # C: brief
-    vin_max: float = 5.5                   # C: brief
-    i_load_max: float = 20e-3              # C: brief
-    i_load_min_pm: float = 1e-6            # C: brief (phase-margin row)
-    dropout: float = 0.2                   # C: brief
+    vout: float = 1.8                      # C: specification
+    vin_min: float = 2.7                   # C: specification
+    vin_max: float = 5.5                   # C: specification
+    i_load_max: float = 20e-3              # C: specification
+    i_load_min_pm: float = 1e-6            # C: specification (phase-margin row)
+    dropout: float = 0.2                   # C: specification
     t_min: float = -40.0
     t_max: float = 125.0
     temps: tuple[float, ...] = (-40.0, -15.0, 0.0, 27.0, 50.0, 75.0, 100.0, 125.0)
     corner_temps: tuple[float, ...] = (-40.0, 27.0, 125.0)
     corners: tuple[str, ...] = ("tt", "ss", "ff", "sf", "fs")
-    i_branch: float = 40e-9                # C: brief, static bias per branch at 27 C (PTAT in the cell)
-    n_ratio: int = 8                       # C: brief, 1:8 pair
+    i_branch: float = 40e-9                # C: specification, static bias per branch at 27 C (PTAT in the cell)
+    n_ratio: int = 8                       # C: specification, 1:8 pair
     i_div: float = 100e-9                  # C: current in the divider's lower resistor at 27 C
     res_w: float = 0.69                    # C: res_xhigh_po width (um) for the cell and divider
     res_space: float = 1.0                 # A: body-to-body spacing of a resistor snake (um), to confirm in layout
@@ -65,23 +65,23 @@ class Design:
     pass_pitch: float = 1.6                # A: finger pitch incl. source/drain contacts (um), to confirm in layout
     vg_min: float = 0.1                    # A: lowest pass-gate voltage the driver holds at DC (V)
     w_margin: float = 0.10                 # C: width margin over the worst corner for wiring resistance
-    c_out: float = 1e-6                    # C: brief
+    c_out: float = 1e-6                    # C: specification
     esr: float = 10e-3                     # A: ESR of the 1 uF ceramic output capacitor (ohm)
     c_wire: float = 20e-15                 # A: stage-1 output node: drain junctions + wiring (F)
-    pm_min: float = 55.0                   # C: brief
-    pm_design: float = 60.0                # C: design target, 5 deg above the brief
+    pm_min: float = 55.0                   # C: specification
+    pm_design: float = 60.0                # C: design target, 5 deg above the specification
     pm_loads: tuple[float, ...] = (1e-6, 1e-5, 1e-4, 1e-3, 20e-3)  # C: load sweep for the margin check
-    iq_design: float = 4.0e-6              # C: design Iq target at 125 C (brief: 5 uA)
+    iq_design: float = 4.0e-6              # C: design Iq target at 125 C (specification: 5 uA)
     mismatch_3sigma: float = 0.015         # C: share of VOUT given to mismatch, 3 sigma (of the +-3 %)
     mc_seeds: tuple[int, ...] = tuple(range(1, 41))
     pair_ref: tuple[float, float] = (4.0, 4.0)  # C: reference pair geometry for the offset MC (W, L um)
     t_det: float = 1e-6                    # C: helper detection delay the transient design allows
     t_edge: float = 1e-6                   # C: load-step edge time
-    undershoot_design: float = 0.070       # C: undershoot target, 30 mV under the brief's 100 mV
+    undershoot_design: float = 0.070       # C: undershoot target, 30 mV under the specification's 100 mV
     helper_bias: float = 40e-9             # C: static bias of each transient helper (detector)
     bias_branches: int = 2                 # C: branches of the 40 nA bias generator
-    i_bias: float = 40e-9                  # C: brief, bias generator branches and class-A static gate drive
-    point: str = "1"                       # C: "1" = the brief's 40 nA reading; "final" = the final design point
+    i_bias: float = 40e-9                  # C: specification, bias generator branches and class-A static gate drive
+    point: str = "1"                       # C: "1" = the specification's 40 nA reading; "final" = the final design point
     pair_fixed: tuple[float, float] | None = None  # C: input pair (W, L um) fixed by the final-point search
     load_shape: tuple[float, float] = (2.0, 8.0)   # C: nfet mirror load (W, L um)
     follower_shape: tuple[float, float] = (10.0, 1.0)  # C: pfet gate-driver follower (W, L um)
@@ -838,7 +838,7 @@ def analyse_loop(s: State, ops: list[OpPoint], small: dict, cell_vals: dict, fre
 
 
 def analyse_static(s: State, ops, table, cell, beta, g_div, small, f, cands) -> None:
-    """The brief's reading: every amplifier branch at 40 nA (design point 1 only)."""
+    """The specification's reading: every amplifier branch at 40 nA (design point 1 only)."""
     d, b = s.design, s.book
     rows, fc_s, pm_s, lp_s = table(STATIC, d.pm_loads)
     b.tables["pm_static"] = (["load", "worst PM", "crossover", "at"], rows)
@@ -983,7 +983,7 @@ def analyse_steps(s: State, r: dict[str, ex.JobResult]) -> None:
 
 
 def analyse_requirements(s: State) -> None:
-    """What the loop would need for the brief's accuracy and PSRR at 20 mA, from the same model."""
+    """What the loop would need for the specification's accuracy and PSRR at 20 mA, from the same model."""
     d, b = s.design, s.book
     allow = b.add("load_reg_allow", "load-regulation allowance inside ±3 %", 0.01 * d.vout, "V",
                   "1 % of VOUT (the rest of the ±3 % goes to mismatch, temperature, line)", "allocation")
@@ -1094,17 +1094,17 @@ def analyse_point(d: Design, root: Path | None = None, workers: int | None = Non
     return s
 
 
-FINAL_IQ_TARGET = 4.5e-6  # C: Iq design target of the final point at 125 °C (10 % under the brief's 5 uA)
+FINAL_IQ_TARGET = 4.5e-6  # C: Iq design target of the final point at 125 °C (10 % under the specification's 5 uA)
 
 
 def run(design: Design | None = None, workers: int | None = None, out: Path | None = REPORT,
         root: Path | None = None, progress: Callable[[str], None] = _progress) -> State:
-    """Design point 1 (the brief's 40 nA reading), the search for the final point on its data, the final
+    """Design point 1 (the specification's 40 nA reading), the search for the final point on its data, the final
     point analysed in full, and (unless out is None) the report. Returns the final point's state; design
     point 1's state is its `p1` attribute."""
     from blocks.ldo import final
     root = Path(root or ex.build_root())
-    progress("== design point 1: the brief's 40 nA reading")
+    progress("== design point 1: the specification's 40 nA reading")
     s1 = analyse_point(design or Design(), root, workers, progress)
     progress("== final design point: search on design point 1's data")
     r = ex.run_jobs(final.search_jobs(s1), root, workers, progress)

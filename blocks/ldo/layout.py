@@ -62,7 +62,7 @@ def build_dir() -> Path:
 def area_limit_mm2() -> float:
     """The area limit in force (mm²): blocks/ldo/spec.yaml row `area`, max (no copy of it here)."""
     from joltkit.spec import table
-    return table.load(Path(__file__).with_name("spec.yaml")).row("area").effective["max"]
+    return table.load(Path(__file__).with_name("spec.yaml")).row("area").limits["max"]
 
 
 def area_check(info: dict, limit_mm2: float | None = None) -> tuple[bool, str]:

@@ -80,7 +80,7 @@ def plot_loop(raw: dict, out: Path) -> str | None:
         a1.semilogx(d[:, 0], 20 * np.log10(np.abs(t)), label=lab)
         a2.semilogx(d[:, 0], np.unwrap(np.angle(t)) * 180 / np.pi, label=lab)
     a1.axhline(0, color="k", lw=0.6)
-    pm_min = _spec().row("pm").effective["min"]
+    pm_min = _spec().row("pm").limits["min"]
     a2.axhline(-180 + pm_min, color="r", lw=0.6, ls="--", label=f"{-180 + pm_min:g}° (PM {pm_min:g}°)")
     a1.set_ylabel("|T| (dB)")
     a2.set_ylabel("phase T (°)")
@@ -106,8 +106,8 @@ def plot_psrr(raw: dict, out: Path) -> str | None:
                     label=f"{si(r['opts']['iload'], 'A')}, VIN {r['vin']:g} V ({r['psrr_1k']:.1f} dB at 1 kHz)")
     row = _spec().row("psrr")
     f0 = row.cond("f")
-    ax.axhline(row.effective["min"], color="r", lw=0.6, ls="--",
-               label=f"{row.effective['min']:g} dB limit ({si(f0, 'Hz')})")
+    ax.axhline(row.limits["min"], color="r", lw=0.6, ls="--",
+               label=f"{row.limits['min']:g} dB limit ({si(f0, 'Hz')})")
     ax.axvline(f0, color="k", lw=0.4)
     ax.set_xlabel("f (Hz)")
     ax.set_ylabel("PSRR (dB)")
@@ -196,7 +196,7 @@ def plot_iq_vin(raw: dict, out: Path) -> str | None:
         d = d[d[:, 0] > 50e-6]  # the ramp (after the hold at 5.5 V)
         a1.plot(d[:, 1], d[:, 5] * 1e6, lw=0.8, label=lab)
         a2.plot(d[:, 1], d[:, 3], lw=0.8, label=lab)
-    iq_max = _spec().row("iq").effective["max"]
+    iq_max = _spec().row("iq").limits["max"]
     a1.axhline(iq_max * 1e6, color="r", lw=0.6, ls="--", label=si(iq_max, "A"))
     a1.set_ylabel("ground current (µA)")
     a1.set_title("Ground current and VOUT against VIN (ramped 5.5 → 1 V in 2 ms), tt 27 °C")
@@ -265,12 +265,12 @@ def _md_val(v, unit):
 
 
 def table_md(rows) -> str:
-    out = ["| row | parameter | brief | limit | worst | margin | verdict | where |",
+    out = ["| row | parameter | required | limit | worst | margin | verdict | where |",
            "|---|---|---|---|---|---|---|---|"]
     for r in rows:
-        lim = f"{r['limit']} {r['unit']}" + (f" (revised; was {r['limit_before_revision']})" if r.get("revised") else "")
+        lim = f"{r['limit']} {r['unit']}"
         w = str(r["where"]).replace("|", "/")
-        out.append(f"| {r['id']} | {r['parameter']} | {r['brief'] or '(added)'} | {lim} | "
+        out.append(f"| {r['id']} | {r['parameter']} | {r['required'] or '(added)'} | {lim} | "
                    f"{_md_val(r['worst'], r['unit'])} | {_md_val(r['margin'], r['unit'])} | "
                    f"**{C.verdict(r)}** | {w} |")
     return "\n".join(out)
@@ -354,7 +354,7 @@ def generate(measured: Path, out: Path = DOCS, full: Path | None = None, keep: b
         md += [f"Simulations that failed ({len(failed_cases)}; their rows fail as unresolved): "
                + "; ".join(failed_cases[:20]) + ("…" if len(failed_cases) > 20 else ""), ""]
     md += ["## Specification check", "", table_md(rows), "",
-           "Limits are those of `blocks/ldo/spec.yaml` (the revised one is marked). *worst* is the measured "
+           "Limits are those of `blocks/ldo/spec.yaml`. *worst* is the measured "
            "value with the least margin over every case of the run; *where* names that case. A row with no "
            "measurement, or with a case that did not resolve (simulation failed, non-physical op point, "
            "not in regulation), fails.", ""]

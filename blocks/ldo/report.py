@@ -70,7 +70,7 @@ def findings_p1(s, prefix: str = "p1_") -> list[str]:
     b, d = s.book, s.design
     c = s.loop_choice["choice"]
     g = lambda k, u, n=4: _fmt(b[k], u) if k in b.items else "n/a"
-    # the brief's rows as spec.yaml holds them (design point 1 is read against the brief, before any revision)
+    # the specification's rows as spec.yaml holds them (design point 1 is read against the specification, before any revision)
     spec = spec_table.load(SPEC)
     us, iq = spec.row("undershoot").limits["max"], spec.row("iq").limits["max"]
     ps = spec.row("psrr").limits["min"]
@@ -85,7 +85,7 @@ def findings_p1(s, prefix: str = "p1_") -> list[str]:
         f"({b['tc_box_card']:.0f} ppm/K) if the model card's tc1 applied.",
         f"- Pass device: W = {b['pass_w']:.0f} µm (L = {d.pass_l:g} µm) gives {g('dropout_worst', 'V')} dropout at 20 mA "
         f"at the worst corner; its gate capacitance is {g('cgg_light_min', 'F')} … {g('cgg_heavy_max', 'F')}.",
-        f"- As briefed (every amplifier branch at 40 nA, no compensation), the phase margin at 20 mA is "
+        f"- As specified (every amplifier branch at 40 nA, no compensation), the phase margin at 20 mA is "
         f"{b['pm_static_heavy']:.1f}° ({link('pm_static_heavy', prefix)}): it {_ok(b['pm_static_heavy'] >= d.pm_min)} "
         f"the {d.pm_min:g}° row (short by {d.pm_min - b['pm_static_heavy']:.0f}°); at 1 µA it is {b['pm_static_light']:.1f}°. "
         f"A 40 nA gate drive leaves an undershoot of {g('undershoot_static', 'V')} ({link('undershoot_static', prefix)}), "
@@ -108,7 +108,7 @@ def findings_p1(s, prefix: str = "p1_") -> list[str]:
         f"instead of 40 nA. The mismatch term alone needs a pair of about {b['pair_wl_needed']:.0f} µm² "
         f"({g('c_pair_needed', 'F')} per input), which the loop cannot carry at 40 nA. At this point these rows were marked not_met; the final "
         f"design point (Part A) and the one revision close them.",
-        f"- Area estimate {b['area_total'] * 1e6:.3f} mm² (brief ≤ 0.12 mm²), of which resistors "
+        f"- Area estimate {b['area_total'] * 1e6:.3f} mm² (specification ≤ 0.12 mm²), of which resistors "
         f"{b['area_resistors'] * 1e6:.3f} mm²; MiM {b['mim_area']:.2f} fF/µm² simulated.",
     ]
     return out
@@ -138,7 +138,7 @@ def sections(s, prefix: str, used: set[str]) -> list[str]:  # noqa: C901 - one l
               [[f.name, repr(getattr(d, f.name)), CHOICE_NOTES.get(f.name, "C")] for f in fields(d)
                if f.name not in ("res_spread",)]),
         "",
-        "C = design choice (or the brief's figure), A = assumption to be confirmed in the layout or schematic milestone.",
+        "C = design choice (or the specification's figure), A = assumption to be confirmed in the layout or schematic milestone.",
         "",
         "## 1. ΔVBE of the 1 : 8 pair against VT ln 8",
         "",
@@ -219,7 +219,7 @@ def sections(s, prefix: str, used: set[str]) -> list[str]:  # noqa: C901 - one l
         q("h_cell_sim", "cell_f3db", "cell_hand_at_f3db", "g_cell_sim", "beta_sim"),
         "",
         *([] if final else [
-            "### As briefed: every amplifier branch at 40 nA, no compensation network",
+            "### As specified: every amplifier branch at 40 nA, no compensation network",
             "",
             t("pm_static"),
             "",
@@ -265,7 +265,7 @@ def sections(s, prefix: str, used: set[str]) -> list[str]:  # noqa: C901 - one l
         "follower from a VIN-referred node does); `line_reg_v_gnd` and `psrr_1k_gnd` show what a ground-referred "
         "gate would give, and the `*_tracking_needed` numbers are what the schematic's driver must hold.",
         "",
-        f"### VOUT error budget against the brief's ±3 % row",
+        f"### VOUT error budget against the specification's ±3 % row",
         "",
         t("vout_budget"),
         "",
@@ -273,7 +273,7 @@ def sections(s, prefix: str, used: set[str]) -> list[str]:  # noqa: C901 - one l
         "",
         *(["### Allocation of the revised VOUT tolerance to the added rows", "", t("allocation"), "",
            q("vout_tol_revised", "alloc_load_reg", "alloc_line", "alloc_mismatch", "alloc_sum"), ""] if final else []),
-        "### What the brief's accuracy and PSRR would take",
+        "### What the specification's accuracy and PSRR would take",
         "",
         q("load_reg_allow", "fwd_needed", "fc_needed", "poles_needed", "cell_current_needed", "cout_needed",
           "gain_ratio_needed", "pair_wl_needed", "c_pair_needed"),
@@ -333,14 +333,14 @@ def meets(lim: dict, lo, hi) -> bool | None:
 
 
 def decision(s2) -> list[str]:
-    """One line per spec row: the brief, the limit in force, design point 1 and the final point against them,
+    """One line per spec row: the required figure, the limit in force, design point 1 and the final point against them,
     and the status spec.yaml gives. A status that the numbers contradict is flagged with ⚠."""
     t = spec_table.load(SPEC)
     b, b1, d = s2.book, s2.p1.book, s2.design
     rows = []
     for r in t.rows:
         v1, v2 = row_value(r.id, b1, d.vout), row_value(r.id, b, d.vout)
-        lim = r.effective
+        lim = r.limits
         m_brief = meets(r.limits, *v2[1:3]) if v2 else None
         m_force = meets(lim, *v2[1:3]) if v2 else None
         m_p1 = meets(r.limits, *v1[1:3]) if v1 else None
@@ -352,11 +352,11 @@ def decision(s2) -> list[str]:
         if status == "not_met" and r.revision is None:
             flag = " ⚠ not_met without a revision"
         force = " … ".join(x for x in (format_value(lim["min"], r.unit), format_value(lim["max"], r.unit)) if x)
-        rows.append([r.id, r.brief or "(added)", (f"**{r.revision.figure}**" if r.revision else force),
+        rows.append([r.id, r.required or "(added)", (f"**{r.revision.figure}**" if r.revision else force),
                      (f"{v1[3]} — {word(m_p1)}" if m_p1 is not None else v1[3]) if v1 else "—",
                      f"{link(v2[0])}: {v2[3]}" if v2 else "bench only",
-                     word(m_brief) if r.brief else "—", word(m_force), status + flag])
-    return [table(["row", "brief", "limit in force", "design point 1 (vs the row's limit)", "final point", "vs brief",
+                     word(m_brief) if r.required else "—", word(m_force), status + flag])
+    return [table(["row", "required", "limit in force", "design point 1 (vs the row's limit)", "final point", "vs the specification",
                    "vs limit in force", "spec.yaml hand status"], rows)]
 
 
@@ -376,7 +376,7 @@ def findings_final(s2) -> list[str]:
         f"node-1 network {c.network()} (a lag network: full stage-1 gain at DC, Rz at the crossover), transient-only "
         f"helpers of {g('i_boost', 'A')}; bias generator and helper detectors stay at 40 nA. "
         f"Iq {g('iq_27', 'A')} at 27 °C and {g('iq_125', 'A')} at 125 °C ({link('iq_125')}), flat over load; "
-        f"1 µF output capacitor as briefed.",
+        f"1 µF output capacitor as specified.",
         f"- **Rows at that point** (same kit-model methods as design point 1, every deck rerun at these currents and "
         f"sizes): phase margin {b['pm_design_min']:.1f}° worst over 5 corners × 3 temperatures × 2 VIN × 5 loads "
         f"({link('pm_design_min')}); undershoot {g('undershoot_design', 'V')} and release overshoot "
@@ -386,23 +386,23 @@ def findings_final(s2) -> list[str]:
         f"({link('psrr_1k_track')}); mismatch 3σ ±{100 * b['vout_3sigma_pct']:.2f} % of VOUT (cell + whole first "
         f"stage, seeded MC); worst-case VOUT error {100 * b['vout_err_total']:.2f} % ({link('vout_err_total')}); "
         f"dropout {g('dropout_worst', 'V')}; area {b['area_total'] * 1e6:.4f} mm².",
-        f"- **Decision: one brief row revised, VOUT ±3 % → ±{100 * b['vout_tol_revised']:.1f} %** "
+        f"- **Decision: one required row revised, VOUT ±3 % → ±{100 * b['vout_tol_revised']:.1f} %** "
         f"({link('vout_tol_revised')}). With Iq ≤ 5 µA and 1 µF the loop gain is capped by the phase margin at 20 mA "
         f"(the output pole is dominant, so the crossover is the DC gain × gm_p/2πC), and the input pair's offset, "
         f"multiplied by {b['s_vos_sim']:.1f} on its way to VOUT ({link('s_vos_sim')}), can only be cut by a larger "
         f"pair whose gate capacitance lowers the cell's pole and with it the gain the margin allows. The search over "
         f"cell current, divider ratio, pair and load size, I1, I2, follower and node-1 network found no point within "
-        f"the brief's 5 µA under {100 * lim.err:.2f} % (search model, {link('search_err_limit')}); the final point, "
+        f"the specification's 5 µA under {100 * lim.err:.2f} % (search model, {link('search_err_limit')}); the final point, "
         f"analysed in full, gives {100 * b['vout_err_total']:.2f} %. An idealised floor that spends every spare "
         f"microampere on the cell, none on the amplifier or driver, and lets the cell pole use the whole phase budget "
         f"is {100 * b['vout_err_floor']:.2f} % ({link('vout_err_floor')}): below ±3 %, but no circuit of this "
         f"architecture reaches it, since the first stage, the driver and their phase are not free.",
-        f"- **Every other brief row closes at the final point without revision**: PM, undershoot, Iq, dropout, area "
+        f"- **Every other required row closes at the final point without revision**: PM, undershoot, Iq, dropout, area "
         f"meet their figures; PSRR meets 40 dB in the model but only if the driver holds the pass gate to VIN within "
         f"{100 * (1 - b['psrr_tracking_needed']):.1f} % at 1 kHz ({link('psrr_tracking_needed')}), a requirement on "
         f"the schematic, hence at_risk. The added rows' limits are the revised tolerance split by the table "
         f"'Allocation' (section 7 of Part A).",
-        f"- **The 40 nA reading** (design point 1, Part B) stays documented: as briefed the phase margin at 20 mA is "
+        f"- **The 40 nA reading** (design point 1, Part B) stays documented: as specified the phase margin at 20 mA is "
         f"{b1['pm_static_heavy']:.1f}° ({link('pm_static_heavy', 'p1_')}) and a 40 nA gate drive undershoots by "
         f"{_fmt(b1['undershoot_static'], 'V')} ({link('undershoot_static', 'p1_')}). The table below lists the branches "
         f"that leave 40 nA at the final point, by how much and why.",
@@ -446,7 +446,7 @@ def search_section(s2, used: set[str]) -> list[str]:
         "",
         quantities(b, keys),
         "",
-        "### Where the final point leaves the brief's 40 nA",
+        "### Where the final point leaves the specification's 40 nA",
         "",
         table(*b.tables["deviation"]),
         "",
@@ -476,7 +476,7 @@ def render(s2) -> str:
         "cell's 2 I, so it adds to the PTAT term: VOUT = G [VBE + (R2 + 2 Rth)/R1 · ΔVBE].",
         "",
         "Two design points are analysed with the same methods. **Part A** is the final design point, chosen by "
-        "the search below; **Part B** is design point 1, the brief's reading of 40 nA per reference and "
+        "the search below; **Part B** is design point 1, the specification's reading of 40 nA per reference and "
         "amplifier branch, kept as the evidence of what that bias can and cannot do.",
         "",
         "## Findings",
@@ -491,7 +491,7 @@ def render(s2) -> str:
         "# Part A — the final design point",
         "",
         *sections(s2, "", used),
-        "# Part B — design point 1: the brief's 40 nA reading",
+        "# Part B — design point 1: the specification's 40 nA reading",
         "",
         "### Findings at design point 1",
         "",

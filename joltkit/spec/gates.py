@@ -100,7 +100,7 @@ def cases(table: spec_table.SpecTable, coverage: Iterable[str] = (), block: str 
         raise ValueError(f"coverage rows {sorted(unknown)} are not rows of the {table.block} spec")
     out = []
     for r in table.rows:
-        lim = r.effective
+        lim = r.limits
         scale = max(abs(v) for v in (lim["min"], lim["typ"], lim["max"]) if v is not None)
         for side in SIDES:
             if lim[side] is None:

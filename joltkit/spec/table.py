@@ -1,23 +1,22 @@
 """Specification tables as data: loading, validation and printing.
 
-A block's spec file (YAML) holds the brief as it was given and the rows derived from it::
+A block's spec file (YAML) holds the specification's figures as they were given and the rows that judge them::
 
     block: ldo
-    brief:                       # the brief's table, figures verbatim
+    required:                    # the specification's table, figures verbatim
       - {row: dropout, figure: "≤ 200 mV at 20 mA"}
     rows:
       - id: dropout
-        brief_row: dropout       # which brief row this is; null for an added row
-        brief: "≤ 200 mV at 20 mA"   # the brief's figure, verbatim (printed beside any revision)
+        required_row: dropout    # which required figure this row judges; null for an added row
+        required: "≤ 200 mV at 20 mA"   # the specification's figure, verbatim
         parameter: dropout voltage
         conditions: "IOUT = 20 mA, VOUT 1.8 V nominal, -40..125 C, all corners"
         unit: V
         min: null
         typ: null
-        max: 0.2
+        max: 0.2                 # the limits: never looser than the required figure
         bench: dropout
         derived: null            # for an added row: how its limit was derived (required there)
-        revisions: []            # at most one: {figure, reason, ref, min, typ, max}
         hand: {ref: dropout_worst, status: met}   # optional: the hand-analysis number that checks it
         physical: {min: 0}       # optional: the range the quantity can take at all (a value outside it
                                  # is a sign, edge or formula error and fails the row as non-physical)
@@ -32,12 +31,15 @@ and, optionally, what every bench of the block shares (BENCH_KEYS), read by the 
       cout: 1.0e-6                      # the external output capacitor (F) and its ESR (Ω)
       esr: 0.010
 
-Rules enforced by `validate`: every brief row is present exactly once with its figure verbatim; a
-revision has a non-empty reason and a revised figure; a row is revised at most once; an added row says
-how its limit was derived; an `at` or `bench_conditions` value is of its key's kind, and a row's `cout` or
-`esr` is the bench's. Each error names the row (and the key). `check_refs` lists anchors a report lacks;
-joltkit.spec.conditions holds `at` against the row's text and the code's constants against the spec.
-Top-level keys other than block, source, brief, rows and bench_conditions are left to their own loaders.
+Rules enforced by `validate`: every required figure has exactly one row, with its figure verbatim; a limit of
+the specification never changes, so a row carrying a `revisions` entry is refused, and so is a required row
+whose limits are looser than its figure (`figure_limits` reads the figure: "≤ X" and "≥ X" bound the value,
+"X ±P %" is a window, "A to B" and a bare "X" are a range the row must cover, "about X" a value its window
+must hold); an added row says how its limit was derived; an `at` or `bench_conditions` value is of its key's
+kind, and a row's `cout` or `esr` is the bench's. Each error names the row (and the key). `check_refs` lists
+anchors a report lacks; joltkit.spec.conditions holds `at` against the row's text and the code's constants
+against the spec. Top-level keys other than block, source, required, rows and bench_conditions are left to
+their own loaders.
 """
 from __future__ import annotations
 
@@ -80,14 +82,6 @@ class SpecError(ValueError):
 
 
 @dataclass(frozen=True)
-class Revision:
-    figure: str
-    reason: str
-    ref: str | None
-    limits: dict[str, float | None]
-
-
-@dataclass(frozen=True)
 class Row:
     id: str
     parameter: str
@@ -95,10 +89,9 @@ class Row:
     unit: str
     bench: str
     limits: dict[str, float | None]
-    brief_row: str | None = None
-    brief: str | None = None
+    required_row: str | None = None
+    required: str | None = None
     derived: str | None = None
-    revision: Revision | None = None
     hand_ref: str | None = None
     hand_status: str | None = None
     hand_note: str | None = None
@@ -137,22 +130,15 @@ class Row:
             return f"non-physical: {v:.6g} {self.unit} outside {rng} (sign, edge or formula error)"
         return None
 
-    @property
-    def effective(self) -> dict[str, float | None]:
-        """The limits in force: the revision's where revised, else the row's own."""
-        if self.revision is None:
-            return dict(self.limits)
-        return {k: self.revision.limits.get(k, self.limits[k]) for k in LIMITS}
-
     def check(self, value: float) -> bool:
-        lim = self.effective
+        lim = self.limits
         return ((lim["min"] is None or value >= lim["min"]) and (lim["max"] is None or value <= lim["max"]))
 
 
 @dataclass
 class SpecTable:
     block: str
-    brief: list[tuple[str, str]]
+    required: list[tuple[str, str]]
     rows: list[Row] = field(default_factory=list)
     path: Path | None = None
     bench: dict[str, Any] = field(default_factory=dict)   # bench_conditions
@@ -170,15 +156,108 @@ class SpecTable:
                 return r
         raise KeyError(row_id)
 
-    def by_brief_row(self, name: str) -> Row:
+    def by_required_row(self, name: str) -> Row:
         for r in self.rows:
-            if r.brief_row == name:
+            if r.required_row == name:
                 return r
         raise KeyError(name)
 
-    @property
-    def revised(self) -> list[Row]:
-        return [r for r in self.rows if r.revision is not None]
+# ----------------------------------------------------------------------------- required figures as limits
+
+# unit prefixes and the units a required figure may be stated in (the row's unit is the same base unit)
+_PREFIX = {"": 1.0, "p": 1e-12, "n": 1e-9, "µ": 1e-6, "u": 1e-6, "m": 1e-3, "k": 1e3, "M": 1e6}
+_BASE_UNITS = ("mm²", "°C", "dB", "Hz", "V", "A", "F", "Ω", "°", "%", "s")
+_NUM = r"[-−]?\d+(?:\.\d+)?"
+_UNIT = r"(?P<{0}>(?:[pnµumkM]?(?:V|A|F|Ω|Hz|s))|mm²|°C|dB|°|%)"
+_LABEL = r"(?:[A-Z][A-Za-z0-9]*\s+)?"          # a leading quantity name (VIN, VOUT)
+_FIGURE_FORMS = (
+    ("max", re.compile(rf"^≤\s*(?P<a>{_NUM})\s*{_UNIT.format('u')}")),
+    ("min", re.compile(rf"^≥\s*(?P<a>{_NUM})\s*{_UNIT.format('u')}")),
+    ("window", re.compile(rf"^{_LABEL}(?P<a>{_NUM})\s*{_UNIT.format('u')}\s*±\s*(?P<p>\d+(?:\.\d+)?)\s*%")),
+    ("range", re.compile(rf"^{_LABEL}(?P<a>{_NUM})\s*(?:{_UNIT.format('u0')}\s*)?to\s*(?P<b>{_NUM})\s*{_UNIT.format('u')}")),
+    ("about", re.compile(rf"^{_LABEL}about\s+(?P<a>{_NUM})\s*{_UNIT.format('u')}")),
+    ("point", re.compile(rf"^{_LABEL}(?P<a>{_NUM})\s*{_UNIT.format('u')}(?:\s|$|,)")),
+)
+
+
+@dataclass(frozen=True)
+class FigureLimits:
+    """What a required figure asks of its row, in the row's unit.
+
+    kind "max" / "min": the measured value must stay under / over `value` (the row's max / min no looser);
+    "window": within [lo, hi] (value ± tolerance; the row's min no lower, max no higher); "range" and
+    "point": the row's [min, max] must cover [lo, hi] (a supply, load or temperature range, or a single
+    point of one); "about": the row's window must hold `value` (the specification gives no tolerance)."""
+
+    kind: str
+    lo: float | None
+    hi: float | None
+    value: float | None
+    unit: str
+
+
+def _scale(unit: str, row_unit: str, figure: str) -> float:
+    """Factor from a figure's unit to the row's unit (same base, prefix applied); SpecError otherwise."""
+    if unit == row_unit or (unit == "°" and row_unit == "°"):
+        return 1.0
+    for base in _BASE_UNITS:
+        if unit.endswith(base) and row_unit == base and unit[: -len(base)] in _PREFIX:
+            return _PREFIX[unit[: -len(base)]]
+    raise SpecError(f"figure {figure!r}: unit {unit!r} is not the row's unit {row_unit!r} (or a prefix of it)")
+
+
+def figure_limits(figure: str, row_unit: str) -> FigureLimits:
+    """The limits a required figure states, in `row_unit`; SpecError naming the figure when it is none of
+    the forms "≤ X u", "≥ X u", "[NAME] X u ±P %", "[NAME] A [u] to B u", "[NAME] about X u", "[NAME] X u"
+    (text after the number and unit is the figure's conditions)."""
+    text = figure.strip().replace("−", "-")
+    for kind, rx in _FIGURE_FORMS:
+        m = rx.match(text)
+        if not m:
+            continue
+        k = _scale(m.group("u"), row_unit, figure)
+        a = float(m.group("a")) * k
+        if kind == "max":
+            return FigureLimits("max", None, a, a, row_unit)
+        if kind == "min":
+            return FigureLimits("min", a, None, a, row_unit)
+        if kind == "window":
+            tol = abs(a) * float(m.group("p")) / 100.0
+            return FigureLimits("window", a - tol, a + tol, a, row_unit)
+        if kind == "range":
+            b = float(m.group("b")) * k
+            return FigureLimits("range", min(a, b), max(a, b), None, row_unit)
+        if kind == "about":
+            return FigureLimits("about", None, None, a, row_unit)
+        return FigureLimits("point", a, a, a, row_unit)
+    raise SpecError(f"figure {figure!r}: not a form the loader reads (≤ X, ≥ X, X ±P %, A to B, about X, X)")
+
+
+def _looser(lim: Mapping[str, float | None], fig: FigureLimits) -> list[str]:
+    """How the limits `lim` are looser than (or miss) what the figure asks; [] when they are not."""
+    eps = lambda x: 1e-9 * max(1.0, abs(x))                                     # noqa: E731
+    lo, hi = lim.get("min"), lim.get("max")
+    out = []
+    if fig.kind in ("max", "window"):
+        if hi is None:
+            out.append(f"no max, the figure's is {fig.hi:g}")
+        elif hi > fig.hi + eps(fig.hi):
+            out.append(f"max {hi:g} above the figure's {fig.hi:g}")
+    if fig.kind in ("min", "window"):
+        if lo is None:
+            out.append(f"no min, the figure's is {fig.lo:g}")
+        elif lo < fig.lo - eps(fig.lo):
+            out.append(f"min {lo:g} below the figure's {fig.lo:g}")
+    if fig.kind in ("range", "point"):
+        if lo is None or lo > fig.lo + eps(fig.lo):
+            out.append(f"min {lo if lo is None else f'{lo:g}'} does not cover the figure's {fig.lo:g}")
+        if hi is None or hi < fig.hi - eps(fig.hi):
+            out.append(f"max {hi if hi is None else f'{hi:g}'} does not cover the figure's {fig.hi:g}")
+    if fig.kind == "about":
+        if lo is None or hi is None or not lo <= fig.value <= hi:
+            out.append(f"window {lo} … {hi} does not hold the figure's {fig.value:g}")
+    return out
+
 
 
 # ----------------------------------------------------------------------------- loading
@@ -197,19 +276,19 @@ def load(path: str | Path) -> SpecTable:
 
 def parse(data: Any, where: str = "spec") -> SpecTable:
     if not isinstance(data, Mapping):
-        raise SpecError(f"{where}: top level must be a mapping with block, brief, rows")
-    for key in ("block", "brief", "rows"):
+        raise SpecError(f"{where}: top level must be a mapping with block, required, rows")
+    for key in ("block", "required", "rows"):
         if key not in data:
             raise SpecError(f"{where}: missing top-level key {key!r}")
-    brief = []
-    for i, entry in enumerate(data["brief"] or []):
+    required = []
+    for i, entry in enumerate(data["required"] or []):
         if not isinstance(entry, Mapping) or not entry.get("row") or not entry.get("figure"):
-            raise SpecError(f"{where}: brief entry {i + 1} needs 'row' and 'figure'")
-        brief.append((str(entry["row"]), str(entry["figure"])))
+            raise SpecError(f"{where}: required entry {i + 1} needs 'row' and 'figure'")
+        required.append((str(entry["row"]), str(entry["figure"])))
     if not isinstance(data["rows"], list):
         raise SpecError(f"{where}: 'rows' must be a list")
     rows = [_row(r, where, i) for i, r in enumerate(data["rows"])]
-    table = SpecTable(str(data["block"]), brief, rows, bench=_bench(data.get("bench_conditions"), where))
+    table = SpecTable(str(data["block"]), required, rows, bench=_bench(data.get("bench_conditions"), where))
     validate(table, where)
     return table
 
@@ -285,31 +364,9 @@ def _row(r: Any, where: str, index: int) -> Row:
         if r.get(key) in (None, ""):
             raise SpecError(f"row {rid!r}: missing {key!r}")
     limits = {k: _num(r.get(k), rid, k) for k in LIMITS}
-    revs = r.get("revisions", [])
-    if revs is None:
-        revs = []
-    if isinstance(revs, Mapping):
-        revs = [revs]
-    if not isinstance(revs, list):
-        raise SpecError(f"row {rid!r}: 'revisions' must be a list")
-    if len(revs) > 1:
-        raise SpecError(f"row {rid!r}: revised {len(revs)} times; a limit may be revised only once "
-                        "(a second revision of the same row)")
-    revision = None
-    if revs:
-        rv = revs[0]
-        if not isinstance(rv, Mapping):
-            raise SpecError(f"row {rid!r}: a revision must be a mapping")
-        reason = str(rv.get("reason") or "").strip()
-        if not reason:
-            raise SpecError(f"row {rid!r}: revision without a reason")
-        figure = str(rv.get("figure") or "").strip()
-        if not figure:
-            raise SpecError(f"row {rid!r}: revision without the revised figure")
-        rlim = {k: _num(rv[k], rid, f"revision {k}") for k in LIMITS if k in rv}
-        if not any(v is not None for v in rlim.values()):
-            raise SpecError(f"row {rid!r}: revision gives no limit (min, typ or max)")
-        revision = Revision(figure, reason, rv.get("ref"), rlim)
+    if "revisions" in r:
+        raise SpecError(f"row {rid!r}: a 'revisions' entry: a limit of the specification never changes "
+                        "(the row's min/typ/max are the limits; no revised figure is read)")
     hand = r.get("hand") or {}
     if hand and not isinstance(hand, Mapping):
         raise SpecError(f"row {rid!r}: 'hand' must be a mapping")
@@ -321,8 +378,8 @@ def _row(r: Any, where: str, index: int) -> Row:
         raise SpecError(f"row {rid!r}: 'physical' must be a mapping with min and/or max")
     physical = {k: _num(phys.get(k), rid, f"physical {k}") for k in ("min", "max")}
     return Row(id=str(rid), parameter=str(r["parameter"]), conditions=str(r["conditions"]), unit=str(r["unit"]),
-               bench=str(r["bench"]), limits=limits, brief_row=r.get("brief_row"), brief=r.get("brief"),
-               derived=r.get("derived"), revision=revision, hand_ref=hand.get("ref"), hand_status=status,
+               bench=str(r["bench"]), limits=limits, required_row=r.get("required_row"), required=r.get("required"),
+               derived=r.get("derived"), hand_ref=hand.get("ref"), hand_status=status,
                hand_note=hand.get("note"), physical=physical, at=_at(r.get("at"), str(rid)))
 
 
@@ -331,34 +388,37 @@ def validate(table: SpecTable, where: str = "spec") -> None:
     dup = sorted({i for i in ids if ids.count(i) > 1})
     if dup:
         raise SpecError(f"{where}: duplicate row id {dup[0]!r}")
-    names = [n for n, _ in table.brief]
+    names = [n for n, _ in table.required]
     if len(set(names)) != len(names):
-        raise SpecError(f"{where}: the brief lists a row twice")
-    for name, figure in table.brief:
-        matches = [r for r in table.rows if r.brief_row == name]
+        raise SpecError(f"{where}: the specification lists a row twice")
+    for name, figure in table.required:
+        matches = [r for r in table.rows if r.required_row == name]
         if not matches:
-            raise SpecError(f"missing brief row {name!r} (brief: {figure})")
+            raise SpecError(f"missing required row {name!r} (specification: {figure})")
         if len(matches) > 1:
-            raise SpecError(f"brief row {name!r} appears in {len(matches)} rows")
+            raise SpecError(f"required row {name!r} appears in {len(matches)} rows")
         row = matches[0]
-        if row.brief != figure:
-            raise SpecError(f"row {row.id!r}: brief figure {row.brief!r} is not the brief's {figure!r} verbatim")
+        if row.required != figure:
+            raise SpecError(f"row {row.id!r}: required figure {row.required!r} is not the specification's {figure!r} verbatim")
     for r in table.rows:
-        if r.brief_row is not None and r.brief_row not in names:
-            raise SpecError(f"row {r.id!r}: brief_row {r.brief_row!r} is not in the brief")
-        if r.brief_row is None and not (r.derived or "").strip():
+        if r.required_row is not None and r.required_row not in names:
+            raise SpecError(f"row {r.id!r}: required_row {r.required_row!r} is not in the specification's list")
+        if r.required_row is None and not (r.derived or "").strip():
             raise SpecError(f"row {r.id!r}: an added row must say how its limit was derived ('derived')")
-        if r.brief_row is None and r.revision is not None:
-            raise SpecError(f"row {r.id!r}: only brief rows are revised; change an added row's derivation instead")
-        for lim in (r.limits, r.effective):
-            vals = [lim[k] for k in LIMITS if lim[k] is not None]
-            if not vals:
-                raise SpecError(f"row {r.id!r}: no limit (min, typ or max)")
-            if vals != sorted(vals):
-                raise SpecError(f"row {r.id!r}: limits not ordered min <= typ <= max: {lim}")
-            lo, hi = r.physical["min"], r.physical["max"]
-            if (lo is not None and vals[0] < lo) or (hi is not None and vals[-1] > hi):
-                raise SpecError(f"row {r.id!r}: limits {lim} lie outside its physical range {r.physical}")
+        lim = r.limits
+        if r.required is not None:
+            loose = _looser(lim, figure_limits(r.required, r.unit))
+            if loose:
+                raise SpecError(f"row {r.id!r}: limits looser than the specification's {r.required!r}: "
+                                + "; ".join(loose) + " (a limit of the specification never changes)")
+        vals = [lim[k] for k in LIMITS if lim[k] is not None]
+        if not vals:
+            raise SpecError(f"row {r.id!r}: no limit (min, typ or max)")
+        if vals != sorted(vals):
+            raise SpecError(f"row {r.id!r}: limits not ordered min <= typ <= max: {lim}")
+        lo, hi = r.physical["min"], r.physical["max"]
+        if (lo is not None and vals[0] < lo) or (hi is not None and vals[-1] > hi):
+            raise SpecError(f"row {r.id!r}: limits {lim} lie outside its physical range {r.physical}")
         for key in BENCH_SHARED:
             if key in r.at and key in table.bench and not math.isclose(r.at[key], table.bench[key], rel_tol=1e-12):
                 raise SpecError(f"row {r.id!r}: at {key} = {r.at[key]:g} is not bench_conditions {key} = "
@@ -366,13 +426,12 @@ def validate(table: SpecTable, where: str = "spec") -> None:
 
 
 def check_refs(table: SpecTable, report_text: str) -> list[str]:
-    """Refs (revision and hand) whose anchor `id="KEY"` is missing from a report; 'row: key' strings."""
+    """Hand refs whose anchor `id="KEY"` is missing from a report; 'row: key' strings."""
     anchors = set(re.findall(r'id="([^"]+)"', report_text))
     missing = []
     for r in table.rows:
-        for ref in (r.revision.ref if r.revision else None, r.hand_ref):
-            if ref and ref not in anchors:
-                missing.append(f"{r.id}: {ref}")
+        if r.hand_ref and r.hand_ref not in anchors:
+            missing.append(f"{r.id}: {r.hand_ref}")
     return missing
 
 
@@ -387,15 +446,14 @@ def format_value(value: float | None, unit: str) -> str:
 
 
 def format_table(table: SpecTable, markdown: bool = True) -> str:
-    """The table with limits in force (SI prefixes), the brief's figure and any revision beside it."""
-    head = ["id", "parameter", "conditions", "min", "typ", "max", "brief", "revised", "bench", "hand"]
+    """The table with the limits (SI prefixes) and the specification's figure beside them."""
+    head = ["id", "parameter", "conditions", "min", "typ", "max", "required", "bench", "hand"]
     rows = []
     for r in table.rows:
-        lim = r.effective
-        rev = f"{r.revision.figure} — {r.revision.reason}" if r.revision else ""
+        lim = r.limits
         hand = f"{r.hand_status or ''} ({r.hand_ref})" if r.hand_ref else (r.hand_status or "")
         rows.append([r.id, r.parameter, r.conditions] + [format_value(lim[k], r.unit) for k in LIMITS] +
-                    [r.brief or f"(added) {r.derived}", rev, r.bench, hand])
+                    [r.required or f"(added) {r.derived}", r.bench, hand])
     if markdown:
         esc = lambda c: str(c).replace("|", "\\|")
         out = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]

@@ -11,7 +11,7 @@ The file sits at the repository root::
         row: dropout               # spec.yaml row id (layout view: a layout check, see LAYOUT_ROWS)
         form: [short, full]        # the runs that measured it failing (bench forms, `signoff` for layout
                                    # checks); a run of any of them judges whether the row still fails
-        brief: "≤ 200 mV at 20 mA" # the brief's figure (or "(added row)")
+        required: "≤ 200 mV at 20 mA" # the specification's figure (or "(added row)")
         limit: "≤ 0.2 V"           # the limit in force
         worst: 0.247               # the worst measured value over those runs (null: not measured / unresolved)
         where: "fs 125C 20 mA ..." # where it occurred (and in which form)
@@ -41,7 +41,7 @@ UNMET = ROOT / "UNMET.yaml"
 VIEWS = ("schematic", "post-layout", "layout")
 # the checks of a layout record that the layout view lists by these ids
 LAYOUT_ROWS = ("klayout_drc", "magic_drc", "lvs", "device_units", "guard_rings")
-FIELDS = ("block", "view", "row", "form", "brief", "limit", "worst", "where", "commit")
+FIELDS = ("block", "view", "row", "form", "required", "limit", "worst", "where", "commit")
 
 
 class UnmetError(ValueError):
@@ -54,7 +54,7 @@ class Entry:
     view: str
     row: str
     form: str
-    brief: str
+    required: str
     limit: str
     worst: float | str | None
     where: str
@@ -192,15 +192,15 @@ def entry_from_row(block: str, view: str, form: str, row: Mapping, commit: str) 
     if isinstance(worst, float) and math.isnan(worst):
         worst = None
     return {"block": block, "view": view, "row": row["id"], "form": form,
-            "brief": str(row.get("brief") or "(added row)"), "limit": f"{lim} {row.get('unit', '')}".strip(),
+            "required": str(row.get("required") or "(added row)"), "limit": f"{lim} {row.get('unit', '')}".strip(),
             "worst": worst, "where": str(row.get("where", "")), "commit": commit}
 
 
 def format_table(entries: Sequence[Entry]) -> str:
     if not entries:
         return "UNMET.yaml: no unmet figures."
-    head = ("block", "view", "row", "brief", "limit", "worst", "where", "form", "commit")
-    rows = [(e.block, e.view, e.row, e.brief, e.limit, _val(e.worst), e.where, e.form, e.commit) for e in entries]
+    head = ("block", "view", "row", "required", "limit", "worst", "where", "form", "commit")
+    rows = [(e.block, e.view, e.row, e.required, e.limit, _val(e.worst), e.where, e.form, e.commit) for e in entries]
     widths = [min(60, max(len(str(x)) for x in col)) for col in zip(head, *rows)]
     fmt = lambda cells: "  ".join(str(c)[:w].ljust(w) for c, w in zip(cells, widths)).rstrip()  # noqa: E731
     return "\n".join([f"UNMET.yaml: {len(entries)} figure(s) not yet met", fmt(head), fmt("-" * w for w in widths)]

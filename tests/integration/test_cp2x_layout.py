@@ -84,7 +84,7 @@ def test_gds_holds_kit_cells_and_pins(signed):
               for s in top.shapes(li).each() if s.is_text()}
     assert {"VDD", "VOUT", "VSS", "CLK"} <= labels
     area, where = area_figure(rec)   # the exact area the gates judge, not the rounded display value
-    assert area is not None and area <= check.load_spec().row("area").effective["max"], where
+    assert area is not None and area <= check.load_spec().row("area").limits["max"], where
 
 
 def test_pex_netlist(signed):
@@ -110,7 +110,7 @@ def test_planted_fault_open_net_fails_lvs(signed, tmp_path):
 
 def test_post_layout_short_bench(signed):
     """startup_100u at the typical point on the extracted netlist: the deck runs, every measure exists,
-    and the brief's VOUT and ripple rows pass post-layout."""
+    and the specification's VOUT and ripple rows pass post-layout."""
     rec, _, root = signed
     case = benches.Case("startup_100u", "tt", 27.0, DESIGN.vdd, DESIGN.f_clk)
     recs = benches.run_cases([case], Path(rec["pex"]), root / "post", DESIGN)

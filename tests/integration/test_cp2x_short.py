@@ -28,7 +28,7 @@ def test_short_form_matches_the_unmet_list(build: Path):
     assert doc["block"] == "joltkit_cp2x" and doc["pass"] is (not failing) and doc["unmet_ok"] is True
     assert doc["netlist_sha256"] == netlist_sha256(netlist) and doc["view"] == "schematic"
     for r in doc["rows"]:
-        assert {"parameter", "unit", "brief", "limit", "worst", "where", "margin", "pass"} <= set(r)
+        assert {"parameter", "unit", "required", "limit", "worst", "where", "margin", "pass"} <= set(r)
     bench = json.loads((build / "cp2x" / "bench_short.json").read_text())
     assert bench["netlist_sha256"] == netlist_sha256(netlist)
     assert len(records) == len(benches.cases("short"))

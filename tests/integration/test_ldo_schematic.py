@@ -22,8 +22,8 @@ def test_netlist_exports_and_regulates_at_typical(tmp_path):
     assert re.search(r"^XMP VOUT pg VIN VIN sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2080\S* nf=208", text, re.M)
 
     spec = spec_table.load(circuit.HERE / "spec.yaml")
-    vout_lim = spec.row("vout").effective
-    iq_max = spec.row("iq").effective["max"]
+    vout_lim = spec.row("vout").limits
+    iq_max = spec.row("iq").limits["max"]
     deck = D.dc(net)(ng.Point("tt", 27, 3.3))
     # the timeout only guards against a hung ngspice (the blocks' own long runs use 1800 s); no pass/fail on time
     res = ng.run(ng.write_deck(tmp_path / "dc", deck.body, "tt", 27, control=deck.control), timeout=1800)

@@ -27,7 +27,7 @@ def test_short_form_and_check(build: Path):
     table = spec_table.load(C.SPEC)
     assert doc["block"] == "joltkit_ldo"
     assert [r["id"] for r in doc["rows"]] == [r.id for r in table.rows]
-    keys = {"parameter", "unit", "brief", "limit", "worst", "where", "margin", "pass"}
+    keys = {"parameter", "unit", "required", "limit", "worst", "where", "margin", "pass"}
     assert all(keys <= set(r) for r in doc["rows"])
     # every row except the layout area gets figures from the short form (values or unresolved points)
     no_figures = [r.id for r in table.rows if not out["figures"].get(r.id)]

@@ -26,7 +26,7 @@ def _rows(block, post_key, drop=(), sch_pass=True, post=True):
     for i in ids:
         if i in drop:
             continue
-        r = {"id": i, "brief": "b", "limit": {"min": None, "max": 1.0}, "unit": "V", "worst": 0.5, "where": "tt",
+        r = {"id": i, "required": "b", "limit": {"min": None, "max": 1.0}, "unit": "V", "worst": 0.5, "where": "tt",
              "pass": sch_pass, "measured": True}
         r[post_key] = {"worst": 0.6, "where": "tt", "pass": True, "measured": True} if post else None
         out.append(r)
@@ -73,7 +73,7 @@ def test_missing_files_fail_naming_the_command(tmp_path):
     ({"ldo_lay": LAY | {"netlist_sha256": "ffffffffffffffff"}}, "stale, refused"),
     ({"ldo_lay": {k: v for k, v in LAY.items() if k != "netlist_sha256"}}, "carries no netlist_sha256"),
     ({"cp_sha": "ffffffffffffffff"}, "cp2x/spec.json: made from netlist ffffffffffffffff"),
-    ({"unmet_rows": [dict(block="cp2x", view="schematic", row="rout", form="short", brief="b", limit="l",
+    ({"unmet_rows": [dict(block="cp2x", view="schematic", row="rout", form="short", required="b", limit="l",
                           worst=3540.0, where="w", commit="c")]}, "UNMET.yaml holds 1 row(s) of cp2x"),
 ])
 def test_each_gap_refuses_the_sign_off_naming_it(tmp_path, case, expect):

@@ -110,7 +110,7 @@ def test_all_rows_pass_and_json_shape():
     json.dumps(doc)  # serialisable
     assert doc["block"] == "joltkit_cp2x" and doc["pass"] is True
     for r in doc["rows"]:
-        assert {"parameter", "unit", "brief", "limit", "worst", "where", "margin", "pass"} <= set(r)
+        assert {"parameter", "unit", "required", "limit", "worst", "where", "margin", "pass"} <= set(r)
     r = by_id(rows)
     assert r["vout_100u"]["worst"] == pytest.approx(3.52) and "22 MHz" in r["vout_100u"]["where"]
     assert r["vin"]["worst"] == [1.71, 1.89] and r["fclk"]["worst"] == [18e6, 22e6]
@@ -176,7 +176,7 @@ def test_negative_rout_fails_naming_the_case_and_zero_passes():
 
 
 def test_rout_just_past_its_limit_fails_and_just_inside_passes():
-    lim = ROWS.row("rout").effective["max"]
+    lim = ROWS.row("rout").limits["max"]
     assert not _step_rows(vlow=3.27 + 90e-6 * (lim + 1), vhigh=3.27)["rout"]["pass"]
     assert _step_rows(vlow=3.27 + 90e-6 * (lim - 1), vhigh=3.27)["rout"]["pass"]
 
@@ -196,7 +196,7 @@ def test_efficiency_over_100_percent_fails_and_just_under_passes():
 
 def test_efficiency_just_under_its_limit_fails():
     idd = lambda eta: 100 * 3.3 * 100e-6 / (1.71 * eta)  # noqa: E731
-    lim = ROWS.row("efficiency").effective["min"]
+    lim = ROWS.row("efficiency").limits["min"]
     assert not evaluate(records(idd=idd(lim - 0.01)))["efficiency"]["pass"]
     assert evaluate(records(idd=idd(lim + 0.01)))["efficiency"]["pass"]
 
@@ -248,7 +248,7 @@ def test_missing_measure_fails_naming_the_case():
 def test_area_non_physical_and_past_limit():
     assert not evaluate(records(), extra={"area": -0.01})["area"]["pass"]
     assert "non-physical" in evaluate(records(), extra={"area": -0.01})["area"]["where"]
-    lim = ROWS.row("area").effective["max"]
+    lim = ROWS.row("area").limits["max"]
     assert not evaluate(records(), extra={"area": lim * 1.001})["area"]["pass"]
     assert evaluate(records(), extra={"area": lim * 0.999})["area"]["pass"]
 
@@ -331,8 +331,8 @@ def _end(pred, **over):
     return evaluate([check.derive(r) for r in raw])
 
 
-VOUT_MIN = ROWS.row("vout_100u").effective["min"]
-VOUT_MAX = ROWS.row("vout_100u").effective["max"]
+VOUT_MIN = ROWS.row("vout_100u").limits["min"]
+VOUT_MAX = ROWS.row("vout_100u").limits["max"]
 
 
 @pytest.mark.parametrize("row_id, pred, end", [
@@ -359,10 +359,10 @@ def test_a_range_end_not_regulating_fails(row_id, pred, end):
 
 
 def test_duty_constants_are_the_spec_rows_ends():
-    lim = ROWS.row("duty").effective
+    lim = ROWS.row("duty").limits
     assert (check.DUTY_MIN * 100, check.DUTY * 100, check.DUTY_MAX * 100) == \
         (pytest.approx(lim["min"]), pytest.approx(lim["typ"]), pytest.approx(lim["max"]))
-    f = ROWS.row("fclk").effective
+    f = ROWS.row("fclk").limits
     assert (DESIGN.f_min, DESIGN.f_max) == (pytest.approx(f["min"]), pytest.approx(f["max"]))
 
 

@@ -8,7 +8,7 @@ from blocks.cp2x.design import DESIGN
 
 
 def _row(i, ok, worst=1.0):
-    return {"id": i, "parameter": i, "unit": "V", "brief": "b", "limit": {"min": None, "max": 2.0},
+    return {"id": i, "parameter": i, "unit": "V", "required": "b", "limit": {"min": None, "max": 2.0},
             "worst": worst, "where": "tt", "margin": 2.0 - worst, "pass": ok}
 
 

@@ -1,4 +1,4 @@
-"""The charge pump's spec file against the issue's brief, the checker's row map and the hand report (no tools)."""
+"""The charge pump's spec file against the specification, the checker's row map and the hand report (no tools)."""
 from pathlib import Path
 
 from blocks.cp2x import check
@@ -8,8 +8,8 @@ REPO = Path(__file__).resolve().parents[2]
 SPEC = REPO / "blocks" / "cp2x" / "spec.yaml"
 REPORT = REPO / "docs" / "cp2x" / "hand_analysis.md"
 
-# Issue 7's brief, verbatim (the independent copy the spec file is checked against).
-ISSUE7_BRIEF = [
+# The specification's charge-pump figures, verbatim (the independent copy the spec file is checked against).
+CP2X_SPECIFICATION = [
     ("input voltage", "VIN 1.8 V"),
     ("output voltage", "VOUT about 3.3 V at 100 µA load"),
     ("output ripple", "≤ 50 mV"),
@@ -18,12 +18,11 @@ ISSUE7_BRIEF = [
 ADDED = {"fclk", "t_nonoverlap", "efficiency", "vout_noload", "rout", "startup", "idd_noload", "area"}
 
 
-def test_brief_rows_verbatim_and_nothing_revised():
+def test_required_rows_verbatim():
     t = spec.load(SPEC)
-    assert t.brief == ISSUE7_BRIEF
-    for name, figure in ISSUE7_BRIEF:
-        assert t.by_brief_row(name).brief == figure
-    assert t.revised == []
+    assert t.required == CP2X_SPECIFICATION
+    for name, figure in CP2X_SPECIFICATION:
+        assert t.by_required_row(name).required == figure
 
 
 def test_added_rows_present_with_derivations():
@@ -31,16 +30,16 @@ def test_added_rows_present_with_derivations():
     ids = {r.id for r in t.rows}
     assert ADDED <= ids
     for r in t.rows:
-        if r.brief_row is None:
+        if r.required_row is None:
             assert r.derived and r.hand_ref, r.id
 
 
 def test_brief_limits():
     t = spec.load(SPEC)
-    assert t.row("ripple").effective["max"] == 0.050
-    v = t.row("vout_100u").effective
+    assert t.row("ripple").limits["max"] == 0.050
+    v = t.row("vout_100u").limits
     assert v["min"] < 3.3 < v["max"]
-    vin = t.row("vin").effective
+    vin = t.row("vin").limits
     assert vin["min"] < 1.8 < vin["max"]
 
 

@@ -377,7 +377,7 @@ def test_area_figure_needs_the_exact_area():
 
 def _limit_mm2(block: str) -> float:
     from joltkit.spec import table
-    return table.load(TESTS.parent / "blocks" / block / "spec.yaml").row("area").effective["max"]
+    return table.load(TESTS.parent / "blocks" / block / "spec.yaml").row("area").limits["max"]
 
 
 def _area_record(limit_mm2: float, delta_um2: float) -> dict:
@@ -463,7 +463,7 @@ def test_area_cp2x(delta, side):
     from blocks.cp2x import check
     row = check.load_spec().row("area")
     lim = _limit_mm2("cp2x")
-    assert row.effective["max"] == lim
+    assert row.limits["max"] == lim
     rec = _area_record(lim, delta)
     for path, extra in _cp2x_extras(rec).items():
         r = check.evaluate_row(row, [], extra=extra)

@@ -73,16 +73,20 @@ def test_unmeasured_rows_never_pass(spec):
     assert all(r["pass"] is False and r["where"] == "not measured" and not r["measured"] for r in rows)
 
 
-def test_worst_value_uses_the_revised_limit(spec):
-    figs = {"vout": [{"value": 1.80, "where": "tt"}, {"value": 1.72, "where": "ss"},
-                     {"value": 1.85, "where": "ff"}],
+@pytest.mark.parametrize("order", [1, -1], ids=["in-order", "reversed"])
+def test_worst_value_is_the_least_margin_to_the_specifications_limits(spec, order):
+    figs = {"vout": [{"value": 1.80, "where": "tt"}, {"value": 1.748, "where": "ss"},
+                     {"value": 1.85, "where": "ff"}][::order],
             "dropout": [{"value": 0.25, "where": "sf 125C"}]}
     rows = {r["id"]: r for r in C.evaluate(spec, figs)}
-    # ±5 % (revised): 1.71..1.89; 1.72 is closest to a limit
-    assert rows["vout"]["worst"] == 1.72 and rows["vout"]["where"] == "ss"
-    assert rows["vout"]["margin"] == pytest.approx(0.01) and rows["vout"]["pass"]
-    assert rows["vout"]["limit"] == "1.71 … 1.89"
+    # ±3 %: 1.746 … 1.854; 1.748 is the closest to a limit (2 mV), 1.85 the next (4 mV)
+    assert rows["vout"]["worst"] == 1.748 and rows["vout"]["where"] == "ss"
+    assert rows["vout"]["margin"] == pytest.approx(0.002) and rows["vout"]["pass"]
+    assert rows["vout"]["limit"] == "1.746 … 1.854"
     assert not rows["dropout"]["pass"] and rows["dropout"]["margin"] == pytest.approx(-0.05)
+    figs["vout"].append({"value": 1.7459, "where": "fs 125C"})
+    r = {x["id"]: x for x in C.evaluate(spec, figs)}["vout"]
+    assert not r["pass"] and r["where"] == "fs 125C" and r["margin"] == pytest.approx(-0.0001)
 
 
 def test_nan_values_count_as_not_measured(spec):
@@ -108,7 +112,7 @@ def test_a_non_physical_value_fails_its_row(spec, row, edge, bad):
     # the physical edge itself is a measurement (it passes where the limit allows); just past it fails, named
     at_edge = {x["id"]: x for x in C.evaluate(spec, {row: [{"value": edge, "where": "edge"}]})}[row]
     assert at_edge["measured"] and at_edge["pass"] and "non-physical" not in at_edge["where"]
-    lim = spec.row(row).effective
+    lim = spec.row(row).limits
     good = 0.5 * lim["max"] if lim["max"] is not None else 60.0
     r = {x["id"]: x for x in C.evaluate(spec, {row: [{"value": good, "where": "ok"},
                                                      {"value": bad, "where": "tt 27C step"}]})}[row]
@@ -159,7 +163,7 @@ def test_phase_margin_is_folded_into_minus_180_to_180():
 def _unmet(tmp_path, rows=()):
     import yaml
     u = tmp_path / "UNMET.yaml"
-    u.write_text(yaml.safe_dump({"rows": [dict(block="ldo", view="schematic", form="short", brief="b", limit="l",
+    u.write_text(yaml.safe_dump({"rows": [dict(block="ldo", view="schematic", form="short", required="b", limit="l",
                                                 worst=None, where="w", commit="c", row=r) for r in rows]}))
     return u
 
@@ -172,7 +176,7 @@ def test_main_writes_spec_json_and_fails_on_unmeasured(tmp_path, capsys):
     assert C.main(args + ["--unmet", str(_unmet(tmp_path))]) == 1   # unmeasured rows, not listed
     data = json.loads(out.read_text())
     assert data["block"] == "joltkit_ldo" and data["unmet_consistent"] is False
-    keys = {"parameter", "unit", "brief", "limit", "worst", "where", "margin", "pass"}
+    keys = {"parameter", "unit", "required", "limit", "worst", "where", "margin", "pass"}
     assert all(keys <= set(r) for r in data["rows"])
     iq = next(r for r in data["rows"] if r["id"] == "iq")
     assert iq["pass"] is True and iq["worst"] == 4e-6
@@ -259,11 +263,11 @@ def test_startup_figures_detect_a_stalled_reference():
     assert low["bias_started"] and not low["started"] and math.isnan(low["t_settle"])
 
 
-def test_format_rows_names_parameter_brief_and_revision(spec):
+def test_format_rows_names_parameter_and_limit(spec):
     rows = C.evaluate(spec, {"vout": [{"value": 1.80, "where": "tt"}]})
     text = C.format_rows(rows)
     vout = next(ln for ln in text.splitlines() if ln.startswith("vout "))
-    assert "output voltage, total error" in vout and "rev.; was 1.746 … 1.854" in vout and "pass" in vout
+    assert "output voltage, total error" in vout and "1.746 … 1.854 V" in vout and "pass" in vout
     assert "FAIL (not measured)" in text
     doc = C.spec_json(rows)
     assert set(doc) == {"block", "rows"} and len(doc["rows"]) == len(spec.rows)

@@ -12,8 +12,8 @@ REPO = Path(__file__).resolve().parents[2]
 LDO_SPEC = REPO / "blocks" / "ldo" / "spec.yaml"
 LDO_REPORT = REPO / "docs" / "ldo" / "hand_analysis.md"
 
-# Issue 4's brief, verbatim (the test is the independent copy the spec file is checked against).
-ISSUE4_BRIEF = [
+# The specification's LDO figures, verbatim (the test is the independent copy the spec file is checked against).
+LDO_SPECIFICATION = [
     ("input voltage", "VIN 2.7 to 5.5 V"),
     ("output voltage", "VOUT 1.8 V ±3 % (over line, load, temperature, corners and mismatch)"),
     ("load current", "0 to 20 mA"),
@@ -33,22 +33,19 @@ def spec_cases(cases: Path) -> Path:
     return cases / "spec"
 
 
-def test_ok_case_loads_with_revision(spec_cases: Path) -> None:
+def test_ok_case_loads(spec_cases: Path) -> None:
     t = spec.load(spec_cases / "ok.yaml")
     assert [r.id for r in t.rows] == ["dropout", "iq", "line_reg"]
     d = t.row("dropout")
-    assert d.brief == "≤ 200 mV at 20 mA" and d.limits["max"] == 0.2
-    assert d.revision is not None and d.revision.figure == "≤ 250 mV at 20 mA" and d.revision.ref == "dropout_worst"
-    assert d.effective["max"] == 0.25  # the revised limit is the one in force
-    assert d.check(0.24) and not d.check(0.26)
-    assert t.row("iq").effective["max"] == 5e-6 and t.row("iq").revision is None
-    assert [r.id for r in t.revised] == ["dropout"]
+    assert d.required == "≤ 200 mV at 20 mA" and d.limits["max"] == 0.2
+    assert d.check(0.2) and not d.check(0.2001)
+    assert t.row("iq").limits["max"] == 5e-6
 
 
 @pytest.mark.parametrize("case, words", [
-    ("missing_row.yaml", ["missing brief row", "quiescent current"]),
-    ("revision_no_reason.yaml", ["dropout", "without a reason"]),
-    ("two_revisions.yaml", ["dropout", "only once"]),
+    ("missing_row.yaml", ["missing required row", "quiescent current"]),
+    ("revision_entry.yaml", ["dropout", "'revisions' entry", "never changes"]),
+    ("looser.yaml", ["dropout", "looser", "max 0.2001 above the figure's 0.2"]),
     ("figure_changed.yaml", ["iq", "verbatim"]),
     ("added_no_derivation.yaml", ["line_reg", "derived"]),
 ])
@@ -63,14 +60,11 @@ def _ok_data(spec_cases: Path) -> dict:
     return yaml.safe_load((spec_cases / "ok.yaml").read_text())
 
 
-def test_revision_needs_figure_and_limit(spec_cases: Path) -> None:
+def test_an_empty_revisions_entry_is_refused_too(spec_cases: Path) -> None:
+    """Not even `revisions: []` is read: the key itself is refused (no revision machinery left to use)."""
     data = _ok_data(spec_cases)
-    del data["rows"][0]["revisions"][0]["figure"]
-    with pytest.raises(spec.SpecError, match="dropout.*revised figure"):
-        spec.parse(data)
-    data = _ok_data(spec_cases)
-    del data["rows"][0]["revisions"][0]["max"]
-    with pytest.raises(spec.SpecError, match="dropout.*no limit"):
+    data["rows"][2]["revisions"] = []
+    with pytest.raises(spec.SpecError, match="'line_reg'.*'revisions' entry"):
         spec.parse(data)
 
 
@@ -84,20 +78,16 @@ def test_other_rules(spec_cases: Path) -> None:
     with pytest.raises(spec.SpecError, match="iq.*ordered"):
         spec.parse(data)
     data = _ok_data(spec_cases)
-    data["rows"][2]["revisions"] = [{"figure": "x", "reason": "y", "max": 1.0}]
-    with pytest.raises(spec.SpecError, match="line_reg.*only brief rows"):
-        spec.parse(data)
-    data = _ok_data(spec_cases)
     data["rows"][1]["unit"] = ""
     with pytest.raises(spec.SpecError, match="iq.*unit"):
         spec.parse(data)
 
 
-def test_printer_uses_si_prefixes_and_shows_both_figures(spec_cases: Path) -> None:
+def test_printer_uses_si_prefixes_and_shows_the_figure(spec_cases: Path) -> None:
     t = spec.load(spec_cases / "ok.yaml")
     md = spec.format_table(t)
-    assert "250.0 mV" in md and "5.000 µA" in md and "9.000 mV" in md
-    assert "≤ 200 mV at 20 mA" in md and "≤ 250 mV at 20 mA — worst-corner device limit" in md
+    assert "200.0 mV" in md and "5.000 µA" in md and "9.000 mV" in md
+    assert "≤ 200 mV at 20 mA" in md
     assert md.splitlines()[1].startswith("|---|")
     txt = spec.format_table(t, markdown=False)
     assert "dropout" in txt and "|" not in txt.splitlines()[2]
@@ -107,8 +97,8 @@ def test_printer_uses_si_prefixes_and_shows_both_figures(spec_cases: Path) -> No
 
 def test_check_refs(spec_cases: Path) -> None:
     t = spec.load(spec_cases / "ok.yaml")
-    assert spec.check_refs(t, '<a id="dropout_worst"></a> <a id="iq_125"></a>') == []
-    assert spec.check_refs(t, '<a id="iq_125"></a>') == ["dropout: dropout_worst"]
+    assert spec.check_refs(t, '<a id="iq_125"></a>') == []
+    assert spec.check_refs(t, '<a id="iq_126"></a>') == ["iq: iq_125"]
 
 
 def test_main_prints_and_fails_on_bad_file(spec_cases: Path, capsys) -> None:
@@ -120,29 +110,29 @@ def test_main_prints_and_fails_on_bad_file(spec_cases: Path, capsys) -> None:
 
 # ----------------------------------------------------------------------------- the LDO's own file
 
-def test_ldo_spec_has_every_brief_row_verbatim() -> None:
+def test_ldo_spec_has_every_required_row_verbatim() -> None:
     t = spec.load(LDO_SPEC)
     assert t.block == "ldo"
-    assert t.brief == ISSUE4_BRIEF
-    for name, figure in ISSUE4_BRIEF:
-        row = t.by_brief_row(name)
-        assert row.brief == figure
+    assert t.required == LDO_SPECIFICATION
+    for name, figure in LDO_SPECIFICATION:
+        row = t.by_required_row(name)
+        assert row.required == figure
         assert row.bench
-    assert ADDED_ROWS <= {r.id for r in t.rows if r.brief_row is None}
+    assert ADDED_ROWS <= {r.id for r in t.rows if r.required_row is None}
     for r in t.rows:
-        if r.brief_row is None:
+        if r.required_row is None:
             assert r.derived and r.hand_ref, r.id
 
 
-def test_ldo_spec_limits_match_the_brief_where_unrevised() -> None:
+def test_ldo_spec_limits_are_the_specifications() -> None:
     t = spec.load(LDO_SPEC)
     expect = {"vin": (2.7, None, 5.5), "vout": (1.746, 1.8, 1.854), "iout": (0.0, None, 0.02),
-              "dropout": (None, None, 0.2), "iq": (None, None, 5e-6), "pm": (55, None, None),
-              "undershoot": (None, None, 0.1), "psrr": (40, None, None), "area": (None, None, 0.12)}
+              "temp": (-40, 27, 125), "dropout": (None, None, 0.2), "iq": (None, None, 5e-6),
+              "pm": (55, None, None), "undershoot": (None, None, 0.1), "psrr": (40, None, None),
+              "area": (None, None, 0.12)}
     for rid, (lo, typ, hi) in expect.items():
         r = t.row(rid)
-        if r.revision is None:
-            assert (r.limits["min"], r.limits["typ"], r.limits["max"]) == pytest.approx((lo, typ, hi)), rid
+        assert (r.limits["min"], r.limits["typ"], r.limits["max"]) == pytest.approx((lo, typ, hi)), rid
 
 
 def test_ldo_spec_refs_exist_in_the_generated_report() -> None:
@@ -150,29 +140,13 @@ def test_ldo_spec_refs_exist_in_the_generated_report() -> None:
     text = LDO_REPORT.read_text(encoding="utf-8")
     assert text.startswith("# LDO hand analysis (generated)")
     assert spec.check_refs(t, text) == []
-    for r in t.revised:  # a revision's reason must point at a number of the report
-        assert r.revision.ref, r.id
 
 
 def test_ldo_spec_statuses_follow_the_final_point() -> None:
-    """No row is left not_met without a revision, and the generated report finds no status its numbers contradict."""
+    """The generated report finds no status its numbers contradict."""
     t = spec.load(LDO_SPEC)
     for r in t.rows:
-        assert r.hand_status in {"met", "at_risk", "open"} or r.revision is not None, r.id
+        assert r.hand_status in {"met", "not_met", "at_risk", "open"}, r.id
     text = LDO_REPORT.read_text(encoding="utf-8")
     assert "⚠" not in text
     assert "# Part A — the final design point" in text and "# Part B — design point 1" in text
-
-
-def test_ldo_vout_revision_keeps_the_brief_and_points_at_the_report() -> None:
-    t = spec.load(LDO_SPEC)
-    assert [r.id for r in t.revised] == ["vout"]
-    r = t.row("vout")
-    assert r.brief == ISSUE4_BRIEF[1][1]  # the brief's figure stays beside the revision
-    assert (r.limits["min"], r.limits["max"]) == pytest.approx((1.746, 1.854))
-    lim = r.effective
-    assert lim["min"] < 1.746 and lim["max"] > 1.854 and lim["typ"] == pytest.approx(1.8)
-    anchors = set(__import__("re").findall(r'id="([^"]+)"', LDO_REPORT.read_text(encoding="utf-8")))
-    assert r.revision.ref in anchors
-    cited = set(__import__("re").findall(r"\(([a-z_0-9]+)\)", r.revision.reason))
-    assert cited and cited <= anchors, cited - anchors  # every key the reason names is in the report

@@ -10,7 +10,7 @@ import yaml
 
 from joltkit import release as R
 
-ROW = {"block": "ldo", "view": "schematic", "row": "dropout", "form": "short", "brief": "≤ 200 mV at 20 mA",
+ROW = {"block": "ldo", "view": "schematic", "row": "dropout", "form": "short", "required": "≤ 200 mV at 20 mA",
        "limit": "≤ 0.2 V", "worst": 0.247, "where": "fs 125C 20 mA", "commit": "1052b23"}
 
 EXPECTED = {

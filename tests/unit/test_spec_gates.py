@@ -37,7 +37,7 @@ CP_TAG = "ss, -40 °C"   # cp2x's where() of the case's record
 
 def _inside_far(row: spec_table.Row) -> list[float]:
     """Two values well inside the row's limits (the other cases of a worst-over-cases set)."""
-    lim = row.effective
+    lim = row.limits
     lo, hi = lim["min"], lim["max"]
     if lo is not None and hi is not None:
         vals = [lo + 0.4 * (hi - lo), lo + 0.6 * (hi - lo)]
@@ -72,7 +72,7 @@ def _mc_samples(mean: float, sigma: float, n: int = 30) -> list[float]:
 def _ldo_mc(case: gates.GateCase) -> dict:
     """Samples whose mean ± 3σ is the case's value on its side (the other side well inside), through the
     benches' figures() as a real Monte Carlo result would go."""
-    lim = LDO_SPEC.row(case.row).effective
+    lim = LDO_SPEC.row(case.row).limits
     sigma = (lim["max"] - lim["min"]) / 12.0        # ±3σ spans half the window: the other side stays inside
     mean = case.value - 3 * sigma if case.side == "max" else case.value + 3 * sigma
     samples = [{"vout": v, "vfb": 1.2, "iq": 4e-6} for v in _mc_samples(mean, sigma)]
@@ -84,7 +84,7 @@ def _ldo_mc(case: gates.GateCase) -> dict:
 
 
 def _ldo_range(case: gates.GateCase) -> dict:
-    lim = LDO_SPEC.row(case.row).effective
+    lim = LDO_SPEC.row(case.row).limits
     other = lim["max"] if case.side == "min" else lim["min"]
     pts = [case.value, (lim["min"] + lim["max"]) / 2, other]
     return _ldo_eval({case.row: [{"value": v, "where": f"at {v:g}"} for v in pts]}, case.row)
@@ -136,7 +136,7 @@ def cp2x_result(case: gates.GateCase, tmp_path) -> list[tuple[str, dict]]:
     if bench == "estimate":
         return [("layout area", _cp_eval(row, [], {qty: case.value, f"{qty}_where": f"layout ({CP_TAG})"}))]
     if how == "range":
-        lim = row.effective
+        lim = row.limits
         other = lim["max"] if case.side == "min" else lim["min"]
         recs = [_cp_rec(bench, "ss", **{qty: case.value}), _cp_rec(bench, "ff", **{qty: other})]
         return [("range coverage", _cp_eval(row, recs))]
@@ -181,7 +181,7 @@ def test_every_row_and_side_of_both_specs_has_its_cases():
     for spec in (LDO_SPEC, CP_SPEC):
         for r in spec.rows:
             for side in gates.SIDES:
-                want = r.effective[side] is not None
+                want = r.limits[side] is not None
                 have = {c.position for c in CASES if c.block == spec.block and c.row == r.id and c.side == side}
                 assert have == (set(gates.POSITIONS) if want else set()), (spec.block, r.id, side, have)
     assert "ldo-undershoot-max-past" in ids and "cp2x-rout-max-past" in ids
@@ -221,7 +221,7 @@ def test_a_zero_limit_steps_by_a_thousandth_of_the_row_scale():
 
 
 def test_a_new_row_gets_its_cases_without_new_code():
-    base = {"block": "nokit_block", "brief": [],
+    base = {"block": "nokit_block", "required": [],
             "rows": [{"id": "gain", "parameter": "gain", "conditions": "x", "unit": "dB", "bench": "ac",
                       "min": 60, "max": 90, "derived": "for the test"},
                      {"id": "vrange", "parameter": "range", "conditions": "x", "unit": "V", "bench": "dc",

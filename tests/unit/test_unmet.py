@@ -6,7 +6,7 @@ from joltkit.spec import unmet as U
 
 
 def _entry(**kw):
-    e = dict(block="ldo", view="schematic", row="dropout", form="short", brief="≤ 200 mV at 20 mA",
+    e = dict(block="ldo", view="schematic", row="dropout", form="short", required="≤ 200 mV at 20 mA",
              limit="≤ 0.2 V", worst=0.247, where="fs 125C 20 mA", commit="abc1234")
     return e | kw
 
@@ -70,10 +70,10 @@ def test_a_listed_row_that_passes_in_its_form_is_stale():
 
 
 def test_entry_from_a_check_row_round_trips():
-    row = {"id": "rout", "brief": None, "limit": {"min": None, "max": 3500.0}, "unit": "Ω", "worst": 3540.0,
+    row = {"id": "rout", "required": None, "limit": {"min": None, "max": 3500.0}, "unit": "Ω", "worst": 3540.0,
            "where": "sf, -40 °C", "pass": False}
     e = U.entry_from_row("cp2x", "schematic", "short", row, "abc")
-    assert e["limit"] == "≤ 3500 Ω" and e["brief"] == "(added row)"
+    assert e["limit"] == "≤ 3500 Ω" and e["required"] == "(added row)"
     assert U.parse({"rows": [e]})[0].key == ("cp2x", "schematic", "rout")
 
 

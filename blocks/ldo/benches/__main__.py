@@ -70,7 +70,7 @@ MOS = SPEC.bench_condition("corners")
 RES_CORNERS = SPEC.bench_condition("rc_corners")    # combined-library sections: tt FETs, low / high resistors
 FULL_TEMPS = SPEC.bench_condition("temperatures")
 VINS = (D.VIN_MIN, D.VIN_MAX)                       # V: the vin row's ends
-T_TYP = SPEC.row("temp").effective["typ"]           # °C: the typical point's temperature (27)
+T_TYP = SPEC.row("temp").limits["typ"]           # °C: the typical point's temperature (27)
 AC_LOADS = SPEC.row("pm").points("iout")            # A: loop, psrr, line and iqvin loads (1 µA, 20 mA)
 PSRR_F = SPEC.row("psrr").cond("f")                 # Hz: the psrr row's frequency (1 kHz)
 STARTUP_VINS = SPEC.row("startup_time").points("vin")
@@ -208,7 +208,7 @@ def spec_disagreements(spec: "spec_table.SpecTable | None" = None) -> list[str]:
     default blocks/ldo/spec.yaml) does not give, as "NAME = CODE but spec.yaml WHERE = SPEC" strings (empty
     when all agree): the decks' and benches' constants and function defaults, the corners, temperatures,
     supplies, loads, ramps and frequency the full and short case lists run, the checker's 2 % criteria, and
-    the hand analysis's copies of the brief's figures. Read at call time, so a changed constant is named."""
+    the hand analysis's copies of the specification's figures. Read at call time, so a changed constant is named."""
     import inspect
 
     from blocks.ldo import final, hand
@@ -216,7 +216,7 @@ def spec_disagreements(spec: "spec_table.SpecTable | None" = None) -> list[str]:
 
     t = spec if spec is not None else spec_table.load(C.SPEC)
     bc, row = t.bench_condition, t.row
-    lim = lambda r, k: row(r).effective[k]                                     # noqa: E731
+    lim = lambda r, k: row(r).limits[k]                                     # noqa: E731
     pts = lambda r, k: row(r).points(k)                                        # noqa: E731
     at = lambda r, k: row(r).cond(k)                                           # noqa: E731
     dflt = lambda f, p: inspect.signature(f).parameters[p].default             # noqa: E731
@@ -280,7 +280,7 @@ def spec_disagreements(spec: "spec_table.SpecTable | None" = None) -> list[str]:
         ("check.dropout_voltage(drop=)", dflt(C.dropout_voltage, "drop"), at("dropout", "band"), "dropout.at.band"),
         ("check.startup_figures(tol=)", dflt(C.startup_figures, "tol"), at("startup_time", "band"),
          "startup_time.at.band"),
-        # the hand analysis's copies of the brief (blocks/ldo/hand.py, final.py)
+        # the hand analysis's copies of the specification's figures (blocks/ldo/hand.py, final.py)
         ("hand.Design.vout", hd.vout, lim("vout", "typ"), "vout.typ"),
         ("(hand.Design.vin_min, vin_max)", (hd.vin_min, hd.vin_max), vin_ends, "(vin.min, vin.max)"),
         ("hand.Design.i_load_max", hd.i_load_max, lim("iout", "max"), "iout.max"),

@@ -13,9 +13,9 @@ from joltkit.spec import table as spec_table
 SPEC = spec_table.load(Path(__file__).resolve().parents[1] / "spec.yaml")
 C_OUT = SPEC.bench_condition("cout")                    # F: the external output capacitor
 ESR = SPEC.bench_condition("esr")                       # Ω: its series resistance
-VIN_MIN, VIN_MAX = (SPEC.row("vin").effective[k] for k in ("min", "max"))   # V: the supply's ends
+VIN_MIN, VIN_MAX = (SPEC.row("vin").limits[k] for k in ("min", "max"))   # V: the supply's ends
 I_LIGHT = min(SPEC.row("pm").points("iout"))            # A: the light load of the margin rows (1 µA)
-I_MAX = SPEC.row("iout").effective["max"]               # A: the rated load (20 mA)
+I_MAX = SPEC.row("iout").limits["max"]               # A: the rated load (20 mA)
 LOADS = {"0": 0.0, "1u": I_LIGHT, "20m": I_MAX}
 
 
@@ -59,7 +59,7 @@ def probe_netlist(netlist: Path, out: Path) -> Path:
     return out
 
 
-VOUT_NOM = SPEC.row("vout").effective["typ"]   # V: the nominal output (1.8 V)
+VOUT_NOM = SPEC.row("vout").limits["typ"]   # V: the nominal output (1.8 V)
 
 
 def _load(iload: float) -> str:

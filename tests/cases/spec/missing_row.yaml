@@ -1,12 +1,12 @@
-# The brief's 'quiescent current' row has no row: the loader must refuse it.
+# The specification's 'quiescent current' row has no row: the loader must refuse it.
 block: demo
-brief:
+required:
   - {row: dropout, figure: "≤ 200 mV at 20 mA"}
   - {row: quiescent current, figure: "≤ 5 µA, flat over load"}
 rows:
   - id: dropout
-    brief_row: dropout
-    brief: "≤ 200 mV at 20 mA"
+    required_row: dropout
+    required: "≤ 200 mV at 20 mA"
     parameter: dropout voltage
     conditions: "IOUT = 20 mA"
     unit: V
@@ -14,10 +14,8 @@ rows:
     typ: null
     max: 0.2
     bench: dropout
-    revisions:
-      - {figure: "≤ 250 mV at 20 mA", reason: "worst-corner device limit, see key dropout_worst", ref: dropout_worst, max: 0.25}
   - id: line_reg
-    brief_row: null
+    required_row: null
     parameter: line regulation
     conditions: "VIN 2.7 to 5.5 V"
     unit: V

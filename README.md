@@ -32,7 +32,7 @@ These are not installed by the project; `make check-tools` checks them and names
 ## Status
 
 **What is not yet met is one list: [UNMET.yaml](UNMET.yaml)** (`make unmet` prints it; CI prints it at its
-start and its end). Each entry is one (block, view, row) with the brief's figure, the limit in force, the worst
+start and its end). Each entry is one (block, view, row) with the specification's figure, the limit in force, the worst
 measured value, where it occurred, the runs (forms) that measured it and the commit. The blocks' spec checks
 (`make ldo-check`, `make ldo-post`, `make cp2x`, the layout flows) are held against it: a row that fails and is
 not listed fails the check, and so does a listed row that passes in a run of its form (it must leave the list).

@@ -34,7 +34,7 @@ sections below describe the runs on the nominal extraction before the pairs.
   (schematic and post-layout columns), the layout's sign-off, every corner point, plots, the devices.
 - [hand_analysis.md](hand_analysis.md) — generated: device data from short ngspice runs, the sizing, every
   number the spec rows point to.
-- `blocks/cp2x/spec.yaml` — the specification as data (the brief's three rows verbatim, twelve added rows
+- `blocks/cp2x/spec.yaml` — the specification as data (the specification's three rows verbatim, twelve added rows
   each with its derivation, the CLK duty row added in issue 16; nothing revised; every row has the
   `physical` range its quantity can take at all).
 

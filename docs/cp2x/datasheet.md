@@ -146,7 +146,7 @@ The short form (CI on the schematic; `make cp2x` on the schematic and the extrac
 
 - tt 27 °C 1.8 V — typical
 - sf -40 °C 1.71 V — low extreme of the full run: lowest VOUT at 100 uA, highest Rout, slowest start-up and load-step settling, longest non-overlap; run at 18 MHz and at 45 % duty as well
-- fs -40 °C 1.89 V — high extreme of the full run: highest VOUT at 100 uA and largest ripple (the two brief rows nearest their limits on this side); run at 22 MHz and at 55 % duty as well
+- fs -40 °C 1.89 V — high extreme of the full run: highest VOUT at 100 uA and largest ripple (the two required rows nearest their limits on this side); run at 22 MHz and at 55 % duty as well
 - noload only: ff 125 °C 1.89 V — highest no-load supply current post-layout (37.1 µA; ss 36.2, fs 36.6, sf 36.3, tt 36.5 µA at 125 °C, 1.89 V): hot leakage on top of the fast corner's switching current
 - noload only: ss 125 °C 1.89 V — where the clock path conducts through most (slow edges, low thresholds): the old dlygate4sd3_1 window cells drew 2.2 µA each here and took the extracted netlist to 41.8 µA (now 36.2 µA)
 - startup_100u only: ss 125 °C 1.71 V — lowest efficiency at 125 °C post-layout (76.7 %; tt 77.5, sf 77.1, fs 77.6 %): weakest switches and drivers at the low supply
