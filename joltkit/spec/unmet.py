@@ -1,9 +1,11 @@
-"""UNMET.yaml: the one list of specification figures not yet met, and the reconciliation of a spec check with it.
+"""UNMET.yaml: the one list of what the specification asks that is not yet met, and the reconciliation of a
+spec check with it.
 
     .venv/bin/python -m joltkit.spec.unmet              # print the list as a table (make unmet)
     .venv/bin/python -m joltkit.spec.unmet --require-empty   # exit 1, printing the list, while it holds a row
 
-The file sits at the repository root::
+The file sits at the repository root. It holds two kinds of entry; it is empty only when every item of the
+specification is built and every figure is met::
 
     rows:
       - block: ldo                 # spec.yaml's `block`
@@ -11,19 +13,28 @@ The file sits at the repository root::
         row: dropout               # spec.yaml row id (layout view: a layout check, see LAYOUT_ROWS)
         form: [short, full]        # the runs that measured it failing (bench forms, `signoff` for layout
                                    # checks); a run of any of them judges whether the row still fails
-        required: "≤ 200 mV at 20 mA" # the specification's figure (or "(added row)")
-        limit: "≤ 0.2 V"           # the limit in force
+        required: "≤ 200 mV at 20 mA"  # the specification's figure (or "(added row)")
+        limit: "≤ 0.2 V"           # the row's limit
         worst: 0.247               # the worst measured value over those runs (null: not measured / unresolved)
         where: "fs 125C 20 mA ..." # where it occurred (and in which form)
         commit: 1052b23            # the commit it was measured at
+      - block: ldo                 # an item of the specification that does not exist yet
+        status: not built
+        view: circuit              # what kind of item (NOT_BUILT_VIEWS): circuit, bench, hand, fault, layout,
+                                   # views or ci
+        row: bias_branch_40na      # the item's id
+        required: "40 nA per bias branch"   # the specification's words
+        missing: "the amplifier tail is 520 nA, ..."   # what is missing, plainly
+        commit: ede29e4            # the commit the walk was made at
 
-A spec check of a block and view, run in some form, is *reconciled* with the list (`reconcile`):
+A spec check of a block and view, run in some form, is *reconciled* with the failing entries (`reconcile`):
   - a row that fails and is not listed for (block, view) is an error: a new failure or a regression;
   - a listed row that passes in a run of the entry's own form is an error: the list went stale (a row
     that now passes leaves it);
   - a listed row that the run did not judge in its entry's form is reported, not judged.
-The check's exit status is that of the reconciliation; a block is signed off only when the list holds no
-row of it (blocks.signoff), and no release is cut while it holds any row (joltkit.release).
+`not built` entries leave the list when the item is built (with its test); no check reconciles them. The
+check's exit status is that of the reconciliation; a block is signed off only when the list holds no entry of
+it (blocks.signoff), and no release is cut while it holds any entry (joltkit.release).
 """
 from __future__ import annotations
 
@@ -42,6 +53,11 @@ VIEWS = ("schematic", "post-layout", "layout")
 # the checks of a layout record that the layout view lists by these ids
 LAYOUT_ROWS = ("klayout_drc", "magic_drc", "lvs", "device_units", "guard_rings")
 FIELDS = ("block", "view", "row", "form", "required", "limit", "worst", "where", "commit")
+# an item of the specification not built yet: what kind of item (its `view`) and the fields it must give
+NOT_BUILT = "not built"
+NOT_BUILT_VIEWS = ("circuit", "bench", "hand", "fault", "layout", "views", "ci")
+NOT_BUILT_FIELDS = ("block", "status", "view", "row", "required", "missing", "commit")
+STATUSES = ("failing", NOT_BUILT)
 
 
 class UnmetError(ValueError):
@@ -59,6 +75,12 @@ class Entry:
     worst: float | str | None
     where: str
     commit: str
+    status: str = "failing"     # or NOT_BUILT: an item of the specification that does not exist yet
+    missing: str = ""           # for NOT_BUILT: what is missing
+
+    @property
+    def built(self) -> bool:
+        return self.status != NOT_BUILT
 
     @property
     def key(self) -> tuple[str, str, str]:
@@ -82,19 +104,33 @@ def parse(data, where: str = "UNMET.yaml") -> list[Entry]:
         tag = f"{where}: entry {i + 1}"
         if not isinstance(e, Mapping):
             raise UnmetError(f"{tag} is not a mapping")
-        missing = [k for k in FIELDS if k not in e or (k != "worst" and e[k] in (None, ""))]
+        status = e.get("status", "failing")
+        if status not in STATUSES:
+            raise UnmetError(f"{tag} ({e.get('block')}/{e.get('view')}/{e.get('row')}): status {status!r} not one "
+                             f"of {', '.join(STATUSES)}")
+        fields = NOT_BUILT_FIELDS if status == NOT_BUILT else FIELDS
+        missing = [k for k in fields if k not in e or (k != "worst" and e[k] in (None, "", []))]
         if missing:
             raise UnmetError(f"{tag} ({e.get('block')}/{e.get('view')}/{e.get('row')}) lacks {', '.join(missing)}")
-        if e["view"] not in VIEWS:
-            raise UnmetError(f"{tag}: view {e['view']!r} not one of {', '.join(VIEWS)}")
-        vals = {k: e[k] if k == "worst" else (", ".join(map(str, e[k])) if isinstance(e[k], list) else str(e[k]))
-                for k in FIELDS}
-        if not vals["form"]:
-            raise UnmetError(f"{tag} ({'/'.join((vals['block'], vals['view'], vals['row']))}) lacks form")
-        x = Entry(**vals)
-        if x.key in seen:
+        views = NOT_BUILT_VIEWS if status == NOT_BUILT else VIEWS
+        if e["view"] not in views:
+            raise UnmetError(f"{tag}: view {e['view']!r} not one of {', '.join(views)}"
+                             + (" (a not-built item)" if status == NOT_BUILT else ""))
+        extra = sorted(set(e) - set(fields) - {"status"})
+        if extra:
+            raise UnmetError(f"{tag} ({e['block']}/{e['view']}/{e['row']}): field(s) {', '.join(extra)} not read "
+                             f"for a {status} entry ({', '.join(fields)})")
+        txt = lambda v: ", ".join(map(str, v)) if isinstance(v, list) else str(v)     # noqa: E731
+        if status == NOT_BUILT:
+            x = Entry(block=txt(e["block"]), view=txt(e["view"]), row=txt(e["row"]), form="",
+                      required=txt(e["required"]), limit="", worst=None, where=txt(e["missing"]),
+                      commit=txt(e["commit"]), status=NOT_BUILT, missing=txt(e["missing"]))
+        else:
+            x = Entry(**{k: e[k] if k == "worst" else txt(e[k]) for k in FIELDS})
+        key = x.key if x.built else (x.block, f"not built/{x.view}", x.row)
+        if key in seen:
             raise UnmetError(f"{tag}: {'/'.join(x.key)} listed twice (one entry per block, view and row)")
-        seen.add(x.key)
+        seen.add(key)
         out.append(x)
     return out
 
@@ -111,7 +147,13 @@ def load(path: Path | str = UNMET) -> list[Entry]:
 
 
 def entries_for(entries: Iterable[Entry], block: str, view: str | None = None) -> list[Entry]:
-    return [e for e in entries if e.block == block and (view is None or e.view == view)]
+    """The entries of `block` (both kinds); with `view`, the failing figures of that view only."""
+    return [e for e in entries if e.block == block and (view is None or (e.built and e.view == view))]
+
+
+def not_built(entries: Iterable[Entry], block: str | None = None) -> list[Entry]:
+    """The items of the specification not built yet (of `block`, or all)."""
+    return [e for e in entries if not e.built and (block is None or e.block == block)]
 
 
 @dataclass
@@ -196,15 +238,41 @@ def entry_from_row(block: str, view: str, form: str, row: Mapping, commit: str) 
             "worst": worst, "where": str(row.get("where", "")), "commit": commit}
 
 
+WIDTH = 120   # the printed table's width; text columns are cut to fit it (the YAML keeps the full text)
+
+
+def _cut(text: str, width: int) -> str:
+    text = " ".join(str(text).split())
+    return text if len(text) <= width else text[: max(0, width - 1)] + "…"
+
+
+def _columns(head: Sequence[str], rows: Sequence[Sequence[str]], last_min: int = 20) -> list[str]:
+    """Aligned lines of `rows` under `head`, the last column cut so that a line fits WIDTH."""
+    widths = [max(len(str(x)) for x in col) for col in zip(head, *rows)] if rows else [len(h) for h in head]
+    fixed = sum(widths[:-1]) + 2 * (len(widths) - 1)
+    last = max(last_min, WIDTH - fixed)
+    fmt = lambda cells: "  ".join(                                                   # noqa: E731
+        [str(c).ljust(w) for c, w in zip(cells[:-1], widths[:-1])] + [_cut(cells[-1], last)]).rstrip()
+    return [fmt(head), fmt(["-" * w for w in widths[:-1]] + ["-" * min(last, widths[-1])])] + [fmt(r) for r in rows]
+
+
 def format_table(entries: Sequence[Entry]) -> str:
+    """The list as two tables (failing figures, items not built) within WIDTH columns."""
     if not entries:
-        return "UNMET.yaml: no unmet figures."
-    head = ("block", "view", "row", "required", "limit", "worst", "where", "form", "commit")
-    rows = [(e.block, e.view, e.row, e.required, e.limit, _val(e.worst), e.where, e.form, e.commit) for e in entries]
-    widths = [min(60, max(len(str(x)) for x in col)) for col in zip(head, *rows)]
-    fmt = lambda cells: "  ".join(str(c)[:w].ljust(w) for c, w in zip(cells, widths)).rstrip()  # noqa: E731
-    return "\n".join([f"UNMET.yaml: {len(entries)} figure(s) not yet met", fmt(head), fmt("-" * w for w in widths)]
-                     + [fmt(r) for r in rows])
+        return "UNMET.yaml: nothing unmet: every figure met and every item built."
+    failing = [e for e in entries if e.built]
+    todo = [e for e in entries if not e.built]
+    out = [f"UNMET.yaml: {len(failing)} figure(s) not yet met, {len(todo)} item(s) of the specification not built"]
+    if failing:
+        out += ["", "Failing figures (worst over the runs named by form, at the commit):"]
+        out += _columns(("block", "view", "row", "limit", "worst", "form", "commit", "where"),
+                        [(e.block, e.view, e.row, _cut(e.limit, 18), _cut(_val(e.worst), 14), _cut(e.form, 11),
+                          e.commit, e.where) for e in failing])
+    if todo:
+        out += ["", "Not built (the specification's words: what is missing):"]
+        out += _columns(("block", "view", "row", "commit", "required: missing"),
+                        [(e.block, e.view, e.row, e.commit, f"{e.required}: {e.missing}") for e in todo])
+    return "\n".join(out)
 
 
 def main(argv: Sequence[str] | None = None) -> int:
@@ -219,7 +287,8 @@ def main(argv: Sequence[str] | None = None) -> int:
         return 2
     print(format_table(entries))
     if a.require_empty and entries:
-        print(f"refused: {a.file} holds {len(entries)} unmet figure(s); no release while the list holds a row")
+        print(f"refused: {a.file} holds {len(entries)} entries (unmet figures or items not built); no release while "
+              "the list holds a row")
         return 1
     return 0
 

@@ -19,9 +19,9 @@ def _file(tmp_path, *entries):
 
 def test_the_committed_list_loads_and_prints():
     entries = U.load()
-    assert all(e.view in U.VIEWS for e in entries)
+    assert all(e.view in (U.VIEWS if e.built else U.NOT_BUILT_VIEWS) for e in entries)
     text = U.format_table(entries)
-    assert (f"{len(entries)} figure(s) not yet met" in text) if entries else "no unmet figures" in text
+    assert (f"{len([e for e in entries if e.built])} figure(s) not yet met" in text) if entries else "nothing unmet" in text
 
 
 def test_rules_of_the_list(tmp_path):
@@ -94,3 +94,72 @@ def test_an_entry_measured_in_several_forms_is_judged_by_each():
     assert U.reconcile(e, "ldo", "schematic", "dc tt 27C", ROWS[1:]).ok
     with pytest.raises(U.UnmetError, match="lacks form"):
         U.parse({"rows": [_entry(form=[])]})
+
+
+# ----------------------------------------------------------------------------- items not built
+
+def _todo(**kw):
+    e = dict(block="ldo", status="not built", view="circuit", row="bias_branch_40na",
+             required="40 nA per bias branch", missing="the amplifier tail is 520 nA", commit="abc1234")
+    return e | kw
+
+
+def test_a_not_built_item_loads_and_counts(tmp_path):
+    e = U.load(_file(tmp_path, _entry(), _todo()))
+    assert [x.built for x in e] == [True, False]
+    assert e[1].missing == "the amplifier tail is 520 nA" and e[1].where == e[1].missing and e[1].worst is None
+    assert U.not_built(e) == [e[1]] and U.not_built(e, "cp2x") == []
+    # a block's entries (sign-off) hold both kinds; a view's (reconciliation) the failing figures only
+    assert U.entries_for(e, "ldo") == e and U.entries_for(e, "ldo", "circuit") == []
+
+
+@pytest.mark.parametrize("bad, words", [
+    ({"missing": ""}, ["bias_branch_40na", "lacks missing"]),
+    ({"required": None}, ["lacks required"]),
+    ({"view": "schematic"}, ["view 'schematic'", "not-built"]),
+    ({"status": "planned"}, ["status 'planned'"]),
+    ({"worst": 0.5}, ["field(s) worst not read"]),
+])
+def test_not_built_rules(tmp_path, bad, words):
+    with pytest.raises(U.UnmetError) as err:
+        U.load(_file(tmp_path, _todo(**bad)))
+    for w in words:
+        assert w in str(err.value), str(err.value)
+
+
+def test_a_figure_entry_with_a_not_built_field_is_refused(tmp_path):
+    with pytest.raises(U.UnmetError, match="field.*missing not read"):
+        U.load(_file(tmp_path, _entry(missing="x")))
+
+
+def test_not_built_items_are_never_reconciled():
+    """An item not built under the same id as a check's row is neither stale nor listed for that check."""
+    e = U.parse({"rows": [_todo(view="layout", row="lvs")]})
+    rc = U.reconcile(e, "ldo", "layout", "signoff", [{"id": "lvs", "pass": True, "worst": 0, "where": ""}])
+    assert rc.ok and not rc.stale and not rc.listed_failing and not rc.not_judged
+    rc = U.reconcile(e, "ldo", "layout", "signoff", [{"id": "lvs", "pass": False, "worst": 1, "where": "x"}])
+    assert not rc.ok and rc.unlisted[0].startswith("lvs")
+
+
+def test_the_same_id_as_a_figure_and_as_an_item_is_two_entries():
+    e = U.parse({"rows": [_entry(view="layout", row="lvs"), _todo(view="layout", row="lvs")]})
+    assert len(e) == 2
+    with pytest.raises(U.UnmetError, match="listed twice"):
+        U.parse({"rows": [_todo(), _todo(missing="other words")]})
+
+
+def test_table_shows_both_kinds_within_120_columns(tmp_path, capsys):
+    long = "x" * 400
+    e = U.parse({"rows": [_entry(where=long), _todo(missing=long)]})
+    text = U.format_table(e)
+    assert "1 figure(s) not yet met, 1 item(s) of the specification not built" in text
+    assert "Failing figures" in text and "Not built" in text and "40 nA per bias branch: the amplifier" not in text
+    assert "40 nA per bias branch: xxx" in text
+    assert max(len(ln) for ln in text.splitlines()) <= U.WIDTH
+    assert "…" in text   # the cut text says it is cut
+    assert U.format_table([]).startswith("UNMET.yaml: nothing unmet")
+
+
+def test_require_empty_refuses_an_item_not_built_alone(tmp_path, capsys):
+    assert U.main(["--file", str(_file(tmp_path, _todo())), "--require-empty"]) == 1
+    assert "bias_branch_40na" in capsys.readouterr().out
