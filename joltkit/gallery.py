@@ -15,7 +15,7 @@ from pathlib import Path
 
 import yaml
 
-from joltkit import tools
+from joltkit import provenance, tools
 from joltkit.primitives import BUILDERS
 
 GALLERY_FILE = Path(__file__).resolve().parent.parent / "tests" / "cases" / "gallery.yaml"
@@ -46,8 +46,10 @@ def _one(index: int, outdir: str) -> dict:
     return rec
 
 
-def build_gallery(outdir: Path | None = None, jobs: int | None = None, only: str | None = None) -> list[dict]:
-    """Sign off every gallery cell in parallel; write summary.json; return the records in gallery order."""
+def build_gallery(outdir: Path | None = None, jobs: int | None = None, only: str | None = None,
+                  command: str | None = None) -> list[dict]:
+    """Sign off every gallery cell in parallel; write summary.json (with the run's commit, date and, when
+    given, its command: joltkit.provenance); return the records in gallery order."""
     outdir = Path(outdir or tools.build_dir() / "primitives").resolve()
     outdir.mkdir(parents=True, exist_ok=True)
     summary = outdir / "summary.json"
@@ -57,6 +59,7 @@ def build_gallery(outdir: Path | None = None, jobs: int | None = None, only: str
     jobs = jobs or min(2, os.cpu_count() or 1)
     records: dict[int, dict] = {}
     t0 = time.monotonic()
+    run_stamp = provenance.stamp(command)
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         futs = {pool.submit(_one, i, str(outdir)): i for i in picks}
         for n, fut in enumerate(as_completed(futs), 1):
@@ -66,7 +69,8 @@ def build_gallery(outdir: Path | None = None, jobs: int | None = None, only: str
                   f"lvs {rec['lvs']} ({rec['seconds']['total']:.1f} s)", flush=True)
     ordered = [records[i] for i in picks]
     tmp = summary.with_suffix(".json.tmp")
-    tmp.write_text(json.dumps({"cells": ordered, "seconds": round(time.monotonic() - t0, 1)}, indent=1))
+    tmp.write_text(json.dumps({**run_stamp, "cells": ordered, "seconds": round(time.monotonic() - t0, 1)},
+                              indent=1))
     tmp.replace(summary)
     return ordered
 
@@ -78,7 +82,8 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--out", type=Path, default=None)
     args = ap.parse_args(argv)
     try:
-        recs = build_gallery(args.out, args.jobs, args.only)
+        recs = build_gallery(args.out, args.jobs, args.only,
+                             provenance.command("joltkit.gallery", argv if argv is not None else sys.argv[1:]))
     except tools.ToolError as err:
         print(f"error: {err}", file=sys.stderr)
         return 2

@@ -21,7 +21,7 @@ import json
 import sys
 from pathlib import Path
 
-BUDGET_MIN = 60  # the CI run's budget on 2 cores (issue 17): printed beside the total, not enforced
+BUDGET_MIN = 60  # the CI run's budget on 2 cores, as README.md states it: printed beside the total, not enforced
 
 
 def mmss(seconds: float) -> str:

@@ -28,6 +28,7 @@ from pathlib import Path
 
 from blocks.cp2x import benches, check, circuit, layout, postlayout
 from blocks.cp2x.design import DESIGN
+from joltkit import provenance
 from joltkit.records import netlist_sha256
 from joltkit.spec import unmet
 from joltkit.verify.magic import NOMINAL_STYLE
@@ -52,6 +53,7 @@ def main(argv: list[str] | None = None) -> int:
                          "netlist and this layout) instead of running it again, e.g. after --full")
     ap.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: min(2, cores))")
     args = ap.parse_args(argv)
+    cmd = provenance.command("blocks.cp2x", argv if argv is not None else sys.argv[1:])  # recorded with the runs
     out = circuit.build_dir()
     if args.post_only:
         rec = json.loads((out / "layout.json").read_text())
@@ -65,37 +67,39 @@ def main(argv: list[str] | None = None) -> int:
         extra = _area(rec)
         rows = check.evaluate(check.load_spec(), [check.derive(r, DESIGN) for r in data["records"]], DESIGN,
                               extra=extra)
-        post = _post(out, rec, extra, sch, args.jobs)
+        post = _post(out, rec, extra, sch, args.jobs, cmd)
         return _write(out, rows, post, rec, data.get("form", "short"), rec["netlist_sha256"])
     netlist = circuit.export()
     print(f"netlist: {netlist}")
     if args.netlist_only:
         return 0
-    rec = layout.signoff(out, DESIGN, netlist, drc_threads=args.jobs)
+    rec = layout.signoff(out, DESIGN, netlist, drc_threads=args.jobs, command=cmd)
     print(f"layout: {rec['gds']} {rec['size_um'][0]:.1f} x {rec['size_um'][1]:.1f} um ({rec['area_mm2']:.4f} mm²); "
           f"KLayout DRC {rec['klayout_drc']}, Magic DRC {rec['magic_drc']}, LVS {rec['lvs']}, device units "
           f"{rec['device_units']}, guard rings {rec['guard_rings']}; PEX {rec['pex']} "
           f"({rec['pex_resistors']} R, {rec['pex_capacitors']} C)")
     extra = _area(rec)
     form = "full" if args.full else "short"
-    _, rows, _ = benches.run_form(form, netlist, out, DESIGN, args.jobs, extra=extra)
+    _, rows, _ = benches.run_form(form, netlist, out, DESIGN, args.jobs, extra=extra, command=cmd)
     post = []
     if args.reuse_post:
         post = _reuse_post(out, rec, extra)
         if post is None:
             return 1
     elif not args.no_post:
-        post = _post(out, rec, extra, netlist, args.jobs)
+        post = _post(out, rec, extra, netlist, args.jobs, cmd)
     return _write(out, rows, post, rec, form, rec["netlist_sha256"])
 
 
-def _post(out: Path, rec: dict, extra: dict, schematic: Path, jobs: int | None) -> list[dict]:
+def _post(out: Path, rec: dict, extra: dict, schematic: Path, jobs: int | None,
+          command: str | None = None) -> list[dict]:
     """The post-layout short form: each corner on the extraction of the style spec.yaml pairs it with
     (blocks.cp2x.postlayout; the styles besides the sign-off's ngspice() extracted once each), the styles
     the decks ran on held against the pairs."""
     nets = postlayout.netlists(rec, out / "post")
     records, post, _ = benches.run_form(postlayout.FORM, nets, out / "post", DESIGN, jobs, extra=extra,
-                                        t_stop=POST_T_STOP, view="post-layout", schematic=schematic)
+                                        t_stop=POST_T_STOP, view="post-layout", schematic=schematic,
+                                        command=command)
     postlayout.check_records(records)
     return post
 

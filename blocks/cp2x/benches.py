@@ -38,6 +38,7 @@ from typing import Callable, Mapping, Sequence
 
 from blocks.cp2x import check, circuit
 from blocks.cp2x.design import DESIGN, FAULTS, Design
+from joltkit import provenance
 from joltkit import records as records_mod
 from joltkit.pdk import sky130
 from joltkit.sim import jobs
@@ -81,7 +82,7 @@ SHORT: tuple[tuple[str, float, float, str], ...] = (
 
 
 # Hot decks of the short form: one bench each, where the extracted netlist's rows peak at 125 °C (from
-# the post-layout hot survey of issue 7, every 125 °C corner at the VDD end that matters;
+# the post-layout hot survey of commit ec4eaa7, every 125 °C corner at the VDD end that matters;
 # docs/cp2x/README.md "Hot corners"). The cold extremes above do not cover them: the clock path's
 # current and the efficiency move the other way with temperature.
 SHORT_HOT: tuple[tuple[str, str, float, float, str], ...] = (
@@ -464,15 +465,17 @@ def run_form(form: str, netlist: Path | Mapping[str, Path], out_dir: Path, d: De
              workers: int | None = None,
              spec_path: Path | None = None, progress=print, extra: dict | None = None,
              t_stop: float = T_STOP, view: str = "schematic", schematic: Path | None = None,
-             unmet_entries=None) -> tuple[list[dict], list[dict], int]:
+             unmet_entries=None, command: str | None = None) -> tuple[list[dict], list[dict], int]:
     """Run a form, write <out_dir>/bench_<form>.json (records) and spec.json; returns (records, rows, exit).
     `netlist`: one netlist, or one per corner (post-layout: blocks.cp2x.postlayout.netlists);
     `view`: the column the netlist stands for (schematic, or post-layout for an extracted netlist);
     `schematic`: the block's LVS netlist, whose digest every record carries (default: `netlist`, the
     schematic itself). The exit status is the reconciliation of the rows with UNMET.yaml (`unmet_entries`:
     a list of joltkit.spec.unmet entries instead of the file): 0 when the failing rows are exactly those
-    listed for cp2x and this view (none listed as failing in this form passes), else 1."""
+    listed for cp2x and this view (none listed as failing in this form passes), else 1. The records carry the
+    run's commit and date (joltkit.provenance) and `command`, the command line that ran it, when given."""
     t0 = time.monotonic()
+    run_stamp = provenance.stamp(command)  # commit and date of this run, named on the pages that show its figures
     if isinstance(netlist, Mapping) and schematic is None:
         raise ValueError("netlists per corner (post-layout) need the schematic netlist they were drawn from")
     digest = records_mod.netlist_sha256(schematic or netlist)
@@ -486,7 +489,7 @@ def run_form(form: str, netlist: Path | Mapping[str, Path], out_dir: Path, d: De
         {"form": form, "view": view, "netlist_sha256": digest,
          "netlist": {k: str(v) for k, v in netlist.items()} if isinstance(netlist, Mapping) else str(netlist),
          "simulated_sha256": simulated, "seconds": seconds,
-         "t_stop": t_stop, "t_step": step_time(t_stop), "records": records}, indent=1))
+         "t_stop": t_stop, "t_step": step_time(t_stop), **run_stamp, "records": records}, indent=1))
     rows = check.evaluate(check.load_spec(spec_path), [check.derive(r, d) for r in records], d,
                           extra=extra or {"area": check.area_estimate(d)})
     rec = check.reconcile(rows, view, form, unmet_entries)
@@ -516,7 +519,8 @@ def main(argv: list[str] | None = None) -> int:
     else:
         netlist = args.netlist or circuit.export()
     out.mkdir(parents=True, exist_ok=True)
-    _, _, code = run_form(args.form, netlist, out, d, args.jobs)
+    _, _, code = run_form(args.form, netlist, out, d, args.jobs,
+                          command=provenance.command("blocks.cp2x.benches", argv if argv is not None else sys.argv[1:]))
     return code
 
 

@@ -33,7 +33,7 @@ _SPEC = spec.load(SPEC)
 T_RAMP = _SPEC.row("startup").cond("ramp")          # s: VDD 0 -> VDD (100 ns)
 # load_step: 10 uA until T_STEP, then 100 uA. 3 us (was 1 us): start-up takes up to 633 ns on the schematic
 # (sf, -40 °C, 1.71 V) and longer on the extracted netlist, and the 10 uA window ending at 1 us still held
-# VOUT on its way up, so Rout came out low (issue 16). Both windows are now drift-checked (DRIFT_MAX).
+# VOUT on its way up, so Rout came out low (until d7241c2). Both windows are now drift-checked (DRIFT_MAX).
 # A deck longer than this (benches.run_cases t_stop) steps at its t_stop; every record carries its t_step.
 T_STEP = _SPEC.row("rout").cond("t_step")           # s: 3 us
 I_LOW = min(_SPEC.row("rout").points("iout"))       # A: 10 uA

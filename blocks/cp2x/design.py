@@ -40,8 +40,8 @@ class Design:
     f_tol: float = round((_FCLK["max"] - _FCLK["min"]) / (2 * _FCLK["typ"]), 6)
     # --- switches (5 V class, L = 0.5 um minimum of g5v0d10v5)
     # 16 um (was 20): each switch's gate is a pump or boost node that swings 1.8 V every cycle, so its
-    # gate and junction capacitance is drawn from VDD at 20 MHz; 16 um keeps Rout inside its row (issue 7,
-    # post-layout no-load current; docs/cp2x/README.md "Post-layout")
+    # gate and junction capacitance is drawn from VDD at 20 MHz; 16 um kept Rout inside its row then (the first
+    # layout's post-layout no-load current, changed in 5132f2f; docs/cp2x/README.md "Post-layout")
     wn: float = 16.0                  # charge switches MN1/MN2 (VDD -> pump node), total width
     nfn: int = 2
     wp: float = 16.0                  # output switches MP1/MP2 (pump node -> VOUT), total width
@@ -105,7 +105,8 @@ class Design:
 
 DESIGN = Design()
 
-# Planted faults of issue 7 (schematic level): name -> changes to DESIGN.
+# Planted faults at schematic level, which the benches must catch (tests/integration/test_cp2x_short.py):
+# name -> changes to DESIGN.
 FAULTS: dict[str, dict] = {
     "fly_tenth": {"fly1_scale": 0.1},     # flying capacitor C1 at a tenth of its value
     "no_nonoverlap": {"nonoverlap": False},

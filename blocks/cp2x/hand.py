@@ -1,4 +1,4 @@
-"""Charge-pump hand analysis (issue 7): device data from short ngspice runs, closed-form design, report.
+"""Charge-pump hand analysis: device data from short ngspice runs, closed-form design, report.
 
 Run from the repository root:
 
@@ -25,6 +25,7 @@ from blocks.cp2x import circuit
 from blocks.cp2x import extract as ex
 from blocks.cp2x import formulas as F
 from blocks.cp2x.design import DESIGN, Design
+from joltkit import provenance
 from joltkit.pdk import sky130
 from joltkit.primitives.mim_array import mim_unit_positions
 
@@ -126,6 +127,7 @@ class State:
     topology: dict = field(default_factory=dict)
     freq: list = field(default_factory=list)
     seconds: float = 0.0
+    run: dict = field(default_factory=dict)   # {"command", "commit", "date"} of the run (joltkit.provenance)
 
 
 # ============================================================================ kit data from files
@@ -464,9 +466,10 @@ def analyse_area(s: State) -> None:
 # ============================================================================ driver
 
 def run(d: Design = DESIGN, t: Targets = TARGETS, workers: int | None = None, out: Path | None = REPORT,
-        progress=print) -> State:
+        progress=print, command: str | None = None) -> State:
     t0 = time.monotonic()
     s = State(d, t, vdds=(d.vdd_min, d.vdd, d.vdd_max))
+    s.run = provenance.stamp(command or provenance.command("blocks.cp2x.hand"))
     vout_nom = t.vout_target
     topo = [ex.plain_doubler_job(d, dt, il) for dt in (True, False) for il in (d.i_load, 0.0)]
     topo += [ex.block_job(d, il) for il in (d.i_load, 0.0)]
@@ -497,7 +500,8 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--out", type=Path, default=REPORT, help="report path (default docs/cp2x/hand_analysis.md)")
     args = ap.parse_args(argv)
     t0 = time.monotonic()
-    run(workers=args.jobs, out=args.out)
+    run(workers=args.jobs, out=args.out,
+        command=provenance.command("blocks.cp2x.hand", argv if argv is not None else sys.argv[1:]))
     print(f"done in {time.monotonic() - t0:.1f} s")
     return 0
 

@@ -50,6 +50,7 @@ import klayout.db as db
 
 from blocks.cp2x import circuit
 from blocks.cp2x.design import DESIGN, Design
+from joltkit import provenance
 from joltkit.layout import Box, cell_box, new_layout, pin, rect, snap, via_stack, write_gds
 from joltkit.pdk import sky130
 from joltkit.primitives import mim_array, mos_in_ring
@@ -620,7 +621,8 @@ def area_mm2(built: Built) -> float:
 
 # Nets extracted without a resistance network: every net on a MiM plate. extresist (Magic 8.3.629) adds each
 # coupling capacitor of a net it builds a network for to that net's capacitance to the substrate as well,
-# while ext2spice keeps the coupling capacitor (Magic issue #550; docs/cp2x/README.md "MiM plate parasitics":
+# while ext2spice keeps the coupling capacitor (Magic's tracker, RTimothyEdwards/magic#550; docs/cp2x/README.md
+# "MiM plate parasitics":
 # one 30 um unit extracts 82.1 / 97.2 fF plate-to-substrate with it, 3.1 / 18.2 fF without, the tech file's
 # met3 plate 17.08 fF). A plate's coupling is its own MiM's met4/met3 overlap (about 79 fF per unit), so the
 # error is large exactly there; the plates' resistance is milliohms (0.025 ohm per unit extracted), so
@@ -639,18 +641,20 @@ RING_EXCLUDE = (HD,)
 
 
 def signoff(out: Path | None = None, d: Design = DESIGN, schematic: Path | None = None,
-            fault: str | None = None, drc_threads: int | None = None) -> dict:
+            fault: str | None = None, drc_threads: int | None = None, command: str | None = None) -> dict:
     """Build the layout into `out` (default build/cp2x) and check it through joltkit.verify.signoff.
     check_layout (KLayout's full deck, Magic drc(full), netgen LVS with the hd cells against the kit's
     netlists, the device-unit check on the block's own devices, the MOS/PNP/tap ring checks with the hd
     cells left out), then Magic R+C extraction -> <out>/joltkit_cp2x_pex.spice. Returns the record (also
     written to <out>/layout.json) with `netlist_sha256` of the schematic netlist; `clean` when
-    layout_findings finds nothing (`findings` lists what is not clean)."""
+    layout_findings finds nothing (`findings` lists what is not clean); also the run's commit and date
+    (joltkit.provenance) and `command`, the command line that ran it, when given."""
     from joltkit.records import netlist_sha256
     from joltkit.verify.magic import extract, pex_env
     from joltkit.verify.signoff import check_layout, exact_area_um2, layout_findings
     out = Path(out or circuit.build_dir())
     t0 = time.monotonic()
+    run_stamp = provenance.stamp(command)  # commit and date of this run, named on the pages that read its record
     b = build(d, fault)
     gds = b.write(out)
     box = cell_box(b.cell)
@@ -672,7 +676,7 @@ def signoff(out: Path | None = None, d: Design = DESIGN, schematic: Path | None 
            "pex_resistors": sum(ln.startswith("R") for ln in lines),
            "pex_capacitors": sum(ln.startswith("C") for ln in lines),
            "hd_instances": [list(x) for x in b.hd_instances],
-           "seconds": {k: round(v, 2) for k, v in t.items()}}
+           "seconds": {k: round(v, 2) for k, v in t.items()}, **run_stamp}
     rec["findings"] = layout_findings(rec)
     rec["clean"] = not rec["findings"]
     (out / ("layout.json" if not fault else f"layout_{fault}.json")).write_text(json.dumps(rec, indent=1))
@@ -687,7 +691,7 @@ def main(argv: list[str] | None = None) -> int:
     t0 = time.monotonic()
     out = args.out or circuit.build_dir()
     if args.signoff:
-        rec = signoff(out)
+        rec = signoff(out, command=provenance.command("blocks.cp2x.layout", argv if argv is not None else sys.argv[1:]))
         print(json.dumps({k: v for k, v in rec.items() if k != "hd_instances"}, indent=1))
         return 0 if rec["clean"] else 1
     b = build()

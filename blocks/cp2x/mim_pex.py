@@ -1,4 +1,4 @@
-"""How Magic's extraction treats the plates of one cap_mim_m3_1 unit (issue 7, "MiM plate parasitics").
+"""How Magic's extraction treats the plates of one cap_mim_m3_1 unit (docs/cp2x/README.md, "MiM plate parasitics").
 
 Four small cells, each extracted alone with joltkit.verify.magic.extract(mode="pex") (the flow the block
 signs off with), and the capacitance of every net to the substrate read from the netlist:

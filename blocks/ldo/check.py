@@ -25,6 +25,7 @@ from typing import Iterable, Mapping, Sequence
 import numpy as np
 
 from joltkit import records
+from joltkit.provenance import display_path
 from joltkit.sim.ngspice import si
 from joltkit.spec import table as spec_table
 from joltkit.spec import unmet
@@ -366,9 +367,10 @@ def format_rows(rows: Sequence[Mapping]) -> str:
 
 
 def spec_json(rows: Sequence[Mapping], **info) -> dict:
-    """build/ldo/spec.json in the form of issue 5: {"block", "rows": [{parameter, unit, required, limit, worst,
-    where, margin, pass}, ...]}; each row also carries its id and whether it was measured; `info` (the
-    netlist digest, the form, the reconciliation with UNMET.yaml) goes to the top level."""
+    """build/ldo/spec.json: {"block", "rows": [{parameter, unit, required, limit, worst, where, margin, pass},
+    ...]}, one entry per spec row in spec.yaml's order (the form every block's spec.json has); each row also
+    carries its id and whether it was measured; `info` (the netlist digest, the form, the reconciliation with
+    UNMET.yaml) goes to the top level."""
     keys = ("parameter", "unit", "required", "limit", "worst", "where", "margin", "pass")
     return {"block": "joltkit_ldo", **info,
             "rows": [{k: r[k] for k in keys} | {"id": r["id"], "measured": r["measured"]} for r in rows]}
@@ -380,13 +382,14 @@ def layout_figures(layout: Path, netlist_sha256: str | None) -> tuple[dict, str]
     area (area_um2, joltkit.verify.result.area_figure), never its rounded area_mm2; a record without it
     gives the entry no value (the row then fails as not measured, naming why)."""
     from joltkit.verify.result import area_figure
+    shown = display_path(layout)  # build/ldo/layout/signoff.json, never the machine's folder
     if not Path(layout).is_file():
-        return {}, f"no layout record {layout} (make ldo-layout)"
+        return {}, f"no layout record {shown} (make ldo-layout)"
     rec = json.loads(Path(layout).read_text())
     if rec.get(records.KEY) != netlist_sha256 or netlist_sha256 is None:
-        return {}, f"{layout} is of netlist {rec.get(records.KEY)}, the benches of {netlist_sha256}: not used"
+        return {}, f"{shown} is of netlist {rec.get(records.KEY)}, the benches of {netlist_sha256}: not used"
     value, where = area_figure(rec)
-    return {"area": [{"value": value, "where": f"{where} ({layout})"}]}, "" if value is not None else where
+    return {"area": [{"value": value, "where": f"{where} ({shown})"}]}, "" if value is not None else where
 
 
 def reconcile(rows: Sequence[Mapping], view: str, form: str, unmet_file: Path = unmet.UNMET,

@@ -39,6 +39,7 @@ import klayout.db as db
 from blocks.ldo import circuit
 from blocks.ldo.layout_parts import Block, Dev, Term, dummy_lines, from_primitive, parse_netlist, pass_device
 from blocks.ldo.layout_route import PITCH, WIRE, Grid, _box_c, draw_paths, route_net, stack_up, _cut_pads
+from joltkit import provenance
 from joltkit.layout import Box, cell_box, new_layout, pin, place, rect, region, snap, write_gds
 from joltkit.pdk import sky130
 from joltkit.primitives import current_mirror, diff_pair, mim_array, mos_in_ring, pnp_array, res_array
@@ -618,6 +619,7 @@ def main(argv=None) -> int:
                     help="also simulate one op point (tt 27 C, 3.3 V, 1 mA) on the schematic and PEX netlists")
     a = ap.parse_args(argv)
     t0 = time.monotonic()
+    run_stamp = provenance.stamp()  # commit and date of this run, named on the pages that read its record
     out = build_dir()
     gds, ref, info = write(out=out)
     print(f"wrote {gds}  blocks {info['blocks']}  bbox {info['bbox_um'][0]} x {info['bbox_um'][1]} um "
@@ -627,6 +629,7 @@ def main(argv=None) -> int:
     rec = signoff(gds, ref, out / "layout", pex=not a.no_pex)
     rec["seconds"] = {**info["seconds"], **rec["seconds"]}
     rec.update({k: v for k, v in info.items() if k != "seconds"})
+    rec.update(run_stamp, command=provenance.command("blocks.ldo.layout", argv or sys.argv[1:]))
     import json
     (out / "layout" / "signoff.json").write_text(json.dumps(rec, indent=1, default=str))
     print(f"{'check':<14}{'result':<40}{'time':>8}")

@@ -1,4 +1,4 @@
-"""Magic's extraction of one cap_mim_m3_1 unit (issue 7, "MiM plate parasitics" in docs/cp2x/README.md):
+"""Magic's extraction of one cap_mim_m3_1 unit ("MiM plate parasitics" in docs/cp2x/README.md):
 a bare met3 plate extracts as the tech file's area + perimeter capacitance; with extresist's networks the
 unit's plates carry their own coupling capacitor again as substrate capacitance; without a network (the
 block's sign-off choice for plate nets) they carry what the tech file gives."""

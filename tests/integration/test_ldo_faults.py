@@ -1,4 +1,4 @@
-"""Planted faults in joltkit_ldo (issue 5): each faulted netlist is built from circuit.Design, only the bench
+"""Planted faults in joltkit_ldo: each faulted netlist is built from a variant of circuit.Design, only the bench
 its row needs runs (tt 27 °C, one case), and the named spec row must fail with a measured value beyond its
 limit. The nominal design runs in the same pool, so the test also shows the fault moved the figure the
 expected way (a row that already fails on the nominal circuit cannot make the test pass by itself)."""

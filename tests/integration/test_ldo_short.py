@@ -1,5 +1,6 @@
 """joltkit_ldo's short bench form (the default of `python -m blocks.ldo.benches`) and the spec check on the
-netlist of the circuit on disk: spec.json has the form of issue 5 with every spec row present; the rows
+netlist of the circuit on disk: spec.json has its form ({"block", "rows": [...]}, blocks.ldo.check.spec_json)
+with every spec row present; the rows
 that fail are exactly those UNMET.yaml lists for the LDO's schematic in the short form (a new failure, a
 regression, or a listed row that now passes fails this test), and the check's exit status says so."""
 import json

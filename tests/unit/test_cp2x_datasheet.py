@@ -23,7 +23,7 @@ def test_duty_and_clock_cases_listed_apart():
     text = datasheet.render(_data())
     part = text.split("## Clock tolerance and duty")[1].split("##")[0]
     assert "| 45 % |" in part and "| 55 % |" in part and "18.0 MHz" in part and "22.0 MHz" in part
-    every = text.split("## Every point (20 MHz)")[1].split("##")[0]
+    every = text.split("## Every point (20 MHz")[1].split("##")[0]
     assert len([ln for ln in every.splitlines() if ln.startswith("| ss |")]) == 1  # the 50 % point only
     assert "sha256 aaaa" in text
 

@@ -14,7 +14,7 @@ CP2X_SPECIFICATION = [
     ("output voltage", "VOUT about 3.3 V at 100 µA load"),
     ("output ripple", "≤ 50 mV"),
 ]
-# rows issue 7 asks to add, by the id this spec gives them
+# rows the charge pump's specification asks to add beyond its three figures, by the id this spec gives them
 ADDED = {"fclk", "t_nonoverlap", "efficiency", "vout_noload", "rout", "startup", "idd_noload", "area"}
 
 

@@ -23,7 +23,8 @@ FIGURES = {
 
 
 def _paper(tmp_path, dropout_figure="999mV@123mA (a test value)"):
-    doc = {"citation": "A. Author, \"Test\", 2014", "ref": "refs/x.txt", "table": "Table I", "process": "test 1um",
+    doc = {"citation": "A. Author, \"Test\", 2014", "title": "Test", "section": "IV", "table": "Table I",
+           "process": "test 1um",
            "kind": "simulation",
            "rows": [{"parameter": "Technology", "figure": "test 1um", "row": None, "ours": "technology"},
                     {"parameter": "Dropout Voltage", "figure": dropout_figure, "row": "dropout"},
@@ -95,7 +96,7 @@ def test_compare_rows_range_worst_and_extra(tmp_path):
 
 def test_load_paper_rejects_bad_entries(tmp_path):
     p = tmp_path / "bad.yaml"
-    base = {"citation": "c", "ref": "r", "table": "t", "process": "p"}
+    base = {"citation": "c", "title": "T", "section": "IV", "table": "t", "process": "p"}
     p.write_text(yaml.safe_dump({**base, "rows": [{"parameter": "X", "figure": "1V", "row": "nope"}]}))
     with pytest.raises(DS.PaperError, match="nope"):
         DS.load_paper(p, IDS)
@@ -103,13 +104,25 @@ def test_load_paper_rejects_bad_entries(tmp_path):
     with pytest.raises(DS.PaperError, match="figure"):
         DS.load_paper(p, IDS)
     p.write_text(yaml.safe_dump({"citation": "c", "rows": []}))
-    with pytest.raises(DS.PaperError, match="ref"):
+    with pytest.raises(DS.PaperError, match="title"):
         DS.load_paper(p)
+    good = [{"parameter": "X", "figure": "1V", "row": "vin"}]
+    # the paper is cited by title and section, never by a copy's file name or path
+    p.write_text(yaml.safe_dump({**base, "ref": "refs/x.txt", "rows": good}))
+    with pytest.raises(DS.PaperError, match="by file"):
+        DS.load_paper(p, IDS)
+    p.write_text(yaml.safe_dump({**base, "section": "refs/x.txt", "rows": good}))
+    with pytest.raises(DS.PaperError, match="file name"):
+        DS.load_paper(p, IDS)
+    p.write_text(yaml.safe_dump({**base, "rows": good}))
+    assert DS.load_paper(p, IDS)["section"] == "IV"
 
 
 def test_the_tracked_paper_table_is_valid_and_cited():
     paper = DS.load_paper(DS.PAPER, IDS)
-    assert "Yang" in paper["citation"] and paper["ref"].endswith("000_5d6c7081cc52cedd.txt")
+    assert "Yang" in paper["citation"] and "ref" not in paper
+    assert paper["title"] == "A Low-Quiescent Current Low-Dropout Regulator with Wide Input Range"
+    assert paper["section"].startswith("IV ") and paper["table"].startswith("Table I")
     by = DS.paper_by_row(paper)
     assert by["dropout"][0]["figure"] == "200mV@150mA"
     assert {"vin", "iq", "psrr", "area", "undershoot"} <= set(by)

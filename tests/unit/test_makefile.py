@@ -103,7 +103,7 @@ def test_views_on_an_empty_build_builds_its_inputs(mk):
 
 
 def test_views_after_signoff_runs_only_the_missing_full_form(mk):
-    """The case of issue 16: after `make signoff` on a fresh clone, build/cp2x/bench_full.json was missing."""
+    """The case fixed in 05e4482: after `make signoff` on a fresh clone, build/cp2x/bench_full.json was missing."""
     r, _ = mk("signoff")
     assert r.returncode == 0
     assert not (mk.folder / "build/cp2x/bench_full.json").exists()

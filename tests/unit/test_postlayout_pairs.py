@@ -1,4 +1,4 @@
-"""Post-layout pairs (issue 17): the (corner, Magic extraction style) pairs each block's post-layout plan runs
+"""Post-layout pairs (spec.yaml's `post_layout_pairs`): the (corner, Magic extraction style) pairs each block's post-layout plan runs
 are spec.yaml's `post_layout_pairs` for those corners, every case of the post-layout form is planned, and the
 spec pairs no corner the form does not run. A plan with a corner on another style, a corner without a pair,
 and netlists or records that carry another style are refused, naming the corner. No tools run here."""

@@ -1,4 +1,4 @@
-"""Limits and conditions held against the spec (issue 17, item 2; no tools).
+"""Limits and conditions held against the spec (conditions as data; no tools).
 
 Every limit, corner, temperature, supply, load, output capacitor and ESR, clock frequency and duty, step edge,
 ramp, band and PSRR frequency the benches, checkers and hand analyses of both blocks use equals its spec.yaml
@@ -84,7 +84,7 @@ def test_the_benches_read_the_spec() -> None:
 
 # ----------------------------------------------------------------------------- the code moved just past
 
-PAST_FACTOR = 1.001   # 0.1 % past: the step item 1 of issue 17 takes for a limit
+PAST_FACTOR = 1.001   # 0.1 % past: the step these tests move a limit by
 
 
 def _past(x, factor: float = PAST_FACTOR):

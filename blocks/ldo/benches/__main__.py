@@ -57,7 +57,7 @@ import numpy as np
 from blocks.ldo import check as C
 from blocks.ldo import circuit
 from blocks.ldo.benches import decks as D
-from joltkit import records, tools
+from joltkit import provenance, records, tools
 from joltkit.sim import ngspice as ng
 from joltkit.spec import table as spec_table
 
@@ -700,6 +700,7 @@ def run(form: str = "short", only=BENCHES, jobs: int | None = None, root: Path |
                          f"on disk is {net_hash}: cases of two circuits cannot be merged")
     todo = list(todo) if todo is not None else cases(form, only)
     rev = _rev()  # at the start: the netlist above is this tree's circuit
+    date = provenance.now()  # the run's date (UTC), named with its commit on every page that shows its figures
     t0 = time.monotonic()
     cpu0 = _child_cpu()
     progress(f"{form} form: {len(todo)} cases on {jobs or ng.default_workers()} jobs")
@@ -707,7 +708,7 @@ def run(form: str = "short", only=BENCHES, jobs: int | None = None, root: Path |
     log.parent.mkdir(parents=True, exist_ok=True)
     log.write_text("")
     (log.parent / "run.json").write_text(json.dumps({"netlist_sha256": net_hash, "circuit_rev": rev,
-                                                     "form": form, "cases": len(todo)}))
+                                                     "date": date, "form": form, "cases": len(todo)}))
     results = run_all(todo, net, probe, root / "benches" / form, jobs, progress, log)
     cpu = _child_cpu() - cpu0
     seconds = time.monotonic() - t0
@@ -717,12 +718,13 @@ def run(form: str = "short", only=BENCHES, jobs: int | None = None, root: Path |
             results.setdefault(c, r)
         cpu += merge.get("cpu_seconds", 0.0)
         seconds += merge.get("seconds", 0.0)
+        date += f" (with cases kept from the run of {merge.get('date') or 'a date not recorded'})"
     lim = C.row_limits("vout")
     fig, raw = figures(results, lim)
     progress(f"{len(results)} cases, {seconds:.0f} s wall, {cpu:.0f} s ngspice CPU "
              f"(≈ {cpu / 2:.0f} s on 2 idle cores)")
-    return {"form": form, "netlist_sha256": net_hash, "circuit_rev": rev, "benches": sorted({c.bench for c in results}),
-            "seconds": seconds,
+    return {"form": form, "netlist_sha256": net_hash, "circuit_rev": rev, "date": date,
+            "benches": sorted({c.bench for c in results}), "seconds": seconds,
             "cpu_seconds": cpu,
             "cases": [_case_json(c, r) for c, r in sorted(results.items(), key=lambda kv: kv[0].label)],
             "short_extremes": [list(x) for x in SHORT_EXTREMES], "short_reason": SHORT_REASON,
@@ -747,7 +749,9 @@ def collect(log: Path, form: str) -> dict:
     meta = json.loads(meta_file.read_text()) if meta_file.is_file() else {}
     return {"form": form, "partial": f"{len(results)} of {len(cases(form))} cases of the form finished",
             "netlist_sha256": meta.get("netlist_sha256", "unknown"),
-            "circuit_rev": meta.get("circuit_rev", "unknown"), "benches": sorted({c.bench for c in results}), "seconds": math.nan,
+            "circuit_rev": meta.get("circuit_rev", "unknown"),
+            **({"date": meta["date"]} if meta.get("date") else {}),  # the interrupted run's start, if recorded
+            "benches": sorted({c.bench for c in results}), "seconds": math.nan,
             "cpu_seconds": math.nan, "short_extremes": [list(x) for x in SHORT_EXTREMES],
             "short_reason": SHORT_REASON,
             "cases": [_case_json(c, r) for c, r in sorted(results.items(), key=lambda kv: kv[0].label)],

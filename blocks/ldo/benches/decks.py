@@ -122,7 +122,7 @@ def _head(netlist: Path, vin: float, iload: float, probe: bool = False, vin_spec
           nodeset: bool = True) -> str:
     x = "X1 vin vout vss voutp joltkit_ldo_probe" if probe else "X1 vin vout vss joltkit_ldo"
     # no `.option rshunt`: the short form (29 cases) converges without it and its figures moved by at most
-    # 0.42 mV (VOUT), 0.08° (PM), 0.24 ppm/°C (VOUT TC) when the 1 TΩ shunts were taken out (issue 17)
+    # 0.42 mV (VOUT), 0.08° (PM), 0.24 ppm/°C (VOUT TC) when the 1 TΩ shunts were taken out (commit 011964f)
     lines = [f".include {Path(netlist).resolve()}",
              vin_spec or f"VIN vin 0 DC {vin:g}",
              "VSSM vss 0 DC 0",

@@ -1,49 +1,82 @@
-# joltkit_cp2x — cross-coupled 2× charge pump (issue 7)
+# joltkit_cp2x — cross-coupled 2× charge pump
 
 1.8 V in, about 3.3 V out at 100 µA, output ripple ≤ 50 mV, all on chip. Spec, hand analysis, schematic,
 benches over the LDO's corner set, layout from the primitives and the kit's hd cells, DRC (KLayout 0,
 Magic 0), LVS (unique match, hd cells compared with the kit's own netlists) and Magic R+C extraction are
-done. **Not signed off (issue 16): one row fails in both columns, and the layout has one finding.** With
-Rout measured from settled windows (the 10 µA window used to end at 1 µs, while start-up takes up to
-633 ns on the schematic and 807 ns extracted) Rout is 3.54 kΩ on the schematic (sf, −40 °C, 1.71 V; full
-form, 99 decks, the same worst) and 3.63 kΩ post-layout (short form, 16 decks), limit 3.5 kΩ. The layout's
-device-unit check finds MA1/MA2 drawn as two 1 µm fingers where the schematic has one 2 µm finger. All
-three are in [UNMET.yaml](../../UNMET.yaml); the circuit and the layout are unchanged. Every other row passes
-in both columns, now also at the CLK duty's ends (45 and 55 %), and the range rows (VDD, fCLK, duty) pass
-only where the block was simulated at both ends and regulated there ("Settled Rout, duty and the range
-rows" below). The hot corners had failed
-post-layout (41.8 µA at no load at ss, 125 °C, 1.89 V against 40 µA); the causes and the changes that took
-the worst hot no-load current to 37.1 µA are in "Hot corners". The first layout failed four rows post-layout (efficiency 74.1 %,
-non-overlap 2.40 ns, no-load current 49 µA, shoot-through 359 fC); the causes (couplings between anti-phase
-pump nets, and a clock path whose delay grew 2–5× with its extracted wiring) and the changes are in
-"Post-layout" below. The large MiM plate-to-substrate capacitance of the first extraction was a Magic
-extresist artefact (see "MiM plate parasitics"); the sign-off extraction avoids it on the plate nets.
+done. **Not signed off: Rout fails in both columns, the no-load supply current fails post-layout, and the
+layout has one finding.** Each figure on this page names the run it comes from by a letter of the table
+"Runs named on this page" below (command, commit, netlist digest, date).
 
-**Issue 17: post-layout at spec.yaml's corner/extraction pairs.** Each corner of the post-layout short form now
-runs on the netlist extracted in the Magic style `post_layout_pairs` gives it (tt ngspice(), sf and ss (hrhc),
-fs (lrlc), ff (lrhc); extracted once per style, about 4 s each). With the pairs the no-load supply current fails
-again: 42.22 µA at ff, 125 °C, 1.89 V on (lrhc) and 41.19 µA at ss, 125 °C, 1.89 V on (hrhc), against 40 µA
-(37.1 µA on the nominal extraction; (hrlc) gives 33.6 µA at ff: the parasitic capacitance sets it, the clock
-path and plates charged every cycle). Rout post-layout is 3.594 kΩ (sf, −40 °C, 1.71 V, (hrhc)); efficiency
-75.18 % at ss, 125 °C, 1.71 V (limit 75 %) and the non-overlap 1.494 ns (limit 1.5 ns) pass by small margins.
-The full schematic form, rerun at 48ad8f1 (99 decks), is unchanged (Rout 3.540 kΩ, every other row passing).
-Both post-layout failures are in UNMET.yaml; [datasheet.md](datasheet.md) is regenerated from these runs. The
-sections below describe the runs on the nominal extraction before the pairs.
+- Rout, limit 3.5 kΩ: **3.540 kΩ** on the schematic (run B, full form, 99 decks: sf, −40 °C, 1.71 V) and
+  **3.594 kΩ** post-layout (run A, short form, 16 decks, each corner on the extraction style spec.yaml pairs
+  it with: sf, −40 °C, 1.71 V on ngspice(hrhc)). The 3.63 kΩ (3.628 kΩ) that earlier versions of this page
+  gave post-layout is run C's, the same short form on the nominal extraction ngspice() before the pairs;
+  the sections "Settled Rout, duty and the range rows" and "Post-layout" below report run C.
+- No-load supply current, limit 40 µA, post-layout (run A): **42.22 µA** at ff, 125 °C, 1.89 V on
+  ngspice(lrhc) and **41.19 µA** at ss, 125 °C, 1.89 V on ngspice(hrhc); on the nominal extraction it was
+  37.06 µA (run C: ff, 125 °C, 1.89 V), and ngspice(hrlc) gives 33.64 µA at ff (measured on the no-load
+  deck for d2fe444): the parasitic capacitance sets it, the clock path and plates charged every cycle. Run A
+  passes efficiency (75.18 % at ss, 125 °C, 1.71 V, limit 75 %) and the non-overlap (1.494 ns at ss,
+  125 °C, 1.71 V, limit 1.5 ns) by small margins.
+- The layout's device-unit check finds MA1/MA2 drawn as two 1 µm fingers where the schematic has one 2 µm
+  finger (the layout record of runs C and D; UNMET.yaml's entry at commit 00716b0).
+
+All four are in [UNMET.yaml](../../UNMET.yaml); the circuit and the layout are unchanged since run D. Every
+other row passes in both columns (runs A and B), also at the CLK duty's ends (45 and 55 %), and the range
+rows (VDD, fCLK, duty) pass only where the block was simulated at both ends and regulated there ("Settled
+Rout, duty and the range rows" below). The hot corners had failed post-layout (41.8 µA at no load at ss,
+125 °C, 1.89 V against 40 µA, by hand on run F's extraction); the causes and the changes that took the
+worst hot no-load current on the nominal extraction to 37.1 µA (run E) are in "Hot corners". The first
+layout failed four rows post-layout (run G: efficiency 74.1 %, non-overlap 2.40 ns, no-load current 49 µA,
+shoot-through 359 fC); the causes (couplings between anti-phase pump nets, and a clock path whose delay
+grew 2–5× with its extracted wiring) and the changes are in "Post-layout" below. The large MiM
+plate-to-substrate capacitance of the first extraction was a Magic extresist artefact (see "MiM plate
+parasitics"); the sign-off extraction avoids it on the plate nets.
+
+**Post-layout at spec.yaml's corner/extraction pairs (run A).** Each corner of the post-layout short form
+runs on the netlist extracted in the Magic style `post_layout_pairs` gives it (tt ngspice(), sf and ss
+(hrhc), fs (lrlc), ff (lrhc); extracted once per style, about 4 s each). The full schematic form, rerun at
+48ad8f1 (run B, 99 decks), is unchanged from run D (Rout 3.540 kΩ, every other row passing).
+[datasheet.md](datasheet.md) is generated from runs A and B; its head names them. The sections below
+describe the runs on the nominal extraction before the pairs (runs C to G).
+
+## Runs named on this page
+
+Runs made before the records carried their commit and date (joltkit.provenance) are named by the commit
+that recorded their figures (`git log`), the netlist digest where a record of the time carried one, and the
+date of that commit; the run's own date was not recorded. A command is given as far as it was recorded
+(in a commit message or on this page at the time); where it was not, the table says so and names the command
+that runs that form.
+
+| run | what ran | command | commit | netlist sha256 | date |
+|---|---|---|---|---|---|
+| A | post-layout short form, each corner on its paired extraction (16 decks, 6200 s) | not recorded (the post-layout short form: `python -m blocks.cp2x`, or `--post-only`, runs it) | d2fe444 | 91b2c615478419f7 | not recorded; recorded by 48ad8f1, 2026-12-17 07:08 UTC |
+| B | schematic, full form (99 decks, 1259 s) | not recorded (`python -m blocks.cp2x --full` runs this form) | 48ad8f1 | 91b2c615478419f7 | not recorded; recorded by 740b474, 2026-12-17 08:26 UTC |
+| C | post-layout short form on the nominal extraction ngspice() (16 decks, 905 s); again on a new extraction at 3c0d5ea (`--post-only --full`, 1052 s: the same figures, start-up 807.4 ns) | `python -m blocks.cp2x --post-only --jobs 3` | 4155079 | 91b2c615478419f7 | not recorded; recorded by e893736, 2026-12-17 01:05 UTC (the repeat by 5210960, 01:57 UTC) |
+| D | schematic short (16 decks) and full (99 decks) forms with settled Rout windows and the duty cases | not recorded (`python -m blocks.cp2x` and `--full` run these forms) | 00716b0 | 91b2c615478419f7 | not recorded; recorded by e893736, 2026-12-17 01:05 UTC |
+| E | "Hot corners": schematic full form (95 decks) and post-layout short form (14 decks with the three hot decks), Rout on the unsettled 1 µs window | not recorded (`python -m blocks.cp2x --full` runs both) | not recorded; committed in 7eba0d8 | not recorded | not recorded; 7eba0d8, 2026-12-16 12:43 UTC |
+| F | post-layout short form (11 decks) after the first layout's changes (5132f2f) | not recorded (`python -m blocks.cp2x` runs it) | not recorded; committed in 10cfe86 | not recorded | not recorded; 10cfe86, 2026-12-16 09:43 UTC |
+| G | the first layout's post-layout short form, plate nets without resistor networks | not recorded (`python -m blocks.cp2x` runs it) | not recorded; committed in a248cef | not recorded | not recorded; a248cef, 2026-12-16 06:43 UTC |
+| H | hand analysis ([hand_analysis.md](hand_analysis.md)) | `python -m blocks.cp2x.hand` (options not recorded) | not recorded; committed in 7eba0d8 | — | not recorded; 7eba0d8, 2026-12-16 12:43 UTC |
+| M | one MiM unit and its plates extracted alone (`build/cp2x/mim_pex/result.json`) | `python -m blocks.cp2x.mim_pex` | not recorded; committed in a248cef | — | not recorded; a248cef, 2026-12-16 06:43 UTC |
+
+Test and run times below name the commit that recorded them.
 
 - [datasheet.md](datasheet.md) — generated from the benches: every spec row with its worst case and where
-  (schematic and post-layout columns), the layout's sign-off, every corner point, plots, the devices.
+  (schematic and post-layout columns), the layout's sign-off, every corner point, plots, the devices; its
+  head names the runs it read.
 - [hand_analysis.md](hand_analysis.md) — generated: device data from short ngspice runs, the sizing, every
-  number the spec rows point to.
+  number the spec rows point to (run H).
 - `blocks/cp2x/spec.yaml` — the specification as data (the specification's three rows verbatim, twelve added rows
-  each with its derivation, the CLK duty row added in issue 16; nothing revised; every row has the
-  `physical` range its quantity can take at all).
+  each with its derivation, the CLK duty row added with the settled-Rout benches of d7241c2; nothing revised;
+  every row has the `physical` range its quantity can take at all).
 
 ## Pins
 
 | pin | direction | |
 |---|---|---|
 | VDD | inout | supply, 1.8 V ± 5 % (the tolerance designed for); also VPWR/VPB of the hd cells |
-| VOUT | inout | output, about 3.3 V at 100 µA; unregulated: 2·VDD − IOUT·Rout, Rout 2.9 kΩ at tt, 27 °C (3.54 kΩ at sf, −40 °C, 1.71 V); CO (29 pF) on chip |
+| VOUT | inout | output, about 3.3 V at 100 µA; unregulated: 2·VDD − IOUT·Rout, Rout 2.94 kΩ at tt, 27 °C, 1.8 V (3.54 kΩ at sf, −40 °C, 1.71 V; run B); CO (29 pF) on chip |
 | VSS | inout | ground and substrate; VGND/VNB of the hd cells |
 | CLK | in | clock, 0/VDD square wave, 20 MHz ± 10 %, duty 45–55 % |
 
@@ -79,22 +112,25 @@ it exactly. A ring can be put in front of CLK later without touching the pump.
   themselves through `clkdlybuf4s25_1`; `clkdlybuf4s50_1` × 2 delaying each phase (the gate window; was
   `dlygate4sd3_1`, see "Hot corners"); `nor2_2` (plate low while
   X or its delayed copy is high) and `and2_1` (gate window while both are); `buf_12` plate drivers and
-  `buf_2` boost drivers. (Until issue 7's post-layout work: `nor2b_1`, `dlygate4sd3_1` in the feedback,
-  `nor2_1`, `buf_16`, switches 20 µm; see "Post-layout".)
+  `buf_2` boost drivers. (Until the first layout's post-layout changes, 5132f2f: `nor2b_1`, `dlygate4sd3_1`
+  in the feedback, `nor2_1`, `buf_16`, switches 20 µm; see "Post-layout".)
 
 Sequence after CLK rises: K1 falls (MN1 off) → one delay gate later CA rises (A up, MP2 off) → CA,
 through the feedback delay gate, lets X2 rise → CB falls (B down, MP1 on) → one delay gate later K2 rises
-(MN2 on). At each change-over both plates are **high** for the non-overlap time (0.34 ns at ff, −40 °C,
-1.89 V on the schematic; 0.94–1.34 ns on the extracted netlist) with every switch off.
+(MN2 on). At each change-over both plates are **high** for the non-overlap time (at least 0.349 ns, at ff,
+27 °C, 1.89 V on the schematic, run B; at most 1.494 ns, at ss, 125 °C, 1.71 V on the extracted netlist,
+run A) with every switch off.
 
 Why not the plain cross-coupled doubler (both pairs gated by the opposite pump node) with the usual
 both-low dead time: while the delivering node falls its PMOS is still gated by the other node at VDD and
 conducts VOUT back into it; a both-high dead time instead turns the falling node's NMOS on and dumps its
-charge into VDD. The hand analysis simulates that topology with the same capacitors, switches and
-drivers: 84.1 % efficient with the dead time, 87.5 % without it, 22.3 µA at no load; this block 86.9 % with
-a real non-overlap and 11.4 µA at no load (tt, 27 °C, schematic; hand analysis regenerated for the
-current sizes). Removing this block's non-overlap (the
-planted fault) puts about 2 pC per cycle through the switches at no load (tt), against 0.03 pC.
+charge into VDD. The hand analysis (run H) simulates that topology with the same capacitors, switches and
+drivers: 84.1 % efficient with the dead time, 87.5 % without it, 22.30 µA at no load; this block 86.7 % with
+a real non-overlap and 11.66 µA at no load (tt, 27 °C, 1.8 V, schematic). (Earlier versions of this page
+gave 86.9 % and 11.4 µA: the hand analysis committed in 10cfe86, before the window cells changed in
+"Hot corners".) Removing this block's non-overlap (the planted fault `no_nonoverlap`) put about 2 pC per
+cycle through the switches at no load (tt), against 0.03 pC (the clock path as first drawn; recorded in
+51230a5, 2026-12-16; not rerun since).
 
 ## Commands
 
@@ -102,14 +138,14 @@ planted fault) puts about 2 pC per cycle through the switches at no load (tt), a
 .venv/bin/python -m blocks.cp2x --jobs 2          # make cp2x: netlist, layout + DRC/LVS/PEX, short form on the schematic
                                                   # and on the PEX netlist -> build/cp2x/{joltkit_cp2x.spice,.gds,_pex.spice,spec.json}
 .venv/bin/python -m blocks.cp2x --full            # the schematic benches over the full corner set (99 decks, 16.5 min
-                                                  # with 3 jobs on a shared machine), and the post-layout short form
+                                                  # with 3 jobs on a shared machine, run D), and the post-layout short form
 .venv/bin/python -m blocks.cp2x --full --reuse-post   # ... taking the post-layout column from post/bench_short.json
                                                   # when it was simulated on this very extraction (see below)
 .venv/bin/python -m blocks.cp2x --post-only [--full]  # rerun only the post-layout benches on the signed-off layout,
                                                   # with the saved schematic column (bench_short / bench_full.json)
 .venv/bin/python -m blocks.cp2x.layout --signoff  # layout only: GDS, both DRCs, LVS, PEX -> build/cp2x/layout.json
 .venv/bin/python -m blocks.cp2x.circuit --write-sch   # rewrite blocks/cp2x/joltkit_cp2x.sch from design.py
-.venv/bin/python -m blocks.cp2x.hand --jobs 2     # docs/cp2x/hand_analysis.md (about 5 min cold, cached after)
+.venv/bin/python -m blocks.cp2x.hand --jobs 2     # docs/cp2x/hand_analysis.md (about 5 min cold, cached after; run H: 312 s)
 .venv/bin/python -m blocks.cp2x.benches --form short|full [--fault no_nonoverlap|fly_tenth]
 .venv/bin/python -m blocks.cp2x.check build/cp2x/bench_full.json   # re-check saved records
 .venv/bin/python -m blocks.cp2x.mim_pex          # one MiM unit, bare met3 / met4 plates, capm+met4, extracted alone
@@ -155,8 +191,8 @@ missing, NaN or infinite value and on a value outside the row's `physical` range
 Rout, ripple, time or current, an efficiency outside 0–100 %, a non-overlap or gate margin beyond a clock
 phase): such a value is a sign, edge or formula error, not a measurement. The schematic's decks run to 2 µs (`benches.T_STOP`;
 1.5 µs until the switches went from 20 to 16 µm: the slowest point, sf, −40 °C, 1.71 V, 18 MHz, then moved
-8.8 mV between the halves at 1.5 µs). The extracted netlist starts up slower (at sf, −40 °C,
-1.71 V it was still rising by about 30 mV per 0.25 µs at 1.5 µs), so `python -m blocks.cp2x` runs its
+8.8 mV between the halves at 1.5 µs; run F, recorded in 10cfe86). The extracted netlist starts up slower (at sf, −40 °C,
+1.71 V it was still rising by about 30 mV per 0.25 µs at 1.5 µs; recorded in 8cd6c2b, 2026-12-16), so `python -m blocks.cp2x` runs its
 post-layout `startup_100u` and `noload` decks to 3 µs (`POST_T_STOP`); its `load_step` steps at 3 µs as
 the schematic's does (`benches.step_time`: T_STEP, or a longer deck's t_stop).
 
@@ -164,58 +200,63 @@ Every record the flow writes (`layout.json`, `bench_<form>.json`, `spec.json`) c
 `build/cp2x/joltkit_cp2x.spice`; the bench records also carry the digest of the netlist they simulated
 (taken before the run and checked after it; blind to the order of Magic's R/C lines, which changes from
 one extraction to the next). Magic's R+C extraction of the same GDS is not reproducible to the last digit
-either: of three extractions in issue 16 one gave two capacitors (VDD.t17 and VDD.t93 to VSS) 0.00796 fF
-instead of 0.00797 fF, so `--reuse-post` refused the post-layout records after a rebuild, as it should;
+either: of three extractions of the same GDS (runs C and D, 2026-12-17, recorded in 5210960) one gave two
+capacitors (VDD.t17 and VDD.t93 to VSS) 0.00796 fF instead of 0.00797 fF, so `--reuse-post` refused the post-layout records after a rebuild, as it should;
 `--post-only` runs them again. The datasheet refuses records of another netlist. `python -m blocks.cp2x`
 prints the reconciliation of its three checks with UNMET.yaml (schematic column in its form, post-layout
 column in the short form, the layout checks as form `signoff`) and exits 1 when a failing row is not
 listed there or a listed row passes in a run of its form; `python -m blocks.cp2x.check` and
 `python -m blocks.cp2x.benches` do the same for their column.
 
-With issue 16's benches (16 short-form decks, the load steps 4 µs long) `pytest -q tests/unit/test_cp2x_*.py
+With the settled-Rout benches of d7241c2 (16 short-form decks, the load steps 4 µs long; timed at be0c726,
+2026-12-17) `pytest -q tests/unit/test_cp2x_*.py
 tests/integration/test_cp2x_*.py` (107 tests, all passing) took 5 min 42 s wall pinned to 2 cores
 (`taskset -c 0,1`), load average about 5 on the shared 8-core machine: the short form 195 s, the
 post-layout typical deck 97 s, the layout build with both DRCs, LVS, units, rings and PEX 26 s, the two
 planted-fault decks 18 s (an earlier run of 101 of them, under more load: 7 min 12 s, short form 230 s).
-Earlier: CI (`pytest -q tests -k cp2x`, 56 tests) passed in 9 min 33 s with the three hot decks in the short form,
+Earlier (1975fbc, 2026-12-16): CI (`pytest -q tests -k cp2x`, 56 tests) passed in 9 min 33 s with the three hot decks in the short form,
 pinned to 2 cores (`taskset -c 0,1`) while the machine's load average was about 14 (other people's
-simulations; not an idle 2-core figure: re-measure there). Before: 11 min 11 s after the issue 7 post-layout changes, unpinned
+simulations; not an idle 2-core figure: re-measure there). Before: 11 min 11 s after the first layout's post-layout changes (5132f2f), unpinned
 on the same machine while the hand analysis (2 jobs) and another engineer's LDO tests ran; earlier it took
 4 min 59 s pinned to 2 cores (`taskset -c 0,1`) on a shared,
 loaded 8-core machine (earlier breakdown: the post-layout deck 153 s, the short form 103 s, the layout build
 with both DRCs, LVS and PEX 24 s, the two planted-fault decks side by side 18 s; the MiM extraction test
-added for issue 7 takes about 8 s).
+added with `mim_pex` in 65fbd5e takes about 8 s).
 
-## Settled Rout, duty and the range rows (issue 16)
+## Settled Rout, duty and the range rows (runs D and C)
 
-**Rout.** Until issue 16 `load_step` averaged VOUT at 10 µA over 0.5–1.0 µs, while start-up to 2 % takes
-633 ns at sf, −40 °C, 1.71 V on the schematic and 807 ns extracted (`startup_100u`): the 10 µA average
-was taken while VOUT still rose, came out low, and so did Rout (3.26 kΩ schematic, 2.94 kΩ extracted in
-the runs of issue 7, both "passing"). The step is now at 3 µs (`check.T_STEP`), the 100 µA window is the
+**Rout.** Until d7241c2 `load_step` averaged VOUT at 10 µA over 0.5–1.0 µs, while start-up to 2 % takes
+633 ns at sf, −40 °C, 1.71 V on the schematic (run D) and 807 ns extracted (run C) (`startup_100u`): the
+10 µA average was taken while VOUT still rose, came out low, and so did Rout (3.26 kΩ schematic, 2.94 kΩ
+extracted in run E, both "passing"). The step is now at 3 µs (`check.T_STEP`), the 100 µA window is the
 last 0.5 µs of 4 µs, and both windows' halves are compared (`check.DRIFT_MAX`). Settled, the 10 µA window
-moves by less than 0.01 mV between its halves at every point of the full form; the 100 µA window by at most
-2.93 mV (sf, −40 °C, 1.71 V; 3.96 mV extracted), inside the 5 mV check.
+moves by less than 0.01 mV between its halves at every point of the full form (run D); the 100 µA window by
+at most 2.93 mV (sf, −40 °C, 1.71 V; 3.96 mV extracted, run C), inside the 5 mV check.
 
-| column | Rout worst | where | VOUT at 10 µA / 100 µA | limit |
-|---|---|---|---|---|
-| schematic, full form (99 decks) | **3.540 kΩ** | sf, −40 °C, 1.71 V | 3.383 / 3.065 V | ≤ 3.5 kΩ |
-| schematic, short form (16 decks) | **3.540 kΩ** | sf, −40 °C, 1.71 V | (the same deck) | |
-| post-layout, short form (16 decks) | **3.628 kΩ** | sf, −40 °C, 1.71 V | 3.374 / 3.047 V | |
+| column | run | Rout worst | where | VOUT at 10 µA / 100 µA | limit |
+|---|---|---|---|---|---|
+| schematic, full form (99 decks) | D (again in B: the same) | **3.540 kΩ** | sf, −40 °C, 1.71 V | 3.383 / 3.065 V | ≤ 3.5 kΩ |
+| schematic, short form (16 decks) | D | **3.540 kΩ** | sf, −40 °C, 1.71 V | (the same deck) | |
+| post-layout, short form (16 decks), nominal extraction | C | **3.628 kΩ** | sf, −40 °C, 1.71 V | 3.374 / 3.047 V | |
+| post-layout, short form (16 decks), paired extractions | A | **3.594 kΩ** | sf, −40 °C, 1.71 V, ngspice(hrhc) | (not recorded here: [datasheet.md](datasheet.md)) | |
 
-Next on the schematic (full form): ss, 125 °C, 1.71 V 3.500 kΩ (at the limit), sf, 27 °C, 1.71 V
-3.437 kΩ, sf, 125 °C 3.432 kΩ, ss, 27 °C 3.388 kΩ; at tt, 27 °C, 1.8 V 2.94 kΩ (2.99 kΩ extracted). A
+Next on the schematic (full form, runs D and B): ss, 125 °C, 1.71 V 3.500 kΩ (at the limit), sf, 27 °C, 1.71 V
+3.437 kΩ, sf, 125 °C 3.432 kΩ, ss, 27 °C 3.388 kΩ; at tt, 27 °C, 1.8 V 2.94 kΩ (2.99 kΩ extracted, run C). A
 cross-check of the number: the 100 µA window's VOUT still falls by a few mV; with VOUT at 100 µA from the
-settled `startup_100u` deck of the same point instead (3.0627 V schematic, 3.0442 V extracted) Rout is
-3.56 and 3.66 kΩ, and the no-load and 100 µA columns of the datasheet give (3.413 − 3.063 V)/100 µA =
-3.50 kΩ. The row fails by 1–5 % in both columns; it is listed in UNMET.yaml with these numbers. Neither the
+settled `startup_100u` deck of the same point instead (3.0627 V schematic, run D; 3.0442 V extracted, run C)
+Rout is 3.56 and 3.66 kΩ, and the no-load and 100 µA columns of the datasheet give (3.413 − 3.063 V)/100 µA =
+3.50 kΩ (run B). The row fails by 1–5 % in both columns; UNMET.yaml lists it for the schematic at
+00716b0 (run D) and post-layout at d2fe444 (run A). Neither the
 circuit nor the limit was changed here (the limit is hand `rout_max` + 15 %; Rout ≈ 1/(2 f C_fly) plus the
 switches: a larger C_fly, wider switches — which cost no-load current, see "Hot corners" — or a faster
 clock would lower it).
 
-**Duty.** The CLK pin has been specified for 45–55 % duty since issue 7 but was simulated at 50 % only. The
+**Duty.** The CLK pin has been specified for 45–55 % duty since the block's first commit (efc6d9f) but was
+simulated at 50 % only until d7241c2. The
 `duty` row (added, limits 45 … 55 %) and the `startup_100u` cases at the ends (`Case.duty`; CLK's PULSE is
 high for duty × period between the 50 % points of its edges; the falling-edge measures start at CLK's
-falling edge) now check it. Schematic, 20 MHz:
+falling edge) now check it. Schematic, 20 MHz (run D; run B gives the same to the digits shown in
+[datasheet.md](datasheet.md)):
 
 | point | duty | VOUT at 100 µA | ripple | efficiency | non-overlap | gate margin |
 |---|---|---|---|---|---|---|
@@ -227,7 +268,8 @@ falling edge) now check it. Schematic, 20 MHz:
 | | 55 % | 3.5127 V | 28.6 mV | 87.72 % | 0.389 ns | 0.260 ns |
 
 VOUT and efficiency hardly move; the ripple grows by a quarter (the longer phase sags longer), and the
-ripple row's worst is now at 55 % duty (28.6 mV schematic, 32.8 mV extracted, limit 50 mV). The two ends
+ripple row's worst is now at 55 % duty (28.6 mV schematic, run D; 32.8 mV extracted, run C; 32.14 mV in
+run A; limit 50 mV). The two ends
 give nearly the same numbers: the pump is symmetric, and 45 and 55 % differ only in which flying
 capacitor gets the shorter phase, so the short form runs one end on each extreme point. Not simulated:
 a duty end together with a clock-frequency end (18 MHz at 55 %).
@@ -239,17 +281,18 @@ inside the `vout_100u` row and settled; otherwise it fails naming the missing or
 **Layout record.** `layout.signoff` now goes through `joltkit.verify.signoff.check_layout` (both DRC
 engines, LVS, the device-unit check on the block's own devices, the MOS, PNP and tap ring checks with the
 24 hd-cell instances — logic, fill and tap cells, tied by the row's tap cells — left out), and `clean`
-comes from its findings. Rings: ok (6 taps found). Device units: **not clean** — MA1/MA2 are drawn as two
+comes from its findings (the layout record of runs C and D; UNMET.yaml names it at commit 00716b0). Rings: ok (6 taps found).
+Device units: **not clean** — MA1/MA2 are drawn as two
 fingers of 1 µm (see "Layout": so that their gate pad clears the drain bar) where the schematic has one
 finger of 2 µm. netgen matches them (same total W, no property error); the unit check compares fingers
 and finger widths per model and reports layout 4 × 1 µm against reference 2 × 2 µm. Not changed here (no
-geometry change in issue 16): either the schematic's MA1/MA2 get nf = 2 (a circuit change) or the layout
+geometry change came with the settled-Rout benches): either the schematic's MA1/MA2 get nf = 2 (a circuit change) or the layout
 one 2 µm finger with the gate pad moved. Listed in UNMET.yaml as `layout/device_units`.
 
 ## Layout
 
-`blocks/cp2x/layout.py` draws the whole block (281.4 × 182.1 µm = 0.0512 mm², [picture](cp2x_layout.png);
-0.0571 mm² before "Hot corners"):
+`blocks/cp2x/layout.py` draws the whole block (281.4 × 182.1 µm = 0.0512 mm², layout record of runs A–D,
+[picture](cp2x_layout.png); 0.0571 mm² before "Hot corners"):
 
 - top tier: C1 and C2 as two mim_arrays of their own (6 units of 30 µm each, 3 × 2, no dummies; a flying
   capacitor needs no matching to the other, and one interleaved array coupled them, see "Post-layout") and
@@ -274,14 +317,15 @@ one 2 µm finger with the gate pad moved. Listed in UNMET.yaml as `layout/device
 
 ## Post-layout
 
-The short form on `joltkit_cp2x_pex.spice` (Magic R+C, flattened, resistor networks on every named net but
-the MiM plate nets — see "MiM plate parasitics" below; its `startup_100u` and `noload` decks run to 3 µs,
-its `load_step` steps at 3 µs, and every window settled), 16 decks with the three hot ones and the two
+Run C: the short form on `joltkit_cp2x_pex.spice` (Magic R+C, flattened, resistor networks on every named
+net but the MiM plate nets — see "MiM plate parasitics" below; its `startup_100u` and `noload` decks run to
+3 µs, its `load_step` steps at 3 µs, and every window settled), 16 decks with the three hot ones and the two
 duty cases (`python -m blocks.cp2x --post-only --jobs 3`, 905 s at commit 4155079; again on a new
 extraction with `--post-only --full` at 3c0d5ea, 1052 s, the same figures but start-up 807.4 ns), passes
-every row but Rout:
+every row but Rout. (On the paired extractions, run A, the no-load current fails too: see the top of this
+page and [datasheet.md](datasheet.md).) Each column names its run:
 
-| row | post-layout worst | limit | where | before issue 16 (14 decks) | before "Hot corners" (11 decks) | first layout |
+| row | post-layout worst (run C) | limit | where | run E (14 decks, before the settled windows) | run F (11 decks, before "Hot corners") | first layout (run G) |
 |---|---|---|---|---|---|---|
 | VOUT at 100 µA | 3.021 V | 2.97 … 3.63 V | sf, −40 °C, 1.71 V, 18 MHz | 3.021 V | 3.022 V | 3.046 V |
 | ripple | 32.8 mV | ≤ 50 mV | fs, −40 °C, 1.89 V, 20 MHz, duty 55 % | 27.7 mV (50 % duty only) | 27.5 mV | 35.2 mV |
@@ -296,16 +340,18 @@ every row but Rout:
 | no-load supply current | 37.06 µA | ≤ 40 µA | ff, 125 °C, 1.89 V | 37.06 µA | 37.7 µA (fs, −40 °C; 41.8 µA at ss, 125 °C by hand) | **49.3 µA** |
 | shoot-through | 34.7 fC | ≤ 100 fC | fs, −40 °C, 1.89 V | 34.7 fC | 33.1 fC | **358.7 fC** |
 
-At tt, 27 °C, 1.8 V: VOUT 3.285 V at 100 µA, efficiency 78.4 %, no load 3.583 V and 33.7 µA (was 36.1),
-non-overlap 1.02 ns. Other points: no load at fs, −40 °C, 1.89 V 35.3 µA (was 37.7), at sf, −40 °C,
-1.71 V 31.4 µA; efficiency at sf, −40 °C, 1.71 V 77.25 % (was 76.56). The post-layout column covers the
-short form's points only; the full corner set runs on the schematic.
+At tt, 27 °C, 1.8 V (run E): VOUT 3.285 V at 100 µA, efficiency 78.4 %, no load 3.583 V and 33.7 µA (was
+36.1 in run F), non-overlap 1.02 ns. Other points (run E): no load at fs, −40 °C, 1.89 V 35.3 µA (was 37.7,
+run F), at sf, −40 °C, 1.71 V 31.4 µA; efficiency at sf, −40 °C, 1.71 V 77.25 % (was 76.56, run F). The
+post-layout column covers the short form's points only; the full corner set runs on the schematic.
 
 ### Hot corners
 
-The first post-layout short form held only the typical point and the two cold extremes, picked from the
-schematic's full run. By hand, four decks at 125 °C on the same extracted netlist gave: no load at
-ss 1.89 V **41.8 µA** (limit 40), ff 39.6, tt 38.9 µA; efficiency at ss 1.71 V 75.36 % (limit 75).
+The first post-layout short form (run F) held only the typical point and the two cold extremes, picked from
+the schematic's full run. By hand, four decks at 125 °C on the same extracted netlist gave: no load at
+ss 1.89 V **41.8 µA** (limit 40), ff 39.6, tt 38.9 µA; efficiency at ss 1.71 V 75.36 % (limit 75). (These
+and the diagnostic figures below until "Hot survey" were recorded in 7eba0d8, 2026-12-16; the decks were
+run by hand on run F's extraction, not by a flow command.)
 
 **Where the current went** (diagnostic copies of the netlists with a 0 V source in the VDD lead of every
 device, no load, 125 °C, 1.89 V, mean over the last 0.5 µs of 2 µs; scripts under build/, not part of the
@@ -354,18 +400,21 @@ post-layout); `buf_1` boost drivers saved 0.25 µA and cost gate margin. Both we
 - CG1 and CG2 as separate arrays: KA–KB 1.1 fF, GA–GB 0.4 fF, KA–GB < 0.2 fF.
 - The layout's area fell to 0.0512 mm² (the two CG arrays sit in one row).
 
-**Hot survey** on the extracted netlist of the signed-off layout (3 µs, every deck settled): no load at
+**Hot survey** on the extracted netlist of the signed-off layout (3 µs, every deck settled; by hand on run
+E's extraction, recorded in 7eba0d8): no load at
 125 °C, 1.89 V: ff 37.06, fs 36.63, tt 36.52, sf 36.33, ss 36.15 µA; efficiency at 125 °C, 1.71 V:
 ss 76.70, sf 77.05, tt 77.48, fs 77.64 %. From it the short form's hot decks (`benches.SHORT_HOT`): no load at
-ff and ss, 125 °C, 1.89 V, and `startup_100u` at ss, 125 °C, 1.71 V. In `make cp2x` they gave 37.06 µA,
-36.15 µA and 76.70 % (VOUT 3.036 V, non-overlap 1.353 ns, gate margin 650 ps); on the schematic (full
-form) the same points give 13.90 µA, 12.74 µA and 84.98 %. Margins post-layout: no-load current 2.9 µA
-(7 %), efficiency 1.7 points.
+ff and ss, 125 °C, 1.89 V, and `startup_100u` at ss, 125 °C, 1.71 V. In `make cp2x` (run E) they gave
+37.06 µA, 36.15 µA and 76.70 % (VOUT 3.036 V, non-overlap 1.353 ns, gate margin 650 ps); on the schematic
+(full form, run E; the same in run B) the same points give 13.90 µA, 12.74 µA and 84.98 %. Margins
+post-layout then: no-load current 2.9 µA (7 %), efficiency 1.7 points; on the paired extractions (run A)
+the no-load current fails (42.22 µA) and efficiency passes by 0.18 points (75.18 %).
 
 ### What caused the four failures (first layout)
 
-Found by simulating diagnostic copies of the extracted netlist with one group of parasitics removed at a
-time (tt, 27 °C, 1.8 V, no load, 1.2 µs, last 0.2 µs; copies in /tmp, never signed off):
+Found by simulating diagnostic copies of the extracted netlist of run G with one group of parasitics removed
+at a time (tt, 27 °C, 1.8 V, no load, 1.2 µs, last 0.2 µs; copies in a temporary folder, never signed off;
+recorded in 10cfe86, 2026-12-16):
 
 | netlist | no-load IDD | switch charge / cycle | non-overlap |
 |---|---|---|---|
@@ -397,6 +446,8 @@ time (tt, 27 °C, 1.8 V, no load, 1.2 µs, last 0.2 µs; copies in /tmp, never s
 - **Efficiency** followed the supply current (≈ 34 µA over the schematic at 100 µA as at no load).
 
 ### What was changed
+
+The figures of this list are those of the layout after the changes (run F; recorded in 10cfe86, 2026-12-16).
 
 - Layout: C1 and C2 as two separate arrays; channel tracks grouped by phase with the static wide nets
   (VDD, VSS, VOUT) between groups and 1 µm between groups (`layout.TRACK_GROUPS`, `GROUP_SPACE`). Now:
@@ -444,8 +495,8 @@ What the kit says:
   met3 plate's capacitance to the substrate (it is physical: 17 fF per unit), and there is nothing for it
   to double-count from the model.
 
-Measured (`python -m blocks.cp2x.mim_pex`, each cell alone through `joltkit.verify.magic.extract`, Magic
-8.3.629; substrate capacitance summed over the net and its resistor-network nodes):
+Measured (run M: `python -m blocks.cp2x.mim_pex`, each cell alone through `joltkit.verify.magic.extract`,
+Magic 8.3.629; substrate capacitance summed over the net and its resistor-network nodes):
 
 | cell | net | C to substrate | other C | tech file (area·12.37 + perimeter·40.99 aF) |
 |---|---|---|---|---|
@@ -468,7 +519,8 @@ networks the bottom plate carries 18.24 fF — the bare met3 plate's 17.09 fF an
 and the top plate 3.12 fF (its fringe beyond the met3 plate: it is shielded), as the tech file says.
 The artefact is not MiM-specific (any coupling capacitor of a net with a network is doubled), but it is
 large on the plates because every unit couples its plates by 79 fF; on the block it was 596/629 fF
-(A/B) and 718/701 fF (CA/CB) to the substrate against 36/24 and 103/118 fF without it.
+(A/B) and 718/701 fF (CA/CB) to the substrate against 36/24 and 103/118 fF without it (the first layout's
+extraction with and without the networks, recorded in a248cef, 2026-12-16).
 
 (The 79 fF met4-over-met3 coupling itself is probably also too much — capm lies between the two and
 shields most of it — but it is in parallel with the 10.9 pF flying capacitor, +4.7 %, which is harmless
@@ -489,9 +541,9 @@ then merging) would belong in `joltkit/verify/magic*.py`, which this work did no
 
 - The LVS netlist carries no junction areas, and the MiM model has no bottom-plate parasitic; the hand
   analysis includes both (the met3 plate's capacitance from Magic's tech file), which is why it predicts
-  about 24 µA at no load and 82 % efficiency at tt where the schematic benches give 12.6 µA and 87 %.
-  The post-layout benches will carry them.
+  22.92 µA at no load and 82.2 % efficiency at tt, 27 °C, 1.8 V (run H) where the schematic benches give
+  11.7 µA and 86.7 % (run B). The post-layout benches carry them.
 - The no-load VOUT row's upper limit is 2·VDD at 1.89 V (3.78 V), which an unloaded doubler cannot
-  exceed; its margin is therefore small (about 10 mV) by construction.
+  exceed; its margin is therefore small by construction (7.9 mV in run B: 3.772 V at ss, −40 °C, 1.89 V).
 - The area row takes the layout's bounding box when the layout has been built (`python -m blocks.cp2x`),
-  the primitives' estimate (0.045 mm²) otherwise.
+  the primitives' estimate (0.0451 mm², run H) otherwise.
