@@ -170,6 +170,31 @@ def collect(root: Path, column: str, only=B.BENCHES) -> dict:
             "corners": sorted({(c.corner, c.temp) for c in results})}  # what ran, not what the code lists now
 
 
+def rejudge(record: Path, root: Path, layout: Path = BUILD / "layout" / "signoff.json") -> dict:
+    """A finished run's spec_post.json (`record`) judged again against today's spec.yaml, without simulating:
+    both columns' figures recomputed from the run's case folders under `root` (root/<sch|pex>/cases.jsonl and
+    the waveforms beside them) by today's post-processing. The run's own commit, date, command, form and run
+    details are kept; `judged` names the commit and date of this judgement. ValueError when a case of the
+    run did not finish there (a partial run is judged by --collect, never as a whole form)."""
+    old = json.loads(Path(record).read_text())
+    only = tuple(old.get("run", {}).get("benches") or B.BENCHES)
+    m_sch, m_pex = collect(root, "sch", only), collect(root, "pex", only)
+    for col, m in (("schematic", m_sch), ("post-layout", m_pex)):
+        gone = [x for x in m["failed_cases"] if x.endswith("(not finished)")]
+        if gone:
+            raise ValueError(f"{root}: {len(gone)} case(s) of the {col} column did not finish there "
+                             f"({gone[0]}, ...): not a whole run to judge again")
+    table = spec_table.load(C.SPEC)
+    doc = side_by_side(C.evaluate(table, with_area(m_sch["figures"], layout)),
+                       C.evaluate(table, with_area(m_pex["figures"], layout)))
+    for k in (records.KEY, "commit", "date", "command", "form", "run"):
+        if k in old:
+            doc[k] = old[k]
+    doc["judged"] = {**provenance.stamp(), "how": "figures recomputed from the run's case folders and held "
+                                                   "against spec.yaml at this commit (no simulation)"}
+    return doc
+
+
 def with_area(figures: dict, signoff: Path = BUILD / "layout" / "signoff.json") -> dict:
     """Figures plus the area row: the layout's bounding box from the layout sign-off record (the benches
     measure no area; without the record the row stays not measured). Both columns take it: the area is a
@@ -288,6 +313,9 @@ def header_lines(doc: dict, page_commit: str | None = None, page_date: str | Non
             "layout was LVS-matched against and on the extracted R+C netlist"
             + (", each corner in the Magic extraction style spec.yaml pairs it with: "
                + ", ".join(f"{c} {s}" for c, s in r["pairs"]) if r.get("pairs") else "") + ". "
+            + (f"Judged again at commit {doc['judged'].get('commit') or provenance.NOT_RECORDED} on "
+               f"{doc['judged'].get('date') or provenance.NOT_RECORDED}: {doc['judged'].get('how', '')}. "
+               if doc.get("judged") else "")
             + provenance.page_line([doc], page_commit, page_date), ""]
 
 
@@ -321,6 +349,9 @@ def main(argv=None) -> int:
     ap.add_argument("--md", type=Path, default=None, help="also write the table as Markdown (docs/ldo/postlayout.md)")
     ap.add_argument("--collect", type=Path, default=None, metavar="ROOT",
                     help="no simulation: the table from the finished cases of an interrupted run under ROOT")
+    ap.add_argument("--rejudge", type=Path, default=None, metavar="ROOT",
+                    help="no simulation: judge the finished run of --out (its spec_post.json, cases under ROOT) "
+                         "against today's spec.yaml")
     ap.add_argument("--note", default="", help=f"text or file for the page's '{KEEP}' section (default: keep the "
                                                  "page's own)")
     a = ap.parse_args(argv)
@@ -328,7 +359,9 @@ def main(argv=None) -> int:
     bad = [x for x in only if x not in B.BENCHES]
     if bad:
         raise SystemExit(f"unknown bench(es) {bad}; allowed: {', '.join(B.BENCHES)}")
-    if a.collect:
+    if a.rejudge:
+        doc = rejudge(a.out, a.rejudge)
+    elif a.collect:
         m_sch, m_pex = collect(a.collect, "sch", only), collect(a.collect, "pex", only)
         table = spec_table.load(C.SPEC)
         doc = side_by_side(C.evaluate(table, with_area(m_sch["figures"])), C.evaluate(table, with_area(m_pex["figures"])))
