@@ -18,6 +18,7 @@ from __future__ import annotations
 
 import math
 from dataclasses import dataclass, replace
+from pathlib import Path
 from typing import Callable
 
 import numpy as np
@@ -149,8 +150,9 @@ def search(s1, r: dict, iq_target: float, progress: Callable[[str], None] = prin
     c_extra = fit_extra_cap(b["cell_f3db"], s1.div.r1, s1.div.r2, vt / d.i_branch, s1.c_pair)
     consts = {"a_n": a_n, "a_p": a_p, "sigma_pnp": math.sqrt(s0sq), "c_res": c_res, "c_extra": c_extra,
               "sig_cell_hi": sig_hi}
-    # --- fixed error terms (point 1's reference: nominal, temperature, resistor corner)
-    fixed = (abs(b["vout_27_sim"] - d.vout) + b["vout_drift_kit"] / 2 + abs(b["vout_res_corner"]))
+    # --- fixed error terms (point 1's reference: nominal, temperature box, resistor corner), in full as
+    #     hand.STACK_RULE stacks them
+    fixed = (abs(b["vout_27_sim"] - d.vout) + b["vout_drift_kit"] + abs(b["vout_res_corner"]))
     consts["fixed"] = fixed
     # --- op points: every corner, VIN and load at the temperature extremes
     #     (the final point is then checked at every op point of section 3, 27 °C included)
@@ -224,7 +226,7 @@ def search(s1, r: dict, iq_target: float, progress: Callable[[str], None] = prin
                                     scored.append((beta * h * gm1 * r1dc * a2, rz, cz))
                                 scored.sort(key=lambda x: -x[0])
                                 # prune: even the largest gain cannot beat a best point that meets the PSRR row
-                                lb = (fixed + b["dvg_max"] / scored[0][0] / 2 + 3 * sigma) / d.vout
+                                lb = (fixed + b["dvg_max"] / scored[0][0] + 3 * sigma) / d.vout
                                 if all(q is not None and q.psrr >= PSRR_LIMIT and lb >= q.err
                                        for q in (best["limit"], best_ic)):
                                     continue
@@ -245,7 +247,7 @@ def search(s1, r: dict, iq_target: float, progress: Callable[[str], None] = prin
                                     y1k = gload + g_div + 1 / (d.esr + 1 / (2j * np.pi * 1e3 * d.c_out))
                                     psrr = float(np.min(-20 * np.log10(np.abs(gds / y1k / (1 + t1k)))))
                                     load_reg = b["dvg_max"] / fwd
-                                    err = (fixed + load_reg / 2 + line_v / 2 + 3 * sigma) / d.vout
+                                    err = (fixed + load_reg + line_v + 3 * sigma) / d.vout  # hand.STACK_RULE
                                     p = Point(i_c, ratio, pair, load, fol, i1, i2, rz, cz, fwd, worst, load_reg, line_v,
                                               psrr, sigma, err, iq, w)
                                     for key, lim in (("target", iq_target), ("limit", IQ_LIMIT)):
@@ -305,7 +307,7 @@ def record(s2, s1, search_out, r: dict, seconds: float) -> None:
     for key, p, what in (("target", tgt, f"Iq ≤ {_si(d2.iq_design, 'A')} at 125 °C (design target)"),
                          ("limit", lim, f"Iq ≤ {_si(IQ_LIMIT, 'A')} at 125 °C (the specification's row)")):
         b.add(f"search_err_{key}", f"smallest worst-case VOUT error found, {what}", p.err, "",
-              "linear sum as in 'VOUT budget' (search model)", p.label())
+              "worst-case linear sum as in 'VOUT budget' (search model)", p.label())
         b.add(f"search_psrr_{key}", f"its PSRR at 1 kHz (gate tracks VIN)", p.psrr, "dB", "search model", "")
         b.add(f"search_iq_{key}", "its Iq at 125 °C", p.iq125, "A", "iq_budget", "")
     # --- the idealised floor: all spare current in the cell, the cell pole alone using the phase budget,
@@ -323,7 +325,7 @@ def record(s2, s1, search_out, r: dict, seconds: float) -> None:
     g_unit = b1["gm_heavy_max"] / (2 * math.pi * d1.c_out)
     k_c = 1 / math.tan(math.radians(180 - 90 - PM_FLOOR))
     a = 3 * b1["s_vos_sim"] * b1["pair_avt"]
-    bb = (b1["dvg_max"] / 2) * g_unit * k_c * 2 * math.pi * r_y * c_area
+    bb = b1["dvg_max"] * g_unit * k_c * 2 * math.pi * r_y * c_area
     wl_opt, e_min = F.offset_pole_optimum(a, bb)
     floor = consts["fixed"] + 3 * consts["sigma_pnp"] + e_min
     b.add("floor_i_cell", "cell branch current with every other branch at zero (Iq = 5 µA at 125 °C)", i_max, "A",
@@ -333,11 +335,11 @@ def record(s2, s1, search_out, r: dict, seconds: float) -> None:
           "cgg / (W L) at 500 nA", "")
     b.add("floor_pair_wl", "pair area at the optimum of offset against cell pole", wl_opt, "µm²",
           "offset_pole_optimum: (a / 2b)^(2/3)", "")
-    b.add("floor_e_pair", "VOUT error at that optimum (3σ pair offset + half the load regulation)", e_min, "V",
-          "1.5 a^(2/3) (2b)^(1/3), a = 3 S_vos A, b = (ΔVG/2)(gm_p/2πC) k 2π R_Y C/WL",
+    b.add("floor_e_pair", "VOUT error at that optimum (3σ pair offset + the load regulation)", e_min, "V",
+          "1.5 a^(2/3) (2b)^(1/3), a = 3 S_vos A, b = ΔVG (gm_p/2πC) k 2π R_Y C/WL",
           f"k = 1/tan({180 - 90 - PM_FLOOR:g}°): the cell pole alone uses the {PM_FLOOR:g}° row's whole phase budget")
     b.add("vout_err_floor", "idealised floor of the worst-case VOUT error", floor / d2.vout, "",
-          "(nominal + temperature/2 + resistor corner + 3σ_pnp + e_min) / VOUT",
+          "(nominal + temperature box + resistor corner + 3σ_pnp + e_min) / VOUT",
           "no amplifier or driver current, no amplifier phase, no load or resistor mismatch: not reachable")
     # --- where the branches leave the specification's 40 nA (27 °C values; bias-derived branches are PTAT)
     c2 = s2.loop_choice["choice"]
@@ -364,49 +366,136 @@ def record(s2, s1, search_out, r: dict, seconds: float) -> None:
     s2.loop_choice["search"] = {"best": best, "rows": rows, "consts": consts, "seconds": seconds}
 
 
-def _ceil_to(x: float, step: float) -> float:
-    return math.ceil(x / step - 1e-9) * step
+SPEC = Path(__file__).resolve().parent / "spec.yaml"
+ALLOC_STEP_V = 0.1e-3   # printable step of the added rows' limits in volts: a share is rounded DOWN to it
+ALLOC_STEP_TC = 1.0     # the same for the temperature coefficient, ppm/K
+# The error terms of hand.vout_error_terms, each with the added row its share becomes a limit of.
+TERM_ROWS = {
+    "nominal offset at 27 °C": "vout_mismatch",   # the Monte Carlo mean sits at VOUT(27): inside that row's window
+    "temperature (box)": "vout_tc",
+    "resistor sheet corner": None,                # no added row: only the vout row's benches (ll, hh) see it
+    "load regulation": "load_reg",
+    "line regulation": "line_reg",
+    "mismatch 3σ": "vout_mismatch",
+}
+
+
+def vout_tolerance(spec_path: Path = SPEC) -> tuple[float, float]:
+    """(nominal, tolerance as a fraction) of the vout row as spec.yaml holds it (1.8 V, 0.03): the smaller side
+    of its window about its typical value. The specification's limits, never a figure of this analysis."""
+    from joltkit.spec import table as spec_table
+    lim = spec_table.load(spec_path).row("vout").limits
+    typ = lim["typ"]
+    return typ, min(lim["max"] - typ, typ - lim["min"]) / typ
+
+
+def allocation_limits(shares: dict[str, float], vout: float, span: float) -> dict[str, float]:
+    """The added rows' limits from the shares (V) of the VOUT tolerance, each rounded DOWN to its printable
+    step: load_reg and line_reg max (V), vout_tc max (ppm/K of VOUT over `span` kelvin), the vout_mismatch
+    half-window about VOUT (V: the nominal's and the mismatch's shares together), and the resistor corner's
+    share (V, no row)."""
+    return {
+        "load_reg": F.floor_to(shares["load regulation"], ALLOC_STEP_V),
+        "line_reg": F.floor_to(shares["line regulation"], ALLOC_STEP_V),
+        "vout_tc": F.floor_to(shares["temperature (box)"] / (vout * span) * 1e6, ALLOC_STEP_TC),
+        "vout_mismatch": F.floor_to(shares["nominal offset at 27 °C"] + shares["mismatch 3σ"], ALLOC_STEP_V),
+        "res_corner": F.floor_to(shares["resistor sheet corner"], ALLOC_STEP_V),
+    }
+
+
+def limits_sum(lim: dict[str, float], vout: float, span: float) -> float:
+    """What the limits let the vout row's error reach, stacked as hand.STACK_RULE stacks the terms (V): the
+    box a vout_tc limit allows is tc × VOUT × span."""
+    return (lim["vout_mismatch"] + lim["vout_tc"] * 1e-6 * vout * span + lim["res_corner"] + lim["load_reg"]
+            + lim["line_reg"])
 
 
 def allocate(s2) -> None:
-    """The revised VOUT limit and its split into the added rows' limits, each rounded up from the final
-    point's own number; the gate tracking the line allocation then asks of the driver."""
+    """The specification's VOUT tolerance (spec.yaml's vout row, ±3 %) split into shares, one per error term
+    of the final point's budget, stacked by hand.STACK_RULE (a worst-case linear sum). Rule: each share is
+    the final point's own term scaled by one factor, tolerance / the final point's worst-case sum
+    (formulas.allocate_proportional); the added rows' limits are those shares rounded DOWN to a printable
+    step. Where the final point's term exceeds its share the row fails: nothing is loosened. Then the gate
+    tracking the line share would ask of the driver."""
+    from blocks.ldo import hand as H
     b, d = s2.book, s2.design
-    tol = b.add("vout_tol_revised", "VOUT tolerance the final point supports", _ceil_to(b["vout_err_total"], 0.005), "",
-                "vout_err_total rounded up to the next 0.5 %", "the specification's ±3 % is kept beside it in spec.yaml")
-    fixed = sum(v for n, v, _ in _terms(s2) if n in ("nominal offset at 27 °C", "temperature (half the box)",
-                                                     "resistor sheet corner"))
-    a_load = b.add("alloc_load_reg", "load-regulation allocation", _ceil_to(b["load_reg"], 5e-3), "V",
-                   "load_reg rounded up to 5 mV", "")
-    a_line = b.add("alloc_line", "line-regulation allocation (2.7 → 5.5 V)", _ceil_to(b["line_reg_v"], 1e-3), "V",
-                   "line_reg_v rounded up to 1 mV", "")
-    a_mm = b.add("alloc_mismatch", "mismatch allocation about 1.8 V, 3σ / VOUT",
-                 _ceil_to(b["vout_3sigma_pct"] + abs(b["vout_27_sim"] - d.vout) / d.vout, 0.001), "",
-                 "(3σ + |VOUT(27) − 1.8 V|) / VOUT rounded up to 0.1 %", "the MC mean sits at VOUT(27)")
-    total = b.add("alloc_sum", "sum of the allocations", (fixed + a_load / 2 + a_line / 2) / d.vout + a_mm, "",
-                  "(nominal + temperature/2 + resistor corner + load/2 + line/2)/VOUT + mismatch", "must not exceed the tolerance")
-    if total > tol:
-        raise RuntimeError(f"allocations {total:.4f} exceed the revised tolerance {tol:.4f}")
-    b.tables["allocation"] = (["term", "allocation", "final point", "spec row"], [
-        ["nominal, temperature, resistor corner", f"{100 * fixed / d.vout:.2f} %", f"{100 * fixed / d.vout:.2f} %", "vout (and vout_tc)"],
-        ["load regulation (half in the sum)", _si(a_load, "V"), _si(b["load_reg"], "V"), "load_reg"],
-        ["line regulation (half in the sum)", _si(a_line, "V"), _si(b["line_reg_v"], "V"), "line_reg"],
-        ["mismatch 3σ", f"±{100 * a_mm:.1f} %", f"±{100 * b['vout_3sigma_pct']:.2f} %", "vout_mismatch"],
-        ["sum", f"±{100 * total:.2f} %", f"±{100 * b['vout_err_total']:.2f} %", f"vout: ±{100 * tol:.1f} %"],
-    ])
-    # gate-to-VIN tracking the line allocation needs (DC), by bisection on the line formula
+    vnom, tol = vout_tolerance()
+    if abs(vnom - d.vout) > 1e-12:
+        raise ValueError(f"spec.yaml's vout row is about {vnom} V, the design's VOUT is {d.vout} V")
+    b.add("vout_tol", "VOUT tolerance of the specification (the vout row)", tol, "",
+          "spec.yaml vout row: min(max − typ, typ − min) / typ", f"±{_si(tol * d.vout, 'V')} about {vnom:g} V")
+    terms = _terms(s2)
+    names = [n for n, _, _ in terms]
+    if set(names) != set(TERM_ROWS):
+        raise ValueError(f"error terms {names} are not the allocation's {list(TERM_ROWS)}")
+    total = F.worst_case_sum([v for _, v, _ in terms])
+    scale = b.add("alloc_scale", "allocation factor: the tolerance over the final point's worst-case sum",
+                  tol * d.vout / total, "", "vout_tol × VOUT / (vout_err_total × VOUT)",
+                  "every share is the final point's term × this factor")
+    shares = dict(zip(names, F.allocate_proportional([v for _, v, _ in terms], tol * d.vout)))
+    span = d.t_max - d.t_min
+    lim = allocation_limits(shares, d.vout, span)
+    a_load = b.add("alloc_load_reg", "load-regulation limit (load_reg row)", lim["load_reg"], "V",
+                   "load share rounded down to 0.1 mV", "1 µA → 20 mA")
+    a_line = b.add("alloc_line", "line-regulation limit (line_reg row)", lim["line_reg"], "V",
+                   "line share rounded down to 0.1 mV", "2.7 → 5.5 V")
+    a_tc = b.add("alloc_tc", "VOUT temperature-coefficient limit (vout_tc row)", lim["vout_tc"], "ppm/K",
+                 "temperature share / (1.8 V × 165 K), rounded down to 1 ppm/K", "box method, −40…125 °C")
+    a_mm = b.add("alloc_mismatch", "half-window of the vout_mismatch row about 1.8 V (MC mean offset + 3σ)",
+                 lim["vout_mismatch"], "V", "nominal + mismatch shares, rounded down to 0.1 mV",
+                 "the Monte Carlo mean sits at VOUT(27), so the row's window holds both")
+    b.add("alloc_mismatch_3s", "mismatch share at 3σ", F.floor_to(shares["mismatch 3σ"], ALLOC_STEP_V), "V",
+          "mismatch share rounded down to 0.1 mV", "used by 'what the specification's accuracy would take'")
+    a_res = b.add("alloc_res_corner", "resistor-corner share (no added row; the vout row's benches see it)",
+                  lim["res_corner"], "V", "resistor-corner share rounded down to 0.1 mV", "")
+    used = b.add("alloc_sum", "sum of what the limits allow, stacked as the vout row is judged",
+                 limits_sum(lim, d.vout, span) / d.vout, "",
+                 "(alloc_mismatch + alloc_tc × 1.8 V × 165 K + alloc_res_corner + alloc_load_reg + alloc_line) / VOUT",
+                 "worst-case linear sum; must not exceed vout_tol")
+    if used > tol + 1e-12:
+        raise RuntimeError(f"the shares sum to {used:.5f} of VOUT, over the specification's {tol:.5f}")
+    # the final point against each share
+    fp = {n: v for n, v, _ in terms}
+    v27_off, three_sig = fp["nominal offset at 27 °C"], fp["mismatch 3σ"]
+    checks = [  # (term(s), final point's figure, text, limit text, row, misses)
+        ("nominal offset at 27 °C + mismatch 3σ", f"{_si(v27_off, 'V')} + {_si(three_sig, 'V')}",
+         f"1.8 V ± {_si(a_mm, 'V')}", "vout_mismatch", v27_off + three_sig > a_mm),
+        ("temperature (box)", f"{b['tc_box_kit']:.1f} ppm/K ({_si(fp['temperature (box)'], 'V')})",
+         f"{a_tc:g} ppm/K ({_si(a_tc * 1e-6 * d.vout * span, 'V')})", "vout_tc", b["tc_box_kit"] > a_tc),
+        ("resistor sheet corner", _si(fp["resistor sheet corner"], "V"), _si(a_res, "V"), None,
+         fp["resistor sheet corner"] > a_res),
+        ("load regulation", _si(fp["load regulation"], "V"), _si(a_load, "V"), "load_reg", fp["load regulation"] > a_load),
+        ("line regulation", _si(fp["line regulation"], "V"), _si(a_line, "V"), "line_reg", fp["line regulation"] > a_line),
+    ]
+    s2.loop_choice["alloc_misses"] = [f"{term} ({row or 'no added row'})" for term, _, _, row, miss in checks if miss]
+    pct = lambda v: f"{100 * v / d.vout:.2f} %"
+    rows = [[n, f"{_si(v, 'V')} ({pct(v)})", f"{_si(shares[n], 'V')} ({pct(shares[n])})", TERM_ROWS[n] or "— (vout only)"]
+            for n, v, _ in terms]
+    rows.append(["sum (worst-case linear)", f"{_si(total, 'V')} ({pct(total)})",
+                 f"{_si(sum(shares.values()), 'V')} ({pct(sum(shares.values()))})", f"vout: ±{100 * tol:g} %"])
+    b.tables["allocation"] = (["term", "final point", f"share of ±{100 * tol:g} % (term × {scale:.4f})", "row"], rows)
+    b.tables["allocation_rows"] = (["term(s)", "final point", "limit (share rounded down)", "row", "final point vs limit"],
+                                   [[n, f, lt, r or "— (vout only)", "misses" if m else "meets"] for n, f, lt, r, m in checks] +
+                                   [["sum", f"{100 * b['vout_err_total']:.2f} %", f"{100 * used:.2f} %",
+                                     f"vout ±{100 * tol:g} %", "misses" if b["vout_err_total"] > tol else "meets"]])
+    # gate-to-VIN tracking the line share needs (DC), by bisection on the line formula
     lp, ops = s2.loop_choice["lp"], s2.ops
     gds = np.array([[o.gds] for o in ops])
     gm = np.array([[o.gm] for o in ops])
-    span = d.vin_max - d.vin_min
-    line = lambda t: float(np.max((gds + (1 - t) * gm) / lp.g_out / (1 + lp.dc_gain))) * span
+    span_v = d.vin_max - d.vin_min
+    line = lambda t: float(np.max((gds + (1 - t) * gm) / lp.g_out / (1 + lp.dc_gain))) * span_v
     lo, hi = 0.0, 1.0
     if line(1.0) <= a_line:
         for _ in range(50):
             mid = (lo + hi) / 2
             lo, hi = (lo, mid) if line(mid) <= a_line else (mid, hi)
-        b.add("line_tracking_needed", "gate-to-VIN tracking needed at DC for the line allocation", hi, "",
+        b.add("line_tracking_needed", "gate-to-VIN tracking needed at DC for the line share", hi, "",
               "bisection on (gds + (1 − t) gm) / g_out / (1 + T0) × 2.8 V ≤ alloc_line", "worst op point")
+    else:
+        b.add("line_tracking_needed", "gate-to-VIN tracking needed at DC for the line share", math.nan, "",
+              "bisection on (gds + (1 − t) gm) / g_out / (1 + T0) × 2.8 V ≤ alloc_line",
+              f"n/a: a gate following VIN exactly still gives {_si(line(1.0), 'V')} (line_reg_v), over alloc_line: "
+              "the loop gain must rise")
 
 
 def _terms(s2):

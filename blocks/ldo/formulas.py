@@ -400,3 +400,31 @@ def sample_sigma(values: Sequence[float]) -> tuple[float, float]:
     """Mean and sample standard deviation (n-1)."""
     x = np.asarray(values, dtype=float)
     return float(x.mean()), float(x.std(ddof=1))
+
+
+# ----------------------------------------------------------------------------- tolerance allocation
+
+def worst_case_sum(terms: Sequence[float]) -> float:
+    """Worst-case linear stack of error terms (magnitudes): Σ |t|. The terms that occur together at one
+    operating point (line, load, temperature, corners) line up their signs at the worst point, and a 3σ
+    mismatch term judged as "value ± 3σ" adds on top; root-sum-square would hold for independent random
+    terms only."""
+    return float(sum(abs(t) for t in terms))
+
+
+def allocate_proportional(terms: Sequence[float], budget: float) -> list[float]:
+    """Shares of a linear budget proportional to the terms: share_i = |t_i| × budget / Σ |t|. The shares
+    sum to the budget exactly; each is its term scaled by the same factor (down when the terms exceed the
+    budget, up when they leave room). ValueError for a negative budget or terms that sum to zero."""
+    total = worst_case_sum(terms)
+    if budget < 0 or not total > 0:
+        raise ValueError(f"cannot allocate a budget of {budget!r} to terms summing to {total!r}")
+    return [abs(t) * budget / total for t in terms]
+
+
+def floor_to(x: float, step: float) -> float:
+    """x rounded down to a multiple of step (never up; a value within float noise of a multiple keeps it)."""
+    if step <= 0:
+        raise ValueError(f"step must be > 0, got {step!r}")
+    n = math.floor(x / step + 1e-9)
+    return round(n * step, 12)

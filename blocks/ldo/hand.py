@@ -1,4 +1,4 @@
-"""LDO hand analysis (issue 4): device data from short ngspice runs, closed-form design, report.
+"""LDO hand analysis: device data from short ngspice runs, closed-form design, report.
 
 Run from the repository root:
 
@@ -21,6 +21,7 @@ from __future__ import annotations
 import argparse
 import itertools
 import math
+import os
 import re
 import sys
 import time
@@ -36,7 +37,8 @@ from joltkit.pdk import sky130
 
 REPO = Path(__file__).resolve().parents[2]
 REPORT = REPO / "docs" / "ldo" / "hand_analysis.md"
-PAPER_ALPHA = 17.2  # ref 000, eq. (6): comparison only
+PAPER = "A Low-Quiescent Current Low-Dropout Regulator with Wide Input Range"  # the architecture's reference document
+PAPER_ALPHA = 17.2  # PAPER, section III.A, eq. (6): comparison only
 
 
 @dataclass(frozen=True)
@@ -72,7 +74,6 @@ class Design:
     pm_design: float = 60.0                # C: design target, 5 deg above the specification
     pm_loads: tuple[float, ...] = (1e-6, 1e-5, 1e-4, 1e-3, 20e-3)  # C: load sweep for the margin check
     iq_design: float = 4.0e-6              # C: design Iq target at 125 C (specification: 5 uA)
-    mismatch_3sigma: float = 0.015         # C: share of VOUT given to mismatch, 3 sigma (of the +-3 %)
     mc_seeds: tuple[int, ...] = tuple(range(1, 41))
     pair_ref: tuple[float, float] = (4.0, 4.0)  # C: reference pair geometry for the offset MC (W, L um)
     t_det: float = 1e-6                    # C: helper detection delay the transient design allows
@@ -152,7 +153,7 @@ class Q:
 
 @dataclass
 class Book:
-    """Every reported number, by key (the anchors that spec revisions point to)."""
+    """Every reported number, by key (the anchors that spec.yaml's `hand.ref` entries point to)."""
 
     items: dict[str, Q] = field(default_factory=dict)
     tables: dict[str, tuple[list[str], list[list[str]]]] = field(default_factory=dict)
@@ -271,7 +272,7 @@ def analyse_reference(s: State, p1: Phase1) -> None:
     k = b.add("K", "K = (R2 + 2 Rth)/R1, zero average TC", F.zero_tc_k(p1.vbe1[lo], p1.vbe1[hi], dvl, dvh), "",
               "K = (VBE(−40) − VBE(125)) / (ΔVBE(125) − ΔVBE(−40))", "VBE of the unit at its PTAT branch current")
     b.add("alpha", "α = K ΔVBE / VT (ours)", F.alpha(k, dv27, vt27), "", "VREF = VBE + α VT", "27 °C")
-    b.add("alpha_paper", "α of ref. 000 eq. (6) (comparison only)", PAPER_ALPHA, "", "2 (R2/R1) ln N, quoted",
+    b.add("alpha_paper", f"α of {PAPER}, section III.A, eq. (6) (comparison only)", PAPER_ALPHA, "", "2 (R2/R1) ln N, quoted",
           "their process, their VBE")
     b.add("dvbe_dt", "dVBE/dT of the unit at 27 °C", _slope(p1.temps, p1.vbe1, k27), "V/K",
           "central difference of the table", "PTAT branch current")
@@ -716,16 +717,34 @@ def cell_hand(s: State, c_pair: float):
     return lambda f: F.cell_transfer(f, s.div.r1, s.div.r2, re, c_pair, c_pair)
 
 
+# The stack-up rule of the VOUT error. The vout row is judged by the benches at every corner / temperature /
+# VIN / load op point, each value ± 3σ of the mismatch Monte Carlo (blocks/ldo/benches/__main__.py, figures():
+# "for e in fig['vout']: value ± 3σ"). So the systematic terms (nominal offset, temperature, resistor corner,
+# load, line) occur together at one operating point and add with their signs lined up at the worst one, and the
+# mismatch adds linearly at 3σ: the terms stack as a worst-case linear sum, never root-sum-square (RSS holds for
+# independent random terms only; line, load and temperature are conditions, and the benches' worst point has all
+# of them at once). Load, line and temperature count in full: each is measured from the nominal (27 °C, the
+# amplifier balanced), which the design does not put in the middle of the load, VIN or temperature range (the
+# amplifier's balance point is set by its devices, not by the gate voltage at mid-load, and that gate range moves
+# with corner and temperature; VOUT(27) sits near the top of the bandgap's curvature), and the added rows
+# load_reg, line_reg and vout_tc judge the whole change, so only full counts make "every share met" imply
+# "the vout row met".
+STACK_RULE = ("worst-case linear sum of the systematic terms at one op point (nominal, temperature box, resistor "
+              "corner, load, line, each in full) plus the mismatch at 3σ, as the benches judge the vout row: every "
+              "op point ± 3σ")
+
+
 def vout_error_terms(s: State, sigma_out: float, load_reg: float, line_v: float) -> list[tuple[str, float, str]]:
-    """Worst-case VOUT error terms (V) against the ±3 % row; the nominal is centred on the load range."""
+    """Worst-case VOUT error terms (V) against the ±3 % row, stacked by STACK_RULE (a linear sum, each term
+    in full: no term is assumed centred on its range)."""
     b = s.book
     return [
         ("nominal offset at 27 °C", abs(b["vout_27_sim"] - s.design.vout), "|VOUT(27) − 1.8 V|, ideal amplifier"),
-        ("temperature (half the box)", b["vout_drift_kit"] / 2, "signed-off resistor model"),
+        ("temperature (box)", b["vout_drift_kit"], "max − min over −40…125 °C, signed-off resistor model"),
         ("resistor sheet corner", abs(b["vout_res_corner"]), "G VT ln(1 + spread)"),
-        ("load regulation (half)", load_reg / 2, "ΔVG / gain / 2"),
-        ("line regulation (half)", line_v / 2, "2.7 → 5.5 V"),
-        ("mismatch 3σ", 3 * sigma_out, "cell + pair"),
+        ("load regulation", load_reg, "ΔVG / gain, 1 µA → 20 mA"),
+        ("line regulation", line_v, "2.7 → 5.5 V"),
+        ("mismatch 3σ", 3 * sigma_out, "cell + first stage"),
     ]
 
 
@@ -944,9 +963,9 @@ def analyse_design_loop(s: State, ops, table, cell, beta, g_div, small, choice, 
     b.tables["vout_budget"] = (["term", "worst case", "% of 1.8 V", "from"],
                                [[n, _si(v, "V"), f"{100 * v / d.vout:.2f} %", h] for n, v, h in terms] +
                                [["sum", _si(sum(v for _, v, _ in terms), "V"),
-                                 f"{100 * sum(v for _, v, _ in terms) / d.vout:.2f} %", "linear sum (worst case)"]])
+                                 f"{100 * sum(v for _, v, _ in terms) / d.vout:.2f} %", "worst-case linear sum, every term in full"]])
     b.add("vout_err_total", "worst-case VOUT error, linear sum", sum(v for _, v, _ in terms) / d.vout, "",
-          "table 'VOUT budget'", "")
+          "table 'VOUT budget' / VOUT", "the stack-up rule of the vout row (benches: every op point ± 3σ)")
 
 
 def analyse_steps(s: State, r: dict[str, ex.JobResult]) -> None:
@@ -980,15 +999,18 @@ def analyse_steps(s: State, r: dict[str, ex.JobResult]) -> None:
     i_floor = s.div.vfb / s.div.rb + 2 * d.i_branch
     b.add("overshoot_recovery", "time to discharge a 36 mV overshoot at zero load", d.c_out * 0.036 / i_floor, "s",
           "C ΔV / (I_div + 2 I)", "no load current; 36 mV = 2 % of VOUT")
+    b.add("t_charge_min", "shortest start-up: C_out charged at the full load current", d.c_out * d.vout / d.i_load_max,
+          "s", "C_out VOUT / I_max", "no load")
 
 
-def analyse_requirements(s: State) -> None:
-    """What the loop would need for the specification's accuracy and PSRR at 20 mA, from the same model."""
+def analyse_requirements(s: State, load_share: float, mismatch_share: float) -> None:
+    """What the loop and the pair would need to meet the shares of the specification's ±3 % that the final
+    point's allocation gives the load regulation and the mismatch (final.allocate), from the same model."""
     d, b = s.design, s.book
-    allow = b.add("load_reg_allow", "load-regulation allowance inside ±3 %", 0.01 * d.vout, "V",
-                  "1 % of VOUT (the rest of the ±3 % goes to mismatch, temperature, line)", "allocation")
-    fwd_need = b.add("fwd_needed", "DC gain VOUT → gate for that allowance", b["dvg_max"] / allow, "V/V",
-                     "ΔVG / allowance", "")
+    allow = b.add("load_reg_allow", "load-regulation share of the ±3 %", load_share, "V",
+                  "alloc_load_reg (table 'Allocation of the specification's ±3 %')", "allocation of the final point")
+    fwd_need = b.add("fwd_needed", "DC gain VOUT → gate for that share", b["dvg_max"] / allow, "V/V",
+                     "ΔVG / share", "")
     fc_need = b.add("fc_needed", "crossover at 20 mA that gain implies", fwd_need * b["gm_heavy_max"] / (2 * math.pi * d.c_out),
                     "Hz", "gain gm_p / (2π C_out)", "output pole dominant")
     p_need = b.add("poles_needed", "non-dominant poles for 60° with two equal poles", fc_need / math.tan(math.radians(15)),
@@ -999,13 +1021,13 @@ def analyse_requirements(s: State) -> None:
     b.add("cout_needed", "output capacitor giving that gain at today's crossover",
           d.c_out * fwd_need / b["fwd_design"], "F", "C_out × gain_needed / gain_design", "all else as designed")
     b.add("gain_ratio_needed", "loop-gain increase needed at 20 mA", fwd_need / b["fwd_design"], "", "", "")
-    b.add("t_charge_min", "shortest start-up: C_out charged at the full load current", d.c_out * d.vout / d.i_load_max,
-          "s", "C_out VOUT / I_max", "no load")
-    sig_allow = d.mismatch_3sigma * d.vout / 3
-    sig_pair = math.sqrt(max(sig_allow ** 2 - b["sigma_vout_cell"] ** 2, 0.0)) / b["s_vos_sim"]
-    b.add("pair_wl_needed", f"pair W·L for a {d.mismatch_3sigma:.1%} 3σ VOUT spread", (b["pair_avt"] / sig_pair) ** 2, "µm²",
-          "(A / σ_allowed)², σ_allowed = √(σ_budget² − σ_cell²) / S_vos", "")
-    b.add("c_pair_needed", "its input capacitance per side", b["pair_cgg_area"] * b["pair_wl_needed"], "F", "", "")
+    sig_allow = mismatch_share / 3
+    room = sig_allow ** 2 - b["sigma_vout_cell"] ** 2
+    wl = (b["pair_avt"] * b["s_vos_sim"]) ** 2 / room if room > 0 else math.nan
+    b.add("pair_wl_needed", f"pair W·L for a {100 * mismatch_share / d.vout:.2f} % 3σ VOUT spread (the mismatch share)",
+          wl, "µm²", "(A / σ_allowed)², σ_allowed = √((share/3)² − σ_cell²) / S_vos",
+          "alloc_mismatch_3s" + ("" if room > 0 else "; n/a: the cell's own σ already exceeds share/3"))
+    b.add("c_pair_needed", "its input capacitance per side", b["pair_cgg_area"] * wl, "F", "", "")
 
 
 def analyse_area(s: State) -> None:
@@ -1087,7 +1109,6 @@ def analyse_point(d: Design, root: Path | None = None, workers: int | None = Non
     progress("loop: compensation search over every op point")
     analyse_loop(s, ops, small, r4["cell_ac"].values, freqs)
     analyse_steps(s, r3)
-    analyse_requirements(s)
     analyse_area(s)
     s.loop_choice["runs"] = {**r1, **r2, **r3, **r4}
     s.loop_choice["seconds"] = time.monotonic() - t0
@@ -1098,12 +1119,15 @@ FINAL_IQ_TARGET = 4.5e-6  # C: Iq design target of the final point at 125 °C (1
 
 
 def run(design: Design | None = None, workers: int | None = None, out: Path | None = REPORT,
-        root: Path | None = None, progress: Callable[[str], None] = _progress) -> State:
+        root: Path | None = None, progress: Callable[[str], None] = _progress,
+        command: str | None = None) -> State:
     """Design point 1 (the specification's 40 nA reading), the search for the final point on its data, the final
     point analysed in full, and (unless out is None) the report. Returns the final point's state; design
     point 1's state is its `p1` attribute."""
     from blocks.ldo import final
     root = Path(root or ex.build_root())
+    t_start = time.monotonic()
+    provenance = run_provenance(command or f".venv/bin/python -m blocks.ldo.hand --jobs {workers}")
     progress("== design point 1: the specification's 40 nA reading")
     s1 = analyse_point(design or Design(), root, workers, progress)
     progress("== final design point: search on design point 1's data")
@@ -1115,15 +1139,40 @@ def run(design: Design | None = None, workers: int | None = None, out: Path | No
     d2 = final.design_for(s1.design, search[0]["target"], FINAL_IQ_TARGET)
     progress("== final design point: every deck at its own currents and sizes")
     s2 = analyse_point(d2, root / "final", workers, progress)
-    final.record(s2, s1, search, r, search_s)
+    final.record(s2, s1, search, r, search_s)  # ends with final.allocate: the shares of the ±3 %
     s2.p1 = s1
+    for s in (s1, s2):  # what the load and mismatch shares would take, at either point
+        analyse_requirements(s, s2.book["alloc_load_reg"], s2.book["alloc_mismatch_3s"])
+    provenance["seconds"] = time.monotonic() - t_start
     if out is not None:
         from blocks.ldo import report
         out = Path(out)
         out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(report.render(s2), encoding="utf-8")
+        out.write_text(report.render(s2, provenance), encoding="utf-8")
         progress(f"wrote {out}")
     return s2
+
+
+# the files whose code makes the report (a run records whether they differ from the commit it ran at)
+REPORT_SOURCES = ("blocks/ldo/hand.py", "blocks/ldo/final.py", "blocks/ldo/report.py", "blocks/ldo/formulas.py",
+                  "blocks/ldo/extract.py", "blocks/ldo/spec.yaml")
+
+
+def run_provenance(command: str) -> dict:
+    """Which run makes the report: the command, the commit (git rev-parse --short HEAD at the start), the
+    sources of REPORT_SOURCES that differ from that commit, and the date (UTC)."""
+    import datetime
+    import subprocess
+
+    def git(*args: str) -> str:
+        try:
+            return subprocess.run(["git", *args], cwd=REPO, capture_output=True, text=True, check=True).stdout
+        except (OSError, subprocess.CalledProcessError):
+            return ""
+    dirty = git("status", "--porcelain", "--", *REPORT_SOURCES)  # lines "XY path"
+    return {"command": command, "commit": git("rev-parse", "--short", "HEAD").strip() or "unknown",
+            "changed": [line[3:].strip() for line in dirty.splitlines() if len(line) > 3],
+            "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")}
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -1132,7 +1181,10 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--out", type=Path, default=REPORT, help="report path (default docs/ldo/hand_analysis.md)")
     args = ap.parse_args(argv)
     t0 = time.monotonic()
-    run(workers=args.jobs, out=args.out)
+    cmd = ".venv/bin/python -m blocks.ldo.hand" + "".join(f" {x}" for x in (argv if argv is not None else sys.argv[1:]))
+    if os.environ.get("MAKELEVEL"):
+        cmd = f"make ldo-hand JOBS={args.jobs} (runs {cmd})"
+    run(workers=args.jobs, out=args.out, command=cmd)
     print(f"done in {time.monotonic() - t0:.1f} s")
     return 0
 

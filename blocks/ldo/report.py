@@ -5,11 +5,71 @@ import math
 from dataclasses import fields
 from pathlib import Path
 
+from blocks.ldo.final import vout_tolerance
+from blocks.ldo.hand import PAPER, STACK_RULE
 from joltkit.sim.ngspice import si
 from joltkit.spec import table as spec_table
 from joltkit.spec.table import format_value
 
 SPEC = Path(__file__).resolve().parent / "spec.yaml"
+STACK_TEXT = (
+    "**Stack-up rule.** The benches judge the vout row at every corner, temperature, VIN and load op point, each "
+    "value ± 3σ of the mismatch Monte Carlo (blocks/ldo/benches/__main__.py, `figures()`). The terms below are "
+    "stacked the same way: a " + STACK_RULE + ". The systematic terms are conditions that occur together at one "
+    "op point, so at the worst one their signs line up; the mismatch is added at 3σ on top. Root-sum-square "
+    "would hold only for independent random terms, which line, load and temperature are not. Load, line and "
+    "temperature count in full, not half: a half count needs the nominal (27 °C, the amplifier balanced) in the "
+    "middle of each range, and nothing here puts it there. The amplifier's balance point is set by its devices, "
+    "not by the gate voltage at mid-load, and the gate's range moves with corner and temperature, so no one "
+    "centre serves every corner; VOUT(27) sits near the top of the bandgap's curvature, so VOUT moves from it by "
+    "up to the whole temperature box. The added rows load_reg, line_reg and vout_tc judge the whole change, so "
+    "only full counts make \"every share met\" imply \"the vout row met\". (The report up to commit dd2705c "
+    "counted load, line and temperature at half.)")
+
+
+def provenance_lines(prov: dict | None) -> list[str]:
+    """The run that made the report: command, commit, changed sources, date, duration."""
+    if not prov:
+        return []
+    changed = prov.get("changed") or []
+    at = f"commit {prov['commit']}" + (f", the working tree differing from it in {', '.join(changed)}" if changed else "")
+    took = f", {prov['seconds']:.0f} s" if prov.get("seconds") is not None else ""
+    return [f"Made by `{prov['command']}` at {at}, on {prov['date']} (UTC){took}.", ""]
+
+
+def allocation_section(s, q, t) -> list[str]:
+    """Part A's allocation of the specification's VOUT tolerance to the added rows (final.allocate)."""
+    b = s.book
+    tol = b["vout_tol"]
+    misses = s.loop_choice.get("alloc_misses", [])
+    verdict = "does not meet" if b["vout_err_total"] > tol else "meets"
+    return [
+        f"### Allocation of the specification's ±{100 * tol:g} % to the added rows",
+        "",
+        f"The vout row's limits are the specification's, 1.8 V ±{100 * tol:g} % ({link('vout_tol')}, read from "
+        "spec.yaml), and are never changed. Its tolerance is split into one share per term of the budget above, "
+        "stacked by the same rule: the shares add linearly, the nominal, temperature, resistor-corner, load and "
+        "line shares at one op point and the mismatch share at 3σ on top, and together they are at most the "
+        f"±{100 * tol:g} %. **Rule:** each share is the final point's own term scaled by one factor, the tolerance "
+        f"over the final point's worst-case sum ({link('alloc_scale')} = {100 * tol:g} % / "
+        f"{100 * b['vout_err_total']:.2f} % = {b['alloc_scale']:.4f}); each added row's limit is its share rounded "
+        "DOWN to a printable step (0.1 mV; 1 ppm/K for vout_tc), never up. The nominal offset's share goes into the "
+        "vout_mismatch row's window with the mismatch share (the Monte Carlo mean sits at VOUT(27)); the resistor "
+        "corner's share has no added row (only the vout row's ll and hh benches see it).",
+        "",
+        t("allocation"),
+        "",
+        t("allocation_rows"),
+        "",
+        f"**The final design point {verdict} ±{100 * tol:g} %**: its worst-case total is "
+        f"{100 * b['vout_err_total']:.2f} % against {100 * tol:g} %"
+        + (f", so it misses the shares of {', '.join(misses)}. Those rows fail at their limits (hand status not_met "
+           "in spec.yaml); the limits are not loosened to the design." if misses else "."),
+        "",
+        q("vout_tol", "alloc_scale", "alloc_load_reg", "alloc_line", "alloc_tc", "alloc_mismatch", "alloc_mismatch_3s",
+          "alloc_res_corner", "alloc_sum"),
+        "",
+    ]
 CHOICE_NOTES = {  # which Design fields are choices (C) and which assumptions (A); see hand.Design
     "res_space": "A", "pass_pitch": "A", "vg_min": "A", "esr": "A", "c_wire": "A",
 }
@@ -70,12 +130,11 @@ def findings_p1(s, prefix: str = "p1_") -> list[str]:
     b, d = s.book, s.design
     c = s.loop_choice["choice"]
     g = lambda k, u, n=4: _fmt(b[k], u) if k in b.items else "n/a"
-    # the specification's rows as spec.yaml holds them (design point 1 is read against the specification, before any revision)
+    # the specification's rows as spec.yaml holds them: their limits are the specification's, never changed
     spec = spec_table.load(SPEC)
     us, iq = spec.row("undershoot").limits["max"], spec.row("iq").limits["max"]
     ps = spec.row("psrr").limits["min"]
-    vrow = spec.row("vout").limits
-    tol = round((vrow["max"] - vrow["typ"]) / vrow["typ"], 12)
+    tol = round(vout_tolerance()[1], 12)
     out = [
         f"- ΔVBE of the 1 : 8 pair is within {100 * b['dvbe_err_max']:.1f} % of VT ln 8 from −40 to 125 °C "
         f"({link('dvbe_err_max', prefix)}). R1 = {g('R1', 'Ω')}, K = (R2 + 2 Rth)/R1 = {b['K']:.2f}, "
@@ -102,12 +161,16 @@ def findings_p1(s, prefix: str = "p1_") -> list[str]:
         f"({link('vout_err_total', prefix)}): the design {_ok(b['vout_err_total'] <= tol)} the ±{100 * tol:g} % row. "
         f"PSRR at 1 kHz and 20 mA is {b['psrr_1k_track']:.1f} dB even with the gate following VIN "
         f"({link('psrr_1k_track', prefix)}): {_ok(b['psrr_1k_track'] >= ps)} the {ps:g} dB row.",
-        f"- Meeting both needs about {b['gain_ratio_needed']:.0f}× more loop gain at 20 mA at the same phase margin: "
-        f"either an output capacitor of about {g('cout_needed', 'F')} (ref. 000 uses 10 µF), or non-dominant poles near "
-        f"{g('poles_needed', 'Hz')}, which for the cell alone means about {g('cell_current_needed', 'A')} per branch "
-        f"instead of 40 nA. The mismatch term alone needs a pair of about {b['pair_wl_needed']:.0f} µm² "
-        f"({g('c_pair_needed', 'F')} per input), which the loop cannot carry at 40 nA. At this point these rows were marked not_met; the final "
-        f"design point (Part A) and the one revision close them.",
+        f"- Meeting the load share of the ±{100 * tol:g} % ({g('load_reg_allow', 'V')}, the final point's allocation in "
+        f"Part A section 7) needs about {b['gain_ratio_needed']:.0f}× more loop gain at 20 mA at the same phase margin: "
+        f"either an output capacitor of about {g('cout_needed', 'F')} ({PAPER}, section IV, Table I, uses 10 µF), or "
+        f"non-dominant poles near {g('poles_needed', 'Hz')}, which for the cell alone means about "
+        f"{g('cell_current_needed', 'A')} per branch instead of 40 nA. "
+        + (f"The mismatch share alone needs a pair of about {b['pair_wl_needed']:.0f} µm² ({g('c_pair_needed', 'F')} per "
+           "input), which the loop cannot carry at 40 nA. " if math.isfinite(b['pair_wl_needed']) else
+           "The cell's own mismatch already exceeds the mismatch share, whatever the pair. ")
+        + "The final design point (Part A) meets the phase margin, undershoot and Iq rows; the VOUT accuracy it does "
+        "not meet either.",
         f"- Area estimate {b['area_total'] * 1e6:.3f} mm² (specification ≤ 0.12 mm²), of which resistors "
         f"{b['area_resistors'] * 1e6:.3f} mm²; MiM {b['mim_area']:.2f} fF/µm² simulated.",
     ]
@@ -247,7 +310,7 @@ def sections(s, prefix: str, used: set[str]) -> list[str]:  # noqa: C901 - one l
         "Open-loop worst case with the kit pass device: the gate starts at its op-point voltage and is moved only "
         "by a constant current, switched on t_det after the load edge (1 µA ↔ 20 mA, 1 µs edges, VIN 2.7 V). "
         "“40 nA” is what a class-A driver biased like every other branch could deliver; “helper” is the "
-        "transient-only current of the slew helpers (ref. 000 Figs. 5 and 6), zero at DC.",
+        f"transient-only current of the slew helpers ({PAPER}, section III.C, Figs. 5 and 6), zero at DC.",
         "",
         q("t_ramp_allowed", *[k for k in b.items if k.startswith("qg_")], "i_boost"),
         "",
@@ -267,12 +330,13 @@ def sections(s, prefix: str, used: set[str]) -> list[str]:  # noqa: C901 - one l
         "",
         f"### VOUT error budget against the specification's ±3 % row",
         "",
+        STACK_TEXT,
+        "",
         t("vout_budget"),
         "",
         q("vout_err_total"),
         "",
-        *(["### Allocation of the revised VOUT tolerance to the added rows", "", t("allocation"), "",
-           q("vout_tol_revised", "alloc_load_reg", "alloc_line", "alloc_mismatch", "alloc_sum"), ""] if final else []),
+        *(allocation_section(s, q, t) if final else []),
         "### What the specification's accuracy and PSRR would take",
         "",
         q("load_reg_allow", "fwd_needed", "fc_needed", "poles_needed", "cell_current_needed", "cout_needed",
@@ -333,37 +397,37 @@ def meets(lim: dict, lo, hi) -> bool | None:
 
 
 def decision(s2) -> list[str]:
-    """One line per spec row: the required figure, the limit in force, design point 1 and the final point against them,
-    and the status spec.yaml gives. A status that the numbers contradict is flagged with ⚠."""
+    """One line per spec row: the required figure, the row's limits (the specification's; an added row's from the
+    allocation), design point 1 and the final point against them, and the status spec.yaml gives. A status that
+    the numbers contradict is flagged with ⚠."""
     t = spec_table.load(SPEC)
     b, b1, d = s2.book, s2.p1.book, s2.design
     rows = []
+    word = lambda m: "—" if m is None else ("meets" if m else "does not meet")
     for r in t.rows:
         v1, v2 = row_value(r.id, b1, d.vout), row_value(r.id, b, d.vout)
-        lim = r.limits
-        m_brief = meets(r.limits, *v2[1:3]) if v2 else None
-        m_force = meets(lim, *v2[1:3]) if v2 else None
-        m_p1 = meets(r.limits, *v1[1:3]) if v1 else None
-        word = lambda m: "—" if m is None else ("meets" if m else "does not meet")
+        m2 = meets(r.limits, *v2[1:3]) if v2 else None
+        m1 = meets(r.limits, *v1[1:3]) if v1 else None
         status = r.hand_status or ""
         flag = ""
-        if status == "met" and m_force is False:
-            flag = " ⚠ the number does not meet the limit in force"
-        if status == "not_met" and r.revision is None:
-            flag = " ⚠ not_met without a revision"
-        force = " … ".join(x for x in (format_value(lim["min"], r.unit), format_value(lim["max"], r.unit)) if x)
-        rows.append([r.id, r.required or "(added)", (f"**{r.revision.figure}**" if r.revision else force),
-                     (f"{v1[3]} — {word(m_p1)}" if m_p1 is not None else v1[3]) if v1 else "—",
-                     f"{link(v2[0])}: {v2[3]}" if v2 else "bench only",
-                     word(m_brief) if r.required else "—", word(m_force), status + flag])
-    return [table(["row", "required", "limit in force", "design point 1 (vs the row's limit)", "final point", "vs the specification",
-                   "vs limit in force", "spec.yaml hand status"], rows)]
+        if status == "met" and m2 is False:
+            flag = " ⚠ met, but the number does not meet the limit"
+        if status == "not_met" and m2 is True:
+            flag = " ⚠ not_met, but the number meets the limit"
+        lim = " … ".join(x for x in (format_value(r.limits["min"], r.unit), format_value(r.limits["max"], r.unit)) if x)
+        rows.append([r.id, r.required or "(added)", lim,
+                     (f"{v1[3]} — {word(m1)}" if m1 is not None else v1[3]) if v1 else "—",
+                     f"{link(v2[0])}: {v2[3]}" if v2 else "bench only", word(m2), status + flag])
+    return [table(["row", "required", "limits", "design point 1 (vs the limits)", "final point",
+                   "final point vs the limits", "spec.yaml hand status"], rows)]
 
 
 # ----------------------------------------------------------------------------- the final point's findings
 
 def findings_final(s2) -> list[str]:
     b, b1, d, d1 = s2.book, s2.p1.book, s2.design, s2.p1.design
+    tol = b["vout_tol"]
+    misses = s2.loop_choice.get("alloc_misses", [])
     c = s2.loop_choice["choice"]
     g = lambda k, u: _fmt(b[k], u) if k in b.items else "n/a"
     (pw, pl), (lw, ll), (fw, fl) = s2.pair, d.load_shape, d.follower_shape
@@ -386,8 +450,11 @@ def findings_final(s2) -> list[str]:
         f"({link('psrr_1k_track')}); mismatch 3σ ±{100 * b['vout_3sigma_pct']:.2f} % of VOUT (cell + whole first "
         f"stage, seeded MC); worst-case VOUT error {100 * b['vout_err_total']:.2f} % ({link('vout_err_total')}); "
         f"dropout {g('dropout_worst', 'V')}; area {b['area_total'] * 1e6:.4f} mm².",
-        f"- **Decision: one required row revised, VOUT ±3 % → ±{100 * b['vout_tol_revised']:.1f} %** "
-        f"({link('vout_tol_revised')}). With Iq ≤ 5 µA and 1 µF the loop gain is capped by the phase margin at 20 mA "
+        f"- **The final design point does not meet the specification's VOUT ±{100 * tol:g} %**: its worst-case total is "
+        f"{100 * b['vout_err_total']:.2f} % against {100 * tol:g} % ({link('vout_err_total')}), stacked as the benches "
+        f"judge the vout row (every op point ± 3σ: a worst-case linear sum, section 7). The limits stay the "
+        f"specification's, 1.746 … 1.854 V; spec.yaml's vout row carries hand status not_met. "
+        f"{'It' if b['vout_err_total'] > tol else 'Yet it'} is the best the search found: with Iq ≤ 5 µA and 1 µF the loop gain is capped by the phase margin at 20 mA "
         f"(the output pole is dominant, so the crossover is the DC gain × gm_p/2πC), and the input pair's offset, "
         f"multiplied by {b['s_vos_sim']:.1f} on its way to VOUT ({link('s_vos_sim')}), can only be cut by a larger "
         f"pair whose gate capacitance lowers the cell's pole and with it the gain the margin allows. The search over "
@@ -395,13 +462,21 @@ def findings_final(s2) -> list[str]:
         f"the specification's 5 µA under {100 * lim.err:.2f} % (search model, {link('search_err_limit')}); the final point, "
         f"analysed in full, gives {100 * b['vout_err_total']:.2f} %. An idealised floor that spends every spare "
         f"microampere on the cell, none on the amplifier or driver, and lets the cell pole use the whole phase budget "
-        f"is {100 * b['vout_err_floor']:.2f} % ({link('vout_err_floor')}): below ±3 %, but no circuit of this "
-        f"architecture reaches it, since the first stage, the driver and their phase are not free.",
-        f"- **Every other required row closes at the final point without revision**: PM, undershoot, Iq, dropout, area "
-        f"meet their figures; PSRR meets 40 dB in the model but only if the driver holds the pass gate to VIN within "
+        f"is {100 * b['vout_err_floor']:.2f} % ({link('vout_err_floor')}): "
+        + (f"below ±{100 * tol:g} %, but no circuit of this architecture reaches it, since the first stage, the driver "
+           "and their phase are not free." if b['vout_err_floor'] <= tol else
+           f"above ±{100 * tol:g} % even so: this architecture at 5 µA and 1 µF cannot meet the row."),
+        f"- **The added rows take their limits from the ±{100 * tol:g} % allocated** ({link('alloc_scale')}): each term's "
+        f"share is the final point's own term × {b['alloc_scale']:.4f} (= {100 * tol:g} % / {100 * b['vout_err_total']:.2f} %), "
+        f"rounded down: load_reg ≤ {g('alloc_load_reg', 'V')}, line_reg ≤ {g('alloc_line', 'V')}, vout_tc ≤ "
+        f"{b['alloc_tc']:g} ppm/K, vout_mismatch within 1.8 V ± {g('alloc_mismatch', 'V')}; together "
+        f"{100 * b['alloc_sum']:.2f} % ≤ {100 * tol:g} %. The final point misses the shares of "
+        f"{', '.join(misses) if misses else 'none'} (table 'Allocation', section 7 of Part A): those rows are not_met "
+        f"in spec.yaml.",
+        f"- **Every other required row meets its limit at the final point**: PM, undershoot, Iq, dropout, area; PSRR "
+        f"meets 40 dB in the model but only if the driver holds the pass gate to VIN within "
         f"{100 * (1 - b['psrr_tracking_needed']):.1f} % at 1 kHz ({link('psrr_tracking_needed')}), a requirement on "
-        f"the schematic, hence at_risk. The added rows' limits are the revised tolerance split by the table "
-        f"'Allocation' (section 7 of Part A).",
+        f"the schematic, hence at_risk.",
         f"- **The 40 nA reading** (design point 1, Part B) stays documented: as specified the phase margin at 20 mA is "
         f"{b1['pm_static_heavy']:.1f}° ({link('pm_static_heavy', 'p1_')}) and a 40 nA gate drive undershoots by "
         f"{_fmt(b1['undershoot_static'], 'V')} ({link('undershoot_static', 'p1_')}). The table below lists the branches "
@@ -453,7 +528,7 @@ def search_section(s2, used: set[str]) -> list[str]:
     ]
 
 
-def render(s2) -> str:
+def render(s2, prov: dict | None = None) -> str:
     used: set[str] = set()
     used1: set[str] = set()
     p1 = s2.p1
@@ -464,11 +539,13 @@ def render(s2) -> str:
         "(combined library, `.spiceinit` beside each deck). **Do not edit this file**: change "
         "`blocks/ldo/hand.py`, `final.py`, `formulas.py` or `extract.py` and regenerate. Every number below is an "
         "ngspice result, kit data read from the kit's files, a choice or assumption listed in a section 0, or a "
-        "formula of those (named beside it). The `key` column is the anchor spec revisions point to; design point "
-        "1's keys carry the prefix `p1_`.",
+        "formula of those (named beside it). The `key` column is the anchor spec.yaml's `hand.ref` entries point "
+        "to; design point 1's keys carry the prefix `p1_`.",
         "",
-        "Architecture: ref. 000 (Yang et al., *A Low-Quiescent Current Low-Dropout Regulator with Wide Input "
-        "Range*): the bandgap's 1 : 8 pair inside the loop, settling where its branch currents are equal. "
+        *provenance_lines(prov),
+        f"Architecture after *{PAPER}*, sections II (the structure: the bandgap reference inside the loop) and "
+        "III.A (the bandgap reference, eqs. (1)–(7)): the bandgap's 1 : 8 pair inside the loop, settling where its "
+        "branch currents are equal. "
         "SKY130's pnp_05v5 has its collector in the substrate, so the paper's collector-sensed cell cannot "
         "be copied: here the pair's bases and collectors are grounded, both arms hang from the feedback node "
         "FB (FB −R2− X −Q1; FB −R2− Y −R1− Q2 of 8 units) and the error amplifier compares V(X) with V(Y), "

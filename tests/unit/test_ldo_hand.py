@@ -247,13 +247,27 @@ def test_final_search_helpers() -> None:
     assert final.res_area_factor(0.69, 0.056) == pytest.approx(1.0)
     assert final.res_area_factor(1.41, 0.056) == pytest.approx(1.41 * 1.354 / (0.69 * 0.634))
     assert final.res_width(40e-9) == 0.69 and final.res_width(300e-9) == 1.41
-    assert final._ceil_to(0.04757, 0.005) == pytest.approx(0.05)
-    assert final._ceil_to(0.05, 0.005) == pytest.approx(0.05)
+    assert F.floor_to(0.04757, 0.005) == pytest.approx(0.045)  # limits are rounded down, never up
+    assert F.floor_to(0.045, 0.005) == pytest.approx(0.045)
     p = lambda psrr, err: final.Point(1e-7, 1, (1, 1), (1, 1), (1, 1), 1e-7, 1e-7, 1.0, 1.0, 1, 60, 0, 0, psrr, 0,
                                       err, 0, 0.69)
     assert final._better(p(41, 0.06), None)
     assert final._better(p(41, 0.06), p(39, 0.04))  # meeting the PSRR row first
     assert final._better(p(41, 0.05), p(41, 0.06)) and not final._better(p(39, 0.05), p(41, 0.06))
+
+
+def test_vout_error_terms_stack_in_full() -> None:
+    """The budget's terms are those the allocation splits, each in full (no half counts): a worst-case linear sum
+    of the op point's systematic terms and the 3σ mismatch, as the benches judge the vout row."""
+    from blocks.ldo import final
+    s = hand.State(hand.Design(), hand.Book())
+    for k, v in (("vout_27_sim", 1.801), ("vout_drift_kit", 0.006), ("vout_res_corner", -0.005)):
+        s.book.add(k, k, v, "", "")
+    terms = hand.vout_error_terms(s, 0.01, 0.05, 0.02)
+    assert [n for n, _, _ in terms] == list(final.TERM_ROWS)
+    assert [v for _, v, _ in terms] == pytest.approx([0.001, 0.006, 0.005, 0.05, 0.02, 0.03])
+    assert F.worst_case_sum([v for _, v, _ in terms]) == pytest.approx(0.112)
+    assert "linear" in hand.STACK_RULE and "3σ" in hand.STACK_RULE
 
 
 def test_report_row_checks() -> None:
