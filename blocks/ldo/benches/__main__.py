@@ -611,6 +611,12 @@ def _case_figures(case: Case, res: dict, fig: dict, by_dc: dict, lo_lim: float, 
     return rec
 
 
+def _no_machine_path(text: str) -> str:
+    """`text` with every absolute path that runs through a build/ folder shown from build/ on (the run's
+    folder on this machine says nothing to a reader of a record or a page)."""
+    return re.sub(r"(?<![\w.])/[^\s:;,()]*?/(build/)", r"\1", text)
+
+
 def figures(results: dict[Case, dict], vout_limits: tuple[float, float]) -> tuple[dict, dict]:
     """(figures by spec row, raw per case) from the results of run_all."""
     fig: dict = {}
@@ -620,7 +626,7 @@ def figures(results: dict[Case, dict], vout_limits: tuple[float, float]) -> tupl
     for case, res in sorted(results.items(), key=lambda kv: kv[0].label):
         if "error" in res:
             for row in rows_of(case):
-                _add(fig, row, math.nan, case.label, f"simulation failed: {res['error'][:200]}")
+                _add(fig, row, math.nan, case.label, f"simulation failed: {_no_machine_path(res['error'])[:200]}")
             raw[case.label] = {"error": res["error"]}
             continue
         own: dict = {}
@@ -628,7 +634,8 @@ def figures(results: dict[Case, dict], vout_limits: tuple[float, float]) -> tupl
             rec = _case_figures(case, res, own, by_dc, lo_lim, hi_lim)
         except (KeyError, OSError, ValueError, IndexError) as err:  # a measure or waveform missing
             for row in rows_of(case):
-                _add(fig, row, math.nan, case.label, f"post-processing failed: {type(err).__name__}: {str(err)[:160]}")
+                _add(fig, row, math.nan, case.label,
+                     f"post-processing failed: {type(err).__name__}: {_no_machine_path(str(err))[:160]}")
             raw[case.label] = {"error": f"post-processing: {err}"}
             continue
         stray = sorted(set(own) - set(rows_of(case)))
