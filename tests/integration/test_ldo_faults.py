@@ -42,7 +42,7 @@ def test_pnp_ratio_one_fails_vout(build: Path):
     fault = circuit.Design(n_q2=1)
     bad, good = _both(build, fault, Case("dc", "tt", 27.0, 2.7), "vout")
     assert not bad["pass"], bad
-    # with ΔVBE = 0 the cell has no PTAT term: VOUT leaves the ±5 % window (a measured value beyond the
+    # with ΔVBE = 0 the cell has no PTAT term: VOUT leaves the vout row's window (a measured value beyond the
     # limit, or an op point flagged non-physical — both are failures of the VOUT row, named in `where`)
     assert (bad["measured"] and bad["margin"] < 0) or "unresolved" in bad["where"] or \
         "not measured" in bad["where"], bad

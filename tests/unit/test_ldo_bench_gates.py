@@ -12,7 +12,7 @@ from blocks.ldo import check as C
 from blocks.ldo.benches import __main__ as B
 
 EPS = 1e-6
-VOUT_LIMITS = (1.71, 1.89)
+VOUT_LIMITS = C.row_limits("vout")   # the vout row's window, the range rows' "in regulation"
 
 
 def _dc_figures(**over) -> dict:

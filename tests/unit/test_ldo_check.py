@@ -329,7 +329,7 @@ def test_every_failed_case_flags_every_row_it_feeds(tmp_path):
     for results, reason in (({c: {"error": "ngspice: boom"} for c in full}, "simulation failed"),
                             ({c: {"values": {}, "folder": str(tmp_path / "gone")} for c in full},
                              "post-processing failed")):
-        fig, _ = figures(results, (1.71, 1.89))
+        fig, _ = figures(results, C.row_limits("vout"))
         for c in full:
             for row in rows_of(c):
                 assert any(e["where"] == c.label and reason in e.get("suspect", "") for e in fig.get(row, [])), \
