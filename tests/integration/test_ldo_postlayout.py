@@ -52,8 +52,13 @@ def test_ldo_postlayout_dc(pex, tmp_path):
                if not r["measured"] or r["worst"] is None]
     assert not missing, f"rows without a value: {missing}"
     print(P.format_table(doc))
-    # pass/fail as computed from spec.yaml's limits, held against UNMET.yaml (the DC rows this run measures)
-    dc_only = {**doc, "rows": [r for r in doc["rows"] if r["id"] in DC_ROWS]}
+    # the temperature range row: this subset runs at 27 °C alone, so its coverage is 27 … 27 °C by
+    # construction (judged by the whole short form, `make ldo-post`); here its points must all regulate
+    for r in (rows["temp"], rows["temp"]["post"]):
+        assert r["worst"] == [27.0, 27.0] and "unresolved" not in r["where"], r
+    # pass/fail as computed from spec.yaml's limits, held against UNMET.yaml (the DC rows this run measures
+    # and can judge)
+    dc_only = {**doc, "rows": [r for r in doc["rows"] if r["id"] in DC_ROWS and r["id"] != "temp"]}
     rcs = P.reconcile(dc_only)
     for rc in rcs:
         print(rc.text())

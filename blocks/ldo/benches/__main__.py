@@ -31,12 +31,12 @@ DC, dropout and temperature benches):
   --full   tt ss ff sf fs × -40/27/125 °C; dc at VIN 2.7 and 5.5 V (and ll, hh), dropout (and ll, hh);
            loop and psrr at 1 µA and 20 mA × VIN 2.7/5.5 V; line and iqvin at 1 µA (0 A) and 20 mA; load
            step at 2.7 V; start-up 0 → 2.7/5.5 V: 10 µs ramps at 0 and 20 mA, 1 ms ramps at 0 A; temp at tt,
-           ll, hh; MC 200 seeds. 359 cases. `--merge` completes an earlier full run bench by bench (the
+           ll, hh; MC 200 seeds. 371 cases. `--merge` completes an earlier full run bench by bench (the
            netlist hash must match).
-  short    (default; tests/integration/test_ldo_short.py): tt 27 °C and the two extremes SHORT_EXTREMES
+  short    (default; tests/integration/test_ldo_short.py): tt 27 °C and the extremes SHORT_EXTREMES
            (reason in SHORT_REASON, from the full run's worst cases): dc and dropout at all three points,
            loop at each point (tt at 2.7 V, the extremes at the VINs and loads of SHORT_LOOP_VIN), one case each of psrr
-           (both loads), step, line, iqvin, start-up and temp at tt 27 °C, MC 30 seeds. 24 cases.
+           (both loads), step, line, iqvin, start-up and temp at tt 27 °C, MC 30 seeds. 29 cases.
 """
 from __future__ import annotations
 
