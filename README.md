@@ -54,7 +54,7 @@ commit that recorded their figures and that commit's date.
 | C1 | `python -m blocks.cp2x --full` | 48ad8f1 (91b2c615478419f7) | recorded by 740b474, 2026-12-17 08:26 | charge pump schematic, full form (99 decks, 1259 s at 4 jobs) |
 | C2 | the cp2x post-layout short form on the paired extractions (`python -m blocks.cp2x`) | d2fe444 (91b2c615478419f7) | recorded by 48ad8f1, 2026-12-17 07:08 | charge pump post-layout (16 decks) |
 | C3 | `python -m blocks.cp2x` (layout sign-off) | 00716b0 (91b2c615478419f7) | recorded by 00716b0, 2026-12-17 00:12 | charge pump layout checks |
-| CI | `bash .ci/run` on a clean clone pinned to 2 cores (`taskset -c 0,1`), HOME an empty folder | 48ad8f1 | 2026-12-17 (recorded by 599b7f5) | the test suite (`make test`): 992 passed, 48.8 min |
+| CI | `bash .ci/run` on a clean clone pinned to 2 cores (`taskset -c 0,1`), HOME an empty folder, CI=true | a3fba38 | 2026-12-17 14:32 | the test suite (`make test`): 1134 passed, nothing skipped, 34.9 min |
 
 L1, L2, L3 and L4 ran side by side on this 8-core machine; L2 and L4 also shared it with the L5 run and the unit
 tests. Their figures were judged against today's spec.yaml by `python -m blocks.ldo.check` (L1, L2: the stored
@@ -136,7 +136,7 @@ an entry of UNMET.yaml (a failing figure: `view/row`; an item not built: `not bu
 | CI: full DRC deck, LVS with pins and sizes | joltkit/verify; test_ldo_layout.py, test_cp2x_layout.py | layout/device_units (both); not built: layout/lvs_against_exported_schematic (LDO) |
 | CI: figures met after extraction | LDO DC at tt, cp2x one deck at tt | not built: ci/postlayout_in_ci (both) |
 | CI: planted faults (mis-sized device, short, open, spacing cut) | test_ldo_layout.py faults, test_fault_campaign_blocks.py (cp2x, every kind), test_cp2x_short.py | — |
-| CI within 60 minutes | .ci/run, tests/timing.py | — (run CI: 48.8 min) |
+| CI within 60 minutes | .ci/run, tests/timing.py | — (run CI: 34.9 min on 2 cores) |
 
 ### How the gates are shown
 
@@ -179,10 +179,13 @@ per block. A block is signed off only when every row of its spec.yaml is measure
 its layout record carries every check, all its records carry the same netlist digest and UNMET.yaml holds no
 entry of it.
 
-Run times: the CI run (run CI) took 48.8 min wall on 2 cores (pytest 48 min 3 s); its closing table gives each
-stage (largest: the cp2x short form 7.5 min, the block fault campaign 4.4 min, cp2x layout 4.1 min, LDO short
-form 3.8 min). L1 took 611 s at 1 job, L2 2961 s at 4 jobs and L4 about 48 min at 3 jobs, side by side on one
-8-core machine (run table above).
+Run times: the CI run (run CI) took 34.9 min wall on 2 cores (pytest 34 min 21 s); its closing table gives each
+stage (largest: the cp2x short form 5.1 min, LDO short form 3.7 min, cp2x layout 3.6 min, the block fault
+campaign 2.8 min, Verilog-A fits 2.6 min, LDO layout 2.2 min, LDO post-layout DC 2.1 min). The suite at 48ad8f1
+(992 tests) took 48.8 min on 17 Dec 2026 (recorded by 599b7f5); the two were not run side by side, so the
+difference is not attributed to any change. L1
+took 611 s at 1 job, L2 2961 s at 4 jobs and L4 about 47 min at 3 jobs, side by side on one 8-core machine (run
+table above).
 
 ## Layout of the repository
 
