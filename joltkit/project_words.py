@@ -59,7 +59,10 @@ def tracked_files(root: Path = ROOT) -> list[str]:
     """The files git tracks under `root` (relative paths), less EXCLUDED."""
     r = subprocess.run(["git", "ls-files", "-z"], capture_output=True, cwd=root, check=True)
     names = [n for n in r.stdout.decode().split("\0") if n]
-    return [n for n in names if not n.startswith(EXCLUDED)]
+    kept = [n for n in names if not n.startswith(EXCLUDED)]
+    if not kept:  # nothing to read is no pass
+        raise RuntimeError(f"{root}: git lists no tracked file to check ({len(names)} listed, all excluded)")
+    return kept
 
 
 def text_of(path: Path) -> str | None:

@@ -58,6 +58,16 @@ def command(module: str, args: Iterable[object] = ()) -> str:
     return " ".join(["python", "-m", module, *(shlex.quote(a) for a in shown)])
 
 
+def page_command(module: str, records: Iterable[tuple[str, "Path | str | None", str]]) -> str:
+    """The command of a page generator given `records`, each (option, path, default file name): an option is
+    written only where its path is given and is not the default (that file name in a build/ folder)."""
+    args: list = []
+    for opt, p, default in records:
+        if p is not None and (Path(p).name != default or "build" not in Path(p).parts):
+            args += [opt, Path(p)]
+    return command(module, args)
+
+
 def stamp(cmd: str | None = None, root: Path = ROOT, paths: Sequence[str] = CODE) -> dict:
     """{"commit", "date"} of a run starting now (plus "command" when given), for its record."""
     out = {"commit": git_commit(root, paths) or NOT_RECORDED, "date": now()}

@@ -146,12 +146,9 @@ def bench_command(rec: Mapping, post: bool = False) -> str:
 
 def page_command(records: Path | None = None, post: Path | None = None, layout: Path | None = None) -> str:
     """The command that writes this page from these records (the defaults left out)."""
-    args: list = []
-    for opt, p, default in (("--records", records, "bench_full.json"), ("--post", post, "bench_short.json"),
-                            ("--layout", layout, "layout.json")):
-        if p is not None and (Path(p).name != default or "build" not in Path(p).parts):
-            args += [opt, Path(p)]
-    return provenance.command("blocks.cp2x.datasheet", args)
+    return provenance.page_command("blocks.cp2x.datasheet", (
+        ("--records", records, "bench_full.json"), ("--post", post, "bench_short.json"),
+        ("--layout", layout, "layout.json")))
 
 
 def header_lines(data: Mapping, post: Mapping | None = None, lay: Mapping | None = None,

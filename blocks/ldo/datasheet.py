@@ -271,12 +271,9 @@ LAYOUT_CMD = "python -m blocks.ldo.layout"
 
 def page_command(measured: Path | None = None, post: Path | None = None, layout: Path | None = None) -> str:
     """The command that writes this page (the records it was given, where not the defaults)."""
-    args: list = []
-    for opt, p, default in (("--measured", measured, "measured.json"), ("--post", post, "spec_post.json"),
-                            ("--layout", layout, "signoff.json")):
-        if p is not None and (Path(p).name != default or "build" not in Path(p).parts):
-            args += [opt, Path(p)]
-    return P.command("blocks.ldo.datasheet", args)
+    return P.page_command("blocks.ldo.datasheet", (
+        ("--measured", measured, "measured.json"), ("--post", post, "spec_post.json"),
+        ("--layout", layout, "signoff.json")))
 
 
 def bench_command(measured: Mapping) -> str:

@@ -75,3 +75,14 @@ def test_binary_files_and_fixtures_are_left_out(tmp_path):
     names = W.tracked_files()
     assert names and not any(n.startswith("tests/fixtures/") for n in names)
     assert "README.md" in names
+
+
+def test_a_tree_that_cannot_be_listed_is_no_pass(tmp_path):
+    """Outside a git checkout the listing fails, and an empty checkout lists nothing: both raise, never []."""
+    import subprocess
+
+    with pytest.raises(subprocess.CalledProcessError):
+        W.check_tree(tmp_path)
+    subprocess.run(["git", "init", "-q", str(tmp_path)], check=True)
+    with pytest.raises(RuntimeError, match="no tracked file"):
+        W.check_tree(tmp_path)
