@@ -54,6 +54,7 @@ commit that recorded their figures and that commit's date.
 | C1 | `python -m blocks.cp2x --full` | 48ad8f1 (91b2c615478419f7) | recorded by 740b474, 2026-12-17 08:26 | charge pump schematic, full form (99 decks, 1259 s at 4 jobs) |
 | C2 | the cp2x post-layout short form on the paired extractions (`python -m blocks.cp2x`) | d2fe444 (91b2c615478419f7) | recorded by 48ad8f1, 2026-12-17 07:08 | charge pump post-layout (16 decks) |
 | C3 | `python -m blocks.cp2x` (layout sign-off) | 00716b0 (91b2c615478419f7) | recorded by 00716b0, 2026-12-17 00:12 | charge pump layout checks |
+| C4 | `python -m blocks.cp2x --jobs 6` | 2044f66 (91b2c615478419f7) | 2026-12-17 15:16, about 25 min | charge pump again: layout sign-off, schematic short form (16 decks), post-layout short form on the paired extractions (16 decks, 1030 s); the figures of C1 (short form), C2 and C3 to the printed digit |
 | CI | `bash .ci/run` on a clean clone pinned to 2 cores (`taskset -c 0,1`), HOME an empty folder, CI=true | a3fba38 | 2026-12-17 14:32 | the test suite (`make test`): 1134 passed, nothing skipped, 34.9 min |
 
 L1, L2, L3 and L4 ran side by side on this 8-core machine; L2 and L4 also shared it with the L5 run and the unit
@@ -81,10 +82,11 @@ check finds 5 nfet sizes drawn other than the schematic writes them.
 **The charge pump `joltkit_cp2x`** (`blocks/cp2x/`, [docs/cp2x/README.md](docs/cp2x/README.md),
 [docs/cp2x/datasheet.md](docs/cp2x/datasheet.md)): schematic with a non-overlap clock of kit hd cells, benches
 over the full corner set, layout DRC 0/0 and LVS-clean with the hd cells matched against the kit's netlists (C3),
-R+C extraction. The specification's three figures pass (VOUT at 100 µA, ripple; C1 and C2). Two added rows fail:
-Rout 3.540 kΩ on the schematic (C1, sf −40 °C 1.71 V) and 3.594 kΩ post-layout (C2, extraction (hrhc)) against
-≤ 3.5 kΩ; the no-load supply current 42.22 µA post-layout (C2, ff 125 °C 1.89 V on (lrhc)) against ≤ 40 µA; the
-layout's device-unit check finds MA1/MA2 drawn as two 1 µm fingers where the schematic has one 2 µm finger (C3).
+R+C extraction. The specification's three figures pass (VOUT at 100 µA, ripple; C1, C2 and C4). Two added rows
+fail: Rout 3.540 kΩ on the schematic (C1 and C4, sf −40 °C 1.71 V) and 3.594 kΩ post-layout (C2 and C4,
+extraction (hrhc)) against ≤ 3.5 kΩ; the no-load supply current 42.22 µA post-layout (C2 and C4, ff 125 °C 1.89 V on
+(lrhc)) against ≤ 40 µA; the layout's device-unit check finds MA1/MA2 drawn as two 1 µm fingers where the
+schematic has one 2 µm finger (C3 and C4).
 
 **The primitives**: guard rings (and a 5 V MOSFET in its ring), common-centroid current mirrors and differential
 pairs with dummies, the 1:8 PNP 3x3 centroid array, unit-resistor arrays and MiM capacitor arrays: 23 gallery
