@@ -55,7 +55,7 @@ commit that recorded their figures and that commit's date.
 | C2 | the cp2x post-layout short form on the paired extractions (`python -m blocks.cp2x`) | d2fe444 (91b2c615478419f7) | recorded by 48ad8f1, 2026-12-17 07:08 | charge pump post-layout (16 decks) |
 | C3 | `python -m blocks.cp2x` (layout sign-off) | 00716b0 (91b2c615478419f7) | recorded by 00716b0, 2026-12-17 00:12 | charge pump layout checks |
 | C4 | `python -m blocks.cp2x --jobs 6` | 2044f66 (91b2c615478419f7) | 2026-12-17 15:16, about 25 min | charge pump again: layout sign-off, schematic short form (16 decks), post-layout short form on the paired extractions (16 decks, 1030 s); the figures of C1 (short form), C2 and C3 to the printed digit |
-| CI | `bash .ci/run` on a clean clone pinned to 2 cores (`taskset -c 0,1`), HOME an empty folder, CI=true | a3fba38 | 2026-12-17 14:32 | the test suite (`make test`): 1134 passed, nothing skipped, 34.9 min |
+| CI | `bash .ci/run` on a clean clone pinned to 2 cores (`taskset -c 0,1`), HOME an empty folder, CI=true | 796e7d1 | 2026-12-17 15:41 | the test suite (`make test`): 1135 passed, nothing skipped, 35.5 min (at a3fba38, 14:32: 1134 passed, 34.9 min) |
 
 L1, L2, L3 and L4 ran side by side on this 8-core machine; L2 and L4 also shared it with the L5 run and the unit
 tests. Their figures were judged against today's spec.yaml by `python -m blocks.ldo.check` (L1, L2: the stored
@@ -138,7 +138,7 @@ an entry of UNMET.yaml (a failing figure: `view/row`; an item not built: `not bu
 | CI: full DRC deck, LVS with pins and sizes | joltkit/verify; test_ldo_layout.py, test_cp2x_layout.py | layout/device_units (both); not built: layout/lvs_against_exported_schematic (LDO) |
 | CI: figures met after extraction | LDO DC at tt, cp2x one deck at tt | not built: ci/postlayout_in_ci (both) |
 | CI: planted faults (mis-sized device, short, open, spacing cut) | test_ldo_layout.py faults, test_fault_campaign_blocks.py (cp2x, every kind), test_cp2x_short.py | — |
-| CI within 60 minutes | .ci/run, tests/timing.py | — (run CI: 34.9 min on 2 cores) |
+| CI within 60 minutes | .ci/run, tests/timing.py | — (run CI: 35.5 min on 2 cores) |
 
 ### How the gates are shown
 
@@ -181,7 +181,7 @@ per block. A block is signed off only when every row of its spec.yaml is measure
 its layout record carries every check, all its records carry the same netlist digest and UNMET.yaml holds no
 entry of it.
 
-Run times: the CI run (run CI) took 34.9 min wall on 2 cores (pytest 34 min 21 s); its closing table gives each
+Run times: the CI run at a3fba38 took 34.9 min wall on 2 cores (pytest 34 min 21 s; at 796e7d1 35.5 min); its closing table gives each
 stage (largest: the cp2x short form 5.1 min, LDO short form 3.7 min, cp2x layout 3.6 min, the block fault
 campaign 2.8 min, Verilog-A fits 2.6 min, LDO layout 2.2 min, LDO post-layout DC 2.1 min). The suite at 48ad8f1
 (992 tests) took 48.8 min on 17 Dec 2026 (recorded by 599b7f5); the two were not run side by side, so the
