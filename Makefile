@@ -6,8 +6,10 @@ VENV   := .venv
 PY     := $(VENV)/bin/python
 STAMP  := $(VENV)/.joltkit-installed
 JOBS   ?= 2
+# the open_pdks root that holds sky130A; every target sees /opt/pdk when it is unset
+export PDK_ROOT ?= /opt/pdk
 
-.PHONY: help setup check-tools unmet primitives docs ldo-hand ldo-spec ldo ldo-benches ldo-benches-full ldo-page ldo-post ldo-check ldo-layout ldo-datasheet cp2x views faults signoff release test test-fast clean
+.PHONY: help setup check-tools unmet primitives docs ldo-hand ldo-spec ldo ldo-benches ldo-benches-full ldo-page ldo-post ldo-check ldo-layout ldo-datasheet cp2x views publish faults signoff release test test-fast clean
 
 # Files the targets read from build/. A target that needs one builds it when it is missing (a file present
 # is used as it is: the step's own target, `make signoff` or `make clean` redoes it).
@@ -33,7 +35,7 @@ $(STAMP): pyproject.toml
 
 setup: $(STAMP)  ## create .venv and install joltkit with its Python packages (from PyPI)
 
-check-tools: $(STAMP)  ## check magic, netgen, klayout, ngspice, xschem and $PDK_ROOT/sky130A
+check-tools: $(STAMP)  ## check magic, netgen, klayout, ngspice, xschem, openvaf, openroad and $PDK_ROOT/sky130A
 	@$(PY) -m joltkit.tools
 
 unmet: $(STAMP)  ## print UNMET.yaml, the one list of specification figures not yet met, as a table
@@ -72,34 +74,26 @@ ldo-check: $(LDO_MEASURED) $(LDO_LAYOUT)  ## hold the LDO measurements against t
 ldo-layout: ldo  ## LDO layout: GDS, DRC (KLayout, Magic), LVS, R+C PEX -> build/ldo/joltkit_ldo.gds, joltkit_ldo_pex.spice
 	$(PY) -m blocks.ldo.layout
 
-ldo-datasheet: $(LDO_MEASURED) $(LDO_LAYOUT) $(LDO_POST)  ## docs/ldo/datasheet.md from build/ldo/*.json (runs only the missing steps; also part of views and signoff)
+ldo-datasheet: $(LDO_MEASURED) $(LDO_LAYOUT) $(LDO_POST)  ## build/ldo/datasheet.md from build/ldo/*.json (runs only the missing steps; also part of views and signoff)
 	$(PY) -m blocks.ldo.datasheet
 
 cp2x: check-tools  ## charge pump: netlist, layout + DRC/LVS/PEX, short benches on schematic and PEX -> build/cp2x/
 	$(PY) -m blocks.cp2x --jobs $(JOBS)
 
-views: check-tools $(LDO_LAYOUT) $(LDO_MEASURED) $(LDO_POST) $(CP_FULL) $(CP_BUILT)  ## hand-over views: LEF (KLayout/OpenROAD read-back), Verilog-A models fitted to and checked against transistor level, datasheets docs/<block>/datasheet.md (runs the missing block steps first)
+views: check-tools $(LDO_LAYOUT) $(LDO_MEASURED) $(LDO_POST) $(CP_FULL) $(CP_BUILT)  ## hand-over views in build/: LEF (KLayout/OpenROAD read-back), Verilog-A models fitted to and checked against transistor level, datasheets build/<block>/datasheet.md (runs the missing block steps first; writes no tracked file)
 	$(PY) -m joltkit.views --jobs $(JOBS)
+
+publish: $(STAMP)  ## copy a finished run's records (after signoff and views) into docs/<block>/records and write docs/<block>/datasheet.md from them; then commit them
+	$(PY) -m blocks.publish
 
 faults: check-tools  ## seeded fault campaign (240 mutants over the gallery, 72 over cp2x and the LDO) -> build/faults/summary.json, docs/faults.md
 	$(PY) -m joltkit.verify.campaign --seed 1 --count 240 --block-count 72 --spec --jobs $(JOBS) --docs
 
-# Each step runs in order; the first that fails stops the sign-off, named, and the table of the records that
-# exist is printed all the same. A block's spec step exits 0 when its result agrees with UNMET.yaml.
-signoff: check-tools  ## everything: primitives, LDO and charge pump (layout, DRC/LVS/PEX, benches, spec) -> one table; stops at the first failing step, naming it
-	@step() { echo "== signoff step: python $${*:2}"; "$$@" && return 0; st=$$?; \
-	  echo "signoff STOPPED at step 'python $${*:2}' (exit $$st); the steps after it did not run. Records as they stand:"; \
-	  $(PY) -m blocks.signoff; exit $$st; }; \
-	step $(PY) -m joltkit.signoff --jobs $(JOBS); \
-	step $(PY) -m blocks.ldo.circuit; \
-	step $(PY) -m blocks.ldo.layout; \
-	step $(PY) -m blocks.ldo.benches --jobs $(JOBS); \
-	step $(PY) -m blocks.ldo.check; \
-	step $(PY) -m blocks.ldo.postlayout --jobs $(JOBS); \
-	step $(PY) -m blocks.ldo.datasheet; \
-	step $(PY) -m blocks.cp2x --jobs $(JOBS); \
-	echo "== signoff step: python -m blocks.signoff (the table)"; \
-	$(PY) -m blocks.signoff
+# Every step of every block runs (blocks/signoff.py STEPS); a verdict never stops the run, a step that could not
+# run skips its block's later steps. Ends with the steps', the blocks' and UNMET.yaml's tables; exit 1 when a
+# block is not signed off, a step could not run or a result disagrees with UNMET.yaml.
+signoff: check-tools  ## every step of every block: primitives; each block's schematic, layout (DRC/LVS/PEX), benches, post-layout, datasheet (build/) -> the tables; exit 1 unless all signed off
+	$(PY) -m blocks.signoff --run --jobs $(JOBS)
 
 release: $(STAMP)  ## hand-over bundles build/release/<block>/ (gds, lef, netlists, xschem, verilog, docs); refused while UNMET.yaml holds a row, checked before anything is built
 	@$(PY) -m joltkit.spec.unmet --require-empty

@@ -1,8 +1,19 @@
-"""`python -m blocks.signoff`: one sign-off table for the blocks, read from what the block flows wrote.
+"""`python -m blocks.signoff`: one sign-off table for the blocks, read from what the block flows wrote;
+with --run (`make signoff`), every step of every block run first.
 
-    .venv/bin/python -m blocks.signoff [--build build] [--unmet UNMET.yaml]
+    .venv/bin/python -m blocks.signoff [--build build] [--unmet UNMET.yaml]      # the table only
+    .venv/bin/python -m blocks.signoff --run [--jobs N]                         # every step, then the table
 
-Reads (never reruns):
+--run runs STEPS in order, each as its own process with its output shown as it comes and kept in
+build/signoff/<block>.<step>.log: the primitives, then each block's schematic, layout, benches, post-layout and
+datasheet. A step's verdict never stops the run: exit 0 means it ran and agrees with UNMET.yaml, exit 3
+(unmet.EXIT_DISAGREES) that it ran and its result disagrees with the list (a new failure, or a listed row that
+now passes). Any other status means the step could not run (a crash, a missing tool or record): that
+block's later steps are skipped, named, and the other blocks go on. The run ends with the steps' table, the
+blocks' table below and UNMET.yaml's table, and writes build/signoff/steps.json; it exits 1 when a block is
+not signed off, a step could not run or a result disagrees with UNMET.yaml, and says which.
+
+The table reads (never reruns):
   build/ldo/layout/signoff.json    DRC (KLayout, Magic), LVS, units, rings, area   (python -m blocks.ldo.layout)
   build/ldo/spec_post.json         spec rows, schematic and post-layout            (python -m blocks.ldo.postlayout)
   build/cp2x/layout.json, build/cp2x/spec.json                                     (python -m blocks.cp2x)
@@ -22,9 +33,13 @@ from __future__ import annotations
 
 import argparse
 import json
+import subprocess
 import sys
+import textwrap
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
+from typing import Sequence
 
 from joltkit import records
 from joltkit.spec import table as spec_table
@@ -130,10 +145,30 @@ def row_problems(b: Block, doc: dict) -> list[str]:
     return out
 
 
+WIDTH = 120  # the printed tables' width (UNMET.yaml's own table uses the same)
+
+
+def _cut(text: str, width: int) -> str:
+    text = str(text)
+    return text if len(text) <= width else text[:max(0, width - 1)] + "…"
+
+
+def _wrap(text: str, indent: int = 6) -> str:
+    """A line longer than WIDTH wrapped onto indented lines (nothing cut: a message names files and points)."""
+    return "\n".join(textwrap.wrap(text, WIDTH, subsequent_indent=" " * indent, break_long_words=True,
+                                   break_on_hyphens=False)) or text
+
+
 def table(rows: list[tuple]) -> str:
+    """The spec rows within WIDTH columns: the `required` text is cut first, then the others (full text: the
+    spec record and spec.yaml)."""
     head = ("row", "required", "limit", "schematic", "post-layout", "unit")
-    widths = [min(44, max(len(str(x)) for x in col)) for col in zip(head, *rows)] if rows else [len(h) for h in head]
-    fmt = lambda cells: "  ".join(str(c)[:w].ljust(w) for c, w in zip(cells, widths))  # noqa: E731
+    widths = [max(len(str(x)) for x in col) for col in zip(head, *rows)] if rows else [len(h) for h in head]
+    for i in (1, 3, 4, 2, 0, 5):   # which column gives way first
+        over = sum(widths) + 2 * (len(widths) - 1) - WIDTH
+        if over > 0:
+            widths[i] = max(len(head[i]), widths[i] - over)
+    fmt = lambda cells: "  ".join(_cut(c, w).ljust(w) for c, w in zip(cells, widths)).rstrip()  # noqa: E731
     return "\n".join([fmt(head), fmt("-" * w for w in widths)] + [fmt(r) for r in rows])
 
 
@@ -161,7 +196,7 @@ def judge(b: Block, build: Path, entries: list[unmet.Entry]) -> Verdict:
                        f"netlist {current or (lay or {}).get(records.KEY)})")
     else:
         v.lines.append(f"  {b.cell}: NOT signed off:")
-        v.lines += [f"    - {p}" for p in v.problems]
+        v.lines += [_wrap(f"    - {p}") for p in v.problems]
     return v
 
 
@@ -171,11 +206,162 @@ def report(build: Path, unmet_file: Path = unmet.UNMET) -> tuple[str, bool]:
     return "\n".join(ln for v in verdicts for ln in v.lines), all(v.ok for v in verdicts)
 
 
+# ---- --run: every step of every block -------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Step:
+    """One step of `make signoff`: `python -m module args` (plus --jobs N where `jobs`)."""
+
+    block: str      # "primitives" or a Block's name
+    what: str
+    module: str
+    args: tuple[str, ...] = ()
+    jobs: bool = False
+
+    def argv(self, jobs: int | None) -> list[str]:
+        return ["-m", self.module, *self.args, *(["--jobs", str(jobs)] if self.jobs and jobs else [])]
+
+    def text(self, jobs: int | None) -> str:
+        return " ".join(["python", *self.argv(jobs)])
+
+
+STEPS = (
+    Step("primitives", "every gallery cell: draw, DRC, LVS", "joltkit.signoff", jobs=True),
+    Step("ldo", "schematic and LVS netlist", "blocks.ldo.circuit"),
+    Step("ldo", "layout: DRC, LVS, units, rings, R+C extraction", "blocks.ldo.layout"),
+    Step("ldo", "benches, short form", "blocks.ldo.benches", jobs=True),
+    Step("ldo", "spec check of the benches", "blocks.ldo.check"),
+    Step("ldo", "post-layout short form", "blocks.ldo.postlayout", jobs=True),
+    Step("ldo", "datasheet -> build/ldo/datasheet.md", "blocks.ldo.datasheet"),
+    Step("cp2x", "schematic, layout, full benches, post-layout", "blocks.cp2x", ("--full",), jobs=True),
+    Step("cp2x", "datasheet -> build/cp2x/datasheet.md", "blocks.cp2x.datasheet"),
+)
+
+AGREES, DISAGREES, COULD_NOT_RUN, SKIPPED = "agrees", "disagrees with UNMET.yaml", "could not run", "skipped"
+
+
+@dataclass
+class Outcome:
+    step: Step
+    status: str
+    code: int | None = None
+    seconds: float = 0.0
+    why: str = ""
+
+    @property
+    def ok(self) -> bool:
+        return self.status == AGREES
+
+
+def _classify(code: int) -> str:
+    if code == 0:
+        return AGREES
+    return DISAGREES if code == unmet.EXIT_DISAGREES else COULD_NOT_RUN
+
+
+def _run_one(cmd: list[str], log: Path) -> int:
+    """Run `cmd`, its output shown as it comes and kept in `log`; its exit status (127: not startable)."""
+    log.parent.mkdir(parents=True, exist_ok=True)
+    with log.open("w", encoding="utf-8") as f:
+        try:
+            p = subprocess.Popen(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        except OSError as err:
+            f.write(f"could not start {cmd[0]}: {err}\n")
+            print(f"could not start {cmd[0]}: {err}", flush=True)
+            return 127
+        assert p.stdout is not None
+        for line in p.stdout:
+            sys.stdout.write(line)
+            sys.stdout.flush()
+            f.write(line)
+        return p.wait()
+
+
+def run_steps(steps: Sequence[Step] = STEPS, python: str = sys.executable, jobs: int | None = None,
+              logs: Path = Path("build/signoff")) -> list[Outcome]:
+    """Every step in order. A step that could not run skips the later steps of its block (named); a verdict
+    (exit 0 or EXIT_DISAGREES) never stops anything."""
+    out: list[Outcome] = []
+    broken: dict[str, Outcome] = {}
+    for i, s in enumerate(steps, 1):
+        head = f"== signoff step {i}/{len(steps)} [{s.block}] {s.what}: {s.text(jobs)}"
+        if s.block in broken:
+            b = broken[s.block]
+            o = Outcome(s, SKIPPED, why=f"'{b.step.text(jobs)}' could not run (exit {b.code})")
+            print(f"{head}\n   skipped: {o.why}", flush=True)
+            out.append(o)
+            continue
+        print(head, flush=True)
+        t0 = time.monotonic()
+        code = _run_one([python, *s.argv(jobs)], logs / f"{s.block}.{s.module.rsplit('.', 1)[-1]}.log")
+        o = Outcome(s, _classify(code), code, time.monotonic() - t0)
+        if o.status == COULD_NOT_RUN:
+            o.why = f"exit {code}; log {logs / f'{s.block}.{s.module.rsplit(chr(46), 1)[-1]}.log'}"
+            broken[s.block] = o
+        print(f"== step {i}/{len(steps)} {o.status} (exit {code}, {o.seconds:.0f} s)", flush=True)
+        out.append(o)
+    return out
+
+
+def steps_table(outcomes: Sequence[Outcome], jobs: int | None = None) -> str:
+    rows = [(o.step.block, o.step.text(jobs), f"{o.status}" + (f" (exit {o.code})" if o.code not in (None, 0) else ""),
+             "" if o.status == SKIPPED else f"{o.seconds:.0f} s") for o in outcomes]
+    head = ("block", "step", "result", "time")
+    widths = [max(len(str(x)) for x in col) for col in zip(head, *rows)]
+    over = sum(widths) + 6 - WIDTH
+    if over > 0:
+        widths[1] = max(len(head[1]), widths[1] - over)
+    fmt = lambda cells: "  ".join(_cut(c, w).ljust(w) for c, w in zip(cells, widths)).rstrip()  # noqa: E731
+    lines = [fmt(head), fmt("-" * w for w in widths)] + [fmt(r) for r in rows]
+    lines += [_wrap(f"  {o.step.text(jobs)}: skipped, {o.why}", 4) for o in outcomes if o.status == SKIPPED]
+    return "\n".join(lines)
+
+
+def verdict(outcomes: Sequence[Outcome], blocks_ok: bool) -> tuple[int, list[str]]:
+    """The run's exit status and why: 1 when a step could not run or disagrees with UNMET.yaml, or a block is
+    not signed off; 0 only when every step agrees and every block is signed off."""
+    why = [f"{o.step.text(None)}: {o.status}" + (f" ({o.why})" if o.why else "")
+           for o in outcomes if not o.ok]
+    if not blocks_ok:
+        why.append("a block is not signed off (the blocks' table above)")
+    return (0 if not why else 1), why
+
+
+def run(jobs: int | None, build: Path, unmet_file: Path, steps: Sequence[Step] = STEPS,
+        python: str = sys.executable) -> int:
+    t0 = time.monotonic()
+    outcomes = run_steps(steps, python, jobs, build / "signoff")
+    text, blocks_ok = report(build, unmet_file)
+    code, why = verdict(outcomes, blocks_ok)
+    print(f"\n== signoff: the steps ({time.monotonic() - t0:.0f} s in all)")
+    print(steps_table(outcomes, jobs))
+    print("\nBlocks")
+    print(text)
+    print("\nUNMET.yaml (the one list of what is not met)")
+    try:
+        print(unmet.format_table(unmet.load(unmet_file)))
+    except unmet.UnmetError as err:
+        print(f"  could not be read: {err}")
+        code, why = 1, why + [f"UNMET.yaml: {err}"]
+    (build / "signoff").mkdir(parents=True, exist_ok=True)
+    (build / "signoff" / "steps.json").write_text(json.dumps(
+        {"steps": [{"block": o.step.block, "command": o.step.text(jobs), "status": o.status, "exit": o.code,
+                    "seconds": round(o.seconds, 1), "why": o.why} for o in outcomes],
+         "blocks_signed_off": blocks_ok, "exit": code, "why": why}, indent=1))
+    print("\nsignoff: " + ("every step agrees with UNMET.yaml and every block is signed off" if code == 0 else
+                           "NOT signed off:\n" + "\n".join(_wrap(f"  - {w}", 4) for w in why)))
+    return code
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--build", type=Path, default=Path("build"))
     ap.add_argument("--unmet", type=Path, default=unmet.UNMET)
+    ap.add_argument("--run", action="store_true", help="run every step of every block first (make signoff)")
+    ap.add_argument("--jobs", type=int, default=None, help="parallel runs within a step (--run)")
     a = ap.parse_args(argv)
+    if a.run:
+        return run(a.jobs, a.build, a.unmet)
     text, ok = report(a.build, a.unmet)
     print("Blocks")
     print(text)

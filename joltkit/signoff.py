@@ -1,6 +1,7 @@
 """`python -m joltkit.signoff`: build and check everything joltkit signs off, print one table.
 
-Exits 1 if any cell falls short (DRC in either engine, LVS, guard rings), 2 if a tool or the PDK is missing.
+Exits 3 (joltkit.spec.unmet.EXIT_DISAGREES: UNMET.yaml lists no primitive) if any cell falls short (DRC in
+either engine, LVS, guard rings), 2 if a tool or the PDK is missing.
 """
 from __future__ import annotations
 
@@ -10,6 +11,7 @@ from pathlib import Path
 
 from joltkit import tools
 from joltkit.gallery import build_gallery
+from joltkit.spec import unmet
 
 
 def format_table(records: list[dict]) -> str:
@@ -40,7 +42,7 @@ def main(argv: list[str] | None = None) -> int:
     print("Primitives (build/primitives/summary.json)")
     print(format_table(records))
     # Blocks (LDO, charge pump) join this table as they are built.
-    return 0 if all(r["clean"] for r in records) else 1
+    return 0 if all(r["clean"] for r in records) else unmet.EXIT_DISAGREES
 
 
 if __name__ == "__main__":

@@ -16,8 +16,9 @@ spec.json (every row: schematic worst case, and `post_layout` from the short for
 on the extraction style spec.yaml's post_layout_pairs gives it, post/pex_<style>/ besides ngspice()); every
 record carries `netlist_sha256` of build/cp2x/joltkit_cp2x.spice. The schematic column, the post-layout
 column and the layout checks are each reconciled with UNMET.yaml (joltkit.spec.unmet) and printed; exit
-status 1 when any of them is not consistent with the list (a failing row it does not hold, or a listed row
-that passes in a run of its form), 0 otherwise.
+status 3 (unmet.EXIT_DISAGREES) when any of them is not consistent with the list (a failing row it does not
+hold, or a listed row that passes in a run of its form), 0 otherwise; any other non-zero status: it could not
+run (a refused record, a crash, a missing tool).
 """
 from __future__ import annotations
 
@@ -164,7 +165,7 @@ def _write(out, rows, post, rec, form: str, digest: str) -> int:
     print(doc["unmet"])
     if not post:
         print("UNMET.yaml against cp2x post-layout: not judged (post-layout benches not run)")
-    return 0 if doc["unmet_ok"] else 1
+    return 0 if doc["unmet_ok"] else unmet.EXIT_DISAGREES
 
 
 if __name__ == "__main__":

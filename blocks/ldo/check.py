@@ -8,7 +8,7 @@ to the row's limits. A row without any measured value is printed as
 "not measured" and counts as a failure (`pass: false`, `measured: false`): nothing unmeasured passes.
 The result is reconciled with UNMET.yaml (joltkit.spec.unmet; view schematic, the measured run's form).
 Exit status: 0 when it is consistent with the list (every failing row listed, no listed row of this form
-passing), 1 otherwise. A block is signed off only when no row fails (blocks.signoff).
+passing), 3 (unmet.EXIT_DISAGREES) otherwise, 2 when measured.json is missing (nothing judged). A block is signed off only when no row fails (blocks.signoff).
 
 The post-processing helpers (phase margin, dropout, step over/undershoot, settling, start-up time) are
 pure functions of arrays, tested without ngspice in tests/unit/test_ldo_check.py.
@@ -411,8 +411,10 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     table = spec_table.load(a.spec)
     if not a.measured.is_file():
-        print(f"no {a.measured}: every row is 'not measured' (run python -m blocks.ldo.benches)")
-    data = json.loads(a.measured.read_text()) if a.measured.is_file() else {}
+        print(f"error: no {a.measured}; `python -m blocks.ldo.benches` writes it. Nothing was judged.",
+              file=sys.stderr)
+        return 2
+    data = json.loads(a.measured.read_text())
     sha = data.get(records.KEY)
     # a partial run (collected from an interrupted one) judges no listed row stale: its missing cases could
     # be the failing ones
@@ -431,7 +433,7 @@ def main(argv=None) -> int:
     print(f"wrote {a.out}; {len(rows) - len(failed)}/{len(rows)} rows pass"
           + (f"; failing or not measured: {', '.join(failed)}" if failed else "")
           + f"; UNMET.yaml {'consistent' if rec.ok else 'NOT consistent'}")
-    return 0 if rec.ok else 1
+    return 0 if rec.ok else unmet.EXIT_DISAGREES
 
 
 if __name__ == "__main__":

@@ -658,7 +658,7 @@ def main(argv=None) -> int:
     from joltkit.verify.signoff import layout_rows
     rc = unmet.reconcile(unmet.load(), "ldo", "layout", "signoff", layout_rows(rec, str(gds.name)))
     print(rc.text())
-    return 0 if rc.ok and area_check(info)[0] else 1
+    return 0 if rc.ok and area_check(info)[0] else unmet.EXIT_DISAGREES
 
 
 if __name__ == "__main__":

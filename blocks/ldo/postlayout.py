@@ -393,7 +393,7 @@ def main(argv=None) -> int:
     rcs = reconcile(doc)
     for rc in rcs:
         print(rc.text())
-    return 0 if all(rc.ok for rc in rcs) else 1
+    return 0 if all(rc.ok for rc in rcs) else unmet.EXIT_DISAGREES
 
 
 if __name__ == "__main__":

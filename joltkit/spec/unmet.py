@@ -49,6 +49,10 @@ import yaml
 
 ROOT = Path(__file__).resolve().parents[2]
 UNMET = ROOT / "UNMET.yaml"
+# The exit status of a flow step that ran to its end and whose result disagrees with this list (a failing row
+# or check it does not hold, or a listed one that passes). Any other non-zero status of a step means it could
+# not run (a crash, a missing tool or record); `make signoff` (blocks.signoff) tells the two apart.
+EXIT_DISAGREES = 3
 VIEWS = ("schematic", "post-layout", "layout")
 # the checks of a layout record that the layout view lists by these ids
 LAYOUT_ROWS = ("klayout_drc", "magic_drc", "lvs", "device_units", "guard_rings")

@@ -7,6 +7,7 @@ import pytest
 
 from blocks.ldo import check as C
 from joltkit.spec import table as spec_table
+from joltkit.spec import unmet
 
 
 def _two_pole(f, t0=1000.0, p1=10.0, p2=1e5):
@@ -173,7 +174,7 @@ def test_main_writes_spec_json_and_fails_on_unmeasured(tmp_path, capsys):
     m.write_text(json.dumps({"form": "short", "figures": {"iq": [{"value": 4e-6, "where": "tt 27C"}]}}))
     out = tmp_path / "spec.json"
     args = ["--measured", str(m), "--out", str(out), "--layout", str(tmp_path / "none.json")]
-    assert C.main(args + ["--unmet", str(_unmet(tmp_path))]) == 1   # unmeasured rows, not listed
+    assert C.main(args + ["--unmet", str(_unmet(tmp_path))]) == unmet.EXIT_DISAGREES   # unmeasured, not listed
     data = json.loads(out.read_text())
     assert data["block"] == "joltkit_ldo" and data["unmet_consistent"] is False
     keys = {"parameter", "unit", "required", "limit", "worst", "where", "margin", "pass"}
@@ -187,7 +188,7 @@ def test_main_writes_spec_json_and_fails_on_unmeasured(tmp_path, capsys):
     failing = [r["id"] for r in data["rows"] if not r["pass"] and r["id"] != "area"]
     assert C.main(args + ["--unmet", str(_unmet(tmp_path, failing))]) == 0
     # a listed row that passes in the same form: the list went stale
-    assert C.main(args + ["--unmet", str(_unmet(tmp_path, failing + ["iq"]))]) == 1
+    assert C.main(args + ["--unmet", str(_unmet(tmp_path, failing + ["iq"]))]) == unmet.EXIT_DISAGREES
     assert "listed but passing now" in capsys.readouterr().out
 
 

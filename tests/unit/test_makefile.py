@@ -1,7 +1,8 @@
 """The Makefile's wiring, run by make with a fake Python that records each `-m module` call and writes the
-files the real step writes (no tool, no simulation): `make signoff` stops at the first failing step, naming
-it, and still prints the table; `make views` builds only the inputs that are missing; `make release` stops
-at the UNMET check before anything is built; `make help` lists every target."""
+files the real step writes (no tool, no simulation): `make signoff` hands every step to `blocks.signoff --run`
+(its steps are tested in tests/unit/test_signoff_steps.py) and exits with its status; `make views` builds only
+the inputs that are missing; `make release` stops at the UNMET check before anything is built; `make help`
+lists every target."""
 import re
 import shutil
 import stat
@@ -15,6 +16,7 @@ REPO = Path(__file__).resolve().parents[2]
 # what each fake step writes (under the folder make runs in), like the real one
 FAKE = r"""#!/bin/bash
 echo "$*" >> "$FAKE_LOG"
+echo "$PDK_ROOT" > "$FAKE_LOG.pdk"
 mod="$2"
 for f in $FAKE_FAIL; do
   if [ "$mod" = "$f" ]; then echo "fake $mod failed"; exit 3; fi
@@ -27,12 +29,16 @@ case "$mod" in
   blocks.ldo.postlayout) w build/ldo/spec_post.json ;;
   blocks.cp2x) w build/cp2x/joltkit_cp2x.gds build/cp2x/layout.json build/cp2x/post/bench_short.json build/cp2x/spec.json
                if [[ " $* " == *" --full "* ]]; then w build/cp2x/bench_full.json; fi ;;
+  blocks.signoff) if [[ " $* " == *" --run "* ]]; then
+                    w build/ldo/joltkit_ldo.spice build/ldo/joltkit_ldo.gds build/ldo/joltkit_ldo_pex.spice \
+                      build/ldo/layout/signoff.json build/ldo/measured.json build/ldo/spec_post.json \
+                      build/cp2x/joltkit_cp2x.gds build/cp2x/layout.json build/cp2x/post/bench_short.json \
+                      build/cp2x/spec.json build/cp2x/bench_full.json
+                  fi ;;
 esac
 echo "fake $mod ok"
 """
 
-SIGNOFF_STEPS = ["joltkit.signoff", "blocks.ldo.circuit", "blocks.ldo.layout", "blocks.ldo.benches",
-                 "blocks.ldo.check", "blocks.ldo.postlayout", "blocks.ldo.datasheet", "blocks.cp2x"]
 ALL_INPUTS = ["build/ldo/joltkit_ldo.spice", "build/ldo/joltkit_ldo.gds", "build/ldo/joltkit_ldo_pex.spice",
               "build/ldo/layout/signoff.json", "build/ldo/measured.json", "build/ldo/spec_post.json",
               "build/cp2x/joltkit_cp2x.gds", "build/cp2x/layout.json", "build/cp2x/post/bench_short.json",
@@ -63,31 +69,24 @@ def mk(tmp_path):
     return run
 
 
-def test_signoff_runs_every_step_then_the_table(mk):
+def test_signoff_is_the_step_runner(mk):
     r, calls = mk("signoff")
     assert r.returncode == 0, r.stdout + r.stderr
-    assert calls == ["joltkit.tools", *SIGNOFF_STEPS, "blocks.signoff"]
-    assert "STOPPED" not in r.stdout
+    assert calls == ["joltkit.tools", "blocks.signoff"]
+    log = (mk.folder / "calls.log").read_text().split()
+    assert log[-3:] == ["--run", "--jobs", "2"], log
 
 
-@pytest.mark.parametrize("failing", ["joltkit.signoff", "blocks.ldo.layout", "blocks.cp2x"])
-def test_signoff_stops_at_the_first_failing_step(mk, failing):
-    r, calls = mk("signoff", fail=(failing, "blocks.ldo.datasheet"))
-    assert r.returncode != 0, r.stdout
-    upto = SIGNOFF_STEPS[:SIGNOFF_STEPS.index(failing) + 1]
-    if "blocks.ldo.datasheet" in upto[:-1]:   # the earlier of the two failures stops it
-        upto = SIGNOFF_STEPS[:SIGNOFF_STEPS.index("blocks.ldo.datasheet") + 1]
-        failing = "blocks.ldo.datasheet"
-    assert calls == ["joltkit.tools", *upto, "blocks.signoff"], calls
-    assert f"signoff STOPPED at step 'python -m {failing}" in r.stdout, r.stdout
-    assert "(exit 3)" in r.stdout
-
-
-def test_signoff_status_is_the_tables(mk):
-    """Every step passes but the table reports a failing block: the sign-off fails."""
+def test_signoff_status_is_the_runners(mk):
+    """The runner exits non-zero (a block not signed off, a step that could not run or disagrees): so does make."""
     r, calls = mk("signoff", fail=("blocks.signoff",))
     assert r.returncode != 0
-    assert calls == ["joltkit.tools", *SIGNOFF_STEPS, "blocks.signoff"]
+    assert calls == ["joltkit.tools", "blocks.signoff"]
+
+
+def test_signoff_needs_the_tools(mk):
+    r, calls = mk("signoff", fail=("joltkit.tools",))
+    assert r.returncode != 0 and calls == ["joltkit.tools"]
 
 
 def test_views_on_an_empty_build_builds_its_inputs(mk):
@@ -102,16 +101,21 @@ def test_views_on_an_empty_build_builds_its_inputs(mk):
         assert (mk.folder / f).is_file(), f
 
 
-def test_views_after_signoff_runs_only_the_missing_full_form(mk):
-    """The case fixed in 05e4482: after `make signoff` on a fresh clone, build/cp2x/bench_full.json was missing."""
+def test_views_after_signoff_runs_no_block_step(mk):
+    """`make signoff` runs the charge pump's full form, so `make views` after it runs only the views."""
     r, _ = mk("signoff")
     assert r.returncode == 0
-    assert not (mk.folder / "build/cp2x/bench_full.json").exists()
+    r, calls = mk("views")
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert calls == ["joltkit.tools", "joltkit.views"], calls
+
+
+def test_views_with_only_the_full_form_missing_runs_it(mk):
+    r, _ = mk("signoff")
+    (mk.folder / "build/cp2x/bench_full.json").unlink()
     r, calls = mk("views")
     assert r.returncode == 0, r.stdout + r.stderr
     assert calls == ["joltkit.tools", "blocks.cp2x --full", "joltkit.views"], calls
-    r, calls = mk("views")
-    assert calls == ["joltkit.tools", "joltkit.views"], calls
 
 
 def test_views_stops_when_an_input_step_fails(mk):
@@ -165,3 +169,13 @@ def test_help_lists_every_target():
     assert set(phony) == listed, f"not in help: {set(phony) - listed}; not phony: {listed - set(phony)}"
     documented = set(re.findall(r"^([a-z0-9-]+):.*## ", text, flags=re.M))
     assert documented == listed
+
+
+def test_pdk_root_defaults_to_opt_pdk_and_a_set_one_is_kept(mk, tmp_path):
+    r, _ = mk("check-tools")
+    assert r.returncode == 0 and (mk.folder / "calls.log.pdk").read_text().strip() == "/opt/pdk"
+    r = subprocess.run(["make", "--no-print-directory", "check-tools", f"PY={mk.folder / 'fakepy'}",
+                        f"STAMP={mk.folder / 'stamp'}"], cwd=mk.folder, capture_output=True, text=True, timeout=60,
+                       env={"PATH": "/usr/bin:/bin", "FAKE_LOG": str(mk.folder / "calls.log"), "FAKE_FAIL": "",
+                            "PDK_ROOT": "/somewhere/else"})
+    assert r.returncode == 0 and (mk.folder / "calls.log.pdk").read_text().strip() == "/somewhere/else"
