@@ -10,7 +10,9 @@ build/release/<block>/ holds
     netlist/pex/        joltkit_<block>_pex.spice           Magic's R+C extraction
     xschem/             joltkit_<block>.sch                 the schematic (blocks/<block>/)
     verilog/            blocks/<block>/*.va                 the Verilog-A model
-    docs/               docs/<block>/datasheet.md           with the files it links in its own folder
+    docs/               docs/<block>/datasheet.md           the published datasheet (make publish: written from
+                                                            the run's records committed in docs/<block>/records),
+                                                            with the files it links in its own folder
     manifest.json       every file's source, size and sha256, and the commit
 
 No release while UNMET.yaml holds a row: that is checked first, and the refusal prints the list and writes
@@ -106,7 +108,7 @@ def inputs(block: str, root: Path = ROOT, build: Path | None = None) -> list[Inp
     out += [Input("verilog", v, "(committed)") for v in vas] or \
         [Input("verilog", root / "blocks" / block / f"{t}.va", "(committed Verilog-A model)")]
     sheet = root / "docs" / block / "datasheet.md"
-    out.append(Input("docs", sheet, f"python -m blocks.{block}.datasheet (make views)"))
+    out.append(Input("docs", sheet, f"python -m blocks.{block}.datasheet --published (make publish)"))
     out += [Input("docs", p, f"(linked from {sheet.relative_to(root)})") for p in _linked(sheet, {sheet})]
     return out
 

@@ -1,16 +1,23 @@
-"""docs/cp2x/datasheet.md from the bench records: pins, sizes, the spec table with worst cases (schematic and
-post-layout columns), the layout's sign-off, every point, and plots (docs/cp2x/*.png).
+"""The charge pump's datasheet from its bench records: pins, sizes, the spec table with worst cases (schematic
+and post-layout columns), the layout's sign-off, every point, and plots.
 
-    .venv/bin/python -m blocks.cp2x.datasheet                 # from build/cp2x/bench_full.json (+ post/, layout.json)
+    .venv/bin/python -m blocks.cp2x.datasheet        # build/cp2x/bench_full.json (+ post/, layout.json)
+                                                     # -> build/cp2x/datasheet.md and its PNGs beside it
     .venv/bin/python -m blocks.cp2x.datasheet --records build/cp2x/bench_short.json
+    .venv/bin/python -m blocks.cp2x.datasheet --published   # docs/cp2x/records/ -> docs/cp2x/datasheet.md
 
-Generated; never edit the output. Its head names each record's run (command, commit, netlist digest, date:
-joltkit.provenance) and what on the page comes from which.
+With --published the records are their committed copies in docs/cp2x/records/ (`make publish`) and the plots
+are not drawn (they need the run's waveforms): the page links the PNGs `make publish` drew into docs/cp2x/.
+The page is a function of those files alone, with no date or commit of its own, so the committed records give
+the committed page at every commit (tests/unit/test_published_datasheets.py). Generated; never edit the
+output. Its head names each record's run (command, commit, netlist digest, date: joltkit.provenance) and what
+on the page comes from which.
 """
 from __future__ import annotations
 
 import argparse
 import json
+import os
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -24,7 +31,12 @@ from joltkit.sim.ngspice import si
 from joltkit.spec import markdown, unmet
 
 REPO = Path(__file__).resolve().parents[2]
-OUT = REPO / "docs" / "cp2x" / "datasheet.md"
+DOCS = REPO / "docs" / "cp2x"
+OUT = DOCS / "datasheet.md"
+# the records the page reads, relative to build/cp2x (a run) or to PUBLISHED (their committed copies)
+PUBLISHED = DOCS / "records"
+RECORDS = ("bench_full.json", "post/bench_short.json", "layout.json")
+PLOTS = {"corners": "cp2x_corners.png", "startup": "cp2x_startup.png"}
 
 PIN_TEXT = {
     "VDD": "supply, 1.8 V ± 5 %; also the hd cells' VPWR/VPB",
@@ -146,6 +158,9 @@ def bench_command(rec: Mapping, post: bool = False) -> str:
 
 def page_command(records: Path | None = None, post: Path | None = None, layout: Path | None = None) -> str:
     """The command that writes this page from these records (the defaults left out)."""
+    if records is not None and Path(records).resolve().parent == PUBLISHED.resolve() and \
+            all(p is None or PUBLISHED.resolve() in Path(p).resolve().parents for p in (post, layout)):
+        return "python -m blocks.cp2x.datasheet --published"
     return provenance.page_command("blocks.cp2x.datasheet", (
         ("--records", records, "bench_full.json"), ("--post", post, "bench_short.json"),
         ("--layout", layout, "layout.json")))
@@ -175,8 +190,8 @@ def header_lines(data: Mapping, post: Mapping | None = None, lay: Mapping | None
                      f"{provenance.run_name(lay)}.")
     lines += ["- the rows not yet met: UNMET.yaml, each figure from the run its *form* and *commit* columns name.",
               "",
-              provenance.page_line([data] + [r for r in (post, lay) if r], page_commit, page_date)
-              + " Every number is from those records.", ""]
+              (provenance.page_line([data] + [r for r in (post, lay) if r], page_commit, page_date) + " "
+               if page_date else "") + "Every number is from those records.", ""]
     return lines
 
 
@@ -257,7 +272,10 @@ def render(data: dict, post: dict | None = None, lay: dict | None = None, plots:
                  f"({len(post['records'])} decks, {post.get('seconds', 0):.0f} s; {provenance.run_name(post)}): "
                  f"{'every row passes' if ok_post else 'SOME ROWS FAIL'}." if post else
                  "No post-layout records (build/cp2x/post/bench_short.json) were found.")
-    plot_lines = [f"![{k}]({Path(v).name})" for k, v in (plots or {}).items() if v]
+    # a plot given by its absolute path is linked relative to docs/cp2x (main() relinks the page to where it
+    # is written); one given by name is linked by name
+    plot_lines = [f"![{k}]({Path(os.path.relpath(v, DOCS)).as_posix() if Path(v).is_absolute() else Path(v).name})"
+                  for k, v in (plots or {}).items() if v]
     return "\n".join([
         *header_lines(data, post, lay, records_path, post_path, layout_path, page_commit, page_date),
         "Cross-coupled 2× charge pump: 1.8 V in, about 3.3 V out at 100 µA, four-phase clock of sky130_fd_sc_hd "
@@ -328,16 +346,47 @@ def render(data: dict, post: dict | None = None, lay: dict | None = None, plots:
     ])
 
 
+def draw_plots(data: dict, post: dict | None, folder: Path, wave: Path | None = None) -> dict:
+    """The page's PNGs drawn into `folder` from a run's records (and, for the start-up plot, the waveform of
+    its typical startup_100u deck, found beside the deck the record names): {plot: path or None}."""
+    d = DESIGN
+    derived = [check.derive(r, d) for r in data["records"]]
+    post_derived = [check.derive(r, d) for r in post["records"]] if post else None
+    plots = {"corners": plot_corners(derived, folder / PLOTS["corners"], post_derived)}
+    wave = wave or next((Path(r["deck"]).parent / "wave.txt" for r in data["records"]
+                         if r["bench"] == "startup_100u" and r["corner"] == "tt" and r["temp"] == 27.0
+                         and abs(r["f"] - d.f_clk) < 1 and r["vdd"] == d.vdd), None)
+    if wave is not None:
+        plots["startup"] = plot_wave(wave, folder / PLOTS["startup"],
+                                     "typical point (tt, 27 °C, 1.8 V, 20 MHz, 100 µA), schematic: start-up, then "
+                                     "the last 150 ns (pump nodes A/B, plates CA/CB)")
+    return plots
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m blocks.cp2x.datasheet", description=__doc__.splitlines()[0])
-    ap.add_argument("--records", type=Path, default=circuit.build_dir() / "bench_full.json")
-    ap.add_argument("--post", type=Path, default=circuit.build_dir() / "post" / "bench_short.json")
-    ap.add_argument("--layout", type=Path, default=circuit.build_dir() / "layout.json")
+    ap.add_argument("--published", action="store_true",
+                    help="read the committed records docs/cp2x/records/ and write docs/cp2x/datasheet.md, linking "
+                         "the committed PNGs (make publish)")
+    ap.add_argument("--records", type=Path, default=None, help="default: <records>/bench_full.json")
+    ap.add_argument("--post", type=Path, default=None, help="default: <records>/post/bench_short.json")
+    ap.add_argument("--layout", type=Path, default=None, help="default: <records>/layout.json")
     ap.add_argument("--wave", type=Path, default=None, help="wave.txt of a typical startup_100u deck")
-    ap.add_argument("--out", type=Path, default=OUT)
-    ap.add_argument("--netlist", type=Path, default=circuit.build_dir() / f"{circuit.NAME}.spice",
-                    help="the schematic netlist every record must belong to (netlist_sha256)")
+    ap.add_argument("--out", type=Path, default=None)
+    ap.add_argument("--netlist", type=Path, default=None,
+                    help="the schematic netlist every record must belong to (netlist_sha256; default: "
+                         "build/cp2x's, none with --published: the records must agree with each other)")
     args = ap.parse_args(argv)
+    root = PUBLISHED if args.published else circuit.build_dir()
+    args.records, args.post, args.layout = (given or root / rel for given, rel in
+                                            zip((args.records, args.post, args.layout), RECORDS))
+    args.out = args.out or (OUT if args.published else circuit.build_dir() / "datasheet.md")
+    if args.netlist is None and not args.published:
+        args.netlist = circuit.build_dir() / f"{circuit.NAME}.spice"
+    if not args.records.is_file():
+        print(f"error: no {args.records}; `python -m blocks.cp2x --full` writes it. Nothing was written.",
+              file=sys.stderr)
+        return 2
     data = json.loads(args.records.read_text())
     post = json.loads(args.post.read_text()) if args.post.is_file() else None
     lay = json.loads(args.layout.read_text()) if args.layout.is_file() else None
@@ -346,22 +395,32 @@ def main(argv: list[str] | None = None) -> int:
         print("refused: " + "; ".join(stale), file=sys.stderr)
         return 1
     args.out.parent.mkdir(parents=True, exist_ok=True)
-    d = DESIGN
-    derived = [check.derive(r, d) for r in data["records"]]
-    post_derived = [check.derive(r, d) for r in post["records"]] if post else None
-    plots = {"corners": plot_corners(derived, args.out.parent / "cp2x_corners.png", post_derived)}
-    wave = args.wave or next((Path(r["deck"]).parent / "wave.txt" for r in data["records"]
-                              if r["bench"] == "startup_100u" and r["corner"] == "tt" and r["temp"] == 27.0
-                              and abs(r["f"] - d.f_clk) < 1 and r["vdd"] == d.vdd), None)
-    if wave is not None:
-        plots["startup"] = plot_wave(wave, args.out.parent / "cp2x_startup.png",
-                                     "typical point (tt, 27 °C, 1.8 V, 20 MHz, 100 µA), schematic: start-up, then "
-                                     "the last 150 ns (pump nodes A/B, plates CA/CB)")
-    page_commit, page_date = provenance.page_stamp()
-    args.out.write_text(render(data, post, lay, plots, args.records, args.post if post else None,
-                               args.layout if lay else None, page_commit, page_date), encoding="utf-8")
+    if args.published:   # the PNGs make publish drew from the run these records are copies of
+        plots = {k: DOCS / name for k, name in PLOTS.items() if (DOCS / name).is_file()}
+    else:
+        plots = draw_plots(data, post, args.out.parent.resolve(), args.wave)
+    args.out.write_text(page_text(data, post, lay, plots, args.records, args.post, args.layout, args.out),
+                        encoding="utf-8")
     print(args.out)
     return 0
+
+
+def page_text(data: dict, post: dict | None, lay: dict | None, plots: dict, records_path: Path,
+              post_path: Path, layout_path: Path, out: Path) -> str:
+    """The page as it is written at `out`: a function of the records alone, with no date or commit of its own
+    (the same records give the same page at any commit); links go from `out`'s folder to docs/cp2x's pages."""
+    text = render(data, post, lay, plots, records_path, post_path if post else None, layout_path if lay else None)
+    return markdown.relink(text, DOCS, Path(out).parent)
+
+
+def published_page() -> str:
+    """What `--published` writes to docs/cp2x/datasheet.md from the committed records (every one required)."""
+    missing = [str(PUBLISHED / r) for r in RECORDS if not (PUBLISHED / r).is_file()]
+    if missing:
+        raise FileNotFoundError(f"committed records missing: {', '.join(missing)} (make publish writes them)")
+    data, post, lay = (json.loads((PUBLISHED / r).read_text()) for r in RECORDS)
+    plots = {k: DOCS / name for k, name in PLOTS.items() if (DOCS / name).is_file()}
+    return page_text(data, post, lay, plots, *(PUBLISHED / r for r in RECORDS), OUT)
 
 
 if __name__ == "__main__":

@@ -8,8 +8,10 @@
 * Verilog-A model: blocks/<block>/model_fit.py (transistor-level runs, fit, comparison in the same
   benches) -> build/<block>/views/{transistor,model,compare}.json and the compiled .osdi there.
 * build/<block>/views/views.md: both in a short markdown section, for the block's datasheet to include.
-* Datasheet: docs/<block>/datasheet.md from the block's records (blocks/<block>/datasheet.py), written last so
-  it includes views.md; it reads the bench records and never reruns them (a missing record names its target).
+* Datasheet: build/<block>/datasheet.md from the block's records in build/<block> (blocks/<block>/datasheet.py),
+  written last so it includes views.md; it reads the bench records and never reruns them (a missing record
+  names its target). No tracked file is written: `make publish` copies the records into docs/<block>/records
+  and writes the committed datasheets from them.
 Exit 1 when a GDS is missing, a read-back fails, a model figure is outside its tolerance or a datasheet's
 records are missing. A datasheet that reports failing spec rows is written and is not a views failure.
 """
@@ -65,7 +67,7 @@ def model_view(block: str, jobs: int | None) -> bool:
 
 
 def datasheet_view(block: str) -> bool:
-    """docs/<block>/datasheet.md by the block's generator (its own default inputs under build/<block>)."""
+    """build/<block>/datasheet.md by the block's generator (its own default inputs under build/<block>)."""
     import importlib
     mod = importlib.import_module(BLOCKS[block]["datasheet"])
     if block == "cp2x" and not (tools.build_dir() / "cp2x" / "bench_full.json").is_file():
