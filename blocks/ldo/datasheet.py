@@ -32,6 +32,7 @@ from typing import Mapping, Sequence
 import yaml
 
 from blocks.ldo import check as C
+from blocks.ldo import own_bench
 from blocks.ldo.benches import decks as D
 from joltkit import provenance as P
 from joltkit import records, tools
@@ -500,6 +501,7 @@ def render(measured: Mapping, paper: Mapping, lay: Mapping | None = None, post_d
         "- The benches drive VIN from an ideal source (no input capacitor) and load VOUT with a resistor "
         "(1.8 V / IOUT).",
         "",
+        own_bench.section(2),
         "## Layout and area",
         "",
         *lay_lines,

@@ -19,7 +19,7 @@ from pathlib import Path
 import numpy as np
 
 from blocks.ldo import check as C
-from blocks.ldo import circuit
+from blocks.ldo import circuit, own_bench
 from joltkit import provenance as P
 from joltkit.sim.ngspice import si
 from joltkit.spec import table as spec_table
@@ -413,6 +413,7 @@ def generate(measured: Path, out: Path = DOCS, full: Path | None = None, keep: b
                + f"Run: {P.run_name(fd)}"
                + (" (the same circuit as above)." if same else " — NOT the circuit of the table above."),
                "", f"**{sum(r['pass'] for r in frows)} of {len(frows)} rows pass.**", "", table_md(frows), ""]
+    md += [own_bench.section(2)]
     for title, fn in PLOTS:
         gone = any("folder" in r and not Path(r["folder"]).is_dir() for r in raw.values())
         name = None if (keep_plots and gone) else fn(raw, out)

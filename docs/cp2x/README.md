@@ -159,6 +159,7 @@ cycle through the switches at no load (tt), against 0.03 pC (the clock path as f
 The netlist is the xschem LVS export of `blocks/cp2x/joltkit_cp2x.sch` and simulates as it is with the
 combined kit library and the kit's `sky130_fd_sc_hd.spice`:
 
+<!-- snippet: cp2x-include -->
 ```
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
