@@ -35,7 +35,7 @@ $(STAMP): pyproject.toml
 
 setup: $(STAMP)  ## create .venv and install joltkit with its Python packages (from PyPI)
 
-check-tools: $(STAMP)  ## check magic, netgen, klayout, ngspice, xschem, openvaf, openroad and $PDK_ROOT/sky130A
+check-tools: $(STAMP)  ## check magic, netgen, klayout, ngspice, xschem, openvaf, openroad, setarch and $PDK_ROOT/sky130A
 	@$(PY) -m joltkit.tools
 
 unmet: $(STAMP)  ## print UNMET.yaml, the one list of specification figures not yet met, as a table

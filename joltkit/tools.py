@@ -11,7 +11,7 @@ from pathlib import Path
 
 from joltkit.pdk import sky130
 
-REQUIRED_TOOLS = ("magic", "netgen", "klayout", "ngspice", "xschem", "openvaf", "openroad")
+REQUIRED_TOOLS = ("magic", "netgen", "klayout", "ngspice", "xschem", "openvaf", "openroad", "setarch")
 
 
 class ToolError(RuntimeError):
@@ -49,23 +49,37 @@ class RunResult:
 
 
 def run(tool: str, args: list[str], log: Path, cwd: Path | None = None, timeout: float = 600,
-        env: dict[str, str] | None = None, check: bool = True) -> RunResult:
-    """Run `tool args` with output kept in `log`; raise ToolError if missing, timed out or failing."""
+        env: dict[str, str] | None = None, check: bool = True, launcher: tuple[str, ...] = ()) -> RunResult:
+    """Run `tool args` with output kept in `log`; raise ToolError if missing, timed out or failing.
+
+    `launcher`: a command that starts the tool (e.g. ("setarch", "x86_64", "-R")), looked up on PATH after the
+    tool; missing, or failing with a message of its own on stderr, it raises ToolError naming the launcher."""
     exe = shutil.which(tool)
     if exe is None:
         raise ToolError(tool, "not found on PATH")
+    cmd, shown = [exe, *args], [tool, *args]
+    if launcher:
+        start = shutil.which(launcher[0])
+        if start is None:
+            raise ToolError(launcher[0], f"not found on PATH (it starts {tool})")
+        cmd, shown = [start, *launcher[1:], *cmd], [*launcher, *shown]
     log.parent.mkdir(parents=True, exist_ok=True)
     full_env = dict(os.environ, **(env or {}))
     t0 = time.monotonic()
     try:
-        proc = subprocess.run([exe, *args], cwd=cwd, capture_output=True, text=True, timeout=timeout,
+        proc = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout,
                               env=full_env, stdin=subprocess.DEVNULL)
     except subprocess.TimeoutExpired as err:
-        log.write_text(f"$ {tool} {' '.join(args)}\nTIMEOUT after {timeout} s\n{err.stdout or ''}{err.stderr or ''}")
+        log.write_text(f"$ {' '.join(shown)}\nTIMEOUT after {timeout} s\n{err.stdout or ''}{err.stderr or ''}")
         raise ToolError(tool, f"timed out after {timeout:.0f} s", log) from None
     dt = time.monotonic() - t0
-    log.write_text(f"$ {tool} {' '.join(args)}\n# exit {proc.returncode}, {dt:.2f} s\n"
+    log.write_text(f"$ {' '.join(shown)}\n# exit {proc.returncode}, {dt:.2f} s\n"
                    f"--- stdout\n{proc.stdout}\n--- stderr\n{proc.stderr}")
+    if launcher and proc.returncode != 0:
+        said = [ln[len(launcher[0]) + 1:].strip() for ln in proc.stderr.splitlines()
+                if ln.startswith(f"{launcher[0]}:")]
+        if said:
+            raise ToolError(launcher[0], f"exited with {proc.returncode} before starting {tool}: {said[0]}", log)
     if check and proc.returncode != 0:
         raise ToolError(tool, f"exited with {proc.returncode}", log)
     return RunResult(proc.returncode, proc.stdout, proc.stderr, dt, log)
@@ -81,8 +95,8 @@ def main() -> int:
     missing = missing_requirements()
     if missing:
         print("joltkit needs, and this machine lacks:\n  " + "\n  ".join(missing), file=sys.stderr)
-        print("Install the EDA tools (magic, netgen, klayout, ngspice, xschem, openvaf, openroad) on PATH and set PDK_ROOT to the "
-              "folder holding sky130A.", file=sys.stderr)
+        print("Install the EDA tools (magic, netgen, klayout, ngspice, xschem, openvaf, openroad) and setarch "
+              "(util-linux) on PATH and set PDK_ROOT to the folder holding sky130A.", file=sys.stderr)
         return 2
     for t in REQUIRED_TOOLS:
         print(f"{t:8s} {shutil.which(t)}")

@@ -18,6 +18,7 @@ import klayout.db as db
 
 from joltkit import tools
 from joltkit.pdk import sky130
+from joltkit.verify.magic import run_magic
 
 TCL = Path(__file__).with_name("gencell.tcl")
 
@@ -111,7 +112,7 @@ def generate_gds(device: str, params: dict | None = None, root: Path | None = No
         env = {"JK_GENCELL": DEVICES[device].gencell,
                "JK_PARAMS": " ".join(f"{k} {v}" for k, v in params.items()),
                "JK_CELL": "device", "JK_GDS": str(tmp / "device.gds")}
-        res = tools.run("magic", ["-dnull", "-noconsole", "-rcfile", str(sky130.paths()["magicrc"]), str(TCL)],
+        res = run_magic(["-dnull", "-noconsole", "-rcfile", str(sky130.paths()["magicrc"]), str(TCL)],
                         log=tmp / "magic.log", cwd=tmp, env=env, timeout=120)
         if "JK_ERROR" in res.stderr or "JK_DONE" not in res.stdout or not (tmp / "device.gds").is_file():
             msg = next((ln for ln in res.stderr.splitlines() if "JK_ERROR" in ln), "no GDS written")

@@ -1,6 +1,7 @@
 """Magic in batch: DRC in drc(full) style, extraction for LVS, and R+C parasitic extraction."""
 from __future__ import annotations
 
+import platform
 import re
 import shutil
 from pathlib import Path
@@ -13,8 +14,21 @@ HERE = Path(__file__).parent
 _RULE_ID = re.compile(r"\(([^()]+)\)\s*$")
 
 
+# Magic orders part of what it writes by memory address: with address-space randomisation on, two R+C
+# extractions of the same LDO GDS gave netlists with other tap numbers (VOUT.t78 / VOUT.t13), .ext lines in
+# another order and a capacitor differing in its 6th digit; a small resistor array or MOS cell extracts to
+# netlists whose coupling capacitors come in another order. Under `setarch <machine> -R` (randomisation off)
+# the same layout extracts to byte-identical files, whatever the folder. Every Magic run goes through here.
+SETARCH = ("setarch", platform.machine(), "-R")
+
+
+def run_magic(args: list[str], log: Path, cwd: Path, env: dict[str, str], timeout: float) -> tools.RunResult:
+    """`magic args` under SETARCH (tools.run; a missing magic or setarch is a ToolError naming it)."""
+    return tools.run("magic", args, log=log, cwd=cwd, env=env, timeout=timeout, launcher=SETARCH)
+
+
 def _magic(script: str, env: dict, log: Path, cwd: Path, timeout: float = 1800) -> tools.RunResult:
-    res = tools.run("magic", ["-dnull", "-noconsole", "-rcfile", str(sky130.paths()["magicrc"]), str(HERE / script)],
+    res = run_magic(["-dnull", "-noconsole", "-rcfile", str(sky130.paths()["magicrc"]), str(HERE / script)],
                     log=log, cwd=cwd, env=env, timeout=timeout)
     m = re.search(r"^JK_NO_TOP (.*)$", res.stdout, flags=re.M)
     if m:

@@ -50,6 +50,7 @@ def fake_env(tmp_path, monkeypatch):
         p = bin_dir / name
         p.write_text(FAKE)
         p.chmod(p.stat().st_mode | stat.S_IXUSR)
+    (bin_dir / "setarch").symlink_to(tools.shutil.which("setarch"))   # the real launcher magic is started by
     kit = tmp_path / "pdk" / "sky130A" / "libs.tech" / "combined"
     kit.mkdir(parents=True)
     (kit / "spinit").write_text("* fake spinit\n")

@@ -125,6 +125,7 @@ with (nothing checks them):
 | `xschem` | schematics and their netlists |
 | `openvaf` | Verilog-A models compiled to OSDI for ngspice (views) |
 | `openroad` | LEF read-back check (views) |
+| `setarch` (util-linux) | runs Magic with address randomisation off, so the same layout extracts to the same files |
 | `$PDK_ROOT/sky130A` | the open_pdks sky130A kit; its files are read where they lie, never copied here |
 
 `PDK_ROOT` names the folder that holds `sky130A`; the Makefile sets it to `/opt/pdk` when it is unset (and
@@ -134,7 +135,7 @@ names a folder without `sky130A` (`PDK_ROOT is not set: point it at the folder t
 found: <PDK_ROOT>/sky130A does not exist`).
 
 `make check-tools` (`python -m joltkit.tools`; the targets signoff, test, primitives, ldo, ldo-hand, cp2x, views
-and faults run it first) looks up magic, netgen, klayout, ngspice, xschem, openvaf and openroad on `PATH` and
+and faults run it first) looks up magic, netgen, klayout, ngspice, xschem, openvaf, openroad and setarch on `PATH` and
 checks `$PDK_ROOT/sky130A`. With all of them there it prints the path of each and of the kit. Otherwise it prints
 `joltkit needs, and this machine lacks:` and one line per missing program or PDK error, then what to install, and
 exits with status 2, which stops `make`.
@@ -286,10 +287,29 @@ passes or fails on wall-clock time; the wrong-kit tests use the made-up kit `nok
 tests/cases/, files other programs wrote in tests/fixtures/ with a README saying how each was made. `.ci/run`
 ends with a table of the time each stage took.
 
-`make signoff` runs every flow in order, stops at the first step that fails (naming it) and ends with one table
-per block. A block is signed off only when every row of its spec.yaml is measured and passes in both columns,
-its layout record carries every check, all its records carry the same netlist digest and UNMET.yaml holds no
-entry of it.
+### Sign-off, views and the committed pages
+
+`make signoff` (`python -m blocks.signoff --run`) runs every step of every block, each as its own process with
+its output shown as it comes and kept in build/signoff/: the primitives' gallery, then the LDO's schematic,
+layout (DRC, LVS, units, rings, R+C extraction), short-form benches, spec check, post-layout short form and
+datasheet, then the charge pump's whole flow in its full corner form and its datasheet. A verdict never stops
+it: a step exits 0 when its result agrees with UNMET.yaml and 3 when it ran and disagrees (a new failure, or a
+listed row that now passes); any other status means the step could not run (a crash, a missing tool or
+record), and that block's later steps are skipped and named while the other blocks go on. It ends with three
+tables within 120 columns (the steps with their result and time, each block's layout checks and spec rows in
+both columns, UNMET.yaml) and build/signoff/steps.json, and exits 1 when a block is not signed off, a step could
+not run or a result disagrees with UNMET.yaml, saying which. A block is signed off only when every row of its
+spec.yaml is measured and passes in both columns, its layout record carries every check, all its records carry
+the same netlist digest and UNMET.yaml holds no entry of it. SIGNOFF_TIME
+
+`make views` writes the LEF, the Verilog-A fits and build/<block>/datasheet.md from the run in build/; neither
+it nor `make signoff` writes a tracked file. The committed datasheets are written from the committed copies of
+one run's records: `make publish` copies build/<block>/'s records into docs/<block>/records/ (machine paths
+made relative; refused, writing nothing, for a missing record, records of two netlists, or a run of uncommitted
+code) and writes docs/<block>/datasheet.md from them (`python -m blocks.<block>.datasheet --published`); the
+pages carry no date or commit of their own, so tests/unit/test_published_datasheets.py can hold each committed
+page to what the code writes from the committed records at every commit. The README's "Current figures" are
+held to UNMET.yaml the same way (tests/unit/test_current_figures.py).
 
 Run times: the CI run at a3fba38 took 34.9 min wall on 2 cores (pytest 34 min 21 s; at 796e7d1 35.5 min); its closing table gives each
 stage (largest: the cp2x short form 5.1 min, LDO short form 3.7 min, cp2x layout 3.6 min, the block fault
