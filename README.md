@@ -31,45 +31,45 @@ UNMET.yaml holds 29 failing figures and 8 items not built of it.
 
 | row               | limit           | worst         | run: form at commit    | where |
 | ----------------- | --------------- | ------------- | ---------------------- | ----- |
-| vin               | 2.7 … 5.5 V     | [2.7, 5.5] V  | full at ede29e4        | regulating points co…; + 2 unresolved |
-| vout              | 1.746 … 1.854 V | 1.743 V       | short, full at ede29e4 | fs 125C 2.7V 20 mA −…; + 2 unresolved |
-| iout              | 0 … 20 mA       | [0, 20] mA    | full at ede29e4        | regulating points co…; + 2 unresolved |
-| temp              | -40 … 125 °C    | [-40, 125] °C | full at ede29e4        | regulating points co…; + 2 unresolved |
-| dropout           | ≤ 200 mV        | 247 mV        | short, full at ede29e4 | fs 125C 20 mA; + 1 unresolved |
-| iq                | ≤ 5 µA          | 4.698 µA      | full at ede29e4        | ll 125C 5.5V 20 mA; + 4 unresolved |
-| pm                | ≥ 55 °          | 35.46 °       | short, full at ede29e4 | sf -40C 2.7V 1.00 µA; + 2 unresolved |
-| undershoot        | ≤ 100 mV        | 377.9 mV      | short, full at ede29e4 | fs 125C 2.7V 1 µA→20 mA, 1 µs |
-| psrr              | ≥ 40 dB         | 41.97 dB      | full at ede29e4        | sf -40C 2.7V 20.0 mA…; + 1 unresolved |
-| line_reg          | ≤ 6.3 mV        | 8.247 mV      | short, full at ede29e4 | fs 125C 20m 2.7→5.5 V; + 2 unresolved |
-| load_reg          | ≤ 24.9 mV       | 28.09 mV      | short, full at ede29e4 | fs 125C 2.7V 1 µA→20…; + 2 unresolved |
-| vout_tc           | ≤ 8 ppm/K       | 23.26 ppm/K   | short, full at ede29e4 | tt 3.3V 1 µA, -40..125 °C box |
-| vout_mismatch     | 1.782 … 1.818 V | 1.839 V       | short, full at ede29e4 | tt_mm 27C 3.3V 1 µA, 200 seeds: mean… |
-| release_overshoot | ≤ 100 mV        | 170.4 mV      | short, full at ede29e4 | ss 125C 2.7V 20 mA→1 µA, 1 µs |
-| startup_time      | ≤ 1 ms          | 1.2 ms        | short, full at ede29e4 | ff -40C 2.7V 0→VIN…; + 30 unresolved |
-| startup_overshoot | ≤ 36 mV         | 240.5 mV      | short, full at ede29e4 | sf 125C 2.7V 0→VIN in 10.0 µs, 0 A |
-| ignd_dropout      | ≤ 5 µA          | 4.411 µA      | full at ede29e4        | ll 125C 20 mA VIN 1.…; + 3 unresolved |
+| vin               | 2.7 … 5.5 V     | [2.7, 5.5] V  | full at aa3011c        | regulating points co…; + 2 unresolved |
+| vout              | 1.746 … 1.854 V | 1.743 V       | short, full at aa3011c | fs 125C 2.7V 20 mA −…; + 2 unresolved |
+| iout              | 0 … 20 mA       | [0, 20] mA    | full at aa3011c        | regulating points co…; + 2 unresolved |
+| temp              | -40 … 125 °C    | [-40, 125] °C | full at aa3011c        | regulating points co…; + 2 unresolved |
+| dropout           | ≤ 200 mV        | 247 mV        | short, full at aa3011c | fs 125C 20 mA; + 1 unresolved |
+| iq                | ≤ 5 µA          | 4.698 µA      | full at aa3011c        | ll 125C 5.5V 20 mA; + 4 unresolved |
+| pm                | ≥ 55 °          | 35.46 °       | short, full at aa3011c | sf -40C 2.7V 1.00 µA; + 2 unresolved |
+| undershoot        | ≤ 100 mV        | 377.9 mV      | short, full at aa3011c | fs 125C 2.7V 1 µA→20 mA, 1 µs |
+| psrr              | ≥ 40 dB         | 41.97 dB      | full at aa3011c        | sf -40C 2.7V 20.0 mA…; + 1 unresolved |
+| line_reg          | ≤ 6.3 mV        | 8.247 mV      | short, full at aa3011c | fs 125C 20m 2.7→5.5 V; + 2 unresolved |
+| load_reg          | ≤ 24.9 mV       | 28.09 mV      | short, full at aa3011c | fs 125C 2.7V 1 µA→20…; + 2 unresolved |
+| vout_tc           | ≤ 8 ppm/K       | 23.26 ppm/K   | short, full at aa3011c | tt 3.3V 1 µA, -40..125 °C box |
+| vout_mismatch     | 1.782 … 1.818 V | 1.839 V       | short, full at aa3011c | tt_mm 27C 3.3V 1 µA, 200 seeds: mean… |
+| release_overshoot | ≤ 100 mV        | 170.4 mV      | short, full at aa3011c | ss 125C 2.7V 20 mA→1 µA, 1 µs |
+| startup_time      | ≤ 1 ms          | 1.2 ms        | short, full at aa3011c | ff -40C 2.7V 0→VIN…; + 30 unresolved |
+| startup_overshoot | ≤ 36 mV         | 240.5 mV      | short, full at aa3011c | sf 125C 2.7V 0→VIN in 10.0 µs, 0 A |
+| ignd_dropout      | ≤ 5 µA          | 4.411 µA      | full at aa3011c        | ll 125C 20 mA VIN 1.…; + 3 unresolved |
 
 **post-layout**: short form `python -m blocks.ldo.postlayout`
 
 | row               | limit           | worst       | run: form at commit | where |
 | ----------------- | --------------- | ----------- | ------------------- | ----- |
-| vout              | 1.746 … 1.854 V | 1.741 V     | short at ede29e4    | fs 125C 2.7V 20 mA −3σ mismatch |
-| dropout           | ≤ 200 mV        | 273.1 mV    | short at ede29e4    | fs 125C 20 mA |
-| pm                | ≥ 55 °          | 33.36 °     | short at ede29e4    | sf -40C 2.7V 1.00 µA (fc 377 Hz, T0 641) |
-| undershoot        | ≤ 100 mV        | 315.6 mV    | short at ede29e4    | tt 27C 2.7V 1 µA→20 mA, 1 µs |
-| line_reg          | ≤ 6.3 mV        | 8.497 mV    | short at ede29e4    | fs 125C 20m 2.7→5.5 V |
-| load_reg          | ≤ 24.9 mV       | 28.82 mV    | short at ede29e4    | fs 125C 2.7V 1 µA→20 mA |
-| vout_tc           | ≤ 8 ppm/K       | 23.47 ppm/K | short at ede29e4    | tt 3.3V 1 µA, -40..125 °C box |
-| vout_mismatch     | 1.782 … 1.818 V | 1.843 V     | short at ede29e4    | tt_mm 27C 3.3V 1 µA, 30 seeds: mean 1.807… |
-| release_overshoot | ≤ 100 mV        | 156.1 mV    | short at ede29e4    | tt 27C 2.7V 20 mA→1 µA, 1 µs |
-| startup_time      | ≤ 1 ms          | 1.2 ms      | short at ede29e4    | tt 27C 5.5V 0→VIN in 10.0 µs, 0 A |
-| startup_overshoot | ≤ 36 mV         | 40.12 mV    | short at ede29e4    | tt 27C 5.5V 0→VIN in 10.0 µs, 0 A |
+| vout              | 1.746 … 1.854 V | 1.741 V     | short at aa3011c    | fs 125C 2.7V 20 mA −3σ mismatch |
+| dropout           | ≤ 200 mV        | 273.1 mV    | short at aa3011c    | fs 125C 20 mA |
+| pm                | ≥ 55 °          | 33.36 °     | short at aa3011c    | sf -40C 2.7V 1.00 µA (fc 377 Hz, T0 641) |
+| undershoot        | ≤ 100 mV        | 315.6 mV    | short at aa3011c    | tt 27C 2.7V 1 µA→20 mA, 1 µs |
+| line_reg          | ≤ 6.3 mV        | 8.497 mV    | short at aa3011c    | fs 125C 20m 2.7→5.5 V |
+| load_reg          | ≤ 24.9 mV       | 28.82 mV    | short at aa3011c    | fs 125C 2.7V 1 µA→20 mA |
+| vout_tc           | ≤ 8 ppm/K       | 23.47 ppm/K | short at aa3011c    | tt 3.3V 1 µA, -40..125 °C box |
+| vout_mismatch     | 1.782 … 1.818 V | 1.843 V     | short at aa3011c    | tt_mm 27C 3.3V 1 µA, 30 seeds: mean 1.807… |
+| release_overshoot | ≤ 100 mV        | 156.1 mV    | short at aa3011c    | tt 27C 2.7V 20 mA→1 µA, 1 µs |
+| startup_time      | ≤ 1 ms          | 1.2 ms      | short at aa3011c    | tt 27C 5.5V 0→VIN in 10.0 µs, 0 A |
+| startup_overshoot | ≤ 36 mV         | 40.12 mV    | short at aa3011c    | tt 27C 5.5V 0→VIN in 10.0 µs, 0 A |
 
 **layout**: signoff form `python -m blocks.ldo.layout`
 
 | row          | limit | worst | run: form at commit | where |
 | ------------ | ----- | ----- | ------------------- | ----- |
-| device_units | clean | 5     | signoff at ede29e4  | joltkit_ldo.gds: sky130_fd_pr__nfet_g5v0d10v5 L=1.0 W=10.0: la… |
+| device_units | clean | 5     | signoff at aa3011c  | joltkit_ldo.gds: sky130_fd_pr__nfet_g5v0d10v5 L=1.0 W=10.0: la… |
 
 Not built (view/id: what is missing):
 
