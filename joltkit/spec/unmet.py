@@ -47,6 +47,8 @@ from typing import Iterable, Mapping, Sequence
 
 import yaml
 
+from joltkit import provenance
+
 ROOT = Path(__file__).resolve().parents[2]
 UNMET = ROOT / "UNMET.yaml"
 # The exit status of a flow step that ran to its end and whose result disagrees with this list (a failing row
@@ -291,8 +293,8 @@ def main(argv: Sequence[str] | None = None) -> int:
         return 2
     print(format_table(entries))
     if a.require_empty and entries:
-        print(f"refused: {a.file} holds {len(entries)} entries (unmet figures or items not built); no release while "
-              "the list holds a row")
+        print(f"refused: {provenance.display_path(a.file)} holds {len(entries)} entries (unmet figures or items not "
+              "built);\nno release while the list holds a row")
         return 1
     return 0
 

@@ -163,3 +163,10 @@ def test_table_shows_both_kinds_within_120_columns(tmp_path, capsys):
 def test_require_empty_refuses_an_item_not_built_alone(tmp_path, capsys):
     assert U.main(["--file", str(_file(tmp_path, _todo())), "--require-empty"]) == 1
     assert "bias_branch_40na" in capsys.readouterr().out
+
+
+def test_the_printed_list_and_its_refusal_fit_120_columns(capsys):
+    """`make unmet` and the refusal `make release` prints first, on the committed list."""
+    assert U.main(["--require-empty"]) == (1 if U.load() else 0)
+    lines = capsys.readouterr().out.splitlines()
+    assert lines and max(len(ln) for ln in lines) <= U.WIDTH, max(lines, key=len)
