@@ -40,7 +40,8 @@ def test_the_committed_records_are_one_runs_named_small_and_path_free(block):
         assert p.is_file(), p
         assert p.stat().st_size <= MAX_RECORD_BYTES, f"{p}: {p.stat().st_size} bytes"
         text = p.read_text(encoding="utf-8")
-        assert not [f for f in findings({str(p): text}) if "path" in f.lower()], p
+        assert not findings(text, str(p)), p     # the project's words: no machine path, no tracker number
+        assert "/opt/" not in text, p            # nor the kit's own folder ($PDK_ROOT/... instead)
         if p.suffix == ".json":
             doc = json.loads(text)
             commit = provenance.commit_of(doc)

@@ -53,17 +53,17 @@ UNMET.yaml holds 29 failing figures and 8 items not built of it.
 
 | row               | limit           | worst       | run: form at commit | where |
 | ----------------- | --------------- | ----------- | ------------------- | ----- |
-| vout              | 1.746 … 1.854 V | 1.741 V     | short at aa3011c    | fs 125C 2.7V 20 mA −3σ mismatch |
-| dropout           | ≤ 200 mV        | 273.1 mV    | short at aa3011c    | fs 125C 20 mA |
-| pm                | ≥ 55 °          | 33.36 °     | short at aa3011c    | sf -40C 2.7V 1.00 µA (fc 377 Hz, T0 641) |
-| undershoot        | ≤ 100 mV        | 315.6 mV    | short at aa3011c    | tt 27C 2.7V 1 µA→20 mA, 1 µs |
-| line_reg          | ≤ 6.3 mV        | 8.497 mV    | short at aa3011c    | fs 125C 20m 2.7→5.5 V |
-| load_reg          | ≤ 24.9 mV       | 28.82 mV    | short at aa3011c    | fs 125C 2.7V 1 µA→20 mA |
-| vout_tc           | ≤ 8 ppm/K       | 23.47 ppm/K | short at aa3011c    | tt 3.3V 1 µA, -40..125 °C box |
-| vout_mismatch     | 1.782 … 1.818 V | 1.843 V     | short at aa3011c    | tt_mm 27C 3.3V 1 µA, 30 seeds: mean 1.807… |
-| release_overshoot | ≤ 100 mV        | 156.1 mV    | short at aa3011c    | tt 27C 2.7V 20 mA→1 µA, 1 µs |
-| startup_time      | ≤ 1 ms          | 1.2 ms      | short at aa3011c    | tt 27C 5.5V 0→VIN in 10.0 µs, 0 A |
-| startup_overshoot | ≤ 36 mV         | 40.12 mV    | short at aa3011c    | tt 27C 5.5V 0→VIN in 10.0 µs, 0 A |
+| vout              | 1.746 … 1.854 V | 1.741 V     | short at 2d5888d    | fs 125C 2.7V 20 mA −3σ mismatch |
+| dropout           | ≤ 200 mV        | 273.1 mV    | short at 2d5888d    | fs 125C 20 mA |
+| pm                | ≥ 55 °          | 33.36 °     | short at 2d5888d    | sf -40C 2.7V 1.00 µA (fc 377 Hz, T0 641) |
+| undershoot        | ≤ 100 mV        | 315.6 mV    | short at 2d5888d    | tt 27C 2.7V 1 µA→20 mA, 1 µs |
+| line_reg          | ≤ 6.3 mV        | 8.497 mV    | short at 2d5888d    | fs 125C 20m 2.7→5.5 V |
+| load_reg          | ≤ 24.9 mV       | 28.82 mV    | short at 2d5888d    | fs 125C 2.7V 1 µA→20 mA |
+| vout_tc           | ≤ 8 ppm/K       | 23.47 ppm/K | short at 2d5888d    | tt 3.3V 1 µA, -40..125 °C box |
+| vout_mismatch     | 1.782 … 1.818 V | 1.843 V     | short at 2d5888d    | tt_mm 27C 3.3V 1 µA, 30 seeds: mean 1.807… |
+| release_overshoot | ≤ 100 mV        | 156.1 mV    | short at 2d5888d    | tt 27C 2.7V 20 mA→1 µA, 1 µs |
+| startup_time      | ≤ 1 ms          | 1.2 ms      | short at 2d5888d    | tt 27C 5.5V 0→VIN in 10.0 µs, 0 A |
+| startup_overshoot | ≤ 36 mV         | 40.12 mV    | short at 2d5888d    | tt 27C 5.5V 0→VIN in 10.0 µs, 0 A |
 
 **layout**: signoff form `python -m blocks.ldo.layout`
 
@@ -332,13 +332,17 @@ joltkit/verify/      KLayout DRC, Magic DRC, Magic extraction, netgen LVS, guard
 joltkit/sim/         ngspice decks, corners, parallel points, seeded Monte Carlo, SI formatting
 joltkit/spec/        spec tables as data (table.py), their conditions held against code (conditions.py), the
                      post-layout corner/extraction pairs (pairs.py), the just-past-limit gate cases (gates.py),
-                     UNMET.yaml and the reconciliation of a check with it (unmet.py)
+                     UNMET.yaml and the reconciliation of a check with it (unmet.py), the README's current
+                     figures from it (current.py)
 joltkit/records.py   netlist digests that every block record carries (sign-off refuses stale records)
 joltkit/provenance.py the command, commit and date every record and generated page names
 joltkit/project_words.py the project's words held over every tracked file (tests/unit/test_project_words.py)
 joltkit/release.py   hand-over bundles build/release/<block>/ (make release; refused while UNMET.yaml holds a row)
 joltkit/gallery.py   the primitive gallery (make primitives)
-joltkit/signoff.py   the sign-off table (make signoff)
+joltkit/signoff.py   the primitives' sign-off table (the first step of make signoff)
+blocks/<block>/      each block: circuit, benches, layout, spec.yaml, hand analysis, datasheet generator
+blocks/signoff.py    make signoff: every step of every block, then the blocks' table
+blocks/publish.py    make publish: a run's records into docs/<block>/records, the datasheets from them
 joltkit/docs.py      docs/primitives.md and its PNGs (make docs)
 tests/unit/          no tools; tests/integration/ runs the tools (pytest -m tools); tests/cases/ our inputs;
                      tests/fixtures/ files other programs wrote; tests/timing.py the CI's time-per-stage table
