@@ -90,20 +90,20 @@ UNMET.yaml holds 4 failing figures and 2 items not built of it.
 
 | row  | limit    | worst   | run: form at commit    | where |
 | ---- | -------- | ------- | ---------------------- | ----- |
-| rout | ≤ 3.5 kΩ | 3.54 kΩ | short, full at 00716b0 | sf, -40 °C, VDD 1.71 V, 20 MHz; the full form has the same wor… |
+| rout | ≤ 3.5 kΩ | 3.54 kΩ | short, full at 2d5888d | sf, -40 °C, VDD 1.71 V, 20 MHz; the full form has the same wor… |
 
 **post-layout**: short form `python -m blocks.cp2x`
 
 | row        | limit    | worst    | run: form at commit | where |
 | ---------- | -------- | -------- | ------------------- | ----- |
-| rout       | ≤ 3.5 kΩ | 3.594 kΩ | short at 2044f66    | sf, -40 °C, VDD 1.71 V, 20 MHz (load_step) |
-| idd_noload | ≤ 40 µA  | 42.22 µA | short at 2044f66    | ff, 125 °C, VDD 1.89 V, 20 MHz; ss 125 °C 1.89 V on ngspic… |
+| rout       | ≤ 3.5 kΩ | 3.594 kΩ | short at 2d5888d    | sf, -40 °C, VDD 1.71 V, 20 MHz (load_step) |
+| idd_noload | ≤ 40 µA  | 42.22 µA | short at 2d5888d    | ff, 125 °C, VDD 1.89 V, 20 MHz; ss 125 °C 1.89 V on ngspic… |
 
 **layout**: signoff form `python -m blocks.cp2x`
 
 | row          | limit | worst                    | run: form at commit | where |
 | ------------ | ----- | ------------------------ | ------------------- | ----- |
-| device_units | clean | sky130_fd_pr__nfet_g5v0… | signoff at 2044f66  | build/cp2x/joltkit_cp2x.gds; MA1/MA2 drawn… |
+| device_units | clean | sky130_fd_pr__nfet_g5v0… | signoff at 2d5888d  | build/cp2x/joltkit_cp2x.gds; MA1/MA2 drawn… |
 
 Not built (view/id: what is missing):
 
@@ -166,9 +166,12 @@ commit that recorded their figures and that commit's date.
 | C2 | the cp2x post-layout short form on the paired extractions (`python -m blocks.cp2x`) | d2fe444 (91b2c615478419f7) | recorded by 48ad8f1, 2026-12-17 07:08 | charge pump post-layout (16 decks) |
 | C3 | `python -m blocks.cp2x` (layout sign-off) | 00716b0 (91b2c615478419f7) | recorded by 00716b0, 2026-12-17 00:12 | charge pump layout checks |
 | C4 | `python -m blocks.cp2x --jobs 6` | 2044f66 (91b2c615478419f7) | 2026-12-17 15:16, about 25 min | charge pump again: layout sign-off, schematic short form (16 decks), post-layout short form on the paired extractions (16 decks, 1030 s); the figures of C1 (short form), C2 and C3 to the printed digit |
+| R1 | in a worktree of aa3011c, HOME empty: `python -m blocks.ldo.benches --jobs 1`; `--full --jobs 3 --out build/ldo/measured_full.json`; `python -m blocks.ldo.layout`; `python -m blocks.ldo.postlayout --jobs 3` | aa3011c (3f647721bc17cd26) | 2026-12-17 17:01 to 18:27; 878 s, 4822 s, about 3 min and about 80 min, side by side on 8 cores (load about 10) | the LDO's short, full, layout and post-layout forms again: every figure of L1, L2, L3 and L4 to the printed digit, bit for bit but seven in their last digits (psrr and the Monte Carlo mean + 3σ by one unit in the last place, five post-layout figures from the 9th digit on); UNMET.yaml's LDO schematic and layout entries name it; [docs/ldo/README.md](docs/ldo/README.md) is written from its short and full forms |
+| S1 | `make signoff JOBS=4`, then `make views JOBS=4`, on a clean clone of 2d5888d, HOME an empty folder, PDK_ROOT unset, pinned to 4 cores (`taskset -c 0-3`) | 2d5888d (LDO 3f647721bc17cd26, cp2x 91b2c615478419f7) | 2026-12-17 18:25 to 20:44 UTC: signoff 8008 s (133 min), views 172 s, beside other runs on the same 8 cores | every step agreed with UNMET.yaml and the run exited 1, neither block signed off (its tables are what `make signoff` prints, below); `git status` after both: clean. The LDO short form bit for bit as R1; post-layout (extracted with address randomisation off) and the charge pump's forms to the printed digit as L4 and C1 to C4; docs/ldo/records, docs/cp2x/records and the datasheets are written from it (`make publish`), and UNMET.yaml's LDO post-layout and charge pump entries name it |
 | CI | `bash .ci/run` on a clean clone pinned to 2 cores (`taskset -c 0,1`), HOME an empty folder, CI=true | 796e7d1 | 2026-12-17 15:41 | the test suite (`make test`): 1135 passed, nothing skipped, 35.5 min (at a3fba38, 14:32: 1134 passed, 34.9 min) |
 
-L1, L2, L3 and L4 ran side by side on this 8-core machine; L2 and L4 also shared it with the L5 run and the unit
+R1 reproduced the figures of L1 to L4 and S1 those of L1, L3, L4 and C1 to C4 (above); the figures below keep the
+names of the runs that first measured them. L1, L2, L3 and L4 ran side by side on this 8-core machine; L2 and L4 also shared it with the L5 run and the unit
 tests. Their figures were judged against today's spec.yaml by `python -m blocks.ldo.check` (L1, L2: the stored
 figures, recomputed from the runs' case folders at 3647be3) and `--rejudge` (L4).
 
@@ -300,7 +303,9 @@ tables within 120 columns (the steps with their result and time, each block's la
 both columns, UNMET.yaml) and build/signoff/steps.json, and exits 1 when a block is not signed off, a step could
 not run or a result disagrees with UNMET.yaml, saying which. A block is signed off only when every row of its
 spec.yaml is measured and passes in both columns, its layout record carries every check, all its records carry
-the same netlist digest and UNMET.yaml holds no entry of it. SIGNOFF_TIME
+the same netlist digest and UNMET.yaml holds no entry of it. On a clean clone with JOBS=4 (run S1, 4 cores
+beside other runs) it took 133 min: the LDO's post-layout form 56 min and the charge pump's full form with its
+post-layout form 65 min of it; `make views` after it took 3 min and ran no block step again.
 
 `make views` writes the LEF, the Verilog-A fits and build/<block>/datasheet.md from the run in build/; neither
 it nor `make signoff` writes a tracked file. The committed datasheets are written from the committed copies of
