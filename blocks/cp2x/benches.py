@@ -94,6 +94,9 @@ SHORT_HOT: tuple[tuple[str, str, float, float, str], ...] = (
                                   "extracted netlist to 41.8 µA (now 36.2 µA)"),
     ("startup_100u", "ss", 125.0, DESIGN.vdd_min, "lowest efficiency at 125 °C post-layout (76.7 %; tt 77.5, sf 77.1, "
                                         "fs 77.6 %): weakest switches and drivers at the low supply"),
+    ("load_step", "ss", 125.0, DESIGN.vdd_min, "highest Rout after extraction (above sf, -40 °C at every design "
+                                     "point of the Rout / no-load trade, docs/cp2x/README.md): both switches "
+                                     "weak when hot, and the wiring's resistance in series"),
 )
 
 

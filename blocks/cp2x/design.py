@@ -39,20 +39,26 @@ class Design:
     # CLK input frequency tolerance (+-10 %): half the fclk row's span over its typical
     f_tol: float = round((_FCLK["max"] - _FCLK["min"]) / (2 * _FCLK["typ"]), 6)
     # --- switches (5 V class, L = 0.5 um minimum of g5v0d10v5)
-    # 16 um (was 20): each switch's gate is a pump or boost node that swings 1.8 V every cycle, so its
-    # gate and junction capacitance is drawn from VDD at 20 MHz; 16 um kept Rout inside its row then (the first
-    # layout's post-layout no-load current, changed in 5132f2f; docs/cp2x/README.md "Post-layout")
+    # Each switch's gate is a pump or boost node that swings 1.8 V every cycle, so its gate and junction
+    # capacitance is drawn from VDD at 20 MHz. MP sets Rout at the slow corners (its VSG is about VDD, just
+    # above the 5 V pfet's threshold): 28 um meets the design's 3.2 kOhm after extraction at the slowest
+    # points for about 1 uA more at no load than 16 um (hand analysis section 10, docs/cp2x/README.md
+    # "Rout against the no-load current"); MN sets little of it (its gate is boosted to 2 VDD).
     wn: float = 16.0                  # charge switches MN1/MN2 (VDD -> pump node), total width
     nfn: int = 2
-    wp: float = 16.0                  # output switches MP1/MP2 (pump node -> VOUT), total width
+    wp: float = 28.0                  # output switches MP1/MP2 (pump node -> VOUT), total width
     nfp: int = 2
     wa: float = 2.0                   # gate-pump keepers MA1/MA2 (VDD -> gate node)
-    nfa: int = 1
+    # two fingers of 1 um: in the layout's mos_in_ring the second finger lets the gate pad clear the drain
+    # bar; a keeper needs only its total width
+    nfa: int = 2
     l: float = 0.5
     # --- capacitors: cap_mim_m3_1 units (w = l = unit size)
     fly_units: int = 6                # each flying capacitor, 30 x 30 um units
     out_units: int = 16               # output capacitor, 30 x 30 um units
-    aux_units: int = 2                # each gate-boost capacitor, 15 x 15 um units
+    # one unit: k_gate 0.9 instead of 0.95 costs MN's VGS 0.1 V (Rout +2 % at ss, 125 °C) and saves each
+    # boost side a unit's bottom plate and wiring (1 uA at no load after extraction for both)
+    aux_units: int = 1                # each gate-boost capacitor, 15 x 15 um units
     unit_main: float = MIM_UNIT_MAIN
     unit_aux: float = MIM_UNIT_AUX
     # --- clock path (sky130_fd_sc_hd cells)

@@ -128,6 +128,8 @@ class State:
     freq: list = field(default_factory=list)
     seconds: float = 0.0
     run: dict = field(default_factory=dict)   # {"command", "commit", "date"} of the run (joltkit.provenance)
+    pex: dict = field(default_factory=dict)   # extraction style -> PEX netlist path read for section 10
+    pex_totals: dict = field(default_factory=dict)  # extraction style -> the wiring's no-load current (A)
 
 
 # ============================================================================ kit data from files
@@ -225,12 +227,16 @@ def analyse_devices(s: State, sw: dict, mim: dict) -> dict:
     b.tables["ron"] = (["corner", "T (°C)"] + [f"VGS {g:g} V: MN / MP (Ω)" for g in ex.VGS_TABLE] +
                        [f"{d.cell_plate_drv} down / up (Ω)"], rows)
     return {"c_unit": c_unit, "c_unit_aux": c_unit_aux, "c_fly": c_fly, "c_out": c_out, "c_aux": c_aux,
-            "kf": kf, "kg": kg, "loads": ex.Loads(plate, gate)}
+            "kf": kf, "kg": kg, "loads": ex.Loads(plate, gate), "c_node": c_a, "c_gnode": c_g,
+            "c_mp": tt[f"cgg_p{k}"] + tt[f"cjs_p{k}"]}
 
 
 def condition(s: State, dev: dict, c: str, kt: int, kv: int, f: float | None = None,
-              c_fly: float | None = None, c_out: float | None = None) -> CondResult:
-    """Rout, VOUT, ripple, efficiency, timing at one corner / temperature / VDD (from the tables)."""
+              c_fly: float | None = None, c_out: float | None = None, p_scale: float = 1.0,
+              kg: float | None = None) -> CondResult:
+    """Rout, VOUT, ripple, efficiency, timing at one corner / temperature / VDD (from the tables).
+    `p_scale` multiplies MP's on-resistance (Design.wp / W for another width W) and `kg` replaces the
+    boost-node swing ratio (another CG): the trade table of section 10."""
     d, t = s.design, s.targets
     f = f or d.f_clk
     c_fly = c_fly or dev["c_fly"]
@@ -238,7 +244,7 @@ def condition(s: State, dev: dict, c: str, kt: int, kv: int, f: float | None = N
     vdd = s.vdds[kv]
     sw, ck = s.switch[c], s.clock[c]
     g = lambda name: ex.by_condition(ck, name, kt, kv)
-    vgs_n = dev["kg"] * vdd
+    vgs_n = (dev["kg"] if kg is None else kg) * vdd
     rn = F.interp(vgs_n, ex.VGS_TABLE, [sw[f"rn{ex.suffix(kt, kg=k)}"] for k in range(len(ex.VGS_TABLE))])
     r1 = rn + sw[f"rbuf_pd{ex.suffix(kt)}"]
     gap = g("gap")
@@ -249,7 +255,7 @@ def condition(s: State, dev: dict, c: str, kt: int, kv: int, f: float | None = N
     rout = vsg_p = r2 = 0.0
     for _ in range(6):  # VSG of MP depends on the droop it causes
         vsg_p = dev["kf"] * vdd - x / 2
-        rp = F.interp(vsg_p, ex.VGS_TABLE, [sw[f"rp{ex.suffix(kt, kg=k)}"] for k in range(len(ex.VGS_TABLE))])
+        rp = p_scale * F.interp(vsg_p, ex.VGS_TABLE, [sw[f"rp{ex.suffix(kt, kg=k)}"] for k in range(len(ex.VGS_TABLE))])
         r2 = rp + sw[f"rbuf_pu{ex.suffix(kt)}"]
         rout = F.rout_doubler(f, c_fly, r1, t1, r2, t2)
         x = d.i_load * rout
@@ -436,7 +442,8 @@ def array_area(unit: float, counts: tuple[int, ...], t: Targets) -> tuple[float,
 def area_parts(d: Design, t: Targets) -> dict:
     """Block area by part (m²) and the array sizes (um), from the primitives' geometry and the kit LEF."""
     w1, h1, a1 = array_area(d.unit_main, (d.fly_units, d.fly_units, d.out_units), t)
-    w2, h2, a2 = array_area(d.unit_aux, (d.aux_units, d.aux_units), t)
+    w2, h2, a2 = array_area(d.unit_aux, (d.aux_units,), t)   # CG1 and CG2: two arrays of their own
+    a2 *= 2
     mos = [(d.wn, d.nfn, 2), (d.wp, d.nfp, 2), (d.wa, d.nfa, 2)]
     a_mos = sum(n * (w / nf + t.ring_margin) * (nf * t.finger_pitch + t.ring_margin) for w, nf, n in mos)
     cells = circuit.hd_cells(d)
@@ -453,7 +460,7 @@ def analyse_area(s: State) -> None:
     (w1, h1), (w2, h2) = p["main_wh"], p["aux_wh"]
     b.add("area_mim_main", f"MiM array C1 C2 CO ({w1:.0f} × {h1:.0f} µm)", p["mim_main"], "m²",
           "mim_unit_positions pitch × grid + spines", f"counts {d.fly_units}, {d.fly_units}, {d.out_units}")
-    b.add("area_mim_aux", f"MiM array CG1 CG2 ({w2:.0f} × {h2:.0f} µm)", p["mim_aux"], "m²", "", "")
+    b.add("area_mim_aux", f"MiM arrays CG1, CG2 ({w2:.0f} × {h2:.0f} µm each)", p["mim_aux"], "m²", "", "")
     b.add("area_mos", "six 5 V switches in guard rings", p["mos"], "m²",
           "(finger + ring) × (nf · pitch + ring) each", "ring_margin, finger_pitch assumed")
     cells, sizes = p["cells"], p["sizes"]
@@ -463,12 +470,116 @@ def analyse_area(s: State) -> None:
                                                          for c, n in cells.items()])
 
 
+SLOW_POINTS = (("sf", -40.0, "min"), ("ss", 125.0, "min"))   # corner, °C, VDD end: the highest Rout
+TRADE_WP = (16.0, 20.0, 24.0, 28.0, 32.0)                    # MP widths of the trade table (um)
+TRADE_AUX = (1, 2)                                           # CG units of the trade table
+TRADE_FLY = (6, 8)                                           # flying-capacitor units of the trade table
+
+
+def _slow(s: State) -> list[tuple[str, int, int]]:
+    out = []
+    for c, temp, end in SLOW_POINTS:
+        kv = 0 if end == "min" else len(s.vdds) - 1
+        out.append((c, s.temps.index(temp), kv))
+    return out
+
+
+def analyse_slow(s: State, dev: dict) -> None:
+    """What sets Rout at the slow points: the flying capacitors' 1/(2 f C), the switches (a, b of the
+    two-phase formula at the weakest gate drive) and the dead time's share of the half period."""
+    d, b = s.design, s.book
+    rows = []
+    ssl = F.rout_ssl(d.f_clk, dev["c_fly"])
+    for c, kt, kv in _slow(s):
+        r = condition(s, dev, c, kt, kv)
+        a = math.exp(-r.t1 / (r.r1 * dev["c_fly"]))
+        bb = math.exp(-r.t2 / (r.r2 * dev["c_fly"]))
+        rows.append([c, f"{s.temps[kt]:g}", f"{s.vdds[kv]:g}", f"{ssl:.0f}", f"{r.vgs_n:.2f}", f"{r.r1:.0f}",
+                     f"{a:.3f}", f"{r.vsg_p:.2f}", f"{r.r2:.0f}", f"{bb:.3f}", f"{r.gap / (0.5 / d.f_clk) * 100:.1f}",
+                     f"{r.rout:.0f}", f"{r.rout / ssl:.3f}"])
+    worst = max((condition(s, dev, c, kt, kv) for c, kt, kv in _slow(s)), key=lambda r: r.rout)
+    b.add("rout_slow", "Rout at the slowest point", worst.rout, "Ω", "(1 − ab)/(2 f C (1 − a)(1 − b))",
+          f"{worst.cond.corner}, {worst.cond.temp:g} °C, VDD {worst.cond.vdd:g} V")
+    b.add("rout_slow_over_ssl", "its share above 1/(2 f C_fly)", worst.rout / ssl, "",
+          "Rout / rout_ssl: (1 − ab)/((1 − a)(1 − b))", "")
+    b.tables["slow"] = (["corner", "T (°C)", "VDD", "1/(2 f C) (Ω)", "VGS MN", "R1 (Ω)", "a", "VSG MP", "R2 (Ω)",
+                         "b", "dead time (% of T/2)", "Rout (Ω)", "Rout / (1/(2 f C))"], rows)
+
+
+def analyse_trade(s: State, dev: dict) -> None:
+    """Rout at the slow points against the supply current the same change adds at no load (C·VDD·f at
+    1.89 V, 20 MHz, per change of switched capacitance): MP width, CG units, flying-capacitor units."""
+    d, b = s.design, s.book
+    vmax = max(s.vdds)
+    cost = lambda dc: dc * vmax * d.f_clk
+    rows = []
+    base = None
+    for nfly in TRADE_FLY:
+        c_fly = nfly * dev["c_unit"]
+        for aux in TRADE_AUX:
+            kg = F.boost_ratio(aux * dev["c_unit_aux"], dev["c_gnode"])
+            for wp in TRADE_WP:
+                routs = [condition(s, dev, c, kt, kv, c_fly=c_fly, p_scale=d.wp / wp, kg=kg).rout
+                         for c, kt, kv in _slow(s)]
+                # switched capacitance against the design: MP gate + junction on each pump node, the bottom
+                # plates of C1/C2 and of CG1/CG2 (both sides)
+                dc = 2 * (dev["c_mp"] * (wp / d.wp - 1)
+                          + bottom_plate_cap(d.unit_main, nfly) - bottom_plate_cap(d.unit_main, d.fly_units)
+                          + bottom_plate_cap(d.unit_aux, aux) - bottom_plate_cap(d.unit_aux, d.aux_units))
+                row = [str(nfly), str(aux), f"{wp:g}"] + [f"{r:.0f}" for r in routs] + [_si(cost(dc), "A")]
+                rows.append(row)
+                if (nfly, aux, wp) == (d.fly_units, d.aux_units, d.wp):
+                    base = max(routs)
+    b.tables["trade"] = (["C_fly units", "CG units", "MP W (µm)"]
+                         + [f"Rout {c}, {s.temps[kt]:g} °C, {s.vdds[kv]:g} V (Ω)" for c, kt, kv in _slow(s)]
+                         + [f"Δ no-load current ({vmax:g} V)"], rows)
+    if base is not None:
+        b.add("rout_trade_design", "Rout of the chosen sizes, worst slow point", base, "Ω", "trade table", "")
+    i_bot = 2 * b["c_bot_fly"] * vmax * d.f_clk
+    b.add("i_bot_fly", "no-load current of C1/C2's bottom plates", i_bot, "A", "2 · c_bot_fly · VDD · f",
+          f"VDD {vmax:g} V (nominal extraction)")
+
+
+def analyse_pex(s: State) -> None:
+    """Section 10: the extracted wiring's share of the no-load current (pex_budget), per extraction read."""
+    from blocks.cp2x import pex_budget
+    d, b = s.design, s.book
+    vmax = max(s.vdds)
+    rows = []
+    assumed = {"bottom plates": 2 * b["c_bot_fly"], "pump nodes": 2 * s.targets.c_wire_node,
+               "boost nodes": 2 * (s.targets.c_wire_gate + b["c_bot_aux"]), "clock path": 0.0}
+    totals = {}
+    for style, path in s.pex.items():
+        shares = pex_budget.budget(pex_budget.pair_caps(Path(path).read_text()), vmax, d.f_clk)
+        for sh in shares:
+            rows.append([style, sh.group, _si(sh.c_equiv, "F"), _si(assumed[sh.group], "F"), _si(sh.current, "A")])
+        totals[style] = sum(sh.current for sh in shares)
+        rows.append([style, "**all wiring**", _si(sum(sh.c_equiv for sh in shares), "F"),
+                     _si(sum(assumed.values()), "F"), f"**{_si(totals[style], 'A')}**"])
+    b.tables["pex"] = (["extraction", "nets", "C charged once a period", "hand's assumption (section 1)",
+                        f"C·V·f at {vmax:g} V, {d.f_clk / 1e6:g} MHz"], rows)
+    s.pex_totals = totals
+
+
 # ============================================================================ driver
 
+def default_pex() -> dict[str, Path]:
+    """The extractions `python -m blocks.cp2x` leaves in build/cp2x: the sign-off one (ngspice()) and the
+    post-layout pairs' other styles, those that exist."""
+    root = circuit.build_dir()
+    cand = {"ngspice()": root / "joltkit_cp2x_pex.spice"}
+    cand.update({f"ngspice({t})": root / "post" / f"pex_{t}" / "joltkit_cp2x_pex.spice" for t in ("lrhc", "hrhc")})
+    return {k: v for k, v in cand.items() if v.is_file()}
+
+
 def run(d: Design = DESIGN, t: Targets = TARGETS, workers: int | None = None, out: Path | None = REPORT,
-        progress=print, command: str | None = None) -> State:
+        progress=print, command: str | None = None, pex: dict[str, Path] | None = None) -> State:
     t0 = time.monotonic()
     s = State(d, t, vdds=(d.vdd_min, d.vdd, d.vdd_max))
+    s.pex = dict(pex or {})
+    for style, path in s.pex.items():
+        if not Path(path).is_file():
+            raise FileNotFoundError(f"extraction {style}: {path} is missing")
     s.run = provenance.stamp(command or provenance.command("blocks.cp2x.hand"))
     vout_nom = t.vout_target
     topo = [ex.plain_doubler_job(d, dt, il) for dt in (True, False) for il in (d.i_load, 0.0)]
@@ -484,6 +595,9 @@ def run(d: Design = DESIGN, t: Targets = TARGETS, workers: int | None = None, ou
     analyse(s, dev)
     analyse_topology(s)
     analyse_area(s)
+    analyse_slow(s, dev)
+    analyse_trade(s, dev)
+    analyse_pex(s)
     s.seconds = time.monotonic() - t0
     if out is not None:
         from blocks.cp2x import report
@@ -498,9 +612,21 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m blocks.cp2x.hand", description=__doc__.splitlines()[0])
     ap.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: min(2, cores))")
     ap.add_argument("--out", type=Path, default=REPORT, help="report path (default docs/cp2x/hand_analysis.md)")
+    ap.add_argument("--pex", action="append", default=None, metavar="STYLE=PATH",
+                    help="an extraction for section 10 (repeatable); default: those python -m blocks.cp2x left "
+                         "in build/cp2x (section 10 says when there is none)")
     args = ap.parse_args(argv)
     t0 = time.monotonic()
-    run(workers=args.jobs, out=args.out,
+    if args.pex is None:
+        pex = default_pex()
+    else:
+        pex = {}
+        for item in args.pex:
+            style, sep, path = item.partition("=")
+            if not sep or not path:
+                ap.error(f"--pex {item!r}: give STYLE=PATH")
+            pex[style] = Path(path)
+    run(workers=args.jobs, out=args.out, pex=pex,
         command=provenance.command("blocks.cp2x.hand", argv if argv is not None else sys.argv[1:]))
     print(f"done in {time.monotonic() - t0:.1f} s")
     return 0

@@ -65,10 +65,10 @@ C {devices/lab_pin.sym} 1400 190 0 0 {name=l38 lab=CA}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 320 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
 C {devices/lab_pin.sym} 0 290 0 0 {name=l39 lab=B}
 C {devices/lab_pin.sym} 0 350 0 0 {name=l40 lab=CB}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 320 0 0 {name=CG1 model=cap_mim_m3_1 W=15 L=15 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 320 0 0 {name=CG1 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 290 0 0 {name=l41 lab=GA}
 C {devices/lab_pin.sym} 200 350 0 0 {name=l42 lab=KA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 320 0 0 {name=CG2 model=cap_mim_m3_1 W=15 L=15 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 320 0 0 {name=CG2 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 290 0 0 {name=l43 lab=GB}
 C {devices/lab_pin.sym} 400 350 0 0 {name=l44 lab=KB}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 320 0 0 {name=CO model=cap_mim_m3_1 W=30 L=30 MF=16 spiceprefix=X}
@@ -84,22 +84,22 @@ C {devices/lab_pin.sym} 1020 290 0 0 {name=l51 lab=VDD}
 C {devices/lab_pin.sym} 980 320 0 1 {name=l52 lab=GB}
 C {devices/lab_pin.sym} 1020 350 0 0 {name=l53 lab=B}
 C {devices/lab_pin.sym} 1020 320 0 0 {name=l54 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 320 0 0 {name=MA1 L=0.5 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 320 0 0 {name=MA1 L=0.5 W=2 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 290 0 0 {name=l55 lab=VDD}
 C {devices/lab_pin.sym} 1180 320 0 1 {name=l56 lab=GB}
 C {devices/lab_pin.sym} 1220 350 0 0 {name=l57 lab=GA}
 C {devices/lab_pin.sym} 1220 320 0 0 {name=l58 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 320 0 0 {name=MA2 L=0.5 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 320 0 0 {name=MA2 L=0.5 W=2 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 290 0 0 {name=l59 lab=VDD}
 C {devices/lab_pin.sym} 1380 320 0 1 {name=l60 lab=GA}
 C {devices/lab_pin.sym} 1420 350 0 0 {name=l61 lab=GB}
 C {devices/lab_pin.sym} 1420 320 0 0 {name=l62 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 480 0 0 {name=MP1 L=0.5 W=16 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 480 0 0 {name=MP1 L=0.5 W=28 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 510 0 0 {name=l63 lab=VOUT}
 C {devices/lab_pin.sym} -20 480 0 1 {name=l64 lab=B}
 C {devices/lab_pin.sym} 20 450 0 0 {name=l65 lab=A}
 C {devices/lab_pin.sym} 20 480 0 0 {name=l66 lab=VOUT}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 480 0 0 {name=MP2 L=0.5 W=16 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 480 0 0 {name=MP2 L=0.5 W=28 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 220 510 0 0 {name=l67 lab=VOUT}
 C {devices/lab_pin.sym} 180 480 0 1 {name=l68 lab=A}
 C {devices/lab_pin.sym} 220 450 0 0 {name=l69 lab=B}

@@ -492,8 +492,8 @@ def build(d: Design = DESIGN, fault: str | None = None) -> Built:
     # left corners), so the driven nets' tracks are short: with the row at the right end CA ran 228 µm,
     # KA 236 µm, CB and KB 165 µm of channel (met3 to substrate about 0.09-0.1 fF/µm, all charged from VDD
     # every cycle; docs/cp2x/README.md "Hot corners").
-    switches = [("MN1", "nfet", d.wn, d.nfn), ("MN2", "nfet", d.wn, d.nfn), ("MA1", "nfet", d.wa, 2),
-                ("MA2", "nfet", d.wa, 2), ("MP1", "pfet", d.wp, d.nfp), ("MP2", "pfet", d.wp, d.nfp)]
+    switches = [("MN1", "nfet", d.wn, d.nfn), ("MN2", "nfet", d.wn, d.nfn), ("MA1", "nfet", d.wa, d.nfa),
+                ("MA2", "nfet", d.wa, d.nfa), ("MP1", "pfet", d.wp, d.nfp), ("MP2", "pfet", d.wp, d.nfp)]
     devs = {dv.name: dv for dv in circuit.devices(d)}
     lib = HdLib()
     x = _skip(0.0, 2 * PITCH + PAD, forbidden, 3.0)  # the row's first tap carries the VSS / VDD stubs

@@ -1,7 +1,9 @@
-"""Markdown for docs/cp2x/hand_analysis.md from a finished `hand.State`. Generated; never edit the output."""
+"""Markdown for docs/cp2x/hand_analysis.md from a finished `hand.State` (generated; never edit the output), and
+the few readers that take a written page's numbers back (tests hold the page against the design and the benches)."""
 from __future__ import annotations
 
 import math
+import re
 from dataclasses import fields
 
 from joltkit import provenance
@@ -224,7 +226,125 @@ def render(s) -> str:
         "",
         tb("freq"),
         "",
+        *slow_section(s),
+        *pex_section(s),
         f"Extraction and analysis took {s.seconds:.0f} s (cached runs are reused).",
         "",
     ]
     return "\n".join(parts)
+
+
+def slow_section(s) -> list[str]:
+    """Section 10: what sets Rout at the slow points, and the trade of Rout against no-load current."""
+    b, d = s.book, s.design
+    g = lambda k: _fmt(b[k], b.items[k].unit)
+    return [
+        "## 10. Rout at the slow points, and what lowering it costs at no load",
+        "",
+        "Rout = 1/(2 f C_fly) · (1 − ab)/((1 − a)(1 − b)): the first factor is the flying capacitors' alone (the "
+        "slow-switching limit), the second the switches': a = e^(−t1/R1C) for the charge path over the gate "
+        "window, b = e^(−t2/R2C) for the delivery path over t2, the half period less the dead time (whose share "
+        "is the column below). At the points with the highest Rout (VDD at its low end):",
+        "",
+        table(*b.tables["slow"]),
+        "",
+        f"At the slowest point Rout is {g('rout_slow')}, {b['rout_slow_over_ssl']:.2f}× the capacitors' "
+        f"{g('rout_ssl')}. The second factor is mostly b: MP delivers with its gate at the other pump node "
+        "(VDD) and its source falling from 2 VDD towards VOUT, so its VSG is about VDD less half the droop, "
+        "just above the 5 V pfet's threshold at the slow corners, and the plate driver's pull-up is in "
+        "series. The dead time takes a few per cent of t2 only. The Ron table is taken at |VDS| = 50 mV; "
+        "in the delivery phase |VDS| reaches the droop (0.3 V), which raises MP's resistance at a small "
+        "overdrive: the benches' Rout at sf, −40 °C is a few per cent above this table's.",
+        "",
+        "The trade: Rout at the slow points for other MP widths (MP's on-resistance scaled by width), other "
+        "CG sizes (k_gate, hence MN's VGS) and flying-capacitor sizes, against the supply current the change "
+        "adds at no load (its switched capacitance, C·VDD·f: MP's gate and junction on each pump node, the "
+        "bottom plates of C1/C2 and CG1/CG2; the wiring of a larger device is not in it):",
+        "",
+        table(*b.tables["trade"]),
+        "",
+        f"Each flying capacitor's met3 bottom plate is charged from VDD every period: {g('i_bot_fly')} at "
+        f"1.89 V for both on the nominal extraction's capacitance (about 30 % more on the high-capacitance "
+        "one). It grows with C_fly unit for unit, so more flying capacitance buys Rout with no-load current "
+        "at a fixed rate; a wider MP buys the same Rout for less until b is small.",
+        "",
+    ]
+
+
+def pex_section(s) -> list[str]:
+    """Section 11: the extracted wiring's share of the no-load current."""
+    b, d = s.book, s.design
+    head = [
+        "## 11. The no-load current after extraction",
+        "",
+        "The schematic's netlist has neither wiring nor junction areas; the extracted one has both. Every "
+        "capacitor of an extraction summed per pair of nets (blocks/cp2x/pex_budget.py): to a static net "
+        "(VDD, VSS, VOUT) it is charged once a period, C·VDD·f; between nets that move together (a MiM's two "
+        "plates) nothing moves; between anti-phase nets its voltage swings 2 VDD at both edges, 4·C·VDD·f. "
+        "The pump and boost nodes swing k·VDD: taking VDD is an upper estimate by a few per cent.",
+        "",
+    ]
+    if not s.pex:
+        return head + ["Not computed for this page: no extraction was given (`python -m blocks.cp2x` writes "
+                       "them to build/cp2x; then `python -m blocks.cp2x.hand`).", ""]
+    from joltkit.provenance import display_path
+    read = "; ".join(f"{style}: {display_path(p)}" for style, p in s.pex.items())
+    totals = ", ".join(f"{_fmt(v, 'A')} ({style})" for style, v in s.pex_totals.items())
+    return head + [
+        f"Extractions read: {read} (the layout of `python -m blocks.cp2x`, this page's design).",
+        "",
+        table(*b.tables["pex"]),
+        "",
+        f"The wiring draws {totals} at 1.89 V, 20 MHz, on top of what the schematic's devices draw. The MiM "
+        "bottom plates of C1/C2 are the largest share and are physical (met3 over the substrate, 12.37 aF/µm² "
+        "and 40.99 aF/µm nominal, about 30 % more in the high-capacitance style); the pump nodes carry the top "
+        "plates' fringe, MP's and MN's wiring and the tracks to the switches; the boost nodes CG1/CG2's bottom "
+        "plates and the tracks to the far end of the bottom tier; the clock path the hd cells' own wiring. "
+        "With one layer of cap_mim_m3_1 the bottom plates grow with the flying capacitance itself. Half of "
+        "that charge per farad would take a second capacitor layer on the first (cap_mim_m3_2, met4 to met5, "
+        "in parallel): not drawn here — the mim_array unit is Magic's cap_mim_m3_1, whose via3 contact covers "
+        "the whole capm, and the tech file's cap2m.8 rule keeps capm2 off via3, so a stacked unit needs a "
+        "primitive of its own.",
+        "",
+    ]
+
+
+# ============================================================================ reading a written page back
+
+_SI = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "µ": 1e-6, "u": 1e-6, "m": 1e-3, "k": 1e3, "M": 1e6, "G": 1e9}
+
+
+def read_quantity(page: str, key: str, unit: str) -> float:
+    """The value of quantity `key` on a written page, in SI units of `unit` ('2.913 kΩ' -> 2913.0); ValueError
+    naming the key when it is missing, written twice, or not a number in that unit."""
+    rows = [ln for ln in page.splitlines() if ln.startswith(f'| <a id="{key}"></a>`{key}`')]
+    if len(rows) != 1:
+        raise ValueError(f"quantity {key!r}: {len(rows)} rows on the page (one expected)")
+    cell = rows[0].split("|")[3].strip()
+    m = re.fullmatch(rf"([-+]?[0-9.]+(?:[eE][-+]?\d+)?) ?([fpnµumkMG]?){re.escape(unit)}", cell)
+    if not m:
+        raise ValueError(f"quantity {key!r}: value {cell!r} is not a number in {unit}")
+    return float(m.group(1)) * _SI[m.group(2)]
+
+
+def read_design(page: str) -> dict[str, str]:
+    """Section 0's Design table of a written page: field -> repr of its value; ValueError when absent."""
+    head = "| Design field (blocks/cp2x/design.py) | value |"
+    lines = page.splitlines()
+    if head not in lines:
+        raise ValueError("the page has no Design table (section 0)")
+    out = {}
+    for ln in lines[lines.index(head) + 2:]:
+        if not ln.startswith("|"):
+            break
+        cells = [c.strip() for c in ln.strip("|").split("|")]
+        out[cells[0]] = cells[1]
+    return out
+
+
+def design_differences(page: str, d) -> list[str]:
+    """Fields whose value on the page is not `d`'s (the page was generated from other sizes), as text."""
+    got = read_design(page)
+    want = {f.name: repr(getattr(d, f.name)) for f in fields(d)}
+    return [f"{k}: page {got.get(k, 'missing')}, design {v}" for k, v in want.items() if got.get(k) != v] + \
+           [f"{k}: on the page only" for k in got if k not in want]

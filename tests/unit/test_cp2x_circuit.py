@@ -64,7 +64,8 @@ def test_reference_subckt_lines():
     text = circuit.reference_subckt(DESIGN, lambda c: HD_PINS[c])
     assert text.startswith(".subckt joltkit_cp2x VDD VOUT VSS CLK\n")
     assert "xPH1 CLK F2 VSS VSS VDD VDD X1 sky130_fd_sc_hd__nor2b_2" in text
-    assert "XMP1 VOUT B A VOUT sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=16 nf=2 m=1" in text
+    assert "XMP1 VOUT B A VOUT sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=28 nf=2 m=1" in text
+    assert "XMA1 VDD GB GA VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=2 m=1" in text
     assert "XC1 A CA sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=6" in text
 
 
@@ -73,7 +74,7 @@ def test_forms_and_windows():
     assert len(short) == 3 * len(benches.BENCHES) + 2 + 2 + len(benches.SHORT_HOT)
     hot = [c for c in short if c.temp == 125.0]
     assert {(c.bench, c.corner, c.vdd) for c in hot} == {(b, c, v) for b, c, _, v, _ in benches.SHORT_HOT}
-    assert {c.bench for c in hot} == {"noload", "startup_100u"} and all(c.f == DESIGN.f_clk for c in hot)
+    assert {c.bench for c in hot} == {"noload", "startup_100u", "load_step"} and all(c.f == DESIGN.f_clk for c in hot)
     assert {(c.f) for c in short} == {DESIGN.f_min, DESIGN.f_clk, DESIGN.f_max}
     full = benches.cases("full")
     assert len(full) == (1 + 5 * 3 * 2) * len(benches.BENCHES) + 2 + 4
