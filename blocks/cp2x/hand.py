@@ -130,6 +130,8 @@ class State:
     run: dict = field(default_factory=dict)   # {"command", "commit", "date"} of the run (joltkit.provenance)
     pex: dict = field(default_factory=dict)   # extraction style -> PEX netlist path read for section 10
     pex_totals: dict = field(default_factory=dict)  # extraction style -> the wiring's no-load current (A)
+    reached: dict = field(default_factory=dict)     # view -> the published run's commit, date, command, digest
+    reached_other: tuple = ()                       # (view, its digest, this design's) when the run is another's
 
 
 # ============================================================================ kit data from files
@@ -561,6 +563,62 @@ def analyse_pex(s: State) -> None:
     s.pex_totals = totals
 
 
+RECORDS = REPO / "docs" / "cp2x" / "records"   # the published run (python -m blocks.publish)
+REACHED_ROWS = ("rout", "idd_noload", "efficiency", "t_nonoverlap", "ripple")
+
+
+def analyse_reached(s: State, records: Path = RECORDS) -> None:
+    """Section 12: the rows the trade moves, as the published run measured them (schematic full form and
+    post-layout short form), with that run's commit and date; nothing when the records are not there."""
+    from blocks.cp2x import check
+    cols = {"schematic": records / "bench_full.json", "post-layout": records / "post" / "bench_short.json"}
+    if not all(p.is_file() for p in cols.values()):
+        return
+    import tempfile
+
+    from joltkit.records import netlist_sha256
+    with tempfile.TemporaryDirectory() as tmp:   # this design's schematic netlist, as the benches simulate it
+        digest = netlist_sha256(circuit.export(circuit.SCH, Path(tmp)))
+    if circuit.devices(s.design) != circuit.devices(DESIGN):
+        digest = None                             # the page of another design than the drawn schematic
+    table = check.load_spec()
+    got = {}
+    for view, p in cols.items():
+        data = json_load(p)
+        if data.get("netlist_sha256") != digest:
+            s.reached_other = (view, data.get("netlist_sha256"), digest)
+            return
+        rows = {r["id"]: r for r in check.evaluate(table, [check.derive(r, s.design) for r in data["records"]],
+                                                   s.design)}
+        got[view] = (data, rows)
+    out = []
+    for rid in REACHED_ROWS:
+        row = table.row(rid)
+        lo, hi = row.limits.get("min"), row.limits.get("max")
+        lim = (f"{_si_row(lo, row.unit)} … {_si_row(hi, row.unit)}" if lo is not None and hi is not None
+               else f"≤ {_si_row(hi, row.unit)}" if hi is not None else f"≥ {_si_row(lo, row.unit)}")
+        cells = [rid, lim]
+        for view in cols:
+            r = got[view][1][rid]
+            cells.append(f"{_si_row(r['worst'], row.unit)} ({'pass' if r['pass'] else 'FAIL'}; {r['where']})")
+        out.append(cells)
+    s.reached = {view: {"commit": d.get("commit"), "date": d.get("date"), "command": d.get("command"),
+                        "netlist_sha256": d.get("netlist_sha256"), "decks": len(d["records"])}
+                 for view, (d, _) in got.items()}
+    s.book.tables["reached"] = (["row", "limit", "schematic, full form", "post-layout, short form (paired)"], out)
+
+
+def json_load(p: Path) -> dict:
+    import json
+    return json.loads(Path(p).read_text())
+
+
+def _si_row(v: float, unit: str) -> str:
+    if unit == "%":
+        return f"{v:.2f} %"
+    return _si(v, unit)
+
+
 # ============================================================================ driver
 
 def default_pex() -> dict[str, Path]:
@@ -598,6 +656,7 @@ def run(d: Design = DESIGN, t: Targets = TARGETS, workers: int | None = None, ou
     analyse_slow(s, dev)
     analyse_trade(s, dev)
     analyse_pex(s)
+    analyse_reached(s)
     s.seconds = time.monotonic() - t0
     if out is not None:
         from blocks.cp2x import report

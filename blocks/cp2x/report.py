@@ -228,6 +228,7 @@ def render(s) -> str:
         "",
         *slow_section(s),
         *pex_section(s),
+        *reached_section(s),
         f"Extraction and analysis took {s.seconds:.0f} s (cached runs are reused).",
         "",
     ]
@@ -267,6 +268,32 @@ def slow_section(s) -> list[str]:
         f"1.89 V for both on the nominal extraction's capacitance (about 30 % more on the high-capacitance "
         "one). It grows with C_fly unit for unit, so more flying capacitance buys Rout with no-load current "
         "at a fixed rate; a wider MP buys the same Rout for less until b is small.",
+        "",
+    ]
+
+
+def reached_section(s) -> list[str]:
+    """Section 12: the rows the trade moves, as the published run measured them."""
+    head = ["## 12. What the published run reached", ""]
+    if s.reached_other:
+        view, theirs, ours = s.reached_other
+        return head + [f"Not on this page: the published run in docs/cp2x/records is of another netlist ({view} "
+                       f"records: sha256 {theirs}; this design's: {ours}).", ""]
+    if not s.reached:
+        return head + ["Not on this page: no published run in docs/cp2x/records (`make publish` after `make "
+                       "signoff` and `make views`).", ""]
+    runs = "; ".join(f"{view}: {provenance.run_name(r)}, {r['decks']} decks" for view, r in s.reached.items())
+    return head + [
+        f"From docs/cp2x/records (the published run; {runs}), each row's worst case and where, evaluated by "
+        "blocks/cp2x/check.py from the records:",
+        "",
+        table(*s.book.tables["reached"]),
+        "",
+        "The design's targets were Rout ≤ 3.2 kΩ and no-load current ≤ 36 µA at the worst extracted pair, "
+        "efficiency ≥ 77 %. Section 10's trade and section 11's budget say why not all three: the MiM bottom "
+        "plates alone draw about a quarter of the extracted no-load current, and every step along the trade "
+        "(MP width, CG units, plate drivers, flying capacitance) moves Rout and the no-load current against "
+        "each other at a few µA per kΩ.",
         "",
     ]
 
