@@ -2,43 +2,30 @@
 
 1.8 V in, about 3.3 V out at 100 µA, output ripple ≤ 50 mV, all on chip. Spec, hand analysis, schematic,
 benches over the LDO's corner set, layout from the primitives and the kit's hd cells, DRC (KLayout 0,
-Magic 0), LVS (unique match, hd cells compared with the kit's own netlists) and Magic R+C extraction are
-done. **Not signed off: Rout fails in both columns, the no-load supply current fails post-layout, and the
-layout has one finding.** Each figure on this page names the run it comes from by a letter of the table
-"Runs named on this page" below (command, commit, netlist digest, date).
+Magic 0), LVS (unique match, hd cells compared with the kit's own netlists), the device-unit and ring
+checks (clean) and Magic R+C extraction are done. **Not signed off: the no-load supply current fails
+post-layout, and with one layer of MiM it cannot be met together with Rout** ("Rout against the no-load
+current" below). Each figure on this page names the run it comes from by a letter of the table "Runs named
+on this page" below (command, commit, netlist digest, date).
 
-- Rout, limit 3.5 kΩ: **3.540 kΩ** on the schematic (run B, full form, 99 decks: sf, −40 °C, 1.71 V) and
-  **3.594 kΩ** post-layout (run A, short form, 16 decks, each corner on the extraction style spec.yaml pairs
-  it with: sf, −40 °C, 1.71 V on ngspice(hrhc)). The 3.63 kΩ (3.628 kΩ) that earlier versions of this page
-  gave post-layout is run C's, the same short form on the nominal extraction ngspice() before the pairs;
-  the sections "Settled Rout, duty and the range rows" and "Post-layout" below report run C.
-- No-load supply current, limit 40 µA, post-layout (run A): **42.22 µA** at ff, 125 °C, 1.89 V on
-  ngspice(lrhc) and **41.19 µA** at ss, 125 °C, 1.89 V on ngspice(hrhc); on the nominal extraction it was
-  37.06 µA (run C: ff, 125 °C, 1.89 V), and ngspice(hrlc) gives 33.64 µA at ff (measured on the no-load
-  deck for d2fe444): the parasitic capacitance sets it, the clock path and plates charged every cycle. Run A
-  passes efficiency (75.18 % at ss, 125 °C, 1.71 V, limit 75 %) and the non-overlap (1.494 ns at ss,
-  125 °C, 1.71 V, limit 1.5 ns) by small margins.
-- The layout's device-unit check finds MA1/MA2 drawn as two 1 µm fingers where the schematic has one 2 µm
-  finger (the layout record of runs C and D; UNMET.yaml's entry at commit 00716b0).
+Run T (the circuit of 102d4b3: output switches MP1/MP2 28 µm, CG1/CG2 one 15 µm unit each, MA1/MA2 drawn as
+two 1 µm fingers as the schematic now says):
 
-All four are in [UNMET.yaml](../../UNMET.yaml); the circuit and the layout are unchanged since run D. Every
-other row passes in both columns (runs A and B), also at the CLK duty's ends (45 and 55 %), and the range
-rows (VDD, fCLK, duty) pass only where the block was simulated at both ends and regulated there ("Settled
-Rout, duty and the range rows" below). The hot corners had failed post-layout (41.8 µA at no load at ss,
-125 °C, 1.89 V against 40 µA, by hand on run F's extraction); the causes and the changes that took the
-worst hot no-load current on the nominal extraction to 37.1 µA (run E) are in "Hot corners". The first
-layout failed four rows post-layout (run G: efficiency 74.1 %, non-overlap 2.40 ns, no-load current 49 µA,
-shoot-through 359 fC); the causes (couplings between anti-phase pump nets, and a clock path whose delay
-grew 2–5× with its extracted wiring) and the changes are in "Post-layout" below. The large MiM
-plate-to-substrate capacitance of the first extraction was a Magic extresist artefact (see "MiM plate
-parasitics"); the sign-off extraction avoids it on the plate nets.
+- No-load supply current, limit 40 µA, post-layout: **43.19 µA** at ff, 125 °C, 1.89 V on ngspice(lrhc) and
+  42.09 µA at ss, 125 °C, 1.89 V on ngspice(hrhc); 34.68 µA at tt, 27 °C, 1.8 V on ngspice(); 15.21 µA worst
+  on the schematic (ff, 125 °C, 1.89 V). In UNMET.yaml, with the analysis that shows it out of reach of this
+  capacitor construction.
+- Rout, limit 3.5 kΩ (the design's target 3.2 kΩ): **2.938 kΩ** on the schematic (full form, 99 decks) and
+  **3.117 kΩ** post-layout (short form, 17 decks), both at ss, 125 °C, 1.71 V; 2.876 kΩ post-layout at sf,
+  −40 °C, 1.71 V (hrhc), the worst point before. Was 3.540 and 3.594 kΩ (runs B and A).
+- Efficiency post-layout 76.30 % at ss, 125 °C, 1.71 V (limit 75 %, target 77 %); the non-overlap 1.482 ns
+  there (limit 1.5 ns; 1.494 ns in run A); ripple 40.04 mV post-layout (fs, −40 °C, 1.89 V, 55 % duty; limit
+  50 mV; 32.14 mV in run A: the wider MP delivers faster); shoot-through 70.0 fC (limit 100 fC).
+- Every other row passes in both columns, also at the CLK duty's ends and at 18 and 22 MHz;
+  [datasheet.md](datasheet.md) is written from run T's records (docs/cp2x/records).
 
-**Post-layout at spec.yaml's corner/extraction pairs (run A).** Each corner of the post-layout short form
-runs on the netlist extracted in the Magic style `post_layout_pairs` gives it (tt ngspice(), sf and ss
-(hrhc), fs (lrlc), ff (lrhc); extracted once per style, about 4 s each). The full schematic form, rerun at
-48ad8f1 (run B, 99 decks), is unchanged from run D (Rout 3.540 kΩ, every other row passing).
-[datasheet.md](datasheet.md) is generated from runs A and B; its head names them. The sections below
-describe the runs on the nominal extraction before the pairs (runs C to G).
+The sections further down keep the figures of the runs that measured them (A to H, before the Rout change);
+they describe how the block got here.
 
 ## Runs named on this page
 
@@ -50,6 +37,10 @@ that runs that form.
 
 | run | what ran | command | commit | netlist sha256 | date |
 |---|---|---|---|---|---|
+| T | layout sign-off, schematic full form (99 decks, 506 s) and post-layout short form on the paired extractions (17 decks, 651 s), 6 jobs pinned to 6 cores; then the views and `make publish`'s step for this block | `python -m blocks.cp2x --full --jobs 6`; `python -m joltkit.views --blocks cp2x --jobs 6`; `python -m blocks.publish --blocks cp2x` | 102d4b3 (layout, schematic); the post-layout record names 85d2d4a (a commit of the hand analysis only, made while the run went) | 9bd0b107332b51ed | 2026-12-17 22:27 to 22:49 UTC |
+| U | no-load current with one group of extracted capacitors removed at a time (ff, 125 °C, 1.89 V, ngspice(lrhc) and ngspice(), 3 µs decks of `benches.deck`), and per-cell supply current on the schematic (a 0 V source in each hd cell's VPWR), on the layout and circuit of 2d5888d | scripts outside the repository (copies of the netlists with capacitor lines left out; not committed) | f565388 | 91b2c615478419f7 | 2026-12-17 21:45 to 21:55 UTC |
+| V | ten design variants (table in "Rout against the no-load current"), each laid out and signed off (`layout.signoff`: both DRCs, LVS), extracted in ngspice(lrhc) and (hrhc), four decks each on those extractions (`benches.run_cases`, 3 µs) | a script outside the repository (`Design.variant`, `layout.signoff`, `postlayout.extract_style`, `benches.run_cases`; not committed) | f565388 with the working changes that became 102d4b3 (variants a–e with MA at one finger, f–i with two) | one per variant | 2026-12-17 21:50 to 22:25 UTC |
+| H2 | hand analysis with sections 10–12 ([hand_analysis.md](hand_analysis.md)) | `python -m blocks.cp2x.hand --jobs 4` (its ngspice runs cached from a run at 102d4b3, 22:27) | 85d2d4a | — | 2026-12-17 22:49 UTC |
 | A | post-layout short form, each corner on its paired extraction (16 decks, 6200 s) | not recorded (the post-layout short form: `python -m blocks.cp2x`, or `--post-only`, runs it) | d2fe444 | 91b2c615478419f7 | not recorded; recorded by 48ad8f1, 2026-12-17 07:08 UTC |
 | B | schematic, full form (99 decks, 1259 s) | not recorded (`python -m blocks.cp2x --full` runs this form) | 48ad8f1 | 91b2c615478419f7 | not recorded; recorded by 740b474, 2026-12-17 08:26 UTC |
 | C | post-layout short form on the nominal extraction ngspice() (16 decks, 905 s); again on a new extraction at 3c0d5ea (`--post-only --full`, 1052 s: the same figures, start-up 807.4 ns) | `python -m blocks.cp2x --post-only --jobs 3` | 4155079 | 91b2c615478419f7 | not recorded; recorded by e893736, 2026-12-17 01:05 UTC (the repeat by 5210960, 01:57 UTC) |
@@ -66,7 +57,8 @@ Test and run times below name the commit that recorded them.
   (schematic and post-layout columns), the layout's sign-off, every corner point, plots, the devices; its
   head names the runs it read.
 - [hand_analysis.md](hand_analysis.md) — generated: device data from short ngspice runs, the sizing, every
-  number the spec rows point to (run H).
+  number the spec rows point to, Rout at the slow points, the Rout / no-load trade, the extracted wiring's
+  no-load budget and what the published run reached (run H2).
 - `blocks/cp2x/spec.yaml` — the specification as data (the specification's three rows verbatim, twelve added rows
   each with its derivation, the CLK duty row added with the settled-Rout benches of d7241c2; nothing revised;
   every row has the `physical` range its quantity can take at all).
@@ -76,7 +68,7 @@ Test and run times below name the commit that recorded them.
 | pin | direction | |
 |---|---|---|
 | VDD | inout | supply, 1.8 V ± 5 % (the tolerance designed for); also VPWR/VPB of the hd cells |
-| VOUT | inout | output, about 3.3 V at 100 µA; unregulated: 2·VDD − IOUT·Rout, Rout 2.94 kΩ at tt, 27 °C, 1.8 V (3.54 kΩ at sf, −40 °C, 1.71 V; run B); CO (29 pF) on chip |
+| VOUT | inout | output, about 3.3 V at 100 µA; unregulated: 2·VDD − IOUT·Rout, Rout 2.58 kΩ at tt, 27 °C, 1.8 V post-layout (2.94 kΩ at ss, 125 °C, 1.71 V on the schematic, 3.12 kΩ post-layout; run T); CO (29 pF) on chip |
 | VSS | inout | ground and substrate; VGND/VNB of the hd cells |
 | CLK | in | clock, 0/VDD square wave, 20 MHz ± 10 %, duty 45–55 % |
 
@@ -103,9 +95,10 @@ it exactly. A ring can be put in front of CLK later without touching the pump.
 
 - Two flying capacitors C1, C2 (6 × 30×30 µm cap_mim_m3_1 each, 10.9 pF) in anti-phase; CO 16 units
   (29 pF). Top plates (capm/met4) on the 3.3 V side, bottom plates (met3) on the driven / ground side.
-- Output switches MP1/MP2 (pfet_g5v0d10v5, W 16 µm, nf 2, L 0.5 µm), cross-coupled to the pump nodes,
-  body at VOUT. Charge switches MN1/MN2 (nfet_g5v0d10v5, W 16 µm, nf 2, L 0.5 µm, body VSS), their gates
-  on small boost nodes GA/GB (CG 2 × 15×15 µm, keepers MA1/MA2 W 2 µm) that swing VDD ↔ 2·VDD.
+- Output switches MP1/MP2 (pfet_g5v0d10v5, W 28 µm, nf 2, L 0.5 µm; 16 µm until 102d4b3), cross-coupled to
+  the pump nodes, body at VOUT. Charge switches MN1/MN2 (nfet_g5v0d10v5, W 16 µm, nf 2, L 0.5 µm, body
+  VSS), their gates on small boost nodes GA/GB (CG one 15×15 µm unit each, two until 102d4b3; keepers
+  MA1/MA2 W 2 µm in two fingers) that swing VDD ↔ 2·VDD.
   5 V devices because the nodes reach 2·VDD ≈ 3.8 V against the substrate and the gates see 3.6 V.
 - Clock path of 15 sky130_fd_sc_hd cells, instanced by their kit symbols (SPICE read from `$PDK_ROOT`
   at simulation time): `inv_1` (CLKB); the non-overlap latch `nor2b_2` × 2, fed back from the plates
@@ -117,9 +110,9 @@ it exactly. A ring can be put in front of CLK later without touching the pump.
 
 Sequence after CLK rises: K1 falls (MN1 off) → one delay gate later CA rises (A up, MP2 off) → CA,
 through the feedback delay gate, lets X2 rise → CB falls (B down, MP1 on) → one delay gate later K2 rises
-(MN2 on). At each change-over both plates are **high** for the non-overlap time (at least 0.349 ns, at ff,
-27 °C, 1.89 V on the schematic, run B; at most 1.494 ns, at ss, 125 °C, 1.71 V on the extracted netlist,
-run A) with every switch off.
+(MN2 on). At each change-over both plates are **high** for the non-overlap time (at least 0.350 ns, at ff,
+−40 °C, 1.89 V on the schematic; at most 1.482 ns, at ss, 125 °C, 1.71 V on the extracted netlist; run T)
+with every switch off.
 
 Why not the plain cross-coupled doubler (both pairs gated by the opposite pump node) with the usual
 both-low dead time: while the delivering node falls its PMOS is still gated by the other node at VDD and
@@ -177,11 +170,12 @@ cycle), `load_step` (10 µA until 3 µs, then 100 µA for 1 µs: Rout, settling)
 the typical point, sf −40 °C 1.71 V (lowest VOUT, highest Rout, slowest start-up) and fs −40 °C 1.89 V
 (highest VOUT, largest ripple); both forms add `startup_100u` at 18 MHz on the low extreme and 22 MHz on
 the high one, and at the CLK duty's ends: the short form 45 % on the low extreme and 55 % on the high one,
-the full form both on both (99 decks). The short form also runs three single hot decks
-(`benches.SHORT_HOT`, 16 decks in all): `noload` at ff, 125 °C, 1.89 V (highest no-load supply
+the full form both on both (99 decks). The short form also runs four single hot decks
+(`benches.SHORT_HOT`, 17 decks in all): `noload` at ff, 125 °C, 1.89 V (highest no-load supply
 current post-layout), `noload` at ss, 125 °C, 1.89 V (where the clock path conducts through most; the old
-window cells failed there) and `startup_100u` at ss, 125 °C, 1.71 V (lowest efficiency post-layout);
-see "Hot corners" for the survey they were chosen from.
+window cells failed there), `startup_100u` at ss, 125 °C, 1.71 V (lowest efficiency post-layout) and,
+since 102d4b3, `load_step` at ss, 125 °C, 1.71 V (the highest Rout after extraction in every variant of
+run V, above sf, −40 °C); see "Hot corners" for the survey the first three were chosen from.
 
 Steady state is checked, not assumed: `startup_100u` and `noload` average VOUT over the two halves of their
 last 0.5 µs (whole clock periods each), `load_step` over the two halves of its 10 µA window (the 0.5 µs
@@ -224,6 +218,87 @@ loaded 8-core machine (earlier breakdown: the post-layout deck 153 s, the short 
 with both DRCs, LVS and PEX 24 s, the two planted-fault decks side by side 18 s; the MiM extraction test
 added with `mim_pex` in 65fbd5e takes about 8 s).
 
+## Rout against the no-load current (runs T, U, V)
+
+Until run T, Rout failed in both columns (3.540 kΩ schematic, run B; 3.594 kΩ post-layout, run A, both at
+sf, −40 °C, 1.71 V; limit 3.5 kΩ) and the no-load current failed post-layout (42.22 µA at ff, 125 °C,
+1.89 V on ngspice(lrhc), run A; limit 40 µA). The design's targets for this step were Rout ≤ 3.2 kΩ and
+no-load current ≤ 36 µA at the worst extracted pair, and efficiency ≥ 77 %. The hand analysis's sections 10
+and 11 (run H2) give the mechanism of each; runs U and V measured them.
+
+**What sets Rout at the slow points.** Rout = 1/(2 f C_fly) · (1 − ab)/((1 − a)(1 − b)) (hand analysis,
+section 10). The capacitors' term is 2.29 kΩ (6 units, 10.9 pF, 20 MHz). With MP at 16 µm the switches'
+factor was about 1.45: MP delivers with its gate at the other pump node (VDD) and its source falling from
+2 VDD towards VOUT, so its VSG is about VDD less half the droop, 1.53 V at 1.71 V, just above the slow
+pfet's threshold; its on-resistance and the plate driver's pull-up (1.48 kΩ + 0.42 kΩ at sf, −40 °C by the
+Ron table) make R2·C_fly ≈ 21 ns against a 24 ns delivery phase. At ss, 125 °C the charge path adds (MN
+0.66 kΩ + 0.19 kΩ, a ≈ 0.08). The dead time takes 2.5–3 % of the half period. So a wider MP lowers Rout
+most per µA of no-load current; more C_fly lowers the first factor but raises b and charges a larger
+bottom plate.
+
+**What sets the extracted no-load current.** Run U removed one group of the extracted capacitors at a
+time from the layout of 2d5888d (ff, 125 °C, 1.89 V, ngspice(lrhc), no load, 3 µs; 42.22 µA as extracted,
+37.06 µA on ngspice(), 13.90 µA on the schematic):
+
+| capacitors removed from the extracted netlist | no-load current | their share | hand (pex_budget, same extraction) |
+|---|---|---|---|
+| none | 42.22 µA | – | – |
+| CA, CB to VSS (the C1/C2 bottom plates, 288 fF) | 31.32 µA | 10.90 µA | 11.48 µA |
+| A, B to every net but their own plate | 37.30 µA | 4.92 µA | 5.16 µA |
+| GA, GB, KA, KB to every net but their own CG plate | 37.73 µA | 4.49 µA | 4.47 µA |
+| every capacitor of the clock-path nets and the hd cells' internal nets | 35.62 µA | 6.60 µA | 4.96 µA |
+
+The bottom plates of C1 and C2 (met3 over the substrate, 12.37 aF/µm² and 40.99 aF/µm nominal, about 30 %
+more in the high-capacitance style) draw a quarter of it; they are physical and grow with C_fly unit for
+unit. The schematic's devices draw 13.9 µA of it (run T's full form: 15.2 µA with MP at 28 µm); of that the two
+`buf_12` plate drivers draw 2.9 µA each and the `buf_2` boost drivers 1.2 µA each (run U, per-cell supply
+sources on the schematic).
+
+**The trade, measured (run V).** Each variant was drawn, signed off (KLayout and Magic DRC 0, LVS unique
+match) and extracted in the paired styles; four decks each on the paired extractions:
+
+| variant | MP W (µm) | CG units | plate drivers | non-overlap feedback | MN W (µm) | no-load, ff 125 °C 1.89 V (lrhc) | Rout sf −40 °C 1.71 V (hrhc) | Rout ss 125 °C 1.71 V (hrhc) | efficiency ss 125 °C 1.71 V (hrhc) | non-overlap there |
+|---|---|---|---|---|---|---|---|---|---|---|
+| as before (run A) | 16 | 2 | buf_12 | clkdlybuf4s25_1 | 16 | 42.22 µA | 3594 Ω | not run | 75.18 % | 1.494 ns |
+| a | 32 | 2 | buf_8 | clkdlybuf4s25_1 | 16 | 43.36 µA | 3137 Ω | 3341 Ω | 75.66 % | **1.544 ns** |
+| b | 32 | 1 | buf_8 | clkdlybuf4s25_1 | 16 | 42.33 µA | 3156 Ω | 3405 Ω | 75.78 % | **1.538 ns** |
+| c | 24 | 1 | buf_12 | clkdlybuf4s25_1 | 16 | 42.52 µA | 3027 Ω | 3251 Ω | 76.16 % | 1.488 ns |
+| d | 40 | 1 | buf_6 | clkdlybuf4s25_1 | 16 | 42.24 µA | 3405 Ω | **3649 Ω** | 75.18 % | **1.539 ns** |
+| e | 32 | 1 | buf_12 | clkdlybuf4s25_1 | 16 | 43.86 µA | 2766 Ω | 3020 Ω | 76.32 % | 1.495 ns |
+| f | 24 | 1 | buf_8 | clkdlybuf4s18_1 | 16 | 40.89 µA | 3435 Ω | **3646 Ω** | 75.58 % | 1.439 ns |
+| **g (chosen)** | 28 | 1 | buf_12 | clkdlybuf4s25_1 | 16 | 43.17 µA | 2876 Ω | 3117 Ω | 76.30 % | 1.482 ns |
+| h | 24 | 1 | buf_12 | clkdlybuf4s25_1 | 20 | 43.21 µA | 3017 Ω | 3161 Ω | 76.23 % | 1.491 ns |
+| i | 32 | 1 | buf_8 | clkdlybuf4s18_1 | 16 | 42.29 µA | 3141 Ω | 3396 Ω | 75.81 % | 1.460 ns |
+
+Every variant moves Rout and the no-load current against each other at roughly 4–5 µA per kΩ: a wider MP
+(c, g, e) costs about 0.65 µA per 4 µm (its gate and junction on each pump node, and their wiring); a
+smaller plate driver (f against c) saves 1.6 µA and costs 0.4 kΩ, and with the s25 feedback its slower edge
+pushes the non-overlap past 1.5 ns (a, b, d); one CG unit instead of two saves 1.0 µA (b against a) for
+about 60 Ω at ss, 125 °C; a wider MN (h against c) costs 0.7 µA for 90 Ω. Along this line the no-load
+limit (40 µA) is reached only where Rout is about 3.8 kΩ; the lowest no-load current of any variant
+(f, 40.89 µA) fails Rout by 4 %. **With one layer of cap_mim_m3_1 the two limits cannot both be met**,
+nor the targets. The chosen point, g, meets the Rout target with the margin the targets asked for at every
+extracted point tried and keeps efficiency above its limit, and takes the no-load current 0.95 µA further
+over its limit than before; the no-load row stays in UNMET.yaml with its figure.
+
+What would meet both: halving the bottom plates' charge per farad of flying capacitance. A second MiM layer
+over the first (cap_mim_m3_2, met4 to met5, in parallel with cap_mim_m3_1 over the same met3) doubles the
+capacitance per area of met3; with C1/C2 as 3 stacked units each instead of 6 the bottom plates would draw
+about 5.5 µA less on ngspice(lrhc) (section 11's budget halved), room for the 36 µA target with Rout as
+now. It is not drawn here: the mim_array unit is Magic's cap_mim_m3_1, whose via3 contact covers the
+whole capm, and the tech file's cap2m.8 keeps capm2 off via3, so a stacked unit needs a primitive of its
+own (with its own DRC, LVS and extraction tests).
+
+**Margins reached (run T, the design of 102d4b3 = variant g).** Rout 3.117 kΩ post-layout at ss, 125 °C,
+1.71 V: 2.6 % under the 3.2 kΩ target and 11 % under the 3.5 kΩ limit (2.938 kΩ on the schematic, 16 %).
+No-load current 43.19 µA post-layout at ff, 125 °C, 1.89 V (lrhc): 8 % over the 40 µA limit (and the 36 µA
+target); 15.21 µA on the schematic. Efficiency 76.30 % post-layout at ss, 125 °C, 1.71 V: 1.3 points over the
+75 % limit, 0.7 under the 77 % target. The rows the change moved the other way still pass: non-overlap
+1.482 ns post-layout (18 ps under its 1.5 ns limit; 1.494 ns before), ripple 40.04 mV post-layout (10 mV under
+50 mV), shoot-through 70.0 fC post-layout (under 100 fC), no-load VOUT 3.768 V on the schematic (12 mV under
+its 3.78 V limit, 2·VDD at 1.89 V). Variant g ran the same decks before the commit (run V) and gave the same
+figures to within 0.02 µA and 1 Ω.
+
 ## Settled Rout, duty and the range rows (runs D and C)
 
 **Rout.** Until d7241c2 `load_step` averaged VOUT at 10 µA over 0.5–1.0 µs, while start-up to 2 % takes
@@ -246,9 +321,10 @@ Next on the schematic (full form, runs D and B): ss, 125 °C, 1.71 V 3.500 kΩ (
 cross-check of the number: the 100 µA window's VOUT still falls by a few mV; with VOUT at 100 µA from the
 settled `startup_100u` deck of the same point instead (3.0627 V schematic, run D; 3.0442 V extracted, run C)
 Rout is 3.56 and 3.66 kΩ, and the no-load and 100 µA columns of the datasheet give (3.413 − 3.063 V)/100 µA =
-3.50 kΩ (run B). The row fails by 1–5 % in both columns; UNMET.yaml lists it for the schematic at
-00716b0 (run D) and post-layout at d2fe444 (run A). Neither the
-circuit nor the limit was changed here (the limit is hand `rout_max` + 15 %; Rout ≈ 1/(2 f C_fly) plus the
+3.50 kΩ (run B). The row failed by 1–5 % in both columns (UNMET.yaml listed it for the schematic at
+00716b0, run D, and post-layout at d2fe444, run A) until the output switches went to 28 µm in 102d4b3
+(run T: 2.938 kΩ schematic, 3.117 kΩ post-layout; "Rout against the no-load current" above). Neither the
+circuit nor the limit was changed in this section (the limit is hand `rout_max` + 15 %; Rout ≈ 1/(2 f C_fly) plus the
 switches: a larger C_fly, wider switches — which cost no-load current, see "Hot corners" — or a faster
 clock would lower it).
 
@@ -283,24 +359,25 @@ inside the `vout_100u` row and settled; otherwise it fails naming the missing or
 engines, LVS, the device-unit check on the block's own devices, the MOS, PNP and tap ring checks with the
 24 hd-cell instances — logic, fill and tap cells, tied by the row's tap cells — left out), and `clean`
 comes from its findings (the layout record of runs C and D; UNMET.yaml names it at commit 00716b0). Rings: ok (6 taps found).
-Device units: **not clean** — MA1/MA2 are drawn as two
-fingers of 1 µm (see "Layout": so that their gate pad clears the drain bar) where the schematic has one
-finger of 2 µm. netgen matches them (same total W, no property error); the unit check compares fingers
-and finger widths per model and reports layout 4 × 1 µm against reference 2 × 2 µm. Not changed here (no
-geometry change came with the settled-Rout benches): either the schematic's MA1/MA2 get nf = 2 (a circuit change) or the layout
-one 2 µm finger with the gate pad moved. Listed in UNMET.yaml as `layout/device_units`.
+Device units: clean since 102d4b3 (run T). Until then MA1/MA2 were drawn as two fingers of 1 µm (see
+"Layout": so that their gate pad clears the drain bar) where the schematic had one finger of 2 µm; netgen
+matched them (same total W, no property error) and the unit check, which compares fingers and finger widths
+per model, reported layout 4 × 1 µm against reference 2 × 2 µm (UNMET.yaml's `layout/device_units`, runs C
+and D). The schematic now says what is drawn (`Design.nfa` = 2): a keeper needs only its total width, and
+the second finger is what lets the gate pad clear the drain bar.
 
 ## Layout
 
-`blocks/cp2x/layout.py` draws the whole block (281.4 × 182.1 µm = 0.0512 mm², layout record of runs A–D,
-[picture](cp2x_layout.png); 0.0571 mm² before "Hot corners"):
+`blocks/cp2x/layout.py` draws the whole block (281.4 × 182.14 µm = 0.05125 mm², layout record of run T, the
+same bounding box as run A's; [picture](cp2x_layout.png), drawn from run T's GDS; 0.0571 mm² before "Hot
+corners"):
 
 - top tier: C1 and C2 as two mim_arrays of their own (6 units of 30 µm each, 3 × 2, no dummies; a flying
   capacitor needs no matching to the other, and one interleaved array coupled them, see "Post-layout") and
   CO (16 units), pins at their bottom edge; bottom tier, left to right: one row of sky130_fd_sc_hd cells
   under C1's pins (the plate and boost drivers near the arrays' pins, so the driven nets' tracks are short),
   the six 5 V switches each in its mos_in_ring (p rings on VSS, n rings of MP1/MP2 on VOUT), and CG1 and
-  CG2 as two mim_arrays of their own (2 units of 15 µm each, mirrored, pins up);
+  CG2 as two mim_arrays of their own (one unit of 15 µm each since 102d4b3, two before; mirrored, pins up);
 - a channel between the tiers with one horizontal met3 track per net (VDD VSS VOUT A B CA CB 1.5 µm, the
   others 0.37 µm), ordered by phase (`TRACK_GROUPS`): A CA | VDD | B CB | VSS | GA KA | VOUT | GB KB |
   clock-path nets with the CLK pin's full-length track last, 1 µm between groups, so that a MiM's two plates (which move together) are neighbours
@@ -311,8 +388,8 @@ one 2 µm finger with the gate pad moved. Listed in UNMET.yaml as `layout/device
   `reference_netlist` copies from the kit's SPICE into build/ in front of the xschem export); the row has
   kit `tapvpwrvgnd_1` cells at most 10 µm apart and kit `fill_1` cells where a cell is pushed right so
   its pins' stubs keep the 0.46 µm pitch; a pin's pad is an mcon + via on its li1 shape, clear of the rails;
-- MA1/MA2 are drawn as 2 fingers of 1 µm (W = 2 µm as in the schematic's single finger; LVS matches the
-  total width without property errors) so that their gate pad clears the drain bar;
+- MA1/MA2 are drawn as 2 fingers of 1 µm, as the schematic says (nf = 2 since 102d4b3), so that their gate
+  pad clears the drain bar;
 - the primitives are copied flat without their labels; internal nets get plain labels on their tracks
   (named nodes in LVS reports and in the PEX netlist: the benches probe `xdut.ca` etc. there too).
 
