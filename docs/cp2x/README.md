@@ -40,6 +40,7 @@ that runs that form.
 | T | layout sign-off, schematic full form (99 decks, 506 s) and post-layout short form on the paired extractions (17 decks, 651 s), 6 jobs pinned to 6 cores; then the views and `make publish`'s step for this block | `python -m blocks.cp2x --full --jobs 6`; `python -m joltkit.views --blocks cp2x --jobs 6`; `python -m blocks.publish --blocks cp2x` | 102d4b3 (layout, schematic); the post-layout record names 85d2d4a (a commit of the hand analysis only, made while the run went) | 9bd0b107332b51ed | 2026-12-17 22:27 to 22:49 UTC |
 | U | no-load current with one group of extracted capacitors removed at a time (ff, 125 °C, 1.89 V, ngspice(lrhc) and ngspice(), 3 µs decks of `benches.deck`), and per-cell supply current on the schematic (a 0 V source in each hd cell's VPWR), on the layout and circuit of 2d5888d | scripts outside the repository (copies of the netlists with capacitor lines left out; not committed) | f565388 | 91b2c615478419f7 | 2026-12-17 21:45 to 21:55 UTC |
 | V | ten design variants (table in "Rout against the no-load current"), each laid out and signed off (`layout.signoff`: both DRCs, LVS), extracted in ngspice(lrhc) and (hrhc), four decks each on those extractions (`benches.run_cases`, 3 µs) | a script outside the repository (`Design.variant`, `layout.signoff`, `postlayout.extract_style`, `benches.run_cases`; not committed) | f565388 with the working changes that became 102d4b3 (variants a–e with MA at one finger, f–i with two) | one per variant | 2026-12-17 21:50 to 22:25 UTC |
+| W | run T's ngspice(lrhc) netlist with C1/C2's bottom-plate capacitors to VSS scaled by 0.745 and 0.5, `noload` at ff, 125 °C, 1.89 V (3 µs) | a script outside the repository (not committed) | e840ceb | 9bd0b107332b51ed | 2026-12-17 23:15 UTC |
 | H2 | hand analysis with sections 10–12 ([hand_analysis.md](hand_analysis.md)) | `python -m blocks.cp2x.hand --jobs 4` (its ngspice runs cached from a run at 102d4b3, 22:27) | 85d2d4a | — | 2026-12-17 22:49 UTC |
 | A | post-layout short form, each corner on its paired extraction (16 decks, 6200 s) | not recorded (the post-layout short form: `python -m blocks.cp2x`, or `--post-only`, runs it) | d2fe444 | 91b2c615478419f7 | not recorded; recorded by 48ad8f1, 2026-12-17 07:08 UTC |
 | B | schematic, full form (99 decks, 1259 s) | not recorded (`python -m blocks.cp2x --full` runs this form) | 48ad8f1 | 91b2c615478419f7 | not recorded; recorded by 740b474, 2026-12-17 08:26 UTC |
@@ -218,7 +219,7 @@ loaded 8-core machine (earlier breakdown: the post-layout deck 153 s, the short 
 with both DRCs, LVS and PEX 24 s, the two planted-fault decks side by side 18 s; the MiM extraction test
 added with `mim_pex` in 65fbd5e takes about 8 s).
 
-## Rout against the no-load current (runs T, U, V)
+## Rout against the no-load current (runs T, U, V, W)
 
 Until run T, Rout failed in both columns (3.540 kΩ schematic, run B; 3.594 kΩ post-layout, run A, both at
 sf, −40 °C, 1.71 V; limit 3.5 kΩ) and the no-load current failed post-layout (42.22 µA at ff, 125 °C,
@@ -287,7 +288,12 @@ capacitance per area of met3; with C1/C2 as 3 stacked units each instead of 6 th
 about 5.5 µA less on ngspice(lrhc) (section 11's budget halved), room for the 36 µA target with Rout as
 now. It is not drawn here: the mim_array unit is Magic's cap_mim_m3_1, whose via3 contact covers the
 whole capm, and the tech file's cap2m.8 keeps capm2 off via3, so a stacked unit needs a primitive of its
-own (with its own DRC, LVS and extraction tests).
+own (with its own DRC, LVS and extraction tests). A lesser step is cap_mim_m3_2 alone (met4 bottom plate,
+8.42 aF/µm² and 36.68 aF/µm to the substrate in the tech file against met3's 12.37 and 40.99: about 25 %
+less per unit). Run W estimates both on run T's ngspice(lrhc) netlist by scaling C1/C2's bottom-plate
+capacitance to VSS (ff, 125 °C, 1.89 V, no load): 43.19 µA as extracted, **40.21 µA** at × 0.745 (one
+cap_mim_m3_2 layer: still over 40 µA without a further trade) and **37.61 µA** at × 0.5 (stacked), Rout as
+run T. The top plates' fringe, which a higher plate also lowers, is left as extracted in both.
 
 **Margins reached (run T, the design of 102d4b3 = variant g).** Rout 3.117 kΩ post-layout at ss, 125 °C,
 1.71 V: 2.6 % under the 3.2 kΩ target and 11 % under the 3.5 kΩ limit (2.938 kΩ on the schematic, 16 %).
