@@ -486,6 +486,13 @@ def _slow(s: State) -> list[tuple[str, int, int]]:
     return out
 
 
+def slowest(results: list[CondResult]) -> CondResult:
+    """The result with the highest Rout (ValueError on none)."""
+    if not results:
+        raise ValueError("no results to take the highest Rout of")
+    return max(results, key=lambda r: r.rout)
+
+
 def analyse_slow(s: State, dev: dict) -> None:
     """What sets Rout at the slow points: the flying capacitors' 1/(2 f C), the switches (a, b of the
     two-phase formula at the weakest gate drive) and the dead time's share of the half period."""
@@ -499,7 +506,7 @@ def analyse_slow(s: State, dev: dict) -> None:
         rows.append([c, f"{s.temps[kt]:g}", f"{s.vdds[kv]:g}", f"{ssl:.0f}", f"{r.vgs_n:.2f}", f"{r.r1:.0f}",
                      f"{a:.3f}", f"{r.vsg_p:.2f}", f"{r.r2:.0f}", f"{bb:.3f}", f"{r.gap / (0.5 / d.f_clk) * 100:.1f}",
                      f"{r.rout:.0f}", f"{r.rout / ssl:.3f}"])
-    worst = max((condition(s, dev, c, kt, kv) for c, kt, kv in _slow(s)), key=lambda r: r.rout)
+    worst = slowest([condition(s, dev, c, kt, kv) for c, kt, kv in _slow(s)])
     b.add("rout_slow", "Rout at the slowest point", worst.rout, "Ω", "(1 − ab)/(2 f C (1 − a)(1 − b))",
           f"{worst.cond.corner}, {worst.cond.temp:g} °C, VDD {worst.cond.vdd:g} V")
     b.add("rout_slow_over_ssl", "its share above 1/(2 f C_fly)", worst.rout / ssl, "",
@@ -521,8 +528,8 @@ def analyse_trade(s: State, dev: dict) -> None:
         for aux in TRADE_AUX:
             kg = F.boost_ratio(aux * dev["c_unit_aux"], dev["c_gnode"])
             for wp in TRADE_WP:
-                routs = [condition(s, dev, c, kt, kv, c_fly=c_fly, p_scale=d.wp / wp, kg=kg).rout
-                         for c, kt, kv in _slow(s)]
+                res = [condition(s, dev, c, kt, kv, c_fly=c_fly, p_scale=d.wp / wp, kg=kg) for c, kt, kv in _slow(s)]
+                routs = [r.rout for r in res]
                 # switched capacitance against the design: MP gate + junction on each pump node, the bottom
                 # plates of C1/C2 and of CG1/CG2 (both sides)
                 dc = 2 * (dev["c_mp"] * (wp / d.wp - 1)
@@ -531,7 +538,7 @@ def analyse_trade(s: State, dev: dict) -> None:
                 row = [str(nfly), str(aux), f"{wp:g}"] + [f"{r:.0f}" for r in routs] + [_si(cost(dc), "A")]
                 rows.append(row)
                 if (nfly, aux, wp) == (d.fly_units, d.aux_units, d.wp):
-                    base = max(routs)
+                    base = slowest(res).rout
     b.tables["trade"] = (["C_fly units", "CG units", "MP W (µm)"]
                          + [f"Rout {c}, {s.temps[kt]:g} °C, {s.vdds[kv]:g} V (Ω)" for c, kt, kv in _slow(s)]
                          + [f"Δ no-load current ({vmax:g} V)"], rows)

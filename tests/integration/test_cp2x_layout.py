@@ -122,3 +122,42 @@ def test_post_layout_short_bench(signed):
         r = check.evaluate_row(table.row(row), derived)
         assert r["pass"], r
     (root / "post" / "tt.json").write_text(json.dumps(recs))
+
+
+def test_pex_budget_bottom_plates_against_simulation(signed, tmp_path):
+    """The hand analysis's largest share of the extracted no-load current (blocks/cp2x/pex_budget.py: C1/C2's
+    bottom plates, C·VDD·f) against the simulation: `noload` at tt, 27 °C, 1.8 V on the extracted netlist and on
+    a copy without the capacitors of CA and CB to the static nets. Within ±30 %: a factor of 2 fails, and so
+    does counting an in-phase or anti-phase coupling as if it were to ground (the MiM's own 0.5 pF plate to
+    plate)."""
+    from blocks.cp2x import pex_budget
+    rec, _, _ = signed
+    pex = Path(rec["pex"])
+    text = pex.read_text()
+    share = next(s for s in pex_budget.budget(pex_budget.pair_caps(text), DESIGN.vdd, DESIGN.f_clk)
+                 if s.group == "bottom plates")
+    kept, removed = [], 0
+    for ln in text.splitlines():
+        f = ln.split()
+        if ln.startswith("C") and len(f) >= 4 and \
+                {pex_budget.net_of(f[1]), pex_budget.net_of(f[2])} & {"CA", "CB"} and \
+                {pex_budget.net_of(f[1]), pex_budget.net_of(f[2])} & set(pex_budget.STATIC):
+            removed += 1
+            continue
+        kept.append(ln)
+    assert removed > 0
+    copy = tmp_path / "no_bottom_plates.spice"
+    copy.write_text("\n".join(kept) + "\n")
+    from concurrent.futures import ThreadPoolExecutor
+    case = benches.Case("noload", "tt", 27.0, DESIGN.vdd, DESIGN.f_clk)
+
+    def one(item):
+        name, net = item
+        r = check.derive(benches.run_cases([case], net, tmp_path / name, DESIGN, workers=1, t_stop=3e-6)[0], DESIGN)
+        assert check.settled(r), check.unsettled_text(r)
+        return name, r["idd"]
+    with ThreadPoolExecutor(2) as ex:   # one ngspice each, side by side
+        idd = dict(ex.map(one, (("as_extracted", pex), ("without", copy))))
+    simulated = idd["as_extracted"] - idd["without"]
+    print(f"bottom plates: budget {share.current * 1e6:.3f} µA, simulated {simulated * 1e6:.3f} µA")
+    assert 0.7 <= share.current / simulated <= 1.3, (share.current, simulated, idd)

@@ -33,3 +33,16 @@ def test_read_quantity_scales_and_refuses():
         report.read_quantity(row, "rout_max", "Ω")
     with pytest.raises(ValueError, match="Design table"):
         report.read_design("# no table")
+
+
+def _result(corner: str, rout: float):
+    from blocks.cp2x.hand import Cond, CondResult
+    return CondResult(Cond(corner, 27.0, 1.8), *([0.0] * 4), rout, *([0.0] * 14))
+
+
+def test_slowest_takes_the_highest_rout_in_either_order():
+    from blocks.cp2x.hand import slowest
+    lo, hi = _result("sf", 2900.0), _result("ss", 3100.0)
+    assert slowest([lo, hi]) is hi and slowest([hi, lo]) is hi
+    with pytest.raises(ValueError):
+        slowest([])
