@@ -128,7 +128,7 @@ class State:
     freq: list = field(default_factory=list)
     seconds: float = 0.0
     run: dict = field(default_factory=dict)   # {"command", "commit", "date"} of the run (joltkit.provenance)
-    pex: dict = field(default_factory=dict)   # extraction style -> PEX netlist path read for section 10
+    pex: dict = field(default_factory=dict)   # extraction style -> PEX netlist path read for section 11
     pex_totals: dict = field(default_factory=dict)  # extraction style -> the wiring's no-load current (A)
     reached: dict = field(default_factory=dict)     # view -> the published run's commit, date, command, digest
     reached_other: tuple = ()                       # (view, its digest, this design's) when the run is another's
@@ -229,7 +229,7 @@ def analyse_devices(s: State, sw: dict, mim: dict) -> dict:
     b.tables["ron"] = (["corner", "T (°C)"] + [f"VGS {g:g} V: MN / MP (Ω)" for g in ex.VGS_TABLE] +
                        [f"{d.cell_plate_drv} down / up (Ω)"], rows)
     return {"c_unit": c_unit, "c_unit_aux": c_unit_aux, "c_fly": c_fly, "c_out": c_out, "c_aux": c_aux,
-            "kf": kf, "kg": kg, "loads": ex.Loads(plate, gate), "c_node": c_a, "c_gnode": c_g,
+            "kf": kf, "kg": kg, "loads": ex.Loads(plate, gate), "c_gnode": c_g,
             "c_mp": tt[f"cgg_p{k}"] + tt[f"cjs_p{k}"]}
 
 
@@ -499,14 +499,14 @@ def analyse_slow(s: State, dev: dict) -> None:
     d, b = s.design, s.book
     rows = []
     ssl = F.rout_ssl(d.f_clk, dev["c_fly"])
-    for c, kt, kv in _slow(s):
-        r = condition(s, dev, c, kt, kv)
+    results = [condition(s, dev, c, kt, kv) for c, kt, kv in _slow(s)]
+    for r in results:
         a = math.exp(-r.t1 / (r.r1 * dev["c_fly"]))
         bb = math.exp(-r.t2 / (r.r2 * dev["c_fly"]))
-        rows.append([c, f"{s.temps[kt]:g}", f"{s.vdds[kv]:g}", f"{ssl:.0f}", f"{r.vgs_n:.2f}", f"{r.r1:.0f}",
-                     f"{a:.3f}", f"{r.vsg_p:.2f}", f"{r.r2:.0f}", f"{bb:.3f}", f"{r.gap / (0.5 / d.f_clk) * 100:.1f}",
-                     f"{r.rout:.0f}", f"{r.rout / ssl:.3f}"])
-    worst = slowest([condition(s, dev, c, kt, kv) for c, kt, kv in _slow(s)])
+        rows.append([r.cond.corner, f"{r.cond.temp:g}", f"{r.cond.vdd:g}", f"{ssl:.0f}", f"{r.vgs_n:.2f}",
+                     f"{r.r1:.0f}", f"{a:.3f}", f"{r.vsg_p:.2f}", f"{r.r2:.0f}", f"{bb:.3f}",
+                     f"{r.gap / (0.5 / d.f_clk) * 100:.1f}", f"{r.rout:.0f}", f"{r.rout / ssl:.3f}"])
+    worst = slowest(results)
     b.add("rout_slow", "Rout at the slowest point", worst.rout, "Ω", "(1 − ab)/(2 f C (1 − a)(1 − b))",
           f"{worst.cond.corner}, {worst.cond.temp:g} °C, VDD {worst.cond.vdd:g} V")
     b.add("rout_slow_over_ssl", "its share above 1/(2 f C_fly)", worst.rout / ssl, "",
@@ -522,14 +522,13 @@ def analyse_trade(s: State, dev: dict) -> None:
     vmax = max(s.vdds)
     cost = lambda dc: dc * vmax * d.f_clk
     rows = []
-    base = None
     for nfly in TRADE_FLY:
         c_fly = nfly * dev["c_unit"]
         for aux in TRADE_AUX:
             kg = F.boost_ratio(aux * dev["c_unit_aux"], dev["c_gnode"])
             for wp in TRADE_WP:
-                res = [condition(s, dev, c, kt, kv, c_fly=c_fly, p_scale=d.wp / wp, kg=kg) for c, kt, kv in _slow(s)]
-                routs = [r.rout for r in res]
+                routs = [condition(s, dev, c, kt, kv, c_fly=c_fly, p_scale=d.wp / wp, kg=kg).rout
+                         for c, kt, kv in _slow(s)]
                 # switched capacitance against the design: MP gate + junction on each pump node, the bottom
                 # plates of C1/C2 and of CG1/CG2 (both sides)
                 dc = 2 * (dev["c_mp"] * (wp / d.wp - 1)
@@ -537,20 +536,16 @@ def analyse_trade(s: State, dev: dict) -> None:
                           + bottom_plate_cap(d.unit_aux, aux) - bottom_plate_cap(d.unit_aux, d.aux_units))
                 row = [str(nfly), str(aux), f"{wp:g}"] + [f"{r:.0f}" for r in routs] + [_si(cost(dc), "A")]
                 rows.append(row)
-                if (nfly, aux, wp) == (d.fly_units, d.aux_units, d.wp):
-                    base = slowest(res).rout
     b.tables["trade"] = (["C_fly units", "CG units", "MP W (µm)"]
                          + [f"Rout {c}, {s.temps[kt]:g} °C, {s.vdds[kv]:g} V (Ω)" for c, kt, kv in _slow(s)]
                          + [f"Δ no-load current ({vmax:g} V)"], rows)
-    if base is not None:
-        b.add("rout_trade_design", "Rout of the chosen sizes, worst slow point", base, "Ω", "trade table", "")
     i_bot = 2 * b["c_bot_fly"] * vmax * d.f_clk
     b.add("i_bot_fly", "no-load current of C1/C2's bottom plates", i_bot, "A", "2 · c_bot_fly · VDD · f",
           f"VDD {vmax:g} V (nominal extraction)")
 
 
 def analyse_pex(s: State) -> None:
-    """Section 10: the extracted wiring's share of the no-load current (pex_budget), per extraction read."""
+    """Section 11: the extracted wiring's share of the no-load current (pex_budget), per extraction read."""
     from blocks.cp2x import pex_budget
     d, b = s.design, s.book
     vmax = max(s.vdds)
@@ -679,8 +674,8 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: min(2, cores))")
     ap.add_argument("--out", type=Path, default=REPORT, help="report path (default docs/cp2x/hand_analysis.md)")
     ap.add_argument("--pex", action="append", default=None, metavar="STYLE=PATH",
-                    help="an extraction for section 10 (repeatable); default: those python -m blocks.cp2x left "
-                         "in build/cp2x (section 10 says when there is none)")
+                    help="an extraction for section 11 (repeatable); default: those python -m blocks.cp2x left "
+                         "in build/cp2x (section 11 says when there is none)")
     args = ap.parse_args(argv)
     t0 = time.monotonic()
     if args.pex is None:
