@@ -41,7 +41,7 @@ that runs that form.
 | U | no-load current with one group of extracted capacitors removed at a time (ff, 125 °C, 1.89 V, ngspice(lrhc) and ngspice(), 3 µs decks of `benches.deck`), and per-cell supply current on the schematic (a 0 V source in each hd cell's VPWR), on the layout and circuit of 2d5888d | scripts outside the repository (copies of the netlists with capacitor lines left out; not committed) | f565388 | 91b2c615478419f7 | 2026-12-17 21:45 to 21:55 UTC |
 | V | ten design variants (table in "Rout against the no-load current"), each laid out and signed off (`layout.signoff`: both DRCs, LVS), extracted in ngspice(lrhc) and (hrhc), four decks each on those extractions (`benches.run_cases`, 3 µs) | a script outside the repository (`Design.variant`, `layout.signoff`, `postlayout.extract_style`, `benches.run_cases`; not committed) | f565388 with the working changes that became 102d4b3 (variants a–e with MA at one finger, f–i with two) | one per variant | 2026-12-17 21:50 to 22:25 UTC |
 | W | run T's ngspice(lrhc) netlist with C1/C2's bottom-plate capacitors to VSS scaled by 0.745 and 0.5, `noload` at ff, 125 °C, 1.89 V (3 µs) | a script outside the repository (not committed) | e840ceb | 9bd0b107332b51ed | 2026-12-17 23:15 UTC |
-| H2 | hand analysis with sections 10–12 ([hand_analysis.md](hand_analysis.md)) | `python -m blocks.cp2x.hand --jobs 4` (its ngspice runs cached from a run at 102d4b3, 22:27) | 85d2d4a | — | 2026-12-17 22:49 UTC |
+| H2 | hand analysis with sections 10–12 ([hand_analysis.md](hand_analysis.md)) | `python -m blocks.cp2x.hand --jobs 4` (its ngspice runs cached from a run at 102d4b3, 22:27; the same page at 85d2d4a, 22:49) | 9e73aa3 | — | 2026-12-17 23:20 UTC |
 | A | post-layout short form, each corner on its paired extraction (16 decks, 6200 s) | not recorded (the post-layout short form: `python -m blocks.cp2x`, or `--post-only`, runs it) | d2fe444 | 91b2c615478419f7 | not recorded; recorded by 48ad8f1, 2026-12-17 07:08 UTC |
 | B | schematic, full form (99 decks, 1259 s) | not recorded (`python -m blocks.cp2x --full` runs this form) | 48ad8f1 | 91b2c615478419f7 | not recorded; recorded by 740b474, 2026-12-17 08:26 UTC |
 | C | post-layout short form on the nominal extraction ngspice() (16 decks, 905 s); again on a new extraction at 3c0d5ea (`--post-only --full`, 1052 s: the same figures, start-up 807.4 ns) | `python -m blocks.cp2x --post-only --jobs 3` | 4155079 | 91b2c615478419f7 | not recorded; recorded by e893736, 2026-12-17 01:05 UTC (the repeat by 5210960, 01:57 UTC) |
