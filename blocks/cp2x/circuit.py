@@ -22,7 +22,8 @@ Topology (all devices are kit devices; no ideal element)::
                       +--- MP2 (gate A, body VOUT) --------------+--- CO --- VSS
 
 * C1, C2 (flying) and CO (output): cap_mim_m3_1, top plate (c0, capm/met4) on the 3.3 V side, bottom
-  plate (c1, met3) on the driven / ground side.
+  plate (c1, met3) on the driven / ground side. C1 and C2 are stacked units: C1S/C2S, cap_mim_m3_2 on the
+  same met4 plate (c1) with their met5 plate (c0) tied to the bottom plate, in parallel with C1/C2.
 * MP1/MP2: output switches, cross-coupled to the pump nodes (gate of MP1 is B), body at VOUT.
 * MN1/MN2: charge switches from VDD, gates driven by the gate-boost nodes GA/GB (swing VDD <-> 2 VDD),
   which are kept at VDD by the small cross-coupled keepers MA1/MA2 through CG1/CG2.
@@ -96,6 +97,13 @@ def _mim(name: str, top: str, bot: str, side: float, units: int) -> Dev:
                {"model": "cap_mim_m3_1", "W": f"{side:g}", "L": f"{side:g}", "MF": units, "spiceprefix": "X"})
 
 
+def _mim2(name: str, top: str, bot: str, w: float, l: float, units: int) -> Dev:
+    """The cap_mim_m3_2 of stacked units: its met5 plate (c0) tied to the bottom net, its met4 plate (c1) the
+    m3_1's top plate (joltkit.primitives.mim_array, stacked=True)."""
+    return Dev("sky130_fd_pr/cap_mim_m3_2.sym", name, {"c0": bot, "c1": top},
+               {"model": "cap_mim_m3_2", "W": f"{w:g}", "L": f"{l:g}", "MF": units, "spiceprefix": "X"})
+
+
 def devices(d: Design = DESIGN) -> list[Dev]:
     """Every instance of the block, in schematic order (pure)."""
     f1, f2 = ("F1", "F2") if d.nonoverlap else ("VDD", "VDD")  # B_N high: the input is ignored
@@ -114,6 +122,8 @@ def devices(d: Design = DESIGN) -> list[Dev]:
         _hd(d.cell_gate_drv, "xDKA", A="K1", X="KA"), _hd(d.cell_gate_drv, "xDKB", A="K2", X="KB"),
         _mim("C1", "A", "CA", d.fly1_unit, d.fly_units),
         _mim("C2", "B", "CB", d.unit_main, d.fly_units),
+        *([_mim2("C1S", "A", "CA", *d.fly1_plate2, d.fly_units),
+           _mim2("C2S", "B", "CB", d.fly2_w, d.fly2_l, d.fly_units)] if d.fly_stacked else []),
         _mim("CG1", "GA", "KA", d.unit_aux, d.aux_units),
         _mim("CG2", "GB", "KB", d.unit_aux, d.aux_units),
         _mim("CO", "VOUT", "VSS", d.unit_main, d.out_units),
@@ -154,7 +164,7 @@ def instance_line(dev: Dev, hd_pins: list[str] | None = None) -> str:
         conn = {**dev.nets, **{k: v for k, v in dev.props.items() if k in HD_POWER}}
         return f"{dev.name} {' '.join(conn[p] for p in hd_pins)} {dev.cell}"
     p = dev.props
-    if dev.symbol.endswith("cap_mim_m3_1.sym"):
+    if dev.symbol.endswith(("cap_mim_m3_1.sym", "cap_mim_m3_2.sym")):
         return f"X{dev.name} {dev.nets['c0']} {dev.nets['c1']} {dev.cell} W={p['W']} L={p['L']} m={p['MF']}"
     n = dev.nets
     return f"X{dev.name} {n['D']} {n['G']} {n['S']} {n['B']} {dev.cell} L={p['L']} W={p['W']} nf={p['nf']} m={p['mult']}"

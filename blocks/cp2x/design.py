@@ -41,12 +41,13 @@ class Design:
     # --- switches (5 V class, L = 0.5 um minimum of g5v0d10v5)
     # Each switch's gate is a pump or boost node that swings 1.8 V every cycle, so its gate and junction
     # capacitance is drawn from VDD at 20 MHz. MP sets Rout at the slow corners (its VSG is about VDD, just
-    # above the 5 V pfet's threshold): 28 um meets the design's 3.2 kOhm after extraction at the slowest
-    # points for about 1 uA more at no load than 16 um (hand analysis section 10, docs/cp2x/README.md
+    # above the 5 V pfet's threshold); each 4 um of MP trades about 130 Ohm of Rout for 0.65 uA at no load
+    # after extraction. 24 um leaves Rout and the no-load current equal margins to their limits, the two
+    # targets (3.2 kOhm, 36 uA) not being reachable together (hand analysis section 10, docs/cp2x/README.md
     # "Rout against the no-load current"); MN sets little of it (its gate is boosted to 2 VDD).
     wn: float = 16.0                  # charge switches MN1/MN2 (VDD -> pump node), total width
     nfn: int = 2
-    wp: float = 28.0                  # output switches MP1/MP2 (pump node -> VOUT), total width
+    wp: float = 24.0                  # output switches MP1/MP2 (pump node -> VOUT), total width
     nfp: int = 2
     wa: float = 2.0                   # gate-pump keepers MA1/MA2 (VDD -> gate node)
     # two fingers of 1 um: in the layout's mos_in_ring the second finger lets the gate pad clear the drain
@@ -54,7 +55,15 @@ class Design:
     nfa: int = 2
     l: float = 0.5
     # --- capacitors: cap_mim_m3_1 units (w = l = unit size)
-    fly_units: int = 6                # each flying capacitor, 30 x 30 um units
+    # Each flying capacitor's met3 bottom plate is charged from VDD every period, the largest share of the
+    # extracted no-load current; a stacked unit (a cap_mim_m3_2 on each cap_mim_m3_1, in parallel:
+    # joltkit.primitives.mim_array(stacked=True)) has 1.92 times the capacitance on the same bottom plate.
+    fly_units: int = 3                # each flying capacitor, stacked 30 x 30 um units
+    fly_stacked: bool = True
+    # the cap_mim_m3_2 plate of a stacked 30 um unit as mim_array draws it (W x L um); the layout holds the
+    # drawn unit to these numbers
+    fly2_w: float = 28.265
+    fly2_l: float = 29.33
     out_units: int = 16               # output capacitor, 30 x 30 um units
     # one unit: k_gate 0.9 instead of 0.95 costs MN's VGS 0.1 V (Rout +2 % at ss, 125 °C) and saves each
     # boost side a unit's bottom plate and wiring (1 uA at no load after extraction for both)
@@ -104,6 +113,12 @@ class Design:
     def fly1_unit(self) -> float:
         """Unit side (um) of C1's units: the main unit, scaled in area by fly1_scale (planted fault)."""
         return round(self.unit_main * self.fly1_scale ** 0.5, 2)
+
+    @property
+    def fly1_plate2(self) -> tuple[float, float]:
+        """C1's cap_mim_m3_2 plates (W, L um), scaled in area by fly1_scale like fly1_unit."""
+        k = self.fly1_scale ** 0.5
+        return round(self.fly2_w * k, 3), round(self.fly2_l * k, 3)
 
     def variant(self, **changes) -> "Design":
         return replace(self, **changes)

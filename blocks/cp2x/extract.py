@@ -23,6 +23,7 @@ from joltkit.sim import ngspice as ng
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
+MIM2 = "sky130_fd_pr__cap_mim_m3_2"
 CACHE_VERSION = 2
 VGS_TABLE = (1.3, 1.4, 1.5, 1.6, 1.7, 1.8, 1.9)
 TEMPS = (-40.0, 27.0, 125.0)
@@ -181,12 +182,17 @@ def switch_job(corner: str, d: Design, vdd: float, vout: float, temps: Sequence[
 MIM_SIZES = ((30.0, 30.0), (15.0, 15.0), (10.0, 10.0))
 
 
-def mim_job(sizes: Sequence[tuple[float, float]] = MIM_SIZES, f: float = 1e6) -> Job:
-    """cap_mim_m3_1 capacitance of w x l um plates from the AC current at f."""
+def mim_job(sizes: Sequence[tuple[float, float]] = MIM_SIZES, f: float = 1e6,
+            sizes2: Sequence[tuple[float, float]] = ()) -> Job:
+    """cap_mim_m3_1 capacitance of w x l um plates (c0, c1, ...) and cap_mim_m3_2 of `sizes2` (m0, m1, ...)
+    from the AC current at f."""
     lines, ms = [], {}
     for k, (w, length) in enumerate(sizes):
         lines += [f"VC{k} c{k} 0 0 AC 1", f"XC{k} c{k} 0 {MIM} W={w:g} L={length:g}"]
         ms[f"c{k}"] = f"imag(-i(VC{k}))/(2*pi*{f:g})"
+    for k, (w, length) in enumerate(sizes2):
+        lines += [f"VM{k} m{k} 0 0 AC 1", f"XM{k} m{k} 0 {MIM2} W={w:g} L={length:g}"]
+        ms[f"m{k}"] = f"imag(-i(VM{k}))/(2*pi*{f:g})"
     return Job("mim", "\n".join(lines), f"ac lin 1 {f:g} {f:g}\n" + ng.measure_lines(ms))
 
 
@@ -302,6 +308,8 @@ def plain_doubler_job(d: Design, dead_time: bool, i_load: float, vdd: float | No
         f"XB1 X1 VSS VSS VDD VDD CA {cu}{d.cell_plate_drv}", f"XB2 X2 VSS VSS VDD VDD CB {cu}{d.cell_plate_drv}",
         f"XF1 CA VSS VSS VDD VDD F1 {cu}{cf}", f"XF2 CB VSS VSS VDD VDD F2 {cu}{cf}",
         f"XC1 A CA {c_unit} m={d.fly_units}", f"XC2 B CB {c_unit} m={d.fly_units}",
+        *([f"XC1S CA A {MIM2} W={d.fly2_w:g} L={d.fly2_l:g} m={d.fly_units}",
+           f"XC2S CB B {MIM2} W={d.fly2_w:g} L={d.fly2_l:g} m={d.fly_units}"] if d.fly_stacked else []),
         f"XCO VOUT VSS {c_unit} m={d.out_units}",
         f"XMN1 VDD B A VSS {NFET} W={d.wn:g} L={d.l:g} nf={d.nfn}",
         f"XMN2 VDD A B VSS {NFET} W={d.wn:g} L={d.l:g} nf={d.nfn}",

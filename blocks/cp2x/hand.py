@@ -192,7 +192,15 @@ def analyse_devices(s: State, sw: dict, mim: dict) -> dict:
           "C(30 × 30) / 900 µm²", "tt")
     b.add("mim_density_10", "MiM per area, 10 × 10 µm plate", F.mim_density(mim["c2"], 10, 10), "fF/µm²",
           "C(10 × 10) / 100 µm²", "edge effect of small plates")
-    c_fly = b.add("c_fly", "flying capacitor C1 = C2", d.fly_units * c_unit, "F", f"{d.fly_units} × c_unit", "")
+    if d.fly_stacked:
+        c_unit2 = b.add("c_unit2", f"cap_mim_m3_2 {d.fly2_w:g} × {d.fly2_l:g} µm (a stacked unit's second plate)",
+                        mim["m0"], "F", "AC current at 1 MHz", "tt")
+        c_unit_fly = b.add("c_unit_fly", "stacked 30 × 30 µm unit (cap_mim_m3_1 + cap_mim_m3_2)", c_unit + c_unit2,
+                           "F", "c_unit + c_unit2", "")
+    else:
+        c_unit_fly = c_unit
+    c_fly = b.add("c_fly", "flying capacitor C1 = C2", d.fly_units * c_unit_fly, "F",
+                  f"{d.fly_units} × {'c_unit_fly' if d.fly_stacked else 'c_unit'}", "")
     c_out = b.add("c_out", "output capacitor CO", d.out_units * c_unit, "F", f"{d.out_units} × c_unit", "")
     c_aux = b.add("c_aux", "gate-boost capacitor CG1 = CG2", d.aux_units * c_unit_aux, "F",
                   f"{d.aux_units} × c_unit_aux", "")
@@ -228,7 +236,8 @@ def analyse_devices(s: State, sw: dict, mim: dict) -> dict:
                         [f"{sw[c]['rbuf_pd' + ex.suffix(kt)]:.0f} / {sw[c]['rbuf_pu' + ex.suffix(kt)]:.0f}"])
     b.tables["ron"] = (["corner", "T (°C)"] + [f"VGS {g:g} V: MN / MP (Ω)" for g in ex.VGS_TABLE] +
                        [f"{d.cell_plate_drv} down / up (Ω)"], rows)
-    return {"c_unit": c_unit, "c_unit_aux": c_unit_aux, "c_fly": c_fly, "c_out": c_out, "c_aux": c_aux,
+    return {"c_unit": c_unit, "c_unit_fly": c_unit_fly, "c_unit_aux": c_unit_aux, "c_fly": c_fly, "c_out": c_out,
+            "c_aux": c_aux,
             "kf": kf, "kg": kg, "loads": ex.Loads(plate, gate), "c_gnode": c_g,
             "c_mp": tt[f"cgg_p{k}"] + tt[f"cjs_p{k}"]}
 
@@ -297,8 +306,8 @@ def analyse(s: State, dev: dict) -> None:
     b.add("rout_needed", "Rout for VOUT = 3.3 V at 100 µA", rout_need, "Ω", "(VOUT0 − 3.3 V)/I", where(typ))
     c_need = F.c_fly_for_rout(d.f_clk, rout_need, typ.r1, typ.t1, typ.r2, typ.t2)
     b.add("c_fly_needed", "flying capacitance for that Rout", c_need, "F", "rout_doubler(C) = Rout_needed", where(typ))
-    b.add("fly_units_needed", "30 × 30 µm units per flying capacitor", c_need / dev["c_unit"], "",
-          "c_fly_needed / c_unit (chosen: Design.fly_units, rounded up to an even count)", "")
+    b.add("fly_units_needed", f"{'stacked ' if d.fly_stacked else ''}30 × 30 µm units per flying capacitor",
+          c_need / dev["c_unit_fly"], "", "c_fly_needed / the unit's capacitance (chosen: Design.fly_units)", "")
     # --- the corners
     lo = min(res, key=lambda r: r.vout)
     hi = max(res, key=lambda r: r.vout)
@@ -443,7 +452,10 @@ def array_area(unit: float, counts: tuple[int, ...], t: Targets) -> tuple[float,
 
 def area_parts(d: Design, t: Targets) -> dict:
     """Block area by part (m²) and the array sizes (um), from the primitives' geometry and the kit LEF."""
-    w1, h1, a1 = array_area(d.unit_main, (d.fly_units, d.fly_units, d.out_units), t)
+    # C1, C2 and CO as three arrays of their own, as the layout draws them
+    parts = [array_area(d.unit_main, (n,), t) for n in (d.fly_units, d.fly_units, d.out_units)]
+    w1, h1 = sum(p[0] for p in parts), max(p[1] for p in parts)
+    a1 = sum(p[2] for p in parts)
     w2, h2, a2 = array_area(d.unit_aux, (d.aux_units,), t)   # CG1 and CG2: two arrays of their own
     a2 *= 2
     mos = [(d.wn, d.nfn, 2), (d.wp, d.nfp, 2), (d.wa, d.nfa, 2)]
@@ -460,7 +472,7 @@ def analyse_area(s: State) -> None:
     d, t, b = s.design, s.targets, s.book
     p = area_parts(d, t)
     (w1, h1), (w2, h2) = p["main_wh"], p["aux_wh"]
-    b.add("area_mim_main", f"MiM array C1 C2 CO ({w1:.0f} × {h1:.0f} µm)", p["mim_main"], "m²",
+    b.add("area_mim_main", f"MiM arrays C1, C2, CO ({w1:.0f} × {h1:.0f} µm side by side)", p["mim_main"], "m²",
           "mim_unit_positions pitch × grid + spines", f"counts {d.fly_units}, {d.fly_units}, {d.out_units}")
     b.add("area_mim_aux", f"MiM arrays CG1, CG2 ({w2:.0f} × {h2:.0f} µm each)", p["mim_aux"], "m²", "", "")
     b.add("area_mos", "six 5 V switches in guard rings", p["mos"], "m²",
@@ -475,7 +487,7 @@ def analyse_area(s: State) -> None:
 SLOW_POINTS = (("sf", -40.0, "min"), ("ss", 125.0, "min"))   # corner, °C, VDD end: the highest Rout
 TRADE_WP = (16.0, 20.0, 24.0, 28.0, 32.0)                    # MP widths of the trade table (um)
 TRADE_AUX = (1, 2)                                           # CG units of the trade table
-TRADE_FLY = (6, 8)                                           # flying-capacitor units of the trade table
+TRADE_FLY_MORE = 1                                           # the trade table's flying capacitors: the design's, and this many units more
 
 
 def _slow(s: State) -> list[tuple[str, int, int]]:
@@ -522,8 +534,8 @@ def analyse_trade(s: State, dev: dict) -> None:
     vmax = max(s.vdds)
     cost = lambda dc: dc * vmax * d.f_clk
     rows = []
-    for nfly in TRADE_FLY:
-        c_fly = nfly * dev["c_unit"]
+    for nfly in (d.fly_units, d.fly_units + TRADE_FLY_MORE):
+        c_fly = nfly * dev["c_unit_fly"]
         for aux in TRADE_AUX:
             kg = F.boost_ratio(aux * dev["c_unit_aux"], dev["c_gnode"])
             for wp in TRADE_WP:
@@ -644,7 +656,8 @@ def run(d: Design = DESIGN, t: Targets = TARGETS, workers: int | None = None, ou
     vout_nom = t.vout_target
     topo = [ex.plain_doubler_job(d, dt, il) for dt in (True, False) for il in (d.i_load, 0.0)]
     topo += [ex.block_job(d, il) for il in (d.i_load, 0.0)]
-    jobs = [ex.mim_job()] + [ex.switch_job(c, d, d.vdd, vout_nom) for c in CORNERS] + topo
+    jobs = [ex.mim_job(sizes2=[(d.fly2_w, d.fly2_l)] if d.fly_stacked else [])]
+    jobs += [ex.switch_job(c, d, d.vdd, vout_nom) for c in CORNERS] + topo
     r1 = ex.run_jobs(jobs, workers=workers, progress=progress)
     s.topology = {j.name: r1[j.name].values for j in topo}
     s.switch = {c: r1[f"switch_{c}"].values for c in CORNERS}

@@ -456,8 +456,16 @@ def build(d: Design = DESIGN, fault: str | None = None) -> Built:
     # C1 and C2 as two arrays of their own (not one interleaved array): inside a common-centroid C1/C2
     # array the met2 buses and met4 stubs of one capacitor run beside the other's plates, which coupled
     # B to CA by 45 fF and CB to A by 9 fF (anti-phase nets; docs/cp2x/README.md "Post-layout").
-    c1 = mim_array(w=d.unit_main, l=d.unit_main, counts=(d.fly_units,), rows=FLY_ROWS, dummies=False)
-    c2 = mim_array(w=d.unit_main, l=d.unit_main, counts=(d.fly_units,), rows=FLY_ROWS, dummies=False)
+    c1 = mim_array(w=d.unit_main, l=d.unit_main, counts=(d.fly_units,), rows=FLY_ROWS, dummies=False,
+                   stacked=d.fly_stacked)
+    c2 = mim_array(w=d.unit_main, l=d.unit_main, counts=(d.fly_units,), rows=FLY_ROWS, dummies=False,
+                   stacked=d.fly_stacked)
+    if d.fly_stacked:
+        drawn = next(ln for ln in c1.devices if "cap_mim_m3_2" in ln)
+        w2, l2 = (float(re.search(rf" {k}=(\S+)", drawn).group(1)) for k in ("W", "L"))
+        if (w2, l2) != (d.fly2_w, d.fly2_l):
+            raise ValueError(f"the stacked unit's cap_mim_m3_2 is drawn {w2:g} x {l2:g} um, the design says "
+                             f"{d.fly2_w:g} x {d.fly2_l:g} um (Design.fly2_w, fly2_l)")
     co = mim_array(w=d.unit_main, l=d.unit_main, counts=(d.out_units,), dummies=False)
     # CG1 and CG2 as two arrays of their own, for the reason C1 and C2 are: in one interleaved 2 + 2 array
     # the boost nets of the two phases ran side by side (KA-GB 6.5 fF, KA-KB 4.8 fF, GA-KB 1.4 fF, GA-GB

@@ -166,7 +166,8 @@ def fit(tl: dict, root: Path | None = None, max_evals: int = 40, progress=print)
     # start: flying caps from the design; switch resistance from the output resistance beyond the
     # slow-switching limit 1/(2 f cf) (two caps, one transfer each per period), split over the two switches
     # in series in each transfer; output cap from the design; the rest from the no-load point
-    cf = d.fly_units * unit
+    # a stacked unit adds its cap_mim_m3_2 plate (about the same capacitance per area)
+    cf = d.fly_units * unit * (1 + (d.fly2_w * d.fly2_l / d.unit_main ** 2 if d.fly_stacked else 0))
     r_ssl = 1.0 / (2 * d.f_clk * cf)
     p = {"cf": cf, "cout": d.out_units * unit, "rsw": max(50.0, (tl["rout"] - r_ssl) / 4), "rdrv": 20.0,
          "vw": 0.05 * vdd, "vdd0": vdd, "goff": 1e-12,

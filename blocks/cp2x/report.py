@@ -157,9 +157,9 @@ def render(s) -> str:
         "",
         tb("ron"),
         "",
-        q("c_unit", "c_unit_aux", "mim_density", "mim_density_10", "c_fly", "c_out", "c_aux", "cgg_mp", "cgg_mn",
-          "c_node", "c_gnode", "k_fly", "k_gate", "met3_areacap", "met3_perimcap", "c_bot_fly", "c_bot_aux",
-          "load_plate", "load_gate"),
+        q("c_unit", *[k for k in ("c_unit2", "c_unit_fly") if k in b.items], "c_unit_aux", "mim_density",
+          "mim_density_10", "c_fly", "c_out", "c_aux", "cgg_mp", "cgg_mn", "c_node", "c_gnode", "k_fly", "k_gate",
+          "met3_areacap", "met3_perimcap", "c_bot_fly", "c_bot_aux", "load_plate", "load_gate"),
         "",
         "## 2. Output resistance, droop and the flying capacitors",
         "",
@@ -290,10 +290,10 @@ def reached_section(s) -> list[str]:
         table(*s.book.tables["reached"]),
         "",
         "The design's targets were Rout ≤ 3.2 kΩ and no-load current ≤ 36 µA at the worst extracted pair, "
-        "efficiency ≥ 77 %. Section 10's trade and section 11's budget say why not all three: the MiM bottom "
-        "plates alone draw about a quarter of the extracted no-load current, and every step along the trade "
-        "(MP width, CG units, plate drivers, flying capacitance) moves Rout and the no-load current against "
-        "each other at a few µA per kΩ.",
+        "efficiency ≥ 77 %. Section 10's trade and section 11's budget say what moves them: every step along "
+        "the trade (MP width, CG units, plate drivers, flying capacitance) moves Rout and the no-load current "
+        "against each other at a few µA per kΩ, and the flying capacitors' bottom plates, a quarter of the "
+        "extracted no-load current with one MiM layer, are what the stacked units halve.",
         "",
     ]
 
@@ -327,11 +327,12 @@ def pex_section(s) -> list[str]:
         "and 40.99 aF/µm nominal, about 30 % more in the high-capacitance style); the pump nodes carry the top "
         "plates' fringe, MP's and MN's wiring and the tracks to the switches; the boost nodes CG1/CG2's bottom "
         "plates and the tracks to the far end of the bottom tier; the clock path the hd cells' own wiring. "
-        "With one layer of cap_mim_m3_1 the bottom plates grow with the flying capacitance itself. Half of "
-        "that charge per farad would take a second capacitor layer on the first (cap_mim_m3_2, met4 to met5, "
-        "in parallel): not drawn here — the mim_array unit is Magic's cap_mim_m3_1, whose via3 contact covers "
-        "the whole capm, and the tech file's cap2m.8 rule keeps capm2 off via3, so a stacked unit needs a "
-        "primitive of its own.",
+        "The bottom plates grow with the flying capacitance, unit for unit: "
+        + ("each flying capacitor is built of stacked units (a cap_mim_m3_2 on every cap_mim_m3_1, in "
+           "parallel; joltkit.primitives.mim_array(stacked=True)), which carry 1.9 times the capacitance on the "
+           "same met3 bottom plate." if d.fly_stacked else
+           "with one layer of cap_mim_m3_1 every farad of flying capacitance brings its bottom plate; stacked "
+           "units (mim_array(stacked=True)) would carry about half that charge per farad."),
         "",
     ]
 

@@ -53,6 +53,9 @@ LAYERS: dict[str, tuple[int, int]] = {
     "met4_label": (71, 5),
     "met4_pin": (71, 16),
     "capm": (89, 44),
+    "via4": (71, 44),
+    "met5": (72, 20),
+    "capm2": (97, 44),  # second MiM (cap_mim_m3_2: met4 bottom plate, met5 top through via4)
     "urpm": (79, 20),  # ultra-high-resistance poly marker (res_xhigh_po)
     "prboundary": (235, 4),
 }

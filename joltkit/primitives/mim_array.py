@@ -58,6 +58,16 @@ SIZE_RANGE = (2.0, 30.0)  # Magic's cap_mim_m3_1 w / l limits (um)
 MAX_UNITS = 256
 # met3 bottom plate of Magic's unit beyond its capm (left, right, bottom, top), um; checked on every build
 UNIT_MET3 = (0.2, 1.66, 0.2, 0.2)
+# A stacked unit (mim_array(stacked=True)): a cap_mim_m3_2 on top of each cap_mim_m3_1, in parallel with it:
+# capm2 on the met4 top plate, met5 over it tied to the met3 bottom plate through the unit's contact strip.
+# The m3_1's top-plate contact (via3 on capm) keeps only a strip at capm's left edge, because capm2 may not
+# lie over via3 (Magic's cap2m.8); the bottom-plate strip's met4 is widened to hold via4.
+DEVICE2 = "sky130_fd_pr__cap_mim_m3_2"
+STACK_CONTACT = 1.3       # um of capm, from its left edge, that keeps its via3 contact
+STACK_VIA3_SPACE = 0.1    # via3 to capm2 (cap2m.8: 0.08)
+STACK_ENC_M4 = 0.14       # met4 around capm2 (cap2m.3)
+VIA4, VIA4_SPACE, VIA4_IN_CAPM2, VIA4_IN_M4, VIA4_IN_M5 = 0.8, 0.8, 0.2, 0.19, 0.31
+STACK_MIN = 3.0           # um: the smallest unit side whose capm2 and met5 keep their widths (cap2m.1, m5.1)
 
 
 @dataclass(frozen=True)
@@ -208,20 +218,78 @@ def mim_unit_positions(w: float = 5.0, l: float = 5.0, counts: Sequence[int] = (
     return out
 
 
-def mim_array_name(w: float, l: float, counts: Sequence[int], rows: int, dummies: bool) -> str:
-    return f"jk_mim_w{fmt(w)}_l{fmt(l)}_c{'-'.join(str(c) for c in counts)}_r{rows}_d{int(dummies)}"
+def mim_array_name(w: float, l: float, counts: Sequence[int], rows: int, dummies: bool, stacked: bool = False) -> str:
+    return (f"jk_mim_w{fmt(w)}_l{fmt(l)}_c{'-'.join(str(c) for c in counts)}_r{rows}_d{int(dummies)}"
+            + ("_s" if stacked else ""))
+
+
+def _stack_unit(ly: db.Layout, unit: db.Cell) -> tuple[db.Cell, float, float]:
+    """A copy of Magic's cap_mim_m3_1 unit with a cap_mim_m3_2 on top (module constants); returns the cell and
+    the capm2 width and height (um), the m3_2 device's W and L."""
+    d = sky130.DBU_UM
+    cell = ly.create_cell(unit.name + "_stacked")
+    cell.copy_tree(unit)
+    capm = bbox_of(cell, ["capm"])
+    m4 = [Box(*(round(v * d, 4) for v in (p.bbox().left, p.bbox().bottom, p.bbox().right, p.bbox().top)))
+          for p in region(cell, "met4").merged().each()]
+    plate = next(b for b in m4 if b.x1 < capm.cx < b.x2 and b.y1 < capm.cy < b.y2)
+    strip = next(b for b in m4 if b.x1 > capm.x2)
+    via3 = ly.layer(*sky130.LAYERS["via3"])
+    kept = -math.inf
+    for sh in list(cell.shapes(via3).each()):
+        bx = sh.bbox()
+        x1, x2 = bx.left * d, bx.right * d
+        if x1 >= capm.x2:            # the bottom-plate strip's contact
+            continue
+        if x2 <= capm.x1 + STACK_CONTACT + 1e-9:
+            kept = max(kept, x2)
+        else:
+            cell.shapes(via3).erase(sh)
+    c2 = Box(snap(max(kept + STACK_VIA3_SPACE, plate.x1 + STACK_ENC_M4)), snap(plate.y1 + STACK_ENC_M4),
+             snap(plate.x2 - STACK_ENC_M4), snap(plate.y2 - STACK_ENC_M4))
+    lay = lambda name: ly.layer(*sky130.LAYERS[name])
+    ins = lambda name, b: cell.shapes(lay(name)).insert(db.Box(round(b.x1 / d), round(b.y1 / d), round(b.x2 / d),
+                                                                 round(b.y2 / d)))
+    ins("capm2", c2)
+    pitch = VIA4 + VIA4_SPACE
+    nx = int((c2.x2 - c2.x1 - 2 * VIA4_IN_CAPM2 - VIA4) // pitch) + 1
+    ny = int((c2.y2 - c2.y1 - 2 * VIA4_IN_CAPM2 - VIA4) // pitch) + 1
+    x0 = snap(c2.cx - ((nx - 1) * pitch + VIA4) / 2)
+    y0 = snap(c2.cy - ((ny - 1) * pitch + VIA4) / 2)
+    cuts = [Box(snap(x0 + i * pitch), snap(y0 + j * pitch), snap(x0 + i * pitch + VIA4), snap(y0 + j * pitch + VIA4))
+            for i in range(nx) for j in range(ny)]
+    # the strip: met4 wide enough for via4, a column of via4 up to met5
+    sw = Box(strip.x1, strip.y1, snap(strip.x1 + VIA4 + 2 * VIA4_IN_M4), strip.y2)
+    ins("met4", sw)
+    sx = snap(sw.x1 + VIA4_IN_M4)
+    ns = int((sw.y2 - sw.y1 - 2 * VIA4_IN_M4 - VIA4) // pitch) + 1
+    sy0 = snap(sw.cy - ((ns - 1) * pitch + VIA4) / 2)
+    cuts += [Box(sx, snap(sy0 + j * pitch), snap(sx + VIA4), snap(sy0 + j * pitch + VIA4)) for j in range(ns)]
+    for b in cuts:
+        ins("via4", b)
+    m5 = Box(snap(min(b.x1 for b in cuts) - VIA4_IN_M5), snap(min(b.y1 for b in cuts) - VIA4_IN_M5),
+             snap(max(b.x2 for b in cuts) + VIA4_IN_M5), snap(max(b.y2 for b in cuts) + VIA4_IN_M5))
+    ins("met5", m5)
+    return cell, round(c2.x2 - c2.x1, 4), round(c2.y2 - c2.y1, 4)
 
 
 def mim_array(w: float = 5.0, l: float = 5.0, counts: Sequence[int] = (2, 2), rows: int | None = None,
-              dummies: bool = True) -> Primitive:
+              dummies: bool = True, stacked: bool = False) -> Primitive:
     """Capacitors A, B, C, ... of counts[i] parallel cap_mim_m3_1 units (w x l um each) in a common-centroid
     grid of `rows` active rows (None: the most nearly square grid that allows one), with a ring of dummy
     units (plates tied to pin DUM) when `dummies`. Ratios: counts (2, 2) is 1:1, (2, 4) 1:2, (2, 8) 1:4,
-    (1, 2) 1:2 in a 1 x 3 row, (1, 4) 1:4 in a 1 x 5 row. See the module docstring for the sketch and pins.
+    (1, 2) 1:2 in a 1 x 3 row, (1, 4) 1:4 in a 1 x 5 row. `stacked`: each unit also carries a
+    cap_mim_m3_2 in parallel (DEVICE2, about 0.92 of the unit's capacitance on the same met3 bottom plate;
+    the constants above). See the module docstring for the sketch and pins.
     """
     rows, cols = _check(w, l, counts, rows, dummies)
+    if not isinstance(stacked, bool):
+        raise ValueError(f"stacked={stacked!r}: allowed True (cap_mim_m3_2 on every unit) or False")
+    if stacked and min(w, l) < STACK_MIN:
+        raise ValueError(f"stacked=True with w={w!r}, l={l!r}: a stacked unit needs w and l >= {STACK_MIN} um "
+                         f"(capm2 and met5 widths)")
     counts = list(counts)
-    name = mim_array_name(w, l, counts, rows, dummies)
+    name = mim_array_name(w, l, counts, rows, dummies, stacked)
     ly = new_layout()
     cell = ly.create_cell(name)
     unit = device_cell(ly, DEVICE, {"w": float(w), "l": float(l)})
@@ -235,6 +303,9 @@ def mim_array(w: float = 5.0, l: float = 5.0, counts: Sequence[int] = (2, 2), ro
     m4 = [Box(*(round(v * d, 4) for v in (p.bbox().left, p.bbox().bottom, p.bbox().right, p.bbox().top)))
           for p in region(unit, "met4").merged().each()]
     top_plate = next(b for b in m4 if b.x1 < capm.cx < b.x2 and b.y1 < capm.cy < b.y2)
+    w2 = l2 = None
+    if stacked:
+        unit, w2, l2 = _stack_unit(ly, unit)
     grid = _layout_grid(counts, rows, cols, dummies)
     units = mim_unit_positions(w, l, counts, rows, dummies)
     nbus = max(len(_row_nets(row)) for row in grid)
@@ -296,8 +367,10 @@ def mim_array(w: float = 5.0, l: float = 5.0, counts: Sequence[int] = (2, 2), ro
     wv, lv = fmt(w).replace("p", "."), fmt(l).replace("p", ".")
     lines = []
     for u in units:
-        if u.role == DUMMY:
-            lines.append(f"XD_{u.row + 1}_{u.col + 1} DUM DUM {model} W={wv} L={lv} m=1")
-        else:
-            lines.append(f"XC{u.role}_{u.row}_{u.col} {u.role}_TOP {u.role}_BOT {model} W={wv} L={lv} m=1")
-    return Primitive(name, ly, cell, pins, lines, dict(w=w, l=l, counts=counts, rows=rows, dummies=dummies))
+        top_net, bot_net = ("DUM", "DUM") if u.role == DUMMY else (f"{u.role}_TOP", f"{u.role}_BOT")
+        tag = f"D_{u.row + 1}_{u.col + 1}" if u.role == DUMMY else f"C{u.role}_{u.row}_{u.col}"
+        lines.append(f"X{tag} {top_net} {bot_net} {model} W={wv} L={lv} m=1")
+        if stacked:  # the m3_2's top plate (met5) is tied to the bottom plate: c0 on BOT, c1 (met4) on TOP
+            lines.append(f"X{tag}_S {bot_net} {top_net} {DEVICE2} W={w2:g} L={l2:g} m=1")
+    return Primitive(name, ly, cell, pins, lines, dict(w=w, l=l, counts=counts, rows=rows, dummies=dummies,
+                                                       stacked=stacked))

@@ -96,6 +96,9 @@ def test_pex_netlist(signed):
     assert len(fingers) == 2 * DESIGN.nfn + 2 * DESIGN.nfp + 2 * 2  # MN, MP, and the keepers (2 fingers each)
     assert len(re.findall(r"^X\S+ .*sky130_fd_pr__cap_mim_m3_1 ", text, re.M)) == \
         2 * DESIGN.fly_units + DESIGN.out_units + 2 * DESIGN.aux_units
+    # C1 and C2 of stacked units: a cap_mim_m3_2 on each of their units
+    assert len(re.findall(r"^X\S+ .*sky130_fd_pr__cap_mim_m3_2 ", text, re.M)) == \
+        (2 * DESIGN.fly_units if DESIGN.fly_stacked else 0)
     assert re.search(r"sky130_fd_pr__nfet_01v8 ", text)  # the hd cells' transistors, flattened
 
 

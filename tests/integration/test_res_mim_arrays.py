@@ -71,3 +71,41 @@ def test_missized_reference_is_property_error(builder, params, old, new, build):
     wrong.write_text(text.replace(old, new))
     lvs = run_netgen(extract(gds, prim.name, build / "fault"), wrong, prim.name, build / "fault")
     assert lvs.verdict == "property errors", lvs.messages
+
+
+STACKED = [{"w": 30.0, "l": 30.0, "counts": [3], "rows": 3, "dummies": False},   # the charge pump's C1/C2
+           {"w": 15.0, "l": 15.0, "counts": [1], "dummies": False},              # its CG1/CG2
+           {"w": 10.0, "l": 10.0, "counts": [2, 4]},                             # ratioed, with dummies
+           {"w": 3.0, "l": 3.0, "counts": [2, 2]}]                               # the smallest allowed
+
+
+@pytest.mark.parametrize("params", STACKED, ids=[str(p) for p in STACKED])
+def test_stacked_mim_array_clean_with_both_devices(params, build):
+    """mim_array(stacked=True): both DRC engines 0, LVS a unique match with properties against a reference that
+    holds one cap_mim_m3_1 and one cap_mim_m3_2 per unit, and Magic extracts both kinds, one each per unit."""
+    prim = mim_array(**params, stacked=True)
+    entry = {"builder": "mim_array", "params": params}
+    _drawn_matches_positions(entry, prim)
+    rec = signoff_cell(prim, build / "primitives_stacked")
+    assert rec["klayout_drc"] == 0, rec["klayout_drc_rules"]
+    assert rec["magic_drc"] == 0, rec["magic_drc_rules"]
+    assert rec["lvs"] == "match", rec["lvs_report"]
+    assert rec["clean"]
+    units = sum(params["counts"]) + (0 if params.get("dummies", True) is False else
+                                     len(mim_unit_positions(params["w"], params["l"], params["counts"],
+                                                            params.get("rows"))) - sum(params["counts"]))
+    text = extract(*prim.write(build / "stacked_x")[:1], prim.name, build / "stacked_x").read_text()
+    assert len([ln for ln in text.splitlines() if " sky130_fd_pr__cap_mim_m3_1 " in ln]) == units
+    assert len([ln for ln in text.splitlines() if " sky130_fd_pr__cap_mim_m3_2 " in ln]) == units
+
+
+def test_stacked_reference_missized_second_plate_is_property_error(build):
+    prim = mim_array(w=10.0, l=10.0, counts=[2, 2], dummies=False, stacked=True)
+    gds, spice = prim.write(build / "fault_stacked")
+    text = spice.read_text()
+    w2 = next(ln for ln in text.splitlines() if "cap_mim_m3_2" in ln).split("W=")[1].split()[0]
+    wrong = build / "fault_stacked" / "wrong.spice"
+    wrong.write_text(text.replace(f" W={w2} ", f" W={float(w2) + 0.5:g} "))
+    assert wrong.read_text() != text
+    lvs = run_netgen(extract(gds, prim.name, build / "fault_stacked"), wrong, prim.name, build / "fault_stacked")
+    assert lvs.verdict == "property errors", lvs.messages

@@ -39,7 +39,18 @@ def test_only_kit_devices():
         assert dev.symbol.startswith(("sky130_stdcells/", "sky130_fd_pr/")), dev.symbol
         if dev.kind == "pr":
             assert dev.cell in ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5",
-                                "sky130_fd_pr__cap_mim_m3_1")
+                                "sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_2")
+
+
+def test_stacked_flying_capacitors():
+    """C1/C2 of stacked units: each cap_mim_m3_1 with a cap_mim_m3_2 in parallel, its met5 plate (c0) on the
+    bottom net, as joltkit.primitives.mim_array(stacked=True) draws them."""
+    dev = {d.name: d for d in circuit.devices()}
+    assert DESIGN.fly_stacked
+    assert dev["C1S"].nets == {"c0": "CA", "c1": "A"} and dev["C2S"].nets == {"c0": "CB", "c1": "B"}
+    assert dev["C1S"].props["MF"] == dev["C1"].props["MF"] == DESIGN.fly_units
+    plain = {d.name for d in circuit.devices(DESIGN.variant(fly_stacked=False))}
+    assert "C1S" not in plain and "C2S" not in plain
 
 
 def test_switch_connections():
@@ -64,9 +75,10 @@ def test_reference_subckt_lines():
     text = circuit.reference_subckt(DESIGN, lambda c: HD_PINS[c])
     assert text.startswith(".subckt joltkit_cp2x VDD VOUT VSS CLK\n")
     assert "xPH1 CLK F2 VSS VSS VDD VDD X1 sky130_fd_sc_hd__nor2b_2" in text
-    assert "XMP1 VOUT B A VOUT sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=28 nf=2 m=1" in text
+    assert "XMP1 VOUT B A VOUT sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=24 nf=2 m=1" in text
     assert "XMA1 VDD GB GA VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=2 m=1" in text
-    assert "XC1 A CA sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=6" in text
+    assert "XC1 A CA sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=3" in text
+    assert "XC1S CA A sky130_fd_pr__cap_mim_m3_2 W=28.265 L=29.33 m=3" in text  # stacked: met5 plate on CA
 
 
 def test_forms_and_windows():
