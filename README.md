@@ -84,13 +84,7 @@ Not built (view/id: what is missing):
 
 ### cp2x: not signed off
 
-UNMET.yaml holds 1 failing figure and 2 items not built of it.
-
-**post-layout**: short form `python -m blocks.cp2x`
-
-| row        | limit   | worst    | run: form at commit | where |
-| ---------- | ------- | -------- | ------------------- | ----- |
-| idd_noload | ≤ 40 µA | 43.19 µA | short at 85d2d4a    | ff, 125 °C, VDD 1.89 V, 20 MHz; ss 125 °C 1.89 V on ngspice… |
+UNMET.yaml holds 0 failing figures and 2 items not built of it.
 
 Not built (view/id: what is missing):
 
@@ -155,11 +149,12 @@ commit that recorded their figures and that commit's date.
 | C4 | `python -m blocks.cp2x --jobs 6` | 2044f66 (91b2c615478419f7) | 2026-12-17 15:16, about 25 min | charge pump again: layout sign-off, schematic short form (16 decks), post-layout short form on the paired extractions (16 decks, 1030 s); the figures of C1 (short form), C2 and C3 to the printed digit |
 | R1 | in a worktree of aa3011c, HOME empty: `python -m blocks.ldo.benches --jobs 1`; `--full --jobs 3 --out build/ldo/measured_full.json`; `python -m blocks.ldo.layout`; `python -m blocks.ldo.postlayout --jobs 3` | aa3011c (3f647721bc17cd26) | 2026-12-17 17:01 to 18:27; 878 s, 4822 s, about 3 min and about 80 min, side by side on 8 cores (load about 10) | the LDO's short, full, layout and post-layout forms again: every figure of L1, L2, L3 and L4 to the printed digit, bit for bit but seven in their last digits (psrr and the Monte Carlo mean + 3σ by one unit in the last place, five post-layout figures from the 9th digit on); UNMET.yaml's LDO schematic and layout entries name it; [docs/ldo/README.md](docs/ldo/README.md) is written from its short and full forms |
 | S1 | `make signoff JOBS=4`, then `make views JOBS=4`, on a clean clone of 2d5888d, HOME an empty folder, PDK_ROOT unset, pinned to 4 cores (`taskset -c 0-3`) | 2d5888d (LDO 3f647721bc17cd26, cp2x 91b2c615478419f7) | 2026-12-17 18:25 to 20:44 UTC: signoff 8008 s (133 min), views 172 s, beside other runs on the same 8 cores | every step agreed with UNMET.yaml and the run exited 1, neither block signed off (its tables are what `make signoff` prints, below); `git status` after both: clean. The LDO short form bit for bit as R1; post-layout (extracted with address randomisation off) and the charge pump's forms to the printed digit as L4 and C1 to C4; docs/ldo/records and the LDO's datasheet are written from it (`make publish`; the charge pump's were until C5), and UNMET.yaml's LDO post-layout entries name it |
-| C5 | `python -m blocks.cp2x --full --jobs 6` (pinned to 6 cores, beside the clean-clone CI), then `python -m joltkit.views --blocks cp2x --jobs 6` and `python -m blocks.publish --blocks cp2x` | 102d4b3 (9bd0b107332b51ed); the post-layout record names 85d2d4a, a commit of the hand analysis made while the run went | 2026-12-17 22:27 to 22:47: full form 506 s, post-layout short form 651 s; views 51 s | the charge pump after the Rout change (MP 28 µm, CG one unit, MA drawn as the schematic says): layout sign-off, schematic full form (99 decks), post-layout short form on the paired extractions (17 decks); docs/cp2x/records and docs/cp2x/datasheet.md are written from it |
+| C5 | `python -m blocks.cp2x --full --jobs 6` (pinned to 6 cores, beside the clean-clone CI), then `python -m joltkit.views --blocks cp2x --jobs 6` and `python -m blocks.publish --blocks cp2x` | 102d4b3 (9bd0b107332b51ed); the post-layout record names 85d2d4a, a commit of the hand analysis made while the run went | 2026-12-17 22:27 to 22:47: full form 506 s, post-layout short form 651 s; views 51 s | the charge pump after the Rout change (MP 28 µm, CG one unit, MA drawn as the schematic says): layout sign-off, schematic full form (99 decks), post-layout short form on the paired extractions (17 decks); docs/cp2x/records and docs/cp2x/datasheet.md were written from it until C6 |
+| C6 | `python -m blocks.cp2x --full --jobs 6` (pinned to 6 cores), then `python -m joltkit.views --blocks cp2x --jobs 6` and `python -m blocks.publish --blocks cp2x` | f82975b (e033bd8b50b704e3) | 2026-12-18 00:09 to 00:27: full form 371 s, post-layout short form 426 s; views 46 s | the charge pump with stacked flying capacitors (3 stacked units each, MP 24 µm): every row passes in both columns; docs/cp2x/records and docs/cp2x/datasheet.md are written from it |
 | CI | `bash .ci/run` on a clean clone pinned to 2 cores (`taskset -c 0,1`), HOME an empty folder, CI=true | f565388 | 2026-12-17 21:36 to 22:19 | the test suite (`make test`): 1260 passed, nothing skipped, 43.4 min, while the other six cores ran the charge pump's simulations (at 796e7d1, 15:41: 1135 passed, 35.5 min) |
 
 R1 reproduced the figures of L1 to L4 and S1 those of L1, L3, L4 and C1 to C4 (above); C5 replaces C1 to C4 for the
-charge pump (its circuit changed). The figures below keep the names of the runs that first measured them. L1, L2, L3 and L4 ran side by side on this 8-core machine; L2 and L4 also shared it with the L5 run and the unit
+charge pump (its circuit changed), and C6 replaces C5. The figures below keep the names of the runs that first measured them. L1, L2, L3 and L4 ran side by side on this 8-core machine; L2 and L4 also shared it with the L5 run and the unit
 tests. Their figures were judged against today's spec.yaml by `python -m blocks.ldo.check` (L1, L2: the stored
 figures, recomputed from the runs' case folders at 3647be3) and `--rejudge` (L4).
 
@@ -184,17 +179,20 @@ check finds 5 nfet sizes drawn other than the schematic writes them.
 **The charge pump `joltkit_cp2x`** (`blocks/cp2x/`, [docs/cp2x/README.md](docs/cp2x/README.md),
 [docs/cp2x/datasheet.md](docs/cp2x/datasheet.md)): schematic with a non-overlap clock of kit hd cells, benches
 over the full corner set, layout DRC 0/0 and LVS-clean with the hd cells matched against the kit's netlists (C3),
-R+C extraction. The specification's three figures pass (VOUT at 100 µA, ripple; C5), and so does every added row
-but one: the no-load supply current, 43.19 µA post-layout (C5, ff 125 °C 1.89 V on (lrhc)) against ≤ 40 µA. Rout
-passes since C5 (2.938 kΩ schematic, 3.117 kΩ post-layout, both at ss 125 °C 1.71 V; ≤ 3.5 kΩ), with output
-switches of 28 µm; the device-unit check is clean. With one layer of MiM the two rows trade against each other
-at about 4.5 µA per kΩ, and no variant measured meets both (docs/cp2x/README.md "Rout against the no-load
-current").
+R+C extraction. Every row of its spec passes in both columns (C6): the specification's three figures (VOUT at
+100 µA, ripple) and the added rows, among them Rout (3.121 kΩ schematic, 3.308 kΩ post-layout, both at ss 125 °C
+1.71 V; ≤ 3.5 kΩ) and the no-load supply current (37.75 µA post-layout at ff 125 °C 1.89 V on (lrhc); ≤ 40 µA),
+with flying capacitors of stacked MiM units (a cap_mim_m3_2 on every cap_mim_m3_1; with one layer the two rows
+could not both be met, docs/cp2x/README.md "Rout against the no-load current"); the device-unit check is clean.
+It is not signed off while UNMET.yaml lists two of its items as not built (the post-layout form in CI, a LEF
+test).
 
 **The primitives**: guard rings (and a 5 V MOSFET in its ring), common-centroid current mirrors and differential
 pairs with dummies, the 1:8 PNP 3x3 centroid array, unit-resistor arrays and MiM capacitor arrays: 23 gallery
 cells (`tests/cases/gallery.yaml`), each drawn, checked in both DRC engines (0/0) and LVS-clean in every CI run
-(run CI); `make docs` writes [docs/primitives.md](docs/primitives.md) from the gallery's records.
+(run CI); `make docs` writes [docs/primitives.md](docs/primitives.md) from the gallery's records. The MiM array
+also draws stacked units (`mim_array(stacked=True)`: a cap_mim_m3_2 on every cap_mim_m3_1), checked the same way
+at four sizes outside the gallery (tests/integration/test_res_mim_arrays.py).
 
 **Also built**: hand-over views (`make views`: LEF from the layout with KLayout and OpenROAD read-back, Verilog-A
 models compiled with openvaf, fitted to and compared against the transistor level, and the datasheets); a seeded
@@ -230,7 +228,7 @@ an entry of UNMET.yaml (a failing figure: `view/row`; an item not built: `not bu
 | fault: pass device at W/10 fails dropout | tests/integration/test_ldo_faults.py::test_pass_device_at_a_tenth_fails_dropout | — |
 | fault: PNP ratio 8 made 1 fails VOUT | test_ldo_faults.py::test_pnp_ratio_one_fails_vout | — |
 | fault: guard ring removed fails the layout check | test_ldo_layout.py::test_fault_guard_ring_removed | — |
-| charge pump: cross-coupled 2x from the primitives, 1.8 V to about 3.3 V at 100 µA, ripple ≤ 50 mV | blocks/cp2x; tests/integration/test_cp2x_short.py, test_cp2x_layout.py, test_cp2x_hand_rout.py | post-layout/idd_noload (added row) |
+| charge pump: cross-coupled 2x from the primitives, 1.8 V to about 3.3 V at 100 µA, ripple ≤ 50 mV | blocks/cp2x; tests/integration/test_cp2x_short.py, test_cp2x_layout.py, test_cp2x_hand_rout.py | — (not built: ci/postlayout_in_ci, views/lef_test) |
 | charge pump: non-overlap clock from sky130_fd_sc_hd cells | blocks/cp2x/circuit.py; test_cp2x_short.py::test_planted_fault_no_nonoverlap_fails_shoot_through, test_cp2x_layout.py::test_lvs_clean_with_kit_hd_cells | — |
 | primitives, each DRC and LVS clean | joltkit/primitives; tests/integration/test_mos_arrays.py, test_pnp_array.py, test_res_mim_arrays.py, test_guard_rings.py | — |
 | views: LEF | joltkit/views/lef.py (`make views`); test_views_lef.py (primitives only) | not built: views/lef_test (both blocks) |

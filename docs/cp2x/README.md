@@ -3,29 +3,32 @@
 1.8 V in, about 3.3 V out at 100 µA, output ripple ≤ 50 mV, all on chip. Spec, hand analysis, schematic,
 benches over the LDO's corner set, layout from the primitives and the kit's hd cells, DRC (KLayout 0,
 Magic 0), LVS (unique match, hd cells compared with the kit's own netlists), the device-unit and ring
-checks (clean) and Magic R+C extraction are done. **Not signed off: the no-load supply current fails
-post-layout, and with one layer of MiM it cannot be met together with Rout** ("Rout against the no-load
-current" below). Each figure on this page names the run it comes from by a letter of the table "Runs named
-on this page" below (command, commit, netlist digest, date).
+checks (clean) and Magic R+C extraction are done, and **every spec row passes in both columns** (run X).
+Not signed off: UNMET.yaml still lists two items of the charge pump that are not built (the post-layout
+form in CI, a test that writes and reads back the block's LEF). Each figure on this page names the run it
+comes from by a letter of the table "Runs named on this page" below (command, commit, netlist digest, date).
 
-Run T (the circuit of 102d4b3: output switches MP1/MP2 28 µm, CG1/CG2 one 15 µm unit each, MA1/MA2 drawn as
-two 1 µm fingers as the schematic now says):
+Run X (the circuit of f82975b: C1/C2 of three stacked 30 µm MiM units each — a cap_mim_m3_2 on every
+cap_mim_m3_1 —, MP1/MP2 24 µm, CG1/CG2 one 15 µm unit each, MA1/MA2 in two fingers as drawn):
 
-- No-load supply current, limit 40 µA, post-layout: **43.19 µA** at ff, 125 °C, 1.89 V on ngspice(lrhc) and
-  42.09 µA at ss, 125 °C, 1.89 V on ngspice(hrhc); 34.68 µA at tt, 27 °C, 1.8 V on ngspice(); 15.21 µA worst
-  on the schematic (ff, 125 °C, 1.89 V). In UNMET.yaml, with the analysis that shows it out of reach of this
-  capacitor construction.
-- Rout, limit 3.5 kΩ (the design's target 3.2 kΩ): **2.938 kΩ** on the schematic (full form, 99 decks) and
-  **3.117 kΩ** post-layout (short form, 17 decks), both at ss, 125 °C, 1.71 V; 2.876 kΩ post-layout at sf,
-  −40 °C, 1.71 V (hrhc), the worst point before. Was 3.540 and 3.594 kΩ (runs B and A).
-- Efficiency post-layout 76.30 % at ss, 125 °C, 1.71 V (limit 75 %, target 77 %); the non-overlap 1.482 ns
-  there (limit 1.5 ns; 1.494 ns in run A); ripple 40.04 mV post-layout (fs, −40 °C, 1.89 V, 55 % duty; limit
-  50 mV; 32.14 mV in run A: the wider MP delivers faster); shoot-through 70.0 fC (limit 100 fC).
-- Every other row passes in both columns, also at the CLK duty's ends and at 18 and 22 MHz;
-  [datasheet.md](datasheet.md) is written from run T's records (docs/cp2x/records).
+- No-load supply current, limit 40 µA: **37.75 µA** post-layout at ff, 125 °C, 1.89 V on ngspice(lrhc)
+  (36.7 µA at ss, 125 °C on (hrhc); 30.7 µA at tt, 27 °C, 1.8 V on ngspice()); 14.76 µA worst on the schematic.
+  Was 42.22 µA (run A) with six plain units per flying capacitor.
+- Rout, limit 3.5 kΩ: **3.121 kΩ** on the schematic (full form, 99 decks) and **3.308 kΩ** post-layout (short
+  form, 17 decks), both at ss, 125 °C, 1.71 V; 3.118 kΩ post-layout at sf, −40 °C, 1.71 V. Was 3.540 and
+  3.594 kΩ (runs B and A).
+- Efficiency 77.40 % post-layout at ss, 125 °C, 1.71 V (limit 75 %); non-overlap 1.464 ns there (limit
+  1.5 ns); ripple 39.06 mV post-layout (fs, −40 °C, 1.89 V, 55 % duty; limit 50 mV); shoot-through 55.0 fC
+  (limit 100 fC); area 0.0395 mm² (was 0.0513). Every other row passes in both columns, also at the CLK
+  duty's ends and at 18 and 22 MHz; [datasheet.md](datasheet.md) is written from run X's records
+  (docs/cp2x/records).
+- The design's targets for this step — Rout ≤ 3.2 kΩ and no-load current ≤ 36 µA at the worst extracted
+  pair, efficiency ≥ 77 % — are met for efficiency only: the two others cannot both be met even with stacked
+  units, and the output switches' width leaves the two rows equal margins to their limits instead (5.5 %
+  and 5.6 %; "Rout against the no-load current" below).
 
-The sections further down keep the figures of the runs that measured them (A to H, before the Rout change);
-they describe how the block got here.
+The sections further down keep the figures of the runs that measured them (A to H, T to W, before the
+stacked units); they describe how the block got here.
 
 ## Runs named on this page
 
@@ -37,6 +40,9 @@ that runs that form.
 
 | run | what ran | command | commit | netlist sha256 | date |
 |---|---|---|---|---|---|
+| X | the stacked design: layout sign-off, schematic full form (99 decks, 371 s) and post-layout short form on the paired extractions (17 decks, 426 s), 6 jobs pinned to 6 cores; then the views and `make publish`'s step for this block; hand analysis run H3 | `python -m blocks.cp2x --full --jobs 6`; `python -m joltkit.views --blocks cp2x --jobs 6`; `python -m blocks.publish --blocks cp2x` | f82975b | e033bd8b50b704e3 | 2026-12-18 00:09 to 00:27 UTC |
+| Y | three stacked variants (MP 24, 28, 32 µm), as run V | the script of run V (not committed) | f82975b's working changes (MP 28 µm in the design then) | one per variant | 2026-12-18 00:00 to 00:08 UTC |
+| H3 | hand analysis of the stacked design, sections 10–12 from run X ([hand_analysis.md](hand_analysis.md)) | `python -m blocks.cp2x.hand --jobs 4` (its ngspice runs cached from `--jobs 2` at 00:10) | f82975b | — | 2026-12-18 00:27 UTC |
 | T | layout sign-off, schematic full form (99 decks, 506 s) and post-layout short form on the paired extractions (17 decks, 651 s), 6 jobs pinned to 6 cores; then the views and `make publish`'s step for this block | `python -m blocks.cp2x --full --jobs 6`; `python -m joltkit.views --blocks cp2x --jobs 6`; `python -m blocks.publish --blocks cp2x` | 102d4b3 (layout, schematic); the post-layout record names 85d2d4a (a commit of the hand analysis only, made while the run went) | 9bd0b107332b51ed | 2026-12-17 22:27 to 22:49 UTC |
 | U | no-load current with one group of extracted capacitors removed at a time (ff, 125 °C, 1.89 V, ngspice(lrhc) and ngspice(), 3 µs decks of `benches.deck`), and per-cell supply current on the schematic (a 0 V source in each hd cell's VPWR), on the layout and circuit of 2d5888d | scripts outside the repository (copies of the netlists with capacitor lines left out; not committed) | f565388 | 91b2c615478419f7 | 2026-12-17 21:45 to 21:55 UTC |
 | V | ten design variants (table in "Rout against the no-load current"), each laid out and signed off (`layout.signoff`: both DRCs, LVS), extracted in ngspice(lrhc) and (hrhc), four decks each on those extractions (`benches.run_cases`, 3 µs) | a script outside the repository (`Design.variant`, `layout.signoff`, `postlayout.extract_style`, `benches.run_cases`; not committed) | f565388 with the working changes that became 102d4b3 (variants a–e with MA at one finger, f–i with two) | one per variant | 2026-12-17 21:50 to 22:25 UTC |
@@ -59,7 +65,7 @@ Test and run times below name the commit that recorded them.
   head names the runs it read.
 - [hand_analysis.md](hand_analysis.md) — generated: device data from short ngspice runs, the sizing, every
   number the spec rows point to, Rout at the slow points, the Rout / no-load trade, the extracted wiring's
-  no-load budget and what the published run reached (run H2).
+  no-load budget and what the published run reached (run H3).
 - `blocks/cp2x/spec.yaml` — the specification as data (the specification's three rows verbatim, twelve added rows
   each with its derivation, the CLK duty row added with the settled-Rout benches of d7241c2; nothing revised;
   every row has the `physical` range its quantity can take at all).
@@ -69,7 +75,7 @@ Test and run times below name the commit that recorded them.
 | pin | direction | |
 |---|---|---|
 | VDD | inout | supply, 1.8 V ± 5 % (the tolerance designed for); also VPWR/VPB of the hd cells |
-| VOUT | inout | output, about 3.3 V at 100 µA; unregulated: 2·VDD − IOUT·Rout, Rout 2.58 kΩ at tt, 27 °C, 1.8 V post-layout (2.94 kΩ at ss, 125 °C, 1.71 V on the schematic, 3.12 kΩ post-layout; run T); CO (29 pF) on chip |
+| VOUT | inout | output, about 3.3 V at 100 µA; unregulated: 2·VDD − IOUT·Rout, Rout 2.74 kΩ at tt, 27 °C, 1.8 V post-layout (3.12 kΩ at ss, 125 °C, 1.71 V on the schematic, 3.31 kΩ post-layout; run X); CO (29 pF) on chip |
 | VSS | inout | ground and substrate; VGND/VNB of the hd cells |
 | CLK | in | clock, 0/VDD square wave, 20 MHz ± 10 %, duty 45–55 % |
 
@@ -94,9 +100,11 @@ it exactly. A ring can be put in front of CLK later without touching the pump.
                        +--- MP2 (gate A, body VOUT) -----------------+--- CO --- VSS
 ```
 
-- Two flying capacitors C1, C2 (6 × 30×30 µm cap_mim_m3_1 each, 10.9 pF) in anti-phase; CO 16 units
-  (29 pF). Top plates (capm/met4) on the 3.3 V side, bottom plates (met3) on the driven / ground side.
-- Output switches MP1/MP2 (pfet_g5v0d10v5, W 28 µm, nf 2, L 0.5 µm; 16 µm until 102d4b3), cross-coupled to
+- Two flying capacitors C1, C2 in anti-phase, each of three stacked 30×30 µm units (10.5 pF; six plain
+  cap_mim_m3_1 units, 10.9 pF, until f82975b): a cap_mim_m3_1 (C1) and on it a cap_mim_m3_2 (C1S, 28.265 ×
+  29.33 µm, met4 to met5) in parallel; CO 16 plain units (29 pF). Top plates (capm/met4) on the 3.3 V side,
+  bottom plates (met3, and the met5 plate tied to it) on the driven / ground side.
+- Output switches MP1/MP2 (pfet_g5v0d10v5, W 24 µm, nf 2, L 0.5 µm; 16 µm until 102d4b3, 28 µm until f82975b), cross-coupled to
   the pump nodes, body at VOUT. Charge switches MN1/MN2 (nfet_g5v0d10v5, W 16 µm, nf 2, L 0.5 µm, body
   VSS), their gates on small boost nodes GA/GB (CG one 15×15 µm unit each, two until 102d4b3; keepers
   MA1/MA2 W 2 µm in two fingers) that swing VDD ↔ 2·VDD.
@@ -111,8 +119,8 @@ it exactly. A ring can be put in front of CLK later without touching the pump.
 
 Sequence after CLK rises: K1 falls (MN1 off) → one delay gate later CA rises (A up, MP2 off) → CA,
 through the feedback delay gate, lets X2 rise → CB falls (B down, MP1 on) → one delay gate later K2 rises
-(MN2 on). At each change-over both plates are **high** for the non-overlap time (at least 0.350 ns, at ff,
-−40 °C, 1.89 V on the schematic; at most 1.482 ns, at ss, 125 °C, 1.71 V on the extracted netlist; run T)
+(MN2 on). At each change-over both plates are **high** for the non-overlap time (at least 0.353 ns, at ff,
+27 °C, 1.89 V on the schematic; at most 1.464 ns, at ss, 125 °C, 1.71 V on the extracted netlist; run X)
 with every switch off.
 
 Why not the plain cross-coupled doubler (both pairs gated by the opposite pump node) with the usual
@@ -219,7 +227,7 @@ loaded 8-core machine (earlier breakdown: the post-layout deck 153 s, the short 
 with both DRCs, LVS and PEX 24 s, the two planted-fault decks side by side 18 s; the MiM extraction test
 added with `mim_pex` in 65fbd5e takes about 8 s).
 
-## Rout against the no-load current (runs T, U, V, W)
+## Rout against the no-load current (runs T to X)
 
 Until run T, Rout failed in both columns (3.540 kΩ schematic, run B; 3.594 kΩ post-layout, run A, both at
 sf, −40 °C, 1.71 V; limit 3.5 kΩ) and the no-load current failed post-layout (42.22 µA at ff, 125 °C,
@@ -278,24 +286,49 @@ pushes the non-overlap past 1.5 ns (a, b, d); one CG unit instead of two saves 1
 about 60 Ω at ss, 125 °C; a wider MN (h against c) costs 0.7 µA for 90 Ω. Along this line the no-load
 limit (40 µA) is reached only where Rout is about 3.8 kΩ; the lowest no-load current of any variant
 (f, 40.89 µA) fails Rout by 4 %. **With one layer of cap_mim_m3_1 the two limits cannot both be met**,
-nor the targets. The chosen point, g, meets the Rout target with the margin the targets asked for at every
-extracted point tried and keeps efficiency above its limit, and takes the no-load current 0.95 µA further
-over its limit than before; the no-load row stays in UNMET.yaml with its figure.
+nor the targets. Variant g (MP 28 µm, one CG unit) was committed first (102d4b3, run T): it met the Rout
+target at every extracted point tried and kept efficiency above its limit, and left the no-load current
+0.95 µA further over its limit.
 
-What would meet both: halving the bottom plates' charge per farad of flying capacitance. A second MiM layer
-over the first (cap_mim_m3_2, met4 to met5, in parallel with cap_mim_m3_1 over the same met3) doubles the
-capacitance per area of met3; with C1/C2 as 3 stacked units each instead of 6 the bottom plates would draw
-about 5.5 µA less on ngspice(lrhc) (section 11's budget halved), room for the 36 µA target with Rout as
-now. It is not drawn here: the mim_array unit is Magic's cap_mim_m3_1, whose via3 contact covers the
-whole capm, and the tech file's cap2m.8 keeps capm2 off via3, so a stacked unit needs a primitive of its
-own (with its own DRC, LVS and extraction tests). A lesser step is cap_mim_m3_2 alone (met4 bottom plate,
+**Stacked units (f82975b, runs Y and X).** What meets both limits is less bottom-plate charge per farad of
+flying capacitance. A second MiM layer over the first (cap_mim_m3_2, met4 to met5, in parallel with
+cap_mim_m3_1 over the same met3) nearly doubles the capacitance per area of met3. Magic's cap_mim_m3_1 unit
+has its via3 contact over the whole capm, and the tech file's cap2m.8 keeps capm2 off via3, so
+`joltkit.primitives.mim_array(stacked=True)` rewrites each unit: the via3 contact is kept in a 1.3 µm strip at
+capm's left edge, capm2 covers the rest of the met4 plate (28.265 × 29.33 µm on a 30 µm unit), and met5 over it
+is tied to the met3 bottom plate through via4 on the unit's contact strip, its met4 widened to hold them. It
+is clean in both DRC engines and LVS-matched with both devices at 3 to 30 µm units and at the array's pitch
+(tests/integration/test_res_mim_arrays.py). With three stacked units per flying capacitor (10.5 pF against
+10.9 pF) the variants of run Y, on their own layouts and paired extractions (four decks each, as run V):
+
+| variant | MP W (µm) | no-load, ff 125 °C 1.89 V (lrhc) | Rout sf −40 °C 1.71 V (hrhc) | Rout ss 125 °C 1.71 V (hrhc) | efficiency ss 125 °C 1.71 V (hrhc) | non-overlap there |
+|---|---|---|---|---|---|---|
+| **s24 (chosen)** | 24 | 37.75 µA | 3118 Ω | 3308 Ω | 77.40 % | 1.464 ns |
+| s28 | 28 | 38.40 µA | 2966 Ω | 3175 Ω | 77.54 % | 1.459 ns |
+| s32 | 32 | 39.12 µA | 2858 Ω | 3079 Ω | 77.58 % | 1.482 ns |
+
+The stacked units take 4.8 µA off the no-load current at the same MP (s28 against g: 38.40 against 43.17 µA)
+and adds 2–3 % to Rout (s28 against g: 3175 against 3117 Ω at ss, 125 °C; 4 % less flying capacitance). The trade along MP is
+the same as before (0.65 µA per 4 µm, about 130 Ω): the no-load target, 36 µA, would need Rout near
+3.7 kΩ, and the Rout target, 3.2 kΩ, a no-load current near 38.3 µA, so the two targets still cannot both be
+met. MP at 24 µm leaves both rows the same margin to their limits (Rout 5.5 %, no-load current 5.6 %), where
+28 µm would meet the Rout target and leave the no-load current 4.0 %; efficiency passes its 77 % target at all
+three. A lesser step, cap_mim_m3_2 alone (met4 bottom plate,
 8.42 aF/µm² and 36.68 aF/µm to the substrate in the tech file against met3's 12.37 and 40.99: about 25 %
 less per unit). Run W estimates both on run T's ngspice(lrhc) netlist by scaling C1/C2's bottom-plate
 capacitance to VSS (ff, 125 °C, 1.89 V, no load): 43.19 µA as extracted, **40.21 µA** at × 0.745 (one
 cap_mim_m3_2 layer: still over 40 µA without a further trade) and **37.61 µA** at × 0.5 (stacked), Rout as
 run T. The top plates' fringe, which a higher plate also lowers, is left as extracted in both.
 
-**Margins reached (run T, the design of 102d4b3 = variant g).** Rout 3.117 kΩ post-layout at ss, 125 °C,
+**Margins reached by the stacked design (run X, f82975b = variant s24).** Rout 3.308 kΩ post-layout at ss,
+125 °C, 1.71 V: 5.5 % under the 3.5 kΩ limit, 3.4 % over the 3.2 kΩ target (3.121 kΩ on the schematic). No-load
+current 37.75 µA post-layout at ff, 125 °C, 1.89 V (lrhc): 5.6 % under the 40 µA limit, 4.9 % over the 36 µA
+target (14.76 µA on the schematic). Efficiency 77.40 % post-layout at ss, 125 °C, 1.71 V: 2.4 points over the
+limit and 0.4 over the 77 % target. Non-overlap 1.464 ns post-layout (36 ps under 1.5 ns), ripple 39.06 mV,
+shoot-through 55.0 fC, no-load VOUT 3.769 V on the schematic (11 mV under 3.78 V). Run X gives variant s24's
+figures of run Y to the digits shown.
+
+**Margins reached by variant g (run T, 102d4b3).** Rout 3.117 kΩ post-layout at ss, 125 °C,
 1.71 V: 2.6 % under the 3.2 kΩ target and 11 % under the 3.5 kΩ limit (2.938 kΩ on the schematic, 16 %).
 No-load current 43.19 µA post-layout at ff, 125 °C, 1.89 V (lrhc): 8 % over the 40 µA limit (and the 36 µA
 target); 15.21 µA on the schematic. Efficiency 76.30 % post-layout at ss, 125 °C, 1.71 V: 1.3 points over the
@@ -374,11 +407,12 @@ the second finger is what lets the gate pad clear the drain bar.
 
 ## Layout
 
-`blocks/cp2x/layout.py` draws the whole block (281.4 × 182.14 µm = 0.05125 mm², layout record of run T, the
-same bounding box as run A's; [picture](cp2x_layout.png), drawn from run T's GDS; 0.0571 mm² before "Hot
+`blocks/cp2x/layout.py` draws the whole block (216.9 × 182.14 µm = 0.0395 mm², layout record of run X;
+281.4 × 182.14 µm = 0.05125 mm² in runs A and T, with six plain units per flying capacitor; [picture](cp2x_layout.png), drawn from run T's GDS; 0.0571 mm² before "Hot
 corners"):
 
-- top tier: C1 and C2 as two mim_arrays of their own (6 units of 30 µm each, 3 × 2, no dummies; a flying
+- top tier: C1 and C2 as two mim_arrays of their own (3 stacked units of 30 µm each, 3 × 1, no dummies, since
+  f82975b; 6 plain units, 3 × 2, before; a flying
   capacitor needs no matching to the other, and one interleaved array coupled them, see "Post-layout") and
   CO (16 units), pins at their bottom edge; bottom tier, left to right: one row of sky130_fd_sc_hd cells
   under C1's pins (the plate and boost drivers near the arrays' pins, so the driven nets' tracks are short),
