@@ -164,3 +164,12 @@ def test_pex_budget_bottom_plates_against_simulation(signed, tmp_path):
     simulated = idd["as_extracted"] - idd["without"]
     print(f"bottom plates: budget {share.current * 1e6:.3f} µA, simulated {simulated * 1e6:.3f} µA")
     assert 0.7 <= share.current / simulated <= 1.3, (share.current, simulated, idd)
+
+
+@pytest.mark.parametrize("field, delta", [("fly2_w", 0.005), ("fly2_w", -0.005), ("fly2_l", 0.005)])
+def test_stacked_plate_other_than_drawn_is_refused(field, delta):
+    """The design's cap_mim_m3_2 plate (Design.fly2_w, fly2_l, which the schematic writes) must be the one the
+    stacked unit draws: the smallest step off it, either way, stops the layout naming both."""
+    d = DESIGN.variant(**{field: round(getattr(DESIGN, field) + delta, 4)})
+    with pytest.raises(ValueError, match="Design.fly2_w"):
+        layout.build(d)
