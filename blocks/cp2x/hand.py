@@ -14,6 +14,7 @@ of those, named beside it in the report.
 from __future__ import annotations
 
 import argparse
+import json
 import math
 import re
 import sys
@@ -598,7 +599,7 @@ def analyse_reached(s: State, records: Path = RECORDS) -> None:
     table = check.load_spec()
     got = {}
     for view, p in cols.items():
-        data = json_load(p)
+        data = json.loads(p.read_text())
         if data.get("netlist_sha256") != digest:
             s.reached_other = (view, data.get("netlist_sha256"), digest)
             return
@@ -620,11 +621,6 @@ def analyse_reached(s: State, records: Path = RECORDS) -> None:
                         "netlist_sha256": d.get("netlist_sha256"), "decks": len(d["records"])}
                  for view, (d, _) in got.items()}
     s.book.tables["reached"] = (["row", "limit", "schematic, full form", "post-layout, short form (paired)"], out)
-
-
-def json_load(p: Path) -> dict:
-    import json
-    return json.loads(Path(p).read_text())
 
 
 def _si_row(v: float, unit: str) -> str:

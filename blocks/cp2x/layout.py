@@ -461,8 +461,7 @@ def build(d: Design = DESIGN, fault: str | None = None) -> Built:
     c2 = mim_array(w=d.unit_main, l=d.unit_main, counts=(d.fly_units,), rows=FLY_ROWS, dummies=False,
                    stacked=d.fly_stacked)
     if d.fly_stacked:
-        drawn = next(ln for ln in c1.devices if "cap_mim_m3_2" in ln)
-        w2, l2 = (float(re.search(rf" {k}=(\S+)", drawn).group(1)) for k in ("W", "L"))
+        w2, l2 = c1.params["plate2"]
         if (w2, l2) != (d.fly2_w, d.fly2_l):
             raise ValueError(f"the stacked unit's cap_mim_m3_2 is drawn {w2:g} x {l2:g} um, the design says "
                              f"{d.fly2_w:g} x {d.fly2_l:g} um (Design.fly2_w, fly2_l)")

@@ -27,6 +27,7 @@ from joltkit import tools
 from joltkit.devices import device_cell
 from joltkit.layout import Box, bbox_of, new_layout, pin, rect, region
 from joltkit.layout.core import write_gds
+from blocks.cp2x import pex_budget
 from joltkit.pdk import sky130
 from joltkit.verify import magic
 
@@ -35,7 +36,6 @@ CASES = ("unit", "met3", "stack", "met4")
 # network on a MiM plate): extresist is told to build networks only for a net the cell does not have
 NO_NETWORK = "JK_NO_SUCH_NET"
 SIZE_RANGE = (2.0, 30.0)  # Magic's cap_mim_m3_1 w / l limits (um)
-_SCALE = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 @dataclass
@@ -48,13 +48,6 @@ class PlateCaps:
     area: float               # um^2, drawn area of the plate's layer
     perimeter: float          # um
     expected: float | None    # F, area + perimeter cap from the tech file (bare plates only)
-
-
-def _value(tok: str) -> float:
-    m = re.fullmatch(r"([-+0-9.eE]+)([afpnum]?)F?", tok)
-    if not m:
-        raise ValueError(f"capacitor value {tok!r} not understood")
-    return float(m.group(1)) * _SCALE[m.group(2)]
 
 
 def tech_caps(layer: str, tech: Path | None = None) -> tuple[float, float]:
@@ -118,7 +111,7 @@ def parse_caps(text: str, net: str) -> tuple[float, float, int]:
             continue
         if tok[0][0] in "Cc" and len(tok) >= 4:
             a, b = tok[1], tok[2]
-            v = _value(tok[3])
+            v = pex_budget.value(tok[3])
             if mine(a) or mine(b):
                 other = b if mine(a) else a
                 if is_sub(other):

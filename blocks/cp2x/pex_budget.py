@@ -30,7 +30,7 @@ GROUPS = {
 }
 _SCALE = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 _NODE = re.compile(r"\.(?:t|n)\d+$")   # Magic's resistor-network nodes of a net: VDD.t79, VDD.n3
-_VALUE = re.compile(r"^([-+]?[0-9.]+(?:[eE][-+]?\d+)?)([afpnum]?)$")
+_VALUE = re.compile(r"^([-+]?[0-9.]+(?:[eE][-+]?\d+)?)([afpnum]?)F?$")
 
 
 def net_of(node: str) -> str:
@@ -39,7 +39,7 @@ def net_of(node: str) -> str:
 
 
 def value(text: str) -> float:
-    """A SPICE capacitor value ('0.34494f', '1.2p', '3e-15') in farads; ValueError naming it otherwise."""
+    """A SPICE capacitor value ('0.34494f', '1.2p', '3e-15', '2fF') in farads; ValueError naming it otherwise."""
     m = _VALUE.match(text.strip())
     if not m:
         raise ValueError(f"capacitor value {text!r} is not a number with an optional a/f/p/n/u/m scale")

@@ -373,4 +373,4 @@ def mim_array(w: float = 5.0, l: float = 5.0, counts: Sequence[int] = (2, 2), ro
         if stacked:  # the m3_2's top plate (met5) is tied to the bottom plate: c0 on BOT, c1 (met4) on TOP
             lines.append(f"X{tag}_S {bot_net} {top_net} {DEVICE2} W={w2:g} L={l2:g} m=1")
     return Primitive(name, ly, cell, pins, lines, dict(w=w, l=l, counts=counts, rows=rows, dummies=dummies,
-                                                       stacked=stacked))
+                                                       stacked=stacked, plate2=(w2, l2) if stacked else None))

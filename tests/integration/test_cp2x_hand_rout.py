@@ -26,6 +26,9 @@ def test_tolerance_catches_a_factor_of_two_and_the_capacitor_term_alone():
     page = PAGE.read_text()
     hand, ssl = report.read_quantity(page, "rout_tt", "Ω"), report.read_quantity(page, "rout_ssl", "Ω")
     assert within(hand, hand) and not within(2 * hand, hand) and not within(hand / 2, hand)
+    # just inside and just past the tolerance, on each side
+    assert within(hand * 1.099, hand) and within(hand * 0.901, hand)
+    assert not within(hand * 1.101, hand) and not within(hand * 0.899, hand)
     assert not within(ssl, hand)  # 1/(2 f C) alone: the switches' share is more than the tolerance
 
 

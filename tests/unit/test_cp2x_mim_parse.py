@@ -17,11 +17,12 @@ C5 TOPX VSUBS 1p
 
 
 def test_value_prefixes():
-    assert mim_pex._value("78.9944f") == pytest.approx(78.9944e-15)
-    assert mim_pex._value("1.5p") == pytest.approx(1.5e-12)
-    assert mim_pex._value("2e-15") == pytest.approx(2e-15)
-    with pytest.raises(ValueError, match="not understood"):
-        mim_pex._value("abc")
+    """mim_pex reads capacitor values with blocks/cp2x/pex_budget.value (one parser for both)."""
+    assert mim_pex.pex_budget.value("78.9944f") == pytest.approx(78.9944e-15)
+    assert mim_pex.pex_budget.value("1.5p") == pytest.approx(1.5e-12)
+    assert mim_pex.pex_budget.value("2e-15") == pytest.approx(2e-15)
+    with pytest.raises(ValueError, match="capacitor value 'abc'"):
+        mim_pex.pex_budget.value("abc")
 
 
 def test_parse_caps_sums_network_nodes_only():

@@ -39,7 +39,7 @@ def test_pair_caps_sums_each_net_over_its_network_nodes():
 
 
 @pytest.mark.parametrize("text, unit", [("0.5f", 0.5e-15), ("2p", 2e-12), ("3e-15", 3e-15), ("7a", 7e-18),
-                                        ("-0", 0.0), ("1.5n", 1.5e-9)])
+                                        ("-0", 0.0), ("1.5n", 1.5e-9), ("2fF", 2e-15)])
 def test_value_scales(text, unit):
     assert pb.value(text) == pytest.approx(unit)
 

@@ -48,7 +48,7 @@ Range rows (vin, fclk, duty) are met only where `startup_100u` cases at both end
 
 | view | row | limit | worst | where | form | commit |
 |---|---|---|---|---|---|---|
-| ci | postlayout_in_ci |  | None | CI runs one startup_100u deck at tt on the nominal extraction (tests/integration/test_cp2x_layout.py); the post-layout short form on the paired extractions, where rout and idd_noload fail, runs outside CI |  | a2cd4c1 |
+| ci | postlayout_in_ci |  | None | CI runs one startup_100u deck and two noload decks at tt on the nominal extraction (tests/integration/test_cp2x_layout.py); the post-layout short form on the paired extractions (17 decks, every row passing in run X of docs/cp2x/README.md) runs outside CI |  | 418fc65 |
 | views | lef_test |  | None | joltkit_cp2x.lef is written and read back by make views only; no test writes or reads back a block LEF (tests/integration/test_views_lef.py covers the primitives) |  | a2cd4c1 |
 
 ## Layout and sign-off
