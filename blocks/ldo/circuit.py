@@ -55,9 +55,8 @@ is worse (fc at 20 mA 40..73 kHz -> 22..37 kHz, the price of the pnp follower's 
 Non-physical op solutions: at fs -40 °C (and some tt/hh -40 °C points) ngspice's op lands on m and ns at
 26..28 kV (the same 27.77 kV every time: a zero-current point of the res_xhigh_po model's behavioural body far
 outside any rail); at ff -40 °C one landed with ns5 at 110 kV and a dropout ramp ran from it (VOUT looked
-regulated, "dropout 0.66 V, 8.9 mA"). The benches now flag any op whose mean |v| over the block's nets exceeds
-VIN (vnode_op); such points are unresolved, never measurements. A start from a VIN ramp instead of `op` would
-resolve them.
+regulated, "dropout 0.66 V, 8.9 mA"). The benches now take every op from the block's own start (a VIN ramp,
+settled; its every node as the op's `.nodeset`) and screen every node of each op against the rails.
 Measured this round and not kept: the dropout comparator sensing m directly (MC1 4 units on m against MC2 on ns):
 dropout 0.5..0.96 V at most corners; comparator ratio 3 (ff -40 °C fine, but at ratio 3 the comparator's
 balanced share, a quarter of its tail x 12, equals the follower's 240 nA, and ops latched with VOUT = VIN);
@@ -292,31 +291,6 @@ def build_into(k: "Builder", d: Design) -> None:
     k.pfet("XMH4", "pg", "hd", V, V, 2, 2, mult=d.n_hmirror)
     # --- pass device
     k.pfet("XMP", "VOUT", "pg", V, V, d.pass_w, d.pass_l, nf=d.pass_nf)
-
-
-# Op-point guesses, v = a + b·VIN (from op runs of this design at tt 27 °C, 1 µA, VIN 2.7 and 5.5 V; the pnp
-# follower's nets refreshed 16 Dec 2026 evening):
-# ground-referred nodes have b ≈ 0, nodes referred to VIN b ≈ 1.
-_GUESS = {"vout": (1.789, 0.001), "fb": (0.957, 0.0), "x": (0.648, 0.0), "y": (0.647, 0.0), "yq": (0.593, 0.0),
-          "tail": (1.529, 0.004), "da": (0.735, 0.004), "n1": (0.948, -0.01), "nz": (0.948, -0.01),
-          "nb": (0.793, 0.005), "pb": (-1.054, 0.997), "rsb": (0.076, 0.003), "su": (0.0, 0.0),
-          "k": (0.035, 0.005), "k_1": (0.026, 0.004), "k_2": (0.017, 0.002), "k_3": (0.009, 0.001),
-          "hb": (0.716, 0.005), "hg": (0.715, 0.005), "hd": (-0.872, 0.995),
-          "pg": (-0.733, 1.021), "m": (-1.311, 1.027), "ns": (0.172, -0.005), "ns5": (0.173, -0.005),
-          "ct": (1.165, -0.0), "e2": (0.665, 0.004)}
-
-
-def nodeset(vin: float) -> dict[str, float]:
-    """Initial-guess node voltages (net name inside the block -> volts) for a bench's `.nodeset` at `vin`.
-
-    Every named net of `build()` gets a guess (inner nodes of resistor strings get none: guessing them made
-    ngspice's gmin stepping stall in this circuit)."""
-    if not 0.0 <= vin <= 6.0:
-        raise ValueError(f"vin = {vin!r} V outside 0 .. 6 V")
-    k = Builder()
-    build_into(k, Design())
-    g = {n: min(max(a + b * vin, 0.0), vin) for n, (a, b) in _GUESS.items() if n in k.nets or n == "vout"}
-    return {n: round(v, 4) for n, v in g.items()}
 
 
 def write(d: Design | None = None, sch: Path = SCH, outdir: Path | None = None) -> Path:

@@ -17,11 +17,16 @@ VOUT_LIMITS = C.row_limits("vout")   # the vout row's window, the range rows' "i
 
 def _dc_figures(**over) -> dict:
     v = {"vout_0": 1.80, "vout_1u": 1.80, "vout_20m": 1.79, "iq_0": 4e-6, "iq_1u": 4e-6, "iq_20m": 4.1e-6,
-         "vpg_0": 2.0, "vpg_1u": 2.0, "vpg_20m": 1.3, "dv_0": 0.0, "dv_20m": 0.0, "vnode_op": 1.0}
+         "vpg_0": 2.0, "vpg_1u": 2.0, "vpg_20m": 1.3, "dv_0": 0.0, "dv_20m": 0.0}
+    op = over.pop("op", GOOD_OP)
     v.update(over)
     fig: dict = {}
-    B._case_figures(B.Case("dc", "tt", 27.0, 2.7), {"values": v, "folder": "."}, fig, {}, *VOUT_LIMITS)
+    res = {"values": v, "folder": "."} | ({"op": op} if op is not None else {})
+    B._case_figures(B.Case("dc", "tt", 27.0, 2.7), res, fig, {}, *VOUT_LIMITS)
     return fig
+
+
+GOOD_OP = {"nodes": 774, "max": ["vin", 2.7], "min": ["vss", 0.0], "vout": 1.80, "state_vout": 1.80}
 
 
 def _suspect(fig: dict, row: str, where_part: str) -> str | None:
@@ -45,9 +50,21 @@ def test_false_op_just_above_its_threshold_and_not_below():
     # VOUT above min(VIN − 0.1 V, 2.5 V) is the pass device fully on: flagged
     assert B._false_op(2.5 - EPS, 5.5) is None and B._false_op(2.5 + EPS, 5.5) == B.FALSE_OP
     assert B._false_op(2.4 - EPS, 2.5) is None and B._false_op(2.4 + EPS, 2.5) == B.FALSE_OP
-    # the mean |v| over the block's nets above VIN: a solution outside the rails
-    assert B._false_op(1.8, 2.7, vnode=2.7 - EPS) is None
-    assert B._false_op(1.8, 2.7, vnode=2.7 + EPS) == B.FALSE_OP_NODES
+
+
+
+@pytest.mark.parametrize("op, words", [
+    ({**GOOD_OP, "max": ["x1.rup_2", 2.7 + 1.0 + EPS]}, "node x1.rup_2 "),
+    ({**GOOD_OP, "min": ["x1.xrt_31.x0.t1", -1.0 - EPS]}, "node x1.xrt_31.x0.t1 "),
+    ({**GOOD_OP, "vout": 1.80 + B.OP_STATE_TOL + EPS}, "from its start state"),
+    (None, "could not run"),
+])
+def test_every_dc_point_of_a_flagged_op_fails_naming_why(op, words):
+    fig = _dc_figures(op=op)
+    for lab in ("0 A", "1 µA", "20 mA"):
+        why = _suspect(fig, "vout", lab)
+        assert why and words in why, (lab, why)
+    assert _suspect(_dc_figures(op={**GOOD_OP, "max": ["x1.rup_2", 2.7 + 1.0 - EPS]}), "vout", "1 µA") is None
 
 
 def _startup(pb_end: float, nb_end: float, vout_end: float, vin: float = 5.5) -> dict:

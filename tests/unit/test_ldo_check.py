@@ -286,7 +286,8 @@ def test_bench_case_lists():
     pts = {(c.corner, c.temp) for c in short}
     assert ("tt", 27.0) in pts and set(SHORT_EXTREMES) <= pts
     starts = [c for c in full if c.bench == "startup"]
-    assert {c.o["ramp"] for c in starts} == {10e-6, 1e-3} and {c.o["iload"] for c in starts} == {0.0, 20e-3}
+    assert {c.o["ramp"] for c in starts} == {10e-6, 200e-6, 1e-3} and {c.o["iload"] for c in starts} == {0.0, 1e-6, 20e-3}
+    assert len(starts) == len(MOS) * len(FULL_TEMPS) * len(VINS) * 3 * 3    # every ramp × load at every corner
     seeds = sorted(int(x) for c in full if c.bench == "mc" for x in c.o["seeds"].split("-"))
     assert seeds[0] == 1 and seeds[-1] == 200
     with pytest.raises(ValueError, match="corner"):
@@ -340,7 +341,7 @@ def test_every_failed_case_flags_every_row_it_feeds(tmp_path):
     fed = {row for c in full for row in rows_of(c)}
     assert fed == {r.id for r in T.load(C.SPEC).rows} - set(C.LAYOUT_ROWS)
     # the short form's crashed temp, iqvin and startup cases flag all their rows
-    short = {c.bench: c for c in cases("short")}
+    short = {c.bench: c for c in cases("short") if c.bench != "startup" or c.o["iload"] == 0.0}
     assert set(rows_of(short["temp"])) == {"vout_tc", "vout", "iq"}
     assert set(rows_of(short["iqvin"])) == {"iq", "ignd_dropout"}
     assert set(rows_of(short["startup"])) == {"startup_time", "startup_overshoot"}

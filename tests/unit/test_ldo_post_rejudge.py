@@ -12,7 +12,7 @@ from blocks.ldo.benches import __main__ as B
 
 
 def _dc_values(vout: float) -> dict:
-    v = {"vnode_op": 1.0, "dv_0": 1e-5, "dv_20m": 1e-5}
+    v = {"dv_0": 1e-5, "dv_20m": 1e-5}
     for k in ("0", "1u", "20m"):
         v[f"vout_{k}"], v[f"iq_{k}"] = vout, 4.0e-6
     return v
@@ -23,7 +23,9 @@ def _run(tmp_path: Path, vout_sch: float, vout_pex: float, drop: int = 0) -> tup
     for col, vout in (("sch", vout_sch), ("pex", vout_pex)):
         (root / col).mkdir(parents=True)
         cases = B.cases("short", ("dc",))
-        lines = [json.dumps(B._case_json(c, {"values": _dc_values(vout), "folder": str(root / col / c.folder)}))
+        op = {"nodes": 774, "max": ["x1.pg", 2.0], "min": ["vss", 0.0], "vout": vout, "state_vout": vout}
+        lines = [json.dumps(B._case_json(c, {"values": _dc_values(vout), "folder": str(root / col / c.folder),
+                                             "op": op}))
                  for c in cases[drop:]]
         (root / col / "cases.jsonl").write_text("\n".join(lines) + "\n")
     rec = tmp_path / "spec_post.json"

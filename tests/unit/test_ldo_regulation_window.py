@@ -16,11 +16,12 @@ from blocks.ldo.benches import __main__ as B
 
 def _dc(vin: float, vout: float) -> tuple:
     case = B.Case("dc", "tt", 27.0, vin)
-    v = {"vnode_op": 1.0, "dv_0": 1e-5, "dv_20m": 1e-5}
+    v = {"dv_0": 1e-5, "dv_20m": 1e-5}
     for k in ("0", "1u", "20m"):
         v[f"vout_{k}"] = vout
         v[f"iq_{k}"] = 4e-6
-    return case, {"values": v, "folder": "unused"}
+    op = {"nodes": 774, "max": ["vin", vin], "min": ["vss", 0.0], "vout": vout, "state_vout": vout}
+    return case, {"values": v, "folder": "unused", "op": op}
 
 
 def _range_entries(vout: float) -> dict:

@@ -75,7 +75,8 @@ def _ldo_mc(case: gates.GateCase) -> dict:
     lim = LDO_SPEC.row(case.row).limits
     sigma = (lim["max"] - lim["min"]) / 12.0        # ±3σ spans half the window: the other side stays inside
     mean = case.value - 3 * sigma if case.side == "max" else case.value + 3 * sigma
-    samples = [{"vout": v, "vfb": 1.2, "iq": 4e-6} for v in _mc_samples(mean, sigma)]
+    op = {"nodes": 774, "max": ["vin", 3.3], "min": ["vss", 0.0], "vout": 1.8}   # every seed's op screened
+    samples = [{"vout": v, "vfb": 1.2, "iq": 4e-6, "op": op} for v in _mc_samples(mean, sigma)]
     mc = LDO_B.Case("mc", "tt", 27.0, 3.3, (("seeds", "1-30"),))
     fig, _ = LDO_B.figures({mc: {"samples": samples, "folder": "."}}, (lim["min"], lim["max"]))
     for e in fig[case.row]:

@@ -7,6 +7,14 @@ pool of `--jobs` ngspice processes (progress: one line per finished case, with t
 A case whose simulation fails is recorded as an *unresolved* figure of the rows it feeds, so the check fails
 those rows rather than leaving them out.
 
+Operating points. Every case but start-up takes its op from the state the block reaches by itself: first a
+start run per point (corner, temperature, VIN, load) the cases need (decks.start: every node at 0 V, VIN
+ramps up in 1 ms, the block settles for 0.4 s; VOUT must move less than START_SETTLED over the last 20 ms),
+whose every node becomes the `.nodeset` of the cases at that point. Each case's op writes every node
+(`wrnodev`), and a node beyond the rails (joltkit.sim.opstate.off_rails) or a VOUT more than OP_STATE_TOL from
+the start state's flags the case's figures (op_problem): a failing measurement naming the case and the node.
+A start that fails, sits beyond the rails or has not settled fails every case that needs it.
+
 Benches (decks in decks.py; figures -> spec rows):
   dc       op at loads 0, 1 µA, 20 mA                      -> vout, iq, load_reg, line_reg, vin, iout, temp
   dropout  VOUT against VIN ramped 2.7 -> 1.7 V in 5 ms at 20 mA -> dropout, ignd_dropout
@@ -18,10 +26,11 @@ Benches (decks in decks.py; figures -> spec rows):
   iqvin    ground current and VOUT against VIN ramped 5.5 -> 1 V in 2 ms at 0 and 20 mA -> iq (VIN 2.7..5.5), ignd_dropout
            (VIN 1.8..2.0)
   temp     one op per temperature -40..125 °C, 1 µA, 3.3 V -> vout_tc (tt), vout; VREF (the cell node fb)
-  startup  VIN 0 -> VIN in 10 µs (fast) and 1 ms (slow) from all nodes at 0 V; the self-biased reference
-           must start in every case (pb below VIN by > 0.5 V, nb > 0.3 V at the end, and VOUT regulating)
-           -> startup_time, startup_overshoot (fast ramps, the rows' condition); a case whose reference or
-           loop does not start makes startup_time fail
+  startup  VIN 0 -> VIN in 10 µs, 200 µs and 1 ms (spec.yaml bench_conditions.startup_ramps) at 0, 1 µA
+           and 20 mA from all nodes at 0 V, run 1.2 ms past the ramp; the self-biased reference must start
+           (pb below VIN by > 0.5 V, nb > 0.3 V at the end) -> startup_time (time to stay within 2 %: from
+           t = 0 for the rows' 10 µs step, from the ramp's end for the slower ramps; a run not within 2 % at
+           its end gives its whole length), startup_overshoot (0 A, every ramp)
   mc       mismatch Monte Carlo (tt_mm, 27 °C, 3.3 V, 1 µA), fixed seeds 1..N via ngspice.monte_carlo,
            split in chunks across the pool -> vout_mismatch (mean ± 3σ); vout gets each op value ± 3σ
 
@@ -30,13 +39,14 @@ reference's ΔVBE/R ratio and the pnp saturation current follow them, so the ful
 DC, dropout and temperature benches):
   --full   tt ss ff sf fs × -40/27/125 °C; dc at VIN 2.7 and 5.5 V (and ll, hh), dropout (and ll, hh);
            loop and psrr at 1 µA and 20 mA × VIN 2.7/5.5 V; line and iqvin at 1 µA (0 A) and 20 mA; load
-           step at 2.7 V; start-up 0 → 2.7/5.5 V: 10 µs ramps at 0 and 20 mA, 1 ms ramps at 0 A; temp at tt,
-           ll, hh; MC 200 seeds. 371 cases. `--merge` completes an earlier full run bench by bench (the
-           netlist hash must match).
+           step at 2.7 V; start-up 0 → 2.7/5.5 V in 10 µs, 200 µs and 1 ms at 0, 1 µA and 20 mA; temp at tt,
+           ll, hh; MC 200 seeds. 551 cases, after 150 start runs. `--merge` completes an earlier full run bench
+           by bench (the netlist hash must match).
   short    (default; tests/integration/test_ldo_short.py): tt 27 °C and the extremes SHORT_EXTREMES
            (reason in SHORT_REASON, from the full run's worst cases): dc and dropout at all three points,
            loop at each point (tt at 2.7 V, the extremes at the VINs and loads of SHORT_LOOP_VIN), one case each of psrr
-           (both loads), step, line, iqvin, start-up and temp at tt 27 °C, MC 30 seeds. 29 cases.
+           (both loads), step, line, iqvin and temp at tt 27 °C, start-up there (10 µs to 5.5 V at 0 A and
+           200 µs to 2.7 V at 1 µA), MC 30 seeds. 30 cases.
 """
 from __future__ import annotations
 
@@ -59,6 +69,7 @@ from blocks.ldo import circuit
 from blocks.ldo.benches import decks as D
 from joltkit import provenance, records, tools
 from joltkit.sim import ngspice as ng
+from joltkit.sim import opstate
 from joltkit.spec import table as spec_table
 
 BENCHES = ("dc", "dropout", "loop", "psrr", "step", "line", "iqvin", "temp", "startup", "mc")
@@ -76,7 +87,10 @@ PSRR_F = SPEC.row("psrr").cond("f")                 # Hz: the psrr row's frequen
 STARTUP_VINS = SPEC.row("startup_time").points("vin")
 STARTUP_LOADS = SPEC.row("startup_time").points("iout")
 STARTUP_RAMP = SPEC.row("startup_time").cond("ramp")  # s: the rows' VIN step (10 µs)
-SLOW_RAMP = 1e-3                                    # s: a slow VIN ramp that must start too (no row's condition)
+STARTUP_RAMPS = SPEC.bench_condition("startup_ramps")  # s: every VIN ramp of the start-up bench (the rows' and slower)
+STARTUP_ALL_LOADS = SPEC.bench_condition("startup_loads")  # A: its loads (the rows' and the light load)
+STARTUP_AFTER = 1.2e-3                              # s: each start-up run goes on this long after its ramp
+MC_NODES = "op_nodes_s"                             # the Monte Carlo's op of seed N: every node in op_nodes_sN
 IQ_VIN = SPEC.row("iq").points("vin")               # V: the iq row's VIN range on the iqvin ramp (2.7 .. 5.5)
 IGND_VIN = SPEC.row("ignd_dropout").points("vin")   # V: the ignd_dropout row's VIN range (1.8 .. 2.0)
 TC_CORNER = SPEC.row("vout_tc").cond("corner")      # the vout_tc row's corner (tt)
@@ -173,9 +187,9 @@ def cases(form: str = "short", only=BENCHES) -> list[Case]:
                 out.append(_c("line", c, t, D.LINE_VIN[0], iload=il))
                 out.append(_c("iqvin", c, t, D.VIN_MAX, iload=il if il > D.I_LIGHT else 0.0))
             out.append(_c("step", c, t, D.STEP_VIN))
-            for v in STARTUP_VINS:
-                out += [_c("startup", c, t, v, iload=il, ramp=STARTUP_RAMP) for il in STARTUP_LOADS]
-                out.append(_c("startup", c, t, v, iload=0.0, ramp=SLOW_RAMP))
+            loads = sorted(set(STARTUP_LOADS) | set(STARTUP_ALL_LOADS))   # the rows' loads and the light one
+            out += [_c("startup", c, t, v, iload=il, ramp=r) for v in STARTUP_VINS for r in STARTUP_RAMPS
+                    for il in loads]
         temps_corners = (TC_CORNER,) + RES_CORNERS
     else:
         # CI budget (≤ 5 min on 2 cores): DC and dropout at all three points, the loop at each extreme's
@@ -193,6 +207,8 @@ def cases(form: str = "short", only=BENCHES) -> list[Case]:
         out.append(_c("line", "tt", T_TYP, D.LINE_VIN[0], iload=D.I_MAX))
         out.append(_c("iqvin", "tt", T_TYP, D.VIN_MAX, iload=D.I_MAX))
         out.append(_c("startup", "tt", T_TYP, STARTUP_VINS[-1], iload=0.0, ramp=STARTUP_RAMP))
+        # a 200 µs ramp at light load: VOUT was 1.985-2.395 V 1.35 ms after it at 740b474 (overshoot decaying)
+        out.append(_c("startup", "tt", T_TYP, STARTUP_VINS[0], iload=D.I_LIGHT, ramp=STARTUP_RAMPS[1]))
         temps_corners = (TC_CORNER,)
     out += [_c("temp", c, T_TYP, D.TC_VIN) for c in temps_corners]
     n = MC_SEEDS[form]
@@ -328,10 +344,17 @@ def spec_disagreements(spec: "spec_table.SpecTable | None" = None) -> list[str]:
         ("iqvin VIN of cases('full')", of(full, "iqvin", lambda c: c.vin), {max(pts("iq", "vin"))},
          "max of iq.at.vin"),
         ("startup (VIN, load) of the fast ramps of cases('full')", {(c.vin, c.o["iload"]) for c in fast},
-         {(v, i) for v in pts("startup_time", "vin") for i in pts("startup_time", "iout")},
-         "startup_time.at.vin x startup_time.at.iout"),
+         {(v, i) for v in pts("startup_time", "vin")
+          for i in set(pts("startup_time", "iout")) | set(bc("startup_loads"))},
+         "startup_time.at.vin x (startup_time.at.iout + bench_conditions.startup_loads)"),
         ("startup ramps of cases('full') (the fast ones)", {c.o["ramp"] for c in fast},
          {at("startup_time", "ramp")}, "startup_time.at.ramp"),
+        ("startup ramps of cases('full')", {c.o["ramp"] for c in full if c.bench == "startup"},
+         set(bc("startup_ramps")), "bench_conditions.startup_ramps"),
+        ("STARTUP_RAMPS", STARTUP_RAMPS, bc("startup_ramps"), "bench_conditions.startup_ramps"),
+        ("STARTUP_ALL_LOADS", STARTUP_ALL_LOADS, bc("startup_loads"), "bench_conditions.startup_loads"),
+        ("the rows' start-up ramp missing from bench_conditions.startup_ramps",
+         {at("startup_time", "ramp")} - set(bc("startup_ramps")), set(), "startup_time.at.ramp"),
         ("temp VIN of cases('full')", of(full, "temp", lambda c: c.vin), {at("vout_tc", "vin")}, "vout_tc.at.vin"),
         ("vout_tc's corner missing from the temp cases of cases('full')",
          {at("vout_tc", "corner")} - of(full, "temp", lambda c: c.corner), set(), "vout_tc.at.corner"),
@@ -350,29 +373,105 @@ def spec_disagreements(spec: "spec_table.SpecTable | None" = None) -> list[str]:
 
 # ----------------------------------------------------------------------------- running
 
-def _template(case: Case, net: Path, probe: Path) -> Callable:
+def _template(case: Case, net: Path, probe: Path, state: Path | None) -> Callable:
+    """The deck template of `case`; `state`: the `.nodeset` file of its start state (none for start-up)."""
     o = case.o
     b = case.bench
+    if b != "startup" and state is None:
+        raise ValueError(f"{case.label}: no start state to take the op from")
     if b == "dc":
-        return D.dc(net)
+        return D.dc(net, state)
     if b == "dropout":
-        return D.dropout(net)
+        return D.dropout(net, state)
     if b == "loop":
-        return D.loop(probe, o["iload"])
+        return D.loop(probe, state, o["iload"])
     if b == "psrr":
-        return D.psrr(net, o["iload"])
+        return D.psrr(net, state, o["iload"])
     if b == "step":
-        return D.load_step(net)
+        return D.load_step(net, state)
     if b == "line":
-        return D.line_step(net, o["iload"])
+        return D.line_step(net, state, o["iload"])
     if b == "iqvin":
-        return D.iq_vin(net, o["iload"])
+        return D.iq_vin(net, state, o["iload"])
     if b == "temp":
-        return D.temp_op(net, TEMPS)
+        return D.temp_op(net, state)
     if b == "startup":
-        ramp = o["ramp"]
-        return D.startup(net, ramp, iload=o["iload"], t_stop=1.2e-3 if ramp <= 1e-4 else ramp + 1e-3)
+        return D.startup(net, o["ramp"], iload=o["iload"], t_stop=o["ramp"] + STARTUP_AFTER)
     raise ValueError(f"no template for bench {b!r}")
+
+
+# ----------------------------------------------------------------------------- start states
+
+@dataclass(frozen=True)
+class StateKey:
+    """A point whose start state a case takes its op from: corner, temperature, VIN and load."""
+
+    corner: str
+    temp: float
+    vin: float
+    iload: float
+
+    @property
+    def label(self) -> str:
+        return f"{self.corner} {self.temp:g}C {self.vin:g}V {ng.si(self.iload, 'A') if self.iload else '0 A'}"
+
+    @property
+    def folder(self) -> str:
+        return re.sub(r"[^A-Za-z0-9_.=-]+", "_", self.label.replace("-", "m").replace("µ", "u"))
+
+
+def state_keys(case: Case) -> list[StateKey]:
+    """The start states `case` needs: the corner, temperature, VIN and load of its op (one per temperature for
+    the temp bench, the un-mismatched corner for the Monte Carlo); none for the start-up bench."""
+    b, o, c, t, v = case.bench, case.o, case.corner, case.temp, case.vin
+    if b == "startup":
+        return []
+    if b == "dc":
+        return [StateKey(c, t, v, D.LOADS["1u"])]
+    if b == "dropout":
+        return [StateKey(c, t, v, D.DROP_IOUT)]
+    if b == "step":
+        return [StateKey(c, t, v, D.STEP_LOADS[0])]
+    if b == "temp":
+        return [StateKey(c, float(x), v, D.TC_IOUT) for x in TEMPS]
+    if b == "mc":
+        return [StateKey(c, t, v, MC_IOUT)]
+    return [StateKey(c, t, v, float(o["iload"]))]   # loop, psrr, line, iqvin: at their own load
+
+
+# a start state is settled when VOUT moved at most this much over the start run's last D.START_WINDOW
+START_SETTLED = 0.2e-3
+# an op taken from a start state must land within this much of the state's VOUT (same point, same circuit)
+OP_STATE_TOL = 2e-3
+
+
+def run_start(key: StateKey, net: Path, folder: Path, timeout: float = 1800) -> dict:
+    """Run the start of `key` and check it: {"state": path of its `.nodeset` file, "vout": VOUT at the end,
+    "op": summary of every node} or {"error": why} (simulation failed, a node beyond the rails, not settled)."""
+    folder.mkdir(parents=True, exist_ok=True)
+    mos = key.corner if key.corner in MOS else "tt"
+    d = D.start(net, key.iload)(ng.Point(mos, key.temp, key.vin))
+    deck = ng.write_deck(folder, d.body, mos, key.temp, d.supplies, d.control, d.measures,
+                         title=f"start {key.label}")
+    _lib_section(deck, key.corner)
+    try:
+        r = ng.run(deck, timeout, expect=("vout_end", "vout_prev"))
+        nodes = opstate.read(folder / D.START_NODES)
+    except (tools.ToolError, ValueError, OSError) as e:
+        return {"error": f"start {key.label}: {_no_machine_path(str(e))[:200]}"}
+    s = opstate.summary(nodes)
+    out = {"vout": r.values["vout_end"], "move": abs(r.values["vout_end"] - r.values["vout_prev"]), "op": s,
+           "seconds": r.seconds}
+    why = opstate.off_rails(s, key.vin)
+    if why:
+        return {**out, "error": f"start {key.label}: {why}"}
+    if not out["move"] <= START_SETTLED:
+        return {**out, "error": f"start {key.label}: VOUT still moving {out['move'] * 1e3:.2f} mV in the last "
+                                f"{D.START_WINDOW * 1e3:g} ms of {D.START_SETTLE * 1e3:g} ms (not settled)"}
+    ns = folder / "start_state.ns"
+    ns.write_text(f"* every node of the start of joltkit_ldo at {key.label}, settled ({D.START_SETTLE:g} s)\n"
+                  + opstate.nodeset_text(nodes))
+    return {**out, "state": str(ns)}
 
 
 def _lib_section(deck: Path, corner: str) -> None:
@@ -385,30 +484,83 @@ def _lib_section(deck: Path, corner: str) -> None:
         deck.write_text(text)
 
 
-def run_case(case: Case, net: Path, probe: Path, folder: Path, timeout: float = 1800) -> dict:
-    """Write and run one case; returns {"values": {...}, "folder": str} (values of the measures)."""
+def run_case(case: Case, net: Path, probe: Path, folder: Path, states: dict | None = None,
+             timeout: float = 1800) -> dict:
+    """Write and run one case from its start states (`states`: StateKey -> run_start() result); returns
+    {"values": {...}, "folder": str, "op": summary of every node of its op (opstate.summary) with the start
+    state's VOUT} (the temp bench: lists "op" per temperature; the Monte Carlo: "op" in each sample).
+    Raises StateError when the op's node file is missing or garbled (the screen cannot run)."""
     folder.mkdir(parents=True, exist_ok=True)
     mos = case.corner if case.corner in MOS else "tt"
+    keys = state_keys(case)
+    st = [(states or {}).get(k) for k in keys]
+    bad = [(k, s) for k, s in zip(keys, st) if not s or "state" not in s]
+    if bad:
+        k, s = bad[0]
+        raise ValueError((s or {}).get("error") or f"start {k.label}: not run")
+
+    def op_of(f: Path, s: dict) -> dict:
+        return {**opstate.summary(opstate.read(f)), "state_vout": s["vout"]}
+
     if case.bench == "mc":
         lo, hi = (int(x) for x in case.o["seeds"].split("-"))
-        body = D._head(net, case.vin, MC_IOUT)
+        body = D._head(net, case.vin, MC_IOUT, state=Path(st[0]["state"]))
+        seeds = list(range(lo, hi + 1))
         vals = ng.monte_carlo(folder, body, {"vout": "v(vout)", "vfb": "v(x1.fb)", "iq": "i(VSSM)"},
-                              list(range(lo, hi + 1)), corner=mos, temp=case.temp, timeout=timeout)
+                              seeds, analysis=f"op\nwrnodev {MC_NODES}$run", corner=mos, temp=case.temp,
+                              timeout=timeout)
+        for s, v in zip(seeds, vals):
+            v["op"] = opstate.summary(opstate.read(folder / f"{MC_NODES}{s}"))
         return {"values": {}, "samples": vals, "folder": str(folder)}
-    d = _template(case, net, probe)(ng.Point(mos, case.temp, case.vin))
+    if case.bench == "temp":  # one op deck per temperature, each from its own start state
+        values, ops, secs = {}, [], 0.0
+        for i, (t, s) in enumerate(zip(TEMPS, st)):
+            sub = folder / f"t{i}"
+            d = D.temp_op(net, Path(s["state"]))(ng.Point(mos, t, case.vin))
+            deck = ng.write_deck(sub, d.body, mos, t, d.supplies, d.control, d.measures, title=f"{case.label} {t:g}C")
+            _lib_section(deck, case.corner)
+            r = ng.run(deck, timeout, allow_failed=True, expect=list(d.measures))
+            values.update({f"{k}_t{i}": x for k, x in r.values.items()})
+            ops.append(op_of(sub / D.OP_NODES, s))
+            secs += r.seconds
+        return {"values": values, "folder": str(folder), "seconds": secs, "op": ops}
+    d = _template(case, net, probe, Path(st[0]["state"]) if st else None)(ng.Point(mos, case.temp, case.vin))
     deck = ng.write_deck(folder, d.body, mos, case.temp, d.supplies, d.control, d.measures, title=case.label)
     _lib_section(deck, case.corner)
     r = ng.run(deck, timeout, allow_failed=True, expect=list(d.measures))
-    return {"values": r.values, "folder": str(folder), "seconds": r.seconds}
+    out = {"values": r.values, "folder": str(folder), "seconds": r.seconds}
+    if st:
+        out["op"] = op_of(folder / D.OP_NODES, st[0])
+    return out
 
 
 def run_all(todo: list[Case], net: Path, probe: Path, root: Path, jobs: int | None,
-            progress: Callable[[str], None] = print, log: Path | None = None) -> dict[Case, dict]:
-    """Every case in one pool of `jobs` workers; failures are returned as {"error": text}. Each finished
-    case is appended to `log` (JSON lines) as it ends."""
+            progress: Callable[[str], None] = print, log: Path | None = None,
+            starts: dict | None = None) -> dict[Case, dict]:
+    """Every case in one pool of `jobs` workers, after the start states they need (run_start, in the same
+    pool); failures are returned as {"error": text}, a case whose start failed carries the start's error.
+    Each finished case is appended to `log` (JSON lines) as it ends; `starts` (a dict) receives each start's
+    result by its label."""
     results: dict[Case, dict] = {}
     lock = threading.Lock()
     t_start = time.monotonic()
+    # first every start state the cases need (the block's own start at each point), then the cases
+    keys = sorted({k for c in todo for k in state_keys(c)}, key=lambda k: k.label)
+    states: dict[StateKey, dict] = {}
+
+    def one_start(key: StateKey) -> None:
+        t0 = time.monotonic()
+        res = run_start(key, net, root / "start" / key.folder)
+        with lock:
+            states[key] = res
+            progress(f"[start {len(states)}/{len(keys)}] {key.label} {'FAILED: ' + res['error'] if 'error' in res else 'settled'}"
+                     f" {time.monotonic() - t0:.0f} s (elapsed {time.monotonic() - t_start:.0f} s)")
+
+    if keys:
+        with ThreadPoolExecutor(max_workers=jobs or ng.default_workers()) as pool:
+            list(pool.map(one_start, keys))
+    if starts is not None:
+        starts.update({k.label: v for k, v in states.items()})
     # the benches most rows depend on first (a long full run stopped early still has them), transients last
     order = {"dc": 0, "dropout": 1, "mc": 2, "temp": 3, "loop": 4, "psrr": 5, "step": 6, "iqvin": 7,
              "line": 8, "startup": 9}
@@ -417,7 +569,7 @@ def run_all(todo: list[Case], net: Path, probe: Path, root: Path, jobs: int | No
     def one(case: Case) -> None:
         t0 = time.monotonic()
         try:
-            res = run_case(case, net, probe, root / case.bench / case.folder)
+            res = run_case(case, net, probe, root / case.bench / case.folder, states)
             status = "done"
         except (tools.ToolError, ValueError, OSError) as e:
             res, status = {"error": str(e)}, "FAILED"
@@ -443,18 +595,23 @@ def _add(fig: dict, row: str, value: float, where: str, suspect: str | None = No
     fig.setdefault(row, []).append(e)
 
 
-FALSE_OP_NODES = "op solution with internal nets far outside the rails (mean |v| over the block's nets above VIN): non-physical, not a measurement"
-
-
-def _false_op(vout: float, vin: float, vnode: float | None = None) -> str | None:
-    """ngspice's op sometimes converges to a solution with the pass device fully on and internal nodes at
-    1e5 V (seen at ff -40 °C 5.5 V, ss 125 °C 5.5 V, tt 0/125 °C 3.3 V with the first-cut circuit); a VIN
-    ramp at the same points regulates. Such points are flagged, never used as a measurement. `vnode` (the
-    decks' vnode_op: mean |v| over the block's named nets at the op) also catches a non-physical op whose
-    VOUT looks regulated (seen: ns5 at 110 kV at ff -40 °C, then a dropout ramp from it)."""
-    if vnode is not None and math.isfinite(vnode) and vnode > vin:
-        return FALSE_OP_NODES
+def _false_op(vout: float, vin: float) -> str | None:
+    """A VOUT near VIN (above min(VIN − 0.1 V, 2.5 V)): the pass device fully on, not a regulating point."""
     return FALSE_OP if vout > min(vin - 0.1, 2.5) else None
+
+
+def op_problem(op: dict | None, vin: float) -> str | None:
+    """Why the op a case measured from is not the block's point, or None: a node beyond the rails (every node
+    of the op, opstate.off_rails; a missing summary is a problem too), or a VOUT more than OP_STATE_TOL from
+    its start state's (the op left the state the block reached by itself)."""
+    why = opstate.off_rails(op, vin)
+    if why:
+        return why
+    sv, v = op.get("state_vout"), op.get("vout")
+    if sv is not None and (v is None or not abs(v - sv) <= OP_STATE_TOL):
+        return (f"op VOUT {v if v is None else f'{v:.4f}'} V is more than {OP_STATE_TOL * 1e3:g} mV from its "
+                f"start state's {sv:.4f} V: the op left the state the block reached by itself")
+    return None
 
 
 ROWS_OF = {"dc": ("vout", "iq", "load_reg", "line_reg", "vin", "iout", "temp"),
@@ -470,8 +627,6 @@ def rows_of(case: "Case") -> tuple[str, ...]:
     if case.bench == "temp" and case.corner != TC_CORNER:
         return ("vout", "iq")  # vout_tc's condition is tt
     if case.bench == "startup":
-        if case.o["ramp"] > STARTUP_RAMP:
-            return ("startup_time",)  # a slow ramp only says whether it started
         return ("startup_time", "startup_overshoot") if case.o["iload"] == 0.0 else ("startup_time",)
     return ROWS_OF[case.bench]
 
@@ -487,8 +642,8 @@ def _case_figures(case: Case, res: dict, fig: dict, by_dc: dict, lo_lim: float, 
     rec: dict = {"bench": b, "corner": case.corner, "temp": case.temp, "vin": case.vin,
                  "opts": case.o, "folder": res["folder"]}
     if b == "dc":
-        bad = {k: _false_op(v[f"vout_{k}"], case.vin) or _false_op(0.0, case.vin, v.get("vnode_op"))
-               for k in ("0", "1u", "20m")}
+        opp = op_problem(res.get("op"), case.vin)
+        bad = {k: opp or _false_op(v[f"vout_{k}"], case.vin) for k in ("0", "1u", "20m")}
         for k in ("0", "20m"):  # these points are settled transients; a missing or NaN move is not settled
             dv = v.get(f"dv_{k}", math.nan)
             if not bad[k] and not dv <= DC_SETTLED:
@@ -522,7 +677,7 @@ def _case_figures(case: Case, res: dict, fig: dict, by_dc: dict, lo_lim: float, 
         rec.update(dropout=do, vout_2p7=v_nom, vout_ref=v_ref)
         where = (f"{case.corner} {case.temp:g}C 20 mA (VOUT −2 % of VOUT at {D.DROP_REF_VIN:g} V on the ramp, "
                  f"{v_ref:.4f} V)")
-        bad_op = _false_op(0.0, D.VIN_MIN, v.get("vnode_op"))
+        bad_op = op_problem(res.get("op"), case.vin)
         _add(fig, "dropout", do if not math.isnan(do) else math.nan, where,
              bad_op or (None if not math.isnan(do) else "VOUT never fell 2 % below VOUT(2.7 V) in 1.7..2.7 V, "
                                                         "or never regulated"))
@@ -536,7 +691,7 @@ def _case_figures(case: Case, res: dict, fig: dict, by_dc: dict, lo_lim: float, 
         rec.update(pm=pm, fc=fc, t0=t0)
         tl = d[:, 1] + 1j * d[:, 3]
         _add(fig, "pm", pm, f"{p} {lab} (fc {ng.si(fc, 'Hz')}, T0 {t0:.0f})",
-             _false_op(v.get("vout_op", 0.0), case.vin, v.get("vnode_op"))
+             op_problem(res.get("op"), case.vin) or _false_op(v.get("vout_op", 0.0), case.vin)
              or C.loop_gain_problem(tl) or (None if not math.isnan(pm) else "no unity-gain crossing"))
     elif b == "psrr":
         d = _dat(res, "psrr.dat")
@@ -544,17 +699,18 @@ def _case_figures(case: Case, res: dict, fig: dict, by_dc: dict, lo_lim: float, 
         ps = C.psrr_at(f, h, PSRR_F)
         rec.update(psrr_1k=ps, psrr_min=float(np.min(C.psrr_db(h))), vout_op=v.get("vout_op"))
         _add(fig, "psrr", ps, f"{p} {ng.si(case.o['iload'], 'A')} 1 kHz",
-             _false_op(v.get("vout_op", 0.0), case.vin, v.get("vnode_op")))
+             op_problem(res.get("op"), case.vin) or _false_op(v.get("vout_op", 0.0), case.vin))
     elif b == "step":
         d = _dat(res, "tran.dat")
         e = C.step_extremes(d[:, 0], d[:, 1], D.T_PRE, D.T_PRE + D.EDGE + D.T_HI)
         rec.update(e)
-        bad_op = _false_op(float(d[0, 1]), case.vin, v.get("vnode_op"))
+        bad_op = op_problem(res.get("op"), case.vin) or _false_op(float(d[0, 1]), case.vin)
         _add(fig, "undershoot", e["undershoot"], f"{p} 1 µA→20 mA, 1 µs", bad_op)
         _add(fig, "release_overshoot", e["overshoot"], f"{p} 20 mA→1 µA, 1 µs", bad_op)
     elif b == "line":
         d = _dat(res, "line.dat")
         rec.update(C.line_step_figures(d[:, 0], d[:, 3], D.T_PRE, D.T_PRE + D.EDGE + D.T_HI, D.EDGE))
+        rec["op_problem"] = op_problem(res.get("op"), case.vin)   # no row: the page shows it beside the figures
     elif b == "iqvin":
         d = _dat(res, "iqv.dat")
         d = d[d[:, 0] > D.DROP_HOLD]
@@ -565,7 +721,7 @@ def _case_figures(case: Case, res: dict, fig: dict, by_dc: dict, lo_lim: float, 
         i_max = int(np.argmax(np.where(sel, ignd, -np.inf)))
         rec.update(iq_max_reg=float(ignd[i_max]), vin_at_max=float(vin[i_max]))
         # a ramp that starts from a non-physical op (VOUT near VIN) stays on it: both rows unresolved
-        bad_start = _false_op(float(vout[sel].max()), IQ_VIN[0]) or _false_op(0.0, D.VIN_MAX, v.get("vnode_op"))
+        bad_start = op_problem(res.get("op"), case.vin) or _false_op(float(vout[sel].max()), IQ_VIN[0])
         _add(fig, "iq", float(ignd[i_max]), f"{case.corner} {case.temp:g}C {lab} VIN {vin[i_max]:.2f} V (ramp)",
              bad_start)
         seld = (vin >= IGND_VIN[0] - 1e-9) & (vin <= IGND_VIN[-1] + 1e-9)
@@ -575,17 +731,21 @@ def _case_figures(case: Case, res: dict, fig: dict, by_dc: dict, lo_lim: float, 
         vs = [v[f"vout_t{i}"] for i in range(len(TEMPS))]
         vf = [v[f"vfb_t{i}"] for i in range(len(TEMPS))]
         iq = [v[f"iq_t{i}"] for i in range(len(TEMPS))]
-        rec.update(temps=list(TEMPS), vout=vs, vref=vf, iq=iq)
-        for t, x, q in zip(TEMPS, vs, iq):
-            _add(fig, "vout", x, f"{case.corner} {t:g}C 3.3V 1 µA", _false_op(x, D.TC_VIN))
-            _add(fig, "iq", q, f"{case.corner} {t:g}C 3.3V 1 µA", _false_op(x, D.TC_VIN))
+        ops = res.get("op")
+        if not isinstance(ops, list) or len(ops) != len(TEMPS):
+            ops = [None] * len(TEMPS)   # no op screen per temperature: every point flagged
+        why = [op_problem(o, case.vin) or _false_op(x, D.TC_VIN) for o, x in zip(ops, vs)]
+        rec.update(temps=list(TEMPS), vout=vs, vref=vf, iq=iq, op_problem=why)
+        for t, x, q, w in zip(TEMPS, vs, iq, why):
+            _add(fig, "vout", x, f"{case.corner} {t:g}C 3.3V 1 µA", w)
+            _add(fig, "iq", q, f"{case.corner} {t:g}C 3.3V 1 µA", w)
         if case.corner == TC_CORNER:  # the row's condition
-            ok = [x for x in vs if not _false_op(x, D.TC_VIN)]
-            bad_t = [f"{t:g}" for t, x in zip(TEMPS, vs) if _false_op(x, D.TC_VIN)]
+            ok = [x for x, w in zip(vs, why) if not w]
+            bad_t = [f"{t:g}" for t, w in zip(TEMPS, why) if w]
             if ok:
                 _add(fig, "vout_tc", C.box_tc(ok, TEMPS[0], TEMPS[-1]), "tt 3.3V 1 µA, -40..125 °C box"
-                     + (f" over the valid points (false op at {', '.join(bad_t)} °C)" if bad_t else ""),
-                     FALSE_OP if bad_t else None)
+                     + (f" over the valid points (op flagged at {', '.join(bad_t)} °C)" if bad_t else ""),
+                     next((w for w in why if w), None))
     elif b == "startup":
         d = _dat(res, "start.dat")
         t, vin_w, vout, pb, nb = d[:, 0], d[:, 1], d[:, 3], d[:, 5], d[:, 7]
@@ -597,15 +757,17 @@ def _case_figures(case: Case, res: dict, fig: dict, by_dc: dict, lo_lim: float, 
         # running reference with VOUT still outside ±2 % at the end is a measured (too long) time
         fail = None if s["bias_started"] else \
             f"the self-biased reference did not start (VOUT end {s['vout_end']:.3f} V)"
-        if ramp <= STARTUP_RAMP:  # the rows' condition: a 10 µs VIN step
-            _add(fig, "startup_time", s["t_settle"] if not math.isnan(s["t_settle"]) else t[-1],
-                 where if not math.isnan(s["t_settle"]) else where + f" (not within 2 % by {ng.si(t[-1], 's')})",
-                 fail)
-            if il == 0.0:
-                _add(fig, "startup_overshoot", s["overshoot"], where, fail)
-        elif not s["started"]:  # a slow ramp that does not start and regulate fails the start-up row
-            _add(fig, "startup_time", math.nan, where,
-                 fail or f"slow ramp: VOUT {s['vout_end']:.3f} V at the end, not within ±2 %")
+        # the time counts from t = 0 for the rows' 10 µs step and from the ramp's end for the slower ramps
+        # (VOUT must be in the band within the limit after VIN has arrived); a run whose VOUT is not within 2 %
+        # at its end (STARTUP_AFTER after the ramp) gives its whole length, past the limit
+        t0 = 0.0 if ramp <= STARTUP_RAMP else ramp
+        settled = not math.isnan(s["t_settle"])
+        rec["t_after_ramp"] = (s["t_settle"] if settled else float(t[-1])) - t0
+        _add(fig, "startup_time", rec["t_after_ramp"],
+             (where + (" (from the ramp's end)" if t0 else "")) if settled
+             else where + f" (not within 2 % by {ng.si(t[-1], 's')})", fail)
+        if il == 0.0:
+            _add(fig, "startup_overshoot", s["overshoot"], where, fail)
     elif b == "mc":
         rec["samples"] = res["samples"]
     return rec
@@ -656,7 +818,9 @@ def figures(results: dict[Case, dict], vout_limits: tuple[float, float]) -> tupl
                for s in res["samples"]]
     if samples:
         vall = np.array([s["vout"] for s in samples])
-        ok = np.array([not _false_op(x, MC_VIN) and not math.isnan(x) for x in vall])
+        # every seed's op screened on every node (opstate.off_rails; a seed without its screen is left out)
+        ok = np.array([not _false_op(x, MC_VIN) and not math.isnan(x) and not opstate.off_rails(s.get("op"), MC_VIN)
+                       for x, s in zip(vall, samples)])
         vv = vall[ok]
         bad_n = int((~ok).sum())
         if vv.size >= 2:
@@ -716,7 +880,8 @@ def run(form: str = "short", only=BENCHES, jobs: int | None = None, root: Path |
     log.write_text("")
     (log.parent / "run.json").write_text(json.dumps({"netlist_sha256": net_hash, "circuit_rev": rev,
                                                      "date": date, "form": form, "cases": len(todo)}))
-    results = run_all(todo, net, probe, root / "benches" / form, jobs, progress, log)
+    starts: dict = {}
+    results = run_all(todo, net, probe, root / "benches" / form, jobs, progress, log, starts)
     cpu = _child_cpu() - cpu0
     seconds = time.monotonic() - t0
     if merge:
@@ -735,6 +900,7 @@ def run(form: str = "short", only=BENCHES, jobs: int | None = None, root: Path |
             "cpu_seconds": cpu,
             "cases": [_case_json(c, r) for c, r in sorted(results.items(), key=lambda kv: kv[0].label)],
             "short_extremes": [list(x) for x in SHORT_EXTREMES], "short_reason": SHORT_REASON,
+            "starts": {k: {x: v[x] for x in ("vout", "move", "op", "error") if x in v} for k, v in starts.items()},
             "figures": fig, "raw": raw}
 
 

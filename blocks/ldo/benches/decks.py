@@ -68,58 +68,31 @@ def _load(iload: float) -> str:
     return f"RLOAD vout 0 {VOUT_NOM / iload:.6g}" if iload > 0 else "RLOAD vout 0 1e12"
 
 
-def _fallback_nodeset(vin: float) -> dict[str, float]:
-    """The guesses of the first-cut circuit (node names inside X1), used only while blocks.ldo.circuit has no
-    `nodeset(vin)`: VOUT 1.8 V, FB ≈ 0.98 V, cell nodes at a pnp VBE, driver nodes referred to VIN."""
-    return {"vout": VOUT_NOM, "x1.fb": 0.98, "x1.x": 0.65, "x1.y": 0.65, "x1.n1": 1.0, "x1.da": 0.87,
-            "x1.tail": 1.5, "x1.nb": 0.8, "x1.pb": vin - 1.06, "x1.pg": vin - 0.7, "x1.m": vin - 1.7,
-            "x1.ns": 0.15, "x1.dd": 0.3, "x1.k": 0.05}
+# Every measuring deck starts from the state the block reaches by itself: a start run (start() below: every
+# node at 0 V, VIN ramps up, the block settles) writes every node with ngspice's `wrnodev`, and the deck's
+# `.nodeset` is that whole state (joltkit.sim.opstate.nodeset_text), so its `op` lands on the point the
+# circuit holds. A plain `op` landed on non-physical solutions of the kit's res_xhigh_po model at 13 of 126
+# points (tt ss ff sf fs ll hh × −40/27/125 °C × 2.7/5.5 V × 0/1 µA/20 mA, circuit of cbc7d64), and guesses for
+# every node fitted over VIN at tt 27 °C still at 6 of them. Each deck's op writes its own solution (OP_NODES)
+# for the screen on every node (joltkit.sim.opstate.off_rails).
+OP_NODES = "op_nodes.ic"          # every node of the deck's op (wrnodev)
+START_NODES = "start_state.ic"    # every node at the end of a start run (wrnodev)
+START_RAMP = 1e-3                 # s: the start run's VIN ramp (the slowest of the start-up bench's ramps)
+START_SETTLE = 0.4                # s: the start run's length: at 0 A a start-up overshoot (up to 0.6 V) is
+#                                   discharged by the divider and the cell alone, about 2.9 mV/ms, about 0.2 s
+START_WINDOW = 20e-3              # s: VOUT's move over the run's last START_WINDOW says whether it settled
+START_STEP_MAX = 2e-3             # s: the start run's largest time step (a quiet tail: a few hundred points)
 
 
-def nodeset_guess(vin: float) -> dict[str, float]:
-    """`.nodeset` guesses for a bench at `vin`: {node: volts} with block nodes as `x1.<net>`.
-
-    Read from blocks.ldo.circuit.nodeset(vin) (the circuit's own op-point guesses, keyed by the block's net
-    names; names without a `x1.` prefix other than vout/vin are taken as block-internal). FALLBACK: while the
-    circuit module has no `nodeset`, the first-cut values above are used (_fallback_nodeset)."""
-    if not 0.0 <= vin <= 6.0:
-        raise ValueError(f"vin = {vin!r} V outside 0 .. 6 V")
-    from blocks.ldo import circuit
-    fn = getattr(circuit, "nodeset", None)
-    if fn is None:
-        return _fallback_nodeset(vin)
-    out = {}
-    for node, volts in dict(fn(vin)).items():
-        n = str(node).lower()
-        if n in ("vout", "out"):
-            n = "vout"
-        elif n == "vin":
-            continue  # driven by the source
-        elif not n.startswith("x1."):
-            n = "x1." + n
-        out[n] = float(volts)
-    return out
-
-
-def node_mean_abs(netlist: Path, at: str = "[0]") -> str:
-    """ngspice expression: the mean |v| over the block's named nets (the nets of circuit.nodeset that
-    `netlist` has: a PEX netlist or the Verilog-A view's wrapper has fewer) at vector index `at` ([0]: the
-    op point a transient starts from; "" after `op`, whose vectors are scalars that cannot be indexed). A physical op keeps every
-    net between VSS and VIN, so a mean above VIN marks a non-physical solution (seen: ns5 at 110 kV at
-    ff -40 °C, carried through a whole dropout ramp while VOUT looked regulated)."""
-    nets_in = set()
-    for ln in Path(netlist).read_text().lower().splitlines():
-        tok = ln.split()
-        if tok and tok[0][0].isalpha():      # an element line: its name, then nets (and the model) before k=v
-            nets_in.update(t for t in tok[1:] if "=" not in t)
-    nets = [n for n in nodeset_guess(3.3) if n.startswith("x1.") and n[3:] in nets_in]
-    if not nets:
-        return "0"
-    return "(" + " + ".join(f"abs(v({n}){at})" for n in nets) + f")/{len(nets)}"
+def op_lines(name: str = OP_NODES) -> str:
+    """Control lines: the op, then every node of its solution into `name` (joltkit.sim.opstate.read)."""
+    return f"op\nwrnodev {name}"
 
 
 def _head(netlist: Path, vin: float, iload: float, probe: bool = False, vin_spec: str | None = None,
-          nodeset: bool = True) -> str:
+          state: Path | None = None) -> str:
+    """Bench lines: the block, VIN (or `vin_spec`), the load, COUT with its ESR, and `.include state` (the
+    `.nodeset` lines of a start run's state) unless `state` is None (a start run, a start-up bench)."""
     x = "X1 vin vout vss voutp joltkit_ldo_probe" if probe else "X1 vin vout vss joltkit_ldo"
     # no `.option rshunt`: the short form (29 cases) converges without it and its figures moved by at most
     # 0.42 mV (VOUT), 0.08° (PM), 0.24 ppm/°C (VOUT TC) when the 1 TΩ shunts were taken out (commit 011964f)
@@ -130,28 +103,35 @@ def _head(netlist: Path, vin: float, iload: float, probe: bool = False, vin_spec
              _load(iload),
              f"CO vout co {C_OUT:g}",
              f"RESR co 0 {ESR:g}"]
-    # a starting guess for the first op (bench side only; the block's own start-up is checked by the
-    # start-up bench): without it gmin stepping passes through singular matrices on the resistor strings
-    if not nodeset:
-        return "\n".join(lines)
-    guess = nodeset_guess(vin)
-    if iload >= 1e-3 and "x1.pg" in guess and "x1.m" in guess:
-        # heavy load: the pass gate about 1.4 V below VIN (20 mA at tt), the follower's gate one VSG lower;
-        # with the light-load guesses the op at 20 mA could land on the non-physical VOUT ≈ VIN solution
-        shift = guess["x1.pg"] - guess["x1.m"]     # the follower's level shift in the circuit's own guesses
-        guess["x1.pg"] = round(max(vin - 1.4, 0.3), 4)
-        guess["x1.m"] = round(max(guess["x1.pg"] - shift, 0.05), 4)
-    lines.append(".nodeset " + " ".join(f"v({n})={v:.4g}" for n, v in guess.items()))
+    if state is not None:
+        lines.append(f".include {Path(state).resolve()}")
     if probe:
         lines += ["VPRB vout voutp DC 0 AC 0", "IINJ 0 vout DC 0 AC 0"]
     return "\n".join(lines)
+
+
+def start(netlist: Path, iload: float, t_ramp: float = START_RAMP, t_settle: float = START_SETTLE):
+    """The block's own start at the point's VIN under the load `iload`: every node at 0 V (`uic`), VIN ramps
+    from 0 in t_ramp and the run goes on to t_settle; every node at its end goes to START_NODES. Measures
+    VOUT at the end and START_WINDOW before it (the state is settled when they agree)."""
+    if not 0 < t_ramp < t_settle - START_WINDOW:
+        raise ValueError(f"need 0 < t_ramp < t_settle - {START_WINDOW:g} s, got {t_ramp!r}, {t_settle!r}")
+
+    def template(pt: Point) -> Deck:
+        vin = f"VIN vin 0 PWL(0 0 {t_ramp:g} {pt.supply:g})"
+        ctl = [f"tran {t_ramp / 100:g} {t_settle:g} 0 {START_STEP_MAX:g} uic",
+               f"meas tran vo_prev find v(vout) at={t_settle - START_WINDOW:g}",
+               f"wrnodev {START_NODES}",
+               ng.measure_lines({"vout_end": "v(vout)[length(v(vout))-1]", "vout_prev": "vo_prev"})]
+        return Deck(_head(netlist, pt.supply, iload, vin_spec=vin), "\n".join(ctl))
+    return template
 
 
 DC_RAMP, DC_SETTLE0, DC_SETTLE = 50e-6, 0.2e-3, 0.4e-3   # s: load ramps, settling at 0 A and at 20 mA
 # (0.2 / 0.4 ms against 0.5 / 1.5 ms: VOUT at 20 mA the same to 10 µV, at 0 A within 0.2 mV, tt ss ll at 2.7 and 5.5 V)
 
 
-def dc(netlist: Path):
+def dc(netlist: Path, state: Path):
     """VOUT and ground current at loads 1 µA (op), 0 and 20 mA (settled transient) at the point's VIN.
 
     From the 1 µA op, one transient: a bench current source cancels the 1 µA resistor's current (ramp
@@ -164,8 +144,8 @@ def dc(netlist: Path):
         i20 = LOADS["20m"] - LOADS["1u"]
         t0 = DC_RAMP + DC_SETTLE0              # end of the 0 A hold
         t20 = t0 + DC_RAMP + DC_SETTLE         # end of the 20 mA hold
-        ctl = ["op", ng.measure_lines({"vout_1u": "v(vout)", "iq_1u": "i(VSSM)", "vpg_1u": "v(x1.pg)",
-                                       "il_1u": f"v(vout)/{r1:.6g}", "vnode_op": node_mean_abs(netlist, at="")})]
+        ctl = [op_lines(), ng.measure_lines({"vout_1u": "v(vout)", "iq_1u": "i(VSSM)", "vpg_1u": "v(x1.pg)",
+                                             "il_1u": f"v(vout)/{r1:.6g}"})]
         ctl += [f"tran 1u {t20:g} 0 5u"]
         for key, t_end, extra in (("0", t0, f"{i0:g}"), ("20m", t20, f"{i20:g}")):
             ctl += [f"meas tran vo_{key}_a find v(vout) at={t_end - 100e-6:g}",
@@ -175,7 +155,7 @@ def dc(netlist: Path):
                     ng.measure_lines({f"vout_{key}": f"vo_{key}", f"iq_{key}": f"iq_{key}_t",
                                       f"vpg_{key}": f"pg_{key}_t", f"il_{key}": f"vo_{key}/{r1:.6g} + {extra}",
                                       f"dv_{key}": f"abs(vo_{key} - vo_{key}_a)"})]
-        head = _head(netlist, pt.supply, LOADS["1u"]) + \
+        head = _head(netlist, pt.supply, LOADS["1u"], state=state) + \
             f"\nILDC vout 0 DC 0 PWL(0 0 {DC_RAMP:g} {i0:g} {t0:g} {i0:g} {t0 + DC_RAMP:g} {i20:g})"
         return Deck(head, "\n".join(ctl))
     return template
@@ -186,7 +166,7 @@ DROP_REF_VIN = 2.5  # V: the regulated reference point on the ramp for the −2 
 DROP_IOUT = SPEC.row("dropout").cond("iout")   # A: the dropout row's load (20 mA)
 
 
-def dropout(netlist: Path, iload: float = DROP_IOUT, vmin: float = 1.7, vmax: float = VIN_MIN,
+def dropout(netlist: Path, state: Path, iload: float = DROP_IOUT, vmin: float = 1.7, vmax: float = VIN_MIN,
             t_hold: float = DROP_HOLD, t_ramp: float = 5e-3):
     """VOUT against VIN at 20 mA: VIN held at vmax for t_hold, then ramped down to vmin in t_ramp (a slow
     transient standing in for a DC sweep, which needed dynamic gmin stepping at every point: about 3 s of CPU
@@ -200,17 +180,18 @@ def dropout(netlist: Path, iload: float = DROP_IOUT, vmin: float = 1.7, vmax: fl
 
     def template(pt: Point) -> Deck:
         vin = f"VIN vin 0 PWL(0 {vmax:g} {t_hold:g} {vmax:g} {t_hold + t_ramp:g} {vmin:g})"
-        ctl = [f"tran {t_ramp / 1000:g} {t_hold + t_ramp:g}", "wrdata dropout.dat v(vin) v(vout) i(VSSM) v(x1.pg)"]
-        return Deck(_head(netlist, vmax, iload, vin_spec=vin), "\n".join(ctl),
-                    {"vout_hold": "v(vout)[0]", "vnode_op": node_mean_abs(netlist)})
+        ctl = [op_lines(), f"tran {t_ramp / 1000:g} {t_hold + t_ramp:g}",
+               "wrdata dropout.dat v(vin) v(vout) i(VSSM) v(x1.pg)"]
+        return Deck(_head(netlist, vmax, iload, vin_spec=vin, state=state), "\n".join(ctl),
+                    {"vout_hold": "v(vout)[0]"})
     return template
 
 
-def loop(probe: Path, iload: float, fstart: float = 1.0, fstop: float = 100e6, ppd: int = 20):
+def loop(probe: Path, state: Path, iload: float, fstart: float = 1.0, fstop: float = 100e6, ppd: int = 20):
     """Middlebrook double injection at the pass drain: loop.dat holds f, Tv and Ti parts (see loop_gain)."""
     def template(pt: Point) -> Deck:
         ac = f"ac dec {ppd} {fstart:g} {fstop:g}"
-        ctl = ["alter VPRB acmag=1", "alter IINJ acmag=0", ac,
+        ctl = [op_lines(), "alter VPRB acmag=1", "alter IINJ acmag=0", ac,
                "let vo1 = v(vout)", "let vp1 = v(voutp)",
                "alter VPRB acmag=0", "alter IINJ acmag=1", ac,
                # i(VPRB) flows vout -> voutp: the current out of the pass side into the junction is -i(VPRB)
@@ -220,22 +201,21 @@ def loop(probe: Path, iload: float, fstart: float = 1.0, fstop: float = 100e6, p
                "let tre = real(t)", "let tim = imag(t)",
                "wrdata loop.dat tre tim",
                "op"]
-        return Deck(_head(probe, pt.supply, iload, probe=True), "\n".join(ctl),
-                    {"vout_op": "v(vout)", "iq_op": "i(VSSM)", "vnode_op": node_mean_abs(probe, at="")})
+        return Deck(_head(probe, pt.supply, iload, probe=True, state=state), "\n".join(ctl),
+                    {"vout_op": "v(vout)", "iq_op": "i(VSSM)"})
     return template
 
 
 TC_IOUT, TC_VIN = SPEC.row("vout_tc").cond("iout"), SPEC.row("vout_tc").cond("vin")   # 1 µA, 3.3 V
 
 
-def temp_op(netlist: Path, temps, iload: float = TC_IOUT):
-    """One op point per temperature (no .dc temp sweep: self-biased loops can jump to a false solution)."""
+def temp_op(netlist: Path, state: Path, iload: float = TC_IOUT):
+    """The op at the point's temperature from the start state at that temperature (the temp bench runs one
+    such deck per temperature: a deck's `.nodeset` cannot change between ops, and no .dc temp sweep, in
+    which self-biased loops can jump to a false solution)."""
     def template(pt: Point) -> Deck:
-        ctl = []
-        for i, t in enumerate(temps):
-            ctl += [f"option temp={t:g}", "op",
-                    ng.measure_lines({f"vout_t{i}": "v(vout)", f"vfb_t{i}": "v(x1.fb)", f"iq_t{i}": "i(VSSM)"})]
-        return Deck(_head(netlist, pt.supply, iload), "\n".join(ctl))
+        ctl = [op_lines(), ng.measure_lines({"vout": "v(vout)", "vfb": "v(x1.fb)", "iq": "i(VSSM)"})]
+        return Deck(_head(netlist, pt.supply, iload, state=state), "\n".join(ctl))
     return template
 
 
@@ -248,15 +228,15 @@ STEP_LOADS = SPEC.row("undershoot").points("iout")      # A: (1 µA, 20 mA)
 STEP_VIN = SPEC.row("undershoot").cond("vin")           # V: 2.7
 
 
-def load_step(netlist: Path, i_lo: float = STEP_LOADS[0], i_hi: float = STEP_LOADS[1], edge: float = EDGE,
+def load_step(netlist: Path, state: Path, i_lo: float = STEP_LOADS[0], i_hi: float = STEP_LOADS[1], edge: float = EDGE,
               t_hi: float = T_HI, t_stop: float = T_STOP, t_pre: float = T_PRE):
     """Load step i_lo -> i_hi (edge) at t_pre, back at t_pre + t_hi; tran.dat holds VOUT and the pass gate."""
     def template(pt: Point) -> Deck:
         # the light-load resistor stays; the step is an ideal current pulse on top of it
         pulse = (f"ILOAD vout 0 PULSE(0 {i_hi - i_lo:g} {t_pre:g} {edge:g} {edge:g} {t_hi:g} 1)")
-        head = _head(netlist, pt.supply, i_lo) + "\n" + pulse
-        ctl = [f"tran 100n {t_stop:g} 0 1u", "wrdata tran.dat v(vout) v(x1.pg)"]
-        return Deck(head, "\n".join(ctl), {"vout_end": f"v(vout)[length(v(vout))-1]", "vnode_op": node_mean_abs(netlist)})
+        head = _head(netlist, pt.supply, i_lo, state=state) + "\n" + pulse
+        ctl = [op_lines(), f"tran 100n {t_stop:g} 0 1u", "wrdata tran.dat v(vout) v(x1.pg)"]
+        return Deck(head, "\n".join(ctl), {"vout_end": "v(vout)[length(v(vout))-1]"})
     return template
 
 
@@ -270,26 +250,26 @@ def startup(netlist: Path, t_ramp: float, iload: float = 0.0, t_stop: float | No
         ctl = [f"tran {t_stop / 2000:g} {t_stop:g} uic", "wrdata start.dat v(vin) v(vout) v(x1.pb) v(x1.nb) v(x1.pg) v(x1.n1)"]
         # no .nodeset: with `uic` ngspice starts the nodes at the nodeset values (seen: VOUT at 1.8 V and the
         # bias nodes running at t = 0), which is not a start from zero
-        return Deck(_head(netlist, pt.supply, iload, vin_spec=vin, nodeset=False), "\n".join(ctl),
+        return Deck(_head(netlist, pt.supply, iload, vin_spec=vin), "\n".join(ctl),
                     {"vout_end": "v(vout)[length(v(vout))-1]"})
     return template
 
 
-def psrr(netlist: Path, iload: float, fstart: float = 10.0, fstop: float = 1e6, ppd: int = 20):
+def psrr(netlist: Path, state: Path, iload: float, fstart: float = 10.0, fstop: float = 1e6, ppd: int = 20):
     """Small-signal VOUT/VIN with the loop closed (AC 1 on VIN); psrr.dat holds f, Re, Im of v(vout)."""
     def template(pt: Point) -> Deck:
         vin = f"VIN vin 0 DC {pt.supply:g} AC 1"
-        ctl = [f"ac dec {ppd} {fstart:g} {fstop:g}", "let hre = real(v(vout))", "let him = imag(v(vout))",
+        ctl = [op_lines(), f"ac dec {ppd} {fstart:g} {fstop:g}", "let hre = real(v(vout))", "let him = imag(v(vout))",
                "wrdata psrr.dat hre him", "op"]
-        return Deck(_head(netlist, pt.supply, iload, vin_spec=vin), "\n".join(ctl),
-                    {"vout_op": "v(vout)", "iq_op": "i(VSSM)", "vnode_op": node_mean_abs(netlist, at="")})
+        return Deck(_head(netlist, pt.supply, iload, vin_spec=vin, state=state), "\n".join(ctl),
+                    {"vout_op": "v(vout)", "iq_op": "i(VSSM)"})
     return template
 
 
 LINE_VIN = SPEC.row("line_reg").points("vin")          # V: the line step's (and line_reg's) 2.7 → 5.5 V
 
 
-def line_step(netlist: Path, iload: float, v_lo: float = LINE_VIN[0], v_hi: float = LINE_VIN[1],
+def line_step(netlist: Path, state: Path, iload: float, v_lo: float = LINE_VIN[0], v_hi: float = LINE_VIN[1],
               edge: float = EDGE,
               t_pre: float = T_PRE, t_hi: float = T_HI, t_stop: float = T_STOP):
     """VIN v_lo -> v_hi at t_pre (rise `edge`), back at t_pre + edge + t_hi (fall `edge`); line.dat: VIN, VOUT."""
@@ -298,13 +278,13 @@ def line_step(netlist: Path, iload: float, v_lo: float = LINE_VIN[0], v_hi: floa
 
     def template(pt: Point) -> Deck:
         vin = f"VIN vin 0 PULSE({v_lo:g} {v_hi:g} {t_pre:g} {edge:g} {edge:g} {t_hi:g} 1)"
-        ctl = [f"tran 100n {t_stop:g} 0 1u", "wrdata line.dat v(vin) v(vout)"]
-        return Deck(_head(netlist, v_lo, iload, vin_spec=vin), "\n".join(ctl),
-                    {"vout_end": "v(vout)[length(v(vout))-1]", "vnode_op": node_mean_abs(netlist)})
+        ctl = [op_lines(), f"tran 100n {t_stop:g} 0 1u", "wrdata line.dat v(vin) v(vout)"]
+        return Deck(_head(netlist, v_lo, iload, vin_spec=vin, state=state), "\n".join(ctl),
+                    {"vout_end": "v(vout)[length(v(vout))-1]"})
     return template
 
 
-def iq_vin(netlist: Path, iload: float, vmax: float = VIN_MAX, vmin: float = 1.0, t_hold: float = DROP_HOLD,
+def iq_vin(netlist: Path, state: Path, iload: float, vmax: float = VIN_MAX, vmin: float = 1.0, t_hold: float = DROP_HOLD,
            t_ramp: float = 2e-3):
     """Ground current (into VSS) and VOUT against VIN: VIN held at vmax for t_hold, then ramped down to vmin
     in t_ramp (2.25 V/ms: the internal capacitors to VSS, about 10 pF, add about 20 nA). A DC sweep needed
@@ -314,7 +294,7 @@ def iq_vin(netlist: Path, iload: float, vmax: float = VIN_MAX, vmin: float = 1.0
 
     def template(pt: Point) -> Deck:
         vin = f"VIN vin 0 PWL(0 {vmax:g} {t_hold:g} {vmax:g} {t_hold + t_ramp:g} {vmin:g})"
-        ctl = [f"tran 2u {t_hold + t_ramp:g}", "wrdata iqv.dat v(vin) v(vout) i(VSSM)"]
-        return Deck(_head(netlist, vmax, iload, vin_spec=vin), "\n".join(ctl),
-                    {"vout_hold": "v(vout)[0]", "vnode_op": node_mean_abs(netlist)})
+        ctl = [op_lines(), f"tran 2u {t_hold + t_ramp:g}", "wrdata iqv.dat v(vin) v(vout) i(VSSM)"]
+        return Deck(_head(netlist, vmax, iload, vin_spec=vin, state=state), "\n".join(ctl),
+                    {"vout_hold": "v(vout)[0]"})
     return template
