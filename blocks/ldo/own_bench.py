@@ -14,9 +14,10 @@ from blocks.ldo import circuit
 from blocks.ldo.benches import decks as D
 from joltkit.sim.ngspice import si
 
-MARKERS = ("ldo-spiceinit", "ldo-op", "ldo-startup", "ldo-va-compile", "ldo-va", "ldo-va-params")
-LANG = {"ldo-spiceinit": "sh", "ldo-op": "spice", "ldo-startup": "spice", "ldo-va-compile": "sh",
-        "ldo-va": "spice", "ldo-va-params": "sh"}
+MARKERS = ("ldo-spiceinit", "ldo-op", "ldo-start", "ldo-state", "ldo-op-state", "ldo-va-compile", "ldo-va",
+           "ldo-va-params")
+LANG = {"ldo-spiceinit": "sh", "ldo-op": "spice", "ldo-start": "spice", "ldo-state": "sh", "ldo-op-state": "spice",
+        "ldo-va-compile": "sh", "ldo-va": "spice", "ldo-va-params": "sh"}
 
 NETLIST = f"build/ldo/{circuit.NAME}.spice"
 VA = "blocks/ldo/joltkit_ldo.va"
@@ -49,23 +50,22 @@ NODESET_MISSED = {
     ("tt", -40, 5.5, 0.0): (5.521894, ("fb", -4532.07)),
     ("hh", -40, 2.7, 20e-3): (2.620415, ("fb", 1325.836)),
 }
-# The ldo-startup snippet: VOUT at its end (START_T_END), V.
-STARTUP = {
-    ("tt", 27, 3.3, 0.0): 1.806600,
-    ("tt", -40, 2.7, 0.0): 1.799851,
+# The recipe (ldo-start, ldo-state, ldo-op-state) at the points above: VOUT of the op from the block's own
+# start, V. blocks/ldo/recipe.py runs it at all 126 points of the project's corner grid (docs/ldo/recipe.md).
+RECIPE = {
+    ("tt", 27, 3.3, 1e-6): 1.804388,
+    ("tt", -40, 2.7, 0.0): 1.797897,
     ("tt", -40, 2.7, 20e-3): 1.789517,
-    ("tt", -40, 5.5, 0.0): 1.801874,
-    ("tt", -40, 5.5, 1e-6): 1.801496,
-    ("fs", -40, 5.5, 1e-6): 1.803025,
+    ("tt", -40, 5.5, 0.0): 1.800280,
+    ("tt", -40, 5.5, 1e-6): 1.799961,
+    ("fs", -40, 5.5, 1e-6): 1.801538,
     ("hh", -40, 2.7, 20e-3): 1.790345,
 }
-# The ldo-startup snippet with its load line replaced by `ILOAD out 0 DC 0` (no load from the start).
-STARTUP_NO_LOAD_FIRST = {("tt", 27, 3.3, 0.0): 1.901847}
-# The ldo-va snippet as written (the module's default parameters): VOUT, V.
+STATE_IC = "joltkit_ldo_state.ic"        # every node at the end of the start run (ngspice's wrnodev)
+STATE_NS = "joltkit_ldo_state.spice"     # the same as .nodeset lines, for the op bench
+START_RAMP, START_END, START_STEP = 1e-3, 0.4, 2e-3   # s: VIN ramp, run length, largest time step
 VA_VOUT = 1.799999
-START_T_END = 1.5e-3       # s: the start-up snippet's length
 DEFAULT_POINT = ("tt", 27, 3.3, 1e-6)      # the point the ldo-op snippet is written at
-STARTUP_POINT = ("tt", -40, 5.5, 0.0)      # the point the ldo-startup snippet is written at
 
 
 def spice_num(v: float) -> str:
@@ -114,24 +114,35 @@ def op_snippet(point=DEFAULT_POINT) -> str:
     ])
 
 
-def startup_snippet(point=STARTUP_POINT) -> str:
+def start_snippet(point=DEFAULT_POINT) -> str:
     corner, temp, vin, i = point
     return "\n".join([
-        "* joltkit_ldo started from 0 V: VIN ramps up under 20 mA, then the load falls a decade every 200 us",
+        "* joltkit_ldo starts itself from 0 V at your point and settles; every node goes to a file",
         f".lib {LIB} {corner}",
         f".include {NETLIST}",
         f".temp {temp:g}",
-        f"VIN vin 0 PWL(0 0 10u {spice_num(vin)})",
+        f"VIN vin 0 {D.ramp_pwl(vin, START_RAMP, per_line=10)}",
         f"X1 vin out 0 {circuit.NAME}",
-        f"ILOAD out 0 PWL(0 20m 200u 20m 400u 2m 600u 200u 800u 20u 1m 2u 1.2m {spice_num(i)})",
+        f"ILOAD out 0 DC {spice_num(i)}",
         f"COUT out co {spice_num(D.C_OUT)}",
         f"RESR co 0 {spice_num(D.ESR)}",
         ".control",
-        f"tran 10u {spice_num(START_T_END)} uic",
-        f"meas tran vout_end find v(out) at={spice_num(START_T_END)}",
+        f"tran 10u {spice_num(START_END)} 0 {spice_num(START_STEP)} uic",
+        f"wrnodev {STATE_IC}",
         ".endc",
         ".end",
     ])
+
+
+def state_snippet() -> str:
+    return f"sed -e 's/^\\.ic /.nodeset /' {STATE_IC} > {STATE_NS}"
+
+
+def op_state_snippet(point=DEFAULT_POINT) -> str:
+    lines = op_snippet(point).splitlines()
+    lines[0] = "* joltkit_ldo's DC operating point from the state it reached by itself"
+    k = next(n for n, ln in enumerate(lines) if ln.startswith("X1 "))
+    return "\n".join(lines[:k + 1] + [f".include {STATE_NS}"] + lines[k + 1:])
 
 
 def va_snippet() -> str:
@@ -187,7 +198,7 @@ def section(heading_level: int = 2) -> str:
     op_rows = [[f"{v:g} V"] + [f"{OP_TT[('tt', 27, v, i)]:.4f} V" for i in loads] for v in vins]
     miss_rows = [[_point_text(p), f"{v:.4f} V{_beyond(net)}"] for p, (v, net) in OP_MISSED.items()]
     ns_text = " and ".join(_point_text(p) for p in NODESET_MISSED)
-    st_rows = [[_point_text(p), f"{v:.4f} V"] for p, v in STARTUP.items()]
+    rc_rows = [[_point_text(p), f"{v:.4f} V"] for p, v in RECIPE.items()]
     p0 = ("tt", 27, 3.3, 0.0)
     from blocks.ldo.model_fit import R_UNIT_P      # the divider's res_xhigh_po unit, about 20.18 kΩ
     d = circuit.Design()
@@ -217,19 +228,30 @@ def section(heading_level: int = 2) -> str:
         "snippet, the corner, `.temp`, VIN and load changed:",
         _table(miss_rows, ["point", "VOUT after a plain op"]),
         f"Adding `{NODESET}` does not cure this: with it the op still lands elsewhere at {ns_text}. So check "
-        "VOUT after every `op` (and, where VOUT looks right, that no net of X1 lies outside 0 … VIN: "
-        "`print all` lists them). Where the op misses, start the block from 0 V in a transient instead: VIN "
-        "ramps up in 10 µs with every node at 0 V (`uic`) under a 20 mA load, then the load falls a decade "
-        "every 200 µs to the one wanted (the last value of ILOAD's PWL):",
-        _fence("ldo-startup", startup_snippet()),
-        "VOUT at the end (`vout_end`), the corner, `.temp`, VIN and the load's last value set per point:",
-        _table(st_rows, ["point", "VOUT at 1.5 ms"]),
-        "Start under load and then lower it, as above: the start-up overshoots, and at light load only the "
-        f"block's own feedback divider (about {rdiv / 1e6:.1f} MΩ) discharges COUT, a time constant of about "
-        f"{rdiv * D.C_OUT:.0f} s. With `ILOAD out 0 DC 0` from the start, VOUT is still "
-        f"{STARTUP_NO_LOAD_FIRST[p0]:.4f} V at 1.5 ms ({_point_text(p0)}), against "
-        f"{OP_TT[p0]:.4f} V from the op; after the decade steps it is {STARTUP[p0]:.4f} V, "
-        f"{(STARTUP[p0] - OP_TT[p0]) * 1e3:.1f} mV above.",
+        "VOUT after every `op`, and that no node of X1 lies outside 0 … VIN (`print all` lists them).",
+        f"{h2} Operating point from the block's own start",
+        "What lands every time is the state the block reaches by itself. First let it start from 0 V at your "
+        f"point (corner, `.temp`, VIN, load): every node at 0 V (`uic`), VIN ramps up in {si(START_RAMP, 's', 1)}, "
+        f"and the run goes on to {START_END * 1e3:g} ms, long enough for the start-up overshoot to be discharged "
+        f"at light load (only the block's own feedback divider, about {rdiv / 1e6:.1f} MΩ, and its cell draw from "
+        f"COUT then); `wrnodev` writes every node at the end to `{STATE_IC}`. The ramp is written as "
+        f"{D.RAMP_POINTS} linear pieces: each corner is a breakpoint, which keeps ngspice's time step below "
+        f"{si(START_RAMP / D.RAMP_POINTS, 's', 1)} while the block wakes up (with the two-point ramp ngspice "
+        "took a 164 µs step at sf, −40 °C, VIN 2.7 V, 1 µA and landed on a solution with a node of the Rup "
+        "string at −3.5 MV, which then ran away):",
+        _fence("ldo-start", start_snippet()),
+        f"Then turn its `.ic` lines into `.nodeset` lines (`{STATE_NS}`), in the same folder:",
+        _fence("ldo-state", state_snippet()),
+        "and take the op with that state included, every other line as in your bench (the instance must keep "
+        "the name X1: the node names in the file carry it):",
+        _fence("ldo-op-state", op_state_snippet()),
+        "Its op starts from the block's own state and stays there. VOUT at the points where the plain op "
+        "missed, the corner, `.temp`, VIN and load changed in both decks:",
+        _table(rc_rows, ["point", "VOUT from its own start"]),
+        "The same recipe at every corner (tt ss ff sf fs ll hh), −40, 27 and 125 °C, VIN 2.7 and 5.5 V and 0, "
+        "1 µA and 20 mA is recorded in docs/ldo/recipe.md: VOUT inside the specification's window and every "
+        "node within the rails at each of the 126 points, or the point named. The project's benches take "
+        "every operating point the same way (blocks/ldo/benches).",
         f"{h2} Verilog-A view",
         f"`{VA}` is the block's behavioural model, module `{VA_MODULE}` with ports "
         f"{', '.join(VA_PORTS)}. The fourth port, s, is the model's loop state (the error integrator's "

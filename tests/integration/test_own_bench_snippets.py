@@ -185,7 +185,7 @@ def _ldo_files(code: str, env) -> dict[str, Path]:
 
 def check_port_order(snips, env) -> None:
     pins = subckt_pins(env["netlist"].read_text(), circuit.NAME)
-    for marker in ("ldo-op", "ldo-startup"):
+    for marker in ("ldo-op", "ldo-start", "ldo-op-state"):
         x1 = re.search(rf"^X1 (.+) {circuit.NAME}$", _spice(snips, marker), re.M)
         assert x1 and len(x1.group(1).split()) == len(pins), f"{marker}: X1 line does not match {pins}"
 
@@ -237,25 +237,24 @@ def check_nodeset_missed(snips, env) -> None:
     _check_missed(code, O.NODESET_MISSED, snips, env, f"op with {O.NODESET} where the text says it misses")
 
 
-def check_startup(snips, env) -> None:
-    code = _spice(snips, "ldo-startup")
-    assert O.STARTUP_POINT in O.STARTUP and at(code, O.STARTUP_POINT) == code, \
-        "the ldo-startup snippet is not written at one of the table's points"
-    points = list(O.STARTUP)
-    no_load = [_sub(at(code, p), r"^ILOAD out 0 .*$", "ILOAD out 0 DC 0") for p in O.STARTUP_NO_LOAD_FIRST]
-    logs = env["runner"].run_many([at(code, p) for p in points] + no_load, _spiceinit(snips, env),
-                                  _ldo_files(code, env))
+def check_recipe(snips, env) -> None:
+    """The recipe (ldo-start, ldo-state, ldo-op-state) as the text writes it, then at each point of its table
+    (blocks.ldo.recipe.run_point: the same snippets with only corner, .temp, VIN and load changed): VOUT as the
+    table gives it (1 mV), inside the window, every node of the op within the rails."""
+    from blocks.ldo import recipe as R
+    assert _spice(snips, "ldo-start") == O.start_snippet() + "\n"
+    assert snips["ldo-state"] == ("sh", O.state_snippet() + "\n")
+    assert _spice(snips, "ldo-op-state") == O.op_state_snippet() + "\n"
+    assert O.DEFAULT_POINT in O.RECIPE
+    points = list(O.RECIPE)
+    with ThreadPoolExecutor(WORKERS) as ex:
+        res = list(ex.map(lambda k: R.run_point(points[k], env["netlist"], env["root"] / "recipe" / f"p{k}"),
+                          range(len(points))))
     bad = []
-    for p, log in zip(points, logs):
-        v = value(log, "vout_end")
-        if not (LDO_SPEC["min"] <= v <= LDO_SPEC["max"] and abs(v - O.STARTUP[p]) <= TOL):
-            bad.append(f"{p}: VOUT at the end {v:.6f} V, the text {O.STARTUP[p]:.6f} V")
-    for p, log in zip(O.STARTUP_NO_LOAD_FIRST, logs[len(points):]):
-        v = value(log, "vout_end")
-        want = O.STARTUP_NO_LOAD_FIRST[p]
-        if v <= LDO_SPEC["max"] or abs(v - want) > TOL:
-            bad.append(f"{p} without the load first: VOUT at the end {v:.6f} V, the text {want:.6f} V")
-    assert not bad, "start-up snippet:\n" + "\n".join(bad)
+    for p, r in zip(points, res):
+        if r["why"] or abs(r["vout"] - O.RECIPE[p]) > TOL:
+            bad.append(f"{p}: {r.get('vout')} V, the text {O.RECIPE[p]:.6f} V: {r['why'] or 'differs'}")
+    assert not bad, "recipe:\n" + "\n".join(bad)
 
 
 def _va_defaults() -> dict[str, float]:
@@ -301,7 +300,7 @@ def check_va(snips, env) -> None:
     assert abs(value(log3, "v(out)") - 1.79) <= 2e-3, "the fitted .model line did not take effect"
 
 
-CHECKS = (check_port_order, check_needs_spinit, check_op_tt, check_op_missed, check_nodeset_missed, check_startup,
+CHECKS = (check_port_order, check_needs_spinit, check_op_tt, check_op_missed, check_nodeset_missed, check_recipe,
           check_va)
 
 
@@ -336,8 +335,8 @@ def test_nodeset_misses_where_the_text_says(section_snips, env):
     check_nodeset_missed(section_snips, env)
 
 
-def test_startup_lands(section_snips, env):
-    check_startup(section_snips, env)
+def test_recipe_lands_where_the_text_says(section_snips, env):
+    check_recipe(section_snips, env)
 
 
 def test_verilog_a_view(section_snips, env):

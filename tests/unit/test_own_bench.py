@@ -30,7 +30,7 @@ def test_port_order_is_the_circuits():
     assert pins == ["VIN", "VOUT", "VSS"]
     assert f"`.subckt {circuit.NAME} {' '.join(pins)}`" in TEXT
     s = _snippets(TEXT)
-    for marker in ("ldo-op", "ldo-startup"):
+    for marker in ("ldo-op", "ldo-start", "ldo-op-state"):
         x1 = re.findall(rf"^X1 (.+) {circuit.NAME}$", s[marker][1], re.M)
         assert len(x1) == 1 and x1[0].split() == ["vin", "out", "0"], f"{marker}: {x1}"
 
@@ -49,7 +49,7 @@ def test_each_marker_once_before_its_fence():
 def test_snippets_name_the_projects_files_and_kit():
     s = _snippets(TEXT)
     lib = f".lib {O.LIB} "
-    for marker in ("ldo-op", "ldo-startup"):
+    for marker in ("ldo-op", "ldo-start", "ldo-op-state"):
         code = s[marker][1]
         assert lib in code and f".include {O.NETLIST}" in code, marker
         assert re.search(r"^COUT out co 1u$", code, re.M) and re.search(r"^RESR co 0 10m$", code, re.M)
@@ -90,14 +90,15 @@ def test_tables_agree_with_the_window():
     lo, hi = WINDOW["min"], WINDOW["max"]
     assert (lo, hi) == (1.746, 1.854)
     assert all(lo <= v <= hi for v in O.OP_TT.values())
-    assert all(lo <= v <= hi for v in O.STARTUP.values())
+    assert all(lo <= v <= hi for v in O.RECIPE.values())
+    # the recipe is shown where the plain op (and the op with a bare .nodeset) missed
+    assert set(O.OP_MISSED) | set(O.NODESET_MISSED) <= set(O.RECIPE)
     assert all(not lo <= v <= hi for v, _ in O.OP_MISSED.values())
     assert all(not lo <= v <= hi for v, _ in O.NODESET_MISSED.values())
-    assert all(v > hi for v in O.STARTUP_NO_LOAD_FIRST.values())
     assert lo <= O.VA_VOUT <= hi
     # the snippets are written at points of their tables; every figure is in the text
-    assert O.DEFAULT_POINT in O.OP_TT and O.STARTUP_POINT in O.STARTUP
-    for v in list(O.OP_TT.values()) + list(O.STARTUP.values()):
+    assert O.DEFAULT_POINT in O.OP_TT and O.DEFAULT_POINT in O.RECIPE
+    for v in list(O.OP_TT.values()) + list(O.RECIPE.values()):
         assert f"{v:.4f} V" in TEXT
     for v, _ in O.OP_MISSED.values():
         assert f"{v:.4f} V" in TEXT

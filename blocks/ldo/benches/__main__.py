@@ -531,6 +531,8 @@ def run_case(case: Case, net: Path, probe: Path, folder: Path, states: dict | No
     out = {"values": r.values, "folder": str(folder), "seconds": r.seconds}
     if st:
         out["op"] = op_of(folder / D.OP_NODES, st[0])
+    elif case.bench == "startup":   # every node at the run's end, for the same screen
+        out["op"] = opstate.summary(opstate.read(folder / D.END_NODES))
     return out
 
 
@@ -755,8 +757,9 @@ def _case_figures(case: Case, res: dict, fig: dict, by_dc: dict, lo_lim: float, 
         where = f"{p} 0→VIN in {ng.si(ramp, 's')}, {ng.si(il, 'A') if il else '0 A'}"
         # a reference that never runs is no start-up time at all (the row fails as unresolved); a
         # running reference with VOUT still outside ±2 % at the end is a measured (too long) time
-        fail = None if s["bias_started"] else \
-            f"the self-biased reference did not start (VOUT end {s['vout_end']:.3f} V)"
+        fail = opstate.off_rails(res.get("op"), case.vin) or (None if s["bias_started"] else
+                                                               f"the self-biased reference did not start (VOUT "
+                                                               f"end {s['vout_end']:.3f} V)")
         # the time counts from t = 0 for the rows' 10 µs step and from the ramp's end for the slower ramps
         # (VOUT must be in the band within the limit after VIN has arrived); a run whose VOUT is not within 2 %
         # at its end (STARTUP_AFTER after the ramp) gives its whole length, past the limit

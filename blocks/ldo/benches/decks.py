@@ -84,6 +84,36 @@ START_WINDOW = 20e-3              # s: VOUT's move over the run's last START_WIN
 START_STEP_MAX = 2e-3             # s: the start run's largest time step (a quiet tail: a few hundred points)
 
 
+END_NODES = "end_nodes.ic"        # every node at the end of a start-up run
+RAMP_POINTS = 100                 # a VIN ramp from 0 is written as this many linear pieces (see ramp_pwl)
+
+
+def _spice_time(t: float) -> str:
+    """Seconds with an ngspice scale suffix: 0 -> '0', 1e-05 -> '10u', 0.00104 -> '1.04m'."""
+    if t == 0:
+        return "0"
+    for scale, suffix in ((1.0, ""), (1e-3, "m"), (1e-6, "u"), (1e-9, "n")):
+        if abs(t) >= scale * 0.999999:
+            return f"{t / scale:.6g}{suffix}"
+    return f"{t:.6g}"
+
+
+def ramp_pwl(vin: float, t_ramp: float, n: int = RAMP_POINTS, per_line: int | None = None) -> str:
+    """A PWL from 0 to `vin` in `t_ramp`, written as n equal linear pieces: the same ramp, but each corner is a
+    breakpoint, so ngspice's time step stays below t_ramp/n while the block wakes up. With the two-point PWL
+    the step grew to 164 µs during a 1 ms ramp (sf −40 °C 2.7 V 1 µA) and the step at 337 µs landed on a
+    non-physical solution (a Rup unit past the kit model's zero of resistance, its inner node at −3.5 MV and
+    running away); the 100-piece ramp started and settled there. `per_line`: points per line, the rest on
+    `+` continuation lines (for a deck a person reads)."""
+    if n < 1 or t_ramp <= 0:
+        raise ValueError(f"need n >= 1 and t_ramp > 0, got {n!r}, {t_ramp!r}")
+    pts = [f"{_spice_time(t_ramp * k / n)} {round(vin * k / n, 6):g}" for k in range(n + 1)]
+    if per_line is None:
+        return f"PWL({' '.join(pts)})"
+    rows = [" ".join(pts[i:i + per_line]) for i in range(0, len(pts), per_line)]
+    return "PWL(" + "\n+ ".join(rows) + ")"
+
+
 def op_lines(name: str = OP_NODES) -> str:
     """Control lines: the op, then every node of its solution into `name` (joltkit.sim.opstate.read)."""
     return f"op\nwrnodev {name}"
@@ -118,7 +148,7 @@ def start(netlist: Path, iload: float, t_ramp: float = START_RAMP, t_settle: flo
         raise ValueError(f"need 0 < t_ramp < t_settle - {START_WINDOW:g} s, got {t_ramp!r}, {t_settle!r}")
 
     def template(pt: Point) -> Deck:
-        vin = f"VIN vin 0 PWL(0 0 {t_ramp:g} {pt.supply:g})"
+        vin = f"VIN vin 0 {ramp_pwl(pt.supply, t_ramp)}"
         ctl = [f"tran {t_ramp / 100:g} {t_settle:g} 0 {START_STEP_MAX:g} uic",
                f"meas tran vo_prev find v(vout) at={t_settle - START_WINDOW:g}",
                f"wrnodev {START_NODES}",
@@ -246,8 +276,9 @@ def startup(netlist: Path, t_ramp: float, iload: float = 0.0, t_stop: float | No
     t_stop = t_stop or max(2e-3, 3 * t_ramp)
 
     def template(pt: Point) -> Deck:
-        vin = f"VIN vin 0 PWL(0 0 {t_ramp:g} {pt.supply:g})"
-        ctl = [f"tran {t_stop / 2000:g} {t_stop:g} uic", "wrdata start.dat v(vin) v(vout) v(x1.pb) v(x1.nb) v(x1.pg) v(x1.n1)"]
+        vin = f"VIN vin 0 {ramp_pwl(pt.supply, t_ramp)}"
+        ctl = [f"tran {t_stop / 2000:g} {t_stop:g} uic",
+               "wrdata start.dat v(vin) v(vout) v(x1.pb) v(x1.nb) v(x1.pg) v(x1.n1)", f"wrnodev {END_NODES}"]
         # no .nodeset: with `uic` ngspice starts the nodes at the nodeset values (seen: VOUT at 1.8 V and the
         # bias nodes running at t = 0), which is not a start from zero
         return Deck(_head(netlist, pt.supply, iload, vin_spec=vin), "\n".join(ctl),

@@ -1,0 +1,49 @@
+"""blocks.ldo.recipe.judge without ngspice: the recipe's op at a point lands only when every node lies within
+the rails, its VOUT is within STATE_TOL of the start state's and inside the vout window; each term just
+inside passes and just past fails, on both sides."""
+import pytest
+
+from blocks.ldo import recipe as R
+from joltkit.sim import opstate
+
+EPS = 1e-6
+LO, HI = R.WINDOW["min"], R.WINDOW["max"]
+
+
+def _op(vin=3.3, hi=None, lo=None):
+    return {"nodes": 774, "max": ["x1.n", hi if hi is not None else vin], "min": ["x1.m", lo if lo is not None else 0.0],
+            "vout": 1.8}
+
+
+def test_a_regulating_point_lands():
+    assert R.judge(3.3, 1.80, 1.80, _op()) is None
+
+
+@pytest.mark.parametrize("vin", [2.7, 5.5])
+def test_the_rails_just_inside_and_just_past(vin):
+    assert R.judge(vin, 1.8, 1.8, _op(vin, hi=vin + opstate.MARGIN - EPS)) is None
+    assert "node x1.n " in R.judge(vin, 1.8, 1.8, _op(vin, hi=vin + opstate.MARGIN + EPS))
+    assert R.judge(vin, 1.8, 1.8, _op(vin, lo=-opstate.MARGIN + EPS)) is None
+    assert "node x1.m " in R.judge(vin, 1.8, 1.8, _op(vin, lo=-opstate.MARGIN - EPS))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_the_op_against_its_state_just_inside_and_just_past(sign):
+    assert R.judge(3.3, 1.8 + sign * (R.STATE_TOL - EPS), 1.8, _op()) is None
+    assert "state's" in R.judge(3.3, 1.8 + sign * (R.STATE_TOL + EPS), 1.8, _op())
+    assert "state's" in R.judge(3.3, 1.8, None, _op())
+
+
+def test_the_window_just_inside_and_just_past_both_ends():
+    assert R.judge(3.3, LO + EPS, LO + EPS, _op()) is None and R.judge(3.3, HI - EPS, HI - EPS, _op()) is None
+    assert "outside the vout window" in R.judge(3.3, LO - EPS, LO - EPS, _op())
+    assert "outside the vout window" in R.judge(3.3, HI + EPS, HI + EPS, _op())
+
+
+def test_no_screen_is_never_a_landing():
+    assert "could not run" in R.judge(3.3, 1.8, 1.8, None)
+
+
+def test_the_grid_is_126_points_and_holds_the_families():
+    assert len(R.POINTS_ALL) == len(set(R.POINTS_ALL)) == 126
+    assert set(R.FAMILIES) <= set(R.POINTS_ALL)
