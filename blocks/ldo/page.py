@@ -307,6 +307,90 @@ def _startup_table(raw: dict) -> str:
     return "\n".join(out)
 
 
+# What the start-up table shows and why (from node traces of the start-up runs, tt 27 °C, 2.7 and 5.5 V, 200 µs
+# ramps at 1 µA; circuit of cbc7d64).
+STARTUP_MECHANISM = (
+    "Mechanism of the start-up overshoot. While VIN is below about 1.8 V plus the dropout, the loop start-up (k "
+    "high) and then the dropout pull-down hold the pass gate low, and VOUT follows VIN with the pass carrying "
+    "C_OUT · dVIN/dt (13.5 mA for 0 → 2.7 V in 200 µs, 27.5 mA to 5.5 V; hundreds of mA for the 10 µs step). "
+    "Node 1 has wound up to about 1.48 V against about 0.95 V in regulation. When VOUT passes 1.8 V the "
+    "amplifier pulls node 1 back only as fast as its small-signal current allows: the cell turns a VOUT error "
+    "into about 0.067 of it across the pair (0.127 from the cell, 0.53 from the divider), so 0.3 V of error "
+    "gives about 140 nA into node 1's 10 pF, and the pass stays on for about 20 µs more while VIN keeps "
+    "rising: VOUT peaks 0.4 … 0.6 V high. After that the pass can only source; at 0 A and 1 µA only the divider "
+    "and the cell (about 1.7 µA) discharge C_OUT, about 2.9 mV/ms, so VOUT needs about 0.2 s to come back. "
+    "Measured and not kept: a sink from VOUT switched by node 1 (a 2/2 nfet on node 1 against a 40 nA unit; "
+    "when node 1 falls below about 0.79 V the 40 nA enters a 0.8/40 nfet diode mirrored by a 98/0.5 nfet from "
+    "VOUT, 0.57 … 1.36 mA over the corners and independent of VIN) brought VOUT to 1.790 … 1.799 V at the end "
+    "at tt 27 °C, but it took 1.0 ms after a 200 µs ramp to 2.7 V and VOUT fell to 1.702 V at the hand-over: "
+    "for a 50 mV error node 1 climbs back at about 3.6 mV/µs, so the sink stays on about 200 µs past 1.8 V. A "
+    "sink that lands needs a detector faster than node 1 at small errors, or the overshoot has to be prevented "
+    "(node 1's wind-up limited in dropout, or the reference soft-started); neither is drawn yet.")
+
+
+def startup_grid(raw: dict, band: float, limit: float) -> list[dict]:
+    """The start-up cases of a run grouped by (ramp, load): for each, how many cases, how many have VOUT
+    within `band` (V, either side of nominal) by `limit` after the ramp's end and stay there, the longest
+    time (t_after_ramp) and the largest overshoot with where they are. Flagged cases (an end state beyond the
+    rails, a reference that did not start) are counted apart, never as landed."""
+    groups: dict = {}
+    for label, r in _cases(raw, "startup"):
+        key = (r["opts"]["ramp"], r["opts"]["iload"])
+        g = groups.setdefault(key, {"ramp": key[0], "iload": key[1], "n": 0, "landed": 0, "flagged": 0,
+                                    "t_max": None, "t_where": "", "os_max": None, "os_where": ""})
+        g["n"] += 1
+        if not r.get("bias_started", False) or r.get("end_problem"):
+            g["flagged"] += 1
+            continue
+        t_after = r.get("t_after_ramp")
+        land = r.get("t_land")
+        if land is not None and land <= limit:
+            g["landed"] += 1
+        point = f"{r['corner']} {r['temp']:g} °C {r['vin']:g} V"
+        if t_after is not None and (g["t_max"] is None or t_after > g["t_max"]):
+            g["t_max"], g["t_where"] = t_after, point
+        if g["os_max"] is None or r["overshoot"] > g["os_max"]:
+            g["os_max"], g["os_where"] = r["overshoot"], point
+    return [groups[k] for k in sorted(groups)]
+
+
+def _startup_full_table(raw: dict) -> str:
+    """The full run's start-up cases by ramp and load (startup_grid): the landing count against the vout
+    row's window within 1 ms of the ramp's end, the longest time to within 2 % and the largest overshoot."""
+    lim = spec_table.load(C.SPEC)
+    vout = lim.row("vout").limits
+    band = (vout["max"] - vout["min"]) / 2
+    t_lim = lim.row("startup_time").limits["max"]
+    rows = startup_grid(raw, band, t_lim)
+    if not rows:
+        return ""
+    out = ["| VIN ramp | load | cases | within the vout row by 1 ms after the ramp | longest time to within 2 % "
+           "(after the ramp) | largest overshoot |", "|---|---|---|---|---|---|"]
+    for g in rows:
+        out.append(f"| {si(g['ramp'], 's')} | {si(g['iload'], 'A') if g['iload'] else '0 A'} | {g['n']} | "
+                   f"{g['landed']}" + (f" ({g['flagged']} flagged)" if g["flagged"] else "") + " | "
+                   + (f"{si(g['t_max'], 's')} ({g['t_where']})" if g["t_max"] is not None else "—") + " | "
+                   + (f"{g['os_max'] * 1e3:.0f} mV ({g['os_where']})" if g["os_max"] is not None else "—") + " |")
+    return "\n".join(out)
+
+
+def _starts_text(data: dict) -> str:
+    """How the run's operating points were taken: its start runs, settled or not, and the ops flagged."""
+    st = data.get("starts") or {}
+    if not st:
+        return ""
+    bad = {k: v["error"] for k, v in st.items() if "error" in v}
+    flagged = [e for row in data.get("figures", {}).values() for e in row
+               if "non-physical op" in (e.get("suspect") or "") or "start state" in (e.get("suspect") or "")]
+    out = (f"Operating points: every case but start-up took its op from the block's own start at its point "
+           f"({len(st)} start runs: VIN from 0 in 1 ms, every node at 0 V, 0.4 s to settle; "
+           f"{len(st) - len(bad)} settled within the rails). Every op's nodes were screened against the rails: "
+           f"{len(flagged)} figure(s) flagged.")
+    if bad:
+        out += " Starts that failed (their cases fail): " + "; ".join(f"{k}: {v}" for k, v in list(bad.items())[:10])
+    return out
+
+
 KEEP = {"plot_loop": "loop_gain.png", "plot_psrr": "psrr.png", "plot_load_step": "load_step.png",
         "plot_line_step": "line_step.png", "plot_startup": "startup.png", "plot_iq_vin": "iq_vin.png",
         "plot_temp": "temperature.png", "plot_mc": "mc_vout.png"}
@@ -413,6 +497,16 @@ def generate(measured: Path, out: Path = DOCS, full: Path | None = None, keep: b
                + f"Run: {P.run_name(fd)}"
                + (" (the same circuit as above)." if same else " — NOT the circuit of the table above."),
                "", f"**{sum(r['pass'] for r in frows)} of {len(frows)} rows pass.**", "", table_md(frows), ""]
+        st = _starts_text(fd)
+        if st:
+            md += [st, ""]
+        sut = _startup_full_table(fd["raw"])
+        if sut:
+            md += ["### Start-up over the full run", "",
+                   "Each start-up case from 0 V (every node at 0 V, VIN ramped in 100 linear pieces), run 1.2 ms "
+                   "past the ramp. *Within the vout row*: VOUT inside the specification's window from some time "
+                   "no later than 1 ms after the ramp's end to the end of the run.", "", sut, "",
+                   STARTUP_MECHANISM, ""]
     md += [own_bench.section(2)]
     for title, fn in PLOTS:
         gone = any("folder" in r and not Path(r["folder"]).is_dir() for r in raw.values())

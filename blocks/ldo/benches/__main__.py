@@ -766,6 +766,11 @@ def _case_figures(case: Case, res: dict, fig: dict, by_dc: dict, lo_lim: float, 
         t0 = 0.0 if ramp <= STARTUP_RAMP else ramp
         settled = not math.isnan(s["t_settle"])
         rec["t_after_ramp"] = (s["t_settle"] if settled else float(t[-1])) - t0
+        # landing (the page's start-up table): VOUT inside the vout row's window from some time after the
+        # ramp's end to the end of the run; None when it is outside at the end
+        land = C.settle_time(t, vout, (lo_lim + hi_lim) / 2, (hi_lim - lo_lim) / 2, t0=ramp)
+        rec["t_land"] = None if math.isnan(land) else land
+        rec["end_problem"] = opstate.off_rails(res.get("op"), case.vin)
         _add(fig, "startup_time", rec["t_after_ramp"],
              (where + (" (from the ramp's end)" if t0 else "")) if settled
              else where + f" (not within 2 % by {ng.si(t[-1], 's')})", fail)

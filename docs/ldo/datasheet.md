@@ -207,39 +207,81 @@ At other corners and temperatures a plain `op` can land on another solution: VOU
 | fs, −40 °C, VIN 5.5 V, 1 µA | 5.5000 V |
 | hh, −40 °C, VIN 2.7 V, 20 mA | 2.6204 V; net fb of X1 at 1.3 kV |
 
-Adding `.nodeset v(out)=1.8` does not cure this: with it the op still lands elsewhere at tt, −40 °C, VIN 5.5 V, 0 A and hh, −40 °C, VIN 2.7 V, 20 mA. So check VOUT after every `op` (and, where VOUT looks right, that no net of X1 lies outside 0 … VIN: `print all` lists them). Where the op misses, start the block from 0 V in a transient instead: VIN ramps up in 10 µs with every node at 0 V (`uic`) under a 20 mA load, then the load falls a decade every 200 µs to the one wanted (the last value of ILOAD's PWL):
+Adding `.nodeset v(out)=1.8` does not cure this: with it the op still lands elsewhere at tt, −40 °C, VIN 5.5 V, 0 A and hh, −40 °C, VIN 2.7 V, 20 mA. So check VOUT after every `op`, and that no node of X1 lies outside 0 … VIN (`print all` lists them).
 
-<!-- snippet: ldo-startup -->
+### Operating point from the block's own start
+
+What lands every time is the state the block reaches by itself. First let it start from 0 V at your point (corner, `.temp`, VIN, load): every node at 0 V (`uic`), VIN ramps up in 1 ms, and the run goes on to 400 ms, long enough for the start-up overshoot to be discharged at light load (only the block's own feedback divider, about 2.0 MΩ, and its cell draw from COUT then); `wrnodev` writes every node at the end to `joltkit_ldo_state.ic`. The ramp is written as 100 linear pieces: each corner is a breakpoint, which keeps ngspice's time step below 10 µs while the block wakes up (with the two-point ramp ngspice took a 164 µs step at sf, −40 °C, VIN 2.7 V, 1 µA and landed on a solution with a node of the Rup string at −3.5 MV, which then ran away):
+
+<!-- snippet: ldo-start -->
 ```spice
-* joltkit_ldo started from 0 V: VIN ramps up under 20 mA, then the load falls a decade every 200 us
+* joltkit_ldo starts itself from 0 V at your point and settles; every node goes to a file
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/ldo/joltkit_ldo.spice
-.temp -40
-VIN vin 0 PWL(0 0 10u 5.5)
+.temp 27
+VIN vin 0 PWL(0 0 10u 0.033 20u 0.066 30u 0.099 40u 0.132 50u 0.165 60u 0.198 70u 0.231 80u 0.264 90u 0.297
++ 100u 0.33 110u 0.363 120u 0.396 130u 0.429 140u 0.462 150u 0.495 160u 0.528 170u 0.561 180u 0.594 190u 0.627
++ 200u 0.66 210u 0.693 220u 0.726 230u 0.759 240u 0.792 250u 0.825 260u 0.858 270u 0.891 280u 0.924 290u 0.957
++ 300u 0.99 310u 1.023 320u 1.056 330u 1.089 340u 1.122 350u 1.155 360u 1.188 370u 1.221 380u 1.254 390u 1.287
++ 400u 1.32 410u 1.353 420u 1.386 430u 1.419 440u 1.452 450u 1.485 460u 1.518 470u 1.551 480u 1.584 490u 1.617
++ 500u 1.65 510u 1.683 520u 1.716 530u 1.749 540u 1.782 550u 1.815 560u 1.848 570u 1.881 580u 1.914 590u 1.947
++ 600u 1.98 610u 2.013 620u 2.046 630u 2.079 640u 2.112 650u 2.145 660u 2.178 670u 2.211 680u 2.244 690u 2.277
++ 700u 2.31 710u 2.343 720u 2.376 730u 2.409 740u 2.442 750u 2.475 760u 2.508 770u 2.541 780u 2.574 790u 2.607
++ 800u 2.64 810u 2.673 820u 2.706 830u 2.739 840u 2.772 850u 2.805 860u 2.838 870u 2.871 880u 2.904 890u 2.937
++ 900u 2.97 910u 3.003 920u 3.036 930u 3.069 940u 3.102 950u 3.135 960u 3.168 970u 3.201 980u 3.234 990u 3.267
++ 1m 3.3)
 X1 vin out 0 joltkit_ldo
-ILOAD out 0 PWL(0 20m 200u 20m 400u 2m 600u 200u 800u 20u 1m 2u 1.2m 0)
+ILOAD out 0 DC 1u
 COUT out co 1u
 RESR co 0 10m
 .control
-tran 10u 1.5m uic
-meas tran vout_end find v(out) at=1.5m
+tran 10u 400m 0 2m uic
+wrnodev joltkit_ldo_state.ic
 .endc
 .end
 ```
 
-VOUT at the end (`vout_end`), the corner, `.temp`, VIN and the load's last value set per point:
+Then turn its `.ic` lines into `.nodeset` lines (`joltkit_ldo_state.spice`), in the same folder:
 
-| point | VOUT at 1.5 ms |
+<!-- snippet: ldo-state -->
+```sh
+sed -e 's/^\.ic /.nodeset /' joltkit_ldo_state.ic > joltkit_ldo_state.spice
+```
+
+and take the op with that state included, every other line as in your bench (the instance must keep the name X1: the node names in the file carry it):
+
+<!-- snippet: ldo-op-state -->
+```spice
+* joltkit_ldo's DC operating point from the state it reached by itself
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include build/ldo/joltkit_ldo.spice
+.temp 27
+VIN vin 0 DC 3.3
+X1 vin out 0 joltkit_ldo
+.include joltkit_ldo_state.spice
+ILOAD out 0 DC 1u
+COUT out co 1u
+RESR co 0 10m
+.control
+op
+print v(out)
+.endc
+.end
+```
+
+Its op starts from the block's own state and stays there. VOUT at the points where the plain op missed, the corner, `.temp`, VIN and load changed in both decks:
+
+| point | VOUT from its own start |
 |---|---|
-| tt, 27 °C, VIN 3.3 V, 0 A | 1.8066 V |
-| tt, −40 °C, VIN 2.7 V, 0 A | 1.7999 V |
+| tt, 27 °C, VIN 3.3 V, 1 µA | 1.8044 V |
+| tt, −40 °C, VIN 2.7 V, 0 A | 1.7979 V |
 | tt, −40 °C, VIN 2.7 V, 20 mA | 1.7895 V |
-| tt, −40 °C, VIN 5.5 V, 0 A | 1.8019 V |
-| tt, −40 °C, VIN 5.5 V, 1 µA | 1.8015 V |
-| fs, −40 °C, VIN 5.5 V, 1 µA | 1.8030 V |
+| tt, −40 °C, VIN 5.5 V, 0 A | 1.8003 V |
+| tt, −40 °C, VIN 5.5 V, 1 µA | 1.8000 V |
+| fs, −40 °C, VIN 5.5 V, 1 µA | 1.8015 V |
 | hh, −40 °C, VIN 2.7 V, 20 mA | 1.7903 V |
 
-Start under load and then lower it, as above: the start-up overshoots, and at light load only the block's own feedback divider (about 2.0 MΩ) discharges COUT, a time constant of about 2 s. With `ILOAD out 0 DC 0` from the start, VOUT is still 1.9018 V at 1.5 ms (tt, 27 °C, VIN 3.3 V, 0 A), against 1.8048 V from the op; after the decade steps it is 1.8066 V, 1.8 mV above.
+The same recipe at every corner (tt ss ff sf fs ll hh), −40, 27 and 125 °C, VIN 2.7 and 5.5 V and 0, 1 µA and 20 mA is recorded in docs/ldo/recipe.md: VOUT inside the specification's window and every node within the rails at each of the 126 points, or the point named. The project's benches take every operating point the same way (blocks/ldo/benches).
 
 ### Verilog-A view
 
