@@ -191,7 +191,8 @@ def main(argv=None) -> int:
         raise SystemExit(f"--jobs {a.jobs}: need at least 1")
     pts = {"all": POINTS_ALL, "families": FAMILIES, "table": list(O.RECIPE)}[a.points]
     doc = run(pts, a.root, a.jobs)
-    cmd = f"python -m blocks.ldo.recipe --points {a.points} --jobs {a.jobs}"
+    cmd = f"python -m blocks.ldo.recipe --points {a.points} --jobs {a.jobs}" + "".join(
+        f" {k} {provenance.display_path(v)}" for k, v in (("--out-md", a.out_md), ("--out-json", a.out_json)) if v)
     if a.out_json:
         a.out_json.parent.mkdir(parents=True, exist_ok=True)
         a.out_json.write_text(json.dumps({**doc, "command": cmd}, indent=1, default=float))

@@ -47,3 +47,18 @@ def test_no_screen_is_never_a_landing():
 def test_the_grid_is_126_points_and_holds_the_families():
     assert len(R.POINTS_ALL) == len(set(R.POINTS_ALL)) == 126
     assert set(R.FAMILIES) <= set(R.POINTS_ALL)
+
+
+def test_the_committed_record_and_page_agree():
+    """docs/ldo/recipe.md is what markdown() writes from docs/ldo/records/recipe.json, which covers the 126
+    points, each judged as judge() judges it today."""
+    import json
+    from pathlib import Path
+    repo = Path(__file__).resolve().parents[2]
+    doc = json.loads((repo / "docs" / "ldo" / "records" / "recipe.json").read_text())
+    assert (repo / "docs" / "ldo" / "recipe.md").read_text() == R.markdown(doc, doc["command"])
+    assert sorted(tuple(r["point"]) for r in doc["points"]) == sorted(tuple(p) for p in R.POINTS_ALL)
+    for r in doc["points"]:
+        vin = r["point"][2]
+        assert r["why"] == R.judge(vin, r["vout"], r["state_vout"], r["op"]), r["point"]
+    assert doc["failed"] == sum(1 for r in doc["points"] if r["why"])
