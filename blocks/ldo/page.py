@@ -324,8 +324,13 @@ STARTUP_MECHANISM = (
     "VOUT, 0.57 … 1.36 mA over the corners and independent of VIN) brought VOUT to 1.790 … 1.799 V at the end "
     "at tt 27 °C, but it took 1.0 ms after a 200 µs ramp to 2.7 V and VOUT fell to 1.702 V at the hand-over: "
     "for a 50 mV error node 1 climbs back at about 3.6 mV/µs, so the sink stays on about 200 µs past 1.8 V. A "
-    "sink that lands needs a detector faster than node 1 at small errors, or the overshoot has to be prevented "
-    "(node 1's wind-up limited in dropout, or the reference soft-started); neither is drawn yet.")
+    "sink that lands needs a detector faster than node 1 at small errors, or the overshoot has to be prevented. "
+    "Also measured and not kept: a soft start of the reference by a current into FB that fades as a 40 nA unit "
+    "charges 10 pF (FB fed from VIN through 736 kΩ and a 2/2 pfet whose gate is the ramp): VOUT still peaked at "
+    "1.889 V after a 200 µs ramp to 2.7 V at tt 27 °C and stayed there (1.886 V at 1.3 ms), because during the "
+    "ramp the loop start-up (k) and then the dropout pull-down drive the pass whatever FB says, and the current "
+    "into FB is small while VIN is low. A soft start has to hold those two paths as well; neither fix is drawn "
+    "yet.")
 
 
 def startup_grid(raw: dict, band: float, limit: float) -> list[dict]:
