@@ -266,6 +266,18 @@ the post-layout forms with the Magic extraction style its netlist is extracted i
 tests/unit/test_spec_conditions.py and tests/unit/test_postlayout_pairs.py fail, naming the constant or
 corner, when code and spec disagree.
 
+**Operating points the block reaches by itself.** A plain `op` of the LDO can land on a non-physical solution
+of the kit's res_xhigh_po model (a unit past its zero of resistance, a node kilovolts outside the rails; 13 of
+126 points of its corner grid at cbc7d64). So every LDO bench but start-up takes its op from a start run at the
+same point (VIN ramped from 0 with every node at 0 V, settled 0.4 s; ngspice's `wrnodev` writes every node, which
+becomes the deck's `.nodeset`), and every op's nodes, inner string nodes included, are screened against the rails
+(`joltkit/sim/opstate.py`): a node below −1 V or above VIN + 1 V, a VOUT more than 2 mV from the start state's,
+or a start that did not settle flags the case, naming the node. tests/unit/test_opstate.py replays recorded ops
+of the three families (tests/cases/ldo_op/) and shows the earlier screen, a mean over the named nets, missing
+the Rup-string family. The same recipe is on the LDO's page for a designer's own bench, and
+`python -m blocks.ldo.recipe` runs it as written at all 126 points ([docs/ldo/recipe.md](docs/ldo/recipe.md);
+CI runs the four family points).
+
 **Words.** Project files speak the project's terms; tests/unit/test_project_words.py (joltkit/project_words.py)
 holds every tracked file to them: the specification's own words, references cited by title and section, no
 tracker numbers, no machine paths. Each generated page names the command, commit and date of the runs it read
