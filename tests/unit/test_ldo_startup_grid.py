@@ -11,7 +11,7 @@ LIMIT = 1e-3
 def _rec(corner, ramp, iload, t_after, t_land, overshoot, **kw):
     return {"bench": "startup", "corner": corner, "temp": 27.0, "vin": 2.7, "opts": {"ramp": ramp, "iload": iload},
             "folder": ".", "t_after_ramp": t_after, "t_land": t_land, "overshoot": overshoot,
-            "bias_started": True, "end_problem": None, **kw}
+            "bias_started": True, "end_problem": None, "t_settle": 1e-4 if t_land is not None else float("nan"), **kw}
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -19,7 +19,7 @@ def test_longest_time_and_largest_overshoot_in_both_orders(order):
     recs = [("a", _rec("ss", 2e-4, 0.0, 0.3e-3, 0.2e-3, 0.05)), ("b", _rec("ff", 2e-4, 0.0, 1.2e-3, None, 0.40)),
             ("c", _rec("tt", 2e-4, 0.0, 0.5e-3, LIMIT, 0.10))]
     g, = page.startup_grid(dict(recs[::order]), 0.054, LIMIT)
-    assert (g["n"], g["landed"], g["flagged"]) == (3, 2, 0)       # a landing at exactly the limit counts
+    assert (g["n"], g["landed"], g["flagged"], g["unsettled"]) == (3, 2, 0, 1)   # landing at the limit counts
     assert g["t_max"] == 1.2e-3 and g["t_where"].startswith("ff")
     assert g["os_max"] == 0.40 and g["os_where"].startswith("ff")
 

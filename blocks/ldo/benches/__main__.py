@@ -761,11 +761,12 @@ def _case_figures(case: Case, res: dict, fig: dict, by_dc: dict, lo_lim: float, 
                                                                f"the self-biased reference did not start (VOUT "
                                                                f"end {s['vout_end']:.3f} V)")
         # the time counts from t = 0 for the rows' 10 µs step and from the ramp's end for the slower ramps
-        # (VOUT must be in the band within the limit after VIN has arrived); a run whose VOUT is not within 2 %
-        # at its end (STARTUP_AFTER after the ramp) gives its whole length, past the limit
+        # (VOUT must be in the band within the limit after VIN has arrived; 0 when it is there before the ramp
+        # ends); a run whose VOUT is not within 2 % at its end (STARTUP_AFTER after the ramp) gives its whole
+        # length, past the limit
         t0 = 0.0 if ramp <= STARTUP_RAMP else ramp
         settled = not math.isnan(s["t_settle"])
-        rec["t_after_ramp"] = (s["t_settle"] if settled else float(t[-1])) - t0
+        rec["t_after_ramp"] = max(0.0, (s["t_settle"] if settled else float(t[-1])) - t0)   # 0: within 2 % before
         # landing (the page's start-up table): VOUT inside the vout row's window from some time after the
         # ramp's end to the end of the run; None when it is outside at the end
         land = C.settle_time(t, vout, (lo_lim + hi_lim) / 2, (hi_lim - lo_lim) / 2, t0=ramp)
