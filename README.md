@@ -25,29 +25,23 @@ its form(s) and commit; the line above each table gives the command of each form
 
 ### ldo: not signed off
 
-UNMET.yaml holds 29 failing figures and 8 items not built of it.
+UNMET.yaml holds 23 failing figures and 8 items not built of it.
 
 **schematic**: short form `python -m blocks.ldo.benches`; full form `python -m blocks.ldo.benches --full`
 
-| row               | limit           | worst         | run: form at commit    | where |
-| ----------------- | --------------- | ------------- | ---------------------- | ----- |
-| vin               | 2.7 … 5.5 V     | [2.7, 5.5] V  | full at aa3011c        | regulating points co…; + 2 unresolved |
-| vout              | 1.746 … 1.854 V | 1.743 V       | short, full at aa3011c | fs 125C 2.7V 20 mA −…; + 2 unresolved |
-| iout              | 0 … 20 mA       | [0, 20] mA    | full at aa3011c        | regulating points co…; + 2 unresolved |
-| temp              | -40 … 125 °C    | [-40, 125] °C | full at aa3011c        | regulating points co…; + 2 unresolved |
-| dropout           | ≤ 200 mV        | 247 mV        | short, full at aa3011c | fs 125C 20 mA; + 1 unresolved |
-| iq                | ≤ 5 µA          | 4.698 µA      | full at aa3011c        | ll 125C 5.5V 20 mA; + 4 unresolved |
-| pm                | ≥ 55 °          | 35.46 °       | short, full at aa3011c | sf -40C 2.7V 1.00 µA; + 2 unresolved |
-| undershoot        | ≤ 100 mV        | 377.9 mV      | short, full at aa3011c | fs 125C 2.7V 1 µA→20 mA, 1 µs |
-| psrr              | ≥ 40 dB         | 41.97 dB      | full at aa3011c        | sf -40C 2.7V 20.0 mA…; + 1 unresolved |
-| line_reg          | ≤ 6.3 mV        | 8.247 mV      | short, full at aa3011c | fs 125C 20m 2.7→5.5 V; + 2 unresolved |
-| load_reg          | ≤ 24.9 mV       | 28.09 mV      | short, full at aa3011c | fs 125C 2.7V 1 µA→20…; + 2 unresolved |
-| vout_tc           | ≤ 8 ppm/K       | 23.26 ppm/K   | short, full at aa3011c | tt 3.3V 1 µA, -40..125 °C box |
-| vout_mismatch     | 1.782 … 1.818 V | 1.839 V       | short, full at aa3011c | tt_mm 27C 3.3V 1 µA, 200 seeds: mean… |
-| release_overshoot | ≤ 100 mV        | 170.4 mV      | short, full at aa3011c | ss 125C 2.7V 20 mA→1 µA, 1 µs |
-| startup_time      | ≤ 1 ms          | 1.2 ms        | short, full at aa3011c | ff -40C 2.7V 0→VIN…; + 30 unresolved |
-| startup_overshoot | ≤ 36 mV         | 240.5 mV      | short, full at aa3011c | sf 125C 2.7V 0→VIN in 10.0 µs, 0 A |
-| ignd_dropout      | ≤ 5 µA          | 4.411 µA      | full at aa3011c        | ll 125C 20 mA VIN 1.…; + 3 unresolved |
+| row               | limit           | worst       | run: form at commit    | where |
+| ----------------- | --------------- | ----------- | ---------------------- | ----- |
+| vout              | 1.746 … 1.854 V | 1.743 V     | short, full at 9a81149 | fs 125C 2.7V 20 mA −3σ mismatch |
+| dropout           | ≤ 200 mV        | 247 mV      | short, full at 9a81149 | fs 125C 20 mA |
+| pm                | ≥ 55 °          | 35.46 °     | short, full at 9a81149 | sf -40C 2.7V 1.00 µA |
+| undershoot        | ≤ 100 mV        | 377.9 mV    | short, full at 9a81149 | fs 125C 2.7V 1 µA→20 mA, 1 µs |
+| line_reg          | ≤ 6.3 mV        | 8.247 mV    | short, full at 9a81149 | fs 125C 20m 2.7→5.5 V |
+| load_reg          | ≤ 24.9 mV       | 28.09 mV    | short, full at 9a81149 | fs 125C 2.7V 1 µA→20 mA |
+| vout_tc           | ≤ 8 ppm/K       | 23.36 ppm/K | short, full at 9a81149 | tt 3.3V 1 µA, -40..125 °C box |
+| vout_mismatch     | 1.782 … 1.818 V | 1.839 V     | short, full at 9a81149 | tt_mm 27C 3.3V 1 µA, 200 seeds: mean 1… |
+| release_overshoot | ≤ 100 mV        | 170.4 mV    | short, full at 9a81149 | ss 125C 2.7V 20 mA→1 µA, 1 µs |
+| startup_time      | ≤ 1 ms          | 1.21 ms     | short, full at 9a81149 | ff -40C 2.7V 0→VIN in…; + 3 unresolved |
+| startup_overshoot | ≤ 36 mV         | 675.6 mV    | short, full at 9a81149 | sf 27C 2.7V 0→VIN in 2…; + 1 unresolved |
 
 **post-layout**: short form `python -m blocks.ldo.postlayout`
 
@@ -142,6 +136,10 @@ commit that recorded their figures and that commit's date.
 | L2 | `python -m blocks.ldo.benches --full --jobs 4 --out build/ldo/measured_full.json` | ede29e4 (3f647721bc17cd26) | 2026-12-17 12:45, 2961 s | LDO schematic, full form (371 cases, 200 Monte Carlo seeds) |
 | L3 | `python -m blocks.ldo.layout` | ede29e4 (3f647721bc17cd26) | 2026-12-17 12:45, 245 s | LDO layout: DRC both engines, LVS, device units, rings, area, R+C extraction |
 | L4 | `python -m blocks.ldo.postlayout --jobs 3`, then `--rejudge build/ldo/postlayout` at 3647be3 | ede29e4 (3f647721bc17cd26) | 2026-12-17 12:49 (judged again 13:38) | LDO short form on the schematic and on the extraction each corner is paired with |
+| L6 | `python -m blocks.ldo.benches --jobs 3` (pinned to 3 cores) | 9b59668 (3f647721bc17cd26) | 2026-12-18 03:18, 263 s | LDO schematic, short form with every op from the block's own start (30 cases after 23 start runs); [docs/ldo/README.md](docs/ldo/README.md)'s first table and plots |
+| L7 | `python -m blocks.ldo.benches --full --jobs 5 --out build/ldo/measured_full.json` (pinned to 5 cores) | 9a81149 (3f647721bc17cd26) | 2026-12-18 02:50, 2814 s | LDO schematic, full form (551 cases after 117 start runs: every start settled within the rails, no op flagged; start-up at 10 µs, 200 µs and 1 ms ramps × 0, 1 µA, 20 mA at every corner); UNMET.yaml's LDO schematic entries and the page's second table |
+| L8 | `python -m blocks.ldo.recipe --points all --jobs 3 --out-md docs/ldo/recipe.md --out-json docs/ldo/records/recipe.json` | 9af21c3 (3f647721bc17cd26) | 2026-12-18 02:46, 1341 s | the designer's recipe of the LDO's page at 126 points: all land ([docs/ldo/recipe.md](docs/ldo/recipe.md)) |
+| L9 | `python -m blocks.ldo.layout` | 9a81149 (3f647721bc17cd26) | 2026-12-18 02:53, 190 s | LDO layout again (the page's area row): KLayout 0, Magic 0, LVS match, the same 5 device-unit differences |
 | L5 | `python -m blocks.ldo.hand --jobs 3` | 860a198 | 2026-12-17, 272 s | LDO hand analysis ([docs/ldo/hand_analysis.md](docs/ldo/hand_analysis.md); the same figures to the byte as its first run at 824b96d with the sources of a2cd4c1) |
 | C1 | `python -m blocks.cp2x --full` | 48ad8f1 (91b2c615478419f7) | recorded by 740b474, 2026-12-17 08:26 | charge pump schematic, full form (99 decks, 1259 s at 4 jobs) |
 | C2 | the cp2x post-layout short form on the paired extractions (`python -m blocks.cp2x`) | d2fe444 (91b2c615478419f7) | recorded by 48ad8f1, 2026-12-17 07:08 | charge pump post-layout (16 decks) |
@@ -161,18 +159,28 @@ figures, recomputed from the runs' case folders at 3647be3) and `--rejudge` (L4)
 **The LDO `joltkit_ldo`** (`blocks/ldo/`, page [docs/ldo/README.md](docs/ldo/README.md), datasheet
 [docs/ldo/datasheet.md](docs/ldo/datasheet.md)): transistor-level schematic from Python (xschem), benches for loop
 gain, PSRR, line and load steps, start-up, Iq against VIN, VREF and VOUT over temperature and seeded Monte Carlo
-in a short and a full corner form, a layout from the primitives and a light R+C extraction. With VOUT held to
-the specification's ±3 % (1.746 … 1.854 V) it fails: the short form (L1) passes 7 of 18 rows, the full form (L2)
-1 of 18 (the area, 0.0834 mm², L3), post-layout (L4) 7 of 18. Worst figures: VOUT 1.7428 V (L2, fs 125 °C 2.7 V
+in a short and a full corner form, a layout from the primitives and a light R+C extraction. Since L6 and L7 every
+operating point is taken from the block's own start and screened on every node ("How the gates are shown"): the
+full form (L7) leaves no point unresolved, and vin, iout, temp, iq (4.70 µA, ll 125 °C 5.5 V 20 mA), PSRR
+(41.97 dB, sf −40 °C) and the ground current in dropout (4.41 µA) pass over every corner; 11 rows fail in both
+forms, the figures below unchanged where they were measured before. Start-up (L7, every corner, VIN ramps of
+10 µs, 200 µs and 1 ms at 0, 1 µA and 20 mA): every 20 mA case but one is within 2 % by 127 µs after its ramp,
+but VOUT overshoots up to 676 mV (sf 27 °C, 200 µs, 0 A) and at 0 and 1 µA only 4 of 180 cases are within 2 %
+1.2 ms after the ramp: the pass can only source, and the divider and cell discharge COUT at about 2.9 mV/ms
+(docs/ldo/README.md, "Start-up over the full run", with the mechanism and the two fixes measured and not kept);
+at sf 125 °C and a 1 ms ramp to 2.7 V the self-biased reference starts by leakage and had not started 1.2 ms
+after the ramp. With VOUT held to the specification's ±3 % (1.746 … 1.854 V) it fails: the short form (L1)
+passes 7 of 18 rows, the full form (L2) 1 of 18 (the area, 0.0834 mm², L3), post-layout (L4) 7 of 18; L6 passes
+7 of 18 and L7 7 of 18 (the area from L9). Worst figures: VOUT 1.7428 V (L2, fs 125 °C 2.7 V
 20 mA −3σ; 1.7449 V in L1, 1.7412 V post-layout in L4), phase margin 35.46° (L1 and L2, sf −40 °C 2.7 V 1 µA;
 33.36° in L4), dropout 0.247 V (L2, fs 125 °C; 0.273 V in L4), undershoot 378 mV (L2, fs 125 °C), release
 overshoot 170 mV (L2, ss 125 °C), start-up overshoot 240 mV (L2, sf 125 °C) and start-up time over 1.2 ms; the
 added rows re-derived from ±3 % (docs/ldo/hand_analysis.md, section 7) fail too: line regulation 8.25 mV
 against 6.3 mV, load regulation 28.1 mV against 24.9 mV, VOUT TC 23.26 ppm/K against 8 ppm/K, Monte Carlo mean
 + 3σ 1.8389 V against 1.818 V (L2, 200 seeds: mean 1.8043 V, σ 11.5 mV). Iq 4.70 µA (L2, ll 125 °C 5.5 V 20 mA)
-and PSRR 41.97 dB (L2, sf −40 °C) are within their limits but the full form leaves points unresolved: six cases
-of L2 ended in a singular matrix at −40 °C (dc hh 2.7 V and ss 5.5 V, dropout hh, iqvin fs 5.5 V, loop and
-psrr ss 5.5 V 1 µA), so the rows they feed fail as unresolved. The hand analysis's final design point reaches a
+and PSRR 41.97 dB (L2, sf −40 °C) are within their limits; in L2 six cases ended in a singular matrix at −40 °C
+(dc hh 2.7 V and ss 5.5 V, dropout hh, iqvin fs 5.5 V, loop and psrr ss 5.5 V 1 µA) and failed their rows as
+unresolved, and L7, its ops taken from the block's own start, resolves every one (the same figures). The hand analysis's final design point reaches a
 worst-case 6.91 % against the 3 % (L5). The layout (L3) is KLayout 0, Magic 0 and LVS-clean; its device-unit
 check finds 5 nfet sizes drawn other than the schematic writes them.
 

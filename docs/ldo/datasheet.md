@@ -12,27 +12,21 @@ Every number is from those records; the verdicts are `blocks.ldo.check`'s.
 
 **Status: NOT SIGNED OFF.** 7 of 18 specification rows pass at schematic level; failing: vout, dropout, pm, undershoot, line_reg, load_reg, vout_tc, vout_mismatch, release_overshoot, startup_time, startup_overshoot. The failing rows are reported as measured, not waived. Post-layout: 7 of 18 pass; failing: vout, dropout, pm, undershoot, line_reg, load_reg, vout_tc, vout_mismatch, release_overshoot, startup_time, startup_overshoot.
 
-**Not yet met** (37 rows of UNMET.yaml, the project's one list; no release while it holds a row). *worst* is UNMET.yaml's figure, from the run its *form* and *commit* name; the last column is the same row in this page's runs (schematic: commit 2d5888d, netlist sha256 3f647721bc17cd26, date 2026-12-17 18:33 UTC; post-layout: commit 2d5888d, netlist sha256 3f647721bc17cd26, date 2026-12-17 18:37 UTC):
+**Not yet met** (31 rows of UNMET.yaml, the project's one list; no release while it holds a row). *worst* is UNMET.yaml's figure, from the run its *form* and *commit* name; the last column is the same row in this page's runs (schematic: commit 2d5888d, netlist sha256 3f647721bc17cd26, date 2026-12-17 18:33 UTC; post-layout: commit 2d5888d, netlist sha256 3f647721bc17cd26, date 2026-12-17 18:37 UTC):
 
 | view | row | limit | worst | where | form | commit | this page's runs |
 |---|---|---|---|---|---|---|---|
-| schematic | vin | 2.7 … 5.5 V | 2.7 … 5.5 | full form: regulating points cover 2.7 … 5.5 V (120 points); + 2 unresolved point(s): dc hh -40C 2.7V (simulation failed: ngspice: exit 0: Warning: singular matrix:  check nodes q.x1.xqf_2.qsky130_fd_pr__pnp_05v5_w3p40l3p40#base and q.x1.xqf_5.qsky130_fd_pr__pnp_05v5_w3p40l3p40#base (log: build/ldo/benches/full/dc/dc_hh_) | full | aa3011c | 2.70 V … 5.50 V |
-| schematic | vout | 1.746 … 1.854 V | 1.743 | full form (short form: 1.745 at fs 125C 2.7V 20 mA −3σ mismatch): fs 125C 2.7V 20 mA −3σ mismatch; + 2 unresolved point(s): dc hh -40C 2.7V (simulation failed: ngspice: exit 0: Warning: singular matrix:  check nodes q.x1.xqf_2.qsky130_fd_pr__pnp_05v5_w3p40l3p40#base and q.x1.xqf_5.qsky130_fd_pr__pnp_05v5_w3p40l3p40#base (log: build/ldo/benches/full/dc/dc_hh_) | short, full | aa3011c | 1.74 V |
-| schematic | iout | 0 … 0.02 A | 0 … 0.02 | full form: regulating points cover 0 … 0.02 A (120 points); + 2 unresolved point(s): dc hh -40C 2.7V (simulation failed: ngspice: exit 0: Warning: singular matrix:  check nodes q.x1.xqf_2.qsky130_fd_pr__pnp_05v5_w3p40l3p40#base and q.x1.xqf_5.qsky130_fd_pr__pnp_05v5_w3p40l3p40#base (log: build/ldo/benches/full/dc/dc_hh_) | full | aa3011c | 0 A … 20.0 mA |
-| schematic | temp | -40 … 125 °C | -40 … 125 | full form: regulating points cover -40 … 125 °C (120 points); + 2 unresolved point(s): dc hh -40C 2.7V (simulation failed: ngspice: exit 0: Warning: singular matrix:  check nodes q.x1.xqf_2.qsky130_fd_pr__pnp_05v5_w3p40l3p40#base and q.x1.xqf_5.qsky130_fd_pr__pnp_05v5_w3p40l3p40#base (log: build/ldo/benches/full/dc/dc_hh_) | full | aa3011c | -40 °C … 125 °C |
-| schematic | dropout | ≤ 0.2 V | 0.247 | full form (short form: 0.247 at fs 125C 20 mA (VOUT −2 % of VOUT at 2.5 V on the ramp, 1.7763 V)): fs 125C 20 mA (VOUT −2 % of VOUT at 2.5 V on the ramp, 1.7763 V); + 1 unresolved point(s): dropout hh -40C 2.7V (simulation failed: ngspice: exit 0: Warning: singular matrix:  check nodes x1.xrbd_21.x0.t1 and x1.xrbd_33.x0.t1 (log: build/ldo/benches/full/dropout/dropout_hh_m40C_2.7V/deck.log)) | short, full | aa3011c | 247 mV |
-| schematic | iq | ≤ 5e-06 A | 4.698e-06 | full form: ll 125C 5.5V 20 mA; + 4 unresolved point(s): dc hh -40C 2.7V (simulation failed: ngspice: exit 0: Warning: singular matrix:  check nodes q.x1.xqf_2.qsky130_fd_pr__pnp_05v5_w3p40l3p40#base and q.x1.xqf_5.qsky130_fd_pr__pnp_05v5_w3p40l3p40#base (log: build/ldo/benches/full/dc/dc_hh_) | full | aa3011c | 4.70 µA |
-| schematic | pm | ≥ 55 ° | 35.46 | full form (short form: 35.46 at sf -40C 2.7V 1.00 µA (fc 398 Hz, T0 641)): sf -40C 2.7V 1.00 µA (fc 398 Hz, T0 641); + 2 unresolved point(s): loop ss -40C 5.5V iload=1.00µ (simulation failed: ngspice: exit 0: Warning: singular matrix:  check nodes x1.xrt_22.x0.t1 and x1.xrt_13.x0.t1 (log: build/ldo/benches/full/loop/loop_ss_m40C_5.5V_iload=1.00_/deck.log)) | short, full | aa3011c | 35.46 ° |
-| schematic | undershoot | ≤ 0.1 V | 0.3779 | full form (short form: 0.2962 at tt 27C 2.7V 1 µA→20 mA, 1 µs): fs 125C 2.7V 1 µA→20 mA, 1 µs | short, full | aa3011c | 296 mV |
-| schematic | psrr | ≥ 40 dB | 41.97 | full form: sf -40C 2.7V 20.0 mA 1 kHz; + 1 unresolved point(s): psrr ss -40C 5.5V iload=1.00µ (simulation failed: ngspice: exit 0: Warning: singular matrix:  check nodes x1.rbd_63 and x1.xrbd_2.x0.t1 (log: build/ldo/benches/full/psrr/psrr_ss_m40C_5.5V_iload=1.00_/deck.log)) | full | aa3011c | 45.98 dB |
-| schematic | line_reg | ≤ 0.0063 V | 0.008247 | full form (short form: 0.008247 at fs 125C 20m 2.7→5.5 V): fs 125C 20m 2.7→5.5 V; + 2 unresolved point(s): dc hh -40C 2.7V (simulation failed: ngspice: exit 0: Warning: singular matrix:  check nodes q.x1.xqf_2.qsky130_fd_pr__pnp_05v5_w3p40l3p40#base and q.x1.xqf_5.qsky130_fd_pr__pnp_05v5_w3p40l3p40#base (log: build/ldo/benches/full/dc/dc_hh_) | short, full | aa3011c | 8.25 mV |
-| schematic | load_reg | ≤ 0.0249 V | 0.02809 | full form (short form: 0.02809 at fs 125C 2.7V 1 µA→20 mA): fs 125C 2.7V 1 µA→20 mA; + 2 unresolved point(s): dc hh -40C 2.7V (simulation failed: ngspice: exit 0: Warning: singular matrix:  check nodes q.x1.xqf_2.qsky130_fd_pr__pnp_05v5_w3p40l3p40#base and q.x1.xqf_5.qsky130_fd_pr__pnp_05v5_w3p40l3p40#base (log: build/ldo/benches/full/dc/dc_hh_) | short, full | aa3011c | 28.1 mV |
-| schematic | vout_tc | ≤ 8 ppm/K | 23.26 | full form: tt 3.3V 1 µA, -40..125 °C box | short, full | aa3011c | 23.26 ppm/K |
-| schematic | vout_mismatch | 1.782 … 1.818 V | 1.839 | full form (short form: 1.767 at tt_mm 27C 3.3V 1 µA, 30 seeds: mean 1.7999 V, σ 10.8 mV (mean − 3σ)): tt_mm 27C 3.3V 1 µA, 200 seeds: mean 1.8043 V, σ 11.5 mV (mean + 3σ) | short, full | aa3011c | 1.77 V |
-| schematic | release_overshoot | ≤ 0.1 V | 0.1704 | full form (short form: 0.1404 at tt 27C 2.7V 20 mA→1 µA, 1 µs): ss 125C 2.7V 20 mA→1 µA, 1 µs | short, full | aa3011c | 140 mV |
-| schematic | startup_time | ≤ 0.001 s | 0.0012 | full form (short form: 0.0012 at tt 27C 5.5V 0→VIN in 10.0 µs, 0 A (not within 2 % by 1.20 ms)): ff -40C 2.7V 0→VIN in 10.0 µs, 0 A (not within 2 % by 1.20 ms); + 30 unresolved point(s): ff -40C 2.7V 0→VIN in 1.00 ms, 0 A (slow ramp: VOUT 2.091 V at the end, not within ±2 %) | short, full | aa3011c | 1.20 ms |
-| schematic | startup_overshoot | ≤ 0.036 V | 0.2405 | full form (short form: 0.07542 at tt 27C 5.5V 0→VIN in 10.0 µs, 0 A): sf 125C 2.7V 0→VIN in 10.0 µs, 0 A | short, full | aa3011c | 75.4 mV |
-| schematic | ignd_dropout | ≤ 5e-06 A | 4.411e-06 | full form: ll 125C 20 mA VIN 1.8–2.0 V; + 3 unresolved point(s): dropout hh -40C 2.7V (simulation failed: ngspice: exit 0: Warning: singular matrix:  check nodes x1.xrbd_21.x0.t1 and x1.xrbd_33.x0.t1 (log: build/ldo/benches/full/dropout/dropout_hh_m40C_2.7V/deck.log)) | full | aa3011c | 4.41 µA |
+| schematic | vout | 1.746 … 1.854 V | 1.743 | full form (short form at 9b59668: 1.745 at fs 125C 2.7V 20 mA −3σ mismatch): fs 125C 2.7V 20 mA −3σ mismatch | short, full | 9a81149 | 1.74 V |
+| schematic | dropout | ≤ 0.2 V | 0.247 | full form (short form at 9b59668: 0.247 at fs 125C 20 mA (VOUT −2 % of VOUT at 2.5 V on the ramp, 1.7763 V)): fs 125C 20 mA (VOUT −2 % of VOUT at 2.5 V on the ramp, 1.7763 V) | short, full | 9a81149 | 247 mV |
+| schematic | pm | ≥ 55 ° | 35.46 | full form (short form at 9b59668: 35.46 at sf -40C 2.7V 1.00 µA (fc 398 Hz, T0 641)): sf -40C 2.7V 1.00 µA (fc 398 Hz, T0 641) | short, full | 9a81149 | 35.46 ° |
+| schematic | undershoot | ≤ 0.1 V | 0.3779 | full form (short form at 9b59668: 0.2961 at tt 27C 2.7V 1 µA→20 mA, 1 µs): fs 125C 2.7V 1 µA→20 mA, 1 µs | short, full | 9a81149 | 296 mV |
+| schematic | line_reg | ≤ 0.0063 V | 0.008247 | full form (short form at 9b59668: 0.008247 at fs 125C 20m 2.7→5.5 V): fs 125C 20m 2.7→5.5 V | short, full | 9a81149 | 8.25 mV |
+| schematic | load_reg | ≤ 0.0249 V | 0.02809 | full form (short form at 9b59668: 0.02809 at fs 125C 2.7V 1 µA→20 mA): fs 125C 2.7V 1 µA→20 mA | short, full | 9a81149 | 28.1 mV |
+| schematic | vout_tc | ≤ 8 ppm/K | 23.36 | full form (short form at 9b59668: 23.36 at tt 3.3V 1 µA, -40..125 °C box): tt 3.3V 1 µA, -40..125 °C box | short, full | 9a81149 | 23.26 ppm/K |
+| schematic | vout_mismatch | 1.782 … 1.818 V | 1.839 | full form (short form at 9b59668: 1.767 at tt_mm 27C 3.3V 1 µA, 30 seeds: mean 1.7998 V, σ 10.8 mV (mean − 3σ)): tt_mm 27C 3.3V 1 µA, 200 seeds: mean 1.8043 V, σ 11.5 mV (mean + 3σ) | short, full | 9a81149 | 1.77 V |
+| schematic | release_overshoot | ≤ 0.1 V | 0.1704 | full form (short form at 9b59668: 0.1404 at tt 27C 2.7V 20 mA→1 µA, 1 µs): ss 125C 2.7V 20 mA→1 µA, 1 µs | short, full | 9a81149 | 140 mV |
+| schematic | startup_time | ≤ 0.001 s | 0.00121 | full form (short form at 9b59668: 0.00121 at tt 27C 5.5V 0→VIN in 10.0 µs, 0 A (not within 2 % by 1.21 ms)): ff -40C 2.7V 0→VIN in 10.0 µs, 0 A (not within 2 % by 1.21 ms); + 3 unresolved point(s): sf 125C 2.7V 0→VIN in 1.00 ms, 0 A (not within 2 % by 2.20 ms) (the self-biased reference did not start (VOUT end 1.142 V)); mechanism: after the overshoot only the divider and the cell (about 1.7 µA) discharge COUT at 0 A and 1 µA, about 2.9 mV/ms, so VOUT is not within 2 % 1.2 ms after the ramp at 176 of 180 cases at 0 A and 1 µA (the 20 mA cases but the flagged one are within 2 % by 127 µs after the ramp); at sf 125 °C 2.7 V the 1 ms ramp starts the self-biased reference slowly, by leakage (docs/ldo/README.md, "Start-up over the full run"; a VOUT sink switched by node 1 and a soft start through FB were measured and not kept) | short, full | 9a81149 | 1.20 ms |
+| schematic | startup_overshoot | ≤ 0.036 V | 0.6756 | full form (short form at 9b59668: 0.07022 at tt 27C 5.5V 0→VIN in 10.0 µs, 0 A): sf 27C 2.7V 0→VIN in 200 µs, 0 A; + 1 unresolved point(s): sf 125C 2.7V 0→VIN in 1.00 ms, 0 A (the self-biased reference did not start (VOUT end 1.142 V)); mechanism: in dropout during the ramp the pass carries COUT · dVIN/dt and node 1 winds up to about 1.48 V; when VOUT passes 1.8 V node 1 falls back only as fast as the amplifier's small-signal current allows (about 140 nA for 0.3 V of error into 10 pF), so the pass stays on about 20 µs more (docs/ldo/README.md, "Start-up over the full run") | short, full | 9a81149 | 75.4 mV |
 | layout | device_units | clean (layout and LVS reference agree unit for unit) | 5 | joltkit_ldo.gds: sky130_fd_pr__nfet_g5v0d10v5 L=1.0 W=10.0: layout 0 units, reference 1; sky130_fd_pr__nfet_g5v0d10v5 L=1.0 W=2.5: layout 4 units, reference 0; sky130_fd_pr__nfet_g5v0d10v5 L=2.0 W=2.0: layout 17 units, reference 13; sky130_fd_pr__nfet_g5v0d10v5 L=2.0 W=32.0: layout 0 units, reference 1; sky130_fd_pr__nfet_g5v0d10v5 L=2.0 W=8.0: layout 4 units, reference 1 | signoff | aa3011c | — |
 | post-layout | vout | 1.746 … 1.854 V | 1.741 | short form, each corner on its paired extraction: fs 125C 2.7V 20 mA −3σ mismatch | short | 2d5888d | 1.74 V |
 | post-layout | dropout | ≤ 0.2 V | 0.2731 | short form, each corner on its paired extraction: fs 125C 20 mA (VOUT −2 % of VOUT at 2.5 V on the ramp, 1.7755 V) | short | 2d5888d | 273 mV |
