@@ -138,3 +138,38 @@ def test_op_problem_holds_the_op_to_its_start_state_just_past_the_tolerance_each
     assert "could not run" in B.op_problem(None, 2.7)
     assert B.op_problem({**s, "max": ["x1.q", 1e4]}, 2.7).startswith("non-physical op: node x1.q ")
     assert not math.isnan(tol)
+
+
+KEY = B.StateKey("tt", 27.0, 2.7, 1e-6)
+GOOD = {"nodes": 774, "max": ["vin", 2.7], "min": ["vss", 0.0], "vout": 1.8}
+
+
+def test_a_start_is_settled_just_inside_and_not_just_past():
+    assert B.start_problem(KEY, B.START_SETTLED - 1e-9, GOOD) is None
+    why = B.start_problem(KEY, B.START_SETTLED + 1e-9, GOOD)
+    assert why and why.startswith("start tt 27C 2.7V") and "not settled" in why
+    assert "not settled" in B.start_problem(KEY, math.nan, GOOD)
+
+
+def test_a_start_beyond_the_rails_or_without_its_nodes_is_no_state():
+    assert "node x1.rup_4 " in B.start_problem(KEY, 0.0, {**GOOD, "min": ["x1.rup_4", -6.08e11]})
+    assert "could not run" in B.start_problem(KEY, 0.0, None)
+
+
+@pytest.mark.parametrize("state", [None, {"error": "start tt 27C 2.7V 1.00 µA: VOUT still moving 1.00 mV"}])
+def test_a_case_whose_start_failed_fails_naming_it_before_any_simulation(tmp_path, state):
+    case = B.Case("dc", "tt", 27.0, 2.7)
+    states = {} if state is None else {B.state_keys(case)[0]: state}
+    with pytest.raises(ValueError, match="start tt 27C 2.7V"):
+        B.run_case(case, tmp_path / "no.spice", tmp_path / "no_probe.spice", tmp_path / "case", states)
+    assert not (tmp_path / "case" / "deck.spice").exists()
+
+
+def test_every_bench_but_start_up_needs_a_start_state():
+    for c in B.cases("full"):
+        keys = B.state_keys(c)
+        assert bool(keys) == (c.bench != "startup"), c.label
+        if c.bench == "temp":
+            assert [k.temp for k in keys] == list(B.TEMPS)
+        for k in keys:
+            assert (k.corner, k.vin) == (c.corner, c.vin)

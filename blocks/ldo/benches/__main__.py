@@ -445,6 +445,19 @@ START_SETTLED = 0.2e-3
 OP_STATE_TOL = 2e-3
 
 
+def start_problem(key: StateKey, move: float, s: dict | None) -> str | None:
+    """Why a start run's end state is no state to take ops from, or None: a node beyond the rails (every node,
+    opstate.off_rails; no node summary is a problem too), or VOUT moving more than START_SETTLED over the
+    run's last D.START_WINDOW (a NaN move is not settled)."""
+    why = opstate.off_rails(s, key.vin)
+    if why:
+        return f"start {key.label}: {why}"
+    if not move <= START_SETTLED:
+        return (f"start {key.label}: VOUT still moving {move * 1e3:.2f} mV in the last {D.START_WINDOW * 1e3:g} ms "
+                f"of {D.START_SETTLE * 1e3:g} ms (not settled)")
+    return None
+
+
 def run_start(key: StateKey, net: Path, folder: Path, timeout: float = 1800) -> dict:
     """Run the start of `key` and check it: {"state": path of its `.nodeset` file, "vout": VOUT at the end,
     "op": summary of every node} or {"error": why} (simulation failed, a node beyond the rails, not settled)."""
@@ -462,12 +475,9 @@ def run_start(key: StateKey, net: Path, folder: Path, timeout: float = 1800) -> 
     s = opstate.summary(nodes)
     out = {"vout": r.values["vout_end"], "move": abs(r.values["vout_end"] - r.values["vout_prev"]), "op": s,
            "seconds": r.seconds}
-    why = opstate.off_rails(s, key.vin)
+    why = start_problem(key, out["move"], s)
     if why:
-        return {**out, "error": f"start {key.label}: {why}"}
-    if not out["move"] <= START_SETTLED:
-        return {**out, "error": f"start {key.label}: VOUT still moving {out['move'] * 1e3:.2f} mV in the last "
-                                f"{D.START_WINDOW * 1e3:g} ms of {D.START_SETTLE * 1e3:g} ms (not settled)"}
+        return {**out, "error": why}
     ns = folder / "start_state.ns"
     ns.write_text(f"* every node of the start of joltkit_ldo at {key.label}, settled ({D.START_SETTLE:g} s)\n"
                   + opstate.nodeset_text(nodes))
