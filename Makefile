@@ -9,7 +9,7 @@ JOBS   ?= 2
 # the open_pdks root that holds sky130A; every target sees /opt/pdk when it is unset
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: help setup check-tools unmet primitives docs ldo-hand ldo-spec ldo ldo-benches ldo-benches-full ldo-page ldo-post ldo-check ldo-layout ldo-datasheet cp2x views publish faults signoff release test test-fast clean
+.PHONY: help setup check-tools unmet primitives docs ldo-hand ldo-spec ldo ldo-benches ldo-benches-full ldo-page ldo-recipe ldo-post ldo-check ldo-layout ldo-datasheet cp2x views publish faults signoff release test test-fast clean
 
 # Files the targets read from build/. A target that needs one builds it when it is missing (a file present
 # is used as it is: the step's own target, `make signoff` or `make clean` redoes it).
@@ -64,6 +64,9 @@ ldo-benches-full: ldo  ## LDO benches, full corner set and 200-seed Monte Carlo 
 
 ldo-page: $(LDO_MEASURED) $(LDO_FULL)  ## docs/ldo/README.md and its plots from the short and full bench runs (runs a missing one: the full form takes hours)
 	$(PY) -m blocks.ldo.page --measured $(LDO_MEASURED) --full $(LDO_FULL)
+
+ldo-recipe: ldo  ## the LDO page's operating-point recipe run as written at 126 points (an hour on 2 cores) -> docs/ldo/recipe.md
+	$(PY) -m blocks.ldo.recipe --points all --jobs $(JOBS) --out-md docs/ldo/recipe.md --out-json docs/ldo/records/recipe.json
 
 ldo-post: $(LDO_LAYOUT)  ## LDO short benches on the PEX netlist beside the schematic -> build/ldo/spec_post.json (lays out first if no PEX netlist)
 	$(PY) -m blocks.ldo.postlayout --jobs $(JOBS)
