@@ -84,9 +84,21 @@ def off_rails(s: dict | None, vin: float, margin: float = MARGIN) -> str | None:
             f"highest {hn} {hv:.4g} V, lowest {ln_} {lv:.4g} V, of {s['nodes']} nodes)")
 
 
+_WIRE = re.compile(r"[nt]\d+")
+
+
+def wire_node(name: str) -> bool:
+    """True for a node of an extracted net's resistor network: `<...>.<net>.n<k>` or `<...>.<net>.t<k>` as Magic's
+    extraction names them (x1.vin.n123, x1.vout.t36); a kit model's internal node `<...>.x0.t1` is not one."""
+    parts = name.lower().split(".")
+    return len(parts) >= 3 and bool(_WIRE.fullmatch(parts[-1])) and parts[-2] != "x0"
+
+
 def nodeset_text(nodes: dict[str, float], skip=("0", "vin", "vss")) -> str:
-    """`.nodeset` lines, one per node of `nodes` except the names in `skip` (nodes a source drives)."""
-    keep = [(n, v) for n, v in nodes.items() if n.lower() not in skip]
+    """`.nodeset` lines, one per node of `nodes` except the names in `skip` (nodes a source drives) and the
+    wire nodes of extracted nets (wire_node): each follows its net through a few ohms, and the 23 000 of
+    them in the LDO's R+C extraction made its op take 4.3 min instead of 12 s (the screen still reads them)."""
+    keep = [(n, v) for n, v in nodes.items() if n.lower() not in skip and not wire_node(n)]
     if not keep:
         raise StateError("no node left to write as .nodeset")
     return "\n".join(f".nodeset v({n})={v:.9g}" for n, v in keep) + "\n"

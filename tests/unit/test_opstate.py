@@ -173,3 +173,15 @@ def test_every_bench_but_start_up_needs_a_start_state():
             assert [k.temp for k in keys] == list(B.TEMPS)
         for k in keys:
             assert (k.corner, k.vin) == (c.corner, c.vin)
+
+
+def test_wire_nodes_of_extracted_nets_are_left_out_of_the_nodeset_and_model_nodes_kept():
+    nodes = {"x1.vin.n123": 2.7, "x1.vout.t36": 1.8, "x1.x12.x0.t1": 0.7, "x1.xrb_0.x0.t2": 0.08, "x1.rup_2": 2.0,
+             "x1.x": 0.65, "x1.n1": 0.95, "vout": 1.8}
+    lines = opstate.nodeset_text(nodes).splitlines()
+    assert [ln.split("(")[1].split(")")[0] for ln in lines] == ["x1.x12.x0.t1", "x1.xrb_0.x0.t2", "x1.rup_2", "x1.x",
+                                                                 "x1.n1", "vout"]
+    assert opstate.wire_node("x1.vin.n1") and opstate.wire_node("X1.VOUT.T2")
+    assert not any(opstate.wire_node(n) for n in ("x1.x0.t1", "x1.n1", "x1.t1", "x1.rup_2.t", "vout"))
+    # the screen still reads every node, wire nodes included
+    assert "node x1.vin.n123 " in opstate.off_rails(opstate.summary({**nodes, "x1.vin.n123": 1e4}), 2.7)
