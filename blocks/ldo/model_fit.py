@@ -78,10 +78,11 @@ def build_root() -> Path:
 
 # ----------------------------------------------------------------------------- the PSRR bench
 
-def psrr(netlist: Path, iload: float, f: float = F_PSRR) -> callable:
-    """VIN with 1 V AC on its DC value, the bench's load, 1 µF + 10 mΩ: PSRR = −20 log10 |vout / vin| at f."""
+def psrr(netlist: Path, iload: float, f: float = F_PSRR, state: Path | None = None) -> callable:
+    """VIN with 1 V AC on its DC value, the bench's load, 1 µF + 10 mΩ: PSRR = −20 log10 |vout / vin| at f.
+    `state`: the `.nodeset` file of the block's start at the point (the transistor level; none for the model)."""
     def template(pt: Point) -> Deck:
-        head = D._head(netlist, pt.supply, iload, vin_spec=f"VIN vin 0 DC {pt.supply:g} AC 1")
+        head = D._head(netlist, pt.supply, iload, vin_spec=f"VIN vin 0 DC {pt.supply:g} AC 1", state=state)
         ctl = [f"ac lin 1 {f:g} {f:g}"]
         return Deck(head, "\n".join(ctl), {"psrr": "-vdb(vout)"})
     return template
@@ -96,13 +97,37 @@ class Job:
     point: Point
 
 
-def jobs(net: Path) -> list[Job]:
-    return [Job("dc_lo", D.dc(net), Point("tt", 27, VIN_LO)),
-            Job("dc_hi", D.dc(net), Point("tt", 27, VIN_HI)),
-            Job("dropout", D.dropout(net, 20e-3, **DROPOUT_RAMP), Point("tt", 27, VIN_LO)),
-            Job("step", D.load_step(net, **STEP), Point("tt", 27, VIN_LO)),
-            Job("psrr_1u", psrr(net, 1e-6), Point("tt", 27, VIN_PSRR)),
-            Job("psrr_20m", psrr(net, 20e-3), Point("tt", 27, VIN_PSRR))]
+# each job's start state (corner, °C, VIN, load): the transistor level takes its op from the block's own start
+# there, as the benches do (blocks.ldo.benches.run_start); the model's runs take none
+JOB_STATES = {"dc_lo": (VIN_LO, 1e-6), "dc_hi": (VIN_HI, 1e-6), "dropout": (VIN_LO, 20e-3), "step": (VIN_LO, 1e-6),
+              "psrr_1u": (VIN_PSRR, 1e-6), "psrr_20m": (VIN_PSRR, 20e-3)}
+
+
+def jobs(net: Path, states: dict | None = None) -> list[Job]:
+    """The jobs on `net`; `states`: job name -> `.nodeset` file of its start state (start_states()), or None."""
+    s = states or {}
+    return [Job("dc_lo", D.dc(net, s.get("dc_lo")), Point("tt", 27, VIN_LO)),
+            Job("dc_hi", D.dc(net, s.get("dc_hi")), Point("tt", 27, VIN_HI)),
+            Job("dropout", D.dropout(net, s.get("dropout"), iload=20e-3, **DROPOUT_RAMP), Point("tt", 27, VIN_LO)),
+            Job("step", D.load_step(net, s.get("step"), **STEP), Point("tt", 27, VIN_LO)),
+            Job("psrr_1u", psrr(net, 1e-6, state=s.get("psrr_1u")), Point("tt", 27, VIN_PSRR)),
+            Job("psrr_20m", psrr(net, 20e-3, state=s.get("psrr_20m")), Point("tt", 27, VIN_PSRR))]
+
+
+def start_states(net: Path, root: Path, workers: int | None = None) -> dict:
+    """Job name -> the `.nodeset` file of the block's own start at its point (blocks.ldo.benches.run_start);
+    ValueError naming the start when one did not settle within the rails."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    from blocks.ldo.benches.__main__ import StateKey, run_start
+    keys = {k: StateKey("tt", 27.0, v, i) for k, (v, i) in JOB_STATES.items()}
+    uniq = sorted(set(keys.values()), key=lambda k: k.label)
+    with ThreadPoolExecutor(max_workers=workers or ng.default_workers()) as pool:
+        res = dict(zip(uniq, pool.map(lambda k: run_start(k, net, root / k.folder), uniq)))
+    bad = [r["error"] for r in res.values() if "error" in r]
+    if bad:
+        raise ValueError(f"transistor level: {bad[0]}")
+    return {name: Path(res[k]["state"]) for name, k in keys.items()}
 
 
 def figures(values: dict, folder: dict) -> dict:
@@ -174,7 +199,8 @@ def transistor(root: Path | None = None, workers: int | None = None, progress=pr
         if doc.get("digest") == key:
             return doc["figures"]
     t0 = time.monotonic()
-    fig = run_jobs(jobs(net), root / "tl", workers, progress=progress)
+    states = start_states(net, root / "tl" / "start", workers)
+    fig = run_jobs(jobs(net, states), root / "tl", workers, progress=progress)
     cache.write_text(json.dumps({"digest": key, "seconds": time.monotonic() - t0, "figures": fig}, indent=1))
     return fig
 

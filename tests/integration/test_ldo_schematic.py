@@ -1,5 +1,6 @@
 """joltkit_ldo: the xschem LVS netlist exports and regulates at the typical DC point (tt, 27 °C, VIN 3.3 V)."""
 import re
+from pathlib import Path
 
 import pytest
 
@@ -24,7 +25,12 @@ def test_netlist_exports_and_regulates_at_typical(tmp_path):
     spec = spec_table.load(circuit.HERE / "spec.yaml")
     vout_lim = spec.row("vout").limits
     iq_max = spec.row("iq").limits["max"]
-    deck = D.dc(net)(ng.Point("tt", 27, 3.3))
+    # the op from the block's own start at the point, as the benches take it
+    from blocks.ldo.benches.__main__ import StateKey, run_start
+    start = run_start(StateKey("tt", 27.0, 3.3, D.LOADS["1u"]), D.sim_netlist(net, tmp_path / "sim.spice"),
+                      tmp_path / "start")
+    assert "error" not in start, start.get("error")
+    deck = D.dc(net, Path(start["state"]))(ng.Point("tt", 27, 3.3))
     # the timeout only guards against a hung ngspice (the blocks' own long runs use 1800 s); no pass/fail on time
     res = ng.run(ng.write_deck(tmp_path / "dc", deck.body, "tt", 27, control=deck.control), timeout=1800)
     vout, iq = res["vout_1u"], res["iq_1u"]

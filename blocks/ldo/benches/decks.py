@@ -161,7 +161,7 @@ DC_RAMP, DC_SETTLE0, DC_SETTLE = 50e-6, 0.2e-3, 0.4e-3   # s: load ramps, settli
 # (0.2 / 0.4 ms against 0.5 / 1.5 ms: VOUT at 20 mA the same to 10 µV, at 0 A within 0.2 mV, tt ss ll at 2.7 and 5.5 V)
 
 
-def dc(netlist: Path, state: Path):
+def dc(netlist: Path, state: Path | None = None):
     """VOUT and ground current at loads 1 µA (op), 0 and 20 mA (settled transient) at the point's VIN.
 
     From the 1 µA op, one transient: a bench current source cancels the 1 µA resistor's current (ramp
@@ -196,7 +196,7 @@ DROP_REF_VIN = 2.5  # V: the regulated reference point on the ramp for the −2 
 DROP_IOUT = SPEC.row("dropout").cond("iout")   # A: the dropout row's load (20 mA)
 
 
-def dropout(netlist: Path, state: Path, iload: float = DROP_IOUT, vmin: float = 1.7, vmax: float = VIN_MIN,
+def dropout(netlist: Path, state: Path | None = None, iload: float = DROP_IOUT, vmin: float = 1.7, vmax: float = VIN_MIN,
             t_hold: float = DROP_HOLD, t_ramp: float = 5e-3):
     """VOUT against VIN at 20 mA: VIN held at vmax for t_hold, then ramped down to vmin in t_ramp (a slow
     transient standing in for a DC sweep, which needed dynamic gmin stepping at every point: about 3 s of CPU
@@ -217,7 +217,7 @@ def dropout(netlist: Path, state: Path, iload: float = DROP_IOUT, vmin: float = 
     return template
 
 
-def loop(probe: Path, state: Path, iload: float, fstart: float = 1.0, fstop: float = 100e6, ppd: int = 20):
+def loop(probe: Path, state: Path | None, iload: float, fstart: float = 1.0, fstop: float = 100e6, ppd: int = 20):
     """Middlebrook double injection at the pass drain: loop.dat holds f, Tv and Ti parts (see loop_gain)."""
     def template(pt: Point) -> Deck:
         ac = f"ac dec {ppd} {fstart:g} {fstop:g}"
@@ -239,7 +239,7 @@ def loop(probe: Path, state: Path, iload: float, fstart: float = 1.0, fstop: flo
 TC_IOUT, TC_VIN = SPEC.row("vout_tc").cond("iout"), SPEC.row("vout_tc").cond("vin")   # 1 µA, 3.3 V
 
 
-def temp_op(netlist: Path, state: Path, iload: float = TC_IOUT):
+def temp_op(netlist: Path, state: Path | None = None, iload: float = TC_IOUT):
     """The op at the point's temperature from the start state at that temperature (the temp bench runs one
     such deck per temperature: a deck's `.nodeset` cannot change between ops, and no .dc temp sweep, in
     which self-biased loops can jump to a false solution)."""
@@ -258,7 +258,7 @@ STEP_LOADS = SPEC.row("undershoot").points("iout")      # A: (1 µA, 20 mA)
 STEP_VIN = SPEC.row("undershoot").cond("vin")           # V: 2.7
 
 
-def load_step(netlist: Path, state: Path, i_lo: float = STEP_LOADS[0], i_hi: float = STEP_LOADS[1], edge: float = EDGE,
+def load_step(netlist: Path, state: Path | None = None, i_lo: float = STEP_LOADS[0], i_hi: float = STEP_LOADS[1], edge: float = EDGE,
               t_hi: float = T_HI, t_stop: float = T_STOP, t_pre: float = T_PRE):
     """Load step i_lo -> i_hi (edge) at t_pre, back at t_pre + t_hi; tran.dat holds VOUT and the pass gate."""
     def template(pt: Point) -> Deck:
@@ -286,7 +286,7 @@ def startup(netlist: Path, t_ramp: float, iload: float = 0.0, t_stop: float | No
     return template
 
 
-def psrr(netlist: Path, state: Path, iload: float, fstart: float = 10.0, fstop: float = 1e6, ppd: int = 20):
+def psrr(netlist: Path, state: Path | None, iload: float, fstart: float = 10.0, fstop: float = 1e6, ppd: int = 20):
     """Small-signal VOUT/VIN with the loop closed (AC 1 on VIN); psrr.dat holds f, Re, Im of v(vout)."""
     def template(pt: Point) -> Deck:
         vin = f"VIN vin 0 DC {pt.supply:g} AC 1"
@@ -300,7 +300,7 @@ def psrr(netlist: Path, state: Path, iload: float, fstart: float = 10.0, fstop: 
 LINE_VIN = SPEC.row("line_reg").points("vin")          # V: the line step's (and line_reg's) 2.7 → 5.5 V
 
 
-def line_step(netlist: Path, state: Path, iload: float, v_lo: float = LINE_VIN[0], v_hi: float = LINE_VIN[1],
+def line_step(netlist: Path, state: Path | None, iload: float, v_lo: float = LINE_VIN[0], v_hi: float = LINE_VIN[1],
               edge: float = EDGE,
               t_pre: float = T_PRE, t_hi: float = T_HI, t_stop: float = T_STOP):
     """VIN v_lo -> v_hi at t_pre (rise `edge`), back at t_pre + edge + t_hi (fall `edge`); line.dat: VIN, VOUT."""
@@ -315,7 +315,7 @@ def line_step(netlist: Path, state: Path, iload: float, v_lo: float = LINE_VIN[0
     return template
 
 
-def iq_vin(netlist: Path, state: Path, iload: float, vmax: float = VIN_MAX, vmin: float = 1.0, t_hold: float = DROP_HOLD,
+def iq_vin(netlist: Path, state: Path | None, iload: float, vmax: float = VIN_MAX, vmin: float = 1.0, t_hold: float = DROP_HOLD,
            t_ramp: float = 2e-3):
     """Ground current (into VSS) and VOUT against VIN: VIN held at vmax for t_hold, then ramped down to vmin
     in t_ramp (2.25 V/ms: the internal capacitors to VSS, about 10 pF, add about 20 nA). A DC sweep needed
