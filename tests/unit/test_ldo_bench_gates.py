@@ -89,3 +89,31 @@ def test_startup_end_within_2_percent_just_inside_and_just_past(sign):
     assert inside["started"] and not math.isnan(inside["t_settle"])
     past = _startup(4.4, 0.6, 1.8 + sign * (band + EPS))
     assert past["bias_started"] and not past["started"] and math.isnan(past["t_settle"])
+
+
+def _startup_case(tmp_path, pb_end: float, nb_end: float, op: dict | None):
+    """A start-up case's figures from a written start.dat (wrdata pairs: t, VIN, t, VOUT, t, pb, t, nb, t, pg, t, n1)."""
+    t = np.linspace(0, 1.21e-3, 200)
+    vout = np.minimum(t / 1e-3, 1.0) * 1.142
+    cols = [t, np.full_like(t, 2.7), t, vout, t, np.full_like(t, pb_end), t, np.full_like(t, nb_end), t, t * 0, t, t * 0]
+    np.savetxt(tmp_path / "start.dat", np.column_stack(cols))
+    case = B.Case("startup", "sf", 125.0, 2.7, (("iload", 0.0), ("ramp", 10e-6)))
+    fig: dict = {}
+    res = {"values": {}, "folder": str(tmp_path)} | ({"op": op} if op is not None else {})
+    rec = B._case_figures(case, res, fig, {}, *VOUT_LIMITS)
+    return fig, rec
+
+
+def test_a_reference_not_running_at_the_end_is_a_measured_failure_naming_the_case(tmp_path):
+    good = {"nodes": 774, "max": ["vin", 2.7], "min": ["vss", 0.0], "vout": 1.142}
+    fig, rec = _startup_case(tmp_path, 2.7, 0.0, good)          # pb at VIN, nb at 0: not running
+    e, = fig["startup_time"]
+    assert "suspect" not in e and e["value"] > 1e-3 and "reference not running" in e["where"]
+    r = {x["id"]: x for x in C.evaluate(C.spec_table.load(C.SPEC), fig)}["startup_time"]
+    assert not r["pass"] and "unresolved" not in r["where"] and "sf 125C" in r["where"]
+    # an end state beyond the rails stays no measurement (flagged)
+    fig, _ = _startup_case(tmp_path, 2.7, 0.0, {**good, "min": ["x1.rup_4", -6e11]})
+    assert "node x1.rup_4 " in fig["startup_time"][0]["suspect"]
+    # no end-state screen: flagged, never a pass
+    fig, _ = _startup_case(tmp_path, 1.6, 0.6, None)
+    assert "could not run" in fig["startup_time"][0]["suspect"]

@@ -765,11 +765,12 @@ def _case_figures(case: Case, res: dict, fig: dict, by_dc: dict, lo_lim: float, 
         s = C.startup_figures(t, vout, pb, nb, case.vin, D.VOUT_NOM)
         rec.update(s)
         where = f"{p} 0→VIN in {ng.si(ramp, 's')}, {ng.si(il, 'A') if il else '0 A'}"
-        # a reference that never runs is no start-up time at all (the row fails as unresolved); a
-        # running reference with VOUT still outside ±2 % at the end is a measured (too long) time
-        fail = opstate.off_rails(res.get("op"), case.vin) or (None if s["bias_started"] else
-                                                               f"the self-biased reference did not start (VOUT "
-                                                               f"end {s['vout_end']:.3f} V)")
+        # an end state beyond the rails is no measurement (the rows flag the case); a reference not yet running
+        # at the run's end is a measured start-up longer than the run, a failing figure naming the case
+        fail = opstate.off_rails(res.get("op"), case.vin)
+        if not s["bias_started"]:
+            where += (f" (the self-biased reference not running at the run's end, VOUT {s['vout_end']:.3f} V: "
+                      "start-up longer than the run)")
         # the time counts from t = 0 for the rows' 10 µs step and from the ramp's end for the slower ramps
         # (VOUT must be in the band within the limit after VIN has arrived; 0 when it is there before the ramp
         # ends); a run whose VOUT is not within 2 % at its end (STARTUP_AFTER after the ramp) gives its whole
