@@ -330,7 +330,7 @@ STARTUP_MECHANISM = (
     "1.889 V after a 200 µs ramp to 2.7 V at tt 27 °C and stayed there (1.886 V at 1.3 ms), because during the "
     "ramp the loop start-up (k) and then the dropout pull-down drive the pass whatever FB says, and the current "
     "into FB is small while VIN is low. A soft start has to hold those two paths as well; neither fix is drawn "
-    "yet. The flagged cases (sf 125 °C, 0 → 2.7 V in 1 ms) are a slow start of the self-biased reference: 1.2 ms "
+    "yet. The cases with the reference not running (sf 125 °C, 0 → 2.7 V in 1 ms) are a slow start of it: 1.2 ms "
     "after the ramp its nfet gate nb was at 0.13 V and rising (0.07 V at the ramp's end), started by leakage; the "
     "kick its MiM (10 × 10 µm, about 0.2 pF) gives the start-up node on a VIN ramp is C · dVIN/dt, about 0.5 nA "
     "for this ramp. The start run at the same point (0.4 s) settles.")
@@ -379,7 +379,8 @@ def _startup_full_table(raw: dict) -> str:
            "(after the ramp) | largest overshoot |", "|---|---|---|---|---|---|"]
     for g in rows:
         out.append(f"| {si(g['ramp'], 's')} | {si(g['iload'], 'A') if g['iload'] else '0 A'} | {g['n']} | "
-                   f"{g['landed']}" + (f" ({g['flagged']} flagged)" if g["flagged"] else "") + " | "
+                   f"{g['landed']}" + (f" ({g['flagged']} with the reference not running at the end or a node "
+                                       "beyond the rails)" if g["flagged"] else "") + " | "
                    + (f"{si(g['t_max'], 's')} ({g['t_where']})" if g["t_max"] is not None else "—")
                    + (f"; {g['unsettled']} not within 2 % at the run's end" if g["unsettled"] else "") + " | "
                    + (f"{g['os_max'] * 1e3:.0f} mV ({g['os_where']})" if g["os_max"] is not None else "—") + " |")
