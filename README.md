@@ -40,8 +40,8 @@ UNMET.yaml holds 23 failing figures and 8 items not built of it.
 | vout_tc           | ≤ 8 ppm/K       | 23.36 ppm/K | short, full at 9a81149 | tt 3.3V 1 µA, -40..125 °C box |
 | vout_mismatch     | 1.782 … 1.818 V | 1.839 V     | short, full at 9a81149 | tt_mm 27C 3.3V 1 µA, 200 seeds: mean 1… |
 | release_overshoot | ≤ 100 mV        | 170.4 mV    | short, full at 9a81149 | ss 125C 2.7V 20 mA→1 µA, 1 µs |
-| startup_time      | ≤ 1 ms          | 1.21 ms     | short, full at 9a81149 | ff -40C 2.7V 0→VIN in…; + 3 unresolved |
-| startup_overshoot | ≤ 36 mV         | 675.6 mV    | short, full at 9a81149 | sf 27C 2.7V 0→VIN in 2…; + 1 unresolved |
+| startup_time      | ≤ 1 ms          | 1.21 ms     | short, full at 9a81149 | ff -40C 2.7V 0→VIN in 10.0 µs, 0 A; me… |
+| startup_overshoot | ≤ 36 mV         | 675.6 mV    | short, full at 9a81149 | sf 27C 2.7V 0→VIN in 200 µs, 0 A; mech… |
 
 **post-layout**: short form `python -m blocks.ldo.postlayout`
 

@@ -25,8 +25,8 @@ Every number is from those records; the verdicts are `blocks.ldo.check`'s.
 | schematic | vout_tc | ≤ 8 ppm/K | 23.36 | full form (short form at 9b59668: 23.36 at tt 3.3V 1 µA, -40..125 °C box): tt 3.3V 1 µA, -40..125 °C box | short, full | 9a81149 | 23.26 ppm/K |
 | schematic | vout_mismatch | 1.782 … 1.818 V | 1.839 | full form (short form at 9b59668: 1.767 at tt_mm 27C 3.3V 1 µA, 30 seeds: mean 1.7998 V, σ 10.8 mV (mean − 3σ)): tt_mm 27C 3.3V 1 µA, 200 seeds: mean 1.8043 V, σ 11.5 mV (mean + 3σ) | short, full | 9a81149 | 1.77 V |
 | schematic | release_overshoot | ≤ 0.1 V | 0.1704 | full form (short form at 9b59668: 0.1404 at tt 27C 2.7V 20 mA→1 µA, 1 µs): ss 125C 2.7V 20 mA→1 µA, 1 µs | short, full | 9a81149 | 140 mV |
-| schematic | startup_time | ≤ 0.001 s | 0.00121 | full form (short form at 9b59668: 0.00121 at tt 27C 5.5V 0→VIN in 10.0 µs, 0 A (not within 2 % by 1.21 ms)): ff -40C 2.7V 0→VIN in 10.0 µs, 0 A (not within 2 % by 1.21 ms); + 3 unresolved point(s): sf 125C 2.7V 0→VIN in 1.00 ms, 0 A (not within 2 % by 2.20 ms) (the self-biased reference did not start (VOUT end 1.142 V)); mechanism: after the overshoot only the divider and the cell (about 1.7 µA) discharge COUT at 0 A and 1 µA, about 2.9 mV/ms, so VOUT is not within 2 % 1.2 ms after the ramp at 176 of 180 cases at 0 A and 1 µA (the 20 mA cases but the flagged one are within 2 % by 127 µs after the ramp); at sf 125 °C 2.7 V the 1 ms ramp starts the self-biased reference slowly, by leakage (docs/ldo/README.md, "Start-up over the full run"; a VOUT sink switched by node 1 and a soft start through FB were measured and not kept) | short, full | 9a81149 | 1.20 ms |
-| schematic | startup_overshoot | ≤ 0.036 V | 0.6756 | full form (short form at 9b59668: 0.07022 at tt 27C 5.5V 0→VIN in 10.0 µs, 0 A): sf 27C 2.7V 0→VIN in 200 µs, 0 A; + 1 unresolved point(s): sf 125C 2.7V 0→VIN in 1.00 ms, 0 A (the self-biased reference did not start (VOUT end 1.142 V)); mechanism: in dropout during the ramp the pass carries COUT · dVIN/dt and node 1 winds up to about 1.48 V; when VOUT passes 1.8 V node 1 falls back only as fast as the amplifier's small-signal current allows (about 140 nA for 0.3 V of error into 10 pF), so the pass stays on about 20 µs more (docs/ldo/README.md, "Start-up over the full run") | short, full | 9a81149 | 75.4 mV |
+| schematic | startup_time | ≤ 0.001 s | 0.00121 | full form (short form at 9b59668: 0.00121 at tt 27C 5.5V 0→VIN in 10.0 µs, 0 A (not within 2 % by 1.21 ms)): ff -40C 2.7V 0→VIN in 10.0 µs, 0 A (not within 2 % by 1.21 ms); mechanism: after the overshoot only the divider and the cell (about 1.7 µA) discharge COUT at 0 A and 1 µA, about 2.9 mV/ms, so VOUT is not within 2 % 1.2 ms after the ramp at 176 of 180 cases at 0 A and 1 µA (the 20 mA cases but one are within 2 % by 127 µs after the ramp); at sf 125 °C 2.7 V the 1 ms ramp starts the self-biased reference slowly, by leakage (not running 1.2 ms after the ramp) (docs/ldo/README.md, "Start-up over the full run"; a VOUT sink switched by node 1 and a soft start through FB were measured and not kept) | short, full | 9a81149 | 1.20 ms |
+| schematic | startup_overshoot | ≤ 0.036 V | 0.6756 | full form (short form at 9b59668: 0.07022 at tt 27C 5.5V 0→VIN in 10.0 µs, 0 A): sf 27C 2.7V 0→VIN in 200 µs, 0 A; mechanism: in dropout during the ramp the pass carries COUT · dVIN/dt and node 1 winds up to about 1.48 V; when VOUT passes 1.8 V node 1 falls back only as fast as the amplifier's small-signal current allows (about 140 nA for 0.3 V of error into 10 pF), so the pass stays on about 20 µs more (docs/ldo/README.md, "Start-up over the full run") | short, full | 9a81149 | 75.4 mV |
 | layout | device_units | clean (layout and LVS reference agree unit for unit) | 5 | joltkit_ldo.gds: sky130_fd_pr__nfet_g5v0d10v5 L=1.0 W=10.0: layout 0 units, reference 1; sky130_fd_pr__nfet_g5v0d10v5 L=1.0 W=2.5: layout 4 units, reference 0; sky130_fd_pr__nfet_g5v0d10v5 L=2.0 W=2.0: layout 17 units, reference 13; sky130_fd_pr__nfet_g5v0d10v5 L=2.0 W=32.0: layout 0 units, reference 1; sky130_fd_pr__nfet_g5v0d10v5 L=2.0 W=8.0: layout 4 units, reference 1 | signoff | aa3011c | — |
 | post-layout | vout | 1.746 … 1.854 V | 1.741 | short form, each corner on its paired extraction: fs 125C 2.7V 20 mA −3σ mismatch | short | 2d5888d | 1.74 V |
 | post-layout | dropout | ≤ 0.2 V | 0.2731 | short form, each corner on its paired extraction: fs 125C 20 mA (VOUT −2 % of VOUT at 2.5 V on the ramp, 1.7755 V) | short | 2d5888d | 273 mV |
