@@ -12,6 +12,7 @@ from __future__ import annotations
 
 from blocks.ldo import circuit
 from blocks.ldo.benches import decks as D
+from blocks.ldo.benches.decks import spice_num  # noqa: F401  (the snippets' numbers; the tests call O.spice_num)
 from joltkit.sim.ngspice import si
 
 MARKERS = ("ldo-spiceinit", "ldo-op", "ldo-start", "ldo-state", "ldo-op-state", "ldo-va-compile", "ldo-va",
@@ -63,19 +64,10 @@ RECIPE = {
 }
 STATE_IC = "joltkit_ldo_state.ic"        # every node at the end of the start run (ngspice's wrnodev)
 STATE_NS = "joltkit_ldo_state.spice"     # the same as .nodeset lines, for the op bench
-START_RAMP, START_END, START_STEP = 1e-3, 0.4, 2e-3   # s: VIN ramp, run length, largest time step
+# s: the start run's VIN ramp, length and largest time step: the benches' own (blocks/ldo/benches/decks.py)
+START_RAMP, START_END, START_STEP = D.START_RAMP, D.START_SETTLE, D.START_STEP_MAX
 VA_VOUT = 1.799999
 DEFAULT_POINT = ("tt", 27, 3.3, 1e-6)      # the point the ldo-op snippet is written at
-
-
-def spice_num(v: float) -> str:
-    """0.02 -> '20m', 1e-06 -> '1u', 3.3 -> '3.3', 0 -> '0' (ngspice's scale suffixes)."""
-    if v == 0:
-        return "0"
-    for scale, suffix in ((1.0, ""), (1e-3, "m"), (1e-6, "u"), (1e-9, "n")):
-        if abs(v) >= scale * 0.999999:
-            return f"{v / scale:.6g}{suffix}"
-    return f"{v:g}"
 
 
 def pins() -> list[str]:

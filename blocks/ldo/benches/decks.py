@@ -88,14 +88,14 @@ END_NODES = "end_nodes.ic"        # every node at the end of a start-up run
 RAMP_POINTS = 100                 # a VIN ramp from 0 is written as this many linear pieces (see ramp_pwl)
 
 
-def _spice_time(t: float) -> str:
-    """Seconds with an ngspice scale suffix: 0 -> '0', 1e-05 -> '10u', 0.00104 -> '1.04m'."""
-    if t == 0:
+def spice_num(v: float) -> str:
+    """0.02 -> '20m', 1e-06 -> '1u', 3.3 -> '3.3', 0 -> '0' (ngspice's scale suffixes)."""
+    if v == 0:
         return "0"
     for scale, suffix in ((1.0, ""), (1e-3, "m"), (1e-6, "u"), (1e-9, "n")):
-        if abs(t) >= scale * 0.999999:
-            return f"{t / scale:.6g}{suffix}"
-    return f"{t:.6g}"
+        if abs(v) >= scale * 0.999999:
+            return f"{v / scale:.6g}{suffix}"
+    return f"{v:g}"
 
 
 def ramp_pwl(vin: float, t_ramp: float, n: int = RAMP_POINTS, per_line: int | None = None) -> str:
@@ -107,7 +107,7 @@ def ramp_pwl(vin: float, t_ramp: float, n: int = RAMP_POINTS, per_line: int | No
     `+` continuation lines (for a deck a person reads)."""
     if n < 1 or t_ramp <= 0:
         raise ValueError(f"need n >= 1 and t_ramp > 0, got {n!r}, {t_ramp!r}")
-    pts = [f"{_spice_time(t_ramp * k / n)} {round(vin * k / n, 6):g}" for k in range(n + 1)]
+    pts = [f"{spice_num(t_ramp * k / n)} {round(vin * k / n, 6):g}" for k in range(n + 1)]
     if per_line is None:
         return f"PWL({' '.join(pts)})"
     rows = [" ".join(pts[i:i + per_line]) for i in range(0, len(pts), per_line)]
