@@ -59,14 +59,11 @@ def _num(log: str, name: str) -> float:
 
 
 def _ngspice(folder: Path, deck: str, timeout: float) -> str:
+    """Run `deck` in `folder` by ngspice.run (one thread; a non-zero exit, an error line of
+    ngspice.ERROR_PATTERNS or a time-out raises ToolError) and return its output."""
     (folder / "deck.spice").write_text(deck)
-    ng.one_thread(folder)
-    res = tools.run("ngspice", ["-b", "deck.spice"], folder / "deck.log", cwd=folder, timeout=timeout,
-                    env=ng.RUN_ENV, check=False)
-    text = res.stdout + "\n" + res.stderr
-    if res.returncode != 0:
-        raise tools.ToolError("ngspice", f"exit {res.returncode}", folder / "deck.log")
-    return text
+    r = ng.run(folder / "deck.spice", timeout)
+    return r.log.read_text()
 
 
 def judge(vin: float, vout: float, state_vout: float | None, op: dict | None) -> str | None:

@@ -62,3 +62,17 @@ def test_the_committed_record_and_page_agree():
         vin = r["point"][2]
         assert r["why"] == R.judge(vin, r["vout"], r["state_vout"], r["op"]), r["point"]
     assert doc["failed"] == sum(1 for r in doc["points"] if r["why"])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_pages_vout_range_keeps_min_and_max_apart_in_both_orders(order):
+    def pt(p, v, why=None):
+        return {"point": list(p), "vout": v, "state_vout": v, "op": _op(p[2]), "why": why}
+    pts = [pt(("tt", 27, 2.7, 0.0), 1.7774), pt(("ff", -40, 5.5, 1e-6), 1.8127),
+           pt(("ss", 125, 2.7, 20e-3), 1.60, "VOUT 1.6000 V outside the vout window")]
+    doc = {"points": pts[::order], "failed": 1, "netlist_sha256": "0123456789abcdef", "seconds": 1.0,
+           "commit": "abc1234", "date": "2026-12-18 00:00 UTC"}
+    md = R.markdown(doc, "cmd")
+    # the range is over the points that land; the failing point is listed, never the range's end
+    assert "**2 of 3 points land**; VOUT 1.7774 … 1.8127 V over them." in md
+    assert "| ss, 125 °C, VIN 2.7 V, 20 mA | VOUT 1.6000 V outside the vout window |" in md
