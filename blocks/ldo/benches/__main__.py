@@ -40,7 +40,7 @@ DC, dropout and temperature benches):
   --full   tt ss ff sf fs × -40/27/125 °C; dc at VIN 2.7 and 5.5 V (and ll, hh), dropout (and ll, hh);
            loop and psrr at 1 µA and 20 mA × VIN 2.7/5.5 V; line and iqvin at 1 µA (0 A) and 20 mA; load
            step at 2.7 V; start-up 0 → 2.7/5.5 V in 10 µs, 200 µs and 1 ms at 0, 1 µA and 20 mA; temp at tt,
-           ll, hh; MC 200 seeds. 551 cases, after 150 start runs. `--merge` completes an earlier full run bench
+           ll, hh; MC 200 seeds. 551 cases, after 117 start runs. `--merge` completes an earlier full run bench
            by bench (the netlist hash must match).
   short    (default; tests/integration/test_ldo_short.py): tt 27 °C and the extremes SHORT_EXTREMES
            (reason in SHORT_REASON, from the full run's worst cases): dc and dropout at all three points,

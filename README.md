@@ -138,7 +138,7 @@ commit that recorded their figures and that commit's date.
 | L4 | `python -m blocks.ldo.postlayout --jobs 3`, then `--rejudge build/ldo/postlayout` at 3647be3 | ede29e4 (3f647721bc17cd26) | 2026-12-17 12:49 (judged again 13:38) | LDO short form on the schematic and on the extraction each corner is paired with |
 | L6 | `python -m blocks.ldo.benches --jobs 3` (pinned to 3 cores) | 9b59668 (3f647721bc17cd26) | 2026-12-18 03:18, 263 s | LDO schematic, short form with every op from the block's own start (30 cases after 23 start runs); [docs/ldo/README.md](docs/ldo/README.md)'s first table and plots |
 | L7 | `python -m blocks.ldo.benches --full --jobs 5 --out build/ldo/measured_full.json` (pinned to 5 cores) | 9a81149 (3f647721bc17cd26) | 2026-12-18 02:50, 2814 s | LDO schematic, full form (551 cases after 117 start runs: every start settled within the rails, no op flagged; start-up at 10 µs, 200 µs and 1 ms ramps × 0, 1 µA, 20 mA at every corner); UNMET.yaml's LDO schematic entries and the page's second table |
-| L8 | `python -m blocks.ldo.recipe --points all --jobs 3 --out-md docs/ldo/recipe.md --out-json docs/ldo/records/recipe.json` | 9af21c3 (3f647721bc17cd26) | 2026-12-18 02:46, 1341 s | the designer's recipe of the LDO's page at 126 points: all land ([docs/ldo/recipe.md](docs/ldo/recipe.md)) |
+| L8 | `python -m blocks.ldo.recipe --points all --jobs 6 --out-md docs/ldo/recipe.md --out-json docs/ldo/records/recipe.json` (pinned to 6 cores) | 3937fe3 (3f647721bc17cd26) | 2026-12-18 05:21, 539 s | the designer's recipe of the LDO's page at 126 points, ngspice's error lines checked: all land, VOUT 1.7774 … 1.8127 V ([docs/ldo/recipe.md](docs/ldo/recipe.md)); the same as its first run at 9af21c3 (02:46, 1341 s, exit status only) |
 | L9 | `python -m blocks.ldo.layout` | 9a81149 (3f647721bc17cd26) | 2026-12-18 02:53, 190 s | LDO layout again (the page's area row): KLayout 0, Magic 0, LVS match, the same 5 device-unit differences |
 | L5 | `python -m blocks.ldo.hand --jobs 3` | 860a198 | 2026-12-17, 272 s | LDO hand analysis ([docs/ldo/hand_analysis.md](docs/ldo/hand_analysis.md); the same figures to the byte as its first run at 824b96d with the sources of a2cd4c1) |
 | C1 | `python -m blocks.cp2x --full` | 48ad8f1 (91b2c615478419f7) | recorded by 740b474, 2026-12-17 08:26 | charge pump schematic, full form (99 decks, 1259 s at 4 jobs) |
