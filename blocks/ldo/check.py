@@ -85,6 +85,67 @@ def phase_margin(f: Sequence[float], t: Sequence[complex]) -> tuple[float, float
     return wrap_degrees(180.0 + float(phase)), 10.0 ** lf, t0
 
 
+def gain_margin(f: Sequence[float], t: Sequence[complex]) -> tuple[float, float, bool]:
+    """(gain margin in dB, its frequency, whether it is only a lower bound) of the loop gain `t` (as
+    phase_margin: the return ratio with the negative-feedback sign removed, phase unwrapped from the first
+    point).
+
+    The margin is −20·log10|T| at the first frequency above the unity-gain crossover where the phase lag
+    reaches 180° (the unwrapped phase falls through −180°: the return ratio's phase passes through ±180°),
+    interpolated in log f between the swept points as the crossover is. When the phase lag never reaches
+    180° up to the top of the sweep, the margin is −20·log10|T(fstop)| at the last frequency, a lower bound
+    (third value True): never infinity. NaN (frequency NaN) when the loop is unstable or undecided: T(0) not
+    positive and above 1 (loop_gain_problem), no unity-gain crossing, a phase margin not above 0 (the phase
+    lag reached 180° at or below the crossover), or a non-finite or non-positive input."""
+    f = np.asarray(f, dtype=float)
+    t = np.asarray(t, dtype=complex)
+    if f.ndim != 1 or f.shape != t.shape or f.size < 2 or not np.all(np.isfinite(f)) or np.any(f <= 0) \
+            or np.any(np.diff(f) <= 0) or not np.all(np.isfinite(t)) or np.any(t == 0):
+        return math.nan, math.nan, False
+    pm, fc, _ = phase_margin(f, t)
+    if math.isnan(pm) or not pm > 0.0:
+        return math.nan, math.nan, False
+    ph = np.unwrap(np.angle(t)) * 180.0 / np.pi
+    lmag = np.log10(np.abs(t))
+    lf = np.log10(f)
+    past = np.nonzero((f > fc) & (ph <= -180.0))[0]
+    if past.size == 0:
+        return float(-20.0 * lmag[-1]), float(f[-1]), True
+    i = int(past[0])
+    a = (-180.0 - ph[i - 1]) / (ph[i] - ph[i - 1])   # fraction of the way from i-1 to i where the phase is −180°
+    return float(-20.0 * (lmag[i - 1] + a * (lmag[i] - lmag[i - 1]))), \
+        float(10.0 ** (lf[i - 1] + a * (lf[i] - lf[i - 1]))), False
+
+
+def ramp_ripple(t: Sequence[float], v: Sequence[float], window: float) -> tuple[float, float]:
+    """(peak-to-peak ripple, start of its window) of `v` over `t`: the run cut into consecutive windows of
+    `window` seconds, a straight line fitted to `v` in each (taking out the ramp's slow trend), and the largest
+    peak-to-peak of what is left over all windows. A limit cycle shows as a ripple far above a quasi-static
+    ramp's. ValueError when the input is garbled (lengths differ, not finite, time not rising) or no window
+    holds 3 points."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if t.ndim != 1 or t.shape != v.shape or not np.all(np.isfinite(t)) or not np.all(np.isfinite(v)):
+        raise ValueError(f"ramp ripple: need finite t and v of one length, got {t.shape} and {v.shape}")
+    if not window > 0 or np.any(np.diff(t) <= 0):
+        raise ValueError(f"ramp ripple: need window > 0 and rising t, got window {window!r}")
+    worst, at = -1.0, math.nan
+    n = int(math.floor((t[-1] - t[0]) / window + 1e-9)) if t.size else 0
+    for k in range(n):
+        a = t[0] + k * window
+        sel = (t >= a) & (t <= a + window)
+        if sel.sum() < 3:
+            continue
+        tt, vv = t[sel] - a, v[sel]
+        res = vv - np.polyval(np.polyfit(tt, vv, 1), tt)
+        pp = float(res.max() - res.min())
+        if pp > worst:
+            worst, at = pp, float(a)
+    if worst < 0:
+        raise ValueError(f"ramp ripple: no {window:g} s window of the run holds 3 points")
+    return worst, at
+
+
 def middlebrook(tv: complex | np.ndarray, ti: complex | np.ndarray):
     """Loop gain from the voltage- and current-injection ratios: T = (Tv Ti − 1) / (Tv + Ti + 2)."""
     return (tv * ti - 1.0) / (tv + ti + 2.0)

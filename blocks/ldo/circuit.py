@@ -13,25 +13,28 @@ Sub-blocks (device-name prefixes in the schematic):
 * ``C``  bandgap-in-loop cell (hand analysis): FB -R2- X -Q1 (1 unit); FB -R2- Y -R1- Q8 (8 units); pnp
   bases and collectors at VSS (pnp_05v5's collector is the substrate).  Divider VOUT -Rt- FB -Rb- VSS.
 * ``A``  error amplifier: pfet pair 256/4 (16 units of 16/4) on X (diode side) and Y (output side), nfet
-  mirror load 4 units of 20/20 per side, tail 520 nA (13 bias units); node-1 lag network Rz + Cz to VSS. The hand analysis's
-  18.2 MΩ + 5 pF assumed a driver gain below 1; the VIN-referred driver here has a gain of several (needed
-  for the pass-gate swing at VIN = 2.7 V), so the loop gain is about 4 to 7 times the hand model's, and the
-  network was re-chosen by the loop-gain bench (tt, 27 °C, 3.3 V): Rz 5 units, Cz 4 units; with the pnp follower (see D) Rz 3 units ≈ 1.1 MΩ, Cz 6 units ≈ 10.2 pF.
-* ``D``  gate driver referred to VIN: n1 drives the degenerated nfet MD1 (32/2, Rs 1 unit ≈ 368 kΩ; gain
+  mirror load 4 units of 20/20 per side, tail 520 nA (13 bias units). Node 1 (n1) carries the lag network
+  Rzs (2 units ≈ 0.74 MΩ) in series with Cz (9 stacked MiM units ≈ 29 pF) and the triode nfets MZ1 (7 × 1/6) to VSS.
+  MZ1's gate zg is a diode fed by a pass replica (MZR 0.5/16, gate pg), so the network's resistance follows
+  the load: above a GΩ at 1 µA (Cz is out of the loop there; the loop is the output pole alone), tens of MΩ
+  at 100 µA, about 1-2 MΩ at 2 mA and Rzs at 20 mA. One fixed network cannot hold every load (the crossover
+  moves from a few hundred Hz at 1 µA to 20-35 kHz at 20 mA); the poles and zeros at each load are in the
+  hand analysis of the circuit as built (blocks/ldo/poles.py).
+* ``D``  gate driver referred to VIN: n1 drives the degenerated nfet MD1 (64/2, Rs 1 unit ≈ 368 kΩ; gain
   ≈ Rup/(Rs + 1/gm)), whose current flows from VIN through Rup (8 units ≈ 2.9 MΩ), so node ``m`` =
   VIN − I·Rup follows VIN; the emitter follower QF (9 pnp_05v5 in parallel, base m, collector the substrate,
-  240 nA from 6 bias units, MD4) copies ``m`` to the pass gate ``pg`` one VEB higher. It replaced a pfet
-  source follower (MD3 40/1) whose VSG (≈ 1.0..1.2 V cold) on top of the pass VSG (≈ 1.54 V at sf −40 °C,
-  20 mA) and m's floor (≈ 0.2 V) needed more than the 2.7 V of the lowest VIN: there the follower was off and
-  the dropout pull-down below regulated with far too much gain (PM 1.8°, dropout 0.71 V). The pnp's VEB
-  (0.6 V at 27 °C, 0.75 V cold) leaves ≈ 0.2 V of room at that point. Its cost is the base resistance seen
-  at pg, R_m/(β+1) (β ≈ 5..15), which puts the pg pole near the 20 mA crossover: hence Rup 13 -> 8 units and
-  the node-1 network Rz 3 units / Cz 6 units (fc at 20 mA ≈ 22..37 kHz instead of 40..73 kHz).
-  Near dropout a second path takes over: the replica MD5 (8/2 over 4 units, a quarter of MD1 at four times
+  240 nA from 6 bias units, MD4) copies ``m`` to the pass gate ``pg`` one VEB higher (a pfet source
+  follower's VSG on top of the pass VSG and m's floor needed more than the 2.7 V of the lowest VIN). Its cost
+  is the base resistance seen at pg, R_m/(β+1) (β ≈ 5..15), the pg pole near the 20 mA crossover.
+  Near dropout a second path takes over: the replica MD5 (16/2 over 4 units, a quarter of MD1 at four times
   its degeneration) puts ns5 = ns while MD1 is saturated; when m bottoms out MD1 enters triode, its current
   stops near VIN/Rup and ns5 climbs above ns. The ratioed pfet pair MC1 : MC2 (1 : 4 units, 80 nA tail) then
   steers its tail into the diode ME3, mirrored × 12 by ME4 onto ``pg``. The threshold compares MD1 with its
-  own replica, so it holds over VIN, load and temperature.
+  own replica, so it holds over VIN, load and temperature. CE2 (2 stacked MiM units on e2) puts a pole on this
+  path near 1 kHz: between the dropout point and 2.7 V both paths drive pg and the pull-down's gain (loop
+  gain up to 4000) set a crossover near 27 kHz with 23-35° at sf and ff −40 °C; with the lag 38-48°.
+  Dropout is a DC figure, so the lag does not move it; halving the pull-down's gain instead gave the same
+  margin but dropout 208-258 mV at 125 °C.
 * ``K``  loop start-up: with VOUT low, node k (a 40 nA unit from VIN) is high; MK1 steals the amplifier's
   diode-side current and MK2 pulls ``pg`` down, so the pass device turns on; MK3 (4 × 0.8/20 in series,
   gates at VOUT) pulls k to VSS above VOUT ≈ 1 V. Needed because the cell has a second balance X = Y = FB
@@ -39,50 +42,10 @@ Sub-blocks (device-name prefixes in the schematic):
 * ``H``  slew helper (load release): VOUT couples through a MiM cap onto the gate of detector nfet MH2,
   biased at a quarter of a 40 nA diode (MH1 ×4); its current, mirrored ×5 by pfets, pulls ``pg`` up.
   At DC it carries 10 nA in the detector and 50 nA into ``pg``; on a VOUT rise it grows exponentially.
-* ``P``  pass device pfet_g5v0d10v5 W = 2080 µm, L = 0.5 µm, 208 fingers of 10 µm.
-
-OPEN (16 Dec 2026 evening, pnp-follower circuit of commit 210733e). Full run (371 cases, tt ss ff sf fs ×
--40/27/125 °C, ll hh, 200 MC seeds; `make ldo-benches-full`, 18 min at 6 jobs): passing VOUT TC (23.0 ppm/K) and
-mismatch (mean 1.8047 V, σ 11.5 mV); passing values with unresolved points (non-physical op solutions at fs, tt
-and hh -40 °C, see below): VOUT 1.74..1.86 V (±3σ), Iq 4.70 µA (ll 125 °C 5.5 V 20 mA), line 8.3 mV, load 28 mV,
-PSRR 42.0 dB (sf -40 °C 2.7 V 20 mA), ground current in dropout 4.41 µA. Failing: phase margin 35.5° at 1 µA
-(every -40 °C 2.7 V point, fc ≈ 400 Hz against the node-1 pole; 20 mA worst 48.6° at sf -40 °C 5.5 V), dropout
-0.247 V at fs 125 °C (every other corner ≤ 0.176 V), undershoot 378 mV (fs 125 °C; 288 mV at tt), release
-overshoot 170 mV (ss 125 °C), start-up overshoot 241 mV (sf 125 °C) and start-up time (the overshoot at 0 A
-decays through the divider only). Against the pfet-follower circuit's full run (2280f37): PM 1.8° -> 35.5°
-worst, dropout 0.71 -> 0.247 V, PSRR 20.9 -> 42.0 dB, start-up overshoot 1.46 -> 0.24 V; undershoot 230 -> 378 mV
-is worse (fc at 20 mA 40..73 kHz -> 22..37 kHz, the price of the pnp follower's base resistance at pg).
-Non-physical op solutions: at fs -40 °C (and some tt/hh -40 °C points) ngspice's op lands on m and ns at
-26..28 kV (the same 27.77 kV every time: a zero-current point of the res_xhigh_po model's behavioural body far
-outside any rail); at ff -40 °C one landed with ns5 at 110 kV and a dropout ramp ran from it (VOUT looked
-regulated, "dropout 0.66 V, 8.9 mA"). The benches now take every op from the block's own start (a VIN ramp,
-settled; its every node as the op's `.nodeset`) and screen every node of each op against the rails.
-Measured this round and not kept: the dropout comparator sensing m directly (MC1 4 units on m against MC2 on ns):
-dropout 0.5..0.96 V at most corners; comparator ratio 3 (ff -40 °C fine, but at ratio 3 the comparator's
-balanced share, a quarter of its tail x 12, equals the follower's 240 nA, and ops latched with VOUT = VIN);
-ratio 3 with a 40 nA sink at e2: dropout 0.27..0.34 V hot. Rt/Rb 31/63 centres VOUT as well but is not drawable
-(two odd counts in one common-centroid row). A single pnp follower unit is 2° better at 20 mA than nine, but
-the layout has no single-unit pnp primitive. Next, in this order: the 1 µA margin (node-1 resistance to a
-replica level, notes (b) below), the undershoot (a transient helper on m for load steps), the start-up and
-release overshoots (a discharge path for VOUT, the paper's second method).
-Earlier (pfet follower MD3, circuit of 2280f37): sf -40 °C 2.7 V 20 mA PM 1.8° with the follower at its floor
-and the pull-down regulating; see git history for that round's measurements. Notes carried over:
-Measured with the pfet follower and left for a next round (each needs layout work or trades a passing row): (a) a feed-forward MiM
-across Rt (1.7 pF: zero ≈ 150 kHz) adds 9..15° at the 20 mA crossover (ss −40 °C 5.5 V 35 -> 50°, tt 47 -> 56°),
-undershoot 163 -> 153 mV, start-up overshoot 1.62 -> 1.14 V, nothing at 1 µA; with it the router found pin access
-for every MiM only after reserving the MiM pins' stacks, and then VSS did not route. (b) The 1 µA margin is set by
-node 1's resistance Rn1 (≈ 35 MΩ): fc(1 µA) ∝ Rn1 and the node-1 pole ∝ 1/(Rn1 + Rz), so fc/p2 ∝ Rn1². A 35 MΩ
-string from n1 to a replica of n1's own level (a 40 nA pb unit into a 4/2 nfet diode over 8 × Rs) halves Rn1
-without a DC offset: with (a) every loop point measured ≥ 56° except ss −40 °C 5.5 V 20 mA (50°), but line
-regulation rose to 22.5 mV (limit 15) at ss −40 °C 20 mA, where MD1 is already in triode at VIN 2.7 V (m 0.198 V,
-ns 0.193 V) and the dropout pull-down regulates with n1 0.2 V from the replica's level; the follower floor (pass
-VSG ≈ 1.5 V + VSG3 ≈ 1.0 V at 20 mA, ss −40 °C) has to come down first (MD3 80/1: 49..72°, line 8.9 mV at ll 125 °C;
-pass ×1.5 costs heavy-load margin). (c) The helper's detector copied onto n1 (MH5 2/8) with MK2 limited to 1 µA
-removed the start-up overshoot at tt, ss −40 and ll 125 °C (−0.03 V, settled in 130 µs) but pulls 10 nA from n1 at
-DC (VOUT −40 mV; cancelling it with a 0.5/8 pb pfet overshot to +45 mV) and costs heavy-load margin (33..50°).
+* ``P``  pass device pfet_g5v0d10v5 W = 2600 µm, L = 0.5 µm, 260 fingers of 10 µm.
 
 Resistors are strings of res_xhigh_po units of one fixed length per kind (UNIT_*), MiM caps are units of
-at most 30 × 30 µm; MOS mirrors and pairs are single-finger units (W ≥ 0.8 µm) with `mult`.
+at most 30 × 30 µm (Cz and CE2 stacked: a cap_mim_m3_2 on each cap_mim_m3_1); MOS mirrors and pairs are single-finger units (W ≥ 0.8 µm) with `mult`.
 """
 from __future__ import annotations
 
@@ -100,6 +63,7 @@ PFET = "sky130_fd_pr/pfet_g5v0d10v5.sym"
 NFET = "sky130_fd_pr/nfet_g5v0d10v5.sym"
 PNP = "sky130_fd_pr/pnp_05v5.sym"
 MIM = "sky130_fd_pr/cap_mim_m3_1.sym"
+MIM2 = "sky130_fd_pr/cap_mim_m3_2.sym"
 RES = {1.41: "sky130_fd_pr/res_xhigh_po_1p41.sym", 0.35: "sky130_fd_pr/res_xhigh_po_0p35.sym"}
 
 # Precision resistors (cell, divider): w = 1.41 µm units of 13.64 µm (≈ 20.18 kΩ, the hand analysis's
@@ -119,12 +83,15 @@ class Design:
     n_rt: int = 32
     n_rb: int = 66            # Rt/Rb 31/64 -> 32/66 with the pnp follower: 30-seed MC mean 1.792 -> 1.800 V (tt 27 °C 3.3 V), box TC 15 -> 23 ppm/K (31/63: both odd, the divider array allows one odd count)
     n_q2: int = 8
-    pass_w: float = 2080.0
+    pass_w: float = 2600.0    # 2080 -> 2600 µm: dropout at fs 125 °C 204 -> 172 mV with MD1 64/2 (current-sink load)
     pass_l: float = 0.5
-    pass_nf: int = 208
+    pass_nf: int = 260
     n_rbias: int = 5          # bias-generator source resistor (0.35 units)
-    n_rz: int = 3             # node-1 lag resistor, 3 × 368 kΩ ≈ 1.1 MΩ (hand: 18.2 MΩ, see module doc)
-    n_cz: int = 6             # MiM 29 × 29 units, ≈ 1.70 pF each -> ≈ 10.2 pF (hand: 5 pF)
+    n_cz: int = 9             # node-1 lag capacitor Cz: stacked MiM 29 × 29 units, ≈ 3.3 pF each -> ≈ 29 pF
+    n_rzs: int = 2            # Cz's fixed series resistor (0.35 units, ≈ 0.74 MΩ): the lag zero at heavy load
+    n_ztri: int = 7           # triode nfets from nz to VSS (gate zg): the load-tracking part of the zero's resistance
+    zdev: tuple = (1.0, 6.0)  # W, L of each triode nfet and of the replica's diode
+    zrep: tuple = (0.5, 16.0)  # pass replica pfet (gate pg, source VIN) into the diode: its current follows the load
     n_tail: int = 13          # 40 nA units -> 520 nA tail (18 gave Iq 5.4 µA at ll 125 °C 5.5 V)
     n_follow: int = 6         # 40 nA units -> 240 nA follower (pfet follower: 10 units)
     n_pair: int = 16          # amplifier pair units of 16/4 per side
@@ -137,12 +104,13 @@ class Design:
     md3_nf: int = 4           # its fingers (at L = 0.5 µm the router found no access to the gate bar)
     n_rs: int = 1             # driver degeneration (0.35 units, ≈ 368 kΩ): ns ≈ 0.12 V, so MD1 stays saturated down to m ≈ 0.2 V
     n_rup: int = 8            # driver VIN-side resistor (≈ 2.9 MΩ; 13 with the pfet follower)
-    md1: tuple = (32.0, 2.0)  # driver nfet W, L
-    md5: tuple = (8.0, 2.0)   # dropout detector: replica of MD1 (gate n1) at 1/4 width, W, L
+    md1: tuple = (64.0, 2.0)  # driver nfet W, L (64: less n1 needed, room for the dropout hand-over at fs 125 °C)
+    md5: tuple = (16.0, 2.0)  # dropout detector: replica of MD1 (gate n1) at 1/4 width, W, L
     n_rs5: int = 4            # its degeneration (0.35 units): 4 × n_rs, so ns5 = ns while MD1 is saturated
     n_ctail: int = 2          # dropout comparator tail, 40 nA units
     n_csink: int = 0          # 40 nA units sunk at e2 before ME3 (1 with tail 3 / pull 16 oscillated at ss -40 °C 2.7 V)
     n_cratio: int = 4         # comparator pair ratio MC2 : MC1 (sets the threshold n·Ut·ln(ratio))
+    n_ce2: int = 2            # stacked MiM units from e2 to VSS (≈ 6.5 pF): a lag on the pull-down's gate
     n_pull: int = 12          # pull-down mirror gain onto pg (2/2 units)
     n_hbias: int = 4          # helper detector diode units (detector MH2 is one unit)
     n_hmirror: int = 5        # helper pfet mirror gain
@@ -200,12 +168,22 @@ class Builder:
             self.s.device(RES[w], f"{name}_{i}", {"P": nets[i], "M": nets[i + 1], "B": "VSS"},
                           L=l, model=f"res_xhigh_po_{str(w).replace('.', 'p')}", mult=1, spiceprefix="X")
 
-    def mim(self, name, a, b, w, l, n=1):
+    def mim(self, name, a, b, w, l, n=1, stacked=False):
+        """n MiM units w x l from a (top plate, met4) to b (bottom plate, met3); `stacked`: each unit also
+        carries a cap_mim_m3_2 (met5 plate on b, met4 plate on a) of the size joltkit.primitives.mim_array
+        draws on it (its params' plate2), about 1.9 times the capacitance on the same area."""
         name = name.removeprefix("X")
         self.nets.update((a, b))
+        w2 = l2 = None
+        if stacked:
+            from joltkit.primitives import mim_array
+            w2, l2 = mim_array(w, l, [1], dummies=False, stacked=True).params["plate2"]
         for i in range(n):
             self.s.device(MIM, f"{name}_{i}", {"c0": a, "c1": b}, model="cap_mim_m3_1", W=w, L=l, MF=1,
                           spiceprefix="X")
+            if stacked:
+                self.s.device(MIM2, f"{name}S_{i}", {"c0": b, "c1": a}, model="cap_mim_m3_2", W=w2, L=l2, MF=1,
+                              spiceprefix="X")
 
 
 def build(d: Design | None = None) -> Schematic:
@@ -254,8 +232,18 @@ def build_into(k: "Builder", d: Design) -> None:
     k.pfet("XMA2", "n1", "y", "tail", "tail", 16, 4, mult=d.n_pair)
     k.nfet("XMA3", "da", "da", G, G, *d.ma_load, mult=d.n_load)
     k.nfet("XMA4", "n1", "da", G, G, *d.ma_load, mult=d.n_load)
-    k.res("XRZ", "n1", "nz", d.n_rz, UNIT_B)
-    k.mim("XCZ", "nz", G, 29, 29, d.n_cz)
+    # node-1 lag network with a load-tracking zero: Rzs from n1 to nr, Cz from nr to nz, nz to VSS through the
+    #     triode nfets MZ1 (gate zg), in series (the resistor string between two driven nodes: with nz, which
+    #     floats while MZ1 is off during a start, on a resistor end a start at sf 125 °C landed on a
+    #     non-physical solution of the kit's res_xhigh_po model). zg is the diode MZ0 fed by MZR, a 0.5/20 pfet from VIN with its gate
+    #     on the pass gate: a replica of the pass device at about 1/330 000 of its W/L, so its current (and the
+    #     triode nfets' conductance) follows the load. The zero's resistance falls from GΩ at 1 µA (Cz out of
+    #     the loop) to about Rzs at 20 mA (hand analysis: blocks/ldo/poles.py).
+    k.res("XRZS", "n1", "nr", d.n_rzs, UNIT_B)
+    k.mim("XCZ", "nr", "nz", 29, 29, d.n_cz, stacked=True)
+    k.nfet("XMZ1", "nz", "zg", G, G, *d.zdev, mult=d.n_ztri)
+    k.nfet("XMZ0", "zg", "zg", G, G, *d.zdev)
+    k.pfet("XMZR", "zg", "pg", V, V, *d.zrep)
     # --- gate driver referred to VIN
     k.nfet("XMD1", "m", "n1", "ns", G, d.md1[0], d.md1[1])
     k.res("XRS", "ns", G, d.n_rs, UNIT_B)
@@ -280,6 +268,8 @@ def build_into(k: "Builder", d: Design) -> None:
     if d.n_csink:
         k.nfet("XMEB", "e2", "nb", G, G, 2, 8, mult=d.n_csink)
     k.nfet("XME3", "e2", "e2", G, G, 2, 2)
+    if d.n_ce2:
+        k.mim("XCE2", "e2", G, 29, 29, d.n_ce2, stacked=True)
     k.nfet("XME4", "pg", "e2", G, G, 2, 2, mult=d.n_pull)
     # --- slew helper: pulls pg up when VOUT jumps up (load release)
     k.pfet("XMH0", "hb", "pb", V, V, 2, 8)

@@ -255,13 +255,24 @@ def compare_rows(paper: Mapping, results: Sequence[Mapping], ours_extra: Mapping
 
 # ----------------------------------------------------------------------------- from the records
 
+def loop_esrs(measured: Mapping) -> list[float]:
+    """The ESRs the run's loop cases ran at, the rows' first (a run before the loop took an ESR option: the
+    rows' alone)."""
+    raw = measured.get("raw", {})
+    return sorted({D.ESR} | {r.get("esr", D.ESR) for r in raw.values() if r.get("bench") == "loop"},
+                  key=lambda e: (e != D.ESR, e))
+
+
 def extras(measured: Mapping, lay: Mapping | None) -> dict[str, str]:
     """Our figures for the Table I rows without a spec row, from the raw bench results."""
     raw = measured.get("raw", {})
+    esrs = loop_esrs(measured)
     out = {"technology": "SkyWater SKY130 (open_pdks sky130A), 5 V MOS (g5v0d10v5) and the kit's pnp and resistors",
-           "cout": f"{si(D.C_OUT, 'F')} external, ESR {si(D.ESR, 'Ω')} (the only ESR simulated)"}
+           "cout": f"{si(D.C_OUT, 'F')} external, ESR {si(D.ESR, 'Ω')} (the only ESR simulated)" if len(esrs) < 2 else
+           f"{si(D.C_OUT, 'F')} external, ESR {si(D.ESR, 'Ω')} (the loop also at {', '.join(si(e, 'Ω') for e in esrs[1:])})"}
+    # the rows' loop cases (ESR 10 mΩ, VIN 2.7 V and up; the near-dropout and largest-ESR cases are the rows' own)
     loops = [r for r in raw.values() if r.get("bench") == "loop" and r.get("corner") == "tt" and r.get("temp") == 27.0
-             and r.get("t0")]
+             and r.get("t0") and r.get("esr", D.ESR) == D.ESR and r.get("vin", 0.0) >= D.VIN_MIN]
     if loops:
         out["loop_gain"] = "|T| at the lowest swept frequency: " + "; ".join(f"{20 * math.log10(r['t0']):.1f} dB @ {si(r['opts']['iload'], 'A')}, "
                                      f"VIN {r['vin']:g} V (tt 27 °C, PM {r['pm']:.1f}°)" for r in loops)
@@ -495,11 +506,16 @@ def render(measured: Mapping, paper: Mapping, lay: Mapping | None = None, post_d
         app,
         "",
         f"- COUT: {si(D.C_OUT, 'F')} external (not on chip), the value every bench uses and the specification names.",
-        f"- ESR: every bench uses {si(D.ESR, 'Ω')} in series with COUT (`blocks/ldo/benches/decks.py`); "
-        "no other ESR has been simulated, so no ESR range is characterised — keep the capacitor's ESR near "
-        f"{si(D.ESR, 'Ω')} (a ceramic part) until a sweep is run.",
+        (f"- ESR: every bench uses {si(D.ESR, 'Ω')} in series with COUT (`blocks/ldo/benches/decks.py`); "
+         "no other ESR has been simulated, so no ESR range is characterised — keep the capacitor's ESR near "
+         f"{si(D.ESR, 'Ω')} (a ceramic part) until a sweep is run." if len(loop_esrs(measured)) < 2 else
+         f"- ESR: every bench uses {si(D.ESR, 'Ω')} in series with COUT (`blocks/ldo/benches/decks.py`); the loop "
+         f"bench also runs at {', '.join(si(e, 'Ω') for e in loop_esrs(measured)[1:])} (the pm, pm_near_dropout "
+         "and gm rows judge both); no ESR between or above has been simulated."),
         "- The benches drive VIN from an ideal source (no input capacitor) and load VOUT with a resistor "
-        "(1.8 V / IOUT).",
+        + ("(1.8 V / IOUT)." if not any(r.get("bench") == "dropout" and "ripple" in r
+                                        for r in measured.get("raw", {}).values())
+           else "(1.8 V / IOUT), but for the dropout ramp, which loads it with an ideal 20 mA current sink."),
         "",
         own_bench.section(2),
         "## Layout and area",

@@ -108,7 +108,8 @@ def jobs(net: Path, states: dict | None = None) -> list[Job]:
     s = states or {}
     return [Job("dc_lo", D.dc(net, s.get("dc_lo")), Point("tt", 27, VIN_LO)),
             Job("dc_hi", D.dc(net, s.get("dc_hi")), Point("tt", 27, VIN_HI)),
-            Job("dropout", D.dropout(net, s.get("dropout"), iload=20e-3, **DROPOUT_RAMP), Point("tt", 27, VIN_LO)),
+            Job("dropout", D.dropout(net, s.get("dropout"), iload=20e-3, sink=False, **DROPOUT_RAMP),
+                Point("tt", 27, VIN_LO)),
             Job("step", D.load_step(net, s.get("step"), **STEP), Point("tt", 27, VIN_LO)),
             Job("psrr_1u", psrr(net, 1e-6, state=s.get("psrr_1u")), Point("tt", 27, VIN_PSRR)),
             Job("psrr_20m", psrr(net, 20e-3, state=s.get("psrr_20m")), Point("tt", 27, VIN_PSRR))]
@@ -249,7 +250,7 @@ def fit(tl: dict, root: Path | None = None, rounds: int = 20, progress=print) ->
     # load regulation of a loop of DC gain a0 on a current demand iscale * s: dVOUT/dI = 1 / (a0 iscale)
     p["a0"] = 1.0 / max(tl["load_reg"] / 20e-3, 1e-3) / p["iscale"]
     p["tau"] = 1e-5
-    p["tz"] = d.n_rz * R_UNIT_B * d.n_cz * C_UNIT_Z
+    p["tz"] = d.n_rzs * R_UNIT_B * d.n_cz * C_UNIT_Z   # the lag zero at heavy load (Rzs; the tracking part is small there)
     # ground current: i(VSS) = iq0 + iqv (VIN - vin0) + iqi Ip + VOUT / rdiv, with Ip = load + VOUT / rdiv
     rows, rhs = [], []
     for vin, key, il in ((VIN_LO, "1u", 1e-6), (VIN_LO, "20m", tl["il_20m"]),

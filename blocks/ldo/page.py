@@ -68,7 +68,9 @@ def _spec() -> spec_table.SpecTable:
 
 
 def plot_loop(raw: dict, out: Path) -> str | None:
-    cs = _cases(raw, "loop", corner="tt", temp=27.0)
+    # the rows' ESR and VIN 2.7 V and up (the largest-ESR and near-dropout cases are judged in the table)
+    cs = [(lab, r) for lab, r in _cases(raw, "loop", corner="tt", temp=27.0)
+          if "esr" not in r["opts"] and r["vin"] >= 2.7]
     if not cs:
         return None
     plt = _plt()
@@ -120,7 +122,9 @@ def plot_psrr(raw: dict, out: Path) -> str | None:
 
 
 def plot_load_step(raw: dict, out: Path) -> str | None:
-    cs = _cases(raw, "step", corner="tt", temp=27.0)
+    # the rows' step (1 µA at 2.7 V; a run before the step took a light-load option has only that one)
+    cs = [(lab, r) for lab, r in _cases(raw, "step", corner="tt", temp=27.0)
+          if r["opts"].get("ilo", 1e-6) == 1e-6 and r["vin"] == 2.7]
     if not cs:
         return None
     plt = _plt()

@@ -72,7 +72,8 @@ CONDITION_KEYS: dict[str, str] = {
 # numbers, "number": one number > 0); `corners` and `temperatures` are required when the section is there.
 BENCH_KEYS: dict[str, str] = {"corners": "names", "rc_corners": "names", "temperatures": "numbers",
                               "temp_sweep": "numbers", "cout": "number", "esr": "number",
-                              "startup_ramps": "numbers", "startup_loads": "numbers"}
+                              "startup_ramps": "numbers", "startup_loads": "numbers", "esr_max": "number",
+                              "near_dropout_vins": "numbers", "step_lows": "numbers", "step_vins": "numbers"}
 BENCH_REQUIRED = ("corners", "temperatures")
 # keys a row's `at` and bench_conditions may both give: they must agree (one output capacitor for all benches)
 BENCH_SHARED = ("cout", "esr")

@@ -60,7 +60,7 @@ def test_every_structured_condition_is_stated_in_its_text(block: str) -> None:
     # the rows the benches read have their conditions as data
     with_at = {r.id for r in t.rows if r.at}
     need = {"ldo": {"pm", "undershoot", "release_overshoot", "psrr", "dropout", "startup_time", "vout_tc",
-                    "vout_mismatch", "iq", "ignd_dropout", "line_reg"},
+                    "vout_mismatch", "iq", "ignd_dropout", "line_reg", "gm", "pm_near_dropout", "dropout_ripple"},
             "cp2x": {"vin", "vout_100u", "fclk", "duty", "rout", "load_step_settle", "startup"}}[block]
     assert need <= with_at, sorted(need - with_at)
     assert {"corners", "temperatures"} <= set(t.bench)
@@ -74,6 +74,9 @@ def test_the_benches_read_the_spec() -> None:
     assert (LB.FULL_TEMPS, LB.TEMPS) == (lt.bench["temperatures"], lt.bench["temp_sweep"])
     assert LB.VINS == (lt.row("vin").limits["min"], lt.row("vin").limits["max"])
     assert LB.PSRR_F == lt.row("psrr").at["f"] and LB.AC_LOADS == lt.row("pm").at["iout"]
+    assert LB.PSRR_LOADS == lt.row("psrr").at["iout"] and LD.ESR_MAX == lt.bench["esr_max"]
+    assert (LB.NEAR_DROPOUT_VINS, LB.STEP_LOWS, LB.STEP_VINS) == \
+        (lt.bench["near_dropout_vins"], lt.bench["step_lows"], lt.bench["step_vins"])
     assert (cdesign.DESIGN.vdd_min, cdesign.DESIGN.vdd, cdesign.DESIGN.vdd_max) == ct.row("vin").at["vdd"]
     assert (cdesign.DESIGN.f_min, cdesign.DESIGN.f_clk, cdesign.DESIGN.f_max) == \
         pytest.approx(ct.row("fclk").at["fclk"], rel=1e-12)
@@ -158,7 +161,22 @@ PAST = [
     ("ldo-load-step", "ldo", lambda mp: _default(mp, LD.load_step, "i_hi"), ["decks.load_step(i_lo=, i_hi=)"]),
     ("ldo-load-dropout", "ldo", lambda mp: _default(mp, LD.dropout, "iload"), ["decks.dropout(iload=)"]),
     ("ldo-load-ac", "ldo", lambda mp: _set(mp, LB, "AC_LOADS"),
-     ["AC_LOADS", "loop loads of cases('full')", "psrr loads of cases('full')"]),
+     ["AC_LOADS", "loop loads of cases('full')", "loop (VIN, load, ESR) of cases('loop')"]),
+    ("ldo-load-ac-ends", "ldo", lambda mp: _set(mp, LB, "LOOP_ENDS"),
+     ["LOOP_ENDS"]),
+    ("ldo-load-psrr", "ldo", lambda mp: _set(mp, LB, "PSRR_LOADS"), ["PSRR_LOADS", "psrr loads of cases('full')"]),
+    ("ldo-load-near-dropout", "ldo", lambda mp: _set(mp, LB, "NEAR_DROPOUT_IOUT"),
+     ["NEAR_DROPOUT_IOUT", "near-dropout (VIN, load) of cases('full')", "near-dropout (VIN, load) of cases('loop')"]),
+    ("ldo-supply-near-dropout", "ldo", lambda mp: _set(mp, LB, "NEAR_DROPOUT_VINS"),
+     ["NEAR_DROPOUT_VINS", "near-dropout (VIN, load) of cases('full')", "near-dropout (VIN, load) of cases('loop')"]),
+    ("ldo-step-lows", "ldo", lambda mp: _set(mp, LB, "STEP_LOWS", (0.0, 1.001e-6)),
+     ["STEP_LOWS", "step (VIN, light load) of cases('full')", "the rows' step light load missing from STEP_LOWS"]),
+    ("ldo-step-vins", "ldo", lambda mp: _set(mp, LB, "STEP_VINS"),
+     ["STEP_VINS", "step (VIN, light load) of cases('full')", "step (VIN, light load) of cases('short')"]),
+    ("ldo-loop-matrix", "ldo", lambda mp: _set(mp, LB, "LOOP_MATRIX", LB.LOOP_MATRIX[:-1] + (("ff", -41.0),)),
+     ["LOOP_MATRIX outside the grid", "(corner, temp) of cases('loop') and cases('loop-ci') outside the grid"]),
+    ("ldo-loop-ci", "ldo", lambda mp: _set(mp, LB, "LOOP_CI", LB.LOOP_CI + [("tt", 27.0, 2.7, 2.0e-2, 0.0999)]),
+     ["loop (VIN, load, ESR) of cases('loop-ci') outside pm's"]),
     ("ldo-load-startup", "ldo", lambda mp: _set(mp, LB, "STARTUP_LOADS"),
      ["STARTUP_LOADS", "startup (VIN, load) of the fast ramps of cases('full')"]),
     ("cp2x-load", "cp2x", lambda mp: _design(mp, "i_load"), ["DESIGN.i_load"]),
@@ -166,6 +184,9 @@ PAST = [
     # output capacitor and ESR
     ("ldo-cout", "ldo", lambda mp: _set(mp, LD, "C_OUT"), ["decks.C_OUT"]),
     ("ldo-esr", "ldo", lambda mp: _set(mp, LD, "ESR"), ["decks.ESR"]),
+    ("ldo-esr-max", "ldo", lambda mp: _set(mp, LD, "ESR_MAX"), ["decks.ESR_MAX"]),
+    ("ldo-esr-cases", "ldo", lambda mp: _set(mp, LB, "ESRS"),
+     ["ESRS", "loop ESRs of cases('full')", "loop (VIN, load, ESR) of cases('loop')"]),
     ("ldo-cout-hand", "ldo", lambda mp: _hand(mp, "c_out"), ["hand.Design.c_out"]),
     ("ldo-esr-hand", "ldo", lambda mp: _hand(mp, "esr"), ["hand.Design.esr"]),
     ("ldo-load-hand", "ldo", lambda mp: _hand(mp, "i_load_max"), ["hand.Design.i_load_max"]),
@@ -184,6 +205,8 @@ PAST = [
     ("ldo-startup-band", "ldo", lambda mp: _default(mp, LC.startup_figures, "tol"), ["check.startup_figures(tol=)"]),
     ("ldo-dropout-band", "ldo", lambda mp: _default(mp, LC.dropout_voltage, "drop"),
      ["check.dropout_voltage(drop=)"]),
+    ("ldo-ripple-window", "ldo", lambda mp: _set(mp, LB, "RIPPLE_WINDOW"), ["RIPPLE_WINDOW"]),
+    ("ldo-ripple-floor", "ldo", lambda mp: _set(mp, LB, "DROP_MAX"), ["DROP_MAX"]),
     ("ldo-iq-window", "ldo", lambda mp: _set(mp, LB, "IQ_VIN"), ["IQ_VIN"]),
     ("ldo-ignd-window", "ldo", lambda mp: _set(mp, LB, "IGND_VIN"), ["IGND_VIN"]),
     ("ldo-tc-point", "ldo", lambda mp: _set(mp, LD, "TC_VIN"), ["decks.TC_VIN"]),
@@ -221,11 +244,14 @@ def test_a_case_list_that_cannot_be_built_is_named(monkeypatch) -> None:
     ("ldo", "undershoot", "edge", "decks.EDGE"),
     ("ldo", "psrr", "f", "PSRR_F"),
     ("ldo", "pm", "iout", "AC_LOADS"),
+    ("ldo", "pm_near_dropout", "vin", "NEAR_DROPOUT_VINS"),
+    ("ldo", "dropout_ripple", "window", "RIPPLE_WINDOW"),
     ("ldo", "startup_time", "ramp", "STARTUP_RAMP"),
     ("cp2x", "rout", "drift", "check.DRIFT_MAX"),
     ("cp2x", "vout_100u", "iout", "DESIGN.i_load"),
     ("cp2x", "load_step_settle", "edge", "T_EDGE_LOAD"),
-], ids=["ldo-edge", "ldo-psrr-f", "ldo-pm-loads", "ldo-ramp", "cp2x-drift", "cp2x-load", "cp2x-edge"])
+], ids=["ldo-edge", "ldo-psrr-f", "ldo-pm-loads", "ldo-near-dropout-vins", "ldo-ripple-window", "ldo-ramp",
+        "cp2x-drift", "cp2x-load", "cp2x-edge"])
 def test_spec_just_past_the_code_is_named(block, rid, key, name) -> None:
     data = _data(block)
     at = _row(data, rid)["at"]
@@ -239,8 +265,13 @@ def test_spec_just_past_the_code_is_named(block, rid, key, name) -> None:
     ("ldo", "corners", lambda v: v + ["tt_x"], "MOS"),
     ("ldo", "temperatures", lambda v: v[:-1] + [v[-1] * PAST_FACTOR], "FULL_TEMPS"),
     ("ldo", "cout", lambda v: v * PAST_FACTOR, "decks.C_OUT"),
+    ("ldo", "esr_max", lambda v: v * PAST_FACTOR, "decks.ESR_MAX"),
+    ("ldo", "near_dropout_vins", lambda v: v[:-1] + [v[-1] * PAST_FACTOR], "NEAR_DROPOUT_VINS"),
+    ("ldo", "step_lows", lambda v: v[:-1] + [v[-1] * PAST_FACTOR], "STEP_LOWS"),
+    ("ldo", "step_vins", lambda v: v[:-1] + [v[-1] * PAST_FACTOR], "STEP_VINS"),
     ("cp2x", "temperatures", lambda v: [v[0] * PAST_FACTOR] + v[1:], "TEMPS"),
-], ids=["ldo-corners", "ldo-temperatures", "ldo-cout", "cp2x-temperatures"])
+], ids=["ldo-corners", "ldo-temperatures", "ldo-cout", "ldo-esr-max", "ldo-near-dropout-vins", "ldo-step-lows",
+        "ldo-step-vins", "cp2x-temperatures"])
 def test_bench_conditions_past_the_code_are_named(block, key, value, name) -> None:
     data = _data(block)
     value = data["bench_conditions"][key] = value(data["bench_conditions"][key])
@@ -265,8 +296,14 @@ def test_quantities_read_from_text() -> None:
 @pytest.mark.parametrize("block, rid, field, text, words", [
     ("ldo", "undershoot", "conditions", "IOUT 1 µA → 20 mA in 1.001 µs, COUT 1 µF, ESR 10 mΩ, VIN 2.7 V",
      ["'undershoot'", "at edge = 1e-06"]),
-    ("ldo", "pm", "conditions", "IOUT = 1 µA and 20 mA, COUT 1 µF with 10.01 mΩ ESR, all corners, -40 to 125 °C, "
-                                "VIN 2.7 and 5.5 V", ["'pm'", "at esr = 0.01"]),
+    ("ldo", "pm", "conditions", "IOUT = 1 µA and 20 mA (checked at 1 µA, 100 µA, 2 mA and 20 mA), COUT 1 µF with "
+                                "10.01 mΩ ESR, all corners, -40 to 125 °C, VIN 2.7 and 5.5 V", ["'pm'", "at esr = 0.01"]),
+    ("ldo", "pm", "conditions", "IOUT = 1 µA and 20 mA (checked at 1 µA, 100 µA and 20 mA), COUT 1 µF with "
+                                "10 mΩ ESR, all corners, -40 to 125 °C, VIN 2.7 and 5.5 V", ["'pm'", "at iout = 0.002"]),
+    ("ldo", "pm_near_dropout", "conditions", "IOUT = 20 mA, VIN 2.1 V, 2.2 V, 2.3 V, 2.4 V and 2.6 V, COUT 1 µF with "
+                                             "10 mΩ ESR, all corners, -40 to 125 °C", ["'pm_near_dropout'", "at vin = 2.5"]),
+    ("ldo", "dropout_ripple", "conditions", "IOUT = 20 mA, VIN falling from 2.7 V, 0.6 ms windows, -40 to 125 °C",
+     ["'dropout_ripple'", "at window = 0.0005"]),
     ("ldo", "vout_tc", "conditions", "-40 to 125 °C, IOUT 1 µA, VIN 3.3 V, ss", ["'vout_tc'", "corner 'tt'"]),
     ("ldo", "startup_time", "parameter", "start-up time (VIN step to VOUT within 2.1 %)",
      ["'startup_time'", "at band = 0.02"]),
@@ -274,7 +311,8 @@ def test_quantities_read_from_text() -> None:
      ["'duty'", "at duty = 55"]),
     ("cp2x", "fclk", "conditions", "checked at 18 and 22.02 MHz, everything else at 20 MHz",
      ["'fclk'", "at fclk = 2.2e+07"]),
-], ids=["ldo-edge", "ldo-esr", "ldo-corner", "ldo-band", "cp2x-duty", "cp2x-fclk"])
+], ids=["ldo-edge", "ldo-esr", "ldo-pm-loads", "ldo-near-dropout-vins", "ldo-ripple-window", "ldo-corner",
+        "ldo-band", "cp2x-duty", "cp2x-fclk"])
 def test_text_that_disagrees_with_at_is_named(block, rid, field, text, words) -> None:
     data = _data(block)
     _row(data, rid)[field] = text

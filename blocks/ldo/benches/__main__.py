@@ -1,6 +1,7 @@
 """Run the LDO benches and write build/ldo/measured.json (read by blocks.ldo.check and blocks.ldo.page).
 
-    .venv/bin/python -m blocks.ldo.benches [--full] [--jobs N] [--only dc,loop,...] [--out FILE]
+    .venv/bin/python -m blocks.ldo.benches [--full | --form short|full|loop|loop-ci] [--jobs N] [--only dc,loop,...]
+        [--out FILE]
 
 Every bench is a list of cases (bench, corner, temperature, VIN, options); all cases of a run go into one
 pool of `--jobs` ngspice processes (progress: one line per finished case, with the count and elapsed time).
@@ -17,10 +18,15 @@ A start that fails, sits beyond the rails or has not settled fails every case th
 
 Benches (decks in decks.py; figures -> spec rows):
   dc       op at loads 0, 1 µA, 20 mA                      -> vout, iq, load_reg, line_reg, vin, iout, temp
-  dropout  VOUT against VIN ramped 2.7 -> 1.7 V in 5 ms at 20 mA -> dropout, ignd_dropout
-  loop     Middlebrook loop gain at 1 µA and 20 mA         -> pm
+  dropout  VOUT against VIN ramped 2.7 -> 1.7 V in 50 ms, an ideal 20 mA current sink switched in from the start
+           state (20 mA resistor) -> dropout (VIN − VOUT where VOUT is 2 % below VOUT at 2.7 V held), dropout_ripple
+           (VOUT's peak-to-peak less a straight line per 0.5 ms window, VIN 2.7 V down to VOUT + 200 mV: a limit
+           cycle), ignd_dropout
+  loop     Middlebrook loop gain at 1 µA, 100 µA, 2 mA and 20 mA, COUT's ESR 10 mΩ (and 100 mΩ: bench_conditions
+           esr_max) -> pm, gm (gain margin); at 20 mA and VIN 2.1..2.6 V (near_dropout_vins) -> pm_near_dropout, gm
   psrr     AC on VIN, 10 Hz..1 MHz, at 1 µA and 20 mA      -> psrr (value at 1 kHz)
-  step     load 1 µA -> 20 mA -> 1 µA, 1 µs edges, VIN 2.7 -> undershoot, release_overshoot
+  step     load 1 µA -> 20 mA -> 1 µA and 0 -> 20 mA -> 0 (step_lows), 1 µs edges, VIN 2.7 and 5.5 V (step_vins),
+           from the start state at the light load -> undershoot, release_overshoot
   line     VIN 2.7 -> 5.5 -> 2.7 V, 1 µs edges, 1 µA and 20 mA: overshoot, undershoot, settling (±1 %)
            (no spec row: reported on the page; line_reg is the DC figure)
   iqvin    ground current and VOUT against VIN ramped 5.5 -> 1 V in 2 ms at 0 and 20 mA -> iq (VIN 2.7..5.5), ignd_dropout
@@ -38,15 +44,22 @@ Forms (corner = MOS corner of the combined library; ll/hh are its resistor corne
 reference's ΔVBE/R ratio and the pnp saturation current follow them, so the full run includes them for the
 DC, dropout and temperature benches):
   --full   tt ss ff sf fs × -40/27/125 °C; dc at VIN 2.7 and 5.5 V (and ll, hh), dropout (and ll, hh);
-           loop and psrr at 1 µA and 20 mA × VIN 2.7/5.5 V; line and iqvin at 1 µA (0 A) and 20 mA; load
-           step at 2.7 V; start-up 0 → 2.7/5.5 V in 10 µs, 200 µs and 1 ms at 0, 1 µA and 20 mA; temp at tt,
-           ll, hh; MC 200 seeds. 551 cases, after 117 start runs. `--merge` completes an earlier full run bench
-           by bench (the netlist hash must match).
+           loop at 1 µA, 100 µA, 2 mA and 20 mA × VIN 2.7/5.5 V (ESR 10 mΩ), and at the loop matrix's points
+           (LOOP_MATRIX) the same at ESR 100 mΩ and the near-dropout cases; psrr at 1 µA and 20 mA × VIN
+           2.7/5.5 V; line and iqvin at 1 µA (0 A) and 20 mA; load step from 0 and 1 µA at 2.7 and 5.5 V;
+           start-up 0 → 2.7/5.5 V in 10 µs, 200 µs and 1 ms at 0, 1 µA and 20 mA; temp at tt, ll, hh; MC 200
+           seeds. 726 cases, after 222 start runs. `--merge` completes an earlier full run bench by bench (the
+           netlist hash must match).
+  --form loop     the loop matrix: tt 27 °C, sf -40 °C, fs 125 °C, ss 125 °C, ff -40 °C × VIN 2.7/5.5 V × the
+           four loads × ESR 10 and 100 mΩ, and the near-dropout cases there. 110 cases, after 70 start runs.
+  --form loop-ci  the loop at the extremes (LOOP_CI): 11 cases, after 10 start runs.
   short    (default; tests/integration/test_ldo_short.py): tt 27 °C and the extremes SHORT_EXTREMES
            (reason in SHORT_REASON, from the full run's worst cases): dc and dropout at all three points,
-           loop at each point (tt at 2.7 V, the extremes at the VINs and loads of SHORT_LOOP_VIN), one case each of psrr
-           (both loads), step, line, iqvin and temp at tt 27 °C, start-up there (10 µs to 5.5 V at 0 A and
-           200 µs to 2.7 V at 1 µA), MC 30 seeds. 30 cases.
+           loop at each point (tt at 2.7 V and the four loads, the extremes at the VINs and loads of
+           SHORT_LOOP_VIN), sf -40 °C 2.7 V 20 mA at ESR 100 mΩ and near dropout at 2.2 V, one case each of psrr
+           (both loads), line, iqvin and temp at tt 27 °C, the load step there from 1 µA at 2.7 V and from 0 A at
+           5.5 V, start-up there (10 µs to 5.5 V at 0 A and 200 µs to 2.7 V at 1 µA), MC 30 seeds. 35 cases,
+           after 26 start runs.
 """
 from __future__ import annotations
 
@@ -82,7 +95,16 @@ RES_CORNERS = SPEC.bench_condition("rc_corners")    # combined-library sections:
 FULL_TEMPS = SPEC.bench_condition("temperatures")
 VINS = (D.VIN_MIN, D.VIN_MAX)                       # V: the vin row's ends
 T_TYP = SPEC.row("temp").limits["typ"]           # °C: the typical point's temperature (27)
-AC_LOADS = SPEC.row("pm").points("iout")            # A: loop, psrr, line and iqvin loads (1 µA, 20 mA)
+AC_LOADS = SPEC.row("pm").points("iout")            # A: the loop bench's loads (1 µA, 100 µA, 2 mA, 20 mA)
+PSRR_LOADS = SPEC.row("psrr").points("iout")        # A: psrr, line and iqvin loads (the psrr row's 1 µA, 20 mA)
+LOOP_ENDS = (min(AC_LOADS), max(AC_LOADS))          # A: the pm row's required loads (1 µA, 20 mA): the short form's
+ESRS = (D.ESR, D.ESR_MAX)                           # Ω: the loop bench's ESRs (the rows' 10 mΩ and the largest)
+NEAR_DROPOUT_VINS = SPEC.bench_condition("near_dropout_vins")   # V: loop cases between dropout and 2.7 V
+NEAR_DROPOUT_IOUT = SPEC.row("pm_near_dropout").cond("iout")   # A: their load (20 mA)
+STEP_LOWS = SPEC.bench_condition("step_lows")       # A: the load step's light loads (0, 1 µA)
+STEP_VINS = SPEC.bench_condition("step_vins")       # V: the load step's VINs (2.7, 5.5)
+DROP_MAX = SPEC.row("dropout").limits["max"]        # V: the dropout row's limit: the ripple is judged above VOUT + it
+RIPPLE_WINDOW = SPEC.row("dropout_ripple").cond("window")   # s: the ripple's detrending window (0.5 ms)
 PSRR_F = SPEC.row("psrr").cond("f")                 # Hz: the psrr row's frequency (1 kHz)
 STARTUP_VINS = SPEC.row("startup_time").points("vin")
 STARTUP_LOADS = SPEC.row("startup_time").points("iout")
@@ -97,6 +119,20 @@ TC_CORNER = SPEC.row("vout_tc").cond("corner")      # the vout_tc row's corner (
 MC_CORNER = SPEC.row("vout_mismatch").cond("corner").removesuffix("_mm")  # tt (ngspice.monte_carlo adds _mm)
 MC_TEMP, MC_VIN, MC_IOUT = (SPEC.row("vout_mismatch").cond(k) for k in ("temp", "vin", "iout"))
 MC_SEEDS = {"short": 30, "full": 200}
+FORMS = ("short", "full", "loop", "loop-ci")
+# The loop matrix (`--form loop`; the full form's ESR-max and near-dropout loop cases run here too): tt 27 °C
+# and the four (corner, temperature) ends where the loop moves most (sf/ff at -40 °C: the slowest and the
+# fastest pass gate when cold; fs/ss at 125 °C: the weakest pass device and the largest leakage), each at VIN
+# 2.7/5.5 V × the pm row's four loads × both ESRs, and the near-dropout cases at 20 mA.
+LOOP_MATRIX = (("tt", T_TYP), ("sf", FULL_TEMPS[0]), ("fs", FULL_TEMPS[-1]), ("ss", FULL_TEMPS[-1]),
+               ("ff", FULL_TEMPS[0]))
+# The loop-only CI form (`--form loop-ci`): the loop at the extremes, 11 cases (sf and ff -40 °C at both VINs
+# and the required loads, fs 125 °C at 2.7 V 20 mA, sf -40 °C 2.7 V 20 mA at the largest ESR, and one point
+# near dropout).
+LOOP_CI = ([("sf", FULL_TEMPS[0], v, il, D.ESR) for v in VINS for il in LOOP_ENDS]
+           + [("ff", FULL_TEMPS[0], v, il, D.ESR) for v in VINS for il in LOOP_ENDS]
+           + [("fs", FULL_TEMPS[-1], D.VIN_MIN, D.I_MAX, D.ESR), ("sf", FULL_TEMPS[0], D.VIN_MIN, D.I_MAX, D.ESR_MAX),
+              ("sf", FULL_TEMPS[0], NEAR_DROPOUT_VINS[1], NEAR_DROPOUT_IOUT, D.ESR)])
 MC_CHUNK = 10
 # The short form's extreme corners (besides tt 27 °C) with the VIN of their loop cases, from the full run of
 # 16 Dec 2026 17:47 UTC (371 cases, tt ss ff sf fs × -40/27/125 °C and ll hh; pnp-follower circuit of 210733e):
@@ -107,7 +143,7 @@ MC_CHUNK = 10
 # Not covered here (named in the full table): release overshoot 170 mV at ss 125 °C, start-up overshoot 241 mV at
 # sf 125 °C, and the non-physical op solutions at fs/tt/hh -40 °C (m and ns at 26..28 kV; flagged, unresolved).
 SHORT_EXTREMES = (("sf", -40.0), ("fs", 125.0), ("ll", 125.0))
-SHORT_LOOP_VIN = {("sf", -40.0): ((D.VIN_MIN, AC_LOADS), (D.VIN_MAX, (D.I_MAX,))),
+SHORT_LOOP_VIN = {("sf", -40.0): ((D.VIN_MIN, LOOP_ENDS), (D.VIN_MAX, (D.I_MAX,))),
                   ("fs", 125.0): ((D.VIN_MIN, (D.I_MAX,)),), ("ll", 125.0): ((D.VIN_MAX, (D.I_MAX,)),)}
 SHORT_REASON = ("sf -40 °C: worst phase margin (1 µA and 20 mA) and PSRR of the full run; fs 125 °C: worst dropout, "
                 "undershoot and lowest VOUT; ll 125 °C: highest ground current (4.70 µA at 5.5 V 20 mA)")
@@ -163,12 +199,38 @@ def _c(bench, corner, temp, vin, **opts) -> Case:
     return Case(bench, corner, float(temp), float(vin), tuple(sorted(opts.items())))
 
 
+def _loop(corner, temp, vin, iload, esr=D.ESR) -> Case:
+    """A loop case; `esr` is an option only where it is not the rows' (the labels of the rows' cases stay)."""
+    return _c("loop", corner, temp, vin, iload=iload, **({} if esr == D.ESR else {"esr": esr}))
+
+
+def _esr(case: Case) -> float:
+    return case.o.get("esr", D.ESR)
+
+
+def near_dropout(case: Case) -> bool:
+    """A loop case between the dropout point and the vin row's 2.7 V (judged by pm_near_dropout)."""
+    return case.bench == "loop" and case.vin < D.VIN_MIN
+
+
 # ----------------------------------------------------------------------------- case lists
 
+def _loop_matrix(points) -> list[Case]:
+    """The loop cases of the loop matrix at `points` ((corner, temperature) pairs): VIN 2.7/5.5 V × the pm
+    row's four loads × both ESRs, and the near-dropout VINs at 20 mA (ESR of the rows)."""
+    out = [_loop(c, t, v, il, esr) for c, t in points for esr in ESRS for v in VINS for il in AC_LOADS]
+    return out + [_loop(c, t, v, NEAR_DROPOUT_IOUT) for c, t in points for v in NEAR_DROPOUT_VINS]
+
+
 def cases(form: str = "short", only=BENCHES) -> list[Case]:
-    """The cases of the `short` or `full` form, restricted to the benches in `only`."""
-    if form not in ("short", "full"):
-        raise ValueError(f"form {form!r} not in ('short', 'full')")
+    """The cases of a form (FORMS: `short`, `full`, the loop matrix `loop`, the loop-only CI form `loop-ci`),
+    restricted to the benches in `only`."""
+    if form not in FORMS:
+        raise ValueError(f"form {form!r} not in {FORMS}")
+    if form == "loop":
+        return [x for x in _loop_matrix(LOOP_MATRIX) if x.bench in only]
+    if form == "loop-ci":
+        return [x for x in (_loop(*p) for p in LOOP_CI) if x.bench in only]
     if form == "full":
         grid = [(c, t) for c in MOS for t in FULL_TEMPS]
         rgrid = grid + [(c, t) for c in RES_CORNERS for t in FULL_TEMPS]
@@ -181,29 +243,35 @@ def cases(form: str = "short", only=BENCHES) -> list[Case]:
             out += [_c("dc", c, t, v) for v in VINS]
             out.append(_c("dropout", c, t, D.VIN_MIN))
         for c, t in grid:
-            for il in AC_LOADS:
-                out += [_c("loop", c, t, v, iload=il) for v in VINS]
+            out += [_loop(c, t, v, il) for il in AC_LOADS for v in VINS]
+            for il in PSRR_LOADS:
                 out += [_c("psrr", c, t, v, iload=il) for v in VINS]
                 out.append(_c("line", c, t, D.LINE_VIN[0], iload=il))
                 out.append(_c("iqvin", c, t, D.VIN_MAX, iload=il if il > D.I_LIGHT else 0.0))
-            out.append(_c("step", c, t, D.STEP_VIN))
+            out += [_c("step", c, t, v, ilo=lo) for v in STEP_VINS for lo in STEP_LOWS]
             loads = sorted(set(STARTUP_LOADS) | set(STARTUP_ALL_LOADS))   # the rows' loads and the light one
             out += [_c("startup", c, t, v, iload=il, ramp=r) for v in STARTUP_VINS for r in STARTUP_RAMPS
                     for il in loads]
+        # the largest ESR and the near-dropout VINs at the loop matrix's points (its 10 mΩ cases are above)
+        out += [x for x in _loop_matrix(LOOP_MATRIX) if _esr(x) != D.ESR or near_dropout(x)]
         temps_corners = (TC_CORNER,) + RES_CORNERS
     else:
         # CI budget (≤ 5 min on 2 cores): DC and dropout at all three points, the loop at each extreme's
-        # worse VIN and both loads, one case of every other bench at tt 27 °C
+        # worse VIN and the required loads (tt 27 °C at all four: each is one start run and one AC case),
+        # one case at the largest ESR and one near dropout (sf -40 °C, the worst margin), one case of every
+        # other bench at tt 27 °C, the load step from 1 µA at 2.7 V and from 0 A at 5.5 V
         for c, t in grid:
             out += [_c("dc", c, t, v) for v in VINS]
             out.append(_c("dropout", c, t, D.VIN_MIN))
-        for il in AC_LOADS:
-            out.append(_c("loop", "tt", T_TYP, D.VIN_MIN, iload=il))
-            out.append(_c("psrr", "tt", T_TYP, D.VIN_MIN, iload=il))
+        out += [_loop("tt", T_TYP, D.VIN_MIN, il) for il in AC_LOADS]
+        out += [_c("psrr", "tt", T_TYP, D.VIN_MIN, iload=il) for il in PSRR_LOADS]
         for c, t in SHORT_EXTREMES:
-            for v, loads in SHORT_LOOP_VIN.get((c, t), ((D.VIN_MIN, AC_LOADS),)):
-                out += [_c("loop", c, t, v, iload=il) for il in loads]
-        out.append(_c("step", "tt", T_TYP, D.STEP_VIN))
+            for v, loads in SHORT_LOOP_VIN.get((c, t), ((D.VIN_MIN, LOOP_ENDS),)):
+                out += [_loop(c, t, v, il) for il in loads]
+        out.append(_loop("sf", FULL_TEMPS[0], D.VIN_MIN, D.I_MAX, D.ESR_MAX))
+        out.append(_loop("sf", FULL_TEMPS[0], NEAR_DROPOUT_VINS[1], NEAR_DROPOUT_IOUT))
+        out.append(_c("step", "tt", T_TYP, D.STEP_VIN, ilo=D.STEP_LOADS[0]))
+        out.append(_c("step", "tt", T_TYP, STEP_VINS[-1], ilo=STEP_LOWS[0]))
         out.append(_c("line", "tt", T_TYP, D.LINE_VIN[0], iload=D.I_MAX))
         out.append(_c("iqvin", "tt", T_TYP, D.VIN_MAX, iload=D.I_MAX))
         out.append(_c("startup", "tt", T_TYP, STARTUP_VINS[-1], iload=0.0, ramp=STARTUP_RAMP))
@@ -242,6 +310,8 @@ def spec_disagreements(spec: "spec_table.SpecTable | None" = None) -> list[str]:
         # what every deck shares
         ("decks.C_OUT", D.C_OUT, bc("cout"), "bench_conditions.cout"),
         ("decks.ESR", D.ESR, bc("esr"), "bench_conditions.esr"),
+        ("decks.ESR_MAX", D.ESR_MAX, bc("esr_max"), "bench_conditions.esr_max"),
+        ("ESRS", ESRS, (bc("esr"), bc("esr_max")), "(bench_conditions.esr, esr_max)"),
         ("decks.VOUT_NOM", D.VOUT_NOM, lim("vout", "typ"), "vout.typ"),
         ("(decks.VIN_MIN, decks.VIN_MAX)", (D.VIN_MIN, D.VIN_MAX), vin_ends, "(vin.min, vin.max)"),
         ("decks.LOADS", tuple(D.LOADS.values()), (0.0, min(pts("pm", "iout")), lim("iout", "max")),
@@ -277,7 +347,31 @@ def spec_disagreements(spec: "spec_table.SpecTable | None" = None) -> list[str]:
         ("VINS", VINS, vin_ends, "(vin.min, vin.max)"),
         ("T_TYP", T_TYP, lim("temp", "typ"), "temp.typ"),
         ("AC_LOADS", AC_LOADS, pts("pm", "iout"), "pm.at.iout"),
-        ("AC_LOADS", AC_LOADS, pts("psrr", "iout"), "psrr.at.iout"),
+        ("AC_LOADS", AC_LOADS, pts("gm", "iout"), "gm.at.iout"),
+        ("LOOP_ENDS", LOOP_ENDS, (min(pts("pm", "iout")), max(pts("pm", "iout"))), "(min, max) of pm.at.iout"),
+        ("PSRR_LOADS", PSRR_LOADS, pts("psrr", "iout"), "psrr.at.iout"),
+        ("NEAR_DROPOUT_VINS", NEAR_DROPOUT_VINS, bc("near_dropout_vins"), "bench_conditions.near_dropout_vins"),
+        ("NEAR_DROPOUT_VINS", NEAR_DROPOUT_VINS, pts("pm_near_dropout", "vin"), "pm_near_dropout.at.vin"),
+        ("NEAR_DROPOUT_IOUT", NEAR_DROPOUT_IOUT, at("pm_near_dropout", "iout"), "pm_near_dropout.at.iout"),
+        ("NEAR_DROPOUT_IOUT", NEAR_DROPOUT_IOUT, lim("iout", "max"), "iout.max"),
+        ("near_dropout_vins above the dropout limit and below vin.min",
+         [v for v in bc("near_dropout_vins") if not lim("vout", "typ") + lim("dropout", "max") <= v < lim("vin", "min")],
+         [], "(vout.typ + dropout.max .. vin.min)"),
+        ("STEP_LOWS", STEP_LOWS, bc("step_lows"), "bench_conditions.step_lows"),
+        ("STEP_VINS", STEP_VINS, bc("step_vins"), "bench_conditions.step_vins"),
+        ("the rows' step light load missing from STEP_LOWS", {pts("undershoot", "iout")[0]} - set(STEP_LOWS), set(),
+         "undershoot.at.iout"),
+        ("the rows' step VIN missing from STEP_VINS", {at("undershoot", "vin")} - set(STEP_VINS), set(),
+         "undershoot.at.vin"),
+        ("STEP_VINS outside the vin row", [v for v in STEP_VINS if not vin_ends[0] <= v <= vin_ends[1]], [],
+         "(vin.min, vin.max)"),
+        ("DROP_MAX", DROP_MAX, lim("dropout", "max"), "dropout.max"),
+        ("RIPPLE_WINDOW", RIPPLE_WINDOW, at("dropout_ripple", "window"), "dropout_ripple.at.window"),
+        ("decks.DROP_IOUT", D.DROP_IOUT, at("dropout_ripple", "iout"), "dropout_ripple.at.iout"),
+        ("decks.dropout(vmax=)", dflt(D.dropout, "vmax"), at("dropout_ripple", "vin"), "dropout_ripple.at.vin"),
+        ("LOOP_MATRIX outside the grid", [p for p in LOOP_MATRIX if p[0] not in bc("corners")
+                                          or p[1] not in bc("temperatures")], [],
+         "bench_conditions.corners x temperatures"),
         ("PSRR_F", PSRR_F, at("psrr", "f"), "psrr.at.f"),
         ("STARTUP_VINS", STARTUP_VINS, pts("startup_time", "vin"), "startup_time.at.vin"),
         ("STARTUP_LOADS", STARTUP_LOADS, pts("startup_time", "iout"), "startup_time.at.iout"),
@@ -310,7 +404,9 @@ def spec_disagreements(spec: "spec_table.SpecTable | None" = None) -> list[str]:
         ("hand.Design.c_out", hd.c_out, bc("cout"), "bench_conditions.cout"),
         ("hand.Design.esr", hd.esr, bc("esr"), "bench_conditions.esr"),
         ("hand.Design.pm_min", hd.pm_min, lim("pm", "min"), "pm.min"),
-        ("hand.Design.pm_loads (ends)", (hd.pm_loads[0], hd.pm_loads[-1]), pts("pm", "iout"), "pm.at.iout"),
+        ("hand.Design.pm_loads (ends)", (hd.pm_loads[0], hd.pm_loads[-1]), (min(pts("pm", "iout")),
+                                                                              max(pts("pm", "iout"))),
+         "(min, max) of pm.at.iout"),
         ("hand.Design.t_edge", hd.t_edge, at("undershoot", "edge"), "undershoot.at.edge"),
         ("final.IQ_LIMIT", final.IQ_LIMIT, lim("iq", "max"), "iq.max"),
         ("final.PM_FLOOR", final.PM_FLOOR, lim("pm", "min"), "pm.min"),
@@ -318,9 +414,12 @@ def spec_disagreements(spec: "spec_table.SpecTable | None" = None) -> list[str]:
     ]
     # what the case lists run (a case list that cannot be built is itself a disagreement)
     try:
-        full, short = cases("full"), cases("short")
+        full, short, lm, lci = cases("full"), cases("short"), cases("loop"), cases("loop-ci")
     except ValueError as err:
         return compare(checks) + [f"cases(): {err}"]
+    reg = lambda cs: [c for c in cs if c.bench == "loop" and not near_dropout(c)]   # noqa: E731
+    nd = lambda cs: [c for c in cs if near_dropout(c)]                             # noqa: E731
+    esr_set = {bc("esr"), bc("esr_max")}
     of = lambda cs, bench, f: {f(c) for c in cs if c.bench == bench}         # noqa: E731
     fast = [c for c in full if c.bench == "startup" and c.o["ramp"] <= STARTUP_RAMP]
     checks += [
@@ -331,14 +430,44 @@ def spec_disagreements(spec: "spec_table.SpecTable | None" = None) -> list[str]:
          "bench_conditions.temperatures"),
         ("dc VIN of cases('full')", of(full, "dc", lambda c: c.vin), set(vin_ends), "(vin.min, vin.max)"),
         ("dropout VIN of cases('full')", of(full, "dropout", lambda c: c.vin), {lim("vin", "min")}, "vin.min"),
-        ("loop loads of cases('full')", of(full, "loop", lambda c: c.o["iload"]), set(pts("pm", "iout")),
+        ("loop loads of cases('full')", {c.o["iload"] for c in reg(full)}, set(pts("pm", "iout")),
          "pm.at.iout"),
-        ("loop VIN of cases('full')", of(full, "loop", lambda c: c.vin), set(pts("pm", "vin")), "pm.at.vin"),
+        ("loop (corner, temp, VIN, load) of cases('full') at the rows' ESR",
+         {(c.corner, c.temp, c.vin, c.o["iload"]) for c in reg(full) if _esr(c) == bc("esr")},
+         {(m, t, v, i) for m in bc("corners") for t in bc("temperatures") for v in pts("pm", "vin")
+          for i in pts("pm", "iout")}, "bench_conditions.corners x temperatures x pm.at.vin x pm.at.iout"),
+        ("loop VIN of cases('full')", {c.vin for c in reg(full)}, set(pts("pm", "vin")), "pm.at.vin"),
+        ("loop ESRs of cases('full')", {_esr(c) for c in full if c.bench == "loop"}, esr_set,
+         "(bench_conditions.esr, esr_max)"),
+        ("near-dropout (VIN, load) of cases('full')", {(c.vin, c.o["iload"]) for c in nd(full)},
+         {(v, at("pm_near_dropout", "iout")) for v in bc("near_dropout_vins")},
+         "bench_conditions.near_dropout_vins x pm_near_dropout.at.iout"),
+        ("loop (VIN, load, ESR) of cases('loop')", {(c.vin, c.o["iload"], _esr(c)) for c in reg(lm)},
+         {(v, i, e) for v in pts("pm", "vin") for i in pts("pm", "iout") for e in esr_set},
+         "pm.at.vin x pm.at.iout x (bench_conditions.esr, esr_max)"),
+        ("near-dropout (VIN, load) of cases('loop')", {(c.vin, c.o["iload"]) for c in nd(lm)},
+         {(v, at("pm_near_dropout", "iout")) for v in bc("near_dropout_vins")},
+         "bench_conditions.near_dropout_vins x pm_near_dropout.at.iout"),
+        ("benches of cases('loop') and cases('loop-ci')", {c.bench for c in lm + lci}, {"loop"}, "stb_loop"),
+        ("(corner, temp) of cases('loop') and cases('loop-ci') outside the grid",
+         {(c.corner, c.temp) for c in lm + lci} - {(m, t) for m in bc("corners") for t in bc("temperatures")},
+         set(), "bench_conditions.corners x temperatures"),
+        ("loop (VIN, load, ESR) of cases('loop-ci') outside pm's", {(c.vin, c.o["iload"], _esr(c)) for c in reg(lci)}
+         - {(v, i, e) for v in pts("pm", "vin") for i in pts("pm", "iout") for e in esr_set}, set(),
+         "pm.at.vin x pm.at.iout x (bench_conditions.esr, esr_max)"),
+        ("near-dropout (VIN, load) of cases('loop-ci') and cases('short') outside pm_near_dropout's",
+         {(c.vin, c.o["iload"], _esr(c)) for c in nd(lci) + nd(short)}
+         - {(v, at("pm_near_dropout", "iout"), at("pm_near_dropout", "esr")) for v in bc("near_dropout_vins")},
+         set(), "bench_conditions.near_dropout_vins x pm_near_dropout.at.iout, esr"),
         ("psrr loads of cases('full')", of(full, "psrr", lambda c: c.o["iload"]), set(pts("psrr", "iout")),
          "psrr.at.iout"),
         ("psrr VIN of cases('full')", of(full, "psrr", lambda c: c.vin), set(pts("psrr", "vin")), "psrr.at.vin"),
-        ("step VIN of cases('full')", of(full, "step", lambda c: c.vin), {at("undershoot", "vin")},
-         "undershoot.at.vin"),
+        ("step (VIN, light load) of cases('full')", of(full, "step", lambda c: (c.vin, c.o["ilo"])),
+         {(v, lo) for v in bc("step_vins") for lo in bc("step_lows")},
+         "bench_conditions.step_vins x step_lows"),
+        ("step (VIN, light load) of cases('short') outside the spec's", of(short, "step", lambda c: (c.vin, c.o["ilo"]))
+         - {(v, lo) for v in bc("step_vins") for lo in bc("step_lows")}, set(),
+         "bench_conditions.step_vins x step_lows"),
         ("line VIN of cases('full')", of(full, "line", lambda c: c.vin), {min(pts("line_reg", "vin"))},
          "min of line_reg.at.vin"),
         ("iqvin VIN of cases('full')", of(full, "iqvin", lambda c: c.vin), {max(pts("iq", "vin"))},
@@ -364,8 +493,10 @@ def spec_disagreements(spec: "spec_table.SpecTable | None" = None) -> list[str]:
          - set(bc("corners")) - set(bc("rc_corners")), set(), "bench_conditions.corners + rc_corners"),
         ("temperatures of cases('short') outside the grid", {c.temp for c in short} - set(bc("temperatures")),
          set(), "bench_conditions.temperatures"),
-        ("loop (VIN, load) of cases('short') outside pm's", of(short, "loop", lambda c: (c.vin, c.o["iload"]))
+        ("loop (VIN, load) of cases('short') outside pm's", {(c.vin, c.o["iload"]) for c in reg(short)}
          - {(v, i) for v in pts("pm", "vin") for i in pts("pm", "iout")}, set(), "pm.at.vin x pm.at.iout"),
+        ("loop ESRs of cases('short') outside the spec's", {_esr(c) for c in short if c.bench == "loop"} - esr_set,
+         set(), "(bench_conditions.esr, esr_max)"),
         ("dc VIN of cases('short')", of(short, "dc", lambda c: c.vin), set(vin_ends), "(vin.min, vin.max)"),
     ]
     return compare(checks)
@@ -384,11 +515,11 @@ def _template(case: Case, net: Path, probe: Path, state: Path | None) -> Callabl
     if b == "dropout":
         return D.dropout(net, state)
     if b == "loop":
-        return D.loop(probe, state, o["iload"])
+        return D.loop(probe, state, o["iload"], esr=_esr(case))
     if b == "psrr":
         return D.psrr(net, state, o["iload"])
     if b == "step":
-        return D.load_step(net, state)
+        return D.load_step(net, state, i_lo=o["ilo"])
     if b == "line":
         return D.line_step(net, state, o["iload"])
     if b == "iqvin":
@@ -431,7 +562,7 @@ def state_keys(case: Case) -> list[StateKey]:
     if b == "dropout":
         return [StateKey(c, t, v, D.DROP_IOUT)]
     if b == "step":
-        return [StateKey(c, t, v, D.STEP_LOADS[0])]
+        return [StateKey(c, t, v, float(o["ilo"]))]   # at the step's light load (0 or 1 µA)
     if b == "temp":
         return [StateKey(c, float(x), v, D.TC_IOUT) for x in TEMPS]
     if b == "mc":
@@ -463,7 +594,8 @@ def run_start(key: StateKey, net: Path, folder: Path, timeout: float = 1800) -> 
     "op": summary of every node} or {"error": why} (simulation failed, a node beyond the rails, not settled)."""
     folder.mkdir(parents=True, exist_ok=True)
     mos = key.corner if key.corner in MOS else "tt"
-    d = D.start(net, key.iload)(ng.Point(mos, key.temp, key.vin))
+    step = D.START_STEP_MAX if key.vin >= D.VIN_MIN else D.START_STEP_MAX_NEAR_DROPOUT
+    d = D.start(net, key.iload, step_max=step)(ng.Point(mos, key.temp, key.vin))
     deck = ng.write_deck(folder, d.body, mos, key.temp, d.supplies, d.control, d.measures,
                          title=f"start {key.label}")
     _lib_section(deck, key.corner)
@@ -627,7 +759,7 @@ def op_problem(op: dict | None, vin: float) -> str | None:
 
 
 ROWS_OF = {"dc": ("vout", "iq", "load_reg", "line_reg", "vin", "iout", "temp"),
-           "dropout": ("dropout", "ignd_dropout"), "loop": ("pm",), "psrr": ("psrr",),
+           "dropout": ("dropout", "dropout_ripple", "ignd_dropout"), "loop": ("pm", "gm"), "psrr": ("psrr",),
            "step": ("undershoot", "release_overshoot"), "line": (), "iqvin": ("iq", "ignd_dropout"),
            "temp": ("vout_tc", "vout", "iq"), "startup": ("startup_time", "startup_overshoot"),
            "mc": ("vout_mismatch", "vout")}
@@ -640,6 +772,8 @@ def rows_of(case: "Case") -> tuple[str, ...]:
         return ("vout", "iq")  # vout_tc's condition is tt
     if case.bench == "startup":
         return ("startup_time", "startup_overshoot") if case.o["iload"] == 0.0 else ("startup_time",)
+    if near_dropout(case):
+        return ("pm_near_dropout", "gm")   # below the vin row's 2.7 V: its own margin row, not pm's
     return ROWS_OF[case.bench]
 
 
@@ -677,34 +811,59 @@ def _case_figures(case: Case, res: dict, fig: dict, by_dc: dict, lo_lim: float, 
     elif b == "dropout":
         d = _dat(res, "dropout.dat")
         t_all, vin_t, vout_t = d[:, 0], d[:, 1], d[:, 3]
-        v_nom = float(vout_t[t_all <= D.DROP_HOLD][-1])   # regulated VOUT at 2.7 V, end of the hold
+        # reference: VOUT regulated at the row's 20 mA (current sink) and VIN 2.7 V, held from the op at the same
+        # corner and temperature (the end of the hold). The ramp is quasi-static: at fs 125 °C 20 mA VOUT on the
+        # ramp was 1.77607 / 1.77425 / 1.77246 V at VIN 2.5 / 2.3 / 2.2 V against 1.77630 / 1.77462 / 1.77310 V
+        # from DC ops at those VINs (each from its own start state), within 0.7 mV; at tt 27 °C 1.79227 / 1.79202 /
+        # 1.78944 V at 2.6 / 2.5 / 2.3 V against 1.79245 / 1.79223 / 1.79115 V, within 1.7 mV (the 35 mV shift an
+        # earlier circuit showed at the ramp's start is gone). VOUT(2.7 V held) is 1.3 mV above VOUT(2.5 V on the
+        # ramp) at fs 125 °C (line regulation), which moves the figure by 0.6 mV (256.1 mV against 255.6 mV; at
+        # tt 27 °C both 140.8 mV). A falling ramp that pulled VOUT down (a line transient) would move the 2 %
+        # point up in VIN against this reference: a larger dropout, not a flattered one.
+        v_reg = float(vout_t[t_all <= D.DROP_HOLD][-1])
         ramp = t_all > D.DROP_HOLD
         o = np.argsort(vin_t[ramp], kind="stable")
         vin, vout, ignd = vin_t[ramp][o], vout_t[ramp][o], d[ramp, 5][o]
-        # reference: VOUT on the same ramp at VIN 2.5 V. The ramp start shifts VOUT by up to ~35 mV
-        # (seen at tt 27 °C: 1.789 V held, 1.755 V at 2.6 V on the ramp, flat below); the held value
-        # would put the 2 % point at the ramp's first millivolts instead of the loss of regulation
-        v_ref = float(np.interp(D.DROP_REF_VIN, vin, vout))
-        do = C.dropout_voltage(vin, vout, v_ref)
-        rec.update(dropout=do, vout_2p7=v_nom, vout_ref=v_ref)
-        where = (f"{case.corner} {case.temp:g}C 20 mA (VOUT −2 % of VOUT at {D.DROP_REF_VIN:g} V on the ramp, "
-                 f"{v_ref:.4f} V)")
+        v_ramp_ref = float(np.interp(D.DROP_REF_VIN, vin, vout))
+        do = C.dropout_voltage(vin, vout, v_reg)
+        # limit cycle: VOUT's ripple over the regulated part of the ramp (VIN down to VOUT + the dropout limit),
+        # less a straight line over each RIPPLE_WINDOW (in time order)
+        reg = ramp & (vin_t >= v_reg + DROP_MAX)
+        rip, t_rip = C.ramp_ripple(t_all[reg], vout_t[reg], RIPPLE_WINDOW)
+        vin_rip = float(np.interp(t_rip, t_all, vin_t))
+        rec.update(dropout=do, vout_2p7=v_reg, vout_ref=v_reg, vout_ramp_2p5=v_ramp_ref, ripple=rip,
+                   ripple_vin=vin_rip)
+        where = f"{case.corner} {case.temp:g}C 20 mA sink (VOUT −2 % of VOUT at 2.7 V, {v_reg:.4f} V)"
         bad_op = op_problem(res.get("op"), case.vin)
         _add(fig, "dropout", do if not math.isnan(do) else math.nan, where,
              bad_op or (None if not math.isnan(do) else "VOUT never fell 2 % below VOUT(2.7 V) in 1.7..2.7 V, "
                                                         "or never regulated"))
+        _add(fig, "dropout_ripple", rip, f"{case.corner} {case.temp:g}C 20 mA VIN 2.7 → {v_reg + DROP_MAX:.3f} V "
+             f"(worst {ng.si(RIPPLE_WINDOW, 's')} window from VIN {vin_rip:.3f} V)", bad_op)
         sel = (vin >= IGND_VIN[0]) & (vin <= IGND_VIN[-1])
         _add(fig, "ignd_dropout", float(ignd[sel].max()), f"{case.corner} {case.temp:g}C 20 mA VIN 1.8–2.0 V",
              bad_op)
     elif b == "loop":
         d = _dat(res, "loop.dat")
-        pm, fc, t0 = C.phase_margin(d[:, 0], d[:, 1] + 1j * d[:, 3])
-        lab = ng.si(case.o["iload"], "A")
-        rec.update(pm=pm, fc=fc, t0=t0)
         tl = d[:, 1] + 1j * d[:, 3]
-        _add(fig, "pm", pm, f"{p} {lab} (fc {ng.si(fc, 'Hz')}, T0 {t0:.0f})",
-             op_problem(res.get("op"), case.vin) or _false_op(v.get("vout_op", 0.0), case.vin)
-             or C.loop_gain_problem(tl) or (None if not math.isnan(pm) else "no unity-gain crossing"))
+        pm, fc, t0 = C.phase_margin(d[:, 0], tl)
+        gm, f180, bound = C.gain_margin(d[:, 0], tl)
+        lab = ng.si(case.o["iload"], "A") + ("" if _esr(case) == D.ESR else f", ESR {ng.si(_esr(case), 'Ω')}")
+        rec.update(pm=pm, fc=fc, t0=t0, gm=gm, f180=f180, gm_bound=bound, esr=_esr(case))
+        why = op_problem(res.get("op"), case.vin) or _false_op(v.get("vout_op", 0.0), case.vin) \
+            or C.loop_gain_problem(tl)
+        if near_dropout(case) and not why:   # below 2.7 V: the margin counts only where the block regulates
+            vo = v.get("vout_op", math.nan)
+            if not lo_lim <= vo <= hi_lim:
+                why = f"VOUT {vo:.4g} V at its op outside {lo_lim:g}..{hi_lim:g} V: not in regulation"
+        row = "pm_near_dropout" if near_dropout(case) else "pm"
+        _add(fig, row, pm, f"{p} {lab} (fc {ng.si(fc, 'Hz')}, T0 {t0:.0f})",
+             why or (None if not math.isnan(pm) else "no unity-gain crossing"))
+        gm_where = (f"{p} {lab} (phase lag under 180° up to {ng.si(d[-1, 0], 'Hz')}: lower bound −20·log10|T| there)"
+                    if bound else f"{p} {lab} (phase lag 180° at {ng.si(f180, 'Hz')})")
+        _add(fig, "gm", gm, gm_where,
+             why or (None if not math.isnan(gm) else
+                     f"loop unstable or undecided (PM {pm:.1f}°, fc {ng.si(fc, 'Hz')}): no gain margin"))
     elif b == "psrr":
         d = _dat(res, "psrr.dat")
         f, h = d[:, 0], d[:, 1] + 1j * d[:, 3]
@@ -717,8 +876,10 @@ def _case_figures(case: Case, res: dict, fig: dict, by_dc: dict, lo_lim: float, 
         e = C.step_extremes(d[:, 0], d[:, 1], D.T_PRE, D.T_PRE + D.EDGE + D.T_HI)
         rec.update(e)
         bad_op = op_problem(res.get("op"), case.vin) or _false_op(float(d[0, 1]), case.vin)
-        _add(fig, "undershoot", e["undershoot"], f"{p} 1 µA→20 mA, 1 µs", bad_op)
-        _add(fig, "release_overshoot", e["overshoot"], f"{p} 20 mA→1 µA, 1 µs", bad_op)
+        lo = ng.si(case.o["ilo"], "A") if case.o["ilo"] else "0 A"
+        hi = ng.si(D.STEP_LOADS[1], "A")
+        _add(fig, "undershoot", e["undershoot"], f"{p} {lo}→{hi}, 1 µs", bad_op)
+        _add(fig, "release_overshoot", e["overshoot"], f"{p} {hi}→{lo}, 1 µs", bad_op)
     elif b == "line":
         d = _dat(res, "line.dat")
         rec.update(C.line_step_figures(d[:, 0], d[:, 3], D.T_PRE, D.T_PRE + D.EDGE + D.T_HI, D.EDGE))
@@ -953,7 +1114,11 @@ def collect(log: Path, form: str) -> dict:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="run the LDO benches")
-    ap.add_argument("--full", action="store_true", help="the full corner run (default: the short form)")
+    ap.add_argument("--full", action="store_true", help="the full corner run (default: the short form); "
+                                                         "the same as --form full")
+    ap.add_argument("--form", choices=FORMS, default=None,
+                    help="the form to run: short (default), full, loop (the loop matrix), loop-ci (the loop at "
+                         "the extremes)")
     ap.add_argument("--jobs", type=int, default=None, help=f"parallel ngspice runs (default {ng.default_workers()};"
                                                          f" this machine has {os.cpu_count()} cores)")
     ap.add_argument("--only", default=",".join(BENCHES))
@@ -967,14 +1132,16 @@ def main(argv=None) -> int:
     bad = [x for x in only if x not in BENCHES]
     if bad:
         raise SystemExit(f"unknown bench(es) {bad}; allowed: {', '.join(BENCHES)}")
+    if a.full and a.form not in (None, "full"):
+        raise SystemExit(f"--full and --form {a.form} name two forms")
+    form = "full" if a.full else (a.form or "short")
     path = a.out or circuit.build_dir() / "measured.json"
     if a.collect:
-        out = collect(a.collect, "full" if a.full else "short")
+        out = collect(a.collect, form)
         path.write_text(json.dumps(out, indent=1, ensure_ascii=False, default=_json_default))
         print(f"wrote {path} from {len(out['cases'])} finished cases of {a.collect}")
         return 0
     prev = json.loads(path.read_text()) if a.merge and path.is_file() else None
-    form = "full" if a.full else "short"
     if prev and prev.get("form") != form:
         raise SystemExit(f"--merge: {path} holds a {prev.get('form')} run, this is {form}")
     out = run(form, only, a.jobs, merge=prev)

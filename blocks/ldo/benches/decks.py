@@ -13,6 +13,7 @@ from joltkit.spec import table as spec_table
 SPEC = spec_table.load(Path(__file__).resolve().parents[1] / "spec.yaml")
 C_OUT = SPEC.bench_condition("cout")                    # F: the external output capacitor
 ESR = SPEC.bench_condition("esr")                       # Ω: its series resistance
+ESR_MAX = SPEC.bench_condition("esr_max")               # Ω: the largest ESR the loop bench runs at too
 VIN_MIN, VIN_MAX = (SPEC.row("vin").limits[k] for k in ("min", "max"))   # V: the supply's ends
 I_LIGHT = min(SPEC.row("pm").points("iout"))            # A: the light load of the margin rows (1 µA)
 I_MAX = SPEC.row("iout").limits["max"]               # A: the rated load (20 mA)
@@ -82,6 +83,12 @@ START_SETTLE = 0.4                # s: the start run's length: at 0 A a start-up
 #                                   discharged by the divider and the cell alone, about 2.9 mV/ms, about 0.2 s
 START_WINDOW = 20e-3              # s: VOUT's move over the run's last START_WINDOW says whether it settled
 START_STEP_MAX = 2e-3             # s: the start run's largest time step (a quiet tail: a few hundred points)
+START_STEP_MAX_NEAR_DROPOUT = 2e-4  # s: the same below the vin row's 2.7 V (the near-dropout loop cases' starts).
+#   At sf −40 °C 20 mA the 2 ms step left VOUT ringing at the run's end (moves of 0.35 .. 9.6 mV over the last
+#   20 ms at VIN 2.1, 2.2, 2.3 and 2.5 V; 10 mV p-p over the last 0.1 s at 2.2 V), while a transient from the
+#   op of that end state with a 2 µs step was quiet (0.34 mV decaying within 2 ms, then flat at 1.78681 V): the
+#   block is stable there and the ringing is the step's. With 0.2 ms the starts at 2.1 and 2.2 V settled
+#   (0.000 mV; 1.78681 V at 2.2 V, the op's value) in about 40 s against 15 s.
 
 
 END_NODES = "end_nodes.ic"        # every node at the end of a start-up run
@@ -120,9 +127,15 @@ def op_lines(name: str = OP_NODES) -> str:
 
 
 def _head(netlist: Path, vin: float, iload: float, probe: bool = False, vin_spec: str | None = None,
-          state: Path | None = None) -> str:
-    """Bench lines: the block, VIN (or `vin_spec`), the load, COUT with its ESR, and `.include state` (the
-    `.nodeset` lines of a start run's state) unless `state` is None (a start run, a start-up bench)."""
+          state: Path | None = None, esr: float = ESR, sink: bool = False) -> str:
+    """Bench lines: the block, VIN (or `vin_spec`), the load, COUT with its ESR (`esr`), and `.include state`
+    (the `.nodeset` lines of a start run's state) unless `state` is None (a start run, a start-up bench).
+    `sink`: the load is an ideal current sink ISINK of `iload` instead of the resistor (_load): only from a
+    start state (the op lands on the state's point; from 0 V a sink can pull VOUT below VSS)."""
+    if sink and (state is None or iload <= 0):
+        raise ValueError("an ideal current-sink load needs a start state and a load > 0")
+    if not esr > 0:
+        raise ValueError(f"esr = {esr!r} Ω must be > 0")
     x = "X1 vin vout vss voutp joltkit_ldo_probe" if probe else "X1 vin vout vss joltkit_ldo"
     # no `.option rshunt`: the short form (29 cases) converges without it and its figures moved by at most
     # 0.42 mV (VOUT), 0.08° (PM), 0.24 ppm/°C (VOUT TC) when the 1 TΩ shunts were taken out (commit 011964f)
@@ -130,9 +143,9 @@ def _head(netlist: Path, vin: float, iload: float, probe: bool = False, vin_spec
              vin_spec or f"VIN vin 0 DC {vin:g}",
              "VSSM vss 0 DC 0",
              x,
-             _load(iload),
+             f"ISINK vout 0 DC {iload:g}" if sink else _load(iload),
              f"CO vout co {C_OUT:g}",
-             f"RESR co 0 {ESR:g}"]
+             f"RESR co 0 {esr:g}"]
     if state is not None:
         lines.append(f".include {Path(state).resolve()}")
     if probe:
@@ -140,16 +153,17 @@ def _head(netlist: Path, vin: float, iload: float, probe: bool = False, vin_spec
     return "\n".join(lines)
 
 
-def start(netlist: Path, iload: float, t_ramp: float = START_RAMP, t_settle: float = START_SETTLE):
+def start(netlist: Path, iload: float, t_ramp: float = START_RAMP, t_settle: float = START_SETTLE,
+          step_max: float = START_STEP_MAX):
     """The block's own start at the point's VIN under the load `iload`: every node at 0 V (`uic`), VIN ramps
-    from 0 in t_ramp and the run goes on to t_settle; every node at its end goes to START_NODES. Measures
-    VOUT at the end and START_WINDOW before it (the state is settled when they agree)."""
+    from 0 in t_ramp and the run goes on to t_settle (time step at most `step_max`); every node at its end goes
+    to START_NODES. Measures VOUT at the end and START_WINDOW before it (the state is settled when they agree)."""
     if not 0 < t_ramp < t_settle - START_WINDOW:
         raise ValueError(f"need 0 < t_ramp < t_settle - {START_WINDOW:g} s, got {t_ramp!r}, {t_settle!r}")
 
     def template(pt: Point) -> Deck:
         vin = f"VIN vin 0 {ramp_pwl(pt.supply, t_ramp)}"
-        ctl = [f"tran {t_ramp / 100:g} {t_settle:g} 0 {START_STEP_MAX:g} uic",
+        ctl = [f"tran {t_ramp / 100:g} {t_settle:g} 0 {step_max:g} uic",
                f"meas tran vo_prev find v(vout) at={t_settle - START_WINDOW:g}",
                f"wrnodev {START_NODES}",
                ng.measure_lines({"vout_end": "v(vout)[length(v(vout))-1]", "vout_prev": "vo_prev"})]
@@ -194,31 +208,46 @@ def dc(netlist: Path, state: Path | None = None):
 DROP_HOLD = 50e-6  # s at 2.7 V before the dropout ramp
 DROP_REF_VIN = 2.5  # V: the regulated reference point on the ramp for the −2 % dropout criterion
 DROP_IOUT = SPEC.row("dropout").cond("iout")   # A: the dropout row's load (20 mA)
+DROP_T_RAMP = 50e-3  # s: the ramp 2.7 → 1.7 V (0.02 V/ms; see dropout())
+DROP_STEP_MAX = 20e-6  # s: the ramp's largest time step (2500 points over the ramp at least)
 
 
 def dropout(netlist: Path, state: Path | None = None, iload: float = DROP_IOUT, vmin: float = 1.7, vmax: float = VIN_MIN,
-            t_hold: float = DROP_HOLD, t_ramp: float = 5e-3):
+            t_hold: float = DROP_HOLD, t_ramp: float = DROP_T_RAMP, sink: bool = True):
     """VOUT against VIN at 20 mA: VIN held at vmax for t_hold, then ramped down to vmin in t_ramp (a slow
     transient standing in for a DC sweep, which needed dynamic gmin stepping at every point: about 3 s of CPU
-    each, 900 s time-outs under load). Dropout is a DC figure, so the ramp must be quasi-static: at 1 V/ms the
-    hand-over from the pass-gate follower to the dropout pull-down (n1 has to move about 0.2 V through the
-    node-1 network) left a transient dip of 55 mV at tt 27 °C near VIN 2.4 V, against 15 mV at 0.1 V/ms; 0.2 V/ms
-    (5 ms) is within a few mV of 0.1 V/ms (the dip itself is a line-transient figure, not dropout).
+    each, 900 s time-outs under load). Dropout is a DC figure, so the ramp must be quasi-static. Node 1 carries
+    the lag capacitor Cz (about 24 pF) and the hand-over from the pass-gate follower to the dropout pull-down
+    needs n1 to move through it: at hh 125 °C a 5 ms ramp (0.2 V/ms) put the 2 % point at VIN 2.03 V (284 mV),
+    a 25 ms ramp at 1.915 V (168 mV) and a 100 ms ramp at 1.912 V (165 mV); 50 ms (0.02 V/ms) is used, its
+    time step at most DROP_STEP_MAX (so a limit cycle on the ramp is resolved, dropout_ripple).
+
+    The load is an ideal 20 mA current sink (the row's load at every VIN: a 90 Ω resistor drew only about
+    19.3 mA at the 2 % point and flattered the row), switched in from the start state, which is the block's
+    own start under the 20 mA resistor (a start from 0 V with an ideal sink can pull VOUT below VSS); the op
+    from that state lands within 0.3 mV of it (the resistor drew 19.9 mA there). `sink=False`: the resistor
+    (blocks.ldo.model_fit fits its limit to the resistor's current, VOUT / 90 Ω).
     dropout.dat: t, VIN, VOUT, ground current, pass gate (each after a time column)."""
     if not 0 < vmin < vmax or t_ramp <= 0 or t_hold <= 0:
         raise ValueError(f"need 0 < vmin < vmax and positive times, got {vmin!r}, {vmax!r}, {t_hold!r}, {t_ramp!r}")
 
     def template(pt: Point) -> Deck:
         vin = f"VIN vin 0 PWL(0 {vmax:g} {t_hold:g} {vmax:g} {t_hold + t_ramp:g} {vmin:g})"
-        ctl = [op_lines(), f"tran {t_ramp / 1000:g} {t_hold + t_ramp:g}",
+        ctl = [op_lines(), ng.measure_lines({"vout_op": "v(vout)"}),
+               f"tran {DROP_STEP_MAX:g} {t_hold + t_ramp:g} 0 {DROP_STEP_MAX:g}",
                "wrdata dropout.dat v(vin) v(vout) i(VSSM) v(x1.pg)"]
-        return Deck(_head(netlist, vmax, iload, vin_spec=vin, state=state), "\n".join(ctl),
+        return Deck(_head(netlist, vmax, iload, vin_spec=vin, state=state, sink=sink), "\n".join(ctl),
                     {"vout_hold": "v(vout)[0]"})
     return template
 
 
-def loop(probe: Path, state: Path | None, iload: float, fstart: float = 1.0, fstop: float = 100e6, ppd: int = 20):
-    """Middlebrook double injection at the pass drain: loop.dat holds f, Tv and Ti parts (see loop_gain)."""
+LOOP_FSTOP = 100e6   # Hz: the top of the loop sweep (a gain margin the phase never reaches is read here, a bound)
+
+
+def loop(probe: Path, state: Path | None, iload: float, fstart: float = 1.0, fstop: float = LOOP_FSTOP, ppd: int = 20,
+         esr: float = ESR):
+    """Middlebrook double injection at the pass drain: loop.dat holds f and the real and imaginary parts of the
+    loop gain T (blocks.ldo.check.middlebrook); COUT's series resistance `esr`."""
     def template(pt: Point) -> Deck:
         ac = f"ac dec {ppd} {fstart:g} {fstop:g}"
         ctl = [op_lines(), "alter VPRB acmag=1", "alter IINJ acmag=0", ac,
@@ -231,7 +260,7 @@ def loop(probe: Path, state: Path | None, iload: float, fstart: float = 1.0, fst
                "let tre = real(t)", "let tim = imag(t)",
                "wrdata loop.dat tre tim",
                "op"]
-        return Deck(_head(probe, pt.supply, iload, probe=True, state=state), "\n".join(ctl),
+        return Deck(_head(probe, pt.supply, iload, probe=True, state=state, esr=esr), "\n".join(ctl),
                     {"vout_op": "v(vout)", "iq_op": "i(VSSM)"})
     return template
 
