@@ -1034,15 +1034,20 @@ def _case_from_json(e: dict) -> tuple[Case, dict]:
 
 def run(form: str = "short", only=BENCHES, jobs: int | None = None, root: Path | None = None,
         design: "circuit.Design | None" = None, progress: Callable[[str], None] = print,
-        merge: dict | None = None, todo: list[Case] | None = None) -> dict:
+        merge: dict | None = None, todo: list[Case] | None = None, netlist: Path | None = None) -> dict:
     """Build the netlist (of `design`, default the circuit's), run the form's cases, return measured data.
 
     `merge`: a previous run's measured data whose cases are kept where this run has no case of the same
     label (to complete a long full run bench by bench); the figures are recomputed over all cases.
-    `todo`: run these cases instead of the form's (the planted-fault tests run one or two)."""
+    `todo`: run these cases instead of the form's (the planted-fault tests run one or two).
+    `netlist`: an LVS netlist of the block already written (a variant with devices the Design's fields do not
+    draw, blocks.ldo.variants); `design` is then not used."""
     root = Path(root) if root else circuit.build_dir()
     root.mkdir(parents=True, exist_ok=True)
-    lvs_net = circuit.write(design, sch=root / f"{circuit.NAME}.sch", outdir=root)  # never the committed schematic
+    if netlist is not None:
+        lvs_net = Path(netlist)
+    else:
+        lvs_net = circuit.write(design, sch=root / f"{circuit.NAME}.sch", outdir=root)  # never the committed one
     net_hash = records.netlist_sha256(lvs_net)
     # simulate the kit's simulation form of the same netlist (mult= beside m=: per-unit mismatch)
     net = D.sim_netlist(lvs_net, root / "joltkit_ldo_sim.spice")
