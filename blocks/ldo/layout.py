@@ -12,13 +12,16 @@ layout follows the circuit. Blocks (one guard ring each):
 * divider RT/RBD interleaved in one res_array; the 0.35 um resistor strings one res_array each.
 * amplifier pair XMA1/XMA2: diff_pair (common centroid, dummies, ring, body = tail); its nfet load
   XMA3/XMA4: current_mirror (units of half the width, dummies).
-* MiM capacitors: mim_array per capacitor; every other MOS: mos_in_ring (a device with more than
-  MAX_NF fingers is split into parallel rings).
+* MiM capacitors: mim_array per capacitor; a capacitor whose units each have a cap_mim_m3_2 partner in the
+  netlist (XCZS_i on XCZ_i: c0 on the unit's bottom net, c1 on its top net) is one stacked mim_array, and a
+  partner whose W/L or nets differ from what the array draws (its params' plate2) is refused, named.
+* every other MOS: mos_in_ring with the circuit's finger width (a device with more than MAX_NF fingers is
+  split into parallel rings; a ring taller than wide, a wide single finger, is laid on its side).
 * pass device: drawn here (layout_parts.pass_device): rows of fingers, gate driven from both ends, met2+met3
   plates and met4 spines sized for I_MAX with the kit's current densities (read from the kit's tech LEF).
 
 Routing: every pin is lifted to met4 and a maze router joins the nets on met3 / met4 over the blocks
-(layout_route). VIN and VOUT are the pass device's met4 spines, pinned at the block's top edge; VSS is a
+(layout_route); a pin node left with a single way out keeps it for its own net (_reserve_exits). VIN and VOUT are the pass device's met4 spines, pinned at the block's top edge; VSS is a
 met3 bus along the bottom edge, pinned at its left end.
 
 The reference netlist for LVS is the xschem netlist plus the dummy devices the primitives draw (their
@@ -114,6 +117,29 @@ def _string_ends(units: list[Dev]) -> tuple[str, str]:
     return ends[0], ends[1]
 
 
+MIM1, MIM2 = "cap_mim_m3_1", "cap_mim_m3_2"
+
+
+def stacked_partners(devs: list[Dev]) -> dict[str, Dev]:
+    """m3_1 unit name -> its cap_mim_m3_2 partner: XCZS_i stacks on XCZ_i (blocks.ldo.circuit's Builder.mim
+    names them so). A cap_mim_m3_2 with no such cap_mim_m3_1 unit is refused, named."""
+    units = {dv.name: dv for dv in devs if dv.model == MIM1}
+    out: dict[str, Dev] = {}
+    for dv in devs:
+        if dv.model != MIM2:
+            continue
+        pre, _, idx = dv.name.rpartition("_")
+        base = f"{pre.removesuffix('S')}_{idx}" if pre.endswith("S") else None
+        if base is None or base not in units:
+            raise ValueError(f"X{dv.name}: a cap_mim_m3_2 with no cap_mim_m3_1 unit to stack on "
+                             f"(expected X{base or dv.name + ' named <cap>S_<i>'}); the layout draws a "
+                             "cap_mim_m3_2 only on top of its unit")
+        if base in out:
+            raise ValueError(f"X{dv.name}: X{base} already carries X{out[base].name}")
+        out[base] = dv
+    return out
+
+
 def make_blocks(ly: db.Layout, devs: list[Dev]) -> list[Block]:
     blocks: list[Block] = []
     used: set[str] = set()
@@ -171,15 +197,34 @@ def make_blocks(ly: db.Layout, devs: list[Dev]) -> list[Block]:
         blocks.append(from_primitive(ly, p, nm, "res", tag, dummy_lines(p, nm, tag)))
         used |= {u.name for us in units for u in us}
 
-    # --- MiM capacitors
+    # --- MiM capacitors (a capacitor whose units each have a cap_mim_m3_2 partner: one stacked array)
     caps: dict[str, list[Dev]] = {}
     for dv in devs:
-        if dv.model.startswith("cap_mim"):
+        if dv.model == MIM1:
             caps.setdefault(dv.prefix, []).append(dv)
+    partners = stacked_partners(devs)
     for c, us in caps.items():
         w, l = us[0].params["w"], us[0].params["l"]
-        p = mim_array(w, l, [len(us)], dummies=False)
-        nm = {"A_TOP": us[0].nets[0], "A_BOT": us[0].nets[1]}
+        paired = [u for u in us if u.name in partners]
+        if paired and len(paired) != len(us):
+            raise ValueError(f"capacitor {c}: {len(paired)} of {len(us)} units have a cap_mim_m3_2 partner "
+                             f"(units without: {[u.name for u in us if u.name not in partners]}); the layout "
+                             "draws a capacitor's units all stacked or all plain")
+        stacked = bool(paired)
+        p = mim_array(w, l, [len(us)], dummies=False, stacked=stacked)
+        top_net, bot_net = us[0].nets[0], us[0].nets[1]
+        if stacked:
+            w2, l2 = p.params["plate2"]
+            for u in us:
+                s = partners[u.name]
+                if (s.params.get("w"), s.params.get("l")) != (w2, l2):
+                    raise ValueError(f"X{s.name}: cap_mim_m3_2 W={s.params.get('w'):g} L={s.params.get('l'):g}, "
+                                     f"the stacked unit of {c} ({w:g} x {l:g} um) draws W={w2:g} L={l2:g}")
+                if s.nets != [u.nets[1], u.nets[0]]:
+                    raise ValueError(f"X{s.name}: cap_mim_m3_2 on {s.nets} (c0 c1), the stacked unit of X{u.name} "
+                                     f"draws it on {[u.nets[1], u.nets[0]]} (c0 = the bottom net, c1 = the top net)")
+            used |= {partners[u.name].name for u in us}
+        nm = {"A_TOP": top_net, "A_BOT": bot_net}
         blocks.append(from_primitive(ly, p, nm, "mim", f"b_cap_{c.lower()}"))
         used |= {u.name for u in us}
 
@@ -224,14 +269,14 @@ def make_blocks(ly: db.Layout, devs: list[Dev]) -> list[Block]:
         m = int(dv.params.get("m", 1))
         wf = dv.params["w"] / nf
         total = nf * m
-        if total == 1 and wf >= 3.2:  # four fingers of a quarter width: a gate bar long enough for
-            total, wf = 4, snap(wf / 4)  # its stack beside the drain's
         parts = math.ceil(total / MAX_NF)
         sizes = [total // parts + (1 if i < total % parts else 0) for i in range(parts)]
         for i, n in enumerate(sizes):
             p = mos_in_ring(kind, wf, dv.params["l"], n)
             nm = dict(zip(["D", "G", "S", "B"], dv.nets))
-            blocks.append(from_primitive(ly, p, nm, "mos", f"b_{dv.name.lower()}_{i}"))
+            # a ring taller than wide (a wide single finger) lies on its side in the shelf-packed rows
+            pb = cell_box(p.cell)
+            blocks.append(from_primitive(ly, p, nm, "mos", f"b_{dv.name.lower()}_{i}", rotate=pb.h > pb.w))
         used.add(dv.name)
     missing = [dv.name for dv in devs if dv.name not in used]
     if missing:
@@ -329,11 +374,32 @@ SPACE = {"met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3}
 # met3 / met4 wider than 3 um keep 0.4 um (m3.3cd, m4.5ab); met2 wider than 3 um 0.28 (m2.3ab)
 WIDE, WIDE_SPACE = 3.0, 0.4
 WIDE_SPACE_M2 = 0.28
+SHORT_PIN = 2.0  # um: a pin no longer than this on either side has few places for its stack (access's `avoid`)
+
+
+def _take(top: db.Cell, grid: Grid, regs: dict[str, db.Region], t: Term, k: int, novia: set, horizontal: bool,
+          x: float, y: float, i: int, j: int, pads: dict[str, Box], jogs: list[Box]) -> tuple[int, int, int]:
+    """Draw terminal t's stack at (x, y) and its jogs onto node (i, j); book them in regs and the grid."""
+    stack_up(top, t.layer, x, y, horizontal)
+    for jg in jogs:
+        rect(top, "met4", jg)
+    for lname, b in list(pads.items()) + [("met4", jg) for jg in jogs]:
+        regs[lname] = regs[lname] + db.Region(_dbox(b))
+    touched = grid.mark_pin(0, [pads["met3"]], k, SPACE["met3"])
+    touched |= grid.mark_pin(1, [pads["met4"], *jogs], k, SPACE["met4"])
+    grid.owner[1, j, i] = k
+    novia.update(touched)
+    return (1, j, i)
 
 
 def access(top: db.Cell, grid: Grid, regs: dict[str, db.Region], t: Term, k: int, novia: set,
-           keepout: db.Region | None = None, ring_sides: bool = False) -> tuple[int, int, int]:
-    """Lift terminal t to met4 at a free spot of its metal and jog onto a grid node; returns the node."""
+           keepout: db.Region | None = None, ring_sides: bool = False,
+           avoid: db.Region | None = None) -> tuple[int, int, int]:
+    """Lift terminal t to met4 at a free spot of its metal and jog onto a grid node; returns the node.
+    `avoid`: short pins still to be accessed (SHORT_PIN); a stack whose met4 comes within met4 spacing of
+    one of them (other than t's own) is taken only when no other spot is free, since such a pin's stack
+    has no other place to go (seen: a MiM foot's jog toward its neighbour foot, 0.7 um away, left the
+    neighbour no met4 room)."""
     M = t.box
     horizontal = M.w >= M.h
     own = db.Region(_dbox(M))
@@ -355,13 +421,24 @@ def access(top: db.Cell, grid: Grid, regs: dict[str, db.Region], t: Term, k: int
         j_lo = math.ceil((M.y1 + 0.3 - grid.y0) / PITCH)
         j_hi = math.floor((M.y2 - 0.3 - grid.y0) / PITCH)
         ys = [snap(grid.y0 + j * PITCH) for j in range(j_lo, j_hi + 1)] or [snap(M.cy)]
-        pos = [(x, y) for y in sorted(ys, key=lambda y: abs(y - t.at[1]))]
-        pos = pos[:60]
+        # a thin bar (the gate bar of a ring laid on its side) likewise
+        dxs = (0.0,) if M.w >= 0.3 else (0.0, 0.05, 0.1, -0.05, -0.1)
+        pos = [(snap(x + dx), y) for dx in dxs for y in sorted(ys, key=lambda y: abs(y - t.at[1]))[:60]]
+    # last, the two ends of the metal (its own pad just inside): a short bar whose middle is next to another
+    # pin's stack (a single-finger gate bar beside its drain)
+    pb = _stack_boxes(t.layer, 0.0, 0.0, horizontal)[t.layer]
+    if horizontal:
+        ends = [(snap(M.x1 + pb.w / 2), snap(M.cy)), (snap(M.x2 - pb.w / 2), snap(M.cy))]
+    else:
+        ends = [(snap(M.cx), snap(M.y1 + pb.h / 2)), (snap(M.cx), snap(M.y2 - pb.h / 2))]
+    pos += [e for e in ends if e not in pos]
     for x, y in pos:
         i0, j0 = int(round((x - grid.x0) / PITCH)), int(round((y - grid.y0) / PITCH))
         near = [(i0 + di, j0 + dj) for di in (-1, 0, 1, -2, 2) for dj in (-1, 0, 1, -2, 2)]
         near.sort(key=lambda q: abs(grid.x0 + q[0] * PITCH - x) + abs(grid.y0 + q[1] * PITCH - y))
         cands += [(x, y, i, j) for i, j in near]
+    others = avoid.not_interacting(own) if avoid is not None else db.Region()
+    fallback = None
     for x, y, i, j in cands:
         if not (0 <= i < grid.nx and 0 <= j < grid.ny) or grid.owner[1, j, i] != -1:
             continue
@@ -393,16 +470,13 @@ def access(top: db.Cell, grid: Grid, regs: dict[str, db.Region], t: Term, k: int
                 break
         if not ok:
             continue
-        stack_up(top, t.layer, x, y, horizontal)
-        for jg in jogs:
-            rect(top, "met4", jg)
-        for lname, b in list(pads.items()) + [("met4", jg) for jg in jogs]:
-            regs[lname] = regs[lname] + db.Region(_dbox(b))
-        touched = grid.mark_pin(0, [pads["met3"]], k, SPACE["met3"])
-        touched |= grid.mark_pin(1, [pads["met4"], *jogs], k, SPACE["met4"])
-        grid.owner[1, j, i] = k
-        novia.update(touched)
-        return (1, j, i)
+        if not others.is_empty() and any(not others.interacting(db.Region(_dbox(b, SPACE["met4"] - 0.001))).is_empty()
+                                         for b in (pads["met4"], *jogs)):
+            fallback = fallback or (x, y, i, j, pads, jogs)
+            continue
+        return _take(top, grid, regs, t, k, novia, horizontal, x, y, i, j, pads, jogs)
+    if fallback is not None:
+        return _take(top, grid, regs, t, k, novia, horizontal, *fallback)
     if not ring_sides:
         # a guard-ring pin: try the ring's other sides
         pt = db.Point(round(t.at[0] / sky130.DBU_UM), round(t.at[1] / sky130.DBU_UM))
@@ -416,10 +490,36 @@ def access(top: db.Cell, grid: Grid, regs: dict[str, db.Region], t: Term, k: int
             for sd in sides:
                 sd = Box(*(round(v, 4) for v in sd))
                 try:
-                    return access(top, grid, regs, Term(t.net, t.layer, sd, (sd.cx, sd.cy)), k, novia, keepout, True)
+                    return access(top, grid, regs, Term(t.net, t.layer, sd, (sd.cx, sd.cy)), k, novia, keepout, True,
+                                  avoid)
                 except RuntimeError:
                     continue
     raise RuntimeError(f"no access to a {t.layer} pin of net {t.net} at {t.at} (box {tuple(M)})")
+
+
+def _reserve_exits(grid: Grid, groups: dict[str, list[list[tuple[int, int, int]]]], index: dict[str, int],
+                   novia: set) -> None:
+    """A terminal node left with a single free neighbour (its pads' spacing blocks the others) keeps that
+    neighbour for its own net, and so on along the escape while it stays single: a net routed earlier could
+    otherwise take the only way out (seen: XMK1's drain node in the top MOS row, walled in by another net's
+    path below it once the stacked MiM arrays narrowed the rows)."""
+    own = grid.owner
+    for n, gs in groups.items():
+        k = index[n]
+        for g in gs:
+            if len(g) != 1:
+                continue
+            cur, seen = g[0], {g[0]}
+            while True:
+                l, j, i = cur
+                nxt = [m for m in ((l, j, i + 1), (l, j, i - 1), (l, j + 1, i), (l, j - 1, i), (1 - l, j, i))
+                       if 0 <= m[1] < grid.ny and 0 <= m[2] < grid.nx and m not in seen
+                       and not (m[0] != l and cur in novia) and own[m] in (-1, k)]
+                if len(nxt) != 1 or own[nxt[0]] == k:
+                    break
+                cur = nxt[0]
+                own[cur] = k
+                seen.add(cur)
 
 
 def route_all(top: db.Cell, blocks: list[Block], outline: Box, ports: list[str]) -> dict:
@@ -479,13 +579,19 @@ def route_all(top: db.Cell, blocks: list[Block], outline: Box, ports: list[str])
     # follower added; it did not fix that (GAP 3.2 did) but is the order this layout was signed off with
     failed = []
     novia: set = set()
+    pending = {id(t): t.box for b in blocks for t in b.terms if max(t.box.w, t.box.h) <= SHORT_PIN}
     for b in sorted(blocks, key=lambda b: (b.kind != "pass", b.kind != "mim")):
         for t in b.terms:
+            avoid = db.Region()
+            for pb in pending.values():
+                avoid.insert(_dbox(pb))
             try:
                 groups[t.net].append([access(top, grid, regs, t, index[t.net], novia,
-                                             None if b.kind == "mim" else keepout)])
+                                             None if b.kind == "mim" else keepout, avoid=avoid)])
             except RuntimeError as e:
                 failed.append(str(e))
+            pending.pop(id(t), None)
+    _reserve_exits(grid, groups, index, novia)
     stats = {"nets": 0, "unrouted": [], "access_failed": failed, "paths": {}, "terminals": {}}
     order = sorted(nets, key=lambda n: (n in ("VSS", "VIN", "VOUT"), len(groups[n])))
     for n in order:

@@ -145,12 +145,15 @@ def _metal_under(cell: db.Cell, layer: str, at: tuple[float, float]) -> Box:
 
 
 def from_primitive(ly: db.Layout, prim: Primitive, netmap: dict[str, str], kind: str, tag: str,
-                   extra: list[str] | None = None) -> Block:
+                   extra: list[str] | None = None, rotate: bool = False) -> Block:
     """Copy a primitive into `ly` as cell `tag`; its pins become terminals on the nets `netmap` names
-    (pins missing from netmap are left unconnected, which is an error caught by the caller)."""
+    (pins missing from netmap are left unconnected, which is an error caught by the caller). `rotate`:
+    turned by 90 degrees (a tall block laid on its side)."""
     cell = ly.create_cell(tag)
     cell.copy_tree(prim.cell)
     cell.flatten(True)
+    if rotate:
+        cell.transform(db.Trans(db.Trans.R90))
     labels = _labels(cell)
     terms = []
     for p in prim.pins:

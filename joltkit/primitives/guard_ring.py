@@ -139,7 +139,8 @@ def mos_in_ring(mos: MosType = "nfet", w: float = 5.0, l: float = 1.0, nf: int =
             |   | S |   | D |   | S |            |   S: met2 bar, 0.16 um above the stripe bottoms
             +------------------------------------+   stripes: S D S D ... left to right
 
-    Ports: D G S B. Needs w >= 0.8 um so that the two met2 bars fit on a stripe.
+    Ports: D G S B. With nf >= 2 each bar crosses stripes of the other role, so both fit on one stripe:
+    w >= 0.8 um. With nf = 1 the S and D pads sit on stripes of their own: any w of the device.
     """
     if mos not in _MOS_DEVICE:
         raise ValueError(f"mos={mos!r}: allowed 'nfet' or 'pfet'")
@@ -148,8 +149,8 @@ def mos_in_ring(mos: MosType = "nfet", w: float = 5.0, l: float = 1.0, nf: int =
     device = _MOS_DEVICE[mos]
     w_lo, w_hi = DEVICES[device].numeric["w"]
     l_lo, l_hi = DEVICES[device].numeric["l"]
-    # w >= 0.8 um: two met2 bars on each S/D stripe
-    check_size("w", w, max(0.8, w_lo), w_hi, sky130.DEVICE_GRID_UM, "routed device")
+    # nf >= 2: two met2 bars on each S/D stripe (w >= 0.8 um); nf = 1: one pad per stripe
+    check_size("w", w, w_lo if nf == 1 else max(0.8, w_lo), w_hi, sky130.DEVICE_GRID_UM, "routed device")
     check_size("l", l, l_lo, l_hi, sky130.DEVICE_GRID_UM)
     name = f"jk_{mos}_ring_w{fmt(w)}_l{fmt(l)}_nf{nf}"
     ly = new_layout()

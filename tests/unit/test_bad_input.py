@@ -44,6 +44,7 @@ def test_guard_ring_rejects(kwargs, message):
     (dict(mos="bjt"), "mos='bjt'"),
     (dict(nf=0), "nf=0 must be an integer >= 1"),
     (dict(w=0.5), "w=0.5 um out of range; allowed w in .0.8,"),
+    (dict(w=0.4, nf=1), "w=0.4 um out of range; allowed w in .0.42,"),
     (dict(w=2.005), "w=2.005 um is off the 0.01 um grid"),
     (dict(l="1"), "l='1': must be a finite number"),
 ])

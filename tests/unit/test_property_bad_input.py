@@ -64,7 +64,7 @@ SPACE: dict[str, dict[str, tuple[st.SearchStrategy, st.SearchStrategy]]] = {
     },
     "mos_in_ring": {
         "mos": (st.sampled_from(["nfet", "pfet"]), st.sampled_from(["bjt", "NFET", "", None, 0])),
-        "w": (on_grid(0.8, 100.0), st.one_of(_bad_number("mos_in_ring", "w"), OFF_GRID, st.just(0.5), st.just(100.5))),
+        "w": (on_grid(0.8, 100.0), st.one_of(_bad_number("mos_in_ring", "w"), OFF_GRID, st.just(0.4), st.just(100.5))),  # 0.4: below the device (0.42); 0.42..0.8 only with nf = 1
         "l": (on_grid(0.5, 20.0), st.one_of(_bad_number("mos_in_ring", "l"), OFF_GRID, st.just(0.3), st.just(21.0))),
         "nf": (st.integers(1, 64), st.one_of(BAD_COUNT, st.just(65))),
     },

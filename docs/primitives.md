@@ -38,7 +38,8 @@ two met2 bars (S low, D high) through via stacks on the S/D met1 stripes::
         |   | S |   | D |   | S |            |   S: met2 bar, 0.16 um above the stripe bottoms
         +------------------------------------+   stripes: S D S D ... left to right
 
-Ports: D G S B. Needs w >= 0.8 um so that the two met2 bars fit on a stripe.
+Ports: D G S B. With nf >= 2 each bar crosses stripes of the other role, so both fit on one stripe:
+w >= 0.8 um. With nf = 1 the S and D pads sit on stripes of their own: any w of the device.
 ```
 
 ![jk_nfet_ring_w5_l1_nf2](primitives/mos_in_ring.png)
