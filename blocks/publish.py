@@ -10,8 +10,9 @@ from the run (they need its waveforms); then `python -m blocks.<block>.datasheet
 docs/<block>/datasheet.md from the copies. Commit the result: tests/unit/test_published_datasheets.py holds
 the committed pages to what the code writes from the committed records, at every commit.
 
-Refused, before anything is written, naming the file: a missing record, records of two netlists, and a record
-whose run names no commit or a commit with uncommitted changes (a published figure names the run that made it).
+Refused, before anything is written, naming the file: a missing record (but one the block's datasheet lists in
+OPTIONAL_RECORDS, which is then left out of the copy), records of two netlists, and a record whose run names no
+commit or a commit with uncommitted changes (a published figure names the run that made it).
 """
 from __future__ import annotations
 
@@ -71,8 +72,11 @@ def prepare(block: str, build: Path, pdk_root: str | None = None) -> dict[str, s
     src = Path(build) / block
     out: dict[str, str] = {}
     loaded = {}
+    optional = getattr(mod, "OPTIONAL_RECORDS", ())
     for rel in mod.RECORDS:
         p = src / rel
+        if not p.is_file() and rel in optional:
+            continue   # published without it (the datasheet says the run is missing)
         if not p.is_file():
             raise PublishError(f"{block}: no {p}; run `make signoff` and `make views` first")
         if p.suffix == ".json":

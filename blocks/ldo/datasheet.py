@@ -48,6 +48,9 @@ OUT = DOCS / "datasheet.md"
 # the records the page reads, relative to build/ldo (a run) or to PUBLISHED (their committed copies: make publish)
 PUBLISHED = DOCS / "records"
 RECORDS = ("measured.json", "spec_post.json", "layout/signoff.json", "views/views.md")
+# records a publish may go without: the post-layout run of the present netlist (its column then reads "not run",
+# and UNMET.yaml lists the run as not built)
+OPTIONAL_RECORDS = ("spec_post.json",)
 PAPER = HERE / "paper_table1.yaml"
 
 PIN_TEXT = {
@@ -59,7 +62,8 @@ PINS = (("VIN", "inout, power"), ("VOUT", "output, power"), ("VSS", "inout, grou
 
 # the typical-performance plots of docs/ldo (blocks.ldo.page draws them; each PNG's title holds its conditions)
 PLOTS = (("loop_gain.png", "Loop gain (Middlebrook injection at the pass drain)",
-          "tt 27 °C, loads 1 µA and 20 mA, COUT 1 µF + 10 mΩ; the dashed line is the −125° phase of a 55° margin"),
+          f"tt 27 °C, each load of the pm row ({', '.join(si(x, 'A') for x in D.SPEC.row('pm').points('iout'))}) "
+          "and VIN 2.7 V and up that ran, COUT 1 µF + 10 mΩ; the dashed line is the −125° phase of a 55° margin"),
          ("psrr.png", "PSRR against frequency", "tt 27 °C, loads 1 µA and 20 mA; the dashed line is the 40 dB limit"),
          ("load_step.png", "Load step", "tt 27 °C, VIN 2.7 V, 1 µA → 20 mA → 1 µA with 1 µs edges, COUT 1 µF + 10 mΩ"),
          ("line_step.png", "Line step", "tt 27 °C, VIN 2.7 → 5.5 → 2.7 V with 1 µs edges, COUT 1 µF + 10 mΩ"),
@@ -587,8 +591,9 @@ def page_text(measured_path: Path, post_path: Path, layout_path: Path, views_pat
 
 
 def published_page() -> str:
-    """What `--published` writes to docs/ldo/datasheet.md from the committed records (every one required)."""
-    missing = [str(PUBLISHED / r) for r in RECORDS if not (PUBLISHED / r).is_file()]
+    """What `--published` writes to docs/ldo/datasheet.md from the committed records (every one required but
+    OPTIONAL_RECORDS)."""
+    missing = [str(PUBLISHED / r) for r in RECORDS if r not in OPTIONAL_RECORDS and not (PUBLISHED / r).is_file()]
     if missing:
         raise FileNotFoundError(f"committed records missing: {', '.join(missing)} (make publish writes them)")
     return page_text(*(PUBLISHED / r for r in RECORDS), OUT)

@@ -14,6 +14,7 @@ from __future__ import annotations
 import argparse
 import json
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -408,6 +409,294 @@ def _starts_text(data: dict) -> str:
     return out
 
 
+# ----------------------------------------------------------------------------- loop and dropout
+
+# The design discussion of the loop and dropout, printed under the section's heading when set (the generated
+# tables below it say only what they hold).
+LOOP_DROPOUT_TEXT = ""
+
+_ABS_PATH = re.compile(r"(?<![\w.])/[^\s:;,()]+")
+
+
+def _plain(text: str, limit: int = 240) -> str:
+    """`text` fit for a page cell: no machine path (a path through build/ from build/ on, any other by
+    provenance.display_path), on one line, at most `limit` characters (… where cut), no table-breaking pipe."""
+    from blocks.ldo.benches.__main__ import _no_machine_path
+    text = " ".join(_ABS_PATH.sub(lambda m: P.display_path(m.group(0)), _no_machine_path(str(text))).split())
+    text = text if len(text) <= limit else text[:limit - 1] + "…"
+    return text.replace("|", "\\|")
+
+
+def _flag_of(figures: dict, row: str, match) -> str | None:
+    """The reason the benches flag the entry of `row` whose `where` `match` accepts, or None when it is not
+    flagged. ValueError when the row holds no such entry: the case's record and its figures disagree (a
+    table built without the figure could read a flagged point as fine)."""
+    hits = [e for e in figures.get(row, []) if match(str(e.get("where", "")))]
+    if not hits:
+        raise ValueError(f"the run's figures hold no {row} entry for this case ({match.__doc__}): its record "
+                         "and its figures disagree")
+    return next((e["suspect"] for e in hits if e.get("suspect")), None)
+
+
+def _match(prefix: str):
+    def m(where: str) -> bool:
+        return where.startswith(prefix)
+    m.__doc__ = f"where starting {prefix!r}"
+    return m
+
+
+def _exact(text: str):
+    def m(where: str) -> bool:
+        return where == text
+    m.__doc__ = f"where {text!r}"
+    return m
+
+
+def _row_matchers(case) -> dict:
+    """{spec row: matcher of its figure entry's `where`} for a loop, dropout or step case, as
+    blocks.ldo.benches' _case_figures writes them."""
+    from blocks.ldo.benches import __main__ as B
+    from blocks.ldo.benches import decks as D
+    p, o = case.point, case.o
+    if case.bench == "loop":
+        esr = o.get("esr", D.ESR)
+        lab = si(o["iload"], "A") + ("" if esr == D.ESR else f", ESR {si(esr, 'Ω')}")
+        return {"pm_near_dropout" if B.near_dropout(case) else "pm": _match(f"{p} {lab} ("),
+                "gm": _match(f"{p} {lab} (")}
+    if case.bench == "dropout":
+        head = f"{case.corner} {case.temp:g}C 20 mA"
+        return {"dropout": _match(f"{head} sink"), "dropout_ripple": _match(f"{head} VIN 2.7 →")}
+    if case.bench == "step":
+        lo = si(o["ilo"], "A") if o["ilo"] else "0 A"
+        hi = si(D.STEP_LOADS[1], "A")
+        return {"undershoot": _exact(f"{p} {lo}→{hi}, 1 µs"), "release_overshoot": _exact(f"{p} {hi}→{lo}, 1 µs")}
+    raise ValueError(f"{case.label}: no loop, dropout or step case")
+
+
+def case_cell(data: dict, case) -> dict:
+    """What the run holds of `case`: {"label", "state": "not run" | "failed" | "ran", "why" (failed), "rec"
+    (its raw record), "flags": {spec row: reason the benches flag its figure, or None}}."""
+    raw = data.get("raw", {})
+    r = raw.get(case.label)
+    if r is None:
+        return {"label": case.label, "state": "not run"}
+    if "error" in r:
+        return {"label": case.label, "state": "failed", "why": _plain(r["error"])}
+    try:
+        flags = {row: _flag_of(data.get("figures", {}), row, m) for row, m in _row_matchers(case).items()}
+    except ValueError as err:
+        raise ValueError(f"{case.label}: {err}") from err
+    return {"label": case.label, "state": "ran", "rec": r, "flags": flags}
+
+
+def _num(x) -> float | None:
+    return float(x) if isinstance(x, (int, float)) and math.isfinite(x) else None
+
+
+def cell_value(cell: dict, key: str, row: str) -> float | None:
+    """The value `key` of a case that ran and whose `row` figure the benches do not flag; else None."""
+    if cell["state"] != "ran" or cell["flags"].get(row):
+        return None
+    return _num(cell["rec"].get(key))
+
+
+def extreme(cells, key: str, row: str, greatest: bool) -> tuple[float, dict] | None:
+    """(value, cell) of the greatest (`greatest`) or least value `key` over the resolved cells, or None."""
+    vals = [(v, c) for c in cells if (v := cell_value(c, key, row)) is not None]
+    if not vals:
+        return None
+    return (max if greatest else min)(vals, key=lambda vc: vc[0])
+
+
+def _state_text(cell: dict) -> str | None:
+    if cell["state"] == "not run":
+        return "not run"
+    if cell["state"] == "failed":
+        return f"failed: {cell['why']}"
+    return None
+
+
+def loop_text(cell: dict) -> str:
+    """A loop case's cell: PM, fc and GM (≥ for a lower bound), or why there is none."""
+    s = _state_text(cell)
+    if s:
+        return s
+    r = cell["rec"]
+    pm, fc, gm = _num(r.get("pm")), _num(r.get("fc")), _num(r.get("gm"))
+    txt = ", ".join([f"{pm:.1f}°" if pm is not None else "PM none",
+                     si(fc, "Hz") if fc is not None else "fc none",
+                     (("GM ≥ " if r.get("gm_bound") else "GM ") + f"{gm:.1f} dB") if gm is not None else
+                     ("GM not recorded" if "gm" not in r else "GM none")])
+    why = [f for f in dict.fromkeys(cell["flags"].values()) if f]
+    return (f"**flagged**: {_plain('; '.join(why))} ({txt})") if why else txt
+
+
+def _named(ext, fmt, key: str = "") -> str:
+    if ext is None:
+        return "none: no case resolved"
+    v, c = ext
+    bound = " (a lower bound)" if key == "gm" and c["rec"].get("gm_bound") else ""
+    return f"{fmt(v)}{bound} at `{c['label']}`"
+
+
+def _tally(cells) -> str:
+    n = {s: sum(1 for c in cells if c["state"] == s) for s in ("ran", "not run", "failed")}
+    flagged = sum(1 for c in cells if c["state"] == "ran" and any(c["flags"].values()))
+    return (f"{len(cells)} cases: {n['ran'] - flagged} resolved, {flagged} flagged, {n['failed']} failed, "
+            f"{n['not run']} not run")
+
+
+def _md(head: list[str], rows: list[list[str]]) -> list[str]:
+    return ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)] + ["| " + " | ".join(r) + " |" for r in rows]
+
+
+def loop_matrix(data: dict, esr: float) -> list[tuple[tuple, list[dict]]]:
+    """The loop matrix at `esr`: [((corner, temperature, VIN), [cell per load of the pm row])] over
+    LOOP_MATRIX × the vin row's ends."""
+    from blocks.ldo.benches import __main__ as B
+    return [((c, t, v), [case_cell(data, B._loop(c, t, v, il, esr)) for il in B.AC_LOADS])
+            for c, t in B.LOOP_MATRIX for v in B.VINS]
+
+
+def _points(data: dict, bench: str, keep, base) -> list[tuple]:
+    """`base` (corner, temperature) points, then every other point of the run's `bench` records that `keep`
+    accepts, in the grid's order."""
+    from blocks.ldo.benches import __main__ as B
+    order = {c: i for i, c in enumerate(B.MOS + B.RES_CORNERS)}
+    # the raw records, and the case list (which holds the failed cases' points too)
+    recs = list(data.get("raw", {}).values()) + list(data.get("cases", []))
+    run = {(r["corner"], float(r["temp"])) for r in recs if r.get("bench") == bench and keep(r)}
+    base = [(c, float(t)) for c, t in base]
+    return base + sorted(run - set(base), key=lambda p: (order.get(p[0], 99), p[1]))
+
+
+def near_dropout_table(data: dict) -> list[tuple[tuple, list[dict]]]:
+    """[((corner, temperature), [cell per near_dropout_vins VIN])]: the loop matrix's points and every other
+    point with a near-dropout case in the run."""
+    from blocks.ldo.benches import __main__ as B
+    pts = _points(data, "loop", lambda r: r.get("vin", 9.0) < min(B.VINS), B.LOOP_MATRIX)
+    return [((c, t), [case_cell(data, B._loop(c, t, v, B.NEAR_DROPOUT_IOUT)) for v in B.NEAR_DROPOUT_VINS])
+            for c, t in pts]
+
+
+def dropout_table(data: dict) -> list[tuple[str, list[dict]]]:
+    """[(corner, [cell per temperature of the grid])] over the MOS and resistor corners."""
+    from blocks.ldo.benches import __main__ as B
+    return [(c, [case_cell(data, B._c("dropout", c, t, B.D.VIN_MIN)) for t in B.FULL_TEMPS])
+            for c in B.MOS + B.RES_CORNERS]
+
+
+def step_table(data: dict) -> list[tuple[tuple, list[dict]]]:
+    """[((corner, temperature), [cell per (light load, VIN)])]: the points of the form's step cases and every
+    other point with a step case in the run."""
+    from blocks.ldo.benches import __main__ as B
+    form = data.get("form")
+    base = dict.fromkeys((c.corner, c.temp) for c in (B.cases(form, only=("step",)) if form in B.FORMS else []))
+    pts = _points(data, "step", lambda r: True, list(base))
+    return [((c, t), [case_cell(data, B._c("step", c, t, v, ilo=lo)) for lo in B.STEP_LOWS for v in B.STEP_VINS])
+            for c, t in pts]
+
+
+def _default(fn, name: str):
+    """The default of `fn`'s parameter `name` (the decks' conditions, read rather than copied)."""
+    import inspect
+    return inspect.signature(fn).parameters[name].default
+
+
+def _mv(x: float) -> str:
+    return f"{x * 1e3:.1f} mV"
+
+
+def _value_text(cell: dict, key: str, row: str, fmt) -> str:
+    s = _state_text(cell)
+    if s:
+        return s
+    v = _num(cell["rec"].get(key))
+    txt = fmt(v) if v is not None else ("not recorded" if key not in cell["rec"] else "no value")
+    why = cell["flags"].get(row)
+    return f"**flagged**: {_plain(why)} ({txt})" if why else txt
+
+
+def _loop_block(cells_rows, head: list[str], label, pm_row: str) -> list[str]:
+    cells = [c for _, cs in cells_rows for c in cs]
+    out = _md(head, [[label(k)] + [loop_text(c) for c in cs] for k, cs in cells_rows])
+    out += ["", f"Least phase margin: {_named(extreme(cells, 'pm', pm_row, False), lambda v: f'{v:.1f}°')}; "
+                f"least gain margin: {_named(extreme(cells, 'gm', 'gm', False), lambda v: f'{v:.1f} dB', 'gm')} "
+                f"({_tally(cells)})."]
+    return out
+
+
+def loop_dropout_section(data: dict, path: Path, which: str) -> list[str]:
+    """The page's "Loop and dropout" section from `data` (the run read from `path`; `which` names it on
+    the page): the loop matrix at the rows' ESR and at the largest, the loop between the dropout point and
+    2.7 V, dropout and ripple with the current sink, and the load steps. A case the run does not hold reads
+    "not run", one that failed "failed: reason", one the benches flag "flagged: reason"; the least and
+    greatest values are over the resolved cases only, each named with its case."""
+    from blocks.ldo.benches import __main__ as B
+    D = B.D
+    loads = [si(il, "A") for il in B.AC_LOADS]
+    pts = ", ".join(f"{c} {t:g} °C" for c, t in B.LOOP_MATRIX)
+    out = ["## Loop and dropout", ""]
+    if LOOP_DROPOUT_TEXT:
+        out += [LOOP_DROPOUT_TEXT, ""]
+    out += [f"From {which} (`{P.display_path(path)}`, {data.get('form', '?')} form; {P.run_name(data)}). A case "
+            "the run does not hold reads *not run*; a failed simulation or post-processing reads *failed* with its "
+            "reason; a figure the benches flag (its op, or VOUT outside the vout row's window) reads *flagged* with "
+            "the reason and is left out of the least and greatest values.", ""]
+    head = ["corner, temperature, VIN"] + [f"{x}: PM, fc, GM" for x in loads]
+    lab3 = lambda k: f"{k[0]} {k[1]:g} °C, {k[2]:g} V"  # noqa: E731
+    for esr in B.ESRS:
+        rows = loop_matrix(data, esr)
+        if esr != D.ESR and all(c["state"] == "not run" for _, cs in rows for c in cs):
+            out += [f"No loop case at ESR {si(esr, 'Ω')} in this run.", ""]
+            continue
+        out += [f"### Loop gain at the loop matrix's points, ESR {si(esr, 'Ω')}", "",
+                f"Phase margin, unity-gain crossover and gain margin (GM ≥: the phase lag stays under 180° up to "
+                f"the sweep's top, a lower bound) at {', '.join(loads)}, COUT {si(D.C_OUT, 'F')} with ESR "
+                f"{si(esr, 'Ω')}, at {pts}, VIN {' and '.join(f'{v:g}' for v in B.VINS)} V.", ""]
+        out += _loop_block(rows, head, lab3, "pm") + [""]
+    vins = B.NEAR_DROPOUT_VINS
+    out += [f"### Between the dropout point and {D.VIN_MIN:g} V", "",
+            f"Phase margin, crossover and gain margin at {si(B.NEAR_DROPOUT_IOUT, 'A')}, ESR {si(D.ESR, 'Ω')}, "
+            f"VIN {vins[0]:g} … {vins[-1]:g} V (row pm_near_dropout).", ""]
+    out += _loop_block(near_dropout_table(data), ["corner, temperature"] + [f"{v:g} V" for v in vins],
+                       lambda k: f"{k[0]} {k[1]:g} °C", "pm_near_dropout") + [""]
+    drows = dropout_table(data)
+    dcells = [c for _, cs in drows for c in cs]
+    out += ["### Dropout with the current sink", "",
+            f"Dropout (VIN − VOUT where VOUT has fallen 2 % below VOUT held at {D.VIN_MIN:g} V) and the ripple "
+            f"(VOUT peak to peak less a straight line over each {si(B.RIPPLE_WINDOW, 's')} window, VIN "
+            f"{D.VIN_MIN:g} V down to VOUT + {si(B.DROP_MAX, 'V')}) on the ramp {D.VIN_MIN:g} → "
+            f"{_default(D.dropout, 'vmin'):g} V in {si(D.DROP_T_RAMP, 's')}, {si(D.DROP_IOUT, 'A')} current sink.", ""]
+    pair = lambda cell: _state_text(cell) or " / ".join(  # noqa: E731
+        (_value_text(cell, "dropout", "dropout", _mv),
+         _value_text(cell, "ripple", "dropout_ripple", lambda v: si(v, "V"))))
+    out += _md(["corner"] + [f"{t:g} °C: dropout / ripple" for t in B.FULL_TEMPS],
+               [[c] + [pair(cell) for cell in cs] for c, cs in drows])
+    out += ["", f"Largest dropout: {_named(extreme(dcells, 'dropout', 'dropout', True), _mv)}; largest ripple: "
+                f"{_named(extreme(dcells, 'ripple', 'dropout_ripple', True), lambda v: si(v, 'V'))} "
+                f"({_tally(dcells)}).", ""]
+    srows = step_table(data)
+    scells = [c for _, cs in srows for c in cs]
+    hi = si(D.STEP_LOADS[1], "A")
+    lows = [si(lo, "A") if lo else "0 A" for lo in B.STEP_LOWS]
+    out += ["### Load steps", ""]
+    if not srows:
+        out += ["No load-step case in this run, and its form names none.", ""]
+        return out
+    both = lambda cell: _state_text(cell) or " / ".join(  # noqa: E731
+        _value_text(cell, k, row, _mv) for k, row in (("undershoot", "undershoot"), ("overshoot", "release_overshoot")))
+    out += [f"Undershoot (light load → {hi}) and release overshoot ({hi} → light load), {si(D.EDGE, 's')} edges, "
+            f"COUT {si(D.C_OUT, 'F')} with ESR {si(D.ESR, 'Ω')}, from each light load at each VIN.", ""]
+    out += _md(["corner, temperature"] + [f"from {lo}, {v:g} V: undershoot / overshoot" for lo in lows
+                                          for v in B.STEP_VINS],
+               [[f"{c} {t:g} °C"] + [both(cell) for cell in cs] for (c, t), cs in srows])
+    out += ["", f"Largest undershoot: {_named(extreme(scells, 'undershoot', 'undershoot', True), _mv)}; largest "
+                f"release overshoot: {_named(extreme(scells, 'overshoot', 'release_overshoot', True), _mv)} "
+                f"({_tally(scells)}).", ""]
+    return out
+
+
 KEEP = {"plot_loop": "loop_gain.png", "plot_psrr": "psrr.png", "plot_load_step": "load_step.png",
         "plot_line_step": "line_step.png", "plot_startup": "startup.png", "plot_iq_vin": "iq_vin.png",
         "plot_temp": "temperature.png", "plot_mc": "mc_vout.png"}
@@ -449,9 +738,10 @@ def header_lines(data: dict, measured: Path, full_data: dict | None = None, full
     runs = [data] + ([full_data] if full_data is not None else [])
     out = ["# joltkit_ldo — 1.8 V LDO, measured at transistor level", "",
            f"Generated by `{cmd}` from these runs of the benches on the schematic:", "",
-           _run_item("the first table and every plot", data, measured)]
+           _run_item("the first table" + ("" if full_data is not None else ", the loop and dropout section")
+                     + " and every plot", data, measured)]
     if full_data is not None:
-        out.append(_run_item("the second table", full_data, full))
+        out.append(_run_item("the second table and the loop and dropout section", full_data, full))
     if layout is not None:
         out.append(f"- the area row: `{P.display_path(layout_path)}`, made by "
                    f"{P.run_command(layout, 'python -m blocks.ldo.layout')}: {P.run_name(layout)}.")
@@ -524,6 +814,9 @@ def generate(measured: Path, out: Path = DOCS, full: Path | None = None, keep: b
                    "past the ramp. *Within the vout row*: VOUT inside the specification's window from some time "
                    "no later than 1 ms after the ramp's end to the end of the run.", "", sut, "",
                    STARTUP_MECHANISM, ""]
+    src, src_path = (fd, Path(full)) if fd is not None else (data, Path(measured))
+    md += loop_dropout_section(src, src_path, "the run given as --full" if fd is not None
+                               else "the run given as --measured")
     md += [own_bench.section(2)]
     for title, fn in PLOTS:
         gone = any("folder" in r and not Path(r["folder"]).is_dir() for r in raw.values())

@@ -37,6 +37,8 @@ def test_the_committed_records_are_one_runs_named_small_and_path_free(block):
     docs = []
     for rel in mod.RECORDS:
         p = mod.PUBLISHED / rel
+        if rel in getattr(mod, "OPTIONAL_RECORDS", ()) and not p.is_file():
+            continue   # published without it: the page must say so (test below)
         assert p.is_file(), p
         assert p.stat().st_size <= MAX_RECORD_BYTES, f"{p}: {p.stat().st_size} bytes"
         text = p.read_text(encoding="utf-8")
@@ -101,6 +103,20 @@ def test_publish_refuses_a_missing_record_naming_it(tmp_path, block):
     rel = SHEETS[block].RECORDS[-1]
     with pytest.raises(PUB.PublishError, match=rel.split("/")[-1]):
         PUB.prepare(block, _run(tmp_path, block, drop=(rel,)))
+
+
+def test_publish_goes_without_an_optional_record_and_the_page_says_so(tmp_path):
+    """The LDO's post-layout record is optional: left out of the copy when the run has none (its column then
+    reads "not run"); every other record stays required."""
+    mod = SHEETS["ldo"]
+    assert mod.OPTIONAL_RECORDS == ("spec_post.json",)
+    texts = PUB.prepare("ldo", _run(tmp_path, drop=("spec_post.json",)))
+    assert set(texts) == set(mod.RECORDS) - {"spec_post.json"}
+    for rel in set(mod.RECORDS) - set(mod.OPTIONAL_RECORDS):
+        with pytest.raises(PUB.PublishError, match=rel.split("/")[-1]):
+            PUB.prepare("ldo", _run(tmp_path / rel.replace("/", "_"), drop=(rel, "spec_post.json")))
+    if not (mod.PUBLISHED / "spec_post.json").is_file():
+        assert "Post-layout column: not run" in mod.OUT.read_text(encoding="utf-8")
 
 
 def test_publish_refuses_records_of_two_netlists(tmp_path):
