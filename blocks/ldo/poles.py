@@ -47,7 +47,7 @@ Left out (approximations, each named in docs/ldo/poles.md): the resistor strings
 substrate, the pnp's node yq behind R1, the MD1 Cgd feed-forward zero and XMP's Cgd feed-forward zero
 (GHz), the dropout comparator's path ns/ns5 → MC1/MC2 → ME3/ME4 → pg (its two inputs follow n1 alike: a
 common-mode signal), and the replica XMZR → zg → XMZ1 path (XMZ1 has no DC drain voltage, so a change of its
-gate does not move nt).
+gate does not move nz).
 
 Crossover and margin: |T| = 1 found by bisection in log f on the product (margins()), the phase taken
 continuously from 0.01 Hz. The comparison with the loop bench is `agrees()`: fc within FC_RATIO and PM within
@@ -573,6 +573,17 @@ def instances(net_text: str, prefix: str) -> tuple:
     return found
 
 
+def cz_units(net_text: str) -> tuple:
+    """Cz's units: every cap_mim_m3_1 unit XCZ_<k> and, when Cz is drawn of stacked units, every
+    cap_mim_m3_2 XCZS_<k> on them (the two in parallel between the same nets)."""
+    m31 = instances(net_text, "XCZ")
+    pat = re.compile(r"^XCZS_\d+$", re.I)
+    m32 = tuple(m.group(1).lower() for m in _INST.finditer(net_text) if pat.match(m.group(1)))
+    if m32 and len(m32) != len(m31):
+        raise ValueError(f"Cz: {len(m31)} cap_mim_m3_1 units but {len(m32)} stacked cap_mim_m3_2 units")
+    return m31 + m32
+
+
 def measures(net_text: str) -> tuple[dict, dict, str]:
     """(measures name -> ngspice expression, reference units kind -> source name, deck lines of the
     reference units) for the op deck of the netlist `net_text`."""
@@ -585,9 +596,8 @@ def measures(net_text: str) -> tuple[dict, dict, str]:
         for u in units:
             for p in PNP_PARAMS:
                 ms[f"{u}_{p}"] = f"@q.x1.{u}.qsky130_fd_pr__pnp_05v5_w3p40l3p40[{p}]"
-    for pre in ("XCZ", "XCH"):
-        for u in instances(net_text, pre):
-            ms[f"{u}_c"] = f"@c.x1.{u}.c1[capacitance]"
+    for u in cz_units(net_text) + instances(net_text, "XCH"):
+        ms[f"{u}_c"] = f"@c.x1.{u}.c1[capacitance]"
     kinds = sorted(set(unit_kinds(net_text).values()))
     refs, lines = {}, []
     for k, (w, length) in enumerate(kinds):
@@ -611,7 +621,7 @@ def block_of(net_text: str, values: Mapping[str, float]) -> Block:
     for m in _RES_LINE.finditer(net_text):
         counts[m.group(2).upper()] = counts.get(m.group(2).upper(), 0) + 1
     strings = {n: counts[n] * unit_r[kinds[n]] for n in kinds}
-    return Block(strings, instances(net_text, "XCZ"), instances(net_text, "XCH"), instances(net_text, "XQF"),
+    return Block(strings, cz_units(net_text), instances(net_text, "XCH"), instances(net_text, "XQF"),
                  ("xq1",), instances(net_text, "XQ2"))
 
 
@@ -802,7 +812,7 @@ def page(results: Sequence[PointResult], prov: dict, bench: Mapping | None = Non
           "(1 + A_d) and m (1 + 1/A_d) with the DC gain A_d; the resistor strings' capacitance to the substrate "
           "left out (femtofarads per unit); the pnp node yq behind R1 left out (a pole-zero pair near 7 MHz); the "
           "dropout comparator's path to pg left out (its inputs ns and ns5 follow n1 alike); the replica's path "
-          "pg → zg → XMZ1 left out (XMZ1 has no DC drain voltage, so its gate does not move nt).",
+          "pg → zg → XMZ1 left out (XMZ1 has no DC drain voltage, so its gate does not move nz).",
           "* The slew helper (CH, MH2, MH3 : MH4) is a second path from VOUT to pg in parallel with the main "
           "one; T is the sum of the two paths' products. The row \"main path alone\" gives fc and PM without it.",
           ""]

@@ -205,3 +205,14 @@ def test_bench_of_picks_the_tt_loop_cases_at_the_rows_esr() -> None:
                  "pm": 70.0, "fc": 500.0, "t0": 400.0},
            "c": {"bench": "dc", "corner": "tt", "temp": 27.0, "vin": 2.7, "opts": {}}}
     assert P.bench_of({"raw": raw}) == {(2.7, 1e-6): {"pm": 80.0, "fc": 400.0, "t0": 400.0}}
+
+
+def test_cz_counts_the_stacked_units_too() -> None:
+    """Cz of stacked units: each cap_mim_m3_2 XCZS_k sits beside its cap_mim_m3_1 XCZ_k (both count); a
+    stacked set that does not pair one to one is refused."""
+    assert P.cz_units(NET) == ("xcz_0", "xcz_1")
+    stacked = NET.replace(".ends", "XCZS_0 nz n1 sky130_fd_pr__cap_mim_m3_2 W=27.565 L=28.33 m=1\n"
+                                   "XCZS_1 nz n1 sky130_fd_pr__cap_mim_m3_2 W=27.565 L=28.33 m=1\n.ends")
+    assert P.cz_units(stacked) == ("xcz_0", "xcz_1", "xczs_0", "xczs_1")
+    with pytest.raises(ValueError, match="stacked"):
+        P.cz_units(NET.replace(".ends", "XCZS_0 nz n1 sky130_fd_pr__cap_mim_m3_2 W=27.565 L=28.33 m=1\n.ends"))
