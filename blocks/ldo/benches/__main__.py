@@ -812,14 +812,10 @@ def _case_figures(case: Case, res: dict, fig: dict, by_dc: dict, lo_lim: float, 
         d = _dat(res, "dropout.dat")
         t_all, vin_t, vout_t = d[:, 0], d[:, 1], d[:, 3]
         # reference: VOUT regulated at the row's 20 mA (current sink) and VIN 2.7 V, held from the op at the same
-        # corner and temperature (the end of the hold). The ramp is quasi-static: at fs 125 °C 20 mA VOUT on the
-        # ramp was 1.77607 / 1.77425 / 1.77246 V at VIN 2.5 / 2.3 / 2.2 V against 1.77630 / 1.77462 / 1.77310 V
-        # from DC ops at those VINs (each from its own start state), within 0.7 mV; at tt 27 °C 1.79227 / 1.79202 /
-        # 1.78944 V at 2.6 / 2.5 / 2.3 V against 1.79245 / 1.79223 / 1.79115 V, within 1.7 mV (the 35 mV shift an
-        # earlier circuit showed at the ramp's start is gone). VOUT(2.7 V held) is 1.3 mV above VOUT(2.5 V on the
-        # ramp) at fs 125 °C (line regulation), which moves the figure by 0.6 mV (256.1 mV against 255.6 mV; at
-        # tt 27 °C both 140.8 mV). A falling ramp that pulled VOUT down (a line transient) would move the 2 %
-        # point up in VIN against this reference: a larger dropout, not a flattered one.
+        # corner and temperature (the end of the hold). The ramp must be quasi-static for this to be a DC figure:
+        # `python -m blocks.ldo.variants --ramps` measures the figure against the ramp's time (decks.DROP_T_RAMP).
+        # A falling ramp that pulled VOUT down (a line transient) would move the 2 % point up in VIN against this
+        # reference: a larger dropout, not a flattered one.
         v_reg = float(vout_t[t_all <= D.DROP_HOLD][-1])
         ramp = t_all > D.DROP_HOLD
         o = np.argsort(vin_t[ramp], kind="stable")

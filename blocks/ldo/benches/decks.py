@@ -230,10 +230,10 @@ def dropout(netlist: Path, state: Path | None = None, iload: float = DROP_IOUT, 
     """VOUT against VIN at 20 mA: VIN held at vmax for t_hold, then ramped down to vmin in t_ramp (a slow
     transient standing in for a DC sweep, which needed dynamic gmin stepping at every point: about 3 s of CPU
     each, 900 s time-outs under load). Dropout is a DC figure, so the ramp must be quasi-static. Node 1 carries
-    the lag capacitor Cz (about 24 pF) and the hand-over from the pass-gate follower to the dropout pull-down
-    needs n1 to move through it: at hh 125 °C a 5 ms ramp (0.2 V/ms) put the 2 % point at VIN 2.03 V (284 mV),
-    a 25 ms ramp at 1.915 V (168 mV) and a 100 ms ramp at 1.912 V (165 mV); 50 ms (0.02 V/ms) is used, its
-    time step at most DROP_STEP_MAX (so a limit cycle on the ramp is resolved, dropout_ripple).
+    the lag capacitor Cz (about 29 pF) and the hand-over from the pass-gate follower to the dropout pull-down
+    needs n1 to move through it, so the ramp is slow: 50 ms (0.02 V/ms), its time step at most DROP_STEP_MAX
+    (so a limit cycle on the ramp is resolved, dropout_ripple). `python -m blocks.ldo.variants --ramps` measures
+    the figure against the ramp's time (5, 25, 50 and 100 ms).
 
     The load is an ideal 20 mA current sink (the row's load at every VIN: a 90 Ω resistor drew only about
     19.3 mA at the 2 % point and flattered the row), switched in from the start state, which is the block's
