@@ -591,10 +591,30 @@ def start_problem(key: StateKey, move: float, s: dict | None) -> str | None:
 
 def run_start(key: StateKey, net: Path, folder: Path, timeout: float = 1800) -> dict:
     """Run the start of `key` and check it: {"state": path of its `.nodeset` file, "vout": VOUT at the end,
-    "op": summary of every node} or {"error": why} (simulation failed, a node beyond the rails, not settled)."""
+    "op": summary of every node} or {"error": why} (simulation failed, a node beyond the rails, not settled).
+
+    A start whose end state fails start_problem() is run once more with its time step at most
+    decks.START_HOLD_STEP over the whole run (in folder/fine): with the coarse step ngspice's transient can land
+    on a non-physical solution of the kit's res_xhigh_po model (seen at ff −40 °C 5.5 V 0 A: an inner node of RS5
+    at 55 kV; sf −40 °C 5.5 V 100 µA: an inner node of RZS at −5.9e11 V) or ring on its own time step. The record
+    keeps the first try's finding ("first_try"); when the finer run fails too, both are named."""
+    first = _start_once(key, net, folder, timeout, D.START_STEP_MAX if key.vin >= D.VIN_MIN
+                        else D.START_STEP_MAX_NEAR_DROPOUT)
+    if "error" not in first or first.get("tool_failed"):
+        first.pop("tool_failed", None)
+        return first
+    fine = _start_once(key, net, folder / "fine", timeout, D.START_HOLD_STEP)
+    fine.pop("tool_failed", None)
+    if "error" in fine:
+        return {**fine, "error": f"{first['error']}; again with a time step of at most "
+                                 f"{D.START_HOLD_STEP * 1e3:g} ms: {fine['error']}"}
+    return {**fine, "first_try": first["error"]}
+
+
+def _start_once(key: StateKey, net: Path, folder: Path, timeout: float, step: float) -> dict:
+    """One start run of `key` with its time step at most `step` (see run_start)."""
     folder.mkdir(parents=True, exist_ok=True)
     mos = key.corner if key.corner in MOS else "tt"
-    step = D.START_STEP_MAX if key.vin >= D.VIN_MIN else D.START_STEP_MAX_NEAR_DROPOUT
     d = D.start(net, key.iload, step_max=step)(ng.Point(mos, key.temp, key.vin))
     deck = ng.write_deck(folder, d.body, mos, key.temp, d.supplies, d.control, d.measures,
                          title=f"start {key.label}")
@@ -603,7 +623,7 @@ def run_start(key: StateKey, net: Path, folder: Path, timeout: float = 1800) -> 
         r = ng.run(deck, timeout, expect=("vout_end", "vout_prev"))
         nodes = opstate.read(folder / D.START_NODES)
     except (tools.ToolError, ValueError, OSError) as e:
-        return {"error": f"start {key.label}: {_no_machine_path(str(e))[:200]}"}
+        return {"error": f"start {key.label}: {_no_machine_path(str(e))[:200]}", "tool_failed": True}
     s = opstate.summary(nodes)
     out = {"vout": r.values["vout_end"], "move": abs(r.values["vout_end"] - r.values["vout_prev"]), "op": s,
            "seconds": r.seconds}
@@ -1082,7 +1102,8 @@ def run(form: str = "short", only=BENCHES, jobs: int | None = None, root: Path |
             "cpu_seconds": cpu,
             "cases": [_case_json(c, r) for c, r in sorted(results.items(), key=lambda kv: kv[0].label)],
             "short_extremes": [list(x) for x in SHORT_EXTREMES], "short_reason": SHORT_REASON,
-            "starts": {k: {x: v[x] for x in ("vout", "move", "op", "error") if x in v} for k, v in starts.items()},
+            "starts": {k: {x: v[x] for x in ("vout", "move", "op", "error", "first_try") if x in v}
+                       for k, v in starts.items()},
             "figures": fig, "raw": raw}
 
 
@@ -1113,6 +1134,19 @@ def collect(log: Path, form: str) -> dict:
             "figures": fig, "raw": raw}
 
 
+def failed_cases(prev: dict, form_cases: list[Case]) -> tuple[list[Case], dict]:
+    """(the cases of `form_cases` that failed or are missing in the earlier run `prev`, `prev` without them):
+    what --rerun-failed runs again and what it keeps."""
+    done = {}
+    for e in prev.get("cases", []):
+        c, r = _case_from_json(e)
+        done[c] = r
+    todo = [c for c in form_cases if c not in done or "error" in done[c]]
+    redo = set(todo)
+    kept = {**prev, "cases": [e for e in prev.get("cases", []) if _case_from_json(e)[0] not in redo]}
+    return todo, kept
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="run the LDO benches")
     ap.add_argument("--full", action="store_true", help="the full corner run (default: the short form); "
@@ -1128,6 +1162,9 @@ def main(argv=None) -> int:
                     help="no simulation: build the output from the cases.jsonl of an interrupted run")
     ap.add_argument("--merge", action="store_true",
                     help="keep the cases of the existing output file that this run does not repeat")
+    ap.add_argument("--rerun-failed", action="store_true",
+                    help="run again only the cases of the form that failed (or are missing) in the existing output "
+                         "file, keeping its other cases (as --merge)")
     a = ap.parse_args(argv)
     only = tuple(x.strip() for x in a.only.split(",") if x.strip())
     bad = [x for x in only if x not in BENCHES]
@@ -1142,10 +1179,16 @@ def main(argv=None) -> int:
         path.write_text(json.dumps(out, indent=1, ensure_ascii=False, default=_json_default))
         print(f"wrote {path} from {len(out['cases'])} finished cases of {a.collect}")
         return 0
-    prev = json.loads(path.read_text()) if a.merge and path.is_file() else None
+    if a.rerun_failed and not path.is_file():
+        raise SystemExit(f"--rerun-failed: no {path} to take the cases from")
+    prev = json.loads(path.read_text()) if (a.merge or a.rerun_failed) and path.is_file() else None
     if prev and prev.get("form") != form:
         raise SystemExit(f"--merge: {path} holds a {prev.get('form')} run, this is {form}")
-    out = run(form, only, a.jobs, merge=prev)
+    todo = None
+    if a.rerun_failed:
+        todo, prev = failed_cases(prev, cases(form, only))
+        print(f"--rerun-failed: {len(todo)} case(s) to run again: {', '.join(c.label for c in todo) or 'none'}")
+    out = run(form, only, a.jobs, merge=prev, todo=todo)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(out, indent=1, ensure_ascii=False, default=_json_default))
     print(f"wrote {path} ({out['seconds']:.0f} s)")
