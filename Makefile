@@ -9,7 +9,7 @@ JOBS   ?= 2
 # the open_pdks root that holds sky130A; every target sees /opt/pdk when it is unset
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: help setup check-tools unmet primitives docs ldo-hand ldo-spec ldo ldo-benches ldo-benches-full ldo-page ldo-recipe ldo-post ldo-check ldo-layout ldo-datasheet cp2x views publish faults signoff release test test-fast clean
+.PHONY: help setup check-tools unmet primitives docs ldo-hand ldo-spec ldo ldo-benches ldo-benches-full ldo-page ldo-recipe ldo-poles ldo-variants ldo-post ldo-check ldo-layout ldo-datasheet cp2x views publish faults signoff release test test-fast clean
 
 # Files the targets read from build/. A target that needs one builds it when it is missing (a file present
 # is used as it is: the step's own target, `make signoff` or `make clean` redoes it).
@@ -67,6 +67,13 @@ ldo-page: $(LDO_MEASURED) $(LDO_FULL)  ## docs/ldo/README.md and its plots from 
 
 ldo-recipe: ldo  ## the LDO page's operating-point recipe run as written at 126 points (an hour on 2 cores) -> docs/ldo/recipe.md
 	$(PY) -m blocks.ldo.recipe --points all --jobs $(JOBS) --out-md docs/ldo/recipe.md --out-json docs/ldo/records/recipe.json
+
+ldo-poles: ldo  ## hand analysis of the LDO's poles as built, beside the loop bench (tt 27 °C, 2.7/5.5 V, 4 loads) -> docs/ldo/poles.md
+	$(PY) -m blocks.ldo.poles --jobs $(JOBS) --vin 2.7 5.5 --bench --out docs/ldo/poles.md
+
+ldo-variants: ldo  ## the LDO variants the page quotes, and the dropout bench's ramp-time study -> build/ldo/variants/
+	$(PY) -m blocks.ldo.variants --jobs $(JOBS)
+	$(PY) -m blocks.ldo.variants --ramps --jobs $(JOBS)
 
 ldo-post: $(LDO_LAYOUT)  ## LDO short benches on the PEX netlist beside the schematic -> build/ldo/spec_post.json (lays out first if no PEX netlist)
 	$(PY) -m blocks.ldo.postlayout --jobs $(JOBS)

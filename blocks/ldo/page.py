@@ -413,7 +413,43 @@ def _starts_text(data: dict) -> str:
 
 # The design discussion of the loop and dropout, printed under the section's heading when set (the generated
 # tables below it say only what they hold).
-LOOP_DROPOUT_TEXT = ""
+LOOP_DROPOUT_TEXT = """\
+**Why the lag network on node 1 tracks the load.** The loop's crossover moves with the load: the output pole
+(COUT against the load, the pass device and the divider) goes from below 1 Hz at 1 µA to about 3 kHz at
+20 mA, while the pass gate's pole (the pnp follower driving the pass gate) stays near 100-150 kHz. The crossover
+then runs from about 0.4 kHz at 1 µA to 15-37 kHz at 20 mA. A lag network of fixed Rz and Cz places its pole and
+zero for one load only: the previous circuit's (Rz 1.1 MΩ in series with Cz 10 pF to VSS) put its pole near the
+1 µA crossover, 35.5° at sf −40 °C 2.7 V 1 µA (run L7). Here Cz (9 stacked MiM units, about 29 pF) returns to
+VSS through Rzs (0.74 MΩ) and the triode nfets MZ1 (7 × 1/6), whose gate is a diode fed by a replica of the
+pass device (MZR, 0.5/16, gate on the pass gate). The hand analysis of the poles as built
+([poles.md](poles.md), run L14) gives the network's resistance at tt 27 °C 2.7 V: about 260 MΩ at 1 µA (Cz is
+out of the loop: one pole, 87°), 8 MΩ at 100 µA, 1.3 MΩ at 2 mA and 0.84 MΩ at 20 mA, and the crossover and
+margin within 4 % and 0.5° of the loop bench at the four loads.
+
+**Between the dropout point and 2.7 V** both the follower and the dropout pull-down (the comparator MC1 : MC2
+steering its tail into ME3, mirrored × 12 by ME4 onto the pass gate) drive the pass gate, and the pull-down's
+gain raises the loop gain at 20 mA to about 3000-4300: without a lag in that path the crossover sits near
+26.0 and 27.2 kHz with 27.3° and 24.6° at sf −40 °C 2.2 and 2.3 V (variant `no_ce2`, run L12). CE2 (2 stacked MiM units, about
+6.5 pF on e2) puts a pole in the pull-down path: 43-46° there (L12). Halving the pull-down's mirror gain instead
+gave 35-38° but dropout 259 mV at ss 125 °C, 233 mV at hh 125 °C and 208 mV at fs 125 °C (variant `half_pull`,
+L12): dropout is a DC figure, so a lag in the path does not move it, a weaker pull-down does.
+
+**Dropout.** With the pull-down at full strength, the pass device 2600 µm wide and MD1 64/2 (less node-1 voltage
+needed for the same driver current, so node 1 keeps room for the hand-over at fs 125 °C, where the amplifier's
+tail is only about 1.07 V) dropout stays below 200 mV with the 20 mA current sink at every corner (tables
+below). The bench's ramp is 50 ms: node 1 has to move through Cz for the hand-over, and a faster ramp reads a
+transient, not the DC point: at hh 125 °C 238.4 / 133.3 / 132.2 / 131.6 mV, at fs 125 °C 207.1 / 184.6 / 174.2 /
+170.5 mV and at tt 27 °C 115.2 / 113.2 / 112.6 / 112.4 mV for ramps of 5 / 25 / 50 / 100 ms (run L13).
+
+**What the load-tracking lag costs.** The load step and release, the PSRR at 20 mA and 1 kHz and the start-up
+are worse than the previous circuit's (specification check above). On a step from 1 µA the pass gate falls,
+the replica turns MZ1 on and Cz joins node 1, which the amplifier must then charge by the difference of node
+1's level between the two loads: VOUT keeps falling until it has. At 1 kHz and 20 mA, Cz sets node 1's
+impedance (Rzs + 1/(2π · 1 kHz · Cz), about 5.5 MΩ, against the previous network's 1.1 MΩ + 1/(2π · 1 kHz ·
+10 pF), about 17 MΩ), so the loop gain there, and the PSRR with it, is lower. Measured and not kept (run L12): Cz of 6 stacked units with Rzs 3 units and MZ1 5 units
+(undershoot 281 mV at tt 27 °C and 350 mV at fs 125 °C against the circuit's 369 and 455 mV, but 49.7° at ff
+−40 °C 5.5 V 100 µA and its 20 mA start not settling), and an undershoot helper charging Cz from a VOUT-coupled
+pfet (315 and 397 mV, but 55.7° at ff −40 °C 5.5 V 20 mA against the circuit's 58.6°)."""
 
 _ABS_PATH = re.compile(r"(?<![\w.])/[^\s:;,()]+")
 
