@@ -570,6 +570,8 @@ def state_keys(case: Case) -> list[StateKey]:
     return [StateKey(c, t, v, float(o["iload"]))]   # loop, psrr, line, iqvin: at their own load
 
 
+# a start that fails its screen is run again with VIN ramped in this time (run_start)
+START_RETRY_RAMP = 10e-3
 # a start state is settled when VOUT moved at most this much over the start run's last D.START_WINDOW
 START_SETTLED = 0.2e-3
 # an op taken from a start state must land within this much of the state's VOUT (same point, same circuit)
@@ -593,29 +595,32 @@ def run_start(key: StateKey, net: Path, folder: Path, timeout: float = 1800) -> 
     """Run the start of `key` and check it: {"state": path of its `.nodeset` file, "vout": VOUT at the end,
     "op": summary of every node} or {"error": why} (simulation failed, a node beyond the rails, not settled).
 
-    A start whose end state fails start_problem() is run once more with its time step at most
-    decks.START_HOLD_STEP over the whole run (in folder/fine): with the coarse step ngspice's transient can land
-    on a non-physical solution of the kit's res_xhigh_po model (seen at ff −40 °C 5.5 V 0 A: an inner node of RS5
-    at 55 kV; sf −40 °C 5.5 V 100 µA: an inner node of RZS at −5.9e11 V) or ring on its own time step. The record
-    keeps the first try's finding ("first_try"); when the finer run fails too, both are named."""
+    A start whose end state fails start_problem() is run once more (in folder/fine) with VIN ramped in
+    START_RETRY_RAMP and its time step at most decks.START_HOLD_STEP over the whole run: on the 1 ms ramp
+    ngspice's transient can land on a non-physical solution of the kit's res_xhigh_po model or ring on its own
+    time step. At ff −40 °C 5.5 V 0 A (an inner node of RS5 at 55 kV), sf −40 °C 5.5 V 100 µA (an inner node of
+    RZS at −5.9e11 V) and sf 125 °C 2.7 V 0 A (RS5, 6.1e11 V) the 1 ms ramp landed there with either time step
+    and the 10 ms ramp settled at 1.8028, 1.7956 and 1.8052 V. The record keeps the first try's finding
+    ("first_try"); when the second run fails too, both are named."""
     first = _start_once(key, net, folder, timeout, D.START_STEP_MAX if key.vin >= D.VIN_MIN
                         else D.START_STEP_MAX_NEAR_DROPOUT)
     if "error" not in first or first.get("tool_failed"):
         first.pop("tool_failed", None)
         return first
-    fine = _start_once(key, net, folder / "fine", timeout, D.START_HOLD_STEP)
+    fine = _start_once(key, net, folder / "fine", timeout, D.START_HOLD_STEP, START_RETRY_RAMP)
     fine.pop("tool_failed", None)
     if "error" in fine:
-        return {**fine, "error": f"{first['error']}; again with a time step of at most "
-                                 f"{D.START_HOLD_STEP * 1e3:g} ms: {fine['error']}"}
+        return {**fine, "error": f"{first['error']}; again with VIN ramped in {START_RETRY_RAMP * 1e3:g} ms and "
+                                 f"a time step of at most {D.START_HOLD_STEP * 1e3:g} ms: {fine['error']}"}
     return {**fine, "first_try": first["error"]}
 
 
-def _start_once(key: StateKey, net: Path, folder: Path, timeout: float, step: float) -> dict:
-    """One start run of `key` with its time step at most `step` (see run_start)."""
+def _start_once(key: StateKey, net: Path, folder: Path, timeout: float, step: float,
+                t_ramp: float = D.START_RAMP) -> dict:
+    """One start run of `key`, VIN ramped in `t_ramp`, its time step at most `step` (see run_start)."""
     folder.mkdir(parents=True, exist_ok=True)
     mos = key.corner if key.corner in MOS else "tt"
-    d = D.start(net, key.iload, step_max=step)(ng.Point(mos, key.temp, key.vin))
+    d = D.start(net, key.iload, t_ramp=t_ramp, step_max=step)(ng.Point(mos, key.temp, key.vin))
     deck = ng.write_deck(folder, d.body, mos, key.temp, d.supplies, d.control, d.measures,
                          title=f"start {key.label}")
     _lib_section(deck, key.corner)
