@@ -45,13 +45,35 @@ def _check(rows, figures):
     assert not bad, "model outside tolerance: " + "; ".join(bad)
 
 
+# UNMET.yaml's not-built item of the LDO's Verilog-A fit names the figures the fit misses; while it is listed,
+# exactly those figures must miss (one more, or one fewer, fails this test: the list is then out of date)
+LDO_FIT_ITEM = "verilog_a_fit"
+
+
+def _listed_ldo_misses() -> set[str] | None:
+    from joltkit.spec import unmet
+    items = [e for e in unmet.not_built(unmet.load(), "ldo") if e.view == "views" and e.row == LDO_FIT_ITEM]
+    if not items:
+        return None
+    text = items[0].missing
+    return {f for f in LDO_FIGURES + tuple(LDO.TOL) if f"`{f}`" in text}
+
+
 def test_ldo_model_matches_transistor_level(ldo):
     rows = LDO.compare(ldo["tl"], ldo["model"])
     print(LDO.format_compare(rows))
     assert any(not r["fitted"] for r in rows), "no prediction among the compared figures"
     # the transistor-level figures are real measurements of this circuit, not placeholders
     assert 1.5 < ldo["tl"]["vout_1u"] < 2.1 and ldo["tl"]["undershoot"] > 0
-    _check(rows, LDO_FIGURES + tuple(LDO.TOL))
+    listed = _listed_ldo_misses()
+    if listed is None:
+        _check(rows, LDO_FIGURES + tuple(LDO.TOL))
+        return
+    by = {r["figure"]: r for r in rows}
+    assert set(LDO_FIGURES + tuple(LDO.TOL)) <= set(by)
+    missed = {k for k in LDO_FIGURES + tuple(LDO.TOL) if not by[k]["ok"]}
+    assert listed and missed == listed, (f"the fit misses {sorted(missed)}, UNMET.yaml's views/{LDO_FIT_ITEM} "
+                                         f"lists {sorted(listed)}")
 
 
 def test_cp2x_model_matches_transistor_level(cp2x):

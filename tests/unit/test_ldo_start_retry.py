@@ -1,5 +1,5 @@
 """A start run whose end state fails the screen (a node beyond the rails, VOUT not settled) runs once more with
-VIN ramped in START_RETRY_RAMP and the finer time step decks.START_HOLD_STEP over the whole run; the record keeps the first try's finding. A start
+VIN ramped in START_RETRY_RAMP and the finer time step decks.START_STEP_FINE over the whole run; the record keeps the first try's finding. A start
 the simulator could not run at all (a tool error) is not run again; a finer run that fails too fails the
 start, naming both findings. No ngspice here: the runs are stand-ins."""
 from pathlib import Path
@@ -32,7 +32,7 @@ def test_a_screened_out_start_runs_again_finer_and_keeps_the_first_finding(monke
     res = B.run_start(KEY, tmp_path / "net", tmp_path / "start")
     assert "error" not in res and res["state"] == "s.ns"
     assert res["first_try"] == first["error"]
-    assert calls == [("start", D.START_STEP_MAX, D.START_RAMP), ("fine", D.START_HOLD_STEP, B.START_RETRY_RAMP)]
+    assert calls == [("start", D.START_STEP_MAX, D.START_RAMP), ("fine", D.START_STEP_FINE, B.START_RETRY_RAMP)]
     assert B.START_RETRY_RAMP == 10e-3
 
 

@@ -596,22 +596,23 @@ def run_start(key: StateKey, net: Path, folder: Path, timeout: float = 1800) -> 
     "op": summary of every node} or {"error": why} (simulation failed, a node beyond the rails, not settled).
 
     A start whose end state fails start_problem() is run once more (in folder/fine) with VIN ramped in
-    START_RETRY_RAMP and its time step at most decks.START_HOLD_STEP over the whole run: on the 1 ms ramp
+    START_RETRY_RAMP and its time step at most decks.START_STEP_FINE over the whole run: on the 1 ms ramp
     ngspice's transient can land on a non-physical solution of the kit's res_xhigh_po model or ring on its own
-    time step. At ff −40 °C 5.5 V 0 A (an inner node of RS5 at 55 kV), sf −40 °C 5.5 V 100 µA (an inner node of
-    RZS at −5.9e11 V) and sf 125 °C 2.7 V 0 A (RS5, 6.1e11 V) the 1 ms ramp landed there with either time step
-    and the 10 ms ramp settled at 1.8028, 1.7956 and 1.8052 V. The record keeps the first try's finding
-    ("first_try"); when the second run fails too, both are named."""
+    time step. At sf 125 °C 2.7 V 20 mA a 2 ms step 1.09 ms after the ramp's end landed there (ns5 at 14.5 kV); at
+    ff −40 °C 5.5 V 0 A (an inner node of RS5 at 55 kV), sf −40 °C 5.5 V 100 µA (an inner node of RZS at
+    −5.9e11 V) and sf 125 °C 2.7 V 0 A (RS5, 6.1e11 V) the 1 ms ramp landed there even with the fine step, and the
+    10 ms ramp settled at 1.8028, 1.7956 and 1.8052 V. The record keeps the first try's finding ("first_try");
+    when the second run fails too, both are named."""
     first = _start_once(key, net, folder, timeout, D.START_STEP_MAX if key.vin >= D.VIN_MIN
                         else D.START_STEP_MAX_NEAR_DROPOUT)
     if "error" not in first or first.get("tool_failed"):
         first.pop("tool_failed", None)
         return first
-    fine = _start_once(key, net, folder / "fine", timeout, D.START_HOLD_STEP, START_RETRY_RAMP)
+    fine = _start_once(key, net, folder / "fine", timeout, D.START_STEP_FINE, START_RETRY_RAMP)
     fine.pop("tool_failed", None)
     if "error" in fine:
         return {**fine, "error": f"{first['error']}; again with VIN ramped in {START_RETRY_RAMP * 1e3:g} ms and "
-                                 f"a time step of at most {D.START_HOLD_STEP * 1e3:g} ms: {fine['error']}"}
+                                 f"a time step of at most {D.START_STEP_FINE * 1e3:g} ms: {fine['error']}"}
     return {**fine, "first_try": first["error"]}
 
 

@@ -83,17 +83,13 @@ START_SETTLE = 0.4                # s: the start run's length: at 0 A a start-up
 #                                   discharged by the divider and the cell alone, about 2.9 mV/ms, about 0.2 s
 START_WINDOW = 20e-3              # s: VOUT's move over the run's last START_WINDOW says whether it settled
 START_STEP_MAX = 2e-3             # s: the start run's largest time step (a quiet tail: a few hundred points)
-START_HOLD, START_HOLD_STEP = 20e-3, 0.2e-3   # s: the first 20 ms after the ramp as breakpoints 0.2 ms apart: at
-#                                   sf 125 °C 2.7 V 20 mA a 2 ms step 1.09 ms after the ramp's end (VOUT overshooting
-#                                   to 2.1 V) landed on a non-physical solution of the kit's res_xhigh_po model (ns5 at
-#                                   14.5 kV, an inner node of RS5 at −6e11 V by the run's end); with these breakpoints
-#                                   the same start settles at 1.7864 V within the rails
 START_STEP_MAX_NEAR_DROPOUT = 2e-4  # s: the same below the vin row's 2.7 V (the near-dropout loop cases' starts).
 #   At sf −40 °C 20 mA the 2 ms step left VOUT ringing at the run's end (moves of 0.35 .. 9.6 mV over the last
 #   20 ms at VIN 2.1, 2.2, 2.3 and 2.5 V; 10 mV p-p over the last 0.1 s at 2.2 V), while a transient from the
 #   op of that end state with a 2 µs step was quiet (0.34 mV decaying within 2 ms, then flat at 1.78681 V): the
 #   block is stable there and the ringing is the step's. With 0.2 ms the starts at 2.1 and 2.2 V settled
 #   (0.000 mV; 1.78681 V at 2.2 V, the op's value) in about 40 s against 15 s.
+START_STEP_FINE = 0.2e-3          # s: the time step of a start run again (blocks.ldo.benches.run_start)
 
 
 END_NODES = "end_nodes.ic"        # every node at the end of a start-up run
@@ -110,8 +106,7 @@ def spice_num(v: float) -> str:
     return f"{v:g}"
 
 
-def ramp_pwl(vin: float, t_ramp: float, n: int = RAMP_POINTS, per_line: int | None = None,
-             hold: float = 0.0, hold_step: float = 0.0) -> str:
+def ramp_pwl(vin: float, t_ramp: float, n: int = RAMP_POINTS, per_line: int | None = None) -> str:
     """A PWL from 0 to `vin` in `t_ramp`, written as n equal linear pieces: the same ramp, but each corner is a
     breakpoint, so ngspice's time step stays below t_ramp/n while the block wakes up. With the two-point PWL
     the step grew to 164 µs during a 1 ms ramp (sf −40 °C 2.7 V 1 µA) and the step at 337 µs landed on a
@@ -120,13 +115,7 @@ def ramp_pwl(vin: float, t_ramp: float, n: int = RAMP_POINTS, per_line: int | No
     `+` continuation lines (for a deck a person reads)."""
     if n < 1 or t_ramp <= 0:
         raise ValueError(f"need n >= 1 and t_ramp > 0, got {n!r}, {t_ramp!r}")
-    if hold < 0 or hold_step < 0 or (hold > 0) != (hold_step > 0) or (hold and hold_step > hold):
-        raise ValueError(f"need hold and hold_step both 0 or 0 < hold_step <= hold, got {hold!r}, {hold_step!r}")
     pts = [f"{spice_num(t_ramp * k / n)} {round(vin * k / n, 6):g}" for k in range(n + 1)]
-    # `hold`: VIN held at its end value, written as pieces of hold_step after the ramp (breakpoints, so the time
-    # step stays below hold_step while the block settles)
-    pts += [f"{spice_num(t_ramp + hold_step * k)} {round(vin, 6):g}"
-            for k in range(1, int(round(hold / hold_step)) + 1)] if hold else []
     if per_line is None:
         return f"PWL({' '.join(pts)})"
     rows = [" ".join(pts[i:i + per_line]) for i in range(0, len(pts), per_line)]
@@ -169,13 +158,12 @@ def start(netlist: Path, iload: float, t_ramp: float = START_RAMP, t_settle: flo
           step_max: float = START_STEP_MAX):
     """The block's own start at the point's VIN under the load `iload`: every node at 0 V (`uic`), VIN ramps
     from 0 in t_ramp and the run goes on to t_settle (time step at most `step_max`); every node at its end goes
-    to START_NODES. Measures VOUT at the end and START_WINDOW before it (the state is settled when they agree).
-    The first START_HOLD after the ramp holds VIN in pieces of START_HOLD_STEP (see there)."""
-    if not 0 < t_ramp < t_settle - START_WINDOW - START_HOLD:
-        raise ValueError(f"need 0 < t_ramp < t_settle - {START_WINDOW + START_HOLD:g} s, got {t_ramp!r}, {t_settle!r}")
+    to START_NODES. Measures VOUT at the end and START_WINDOW before it (the state is settled when they agree)."""
+    if not 0 < t_ramp < t_settle - START_WINDOW:
+        raise ValueError(f"need 0 < t_ramp < t_settle - {START_WINDOW:g} s, got {t_ramp!r}, {t_settle!r}")
 
     def template(pt: Point) -> Deck:
-        vin = f"VIN vin 0 {ramp_pwl(pt.supply, t_ramp, hold=START_HOLD, hold_step=START_HOLD_STEP)}"
+        vin = f"VIN vin 0 {ramp_pwl(pt.supply, t_ramp)}"
         ctl = [f"tran {t_ramp / 100:g} {t_settle:g} 0 {step_max:g} uic",
                f"meas tran vo_prev find v(vout) at={t_settle - START_WINDOW:g}",
                f"wrnodev {START_NODES}",
