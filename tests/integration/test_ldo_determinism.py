@@ -32,7 +32,7 @@ def _cases() -> list[B.Case]:
     of ngspice on one core)."""
     want = [B.Case("dc", "tt", float(B.T_TYP), D.VIN_MAX),
             B.Case("loop", "tt", float(B.T_TYP), D.VIN_MIN, (("iload", D.I_LIGHT),)),
-            B.Case("step", "tt", float(B.T_TYP), D.STEP_VIN)]
+            B.Case("step", "tt", float(B.T_TYP), D.STEP_VIN, (("ilo", D.STEP_LOADS[0]),))]
     short = B.cases("short", ("dc", "loop", "step"))
     assert all(c in short for c in want), f"not all of {[c.label for c in want]} are in the short form"
     return want

@@ -20,7 +20,9 @@ def test_netlist_exports_and_regulates_at_typical(tmp_path):
     # kit devices only: every instance is a subckt call of a sky130_fd_pr device
     inst = [ln for ln in text.splitlines() if ln and ln[0].isalpha() and not ln.startswith(".")]
     assert inst and all(ln.startswith("X") and "sky130_fd_pr__" in ln for ln in inst)
-    assert re.search(r"^XMP VOUT pg VIN VIN sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2080\S* nf=208", text, re.M)
+    d = circuit.Design()
+    assert re.search(rf"^XMP VOUT pg VIN VIN sky130_fd_pr__pfet_g5v0d10v5 L={d.pass_l:g} W={d.pass_w:g}\S* "
+                     rf"nf={d.pass_nf}\b", text, re.M)
 
     spec = spec_table.load(circuit.HERE / "spec.yaml")
     vout_lim = spec.row("vout").limits

@@ -70,3 +70,20 @@ def test_rerun_failed_takes_the_failed_and_missing_cases_and_keeps_the_rest():
     assert [B._case_from_json(e)[0] for e in kept["cases"]] == [a] and kept["form"] == "loop"
     todo, kept = B.failed_cases({"cases": []}, [a])
     assert todo == [a] and kept["cases"] == []
+
+
+def test_dropout_op_is_held_to_its_start_only_where_the_start_regulates():
+    """The dropout case switches from the start's 20 mA resistor to the 20 mA sink: where the start regulates
+    the op must stay within OP_STATE_TOL of it (just inside passes, just past is flagged); where the start is
+    out of the vout window (a block in dropout at 2.7 V) the load change moves VOUT and only the rails screen."""
+    import math
+    lo, hi = 1.746, 1.854
+    op = lambda sv, v: {"nodes": 10, "max": ["vin", 2.7], "min": ["x", 0.0], "vout": v, "state_vout": sv}  # noqa: E731
+    tol = B.dropout_state_tol(op(1.79, 1.79), lo, hi)
+    assert tol == B.OP_STATE_TOL
+    assert B.op_problem(op(1.79, 1.79 + B.OP_STATE_TOL * 0.99), 2.7, tol) is None
+    assert "left the state" in B.op_problem(op(1.79, 1.79 + B.OP_STATE_TOL * 1.01), 2.7, tol)
+    for sv in (lo - 1e-4, hi + 1e-4):
+        assert B.dropout_state_tol(op(sv, sv - 0.07), lo, hi) == math.inf
+        assert B.op_problem(op(sv, sv - 0.07), 2.7, B.dropout_state_tol(op(sv, sv - 0.07), lo, hi)) is None
+    assert B.dropout_state_tol(op(lo, lo), lo, hi) == B.OP_STATE_TOL == B.dropout_state_tol(op(hi, hi), lo, hi)

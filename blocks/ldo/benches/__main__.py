@@ -770,18 +770,28 @@ def _false_op(vout: float, vin: float) -> str | None:
     return FALSE_OP if vout > min(vin - 0.1, 2.5) else None
 
 
-def op_problem(op: dict | None, vin: float) -> str | None:
+def op_problem(op: dict | None, vin: float, state_tol: float = OP_STATE_TOL) -> str | None:
     """Why the op a case measured from is not the block's point, or None: a node beyond the rails (every node
-    of the op, opstate.off_rails; a missing summary is a problem too), or a VOUT more than OP_STATE_TOL from
+    of the op, opstate.off_rails; a missing summary is a problem too), or a VOUT more than `state_tol` from
     its start state's (the op left the state the block reached by itself)."""
     why = opstate.off_rails(op, vin)
     if why:
         return why
     sv, v = op.get("state_vout"), op.get("vout")
-    if sv is not None and (v is None or not abs(v - sv) <= OP_STATE_TOL):
-        return (f"op VOUT {v if v is None else f'{v:.4f}'} V is more than {OP_STATE_TOL * 1e3:g} mV from its "
+    if sv is not None and (v is None or not abs(v - sv) <= state_tol):
+        return (f"op VOUT {v if v is None else f'{v:.4f}'} V is more than {state_tol * 1e3:g} mV from its "
                 f"start state's {sv:.4f} V: the op left the state the block reached by itself")
     return None
+
+
+def dropout_state_tol(op: dict | None, lo_lim: float, hi_lim: float) -> float:
+    """How far the dropout case's op may be from its start state: the start runs under the 20 mA resistor and
+    the case switches to the 20 mA current sink, which moves VOUT only where the block regulates (within
+    OP_STATE_TOL there: 0.3 mV measured); a start that does not regulate (VOUT outside the vout row's window,
+    a block in dropout at 2.7 V) draws another current through the resistor than the sink, and VOUT moves with
+    it, so only the rails screen that op (its dropout figure then fails by its own value)."""
+    sv = (op or {}).get("state_vout")
+    return OP_STATE_TOL if sv is None or lo_lim <= sv <= hi_lim else math.inf
 
 
 ROWS_OF = {"dc": ("vout", "iq", "load_reg", "line_reg", "vin", "iout", "temp"),
@@ -856,7 +866,7 @@ def _case_figures(case: Case, res: dict, fig: dict, by_dc: dict, lo_lim: float, 
         rec.update(dropout=do, vout_2p7=v_reg, vout_ref=v_reg, vout_ramp_2p5=v_ramp_ref, ripple=rip,
                    ripple_vin=vin_rip)
         where = f"{case.corner} {case.temp:g}C 20 mA sink (VOUT −2 % of VOUT at 2.7 V, {v_reg:.4f} V)"
-        bad_op = op_problem(res.get("op"), case.vin)
+        bad_op = op_problem(res.get("op"), case.vin, dropout_state_tol(res.get("op"), lo_lim, hi_lim))
         _add(fig, "dropout", do if not math.isnan(do) else math.nan, where,
              bad_op or (None if not math.isnan(do) else "VOUT never fell 2 % below VOUT(2.7 V) in 1.7..2.7 V, "
                                                         "or never regulated"))
