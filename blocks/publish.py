@@ -112,9 +112,11 @@ def publish(blocks=BLOCKS, build: Path = Path("build")) -> list[Path]:
             for rel, text in texts.items():
                 (Path(tmp) / rel).parent.mkdir(parents=True, exist_ok=True)
                 (Path(tmp) / rel).write_text(text, encoding="utf-8")
-            if dest.exists():
-                shutil.rmtree(dest)
-            shutil.copytree(tmp, dest)
+            # only the datasheet's records are replaced (an optional one this run has not is removed); other
+            # records in the folder (the LDO's recipe.json, written by its own run) stay
+            for rel in mod.RECORDS:
+                (dest / rel).unlink(missing_ok=True)
+            shutil.copytree(tmp, dest, dirs_exist_ok=True)
         written += [dest / rel for rel in texts]
         if b == "cp2x":
             run = Path(build) / b

@@ -157,3 +157,20 @@ def test_relink_moves_relative_links_only():
                    "[h](#head) [abs](/x/y.png)")
     assert relink(out, Path("build/ldo"), Path("docs/ldo")) == text.replace("../../docs/ldo/", "")
     assert relink(text, Path("docs/ldo"), Path("docs/ldo")) == text
+
+
+def test_publish_replaces_only_the_datasheets_records(tmp_path, monkeypatch):
+    """A record folder may hold records of other runs (the LDO's recipe.json): publish replaces the datasheet's
+    own records (and removes an optional one the run has not), and leaves the rest."""
+    mod = SHEETS["ldo"]
+    dest = tmp_path / "docs" / "records"
+    (dest / "layout").mkdir(parents=True)
+    (dest / "recipe.json").write_text('{"kept": true}')
+    (dest / "spec_post.json").write_text('{"stale": true}')
+    monkeypatch.setattr(mod, "PUBLISHED", dest)
+    monkeypatch.setattr(mod, "OUT", tmp_path / "docs" / "datasheet.md")
+    monkeypatch.setattr(mod, "main", lambda argv: 0)
+    PUB.publish(("ldo",), _run(tmp_path, drop=("spec_post.json",)))
+    assert (dest / "recipe.json").read_text() == '{"kept": true}'
+    assert not (dest / "spec_post.json").exists()
+    assert (dest / "measured.json").is_file() and (dest / "layout" / "signoff.json").is_file()

@@ -25,53 +25,39 @@ its form(s) and commit; the line above each table gives the command of each form
 
 ### ldo: not signed off
 
-UNMET.yaml holds 23 failing figures and 8 items not built of it.
+UNMET.yaml holds 14 failing figures and 8 items not built of it.
 
 **schematic**: short form `python -m blocks.ldo.benches`; full form `python -m blocks.ldo.benches --full`
 
 | row               | limit           | worst       | run: form at commit    | where |
 | ----------------- | --------------- | ----------- | ---------------------- | ----- |
-| vout              | 1.746 … 1.854 V | 1.743 V     | short, full at 9a81149 | fs 125C 2.7V 20 mA −3σ mismatch |
-| dropout           | ≤ 200 mV        | 247 mV      | short, full at 9a81149 | fs 125C 20 mA |
-| pm                | ≥ 55 °          | 35.46 °     | short, full at 9a81149 | sf -40C 2.7V 1.00 µA |
-| undershoot        | ≤ 100 mV        | 377.9 mV    | short, full at 9a81149 | fs 125C 2.7V 1 µA→20 mA, 1 µs |
-| line_reg          | ≤ 6.3 mV        | 8.247 mV    | short, full at 9a81149 | fs 125C 20m 2.7→5.5 V |
-| load_reg          | ≤ 24.9 mV       | 28.09 mV    | short, full at 9a81149 | fs 125C 2.7V 1 µA→20 mA |
-| vout_tc           | ≤ 8 ppm/K       | 23.36 ppm/K | short, full at 9a81149 | tt 3.3V 1 µA, -40..125 °C box |
-| vout_mismatch     | 1.782 … 1.818 V | 1.839 V     | short, full at 9a81149 | tt_mm 27C 3.3V 1 µA, 200 seeds: mean 1… |
-| release_overshoot | ≤ 100 mV        | 170.4 mV    | short, full at 9a81149 | ss 125C 2.7V 20 mA→1 µA, 1 µs |
-| startup_time      | ≤ 1 ms          | 1.21 ms     | short, full at 9a81149 | ff -40C 2.7V 0→VIN in 10.0 µs, 0 A; me… |
-| startup_overshoot | ≤ 36 mV         | 675.6 mV    | short, full at 9a81149 | sf 27C 2.7V 0→VIN in 200 µs, 0 A; mech… |
+| undershoot        | ≤ 100 mV        | 481.5 mV    | short, full at 4d3b109 | ss 125C 2.7V 0 A→20.0 mA, 1 µs; mechan… |
+| psrr              | ≥ 40 dB         | 37.03 dB    | short, full at 4d3b109 | sf -40C 2.7V 20.0 mA 1 kHz; mechanism:… |
+| vout_tc           | ≤ 8 ppm/K       | 30.91 ppm/K | short, full at 4d3b109 | tt 3.3V 1 µA, -40..125 °C box |
+| vout_mismatch     | 1.782 … 1.818 V | 1.843 V     | short, full at 4d3b109 | tt_mm 27C 3.3V 1 µA, 200 seeds: mean 1… |
+| release_overshoot | ≤ 100 mV        | 207.3 mV    | short, full at 4d3b109 | fs 125C 2.7V 20.0 mA→0 A, 1 µs; mechan… |
+| startup_time      | ≤ 1 ms          | 1.2 ms      | full at 4d3b109        | ff 125C 5.5V 0→VIN in…; + 1 unresolved |
+| startup_overshoot | ≤ 36 mV         | 428.6 mV    | full at 4d3b109        | ff 125C 5.5V 0→VIN in 1.00 ms, 0 A; me… |
 
 **post-layout**: short form `python -m blocks.ldo.postlayout`
 
 | row               | limit           | worst       | run: form at commit | where |
 | ----------------- | --------------- | ----------- | ------------------- | ----- |
-| vout              | 1.746 … 1.854 V | 1.741 V     | short at 2d5888d    | fs 125C 2.7V 20 mA −3σ mismatch |
-| dropout           | ≤ 200 mV        | 273.1 mV    | short at 2d5888d    | fs 125C 20 mA |
-| pm                | ≥ 55 °          | 33.36 °     | short at 2d5888d    | sf -40C 2.7V 1.00 µA (fc 377 Hz, T0 641) |
-| undershoot        | ≤ 100 mV        | 315.6 mV    | short at 2d5888d    | tt 27C 2.7V 1 µA→20 mA, 1 µs |
-| line_reg          | ≤ 6.3 mV        | 8.497 mV    | short at 2d5888d    | fs 125C 20m 2.7→5.5 V |
-| load_reg          | ≤ 24.9 mV       | 28.82 mV    | short at 2d5888d    | fs 125C 2.7V 1 µA→20 mA |
-| vout_tc           | ≤ 8 ppm/K       | 23.47 ppm/K | short at 2d5888d    | tt 3.3V 1 µA, -40..125 °C box |
-| vout_mismatch     | 1.782 … 1.818 V | 1.843 V     | short at 2d5888d    | tt_mm 27C 3.3V 1 µA, 30 seeds: mean 1.807… |
-| release_overshoot | ≤ 100 mV        | 156.1 mV    | short at 2d5888d    | tt 27C 2.7V 20 mA→1 µA, 1 µs |
-| startup_time      | ≤ 1 ms          | 1.2 ms      | short at 2d5888d    | tt 27C 5.5V 0→VIN in 10.0 µs, 0 A |
-| startup_overshoot | ≤ 36 mV         | 40.12 mV    | short at 2d5888d    | tt 27C 5.5V 0→VIN in 10.0 µs, 0 A |
-
-**layout**: signoff form `python -m blocks.ldo.layout`
-
-| row          | limit | worst | run: form at commit | where |
-| ------------ | ----- | ----- | ------------------- | ----- |
-| device_units | clean | 5     | signoff at aa3011c  | joltkit_ldo.gds: sky130_fd_pr__nfet_g5v0d10v5 L=1.0 W=10.0: la… |
+| dropout           | ≤ 200 mV        | 208.1 mV    | short at d954b62    | fs 125C 20 mA sink; 34 mV above the schem… |
+| pm                | ≥ 55 °          | 53.16 °     | short at d954b62    | sf -40C 5.5V 20.0 mA; 5.3° below the sche… |
+| undershoot        | ≤ 100 mV        | 377.8 mV    | short at d954b62    | tt 27C 2.7V 1.00 µA→20.0 mA, 1 µs |
+| psrr              | ≥ 40 dB         | 38.36 dB    | short at d954b62    | tt 27C 2.7V 20.0 mA 1 kHz |
+| vout_tc           | ≤ 8 ppm/K       | 31.24 ppm/K | short at d954b62    | tt 3.3V 1 µA, -40..125 °C box |
+| vout_mismatch     | 1.782 … 1.818 V | 1.838 V     | short at d954b62    | tt_mm 27C 3.3V 1 µA, 30 seeds: mean 1.812… |
+| release_overshoot | ≤ 100 mV        | 174.9 mV    | short at d954b62    | tt 27C 2.7V 20.0 mA→1.00 µA, 1 µs |
 
 Not built (view/id: what is missing):
 
 - `circuit/error_amp_transresistance`: blocks/ldo/circuit.py's amplifier (block A) is a pfet pair sensing the cell's ar…
 - `circuit/bias_branch_40na`: only the bias generator, the 40 nA mirror units and the helper's detectors run at 40 nA;…
 - `bench/iq_flat_over_load`: the iq row judges the largest ground current only; no figure, limit or test judges how the…
-- `hand/pole_placement_as_built`: blocks/ldo/hand.py and final.py place the poles of the hand analysis's final design p…
 - `layout/lvs_against_exported_schematic`: blocks/ldo/layout.py compares the layout with the xschem netlist plus dummy…
+- `views/verilog_a_fit`: the Verilog-A model (blocks/ldo/joltkit_ldo.va) fitted by blocks/ldo/model_fit.py to the prese…
 - `views/lef_test`: joltkit_ldo.lef is written and read back by make views only; no test writes or reads back a block L…
 - `ci/short_form_extremes`: the LDO short form runs dc, dropout and loop at tt 27 °C and the extremes sf −40 °C, fs 125…
 - `ci/postlayout_in_ci`: CI runs the DC bench at tt 27 °C on the nominal extraction only (tests/integration/test_ldo_po…
@@ -140,6 +126,14 @@ commit that recorded their figures and that commit's date.
 | L7 | `python -m blocks.ldo.benches --full --jobs 5 --out build/ldo/measured_full.json` (pinned to 5 cores) | 9a81149 (3f647721bc17cd26) | 2026-12-18 02:50, 2814 s | LDO schematic, full form (551 cases after 117 start runs: every start settled within the rails, no op flagged; start-up at 10 µs, 200 µs and 1 ms ramps × 0, 1 µA, 20 mA at every corner); UNMET.yaml's LDO schematic entries and the page's second table |
 | L8 | `python -m blocks.ldo.recipe --points all --jobs 6 --out-md docs/ldo/recipe.md --out-json docs/ldo/records/recipe.json` (pinned to 6 cores) | 3937fe3 (3f647721bc17cd26) | 2026-12-18 05:21, 539 s | the designer's recipe of the LDO's page at 126 points, ngspice's error lines checked: all land, VOUT 1.7774 … 1.8127 V ([docs/ldo/recipe.md](docs/ldo/recipe.md)); the same as its first run at 9af21c3 (02:46, 1341 s, exit status only) |
 | L9 | `python -m blocks.ldo.layout` | 9a81149 (3f647721bc17cd26) | 2026-12-18 02:53, 190 s | LDO layout again (the page's area row): KLayout 0, Magic 0, LVS match, the same 5 device-unit differences |
+| L10 | `python -m blocks.ldo.benches --full --jobs 6 --out build/ldo/measured_full.json` (pinned to 6 cores), then `python -m blocks.ldo.benches --full --rerun-failed --jobs 2 --out build/ldo/measured_full.json` at 4d3b109 | 6024bd5, rerun at 4d3b109 (1aee5609152d6f59) | 2026-12-18 13:18, 3078 s; rerun 14:15, 140 s | LDO schematic, full form after the loop-and-dropout design step (726 cases after 222 start runs: the loop at 1 µA, 100 µA, 2 mA and 20 mA at every corner, the 40-point loop matrix also at 100 mΩ ESR and between the dropout point and 2.7 V, dropout with the 20 mA current sink at 21 points, load steps from 0 A and 1 µA at 2.7 and 5.5 V). Its start runs at 6024bd5 held VIN in 0.2 ms pieces for 20 ms after the ramp (taken out at aac4d9a). Three start runs landed on non-physical res_xhigh_po solutions at 6024bd5 (5 cases); the rerun takes a second start with a 10 ms ramp and ran those 5 cases again, keeping the other 721. UNMET.yaml's LDO schematic entries and the page's second table and "Loop and dropout" section |
+| L11 | `python -m blocks.ldo.benches --jobs 2` (pinned to 2 cores) | aac4d9a (1aee5609152d6f59) | 2026-12-18 14:27, 354 s | LDO schematic, short form (35 cases after 27 start runs); [docs/ldo/README.md](docs/ldo/README.md)'s first table and plots, docs/ldo/records/measured.json (the same figures as its run at 523838e, 13:31, 802 s beside other runs, whose start runs still held VIN in 0.2 ms pieces for 20 ms after the ramp) |
+| L12 | `python -m blocks.ldo.variants --jobs 2` (pinned to 2 cores) | a5122aa (the circuit 1aee5609152d6f59 and four variants) | 2026-12-18 13:08, 1961 s | the variants measured and not kept (a smaller Cz, an undershoot helper, no CE2, half the pull-down gain) beside the circuit at 15 cases each (docs/ldo/README.md, "Loop and dropout") |
+| L13 | `python -m blocks.ldo.variants --ramps --jobs 2` | 523838e (1aee5609152d6f59) | 2026-12-18 13:49 | the dropout figure against the dropout ramp's time (5, 25, 50, 100 ms) at hh and fs 125 °C and tt 27 °C |
+| L14 | `python -m blocks.ldo.poles --jobs 2 --vin 2.7 5.5 --bench --out docs/ldo/poles.md` (`make ldo-poles`) | 4d3b109 (1aee5609152d6f59) | 2026-12-18 14:20 | the hand analysis of the poles as built at tt 27 °C, 2.7 and 5.5 V, 1 µA to 20 mA, beside the loop bench ([docs/ldo/poles.md](docs/ldo/poles.md)) |
+| L15 | `python -m blocks.ldo.layout` | 523838e (1aee5609152d6f59) | 2026-12-18 13:28, 187 s | LDO layout of the new circuit: KLayout 0, Magic 0, LVS unique match (59 devices, 30 nets), device units and rings clean, area 0.1131 mm² (docs/ldo/records/layout) |
+| L16 | `python -m blocks.ldo.postlayout --jobs 6` (pinned to 6 cores, beside L10) | d954b62 (1aee5609152d6f59) | 2026-12-18 13:50 to 14:49 | the LDO's short form on the schematic and on the extraction each corner is paired with (docs/ldo/records/spec_post.json, docs/ldo/postlayout.md); UNMET.yaml's LDO post-layout entries |
+| L17 | `python -m joltkit.views --blocks ldo --jobs 2`, then `python -m blocks.publish --blocks ldo` | 4d3b109 (1aee5609152d6f59) | 2026-12-18 14:16, 103 s (exit 1: the Verilog-A fit misses two figures, UNMET.yaml views/verilog_a_fit) | LDO LEF, Verilog-A fit and datasheet of the new circuit; docs/ldo/records and docs/ldo/datasheet.md are written from L11, L15, L16 and it |
 | L5 | `python -m blocks.ldo.hand --jobs 3` | 860a198 | 2026-12-17, 272 s | LDO hand analysis ([docs/ldo/hand_analysis.md](docs/ldo/hand_analysis.md); the same figures to the byte as its first run at 824b96d with the sources of a2cd4c1) |
 | C1 | `python -m blocks.cp2x --full` | 48ad8f1 (91b2c615478419f7) | recorded by 740b474, 2026-12-17 08:26 | charge pump schematic, full form (99 decks, 1259 s at 4 jobs) |
 | C2 | the cp2x post-layout short form on the paired extractions (`python -m blocks.cp2x`) | d2fe444 (91b2c615478419f7) | recorded by 48ad8f1, 2026-12-17 07:08 | charge pump post-layout (16 decks) |
@@ -157,32 +151,28 @@ tests. Their figures were judged against today's spec.yaml by `python -m blocks.
 figures, recomputed from the runs' case folders at 3647be3) and `--rejudge` (L4).
 
 **The LDO `joltkit_ldo`** (`blocks/ldo/`, page [docs/ldo/README.md](docs/ldo/README.md), datasheet
-[docs/ldo/datasheet.md](docs/ldo/datasheet.md)): transistor-level schematic from Python (xschem), benches for loop
-gain, PSRR, line and load steps, start-up, Iq against VIN, VREF and VOUT over temperature and seeded Monte Carlo
-in a short and a full corner form, a layout from the primitives and a light R+C extraction. Since L6 and L7 every
-operating point is taken from the block's own start and screened on every node ("How the gates are shown"): the
-full form (L7) leaves no point unresolved, and vin, iout, temp, iq (4.70 µA, ll 125 °C 5.5 V 20 mA), PSRR
-(41.97 dB, sf −40 °C) and the ground current in dropout (4.41 µA) pass over every corner; 11 rows fail in both
-forms, the figures below unchanged where they were measured before. Start-up (L7, every corner, VIN ramps of
-10 µs, 200 µs and 1 ms at 0, 1 µA and 20 mA): every 20 mA case but one is within 2 % by 127 µs after its ramp,
-but VOUT overshoots up to 676 mV (sf 27 °C, 200 µs, 0 A) and at 0 and 1 µA only 4 of 180 cases are within 2 %
-1.2 ms after the ramp: the pass can only source, and the divider and cell discharge COUT at about 2.9 mV/ms
-(docs/ldo/README.md, "Start-up over the full run", with the mechanism and the two fixes measured and not kept);
-at sf 125 °C and a 1 ms ramp to 2.7 V the self-biased reference starts by leakage and had not started 1.2 ms
-after the ramp. With VOUT held to the specification's ±3 % (1.746 … 1.854 V) it fails: the short form (L1)
-passes 7 of 18 rows, the full form (L2) 1 of 18 (the area, 0.0834 mm², L3), post-layout (L4) 7 of 18; L6 passes
-7 of 18 and L7 7 of 18 (the area from L9). Worst figures: VOUT 1.7428 V (L2, fs 125 °C 2.7 V
-20 mA −3σ; 1.7449 V in L1, 1.7412 V post-layout in L4), phase margin 35.46° (L1 and L2, sf −40 °C 2.7 V 1 µA;
-33.36° in L4), dropout 0.247 V (L2, fs 125 °C; 0.273 V in L4), undershoot 378 mV (L2, fs 125 °C), release
-overshoot 170 mV (L2, ss 125 °C), start-up overshoot 240 mV (L2, sf 125 °C) and start-up time over 1.2 ms; the
-added rows re-derived from ±3 % (docs/ldo/hand_analysis.md, section 7) fail too: line regulation 8.25 mV
-against 6.3 mV, load regulation 28.1 mV against 24.9 mV, VOUT TC 23.26 ppm/K against 8 ppm/K, Monte Carlo mean
-+ 3σ 1.8389 V against 1.818 V (L2, 200 seeds: mean 1.8043 V, σ 11.5 mV). Iq 4.70 µA (L2, ll 125 °C 5.5 V 20 mA)
-and PSRR 41.97 dB (L2, sf −40 °C) are within their limits; in L2 six cases ended in a singular matrix at −40 °C
-(dc hh 2.7 V and ss 5.5 V, dropout hh, iqvin fs 5.5 V, loop and psrr ss 5.5 V 1 µA) and failed their rows as
-unresolved, and L7, its ops taken from the block's own start, resolves every one (the same figures). The hand analysis's final design point reaches a
-worst-case 6.91 % against the 3 % (L5). The layout (L3) is KLayout 0, Magic 0 and LVS-clean; its device-unit
-check finds 5 nfet sizes drawn other than the schematic writes them.
+[docs/ldo/datasheet.md](docs/ldo/datasheet.md), hand analysis of the poles [docs/ldo/poles.md](docs/ldo/poles.md)):
+transistor-level schematic from Python (xschem), benches for loop gain, PSRR, line and load steps, start-up, Iq
+against VIN, VREF and VOUT over temperature and seeded Monte Carlo in a short, a full and a loop-only form, a
+layout from the primitives and a light R+C extraction; every operating point is taken from the block's own
+start and screened on every node ("How the gates are shown"). The loop and the dropout hand-over were designed
+as one step (docs/ldo/README.md, "Loop and dropout"): node 1's lag network tracks the load (Cz of 9 stacked MiM
+units returned through Rzs and triode nfets gated by a replica of the pass device), the pass device is 2600 µm,
+the driver nfet 64/2, and the dropout pull-down's gate carries a lag (CE2). Over the full form (L10): phase
+margin 56.38° worst (sf −40 °C 2.7 V 100 µA) at 1 µA, 100 µA, 2 mA and 20 mA at every corner, at 10 mΩ and
+100 mΩ ESR; gain margin 16.35 dB worst; 42.95° worst between the dropout point and 2.7 V (sf −40 °C 2.3 V 20 mA);
+dropout 174 mV worst with the 20 mA current sink (fs 125 °C) and no limit cycle on the ramp (ripple 220 µV
+worst); VOUT 1.7511 … 1.8526 V with ±3σ mismatch; Iq 4.74 µA (ll 125 °C 5.5 V 20 mA); line regulation 6.18 mV,
+load regulation 23.4 mV. The layout (L15) is KLayout 0, Magic 0, LVS clean with no device-unit difference, area
+0.1131 mm². Seven rows fail in the full form and stay in UNMET.yaml with their numbers and mechanisms: the
+load-step undershoot 482 mV and release overshoot 207 mV (worse than the previous circuit's 378 and 170 mV:
+Cz has to be charged when it joins node 1), PSRR 37.03 dB at 1 kHz (20 mA, sf −40 °C; the previous circuit
+gave 41.97 dB: Cz lowers node 1's impedance at 1 kHz), VOUT TC 30.91 ppm/K, the Monte Carlo mean + 3σ 1.8428 V,
+start-up time 1.2 ms and start-up overshoot 429 mV (ff 125 °C 5.5 V, 1 ms ramp, 0 A). After extraction (L16,
+short form on the paired extractions) dropout is 208.1 mV at fs 125 °C and the phase margin 53.16° at sf −40 °C
+5.5 V 20 mA (both listed), against 174 mV and 58.48° on the schematic at the same points. The previous circuit's
+runs (L1 to L9, netlist 3f647721bc17cd26) are kept in the table above for their history; its figures are no
+longer the block's.
 
 **The charge pump `joltkit_cp2x`** (`blocks/cp2x/`, [docs/cp2x/README.md](docs/cp2x/README.md),
 [docs/cp2x/datasheet.md](docs/cp2x/datasheet.md)): schematic with a non-overlap clock of kit hd cells, benches
@@ -210,28 +200,28 @@ rebuilds.
 
 ### The specification, item by item
 
-Walked at a2cd4c1 against the code and the tests; each item is built (the code, and the test that shows it) or
+Walked at a2cd4c1 against the code and the tests (the LDO's loop, dropout, hand-pole, area and layout rows again at 4d3b109); each item is built (the code, and the test that shows it) or
 an entry of UNMET.yaml (a failing figure: `view/row`; an item not built: `not built: view/row`).
 
 | item | built: code; test | UNMET.yaml |
 |---|---|---|
-| LDO VIN 2.7-5.5 V, load 0-20 mA, −40 to 125 °C | benches `cases()`, check `evaluate` (range rows); tests/integration/test_ldo_short.py, tests/unit/test_ldo_regulation_window.py | schematic/vin, iout, temp (unresolved points, L2) |
-| LDO VOUT 1.8 V ±3 % over line, load, temperature, corners, 3σ mismatch | benches `figures` (each op ± 3σ); test_ldo_short.py, tests/unit/test_ldo_check.py | schematic/vout, post-layout/vout |
-| dropout ≤ 200 mV at 20 mA | decks `dropout`, check `dropout_voltage`; test_ldo_short.py | schematic/dropout, post-layout/dropout |
-| Iq ≤ 5 µA | decks `dc`, `iq_vin`; test_ldo_short.py | schematic/iq (unresolved points, L2) |
+| LDO VIN 2.7-5.5 V, load 0-20 mA, −40 to 125 °C | benches `cases()`, check `evaluate` (range rows); tests/integration/test_ldo_short.py, tests/unit/test_ldo_regulation_window.py | — (L10) |
+| LDO VOUT 1.8 V ±3 % over line, load, temperature, corners, 3σ mismatch | benches `figures` (each op ± 3σ); test_ldo_short.py, tests/unit/test_ldo_check.py | — (1.7511 … 1.8526 V, L10); post-layout: see UNMET.yaml |
+| dropout ≤ 200 mV at 20 mA | decks `dropout` (20 mA current sink, 50 ms ramp), check `dropout_voltage`, `ramp_ripple`; test_ldo_short.py, tests/unit/test_ldo_loop_dropout.py | — (174 mV, L10); post-layout: see UNMET.yaml |
+| Iq ≤ 5 µA | decks `dc`, `iq_vin`; test_ldo_short.py | — (4.74 µA, L10) |
 | Iq flat over load | — | not built: bench/iq_flat_over_load |
-| phase margin ≥ 55° at 1 µA and 20 mA | decks `loop` (probe), check `phase_margin`; test_ldo_short.py, test_ldo_check.py | schematic/pm, post-layout/pm |
-| undershoot ≤ 100 mV with 1 µF | decks `load_step`, check `step_extremes`; test_ldo_short.py | schematic/undershoot, post-layout/undershoot |
-| PSRR ≥ 40 dB at 1 kHz | decks `psrr`, check `psrr_at`; test_ldo_short.py | schematic/psrr (unresolved points, L2) |
-| area ≤ 0.12 mm² | blocks/ldo/layout.py `area_check`; tests/integration/test_ldo_layout.py::test_drc_lvs_area | — (0.0834 mm², L3) |
+| phase margin ≥ 55° at 1 µA and 20 mA | decks `loop` (probe) at 1 µA, 100 µA, 2 mA, 20 mA and ESR 10 and 100 mΩ, check `phase_margin`, `gain_margin` (row gm ≥ 10 dB), pm_near_dropout (VIN 2.1 … 2.6 V); test_ldo_short.py, tests/integration/test_ldo_loop_ci.py (the loop-only form at the extremes), test_ldo_check.py, tests/unit/test_ldo_loop_dropout.py | — (56.38°, gm 16.35 dB, 42.95° near dropout, L10); post-layout: see UNMET.yaml |
+| undershoot ≤ 100 mV with 1 µF | decks `load_step` (from 0 A and 1 µA, at 2.7 and 5.5 V), check `step_extremes`; test_ldo_short.py | schematic/undershoot (482 mV, L10) |
+| PSRR ≥ 40 dB at 1 kHz | decks `psrr`, check `psrr_at`; test_ldo_short.py | schematic/psrr (37.03 dB, L10) |
+| area ≤ 0.12 mm² | blocks/ldo/layout.py `area_check`; tests/integration/test_ldo_layout.py::test_drc_lvs_area | — (0.1131 mm², L15) |
 | bandgap inside the loop | circuit.py block C; test_ldo_faults.py::test_pnp_ratio_one_fails_vout, test_ldo_schematic.py | — |
 | transresistance error amplifier | — | not built: circuit/error_amp_transresistance |
 | 40 nA per bias branch | — (generator and mirror units only) | not built: circuit/bias_branch_40na |
 | slew help pulling the pass gate up on load release | circuit.py block H; test_ldo_short.py (release_overshoot row) | schematic/release_overshoot, post-layout/release_overshoot |
 | hand: ΔVBE = VT ln 8, R2/R1 for zero TC | formulas.py, hand.py; tests/unit/test_ldo_hand.py, tests/integration/test_ldo_hand_extract.py | — |
-| hand: pole placement at minimum and maximum load | hand.py `analyse_design_loop` (the hand's final point); test_ldo_hand.py | not built: hand/pole_placement_as_built |
+| hand: pole placement at minimum and maximum load | blocks/ldo/poles.py (the circuit as built, 1 µA to 20 mA); tests/unit/test_ldo_poles.py, tests/integration/test_ldo_poles.py (hand against the loop bench at tt 27 °C) | — (L14) |
 | hand: α = 17.2 compared only | hand.py `PAPER_ALPHA` (report column, no gate) | — |
-| added rows' shares of ±3 % | final.py `allocate`; tests/unit/test_ldo_allocation.py | schematic and post-layout line_reg, load_reg, vout_tc, vout_mismatch |
+| added rows' shares of ±3 % | final.py `allocate`; tests/unit/test_ldo_allocation.py | schematic vout_tc, vout_mismatch (L10; line_reg and load_reg pass) |
 | benches: loop gain by probe, PSRR, line and load steps, start-up, Iq against VIN, VREF over temperature, Monte Carlo | blocks/ldo/benches; test_ldo_short.py | schematic/startup_time, startup_overshoot |
 | fault: pass device at W/10 fails dropout | tests/integration/test_ldo_faults.py::test_pass_device_at_a_tenth_fails_dropout | — |
 | fault: PNP ratio 8 made 1 fails VOUT | test_ldo_faults.py::test_pnp_ratio_one_fails_vout | — |
@@ -242,9 +232,9 @@ an entry of UNMET.yaml (a failing figure: `view/row`; an item not built: `not bu
 | views: LEF | joltkit/views/lef.py (`make views`); test_views_lef.py (primitives only) | not built: views/lef_test (both blocks) |
 | views: Verilog-A model | blocks/*/joltkit_*.va; tests/integration/test_views_models.py | — |
 | views: datasheet | blocks/*/datasheet.py; tests/unit/test_ldo_datasheet.py, test_cp2x_datasheet.py | — |
-| CI: short form of every bench at typical and two extreme corners | LDO: dc, dropout, loop at the extremes; cp2x: every bench | not built: ci/short_form_extremes (LDO) |
+| CI: short form of every bench at typical and two extreme corners | LDO: dc, dropout, loop at the extremes (and the loop-only form loop-ci); cp2x: every bench | not built: ci/short_form_extremes (LDO) |
 | CI: fixed-seed Monte Carlo | LDO short form, 30 seeds; test_ldo_short.py | — |
-| CI: full DRC deck, LVS with pins and sizes | joltkit/verify; test_ldo_layout.py, test_cp2x_layout.py | layout/device_units (LDO); not built: layout/lvs_against_exported_schematic (LDO) |
+| CI: full DRC deck, LVS with pins and sizes | joltkit/verify; test_ldo_layout.py, test_cp2x_layout.py | not built: layout/lvs_against_exported_schematic (LDO) |
 | CI: figures met after extraction | LDO DC at tt, cp2x one deck at tt | not built: ci/postlayout_in_ci (both) |
 | CI: planted faults (mis-sized device, short, open, spacing cut) | test_ldo_layout.py faults, test_fault_campaign_blocks.py (cp2x, every kind), test_cp2x_short.py | — |
 | CI within 60 minutes | .ci/run, tests/timing.py | — (run CI: 43.4 min on 2 cores) |
