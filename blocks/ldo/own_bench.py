@@ -32,35 +32,44 @@ SPINIT = "$PDK_ROOT/sky130A/libs.tech/combined/spinit"
 # A point: (corner, °C, VIN in V, load in A).
 # Plain `op` of the ldo-op snippet (no .nodeset, no .ic) at tt, 27 °C: VOUT in V.
 OP_TT = {
-    ("tt", 27, 2.7, 0.0): 1.804326, ("tt", 27, 2.7, 1e-6): 1.803884, ("tt", 27, 2.7, 20e-3): 1.792628,
-    ("tt", 27, 3.3, 0.0): 1.804828, ("tt", 27, 3.3, 1e-6): 1.804388, ("tt", 27, 3.3, 20e-3): 1.793451,
-    ("tt", 27, 5.5, 0.0): 1.807354, ("tt", 27, 5.5, 1e-6): 1.806883, ("tt", 27, 5.5, 20e-3): 1.795851,
+    ("tt", 27, 2.7, 0.0): 1.807204, ("tt", 27, 2.7, 1e-6): 1.806765, ("tt", 27, 2.7, 20e-3): 1.796288,
+    ("tt", 27, 3.3, 0.0): 1.807699, ("tt", 27, 3.3, 1e-6): 1.807262, ("tt", 27, 3.3, 20e-3): 1.797033,
+    ("tt", 27, 5.5, 0.0): 1.810205, ("tt", 27, 5.5, 1e-6): 1.809736, ("tt", 27, 5.5, 20e-3): 1.799323,
 }
 # Points where the plain op lands elsewhere: VOUT in V, and a net of X1 beyond the rails (name, volts) or None.
 OP_MISSED = {
-    ("tt", -40, 2.7, 0.0): (2.699993, None),
-    ("tt", -40, 2.7, 20e-3): (2.633198, None),
-    ("tt", -40, 5.5, 0.0): (5.499990, ("ns", 27768.59)),
-    ("tt", -40, 5.5, 1e-6): (5.499988, ("ns", 27768.59)),
-    ("fs", -40, 5.5, 1e-6): (5.499989, None),
-    ("hh", -40, 2.7, 20e-3): (2.620415, ("fb", 1325.836)),
+    ("ss", 27, 5.5, 1e-6): (5.499989, ("rup_1", -1991.14)),
+    ("ss", 125, 5.5, 1e-6): (5.499984, ("ns", 14152.3)),
+    ("ff", -40, 5.5, 20e-3): (1.146193, ("rt_1", -4526.57)),
+    ("ff", 125, 2.7, 20e-3): (2.656612, ("fb", -5602.81)),
+    ("sf", -40, 5.5, 20e-3): (5.486165, ("rup_1", -1.39267e+15)),
+    ("sf", 27, 5.5, 1e-6): (5.499989, ("rup_3", -1.42369e+15)),
+    ("sf", 27, 5.5, 20e-3): (5.476504, ("fb", -5626.34)),
+    ("fs", 27, 5.5, 1e-6): (5.499989, ("rup_2", 1.42369e+15)),
+    ("ll", -40, 5.5, 0.0): (5.499991, ("ns", 16555.3)),
+    ("ll", -40, 5.5, 20e-3): (5.489585, ("fb", -4533.57)),
+    ("hh", 125, 5.5, 20e-3): (5.468965, ("fb", -5600.27)),
 }
 # The same op with `.nodeset v(out)=1.8` added, where it still lands elsewhere.
 NODESET = ".nodeset v(out)=1.8"
 NODESET_MISSED = {
-    ("tt", -40, 5.5, 0.0): (5.521894, ("fb", -4532.07)),
-    ("hh", -40, 2.7, 20e-3): (2.620415, ("fb", 1325.836)),
+    ("ll", -40, 5.5, 20e-3): (5.420938, ("fb", 3487.82)),
 }
 # The recipe (ldo-start, ldo-state, ldo-op-state) at the points above: VOUT of the op from the block's own
 # start, V. blocks/ldo/recipe.py runs it at all 126 points of the project's corner grid (docs/ldo/recipe.md).
 RECIPE = {
-    ("tt", 27, 3.3, 1e-6): 1.804388,
-    ("tt", -40, 2.7, 0.0): 1.797897,
-    ("tt", -40, 2.7, 20e-3): 1.789517,
-    ("tt", -40, 5.5, 0.0): 1.800280,
-    ("tt", -40, 5.5, 1e-6): 1.799961,
-    ("fs", -40, 5.5, 1e-6): 1.801538,
-    ("hh", -40, 2.7, 20e-3): 1.790345,
+    ("tt", 27, 3.3, 1e-6): 1.807262,
+    ("ss", 27, 5.5, 1e-6): 1.808902,
+    ("ss", 125, 5.5, 1e-6): 1.811709,
+    ("ff", -40, 5.5, 20e-3): 1.795089,
+    ("ff", 125, 2.7, 20e-3): 1.790008,
+    ("sf", -40, 5.5, 20e-3): 1.790521,
+    ("sf", 27, 5.5, 1e-6): 1.805746,
+    ("sf", 27, 5.5, 20e-3): 1.795778,
+    ("fs", 27, 5.5, 1e-6): 1.811498,
+    ("ll", -40, 5.5, 0.0): 1.801213,
+    ("ll", -40, 5.5, 20e-3): 1.793717,
+    ("hh", 125, 5.5, 20e-3): 1.794203,
 }
 STATE_IC = "joltkit_ldo_state.ic"        # every node at the end of the start run (ngspice's wrnodev)
 STATE_NS = "joltkit_ldo_state.spice"     # the same as .nodeset lines, for the op bench
@@ -175,6 +184,9 @@ def _beyond(net) -> str:
     if not net:
         return ""
     name, v = net
+    if abs(v) >= 1e6:
+        m, e = f"{v:.1e}".split("e")
+        return f"; net {name} of X1 at {m}·10^{int(e)} V"
     return f"; net {name} of X1 at {v / 1e3:.1f} kV" if abs(v) >= 1e3 else f"; net {name} of X1 at {v:.0f} V"
 
 
@@ -202,7 +214,8 @@ def section(heading_level: int = 2) -> str:
         f"(`python -m blocks.ldo.circuit`) writes. It holds one subcircuit of kit devices only, `{subckt}`, and "
         "simulates with the kit's combined library, the same `.lib` line the project's benches use. ngspice has "
         "to read the kit's `spinit` as `.spiceinit` in the folder it runs in (it sets `ngbehavior=hsa`): without "
-        "it ngspice stops at the pass device (W 2080 µm in 208 fingers) with \"could not find a valid modelname\". "
+        f"it ngspice stops at the pass device (W {d.pass_w:g} µm in {d.pass_nf} fingers) with \"could not find a "
+        "valid modelname\". "
         "Run the decks below from the repository's root folder, where the paths point (`$PDK_ROOT` is the folder "
         "holding sky130A):",
         _fence("ldo-spiceinit", f"cp {SPINIT} .spiceinit"),
@@ -213,11 +226,13 @@ def section(heading_level: int = 2) -> str:
         "At tt, 27 °C the plain `op` above, with no `.nodeset` and no `.ic`, lands on the regulating point at "
         f"every VIN and load measured (VOUT; the specification's window is {lo['min']:g} … {lo['max']:g} V):",
         _table(op_rows, ["VIN"] + [_load_text(i) for i in loads]),
-        "At 20 mA ngspice may print \"Warning: singular matrix\" lines while it steps gmin on its way there; "
-        "the point it prints is the one in the table.",
-        "At other corners and temperatures a plain `op` can land on another solution: VOUT at or near VIN, at "
-        "some points with a net on a res_xhigh_po string kilovolts outside the rails. Measured with the same "
-        "snippet, the corner, `.temp`, VIN and load changed:",
+        "At 20 mA, and at VIN 5.5 V with no load, ngspice may print \"Warning: singular matrix\" lines while it "
+        "steps gmin on its way there; the point it prints is the one in the table.",
+        "At other corners and temperatures a plain `op` can land on another solution: VOUT near VIN or below "
+        "the window, with a net on a res_xhigh_po string kilovolts, at some points some 10^15 V, outside the "
+        "rails. Measured with the same snippet, the corner, `.temp`, VIN and load changed, over the project's "
+        "grid (tt ss ff sf fs ll hh, −40, 27 and 125 °C, VIN 2.7 and 5.5 V, 0, 1 µA and 20 mA: 126 points), it "
+        f"landed elsewhere at {len(OP_MISSED)} of them:",
         _table(miss_rows, ["point", "VOUT after a plain op"]),
         f"Adding `{NODESET}` does not cure this: with it the op still lands elsewhere at {ns_text}. So check "
         "VOUT after every `op`, and that no node of X1 lies outside 0 … VIN (`print all` lists them).",
@@ -228,9 +243,9 @@ def section(heading_level: int = 2) -> str:
         f"at light load (only the block's own feedback divider, about {rdiv / 1e6:.1f} MΩ, and its cell draw from "
         f"COUT then); `wrnodev` writes every node at the end to `{STATE_IC}`. The ramp is written as "
         f"{D.RAMP_POINTS} linear pieces: each corner is a breakpoint, which keeps ngspice's time step below "
-        f"{si(START_RAMP / D.RAMP_POINTS, 's', 1)} while the block wakes up (with the two-point ramp ngspice "
-        "took a 164 µs step at sf, −40 °C, VIN 2.7 V, 1 µA and landed on a solution with a node of the Rup "
-        "string at −3.5 MV, which then ran away):",
+        f"{si(START_RAMP / D.RAMP_POINTS, 's', 1)} while the block wakes up (with a two-point ramp ngspice's "
+        "steps grew to 82 µs during the ramp at sf, −40 °C, VIN 2.7 V, 1 µA; a step that long is where a start "
+        "run can land on a solution of the kit's res_xhigh_po model beyond the rails):",
         _fence("ldo-start", start_snippet()),
         f"Then turn its `.ic` lines into `.nodeset` lines (`{STATE_NS}`), in the same folder:",
         _fence("ldo-state", state_snippet()),

@@ -33,6 +33,7 @@ from pathlib import Path
 
 from blocks.ldo import circuit
 from blocks.ldo import own_bench as O
+from blocks.ldo.benches.__main__ import _no_machine_path
 from blocks.ldo.benches import decks as D
 from joltkit import provenance, tools
 from joltkit.pdk import sky130
@@ -105,7 +106,7 @@ def run_point(point, netlist: Path, folder: Path, timeout: float = 1800) -> dict
         sv = state_nodes.get("out")
         out.update(vout=v, state_vout=sv, op=s, why=judge(vin, v, sv, s))
     except (tools.ToolError, opstate.StateError, ValueError, OSError, subprocess.SubprocessError) as e:
-        out["why"] = f"the recipe could not run: {type(e).__name__}: {e}"[:300]
+        out["why"] = f"the recipe could not run: {type(e).__name__}: {_no_machine_path(str(e))}"[:300]
     out["seconds"] = time.monotonic() - t0
     return out
 

@@ -60,6 +60,9 @@ def test_the_committed_record_and_page_agree():
     assert sorted(tuple(r["point"]) for r in doc["points"]) == sorted(tuple(p) for p in R.POINTS_ALL)
     for r in doc["points"]:
         vin = r["point"][2]
+        if "vout" not in r:   # the recipe did not run to its op there: a failed point, named with the reason
+            assert r["why"].startswith("the recipe could not run: "), r["point"]
+            continue
         assert r["why"] == R.judge(vin, r["vout"], r["state_vout"], r["op"]), r["point"]
     assert doc["failed"] == sum(1 for r in doc["points"] if r["why"])
 
