@@ -185,24 +185,29 @@ At tt, 27 °C the plain `op` above, with no `.nodeset` and no `.ic`, lands on th
 | 3.3 V | 1.8077 V | 1.8073 V | 1.7970 V |
 | 5.5 V | 1.8102 V | 1.8097 V | 1.7993 V |
 
-At 20 mA ngspice may print "Warning: singular matrix" lines while it steps gmin on its way there; the point it prints is the one in the table.
+At 20 mA, and at VIN 5.5 V with no load, ngspice may print "Warning: singular matrix" lines while it steps gmin on its way there; the point it prints is the one in the table.
 
-At other corners and temperatures a plain `op` can land on another solution: VOUT at or near VIN, at some points with a net on a res_xhigh_po string kilovolts outside the rails. Measured with the same snippet, the corner, `.temp`, VIN and load changed:
+At other corners and temperatures a plain `op` can land on another solution: VOUT near VIN or below the window, with a net on a res_xhigh_po string kilovolts, at some points some 10^15 V, outside the rails. Measured with the same snippet, the corner, `.temp`, VIN and load changed, over the project's grid (tt ss ff sf fs ll hh, −40, 27 and 125 °C, VIN 2.7 and 5.5 V, 0, 1 µA and 20 mA: 126 points), it landed elsewhere at 11 of them:
 
 | point | VOUT after a plain op |
 |---|---|
-| tt, −40 °C, VIN 2.7 V, 0 A | 2.7000 V |
-| tt, −40 °C, VIN 2.7 V, 20 mA | 2.6332 V |
-| tt, −40 °C, VIN 5.5 V, 0 A | 5.5000 V; net ns of X1 at 27.8 kV |
-| tt, −40 °C, VIN 5.5 V, 1 µA | 5.5000 V; net ns of X1 at 27.8 kV |
-| fs, −40 °C, VIN 5.5 V, 1 µA | 5.5000 V |
-| hh, −40 °C, VIN 2.7 V, 20 mA | 2.6204 V; net fb of X1 at 1.3 kV |
+| ss, 27 °C, VIN 5.5 V, 1 µA | 5.5000 V; net rup_1 of X1 at -2.0 kV |
+| ss, 125 °C, VIN 5.5 V, 1 µA | 5.5000 V; net ns of X1 at 14.2 kV |
+| ff, −40 °C, VIN 5.5 V, 20 mA | 1.1462 V; net rt_1 of X1 at -4.5 kV |
+| ff, 125 °C, VIN 2.7 V, 20 mA | 2.6566 V; net fb of X1 at -5.6 kV |
+| sf, −40 °C, VIN 5.5 V, 20 mA | 5.4862 V; net rup_1 of X1 at -1.4·10^15 V |
+| sf, 27 °C, VIN 5.5 V, 1 µA | 5.5000 V; net rup_3 of X1 at -1.4·10^15 V |
+| sf, 27 °C, VIN 5.5 V, 20 mA | 5.4765 V; net fb of X1 at -5.6 kV |
+| fs, 27 °C, VIN 5.5 V, 1 µA | 5.5000 V; net rup_2 of X1 at 1.4·10^15 V |
+| ll, −40 °C, VIN 5.5 V, 0 A | 5.5000 V; net ns of X1 at 16.6 kV |
+| ll, −40 °C, VIN 5.5 V, 20 mA | 5.4896 V; net fb of X1 at -4.5 kV |
+| hh, 125 °C, VIN 5.5 V, 20 mA | 5.4690 V; net fb of X1 at -5.6 kV |
 
-Adding `.nodeset v(out)=1.8` does not cure this: with it the op still lands elsewhere at tt, −40 °C, VIN 5.5 V, 0 A and hh, −40 °C, VIN 2.7 V, 20 mA. So check VOUT after every `op`, and that no node of X1 lies outside 0 … VIN (`print all` lists them).
+Adding `.nodeset v(out)=1.8` does not cure this: with it the op still lands elsewhere at ll, −40 °C, VIN 5.5 V, 20 mA. So check VOUT after every `op`, and that no node of X1 lies outside 0 … VIN (`print all` lists them).
 
 ### Operating point from the block's own start
 
-What lands every time is the state the block reaches by itself. First let it start from 0 V at your point (corner, `.temp`, VIN, load): every node at 0 V (`uic`), VIN ramps up in 1 ms, and the run goes on to 400 ms, long enough for the start-up overshoot to be discharged at light load (only the block's own feedback divider, about 2.0 MΩ, and its cell draw from COUT then); `wrnodev` writes every node at the end to `joltkit_ldo_state.ic`. The ramp is written as 100 linear pieces: each corner is a breakpoint, which keeps ngspice's time step below 10 µs while the block wakes up (with the two-point ramp ngspice took a 164 µs step at sf, −40 °C, VIN 2.7 V, 1 µA and landed on a solution with a node of the Rup string at −3.5 MV, which then ran away):
+What lands every time is the state the block reaches by itself. First let it start from 0 V at your point (corner, `.temp`, VIN, load): every node at 0 V (`uic`), VIN ramps up in 1 ms, and the run goes on to 400 ms, long enough for the start-up overshoot to be discharged at light load (only the block's own feedback divider, about 2.0 MΩ, and its cell draw from COUT then); `wrnodev` writes every node at the end to `joltkit_ldo_state.ic`. The ramp is written as 100 linear pieces: each corner is a breakpoint, which keeps ngspice's time step below 10 µs while the block wakes up (with a two-point ramp ngspice's steps grew to 82 µs during the ramp at sf, −40 °C, VIN 2.7 V, 1 µA; a step that long is where a start run can land on a solution of the kit's res_xhigh_po model beyond the rails):
 
 <!-- snippet: ldo-start -->
 ```spice
@@ -264,13 +269,18 @@ Its op starts from the block's own state and stays there. VOUT at the points whe
 
 | point | VOUT from its own start |
 |---|---|
-| tt, 27 °C, VIN 3.3 V, 1 µA | 1.8044 V |
-| tt, −40 °C, VIN 2.7 V, 0 A | 1.7979 V |
-| tt, −40 °C, VIN 2.7 V, 20 mA | 1.7895 V |
-| tt, −40 °C, VIN 5.5 V, 0 A | 1.8003 V |
-| tt, −40 °C, VIN 5.5 V, 1 µA | 1.8000 V |
-| fs, −40 °C, VIN 5.5 V, 1 µA | 1.8015 V |
-| hh, −40 °C, VIN 2.7 V, 20 mA | 1.7903 V |
+| tt, 27 °C, VIN 3.3 V, 1 µA | 1.8073 V |
+| ss, 27 °C, VIN 5.5 V, 1 µA | 1.8089 V |
+| ss, 125 °C, VIN 5.5 V, 1 µA | 1.8117 V |
+| ff, −40 °C, VIN 5.5 V, 20 mA | 1.7951 V |
+| ff, 125 °C, VIN 2.7 V, 20 mA | 1.7900 V |
+| sf, −40 °C, VIN 5.5 V, 20 mA | 1.7905 V |
+| sf, 27 °C, VIN 5.5 V, 1 µA | 1.8057 V |
+| sf, 27 °C, VIN 5.5 V, 20 mA | 1.7958 V |
+| fs, 27 °C, VIN 5.5 V, 1 µA | 1.8115 V |
+| ll, −40 °C, VIN 5.5 V, 0 A | 1.8012 V |
+| ll, −40 °C, VIN 5.5 V, 20 mA | 1.7937 V |
+| hh, 125 °C, VIN 5.5 V, 20 mA | 1.7942 V |
 
 The same recipe at every corner (tt ss ff sf fs ll hh), −40, 27 and 125 °C, VIN 2.7 and 5.5 V and 0, 1 µA and 20 mA is recorded in docs/ldo/recipe.md: VOUT inside the specification's window and every node within the rails at each of the 126 points, or the point named. The project's benches take every operating point the same way (blocks/ldo/benches).
 
@@ -340,7 +350,7 @@ X. Yang, T. Lu, J. Zhang and Y. Zong, "A Low-Quiescent Current Low-Dropout Regul
 
 ## Typical performance
 
-The plots are those of [README.md](README.md), drawn by `python -m blocks.ldo.page` from netlist sha256 3f647721bc17cd26, **not the run of the table above (1aee5609152d6f59)**; regenerate with `make ldo-page`.
+The plots are those of [README.md](README.md), drawn by `python -m blocks.ldo.page` from a run of the same netlist (netlist sha256 1aee5609152d6f59); README.md's head names that run (command, commit, date).
 
 ### Loop gain (Middlebrook injection at the pass drain)
 
