@@ -51,7 +51,7 @@ gate does not move nz).
 
 Crossover and margin: |T| = 1 found by bisection in log f on the product (margins()), the phase taken
 continuously from 0.01 Hz. The comparison with the loop bench is `agrees()`: fc within FC_RATIO and PM within
-PM_TOL degrees (tests/integration/test_ldo_poles.py).
+PM_TOL degrees (tests/integration/test_ldo_poles_bench.py).
 """
 from __future__ import annotations
 

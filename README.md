@@ -219,7 +219,7 @@ an entry of UNMET.yaml (a failing figure: `view/row`; an item not built: `not bu
 | 40 nA per bias branch | — (generator and mirror units only) | not built: circuit/bias_branch_40na |
 | slew help pulling the pass gate up on load release | circuit.py block H; test_ldo_short.py (release_overshoot row) | schematic/release_overshoot, post-layout/release_overshoot |
 | hand: ΔVBE = VT ln 8, R2/R1 for zero TC | formulas.py, hand.py; tests/unit/test_ldo_hand.py, tests/integration/test_ldo_hand_extract.py | — |
-| hand: pole placement at minimum and maximum load | blocks/ldo/poles.py (the circuit as built, 1 µA to 20 mA); tests/unit/test_ldo_poles.py, tests/integration/test_ldo_poles.py (hand against the loop bench at tt 27 °C) | — (L14) |
+| hand: pole placement at minimum and maximum load | blocks/ldo/poles.py (the circuit as built, 1 µA to 20 mA); tests/unit/test_ldo_poles.py, tests/integration/test_ldo_poles_bench.py (hand against the loop bench at tt 27 °C) | — (L14) |
 | hand: α = 17.2 compared only | hand.py `PAPER_ALPHA` (report column, no gate) | — |
 | added rows' shares of ±3 % | final.py `allocate`; tests/unit/test_ldo_allocation.py | schematic vout_tc, vout_mismatch (L10; line_reg and load_reg pass) |
 | benches: loop gain by probe, PSRR, line and load steps, start-up, Iq against VIN, VREF over temperature, Monte Carlo | blocks/ldo/benches; test_ldo_short.py | schematic/startup_time, startup_overshoot |
