@@ -22,6 +22,7 @@ from pathlib import Path
 from typing import Iterable, Mapping, Sequence
 
 from blocks.cp2x.design import DESIGN, Design
+from joltkit.sim.measures import strict_min
 from joltkit.spec import table as spec
 from joltkit.spec import unmet
 
@@ -114,8 +115,12 @@ def derive(record: Mapping, d: Design = DESIGN) -> dict:
         else:
             out["efficiency"] = 100 * vout * d.i_load / (record["vdd"] * idd)
         out["t_start"] = g("tcross") - T_RAMP
-        out["t_gap"] = min(g("gap1"), g("gap2"))
-        out["t_margin"] = min(g("mrg1"), g("mrg2"), g("mrg3"), g("mrg4"))
+        # NaN-strict (Python's min drops a NaN after the first place): a failed gap or margin fails its row,
+        # and `<qty>_missing` names the measure(s) that failed for evaluate_row's message
+        for qty, names in (("t_gap", ("gap1", "gap2")), ("t_margin", ("mrg1", "mrg2", "mrg3", "mrg4"))):
+            out[qty], which = strict_min({k: g(k) for k in names})
+            if math.isnan(out[qty]):
+                out[f"{qty}_missing"] = which
     elif b == "noload":
         out["vout"] = g("vout")
         out["idd"] = g("idd")
@@ -262,17 +267,19 @@ def evaluate_row(row: spec.Row, records: Sequence[Mapping], extra: Mapping[str, 
     bad = [(why, v, r) for v, r in vals if (why := row.non_physical(v))]
     if bad:
         why, v, r = bad[0]
+        if r.get(f"{qty}_missing"):   # derive named the measure(s) behind a NaN
+            why = f"{why} [{r[f'{qty}_missing']} missing]"
         finite = isinstance(v, (int, float)) and math.isfinite(v)
         return {**base, "worst": float(v) if finite else None,
                 "where": f"{why} at {where(r)}" + (f" ({len(bad)} of {len(vals)} decks)" if len(bad) > 1 else ""),
-                "margin": None, "pass": False, "n": len(vals)}
+                "margin": None, "pass": False, "n": len(vals), "unresolved_cases": sorted(where(x) for _, _, x in bad)}
     moving = [r for _, r in vals if not settled(r)]
     if moving:
         r = max(moving, key=lambda x: abs(x.get("drift", math.nan)) if not math.isnan(x.get("drift", math.nan))
                 else math.inf)
         return {**base, "worst": None, "where": f"not settled: {unsettled_text(r)} "
                                                 f"({len(moving)} of {len(vals)} decks)",
-                "margin": None, "pass": False, "n": len(vals)}
+                "margin": None, "pass": False, "n": len(vals), "unresolved_cases": sorted(where(x) for x in moving)}
     vals = [(float(v), r) for v, r in vals]
     if how == "min":
         v, r = min(vals, key=lambda x: x[0])
@@ -373,16 +380,16 @@ def reconcile(rows: Sequence[Mapping], view: str, form: str,
     """The check's rows for `view` (schematic | post-layout | layout) in `form`, held against UNMET.yaml's
     cp2x entries (spec.yaml's `block`); `.ok` is the check's verdict, `.text()` what it prints."""
     entries = unmet.load() if entries is None else entries
-    return unmet.reconcile(entries, load_spec().block, view, form, rows)
+    table = load_spec()
+    return unmet.reconcile(entries, table.block, view, form, rows, table)
 
 
 def layout_rows(rec: Mapping) -> list[dict]:
     """The layout record's checks (joltkit.verify.signoff.LAYOUT_CHECKS) as rows for `reconcile` (view
-    layout, form signoff): each passes when the record has it clean."""
-    from joltkit.verify.signoff import LAYOUT_CHECKS, layout_findings
-    found = layout_findings(dict(rec))
-    return [{"id": k, "pass": k not in found, "worst": found.get(k, "ok"), "where": rec.get("gds", "")}
-            for k in LAYOUT_CHECKS]
+    layout, form signoff): each passes when the record has it clean; a failing one lists its differences."""
+    from joltkit.verify.signoff import layout_rows as rows
+    return [{**r, "where": str(rec.get("gds", "")) + (f": {r['where']}" if not r["pass"] else "")}
+            for r in rows(dict(rec))]
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -16,6 +16,11 @@ from blocks.cp2x.design import DESIGN, Design
 from joltkit.spec import pairs
 
 FORM = "short"  # the form `python -m blocks.cp2x` runs post-layout
+# CI's subset (tests/integration/test_cp2x_layout.py): one startup_100u deck at tt 27 °C on the nominal
+# extraction, a form of its own that UNMET.yaml entries name (runs.startup-tt27)
+CI_FORM = "startup-tt27"
+# the rows that one deck judges whole (the range rows vin, fclk and duty need their ends, other decks the rest)
+CI_ROWS = ("vout_100u", "ripple", "t_nonoverlap", "t_gate_margin", "efficiency", "startup")
 
 
 def plan(form: str = FORM, d: Design = DESIGN, spec_path: Path | None = None) -> list[tuple[benches.Case, str]]:

@@ -357,6 +357,9 @@ def evaluate(table: spec_table.SpecTable, figures: Mapping[str, Iterable[Mapping
         bad = [f"{len(suspect)} unresolved point(s): {suspect[0]['where']} ({suspect[0]['suspect']})"] if suspect else []
         bad += [f"{len(nan)} point(s) without a value: {nan[0].get('where', '?')}"] if nan else []
         bad += [f"{len(wrong)} non-physical value(s): {wrong[0][0].get('where', '?')}: {wrong[0][1]}"] if wrong else []
+        # the cases that did not resolve, each named (UNMET.yaml lists them per form: a new one disagrees)
+        cases = sorted({str(x.get("where", "?")) for x in suspect + nan + [x for x, _ in wrong]})
+        base["unresolved_cases"] = cases
         if not vals:
             where = "not measured" + (f" ({'; '.join(bad)})" if bad else "")
             rows.append({**base, "worst": None, "where": where, "margin": None, "pass": False,
@@ -434,7 +437,9 @@ def spec_json(rows: Sequence[Mapping], **info) -> dict:
     UNMET.yaml) goes to the top level."""
     keys = ("parameter", "unit", "required", "limit", "worst", "where", "margin", "pass")
     return {"block": "joltkit_ldo", **info,
-            "rows": [{k: r[k] for k in keys} | {"id": r["id"], "measured": r["measured"]} for r in rows]}
+            "rows": [{k: r[k] for k in keys} | {"id": r["id"], "measured": r["measured"],
+                                                 "unresolved_cases": list(r.get("unresolved_cases", []))}
+                     for r in rows]}
 
 
 def layout_figures(layout: Path, netlist_sha256: str | None) -> tuple[dict, str]:
@@ -458,7 +463,8 @@ def reconcile(rows: Sequence[Mapping], view: str, form: str, unmet_file: Path = 
     """The check's rows held against UNMET.yaml for (ldo, view) in `form`. A layout row (LAYOUT_ROWS) that
     the schematic check could not take from a layout record is left to the layout's columns, not judged."""
     judged = [r for r in rows if not (view == "schematic" and r["id"] in LAYOUT_ROWS and not r["measured"])]
-    return unmet.reconcile(unmet.load(unmet_file), spec_table.load(spec).block, view, form, judged)
+    table = spec_table.load(spec)
+    return unmet.reconcile(unmet.load(unmet_file), table.block, view, form, judged, table)
 
 
 def main(argv=None) -> int:

@@ -356,7 +356,8 @@ def unmet_rows(listed: Sequence, results: Sequence[Mapping], post: Mapping[str, 
             here = fmt(res[e.row]["worst"], unit)
         elif e.view == "post-layout" and post and e.row in post:
             here = fmt(post[e.row].get("worst"), unit)
-        out.append([e.view, e.row, e.limit, unmet._val(e.worst), e.where, e.form, e.commit, here])
+        where = e.where + (f"; mechanism: {e.mechanism}" if e.mechanism else "")
+        out.append([e.view, e.row, e.limit, unmet._val(e.worst), where, e.form, e.commit, here])
     return out
 
 

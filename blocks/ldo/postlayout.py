@@ -50,6 +50,9 @@ GDS = BUILD / f"{NAME}.gds"
 PINS = ["VIN", "VOUT", "VSS"]
 SCH = BUILD / "layout" / "ref" / f"{NAME}.spice"
 OUT = BUILD / "spec_post.json"
+# CI's subset (tests/integration/test_ldo_postlayout.py): the DC bench at tt 27 °C on the nominal extraction, a
+# form of its own that UNMET.yaml entries name (runs.dc-tt27) like the make target's "short"
+CI_FORM = "dc-tt27"
 KEEP = "## Extraction used"
 # pass-device fingers in the extracted netlist: pfet_g5v0d10v5 with the gate on net pg (pg or pg.<n>)
 _PASS_MODEL = "sky130_fd_pr__pfet_g5v0d10v5"
@@ -210,11 +213,13 @@ def with_area(figures: dict, signoff: Path = BUILD / "layout" / "signoff.json") 
 def reconcile(doc: dict, unmet_file: Path = unmet.UNMET) -> list[unmet.Reconciled]:
     """Both columns of spec_post.json held against UNMET.yaml (views schematic and post-layout, the doc's form)."""
     entries = unmet.load(unmet_file)
-    block = spec_table.load(C.SPEC).block
-    sch = [{k: r[k] for k in ("id", "pass", "worst", "where")} for r in doc["rows"]]
-    post = [{"id": r["id"], **{k: r["post"][k] for k in ("pass", "worst", "where")}} for r in doc["rows"]]
-    return [unmet.reconcile(entries, block, "schematic", doc["form"], sch),
-            unmet.reconcile(entries, block, "post-layout", doc["form"], post)]
+    table = spec_table.load(C.SPEC)
+    pick = lambda r: {**{k: r[k] for k in ("pass", "worst", "where")},              # noqa: E731
+                      "unresolved_cases": list(r.get("unresolved_cases", []))}
+    sch = [{"id": r["id"], **pick(r)} for r in doc["rows"]]
+    post = [{"id": r["id"], **pick(r["post"])} for r in doc["rows"]]
+    return [unmet.reconcile(entries, table.block, "schematic", doc["form"], sch, table),
+            unmet.reconcile(entries, table.block, "post-layout", doc["form"], post, table)]
 
 
 def side_by_side(sch_rows: list[dict], post_rows: list[dict]) -> dict:
@@ -223,7 +228,8 @@ def side_by_side(sch_rows: list[dict], post_rows: list[dict]) -> dict:
     post = {r["id"]: r for r in C.spec_json(post_rows)["rows"]}
     for r in doc["rows"]:
         p = post[r["id"]]
-        r["post"] = {k: p[k] for k in ("worst", "where", "margin", "pass", "measured")}
+        r["post"] = {k: p[k] for k in ("worst", "where", "margin", "pass", "measured")} | \
+            {"unresolved_cases": list(p.get("unresolved_cases", []))}
     return doc
 
 

@@ -41,13 +41,17 @@ COMMANDS: dict[str, dict[tuple[str, str], str]] = {
     "ldo": {
         ("schematic", "short"): "python -m blocks.ldo.benches",
         ("schematic", "full"): "python -m blocks.ldo.benches --full",
+        ("schematic", "loop"): "python -m blocks.ldo.benches --form loop",
+        ("schematic", "loop-ci"): "python -m blocks.ldo.benches --form loop-ci",
         ("post-layout", "short"): "python -m blocks.ldo.postlayout",
+        ("post-layout", "dc-tt27"): "python -m pytest -m tools tests/integration/test_ldo_postlayout.py",
         ("layout", "signoff"): "python -m blocks.ldo.layout",
     },
     "cp2x": {
         ("schematic", "short"): "python -m blocks.cp2x",
         ("schematic", "full"): "python -m blocks.cp2x --full",
         ("post-layout", "short"): "python -m blocks.cp2x",
+        ("post-layout", "startup-tt27"): "python -m pytest -m tools tests/integration/test_cp2x_layout.py",
         ("layout", "signoff"): "python -m blocks.cp2x",
     },
 }
@@ -250,8 +254,12 @@ INTRO = (
 
 
 def _run(e: unmet.Entry) -> str:
-    """The run that measured an entry: its form(s) and commit ("full at ede29e4", "short, full at ede29e4")."""
-    return f"{', '.join(e.forms)} at {e.commit}"
+    """The runs that measured an entry: each form and its commit, forms of one commit together ("full at
+    ede29e4", "short, full at ede29e4", "short at 41b714d; full at 4d3b109")."""
+    by_commit: dict[str, list[str]] = {}
+    for r in e.runs.values():
+        by_commit.setdefault(r.commit, []).append(r.form)
+    return "; ".join(f"{', '.join(forms)} at {c}" for c, forms in by_commit.items())
 
 
 def _failing_lines(block: Block, failing: list[unmet.Entry]) -> list[str]:

@@ -12,6 +12,8 @@ A block's spec file (YAML) holds the specification's figures as they were given 
         parameter: dropout voltage
         conditions: "IOUT = 20 mA, VOUT 1.8 V nominal, -40..125 C, all corners"
         unit: V
+        resolution: {digits: 4}  # how far a figure may move before it differs: a unit in its 4th significant
+                                 # digit, or {of_limit: F}, the fraction F of the row's largest |limit|
         min: null
         typ: null
         max: 0.2                 # the limits: never looser than the required figure
@@ -21,6 +23,8 @@ A block's spec file (YAML) holds the specification's figures as they were given 
         physical: {min: 0}       # optional: the range the quantity can take at all (a value outside it
                                  # is a sign, edge or formula error and fails the row as non-physical)
         at: {iout: 0.020}        # optional: the conditions as numbers (CONDITION_KEYS), read by the benches
+        about: {tolerance: 0.10, why: "..."}   # a row whose figure is "about X" only: how far its window may
+                                 # reach on each side of X (a fraction of X), and why
 
 and, optionally, what every bench of the block shares (BENCH_KEYS), read by the benches and checkers::
 
@@ -35,7 +39,11 @@ Rules enforced by `validate`: every required figure has exactly one row, with it
 the specification never changes, so a row carrying a `revisions` entry is refused, and so is a required row
 whose limits are looser than its figure (`figure_limits` reads the figure: "≤ X" and "≥ X" bound the value,
 "X ±P %" is a window, "A to B" and a bare "X" are a range the row must cover, "about X" a value its window
-must hold); an added row says how its limit was derived; an `at` or `bench_conditions` value is of its key's
+must hold); a row whose figure is "about X" states `about` (the tolerance P, 0 < P < 1, and why), its window
+holds X and reaches no further than X·(1 − P) … X·(1 + P), and no other row states `about`; an added row says
+how its limit was derived; every row states its `resolution` ({digits: N}, N in 1..9, or {of_limit: F},
+0 < F < 1, on a row with a limit), the step by which a figure differs from a listed one (`Row.step`,
+`Row.differs`: UNMET.yaml's failing figures are held to it); an `at` or `bench_conditions` value is of its key's
 kind, and a row's `cout` or `esr` is the bench's. Each error names the row (and the key). `check_refs` lists
 anchors a report lacks; joltkit.spec.conditions holds `at` against the row's text and the code's constants
 against the spec. Top-level keys other than block, source, required, rows and bench_conditions are left to
@@ -59,6 +67,10 @@ REQUIRED_FIELDS = ("id", "parameter", "conditions", "unit", "bench")
 LIMITS = ("min", "typ", "max")
 SI_UNITS = {"V", "A", "F", "s", "Hz", "Ω", "W", "V/A", "A/V"}
 HAND_STATUS = {"met", "not_met", "at_risk", "open"}
+# a row's `resolution`, one of: {digits: N} the figure's printed significant digits (an int in 1..9), or
+# {of_limit: F} a fraction of the row's largest |limit| (0 < F < 1)
+RESOLUTION_KEYS = ("digits", "of_limit")
+DIGITS_RANGE = (1, 9)
 
 # A row's structured conditions `at`: key -> the unit its value is stated in within the row's text. Values are
 # SI numbers (temperatures in °C, duty in %, `band` a fraction of VOUT stated in %), one value or a list: the
@@ -91,6 +103,7 @@ class Row:
     unit: str
     bench: str
     limits: dict[str, float | None]
+    resolution: dict[str, int | float]     # {"digits": N} or {"of_limit": F} (RESOLUTION_KEYS)
     required_row: str | None = None
     required: str | None = None
     derived: str | None = None
@@ -99,6 +112,38 @@ class Row:
     hand_note: str | None = None
     physical: dict[str, float | None] = field(default_factory=lambda: {"min": None, "max": None})
     at: dict[str, Any] = field(default_factory=dict)
+    about: dict[str, Any] | None = None    # {"tolerance": P, "why": text} on a row whose figure is "about X"
+
+    def step(self, value) -> float:
+        """One resolution step of this row at `value`: with {digits: N} one unit in the N-th significant digit
+        of `value` (at 0, or at a value that is not a finite number, of the row's non-zero min or max nearest
+        to 0; 10**-N when the row has neither); with {of_limit: F} the fraction F of the row's largest |min| or
+        |max|. A list (a range row's [lo, hi]) takes the finest step of its ends."""
+        if isinstance(value, (list, tuple)):
+            return min((self.step(v) for v in value), default=self.step(None))
+        if "of_limit" in self.resolution:
+            return self.resolution["of_limit"] * _largest_limit(self)
+        n = self.resolution["digits"]
+        x = _finite(value)
+        if x is None or x == 0.0:
+            x = _nearest_limit(self)
+            if x is None:
+                return 10.0 ** -n
+        return 10.0 ** (_exponent(abs(x)) - n + 1)
+
+    def differs(self, listed, fresh) -> bool:
+        """Whether figure `fresh` moved from `listed` by more than one resolution step (`step(listed)`). Lists (a
+        range row's [lo, hi]) compare end by end, any end moved is enough; a list and a single figure, or lists
+        of other lengths, differ. A missing figure (None or NaN) differs from a number, two missing ones do not."""
+        seq = (isinstance(listed, (list, tuple)), isinstance(fresh, (list, tuple)))
+        if any(seq):
+            return not all(seq) or len(listed) != len(fresh) or any(map(self.differs, listed, fresh))
+        a, b = _finite_or_inf(listed), _finite_or_inf(fresh)
+        if a is None or b is None:
+            return (a is None) != (b is None)
+        if a == b:
+            return False
+        return abs(b - a) > self.step(a)
 
     def cond(self, key: str):
         """The structured condition `key` of this row (a float, a tuple of floats, or corner names);
@@ -135,6 +180,43 @@ class Row:
     def check(self, value: float) -> bool:
         lim = self.limits
         return ((lim["min"] is None or value >= lim["min"]) and (lim["max"] is None or value <= lim["max"]))
+
+
+def _finite(value) -> float | None:
+    """`value` as a finite float; None when it is none (None, not a number, NaN, infinite)."""
+    v = _finite_or_inf(value)
+    return v if v is not None and math.isfinite(v) else None
+
+
+def _finite_or_inf(value) -> float | None:
+    """`value` as a float; None for a missing figure (None, NaN, not a number, a list)."""
+    if value is None or isinstance(value, (bool, list, tuple)):
+        return None
+    try:
+        v = float(value)
+    except (TypeError, ValueError):
+        return None
+    return None if math.isnan(v) else v
+
+
+def _exponent(x: float) -> int:
+    """floor(log10(x)) for x > 0, exact at powers of ten."""
+    e = math.floor(math.log10(x))
+    if 10.0 ** (e + 1) <= x:
+        e += 1
+    elif 10.0 ** e > x:
+        e -= 1
+    return e
+
+
+def _largest_limit(row: Row) -> float:
+    """The largest |min| or |max| of a row (0.0 when it has neither)."""
+    return max((abs(v) for v in (row.limits["min"], row.limits["max"]) if v is not None), default=0.0)
+
+
+def _nearest_limit(row: Row) -> float | None:
+    """The row's non-zero min or max nearest to 0 (None when it has neither)."""
+    return min((v for v in (row.limits["min"], row.limits["max"]) if v), key=abs, default=None)
 
 
 @dataclass
@@ -189,7 +271,8 @@ class FigureLimits:
     kind "max" / "min": the measured value must stay under / over `value` (the row's max / min no looser);
     "window": within [lo, hi] (value ± tolerance; the row's min no lower, max no higher); "range" and
     "point": the row's [min, max] must cover [lo, hi] (a supply, load or temperature range, or a single
-    point of one); "about": the row's window must hold `value` (the specification gives no tolerance)."""
+    point of one); "about": the row's window must hold `value` (the specification gives no tolerance: the row
+    states its own, `about`, and its window reaches no further)."""
 
     kind: str
     lo: float | None
@@ -380,9 +463,48 @@ def _row(r: Any, where: str, index: int) -> Row:
         raise SpecError(f"row {rid!r}: 'physical' must be a mapping with min and/or max")
     physical = {k: _num(phys.get(k), rid, f"physical {k}") for k in ("min", "max")}
     return Row(id=str(rid), parameter=str(r["parameter"]), conditions=str(r["conditions"]), unit=str(r["unit"]),
-               bench=str(r["bench"]), limits=limits, required_row=r.get("required_row"), required=r.get("required"),
+               bench=str(r["bench"]), limits=limits, resolution=_resolution(r, str(rid), limits),
+               required_row=r.get("required_row"), required=r.get("required"),
                derived=r.get("derived"), hand_ref=hand.get("ref"), hand_status=status,
-               hand_note=hand.get("note"), physical=physical, at=_at(r.get("at"), str(rid)))
+               hand_note=hand.get("note"), physical=physical, at=_at(r.get("at"), str(rid)),
+               about=_about(r.get("about", None), str(rid), "about" in r))
+
+
+def _resolution(r: Mapping, rid: str, limits: Mapping[str, float | None]) -> dict[str, int | float]:
+    """A row's `resolution`: {"digits": N} or {"of_limit": F}; SpecError naming the row and the value."""
+    form = "resolution: {digits: N} or {of_limit: F}"
+    if "resolution" not in r or r["resolution"] is None:
+        raise SpecError(f"row {rid!r}: no resolution ({form})")
+    raw = r["resolution"]
+    if not isinstance(raw, Mapping) or len(raw) != 1 or next(iter(raw)) not in RESOLUTION_KEYS:
+        raise SpecError(f"row {rid!r}: resolution {raw!r} is not one of {form}")
+    (key, value), = raw.items()
+    number = not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+    if key == "digits":
+        lo, hi = DIGITS_RANGE
+        if not (number and isinstance(value, int) and lo <= value <= hi):
+            raise SpecError(f"row {rid!r}: resolution digits {value!r} is not a whole number {lo} to {hi}")
+        return {"digits": value}
+    if not (number and 0.0 < value < 1.0):
+        raise SpecError(f"row {rid!r}: resolution of_limit {value!r} is not a fraction between 0 and 1")
+    if not any(limits[k] for k in ("min", "max")):
+        raise SpecError(f"row {rid!r}: resolution of_limit {value!r} on a row with no non-zero min or max "
+                        "(a fraction of no limit; use {digits: N})")
+    return {"of_limit": float(value)}
+
+
+def _about(raw: Any, rid: str, given: bool) -> dict[str, Any] | None:
+    """A row's `about`: {"tolerance": P, "why": text}, or None when the row has none; SpecError naming the row."""
+    if not given:
+        return None
+    if not isinstance(raw, Mapping) or set(raw) != {"tolerance", "why"}:
+        raise SpecError(f"row {rid!r}: about {raw!r} must be {{tolerance: P, why: \"...\"}}")
+    p, why = raw["tolerance"], raw["why"]
+    if isinstance(p, bool) or not isinstance(p, (int, float)) or not 0.0 < p < 1.0:
+        raise SpecError(f"row {rid!r}: about tolerance {p!r} is not a fraction between 0 and 1")
+    if not isinstance(why, str) or not why.strip():
+        raise SpecError(f"row {rid!r}: about says no why (how far the window reaches and why), got {why!r}")
+    return {"tolerance": float(p), "why": why.strip()}
 
 
 def validate(table: SpecTable, where: str = "spec") -> None:
@@ -408,11 +530,20 @@ def validate(table: SpecTable, where: str = "spec") -> None:
         if r.required_row is None and not (r.derived or "").strip():
             raise SpecError(f"row {r.id!r}: an added row must say how its limit was derived ('derived')")
         lim = r.limits
-        if r.required is not None:
-            loose = _looser(lim, figure_limits(r.required, r.unit))
+        fig = figure_limits(r.required, r.unit) if r.required is not None else None
+        if fig is not None and fig.kind == "about" and r.about is None:
+            raise SpecError(f"row {r.id!r}: the figure {r.required!r} gives no tolerance: the row states its own, "
+                            "about: {tolerance: P, why: \"...\"}")
+        if r.about is not None and (fig is None or fig.kind != "about"):
+            raise SpecError(f"row {r.id!r}: 'about' on a row whose figure is not \"about X\" "
+                            f"({'an added row' if fig is None else repr(r.required)})")
+        if fig is not None:
+            loose = _looser(lim, fig)
             if loose:
                 raise SpecError(f"row {r.id!r}: limits looser than the specification's {r.required!r}: "
                                 + "; ".join(loose) + " (a limit of the specification never changes)")
+            if fig.kind == "about":
+                _about_reach(r, fig)
         vals = [lim[k] for k in LIMITS if lim[k] is not None]
         if not vals:
             raise SpecError(f"row {r.id!r}: no limit (min, typ or max)")
@@ -425,6 +556,24 @@ def validate(table: SpecTable, where: str = "spec") -> None:
             if key in r.at and key in table.bench and not math.isclose(r.at[key], table.bench[key], rel_tol=1e-12):
                 raise SpecError(f"row {r.id!r}: at {key} = {r.at[key]:g} is not bench_conditions {key} = "
                                 f"{table.bench[key]:g} (one value for every bench)")
+
+
+def _about_reach(r: Row, fig: FigureLimits) -> None:
+    """A row whose figure is "about X" reaches no further than X·(1 − P) … X·(1 + P), P its `about`
+    tolerance (beyond a 1e-9 relative epsilon); SpecError naming the row, the window and the allowed reach."""
+    x, p = fig.value, r.about["tolerance"]
+    lo_ok, hi_ok = x - p * abs(x), x + p * abs(x)
+    eps = 1e-9 * abs(x)
+    lo, hi = r.limits["min"], r.limits["max"]
+    out = []
+    if lo < lo_ok - eps:
+        out.append(f"min {lo:g} below {lo_ok:g}")
+    if hi > hi_ok + eps:
+        out.append(f"max {hi:g} above {hi_ok:g}")
+    if out:
+        raise SpecError(f"row {r.id!r}: window {lo:g} … {hi:g} {r.unit} reaches beyond its about tolerance: "
+                        + "; ".join(out) + f" (the allowed reach is {lo_ok:g} … {hi_ok:g} {r.unit}, "
+                        f"{x:g} {r.unit} ± {p * 100:g} % of {r.required!r})")
 
 
 def check_refs(table: SpecTable, report_text: str) -> list[str]:

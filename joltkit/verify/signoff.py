@@ -70,6 +70,7 @@ def check_layout(gds: Path, top: str, ref_spice: Path, folder: Path, *, ring_exc
            "lvs_match_unique": lvs.match_unique, "lvs_property_errors": lvs.property_errors,
            "lvs_pin_mismatch": lvs.pin_mismatch, "lvs_devices": lvs.device_counts, "lvs_nets": lvs.net_counts,
            "device_units": "ok" if units.clean else "; ".join(units.differences),
+           "device_units_differences": list(units.differences),
            "device_units_checked": {"layout": units.layout, "reference": units.reference, "top_only": units_top_only},
            "guard_rings": rings["verdict"], "guard_rings_checked": rings,
            "seconds": t}
@@ -132,13 +133,42 @@ def exact_area_um2(cell: db.Cell) -> float:
     return b.width() * b.height() / per_um ** 2
 
 
+def layout_differences(rec: dict, key: str, finding: str) -> list[str]:
+    """A failing layout check's findings, one text per difference (UNMET.yaml lists them one by one): per DRC
+    rule its count, each LVS fault, each device-unit difference, each ring finding."""
+    if finding == "not run" or rec.get(key) is None:
+        return ["not run"]
+    if key in ("klayout_drc", "magic_drc"):
+        rules = rec.get(f"{key}_rules") or {}
+        if isinstance(rules, dict) and rules:
+            return [f"{rule}: {n}" for rule, n in sorted(rules.items())]
+        return [f"{rec.get(key)} errors (no per-rule counts in the record)"]
+    if key == "lvs":
+        out = [f"verdict {rec.get('lvs')}"]
+        if rec.get("lvs_match_unique") is False:
+            out.append("match not unique")
+        for k, lab in (("lvs_property_errors", "property error"), ("lvs_pin_mismatch", "pin mismatch")):
+            v = rec.get(k)
+            if isinstance(v, (list, tuple)):
+                out += [f"{lab}: {x}" for x in v]
+            elif v:
+                out.append(f"{lab}: {v}")
+        return out
+    if key == "device_units" and isinstance(rec.get("device_units_differences"), list):
+        return [str(x) for x in rec["device_units_differences"]]
+    return [x for x in str(finding).split("; ") if x]
+
+
 def layout_rows(rec: dict, where: str = "") -> list[dict]:
-    """The layout checks of a record as result rows {id, pass, worst, where} (id: one of LAYOUT_CHECKS), for
-    holding a layout against the list of unmet figures (joltkit.spec.unmet, view `layout`)."""
+    """The layout checks of a record as result rows {id, pass, worst, where, differences} (id: one of
+    LAYOUT_CHECKS), for holding a layout against the list of unmet figures (joltkit.spec.unmet, view
+    `layout`): a failing check's figure is its list of differences, `worst` their count."""
     f = layout_findings(rec)
     out = []
     for k in LAYOUT_CHECKS:
         bad = f.get(k)
-        worst = rec.get(k) if bad is None else (len(bad.split("; ")) if k == "device_units" else rec.get(k, "not run"))
-        out.append({"id": k, "pass": bad is None, "worst": worst, "where": (where + ": " if where else "") + (bad or "ok")})
+        diffs = [] if bad is None else layout_differences(rec, k, bad)
+        worst = rec.get(k) if bad is None else (len(diffs) if k == "device_units" else rec.get(k, "not run"))
+        out.append({"id": k, "pass": bad is None, "worst": worst, "differences": diffs,
+                    "where": (where + ": " if where else "") + (bad or "ok")})
     return out

@@ -112,8 +112,9 @@ def test_planted_fault_open_net_fails_lvs(signed, tmp_path):
 
 
 def test_post_layout_short_bench(signed):
-    """startup_100u at the typical point on the extracted netlist: the deck runs, every measure exists,
-    and the specification's VOUT and ripple rows pass post-layout."""
+    """startup_100u at the typical point on the extracted netlist (CI's post-layout form,
+    blocks.cp2x.postlayout.CI_FORM): the deck runs, every measure exists, the specification's VOUT and ripple
+    rows pass post-layout, and every row this deck judges is held against UNMET.yaml in that form."""
     rec, _, root = signed
     case = benches.Case("startup_100u", "tt", 27.0, DESIGN.vdd, DESIGN.f_clk)
     recs = benches.run_cases([case], Path(rec["pex"]), root / "post", DESIGN)
@@ -124,6 +125,11 @@ def test_post_layout_short_bench(signed):
     for row in ("vout_100u", "ripple"):
         r = check.evaluate_row(table.row(row), derived)
         assert r["pass"], r
+    from blocks.cp2x.postlayout import CI_FORM, CI_ROWS
+    rows = [check.evaluate_row(table.row(x), derived) for x in CI_ROWS]
+    rc = check.reconcile(rows, "post-layout", CI_FORM)
+    print(rc.text())
+    assert rc.ok, rc.text()
     (root / "post" / "tt.json").write_text(json.dumps(recs))
 
 

@@ -6,9 +6,9 @@ The layout is the session's (tests/conftest.py `ldo_layout`, drawn once in its o
 extraction in the nominal style (blocks.ldo.postlayout.extract_pex, as `python -m blocks.ldo.layout` signs
 off) and the runs go into this module's folders: nothing is read from or written to build/ldo.
 Every spec row the DC bench feeds must be measured in both columns, and a DC row that fails in either
-column must be listed in UNMET.yaml for that view (a new failure fails this test). Listed rows come from the
-make target's whole short form, so this subset judges none of them stale. The full table (all short
-benches) is docs/ldo/postlayout.md, from the make target.
+column must be listed in UNMET.yaml for that view and this form (blocks.ldo.postlayout.CI_FORM), at its
+listed figure: a new failure, a figure moved past the row's resolution or a listed row of this form passing
+fails this test. The full table (all short benches) is docs/ldo/postlayout.md, from the make target.
 """
 from __future__ import annotations
 
@@ -43,7 +43,7 @@ def test_ldo_postlayout_dc(pex, tmp_path):
     # no layout sign-off record in this run: the area row stays not measured (it is not a DC row)
     doc = P.run(net, sch, only=("dc",), jobs=2, root=tmp_path / "run", gds=gds,
                 layout=tmp_path / "no_layout_signoff.json",
-                where=lambda c: c.corner == "tt" and c.temp == 27.0, form="dc tt 27C")
+                where=lambda c: c.corner == "tt" and c.temp == 27.0, form=P.CI_FORM)
     (tmp_path / "spec_post.json").write_text(json.dumps(doc, indent=1, default=str))
     rows = {r["id"]: r for r in doc["rows"]}
     # complete: every DC-fed row has a value in both columns, and no case failed to simulate

@@ -73,8 +73,8 @@ def test_missing_files_fail_naming_the_command(tmp_path):
     ({"ldo_lay": LAY | {"netlist_sha256": "ffffffffffffffff"}}, "stale, refused"),
     ({"ldo_lay": {k: v for k, v in LAY.items() if k != "netlist_sha256"}}, "carries no netlist_sha256"),
     ({"cp_sha": "ffffffffffffffff"}, "cp2x/spec.json: made from netlist ffffffffffffffff"),
-    ({"unmet_rows": [dict(block="cp2x", view="schematic", row="rout", form="short", required="b", limit="l",
-                          worst=3540.0, where="w", commit="c")]}, "UNMET.yaml holds 1 row(s) of cp2x"),
+    ({"unmet_rows": [dict(block="cp2x", view="schematic", row="rout", required="b", limit="l",
+                          runs={"short": {"worst": 3540.0, "where": "w", "commit": "c", "date": "d"}})]}, "UNMET.yaml holds 1 row(s) of cp2x"),
 ])
 def test_each_gap_refuses_the_sign_off_naming_it(tmp_path, case, expect):
     u = _tree(tmp_path, **case)

@@ -245,6 +245,25 @@ def test_missing_measure_fails_naming_the_case():
     assert not r["pass"] and "no value" in r["where"] and "ss, 27 °C, VDD 1.71 V, 20 MHz (load_step)" in r["where"]
 
 
+@pytest.mark.parametrize("row_id, over, named", [
+    ("t_nonoverlap", {"gap2": math.nan}, "gap2"),        # Python's min(gap1, nan) is gap1: the hole mended
+    ("t_nonoverlap", {"gap1": math.nan}, "gap1"),
+    ("t_nonoverlap", {"gap1": math.nan, "gap2": None}, "gap1, gap2"),
+    ("t_gate_margin", {"mrg3": math.nan}, "mrg3"),
+    ("t_gate_margin", {"mrg1": math.nan}, "mrg1"),
+    ("t_gate_margin", {"mrg4": None}, "mrg4"),
+])
+def test_a_failed_gap_or_margin_in_any_place_fails_its_row_naming_the_measure(row_id, over, named):
+    qty = check.ROW_MEASURES[row_id][1]
+    d = check.derive(rec("startup_100u", **good_startup(**over)))
+    assert math.isnan(d[qty]) and d[f"{qty}_missing"] == named
+    assert f"{qty}_missing" not in check.derive(rec("startup_100u", **good_startup()))
+    r = evaluate(records(**over))[row_id]
+    assert not r["pass"] and r["worst"] is None and r["margin"] is None
+    assert r["where"] == (f"no value (NaN: the measurement did not happen) [{named} missing] at "
+                          f"ss, 27 °C, VDD 1.71 V, 20 MHz (startup_100u)"), r["where"]
+
+
 def test_area_non_physical_and_past_limit():
     assert not evaluate(records(), extra={"area": -0.01})["area"]["pass"]
     assert "non-physical" in evaluate(records(), extra={"area": -0.01})["area"]["where"]
@@ -368,16 +387,23 @@ def test_duty_constants_are_the_spec_rows_ends():
 
 # ------------------------------------------------------------------------------------------- UNMET.yaml
 
-def _entry(row, form="short", view="schematic"):
-    return unmet.Entry("cp2x", view, row, form, "(added row)", "≤ 3500 Ω", 3540.0, "sf", "abc1234")
+def _entry(row, form="short", view="schematic", worst=3540.0):
+    return unmet.parse({"rows": [{"block": "cp2x", "view": view, "row": row, "required": "(added row)",
+                                  "limit": "≤ 3500 Ω", "runs": {form: {"worst": worst, "where": "sf",
+                                                                       "commit": "abc1234", "date": "2026-12-18"}}}]})[0]
 
 
 def test_reconcile_with_the_list():
     bad = check.evaluate(ROWS, [check.derive(r) for r in raw_records(step_over={"vlow": 3.6})], extra=AREA)
     assert [r["id"] for r in bad if not r["pass"]] == ["rout"]
     assert not check.reconcile(bad, "schematic", "short", []).ok            # failing, not listed
-    rec = check.reconcile(bad, "schematic", "short", [_entry("rout")])
+    worst = next(r["worst"] for r in bad if r["id"] == "rout")
+    rec = check.reconcile(bad, "schematic", "short", [_entry("rout", worst=worst)])
     assert rec.ok and "rout" in rec.text()
+    # the listed figure one resolution step off, either way: worse or better than listed
+    step = check.load_spec().row("rout").step(worst)
+    assert check.reconcile(bad, "schematic", "short", [_entry("rout", worst=worst - 1.01 * step)]).worse
+    assert check.reconcile(bad, "schematic", "short", [_entry("rout", worst=worst + 1.01 * step)]).better
     good = check.evaluate(ROWS, records(), extra=AREA)
     assert not check.reconcile(good, "schematic", "short", [_entry("rout")]).ok   # listed, passes: stale
     assert check.reconcile(good, "schematic", "short", [_entry("rout", form="full")]).ok  # other form: not judged
@@ -391,7 +417,8 @@ def test_layout_rows_from_a_record():
     rows = check.layout_rows(rec)
     assert [r["id"] for r in rows] == list(unmet.LAYOUT_ROWS) and all(r["pass"] for r in rows)
     rows = {r["id"]: r for r in check.layout_rows({**rec, "device_units": "nfet W=1: layout 4, reference 0"})}
-    assert not rows["device_units"]["pass"] and "layout 4" in rows["device_units"]["worst"]
+    assert not rows["device_units"]["pass"] and rows["device_units"]["worst"] == 1
+    assert rows["device_units"]["differences"] == ["nfet W=1: layout 4, reference 0"]
     rows = {r["id"]: r for r in check.layout_rows({k: v for k, v in rec.items() if k != "guard_rings"})}
     assert not rows["guard_rings"]["pass"] and rows["guard_rings"]["worst"] == "not run"
 

@@ -17,34 +17,43 @@ SCH_DROPOUT = """\
   - block: ldo
     view: schematic
     row: dropout
-    form: [short, full]
     required: "≤ 200 mV at 20 mA"
     limit: "≤ 0.2 V"
-    worst: 0.24696747917176598
-    where: "full form (short form: 0.247 at fs 125C 20 mA): fs 125C 20 mA; + 1 unresolved point(s): dropout hh"
-    commit: ede29e4
+    runs:
+      short: {worst: 0.2469, where: "fs 125C 20 mA", commit: ede29e4, date: 2026-12-01}
+      full:
+        worst: 0.24696747917176598
+        where: "fs 125C 20 mA; + 1 unresolved point(s): dropout hh"
+        unresolved: [dropout hh]
+        commit: ede29e4
+        date: 2026-12-01
 """
 POST_DROPOUT = """\
   - block: ldo
     view: post-layout
     row: dropout
-    form: short
     required: "≤ 200 mV at 20 mA"
     limit: "≤ 0.2 V"
-    worst: 0.27311755607094557
-    where: "short form, each corner on its paired extraction: fs 125C 20 mA"
-    commit: ede29e4
+    runs:
+      short:
+        worst: 0.27311755607094557
+        where: "each corner on its paired extraction: fs 125C 20 mA"
+        commit: ede29e4
+        date: 2026-12-01
 """
 VIN_RANGE = """\
   - block: ldo
     view: schematic
     row: vin
-    form: [full]
     required: VIN 2.7 to 5.5 V
     limit: 2.7 … 5.5 V
-    worst: [2.7, 5.5]
-    where: "full form: regulating points cover 2.7 … 5.5 V (120 points); + 2 unresolved point(s): dc hh"
-    commit: ede29e4
+    runs:
+      full:
+        worst: [2.7, 5.5]
+        where: "regulating points cover 2.7 … 5.5 V (120 points); + 2 unresolved point(s): dc hh"
+        unresolved: [dc hh, dc hh 2]
+        commit: ede29e4
+        date: 2026-12-01
 """
 NOT_BUILT = """\
   - block: ldo
@@ -174,7 +183,7 @@ def test_check_command_without_markers_exits_2_naming_the_marker(tmp_path, capsy
 
 
 def test_unknown_form_is_refused_naming_it(tmp_path):
-    path = plant(tmp_path, SCH_DROPOUT.replace("form: [short, full]", "form: [short, nightly]"))
+    path = plant(tmp_path, SCH_DROPOUT.replace("      short: {", "      nightly: {"))
     with pytest.raises(C.CurrentError, match=r"ldo/schematic/dropout: form 'nightly' of view schematic is unknown"):
         C.section(path)
 
@@ -195,9 +204,10 @@ def test_unknown_block_and_row_are_refused_naming_them(tmp_path):
             view: schematic
             row: dropout
             form: short
-        """), "lacks required, limit, worst, where, commit"),
+        """), "lacks required, limit, runs"),
     ("rows:\n" + POST_DROPOUT.replace("view: post-layout", "view: postlayout"), "view 'postlayout'"),
     ("rows:\n" + POST_DROPOUT.replace("worst: 0.27311755607094557", "worst: {lo: 1}"), "{'lo': 1}"),
+    ("rows:\n" + POST_DROPOUT.replace("        date: 2026-12-01\n", ""), "runs.short lacks date"),
 ])
 def test_garbled_list_is_refused_naming_the_bad_value(tmp_path, text, named):
     path = tmp_path / "UNMET.yaml"

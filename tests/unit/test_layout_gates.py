@@ -485,3 +485,22 @@ def test_area_cp2x_check_main(tmp_path, delta, side):
     row = next(r for r in json.loads((tmp_path / "spec.json").read_text())["rows"] if r["parameter"] == "block area")
     assert row["pass"] is (side == "inside"), row
     assert row["where"] == f"layout bounding box {rec['size_um'][0]:.1f} x 400.0 µm = {lim * 1e6 + delta:.10g} µm² (layout.json)"
+
+
+def test_a_new_unit_difference_behind_a_listed_one_disagrees():
+    """A layout whose device-unit check is listed in UNMET.yaml with one difference gains a second: the
+    reconciliation names the new one (a count would have hidden it); the listed one alone is as listed."""
+    from joltkit.spec import unmet
+    d1 = "sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1: layout 4 units, reference 5"
+    d2 = "sky130_fd_pr__pfet_g5v0d10v5 L=2 W=16: layout 1 units, reference 0"
+    listed = unmet.parse({"rows": [{"block": "ldo", "view": "layout", "row": "device_units", "required": "x",
+                                    "limit": "clean", "runs": {"signoff": {"differences": [d1], "commit": "c",
+                                                                           "date": "d"}}}]})
+    for diffs, ok in (([d1], True), ([d1, d2], False), ([d2, d1], False)):
+        rec = {**CLEAN, "device_units": "; ".join(diffs), "device_units_differences": diffs}
+        rows = layout_rows(rec)
+        assert next(r for r in rows if r["id"] == "device_units")["differences"] == diffs
+        rc = unmet.reconcile(listed, "ldo", "layout", "signoff", rows)
+        assert rc.ok == ok, rc.text()
+        if not ok:
+            assert f"new difference: {d2}" in rc.text()

@@ -117,3 +117,40 @@ def test_a_reference_not_running_at_the_end_is_a_measured_failure_naming_the_cas
     # no end-state screen: flagged, never a pass
     fig, _ = _startup_case(tmp_path, 1.6, 0.6, None)
     assert "could not run" in fig["startup_time"][0]["suspect"]
+
+
+# ------------------------------------------------------------------ the small-signal cases' op VOUT (vout_op)
+
+def test_op_vout_missing_or_nan_is_a_problem_naming_the_measure_never_0_v():
+    # a missing vout_op was read as 0.0 V, below the false-op threshold: "not a false op", the case passed
+    for values, words in (({}, "vout_op missing"), ({"vout_op": None}, "vout_op missing"),
+                          ({"vout_op": math.nan}, "vout_op nan"), ({"vout_op": "x"}, "vout_op 'x'")):
+        why = B.op_vout_problem(values, 3.3)
+        assert why and words in why and "not measured" in why, (values, why)
+    assert B.op_vout_problem({"vout_op": 1.80}, 3.3) is None
+    assert B.op_vout_problem({"vout_op": 2.5 + EPS}, 3.3) == B.FALSE_OP        # the false-op screen still applies
+    assert B.op_vout_problem({"vout_op": 0.0}, 3.3) is None                   # a measured 0 V is a value, not a gap
+
+
+def _small_signal_case(tmp_path, bench: str, values: dict) -> dict:
+    """A psrr or loop case's figures from a written .dat (wrdata pairs: f, Re, f, Im) and `values`."""
+    f = np.logspace(0, 7, 71)
+    h = np.full_like(f, 0.01, dtype=complex) if bench == "psrr" else 1000.0 / (1 + 1j * f / 1e3)
+    np.savetxt(tmp_path / f"{bench}.dat", np.column_stack([f, h.real, f, h.imag]))
+    fig: dict = {}
+    res = {"values": values, "folder": str(tmp_path), "op": {**GOOD_OP, "max": ["vin", 3.3]}}
+    B._case_figures(B.Case(bench, "tt", 27.0, 3.3, (("iload", 1e-6),)), res, fig, {}, *VOUT_LIMITS)
+    return fig
+
+
+@pytest.mark.parametrize("bench, rows", [("psrr", ("psrr",)), ("loop", ("pm", "gm"))])
+def test_a_case_without_its_op_vout_is_unresolved_naming_vout_op(tmp_path, bench, rows):
+    good = _small_signal_case(tmp_path, bench, {"vout_op": 1.80})
+    assert all("suspect" not in e for row in rows for e in good[row]), good
+    for values in ({}, {"vout_op": math.nan}):
+        fig = _small_signal_case(tmp_path, bench, values)
+        for row in rows:
+            e, = fig[row]
+            assert "vout_op" in e.get("suspect", ""), (row, e)
+        r = {x["id"]: x for x in C.evaluate(C.spec_table.load(C.SPEC), fig)}[rows[0]]
+        assert not r["pass"] and "unresolved" in r["where"] and "vout_op" in r["where"], r["where"]

@@ -164,8 +164,9 @@ def test_phase_margin_is_folded_into_minus_180_to_180():
 def _unmet(tmp_path, rows=()):
     import yaml
     u = tmp_path / "UNMET.yaml"
-    u.write_text(yaml.safe_dump({"rows": [dict(block="ldo", view="schematic", form="short", required="b", limit="l",
-                                                worst=None, where="w", commit="c", row=r) for r in rows]}))
+    run = {"short": {"worst": None, "where": "w", "commit": "c", "date": "d"}}
+    u.write_text(yaml.safe_dump({"rows": [dict(block="ldo", view="schematic", required="b", limit="l", runs=run,
+                                               row=r) for r in rows]}))
     return u
 
 

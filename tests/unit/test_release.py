@@ -10,8 +10,8 @@ import yaml
 
 from joltkit import release as R
 
-ROW = {"block": "ldo", "view": "schematic", "row": "dropout", "form": "short", "required": "≤ 200 mV at 20 mA",
-       "limit": "≤ 0.2 V", "worst": 0.247, "where": "fs 125C 20 mA", "commit": "1052b23"}
+ROW = {"block": "ldo", "view": "schematic", "row": "dropout", "required": "≤ 200 mV at 20 mA", "limit": "≤ 0.2 V",
+       "runs": {"short": {"worst": 0.247, "where": "fs 125C 20 mA", "commit": "1052b23", "date": "2026-12-18"}}}
 
 EXPECTED = {
     "ldo": ["docs/README.md", "docs/datasheet.md", "docs/layout.png", "gds/joltkit_ldo.gds",

@@ -122,10 +122,12 @@ def test_ldo_datasheet_unmet_figures_stand_beside_this_runs():
     from blocks.ldo import check as C
     from blocks.ldo import datasheet as DS
     from joltkit.spec import table as spec_table
-    from joltkit.spec.unmet import Entry
+    from joltkit.spec.unmet import parse
     table = spec_table.load(C.SPEC)
     results = C.evaluate(table, {"pm": [{"value": 35.46, "where": "sf -40C 2.7V 1.00 µA"}]})
-    e = Entry("ldo", "schematic", "pm", "short, full", "≥ 55°", "≥ 55 °", 35.48, "full form: sf -40C", "91a97b7")
+    run = {"worst": 35.48, "where": "sf -40C", "commit": "91a97b7", "date": "2026-12-18"}
+    e = parse({"rows": [{"block": "ldo", "view": "schematic", "row": "pm", "required": "≥ 55°", "limit": "≥ 55 °",
+                         "runs": {"short": {**run, "worst": 35.9}, "full": run}}]})[0]
     row = DS.unmet_rows([e], results, None, table)[0]
     assert row[3] == "35.48" and row[5:7] == ["short, full", "91a97b7"] and row[7] == "35.46 °"
 

@@ -224,9 +224,9 @@ def test_a_zero_limit_steps_by_a_thousandth_of_the_row_scale():
 def test_a_new_row_gets_its_cases_without_new_code():
     base = {"block": "nokit_block", "required": [],
             "rows": [{"id": "gain", "parameter": "gain", "conditions": "x", "unit": "dB", "bench": "ac",
-                      "min": 60, "max": 90, "derived": "for the test"},
+                      "resolution": {"digits": 4}, "min": 60, "max": 90, "derived": "for the test"},
                      {"id": "vrange", "parameter": "range", "conditions": "x", "unit": "V", "bench": "dc",
-                      "min": 1.0, "max": 2.0, "derived": "for the test"}]}
+                      "resolution": {"digits": 4}, "min": 1.0, "max": 2.0, "derived": "for the test"}]}
     table = spec_table.parse(base)
     cs = {c.id: c for c in gates.cases(table, coverage=["vrange"])}
     assert set(cs) == {f"nokit_block-{r}-{s}-{p}" for r in ("gain", "vrange") for s in gates.SIDES

@@ -770,6 +770,21 @@ def _false_op(vout: float, vin: float) -> str | None:
     return FALSE_OP if vout > min(vin - 0.1, 2.5) else None
 
 
+def op_vout_problem(values: dict, vin: float) -> str | None:
+    """Why a small-signal case's op VOUT (its `vout_op` measure) is no regulating point, or None: the measure
+    missing or NaN (not measured: the case is unresolved, never read as 0 V and so as regulating), or a false
+    op (_false_op)."""
+    raw = values.get("vout_op")
+    try:
+        vo = float(raw)
+    except (TypeError, ValueError):
+        vo = math.nan
+    if math.isnan(vo):
+        how = "missing" if raw is None else f"{raw!r}: the measurement did not happen"
+        return f"op VOUT not measured (measure vout_op {how}): the case's op is unknown, not a measurement"
+    return _false_op(vo, vin)
+
+
 def op_problem(op: dict | None, vin: float, state_tol: float = OP_STATE_TOL) -> str | None:
     """Why the op a case measured from is not the block's point, or None: a node beyond the rails (every node
     of the op, opstate.off_rails; a missing summary is a problem too), or a VOUT more than `state_tol` from
@@ -882,8 +897,7 @@ def _case_figures(case: Case, res: dict, fig: dict, by_dc: dict, lo_lim: float, 
         gm, f180, bound = C.gain_margin(d[:, 0], tl)
         lab = ng.si(case.o["iload"], "A") + ("" if _esr(case) == D.ESR else f", ESR {ng.si(_esr(case), 'Ω')}")
         rec.update(pm=pm, fc=fc, t0=t0, gm=gm, f180=f180, gm_bound=bound, esr=_esr(case))
-        why = op_problem(res.get("op"), case.vin) or _false_op(v.get("vout_op", 0.0), case.vin) \
-            or C.loop_gain_problem(tl)
+        why = op_problem(res.get("op"), case.vin) or op_vout_problem(v, case.vin) or C.loop_gain_problem(tl)
         if near_dropout(case) and not why:   # below 2.7 V: the margin counts only where the block regulates
             vo = v.get("vout_op", math.nan)
             if not lo_lim <= vo <= hi_lim:
@@ -902,7 +916,7 @@ def _case_figures(case: Case, res: dict, fig: dict, by_dc: dict, lo_lim: float, 
         ps = C.psrr_at(f, h, PSRR_F)
         rec.update(psrr_1k=ps, psrr_min=float(np.min(C.psrr_db(h))), vout_op=v.get("vout_op"))
         _add(fig, "psrr", ps, f"{p} {ng.si(case.o['iload'], 'A')} 1 kHz",
-             op_problem(res.get("op"), case.vin) or _false_op(v.get("vout_op", 0.0), case.vin))
+             op_problem(res.get("op"), case.vin) or op_vout_problem(v, case.vin))
     elif b == "step":
         d = _dat(res, "tran.dat")
         e = C.step_extremes(d[:, 0], d[:, 1], D.T_PRE, D.T_PRE + D.EDGE + D.T_HI)

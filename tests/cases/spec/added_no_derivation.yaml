@@ -10,6 +10,7 @@ rows:
     parameter: dropout voltage
     conditions: "IOUT = 20 mA"
     unit: V
+    resolution: {digits: 4}
     min: null
     typ: null
     max: 0.2
@@ -20,6 +21,7 @@ rows:
     parameter: quiescent current
     conditions: "IOUT 0 to 20 mA"
     unit: A
+    resolution: {digits: 4}
     min: null
     typ: null
     max: 5.0e-6
@@ -30,5 +32,6 @@ rows:
     parameter: line regulation
     conditions: "VIN 2.7 to 5.5 V"
     unit: V
+    resolution: {digits: 4}
     max: 0.009
     bench: line_sweep

@@ -10,6 +10,7 @@ rows:
     parameter: dropout voltage
     conditions: "IOUT = 20 mA"
     unit: V
+    resolution: {digits: 4}
     min: null
     typ: null
     max: 0.2
@@ -19,6 +20,7 @@ rows:
     parameter: line regulation
     conditions: "VIN 2.7 to 5.5 V"
     unit: V
+    resolution: {digits: 4}
     max: 0.009
     bench: line_sweep
     derived: "0.5 % of VOUT"

@@ -25,37 +25,38 @@ its form(s) and commit; the line above each table gives the command of each form
 
 ### ldo: not signed off
 
-UNMET.yaml holds 14 failing figures and 8 items not built of it.
+UNMET.yaml holds 14 failing figures and 9 items not built of it.
 
 **schematic**: short form `python -m blocks.ldo.benches`; full form `python -m blocks.ldo.benches --full`
 
-| row               | limit           | worst       | run: form at commit    | where |
-| ----------------- | --------------- | ----------- | ---------------------- | ----- |
-| undershoot        | ≤ 100 mV        | 481.5 mV    | short, full at 4d3b109 | ss 125C 2.7V 0 A→20.0 mA, 1 µs; mechan… |
-| psrr              | ≥ 40 dB         | 37.03 dB    | short, full at 4d3b109 | sf -40C 2.7V 20.0 mA 1 kHz; mechanism:… |
-| vout_tc           | ≤ 8 ppm/K       | 30.91 ppm/K | short, full at 4d3b109 | tt 3.3V 1 µA, -40..125 °C box |
-| vout_mismatch     | 1.782 … 1.818 V | 1.843 V     | short, full at 4d3b109 | tt_mm 27C 3.3V 1 µA, 200 seeds: mean 1… |
-| release_overshoot | ≤ 100 mV        | 207.3 mV    | short, full at 4d3b109 | fs 125C 2.7V 20.0 mA→0 A, 1 µs; mechan… |
-| startup_time      | ≤ 1 ms          | 1.2 ms      | full at 4d3b109        | ff 125C 5.5V 0→VIN in…; + 1 unresolved |
-| startup_overshoot | ≤ 36 mV         | 428.6 mV    | full at 4d3b109        | ff 125C 5.5V 0→VIN in 1.00 ms, 0 A; me… |
+| row               | limit           | worst       | run: form at commit               | where |
+| ----------------- | --------------- | ----------- | --------------------------------- | ----- |
+| undershoot        | ≤ 100 mV        | 481.5 mV    | full at 4d3b109; short at 41b714d | ss 125C 2.7V 0 A→20.0 mA, 1… |
+| psrr              | ≥ 40 dB         | 37.03 dB    | full at 4d3b109; short at 41b714d | sf -40C 2.7V 20.0 mA 1 kHz |
+| vout_tc           | ≤ 8 ppm/K       | 30.91 ppm/K | full at 4d3b109; short at 41b714d | tt 3.3V 1 µA, -40..125 °C b… |
+| vout_mismatch     | 1.782 … 1.818 V | 1.843 V     | full at 4d3b109; short at 41b714d | tt_mm 27C 3.3V 1 µA, 200 se… |
+| release_overshoot | ≤ 100 mV        | 207.3 mV    | full at 4d3b109; short at 41b714d | fs 125C 2.7V 20.0 mA→0 A, 1… |
+| startup_time      | ≤ 1 ms          | 1.2 ms      | full at 4d3b109                   | ff 125C 5.5…; + 1 unresolved |
+| startup_overshoot | ≤ 36 mV         | 428.6 mV    | full at 4d3b109                   | ff 125C 5.5V 0→VIN in 1.00… |
 
 **post-layout**: short form `python -m blocks.ldo.postlayout`
 
 | row               | limit           | worst       | run: form at commit | where |
 | ----------------- | --------------- | ----------- | ------------------- | ----- |
-| dropout           | ≤ 200 mV        | 208.1 mV    | short at d954b62    | fs 125C 20 mA sink; 34 mV above the schem… |
-| pm                | ≥ 55 °          | 53.16 °     | short at d954b62    | sf -40C 5.5V 20.0 mA; 5.3° below the sche… |
-| undershoot        | ≤ 100 mV        | 377.8 mV    | short at d954b62    | tt 27C 2.7V 1.00 µA→20.0 mA, 1 µs |
-| psrr              | ≥ 40 dB         | 38.36 dB    | short at d954b62    | tt 27C 2.7V 20.0 mA 1 kHz |
-| vout_tc           | ≤ 8 ppm/K       | 31.24 ppm/K | short at d954b62    | tt 3.3V 1 µA, -40..125 °C box |
-| vout_mismatch     | 1.782 … 1.818 V | 1.838 V     | short at d954b62    | tt_mm 27C 3.3V 1 µA, 30 seeds: mean 1.812… |
-| release_overshoot | ≤ 100 mV        | 174.9 mV    | short at d954b62    | tt 27C 2.7V 20.0 mA→1.00 µA, 1 µs |
+| dropout           | ≤ 200 mV        | 208.1 mV    | short at 41b714d    | fs 125C 20 mA sink |
+| pm                | ≥ 55 °          | 53.16 °     | short at 41b714d    | sf -40C 5.5V 20.0 mA (fc 27.7 kHz, T0 612) |
+| undershoot        | ≤ 100 mV        | 377.8 mV    | short at 41b714d    | tt 27C 2.7V 1.00 µA→20.0 mA, 1 µs |
+| psrr              | ≥ 40 dB         | 38.36 dB    | short at 41b714d    | tt 27C 2.7V 20.0 mA 1 kHz |
+| vout_tc           | ≤ 8 ppm/K       | 31.24 ppm/K | short at 41b714d    | tt 3.3V 1 µA, -40..125 °C box |
+| vout_mismatch     | 1.782 … 1.818 V | 1.838 V     | short at 41b714d    | tt_mm 27C 3.3V 1 µA, 30 seeds: mean 1.812… |
+| release_overshoot | ≤ 100 mV        | 174.9 mV    | short at 41b714d    | tt 27C 2.7V 20.0 mA→1.00 µA, 1 µs |
 
 Not built (view/id: what is missing):
 
 - `circuit/error_amp_transresistance`: blocks/ldo/circuit.py's amplifier (block A) is a pfet pair sensing the cell's ar…
 - `circuit/bias_branch_40na`: only the bias generator, the 40 nA mirror units and the helper's detectors run at 40 nA;…
 - `bench/iq_flat_over_load`: the iq row judges the largest ground current only; no figure, limit or test judges how the…
+- `fault/res_head_licon_open`: layout fault (via_delete), gallery cell jk_res_w0p35_l5_s2-2_p1_d1 (the unit constructio…
 - `layout/lvs_against_exported_schematic`: blocks/ldo/layout.py compares the layout with the xschem netlist plus dummy…
 - `views/verilog_a_fit`: the Verilog-A model (blocks/ldo/joltkit_ldo.va) fitted by blocks/ldo/model_fit.py to the prese…
 - `views/lef_test`: joltkit_ldo.lef is written and read back by make views only; no test writes or reads back a block L…
@@ -105,11 +106,16 @@ exits with status 2, which stops `make`.
 
 Neither block is signed off. **What is not yet met is one list: [UNMET.yaml](UNMET.yaml)** (`make unmet` prints
 it within 120 columns; CI prints it at its start and its end). It holds two kinds of entry: every failing figure
-(block, view, row, the specification's figure, the row's limit, the worst measured value, where, the runs that
-measured it and the commit) and every item of the specification not yet built (the walk below). It is empty only
-when every item is built and every figure is met; `make release` refuses while it holds an entry. The blocks'
-spec checks (`make ldo-check`, `make ldo-post`, `make cp2x`, the layout flows) are held against it: a row that
-fails and is not listed fails the check, and so does a listed row that passes in a run of its form.
+(block, view, row, the specification's figure, the row's limit, and per form that measures it failing the worst
+figure, where, the unresolved cases, and the commit and date of that run; a layout check lists its differences
+one by one) and every item of the specification not yet built (the walk below). It is empty only when every item
+is built and every figure is met; `make release` refuses while it holds an entry. The blocks' spec checks (`make
+ldo-check`, `make ldo-post`, `make cp2x`, the layout flows) and CI's subsets (the forms loop-ci, dc-tt27 and
+startup-tt27) are held against it (joltkit.spec.unmet.reconcile): a row that fails in a form its entry does not
+list, a listed row that passes, one whose figure moved by more than the row's resolution (spec.yaml
+`resolution`, worse or better), one with a new or vanished unresolved case or difference, and a listed row the
+run did not measure each fail the check. `python -m joltkit.spec.unmet record` writes a form's figures from a
+check's record.
 
 ### The runs behind the figures on this page
 
@@ -236,7 +242,7 @@ an entry of UNMET.yaml (a failing figure: `view/row`; an item not built: `not bu
 | CI: fixed-seed Monte Carlo | LDO short form, 30 seeds; test_ldo_short.py | — |
 | CI: full DRC deck, LVS with pins and sizes | joltkit/verify; test_ldo_layout.py, test_cp2x_layout.py | not built: layout/lvs_against_exported_schematic (LDO) |
 | CI: figures met after extraction | LDO DC at tt, cp2x one deck at tt | not built: ci/postlayout_in_ci (both) |
-| CI: planted faults (mis-sized device, short, open, spacing cut) | test_ldo_layout.py faults, test_fault_campaign_blocks.py (cp2x, every kind), test_cp2x_short.py | — |
+| CI: planted faults (mis-sized device, short, open, spacing cut) | test_ldo_layout.py faults, test_fault_campaign_blocks.py (cp2x, every kind), test_cp2x_short.py; tests/integration/test_fault_res_head_contact.py holds the uncaught open at a resistor head to its entry | not built: fault/res_head_licon_open (LDO) |
 | CI within 60 minutes | .ci/run, tests/timing.py | — (run CI: 43.4 min on 2 cores) |
 
 ### How the gates are shown
@@ -331,7 +337,8 @@ joltkit/primitives/  guard_ring, mirror, diffpair (on mos_array), pnp_array, res
                      each returns the layout cell and its reference netlist
 joltkit/verify/      KLayout DRC, Magic DRC, Magic extraction, netgen LVS, guard-ring and device-unit checks
                      (signoff.check_layout: the one layout check path of primitives and blocks), mutations
-joltkit/sim/         ngspice decks, corners, parallel points, seeded Monte Carlo, SI formatting
+joltkit/sim/         ngspice decks, corners, parallel points, seeded Monte Carlo, SI formatting, min/max over
+                     measures that keep a NaN and name it (measures.py)
 joltkit/spec/        spec tables as data (table.py), their conditions held against code (conditions.py), the
                      post-layout corner/extraction pairs (pairs.py), the just-past-limit gate cases (gates.py),
                      UNMET.yaml and the reconciliation of a check with it (unmet.py), the README's current
@@ -347,7 +354,8 @@ blocks/signoff.py    make signoff: every step of every block, then the blocks' t
 blocks/publish.py    make publish: a run's records into docs/<block>/records, the datasheets from them
 joltkit/docs.py      docs/primitives.md and its PNGs (make docs)
 tests/unit/          no tools; tests/integration/ runs the tools (pytest -m tools); tests/cases/ our inputs;
-                     tests/fixtures/ files other programs wrote; tests/timing.py the CI's time-per-stage table
+                     tests/fixtures/ files other programs wrote; tests/faults/ planted faults (each a deliberate
+                     test bug applied to a copy); tests/timing.py the CI's time-per-stage table
 ```
 
 ## Using a primitive

@@ -12,24 +12,24 @@ Every number is from those records; the verdicts are `blocks.ldo.check`'s.
 
 **Status: NOT SIGNED OFF.** 16 of 21 specification rows pass at schematic level; failing: undershoot, psrr, vout_tc, vout_mismatch, release_overshoot. The failing rows are reported as measured, not waived. Post-layout: 14 of 21 pass; failing: dropout, pm, undershoot, psrr, vout_tc, vout_mismatch, release_overshoot.
 
-**Not yet met** (22 rows of UNMET.yaml, the project's one list; no release while it holds a row). *worst* is UNMET.yaml's figure, from the run its *form* and *commit* name; the last column is the same row in this page's runs (schematic: commit aac4d9a, netlist sha256 1aee5609152d6f59, date 2026-12-18 14:27 UTC; post-layout: commit d954b62, netlist sha256 1aee5609152d6f59, date 2026-12-18 13:50 UTC):
+**Not yet met** (23 rows of UNMET.yaml, the project's one list; no release while it holds a row). *worst* is UNMET.yaml's figure, from the run its *form* and *commit* name; the last column is the same row in this page's runs (schematic: commit aac4d9a, netlist sha256 1aee5609152d6f59, date 2026-12-18 14:27 UTC; post-layout: commit d954b62, netlist sha256 1aee5609152d6f59, date 2026-12-18 13:50 UTC):
 
 | view | row | limit | worst | where | form | commit | this page's runs |
 |---|---|---|---|---|---|---|---|
-| schematic | undershoot | ≤ 0.1 V | 0.4815 | full form (short form at aac4d9a: 369 mV at tt 27C 2.7V 1.00 µA→20.0 mA, 1 µs): ss 125C 2.7V 0 A→20.0 mA, 1 µs; mechanism: on a step the pass gate falls, the pass replica turns MZ1 on and Cz (about 29 pF) joins node 1, which the amplifier then charges by the difference of node 1's level between the two loads while VOUT keeps falling (docs/ldo/README.md, 'Loop and dropout'; a smaller Cz and an undershoot helper measured and not kept, run L12) | short, full | 4d3b109 | 369 mV |
-| schematic | psrr | ≥ 40 dB | 37.03 | full form (short form at aac4d9a: 39.15 dB at tt 27C 2.7V 20.0 mA 1 kHz): sf -40C 2.7V 20.0 mA 1 kHz; mechanism: at 1 kHz and 20 mA Cz sets node 1's impedance (about 5.5 MΩ against the previous network's 17 MΩ), so the loop gain there is lower (docs/ldo/README.md, 'Loop and dropout') | short, full | 4d3b109 | 39.15 dB |
-| schematic | vout_tc | ≤ 8 ppm/K | 30.91 | full form (short form at aac4d9a: 30.91 ppm/K at tt 3.3V 1 µA, -40..125 °C box): tt 3.3V 1 µA, -40..125 °C box | short, full | 4d3b109 | 30.91 ppm/K |
-| schematic | vout_mismatch | 1.782 … 1.818 V | 1.843 | full form (short form at aac4d9a: 1.83 V at tt_mm 27C 3.3V 1 µA, 30 seeds: mean 1.8031 V, σ 10.2 mV (mean + 3σ)): tt_mm 27C 3.3V 1 µA, 200 seeds: mean 1.8076 V, σ 11.7 mV (mean + 3σ) | short, full | 4d3b109 | 1.83 V |
-| schematic | release_overshoot | ≤ 0.1 V | 0.2073 | full form (short form at aac4d9a: 153 mV at tt 27C 2.7V 20.0 mA→1.00 µA, 1 µs): fs 125C 2.7V 20.0 mA→0 A, 1 µs; mechanism: as the undershoot, Cz on node 1 (docs/ldo/README.md, 'Loop and dropout') | short, full | 4d3b109 | 153 mV |
+| schematic | undershoot | ≤ 0.1 V | 0.4815 | full form: ss 125C 2.7V 0 A→20.0 mA, 1 µs; mechanism: on a step the pass gate falls, the pass replica turns MZ1 on and Cz (about 29 pF) joins node 1, which the amplifier then charges by the difference of node 1's level between the two loads while VOUT keeps falling (docs/ldo/README.md, 'Loop and dropout'; a smaller Cz and an undershoot helper measured and not kept, run L12) | full, short | 4d3b109 | 369 mV |
+| schematic | psrr | ≥ 40 dB | 37.03 | full form: sf -40C 2.7V 20.0 mA 1 kHz; mechanism: at 1 kHz and 20 mA Cz sets node 1's impedance (about 5.5 MΩ against the previous network's 17 MΩ), so the loop gain there is lower (docs/ldo/README.md, 'Loop and dropout') | full, short | 4d3b109 | 39.15 dB |
+| schematic | vout_tc | ≤ 8 ppm/K | 30.91 | full form: tt 3.3V 1 µA, -40..125 °C box | full, short | 4d3b109 | 30.91 ppm/K |
+| schematic | vout_mismatch | 1.782 … 1.818 V | 1.843 | full form: tt_mm 27C 3.3V 1 µA, 200 seeds: mean 1.8076 V, σ 11.7 mV (mean + 3σ) | full, short | 4d3b109 | 1.83 V |
+| schematic | release_overshoot | ≤ 0.1 V | 0.2073 | full form: fs 125C 2.7V 20.0 mA→0 A, 1 µs; mechanism: as the undershoot, Cz on node 1 (docs/ldo/README.md, 'Loop and dropout') | full, short | 4d3b109 | 153 mV |
 | schematic | startup_time | ≤ 0.001 s | 0.0012 | full form: ff 125C 5.5V 0→VIN in 1.00 ms, 0 A (not within 2 % by 2.20 ms); + 1 unresolved point(s): tt -40C 2.7V 0→VIN in 10.0 µs, 1.00 µA (not within 2 % by 1.21 ms) (non-physical op: node x1.xrzs_1.x0.t1 at -53603.5 V, beyond the rails (-1 … 3.7 V; highest x1.xrzs_1.x0.t2 257.4 V, lowest x1.xrzs_1.x0.t1 -5.36e+04 V, of 773 nodes)); mechanism: the start-up overshoot at 0 A and 1 µA decays through the divider and the cell alone (docs/ldo/README.md, 'Start-up over the full run') | full | 4d3b109 | 152 µs |
 | schematic | startup_overshoot | ≤ 0.036 V | 0.4286 | full form: ff 125C 5.5V 0→VIN in 1.00 ms, 0 A; mechanism: in dropout during the ramp the pass carries COUT · dVIN/dt and node 1 winds up; when VOUT passes 1.8 V node 1 falls back through Cz only as fast as the amplifier allows, and at 0 A only the divider and the cell discharge COUT (docs/ldo/README.md, 'Start-up over the full run') | full | 4d3b109 | 9.51 mV |
-| post-layout | dropout | ≤ 0.2 V | 0.2081 | short form, each corner on its paired extraction: fs 125C 20 mA sink (VOUT −2 % of VOUT at 2.7 V, 1.7877 V); 34 mV above the schematic's 174 mV at the same point: the extraction adds resistance in the pass device's 20 mA path (not traced further) | short | d954b62 | 208 mV |
-| post-layout | pm | ≥ 55 ° | 53.16 | short form, each corner on its paired extraction: sf -40C 5.5V 20.0 mA (fc 27.7 kHz, T0 612); 5.3° below the schematic's 58.5° at the same point, on the (hrhc) extraction (not traced further) | short | d954b62 | 53.16 ° |
-| post-layout | undershoot | ≤ 0.1 V | 0.3778 | short form, each corner on its paired extraction: tt 27C 2.7V 1.00 µA→20.0 mA, 1 µs | short | d954b62 | 378 mV |
-| post-layout | psrr | ≥ 40 dB | 38.36 | short form, each corner on its paired extraction: tt 27C 2.7V 20.0 mA 1 kHz | short | d954b62 | 38.36 dB |
-| post-layout | vout_tc | ≤ 8 ppm/K | 31.24 | short form, each corner on its paired extraction: tt 3.3V 1 µA, -40..125 °C box | short | d954b62 | 31.24 ppm/K |
-| post-layout | vout_mismatch | 1.782 … 1.818 V | 1.838 | short form, each corner on its paired extraction: tt_mm 27C 3.3V 1 µA, 30 seeds: mean 1.8124 V, σ 8.64 mV (mean + 3σ) | short | d954b62 | 1.84 V |
-| post-layout | release_overshoot | ≤ 0.1 V | 0.1749 | short form, each corner on its paired extraction: tt 27C 2.7V 20.0 mA→1.00 µA, 1 µs | short | d954b62 | 175 mV |
+| post-layout | dropout | ≤ 0.2 V | 0.2081 | short form: fs 125C 20 mA sink (VOUT −2 % of VOUT at 2.7 V, 1.7877 V); mechanism: 34 mV above the schematic's 174 mV at the same point: the extraction adds resistance in the pass device's 20 mA path (not traced further) | short | 41b714d | 208 mV |
+| post-layout | pm | ≥ 55 ° | 53.16 | short form: sf -40C 5.5V 20.0 mA (fc 27.7 kHz, T0 612); mechanism: 5.3° below the schematic's 58.5° at the same point, on the (hrhc) extraction (not traced further) | short | 41b714d | 53.16 ° |
+| post-layout | undershoot | ≤ 0.1 V | 0.3778 | short form: tt 27C 2.7V 1.00 µA→20.0 mA, 1 µs | short | 41b714d | 378 mV |
+| post-layout | psrr | ≥ 40 dB | 38.36 | short form: tt 27C 2.7V 20.0 mA 1 kHz | short | 41b714d | 38.36 dB |
+| post-layout | vout_tc | ≤ 8 ppm/K | 31.24 | short form: tt 3.3V 1 µA, -40..125 °C box | short | 41b714d | 31.24 ppm/K |
+| post-layout | vout_mismatch | 1.782 … 1.818 V | 1.838 | short form: tt_mm 27C 3.3V 1 µA, 30 seeds: mean 1.8124 V, σ 8.64 mV (mean + 3σ) | short | 41b714d | 1.84 V |
+| post-layout | release_overshoot | ≤ 0.1 V | 0.1749 | short form: tt 27C 2.7V 20.0 mA→1.00 µA, 1 µs | short | 41b714d | 175 mV |
 | circuit | error_amp_transresistance |  | — | blocks/ldo/circuit.py's amplifier (block A) is a pfet pair sensing the cell's arm voltages V(X) and V(Y) with an nfet mirror load, a voltage amplifier; a transresistance stage that takes the cell's differential arm current as its input, as in the reference design (A Low-Quiescent Current Low-Dropout Regulator with Wide Input Range, section II), is not built |  | a2cd4c1 | — |
 | circuit | bias_branch_40na |  | — | only the bias generator, the 40 nA mirror units and the helper's detectors run at 40 nA; the amplifier tail is 520 nA (13 units), the gate-driver follower 240 nA, the dropout comparator tail 80 nA, the cell's arms about 300 nA and the divider about 1 µA (blocks/ldo/circuit.py; docs/ldo/hand_analysis.md, 'Where the final point leaves the specification's 40 nA') |  | a2cd4c1 | — |
 | bench | iq_flat_over_load |  | — | the iq row judges the largest ground current only; no figure, limit or test judges how the ground current changes between 0 and 20 mA |  | a2cd4c1 | — |
@@ -38,6 +38,7 @@ Every number is from those records; the verdicts are `blocks.ldo.check`'s.
 | ci | postlayout_in_ci |  | — | CI runs the DC bench at tt 27 °C on the nominal extraction only (tests/integration/test_ldo_postlayout.py); the post-layout short form on the paired extractions (python -m blocks.ldo.postlayout) runs outside CI |  | a2cd4c1 | — |
 | views | verilog_a_fit |  | — | the Verilog-A model (blocks/ldo/joltkit_ldo.va) fitted by blocks/ldo/model_fit.py to the present circuit misses two figures beyond their tolerances at tt 27 °C (python -m joltkit.views --blocks ldo at 4d3b109, run L17 of README.md) - `dropout` 154.3 mV against 110.3 mV at transistor level (tolerance 30 mV) and `load_reg` 7.489 mV against 10.48 mV (tolerance 2 mV); a fit of 40 rounds instead of 20 ends on the same parameters (its best round is an early one), so the model's limit and gain terms do not reach the new circuit's dropout knee and load regulation together |  | 4d3b109 | — |
 | views | lef_test |  | — | joltkit_ldo.lef is written and read back by make views only; no test writes or reads back a block LEF (tests/integration/test_views_lef.py covers the primitives) |  | a2cd4c1 | — |
+| fault | res_head_licon_open |  | — | layout fault (via_delete), gallery cell jk_res_w0p35_l5_s2-2_p1_d1 (the unit construction the LDO's resistor arrays use, res_array): the only licon joining a res_xhigh_po_0p35 head to its li1 pad is deleted (campaign seed 20261218, m0014_via_delete; tests/faults/res_head_licon_open.py plants it), so one resistor end is open (KLayout connectivity: 7 -> 8 conductor nets), yet both DRC engines, Magic extraction + netgen LVS (match uniquely), the device-unit check and the ring checks pass. Magic's GDS input reads every poly head inside rpm/urpm outside the 66/13 body as the contact type xpc whether or not a licon is drawn (sky130A.tech cifinput: templayer xpolyterm RPM,URPM / and POLY / and-not POLYRES / grow 80 / and POLY; layer xpc xpolyterm; no CONT term), and xpc joins poly to li1: the extracted netlist is byte-identical to the undamaged one, and Magic writes the missing licon back when it writes the GDS. No check compares the drawn licons of a precision-resistor head; one that could: a head-contact rule (each head of (poly and (rpm or urpm)) not 66/13 holds a licon >= 2.0 um under li1), or a connectivity comparison that honours the drawn licon (KLayout, as joltkit.verify.mutate.net_count does) (tests/integration/test_fault_res_head_contact.py) |  | 41b714d | — |
 
 1.8 V micropower low-dropout regulator for SKY130, 2.7 to 5.5 V in, 0 to 20 mA (design and measurements: [README.md](README.md); hand analysis: [hand_analysis.md](hand_analysis.md)).
 
