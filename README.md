@@ -147,6 +147,8 @@ commit that recorded their figures and that commit's date.
 | C4 | `python -m blocks.cp2x --jobs 6` | 2044f66 (91b2c615478419f7) | 2026-12-17 15:16, about 25 min | charge pump again: layout sign-off, schematic short form (16 decks), post-layout short form on the paired extractions (16 decks, 1030 s); the figures of C1 (short form), C2 and C3 to the printed digit |
 | R1 | in a worktree of aa3011c, HOME empty: `python -m blocks.ldo.benches --jobs 1`; `--full --jobs 3 --out build/ldo/measured_full.json`; `python -m blocks.ldo.layout`; `python -m blocks.ldo.postlayout --jobs 3` | aa3011c (3f647721bc17cd26) | 2026-12-17 17:01 to 18:27; 878 s, 4822 s, about 3 min and about 80 min, side by side on 8 cores (load about 10) | the LDO's short, full, layout and post-layout forms again: every figure of L1, L2, L3 and L4 to the printed digit, bit for bit but seven in their last digits (psrr and the Monte Carlo mean + 3σ by one unit in the last place, five post-layout figures from the 9th digit on); UNMET.yaml's LDO schematic and layout entries name it; [docs/ldo/README.md](docs/ldo/README.md) is written from its short and full forms |
 | S1 | `make signoff JOBS=4`, then `make views JOBS=4`, on a clean clone of 2d5888d, HOME an empty folder, PDK_ROOT unset, pinned to 4 cores (`taskset -c 0-3`) | 2d5888d (LDO 3f647721bc17cd26, cp2x 91b2c615478419f7) | 2026-12-17 18:25 to 20:44 UTC: signoff 8008 s (133 min), views 172 s, beside other runs on the same 8 cores | every step agreed with UNMET.yaml and the run exited 1, neither block signed off (its tables are what `make signoff` prints, below); `git status` after both: clean. The LDO short form bit for bit as R1; post-layout (extracted with address randomisation off) and the charge pump's forms to the printed digit as L4 and C1 to C4; docs/ldo/records and the LDO's datasheet are written from it (`make publish`; the charge pump's were until C5), and UNMET.yaml's LDO post-layout entries name it |
+| S2 | `make signoff JOBS=6` on a clean clone of 41b714d, HOME an empty folder, pinned to 6 cores (`taskset -c 2-7`); then `python -m blocks.ldo.postlayout --rejudge build/ldo/postlayout --out <copy of spec_post.json>` with the code of d92542a (no simulation) | 41b714d (LDO 1aee5609152d6f59) | 2026-12-18 18:31 to 19:41 UTC, steps 4194 s (post-layout 2937 s) | every step agreed with UNMET.yaml as it stood at 41b714d; UNMET.yaml's LDO short-form (schematic) and post-layout entries carry its figures (the rejudge recomputed the post-layout figures from its case folders: the same figures, now with their unresolved cases named) |
+| S3 | `make signoff JOBS=6` on a clean clone of d92542a, HOME an empty folder, pinned to 6 cores (`taskset -c 2-7`), beside CI on cores 0 and 1 | d92542a (LDO 1aee5609152d6f59) | 2026-12-18 20:28 to 21:32 UTC, steps 3855 s (post-layout 2742 s) | every step agreed with UNMET.yaml held to its numbers (each listed short-form and post-layout figure as listed, to 4 digits), exit 1: neither block signed off |
 | C5 | `python -m blocks.cp2x --full --jobs 6` (pinned to 6 cores, beside the clean-clone CI), then `python -m joltkit.views --blocks cp2x --jobs 6` and `python -m blocks.publish --blocks cp2x` | 102d4b3 (9bd0b107332b51ed); the post-layout record names 85d2d4a, a commit of the hand analysis made while the run went | 2026-12-17 22:27 to 22:47: full form 506 s, post-layout short form 651 s; views 51 s | the charge pump after the Rout change (MP 28 µm, CG one unit, MA drawn as the schematic says): layout sign-off, schematic full form (99 decks), post-layout short form on the paired extractions (17 decks); docs/cp2x/records and docs/cp2x/datasheet.md were written from it until C6 |
 | C6 | `python -m blocks.cp2x --full --jobs 6` (pinned to 6 cores), then `python -m joltkit.views --blocks cp2x --jobs 6` and `python -m blocks.publish --blocks cp2x` | f82975b (e033bd8b50b704e3) | 2026-12-18 00:09 to 00:27: full form 371 s, post-layout short form 426 s; views 46 s | the charge pump with stacked flying capacitors (3 stacked units each, MP 24 µm): every row passes in both columns; docs/cp2x/records and docs/cp2x/datasheet.md are written from it |
 | CI | `bash .ci/run` on a clean clone pinned to 2 cores (`taskset -c 0,1`), HOME an empty folder, CI=true | f565388 | 2026-12-17 21:36 to 22:19 | the test suite (`make test`): 1260 passed, nothing skipped, 43.4 min, while the other six cores ran the charge pump's simulations (at 796e7d1, 15:41: 1135 passed, 35.5 min) |
@@ -243,7 +245,7 @@ an entry of UNMET.yaml (a failing figure: `view/row`; an item not built: `not bu
 | CI: full DRC deck, LVS with pins and sizes | joltkit/verify; test_ldo_layout.py, test_cp2x_layout.py | not built: layout/lvs_against_exported_schematic (LDO) |
 | CI: figures met after extraction | LDO DC at tt, cp2x one deck at tt | not built: ci/postlayout_in_ci (both) |
 | CI: planted faults (mis-sized device, short, open, spacing cut) | test_ldo_layout.py faults, test_fault_campaign_blocks.py (cp2x, every kind), test_cp2x_short.py; tests/integration/test_fault_res_head_contact.py holds the uncaught open at a resistor head to its entry | not built: fault/res_head_licon_open (LDO) |
-| CI within 60 minutes | .ci/run, tests/timing.py | — (run CI: 43.4 min on 2 cores) |
+| CI within 60 minutes | .ci/run, tests/timing.py | — (the CI run at d92542a on a clean clone: 45.9 min on 2 cores, 2026-12-18) |
 
 ### How the gates are shown
 
