@@ -79,7 +79,7 @@ def test_missing_files_fail_naming_the_command(tmp_path):
 def test_each_gap_refuses_the_sign_off_naming_it(tmp_path, case, expect):
     u = _tree(tmp_path, **case)
     text, ok = signoff.report(tmp_path, u)
-    assert not ok and expect in text, text
+    assert not ok and expect in " ".join(text.split()), text   # a long message is wrapped at the width
     assert "NOT signed off" in text
 
 
