@@ -6,10 +6,12 @@ VENV   := .venv
 PY     := $(VENV)/bin/python
 STAMP  := $(VENV)/.joltkit-installed
 JOBS   ?= 2
+# the fault campaign's seed (make faults SEED=N): its mutants are a random draw from it, a score and not a gate
+SEED   ?= 1
 # the open_pdks root that holds sky130A; every target sees /opt/pdk when it is unset
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: help setup check-tools unmet primitives docs ldo-hand ldo-spec ldo ldo-benches ldo-benches-full ldo-page ldo-recipe ldo-poles ldo-variants ldo-post ldo-check ldo-layout ldo-datasheet cp2x views publish faults signoff release test test-fast clean
+.PHONY: help setup check-tools unmet primitives docs ldo-hand ldo-spec ldo ldo-benches ldo-benches-full ldo-page ldo-recipe ldo-poles ldo-variants ldo-post ldo-check ldo-layout ldo-datasheet cp2x views publish faults fault-list signoff release test test-fast clean
 
 # Files the targets read from build/. A target that needs one builds it when it is missing (a file present
 # is used as it is: the step's own target, `make signoff` or `make clean` redoes it).
@@ -96,8 +98,11 @@ views: check-tools $(LDO_LAYOUT) $(LDO_MEASURED) $(LDO_POST) $(CP_FULL) $(CP_BUI
 publish: $(STAMP)  ## copy a finished run's records (after signoff and views) into docs/<block>/records and write docs/<block>/datasheet.md from them; then commit them
 	$(PY) -m blocks.publish
 
-faults: check-tools  ## seeded fault campaign (240 mutants over the gallery, 72 over cp2x and the LDO) -> build/faults/summary.json, docs/faults.md
-	$(PY) -m joltkit.verify.campaign --seed 1 --count 240 --block-count 72 --spec --jobs $(JOBS) --docs
+faults: check-tools  ## fault campaign, a score and not a gate (CI runs the fixed fault list): 240 mutants over the gallery, 72 over cp2x and the LDO drawn from SEED (default 1); ends with the score line naming the seed -> build/faults/summary.json, docs/faults.md
+	$(PY) -m joltkit.verify.campaign --seed $(SEED) --count 240 --block-count 72 --spec --jobs $(JOBS) --docs
+
+fault-list: check-tools  ## the fixed fault list CI runs (tests/faults/list.yaml): each planted fault patched into a copy of its design, caught by the check named for it, for its reason
+	$(PY) -m pytest -q tests/integration/test_fault_list.py
 
 # Every step of every block runs (blocks/signoff.py STEPS); a verdict never stops the run, a step that could not
 # run skips its block's later steps. Ends with the steps', the blocks' and UNMET.yaml's tables; exit 1 when a

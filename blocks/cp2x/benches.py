@@ -1,6 +1,6 @@
 """Benches of joltkit_cp2x: ngspice decks from templates keyed by bench, corner, temperature, VDD and clock.
 
-Every deck includes the block's netlist as exported (build/cp2x/joltkit_cp2x.spice, or a variant) and the
+Every deck includes the block's netlist as exported (build/cp2x/joltkit_cp2x.spice, or the one given) and the
 hd cells' SPICE from the kit, ramps VDD from 0 V in 100 ns with the clock running (so every bench starts
 up from rest; no initial conditions are forced), and drives CLK with a 0/1 pulse scaled by VDD. Ideal
 sources and loads live here only. Benches:
@@ -22,7 +22,6 @@ duty's ends (45 and 55 %; the short form one end on each extreme point, the full
 
     .venv/bin/python -m blocks.cp2x.benches --form short     # -> build/cp2x/spec.json, exit 1 on a failed row
     .venv/bin/python -m blocks.cp2x.benches --form full --jobs 2
-    .venv/bin/python -m blocks.cp2x.benches --fault no_nonoverlap   # a planted fault, its own spec.json
 """
 from __future__ import annotations
 
@@ -37,7 +36,7 @@ from pathlib import Path
 from typing import Callable, Mapping, Sequence
 
 from blocks.cp2x import check, circuit
-from blocks.cp2x.design import DESIGN, FAULTS, Design
+from blocks.cp2x.design import DESIGN, Design
 from joltkit import provenance
 from joltkit import records as records_mod
 from joltkit.pdk import sky130
@@ -511,18 +510,11 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--form", choices=("short", "full"), default="short")
     ap.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: min(2, cores))")
     ap.add_argument("--netlist", type=Path, help="netlist to simulate (default: export the schematic)")
-    ap.add_argument("--fault", choices=sorted(FAULTS), help="run a planted-fault variant (own build folder)")
     args = ap.parse_args(argv)
-    d = DESIGN
     out = circuit.build_dir()
-    if args.fault:
-        d = DESIGN.variant(**FAULTS[args.fault])
-        netlist = circuit.variant_netlist(d, args.fault)
-        out = netlist.parent
-    else:
-        netlist = args.netlist or circuit.export()
+    netlist = args.netlist or circuit.export()
     out.mkdir(parents=True, exist_ok=True)
-    _, _, code = run_form(args.form, netlist, out, d, args.jobs,
+    _, _, code = run_form(args.form, netlist, out, DESIGN, args.jobs,
                           command=provenance.command("blocks.cp2x.benches", argv if argv is not None else sys.argv[1:]))
     return code
 

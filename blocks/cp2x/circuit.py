@@ -48,7 +48,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from blocks.cp2x.design import DESIGN, FAULTS, Design
+from blocks.cp2x.design import DESIGN, Design
 
 NAME = "joltkit_cp2x"
 PINS: list[tuple[str, str]] = [("VDD", "inout"), ("VOUT", "inout"), ("VSS", "inout"), ("CLK", "in")]
@@ -106,23 +106,19 @@ def _mim2(name: str, top: str, bot: str, w: float, l: float, units: int) -> Dev:
 
 def devices(d: Design = DESIGN) -> list[Dev]:
     """Every instance of the block, in schematic order (pure)."""
-    f1, f2 = ("F1", "F2") if d.nonoverlap else ("VDD", "VDD")  # B_N high: the input is ignored
-    out = [
+    return [
         _hd(d.cell_clkb, "xCKB", A="CLK", Y="CLKB"),
-        _hd(d.cell_phase, "xPH1", A="CLK", B_N=f2, Y="X1"),
-        _hd(d.cell_phase, "xPH2", A="CLKB", B_N=f1, Y="X2"),
-    ]
-    if d.nonoverlap:
-        out += [_hd(d.cell_feedback, "xFB1", A="CA", X="F1"), _hd(d.cell_feedback, "xFB2", A="CB", X="F2")]
-    out += [
+        _hd(d.cell_phase, "xPH1", A="CLK", B_N="F2", Y="X1"),
+        _hd(d.cell_phase, "xPH2", A="CLKB", B_N="F1", Y="X2"),
+        _hd(d.cell_feedback, "xFB1", A="CA", X="F1"), _hd(d.cell_feedback, "xFB2", A="CB", X="F2"),
         _hd(d.cell_window, "xDY1", A="X1", X="Y1"), _hd(d.cell_window, "xDY2", A="X2", X="Y2"),
         _hd(d.cell_plate_logic, "xWA", A="X1", B="Y1", Y="WA"), _hd(d.cell_plate_logic, "xWB", A="X2", B="Y2", Y="WB"),
         _hd(d.cell_gate_logic, "xKA", A="X1", B="Y1", X="K1"), _hd(d.cell_gate_logic, "xKB", A="X2", B="Y2", X="K2"),
         _hd(d.cell_plate_drv, "xDCA", A="WA", X="CA"), _hd(d.cell_plate_drv, "xDCB", A="WB", X="CB"),
         _hd(d.cell_gate_drv, "xDKA", A="K1", X="KA"), _hd(d.cell_gate_drv, "xDKB", A="K2", X="KB"),
-        _mim("C1", "A", "CA", d.fly1_unit, d.fly_units),
+        _mim("C1", "A", "CA", d.unit_main, d.fly_units),
         _mim("C2", "B", "CB", d.unit_main, d.fly_units),
-        *([_mim2("C1S", "A", "CA", *d.fly1_plate2, d.fly_units),
+        *([_mim2("C1S", "A", "CA", d.fly2_w, d.fly2_l, d.fly_units),
            _mim2("C2S", "B", "CB", d.fly2_w, d.fly2_l, d.fly_units)] if d.fly_stacked else []),
         _mim("CG1", "GA", "KA", d.unit_aux, d.aux_units),
         _mim("CG2", "GB", "KB", d.unit_aux, d.aux_units),
@@ -134,7 +130,6 @@ def devices(d: Design = DESIGN) -> list[Dev]:
         _mos("pfet", "MP1", "VOUT", "B", "A", "VOUT", d.wp, d.nfp, d.l),
         _mos("pfet", "MP2", "VOUT", "A", "B", "VOUT", d.wp, d.nfp, d.l),
     ]
-    return out
 
 
 def hd_cells(d: Design = DESIGN) -> dict[str, int]:
@@ -204,21 +199,10 @@ def export(sch: Path = SCH, outdir: Path | None = None) -> Path:
     return export_netlist(Path(sch), Path(outdir or build_dir()))
 
 
-def variant_netlist(d: Design, tag: str, root: Path | None = None) -> Path:
-    """Schematic and netlist of a Design variant (e.g. a planted fault) under build/cp2x/variants/<tag>/."""
-    folder = Path(root or build_dir()) / "variants" / tag
-    sch = write_schematic(folder / f"{NAME}.sch", d)
-    return export(sch, folder)
-
-
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m blocks.cp2x.circuit", description=__doc__.splitlines()[0])
     ap.add_argument("--write-sch", action="store_true", help=f"rewrite {SCH.name} from Design first")
-    ap.add_argument("--fault", choices=sorted(FAULTS), help="export a planted-fault variant instead")
     args = ap.parse_args(argv)
-    if args.fault:
-        print(variant_netlist(DESIGN.variant(**FAULTS[args.fault]), args.fault))
-        return 0
     if args.write_sch:
         print(write_schematic())
     if not SCH.is_file():

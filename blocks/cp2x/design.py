@@ -89,9 +89,6 @@ class Design:
     cell_plate_drv: str = "buf_12"    # WA -> CA (flying-capacitor bottom plate); buf_16 cost 1.4 uA more
                                       # at no load (schematic, tt) for the same non-overlap
     cell_gate_drv: str = "buf_2"      # K1 -> KA (gate-boost capacitor bottom plate)
-    # --- planted-fault switches (design value first)
-    nonoverlap: bool = True           # False ties the latch's feedback inputs off: non-overlap removed
-    fly1_scale: float = 1.0           # area scale of flying capacitor C1 only (0.1: a tenth of its value)
 
     @property
     def vdd_min(self) -> float:
@@ -109,26 +106,8 @@ class Design:
     def f_max(self) -> float:
         return self.f_clk * (1 + self.f_tol)
 
-    @property
-    def fly1_unit(self) -> float:
-        """Unit side (um) of C1's units: the main unit, scaled in area by fly1_scale (planted fault)."""
-        return round(self.unit_main * self.fly1_scale ** 0.5, 2)
-
-    @property
-    def fly1_plate2(self) -> tuple[float, float]:
-        """C1's cap_mim_m3_2 plates (W, L um), scaled in area by fly1_scale like fly1_unit."""
-        k = self.fly1_scale ** 0.5
-        return round(self.fly2_w * k, 3), round(self.fly2_l * k, 3)
-
     def variant(self, **changes) -> "Design":
         return replace(self, **changes)
 
 
 DESIGN = Design()
-
-# Planted faults at schematic level, which the benches must catch (tests/integration/test_cp2x_short.py):
-# name -> changes to DESIGN.
-FAULTS: dict[str, dict] = {
-    "fly_tenth": {"fly1_scale": 0.1},     # flying capacitor C1 at a tenth of its value
-    "no_nonoverlap": {"nonoverlap": False},
-}

@@ -442,14 +442,8 @@ def place_hd_row(ly, top, lib: HdLib, plan: list[dict], y: float) -> tuple[Box, 
 
 # ----------------------------------------------------------------------------- the block
 
-LAYOUT_FAULTS = {"open_net": "CLKB"}  # planted fault: the stub of one CLKB pin (xPH2.A) left out
-
-
-def build(d: Design = DESIGN, fault: str | None = None) -> Built:
-    """The whole block (module doc). `fault` = "open_net" leaves one stub of LAYOUT_FAULTS's net out
-    (a net opened in the layout, for the LVS planted-fault test)."""
-    if fault is not None and fault not in LAYOUT_FAULTS:
-        raise ValueError(f"fault {fault!r}: allowed None or {', '.join(LAYOUT_FAULTS)}")
+def build(d: Design = DESIGN) -> Built:
+    """The whole block (module doc)."""
     ly = new_layout()
     top = ly.create_cell(NAME)
     # top tier
@@ -471,8 +465,6 @@ def build(d: Design = DESIGN, fault: str | None = None) -> Built:
     # 1.2 fF in the second layout), and an anti-phase coupling is charged twice per edge from VDD.
     cg1 = mim_array(w=d.unit_aux, l=d.unit_aux, counts=(d.aux_units,), dummies=False)
     cg2 = mim_array(w=d.unit_aux, l=d.unit_aux, counts=(d.aux_units,), dummies=False)
-    if d.fly1_scale != 1.0:
-        raise ValueError(f"fly1_scale={d.fly1_scale}: the layout draws the design value 1.0 only")
     y_top = 0.0
     b1, p1 = place_mim(ly, top, c1, {"A_TOP": "A", "A_BOT": "CA"}, 0.0, y_top, False, "top")
     b2, p2 = place_mim(ly, top, c2, {"A_TOP": "B", "A_BOT": "CB"}, b1.x2 + BLOCK_GAP, y_top, False, "top")
@@ -540,13 +532,7 @@ def build(d: Design = DESIGN, fault: str | None = None) -> Built:
                 db.Text(n, db.Trans(round(snap(track_boxes[n].cx) / sky130.DBU_UM), round(snap(track_boxes[n].cy) / sky130.DBU_UM))))
         if n in PINS:
             pin(top, "met3", Box(x1, y1, snap(x1 + max(R["pin.length"], PAD)), y2), n)
-    skipped = None
-    if fault:
-        skipped = next(p for p in ports if p.net == LAYOUT_FAULTS[fault] and p.tier == "bottom"
-                       and p is not min((q for q in ports if q.net == LAYOUT_FAULTS[fault]), key=lambda q: q.x))
     for p in ports:
-        if p is skipped:
-            continue
         y1, y2 = tracks[p.net]
         hw = PAD / 2
         x1, x2 = snap(p.x - hw), snap(p.x - hw) + PAD
@@ -648,7 +634,7 @@ RING_EXCLUDE = (HD,)
 
 
 def signoff(out: Path | None = None, d: Design = DESIGN, schematic: Path | None = None,
-            fault: str | None = None, drc_threads: int | None = None, command: str | None = None) -> dict:
+            drc_threads: int | None = None, command: str | None = None) -> dict:
     """Build the layout into `out` (default build/cp2x) and check it through joltkit.verify.signoff.
     check_layout (KLayout's full deck, Magic drc(full), netgen LVS with the hd cells against the kit's
     netlists, the device-unit check on the block's own devices, the MOS/PNP/tap ring checks with the hd
@@ -662,7 +648,7 @@ def signoff(out: Path | None = None, d: Design = DESIGN, schematic: Path | None 
     out = Path(out or circuit.build_dir())
     t0 = time.monotonic()
     run_stamp = provenance.stamp(command)  # commit and date of this run, named on the pages that read its record
-    b = build(d, fault)
+    b = build(d)
     gds = b.write(out)
     box = cell_box(b.cell)
     t = {"build": time.monotonic() - t0}
@@ -676,7 +662,7 @@ def signoff(out: Path | None = None, d: Design = DESIGN, schematic: Path | None 
     t["pex"] = time.monotonic() - t1
     lines = pex.read_text().splitlines()
     rec = {"gds": str(gds), "pex": str(pex), "reference": str(ref), "schematic": str(sch),
-           "netlist_sha256": netlist_sha256(sch), "fault": fault,
+           "netlist_sha256": netlist_sha256(sch),
            "size_um": [round(box.w, 3), round(box.h, 3)], "area_mm2": round(box.w * box.h * 1e-6, 5),
            "area_um2": exact_area_um2(b.cell),  # the exact value the area gates judge (area_mm2: display)
            **checks,
@@ -686,7 +672,7 @@ def signoff(out: Path | None = None, d: Design = DESIGN, schematic: Path | None 
            "seconds": {k: round(v, 2) for k, v in t.items()}, **run_stamp}
     rec["findings"] = layout_findings(rec)
     rec["clean"] = not rec["findings"]
-    (out / ("layout.json" if not fault else f"layout_{fault}.json")).write_text(json.dumps(rec, indent=1))
+    (out / "layout.json").write_text(json.dumps(rec, indent=1))
     return rec
 
 

@@ -17,8 +17,15 @@ check (finger_check.py: MOS fingers and m/mult units, which netgen's kit setup d
 checks and the tap-ring check (layout_checks_taps.py). Netlist mutants leave the layout as it was, so its
 DRC and ring verdicts are the baseline's. A mutant is `caught` when any check fails. An uncaught mutant is `harmless` only
 with a computed reason (a deleted cut whose net count did not change, with the number of redundant cuts
-that still join the same two shapes); otherwise it is a `finding`. The originals are checked first
+that still join the same two shapes); otherwise it is a `finding` (a survivor). The originals are checked first
 (baseline); a cell whose baseline is not clean gets no mutants.
+
+The campaign is a score, not a gate (CI is gated by the fixed list of named faults tests/faults/list.yaml, run
+by tests/integration/test_fault_list.py): its command line ends with one score line that names the seed
+(score_line), after the survivors, each said to be listed in UNMET.yaml as a fault or not (survivor_lines). Exit
+status (exit_status): 0 when every mutant ran, whatever it scored; 1 when a mutant ended in an error (a check
+that could not run or could not decide, such as a spec check left unresolved), when a baseline was not clean or
+could not run, or when UNMET.yaml could not be read to hold the survivors to; 2 when the run could not start.
 
 Writes <out>/summary.json (default build/faults) and, with --docs, docs/faults.md.
 """
@@ -399,16 +406,20 @@ def harmless_reason(rec: dict) -> str | None:
 
 
 # -------------------------------------------------------------------------------------- spec check (LDO)
-def _spec_one(rec_id: str, netlist: str, folder: str) -> tuple[str, dict]:
+def _spec_one(rec_id: str, netlist: str, folder: str) -> tuple[str, dict, str | None]:
+    """(id, spec rows, error): the rows of one netlist, or no rows and the error that stopped its run."""
     from joltkit.verify import spec_faults
-    return rec_id, spec_faults.rows(Path(netlist), Path(folder))
+    try:
+        return rec_id, spec_faults.rows(Path(netlist), Path(folder)), None
+    except Exception as err:  # a bench that could not run leaves every row unresolved, named by the error
+        return rec_id, {}, f"{type(err).__name__}: {err}"
 
 
 def add_spec_checks(summary: dict, out: Path, jobs: int, say=print) -> dict:
     """The specification check (joltkit/verify/spec_faults.py) on every LDO netlist mutant of `summary`:
     the mutant's reference netlist as written in <out>/mutants/<id>/ is simulated on spec_faults.CASES
-    beside the nominal one; a row the nominal passes and the mutant fails adds `spec` to its caught_by.
-    Updates the records and tables in place; returns the summary."""
+    beside the nominal one, and each mutant is judged (apply_spec_verdicts). Updates the records and tables
+    in place; returns the summary."""
     from joltkit.verify import spec_faults
     out = Path(out)
     todo = [r for r in summary["mutants"] if r.get("cell") == "joltkit_ldo" and r["kind"] in NETLIST_MUTATIONS
@@ -422,21 +433,57 @@ def add_spec_checks(summary: dict, out: Path, jobs: int, say=print) -> dict:
         futs = [pool.submit(_spec_one, "nominal", str(nominal_net), str(out / "spec" / "nominal"))]
         futs += [pool.submit(_spec_one, r["id"], str(out / "mutants" / r["id"] / "joltkit_ldo.spice"),
                              str(out / "spec" / r["id"])) for r in todo]
-        got = dict(f.result() for f in futs)
-    nominal = {k: v for k, v in got.pop("nominal").items()}
+        got, errors = {}, {}
+        for f in futs:
+            rid, rows, err = f.result()
+            got[rid] = rows
+            if err:
+                errors[rid] = err
+    apply_spec_verdicts(summary, todo, got.pop("nominal"), got, errors)
+    summary["spec"]["seconds"] = round(time.monotonic() - t0, 1)
+    return summary
+
+
+def apply_spec_verdicts(summary: dict, todo: list[dict], nominal: dict, got: dict[str, dict],
+                        errors: dict[str, str] | None = None) -> dict:
+    """Judge each record of `todo` (spec_faults.judge: caught, passed or unresolved) against `nominal` and
+    update it in place; `got` holds each record's spec rows, `errors` the runs that raised (by id, "nominal"
+    for the nominal netlist's run).
+
+    - caught: `spec` joins caught_by and the record is caught (its failing rows in details["spec"]);
+    - passed: nothing changes (checks["spec"] is False);
+    - unresolved: never a catch. A record no other check caught becomes an error naming the unresolved rows and
+      their where (a check that could not decide is neither a catch nor a survivor); a record another check
+      caught stays caught and keeps the rows in `spec_unresolved`.
+    Sets summary["spec"] (cases, count, nominal rows, verdict counts) and rebuilds the block tables."""
+    from joltkit.verify import spec_faults
+    errors = errors or {}
     for r in todo:
-        failed, detail = spec_faults.judge(nominal, got[r["id"]])
-        r["checks"]["spec"] = failed
+        verdict, detail = spec_faults.judge(nominal, got.get(r["id"], {}))
+        r["checks"]["spec"] = verdict == "caught"
+        r["spec_verdict"] = verdict
         r.setdefault("spec", detail)
-        if failed:
+        if verdict == "caught":
             r["caught_by"].append("spec")
-            r["details"]["spec"] = {k: v for k, v in detail.items() if v["nominal_pass"] and not v["mutant_pass"]}
+            r["details"]["spec"] = {k: v for k, v in detail.items() if v["outcome"] == "caught"}
             if r["status"] != "caught":
                 r["status"] = "caught"
                 r.pop("reason", None)
+        elif verdict == "unresolved":
+            why = spec_faults.unresolved_text(detail)
+            run_error = "; ".join(f"{k} run: {errors[k]}" for k in ("nominal", r["id"]) if k in errors)
+            if run_error:
+                why += f" ({run_error})"
+            if r["status"] == "caught":
+                r["spec_unresolved"] = why
+            else:
+                r["status"] = "error"
+                r["error"] = f"spec check unresolved: {why}"
+                r.pop("reason", None)
     summary["spec"] = {"cases": [c.label for c in spec_faults.CASES], "mutants": len(todo),
                        "nominal": {k: {"worst": v.get("worst"), "pass": v.get("pass")} for k, v in nominal.items()},
-                       "seconds": round(time.monotonic() - t0, 1)}
+                       "verdicts": {v: sum(r.get("spec_verdict") == v for r in todo) for v in spec_faults.VERDICTS},
+                       **({"nominal_error": errors["nominal"]} if "nominal" in errors else {})}
     by_cell: dict[str, list[dict]] = {}
     for r in summary["mutants"]:
         if r["ref"]["source"] == "blocks":
@@ -503,8 +550,11 @@ BLOCK_NOTES = [
     "- Netlist mutants change the block's own subcircuit in the reference (never the kit's hd subcircuits, "
     "nor the LDO's list of primitive dummies); the layout stays the signed-off one, so LVS or units must "
     "see the difference. With --spec the LDO's netlist mutants are also simulated (joltkit/verify/spec_faults.py: "
-    "the LDO's own benches, figures and spec rows, on the dc cases listed below) and `spec` counts a mutant "
-    "when a row the nominal netlist passes on those cases fails: it shows which schematic faults the "
+    "the LDO's own benches, figures and spec rows, on the dc cases listed below) and `spec` catches a mutant "
+    "only when a row the nominal netlist passes on those cases is measured for the mutant and its worst value "
+    "over the resolved points is past the limit; a row the mutant leaves unresolved (not measured, or an "
+    "unresolved case or non-physical value with no resolved point past the limit) catches nothing, and a "
+    "mutant no other check catches is then an error, not a catch. It shows which schematic faults the "
     "specification alone would have caught had the layout followed the schematic. The cp2x netlist mutants "
     "get no spec check (its benches are transients of tens of seconds per case at 18 MHz). A resistor "
     "multiplier is invisible to the spec check: with the kit's combined library in ngspice-45 neither `m=2` "
@@ -540,9 +590,21 @@ def header_lines(s: dict, page_commit: str | None = None, page_date: str | None 
             + provenance.page_line([s], page_commit, page_date), ""]
 
 
+def role_line(seed: int) -> str:
+    """The page's sentence on what the campaign is for (a score printed with its seed; CI's gate is elsewhere)."""
+    return (f"This campaign is a score, not a gate: its mutants are drawn at random from its seed (seed {seed} on "
+            "this page), and its run ends with one score line that names the seed (`make faults SEED=N` runs "
+            "another seed). CI is gated by a fixed list of named faults instead, tests/faults/list.yaml, run by "
+            "tests/integration/test_fault_list.py. A mutant whose check could not run or could not decide (a tool "
+            "error, a spec check left unresolved) is an error, neither caught nor a survivor, and the run exits "
+            "non-zero. A survivor (a mutant no check catches) that is not a proven-harmless cut goes into "
+            "UNMET.yaml as an uncaught fault (view `fault`); the score line says of each survivor whether "
+            "UNMET.yaml lists it.")
+
+
 def write_docs(summary: dict, path: Path = DOCS) -> Path:
     s = summary
-    lines = header_lines(s, *provenance.page_stamp()) + [
+    lines = header_lines(s, *provenance.page_stamp()) + [role_line(s["seed"]), "",
              "Catch rate = caught / (mutants - harmless). A check is counted for every mutant it flags. Checks: "
              "klayout_drc, magic_drc (full decks), lvs (Magic + netgen), units (device units and MOS fingers, "
              "joltkit/verify/finger_check.py), mos_rings, bjt_ring, tap_rings (layout_checks*.py). "
@@ -585,15 +647,20 @@ def write_docs(summary: dict, path: Path = DOCS) -> Path:
             lines += _md_table(s["block_tables"].get(name, []))
             specd = [r for r in recs if "spec" in r.get("checks", {})]
             if specd:
+                unres = sum(_spec_verdict(r) == "unresolved" for r in specd)
                 lines += ["", f"Spec check on the {len(specd)} netlist mutants "
-                          f"({sum(r['checks']['spec'] for r in specd)} caught by spec):", ""]
+                          f"({sum(r['checks']['spec'] for r in specd)} caught by spec"
+                          f"{f', {unres} unresolved' if unres else ''}):", ""]
                 for r in specd:
                     d = r.get("spec", {})
-                    vals = "; ".join(f"{k} {v['mutant']:.4g}" + ("" if v["mutant_pass"] else " FAIL")
+                    vals = "; ".join(f"{k} {v['mutant']:.4g}" + _spec_mark(v)
                                      for k, v in d.items() if k in ("vout", "iq", "load_reg")
                                      and isinstance(v.get("mutant"), (int, float)))
-                    lines.append(f"- {r['id']}: {r.get('description', '')}: "
-                                 f"{'caught' if r['checks']['spec'] else 'passes the spec rows'} ({vals or 'not measured'})")
+                    verdict = _spec_verdict(r)
+                    said = {"caught": "caught", "passed": "passes the spec rows"}.get(
+                        verdict, "unresolved: " + (r.get("spec_unresolved")
+                                          or r.get("error", "").removeprefix("spec check unresolved: ")))
+                    lines.append(f"- {r['id']}: {r.get('description', '')}: {said} ({vals or 'not measured'})")
             unc = _uncaught(recs)
             lines += ["", "Uncaught mutants:", ""] + (unc or ["- none"]) + [""]
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -601,6 +668,20 @@ def write_docs(summary: dict, path: Path = DOCS) -> Path:
     tmp.write_text("\n".join(lines) + "\n")
     tmp.replace(path)
     return path
+
+
+def _spec_verdict(r: dict) -> str:
+    """A record's spec verdict (caught, passed, unresolved); a summary written before the verdict was recorded
+    holds only checks["spec"]."""
+    return r.get("spec_verdict") or ("caught" if r.get("checks", {}).get("spec") else "passed")
+
+
+def _spec_mark(v: dict) -> str:
+    """The mark after a row's mutant value on the page: FAIL past the limit, unresolved, or nothing."""
+    outcome = v.get("outcome")
+    if outcome is None:  # a summary written before the row outcome was recorded
+        return "" if v.get("mutant_pass") else " FAIL"
+    return {"caught": " FAIL", "unresolved": " unresolved"}.get(outcome, "")
 
 
 def _revision() -> str:
@@ -696,14 +777,97 @@ def run_campaign(seed: int = 1, count: int = 48, jobs: int | None = None, cells:
 
 
 def print_table(summary: dict) -> None:
+    """The tables per cell source and block, the records that ended in an error, and the run's time (the
+    survivors and the score line follow: survivor_lines, score_line)."""
     for name, rows in [("primitives", summary["table"]), *summary.get("block_tables", {}).items()]:
         if rows:
             _print_rows(name, rows)
     for r in summary["mutants"]:
-        if r["status"] in ("finding", "error"):
-            print(f"{r['status'].upper()}: {r['id']} {r.get('cell', '')}: {r.get('description', '')} "
-                  f"{r.get('error', '')}")
+        if r["status"] == "error":
+            print(f"ERROR: {r['id']} {r.get('cell', '')}: {r.get('description', '')} {r.get('error', '')}")
     print(f"{summary['seconds']:.0f} s")
+
+
+def _n(count: int, word: str) -> str:
+    return f"{count} {word}{'' if count == 1 else 's'}"
+
+
+def score_line(summary: dict) -> str:
+    """The run's one-line score, naming its seed: caught of the non-harmless mutants (caught, survivors and
+    errors), the harmless ones by reason, survivors (status finding), errors (a check that could not run or
+    decide), and mutants skipped because their cell's baseline was not clean."""
+    recs = summary["mutants"]
+    caught = sum(r["status"] == "caught" for r in recs)
+    harmless = [r for r in recs if r["status"] == "harmless"]
+    survivors = sum(r["status"] == "finding" for r in recs)
+    errors = sum(r["status"] == "error" for r in recs)
+    counted = len(recs) - len(harmless)
+    rate = f"{100 * caught / counted:.1f} %" if counted else "no rate: none counted"
+    why: dict[str, int] = {}
+    for r in harmless:
+        k = str(r.get("reason") or "no reason").split(":")[0]
+        why[k] = why.get(k, 0) + 1
+    reasons = (" (" + ", ".join(k if len(why) == 1 else f"{v} {k}" for k, v in sorted(why.items())) + ")"
+               if why else "")
+    line = (f"fault campaign seed {summary['seed']}: {caught} of {counted} non-harmless mutants caught ({rate}); "
+            f"{len(harmless)} harmless{reasons}; {_n(survivors, 'survivor')}; {_n(errors, 'error')}")
+    bad = [b for b in summary.get("baseline", []) if not b.get("clean")]
+    if summary.get("skipped") or bad:
+        line += (f"; {summary.get('skipped', 0)} skipped (baseline not clean: "
+                 f"{', '.join(b.get('cell', '?') for b in bad)})")
+    return line
+
+
+# A survivor of a known kind and the UNMET.yaml entry (status not built, view `fault`) that lists it: the entry's
+# row -> a test on the record. A survivor also matches a fault entry whose row name appears in its description.
+UNMET_FAULTS: dict[str, Callable[[dict], bool]] = {
+    # the licon that joins a precision-resistor head to its li1 pad deleted in a gallery resistor array (all
+    # poly of a jk_res_ cell is resistor poly): Magic reads the head as contacted whether or not a licon is
+    # drawn, so no check sees the open (tests/faults/res_head_licon_open.py plants it)
+    "res_head_licon_open": lambda r: r.get("kind") == "via_delete" and str(r.get("cell", "")).startswith("jk_res_")
+    and (r.get("facts") or {}).get("cut") == "licon" and "(poly to li1)" in str(r.get("description", "")),
+}
+
+
+def unmet_fault_entry(rec: dict, entries) -> object | None:
+    """The UNMET.yaml fault entry (not built, view `fault`) that lists the survivor `rec`, or None: by
+    UNMET_FAULTS, or by the entry's row name in the record's description."""
+    for e in entries:
+        if e.built or e.view != "fault":
+            continue
+        test = UNMET_FAULTS.get(e.row)
+        if (test and test(rec)) or e.row in str(rec.get("description", "")):
+            return e
+    return None
+
+
+def survivor_lines(summary: dict, entries) -> list[str]:
+    """One line per survivor (status finding): its id, cell and description, and the UNMET.yaml fault entry
+    that lists it or `not in UNMET.yaml`; then UNMET.yaml's fault entries, so the two lists stand side by
+    side. `entries`: joltkit.spec.unmet.load()'s entries."""
+    found = [r for r in summary["mutants"] if r["status"] == "finding"]
+    if not found:
+        return []
+    faults = [e for e in entries if not e.built and e.view == "fault"]
+    out = ["survivors (no check catches them; each must be listed in UNMET.yaml as a fault):"]
+    for r in found:
+        e = unmet_fault_entry(r, faults)
+        where = f"UNMET.yaml: {e.block} / fault / {e.row}" if e else "not in UNMET.yaml"
+        out.append(f"  {r['id']} {r.get('cell', '')}: {r.get('description', '')} -- {where}")
+    out.append("UNMET.yaml fault entries: " + ("; ".join(f"{e.block} / fault / {e.row}" for e in faults)
+                                               if faults else "none"))
+    return out
+
+
+def exit_status(summary: dict) -> int:
+    """0 when every mutant ran and every baseline was clean (caught, harmless and survivors are a score, not
+    a failure); 1 when a mutant ended in an error (a check that could not run or decide) or a baseline was
+    not clean or could not run (its mutants skipped)."""
+    if any(r["status"] == "error" for r in summary["mutants"]):
+        return 1
+    if summary.get("skipped") or any(not b.get("clean") for b in summary.get("baseline", [])):
+        return 1
+    return 0
 
 
 def _print_rows(name: str, rows: list[dict]) -> None:
@@ -738,8 +902,18 @@ def main(argv: list[str] | None = None) -> int:
     print_table(summary)
     if args.docs:
         print(f"wrote {write_docs(summary)}")
-    bad = [r for r in summary["mutants"] if r["status"] in ("finding", "error")]
-    return 1 if bad or summary["skipped"] else 0
+    status = exit_status(summary)
+    if any(r["status"] == "finding" for r in summary["mutants"]):
+        from joltkit.spec import unmet
+        try:
+            entries = unmet.load()
+        except (OSError, unmet.UnmetError) as err:  # the survivors cannot be held to the list: not a pass
+            print(f"error: UNMET.yaml could not be read, so the survivors cannot be held to it: {err}")
+            entries, status = [], 1
+        for line in survivor_lines(summary, entries):
+            print(line)
+    print(score_line(summary))
+    return status
 
 
 if __name__ == "__main__":

@@ -96,11 +96,13 @@ def find_head_licon(cell: db.Cell, unit: int = 3, end: str = "bottom") -> tuple[
     return shape, box, head.bbox()
 
 
-def apply(in_gds: Path | str, out_gds: Path | str, cell_name: str | None = None, unit: int = 3,
+def apply(in_gds: Path | str, out_gds: Path | str | None = None, cell_name: str | None = None, unit: int = 3,
           end: str = "bottom") -> dict:
-    """Read `in_gds`, delete the head licon (find_head_licon) from `cell_name`, write `out_gds` (the cell and
-    its hierarchy, no timestamps). Returns what was cut and the licon counts before and after."""
-    in_gds, out_gds = Path(in_gds), Path(out_gds)
+    """Read `in_gds`, delete the head licon (find_head_licon) from `cell_name`, write `out_gds` (default: over
+    `in_gds`, a copy the caller made; the cell and its hierarchy, no timestamps). Returns what was cut and the
+    licon counts before and after."""
+    in_gds = Path(in_gds)
+    out_gds = in_gds if out_gds is None else Path(out_gds)
     ly = db.Layout()
     ly.read(str(in_gds))
     if cell_name is None:

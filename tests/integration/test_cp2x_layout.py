@@ -1,6 +1,6 @@
 """joltkit_cp2x's layout: both DRC engines at 0, netgen LVS clean with the hd cells matched against the kit's
-own subcircuits, Magic R+C extraction with the schematic's pins, a net opened in the layout fails LVS, and a
-short bench on the extracted netlist."""
+own subcircuits, Magic R+C extraction with the schematic's pins, and a short bench on the extracted
+netlist."""
 import json
 import re
 from pathlib import Path
@@ -11,7 +11,7 @@ import pytest
 from blocks.cp2x import benches, check, circuit, layout
 from blocks.cp2x.design import DESIGN
 from joltkit.pdk import sky130
-from joltkit.verify.lvs import run_lvs, subckt_pins
+from joltkit.verify.lvs import subckt_pins
 from joltkit.verify.result import area_figure
 
 pytestmark = pytest.mark.tools
@@ -100,15 +100,6 @@ def test_pex_netlist(signed):
     assert len(re.findall(r"^X\S+ .*sky130_fd_pr__cap_mim_m3_2 ", text, re.M)) == \
         (2 * DESIGN.fly_units if DESIGN.fly_stacked else 0)
     assert re.search(r"sky130_fd_pr__nfet_01v8 ", text)  # the hd cells' transistors, flattened
-
-
-def test_planted_fault_open_net_fails_lvs(signed, tmp_path):
-    rec, sch, _ = signed
-    b = layout.build(DESIGN, fault="open_net")
-    gds = b.write(tmp_path)
-    res = run_lvs(gds, circuit.NAME, Path(rec["reference"]), tmp_path / "lvs")
-    assert not res.clean
-    assert not res.match_unique or res.pin_mismatch
 
 
 def test_post_layout_short_bench(signed):

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from blocks.cp2x import circuit, extract
-from blocks.cp2x.design import DESIGN, FAULTS
+from blocks.cp2x.design import DESIGN
 from joltkit.pdk import sky130
 from joltkit.verify.lvs import subckt_pins
 
@@ -28,10 +28,3 @@ def test_export_matches_the_device_list(build: Path):
     hd = Path(sky130.paths()["hd_spice"]).read_text()
     ref = circuit.reference_subckt(DESIGN, lambda c: extract.hd_pin_order(hd, c))
     assert _body(text) == _body(ref)
-
-
-def test_fault_variants_export(build: Path):
-    for name, change in FAULTS.items():
-        text = circuit.variant_netlist(DESIGN.variant(**change), name).read_text()
-        assert subckt_pins(text, "joltkit_cp2x") == ["VDD", "VOUT", "VSS", "CLK"]
-    assert "xFB1" not in (build / "cp2x" / "variants" / "no_nonoverlap" / "joltkit_cp2x.spice").read_text()

@@ -110,14 +110,18 @@ def test_units_top_only(tmp_path):
 
 
 def test_spec_judge_counts_rows_the_nominal_passes():
+    """The verdicts in full: tests/unit/test_spec_faults_judge.py."""
     from joltkit.verify.spec_faults import judge
-    nominal = {"vout": {"worst": 1.79, "pass": True}, "iq": {"worst": 4e-6, "pass": True},
-               "load_reg": {"worst": 0.05, "pass": False}, "vin": {"worst": 2.7, "pass": True}}
+
+    def r(worst, margin, ok):
+        return {"worst": worst, "margin": margin, "pass": ok, "measured": True, "unresolved_cases": []}
+    nominal = {"vout": r(1.79, 0.036, True), "iq": r(4e-6, 1e-6, True), "load_reg": r(0.05, -0.0251, False),
+               "vin": r(2.7, 0.0, True)}
     same = {k: dict(v) for k, v in nominal.items()}
-    assert judge(nominal, same)[0] is False
+    assert judge(nominal, same)[0] == "passed"
     # a row that already fails nominally, or an operating-condition row, cannot catch a mutant
-    assert judge(nominal, {**same, "load_reg": {"worst": 0.5, "pass": False},
-                           "vin": {"worst": 2.7, "pass": False}})[0] is False
-    failed, detail = judge(nominal, {**same, "vout": {"worst": 1.6, "pass": False, "where": "tt"}})
-    assert failed and detail["vout"]["mutant"] == 1.6 and not detail["vout"]["mutant_pass"]
-    assert judge(nominal, {k: v for k, v in same.items() if k != "iq"})[0] is True  # not measured: fails
+    assert judge(nominal, {**same, "load_reg": r(0.5, -0.4751, False), "vin": r(2.7, -0.1, False)})[0] == "passed"
+    verdict, detail = judge(nominal, {**same, "vout": {**r(1.6, -0.146, False), "where": "tt"}})
+    assert verdict == "caught" and detail["vout"]["mutant"] == 1.6 and not detail["vout"]["mutant_pass"]
+    # not measured: the check could not decide, which is no catch
+    assert judge(nominal, {k: v for k, v in same.items() if k != "iq"})[0] == "unresolved"

@@ -1,11 +1,11 @@
-"""The block's device list, its planted-fault variants and the bench deck templates (no tools run)."""
+"""The block's device list and the bench deck templates (no tools run)."""
 import re
 from pathlib import Path
 
 import pytest
 
 from blocks.cp2x import benches, circuit
-from blocks.cp2x.design import DESIGN, FAULTS
+from blocks.cp2x.design import DESIGN
 
 HD_PINS = {  # pin order of the kit's hd subckts used (A B / A B_N ... VGND VNB VPB VPWR out)
     "sky130_fd_sc_hd__inv_1": ["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
@@ -29,9 +29,8 @@ def test_pins_and_unique_names():
 
 def test_every_net_has_two_connections():
     # xschem fails the export on a net with one pin; a dangling net is also a wiring error here
-    for d in (DESIGN, *(DESIGN.variant(**f) for f in FAULTS.values())):
-        single = [n for n, k in circuit.nets(d).items() if k < 2]
-        assert single == [], single
+    single = [n for n, k in circuit.nets(DESIGN).items() if k < 2]
+    assert single == [], single
 
 
 def test_only_kit_devices():
@@ -60,15 +59,6 @@ def test_switch_connections():
     assert dev["MN1"].nets == {"D": "VDD", "G": "GA", "S": "A", "B": "VSS"}
     assert dev["C1"].nets == {"c0": "A", "c1": "CA"} and dev["CO"].nets == {"c0": "VOUT", "c1": "VSS"}
     assert dev["C1"].props["MF"] == DESIGN.fly_units and dev["CO"].props["MF"] == DESIGN.out_units
-
-
-def test_faults():
-    no = {d.name: d for d in circuit.devices(DESIGN.variant(**FAULTS["no_nonoverlap"]))}
-    assert "xFB1" not in no and no["xPH1"].nets["B_N"] == "VDD"
-    tenth = {d.name: d for d in circuit.devices(DESIGN.variant(**FAULTS["fly_tenth"]))}
-    area = float(tenth["C1"].props["W"]) ** 2 / DESIGN.unit_main ** 2
-    assert area == pytest.approx(0.1, rel=0.01)
-    assert tenth["C2"].props["W"] == f"{DESIGN.unit_main:g}"
 
 
 def test_reference_subckt_lines():

@@ -202,9 +202,27 @@ at four sizes outside the gallery (tests/integration/test_res_mim_arrays.py).
 
 **Also built**: hand-over views (`make views`: LEF from the layout with KLayout and OpenROAD read-back, Verilog-A
 models compiled with openvaf, fitted to and compared against the transistor level, and the datasheets); a seeded
-fault campaign (`make faults`, [docs/faults.md](docs/faults.md): layout and netlist mutants of every gallery cell
-and of both blocks, per-kind catch rates); property tests of every generator's bad input; byte-identical
-rebuilds.
+fault campaign (`make faults SEED=N`, [docs/faults.md](docs/faults.md): layout and netlist mutants of every gallery
+cell and of both blocks, per-kind catch rates; a score printed with its seed, not a gate); property tests of every
+generator's bad input; byte-identical rebuilds.
+
+**Planted faults: one fixed list gates CI.** tests/faults/list.yaml names every planted fault CI runs, on both
+blocks and on one gallery cell of each of the seven primitive families: per fault the design, the kind, the patch
+(a script in tests/faults/ whose first line says it is a deliberate test bug; it damages a copy of the GDS or
+the netlist in the test's own folder and raises, so that the test fails, when its site is gone), the check that
+must catch it and the verdict. Every design carries a mis-sized key device, a shorted net, an opened net and a
+spacing cut one 5 nm step past its rule (the guard-ring cell names why it has no device and no second net); the
+LDO adds the specification's three (pass device at W/10 → dropout, PNP ratio 8 made 1 → VOUT, guard ring
+removed → the ring check) and the charge pump its two schematic faults (non-overlap removed → shoot-through,
+C1 at a tenth → ripple). tests/integration/test_fault_list.py (`make fault-list`) runs every one (40 at this commit); test ids name
+design, fault, check and verdict (`ldo-pass_tenth-spec.dropout`, `cp2x-k1_spacing-drc.m3.2`). A catch counts
+only for its reason (tests/fault_list.py): a spec row measured past its limit at a resolved point (an unresolved
+point, a failed or non-converged simulation is its own failure), an LVS property error with a unique match, or
+no unique match / a pin mismatch, a DRC rule by name in KLayout with a Magic count, a ring finding; the same
+check on the undamaged design must not give it. The one fault no check catches yet,
+res_array/res_head_licon_open, is a listed miss (`listed:` its UNMET.yaml entry): the test requires that it
+stays uncaught while listed. tests/unit/test_fault_list.py holds the list's shape and each verdict just past
+and just inside without tools.
 
 ### The specification, item by item
 
@@ -222,7 +240,7 @@ an entry of UNMET.yaml (a failing figure: `view/row`; an item not built: `not bu
 | undershoot ≤ 100 mV with 1 µF | decks `load_step` (from 0 A and 1 µA, at 2.7 and 5.5 V), check `step_extremes`; test_ldo_short.py | schematic/undershoot (482 mV, L10) |
 | PSRR ≥ 40 dB at 1 kHz | decks `psrr`, check `psrr_at`; test_ldo_short.py | schematic/psrr (37.03 dB, L10) |
 | area ≤ 0.12 mm² | blocks/ldo/layout.py `area_check`; tests/integration/test_ldo_layout.py::test_drc_lvs_area | — (0.1131 mm², L15) |
-| bandgap inside the loop | circuit.py block C; test_ldo_faults.py::test_pnp_ratio_one_fails_vout, test_ldo_schematic.py | — |
+| bandgap inside the loop | circuit.py block C; test_fault_list.py[ldo-pnp_ratio_one-spec.vout], test_ldo_schematic.py | — |
 | transresistance error amplifier | — | not built: circuit/error_amp_transresistance |
 | 40 nA per bias branch | — (generator and mirror units only) | not built: circuit/bias_branch_40na |
 | slew help pulling the pass gate up on load release | circuit.py block H; test_ldo_short.py (release_overshoot row) | schematic/release_overshoot, post-layout/release_overshoot |
@@ -231,11 +249,11 @@ an entry of UNMET.yaml (a failing figure: `view/row`; an item not built: `not bu
 | hand: α = 17.2 compared only | hand.py `PAPER_ALPHA` (report column, no gate) | — |
 | added rows' shares of ±3 % | final.py `allocate`; tests/unit/test_ldo_allocation.py | schematic vout_tc, vout_mismatch (L10; line_reg and load_reg pass) |
 | benches: loop gain by probe, PSRR, line and load steps, start-up, Iq against VIN, VREF over temperature, Monte Carlo | blocks/ldo/benches; test_ldo_short.py | schematic/startup_time, startup_overshoot |
-| fault: pass device at W/10 fails dropout | tests/integration/test_ldo_faults.py::test_pass_device_at_a_tenth_fails_dropout | — |
-| fault: PNP ratio 8 made 1 fails VOUT | test_ldo_faults.py::test_pnp_ratio_one_fails_vout | — |
-| fault: guard ring removed fails the layout check | test_ldo_layout.py::test_fault_guard_ring_removed | — |
+| fault: pass device at W/10 fails dropout | tests/faults/ldo_pass_tenth.py; tests/integration/test_fault_list.py[ldo-pass_tenth-spec.dropout] | — |
+| fault: PNP ratio 8 made 1 fails VOUT | tests/faults/ldo_pnp_ratio_one.py; test_fault_list.py[ldo-pnp_ratio_one-spec.vout] (VIN 5.5 V: at 2.7 V the damaged circuit's op point does not resolve) | — |
+| fault: guard ring removed fails the layout check | tests/faults/ldo_ring_removed.py; test_fault_list.py[ldo-ring_removed-rings.pmos_outside] | — |
 | charge pump: cross-coupled 2x from the primitives, 1.8 V to about 3.3 V at 100 µA, ripple ≤ 50 mV | blocks/cp2x; tests/integration/test_cp2x_short.py, test_cp2x_layout.py, test_cp2x_hand_rout.py | — (not built: ci/postlayout_in_ci, views/lef_test) |
-| charge pump: non-overlap clock from sky130_fd_sc_hd cells | blocks/cp2x/circuit.py; test_cp2x_short.py::test_planted_fault_no_nonoverlap_fails_shoot_through, test_cp2x_layout.py::test_lvs_clean_with_kit_hd_cells | — |
+| charge pump: non-overlap clock from sky130_fd_sc_hd cells | blocks/cp2x/circuit.py; test_fault_list.py[cp2x-no_nonoverlap-spec.shoot_through], test_cp2x_layout.py::test_lvs_clean_with_kit_hd_cells | — |
 | primitives, each DRC and LVS clean | joltkit/primitives; tests/integration/test_mos_arrays.py, test_pnp_array.py, test_res_mim_arrays.py, test_guard_rings.py | — |
 | views: LEF | joltkit/views/lef.py (`make views`); test_views_lef.py (primitives only) | not built: views/lef_test (both blocks) |
 | views: Verilog-A model | blocks/*/joltkit_*.va; tests/integration/test_views_models.py | — |
@@ -244,7 +262,7 @@ an entry of UNMET.yaml (a failing figure: `view/row`; an item not built: `not bu
 | CI: fixed-seed Monte Carlo | LDO short form, 30 seeds; test_ldo_short.py | — |
 | CI: full DRC deck, LVS with pins and sizes | joltkit/verify; test_ldo_layout.py, test_cp2x_layout.py | not built: layout/lvs_against_exported_schematic (LDO) |
 | CI: figures met after extraction | LDO DC at tt, cp2x one deck at tt | not built: ci/postlayout_in_ci (both) |
-| CI: planted faults (mis-sized device, short, open, spacing cut) | test_ldo_layout.py faults, test_fault_campaign_blocks.py (cp2x, every kind), test_cp2x_short.py; tests/integration/test_fault_res_head_contact.py holds the uncaught open at a resistor head to its entry | not built: fault/res_head_licon_open (LDO) |
+| CI: planted faults (mis-sized device, short, open, spacing cut) | tests/faults/list.yaml (both blocks, a cell of each family), tests/integration/test_fault_list.py; tests/integration/test_fault_res_head_contact.py holds the uncaught open at a resistor head to its entry through every sign-off check | not built: fault/res_head_licon_open (LDO) |
 | CI within 60 minutes | .ci/run, tests/timing.py | — (the CI run at d92542a on a clean clone: 45.9 min on 2 cores, 2026-12-18) |
 
 ### How the gates are shown
@@ -357,7 +375,8 @@ blocks/publish.py    make publish: a run's records into docs/<block>/records, th
 joltkit/docs.py      docs/primitives.md and its PNGs (make docs)
 tests/unit/          no tools; tests/integration/ runs the tools (pytest -m tools); tests/cases/ our inputs;
                      tests/fixtures/ files other programs wrote; tests/faults/ planted faults (each a deliberate
-                     test bug applied to a copy); tests/timing.py the CI's time-per-stage table
+                     test bug applied to a copy) and list.yaml, the fixed fault list (tests/fault_list.py
+                     reads and judges it); tests/timing.py the CI's time-per-stage table
 ```
 
 ## Using a primitive

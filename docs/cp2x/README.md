@@ -130,9 +130,11 @@ charge into VDD. The hand analysis (run H) simulates that topology with the same
 drivers: 84.1 % efficient with the dead time, 87.5 % without it, 22.30 µA at no load; this block 86.7 % with
 a real non-overlap and 11.66 µA at no load (tt, 27 °C, 1.8 V, schematic). (Earlier versions of this page
 gave 86.9 % and 11.4 µA: the hand analysis committed in 10cfe86, before the window cells changed in
-"Hot corners".) Removing this block's non-overlap (the planted fault `no_nonoverlap`) put about 2 pC per
-cycle through the switches at no load (tt), against 0.03 pC (the clock path as first drawn; recorded in
-51230a5, 2026-12-16; not rerun since).
+"Hot corners".) Removing this block's non-overlap (the planted fault, now the patch
+tests/faults/cp2x_no_nonoverlap.py) put about 2 pC per cycle through the switches at no load (tt), against
+0.03 pC (the clock path as first drawn; recorded in 51230a5, 2026-12-16). The patch on the present netlist
+(`noload`, tt, 27 °C, 1.8 V, 20 MHz; run when the patch was written, 2026-12-19): 1.66 pC per cycle against
+0.034 pC unpatched.
 
 ## Commands
 
@@ -148,7 +150,7 @@ cycle through the switches at no load (tt), against 0.03 pC (the clock path as f
 .venv/bin/python -m blocks.cp2x.layout --signoff  # layout only: GDS, both DRCs, LVS, PEX -> build/cp2x/layout.json
 .venv/bin/python -m blocks.cp2x.circuit --write-sch   # rewrite blocks/cp2x/joltkit_cp2x.sch from design.py
 .venv/bin/python -m blocks.cp2x.hand --jobs 2     # docs/cp2x/hand_analysis.md (about 5 min cold, cached after; run H: 312 s)
-.venv/bin/python -m blocks.cp2x.benches --form short|full [--fault no_nonoverlap|fly_tenth]
+.venv/bin/python -m blocks.cp2x.benches --form short|full [--netlist NETLIST]
 .venv/bin/python -m blocks.cp2x.check build/cp2x/bench_full.json   # re-check saved records
 .venv/bin/python -m blocks.cp2x.mim_pex          # one MiM unit, bare met3 / met4 plates, capm+met4, extracted alone
                                                   # (README "MiM plate parasitics") -> build/cp2x/mim_pex/result.json

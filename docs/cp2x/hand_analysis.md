@@ -55,8 +55,6 @@ The dead time makes the plain doubler worse (82.5 % against 87.4 % without it); 
 | cell_gate_logic | 'and2_1' |
 | cell_plate_drv | 'buf_12' |
 | cell_gate_drv | 'buf_2' |
-| nonoverlap | True |
-| fly1_scale | 1.0 |
 
 | Targets field | value | kind |
 |---|---|---|
