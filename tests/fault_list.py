@@ -18,7 +18,7 @@ is applied to (target), its arguments, the check that must catch it and the verd
 
 A fault with `listed: <block>/fault/<row>` is a listed miss: UNMET.yaml holds that not-built entry, and the
 test requires that the check still does not catch it (it stays on the list until a check does; it is never
-dropped or swapped). tests/unit/test_fault_list.py holds the list's shape and these verdicts without tools;
+dropped or swapped). tests/unit/test_fault_list_shape.py holds the list's shape and these verdicts without tools;
 tests/integration/test_fault_list.py runs every fault. Standard library and PyYAML only (no joltkit import at
 module level), so the pure parts load anywhere.
 """

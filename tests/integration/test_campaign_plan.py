@@ -1,7 +1,7 @@
 """The fault campaign's plan over the six small gallery cells the campaign's former CI subset drew from: the same
 seed plans the same mutants (cells, kinds, seeds), another seed plans others. Marked `tools`: planning builds
 each cell, and Magic draws the devices of every gallery cell but the guard rings (MOS, PNP, resistor, MiM). The
-tool-free form, over the guard rings, is tests/unit/test_campaign_plan.py."""
+tool-free form, over the guard rings, is tests/unit/test_campaign_plan_rings.py."""
 import pytest
 
 from joltkit.verify import campaign

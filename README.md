@@ -221,7 +221,7 @@ point, a failed or non-converged simulation is its own failure), an LVS property
 no unique match / a pin mismatch, a DRC rule by name in KLayout with a Magic count, a ring finding; the same
 check on the undamaged design must not give it. The one fault no check catches yet,
 res_array/res_head_licon_open, is a listed miss (`listed:` its UNMET.yaml entry): the test requires that it
-stays uncaught while listed. tests/unit/test_fault_list.py holds the list's shape and each verdict just past
+stays uncaught while listed. tests/unit/test_fault_list_shape.py holds the list's shape and each verdict just past
 and just inside without tools.
 
 ### The specification, item by item
