@@ -49,7 +49,7 @@ def findings(s) -> list[str]:
     lo, hi = b["vout_band_lo"], b["vout_band_hi"]
     short = b["out_units_needed"] - d.out_units
     co_note = (f" ({short:.2f} unit short of the self-imposed {t.ripple_design * 1e3:g} mV; the specification's 50 mV keeps "
-               f"{1e3 * (t.ripple_limit - b['ripple_max']):.0f} mV of margin by hand)"
+               f"{1e3 * (t.ripple_limit - b['ripple_max']):.0f} mV of margin in the hand analysis)"
                if short > 0 else "")
     i_bot = 2 * (b["c_bot_fly"] + b["c_bot_aux"]) * d.vdd * d.f_clk
     return [

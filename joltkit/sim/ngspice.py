@@ -36,7 +36,7 @@ ALLOWED_CORNERS: tuple[str, ...] = MOS_CORNERS + RC_CORNERS + tuple(c + "_mm" fo
 # ngspice-45: neither OMP_NUM_THREADS=1 nor `-D num_threads=1` on the command line changes that; the
 # variable set in .spiceinit (or in the control block before the analysis) does. write_deck puts it in the
 # .spiceinit beside each deck and `run` adds it to a deck folder's .spiceinit that lacks it (decks written
-# by hand, e.g. joltkit.views.osdi's model-only runs); OMP_NUM_THREADS=1 covers other OpenMP code.
+# outside write_deck, e.g. joltkit.views.osdi's model-only runs); OMP_NUM_THREADS=1 covers other OpenMP code.
 SPICEINIT_THREADS = "set num_threads=1"
 RUN_ENV: dict[str, str] = {"OMP_NUM_THREADS": "1"}
 

@@ -452,12 +452,12 @@ page and [datasheet.md](datasheet.md).) Each column names its run:
 | duty | 45 … 55 % | 45 … 55 % | regulating at both ends | (not simulated) | – | – |
 | non-overlap | 1.353 ns | 0.3 … 1.5 ns | ss, 125 °C, 1.71 V, 20 MHz | 1.353 ns | 1.316 ns (sf, −40 °C) | **2.395 ns** |
 | gate margin | 443 ps | ≥ 200 ps | fs, −40 °C, 1.89 V, 20 MHz (50 and 55 %) | 443 ps | 576 ps | 741 ps |
-| efficiency | 76.70 % | ≥ 75 % | ss, 125 °C, 1.71 V, 20 MHz | 76.70 % | 76.56 % (sf, −40 °C; 75.36 % at ss, 125 °C by hand) | **74.13 %** |
+| efficiency | 76.70 % | ≥ 75 % | ss, 125 °C, 1.71 V, 20 MHz | 76.70 % | 76.56 % (sf, −40 °C; 75.36 % at ss, 125 °C from one-off decks) | **74.13 %** |
 | no-load VOUT | 3.762 V | 3.35 … 3.78 V | fs, −40 °C, 1.89 V | 3.762 V | 3.762 V | – |
 | Rout | **3.628 kΩ** | ≤ 3.5 kΩ | sf, −40 °C, 1.71 V | 2.94 kΩ (unsettled 10 µA window) | 2.93 kΩ | 2.76 kΩ |
 | settling | 278 ns | ≤ 500 ns | sf, −40 °C, 1.71 V | 278 ns | 278 ns | 230 ns |
 | start-up | 807 ns | ≤ 1 µs | sf, −40 °C, 1.71 V, 20 MHz | 807 ns | 807 ns | 712 ns |
-| no-load supply current | 37.06 µA | ≤ 40 µA | ff, 125 °C, 1.89 V | 37.06 µA | 37.7 µA (fs, −40 °C; 41.8 µA at ss, 125 °C by hand) | **49.3 µA** |
+| no-load supply current | 37.06 µA | ≤ 40 µA | ff, 125 °C, 1.89 V | 37.06 µA | 37.7 µA (fs, −40 °C; 41.8 µA at ss, 125 °C from one-off decks) | **49.3 µA** |
 | shoot-through | 34.7 fC | ≤ 100 fC | fs, −40 °C, 1.89 V | 34.7 fC | 33.1 fC | **358.7 fC** |
 
 At tt, 27 °C, 1.8 V (run E): VOUT 3.285 V at 100 µA, efficiency 78.4 %, no load 3.583 V and 33.7 µA (was
@@ -468,10 +468,10 @@ post-layout column covers the short form's points only; the full corner set runs
 ### Hot corners
 
 The first post-layout short form (run F) held only the typical point and the two cold extremes, picked from
-the schematic's full run. By hand, four decks at 125 °C on the same extracted netlist gave: no load at
+the schematic's full run. Four one-off decks at 125 °C on the same extracted netlist gave: no load at
 ss 1.89 V **41.8 µA** (limit 40), ff 39.6, tt 38.9 µA; efficiency at ss 1.71 V 75.36 % (limit 75). (These
 and the diagnostic figures below until "Hot survey" were recorded in 7eba0d8, 2026-12-16; the decks were
-run by hand on run F's extraction, not by a flow command.)
+run one by one on run F's extraction, not by a flow command.)
 
 **Where the current went** (diagnostic copies of the netlists with a 0 V source in the VDD lead of every
 device, no load, 125 °C, 1.89 V, mean over the last 0.5 µs of 2 µs; scripts under build/, not part of the
@@ -520,7 +520,7 @@ post-layout); `buf_1` boost drivers saved 0.25 µA and cost gate margin. Both we
 - CG1 and CG2 as separate arrays: KA–KB 1.1 fF, GA–GB 0.4 fF, KA–GB < 0.2 fF.
 - The layout's area fell to 0.0512 mm² (the two CG arrays sit in one row).
 
-**Hot survey** on the extracted netlist of the signed-off layout (3 µs, every deck settled; by hand on run
+**Hot survey** on the extracted netlist of the signed-off layout (3 µs, every deck settled; decks run one by one on run
 E's extraction, recorded in 7eba0d8): no load at
 125 °C, 1.89 V: ff 37.06, fs 36.63, tt 36.52, sf 36.33, ss 36.15 µA; efficiency at 125 °C, 1.71 V:
 ss 76.70, sf 77.05, tt 77.48, fs 77.64 %. From it the short form's hot decks (`benches.SHORT_HOT`): no load at

@@ -14,7 +14,7 @@ The dead time makes the plain doubler worse (82.5 % against 87.4 % without it); 
 
 ## Findings
 
-- Sizes checked: C_fly = 3 units (10.48 pF) against 2.76 needed for 3.3 V at 100 µA; C_out = 16 units (29.09 pF) against 16.61 needed for 35 mV of ripple at the lowest R2 (0.61 unit short of the self-imposed 35 mV; the specification's 50 mV keeps 13 mV of margin by hand). Rout = 2.710 kΩ at tt (SSL 2.385 kΩ, FSL 1.639 kΩ): the capacitors, not the switches, set most of the droop, so VOUT follows VDD and the clock more than the corners.
+- Sizes checked: C_fly = 3 units (10.48 pF) against 2.76 needed for 3.3 V at 100 µA; C_out = 16 units (29.09 pF) against 16.61 needed for 35 mV of ripple at the lowest R2 (0.61 unit short of the self-imposed 35 mV; the specification's 50 mV keeps 13 mV of margin in the hand analysis). Rout = 2.710 kΩ at tt (SSL 2.385 kΩ, FSL 1.639 kΩ): the capacitors, not the switches, set most of the droop, so VOUT follows VDD and the clock more than the corners.
 - VOUT at 100 µA: 3.317 V typical, 3.094 V … 3.514 V over corners, −40…125 °C and VDD ±5 %: meets the 2.97 … 3.63 V band. No load: 3.408 V … 3.767 V.
 - Ripple 36.57 mV worst (meets the 50 mV row; the impulse bound is 85.94 mV).
 - Efficiency: limit VOUT/(2 VDD) = 92.1 % at tt; with the clock path's 19.64 µA it is 83.9 %, worst 82.7 % ([`eta_min`](#eta_min)). No-load supply current worst 21.55 µA.
