@@ -275,6 +275,44 @@ def test_tap_ring(gap):
         assert not t.clean and t.locations == ["open tap ring (neither a bar nor closed) at (0,0;4,3)"]
 
 
+def _grid_of_rings(notch: float = 0.0, bar_cut: float = 0.0):
+    """Two tap rings sharing their middle side (a 7 x 3 um outline, two 3.05 x 2.4 um openings, 0.3 um
+    sides), as the PNP array's collector rings are drawn; `notch`: how deep a 1 um stretch of the bottom side
+    is cut from outside (0.3: through); `bar_cut`: how much of a 1 um stretch of the shared side is cut."""
+    import klayout.db as db
+    u = round(1 / sky130.DBU_UM)
+    ly = new_layout()
+    c = ly.create_cell("jk_ring_grid")
+    r = db.Region(db.Box(0, 0, 7 * u, 3 * u))
+    r -= db.Region(db.Box(round(0.3 * u), round(0.3 * u), round(3.35 * u), round(2.7 * u)))
+    r -= db.Region(db.Box(round(3.65 * u), round(0.3 * u), round(6.7 * u), round(2.7 * u)))
+    if notch:
+        r -= db.Region(db.Box(u, -1, 2 * u, round(notch * u)))
+    if bar_cut:
+        r -= db.Region(db.Box(round(3.35 * u), u, round((3.35 + bar_cut) * u), 2 * u))
+    c.shapes(ly.layer(*sky130.layer("tap"))).insert(r)
+    return ly, c
+
+
+@pytest.mark.parametrize("case, notch, bar_cut, why", [
+    ("grid-closed-inside", 0.0, 0.0, None),
+    ("grid-outline-notch-past", GRID, 0.0, "rings whose outline is no rectangle"),
+    ("grid-outer-side-opened", 0.3, 0.0, "rings whose outline is no rectangle"),
+    ("grid-shared-side-notch-past", 0.0, GRID, "rings with an opening that is no rectangle"),
+    ("grid-shared-side-opened", 0.0, 0.3, "rings with an opening that is no rectangle"),  # the openings join
+])
+def test_tap_grid_of_rings(case, notch, bar_cut, why):
+    """A grid of rings is closed rings only with a rectangle outline and rectangle openings: one grid step
+    of notch in either is an open ring, named; an outer side opened through leaves the other opening (the
+    hole-count rule alone passed it)."""
+    ly, c = _grid_of_rings(notch, bar_cut)  # the layout held while its cell is checked
+    t = check_tap_rings(c)
+    if why is None:
+        assert t.clean and t.taps == 1, t.locations
+    else:
+        assert not t.clean and t.locations == [f"open tap ring ({why}) at (0,0;7,3)"], t.locations
+
+
 def _pnp_cell(gap: float = 0.0, licons: int = 1, second_x: float = 2.2):
     """Two PNP emitters (P+ diffusion in N-well islands, no poly) in one P+ tap ring carrying `licons`
     contacts; the second emitter at x = `second_x`."""

@@ -214,8 +214,10 @@ must catch it and the verdict. Every design carries a mis-sized key device, a sh
 spacing cut one 5 nm step past its rule (the guard-ring cell names why it has no device and no second net); the
 LDO adds the specification's three (pass device at W/10 → dropout, PNP ratio 8 made 1 → VOUT, guard ring
 removed → the ring check) and the charge pump its two schematic faults (non-overlap removed → shoot-through,
-C1 at a tenth → ripple). tests/integration/test_fault_list.py (`make fault-list`) runs every one (40 at this commit); test ids name
-design, fault, check and verdict (`ldo-pass_tenth-spec.dropout`, `cp2x-k1_spacing-drc.m3.2`). A catch counts
+C1 at a tenth → ripple), and the PNP array the campaign's survivor at seed 20261219 (one unit's collector ring
+opened, caught since the tap-ring check reads a grid of rings). tests/integration/test_fault_list.py
+(`make fault-list`) runs every one (41 at this commit); test ids name design, fault, check and verdict
+(`ldo-pass_tenth-spec.dropout`, `cp2x-k1_spacing-drc.m3.2`). A catch counts
 only for its reason (tests/fault_list.py): a spec row measured past its limit at a resolved point (an unresolved
 point, a failed or non-converged simulation is its own failure), an LVS property error with a unique match, or
 no unique match / a pin mismatch, a DRC rule by name in KLayout with a Magic count, a ring finding; the same
