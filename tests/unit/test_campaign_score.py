@@ -3,6 +3,7 @@ command line ends with one score line naming the seed, after its survivors, each
 UNMET.yaml as a fault or not; it exits 0 when every mutant ran, whatever the score, and 1 when a mutant ended
 in an error or a baseline was not clean. The spec check's verdicts land in the records by the right reason
 (apply_spec_verdicts). `make faults SEED=N` passes its seed (make -n: nothing runs)."""
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -239,7 +240,8 @@ def test_make_help_calls_faults_a_score_not_a_gate():
 
 def test_the_page_says_what_the_campaign_is_for():
     page = (REPO / "docs" / "faults.md").read_text()
-    assert campaign.role_line(1) in page
+    seed = int(re.search(r"--seed (\d+) ", page).group(1))  # the run the page was written from
+    assert campaign.role_line(seed) in page
     assert "tests/faults/list.yaml" in page and "tests/integration/test_fault_list.py" in page
     note = next(x for x in campaign.BLOCK_NOTES if x.startswith("- Netlist mutants"))
     assert note in page

@@ -203,7 +203,10 @@ at four sizes outside the gallery (tests/integration/test_res_mim_arrays.py).
 **Also built**: hand-over views (`make views`: LEF from the layout with KLayout and OpenROAD read-back, Verilog-A
 models compiled with openvaf, fitted to and compared against the transistor level, and the datasheets); a seeded
 fault campaign (`make faults SEED=N`, [docs/faults.md](docs/faults.md): layout and netlist mutants of every gallery
-cell and of both blocks, per-kind catch rates; a score printed with its seed, not a gate); property tests of every
+cell and of both blocks, per-kind catch rates; a score printed with its seed, not a gate: `make faults SEED=20261219
+JOBS=4` at 583cb2f on 2026-12-19, 984 s, gave 301 of 302 non-harmless mutants caught, 10 harmless (redundant cuts),
+no survivor and 1 error, m0181_narrow, a neck the narrow mutation could not place on jk_pnp_3x3 in its six tries;
+the same seed at d242a1f had one survivor, m0029_tap_delete, caught since 583cb2f); property tests of every
 generator's bad input; byte-identical rebuilds.
 
 **Planted faults: one fixed list gates CI.** tests/faults/list.yaml names every planted fault CI runs, on both
