@@ -11,7 +11,8 @@ where the text says the block regulates, outside it where the text says the op l
 snippets are compiled with openvaf and run; so is the charge pump's include block of docs/cp2x/README.md (its
 `.lib`, `.include` and `XDUT` lines with a supply, a clock and 100 µA for 1.5 µs).
 
-Identical decks run once (the pages' snippets are section()'s when the pages are current).
+Identical decks run once, and so do the recipe's points (the pages' snippets are section()'s when the pages
+are current, which each check asserts before it runs).
 """
 from __future__ import annotations
 
@@ -247,9 +248,14 @@ def check_recipe(snips, env) -> None:
     assert _spice(snips, "ldo-op-state") == O.op_state_snippet() + "\n"
     assert O.DEFAULT_POINT in O.RECIPE
     points = list(O.RECIPE)
-    with ThreadPoolExecutor(WORKERS) as ex:
-        res = list(ex.map(lambda k: R.run_point(points[k], env["netlist"], env["root"] / "recipe" / f"p{k}"),
-                          range(len(points))))
+    # the snippets are the code's (asserted above), so a page's recipe runs the same decks as section()'s:
+    # they run once per module (as the runner's identical decks do), kept in env
+    key = ("recipe", tuple(points))
+    if key not in env:
+        with ThreadPoolExecutor(WORKERS) as ex:
+            env[key] = list(ex.map(lambda k: R.run_point(points[k], env["netlist"], env["root"] / "recipe" / f"p{k}"),
+                                   range(len(points))))
+    res = env[key]
     bad = []
     for p, r in zip(points, res):
         if r["why"] or abs(r["vout"] - O.RECIPE[p]) > TOL:
