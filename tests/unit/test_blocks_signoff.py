@@ -87,4 +87,5 @@ def test_a_record_of_another_netlist_than_the_current_one_is_stale(tmp_path):
     u = _tree(tmp_path)
     (tmp_path / "ldo" / "joltkit_ldo.spice").write_text(".subckt joltkit_ldo VIN VOUT VSS\nR1 VIN VOUT 1k\n.ends\n")
     text, ok = signoff.report(tmp_path, u)
-    assert not ok and "the block's netlist is" in text and "ldo/layout/signoff.json" in text
+    folded = " ".join(text.split())  # a long message is wrapped at the width, where depends on tmp_path's length
+    assert not ok and "the block's netlist is" in folded and "ldo/layout/signoff.json" in folded, text

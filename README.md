@@ -268,7 +268,7 @@ an entry of UNMET.yaml (a failing figure: `view/row`; an item not built: `not bu
 | CI: full DRC deck, LVS with pins and sizes | joltkit/verify; test_ldo_layout.py, test_cp2x_layout.py | not built: layout/lvs_against_exported_schematic (LDO) |
 | CI: figures met after extraction | LDO DC at tt, cp2x one deck at tt | not built: ci/postlayout_in_ci (both) |
 | CI: planted faults (mis-sized device, short, open, spacing cut) | tests/faults/list.yaml (both blocks, a cell of each family), tests/integration/test_fault_list.py; tests/integration/test_fault_res_head_contact.py holds the uncaught open at a resistor head to its entry through every sign-off check | not built: fault/res_head_licon_open (LDO) |
-| CI within 60 minutes | .ci/run, tests/timing.py | — (the CI run at d92542a on a clean clone: 45.9 min on 2 cores, 2026-12-18) |
+| CI within 60 minutes | .ci/run, tests/timing.py | — (the CI run at ff7d631 on a clean clone: 54.4 min on 2 cores, 2026-12-19, test_own_bench_snippets 12:22 of it; its recipe points ran once per page, and run once per module since e9723cc: 7:23 alone on 2 cores) |
 
 ### How the gates are shown
 
