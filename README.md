@@ -204,7 +204,7 @@ at four sizes outside the gallery (tests/integration/test_res_mim_arrays.py).
 models compiled with openvaf, fitted to and compared against the transistor level, and the datasheets); a seeded
 fault campaign (`make faults SEED=N`, [docs/faults.md](docs/faults.md): layout and netlist mutants of every gallery
 cell and of both blocks, per-kind catch rates; a score printed with its seed, not a gate: `make faults SEED=20261219
-JOBS=4` at 583cb2f on 2026-12-19, 984 s, gave 301 of 302 non-harmless mutants caught, 10 harmless (redundant cuts),
+JOBS=4` at 68da914 on 2026-12-19, 980 s, gave 301 of 302 non-harmless mutants caught, 10 harmless (redundant cuts),
 no survivor and 1 error, m0181_narrow, a neck the narrow mutation could not place on jk_pnp_3x3 in its six tries;
 the same seed at d242a1f had one survivor, m0029_tap_delete, caught since 583cb2f); property tests of every
 generator's bad input; byte-identical rebuilds.
@@ -268,7 +268,7 @@ an entry of UNMET.yaml (a failing figure: `view/row`; an item not built: `not bu
 | CI: full DRC deck, LVS with pins and sizes | joltkit/verify; test_ldo_layout.py, test_cp2x_layout.py | not built: layout/lvs_against_exported_schematic (LDO) |
 | CI: figures met after extraction | LDO DC at tt, cp2x one deck at tt | not built: ci/postlayout_in_ci (both) |
 | CI: planted faults (mis-sized device, short, open, spacing cut) | tests/faults/list.yaml (both blocks, a cell of each family), tests/integration/test_fault_list.py; tests/integration/test_fault_res_head_contact.py holds the uncaught open at a resistor head to its entry through every sign-off check | not built: fault/res_head_licon_open (LDO) |
-| CI within 60 minutes | .ci/run, tests/timing.py | — (the CI run at ff7d631 on a clean clone: 54.4 min on 2 cores, 2026-12-19, test_own_bench_snippets 12:22 of it; its recipe points ran once per page, and run once per module since e9723cc: 7:23 alone on 2 cores) |
+| CI within 60 minutes | .ci/run, tests/timing.py | — (`bash .ci/run` on a clean clone of 68da914 with an empty HOME, `taskset -c 0,1`: 39.7 min, 1799 passed, 2026-12-19; test_own_bench_snippets 5:59 of it) |
 
 ### How the gates are shown
 
