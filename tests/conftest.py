@@ -115,3 +115,18 @@ def ldo_layout(tmp_path_factory):
     out = tmp_path_factory.mktemp("ldo_layout")
     gds, ref, info = L.write(out=out)
     return out, gds, ref, info
+
+
+@pytest.fixture(scope="session")
+def ldo_short(tmp_path_factory):
+    """joltkit_ldo's short bench form run once for the session (blocks.ldo.benches.run("short"), on 2 jobs)
+    in its own folder: (measured data, folder). test_ldo_short judges it; test_ldo_loop_ci keeps its loop cases
+    that the loop-ci form shares (the same decks on the same netlist: test_ldo_determinism) and runs the rest."""
+    from blocks.ldo.benches.__main__ import run
+
+    root = tmp_path_factory.mktemp("ldo_short")
+    with pytest.MonkeyPatch.context() as mp:
+        mp.setenv("JOLTKIT_BUILD", str(root / "build"))
+        out = run("short", jobs=2, root=root / "build" / "ldo")
+    return out, root / "build" / "ldo"
+

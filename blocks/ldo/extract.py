@@ -28,7 +28,7 @@ PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 RES = "sky130_fd_pr__res_xhigh_po"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
-CACHE_VERSION = 3
+CACHE_VERSION = 4
 
 
 def build_root() -> Path:

@@ -212,7 +212,8 @@ def section(heading_level: int = 2) -> str:
         f"{h2} Netlist, models and pins",
         f"The block's netlist is `{NETLIST}`, the xschem LVS export of `blocks/ldo/joltkit_ldo.sch` that `make ldo` "
         f"(`python -m blocks.ldo.circuit`) writes. It holds one subcircuit of kit devices only, `{subckt}`, and "
-        "simulates with the kit's combined library, the same `.lib` line the project's benches use. ngspice has "
+        "simulates with the kit's combined library (the project's benches load the same file's sections with its "
+        "legacy discrete models left out: SRAM, SONOS and RF cells, none of them in the block). ngspice has "
         "to read the kit's `spinit` as `.spiceinit` in the folder it runs in (it sets `ngbehavior=hsa`): without "
         f"it ngspice stops at the pass device (W {d.pass_w:g} µm in {d.pass_nf} fingers) with \"could not find a "
         "valid modelname\". "

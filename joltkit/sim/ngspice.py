@@ -97,6 +97,78 @@ def check_corner(name: str | Corner) -> str:
     return Corner.parse(name).lib_section
 
 
+# ----------------------------------------------------------------------------- model library
+
+# The kit's combined library (sky130.paths()["spice_lib"]) loads, in every corner section, its legacy discrete
+# models as well: corners/<corner>.spice and corners/<corner>/specialized_cells.spice (the SRAM cells'
+# special FETs, SONOS, RF and vpp devices, 188 subcircuits and models). No device the project draws or
+# simulates is among them (its MOS, PNP, resistor and MiM devices and the hd cells' nfet_01v8 and
+# pfet_01v8_hvt are in continuous/ and rescap/), and reading them is most of a run's start: an op deck of
+# five devices took 9.9 s with the kit's library and 0.3 s without them (ngspice-45, 2026-12-20). The project's
+# decks load `model_library()`: the kit's file with those lines left out, every other line as it is and
+# every include pointing at the kit's file where it lies. A device of the legacy files would stop ngspice
+# ("unknown subckt", "could not find a valid modelname": ERROR_PATTERNS), never simulate on another model.
+LEGACY_INCLUDE = re.compile(r'^\s*\.include\s+"?corners/', re.IGNORECASE)
+_INCLUDE = re.compile(r'^(\s*\.include\s+)"?([^"\s]+)"?\s*$', re.IGNORECASE)
+_LIB_SECTION = re.compile(r"^\s*\.lib\s+(\S+)\s*$", re.IGNORECASE)
+MODEL_LIBRARY_NAME = "sky130_models.lib.spice"
+
+
+def model_library_text(kit_lib: Path) -> str:
+    """The text of `model_library()` for the kit library file `kit_lib` (see LEGACY_INCLUDE's comment).
+
+    Raises ValueError naming the file when it has no `.lib` section, a section without `.endl`, no legacy
+    include to leave out (the kit's layout is not the one described above) or an absolute include."""
+    kit_lib = Path(kit_lib)
+    text = kit_lib.read_text()
+    out = [f"* The project's model library: {kit_lib} without its legacy discrete models",
+           "* (joltkit.sim.ngspice.model_library; every include is the kit's file where it lies)"]
+    section, dropped, sections = None, 0, []  # dropped: legacy includes left out, over the whole file
+    for ln in text.splitlines():
+        m = _LIB_SECTION.match(ln)
+        if m:
+            section = m.group(1)
+            sections.append(section)
+        elif re.match(r"^\s*\.endl\b", ln, re.IGNORECASE):
+            if section is None:
+                raise ValueError(f"{kit_lib}: .endl without a .lib section")
+            section = None
+        if LEGACY_INCLUDE.match(ln):
+            if section is None:
+                raise ValueError(f"{kit_lib}: a corners/ include outside any .lib section: {ln.strip()}")
+            dropped += 1
+            out.append(f"* left out: {ln.strip()}")
+            continue
+        inc = _INCLUDE.match(ln)
+        if inc:
+            rel = Path(inc.group(2))
+            if rel.is_absolute():
+                raise ValueError(f"{kit_lib}: absolute include {ln.strip()!r}: expected paths relative to the kit")
+            ln = f"{inc.group(1)}{kit_lib.parent / rel}"
+        out.append(ln)
+    if not sections:
+        raise ValueError(f"{kit_lib}: no .lib section")
+    if not dropped:
+        raise ValueError(f"{kit_lib}: no corners/ include to leave out: the library is not laid out as "
+                         "joltkit.sim.ngspice expects")
+    if section is not None:
+        raise ValueError(f"{kit_lib}: section {section} has no .endl")
+    return "\n".join(out) + "\n"
+
+
+def model_library(build: Path | None = None) -> Path:
+    """The library file the project's decks load: build/pdk/sky130_models.lib.spice, written from the kit's
+    combined library when missing or different (model_library_text)."""
+    path = Path(build or tools.build_dir()) / "pdk" / MODEL_LIBRARY_NAME
+    text = model_library_text(sky130.paths()["spice_lib"])
+    if not path.is_file() or path.read_text() != text:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        tmp = path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}")
+        tmp.write_text(text)
+        tmp.replace(path)   # whole or not at all: decks written side by side read one complete file
+    return path
+
+
 # ----------------------------------------------------------------------------- formatting
 
 _PREFIXES = {-15: "f", -12: "p", -9: "n", -6: "µ", -3: "m", 0: "", 3: "k", 6: "M", 9: "G", 12: "T"}
@@ -203,10 +275,11 @@ def write_deck(folder: Path, body: str, corner: str | Corner = "tt", temp: float
                title: str = "joltkit deck") -> Path:
     """Write `folder/name` and `folder/.spiceinit`; return the deck path.
 
-    The deck loads the kit library section for `corner`, sets `.temp`, adds `V<NAME> <name> 0 <volts>`
-    for each supply, then `body`, then a control block: `control` (the analyses) followed by `measures`.
+    The deck loads the section for `corner` of the kit's library without its legacy models
+    (`model_library`), sets `.temp`, adds `V<NAME> <name> 0 <volts>` for each supply, then `body`, then a
+    control block: `control` (the analyses) followed by `measures`.
     """
-    lib = sky130.paths()["spice_lib"]
+    lib = model_library()
     section = check_corner(corner)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

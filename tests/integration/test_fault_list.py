@@ -56,7 +56,7 @@ class Design:
             self.ref = layout.reference_netlist(self.sch, self.root / "nominal" / f"{self.cell}_ref.spice")
         else:
             raise AssertionError(f"design {name}: no recipe for its files in this test")
-        self._baseline: dict[str, F.Verdict] = {}
+        self._baseline: dict[str, tuple] = {}   # measure()'s findings on the undamaged design
 
     def copy(self, fault: F.Fault) -> tuple[Path, Path, Path]:
         """(folder, gds, netlist) of a fresh copy for `fault`; the patch goes on one of the two."""
@@ -70,14 +70,15 @@ class Design:
         return folder, gds, net
 
     def baseline(self, fault: F.Fault) -> F.Verdict:
-        """The fault's check on the undamaged design (cached per check and verdict)."""
-        key = f"{fault.check}:{fault.expected}:{json.dumps(fault.expect, sort_keys=True)}"
+        """The fault's check on the undamaged design, judged for the fault. The check's findings are kept per
+        check (and per case and row for a spec check): faults that the same check must catch share one run."""
+        key = f"{fault.check}:{json.dumps(fault.expect, sort_keys=True) if fault.check == 'spec' else ''}"
         if key not in self._baseline:
             folder = self.root / "baseline" / str(len(self._baseline))
             folder.mkdir(parents=True, exist_ok=True)
-            self._baseline[key] = run_check(self, fault, Path(self.gds), Path(self.sch if fault.check == "spec"
-                                                                                else self.ref), folder)
-        return self._baseline[key]
+            self._baseline[key] = measure(self, fault, Path(self.gds), Path(self.sch if fault.check == "spec"
+                                                                             else self.ref), folder)
+        return judge(fault, self._baseline[key])
 
 
 def _spec_row(design: Design, fault: F.Fault, netlist: Path, folder: Path) -> dict | None:
@@ -102,11 +103,11 @@ def _spec_row(design: Design, fault: F.Fault, netlist: Path, folder: Path) -> di
     raise AssertionError(f"design {design.name}: no spec bench in this test")
 
 
-def run_check(design: Design, fault: F.Fault, gds: Path, netlist: Path, folder: Path) -> F.Verdict:
-    """The check named for `fault` on (gds, netlist), judged by tests/fault_list.py. A tool that fails raises."""
+def measure(design: Design, fault: F.Fault, gds: Path, netlist: Path, folder: Path) -> tuple:
+    """The findings of the check named for `fault` on (gds, netlist), for `judge`. A tool that fails raises."""
     if fault.check == "lvs":
         from joltkit.verify.lvs import run_lvs
-        return F.judge_lvs(fault.expect, run_lvs(gds, design.cell, netlist, folder / "lvs").to_dict())
+        return ("lvs", run_lvs(gds, design.cell, netlist, folder / "lvs").to_dict())
     if fault.check == "drc":
         from joltkit.verify.drc_klayout import run_klayout_drc
         from joltkit.verify.magic import run_magic_drc
@@ -114,7 +115,7 @@ def run_check(design: Design, fault: F.Fault, gds: Path, netlist: Path, folder: 
             kl = pool.submit(run_klayout_drc, gds, design.cell, folder / "drc", 1)
             mg = pool.submit(run_magic_drc, gds, design.cell, folder / "drc")
             kl, mg = kl.result(), mg.result()
-        return F.judge_drc(fault.expect["rule"], kl.per_rule, mg.total)
+        return ("drc", kl.per_rule, mg.total)
     if fault.check in ("rings", "tap_rings"):
         from joltkit.verify.layout_checks import check_guard_rings
         from joltkit.verify.layout_checks_taps import check_tap_rings
@@ -124,11 +125,31 @@ def run_check(design: Design, fault: F.Fault, gds: Path, netlist: Path, folder: 
         assert cell is not None, f"{gds}: no cell {design.cell}"
         if fault.check == "rings":
             r = check_guard_rings(cell)
-            return F.judge_rings(fault.expect, r.nmos_outside, r.pmos_outside)
-        return F.judge_tap_rings(check_tap_rings(cell).open_rings)
+            return ("rings", r.nmos_outside, r.pmos_outside)
+        return ("tap_rings", check_tap_rings(cell).open_rings)
     if fault.check == "spec":
-        return F.judge_spec(_spec_row(design, fault, netlist, folder / "spec"), fault.expect["row"])
+        return ("spec", _spec_row(design, fault, netlist, folder / "spec"))
     raise AssertionError(f"check {fault.check}: not run by this test")
+
+
+def judge(fault: F.Fault, found: tuple) -> F.Verdict:
+    """`measure`'s findings judged for `fault` by tests/fault_list.py."""
+    check, *f = found
+    assert check == fault.check, f"findings of {check} judged for a {fault.check} fault"
+    if check == "lvs":
+        return F.judge_lvs(fault.expect, f[0])
+    if check == "drc":
+        return F.judge_drc(fault.expect["rule"], f[0], f[1])
+    if check == "rings":
+        return F.judge_rings(fault.expect, f[0], f[1])
+    if check == "tap_rings":
+        return F.judge_tap_rings(f[0])
+    return F.judge_spec(f[0], fault.expect["row"])
+
+
+def run_check(design: Design, fault: F.Fault, gds: Path, netlist: Path, folder: Path) -> F.Verdict:
+    """The check named for `fault` on (gds, netlist), judged by tests/fault_list.py. A tool that fails raises."""
+    return judge(fault, measure(design, fault, gds, netlist, folder))
 
 
 @pytest.fixture(scope="module")
@@ -151,13 +172,10 @@ def test_fault_caught_by_its_check(fault: F.Fault, designs):
     before = target.read_bytes()
     what = F.apply(fault, target, design.info)
     assert target.read_bytes() != before, f"{fault.patch} changed nothing: {what}"
-    if fault.check == "spec":
-        with ThreadPoolExecutor(2) as pool:  # the fault and the undamaged design at the same case, side by side
-            got = pool.submit(run_check, design, fault, gds, net, folder)
-            base = pool.submit(design.baseline, fault)
-            got, base = got.result(), base.result()
-    else:
-        got, base = run_check(design, fault, gds, net, folder), design.baseline(fault)
+    with ThreadPoolExecutor(2) as pool:  # the fault and the undamaged design (where not run yet), side by side
+        got = pool.submit(run_check, design, fault, gds, net, folder)
+        base = pool.submit(design.baseline, fault)
+        got, base = got.result(), base.result()
     print(f"{fault.id}: {what}\n  fault: {got.text}\n  undamaged: {base.text}")
     assert base.decided and not base.caught, f"the undamaged {fault.design} already gives the verdict: {base.text}"
     assert got.decided, f"{fault.id}: the check could not decide: {got.text}"

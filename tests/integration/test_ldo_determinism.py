@@ -1,18 +1,19 @@
 """Determinism of the LDO benches: the same decks on the same netlist, run twice in two run folders at
 different paths, give the same figures to the last bit.
 
-Three cases of the short form at tt 27 °C (blocks.ldo.benches.cases("short")), the cheapest of each bench
-there: `dc` at VIN 5.5 V (op at 1 µA, settled 0 A and 20 mA transient points), `loop` at 2.7 V 1 µA and
-`step` (the load step, decks.load_step) at 2.7 V. The netlist is written once (xschem, then the kit's
-simulation form and the loop-gain probe, as blocks.ldo.benches.run does); each run goes through the benches'
-own pool (run_all, one ngspice process at a time, each on one thread) and post-processing (figures), so
-what is compared is exactly what a bench run records: every spec-row figure (value, where, flag), every
-case's raw record and every measure ngspice printed, key by key, floats compared bit for bit. A failed case,
-a failed or missing measure, or a figure missing or flagged unresolved fails the test (nothing is skipped).
+Three cases of the short form at tt 27 °C (blocks.ldo.benches.cases("short")), the cheapest of each bench there:
+`dc` at VIN 5.5 V (op at 1 µA, settled 0 A and 20 mA transient points), `loop` at 2.7 V 1 µA and `step` (the
+load step, decks.load_step) at 2.7 V. The netlist is written once (xschem, then the kit's simulation form and
+the loop-gain probe, as blocks.ldo.benches.run does); each run goes through the benches' own pool (run_all, one
+ngspice process at a time, each on one thread; the two runs side by side) and post-processing (figures), so what
+is compared is exactly what a bench run records: every spec-row figure (value, where, flag), every case's raw
+record and every measure ngspice printed, key by key, floats compared bit for bit. A failed case, a failed or
+missing measure, or a figure missing or flagged unresolved fails the test (nothing is skipped).
 """
 from __future__ import annotations
 
 import math
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -102,8 +103,10 @@ def test_same_decks_twice_same_figures(build: Path):
     todo = _cases()
     # two run folders at different paths (different depth and length): a figure that depends on where its
     # deck ran would differ
-    first = _one_run(todo, net, probe, build / "run_a")
-    second = _one_run(todo, net, probe, build / "elsewhere" / "a_second_run_folder")
+    # side by side, one ngspice process each (a figure that depends on what else runs would differ too)
+    with ThreadPoolExecutor(2) as ex:
+        first, second = ex.map(lambda root: _one_run(todo, net, probe, root),
+                               (build / "run_a", build / "elsewhere" / "a_second_run_folder"))
     for name, a, b in zip(("figures", "raw records", "measures"), first, second):
         diff = differences(a, b)
         assert not diff, f"{name} differ between the two runs:\n" + "\n".join(diff[:40])

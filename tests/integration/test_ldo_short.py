@@ -1,31 +1,31 @@
-"""joltkit_ldo's short bench form (the default of `python -m blocks.ldo.benches`) and the spec check on the
-netlist of the circuit on disk: spec.json has its form ({"block", "rows": [...]}, blocks.ldo.check.spec_json)
-with every spec row present; the rows that fail are exactly those UNMET.yaml lists for the LDO's schematic in
-the short form, each at its listed figure within the row's resolution and with its listed unresolved cases (a
-new failure, a figure worse or better than listed, a new unresolved case, or a listed row that now passes
-fails this test), and the check's exit status says so (unmet.EXIT_DISAGREES when it disagrees)."""
+"""joltkit_ldo's short bench form (the default of `python -m blocks.ldo.benches`, run once for the session:
+tests/conftest.py `ldo_short`) and the spec check on the netlist of the circuit on disk: spec.json has its
+form ({"block", "rows": [...]}, blocks.ldo.check.spec_json) with every spec row present; the rows that fail
+are exactly those UNMET.yaml lists for the LDO's schematic in the short form, each at its listed figure within
+the row's resolution and with its listed unresolved cases (a new failure, a figure worse or better than
+listed, a new unresolved case, or a listed row that now passes fails this test), and the check's exit status
+says so (unmet.EXIT_DISAGREES when it disagrees)."""
 import json
-from pathlib import Path
 
 import pytest
 
 from blocks.ldo import check as C
-from blocks.ldo.benches.__main__ import cases, run
+from blocks.ldo.benches.__main__ import cases
 from joltkit.spec import table as spec_table
 from joltkit.spec import unmet
 
 pytestmark = pytest.mark.tools
 
 
-def test_short_form_and_check(build: Path):
-    out = run("short", jobs=2, root=build / "ldo")
-    measured = build / "ldo" / "measured.json"
+def test_short_form_and_check(ldo_short):
+    out, folder = ldo_short   # the session's run of the short form (tests/conftest.py)
+    measured = folder / "measured.json"
     measured.write_text(json.dumps(out, default=float))
     assert len(out["cases"]) == len(cases("short"))
-    spec = build / "ldo" / "spec.json"
-    # the layout record from this test's own folder (there is none): never build/ldo's from a make target
+    spec = folder / "spec.json"
+    # the layout record from this run's own folder (there is none): never build/ldo's from a make target
     code = C.main(["--measured", str(measured), "--out", str(spec),
-                   "--layout", str(build / "ldo" / "layout" / "signoff.json")])
+                   "--layout", str(folder / "layout" / "signoff.json")])
     doc = json.loads(spec.read_text())
     table = spec_table.load(C.SPEC)
     assert doc["block"] == "joltkit_ldo"

@@ -106,10 +106,14 @@ def test_write_deck(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
     lib = kit / "sky130A" / "libs.tech" / "combined"
     lib.mkdir(parents=True)
     (lib / "spinit").write_text("set ngbehavior=hsa\n")
+    (lib / "sky130.lib.spice").write_text(".lib ss\n.include corners/ss.spice\n.endl ss\n")
     monkeypatch.setenv("PDK_ROOT", str(kit))
+    monkeypatch.setenv("JOLTKIT_BUILD", str(tmp_path / "build"))
     deck = ng.write_deck(tmp_path / "run", "R1 vdd 0 1k", "ss", 125, {"vdd": 5.5}, "op", {"i": "-i(VVDD)"})
     text = deck.read_text()
-    assert f".lib {lib / 'sky130.lib.spice'} ss\n" in text
+    # the kit's library without its legacy models (ng.model_library), written into the build folder
+    models = tmp_path / "build" / "pdk" / ng.MODEL_LIBRARY_NAME
+    assert f".lib {models} ss\n" in text and models.read_text() == ng.model_library_text(lib / "sky130.lib.spice")
     assert ".temp 125\n" in text and "VVDD vdd 0 DC 5.5\n" in text
     assert text.index(".control") < text.index("op\n") < text.index("print jkm_i") < text.index(".endc")
     # the kit's spinit, then one ngspice thread per process

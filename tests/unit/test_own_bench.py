@@ -57,7 +57,8 @@ def test_snippets_name_the_projects_files_and_kit():
     assert f"cp {O.SPINIT} .spiceinit" == s["ldo-spiceinit"][1]
     assert f"openvaf {O.VA} -o {O.OSDI}" in s["ldo-va-compile"][1]
     assert f"pre_osdi {O.OSDI}" in s["ldo-va"][1] and "make views" in TEXT and O.MODEL_JSON in TEXT
-    # the project's own decks load the same library file (joltkit.pdk.sky130.paths()["spice_lib"])
+    # the snippets load the kit's library itself (joltkit.pdk.sky130.paths()["spice_lib"]); the project's own
+    # decks load its sections without the legacy models (joltkit.sim.ngspice.model_library)
     assert O.LIB.endswith("sky130A/libs.tech/combined/sky130.lib.spice")
 
 

@@ -54,6 +54,7 @@ def fake_env(tmp_path, monkeypatch):
     kit = tmp_path / "pdk" / "sky130A" / "libs.tech" / "combined"
     kit.mkdir(parents=True)
     (kit / "spinit").write_text("* fake spinit\n")
+    (kit / "sky130.lib.spice").write_text(".lib tt\n.include corners/tt.spice\n.endl tt\n")   # a fake library
     monkeypatch.setenv("PATH", str(bin_dir))
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
     monkeypatch.setenv("JOLTKIT_BUILD", str(tmp_path / "build"))

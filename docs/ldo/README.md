@@ -227,7 +227,7 @@ Largest undershoot: 481.5 mV at `step ss 125C 2.7V ilo=0`; largest release overs
 
 ### Netlist, models and pins
 
-The block's netlist is `build/ldo/joltkit_ldo.spice`, the xschem LVS export of `blocks/ldo/joltkit_ldo.sch` that `make ldo` (`python -m blocks.ldo.circuit`) writes. It holds one subcircuit of kit devices only, `.subckt joltkit_ldo VIN VOUT VSS`, and simulates with the kit's combined library, the same `.lib` line the project's benches use. ngspice has to read the kit's `spinit` as `.spiceinit` in the folder it runs in (it sets `ngbehavior=hsa`): without it ngspice stops at the pass device (W 2600 µm in 260 fingers) with "could not find a valid modelname". Run the decks below from the repository's root folder, where the paths point (`$PDK_ROOT` is the folder holding sky130A):
+The block's netlist is `build/ldo/joltkit_ldo.spice`, the xschem LVS export of `blocks/ldo/joltkit_ldo.sch` that `make ldo` (`python -m blocks.ldo.circuit`) writes. It holds one subcircuit of kit devices only, `.subckt joltkit_ldo VIN VOUT VSS`, and simulates with the kit's combined library (the project's benches load the same file's sections with its legacy discrete models left out: SRAM, SONOS and RF cells, none of them in the block). ngspice has to read the kit's `spinit` as `.spiceinit` in the folder it runs in (it sets `ngbehavior=hsa`): without it ngspice stops at the pass device (W 2600 µm in 260 fingers) with "could not find a valid modelname". Run the decks below from the repository's root folder, where the paths point (`$PDK_ROOT` is the folder holding sky130A):
 
 <!-- snippet: ldo-spiceinit -->
 ```sh
