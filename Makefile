@@ -139,8 +139,8 @@ $(CP_BUILT) &: | check-tools
 $(CP_FULL): | check-tools
 	$(PY) -m blocks.cp2x --full --jobs $(JOBS)
 
-test: check-tools  ## the test suite that CI runs (unit and tool tests); any skipped or xfailed test fails it
-	$(PY) -m pytest -q
+test: check-tools  ## the test suite that CI runs (unit and tool tests, on two workers); any skipped or xfailed test fails it
+	$(PY) -m pytest -q -n 2 --dist loadgroup
 
 test-fast: $(STAMP)  ## unit tests only (no EDA tools run)
 	$(PY) -m pytest -q -m "not tools"

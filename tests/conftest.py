@@ -70,6 +70,8 @@ class StageTimes:
     def pytest_runtest_logreport(self, report):
         f = self._file(report.nodeid)
         f["seconds"] += report.duration   # setup, call and teardown
+        if "tools" in report.keywords:    # (a report from a pytest-xdist worker: the controller collects none)
+            f["tools"] = True
         seen = self._tests.setdefault(report.nodeid.split("::", 1)[0], set())
         seen.add(report.nodeid)
         f["tests"] = len(seen)
@@ -81,6 +83,25 @@ class StageTimes:
             Path(out).write_text(json.dumps({"session_seconds": time.monotonic() - self.t0,
                                              "collection_seconds": self.collection, "files": self.files},
                                             indent=1))
+
+
+# The suite runs on two pytest-xdist workers (`make test`: -n 2 --dist loadgroup). A test file is one unit of
+# work (its module fixtures are made once), and the files that share a session fixture are one unit, so that
+# the fixture is made once: GROUPS names them; every other file is its own group.
+GROUPS = {"tests/integration/test_fault_list.py": "ldo_layout",
+          "tests/integration/test_ldo_layout.py": "ldo_layout",
+          "tests/integration/test_ldo_postlayout.py": "ldo_layout",
+          "tests/integration/test_ldo_short.py": "ldo_short",
+          "tests/integration/test_ldo_loop_ci.py": "ldo_short"}
+
+
+def pytest_collection_modifyitems(config, items):
+    for item in items:
+        path = item.nodeid.split("::", 1)[0]
+        for fx in set(GROUPS.values()) & set(getattr(item, "fixturenames", ())):
+            if GROUPS.get(path) != fx:   # the session fixture would be made again on the other worker
+                raise pytest.UsageError(f"{path} uses the session fixture {fx}: add it to tests/conftest.py GROUPS")
+        item.add_marker(pytest.mark.xdist_group(GROUPS.get(path, path)))
 
 
 @pytest.fixture
