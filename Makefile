@@ -6,6 +6,8 @@ VENV   := .venv
 PY     := $(VENV)/bin/python
 STAMP  := $(VENV)/.joltkit-installed
 JOBS   ?= 2
+# pytest-xdist workers of `make test`: one per core this process may run on (nproc: 2 under `taskset -c 0,1`)
+TEST_WORKERS ?= $(shell nproc)
 # the fault campaign's seed (make faults SEED=N): its mutants are a random draw from it, a score and not a gate
 SEED   ?= 1
 # the open_pdks root that holds sky130A; every target sees /opt/pdk when it is unset
@@ -139,8 +141,8 @@ $(CP_BUILT) &: | check-tools
 $(CP_FULL): | check-tools
 	$(PY) -m blocks.cp2x --full --jobs $(JOBS)
 
-test: check-tools  ## the test suite that CI runs (unit and tool tests, on two workers); any skipped or xfailed test fails it
-	$(PY) -m pytest -q -n 2 --dist loadgroup
+test: check-tools  ## the test suite that CI runs (unit and tool tests, one worker per core); any skipped or xfailed test fails it
+	$(PY) -m pytest -q -n $(TEST_WORKERS) --dist loadgroup
 
 test-fast: $(STAMP)  ## unit tests only (no EDA tools run)
 	$(PY) -m pytest -q -m "not tools"

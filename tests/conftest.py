@@ -85,7 +85,7 @@ class StageTimes:
                                             indent=1))
 
 
-# The suite runs on two pytest-xdist workers (`make test`: -n 2 --dist loadgroup). A test file is one unit of
+# The suite runs on pytest-xdist workers, one per core (`make test`: -n $(nproc) --dist loadgroup). A test file is one unit of
 # work (its module fixtures are made once), and the files that share a session fixture are one unit, so that
 # the fixture is made once: GROUPS names them; every other file is its own group.
 GROUPS = {"tests/integration/test_fault_list.py": "ldo_layout",

@@ -60,7 +60,7 @@ def table(data: dict | None, setup: float, total: float, cores: int | None = Non
     lines += [line(a, mmss(s), n) for a, s, n in body]
     lines.append(line("total", mmss(total), ""))
     if sum(s for _, s, _ in body) > total:
-        lines.append("(the test files ran on two workers side by side: their times add up to more than the total)")
+        lines.append("(the test files ran on several workers side by side: their times add up to more than the total)")
     lines.append(f"(budget {BUDGET_MIN} min on 2 cores; this run {total / 60:.1f} min"
                  f"{', OVER the budget' if total > BUDGET_MIN * 60 else ''})")
     return "\n".join(lines)

@@ -8,7 +8,7 @@ commands are the whole set-up:
 
 ```sh
 make signoff   # every step of every block and primitive (DRC, LVS, PEX, benches), then the tables
-make test      # the test suite CI runs (unit tests and tests that run the real tools), on two pytest-xdist workers
+make test      # the test suite CI runs (unit tests and tests that run the real tools), on pytest-xdist workers, one per core
 ```
 
 The first target that needs Python creates `.venv` (Python >= 3.11) and installs joltkit and the Python
