@@ -1,5 +1,6 @@
 import json
 import os
+import resource
 import shutil
 import tempfile
 import time
@@ -45,9 +46,17 @@ def pytest_unconfigure(config):
         shutil.rmtree(config._joltkit_build, ignore_errors=True)
 
 
+def _cpu_seconds() -> float:
+    """User + system CPU seconds of this process and of its finished (waited-for) child processes."""
+    own, kids = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
+
+
 class StageTimes:
-    """Seconds and tests per test file, written to JOLTKIT_TEST_TIMES at the end of the session (the format
-    and the table .ci/run prints from it: tests/timing.py)."""
+    """Seconds, CPU seconds and tests per test file, written to JOLTKIT_TEST_TIMES at the end of the session
+    (the format and the table .ci/run prints from it: tests/timing.py). A test's CPU seconds are those its
+    process (the pytest-xdist worker that ran it) and the tools it started and waited for spent during its
+    setup, call and teardown: what the test costs whatever else the machine runs beside it."""
 
     name = "joltkit-stage-times"
 
@@ -59,7 +68,32 @@ class StageTimes:
 
     def _file(self, nodeid: str) -> dict:
         path = nodeid.split("::", 1)[0]
-        return self.files.setdefault(path, {"seconds": 0.0, "tests": 0, "tools": False})
+        return self.files.setdefault(path, {"seconds": 0.0, "cpu_seconds": 0.0, "tests": 0, "tools": False})
+
+    @pytest.hookimpl(hookwrapper=True)
+    def pytest_runtest_makereport(self, item, call):
+        # runs in the process that ran the phase (a worker under pytest-xdist): the report carries the phase's
+        # CPU seconds to the controller (an attribute of a report travels with it)
+        report = (yield).get_result()
+        report.joltkit_cpu_seconds = item.__dict__.pop("_joltkit_cpu", 0.0)
+
+    @staticmethod
+    def _phase(item):
+        c0 = _cpu_seconds()
+        yield
+        item._joltkit_cpu = _cpu_seconds() - c0
+
+    @pytest.hookimpl(hookwrapper=True)
+    def pytest_runtest_setup(self, item):
+        yield from self._phase(item)
+
+    @pytest.hookimpl(hookwrapper=True)
+    def pytest_runtest_call(self, item):
+        yield from self._phase(item)
+
+    @pytest.hookimpl(hookwrapper=True)
+    def pytest_runtest_teardown(self, item):
+        yield from self._phase(item)
 
     def pytest_collection_finish(self, session):
         self.collection = time.monotonic() - self.t0
@@ -70,6 +104,7 @@ class StageTimes:
     def pytest_runtest_logreport(self, report):
         f = self._file(report.nodeid)
         f["seconds"] += report.duration   # setup, call and teardown
+        f["cpu_seconds"] += getattr(report, "joltkit_cpu_seconds", 0.0)
         if "tools" in report.keywords:    # (a report from a pytest-xdist worker: the controller collects none)
             f["tools"] = True
         seen = self._tests.setdefault(report.nodeid.split("::", 1)[0], set())

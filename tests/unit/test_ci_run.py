@@ -29,10 +29,10 @@ exit 0
 
 # what the repository's conftest (StageTimes) writes: two unit files, two tool-test files in the order they ran
 TIMES = {"session_seconds": 200.0, "collection_seconds": 4.0, "files": {
-    "tests/integration/test_b_tools.py": {"seconds": 100.0, "tests": 3, "tools": True},
-    "tests/integration/test_a_tools.py": {"seconds": 62.5, "tests": 1, "tools": True},
-    "tests/unit/test_x.py": {"seconds": 20.0, "tests": 40, "tools": False},
-    "tests/unit/test_y.py": {"seconds": 10.0, "tests": 7, "tools": False}}}
+    "tests/integration/test_b_tools.py": {"seconds": 100.0, "cpu_seconds": 190.0, "tests": 3, "tools": True},
+    "tests/integration/test_a_tools.py": {"seconds": 62.5, "cpu_seconds": 61.0, "tests": 1, "tools": True},
+    "tests/unit/test_x.py": {"seconds": 20.0, "cpu_seconds": 19.0, "tests": 40, "tools": False},
+    "tests/unit/test_y.py": {"seconds": 10.0, "cpu_seconds": 9.5, "tests": 7, "tools": False}}}
 
 
 @pytest.fixture
@@ -77,7 +77,7 @@ def _table(out: str) -> list[list[str]]:
     """The rows of the timing table at the end of the output, split on runs of two or more spaces."""
     lines = out.splitlines()
     start = next(i for i, ln in enumerate(lines) if ln.startswith("== time per stage"))
-    assert lines[start + 1].split() == ["stage", "time", "tests"]
+    assert lines[start + 1].split() == ["stage", "time", "CPU", "tests"]
     return [re.split(r"\s{2,}", ln.strip()) for ln in lines[start + 3:]]
 
 
@@ -90,14 +90,16 @@ def test_timing_table_ends_the_run(ci, status):
     rows = _table(out)
     stages = [row[0] for row in rows]
     assert stages[:2] == ["setup (make setup: venv, PyPI packages)", "test collection"]
-    # the unit files together (30 s, 47 tests), then each tool-test file in the order it ran
-    assert rows[2] == ["unit tests (2 files)", "0:30", "47"]
-    assert rows[3] == ["tests/integration/test_b_tools.py", "1:40", "3"]
-    assert rows[4] == ["tests/integration/test_a_tools.py", "1:02", "1"]
+    # the unit files together (30 s, 28.5 s CPU, 47 tests), then each tool-test file in the order it ran
+    assert rows[2] == ["unit tests (2 files)", "0:30", "0:28", "47"]
+    assert rows[3] == ["tests/integration/test_b_tools.py", "1:40", "3:10", "3"]
+    assert rows[4] == ["tests/integration/test_a_tools.py", "1:02", "1:01", "1"]
     assert rows[5][0] == "the rest (make, tool check, UNMET.yaml lists)"
-    assert rows[6][0] == "total" and re.fullmatch(r"\d+:\d\d", rows[6][1])
-    assert re.search(r"\(budget 60 min on 2 cores; this run \d+\.\d min\)$", out.rstrip())
-    assert out.rstrip().splitlines()[-1].startswith("(budget 60 min")  # the table is the last thing printed
+    assert rows[6][0] == "total" and re.fullmatch(r"\d+:\d\d", rows[6][1]) and rows[6][2] == "4:40"
+    last = out.rstrip().splitlines()
+    assert re.fullmatch(r"\(budget 60 min on 2 cores; this run \d+\.\d min\)", last[-2])
+    # the table is the last thing printed: the tests' CPU time (279.5 s) and its least wall time on 2 cores
+    assert last[-1] == "(the tests' CPU time 4.7 min: on 2 cores they take at least 2.3 min)"
 
 
 def test_timing_table_when_the_tests_wrote_none(ci):

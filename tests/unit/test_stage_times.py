@@ -17,13 +17,17 @@ sys.path.insert(0, str(TESTS))
 import timing  # noqa: E402  (tests/timing.py: stdlib only, run by .ci/run as a script)
 
 UNIT = """
+import subprocess
+import sys
 import time
 
 def test_one():
     time.sleep(0.2)
 
 def test_two():
-    pass
+    # about half a second of CPU in a child process the test waits for
+    subprocess.run([sys.executable, "-c", "import time\\nt = time.process_time()\\nwhile time.process_time() - t < 0.5: pass"],
+                   check=True)
 """
 TOOLS = """
 import pytest
@@ -70,15 +74,18 @@ def test_plugin_writes_times_per_file(tmp_path):
     assert list(files) == ["tests/integration/test_t.py", "tests/unit/test_u.py"]  # the order they ran
     assert files["tests/integration/test_t.py"]["tests"] == 4 and files["tests/integration/test_t.py"]["tools"]
     assert files["tests/unit/test_u.py"]["tests"] == 2 and not files["tests/unit/test_u.py"]["tools"]
-    # setup + call + teardown add up: the unit file holds at least its 0.2 s sleep
-    assert files["tests/unit/test_u.py"]["seconds"] >= 0.2
+    # setup + call + teardown add up: the unit file holds at least its 0.2 s sleep, and its CPU time the child's
+    # 0.5 s (the sleep takes none of it: 0.2 s more would be wall time counted as CPU)
+    assert files["tests/unit/test_u.py"]["seconds"] >= 0.2 + 0.5
+    assert 0.5 <= files["tests/unit/test_u.py"]["cpu_seconds"] < files["tests/unit/test_u.py"]["seconds"]
     assert data["session_seconds"] >= sum(f["seconds"] for f in files.values())
     assert 0 <= data["collection_seconds"] <= data["session_seconds"]
     rows = timing.rows(data, setup=10.0, total=data["session_seconds"] + 10.0)
+    assert rows[2][2] == files["tests/unit/test_u.py"]["cpu_seconds"]
     assert [r[0] for r in rows] == ["setup (make setup: venv, PyPI packages)", "test collection",
                                     "unit tests (1 files)", "tests/integration/test_t.py",
                                     "the rest (make, tool check, UNMET.yaml lists)"]
-    assert rows[2][2] == "2" and rows[3][2] == "4"
+    assert rows[2][3] == "2" and rows[3][3] == "4"
 
 
 def test_plugin_writes_nothing_unasked(tmp_path):
@@ -94,3 +101,15 @@ def test_clock_text_and_bad_times():
         timing.rows(None, setup=-1, total=5)
     over = timing.table(None, setup=0, total=61 * 60)
     assert over.splitlines()[-1] == "(budget 60 min on 2 cores; this run 61.0 min, OVER the budget)"
+    # the CPU floor on 2 cores, just past the budget and just inside it
+    f = lambda cpu: {"files": {"tests/integration/test_t.py": {"seconds": 1.0, "cpu_seconds": cpu, "tests": 1,  # noqa: E731
+                                                               "tools": True}}}
+    assert timing.table(f(7212.0), setup=0, total=3000).splitlines()[-1] == \
+        "(the tests' CPU time 120.2 min: on 2 cores they take at least 60.1 min, OVER the budget)"
+    assert timing.table(f(7188.0), setup=0, total=3000).splitlines()[-1] == \
+        "(the tests' CPU time 119.8 min: on 2 cores they take at least 59.9 min)"
+    # a times file without CPU seconds, or a negative figure, fails naming the file
+    for bad in ({"seconds": 1.0, "tests": 1, "tools": True}, {"seconds": 1.0, "cpu_seconds": -1.0, "tests": 1,
+                                                                "tools": True}):
+        with pytest.raises(ValueError, match="test_t.py: no CPU seconds"):
+            timing.rows({"files": {"tests/integration/test_t.py": bad}}, setup=0, total=10)
