@@ -113,8 +113,10 @@ class StageTimes:
 
     def pytest_sessionfinish(self, session, exitstatus):
         out = os.environ.get("JOLTKIT_TEST_TIMES")
-        # only the repository's own session writes (not a pytest a test starts on a copy of this conftest)
-        if out and session.config.rootpath == Path(__file__).resolve().parents[1]:
+        # only the repository's own session writes (not a pytest a test starts on a copy of this conftest), and
+        # under pytest-xdist only the controller, which has every worker's reports (a worker has its own alone)
+        if out and session.config.rootpath == Path(__file__).resolve().parents[1] and \
+                not hasattr(session.config, "workerinput"):
             Path(out).write_text(json.dumps({"session_seconds": time.monotonic() - self.t0,
                                              "collection_seconds": self.collection, "files": self.files},
                                             indent=1))
