@@ -15,6 +15,11 @@ POINTS_ALL is the grid the plain op was measured on: tt ss ff sf fs ll hh × −
 0, 1 µA, 20 mA (126 points). FAMILIES are the points where a plain op landed on one of the three non-physical
 families (tests/cases/ldo_op) and one where it landed beyond the rails with VOUT looking regulated: CI runs them
 (tests/integration/test_ldo_recipe.py); the 126 points are run by this command and recorded in docs/ldo/.
+
+`run` and `run_point` take `lib`, a model library loaded in place of the snippets' `.lib` file (its section
+kept): CI's subsets load the project's (joltkit.sim.ngspice.model_library, the kit's combined library without
+its legacy discrete models, which no snippet's device uses) to spare each deck the legacy files' load; this
+command runs the snippets as written.
 """
 from __future__ import annotations
 
@@ -80,9 +85,19 @@ def judge(vin: float, vout: float, state_vout: float | None, op: dict | None) ->
     return None
 
 
-def run_point(point, netlist: Path, folder: Path, timeout: float = 1800) -> dict:
-    """The recipe at `point` in `folder` (netlist: the block's exported netlist). Returns {"point", "vout",
-    "state_vout", "op" (summary), "why" (None when it passes), "seconds"}."""
+def with_library(deck: str, lib: Path | None) -> str:
+    """`deck` with its one `.lib FILE SECTION` line loading `lib` instead (None: `deck` as it is)."""
+    if lib is None:
+        return deck
+    new, n = re.subn(r"^\.lib \S+ (\w+)$", lambda m: f".lib {lib} {m.group(1)}", deck, flags=re.M)
+    if n != 1:
+        raise ValueError(f"the deck has {n} `.lib FILE SECTION` lines, expected one")
+    return new
+
+
+def run_point(point, netlist: Path, folder: Path, timeout: float = 1800, lib: Path | None = None) -> dict:
+    """The recipe at `point` in `folder` (netlist: the block's exported netlist; lib: the module doc). Returns
+    {"point", "vout", "state_vout", "op" (summary), "why" (None when it passes), "seconds"}."""
     t0 = time.monotonic()
     corner, temp, vin, iload = point
     out: dict = {"point": list(point)}
@@ -92,13 +107,13 @@ def run_point(point, netlist: Path, folder: Path, timeout: float = 1800) -> dict
             (f / Path(O.NETLIST)).parent.mkdir(parents=True, exist_ok=True)
             shutil.copyfile(netlist, f / O.NETLIST)
             (f / ".spiceinit").write_text(sky130.paths()["spinit"].read_text())
-        _ngspice(folder / "start", O.start_snippet(point), timeout)
+        _ngspice(folder / "start", with_library(O.start_snippet(point), lib), timeout)
         subprocess.run(["bash", "-e", "-c", O.state_snippet()], cwd=folder / "start", check=True, timeout=60,
                        capture_output=True, text=True)
         state = folder / "start" / O.STATE_NS
         state_nodes = opstate.read(folder / "start" / O.STATE_IC)
         shutil.copyfile(state, folder / "op" / O.STATE_NS)
-        deck = O.op_state_snippet(point).replace(".endc", f"wrnodev {OP_NODES}\n.endc", 1)
+        deck = with_library(O.op_state_snippet(point), lib).replace(".endc", f"wrnodev {OP_NODES}\n.endc", 1)
         log = _ngspice(folder / "op", deck, timeout)
         nodes = opstate.read(folder / "op" / OP_NODES)
         s = opstate.summary(nodes, out="out")
@@ -111,8 +126,10 @@ def run_point(point, netlist: Path, folder: Path, timeout: float = 1800) -> dict
     return out
 
 
-def run(points, root: Path, jobs: int = 2, netlist: Path | None = None, progress=print) -> dict:
-    """The recipe at every point of `points` (one folder each under `root`), `jobs` at a time; the record."""
+def run(points, root: Path, jobs: int = 2, netlist: Path | None = None, progress=print,
+        lib: Path | None = None) -> dict:
+    """The recipe at every point of `points` (one folder each under `root`), `jobs` at a time, the snippets
+    loading `lib` (the module doc; None: as written); the record."""
     root = Path(root)
     root.mkdir(parents=True, exist_ok=True)
     net = netlist or circuit.write(sch=root / f"{circuit.NAME}.sch", outdir=root)
@@ -122,7 +139,7 @@ def run(points, root: Path, jobs: int = 2, netlist: Path | None = None, progress
 
     def one(k: int) -> None:
         p = points[k]
-        r = run_point(p, net, root / re.sub(r"[^A-Za-z0-9_.-]+", "_", "_".join(map(str, p))))
+        r = run_point(p, net, root / re.sub(r"[^A-Za-z0-9_.-]+", "_", "_".join(map(str, p))), lib=lib)
         with lock:
             results[k] = r
             done[0] += 1
@@ -132,7 +149,8 @@ def run(points, root: Path, jobs: int = 2, netlist: Path | None = None, progress
 
     with ThreadPoolExecutor(jobs) as pool:
         list(pool.map(one, range(len(points))))
-    return {**stamp, "netlist_sha256": _sha(net), "points": results,
+    return {**stamp, "netlist_sha256": _sha(net), "library": "as written" if lib is None else "project",
+            "points": results,
             "failed": sum(1 for r in results if r["why"]), "seconds": time.monotonic() - t_start}
 
 
@@ -152,8 +170,11 @@ def markdown(doc: dict, command: str) -> str:
         f"netlist {doc['netlist_sha256'][:12]}, {doc['seconds']:.0f} s.",
         "",
         "The recipe of the LDO's page (\"Operating point from the block's own start\": the snippets ldo-start, "
-        "ldo-state and ldo-op-state of blocks/ldo/own_bench.py) run as written at each point, only the corner, "
-        "`.temp`, VIN and load changed (blocks/ldo/recipe.py). A point lands when the op's VOUT lies in the "
+        "ldo-state and ldo-op-state of blocks/ldo/own_bench.py) run "
+        + ("as written" if doc.get("library", "as written") == "as written" else
+           "with the project's model library in place of their `.lib` file") +
+        " at each point, only the corner, `.temp`, VIN and load changed (blocks/ldo/recipe.py). A point lands "
+        "when the op's VOUT lies in the "
         f"specification's window {WINDOW['min']:g} … {WINDOW['max']:g} V, every node of the op within "
         f"−{opstate.MARGIN:g} … VIN + {opstate.MARGIN:g} V, and the op's VOUT within {STATE_TOL * 1e3:g} mV of "
         "the state's.",

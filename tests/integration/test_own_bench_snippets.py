@@ -11,6 +11,14 @@ where the text says the block regulates, outside it where the text says the op l
 snippets are compiled with openvaf and run; so is the charge pump's include block of docs/cp2x/README.md (its
 `.lib`, `.include` and `XDUT` lines with a supply, a clock and 100 µA for 1.5 µs).
 
+The model library: the snippets' `.lib` line names the kit's combined library, whose legacy discrete models
+(SRAM, SONOS, RF cells: no device of the snippets) take most of each deck's run time here. The LDO's decks run
+with the project's model library in its place (joltkit.sim.ngspice.model_library: the same file without those
+includes; blocks.ldo.recipe.with_library changes that line alone, its section kept), except the ldo-op snippet
+at its written point, which runs as written, kit library and all, and must print the same VOUT, every digit,
+as with the project's library. The legacy-free library's devices are held equal to the kit's at four corners
+by tests/integration/test_model_library.py. The charge pump's include block runs as written.
+
 Identical decks run once, and so do the recipe's points (the pages' snippets are section()'s when the pages
 are current, which each check asserts before it runs).
 """
@@ -33,6 +41,7 @@ import pytest
 from blocks.cp2x import circuit as cp_circuit
 from blocks.ldo import circuit
 from blocks.ldo import own_bench as O
+from blocks.ldo import recipe as R
 from joltkit import tools
 from joltkit.sim import ngspice as ng
 from joltkit.spec import table as spec_table
@@ -92,10 +101,12 @@ def value(log: str, name: str) -> float:
 
 
 class Runner:
-    """ngspice runs in folders under one root, each deck (with its .spiceinit and files) once."""
+    """ngspice runs in folders under one root, each deck (with its .spiceinit and files) once; a deck's `.lib`
+    line loads `lib` in its place unless the run is `as_written` (lib None: every deck as written)."""
 
-    def __init__(self, root: Path):
+    def __init__(self, root: Path, lib: Path | None = None):
         self.root = root
+        self.lib = lib
         self.cache: dict[str, str] = {}
         self.lock = threading.Lock()
         self.n = 0
@@ -105,9 +116,12 @@ class Runner:
             self.n += 1
             return self.root / f"run{self.n:03d}"
 
-    def run(self, deck: str, spiceinit: str, files: dict[str, Path], must_fail: bool = False) -> str:
+    def run(self, deck: str, spiceinit: str, files: dict[str, Path], must_fail: bool = False,
+            as_written: bool = False) -> str:
         """ngspice -b on `deck` in a fresh folder holding `files` (relative path -> source); its output.
         The run must succeed, or with `must_fail` end in an error."""
+        if self.lib is not None and not as_written and re.search(r"^\.lib ", deck, re.M):
+            deck = R.with_library(deck, self.lib)
         key = hashlib.sha256(json.dumps([deck, spiceinit, sorted((k, str(v)) for k, v in files.items()),
                                          must_fail]).encode()).hexdigest()
         with self.lock:
@@ -155,7 +169,7 @@ def env(tmp_path_factory):
     """The LDO netlist exported into this module's folder, the runner, and the folder's root."""
     root = tmp_path_factory.mktemp("own_bench")
     net = circuit.write(sch=root / "sch" / f"{circuit.NAME}.sch", outdir=root / "build" / "ldo")
-    return {"root": root, "netlist": net, "runner": Runner(root / "runs")}
+    return {"root": root, "netlist": net, "runner": Runner(root / "runs", lib=ng.model_library())}
 
 
 def _spiceinit(snips, env) -> str:
@@ -204,6 +218,15 @@ def check_op_tt(snips, env) -> None:
     assert O.DEFAULT_POINT in points and at(code, O.DEFAULT_POINT) == code, \
         "the ldo-op snippet is not written at one of the table's points"
     logs = env["runner"].run_many([at(code, p) for p in points], _spiceinit(snips, env), _ldo_files(code, env))
+    # the snippet as written (the kit's library) prints what the project's library gave at that point
+    assert re.search(rf"^\.lib {re.escape(O.LIB)} \w+$", code, re.M), \
+        "the ldo-op snippet does not load the kit's library"
+    written = env["runner"].run(code, _spiceinit(snips, env), _ldo_files(code, env), as_written=True)
+    at_written = logs[points.index(O.DEFAULT_POINT)]
+    got = re.search(rf"^v\(out\)\s*=\s*({_NUM})", written, re.M)
+    want = re.search(rf"^v\(out\)\s*=\s*({_NUM})", at_written, re.M)
+    assert got and want and got.group(1) == want.group(1), \
+        f"as written VOUT {got and got.group(1)}, with the project's library {want and want.group(1)}"
     bad = []
     for p, log in zip(points, logs):
         v = value(log, "v(out)")
@@ -242,7 +265,6 @@ def check_recipe(snips, env) -> None:
     """The recipe (ldo-start, ldo-state, ldo-op-state) as the text writes it, then at each point of its table
     (blocks.ldo.recipe.run_point: the same snippets with only corner, .temp, VIN and load changed): VOUT as the
     table gives it (1 mV), inside the window, every node of the op within the rails."""
-    from blocks.ldo import recipe as R
     assert _spice(snips, "ldo-start") == O.start_snippet() + "\n"
     assert snips["ldo-state"] == ("sh", O.state_snippet() + "\n")
     assert _spice(snips, "ldo-op-state") == O.op_state_snippet() + "\n"
@@ -253,8 +275,8 @@ def check_recipe(snips, env) -> None:
     key = ("recipe", tuple(points))
     if key not in env:
         with ThreadPoolExecutor(WORKERS) as ex:
-            env[key] = list(ex.map(lambda k: R.run_point(points[k], env["netlist"], env["root"] / "recipe" / f"p{k}"),
-                                   range(len(points))))
+            env[key] = list(ex.map(lambda k: R.run_point(points[k], env["netlist"], env["root"] / "recipe" / f"p{k}",
+                                                         lib=env["runner"].lib), range(len(points))))
     res = env[key]
     bad = []
     for p, r in zip(points, res):

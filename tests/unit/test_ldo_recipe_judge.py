@@ -1,8 +1,12 @@
 """blocks.ldo.recipe.judge without ngspice: the recipe's op at a point lands only when every node lies within
 the rails, its VOUT is within STATE_TOL of the start state's and inside the vout window; each term just
-inside passes and just past fails, on both sides."""
+inside passes and just past fails, on both sides; with_library swaps the snippets' model library and nothing
+else."""
+from pathlib import Path
+
 import pytest
 
+from blocks.ldo import own_bench as O
 from blocks.ldo import recipe as R
 from joltkit.sim import opstate
 
@@ -79,3 +83,18 @@ def test_the_pages_vout_range_keeps_min_and_max_apart_in_both_orders(order):
     # the range is over the points that land; the failing point is listed, never the range's end
     assert "**2 of 3 points land**; VOUT 1.7774 … 1.8127 V over them." in md
     assert "| ss, 125 °C, VIN 2.7 V, 20 mA | VOUT 1.6000 V outside the vout window |" in md
+
+
+def test_with_library_swaps_the_file_and_keeps_the_section():
+    deck = O.start_snippet(("ss", 125, 5.5, 20e-3))
+    out = R.with_library(deck, Path("/x/lib.spice"))
+    assert ".lib /x/lib.spice ss\n" in out and O.LIB not in out
+    assert out.replace(".lib /x/lib.spice ss", f".lib {O.LIB} ss") == deck   # nothing else changed
+    assert R.with_library(deck, None) == deck
+
+
+@pytest.mark.parametrize("lines", [0, 2])
+def test_with_library_refuses_a_deck_without_exactly_one_lib_line(lines):
+    body = "".join(f".lib {O.LIB} tt\n" for _ in range(lines)) + "V1 a 0 1\n.end\n"
+    with pytest.raises(ValueError, match=f"the deck has {lines} `.lib FILE SECTION` lines, expected one"):
+        R.with_library(body, Path("/x/lib.spice"))
