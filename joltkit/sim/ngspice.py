@@ -156,17 +156,145 @@ def model_library_text(kit_lib: Path) -> str:
     return "\n".join(out) + "\n"
 
 
-def model_library(build: Path | None = None) -> Path:
-    """The library file the project's decks load: build/pdk/sky130_models.lib.spice, written from the kit's
-    combined library when missing or different (model_library_text)."""
-    path = Path(build or tools.build_dir()) / "pdk" / MODEL_LIBRARY_NAME
-    text = model_library_text(sky130.paths()["spice_lib"])
+def _write_if_changed(path: Path, text: str) -> Path:
     if not path.is_file() or path.read_text() != text:
         path.parent.mkdir(parents=True, exist_ok=True)
         tmp = path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}")
         tmp.write_text(text)
         tmp.replace(path)   # whole or not at all: decks written side by side read one complete file
     return path
+
+
+# Of what a section loads, the MOS file (continuous/models_fet.spice: 22 subcircuits, about 42 000 lines of
+# binned models) takes most of the reading: with the LDO's two 5 V devices alone a run's start fell from 4.5 s
+# to 2.6 s (ngspice-45, 2026-12-21). model_library(devices=...) loads a copy of that file holding only the
+# subcircuits the deck instantiates (and those they instantiate in turn); every other line of the library is
+# the same. A MOS device left out would stop ngspice ("unknown subckt": ERROR_PATTERNS), never simulate on
+# another model.
+FET_FILE = "continuous/models_fet.spice"
+_SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
+_ENDS = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
+_KIT_DEVICE = re.compile(r"\bsky130_fd_pr__\w+", re.IGNORECASE)
+
+
+def fet_subset_text(fet_text: str, devices: Iterable[str], source: str = FET_FILE) -> tuple[str, list[str]]:
+    """(`fet_text` holding only the subcircuits named in `devices` and those they instantiate, every line
+    outside a subcircuit kept; the subcircuits kept, sorted). Names compare without case, as ngspice's do.
+    Raises ValueError naming `source` for a `.subckt` without `.ends` or a `.ends` outside one."""
+    lines = fet_text.splitlines()
+    spans: dict[str, tuple[int, int]] = {}
+    start = name = None
+    for k, ln in enumerate(lines):
+        m = _SUBCKT.match(ln)
+        if m:
+            if name is not None:
+                raise ValueError(f"{source}: .subckt {m.group(1)} inside .subckt {name} (line {k + 1})")
+            start, name = k, m.group(1).lower()
+        elif _ENDS.match(ln):
+            if name is None:
+                raise ValueError(f"{source}: .ends outside a subcircuit (line {k + 1})")
+            spans[name] = (start, k)
+            name = None
+    if name is not None:
+        raise ValueError(f"{source}: .subckt {name} has no .ends")
+    keep: set[str] = set()
+    todo = [d.lower() for d in devices if d.lower() in spans]
+    while todo:
+        d = todo.pop()
+        if d in keep:
+            continue
+        keep.add(d)
+        a, b = spans[d]
+        todo += [t.lower() for ln in lines[a + 1:b] for t in _KIT_DEVICE.findall(ln) if t.lower() in spans]
+    drop = sorted((a, b) for n, (a, b) in spans.items() if n not in keep)
+    out, k = [], 0
+    for a, b in drop:
+        out += lines[k:a]
+        k = b + 1
+    out += lines[k:]
+    return "\n".join(out) + "\n", sorted(keep)
+
+
+_DEVICES_CACHE: dict[tuple[str, int, int], frozenset[str]] = {}
+_SUBSET_CACHE: dict[tuple, tuple[str, list[str], bool]] = {}
+
+
+def _subckt_names(text: str) -> list[tuple[str, int]]:
+    return [(m.group(1).lower(), k) for k, ln in enumerate(text.splitlines()) if (m := _SUBCKT.match(ln))]
+
+
+def deck_devices(body: str) -> frozenset[str] | None:
+    """The kit device names (sky130_fd_pr__*, lower case) in `body` and in the files it `.include`s, and
+    theirs in turn; None when an included file cannot be read or the body loads a library of its own
+    (`.lib`): the deck then gets the whole library."""
+    found: set[str] = set()
+    seen: set[Path] = set()
+    texts = [body]
+    while texts:
+        text = texts.pop()
+        found |= {t.lower() for t in _KIT_DEVICE.findall(text)}
+        for ln in text.splitlines():
+            if re.match(r"^\s*\.lib\s", ln, re.IGNORECASE):
+                return None
+            inc = _INCLUDE.match(ln)
+            if not inc:
+                continue
+            path = Path(inc.group(2))
+            if path in seen:
+                continue
+            seen.add(path)
+            try:
+                st = path.stat()
+                key = (str(path), st.st_mtime_ns, st.st_size)
+                if key in _DEVICES_CACHE:
+                    found |= _DEVICES_CACHE[key]
+                    continue
+                sub = path.read_text()
+            except (OSError, UnicodeDecodeError):
+                return None
+            names = deck_devices(sub) if ".include" in sub.lower() or ".lib" in sub.lower() else \
+                frozenset(t.lower() for t in _KIT_DEVICE.findall(sub))
+            if names is None:
+                return None
+            _DEVICES_CACHE[key] = frozenset(names)
+            found |= names
+    return frozenset(found)
+
+
+def model_library(build: Path | None = None, devices: Iterable[str] | None = None) -> Path:
+    """The library file the project's decks load: build/pdk/sky130_models.lib.spice, written from the kit's
+    combined library when missing or different (model_library_text). With `devices` (kit device names, as
+    deck_devices gives them), a library whose MOS file holds only the MOS subcircuits among them (FET_FILE's
+    comment): build/pdk/sky130_models.<digest>.lib.spice beside its models_fet.<digest>.spice; with every
+    MOS subcircuit among them, the library above."""
+    import hashlib
+
+    kit = sky130.paths()["spice_lib"]
+    pdk = Path(build or tools.build_dir()) / "pdk"
+    text = model_library_text(kit)
+    if devices is None:
+        return _write_if_changed(pdk / MODEL_LIBRARY_NAME, text)
+    fet = kit.parent / FET_FILE
+    include = re.compile(rf"^(\s*\.include\s+){re.escape(str(fet))}\s*$", re.MULTILINE)
+    if not include.search(text) or not fet.is_file():
+        # no MOS file to narrow (a kit laid out otherwise): the whole library, whose include ngspice reports
+        return _write_if_changed(pdk / MODEL_LIBRARY_NAME, text)
+    st = fet.stat()
+    key = (str(fet), st.st_mtime_ns, st.st_size, frozenset(d.lower() for d in devices))
+    if key not in _SUBSET_CACHE:
+        fet_text = fet.read_text()
+        subset, kept = fet_subset_text(fet_text, key[3], str(fet))
+        whole = len(kept) == len({n for n, _ in _subckt_names(fet_text)})
+        _SUBSET_CACHE[key] = (subset, kept, whole)
+    subset, kept, whole = _SUBSET_CACHE[key]
+    if whole:
+        return _write_if_changed(pdk / MODEL_LIBRARY_NAME, text)
+    digest = hashlib.sha256((text + "\0" + subset).encode()).hexdigest()[:16]
+    fet_path = _write_if_changed(pdk / f"models_fet.{digest}.spice",
+                                 f"* {fet} with only the MOS subcircuits {', '.join(kept) or '(none)'} "
+                                 f"(joltkit.sim.ngspice.model_library)\n" + subset)
+    new = include.sub(lambda m: f"{m.group(1)}{fet_path}", text)
+    return _write_if_changed(pdk / f"sky130_models.{digest}.lib.spice", new)
 
 
 # ----------------------------------------------------------------------------- formatting
@@ -275,11 +403,11 @@ def write_deck(folder: Path, body: str, corner: str | Corner = "tt", temp: float
                title: str = "joltkit deck") -> Path:
     """Write `folder/name` and `folder/.spiceinit`; return the deck path.
 
-    The deck loads the section for `corner` of the kit's library without its legacy models
-    (`model_library`), sets `.temp`, adds `V<NAME> <name> 0 <volts>` for each supply, then `body`, then a
+    The deck loads the section for `corner` of the kit's library without its legacy models and with only the
+    MOS subcircuits `body` and the files it includes instantiate (`model_library`, `deck_devices`), sets `.temp`, adds `V<NAME> <name> 0 <volts>` for each supply, then `body`, then a
     control block: `control` (the analyses) followed by `measures`.
     """
-    lib = model_library()
+    lib = model_library(devices=deck_devices(body))
     section = check_corner(corner)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

@@ -1,11 +1,14 @@
 """The project's model library (joltkit.sim.ngspice.model_library: the kit's combined library without its
-legacy discrete models) against the kit's library itself, in ngspice: one deck holding every kind of device
-the blocks simulate (the 5 V MOS pair, the PNP, the xhigh_po resistor, both MiM capacitors, and the hd cells'
-nfet_01v8 and pfet_01v8_hvt) gives the same printed values, to all 12 digits, with either library, at a MOS
-corner and at the resistor/capacitor corners (an operating point and a small-signal point that the MiM
-capacitors carry). A device that only the legacy files define stops the run with the project's library."""
+legacy discrete models, and the same narrowed to the MOS subcircuits a deck uses) against the kit's library
+itself, in ngspice: one deck holding every kind of device the blocks simulate (the 5 V MOS pair, the PNP, the
+xhigh_po resistor, both MiM capacitors, and the hd cells' nfet_01v8 and pfet_01v8_hvt) gives the same printed
+values, to all 12 digits, with each library, at a MOS corner and at the resistor/capacitor corners (an
+operating point and a small-signal point that the MiM capacitors carry); so does the LDO's op deck of the
+5 V pair alone. A device that only the legacy files define stops the run with the project's library, and so
+does a MOS device left out of a narrowed one."""
 from __future__ import annotations
 
+import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -38,12 +41,14 @@ CONTROL = "ac lin 1 100k 100k\nlet gac_v = mag(i(vg))\nlet rac_v = mag(v(r))\nop
 SECTIONS = ("tt", "sf", "ll", "hh")
 
 
-def _deck(folder: Path, lib: Path, section: str) -> Path:
+def _deck(folder: Path, lib: Path, section: str, body: str = BODY, measures=MEASURES, control=CONTROL) -> Path:
     """The deck of write_deck (its .spiceinit, measures and control) with `.lib lib section`."""
-    deck = ng.write_deck(folder, BODY, section, 27.0, control=CONTROL, measures=MEASURES)
+    deck = ng.write_deck(folder, body, section, 27.0, control=control, measures=measures)
     text = deck.read_text()
-    assert f".lib {ng.model_library()} {section}\n" in text
-    deck.write_text(text.replace(f".lib {ng.model_library()} {section}\n", f".lib {lib} {section}\n"))
+    assert f".lib {ng.model_library(devices=ng.deck_devices(body))} {section}\n" in text
+    text, n = re.subn(rf"^\.lib \S+ {section}$", f".lib {lib} {section}", text, flags=re.M)
+    assert n == 1
+    deck.write_text(text)
     return deck
 
 
@@ -67,7 +72,10 @@ def test_library_leaves_out_only_legacy_lines():
 def test_same_figures_with_either_library(tmp_path):
     kit = sky130.paths()["spice_lib"]
     mine = ng.model_library()
-    jobs = [(s, name, lib) for s in SECTIONS for name, lib in (("kit", kit), ("mine", mine))]
+    narrow = ng.model_library(devices=ng.deck_devices(BODY))
+    assert narrow != mine   # the deck's four MOS devices: a narrowed library
+    libs = (("kit", kit), ("mine", mine), ("narrow", narrow))
+    jobs = [(s, name, lib) for s in SECTIONS for name, lib in libs]
 
     def one(job):
         section, name, lib = job
@@ -76,17 +84,51 @@ def test_same_figures_with_either_library(tmp_path):
     with ThreadPoolExecutor(2) as ex:
         res = {(s, n): r for (s, n, _), r in ex.map(one, jobs)}
     for s in SECTIONS:
-        a, b = res[(s, "kit")].values, res[(s, "mine")].values
+        a = res[(s, "kit")].values
         assert set(a) == set(MEASURES) and not res[(s, "kit")].failed, res[(s, "kit")].log
-        assert a == b, (s, {k: (a[k], b.get(k)) for k in a if a[k] != b.get(k)})
-        print(s, {k: ng.si(v) for k, v in a.items()}, f"kit {res[(s, 'kit')].seconds:.1f} s, "
-              f"mine {res[(s, 'mine')].seconds:.1f} s")
+        for other in ("mine", "narrow"):
+            b = res[(s, other)].values
+            assert a == b, (s, other, {k: (a[k], b.get(k)) for k in a if a[k] != b.get(k)})
+        print(s, {k: ng.si(v) for k, v in a.items()},
+              ", ".join(f"{n} {res[(s, n)].seconds:.1f} s" for n, _ in libs))
     # the sections are told apart: the resistor corners move the resistor's node and the MiM's current, the
     # MOS corner the FETs' currents
     mine = {s: res[(s, "mine")].values for s in SECTIONS}
     assert mine["ll"]["vr"] > mine["tt"]["vr"] > mine["hh"]["vr"]
     assert mine["ll"]["gac"] < mine["tt"]["gac"] < mine["hh"]["gac"]
     assert mine["sf"]["in"] != mine["tt"]["in"] and mine["sf"]["ip"] != mine["tt"]["ip"]
+
+
+# the LDO's MOS pair alone (its decks' narrowed library), at a MOS corner and a resistor corner
+PAIR = "\n".join(ln for ln in BODY.splitlines() if not ln.startswith(("XML", "XMH", "VL ")))
+PAIR_MEASURES = {k: v for k, v in MEASURES.items() if k != "il"}
+
+
+@pytest.mark.parametrize("section", ["ss", "hh"])
+def test_the_mos_pair_alone_same_figures(tmp_path, section):
+    narrow = ng.model_library(devices=ng.deck_devices(PAIR))
+    fet = next(ln.split()[-1] for ln in narrow.read_text().splitlines() if ln.startswith(".include") and
+               "models_fet" in ln)
+    assert [ln.split()[1] for ln in Path(fet).read_text().splitlines() if ln.startswith(".subckt")] == \
+        ["sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"]
+    with ThreadPoolExecutor(2) as ex:
+        a, b = ex.map(lambda n_lib: ng.run(_deck(tmp_path / n_lib[0], n_lib[1], section, PAIR, PAIR_MEASURES),
+                                           timeout=600),
+                      (("mine", ng.model_library()), ("narrow", narrow)))
+    assert set(a.values) == set(PAIR_MEASURES) and not a.failed, a.log
+    assert a.values == b.values, {k: (a.values[k], b.values.get(k)) for k in a.values}
+
+
+def test_a_mos_device_left_out_of_a_narrowed_library_stops_the_run(tmp_path):
+    deck = _deck(tmp_path, ng.model_library(devices={"sky130_fd_pr__pfet_01v8_hvt"}), "tt",
+                 "VD d 0 1.8\nXM1 d d 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15", {"i": "-i(vd)"}, "op")
+    with pytest.raises(ToolError, match="unknown subckt|could not find") as e:
+        ng.run(deck, timeout=600)
+    assert "sky130_fd_pr__nfet_01v8" in str(e.value).lower(), e.value
+    # the same deck on the library narrowed to its own device runs
+    ok = _deck(tmp_path / "ok", ng.model_library(devices={"sky130_fd_pr__nfet_01v8"}), "tt",
+               "VD d 0 1.8\nXM1 d d 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15", {"i": "-i(vd)"}, "op")
+    assert ng.run(ok, timeout=600).values["i"] > 1e-5
 
 
 def test_a_legacy_device_stops_the_run(tmp_path):

@@ -26,8 +26,8 @@ def test_one():
 
 def test_two():
     # about half a second of CPU in a child process the test waits for
-    subprocess.run([sys.executable, "-c", "import time\\nt = time.process_time()\\nwhile time.process_time() - t < 0.5: pass"],
-                   check=True)
+    spin = "import time\\nt = time.process_time()\\nwhile time.process_time() - t < 0.5: pass"
+    subprocess.run([sys.executable, "-c", spin], check=True)
 """
 TOOLS = """
 import pytest
@@ -102,8 +102,9 @@ def test_clock_text_and_bad_times():
     over = timing.table(None, setup=0, total=61 * 60)
     assert over.splitlines()[-1] == "(budget 60 min on 2 cores; this run 61.0 min, OVER the budget)"
     # the CPU floor on 2 cores, just past the budget and just inside it
-    f = lambda cpu: {"files": {"tests/integration/test_t.py": {"seconds": 1.0, "cpu_seconds": cpu, "tests": 1,  # noqa: E731
-                                                               "tools": True}}}
+    def f(cpu):
+        return {"files": {"tests/integration/test_t.py": {"seconds": 1.0, "cpu_seconds": cpu, "tests": 1,
+                                                          "tools": True}}}
     assert timing.table(f(7212.0), setup=0, total=3000).splitlines()[-1] == \
         "(the tests' CPU time 120.2 min: on 2 cores they take at least 60.1 min, OVER the budget)"
     assert timing.table(f(7188.0), setup=0, total=3000).splitlines()[-1] == \

@@ -84,7 +84,7 @@ with (nothing checks them):
 | `magic` (8.3) | device generators, Magic DRC `drc(full)`, extraction for LVS and PEX |
 | `netgen` (1.5) | LVS with the kit's `sky130A_setup.tcl` |
 | `klayout` (0.30) | DRC with the kit's `sky130A_mr.drc` (feol, beol, offgrid, floating_met on) |
-| `ngspice` (45) | simulation with `libs.tech/combined/sky130.lib.spice`: the project's decks load its sections without the legacy discrete models, SRAM, SONOS and RF cells that no block uses (`joltkit.sim.ngspice.model_library`; a run starts in under a second instead of about 8 s) |
+| `ngspice` (45) | simulation with `libs.tech/combined/sky130.lib.spice`: the project's decks load its sections without the legacy discrete models, SRAM, SONOS and RF cells that no block uses, and with its MOS file narrowed to the MOS devices the deck instantiates (`joltkit.sim.ngspice.model_library`, `deck_devices`; loading a section took 10.0 s with the kit's file, 4.5 s without the legacy models and 2.6 s with the MOS file narrowed to the LDO's two 5 V devices, one core each, 2026-12-21) |
 | `xschem` | schematics and their netlists |
 | `openvaf` | Verilog-A models compiled to OSDI for ngspice (views) |
 | `openroad` | LEF read-back check (views) |
