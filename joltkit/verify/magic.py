@@ -149,6 +149,14 @@ def netlist_style(netlist: Path) -> str | None:
 PEX_LIGHT = {"nets": ["VIN", "VOUT", "pg"], "cmin": 0.1}
 
 
+# ngspice's default solver (Sparse 1.3) is slow on an extracted R+C network: the LDO's nominal extraction (29 000
+# nodes, 47 000 resistors) took 379 s for the 0.4 s start of its DC bench at tt 27 °C, 2.7 V, 1 µA, KLU 85 s,
+# VOUT at the end 2e-8 V apart; on the schematic's 776 nodes the two took the same time (23 s and 22 s). So an
+# R+C extraction asks for KLU itself (a line of its own after the style line): the decks that include it, and
+# only those, solve with KLU.
+PEX_SOLVER = "* the solver for this R+C network (joltkit.verify.magic.PEX_SOLVER)\n.option klu\n"
+
+
 def pex_env(tol: float = 10.0, rmin: float | None = None, nets: list[str] | None = None,
             cmin: float = 0.0, skip: list[str] | None = None) -> dict[str, str]:
     """Environment for magic_extract.tcl's pex options (the defaults give the gallery's full extraction).
@@ -186,7 +194,8 @@ def extract(gds: Path, top: str, outdir: Path, mode: str = "lvs", pins: list[str
     carry it (Magic keeps its old style, with a message only, on a name it does not take), else ToolError.
 
     Runs in a fresh folder so no stale .ext is reused; returns outdir/<top>[_pex].spice, whose first line names
-    the style (STYLE_LINE; netlist_style() reads it). With `pins`, the
+    the style (STYLE_LINE; netlist_style() reads it) and, for 'pex', whose next lines ask ngspice for KLU
+    (PEX_SOLVER). With `pins`, the
     subcircuit's ports are put in that order (so the netlist drops into a bench written for the schematic);
     a port set that differs raises ToolError.
     """
@@ -226,5 +235,5 @@ def extract(gds: Path, top: str, outdir: Path, mode: str = "lvs", pins: list[str
             text = order_ports(text, top, pins)
         except ValueError as err:
             raise tools.ToolError("magic", f"{mode} extraction of {top}: {err}", log) from None
-    spice.write_text(f"{STYLE_LINE}{style}\n" + text)
+    spice.write_text(f"{STYLE_LINE}{style}\n" + (PEX_SOLVER if mode == "pex" else "") + text)
     return spice
