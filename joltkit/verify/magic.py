@@ -151,9 +151,11 @@ PEX_LIGHT = {"nets": ["VIN", "VOUT", "pg"], "cmin": 0.1}
 
 # ngspice's default solver (Sparse 1.3) is slow on an extracted R+C network: the LDO's nominal extraction (29 000
 # nodes, 47 000 resistors) took 379 s for the 0.4 s start of its DC bench at tt 27 °C, 2.7 V, 1 µA, KLU 85 s,
-# VOUT at the end 2e-8 V apart; on the schematic's 776 nodes the two took the same time (23 s and 22 s). So an
-# R+C extraction asks for KLU itself (a line of its own after the style line): the decks that include it, and
-# only those, solve with KLU.
+# VOUT at the end 2e-8 V apart; on the schematic's 776 nodes the two took the same time (23 s and 22 s); the
+# charge pump's startup_100u at tt on its extraction 251 s and 124 s, every printed measure the same. (The decks
+# tests/integration/test_ldo_postlayout.py and test_cp2x_layout.py write, run as written and with `option klu`
+# added, one core each, ngspice-45, 2026-12-21.) So an R+C extraction asks for KLU itself (a line of its own
+# after the style line): the decks that include it, and only those, solve with KLU.
 PEX_SOLVER = "* the solver for this R+C network (joltkit.verify.magic.PEX_SOLVER)\n.option klu\n"
 
 
