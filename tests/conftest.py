@@ -132,6 +132,14 @@ GROUPS = {"tests/integration/test_fault_list.py": "ldo_layout",
           "tests/integration/test_ldo_loop_ci.py": "ldo_short"}
 
 
+# The units that take longest (CPU minutes of the CI run on 2026-12-21, tests/timing.py's table) go to the workers
+# first, longest first, and the rest follow in collection order: a long unit started last would leave the other
+# workers idle at the end.
+LONGEST_FIRST = ("ldo_short", "ldo_layout", "tests/integration/test_cp2x_short.py",
+                 "tests/integration/test_own_bench_snippets.py", "tests/integration/test_cp2x_layout.py",
+                 "tests/integration/test_views_models.py")
+
+
 def pytest_collection_modifyitems(config, items):
     for item in items:
         path = item.nodeid.split("::", 1)[0]
@@ -139,6 +147,9 @@ def pytest_collection_modifyitems(config, items):
             if GROUPS.get(path) != fx:   # the session fixture would be made again on the other worker
                 raise pytest.UsageError(f"{path} uses the session fixture {fx}: add it to tests/conftest.py GROUPS")
         item.add_marker(pytest.mark.xdist_group(GROUPS.get(path, path)))
+    unit = lambda item: GROUPS.get(item.nodeid.split("::", 1)[0], item.nodeid.split("::", 1)[0])  # noqa: E731
+    items.sort(key=lambda item: LONGEST_FIRST.index(unit(item)) if unit(item) in LONGEST_FIRST else
+               len(LONGEST_FIRST))   # (a stable sort: each unit's tests keep their order)
 
 
 @pytest.fixture

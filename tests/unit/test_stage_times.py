@@ -114,3 +114,12 @@ def test_clock_text_and_bad_times():
                                                                 "tools": True}):
         with pytest.raises(ValueError, match="test_t.py: no CPU seconds"):
             timing.rows({"files": {"tests/integration/test_t.py": bad}}, setup=0, total=10)
+
+
+def test_longest_units_first_name_units_that_exist():
+    """tests/conftest.py sends LONGEST_FIRST's units to the workers first: each is a group of GROUPS or a test
+    file that exists (a renamed file would lose its place without this)."""
+    import conftest
+    for unit in conftest.LONGEST_FIRST:
+        assert unit in set(conftest.GROUPS.values()) or (TESTS.parent / unit).is_file(), unit
+    assert len(set(conftest.LONGEST_FIRST)) == len(conftest.LONGEST_FIRST)
