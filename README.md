@@ -269,7 +269,7 @@ an entry of UNMET.yaml (a failing figure: `view/row`; an item not built: `not bu
 | CI: full DRC deck, LVS with pins and sizes | joltkit/verify; test_ldo_layout.py, test_cp2x_layout.py | not built: layout/lvs_against_exported_schematic (LDO) |
 | CI: figures met after extraction | LDO DC at tt, cp2x one deck at tt | not built: ci/postlayout_in_ci (both) |
 | CI: planted faults (mis-sized device, short, open, spacing cut) | tests/faults/list.yaml (both blocks, a cell of each family), tests/integration/test_fault_list.py; tests/integration/test_fault_res_head_contact.py holds the uncaught open at a resistor head to its entry through every sign-off check | not built: fault/res_head_licon_open (LDO) |
-| CI within 60 minutes on 2 cores | .ci/run, tests/timing.py (wall and CPU time per stage, and the least wall time the tests' CPU time allows on 2 cores); `make test` runs one pytest-xdist worker per core, the longest units first | **not met on this machine on 2026-12-21: 65.5 min.** `bash .ci/run` on clean clones pinned to 2 cores (`taskset -c 0,1`), HOME an empty folder, CI=true: f062dd2 05:46 to 06:52 UTC 65.5 min, the tests' CPU time 126.6 min (so at least 63.3 min on 2 cores however they are spread), 1825 passed (a check of the two post-layout test files ran beside it on cores 4-7 for its first 8 minutes); f9a54e9, before the extractions asked for KLU, 04:28 to 05:44 UTC 75.9 min, CPU 148.7 min, 1824 passed. On 6 cores (`taskset -c 2-7`): ced6565 03:24 to 03:59 UTC 34.8 min, CPU 174.2 min. The CPU time is the figure to compare between runs: the machine's speed moves from day to day (the same tests as d806ab3 took 39.7 min on 2 cores on 2026-12-19 and 98.8 min on 2026-12-20). The largest stages of f062dd2, in CPU minutes: the LDO short and loop-ci forms 23.0, the charge pump's short form 18.2, the page snippets 16.2, the fixed fault list 15.7, the charge pump's layout 9.3, the LDO post-layout DC 9.1, the Verilog-A fits 8.4 |
+| CI within 60 minutes on 2 cores | .ci/run, tests/timing.py (wall and CPU time per stage, and the least wall time the tests' CPU time allows on 2 cores); `make test` runs one pytest-xdist worker per core, the longest units first | **not met on this machine on 2026-12-21: 65.5 min.** `bash .ci/run` on clean clones pinned to 2 cores (`taskset -c 0,1`), HOME an empty folder, CI=true: f062dd2 05:46 to 06:52 UTC 65.5 min, the tests' CPU time 126.6 min (so at least 63.3 min on 2 cores however they are spread), 1825 passed (a check of the two post-layout test files ran beside it on cores 4-7 for its first 8 minutes); f9a54e9, before the extractions asked for KLU, 04:28 to 05:44 UTC 75.9 min, CPU 148.7 min, 1824 passed. On 6 cores (`taskset -c 2-7`): ced6565 03:24 to 03:59 UTC 34.8 min, CPU 174.2 min; on 8 cores: cb150dc (this row's commit, README only after f062dd2) 06:54 to 07:09 UTC 14.7 min, CPU 88.3 min, 1825 passed. The CPU time moves too (126.6 min on 2 cores, then 88.3 min on 8 cores an hour later, for the same tests), as does the machine's speed from day to day (the same tests as d806ab3 took 39.7 min on 2 cores on 2026-12-19 and 98.8 min on 2026-12-20). The largest stages of f062dd2, in CPU minutes: the LDO short and loop-ci forms 23.0, the charge pump's short form 18.2, the page snippets 16.2, the fixed fault list 15.7, the charge pump's layout 9.3, the LDO post-layout DC 9.1, the Verilog-A fits 8.4 |
 
 ### How the gates are shown
 
