@@ -215,18 +215,13 @@ def fet_subset_text(fet_text: str, devices: Iterable[str], source: str = FET_FIL
     return "\n".join(out) + "\n", sorted(keep)
 
 
-_DEVICES_CACHE: dict[tuple[str, int, int], frozenset[str]] = {}
 _SUBSET_CACHE: dict[tuple, tuple[str, list[str], bool]] = {}
-
-
-def _subckt_names(text: str) -> list[tuple[str, int]]:
-    return [(m.group(1).lower(), k) for k, ln in enumerate(text.splitlines()) if (m := _SUBCKT.match(ln))]
 
 
 def deck_devices(body: str) -> frozenset[str] | None:
     """The kit device names (sky130_fd_pr__*, lower case) in `body` and in the files it `.include`s, and
-    theirs in turn; None when an included file cannot be read or the body loads a library of its own
-    (`.lib`): the deck then gets the whole library."""
+    theirs in turn (each file once, so an include loop ends); None when an included file cannot be read or a
+    text loads a library of its own (`.lib`): the deck then gets the whole library."""
     found: set[str] = set()
     seen: set[Path] = set()
     texts = [body]
@@ -237,27 +232,13 @@ def deck_devices(body: str) -> frozenset[str] | None:
             if re.match(r"^\s*\.lib\s", ln, re.IGNORECASE):
                 return None
             inc = _INCLUDE.match(ln)
-            if not inc:
+            if not inc or Path(inc.group(2)) in seen:
                 continue
-            path = Path(inc.group(2))
-            if path in seen:
-                continue
-            seen.add(path)
+            seen.add(Path(inc.group(2)))
             try:
-                st = path.stat()
-                key = (str(path), st.st_mtime_ns, st.st_size)
-                if key in _DEVICES_CACHE:
-                    found |= _DEVICES_CACHE[key]
-                    continue
-                sub = path.read_text()
+                texts.append(Path(inc.group(2)).read_text())
             except (OSError, UnicodeDecodeError):
                 return None
-            names = deck_devices(sub) if ".include" in sub.lower() or ".lib" in sub.lower() else \
-                frozenset(t.lower() for t in _KIT_DEVICE.findall(sub))
-            if names is None:
-                return None
-            _DEVICES_CACHE[key] = frozenset(names)
-            found |= names
     return frozenset(found)
 
 
@@ -284,7 +265,8 @@ def model_library(build: Path | None = None, devices: Iterable[str] | None = Non
     if key not in _SUBSET_CACHE:
         fet_text = fet.read_text()
         subset, kept = fet_subset_text(fet_text, key[3], str(fet))
-        whole = len(kept) == len({n for n, _ in _subckt_names(fet_text)})
+        names = {m.group(1).lower() for ln in fet_text.splitlines() if (m := _SUBCKT.match(ln))}
+        whole = len(kept) == len(names)
         _SUBSET_CACHE[key] = (subset, kept, whole)
     subset, kept, whole = _SUBSET_CACHE[key]
     if whole:
@@ -404,8 +386,8 @@ def write_deck(folder: Path, body: str, corner: str | Corner = "tt", temp: float
     """Write `folder/name` and `folder/.spiceinit`; return the deck path.
 
     The deck loads the section for `corner` of the kit's library without its legacy models and with only the
-    MOS subcircuits `body` and the files it includes instantiate (`model_library`, `deck_devices`), sets `.temp`, adds `V<NAME> <name> 0 <volts>` for each supply, then `body`, then a
-    control block: `control` (the analyses) followed by `measures`.
+    MOS subcircuits `body` and the files it includes instantiate (`model_library`, `deck_devices`), sets
+    `.temp`, adds `V<NAME> <name> 0 <volts>` for each supply, then `body`, then a control block: `control` (the analyses) followed by `measures`.
     """
     lib = model_library(devices=deck_devices(body))
     section = check_corner(corner)

@@ -135,6 +135,10 @@ def test_deck_devices_reads_the_included_files(tmp_path):
     body = f".include {outer}\nXM1 d g 0 0 SKY130_fd_pr__nfet_a W=1\n"
     assert ng.deck_devices(body) == {"sky130_fd_pr__nfet_a", "sky130_fd_pr__res_xhigh_po_0p35",
                                      "sky130_fd_pr__pfet_c"}
+    # an include loop ends: each file is read once
+    inner.write_text(f".include {outer}\nX1 a b sky130_fd_pr__pfet_c w=1\n")
+    assert ng.deck_devices(body) == {"sky130_fd_pr__nfet_a", "sky130_fd_pr__res_xhigh_po_0p35",
+                                     "sky130_fd_pr__pfet_c"}
     # an include that cannot be read, or a library of the body's own: the whole library
     assert ng.deck_devices(f".include {tmp_path / 'nofile.spice'}\n") is None
     assert ng.deck_devices(".lib /some/lib.spice tt\nXM1 d g 0 0 sky130_fd_pr__nfet_a\n") is None
